@@ -1,0 +1,174 @@
+# -----------------------------------------------------------------------------
+# spice.py : corner headers, cell assembly and ngspice runs
+# -----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Corners
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+
+
+CORNERS = {
+    "tt": Corner("tt_025C_1v80", "tt", 1.80, 25, "nom", "nom"),
+    "ss": Corner("ss_125C_1v71", "ss", 1.71, 125, "high", "high"),
+    "ff": Corner("ff_n40C_1v89", "ff", 1.89, -40, "low", "low"),
+}
+
+
+def corner(name):
+    """A corner by short or full name; unknown names fail."""
+    for short, entry in CORNERS.items():
+        if name in (short, entry.name):
+            return entry
+    raise SimulationError(f"unknown corner {name!r}")
+
+
+def signoff_corner():
+    """The corner that signoff names in the environment."""
+    try:
+        return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                      float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                      os.environ.get("SIGNOFF_RES", "nom") or "nom", os.environ.get("SIGNOFF_CAP", "nom") or "nom")
+    except KeyError as missing:
+        raise SimulationError(f"signoff variable {missing} is not set") from None
+
+
+def header(entry):
+    """Model lines for one corner, as signoff writes them from libs.tech/combined."""
+    rescap = f"res_{entry.res}__cap_{entry.cap}".replace("nom", "typical")
+    lines = [f"* {entry.name}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {COMBINED}/continuous/parameters_fet_{entry.process}.spice",
+             f".include {COMBINED}/continuous/parameters_res_{entry.res}.spice",
+             f".include {COMBINED}/continuous/parameters_cap_{entry.cap}.spice"]
+    lines += [f".include {COMBINED}/continuous/models_{part}.spice"
+              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {COMBINED}/corners/{entry.process}.spice",
+              f".include {COMBINED}/corners/{entry.process}/specialized_cells.spice"]
+    lines += [f".include {COMBINED}/rescap/{rescap}.spice", f".include {COMBINED}/rescap/{rescap}__lin.spice"]
+    lines += [f".temp {entry.temp:g}", f".param vdd={entry.vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Cells
+# -----------------------------------------------------------------------------
+SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)")
+INSTANCE = re.compile(r"(?im)^x\S*\s.*?\s(sky130_fd_sc_hd__\w+)\s*(?:$|\s\w+=)")
+
+
+def defined(text):
+    return {name.lower() for name in SUBCKT.findall(text)}
+
+
+def kit_cells(names):
+    """The kit's standard-cell subcircuits by name; a missing one fails."""
+    text = KIT_CELLS.read_text()
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends.*?$", text):
+        if match[1].lower() in names:
+            found[match[1].lower()] = match[0]
+    if missing := set(names) - set(found):
+        raise SimulationError(f"kit cells not found: {sorted(missing)}")
+    return "\n".join(found[name] for name in sorted(found)) + "\n"
+
+
+def kit_cells_wanted(text):
+    return {name.lower() for name in INSTANCE.findall(text)}
+
+
+def assemble(blocks, extra=""):
+    """Own blocks from spice/ plus every kit cell that they or `extra` instantiate."""
+    text = "".join((SPICE / f"{block}.sp").read_text() + "\n" for block in blocks)
+    return text + missing_kit_cells(text + extra)
+
+
+def missing_kit_cells(text):
+    wanted = kit_cells_wanted(text) - defined(text)
+    return kit_cells(wanted) if wanted else ""
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+def run(deck, folder, name="run", timeout_steps=None):
+    """Run a deck in batch mode in its own folder; an error or failed measure raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = re.findall(r"(?im)^.*(?:error|failed|aborted|timestep too small|singular matrix).*$", log)
+    problems = [line for line in problems if not re.search(r"(?i)warning|no error|reltol|cannot find", line)]
+    if done.returncode or problems:
+        raise SimulationError(f"{path}: ngspice exit {done.returncode}; {problems[:3]}")
+    return log
+
+
+def measures(log):
+    """Values printed as `name = number` in an ngspice log."""
+    values = {}
+    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\b", log):
+        values[name.lower()] = float(number)
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Run folders
+# -----------------------------------------------------------------------------
+PARENTS = ("pll", "glostrobe")
+
+
+def leaves():
+    return sorted(path.stem for path in SPICE.glob("*.sp") if path.stem not in PARENTS)
+
+
+def prepare(folder, corner_name=None, deck=""):
+    """Write header.spice, cells.spice and kit.spice into a run folder.
+
+    Under signoff ($SIGNOFF_NETLIST set) the header and cells are signoff's own;
+    otherwise they are made here for the named corner from spice/.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_NETLIST"):
+        head = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        entry = signoff_corner()
+    else:
+        entry = corner(corner_name or "tt")
+        head = header(entry)
+        cells = "".join((SPICE / f"{block}.sp").read_text() + "\n" for block in leaves())
+    parents = "".join((SPICE / f"{block}.sp").read_text() for block in PARENTS if (SPICE / f"{block}.sp").exists())
+    (folder / "header.spice").write_text(head)
+    (folder / "cells.spice").write_text(cells)
+    (folder / "kit.spice").write_text("* kit cells used outside the listed blocks\n" + missing_kit_cells(cells + parents + deck))
+    link = folder / "spice"
+    if not link.exists():
+        link.symlink_to(SPICE)
+    return entry
