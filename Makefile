@@ -1,0 +1,27 @@
+# -----------------------------------------------------------------------------
+# Makefile : glostrobe benches, loop runs and tests
+# -----------------------------------------------------------------------------
+CORNER ?= tt
+NDIV   ?= 16
+BENCH  ?= pfd
+PYTHON ?= python3
+
+.PHONY: loop ring bench test signoff plots
+
+loop:
+	$(PYTHON) benches/loop.py --corner $(CORNER) --ndiv $(NDIV)
+
+ring:
+	$(PYTHON) benches/ring.py --corner $(CORNER)
+
+bench:
+	$(PYTHON) -m glostrobe.bench $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	signoff run signoff/glostrobe.toml
+
+plots:
+	$(PYTHON) doc/plots/lock_transient.py
