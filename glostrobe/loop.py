@@ -47,6 +47,13 @@ def deck(preset, vdd, ref_edges, stop, enable, waves):
     m1, m0 = DIVIDER_SETTING[preset.ndiv]
     i1, i0 = PUMP_SETTING[preset.ndiv]
     level = {0: "0", 1: "{vdd}"}
+    # The detector stays reset until just before the first reference edge, as the sequencer's
+    # close_loop would hold it; flops that power up set would otherwise pump for a whole cycle.
+    if enable and ref_edges:
+        close = ref_edges[0] - 5e-9
+        en = f"pwl(0 0 {close * 1e9:.3f}n 0 {close * 1e9 + 0.1:.3f}n {{vdd}})"
+    else:
+        en = "0"
     return f"""glostrobe whole loop on transistors, N = {preset.ndiv}
 .include header.spice
 .include cells.spice
@@ -69,7 +76,7 @@ rshunt  ibias    0      1meg
 
 * controls
 vrst    rst_n    0  pwl(0 0 1n 0 1.1n {{vdd}})
-ven     en       0  {level[enable]}
+ven     en       0  {en}
 vhold   hold     0  0
 vsel0   sel0     0  0
 vsel1   sel1     0  0
@@ -114,7 +121,12 @@ def choose(folder, ndiv, vdd):
     """Band and preset vctrl for the target from a short ring run at this corner."""
     window = [round(vdd * share, 4) for share in (0.30, 0.50, 0.70)]
     table = ring.tuning(Path(folder) / "ring", range(16), window)
-    band, vctrl = ring.pick(table, FREF * ndiv / 1e6, vdd)
+    band, coarse = ring.pick(table, FREF * ndiv / 1e6, vdd)
+
+    # second look at the chosen band, close around the coarse preset
+    close = [round(coarse + step, 4) for step in (-0.06, -0.03, 0.0, 0.03, 0.06)]
+    fine = ring.tuning(Path(folder) / "ring", [band], close)
+    _, vctrl = ring.pick(fine, FREF * ndiv / 1e6, vdd)
     return Preset(ndiv, band, vctrl)
 
 

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# ring.py : ring tuning bench over 16 bands and the window
+# -----------------------------------------------------------------------------
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from glostrobe import ring, spice  # noqa: E402
+
+KVCO_TARGETS_MHZ = (800, 700, 600, 500)
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def figures(table, details, vdd):
+    mid = round(0.5 * vdd, 4)
+    values = {
+        "f_low_mhz": ring.f_low_mhz(table),
+        "f_high_mhz": ring.f_high_mhz(table),
+        "overlap_min_pct": ring.overlap_min_pct(table),
+        "band0_mid_mhz": ring.at_mid(table, 0, vdd),
+        "band15_mid_mhz": ring.at_mid(table, 15, vdd),
+        "kvco_mid_mhz_per_v": ring.kvco_mid(table, ring.nearest_band(table, 800, vdd), vdd),
+        "tuning_min_pct": min(min(pair) for pair in ring.tuning_pct(table, vdd).values()),
+    }
+    for target in KVCO_TARGETS_MHZ:
+        band = ring.nearest_band(table, target, vdd)
+        values[f"band_{target}"] = band
+        values[f"kvco_{target}_mhz_per_v"] = ring.kvco_mid(table, band, vdd)
+
+    common, swing, current = details[(ring.nearest_band(table, 800, vdd), mid)]
+    values["common_mode_v"] = common
+    values["swing_v"] = swing
+    values["power_mw"] = 1e3 * vdd * current
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Tune the ring over every band at both ends and the middle of the window.")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "ring"
+    else:
+        folder = spice.ROOT / "build" / "ring" / spice.corner(args.corner).name
+    started = child_seconds()
+    try:
+        entry = spice.prepare(folder, args.corner)
+        window = [round(share * entry.vdd, 4) for share in ring.WINDOW]
+        details = {}
+        table = ring.tuning(folder, ring.BANDS, window, details)
+        values = figures(table, details, entry.vdd)
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        print(f"FAIL {error}", file=sys.stderr)
+        return 1
+
+    for band in ring.BANDS:
+        print(f"# band {band:2d}: " + "  ".join(f"{table[(band, v)]:7.1f}" for v in window) + " MHz")
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+    print(f"cpu_s = {child_seconds() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
