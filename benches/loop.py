@@ -27,22 +27,29 @@ def main(argv=None):
         folder = spice.ROOT / "build" / "loop" / f"{spice.corner(args.corner).name}_n{args.ndiv}"
     try:
         entry = spice.prepare(folder, args.corner)
-        for part in ("ring", "open"):
+        for part in ("ring", *(f"open{step}" for step in range(loop.PRESET_STEPS))):
             spice.prepare(folder / part, args.corner)
-        preset = loop.choose(folder, args.ndiv, entry.vdd)
-        print(f"band = {preset.band}")
-        print(f"vctrl_preset = {preset.vctrl:.4f}")
-        waves, log, seconds = loop.settle(folder, preset, entry.vdd)
+        first, slope = loop.choose(folder, args.ndiv, entry.vdd)
+        preset, fb, points = loop.preset_vctrl(folder, first, entry.vdd, slope)
+        waves, log, seconds = loop.settle(folder, preset, entry.vdd, fb)
         values = loop.figures(waves, entry.vdd, args.ndiv)
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
 
     steps = re.search(r"Transient timepoints = (\d+)", log)
+    if not steps:
+        print("FAIL the loop run's log gives no time-point count", file=sys.stderr)
+        return 1
+    print(f"band = {preset.band}")
+    for step, (vctrl, frequency) in enumerate(points):
+        print(f"open{step}_vctrl = {vctrl:.4f}")
+        print(f"open{step}_mhz = {frequency / 1e6:.3f}")
+    print(f"vctrl_preset = {preset.vctrl:.4f}")
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_s = {seconds:.1f}")
-    print(f"time_steps = {steps[1] if steps else 'unknown'}")
+    print(f"time_steps = {steps[1]}")
     return 0
 
 

@@ -14,6 +14,9 @@ PERIOD = 1 / FREF
 PHASE_STEP = 0.5e-9
 STOP = 1.2e-6
 SETTLE_CYCLES = 20
+OPEN_STOP = 60e-9
+OPEN_MEASURE = 25e-9
+PRESET_STEPS = 2
 
 # Pump setting by divide ratio (isel1, isel0): first cut until the model fills the register table
 PUMP_SETTING = {10: (0, 1), 12: (0, 1), 14: (0, 1), 16: (0, 1)}
@@ -97,7 +100,9 @@ xtop ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias dq
 .ic v(xtop.xpll.vctrl)={preset.vctrl:.4f} v(xtop.xpll.vzero)={preset.vctrl:.4f}
 .ic v(xtop.xpll.p0)={vdd:g} v(xtop.xpll.n0)={0.6 * vdd:.3f}
 
-.tran 5p {stop * 1e9:.2f}n 0 10p
+* 50 steps a cycle at 800 MHz; KLU is about an eighth faster here than the default solver
+.options klu
+.tran 5p {stop * 1e9:.2f}n 0 25p
 .control
 set num_threads=1
 set wr_singlescale
@@ -118,33 +123,51 @@ WAVES = ["v(ref_clk)", "v(fb)", "v(xtop.xpll.vctrl)", *(f"v(ph{k})" for k in ran
 # Runs
 # -----------------------------------------------------------------------------
 def choose(folder, ndiv, vdd):
-    """Band and preset vctrl for the target from a short ring run at this corner."""
+    """Band and a first vctrl for the target from a short ring run at this corner."""
     window = [round(vdd * share, 4) for share in (0.30, 0.50, 0.70)]
     table = ring.tuning(Path(folder) / "ring", range(16), window)
-    band, coarse = ring.pick(table, FREF * ndiv / 1e6, vdd)
-
-    # second look at the chosen band, close around the coarse preset
-    close = [round(coarse + step, 4) for step in (-0.06, -0.03, 0.0, 0.03, 0.06)]
-    fine = ring.tuning(Path(folder) / "ring", [band], close)
-    _, vctrl = ring.pick(fine, FREF * ndiv / 1e6, vdd)
-    return Preset(ndiv, band, vctrl)
+    band, vctrl = ring.pick(table, FREF * ndiv / 1e6, vdd)
+    slope = ring.kvco_mid(table, band, vdd) * 1e6
+    return Preset(ndiv, band, vctrl), slope
 
 
-def feedback_edges(folder, preset, vdd, stop=80e-9):
-    """Open-loop run: where the feedback edges fall with the loop held open."""
-    text = deck(preset, vdd, [], stop, enable=0, waves=["v(fb)"])
+def open_loop(folder, preset, vdd, stop=OPEN_STOP):
+    """The whole deck with the detector held off: output frequency and feedback edges."""
+    text = deck(preset, vdd, [], stop, enable=0, waves=["v(fb)", "v(ph0)"])
     spice.run(text, folder, "open")
     waves = measure.read_wrdata(Path(folder) / "waves.txt")
-    edges = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
-    if len(edges) < 2:
-        raise spice.SimulationError(f"the open-loop run gave {len(edges)} feedback edges")
-    return edges
+    fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
+    out = measure.crossings(waves["time"], waves["v(ph0)"], vdd / 2, "rise")
+    out = out[out > stop - OPEN_MEASURE]
+    if len(fb) < 1 or len(out) < 8:
+        raise spice.SimulationError(f"the open-loop run gave {len(fb)} feedback and {len(out)} output edges")
+    return (len(out) - 1) / (out[-1] - out[0]), fb
 
 
-def settle(folder, preset, vdd):
+def preset_vctrl(folder, preset, vdd, slope):
+    """Secant steps of the open-loop deck onto the target frequency.
+
+    The filter's large capacitor starts at the preset, and each millivolt it is off costs a slow
+    tail of about 30 ps of phase error through the zero, so the preset comes from the loop's own
+    deck and loads rather than from the ring bench.
+    """
+    target = FREF * preset.ndiv
+    points = []
+    for step in range(PRESET_STEPS):
+        frequency, fb = open_loop(Path(folder) / f"open{step}", preset, vdd)
+        points.append((preset.vctrl, frequency))
+        if len(points) == 1:
+            vctrl = preset.vctrl - (frequency - target) / slope
+        else:
+            (v0, f0), (v1, f1) = points[-2:]
+            vctrl = v1 - (f1 - target) * (v1 - v0) / (f1 - f0)
+        preset = Preset(preset.ndiv, preset.band, vctrl)
+    return preset, fb, points
+
+
+def settle(folder, preset, vdd, fb):
     """The closed-loop run from the preset with a reference phase step."""
-    first = feedback_edges(Path(folder) / "open", preset, vdd)[0]
-    edges = [first - PHASE_STEP + k * PERIOD for k in range(int(STOP / PERIOD) + 1)]
+    edges = [fb[0] - PHASE_STEP + k * PERIOD for k in range(int(STOP / PERIOD) + 1)]
     started = _child_seconds()
     log = spice.run(deck(preset, vdd, edges, STOP, enable=1, waves=WAVES), folder, "loop")
     used = _child_seconds() - started

@@ -133,7 +133,7 @@ def run(deck, folder, name="run", timeout_steps=None):
 def measures(log):
     """Values printed as `name = number` in an ngspice log."""
     values = {}
-    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\b", log):
+    for name, number in re.findall(r"(?im)^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\b", log):
         values[name.lower()] = float(number)
     return values
 

@@ -35,6 +35,13 @@ xbuf7  n3 p3 ph7 vdd vss  phase_buffer
 * -----------------------------------------------------------------------------
 xdiv2  ph0 half vdd vss                                       div2
 xdiv58 half m0 m1 rst_n fb vdd vss                            div58
+xdum1  ph1 vdd vss                                            div2_dummy
+xdum2  ph2 vdd vss                                            div2_dummy
+xdum3  ph3 vdd vss                                            div2_dummy
+xdum4  ph4 vdd vss                                            div2_dummy
+xdum5  ph5 vdd vss                                            div2_dummy
+xdum6  ph6 vdd vss                                            div2_dummy
+xdum7  ph7 vdd vss                                            div2_dummy
 
 * -----------------------------------------------------------------------------
 * Wire estimates

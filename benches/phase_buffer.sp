@@ -1,0 +1,237 @@
+phase_buffer bench: duty, delay and power on the ring at 500 and 800 MHz
+* -----------------------------------------------------------------------------
+* phase_buffer.sp : eight buffers on the ring with their real loads
+* -----------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+.include kit.spice
+
+* -----------------------------------------------------------------------------
+* Supplies, bias and band code
+* -----------------------------------------------------------------------------
+.param code0=0 code1=0 code2=0 code3=0
+vring     vdd_ring  0  {vdd}
+vbuf      vdd_buf   0  {vdd}
+vload     vdd_load  0  {vdd}
+vhalf     half      0  {vdd/2}
+ibias     vdd_ring  ibias  20u
+rshunt    ibias     0      1meg
+vcontrol  vctrl     0  {0.5*vdd}
+vb0       b0        0  {code0*vdd}
+vb1       b1        0  {code1*vdd}
+vb2       b2        0  {code2*vdd}
+vb3       b3        0  {code3*vdd}
+
+* -----------------------------------------------------------------------------
+* Ring with vctrl held at mid-rail
+* -----------------------------------------------------------------------------
+xv2i   vctrl vtail ibias vdd_ring 0  v2i
+xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd_ring 0  ring
+cw_vtail  vtail  0  30f
+.ic v(p0)=1.6 v(n0)=1.0
+
+* -----------------------------------------------------------------------------
+* Phase buffers, wired as in the loop
+* -----------------------------------------------------------------------------
+xbuf0  p0 n0 ph0 vdd_buf 0  phase_buffer
+xbuf1  p1 n1 ph1 vdd_buf 0  phase_buffer
+xbuf2  p2 n2 ph2 vdd_buf 0  phase_buffer
+xbuf3  p3 n3 ph3 vdd_buf 0  phase_buffer
+xbuf4  n0 p0 ph4 vdd_buf 0  phase_buffer
+xbuf5  n1 p1 ph5 vdd_buf 0  phase_buffer
+xbuf6  n2 p2 ph6 vdd_buf 0  phase_buffer
+xbuf7  n3 p3 ph7 vdd_buf 0  phase_buffer
+
+* -----------------------------------------------------------------------------
+* Loads: retiming flop, monitor tap, wire, divider or its dummy
+* -----------------------------------------------------------------------------
+vdq  dq  0  0
+xq0  ph0 dq 0 0 vdd_load vdd_load q0  sky130_fd_sc_hd__dfxtp_1
+xq1  ph1 dq 0 0 vdd_load vdd_load q1  sky130_fd_sc_hd__dfxtp_1
+xq2  ph2 dq 0 0 vdd_load vdd_load q2  sky130_fd_sc_hd__dfxtp_1
+xq3  ph3 dq 0 0 vdd_load vdd_load q3  sky130_fd_sc_hd__dfxtp_1
+xq4  ph4 dq 0 0 vdd_load vdd_load q4  sky130_fd_sc_hd__dfxtp_1
+xq5  ph5 dq 0 0 vdd_load vdd_load q5  sky130_fd_sc_hd__dfxtp_1
+xq6  ph6 dq 0 0 vdd_load vdd_load q6  sky130_fd_sc_hd__dfxtp_1
+xq7  ph7 dq 0 0 vdd_load vdd_load q7  sky130_fd_sc_hd__dfxtp_1
+
+* 10 kOhm monitor taps; the mux is not built yet, so each ends in its wire estimate
+xrm0  ph0 mon0 0  sky130_fd_pr__res_high_po_0p35 l=9.1
+xrm1  ph1 mon1 0  sky130_fd_pr__res_high_po_0p35 l=9.1
+xrm2  ph2 mon2 0  sky130_fd_pr__res_high_po_0p35 l=9.1
+xrm3  ph3 mon3 0  sky130_fd_pr__res_high_po_0p35 l=9.1
+xrm4  ph4 mon4 0  sky130_fd_pr__res_high_po_0p35 l=9.1
+xrm5  ph5 mon5 0  sky130_fd_pr__res_high_po_0p35 l=9.1
+xrm6  ph6 mon6 0  sky130_fd_pr__res_high_po_0p35 l=9.1
+xrm7  ph7 mon7 0  sky130_fd_pr__res_high_po_0p35 l=9.1
+cw_mon0  mon0  0  10f
+cw_mon1  mon1  0  10f
+cw_mon2  mon2  0  10f
+cw_mon3  mon3  0  10f
+cw_mon4  mon4  0  10f
+cw_mon5  mon5  0  10f
+cw_mon6  mon6  0  10f
+cw_mon7  mon7  0  10f
+
+cw_ph0  ph0  0  15f
+cw_ph1  ph1  0  15f
+cw_ph2  ph2  0  15f
+cw_ph3  ph3  0  15f
+cw_ph4  ph4  0  15f
+cw_ph5  ph5  0  15f
+cw_ph6  ph6  0  15f
+cw_ph7  ph7  0  15f
+
+* divider on ph0 at N = 16 with the PFD's feedback input as its load
+xdiv2   ph0 half2 vdd_load 0  div2
+xdiv58  half2 vdd_load vdd_load vdd_load fb vdd_load 0  div58
+cw_half2  half2  0  5f
+cw_fb     fb     0  10f
+xpfdfb  fb vdd_load vdd_load 0 0 vdd_load vdd_load qfb  sky130_fd_sc_hd__dfrtp_1
+xdlyfb  fb 0 0 vdd_load vdd_load fbd  sky130_fd_sc_hd__clkdlybuf4s50_1
+
+xdum1  ph1 vdd_load 0  div2_dummy
+xdum2  ph2 vdd_load 0  div2_dummy
+xdum3  ph3 vdd_load 0  div2_dummy
+xdum4  ph4 vdd_load 0  div2_dummy
+xdum5  ph5 vdd_load 0  div2_dummy
+xdum6  ph6 vdd_load 0  div2_dummy
+xdum7  ph7 vdd_load 0  div2_dummy
+
+* -----------------------------------------------------------------------------
+* Band search, then one run at each target
+* -----------------------------------------------------------------------------
+* The band is found MSB first at mid-rail as the logic does it, with short runs; step 0
+* measures band 0, step 9 the next code up, and the nearer of the last two is kept. Delays run from the buffer's input crossing
+* to its output at VDD/2; skew is ph0 (divider) less the mean of ph1-ph7 (dummies).
+.control
+set num_threads=1
+foreach target 800 500
+  set code = 0
+  set fcode = 0
+  foreach step 0 8 4 2 1 9
+    let trial = $code + $step
+    if $step = 0
+      let trial = 0
+    end
+    if $step = 9
+      let trial = $code + 1
+    end
+    if trial > 15
+      let trial = 15
+    end
+    let c3 = floor(trial/8)
+    let c2 = floor(trial/4) - 2*floor(trial/8)
+    let c1 = floor(trial/2) - 2*floor(trial/4)
+    let c0 = trial - 2*floor(trial/2)
+    alterparam code0 = $&c0
+    alterparam code1 = $&c1
+    alterparam code2 = $&c2
+    alterparam code3 = $&c3
+    reset
+    tran 20p 10n
+    let vd = v(p0) - v(n0)
+    meas tran ta when vd=0 rise=1 td=5n
+    meas tran tb when vd=0 rise=2 td=5n
+    let f = 1e-6/(tb - ta)
+    if $step = 0
+      set fcode = $&f
+    end
+    if $step = 9
+      if abs(f - $target) < abs($fcode - $target)
+        set code = $&trial
+      end
+    end
+    if $step > 0
+      if $step < 9
+        if f > $target
+          set code = $&trial
+          set fcode = $&f
+        end
+      end
+    end
+  end
+  let code = $code
+  let c3 = floor(code/8)
+  let c2 = floor(code/4) - 2*floor(code/8)
+  let c1 = floor(code/2) - 2*floor(code/4)
+  let c0 = code - 2*floor(code/2)
+  alterparam code0 = $&c0
+  alterparam code1 = $&c1
+  alterparam code2 = $&c2
+  alterparam code3 = $&c3
+  reset
+  tran 5p 24n
+  let d0 = v(p0) - v(n0)
+  let d1 = v(p1) - v(n1)
+  let d2 = v(p2) - v(n2)
+  let d3 = v(p3) - v(n3)
+  let d4 = v(n0) - v(p0)
+  let d5 = v(n1) - v(p1)
+  let d6 = v(n2) - v(p2)
+  let d7 = v(n3) - v(p3)
+  meas tran ta when d0=0 rise=1 td=14n
+  meas tran tb when d0=0 rise=4 td=14n
+  let f = 3e-6/(tb - ta)
+  let duty_min = 100
+  let duty_max = 0
+  let rise_sum = 0
+  let fall_sum = 0
+  foreach k 0 1 2 3 4 5 6 7
+    meas tran ti when d{$k}=0 rise=1 td=16n
+    meas tran tj when d{$k}=0 fall=1 td=$&ti
+    meas tran o0 when v(ph{$k})=v(half) rise=1 td=$&ti
+    meas tran o1 when v(ph{$k})=v(half) fall=1 td=$&o0
+    meas tran o2 when v(ph{$k})=v(half) rise=1 td=$&o1
+    let period = o2 - o0
+    let duty = 100*(o1 - o0)/period
+    let rise = o0 - ti
+    let fall = o1 - tj
+    if fall < 0
+      let fall = fall + period
+    end
+    if fall > period
+      let fall = fall - period
+    end
+    if duty < duty_min
+      let duty_min = duty
+    end
+    if duty > duty_max
+      let duty_max = duty
+    end
+    if $k = 0
+      let rise0 = rise
+      let fall0 = fall
+    else
+      let rise_sum = rise_sum + rise
+      let fall_sum = fall_sum + fall
+    end
+  end
+  let skew_rise = 1e12*(rise0 - rise_sum/7)
+  let skew_fall = 1e12*(fall0 - fall_sum/7)
+  let delay_rise = 1e12*rise0
+  let delay_fall = 1e12*fall0
+  meas tran ibuf avg i(vbuf) from=16n to=24n
+  meas tran vsup avg v(vdd_buf) from=16n to=24n
+  let power = -1e3*ibuf*vsup
+  let band_{$target} = $code
+  print band_{$target}
+  let f_mhz_{$target} = f
+  print f_mhz_{$target}
+  let duty_min_pct_{$target} = duty_min
+  print duty_min_pct_{$target}
+  let duty_max_pct_{$target} = duty_max
+  print duty_max_pct_{$target}
+  let delay_rise_ps_{$target} = delay_rise
+  print delay_rise_ps_{$target}
+  let delay_fall_ps_{$target} = delay_fall
+  print delay_fall_ps_{$target}
+  let load_skew_rise_ps_{$target} = skew_rise
+  print load_skew_rise_ps_{$target}
+  let load_skew_fall_ps_{$target} = skew_fall
+  print load_skew_fall_ps_{$target}
+  let power_mw_{$target} = power
+  print power_mw_{$target}
+end
+.endc
+.end
