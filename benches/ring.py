@@ -13,6 +13,10 @@ from glostrobe import ring, spice  # noqa: E402
 
 KVCO_TARGETS_MHZ = (800, 700, 600, 500)
 
+# signoff runs ngspice in HSPICE compatibility mode, which slows this ring by 2 % at tt and 5 % at
+# ss. A local run takes the same mode, so that its figures and plots match the sign-off run.
+LOCAL_SPICEINIT = "set ngbehavior=hsa\n"
+
 
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -42,6 +46,15 @@ def figures(table, details, vdd):
     return values
 
 
+def bias_filter(folder):
+    """Corner and gain of vctrl to tail current from the v2i bench deck, run in the same folder."""
+    log = spice.run((spice.ROOT / "benches" / "v2i.sp").read_text(), folder, "v2i")
+    found = spice.measures(log)
+    if "corner_mhz" not in found or "gain_ua_per_v" not in found:
+        raise spice.SimulationError(f"{folder}/v2i.log holds no corner_mhz or gain_ua_per_v")
+    return {"bias_corner_mhz": found["corner_mhz"], "v2i_gain_ua_per_v": found["gain_ua_per_v"]}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tune the ring over every band at both ends and the middle of the window.")
     parser.add_argument("--corner", default="tt")
@@ -54,10 +67,13 @@ def main(argv=None):
     started = child_seconds()
     try:
         entry = spice.prepare(folder, args.corner)
+        if not os.environ.get("SIGNOFF_DIR"):
+            (folder / ".spiceinit").write_text(LOCAL_SPICEINIT)
         window = [round(share * entry.vdd, 4) for share in ring.WINDOW]
         details = {}
         table = ring.tuning(folder, ring.BANDS, window, details)
         values = figures(table, details, entry.vdd)
+        values.update(bias_filter(folder))
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1

@@ -14,15 +14,36 @@ BANDS = range(16)
 COVER_MHZ = (500.0, 800.0)
 NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
 
-SETTLE_PERIODS = 1.2
+# Run lengths and checks. The start of a run disturbs vtail, so a run is measured only after
+# SETTLE_S, two bias-filter time constants at ss. Against runs of 200 steps a period that settle
+# for 25 ns, these read within 0.2 % at every corner.
+SETTLE_S = 8e-9
 MIN_PERIODS = 3
+STEPS_PER_PERIOD = 40
+MIN_STEPS_PER_PERIOD = 32
 MAX_PERIOD_SPREAD = 0.03
 MIN_SWING_SHARE = 0.1
+LENGTH_MARGIN = 1.1
 RERUN_STRETCH = 2.5
+WORKERS = 2
+
+# Period bounds in s over every corner: band 0 at the window's top, band 15 at its bottom
+PROBE_BOUNDS = {0: (0.5e-9, 1.25e-9), 15: (2.2e-9, 6.0e-9)}
+
+# Period ratio of one band between the window's ends, for sizing runs only
+END_RATIO = 1.32
+
+# Kick that starts the stages 45 degrees apart: charge on each node pair and pulse width
+KICK_CHARGE = 50e-15
+KICK_WIDTH = 80e-12
 
 
 class ShortRun(ValueError):
     """The run ended before enough whole periods."""
+
+
+class CoarseRun(ValueError):
+    """The run took too few time steps a period; the second argument is the period."""
 
 
 # -----------------------------------------------------------------------------
@@ -40,14 +61,19 @@ def _series(time, *values):
     return time, *values
 
 
-def frequency_mhz(time, positive, negative, start=0.0):
-    """Mean frequency of a differential pair after `start`, from rising zero crossings."""
+def settled_edges(time, positive, negative, start=SETTLE_S):
+    """Rising zero crossings of a differential pair after `start`."""
     time, positive, negative = _series(time, positive, negative)
     edges = measure.crossings(time, positive - negative, 0.0, "rise")
     edges = edges[edges >= start]
     if edges.size < MIN_PERIODS + 1:
         raise ShortRun(f"{max(edges.size - 1, 0)} whole periods after {start:.3g} s, {MIN_PERIODS} needed")
+    return edges
 
+
+def frequency_mhz(time, positive, negative, start=SETTLE_S):
+    """Mean frequency of a differential pair over its whole periods after `start`."""
+    edges = settled_edges(time, positive, negative, start)
     periods = numpy.diff(edges)
     spread = (periods.max() - periods.min()) / periods.mean()
     if spread > MAX_PERIOD_SPREAD:
@@ -55,45 +81,88 @@ def frequency_mhz(time, positive, negative, start=0.0):
     return float((edges.size - 1) / (edges[-1] - edges[0]) / 1e6)
 
 
-def levels(time, value, start=0.0):
-    """(common mode, peak-to-peak swing) of one output after `start`."""
+def steps_per_period(time, first, last, periods):
+    """Time points a period between two edges `periods` apart."""
+    time = numpy.asarray(time, dtype=float)
+    return float(numpy.count_nonzero((time >= first) & (time < last)) / periods)
+
+
+def levels(time, value, start=0.0, stop=math.inf):
+    """(common mode, peak-to-peak swing) of one output between `start` and `stop`."""
     time, value = _series(time, value)
-    settled = value[time >= start]
+    settled = value[(time >= start) & (time <= stop)]
     if settled.size < 2:
-        raise ValueError(f"the waveform ends before {start:.3g} s")
+        raise ValueError(f"the waveform holds no span from {start:.3g} to {stop:.3g} s")
     return float((settled.max() + settled.min()) / 2), float(settled.max() - settled.min())
+
+
+# -----------------------------------------------------------------------------
+# Run lengths
+# -----------------------------------------------------------------------------
+def probe_bounds(band):
+    """(fastest, slowest) period in s that a band can have at the end of the window it is probed at."""
+    share = band / 15
+    low, high = PROBE_BOUNDS[0], PROBE_BOUNDS[15]
+    return tuple(a + share * (b - a) for a, b in zip(low, high))
+
+
+def run_size(fastest, slowest):
+    """(step, stop) in s for a point whose period lies between `fastest` and `slowest`."""
+    if not 0 < fastest <= slowest:
+        raise ValueError(f"period bounds {fastest} and {slowest} must be positive and in order")
+    return fastest / STEPS_PER_PERIOD, SETTLE_S + (1 + MIN_PERIODS) * slowest * LENGTH_MARGIN
+
+
+def estimate_period(fast, slow, band, share):
+    """Period of a point from two measured ones, for sizing its run.
+
+    `fast` is (band, period) of the lowest band at the window's top and `slow` that of the highest
+    band at its bottom; `share` places the point in the window, 0 at the bottom and 1 at the top.
+    The period is taken linear in band code and in vctrl, with END_RATIO between the window's ends
+    unless both probes are of one band.
+    """
+    (low, fast_period), (high, slow_period) = fast, slow
+    if not (0 < fast_period and 0 < slow_period and low <= band <= high and 0 <= share <= 1):
+        raise ValueError(f"band {band} at {share} of the window lies outside the probes {fast} and {slow}")
+    if high == low:
+        top, bottom = fast_period, slow_period
+    else:
+        x = (band - low) / (high - low)
+        top = (1 - x) * fast_period + x * slow_period / END_RATIO
+        bottom = (1 - x) * fast_period * END_RATIO + x * slow_period
+    return bottom + share * (top - bottom)
 
 
 # -----------------------------------------------------------------------------
 # Bench deck
 # -----------------------------------------------------------------------------
-def run_times(band, stretch=1.0):
-    """(settle, stop, step) in seconds for one band.
-
-    Settling and then four periods at the slowest signoff corner (ss, 0.3 VDD) times `stretch`,
-    50 steps a period at the fastest (ff, 0.7 VDD).
-    """
-    slowest = 1.3e-9 * stretch * (1 + 0.2 * band)
-    fastest = 0.58e-9 * (1 + 0.14 * band)
-    settle = SETTLE_PERIODS * slowest
-    return settle, settle + (MIN_PERIODS + 1) * slowest, fastest / 50
-
-
 def wave_name(band, index):
     return f"tune_b{band}_v{index}.txt"
 
 
-def deck(bands, vctrls, vdd, buffers, stretch=1.0):
-    """Bench deck: v2i, ring and phase buffers (or their estimated input load), one run per point."""
-    points = []
-    for band in bands:
-        _, stop, step = run_times(band, stretch)
-        points += [f"alter vb{bit} dc={vdd * ((band >> bit) & 1):g}" for bit in range(4)]
-        for index, vctrl in enumerate(vctrls):
-            points += [f"alter vcontrol dc={vctrl:.5f}",
-                       f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                       f"wrdata {wave_name(band, index)} v(p0) v(n0) i(vosc)",
-                       "destroy all"]
+def kick_sources():
+    """Current pulses into the node pairs in the running pattern, 45 degrees apart."""
+    amplitude = KICK_CHARGE / KICK_WIDTH
+    lines = []
+    for k in range(4):
+        weight = round(math.cos(k * math.pi / 4), 6)
+        if weight:
+            lines.append(f"ikick{k}  n{k} p{k}  pulse(0 {amplitude * weight:.4g} 0 20p 20p {KICK_WIDTH - 20e-12:.3g} 1)")
+    return "\n".join(lines)
+
+
+def deck(points, vdd, buffers):
+    """Bench deck: v2i, ring and phase buffers (or their estimated input load), one run per point.
+
+    `points` is a list of (band, index, vctrl, step, stop).
+    """
+    lines = []
+    for band, index, vctrl, step, stop in points:
+        lines += [f"alter vb{bit} dc={vdd * ((band >> bit) & 1):g}" for bit in range(4)]
+        lines += [f"alter vcontrol dc={vctrl:.5f}",
+                  f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                  f"wrdata {wave_name(band, index)} v(p0) v(n0) i(vosc)",
+                  "destroy all"]
 
     if buffers:
         # The phase buffer drives a clock pin, a 10 kOhm monitor tap and a divider input or dummy;
@@ -131,14 +200,18 @@ xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd_osc 0  ring
 cw_vtail  vtail  0  30f
 {load}
 
-* differential kick to start the ring
-.ic v(p0)={{vdd}} v(n0)={{0.6 * vdd}}
+* Start from the balanced operating point with a kick in the running pattern. Preset node
+* voltages would leave the bottom plates of the open bank units off their level for microseconds.
+* The step in the tail nodes' mean as the ring starts still disturbs vtail, which settles through
+* the bias filter, so the first {SETTLE_S * 1e9:g} ns of every run are not measured.
+{kick_sources()}
 
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{chr(10).join(points)}
+{chr(10).join(lines)}
 .endc
 .end
 """
@@ -152,9 +225,11 @@ def has_buffers(folder):
 
 
 def tuning(folder, bands=BANDS, vctrls=None, details=None):
-    """{(band, vctrl): f_mhz} from two parallel runs in a prepared folder.
+    """{(band, vctrl): f_mhz} from parallel runs in a prepared folder.
 
-    vctrls default to the window at the folder's supply. When `details` is a dict it also gets
+    vctrls default to the window at the folder's supply. The lowest band at the window's top and
+    the highest at its bottom run first, long enough for any corner; every other point then runs
+    for a few of its own periods, estimated from those two. When `details` is a dict it also gets
     {(band, vctrl): (common mode, swing, supply current)} of p0 and the oscillator supply.
     """
     folder = Path(folder)
@@ -171,25 +246,63 @@ def tuning(folder, bands=BANDS, vctrls=None, details=None):
     if len(vctrls) < 2 or any(not math.isfinite(v) for v in vctrls) or sorted(set(vctrls)) != vctrls:
         raise ValueError(f"control voltages must be finite and strictly rising: {vctrls}")
 
-    stretch = dict.fromkeys(bands, 1.0)
-    _run(folder, bands, vctrls, vdd, 1.0)
-    short = []
-    read_table(folder, bands, vctrls, vdd, stretch=stretch, short=short)
+    # probes
+    top, bottom = len(vctrls) - 1, 0
+    fast, slow = (bands[0], top), (bands[-1], bottom)
+    periods = _measure(folder, {point: run_size(*probe_bounds(point[0])) for point in (fast, slow)}, vctrls, vdd)
 
-    # Corners slower than the signoff ones (ss and cold) need longer runs.
-    if short:
-        stretch.update(dict.fromkeys(short, RERUN_STRETCH))
-        _run(folder, short, vctrls, vdd, RERUN_STRETCH)
-    return read_table(folder, bands, vctrls, vdd, details, stretch)
-
-
-def _run(folder, bands, vctrls, vdd, stretch):
-    buffers = has_buffers(folder)
+    # every other point sized from the probes
+    rest = {}
     for band in bands:
-        for index in range(len(vctrls)):
-            (folder / wave_name(band, index)).unlink(missing_ok=True)
-    groups = [group for group in (bands[0::2], bands[1::2]) if group]
-    decks = [deck(group, vctrls, vdd, buffers, stretch) for group in groups]
+        for index, vctrl in enumerate(vctrls):
+            if (band, index) not in periods:
+                share = (vctrl - vctrls[0]) / (vctrls[-1] - vctrls[0])
+                period = estimate_period((fast[0], periods[fast]), (slow[0], periods[slow]), band, share)
+                rest[(band, index)] = run_size(period, period)
+    if rest:
+        _measure(folder, rest, vctrls, vdd)
+    return read_table(folder, bands, vctrls, vdd, details)
+
+
+def _measure(folder, sizes, vctrls, vdd):
+    """{(band, index): period in s} of the points sized in `sizes` ({(band, index): (step, stop)}).
+
+    A point that comes out short or coarse is run once more, longer or finer.
+    """
+    periods = {}
+    for attempt in range(2):
+        _run(folder, sizes, vctrls, vdd)
+        again = {}
+        for (band, index), (step, stop) in sizes.items():
+            try:
+                periods[(band, index)] = 1e-6 / read_point(folder, band, index, vctrls[index], vdd)[0]
+            except (ShortRun, CoarseRun) as error:
+                if attempt:
+                    raise spice.SimulationError(f"band {band} at {vctrls[index]:.3f} V: {error.args[0]}") from None
+                if isinstance(error, ShortRun):
+                    again[(band, index)] = (step, SETTLE_S + (stop - SETTLE_S) * RERUN_STRETCH)
+                else:
+                    period = error.args[1]
+                    again[(band, index)] = (period / STEPS_PER_PERIOD, max(stop, run_size(period, period)[1]))
+        if not again:
+            break
+        sizes = again
+    return periods
+
+
+def _run(folder, sizes, vctrls, vdd):
+    buffers = has_buffers(folder)
+    for band, index in sizes:
+        (folder / wave_name(band, index)).unlink(missing_ok=True)
+
+    # points shared between the workers by step count
+    groups = [[] for _ in range(WORKERS)]
+    load = [0.0] * WORKERS
+    for (band, index), (step, stop) in sorted(sizes.items(), key=lambda item: -item[1][1] / item[1][0]):
+        worker = load.index(min(load))
+        groups[worker].append((band, index, vctrls[index], step, stop))
+        load[worker] += stop / step
+    decks = [deck(sorted(group), vdd, buffers) for group in groups if group]
 
     # A folder prepared without this deck lacks the kit inverter that loads each buffer.
     known = "".join((folder / name).read_text() for name in ("cells.spice", "kit.spice"))
@@ -197,41 +310,53 @@ def _run(folder, bands, vctrls, vdd, stretch):
         with (folder / "kit.spice").open("a") as stream:
             stream.write(missing)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(spice.run, text, folder, f"tune{k}") for k, text in enumerate(decks)]
         for job in jobs:
             job.result()
 
 
-def read_table(folder, bands, vctrls, vdd, details=None, stretch=None, short=None):
-    """The tuning table from the waveforms that a tuning run left in `folder`.
+def read_point(folder, band, index, vctrl, vdd):
+    """(f_mhz, common mode, swing, supply current) of p0 and the oscillator supply from one run.
 
-    `stretch` gives each band's run length factor. When `short` is a list, bands whose runs
-    ended too early are added to it instead of failing.
+    A run with too few settled periods raises ShortRun, one with too few time steps a period
+    CoarseRun.
     """
+    try:
+        waves = measure.read_wrdata(Path(folder) / wave_name(band, index))
+        time, positive, negative = waves["time"], waves["v(p0)"], waves["v(n0)"]
+        edges = settled_edges(time, positive, negative)
+        f_mhz = frequency_mhz(time, positive, negative)
+        first, last = edges[0], edges[-1]
+        swing = levels(time, positive - negative, first, last)[1]
+        common, single = levels(time, positive, first, last)
+        span = (time >= first) & (time <= last)
+        charge = numpy.trapezoid(waves["i(vosc)"][span], time[span])
+    except ShortRun:
+        raise
+    except (ValueError, KeyError) as error:
+        raise spice.SimulationError(f"band {band} at {vctrl:.3f} V: {error}") from None
+
+    density = steps_per_period(time, first, last, edges.size - 1)
+    if density < MIN_STEPS_PER_PERIOD:
+        raise CoarseRun(f"{density:.0f} time steps a period, {MIN_STEPS_PER_PERIOD} needed", 1e-6 / f_mhz)
+    if swing < MIN_SWING_SHARE * vdd:
+        raise spice.SimulationError(f"band {band} at {vctrl:.3f} V: differential swing {swing:.3f} V")
+    return f_mhz, common, single, -charge / (last - first)
+
+
+def read_table(folder, bands, vctrls, vdd, details=None):
+    """The tuning table from the waveforms that a tuning run left in `folder`."""
     table = {}
     for band in bands:
-        start = run_times(band, (stretch or {}).get(band, 1.0))[0]
         for index, vctrl in enumerate(vctrls):
             try:
-                waves = measure.read_wrdata(Path(folder) / wave_name(band, index))
-                time = waves["time"]
-                table[(band, vctrl)] = frequency_mhz(time, waves["v(p0)"], waves["v(n0)"], start)
-                swing = levels(time, waves["v(p0)"] - waves["v(n0)"], start)[1]
-            except ShortRun as error:
-                if short is None:
-                    raise spice.SimulationError(f"band {band} at {vctrl:.3f} V: {error}") from None
-                short.append(band)
-                break
-            except (ValueError, KeyError) as error:
-                raise spice.SimulationError(f"band {band} at {vctrl:.3f} V: {error}") from None
-            if swing < MIN_SWING_SHARE * vdd:
-                raise spice.SimulationError(f"band {band} at {vctrl:.3f} V: differential swing {swing:.3f} V")
+                f_mhz, common, single, current = read_point(folder, band, index, vctrl, vdd)
+            except (ShortRun, CoarseRun) as error:
+                raise spice.SimulationError(f"band {band} at {vctrl:.3f} V: {error.args[0]}") from None
+            table[(band, vctrl)] = f_mhz
             if details is not None:
-                common, single = levels(time, waves["v(p0)"], start)
-                settled = time >= start
-                charge = numpy.trapezoid(waves["i(vosc)"][settled], time[settled])
-                details[(band, vctrl)] = (common, single, -charge / (time[-1] - time[settled][0]))
+                details[(band, vctrl)] = (common, single, current)
     return table
 
 

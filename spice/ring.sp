@@ -6,13 +6,13 @@
 * Band bank on one node
 * -----------------------------------------------------------------------------
 .subckt ring_bank node b0 b1 b2 b3 vss
-* binary 9.9, 19.8, 39.6 and 79.2 fF
-xc0   node k0 sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xc1   node k1 sky130_fd_pr__cap_mim_m3_1 w=3.00 l=3.00
-xc2   node k2 sky130_fd_pr__cap_mim_m3_1 w=4.30 l=4.30
-xc3   node k3 sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
+* binary 15.8, 31.4, 63.2 and 126 fF, so band 15 at mid-rail stays under 485 MHz at ff
+xc0   node k0 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+xc1   node k1 sky130_fd_pr__cap_mim_m3_1 w=3.81 l=3.81
+xc2   node k2 sky130_fd_pr__cap_mim_m3_1 w=5.47 l=5.47
+xc3   node k3 sky130_fd_pr__cap_mim_m3_1 w=7.80 l=7.80
 
-* width scaled with weight for Ron*C near 7 ps
+* width scaled with weight for Ron*C near 13 ps, small for little off-state load on band 0
 xm0   k0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm1   k1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xm2   k2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
@@ -23,18 +23,19 @@ xm3   k3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=2 ad=0.58  as=1.16  
 * Delay cell
 * -----------------------------------------------------------------------------
 .subckt ring_cell inp inn outp outn vtail vdd vss
-* low-threshold pair at 2xLmin keeps the tail out of triode at ss
+* low-threshold pair at 2xLmin for flicker, sized for the least load on the stage before
 xin1  outn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 xin2  outp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 
-* diodes set the low level; the cross pair at 3/8 of them adds gain without latching
-xdd1  outn outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xdd2  outp outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xld1  outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xld2  outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* wide diodes hold the low level up for tail headroom at ss and the swing near 0.5 V
+xdd1  outn outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+xdd2  outp outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+* cross pair at 0.23 of the diodes adds gain without latching
+xld1  outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
+xld2  outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
-* twice the v2i reference; wide for a low Vdsat at 0.7 VDD
-xtl   tail vtail vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=8 ad=8.12 as=10.2 pd=55.9 ps=69.9
+* twice the v2i reference, and its gates are the bias filter's capacitor
+xtl   tail vtail vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=12 ad=12.2 as=14.2 pd=87.5 ps=102
 .ends ring_cell
 
 * -----------------------------------------------------------------------------

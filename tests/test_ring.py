@@ -2,6 +2,7 @@
 # test_ring.py : known-answer and bad-input tests of the ring figures
 # -----------------------------------------------------------------------------
 import math
+from pathlib import Path
 
 import numpy
 import pytest
@@ -239,17 +240,74 @@ def test_header_without_supply_fails(tmp_path):
 
 
 def test_deck_sets_band_bits_and_loads():
-    text = ring.deck([5], WINDOW, VDD, buffers=False)
+    points = [(5, index, vctrl, 1e-11, 2e-8) for index, vctrl in enumerate(WINDOW)]
+    text = ring.deck(points, VDD, buffers=False)
     assert "alter vb0 dc=1.8" in text and "alter vb1 dc=0" in text and "alter vb2 dc=1.8" in text
     assert "alter vb3 dc=0" in text
-    assert text.count("tran ") == len(WINDOW)
+    assert text.count("tran 1e-11 2e-08 0 1e-11") == len(WINDOW)
     assert "phase_buffer" not in text and text.count("cbuf_") == 8
-    text = ring.deck([5], WINDOW, VDD, buffers=True)
+    text = ring.deck(points, VDD, buffers=True)
     assert text.count("phase_buffer") == 8 and "xbuf4  n0 p0 ph4" in text
+    assert ".ic " not in text
 
 
-def write_wave(path, f_hz, stop, current=-1e-3):
-    time, positive, negative = differential(f_hz, stop=stop, points=6000)
+def test_kick_follows_the_running_pattern():
+    lines = ring.kick_sources().splitlines()
+    amplitude = ring.KICK_CHARGE / ring.KICK_WIDTH
+    assert [line.split()[:3] for line in lines] == [["ikick0", "n0", "p0"], ["ikick1", "n1", "p1"],
+                                                   ["ikick3", "n3", "p3"]]
+    peaks = [float(line.split("pulse(0 ")[1].split()[0]) for line in lines]
+    assert peaks == pytest.approx([amplitude, amplitude / math.sqrt(2), -amplitude / math.sqrt(2)], rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Run lengths
+# -----------------------------------------------------------------------------
+def test_run_size_covers_settling_and_periods():
+    step, stop = ring.run_size(1e-9, 2e-9)
+    assert step == pytest.approx(1e-9 / ring.STEPS_PER_PERIOD)
+    assert stop == pytest.approx(ring.SETTLE_S + (1 + ring.MIN_PERIODS) * 2e-9 * ring.LENGTH_MARGIN)
+    with pytest.raises(ValueError):
+        ring.run_size(2e-9, 1e-9)
+    with pytest.raises(ValueError):
+        ring.run_size(0, 1e-9)
+
+
+def test_probe_bounds_run_from_band_0_to_band_15():
+    assert ring.probe_bounds(0) == pytest.approx(ring.PROBE_BOUNDS[0])
+    assert ring.probe_bounds(15) == pytest.approx(ring.PROBE_BOUNDS[15])
+    middle = ring.probe_bounds(7.5)
+    assert middle[0] == pytest.approx((ring.PROBE_BOUNDS[0][0] + ring.PROBE_BOUNDS[15][0]) / 2)
+
+
+def test_estimate_period_at_the_probes_and_between():
+    fast, slow = (0, 1e-9), (15, 4e-9)
+    assert ring.estimate_period(fast, slow, 0, 1.0) == pytest.approx(1e-9)
+    assert ring.estimate_period(fast, slow, 15, 0.0) == pytest.approx(4e-9)
+    assert ring.estimate_period(fast, slow, 0, 0.0) == pytest.approx(1e-9 * ring.END_RATIO)
+    assert ring.estimate_period(fast, slow, 15, 1.0) == pytest.approx(4e-9 / ring.END_RATIO)
+    top = (1e-9 + 4e-9 / ring.END_RATIO) / 2
+    bottom = (1e-9 * ring.END_RATIO + 4e-9) / 2
+    assert ring.estimate_period(fast, slow, 7.5, 0.5) == pytest.approx((top + bottom) / 2)
+    # one band probed at both ends
+    assert ring.estimate_period((3, 1e-9), (3, 1.4e-9), 3, 0.25) == pytest.approx(1.3e-9)
+
+
+def test_estimate_period_outside_the_probes_fails():
+    with pytest.raises(ValueError, match="outside"):
+        ring.estimate_period((2, 1e-9), (9, 3e-9), 12, 0.5)
+    with pytest.raises(ValueError, match="outside"):
+        ring.estimate_period((2, 1e-9), (9, 3e-9), 4, 1.5)
+    with pytest.raises(ValueError, match="outside"):
+        ring.estimate_period((2, -1e-9), (9, 3e-9), 4, 0.5)
+
+
+# -----------------------------------------------------------------------------
+# Waveforms of a run
+# -----------------------------------------------------------------------------
+def write_wave(path, f_hz, stop, current=-1e-3, points=None, amplitude=0.4):
+    points = points or int(60 * stop * f_hz)
+    time, positive, negative = differential(f_hz, stop=stop, points=points, amplitude=amplitude)
     rows = numpy.column_stack([time, positive, negative, numpy.full_like(time, current)])
     with open(path, "w") as stream:
         stream.write("time v(p0) v(n0) i(vosc)\n")
@@ -257,9 +315,8 @@ def write_wave(path, f_hz, stop, current=-1e-3):
 
 
 def test_read_table_from_waveforms(tmp_path):
-    stop = ring.run_times(2)[1]
     for index, f_hz in enumerate((600e6, 700e6, 800e6)):
-        write_wave(tmp_path / ring.wave_name(2, index), f_hz, stop)
+        write_wave(tmp_path / ring.wave_name(2, index), f_hz, ring.run_size(1 / f_hz, 1 / f_hz)[1])
     details = {}
     table = ring.read_table(tmp_path, [2], WINDOW, VDD, details)
     assert [table[(2, v)] for v in WINDOW] == pytest.approx([600, 700, 800], rel=1e-3)
@@ -268,8 +325,7 @@ def test_read_table_from_waveforms(tmp_path):
 
 
 def test_read_table_missing_or_garbled_wave_fails(tmp_path):
-    stop = ring.run_times(0)[1]
-    write_wave(tmp_path / ring.wave_name(0, 0), 900e6, stop)
+    write_wave(tmp_path / ring.wave_name(0, 0), 900e6, 20e-9)
     with pytest.raises(spice.SimulationError, match="cannot read"):
         ring.read_table(tmp_path, [0], WINDOW[:2], VDD)
     (tmp_path / ring.wave_name(0, 1)).write_text("time v(p0) v(n0) i(vosc)\n0 1 oops 0\n")
@@ -278,24 +334,99 @@ def test_read_table_missing_or_garbled_wave_fails(tmp_path):
 
 
 def test_read_table_small_swing_fails(tmp_path):
-    stop = ring.run_times(0)[1]
-    time, positive, negative = differential(900e6, stop=stop, amplitude=0.02)
-    rows = numpy.column_stack([time, positive, negative, numpy.zeros_like(time)])
-    with open(tmp_path / ring.wave_name(0, 0), "w") as stream:
-        stream.write("time v(p0) v(n0) i(vosc)\n")
-        numpy.savetxt(stream, rows)
+    write_wave(tmp_path / ring.wave_name(0, 0), 900e6, 20e-9, amplitude=0.02)
     with pytest.raises(spice.SimulationError, match="swing"):
         ring.read_table(tmp_path, [0], WINDOW[:1], VDD)
 
 
-def test_read_table_reports_short_runs(tmp_path):
-    stop = ring.run_times(4)[1]
-    write_wave(tmp_path / ring.wave_name(4, 0), 200e6, stop)
+def test_short_and_coarse_runs_are_told_apart(tmp_path):
+    write_wave(tmp_path / ring.wave_name(4, 0), 200e6, 20e-9)
+    with pytest.raises(ring.ShortRun):
+        ring.read_point(tmp_path, 4, 0, WINDOW[0], VDD)
     with pytest.raises(spice.SimulationError, match="whole periods"):
         ring.read_table(tmp_path, [4], WINDOW[:1], VDD)
-    short = []
-    assert ring.read_table(tmp_path, [4], WINDOW[:1], VDD, short=short) == {}
-    assert short == [4]
-    write_wave(tmp_path / ring.wave_name(4, 0), 200e6, ring.run_times(4, 2.5)[1])
-    table = ring.read_table(tmp_path, [4], WINDOW[:1], VDD, stretch={4: 2.5})
-    assert table[(4, WINDOW[0])] == pytest.approx(200, rel=1e-3)
+
+    # 20 points a period, where the checks want MIN_STEPS_PER_PERIOD
+    write_wave(tmp_path / ring.wave_name(4, 0), 500e6, 20e-9, points=200)
+    with pytest.raises(ring.CoarseRun) as error:
+        ring.read_point(tmp_path, 4, 0, WINDOW[0], VDD)
+    assert error.value.args[1] == pytest.approx(2e-9, rel=1e-3)
+    write_wave(tmp_path / ring.wave_name(4, 0), 500e6, 20e-9, points=1000)
+    assert ring.read_point(tmp_path, 4, 0, WINDOW[0], VDD)[0] == pytest.approx(500, rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Tuning flow, with waveforms written in place of ngspice
+# -----------------------------------------------------------------------------
+def fake_ring(period):
+    """A stand-in for _run that writes a sine of period(band, index) for each point, cut at its stop."""
+    calls = []
+
+    def run(folder, sizes, vctrls, vdd):
+        calls.append(dict(sizes))
+        for (band, index), (step, stop) in sizes.items():
+            f_hz = 1 / period(band, index)
+            write_wave(Path(folder) / ring.wave_name(band, index), f_hz, stop, points=int(stop / step) + 1)
+    return run, calls
+
+
+def prepared(tmp_path):
+    for name in ("header.spice", "cells.spice", "kit.spice"):
+        (tmp_path / name).write_text(".param vdd=1.8\n")
+    return tmp_path
+
+
+def period_of(band, index):
+    """Period that falls by END_RATIO over the window and rises with the band code."""
+    return 1e-9 * (1 + 0.2 * band) * (ring.END_RATIO - (ring.END_RATIO - 1) * index / 2)
+
+
+def test_tuning_probes_first_then_sizes_each_point(tmp_path, monkeypatch):
+    run, calls = fake_ring(period_of)
+    monkeypatch.setattr(ring, "_run", run)
+    table = ring.tuning(prepared(tmp_path), [0, 1, 2], WINDOW)
+
+    assert set(calls[0]) == {(0, 2), (2, 0)}
+    assert set(calls[1]) == {(band, index) for band in range(3) for index in range(3)} - {(0, 2), (2, 0)}
+    assert len(calls) == 2
+    for (band, index), (step, stop) in calls[1].items():
+        assert step == pytest.approx(period_of(band, index) / ring.STEPS_PER_PERIOD)
+        assert stop > ring.SETTLE_S + (1 + ring.MIN_PERIODS) * period_of(band, index)
+    assert table[(1, WINDOW[1])] == pytest.approx(1e-6 / period_of(1, 1), rel=1e-3)
+
+
+def test_tuning_reruns_a_short_point_longer(tmp_path, monkeypatch):
+    # band 1 is far slower than the probes say, so its first runs end short
+    def period(band, index):
+        return 3.2e-9 if band == 1 else period_of(band, index)
+    run, calls = fake_ring(period)
+    monkeypatch.setattr(ring, "_run", run)
+    table = ring.tuning(prepared(tmp_path), [0, 1, 2], WINDOW)
+
+    assert set(calls[2]) == {(1, 0), (1, 1), (1, 2)}
+    first, again = calls[1][(1, 1)], calls[2][(1, 1)]
+    assert again[0] == first[0]
+    assert again[1] - ring.SETTLE_S == pytest.approx((first[1] - ring.SETTLE_S) * ring.RERUN_STRETCH)
+    assert table[(1, WINDOW[0])] == pytest.approx(1e3 / 3.2, rel=1e-3)
+
+
+def test_tuning_reruns_a_coarse_point_finer(tmp_path, monkeypatch):
+    # band 1 is much faster than the probes say, so its first runs take too few steps a period
+    def period(band, index):
+        return 0.5e-9 if band == 1 else period_of(band, index)
+    run, calls = fake_ring(period)
+    monkeypatch.setattr(ring, "_run", run)
+    table = ring.tuning(prepared(tmp_path), [0, 1, 2], WINDOW)
+
+    assert set(calls[2]) == {(1, 0), (1, 1), (1, 2)}
+    assert calls[2][(1, 1)][0] == pytest.approx(0.5e-9 / ring.STEPS_PER_PERIOD, rel=1e-3)
+    assert table[(1, WINDOW[1])] == pytest.approx(2e3, rel=1e-3)
+
+
+def test_tuning_fails_when_a_rerun_is_still_short(tmp_path, monkeypatch):
+    def period(band, index):
+        return 40e-9 if band == 1 else period_of(band, index)
+    run, _ = fake_ring(period)
+    monkeypatch.setattr(ring, "_run", run)
+    with pytest.raises(spice.SimulationError, match="band 1"):
+        ring.tuning(prepared(tmp_path), [0, 1, 2], WINDOW)

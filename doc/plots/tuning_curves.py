@@ -31,11 +31,13 @@ def main():
                           xytext=(2, 0), textcoords="offset points", va="center")
         for edge in ring.COVER_MHZ:
             axis.axhline(edge, color="grey", lw=0.6, ls="--")
-        axis.set_title(f"{entry.name} (schematic)", fontsize=9)
+        axis.set_title(entry.name, fontsize=9)
         axis.set_xlabel("vctrl / VDD")
         axis.set_xlim(0.28, 0.74)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("ring frequency (MHz)")
+    figure.suptitle("Ring tuning per band, from the schematic loaded by the eight phase buffers (ring bench)",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT)
     print(f"wrote {OUT.relative_to(ROOT)}")

@@ -1,0 +1,166 @@
+* -----------------------------------------------------------------------------
+* cp.sp : cascoded current-steering charge pump with V/R reference
+* -----------------------------------------------------------------------------
+.subckt cp up upb dn dnb isel0 isel1 vctrl vdd vss
+
+* -----------------------------------------------------------------------------
+* Reference voltage, VDD/5
+* -----------------------------------------------------------------------------
+* five equal units, so the ratio holds over corners
+xrd1      vdd          tap4         vss               sky130_fd_pr__res_high_po    w=0.69 l=70
+xrd2      tap4         tap3         vss               sky130_fd_pr__res_high_po    w=0.69 l=70
+xrd3      tap3         tap2         vss               sky130_fd_pr__res_high_po    w=0.69 l=70
+xrd4      tap2         vref         vss               sky130_fd_pr__res_high_po    w=0.69 l=70
+xrd5      vref         vss          vss               sky130_fd_pr__res_high_po    w=0.69 l=70
+* filters divider noise from the pump current
+xcref     vref         vss                            sky130_fd_pr__cap_mim_m3_1   w=10 l=10
+
+* -----------------------------------------------------------------------------
+* Reference amplifier
+* -----------------------------------------------------------------------------
+* Its tail comes from a resistor, not from the current it regulates, so the
+* loop cannot rest at zero current.
+xrbias    vdd          ampbias      vss               sky130_fd_pr__res_high_po    w=0.69 l=130
+* 2xL for a quiet bias; 2:1 into the tail
+xmbias    ampbias      ampbias      vss          vss  sky130_fd_pr__nfet_01v8      w=2 l=1            ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail    reftail      ampbias      vss          vss  sky130_fd_pr__nfet_01v8      w=1 l=1            ad=0.29 as=0.29 pd=2.58 ps=2.58
+* native pair: the inputs sit at VDD/5, below a normal nfet's threshold
+xma1      refmirror    vref         reftail      vss  sky130_fd_pr__nfet_03v3_nvt  w=4 l=0.6          ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma2      refgate      vsense       reftail      vss  sky130_fd_pr__nfet_03v3_nvt  w=4 l=0.6          ad=1.16 as=1.16 pd=8.58 ps=8.58
+* long mirror for a low offset
+xma3      refmirror    refmirror    vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=1            ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma4      refgate      refmirror    vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=1            ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dominant pole of the reference loop
+xccomp    refgate      vss                            sky130_fd_pr__cap_mim_m3_1   w=8 l=8
+* follower sized for 20 uA at about 0.2 V overdrive
+xmfollow  pmaster      refgate      vsense       vss  sky130_fd_pr__nfet_01v8      w=4 l=0.5          ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Iref = (VDD/5)/18 kOhm; same kind and width as the filter resistor, so
+* Icp*R tracks over corners
+xrref     vsense       vss          vss               sky130_fd_pr__res_high_po    w=1.41 l=77.03
+
+* -----------------------------------------------------------------------------
+* PMOS master with low-voltage cascode
+* -----------------------------------------------------------------------------
+* one 20 uA unit: W=20 L=1 for matching and 0.2 V overdrive, cascode at
+* the lvt minimum length for headroom
+xmp0      pmastermid   pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 nf=2      ad=2.9 as=5.8 pd=20.6 ps=41.2
+xmp0c     pmaster      pcascode     pmastermid   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=0.35 nf=2   ad=2.9 as=5.8 pd=20.6 ps=41.2
+
+* -----------------------------------------------------------------------------
+* NMOS master fed by a PMOS copy
+* -----------------------------------------------------------------------------
+* PMOS copy: one unit
+xmp1      pcopymid     pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 nf=2      ad=2.9 as=5.8 pd=20.6 ps=41.2
+xmp1c     nmaster      pcascode     pcopymid     vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=0.35 nf=2   ad=2.9 as=5.8 pd=20.6 ps=41.2
+* one NMOS unit: W=10 L=1 for matching, cascode L=0.5
+xmn0c     nmaster      ncascode     nmastermid   vss  sky130_fd_pr__nfet_01v8      w=10 l=0.5         ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmn0      nmastermid   nmaster      vss          vss  sky130_fd_pr__nfet_01v8      w=10 l=1           ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* -----------------------------------------------------------------------------
+* Cascode gate biases
+* -----------------------------------------------------------------------------
+* The diodes run at 1/8 (NMOS) and 1/4 (PMOS) of the unit density, which
+* leaves each mirror about 0.2 V of drain headroom.
+xmp2      pbiasmid     pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 nf=2      ad=2.9 as=5.8 pd=20.6 ps=41.2
+xmp2c     ncascode     pcascode     pbiasmid     vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=0.35 nf=2   ad=2.9 as=5.8 pd=20.6 ps=41.2
+xmn2      ncascode     ncascode     vss          vss  sky130_fd_pr__nfet_01v8      w=2.5 l=2          ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmn3      nbiasmid     nmaster      vss          vss  sky130_fd_pr__nfet_01v8      w=10 l=1           ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmn3c     pcascode     ncascode     nbiasmid     vss  sky130_fd_pr__nfet_01v8      w=10 l=0.5         ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmp3      pcascode     pcascode     vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=5 l=1            ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* -----------------------------------------------------------------------------
+* Bias decoupling
+* -----------------------------------------------------------------------------
+* 1 pF each holds the mirror gates still while the switches kick the
+* output nodes
+xcbp1     vdd          pmaster                        sky130_fd_pr__cap_mim_m3_1   w=22 l=22
+xcbp2     vdd          pcascode                       sky130_fd_pr__cap_mim_m3_1   w=22 l=22
+xcbn1     nmaster      vss                            sky130_fd_pr__cap_mim_m3_1   w=22 l=22
+xcbn2     ncascode     vss                            sky130_fd_pr__cap_mim_m3_1   w=22 l=22
+
+* -----------------------------------------------------------------------------
+* Current select: isel 00 80 uA, 01 100 uA, 1x 120 uA
+* -----------------------------------------------------------------------------
+xsel0b    isel0 vss vss vdd vdd isel0_b sky130_fd_sc_hd__inv_1
+xunita    isel0_b isel1 vss vss vdd vdd unita_on sky130_fd_sc_hd__nor2_1
+xunitab   unita_on vss vss vdd vdd unita_off sky130_fd_sc_hd__inv_1
+xunitbb   isel1 vss vss vdd vdd unitb_off sky130_fd_sc_hd__inv_1
+
+* Cascode gates of the switched units take the bias when on and the rail
+* when off. Minimum switches: the gates draw no current.
+xgpa1     pcascodea    unita_off    pcascode     vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgpa2     pcascodea    unita_on     pcascode     vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgpa3     pcascodea    unita_on     vdd          vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgpb1     pcascodeb    unitb_off    pcascode     vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgpb2     pcascodeb    isel1        pcascode     vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgpb3     pcascodeb    isel1        vdd          vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgna1     ncascodea    unita_off    ncascode     vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgna2     ncascodea    unita_on     ncascode     vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgna3     ncascodea    unita_off    vss          vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgnb1     ncascodeb    unitb_off    ncascode     vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgnb2     ncascodeb    isel1        ncascode     vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgnb3     ncascodeb    unitb_off    vss          vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* -----------------------------------------------------------------------------
+* Source units, 20 uA each: four fixed, one on unit a, two on unit b
+* -----------------------------------------------------------------------------
+* same finger as the PMOS master
+xpfix     pfixed       pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=80 l=1 nf=8      ad=11.6 as=14.5 pd=82.3 ps=103
+xpfixc    psource      pcascode     pfixed       vdd  sky130_fd_pr__pfet_01v8_lvt  w=80 l=0.35 nf=8   ad=11.6 as=14.5 pd=82.3 ps=103
+xpa       punita       pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 nf=2      ad=2.9 as=5.8 pd=20.6 ps=41.2
+xpac      psource      pcascodea    punita       vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=0.35 nf=2   ad=2.9 as=5.8 pd=20.6 ps=41.2
+xpb       punitb       pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=40 l=1 nf=4      ad=5.8 as=8.7 pd=41.2 ps=61.7
+xpbc      psource      pcascodeb    punitb       vdd  sky130_fd_pr__pfet_01v8_lvt  w=40 l=0.35 nf=4   ad=5.8 as=8.7 pd=41.2 ps=61.7
+
+* -----------------------------------------------------------------------------
+* Sink units, 20 uA each
+* -----------------------------------------------------------------------------
+* same finger as the NMOS master
+xnfix     nfixed       nmaster      vss          vss  sky130_fd_pr__nfet_01v8      w=40 l=1 nf=4      ad=5.8 as=8.7 pd=41.2 ps=61.7
+xnfixc    nsink        ncascode     nfixed       vss  sky130_fd_pr__nfet_01v8      w=40 l=0.5 nf=4    ad=5.8 as=8.7 pd=41.2 ps=61.7
+xna       nunita       nmaster      vss          vss  sky130_fd_pr__nfet_01v8      w=10 l=1           ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnac      nsink        ncascodea    nunita       vss  sky130_fd_pr__nfet_01v8      w=10 l=0.5         ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnb       nunitb       nmaster      vss          vss  sky130_fd_pr__nfet_01v8      w=20 l=1 nf=2      ad=2.9 as=5.8 pd=20.6 ps=41.2
+xnbc      nsink        ncascodeb    nunitb       vss  sky130_fd_pr__nfet_01v8      w=20 l=0.5 nf=2    ad=2.9 as=5.8 pd=20.6 ps=41.2
+
+* -----------------------------------------------------------------------------
+* Steering switches
+* -----------------------------------------------------------------------------
+* Wide switches keep psource and nsink within tens of mV of vctrl through
+* each handover; the charge those nodes give up or take back lands on
+* vctrl. Narrower pairs left 2 to 4 fC a cycle.
+xswpo     vctrl        upb          psource      vdd  sky130_fd_pr__pfet_01v8      w=20 l=0.15        ad=5.8 as=5.8 pd=40.6 ps=40.6
+xswpd     dump         up           psource      vdd  sky130_fd_pr__pfet_01v8      w=20 l=0.15        ad=5.8 as=5.8 pd=40.6 ps=40.6
+xswno     vctrl        dn           nsink        vss  sky130_fd_pr__nfet_01v8      w=10 l=0.15        ad=2.9 as=2.9 pd=20.6 ps=20.6
+xswnd     dump         dnb          nsink        vss  sky130_fd_pr__nfet_01v8      w=10 l=0.15        ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* -----------------------------------------------------------------------------
+* Dump buffer: folded cascode at unity gain
+* -----------------------------------------------------------------------------
+* native pair at the longest modelled length: its drains sit on the fold
+* near VDD, so the input reaches VDD-0.3 V
+xmo1      folda        vctrl        dumptail     vss  sky130_fd_pr__nfet_03v3_nvt  w=8 l=0.9          ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmo2      foldb        dump         dumptail     vss  sky130_fd_pr__nfet_03v3_nvt  w=8 l=0.9          ad=2.32 as=2.32 pd=16.6 ps=16.6
+* one NMOS unit of tail, one PMOS unit into each fold
+xmo3      dumptail     nmaster      vss          vss  sky130_fd_pr__nfet_01v8      w=10 l=1           ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmo4      folda        pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 nf=2      ad=2.9 as=5.8 pd=20.6 ps=41.2
+xmo5      foldb        pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 nf=2      ad=2.9 as=5.8 pd=20.6 ps=41.2
+xmo6      dumpmirror   pcascode     folda        vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=0.35 nf=2   ad=2.9 as=5.8 pd=20.6 ps=41.2
+xmo7      dump         pcascode     foldb        vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=0.35 nf=2   ad=2.9 as=5.8 pd=20.6 ps=41.2
+* half units: each side carries 10 uA
+xmo8      dumpmirror   ncascode     dumpmid1     vss  sky130_fd_pr__nfet_01v8      w=5 l=0.5          ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmo9      dump         ncascode     dumpmid2     vss  sky130_fd_pr__nfet_01v8      w=5 l=0.5          ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmo10     dumpmid1     dumpmirror   vss          vss  sky130_fd_pr__nfet_01v8      w=5 l=1            ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmo11     dumpmid2     dumpmirror   vss          vss  sky130_fd_pr__nfet_01v8      w=5 l=1            ad=1.45 as=1.45 pd=10.6 ps=10.6
+* 2 pF on dump: the load that compensates the buffer, and a reservoir while
+* one side pumps alone
+xcdump    dump         vss                            sky130_fd_pr__cap_mim_m3_1   w=32 l=32
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+cw_psource  psource  vss  5f
+cw_nsink    nsink    vss  5f
+cw_dump     dump     vss  10f
+
+.ends cp
