@@ -26,9 +26,10 @@ def main(argv=None):
     else:
         folder = spice.ROOT / "build" / "loop" / f"{spice.corner(args.corner).name}_n{args.ndiv}"
     try:
-        entry = spice.prepare(folder, args.corner)
+        bench_cells = loop.deck(loop.Preset(args.ndiv, 0, 0.9), 1.8, [], 1e-9, 0, [])
+        entry = spice.prepare(folder, args.corner, bench_cells)
         for part in ("ring", *(f"open{step}" for step in range(loop.PRESET_STEPS))):
-            spice.prepare(folder / part, args.corner)
+            spice.prepare(folder / part, args.corner, bench_cells)
         first, slope = loop.choose(folder, args.ndiv, entry.vdd)
         preset, fb, points = loop.preset_vctrl(folder, first, entry.vdd, slope)
         waves, log, seconds = loop.settle(folder, preset, entry.vdd, fb)

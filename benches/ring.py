@@ -15,9 +15,6 @@ KVCO_TARGETS_MHZ = (800, 700, 600, 500)
 
 # signoff runs ngspice in HSPICE compatibility mode, which slows this ring by 2 % at tt and 5 % at
 # ss. A local run takes the same mode, so that its figures and plots match the sign-off run.
-LOCAL_SPICEINIT = "set ngbehavior=hsa\n"
-
-
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -67,8 +64,6 @@ def main(argv=None):
     started = child_seconds()
     try:
         entry = spice.prepare(folder, args.corner)
-        if not os.environ.get("SIGNOFF_DIR"):
-            (folder / ".spiceinit").write_text(LOCAL_SPICEINIT)
         window = [round(share * entry.vdd, 4) for share in ring.WINDOW]
         details = {}
         table = ring.tuning(folder, ring.BANDS, window, details)

@@ -14,12 +14,12 @@ PERIOD = 1 / FREF
 PHASE_STEP = 0.5e-9
 STOP = 1.2e-6
 SETTLE_CYCLES = 20
-OPEN_STOP = 60e-9
-OPEN_MEASURE = 25e-9
+OPEN_STOP = 80e-9
+OPEN_MEASURE = 35e-9
 PRESET_STEPS = 2
 
 # Pump setting by divide ratio (isel1, isel0): first cut until the model fills the register table
-PUMP_SETTING = {10: (0, 1), 12: (0, 1), 14: (0, 1), 16: (0, 1)}
+PUMP_SETTING = {10: (0, 0), 12: (0, 0), 14: (0, 0), 16: (0, 0)}
 DIVIDER_SETTING = {10: (0, 0), 12: (0, 1), 14: (1, 0), 16: (1, 1)}
 
 
@@ -96,9 +96,9 @@ vdq     dq       0  0
 xtop ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias dq
 +    wide wide_fb fb q0 q1 q2 q3 q4 q5 q6 q7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ip 0 glostrobe
 
-* preset control voltage and a differential kick to start the ring
+* preset control voltage, and a small differential kick near the ring's common mode to start it
 .ic v(xtop.xpll.vctrl)={preset.vctrl:.4f} v(xtop.xpll.vzero)={preset.vctrl:.4f}
-.ic v(xtop.xpll.p0)={vdd:g} v(xtop.xpll.n0)={0.6 * vdd:.3f}
+.ic v(xtop.xpll.p0)={0.63 * vdd + 0.05:.3f} v(xtop.xpll.n0)={0.63 * vdd - 0.05:.3f}
 
 * 50 steps a cycle at 800 MHz; KLU is about an eighth faster here than the default solver
 .options klu

@@ -143,6 +143,9 @@ def measures(log):
 # -----------------------------------------------------------------------------
 PARENTS = ("pll", "glostrobe")
 
+# signoff starts ngspice with these; hand runs must match, or sky130 reads 2 to 5 % faster
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
 
 def leaves():
     return sorted(path.stem for path in SPICE.glob("*.sp") if path.stem not in PARENTS)
@@ -163,6 +166,7 @@ def prepare(folder, corner_name=None, deck=""):
     else:
         entry = corner(corner_name or "tt")
         head = header(entry)
+        (folder / ".spiceinit").write_text(SPICEINIT)
         cells = "".join((SPICE / f"{block}.sp").read_text() + "\n" for block in leaves())
     parents = "".join((SPICE / f"{block}.sp").read_text() for block in PARENTS if (SPICE / f"{block}.sp").exists())
     (folder / "header.spice").write_text(head)
