@@ -76,6 +76,29 @@ makes two open-loop runs of its own deck (detector held off) and sets vctrl by a
 onto the target frequency. In the following run the preset landed within 0.3 MHz (about
 0.7 mV) of the target.
 
+1.9 Run time of the whole transistor loop
+-----------------------------------------
+
+The typical run of the sign-off (commit 0530d72, tt_025C_1v80, N = 16, 1.2 us) took 48,742 time
+points and 1,887 s of CPU, on one thread, with seven other runs on the machine. The N = 10 run at
+the same corner took 48,736 points and 1,786 s. Together they take about 61 minutes, over the
+30 minutes a corner that the plan allows, so the loop bench takes the plan's two-run form in the
+next step of the work. Each point costs about five Newton iterations of 6 ms for about 900
+transistors, most of them in the detector's kit cells, the dividers and the retiming flops. A
+25 ps step limit (50 steps a cycle at 800 MHz) and the KLU solver were chosen after a 40 ns
+comparison: 10 ps took 1.5 times as long, and KLU saved about an eighth.
+
+1.10 Outer corners settle too slowly
+------------------------------------
+
+In the same sign-off run the phase error over the last 20 reference cycles was 68 ps (N = 16)
+and 41 ps (N = 10) at tt, but 142 ps and 104 ps at ss. The error passes through zero within
+0.15 us and then returns from about -90 ps through the filter zero, whose time constant is
+about 600 ns. Part of that tail is the loop's own step response (about 20 ps at the window by
+a linear calculation with 80 uA and 300 MHz/V); the rest is the open bank plates' slow
+frequency creep, which the preset cannot see in an 80 ns open-loop run. The rows stay in the
+pending list until the creep is removed from the ring or the loop gain is raised.
+
 2 Blocks
 ========
 
@@ -110,6 +133,12 @@ onto the target frequency. In the following run the preset landed within 0.3 MHz
   of the first cut, because +-10 % of tuning at ss needs it. The pump table uses the 80 uA
   setting for every N until the model fills it; 80 uA with 300 MHz/V gives about the loop gain
   of the first cut at 120 uA.
+
+- Drift at a fixed band was measured once, outside CI, on the ring before its re-tune (tt
+  models, mid-rail, bands 0, 8 and 15): -2.2 to +4.6 % over -40 to 125 C at 1.80 V, and about
+  +-7 % over 1.71 to 1.89 V at 25 C with vctrl following 0.5 VDD. The extremes were -11.6 %
+  (-40 C, 1.71 V, band 15) and +10.0 % (125 C, 1.89 V, band 8). Whether a band chosen at one
+  temperature holds its target at another is open and listed.
 
 2.2 Phase buffer and dividers
 -----------------------------

@@ -51,7 +51,8 @@ The table below lists each finding with its severity, the fix and its coverage.
      - medium
      - The first band decision is taken while vctrl still charges through a 25 kOhm divider.
      - A buffered hold source below 1 kOhm drives vctrl and vzero during hold.
-     - vhold bench: settling of vctrl and vzero to 5 mV within 4 reference cycles.
+     - vhold bench: settling of vctrl and vzero to 5 mV within 4 reference cycles; 31 and
+       46 ns at tt (covered).
    * - DR-05
      - medium
      - The lock-time stretch row is missed by construction (8.96 us before settling).
@@ -71,7 +72,8 @@ The table below lists each finding with its severity, the fix and its coverage.
      - high
      - The transistor loop run was costed at 100 steps a cycle; runs may take 18 to 36 minutes.
      - Measure the typical run first; past 30 minutes a corner, take the two-run form.
-     - Typical run's step count and CPU time recorded in the design notes (covered).
+     - Typical run's step count and CPU time recorded in the design notes; over 30 minutes a
+       corner, so the two-run form is next (covered).
    * - DR-09
      - medium
      - Phase spacing counted buffer mismatch once; the statistic fails one run in four.
@@ -114,7 +116,7 @@ The table below lists each finding with its severity, the fix and its coverage.
      - A band chosen at one temperature may not reach its target after drift to another.
      - Bench each band's drift at a fixed code over temperature and supply; size tuning and
        overlap to cover it.
-     - Drift measured once on the ring (design notes); no bench or row holds it (open).
+     - Drift measured once on an earlier ring (design notes); no bench or row holds it (open).
    * - R2-5
      - high
      - The pump drives vctrl during band search, so a target outside every band can lock

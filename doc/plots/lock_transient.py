@@ -21,12 +21,14 @@ PERIOD = 20e-9
 
 
 def main():
-    waves = measure.read_wrdata(RUN)
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else RUN
+    waves = measure.read_wrdata(run)
     t = waves["time"]
     ref = measure.crossings(t, waves["v(ref_clk)"], VDD / 2, "rise")
     fb = measure.crossings(t, waves["v(fb)"], VDD / 2, "rise")
     ref = ref[(ref > fb[0] - PERIOD / 2) & (ref < t[-1] - PERIOD / 2)]
     _, error = measure.phase_error_ps(ref, fb, PERIOD, len(ref))
+    ref = ref[-len(error):]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     top.plot(t * 1e6, waves["v(xtop.xpll.vctrl)"], lw=0.8)
