@@ -7,7 +7,10 @@ glostrobe design notes
 ==========================
 
 Each note below is a failure met while building the loop, with its cause and the fix that
-went into the design or its benches. Figures name the run that made them.
+went into the design or its benches. Every figure is from the schematic. Figures in section 1
+name their run; those in section 2 come from the block benches (``make bench``,
+``benches/ring.py`` or ``signoff sim`` of the named bench) at tt unless a corner is named, on
+the netlist as it stood at the time of the failure.
 
 1 Loop and benches
 ==================
