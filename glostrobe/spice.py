@@ -100,12 +100,6 @@ def kit_cells_wanted(text):
     return {name.lower() for name in INSTANCE.findall(text)}
 
 
-def assemble(blocks, extra=""):
-    """Own blocks from spice/ plus every kit cell that they or `extra` instantiate."""
-    text = "".join((SPICE / f"{block}.sp").read_text() + "\n" for block in blocks)
-    return text + missing_kit_cells(text + extra)
-
-
 def missing_kit_cells(text):
     wanted = kit_cells_wanted(text) - defined(text)
     return kit_cells(wanted) if wanted else ""
@@ -114,7 +108,7 @@ def missing_kit_cells(text):
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-def run(deck, folder, name="run", timeout_steps=None):
+def run(deck, folder, name="run"):
     """Run a deck in batch mode in its own folder; an error or failed measure raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
