@@ -43,20 +43,20 @@ the body to ``numpy.loadtxt`` after the header line.
 ngspice takes ``*`` as a comment only at the start of a line, so a size reason written after a
 device with ``*`` is read as more nodes or parameters. Reasons go on the line above the device.
 
-1.7 Hand runs read 2 to 5 % faster than sign-off runs
+1.5 Hand runs read 2 to 5 % faster than sign-off runs
 -----------------------------------------------------
 
 signoff starts ngspice with ``set ngbehavior=hsa``, and the first hand runs did not, so the ring
 read 2 % faster at tt and 5 % at ss than under ``signoff sim``. ``glostrobe/spice.py`` now writes
 the same start-up file into every hand-run folder.
 
-1.8 Kit multipliers do nothing on MIM capacitors and poly resistors
+1.6 Kit multipliers do nothing on MIM capacitors and poly resistors
 -------------------------------------------------------------------
 
 ngspice feeds ``mult`` of ``cap_mim_m3_1`` and ``res_high_po`` only into their mismatch terms, so
 a ``mult=4`` capacitor measured as one unit. C1 of the filter is 40 repeated 29 x 29 um units.
 
-1.5 Detector flops power up set and pump for a whole cycle
+1.7 Detector flops power up set and pump for a whole cycle
 ----------------------------------------------------------
 
 In the first swap (``benches/loop_pump.sp``: transistor detector, pump and filter with a
@@ -66,7 +66,7 @@ set UP or DN flop drives the pump until the next edge, 2 pC into the filter's sm
 The loop bench now holds the detector's ``en`` low until 5 ns before the first reference edge,
 as the sequencer's close_loop will, and the detector block has the ``en`` port for it.
 
-1.6 Preset vctrl from the ring bench leaves a slow tail
+1.8 Preset vctrl from the ring bench leaves a slow tail
 -------------------------------------------------------
 
 The first whole-loop run at tt (N = 16, stand-in hold source, 80 uA pump) ended with a phase
@@ -76,11 +76,19 @@ filter's 68 pF capacitor had 1.8 pC to lose through the pump. That charge leaves
 about A = dV T / (Icp R), roughly 28 ps for each millivolt at 80 uA, which the zero lets decay
 only slowly. The loop bench now takes the band and a first vctrl from a short ring run, then
 makes two open-loop runs of its own deck (detector held off) and sets vctrl by a secant step
-onto the target frequency. In the following run the preset landed within 0.3 MHz (about
-0.7 mV) of the target.
+onto the target frequency. In the next hand run of the loop bench at tt (same stand-in hold
+source, schematic) the preset landed within 0.3 MHz (about 0.7 mV) of the target.
 
-1.9 Run time of the whole transistor loop
------------------------------------------
+1.9 Dummy divider load missing from the sign-off netlist
+--------------------------------------------------------
+
+The first CI run failed every loop run with "unknown subckt div2_dummy". The dummy load was a
+second subcircuit in ``spice/div2.sp``, and signoff copies only a listed cell's subcircuit and
+what it instantiates, so the dummy never reached the netlist. It is now its own file and cell,
+``spice/div2_dummy.sp``, listed in the configuration and in the loop bench's cells.
+
+1.10 Run time of the whole transistor loop
+------------------------------------------
 
 The typical run of the sign-off (commit 0530d72, tt_025C_1v80, N = 16, 1.2 us) took 48,742 time
 points and 1,887 s of CPU, on one thread, with seven other runs on the machine. The N = 10 run at
@@ -91,7 +99,7 @@ transistors, most of them in the detector's kit cells, the dividers and the reti
 25 ps step limit (50 steps a cycle at 800 MHz) and the KLU solver were chosen after a 40 ns
 comparison: 10 ps took 1.5 times as long, and KLU saved about an eighth.
 
-1.10 Outer corners settle too slowly
+1.11 Outer corners settle too slowly
 ------------------------------------
 
 In the same sign-off run the phase error over the last 20 reference cycles was 68 ps (N = 16)

@@ -52,7 +52,7 @@ The table below lists each finding with its severity, the fix and its coverage.
      - The first band decision is taken while vctrl still charges through a 25 kOhm divider.
      - A buffered hold source below 1 kOhm drives vctrl and vzero during hold.
      - vhold bench: settling of vctrl and vzero to 5 mV within 4 reference cycles; 31 and
-       46 ns at tt (covered).
+       46 ns at tt, schematic, from ``make bench BENCH=vhold CORNER=tt`` (covered).
    * - DR-05
      - medium
      - The lock-time stretch row is missed by construction (8.96 us before settling).
@@ -97,8 +97,8 @@ The table below lists each finding with its severity, the fix and its coverage.
        is asserted on a ring 1 % fast.
      - A second sampler clocked 1.5 ns after the feedback edge (``wide_fb``), to be
        synchronised and ORed into ``wide`` by the lock detector.
-     - pfd bench: ``wide_fb`` high for feedback leads of 3 and 5 ns and low at zero offset
-       (built); the OR in the lock detector is not built (open).
+     - pfd bench (``make bench BENCH=pfd``, schematic, tt): ``wide_fb`` high for feedback
+       leads of 3 and 5 ns and low at zero offset (built); the OR in the lock detector is not built (open).
    * - R2-2
      - medium
      - In lock the Gray feedback count changes just as ref_clk samples it, so the running
