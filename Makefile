@@ -14,6 +14,10 @@ loop:
 ring:
 	$(PYTHON) benches/ring.py --corner $(CORNER)
 
+.PHONY: bands
+bands:
+	$(PYTHON) tests/cases/bands.py tt ss ff
+
 bench:
 	$(PYTHON) -m glostrobe.bench $(BENCH) --corner $(CORNER)
 
