@@ -1,0 +1,85 @@
+// -----------------------------------------------------------------------------
+// sar.sv : monitor settling and 5-bit successive approximation
+// -----------------------------------------------------------------------------
+module sar (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic [2:0] phase,
+  input  logic       cmp,
+  output logic       mon_en,
+  output logic [7:0] mon_sel,
+  output logic       cmp_clk,
+  output logic [4:0] ladder,
+  output logic       done,
+  output logic [4:0] code,
+  output logic       busy
+);
+
+  localparam int SETTLE_CYCLES = 32;
+
+  typedef enum logic [1:0] {IDLE, SETTLE, CONVERT} state_t;
+
+  state_t     state;
+  logic [4:0] timer;
+  logic [2:0] bit_index;
+  logic       deciding;
+  logic [4:0] decided;
+
+  // cmp = 1: the filtered duty lies above the tap, so the bit stays
+  assign decided = cmp ? ladder : ladder & ~(5'd1 << bit_index);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state     <= IDLE;
+      timer     <= '0;
+      bit_index <= '0;
+      mon_en    <= 1'b0;
+      mon_sel   <= '0;
+      ladder    <= '0;
+      done      <= 1'b0;
+      code      <= '0;
+      deciding  <= 1'b0;
+    end else if (start) begin
+      state    <= SETTLE;
+      timer    <= '0;
+      mon_en   <= 1'b1;
+      mon_sel  <= 8'd1 << phase;
+      ladder   <= '0;
+      done     <= 1'b0;
+      deciding <= 1'b0;
+    end else
+      case (state)
+        SETTLE:
+          if (timer == 5'(SETTLE_CYCLES - 1)) begin
+            state     <= CONVERT;
+            bit_index <= 3'd4;
+            ladder    <= 5'b10000;
+            deciding  <= 1'b1;
+          end else
+            timer <= timer + 1'b1;
+
+        CONVERT:
+          if (bit_index == 3'd0) begin
+            state    <= IDLE;
+            code     <= decided;
+            done     <= 1'b1;
+            mon_en   <= 1'b0;
+            mon_sel  <= '0;
+            ladder   <= '0;
+            deciding <= 1'b0;
+          end else begin
+            ladder    <= decided | (5'd1 << (bit_index - 1'b1));
+            bit_index <= bit_index - 1'b1;
+          end
+
+        default: ;
+      endcase
+
+  // The comparator fires in the low half of each decision cycle, after the ladder has
+  // settled for half a period. deciding changes only while clk is high, so the gate cannot glitch.
+  assign cmp_clk = deciding & ~clk;
+
+  assign busy = state != IDLE;
+
+endmodule
