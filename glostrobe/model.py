@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 import json
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,8 +20,8 @@ GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(4)
 SUBSTEP = 0.5e-9
 NEWTON_STEPS = 8
 
-# Transfer sweep for bandwidth and peaking
-SWEEP = np.logspace(4, 8.5, 1200)
+# Transfer sweep for bandwidth and peaking, 10 kHz up to half the reference
+SWEEP_POINTS = 1200
 
 
 BISECTIONS = 60
@@ -49,9 +50,11 @@ class Params:
     """Fitted figures of one corner.
 
     bands maps a band code to (vctrl in V, f in Hz) arrays of the ring's tuning, icp a pump setting
-    to its up current in A, mismatch a setting to (I_dn - I_up) / I_up. static_offset is the
-    feedback edge offset in s at which a cycle's net pump charge is zero (positive: feedback late).
-    window_delay is how long after its clock edge each window flag samples UP or DN.
+    to its up current in A, mismatch a setting to (I_dn - I_up) / I_up. reset_delay is the time
+    both pump pulses overlap after the later edge, divider_delay the delay from ph0 to fb.
+    static_offset is the feedback edge offset in s at which a cycle's net pump charge is zero
+    (positive: feedback late), pump mismatch included. window_delay is how long after its clock
+    edge each window flag samples UP or DN.
     """
     vdd: float
     bands: dict
@@ -101,6 +104,7 @@ class Params:
     def typical(cls):
         """Stand-in figures near the typical corner's block benches, for tests and early use.
 
+        reset_delay is the pulse overlap and divider_delay the ph0 to fb delay at tt.
         The bands are a smooth family through band 0 at 1174 MHz and band 15 at 314.6 MHz at
         mid-rail, with the period linear in code and about -14 % and +11 % at the window's ends.
         """
@@ -116,7 +120,7 @@ class Params:
                    icp={0: 79.3e-6, 1: 99.1e-6, 2: 118.9e-6},
                    mismatch={0: 0.010, 1: 0.010, 2: 0.010},
                    r=8.8e3, c1=68e-12, c2=1.7e-12, bias_pole_hz=49e6,
-                   reset_delay=261e-12, divider_delay=0.8e-9, corner="typical stand-in")
+                   reset_delay=437e-12, divider_delay=0.415e-9, corner="typical stand-in")
 
     def to_json(self, path):
         data = {name: getattr(self, name) for name in
@@ -140,6 +144,20 @@ class Params:
 
     def hold_level(self, sel):
         return HOLD_SHARE[int(sel)] * self.vdd
+
+    def pump_offset(self, isel):
+        """Feedback edge offset in s at which the pump alone gives zero net charge.
+
+        Both currents flow for reset_delay after the later edge, so a mismatch m is paid back
+        by the extra width of the pulse that wins, m reset_delay of UP or m / (1 + m) of DN.
+        """
+        up, down = self.pump(isel)
+        m = down / up - 1
+        return self.reset_delay * (m if m >= 0 else m / (1 + m))
+
+    def reference_shift(self, isel):
+        """How much later the detector must see the reference for the loop to settle at static_offset."""
+        return self.static_offset - self.pump_offset(isel)
 
 
 # -----------------------------------------------------------------------------
@@ -327,9 +345,11 @@ class Loop:
             self.up = self.dn = False
             self.reset_at = None
 
-        # reference edges as the detector sees them, shifted by the offset of zero net charge
+        # Reference edges as the detector sees them. The shift makes the model's own offset of
+        # zero net charge, from pump mismatch over the reset overlap, equal to static_offset.
+        shift = p.reference_shift(self.isel)
         for edge in sorted(float(edge) for edge in ref_edges if self.time <= edge < until):
-            self.refs_pending.append(max(edge + p.static_offset, self.time))
+            self.refs_pending.append(max(edge + shift, self.time))
             self.samples.append((edge + p.window_delay, "wide"))
 
         events = []
@@ -447,36 +467,63 @@ def reference_edges(start, stop, fref, modulation=None):
 # -----------------------------------------------------------------------------
 # Linear transfer
 # -----------------------------------------------------------------------------
-def transfer(params, ndiv, isel, band, vctrl, f):
+def transfer(params, ndiv, isel, band, vctrl, f, sampled=True):
     """(open loop, closed loop) at frequencies f in Hz, linearised at the lock point.
 
     The closed loop is the feedback edge's time shift over the reference's, 1 at low frequency.
-    The detector and pump give the mean of the up and down currents over 2 pi a radian.
+    The pump gives the mean of its up and down currents. With sampled set, the open loop is that
+    of the sampled loop, each cycle's charge an impulse at its reference edge; otherwise it is
+    the continuous approximation.
     """
     p = params
-    s = 2j * math.pi * np.asarray(f, dtype=float)
+    f = np.asarray(f, dtype=float)
     up, down = p.pump(isel)
     icp = (up + down) / 2
+    kvco = p.curves[band].gain(vctrl)
     total = p.c1 + p.c2
+    tau_zero = p.r * p.c1
     tau2 = p.r * p.c1 * p.c2 / total
-    filter_z = (1 + s * p.r * p.c1) / (s * total * (1 + s * tau2))
-    bias = 1 / (1 + s / (2 * math.pi * p.bias_pole_hz))
-    kvco = 2 * math.pi * p.curves[band].gain(vctrl)
-    open_loop = icp / (2 * math.pi) * filter_z * bias * kvco / (s * ndiv) * np.exp(-s * p.divider_delay)
+    taub = 1 / (2 * math.pi * p.bias_pole_hz)
+    if not sampled:
+        s = 2j * math.pi * f
+        filter_z = (1 + s * tau_zero) / (s * total * (1 + s * tau2))
+        open_loop = icp * filter_z / (1 + s * taub) * kvco / (s * ndiv) * np.exp(-s * p.divider_delay)
+        return open_loop, open_loop / (1 + open_loop)
+
+    # Output cycles gained per coulomb t after a charge impulse:
+    #   g(t) = kvco [(t + tau_zero - tau2 - taub) / C + a exp(-t / tau2) + b exp(-t / taub)]
+    # and a feedback edge k cycles later sees g(k T - divider delay).
+    if abs(taub - tau2) < 1e-6 * tau2:
+        taub *= 1 + 1e-5
+    a = tau2 * (1 - tau_zero / tau2) / (total * (1 - taub / tau2))
+    b = taub * (1 - tau_zero / taub) / (total * (1 - tau2 / taub)) if taub > 0 else 0.0
+    period = 1 / p.fref
+    late = period - p.divider_delay
+    inverse = np.exp(-2j * math.pi * f * period)
+    ramp = (late * inverse / (1 - inverse) + period * inverse ** 2 / (1 - inverse) ** 2) / total
+    step = (tau_zero - tau2 - taub) / total * inverse / (1 - inverse)
+
+    def decay(tau):
+        ratio = math.exp(-period / tau)
+        return math.exp(-late / tau) * inverse / (1 - ratio * inverse)
+
+    cycles = ramp + step + a * decay(tau2) + (b * decay(taub) if taub > 0 else 0.0)
+    open_loop = icp * kvco * cycles / (ndiv * p.fref)
     return open_loop, open_loop / (1 + open_loop)
 
 
-def bandwidth_peaking(params, ndiv, isel, band, vctrl):
+def bandwidth_peaking(params, ndiv, isel, band, vctrl, sampled=True):
     """(closed-loop -3 dB bandwidth in Hz, peaking in dB) at the lock point."""
-    magnitude = np.abs(transfer(params, ndiv, isel, band, vctrl, SWEEP)[1])
+    sweep = np.logspace(4, math.log10(params.fref / 2), SWEEP_POINTS)
+    magnitude = np.abs(transfer(params, ndiv, isel, band, vctrl, sweep, sampled)[1])
     top = int(np.argmax(magnitude))
     peaking = 20 * math.log10(max(magnitude[top], 1.0))
     below = np.nonzero(magnitude[top:] < 1 / math.sqrt(2))[0]
     if below.size == 0:
         raise ValueError("the closed loop does not fall 3 dB inside the sweep")
     k = top + int(below[0])
-    level = lambda f: abs(transfer(params, ndiv, isel, band, vctrl, [f])[1][0]) - 1 / math.sqrt(2)
-    return bisect(level, SWEEP[k - 1], SWEEP[k]), peaking
+    level = lambda f: abs(transfer(params, ndiv, isel, band, vctrl, [f], sampled)[1][0]) - 1 / math.sqrt(2)
+    return bisect(level, sweep[k - 1], sweep[k]), peaking
 
 
 def figures(params, ndiv, isel):
@@ -484,3 +531,55 @@ def figures(params, ndiv, isel):
     band, vctrl = lock_point(params, ndiv)
     bw, peaking = bandwidth_peaking(params, ndiv, isel, band, vctrl)
     return band, vctrl, bw, peaking
+
+
+# -----------------------------------------------------------------------------
+# Pump table
+# -----------------------------------------------------------------------------
+BANDWIDTH_LIMITS = (1.5e6, 4e6)
+PEAKING_LIMIT = 2.0
+TABLE_NAME = "PUMP_TABLE"
+NSEL = {10: 0, 12: 1, 14: 2, 16: 3}
+
+
+def margin(bw, peaking):
+    """Least relative margin to the bandwidth window and the peaking limit; negative fails."""
+    low, high = BANDWIDTH_LIMITS
+    return min(bw / low - 1, 1 - bw / high, 1 - peaking / PEAKING_LIMIT)
+
+
+def choose_table(corners):
+    """{N: isel} with the most margin at its worst corner, for a list of Params."""
+    if not corners:
+        raise ValueError("no corner to choose the pump table at")
+    table = {}
+    for ndiv in NDIVS:
+        worst = {isel: min(margin(*figures(params, ndiv, isel)[2:]) for params in corners) for isel in SETTINGS}
+        table[ndiv] = max(SETTINGS, key=lambda isel: worst[isel])
+    return table
+
+
+def read_table(text):
+    """{N: isel} from the register block's source, which holds the table as one marked constant:
+        localparam logic [7:0] PUMP_TABLE = {2'bAA, 2'bBB, 2'bCC, 2'bDD};
+    indexed PUMP_TABLE[2 * nsel +: 2], so the rightmost entry serves nsel 0 (N = 10).
+    """
+    found = re.findall(r"localparam\s+logic\s*\[7:0\]\s*" + TABLE_NAME + r"\s*=\s*\{([^}]*)\}\s*;", text)
+    if len(found) != 1:
+        raise ValueError(f"the register block holds {len(found)} {TABLE_NAME} constants, not one")
+    if f"{TABLE_NAME}[2 * nsel +: 2]" not in text:
+        raise ValueError(f"{TABLE_NAME} is not indexed as [2 * nsel +: 2]")
+    entries = [entry.strip() for entry in found[0].split(",")]
+    values = []
+    for entry in entries:
+        match = re.fullmatch(r"2'b([01]{2})", entry)
+        if not match:
+            raise ValueError(f"{TABLE_NAME} entry {entry!r} is not a 2-bit binary literal")
+        values.append(int(match[1], 2))
+    if len(values) != 4:
+        raise ValueError(f"{TABLE_NAME} holds {len(values)} entries, not 4")
+    return {ndiv: values[3 - nsel] for ndiv, nsel in NSEL.items()}
+
+
+def format_table(table):
+    return ", ".join(f"{ndiv}:{table[ndiv]:02b}" for ndiv in NDIVS)
