@@ -2,6 +2,7 @@
 # fit.py : block benches at one corner and the model's fitted parameters
 # -----------------------------------------------------------------------------
 import math
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -127,7 +128,10 @@ def read_columns(path):
     path = Path(path)
     try:
         names = path.read_text().split("\n", 1)[0].split()
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
+        with warnings.catch_warnings():
+            # An empty body only warns here; the shape check below fails it.
+            warnings.simplefilter("ignore", UserWarning)
+            table = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise ValueError(f"cannot read {path}: {error}") from None
     if len(names) < 2 or table.shape[1] != len(names) or table.shape[0] < 2:
