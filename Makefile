@@ -9,7 +9,7 @@ PYTHON ?= python3
 .PHONY: loop ring bench test signoff plots
 
 loop:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --ndiv $(NDIV)
+	$(PYTHON) benches/loop.py --corner $(CORNER) --ndiv $(NDIV) --whole
 
 ring:
 	$(PYTHON) benches/ring.py --corner $(CORNER)

@@ -1,22 +1,124 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# loop.py : whole-loop transistor settling run, one corner and N
+# loop.py : loop settling and transistor runs at one corner and N
 # -----------------------------------------------------------------------------
 import argparse
+import importlib.util
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from glostrobe import loop, spice  # noqa: E402
+from glostrobe import fit, loop, ring, spice  # noqa: E402
+
+RTL = spice.ROOT / "rtl"
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def presets(folder, corner_name, ndiv):
+    """Band and secant preset from the ring and open-loop runs, printed."""
+    bench_cells = loop.deck(loop.Preset(ndiv, 0, 0.9), 1.8, [], 1e-9, 0, [])
+    entry = spice.prepare(folder, corner_name, bench_cells)
+    for part in ("ring", *(f"open{step}" for step in range(loop.PRESET_STEPS))):
+        spice.prepare(folder / part, corner_name, bench_cells)
+    first, ring_slope, table = loop.choose(folder, ndiv, entry.vdd)
+    preset, fb, delay, points, slope = loop.preset_vctrl(folder, first, entry.vdd, ring_slope)
+
+    print("# preset from the ring run and the open-loop runs of the whole deck")
+    print(f"band = {preset.band}")
+    for step, (vctrl, frequency) in enumerate(points):
+        print(f"open{step}_vctrl = {vctrl:.4f}")
+        print(f"open{step}_mhz = {frequency / 1e6:.3f}")
+    print(f"vctrl_preset = {preset.vctrl:.4f}")
+    report("kvco_open_mhz_per_v", slope / 1e6)
+    report("divider_delay_ps", delay * 1e12)
+    return entry, preset, fb, delay, slope, table
+
+
+def run_length(edges_first, stop):
+    report("run_us", (stop - edges_first) * 1e6)
+
+
+def settling(folder, corner_name, entry, preset, fb, delay, slope, table, rtl):
+    """The settling run with the behavioural oscillator; its figures are printed."""
+    corner_hz = loop.bias_corner(folder / "v2i", corner_name)
+    oscillator = loop.Oscillator(preset, loop.FREF * preset.ndiv, slope, corner_hz, delay, fb[0],
+                                 loop.band_table(table, preset, loop.FREF * preset.ndiv, slope, entry.vdd))
+    spice.prepare(folder / "settle", corner_name, loop.settling_deck(oscillator, entry.vdd, [], 1e-9))
+    waves, log, seconds, stop = loop.settle(folder / "settle", oscillator, entry.vdd, rtl)
+    values, ref = loop.settling_figures(waves, entry.vdd)
+
+    print("# phase_err_ps, lock_cycle and the rest below from the settling run")
+    report("bias_corner_mhz", corner_hz / 1e6)
+    run_length(fb[0] - loop.PHASE_STEP, stop)
+    for name, value in values.items():
+        report(name, value)
+    report("settle_cpu_s", seconds, 5)
+    print(f"settle_time_steps = {loop.time_points(log)}")
+    try:
+        print(f"lock_cycle = {loop.lock_cycle(waves, entry.vdd, ref)}")
+    except ValueError as error:
+        return f"the settling run's lock: {error}"
+    return None
+
+
+def transistor(folder, corner_name, entry, preset, fb, slope, ndiv):
+    """The twenty-cycle whole-deck run; its figures are printed."""
+    spice.prepare(folder / "transistor", corner_name, loop.deck(preset, 1.8, [], 1e-9, 0, []))
+    waves, log, seconds, edges = loop.transistor_run(folder / "transistor", preset, entry.vdd, fb[0])
+    values = loop.lock_figures(waves, entry.vdd, ndiv, edges)
+    step_values, series = loop.step_figures(waves, entry.vdd, edges, slope)
+
+    print("# count_err, spur, duty and power from the ten cycles in lock of the transistor run")
+    print(f"count_err = {values.pop('count_err')}")
+    for name, value in values.items():
+        report(name, value)
+    print("# correction_ok from the first cycle after the step of the transistor run; en from the bench")
+    report("step_charge_fc", step_values["step_charge_fc"])
+    print(f"correction_ok = {step_values['correction_ok']}")
+    print("# phase error after the step, cycles 1 to 10 of the transistor run (ps)")
+    print("# " + " ".join(f"{value:.1f}" for value in series))
+    report("transistor_cpu_s", seconds, 5)
+    print(f"transistor_time_steps = {loop.time_points(log)}")
+    return waves, edges
+
+
+def static_offset(folder, corner_name, preset, vdd):
+    """The detector and pump's zero-charge edge offset in s at the preset, or None before it is built."""
+    if importlib.util.find_spec("glostrobe.offset") is None:
+        print("# static_offset_ps not printed: glostrobe/offset.py is not built, the model takes 0")
+        return None
+    from glostrobe import offset
+    i1, i0 = loop.PUMP_SETTING[preset.ndiv]
+    value = offset.static_offset_ps(folder, vdd, preset.vctrl, 2 * i1 + i0, corner_name)
+    print("# static_offset_ps from the detector and pump offset runs at the preset vctrl")
+    report("static_offset_ps", value)
+    return value * 1e-12
+
+
+def model_check(folder, corner_name, preset, waves, vdd, start, cycles, offset, label):
+    """The model fitted at this corner against a transistor run from `start`; figures printed."""
+    params, _ = fit.fit(folder, corner_name, static_offset=offset or 0.0)
+    error, predicted, measured = loop.model_agreement(params, preset, waves, vdd, start, cycles)
+    print(f"# model_err_pct: the model fitted at this corner against the {label}")
+    report("model_err_pct", error)
+    print("# model phase error over the same cycles (ps)")
+    print("# " + " ".join(f"{value:.1f}" for value in predicted))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the whole loop on transistors from preset codes.")
+    parser = argparse.ArgumentParser(description="Run the loop's settling and transistor runs from preset codes.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--ndiv", type=int, default=int(os.environ.get("SIGNOFF_NDIV", "16")))
+    parser.add_argument("--whole", action="store_true",
+                        help="settle the whole transistor deck with the logic instead (make loop)")
+    parser.add_argument("--rtl", default=str(RTL), help="folder of the logic's SystemVerilog")
+    parser.add_argument("--jobs", type=int, default=ring.WORKERS, help="parallel runs of the ring table")
     args = parser.parse_args(argv)
+    ring.WORKERS = fit.WORKERS = max(1, args.jobs)
     if args.ndiv not in loop.DIVIDER_SETTING:
         print(f"FAIL N = {args.ndiv} is not one of {sorted(loop.DIVIDER_SETTING)}", file=sys.stderr)
         return 1
@@ -25,33 +127,48 @@ def main(argv=None):
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
         folder = spice.ROOT / "build" / "loop" / f"{spice.corner(args.corner).name}_n{args.ndiv}"
+    corner_name = spice.corner(args.corner).name if not os.environ.get("SIGNOFF_NETLIST") else None
+
     try:
-        bench_cells = loop.deck(loop.Preset(args.ndiv, 0, 0.9), 1.8, [], 1e-9, 0, [])
-        entry = spice.prepare(folder, args.corner, bench_cells)
-        for part in ("ring", *(f"open{step}" for step in range(loop.PRESET_STEPS))):
-            spice.prepare(folder / part, args.corner, bench_cells)
-        first, slope = loop.choose(folder, args.ndiv, entry.vdd)
-        preset, fb, points = loop.preset_vctrl(folder, first, entry.vdd, slope)
-        waves, log, seconds = loop.settle(folder, preset, entry.vdd, fb)
-        values = loop.figures(waves, entry.vdd, args.ndiv)
+        entry, preset, fb, delay, slope, table = presets(folder, corner_name, args.ndiv)
+        if args.whole:
+            whole(folder, corner_name, entry, preset, fb, args.rtl)
+            report("cpu_s", loop.child_seconds(), 5)
+            return 0
+        failure = settling(folder, corner_name, entry, preset, fb, delay, slope, table, args.rtl)
+        waves, edges = transistor(folder, corner_name, entry, preset, fb, slope, args.ndiv)
+        offset = static_offset(folder / "offset", corner_name, preset, entry.vdd)
+        model_check(folder / "model", corner_name, preset, waves, entry.vdd, edges[loop.LOCK_CYCLES] - 1e-9,
+                    loop.STEP_CYCLES, offset, "ten cycles after the step of the transistor run")
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
-
-    steps = re.search(r"Transient timepoints = (\d+)", log)
-    if not steps:
-        print("FAIL the loop run's log gives no time-point count", file=sys.stderr)
+    report("cpu_s", loop.child_seconds(), 5)
+    if failure:
+        print(f"FAIL {failure}", file=sys.stderr)
         return 1
-    print(f"band = {preset.band}")
-    for step, (vctrl, frequency) in enumerate(points):
-        print(f"open{step}_vctrl = {vctrl:.4f}")
-        print(f"open{step}_mhz = {frequency / 1e6:.3f}")
-    print(f"vctrl_preset = {preset.vctrl:.4f}")
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
-    print(f"cpu_s = {seconds:.1f}")
-    print(f"time_steps = {steps[1]}")
     return 0
+
+
+def whole(folder, corner_name, entry, preset, fb, rtl):
+    """The whole transistor deck settling with the logic; its figures are printed."""
+    spice.prepare(folder / "whole", corner_name, loop.deck(preset, 1.8, [], 1e-9, 0, [], logic=True))
+    waves, log, seconds, stop = loop.whole_settle(folder / "whole", preset, entry.vdd, fb[0], rtl)
+    values, ref = loop.settling_figures(waves, entry.vdd, "v(xtop.xpll.vctrl)")
+
+    print("# phase_err_ps and lock_cycle from the whole transistor settling run")
+    run_length(fb[0] - loop.PHASE_STEP, stop)
+    for name, value in values.items():
+        report(name, value)
+    report("whole_cpu_s", seconds, 5)
+    print(f"time_steps = {loop.time_points(log)}")
+    print(f"lock_cycle = {loop.lock_cycle(waves, entry.vdd, ref)}")
+
+    offset = static_offset(folder / "offset", corner_name, preset, entry.vdd)
+    start = fb[0] - loop.PHASE_STEP - 1e-9
+    cycles = int((stop - start) / loop.PERIOD) - 1
+    model_check(folder / "model", corner_name, preset, waves, entry.vdd, start, cycles, offset,
+                "whole transistor settling run")
 
 
 if __name__ == "__main__":

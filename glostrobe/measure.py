@@ -182,3 +182,74 @@ def power_mw(time, current, vdd, start, stop):
                                   [numpy.interp(stop, time, current)]])
     charge = numpy.sum((currents[1:] + currents[:-1]) * numpy.diff(times)) / 2
     return float(-vdd * charge / (stop - start) * 1e3)
+
+
+# -----------------------------------------------------------------------------
+# Loop runs
+# -----------------------------------------------------------------------------
+def count_error(edges, start, cycles, period, ndiv):
+    """Output edges over `cycles` reference periods from `start`, less cycles * ndiv.
+
+    The window opens halfway between the output edges around `start`, so that no edge sits on
+    either end of it when the output is on frequency.
+    """
+    edges = _edges(edges, "output")
+    if not (period > 0 and cycles >= 1 and ndiv >= 1 and math.isfinite(start)):
+        raise ValueError(f"period {period}, cycles {cycles} and N {ndiv} must be positive")
+    after = numpy.searchsorted(edges, start)
+    if after == 0 or after >= edges.size:
+        raise ValueError(f"no output edges on both sides of {start:.6g} s")
+    opening = (edges[after - 1] + edges[after]) / 2
+    closing = opening + cycles * period
+    if edges[-1] < closing:
+        raise ValueError(f"the output edges end at {edges[-1]:.6g} s, before the window closes at {closing:.6g} s")
+    count = numpy.count_nonzero((edges >= opening) & (edges < closing))
+    return int(count - cycles * ndiv)
+
+
+def rise_cycle(time, flag, level, ref_edges):
+    """The number of reference edges before a flag first rises; a flag that never rises fails."""
+    time, flag = _series(time, flag)
+    ref_edges = _edges(ref_edges, "reference")
+    if flag[0] > level:
+        raise ValueError("the flag is already high at the start of the run")
+    rises = crossings(time, flag, level, "rise")
+    if rises.size == 0:
+        raise ValueError(f"the flag never rose by {time[-1]:.6g} s")
+    return int(numpy.count_nonzero(ref_edges < rises[0]))
+
+
+def net_charge(time, voltages, capacitors, start, stop):
+    """Charge gained over [start, stop] by capacitors to ground at the given node voltages."""
+    _window(start, stop)
+    if len(voltages) != len(capacitors) or not voltages:
+        raise ValueError(f"{len(voltages)} voltages for {len(capacitors)} capacitors")
+    charge = 0.0
+    for voltage, capacitor in zip(voltages, capacitors):
+        series_time, voltage = _series(time, voltage)
+        if start < series_time[0] or stop > series_time[-1]:
+            raise ValueError(f"[{start}, {stop}] is outside the waveform [{series_time[0]}, {series_time[-1]}]")
+        charge += capacitor * (numpy.interp(stop, series_time, voltage) - numpy.interp(start, series_time, voltage))
+    return float(charge)
+
+
+def correction_ok(charge, lag, slope):
+    """1 when a net charge moves the oscillator to cut a feedback lag, else 0.
+
+    `lag` is positive when the feedback edge is late on the reference and `slope` is the
+    oscillator's gain in Hz/V. A late feedback needs a faster oscillator.
+    """
+    if not all(math.isfinite(value) for value in (charge, lag, slope)) or lag == 0 or slope == 0:
+        raise ValueError(f"charge {charge}, lag {lag} and slope {slope} must be finite, lag and slope non-zero")
+    return int(charge * slope * lag > 0)
+
+
+def trajectory_error_pct(model, reference, step):
+    """Largest |model - reference| of two equal-length phase-error series, in % of the step."""
+    model = numpy.asarray(model, dtype=float)
+    reference = numpy.asarray(reference, dtype=float)
+    if model.ndim != 1 or model.shape != reference.shape or model.size == 0:
+        raise ValueError(f"series must be 1-D of one length: {model.shape} {reference.shape}")
+    if not (numpy.isfinite(model).all() and numpy.isfinite(reference).all() and math.isfinite(step) and step):
+        raise ValueError("series and step must be finite, the step non-zero")
+    return float(100 * numpy.abs(model - reference).max() / abs(step))
