@@ -14,9 +14,8 @@ BENCHES = spice.ROOT / "benches"
 DECKS = ("fit_pfd", "fit_cp", "fit_lpf", "fit_div", "v2i")
 WORKERS = 2
 
-# Tuning: every band over the window, then the lock bands between those points
-COARSE_SHARES = (0.30, 0.40, 0.50, 0.60, 0.70)
-FINE_SHARES = (0.35, 0.45, 0.55, 0.65)
+# Tuning of every band over the window, as shares of the supply
+SHARES = (0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
 
 # Divider edges are taken after the chain has settled into its cycle
 DIVIDER_SETTLE = 15e-9
@@ -169,30 +168,15 @@ def fit(folder, corner=None, static_offset=0.0):
     folder = Path(folder)
     decks = "".join(_deck(name) for name in DECKS)
     entry = spice.prepare(folder, corner, decks)
-    for part in ("ring_all", "ring_fine"):
-        spice.prepare(folder / part, corner, decks)
+    spice.prepare(folder / "ring", corner, decks)
     vdd = entry.vdd
 
-    # block decks two at a time, beside the coarse tuning's two workers
+    # block decks two at a time, then the tuning on two workers
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {name: pool.submit(spice.run, _deck(name), folder, name) for name in DECKS}
         logs = {name: job.result() for name, job in jobs.items()}
-    coarse = _tuning(folder / "ring_all", vdd, range(16), COARSE_SHARES)
-
-    # lock bands between the coarse points
-    bands = ring.curves(coarse)
-    first = model.Params(vdd=vdd, bands={band: (v, f * 1e6) for band, (v, f) in bands.items()},
-                         icp={0: 1.0, 1: 1.0, 2: 1.0}, mismatch={0: 0.0, 1: 0.0, 2: 0.0},
-                         r=1.0, c1=1.0, c2=1.0, bias_pole_hz=1.0, reset_delay=0.0, divider_delay=0.0)
-    serving = sorted({model.lock_point(first, ndiv)[0] for ndiv in model.NDIVS})
-    fine = _tuning(folder / "ring_fine", vdd, serving, FINE_SHARES)
-    table = dict(coarse)
-    table.update(fine)
-    tuned = {}
-    for (band, vctrl), f_mhz in sorted(table.items()):
-        tuned.setdefault(band, []).append((vctrl, f_mhz * 1e6))
-    tuned = {band: (np.array([v for v, _ in points]), np.array([f for _, f in points]))
-             for band, points in tuned.items()}
+    table = _tuning(folder / "ring", vdd, range(16), SHARES)
+    tuned = {band: (v, f * 1e6) for band, (v, f) in ring.curves(table).items()}
 
     # bias pole, overlap, filter and divider
     v2i = spice.measures(logs["v2i"])
@@ -219,6 +203,5 @@ def fit(folder, corner=None, static_offset=0.0):
     params = model.Params(vdd=vdd, bands=tuned, icp=icp, mismatch=mismatch, r=r, c1=c1, c2=c2,
                           bias_pole_hz=bias_pole, reset_delay=reset_delay, divider_delay=delay,
                           static_offset=static_offset, corner=entry.name)
-    details = {"v2i_gain_ua_per_v": figure(v2i, "gain_ua_per_v", "v2i"), "lock_vctrl_mean": float(np.mean(locks)),
-               "serving_bands": serving}
+    details = {"v2i_gain_ua_per_v": figure(v2i, "gain_ua_per_v", "v2i"), "lock_vctrl_mean": float(np.mean(locks))}
     return params, details

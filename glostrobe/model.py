@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # model.py : edge-by-edge loop model and its linear transfer
 # -----------------------------------------------------------------------------
+import dataclasses
 import json
 import math
 import re
@@ -141,6 +142,19 @@ class Params:
         setting = min(int(isel), 2)
         up = self.icp[setting]
         return up, up * (1 + self.mismatch[setting])
+
+    def retuned(self, band, vctrl, f):
+        """A copy whose band runs at f Hz at vctrl, its curve scaled to a measured point.
+
+        The ring bench's loads differ from the whole loop's, so a model started from a
+        transistor run should take that run's own frequency at the start.
+        """
+        if not (math.isfinite(f) and f > 0):
+            raise ValueError(f"frequency {f} must be positive")
+        ratio = f / float(self.curves[band](vctrl))
+        bands = dict(self.bands)
+        bands[band] = (bands[band][0], bands[band][1] * ratio)
+        return dataclasses.replace(self, bands=bands)
 
     def hold_level(self, sel):
         return HOLD_SHARE[int(sel)] * self.vdd

@@ -320,3 +320,13 @@ def test_choose_table_takes_the_worst_corner(params):
         worst = min(model.margin(*model.figures(p, ndiv, isel)[2:]) for p in (weak, strong))
         for other in model.SETTINGS:
             assert worst >= min(model.margin(*model.figures(p, ndiv, other)[2:]) for p in (weak, strong))
+
+
+def test_retuned_band_runs_at_the_measured_point(params):
+    band, vctrl = model.lock_point(params, 16)
+    faster = params.retuned(band, vctrl, 808e6)
+    assert float(faster.curves[band](vctrl)) == pytest.approx(808e6, rel=1e-12)
+    assert faster.curves[band].gain(vctrl) == pytest.approx(1.01 * params.curves[band].gain(vctrl), rel=1e-9)
+    assert np.array_equal(faster.bands[band - 1][1], params.bands[band - 1][1])
+    with pytest.raises(ValueError):
+        params.retuned(band, vctrl, -1.0)
