@@ -1,0 +1,674 @@
+# -----------------------------------------------------------------------------
+# isf.py : ring ISF, device noise and the random-jitter estimate
+# -----------------------------------------------------------------------------
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from glostrobe import measure, model, ring, spice
+
+KICKS = 32
+STEPS_PER_PERIOD = 200
+BIAS_POINTS = 8
+CELLS = 4
+WORKERS = 2
+
+# The start kick and the step in the tails' mean disturb vtail, which settles through the bias
+# filter; no charge kick comes before this.
+SETTLE_S = 15e-9
+
+# Kick pulse: rise, flat top, fall
+KICK_RISE_S = 5e-12
+KICK_FLAT_S = 10e-12
+
+# Offsets of the estimate and of the plots, in Hz
+JITTER_BAND = (1e4, 25e6)
+OFFSETS = numpy.logspace(3, 8, 501)
+NOISE_SWEEP = "dec 5 1k 1g"
+
+# Edges that a kick may move before index pairing of two runs breaks
+MAX_SHIFT_SHARE = 0.25
+
+
+@dataclass(frozen=True)
+class Node:
+    name: str
+    net: str
+    charge: float
+    spacing: int
+    tail: int
+
+
+# The output node and the tail hold tens of fC of swing. Half a fC moves an edge by 0.3 to 2 ps,
+# a hundred times and more the 0.005 ps that two runs differ by without a kick. A kick at the
+# mirror node reaches the ring through the bias filter and settles with a time constant of about
+# three periods, so those kicks stand eight periods apart and about 5 % of each shift falls into
+# the next kick's window; the tail after the last kick keeps the sum.
+NODES = (
+    Node("p0",   "p0",             0.5e-15, 4, 8),
+    Node("tail", "xring.xs0.tail", 0.5e-15, 4, 8),
+    Node("tg",   "xv2i.tg",        1.0e-15, 8, 16),
+)
+
+FROZEN = ([f"p{k}" for k in range(CELLS)] + [f"n{k}" for k in range(CELLS)]
+          + [f"xring.xs{k}.tail" for k in range(CELLS)])
+
+# Devices of cell 0 and its loads; the four cells are alike, each a phase step of T/8 from the last
+CELL_PREFIXES = ("xring.xs0.", "xring.xbp0.", "xring.xbn0.", "xbuf0.", "xbuf4.")
+TAIL_DEVICE = "xring.xs0.xtl."
+
+SOURCES = ("ring", "tail", "v2i", "pump", "filter")
+
+
+class IsfError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# ISF from two edge lists
+# -----------------------------------------------------------------------------
+def _edge_list(edges, name):
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or not numpy.isfinite(edges).all():
+        raise IsfError(f"{name} edges must be a finite 1-D list of at least 3 times")
+    if not (numpy.diff(edges) > 0).all():
+        raise IsfError(f"{name} edges are not strictly increasing")
+    return edges
+
+
+def kick_times(first, period, spacing, count=KICKS):
+    """Kick centres: `count` kicks `spacing` periods apart, each 1/count of a period later in phase."""
+    if not (period > 0 and spacing >= 1 and count >= 1):
+        raise IsfError(f"period {period}, spacing {spacing} and count {count} must be positive")
+    return first + numpy.arange(count) * (spacing + 1 / count) * period
+
+
+def phase_shifts(clean, kicked, kicks, charge):
+    """(kick phase in cycles, sensitivity in rad/C) for each kick.
+
+    `clean` and `kicked` are the rising edges of one ring output in a run without and with the
+    kicks, `kicks` the kick centres. The shift that a kick leaves is the edge offset just before
+    the next kick (or at the run's end) less the offset just before it. A later edge is a phase
+    lag, so the sensitivity is -2 pi shift / (period * charge).
+    """
+    clean, kicked = _edge_list(clean, "clean"), _edge_list(kicked, "kicked")
+    kicks = _edge_list(kicks, "kick") if numpy.size(kicks) >= 3 else numpy.asarray(kicks, dtype=float)
+    if not (math.isfinite(charge) and charge != 0):
+        raise IsfError(f"kick charge {charge} must be finite and not zero")
+    if kicks.size < 1 or kicks[0] <= clean[1] or kicks[-1] >= clean[-2]:
+        raise IsfError("the kicks must fall between the second and the second-last clean edge")
+    if kicked.size != clean.size:
+        raise IsfError(f"{kicked.size} kicked edges against {clean.size} clean ones")
+
+    period = float(numpy.median(numpy.diff(clean)))
+    offset = kicked - clean
+    if (numpy.abs(offset) > MAX_SHIFT_SHARE * period).any():
+        raise IsfError("a kicked edge moved by more than a quarter period; the runs do not pair")
+
+    margin = KICK_RISE_S + KICK_FLAT_S / 2
+    before = numpy.searchsorted(clean, kicks - margin) - 1
+    after = numpy.append(before[1:], clean.size - 1)
+    if (after <= before).any():
+        raise IsfError("two kicks fall within one period")
+    phase = (kicks - clean[before]) / (clean[before + 1] - clean[before])
+    shift = offset[after] - offset[before]
+    return phase, -2 * math.pi * shift / (period * charge)
+
+
+def periodic(phase, values, at):
+    """Values of a function of phase in cycles, linearly interpolated around the period."""
+    phase = numpy.asarray(phase, dtype=float) % 1.0
+    values = numpy.asarray(values, dtype=float)
+    if phase.shape != values.shape or phase.size < 2 or not numpy.isfinite(values).all():
+        raise IsfError("phase and values must be finite and of one length, at least 2")
+    order = numpy.argsort(phase)
+    return numpy.interp(numpy.asarray(at, dtype=float) % 1.0, phase[order], values[order], period=1.0)
+
+
+# -----------------------------------------------------------------------------
+# Phase noise from sensitivities and device noise
+# -----------------------------------------------------------------------------
+def cyclostationary(amplitude, white):
+    """Phase-rate spectrum (rad/s)^2/Hz of one device from its weighted noise at the bias points.
+
+    `amplitude[j, i]` is sensitivity (rad/C) times noise current density (A/rtHz) at bias point j
+    and offset i, signed by the sensitivity; `white[j]` is the same at the white floor. Noise
+    near the offset reaches the phase through the mean over the cycle; white noise near every
+    harmonic of the ring adds the variance over the cycle.
+    """
+    amplitude = numpy.atleast_2d(numpy.asarray(amplitude, dtype=float))
+    white = numpy.asarray(white, dtype=float)
+    if white.shape != (amplitude.shape[0],) or amplitude.shape[0] < 2:
+        raise IsfError("amplitude must be (bias points, offsets) with a white value a bias point")
+    if not (numpy.isfinite(amplitude).all() and numpy.isfinite(white).all()):
+        raise IsfError("a weighted noise amplitude is not finite")
+    return amplitude.mean(axis=0) ** 2 + white.var()
+
+
+def phase_spectrum(rate, offsets):
+    """Phase noise S_phi in rad^2/Hz from a phase-rate spectrum."""
+    offsets = numpy.asarray(offsets, dtype=float)
+    return numpy.asarray(rate, dtype=float) / (2 * math.pi * offsets) ** 2
+
+
+def dbc(s_phi):
+    """Single-sideband phase noise L = S_phi / 2 in dBc/Hz."""
+    return 10 * numpy.log10(numpy.asarray(s_phi, dtype=float) / 2)
+
+
+def jitter_ps(offsets, s_phi, f_carrier, band=JITTER_BAND):
+    """Rms jitter in ps of S_phi (rad^2/Hz) integrated over `band`, log-log interpolated."""
+    offsets = numpy.asarray(offsets, dtype=float)
+    s_phi = numpy.asarray(s_phi, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != s_phi.shape or offsets.size < 2:
+        raise IsfError("offsets and S_phi must be 1-D of one length")
+    if not (numpy.isfinite(s_phi).all() and (s_phi >= 0).all() and (offsets > 0).all()):
+        raise IsfError("S_phi must be finite and not negative at positive offsets")
+    if not (numpy.diff(offsets) > 0).all():
+        raise IsfError("offsets must rise")
+    if offsets[0] > band[0] * (1 + 1e-9) or offsets[-1] < band[1] * (1 - 1e-9):
+        raise IsfError(f"offsets {offsets[0]:g} to {offsets[-1]:g} Hz do not span {band[0]:g} to {band[1]:g} Hz")
+    if not f_carrier > 0:
+        raise IsfError(f"carrier {f_carrier} must be positive")
+    grid = numpy.logspace(math.log10(band[0]), math.log10(band[1]), 2001)
+    floor = numpy.maximum(s_phi, 1e-300)
+    values = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(offsets), numpy.log(floor)))
+    values[numpy.interp(numpy.log(grid), numpy.log(offsets), s_phi) == 0] = 0.0
+    variance = numpy.trapezoid(values, grid)
+    return float(math.sqrt(variance) / (2 * math.pi * f_carrier) * 1e12)
+
+
+def loglog(frequency, density, at):
+    """A positive spectrum interpolated on log axes, held flat beyond its ends."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    if (density < 0).any() or not numpy.isfinite(density).all():
+        raise IsfError("a noise density is negative or not finite (a fully-on thick-oxide switch?)")
+    floor = numpy.maximum(density, 1e-300)
+    return numpy.exp(numpy.interp(numpy.log(at), numpy.log(frequency), numpy.log(floor)))
+
+
+# -----------------------------------------------------------------------------
+# ngspice noise files
+# -----------------------------------------------------------------------------
+def read_raw(path):
+    """{vector: values} of an ASCII rawfile with one real plot."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise IsfError(f"cannot read {path}: {error}") from None
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
+        plot = next(line.split(":", 1)[1].strip() for line in lines if line.startswith("Plotname:"))
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        body = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise IsfError(f"{path} is not an ASCII rawfile") from None
+    if plot != "Noise Spectral Density Curves":
+        raise IsfError(f"{path} holds the plot {plot!r}, not noise spectral densities")
+    if len(body) != points * (count + 1):
+        raise IsfError(f"{path}: {len(body)} numbers for {points} points of {count} vectors")
+    try:
+        table = numpy.array(body, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise IsfError(f"{path}: a value is not a number") from None
+    if not (table[:, 0] == numpy.arange(points)).all():
+        raise IsfError(f"{path}: garbled point index")
+    return {name: table[:, k + 1] for k, name in enumerate(names)}
+
+
+def device_noise(raw):
+    """(frequency, {device: A/rtHz or V/rtHz}) of the per-device totals in a noise rawfile."""
+    if "frequency" not in raw:
+        raise IsfError("the noise file holds no frequency vector")
+    devices = {}
+    for name, values in raw.items():
+        match = re.fullmatch(r"onoise[._](.+)", name)
+        if not match or name == "onoise_spectrum":
+            continue
+        device = match[1]
+        if re.search(r"[._](1overf|thermal|id|rd|rs|rg|rbps|rbpd|rbpb|rbsb|rbdb|igs|igd|igb|corl)$", device):
+            continue
+        if (values < 0).any() or not numpy.isfinite(values).all():
+            raise IsfError(f"device {device} has negative or undefined noise")
+        devices[device] = values
+    if not devices:
+        raise IsfError("the noise file lists no device")
+    return raw["frequency"], devices
+
+
+def instance(device):
+    """Hierarchical instance path of an ngspice device name, e.g. xring.xs0.xtl."""
+    path = device.split(".", 1)[1] if "." in device else device
+    return path.rsplit(".", 1)[0] + "." if "." in path else path
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+def _oscillator(vctrl, band):
+    bits = "\n".join(f"vb{bit}       b{bit}       0  {'{vdd}' if (band >> bit) & 1 else '0'}" for bit in range(4))
+    pairs = [(f"p{k}", f"n{k}") for k in range(CELLS)] + [(f"n{k}", f"p{k}") for k in range(CELLS)]
+    load = "\n".join(f"xbuf{k}  {inp} {inn} ph{k} vbuf 0  phase_buffer\n"
+                     f"xclk{k}  ph{k} 0 0 vbuf vbuf clk{k}  sky130_fd_sc_hd__inv_1\n"
+                     f"cw_ph{k} ph{k} 0 5f" for k, (inp, inn) in enumerate(pairs))
+    return f""".include header.spice
+.include cells.spice
+.include kit.spice
+
+* -----------------------------------------------------------------------------
+* Supplies, bias and lock point
+* -----------------------------------------------------------------------------
+vosc      vdd_osc  0  {{vdd}}
+vbench    vbuf     0  {{vdd}}
+ibias     vdd_osc  ibias  20u
+rshunt    ibias    0      1meg
+vcontrol  vctrl    0  {vctrl:.5f}
+{bits}
+
+* -----------------------------------------------------------------------------
+* Oscillator and its loads
+* -----------------------------------------------------------------------------
+xv2i   vctrl vtail ibias vdd_osc 0  v2i
+xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd_osc 0  ring
+cw_vtail  vtail  0  30f
+
+* The phase buffer drives a clock pin, a 10 kOhm monitor tap and a divider input or dummy;
+* one kit inverter stands for the gate loads, as in the ring bench.
+{load}
+"""
+
+
+def kick_pwl(kicks, charge):
+    """PWL points of trapezoid current pulses of `charge` centred on `kicks`."""
+    amplitude = charge / (KICK_FLAT_S + KICK_RISE_S)
+    points = ["0 0"]
+    for centre in kicks:
+        start = centre - KICK_RISE_S - KICK_FLAT_S / 2
+        for when, level in ((start, 0), (start + KICK_RISE_S, amplitude),
+                            (start + KICK_RISE_S + KICK_FLAT_S, amplitude), (start + 2 * KICK_RISE_S + KICK_FLAT_S, 0)):
+            points.append(f"{when:.6e} {level:.6e}")
+    return " ".join(points)
+
+
+def transient_deck(node, vctrl, band, period, charge, waves):
+    """Kicked run of one node; with charge 0 the clean run, on the same time breakpoints."""
+    kicks = kick_times(SETTLE_S, period, node.spacing)
+    stop = kicks[-1] + node.tail * period
+    step = period / STEPS_PER_PERIOD
+    return f"""ISF kicks at {node.net}, {charge * 1e15:g} fC
+{_oscillator(vctrl, band)}
+* start in the running pattern
+{ring.kick_sources()}
+
+* A clean run keeps the pulses at zero height, so both runs share their time breakpoints.
+ikick  0 {node.net}  pwl({kick_pwl(kicks, charge)})
+
+.options klu
+.tran {step:.4g} {stop:.4g} 0 {step:.4g}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {" ".join(waves)}
+run
+wrdata waves.txt {" ".join(waves)}
+rusage all
+.endc
+.end
+"""
+
+
+def noise_deck(vctrl, band, frozen):
+    """`.noise` at each bias point with the ring's nodes held at their values from a clean run.
+
+    `frozen` is a list of {net: volts}, one a bias point. Each held node's current is sensed
+    by a unit transresistance, so a device's noise at that output is its current into the node.
+    The v2i is static: its noise at vtail and the transresistance from tg to vtail are taken at
+    the first bias point.
+    """
+    nets = FROZEN
+    holds = "\n".join(f"vfz{k}  {net} 0  {frozen[0][net]:.6f}\nhsn{k}  sense{k} 0  vfz{k} 1"
+                      for k, net in enumerate(nets))
+    outputs = {name: nets.index(net) for name, net in (("p0", "p0"), ("n0", "n0"), ("tail", "xring.xs0.tail"))}
+    steps = []
+    for j, point in enumerate(frozen):
+        steps += [f"alter vfz{k} dc={point[net]:.6f}" for k, net in enumerate(nets)]
+        for name, k in outputs.items():
+            steps += [f"noise v(sense{k}) itest {NOISE_SWEEP} 1", "setplot noise1",
+                      f"write noise_{j}_{name}.raw", "destroy all"]
+    steps += [f"alter vfz{k} dc={frozen[0][net]:.6f}" for k, net in enumerate(nets)]
+    steps += [f"noise v(vtail) itest {NOISE_SWEEP} 1", "setplot noise1", "write noise_v2i.raw", "destroy all",
+              "ac lin 1 1k 1k", "let transresistance = mag(v(vtail))", "print transresistance"]
+    return f"""ring and v2i noise at bias points across the cycle
+{_oscillator(vctrl, band)}
+* -----------------------------------------------------------------------------
+* Held ring nodes, their current sense and the tg probe
+* -----------------------------------------------------------------------------
+{holds}
+* A unit AC current into tg is the noise runs' input and gives the transresistance to vtail.
+itest  0 xv2i.tg  dc 0 ac 1
+
+* The default sparse solver: KLU breaks .noise.
+.control
+set num_threads=1
+set filetype=ascii
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def pump_deck(vctrl, isel, vdd):
+    """Pump and filter with vctrl held at the lock point: up current, and noise with the pump on and off."""
+    i1, i0 = (1, 1) if isel >= 2 else (0, int(isel))
+    level = {0: "0", 1: "{vdd}"}
+    return f"""pump and filter noise at the lock point
+.include header.spice
+.include cells.spice
+.include kit.spice
+
+vsupply  vdd_cp  0  {{vdd}}
+visel0   isel0   0  {level[i0]}
+visel1   isel1   0  {level[i1]}
+vup      up      0  0
+vupb     upb     0  {{vdd}}
+vdn      dn      0  0
+vdnb     dnb     0  {{vdd}}
+vfz      vctrl   0  dc {vctrl:.5f} ac 1
+hsense   sense   0  vfz 1
+
+xcp   up upb dn dnb isel0 isel1 vctrl vdd_cp 0  cp
+xlpf  vctrl vzero 0  lpf
+
+.control
+set num_threads=1
+set filetype=ascii
+noise v(sense) vfz {NOISE_SWEEP} 1
+setplot noise1
+write noise_off.raw
+destroy all
+alter vup dc={vdd:g}
+alter vupb dc=0
+op
+let icp_up = i(vfz)
+print icp_up
+alter vdn dc={vdd:g}
+alter vdnb dc=0
+noise v(sense) vfz {NOISE_SWEEP} 1
+setplot noise1
+write noise_on.raw
+.endc
+.end
+"""
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+def lock_point(params, ndiv):
+    """(band, vctrl) that band search picks for N from the corner's tuning in `params`."""
+    table = {}
+    for band, (vctrls, frequencies) in params.bands.items():
+        for vctrl, f_hz in zip(vctrls, frequencies):
+            table[(int(band), round(float(vctrl), 6))] = float(f_hz) / 1e6
+    return ring.pick(table, ndiv * params.fref / 1e6, params.vdd)
+
+
+def edges_of(path, start=0.0):
+    """Rising zero crossings of p0 - n0 in a wrdata file."""
+    try:
+        waves = measure.read_wrdata(path)
+        edges = measure.crossings(waves["time"], waves["v(p0)"] - waves["v(n0)"], 0.0, "rise")
+    except (ValueError, KeyError) as error:
+        raise IsfError(f"{path}: {error}") from None
+    return edges[edges >= start]
+
+
+def bias_points(path, first_kick, count=BIAS_POINTS):
+    """[{net: volts}] of the held nets at `count` instants across the last whole period before the first kick."""
+    try:
+        waves = measure.read_wrdata(path)
+        edges = measure.crossings(waves["time"], waves["v(p0)"] - waves["v(n0)"], 0.0, "rise")
+        edges = edges[edges < first_kick - KICK_RISE_S - KICK_FLAT_S / 2]
+        if edges.size < 2:
+            raise IsfError(f"{path}: no whole period before the first kick")
+        times = edges[-2] + numpy.arange(count) / count * (edges[-1] - edges[-2])
+        return [{net: float(numpy.interp(when, waves["time"], waves[f"v({net})"])) for net in FROZEN}
+                for when in times]
+    except (ValueError, KeyError) as error:
+        raise IsfError(f"{path}: {error}") from None
+
+
+def _run_all(jobs):
+    """Run (deck, folder, name) jobs on WORKERS threads; the first failure raises."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(spice.run, deck, folder, name) for deck, folder, name in jobs]
+        return [future.result() for future in futures]
+
+
+def _prepared(folder, corner, deck):
+    spice.prepare(folder, corner, deck)
+    return folder
+
+
+def kick_runs(folder, corner, vctrl, band, period, nodes=NODES, scale=1.0):
+    """{node name: (phase, rad/C)} from one kicked and one clean run a node, longest first.
+
+    With `scale` other than 1 only the kicked runs are made, at `scale` times each node's charge,
+    and compared with the clean runs already in `folder`.
+    """
+    folder = Path(folder)
+    waves = ["v(p0)", "v(n0)"]
+    every = [f"v({net})" for net in FROZEN]
+    tag = "" if scale == 1.0 else f"_x{scale:g}"
+    jobs = []
+    for node in sorted(nodes, key=lambda node: -node.spacing):
+        kicked = transient_deck(node, vctrl, band, period, node.charge * scale, waves)
+        jobs.append((kicked, _prepared(folder / f"kick_{node.name}{tag}", corner, kicked), "kick"))
+        if not tag:
+            clean = transient_deck(node, vctrl, band, period, 0.0, every if node.name == "p0" else waves)
+            jobs.append((clean, _prepared(folder / f"clean_{node.name}", corner, clean), "clean"))
+    _run_all(jobs)
+
+    result = {}
+    for node in nodes:
+        kicks = kick_times(SETTLE_S, period, node.spacing)
+        clean = edges_of(folder / f"clean_{node.name}" / "waves.txt")
+        kicked = edges_of(folder / f"kick_{node.name}{tag}" / "waves.txt")
+        result[node.name] = phase_shifts(clean, kicked, kicks, node.charge * scale)
+    return result
+
+
+def ring_noise(folder, corner, vctrl, band, frozen):
+    """Per-device densities: ({bias point: {output: (f, {device: A/rtHz})}}, (f, {device: V/rtHz at vtail}), ohms)."""
+    folder = Path(folder)
+    deck = noise_deck(vctrl, band, frozen)
+    log = spice.run(deck, _prepared(folder, corner, deck), "noise")
+    found = spice.measures(log)
+    if "transresistance" not in found or not found["transresistance"] > 0:
+        raise IsfError(f"{folder}/noise.log gives no transresistance from tg to vtail")
+    points = {}
+    for j in range(len(frozen)):
+        points[j] = {name: device_noise(read_raw(folder / f"noise_{j}_{name}.raw")) for name in ("p0", "n0", "tail")}
+    return points, device_noise(read_raw(folder / "noise_v2i.raw")), found["transresistance"]
+
+
+def pump_noise(folder, corner, vctrl, isel, vdd):
+    """((f, {device: A/rtHz}) with the pump off, the same with it on, up current in A)."""
+    folder = Path(folder)
+    deck = pump_deck(vctrl, isel, vdd)
+    log = spice.run(deck, _prepared(folder, corner, deck), "pump")
+    found = spice.measures(log)
+    if "icp_up" not in found:
+        raise IsfError(f"{folder}/pump.log gives no up current")
+    off = device_noise(read_raw(folder / "noise_off.raw"))
+    on = device_noise(read_raw(folder / "noise_on.raw"))
+    return off, on, abs(found["icp_up"])
+
+
+# -----------------------------------------------------------------------------
+# Sources
+# -----------------------------------------------------------------------------
+def ring_rates(points, isf, bias_phase, f_carrier, offsets=OFFSETS):
+    """{"ring": rate, "tail": rate} in (rad/s)^2/Hz of all four cells from cell 0's devices.
+
+    A device seen at two held nodes is a channel between them: its current leaves one and
+    enters the other, so the sensitivities subtract. Its sign is taken from the output where it
+    is largest.
+    """
+    sensitivity = {
+        "p0":   periodic(*isf["p0"], bias_phase),
+        "n0":   periodic(*isf["p0"], numpy.asarray(bias_phase) + 0.5),
+        "tail": periodic(*isf["tail"], bias_phase),
+    }
+    devices = sorted({device for point in points.values() for _, found in point.values() for device in found
+                      if instance(device).startswith(CELL_PREFIXES)})
+    if not any(instance(device).startswith(TAIL_DEVICE) for device in devices):
+        raise IsfError("the tail device of cell 0 is missing from the noise files")
+    rates = {"ring": numpy.zeros(len(offsets)), "tail": numpy.zeros(len(offsets))}
+    at = numpy.append(offsets, f_carrier)
+    for device in devices:
+        amplitude = numpy.zeros((len(points), len(at)))
+        for j, point in points.items():
+            densities = {}
+            for output, (frequency, found) in point.items():
+                if device in found:
+                    densities[output] = loglog(frequency, found[device], at)
+            if not densities:
+                continue
+            largest = max(densities, key=lambda output: densities[output][-1])
+            for output, density in densities.items():
+                sign = 1.0 if output == largest else -1.0
+                amplitude[j] += sign * sensitivity[output][j] * density
+        source = "tail" if instance(device).startswith(TAIL_DEVICE) else "ring"
+        rates[source] += CELLS * cyclostationary(amplitude[:, :-1], amplitude[:, -1])
+    return rates
+
+
+def v2i_rate(v2i, transresistance, isf, f_carrier, offsets=OFFSETS):
+    """Rate of the v2i and bias-filter devices: their vtail noise as a current into tg."""
+    frequency, found = v2i
+    phase, sensitivity = isf["tg"]
+    rate = numpy.zeros(len(offsets))
+    at = numpy.append(offsets, f_carrier)
+    devices = [device for device in found if instance(device).startswith("xv2i.")]
+    if not devices:
+        raise IsfError("no v2i device in the vtail noise file")
+    for device in devices:
+        current = loglog(frequency, found[device], at) / transresistance
+        amplitude = numpy.outer(sensitivity, current)
+        rate += cyclostationary(amplitude[:, :-1], amplitude[:, -1])
+    return rate
+
+
+def loop_currents(off, on, duty, offsets=OFFSETS):
+    """{"pump": A^2/Hz, "filter": A^2/Hz} into the held vctrl, the pump on for `duty` of each cycle."""
+    if not 0 <= duty <= 1:
+        raise IsfError(f"pump duty {duty} lies outside 0 to 1")
+    result = {"pump": numpy.zeros(len(offsets)), "filter": numpy.zeros(len(offsets))}
+    for device in set(off[1]) | set(on[1]):
+        path = instance(device)
+        source = "pump" if path.startswith("xcp.") else "filter" if path.startswith("xlpf.") else None
+        if source is None:
+            continue
+        power = numpy.zeros(len(offsets))
+        for share, (frequency, found) in ((1 - duty, off), (duty, on)):
+            if device in found:
+                power += share * loglog(frequency, found[device], offsets) ** 2
+        result[source] += power
+    return result
+
+
+def shaped(free, currents, open_loop, ndiv, icp, offsets=OFFSETS):
+    """In-loop S_phi by source: the oscillator's own noise through 1/(1+G), currents at vctrl
+    through the forward path 2 pi N / Icp * G/(1+G)."""
+    free_gain = numpy.abs(1 / (1 + open_loop)) ** 2
+    current_gain = numpy.abs(2 * math.pi * ndiv / icp * open_loop / (1 + open_loop)) ** 2
+    result = {source: s_phi * free_gain for source, s_phi in free.items()}
+    result.update({source: power * current_gain for source, power in currents.items()})
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Estimate
+# -----------------------------------------------------------------------------
+def continuous(params, ndiv, isel, band, vctrl, f):
+    """The model's loop in its continuous form.
+
+    The sampled form folds about half the reference frequency, and the spectra here run to 100 MHz.
+    """
+    return model.transfer(params, ndiv, isel, band, vctrl, f, sampled=False)
+
+
+def rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None):
+    """(rj_ps, details): the random-jitter estimate at the lock point of N, in ps rms.
+
+    rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None) -> (float, dict)
+
+    Runs in sub-folders of `folder` prepared by glostrobe.spice.prepare, so under signoff it
+    uses $SIGNOFF_HEADER and $SIGNOFF_NETLIST; by hand `corner` names the corner. `params` is a
+    model.Params of that corner: its tuning sets the band and vctrl, and the loop takes its
+    transfer (continuous() unless `transfer` is given with the same signature). The
+    reference is noiseless and the dividers and detector are left out. `details` holds the
+    per-source jitter (rj_SOURCE_ps), phase noise at 1 MHz, the ISF of each node and the spectra.
+    """
+    folder = Path(folder)
+    transfer = transfer or continuous
+    band, vctrl = lock_point(params, ndiv)
+    f_target = ndiv * params.fref
+    period = 1 / f_target
+
+    isf = kick_runs(folder, corner, vctrl, band, period)
+    clean = folder / "clean_p0" / "waves.txt"
+    edges = edges_of(clean, SETTLE_S)
+    f_carrier = float((edges.size - 1) / (edges[-1] - edges[0]))
+    first_kick = kick_times(SETTLE_S, period, NODES[0].spacing)[0]
+    frozen = bias_points(clean, first_kick)
+    bias_phase = numpy.arange(BIAS_POINTS) / BIAS_POINTS
+
+    points, v2i, transresistance = ring_noise(folder / "noise", corner, vctrl, band, frozen)
+    off, on, icp_up = pump_noise(folder / "pump", corner, vctrl, isel, params.vdd)
+
+    rates = ring_rates(points, isf, bias_phase, f_carrier)
+    rates["v2i"] = v2i_rate(v2i, transresistance, isf, f_carrier)
+    free = {source: phase_spectrum(rate, OFFSETS) for source, rate in rates.items()}
+
+    duty = params.reset_delay * params.fref
+    currents = loop_currents(off, on, duty)
+    open_loop, _ = transfer(params, ndiv, isel, band, vctrl, OFFSETS)
+    up, down = params.pump(isel)
+    loop = shaped(free, currents, open_loop, ndiv, (up + down) / 2)
+
+    details = {"band": band, "vctrl_v": vctrl, "f_carrier_mhz": f_carrier / 1e6, "icp_up_ua": icp_up * 1e6,
+               "tg_to_vtail_ohm": transresistance, "pump_duty_pct": 100 * duty}
+    for source in SOURCES:
+        details[f"rj_{source}_ps"] = jitter_ps(OFFSETS, loop[source], f_carrier)
+    total_loop = sum(loop.values())
+    total_free = sum(free.values())
+    details["pn_free_1mhz_dbc"] = float(dbc(numpy.interp(1e6, OFFSETS, total_free)))
+    details["pn_loop_1mhz_dbc"] = float(dbc(numpy.interp(1e6, OFFSETS, total_loop)))
+    for name, (phase, sensitivity) in isf.items():
+        details[f"isf_{name}_mean_rad_per_fc"] = float(sensitivity.mean() * 1e-15)
+        details[f"isf_{name}_rms_rad_per_fc"] = float(numpy.sqrt((sensitivity ** 2).mean()) * 1e-15)
+    rj = jitter_ps(OFFSETS, total_loop, f_carrier)
+    details["spectra"] = {"offsets": OFFSETS, "free": free, "loop": loop}
+    details["isf"] = isf
+    return rj, details
+
+
+def linearity(folder, corner, params, isf, ndiv=16, scale=2.0, node=NODES[0]):
+    """Rms difference of one node's sensitivity at `scale` times its charge from `isf` (the run at
+    its own charge in `folder`), over the rms of `isf`."""
+    band, vctrl = lock_point(params, ndiv)
+    period = 1 / (ndiv * params.fref)
+    first = isf[node.name][1]
+    second = kick_runs(folder, corner, vctrl, band, period, (node,), scale)[node.name][1]
+    return float(numpy.sqrt(((second - first) ** 2).mean() / (first ** 2).mean()))

@@ -1,0 +1,310 @@
+# -----------------------------------------------------------------------------
+# test_isf.py : known-answer and bad-input tests of the ISF and jitter estimate
+# -----------------------------------------------------------------------------
+import math
+
+import numpy
+import pytest
+
+from glostrobe import isf, model
+
+PERIOD = 1.25e-9
+CHARGE = 0.5e-15
+
+
+# -----------------------------------------------------------------------------
+# Signals
+# -----------------------------------------------------------------------------
+def sensitivity(phase):
+    """A made-up ISF in rad/C: a DC part and a first and second harmonic."""
+    return (2e12 + 1.5e13 * numpy.cos(2 * math.pi * phase) + 4e12 * numpy.sin(4 * math.pi * phase))
+
+
+def kicked_edges(spacing=4, count=isf.KICKS, first=15e-9, function=sensitivity, charge=CHARGE):
+    """(clean, kicked, kicks): edges every PERIOD, each kick moving all later edges at once."""
+    kicks = isf.kick_times(first, PERIOD, spacing, count)
+    clean = 0.3e-9 + numpy.arange(int((kicks[-1] + 8 * PERIOD) / PERIOD)) * PERIOD
+    kicked = clean.copy()
+    for centre in kicks:
+        phase = ((centre - clean[0]) / PERIOD) % 1.0
+        delay = -function(phase) * charge * PERIOD / (2 * math.pi)
+        kicked[clean > centre + PERIOD / 2] += delay
+    return clean, kicked, kicks
+
+
+def raw_text(names, rows, plot="Noise Spectral Density Curves"):
+    lines = ["Title: test", f"Plotname: {plot}", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Phase shifts from edge lists
+# -----------------------------------------------------------------------------
+def test_phase_shifts_recover_known_isf():
+    clean, kicked, kicks = kicked_edges()
+    phase, found = isf.phase_shifts(clean, kicked, kicks, CHARGE)
+    expected_phase = ((kicks - clean[0]) / PERIOD) % 1.0
+    assert phase == pytest.approx(expected_phase, abs=1e-9)
+    assert found == pytest.approx(sensitivity(expected_phase), rel=1e-6, abs=1e6)
+
+
+def test_phase_shifts_later_edge_is_negative():
+    clean, kicked, kicks = kicked_edges(function=lambda phase: -1e13 + 0 * phase)
+    assert (kicked[-1] - clean[-1]) > 0
+    _, found = isf.phase_shifts(clean, kicked, kicks, CHARGE)
+    assert found == pytest.approx(numpy.full(kicks.size, -1e13), rel=1e-6)
+
+
+def test_phase_shifts_swapped_runs_flip_sign():
+    clean, kicked, kicks = kicked_edges()
+    _, forward = isf.phase_shifts(clean, kicked, kicks, CHARGE)
+    _, swapped = isf.phase_shifts(kicked, clean, kicks, CHARGE)
+    assert swapped == pytest.approx(-forward, rel=1e-3, abs=1e9)
+
+
+def test_phase_shifts_scale_with_charge():
+    clean, kicked, kicks = kicked_edges()
+    _, once = isf.phase_shifts(clean, kicked, kicks, CHARGE)
+    _, twice = isf.phase_shifts(clean, kicked, kicks, 2 * CHARGE)
+    assert twice == pytest.approx(once / 2, rel=1e-9)
+
+
+def test_phase_shifts_unequal_edge_counts_fail():
+    clean, kicked, kicks = kicked_edges()
+    with pytest.raises(isf.IsfError, match="kicked edges"):
+        isf.phase_shifts(clean, kicked[:-1], kicks, CHARGE)
+
+
+def test_phase_shifts_garbled_edges_fail():
+    clean, kicked, kicks = kicked_edges()
+    broken = kicked.copy()
+    broken[40] = numpy.nan
+    with pytest.raises(isf.IsfError, match="finite"):
+        isf.phase_shifts(clean, broken, kicks, CHARGE)
+    with pytest.raises(isf.IsfError, match="increasing"):
+        isf.phase_shifts(clean[::-1], kicked, kicks, CHARGE)
+    with pytest.raises(isf.IsfError, match="at least 3"):
+        isf.phase_shifts([], kicked, kicks, CHARGE)
+
+
+def test_phase_shifts_unpaired_runs_fail():
+    clean, kicked, kicks = kicked_edges()
+    with pytest.raises(isf.IsfError, match="quarter period"):
+        isf.phase_shifts(clean, kicked + 0.4 * PERIOD, kicks, CHARGE)
+
+
+def test_phase_shifts_kicks_outside_run_fail():
+    clean, kicked, kicks = kicked_edges()
+    with pytest.raises(isf.IsfError, match="between"):
+        isf.phase_shifts(clean, kicked, kicks + 1e-6, CHARGE)
+    with pytest.raises(isf.IsfError, match="charge"):
+        isf.phase_shifts(clean, kicked, kicks, 0.0)
+
+
+def test_phase_shifts_crowded_kicks_fail():
+    clean, kicked, _ = kicked_edges()
+    crowded = 15e-9 + numpy.arange(5) * 0.2 * PERIOD
+    with pytest.raises(isf.IsfError, match="within one period"):
+        isf.phase_shifts(clean, kicked, crowded, CHARGE)
+
+
+def test_kick_pulses_carry_their_charge():
+    kicks = isf.kick_times(15e-9, PERIOD, 4, 3)
+    points = numpy.array(isf.kick_pwl(kicks, CHARGE).split(), dtype=float).reshape(-1, 2)
+    assert numpy.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(3 * CHARGE, rel=1e-6)
+    assert numpy.diff(kicks) == pytest.approx(numpy.full(2, (4 + 1 / 3) * PERIOD))
+
+
+def test_periodic_wraps_around_the_cycle():
+    assert isf.periodic([0.1, 0.9], [1.0, 3.0], 0.0) == pytest.approx(2.0)
+    assert isf.periodic([0.9, 0.1], [3.0, 1.0], 0.3) == pytest.approx(1.5)
+    with pytest.raises(isf.IsfError):
+        isf.periodic([0.1, 0.9], [1.0, numpy.nan], 0.5)
+
+
+# -----------------------------------------------------------------------------
+# Cyclostationary weighting
+# -----------------------------------------------------------------------------
+def test_cyclostationary_constant_weight():
+    amplitude = numpy.full((8, 3), 2.0)
+    assert isf.cyclostationary(amplitude, numpy.full(8, 2.0)) == pytest.approx([4.0, 4.0, 4.0])
+
+
+def test_cyclostationary_zero_mean_weight_leaves_only_white():
+    phase = numpy.arange(8) / 8
+    weight = 3.0 * numpy.cos(2 * math.pi * phase)
+    rate = isf.cyclostationary(numpy.outer(weight, [10.0, 1.0]), weight)
+    assert rate == pytest.approx([4.5, 4.5], abs=1e-12)
+
+
+def test_cyclostationary_mean_sets_flicker_term():
+    phase = numpy.arange(8) / 8
+    weight = 1.0 + 3.0 * numpy.cos(2 * math.pi * phase)
+    flicker = numpy.outer(weight, [10.0])
+    assert isf.cyclostationary(flicker, weight) == pytest.approx([100.0 + 4.5])
+
+
+def test_cyclostationary_bad_shapes_fail():
+    with pytest.raises(isf.IsfError):
+        isf.cyclostationary(numpy.ones((8, 3)), numpy.ones(7))
+    with pytest.raises(isf.IsfError):
+        isf.cyclostationary(numpy.full((8, 3), numpy.nan), numpy.ones(8))
+
+
+def channel_points(first, second):
+    """Noise files of one device seen at two held nodes, listed in the given order."""
+    frequency = numpy.array([1e3, 1e9])
+    density = numpy.array([1e-11, 1e-12])
+    point = {first: (frequency, {"m.xring.xs0.xin2.mx": density, "m.xring.xs0.xtl.mx": density}),
+             second: (frequency, {"m.xring.xs0.xin2.mx": density})}
+    return {j: dict(point) for j in range(4)}
+
+
+def test_ring_rates_channel_between_nodes_in_both_orders():
+    phase = numpy.arange(32) / 32
+    sensitivities = {"p0": (phase, 1e13 + 0 * phase), "tail": (phase, 4e12 + 0 * phase)}
+    bias = numpy.arange(4) / 4
+    offsets = numpy.array([1e4, 1e6])
+    one = isf.ring_rates(channel_points("tail", "p0"), sensitivities, bias, 8e8, offsets)
+    other = isf.ring_rates(channel_points("p0", "tail"), sensitivities, bias, 8e8, offsets)
+    density = isf.loglog([1e3, 1e9], [1e-11, 1e-12], offsets)
+    assert one["ring"] == pytest.approx(4 * (6e12 * density) ** 2, rel=1e-9)
+    assert other["ring"] == pytest.approx(one["ring"], rel=1e-9)
+
+
+def test_ring_rates_without_tail_device_fail():
+    points = channel_points("p0", "tail")
+    for point in points.values():
+        for _, found in point.values():
+            found.pop("m.xring.xs0.xtl.mx", None)
+    phase = numpy.arange(32) / 32
+    with pytest.raises(isf.IsfError, match="tail device"):
+        isf.ring_rates(points, {"p0": (phase, phase), "tail": (phase, phase)}, numpy.arange(4) / 4, 8e8)
+
+
+# -----------------------------------------------------------------------------
+# Integral and spectra
+# -----------------------------------------------------------------------------
+def test_jitter_of_flat_phase_noise():
+    offsets = numpy.logspace(3, 8, 51)
+    s_phi = numpy.full(offsets.size, 2e-10)
+    expected = math.sqrt(2e-10 * (25e6 - 1e4)) / (2 * math.pi * 800e6) * 1e12
+    assert isf.dbc(s_phi[0]) == pytest.approx(-100.0)
+    assert isf.jitter_ps(offsets, s_phi, 800e6) == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(14.07, abs=0.01)
+
+
+def test_jitter_of_one_over_f_squared():
+    offsets = numpy.logspace(3, 8, 11)
+    s_phi = 1e3 / offsets ** 2
+    expected = math.sqrt(1e3 * (1 / 1e4 - 1 / 25e6)) / (2 * math.pi * 500e6) * 1e12
+    assert isf.jitter_ps(offsets, s_phi, 500e6) == pytest.approx(expected, rel=1e-4)
+
+
+def test_jitter_short_or_bad_spectrum_fails():
+    offsets = numpy.logspace(5, 8, 11)
+    with pytest.raises(isf.IsfError, match="span"):
+        isf.jitter_ps(offsets, numpy.ones(11), 8e8)
+    offsets = numpy.logspace(3, 8, 11)
+    with pytest.raises(isf.IsfError, match="negative"):
+        isf.jitter_ps(offsets, -numpy.ones(11), 8e8)
+    with pytest.raises(isf.IsfError, match="negative"):
+        isf.jitter_ps(offsets, numpy.full(11, numpy.nan), 8e8)
+    with pytest.raises(isf.IsfError, match="rise"):
+        isf.jitter_ps(offsets[::-1], numpy.ones(11), 8e8)
+
+
+def test_phase_spectrum_of_white_rate():
+    assert isf.phase_spectrum(4 * math.pi ** 2, 1e3) == pytest.approx(1e-6)
+
+
+def test_loglog_negative_noise_fails():
+    with pytest.raises(isf.IsfError, match="negative"):
+        isf.loglog([1, 10], [1e-12, -1e-12], [5])
+
+
+# -----------------------------------------------------------------------------
+# Loop shaping
+# -----------------------------------------------------------------------------
+def test_shaping_with_the_model_loop():
+    params = model.Params.typical()
+    band, vctrl = isf.lock_point(params, 16)
+    offsets = numpy.array([1e4, 1e8])
+    open_loop, _ = isf.continuous(params, 16, 0, band, vctrl, offsets)
+    icp = numpy.mean(params.pump(0))
+    loop = isf.shaped({"ring": numpy.ones(2)}, {"pump": numpy.ones(2)}, open_loop, 16, icp)
+    assert loop["ring"][0] < 1e-3
+    assert loop["ring"][1] == pytest.approx(1.0, rel=0.05)
+    assert loop["pump"][0] == pytest.approx((2 * math.pi * 16 / icp) ** 2, rel=0.01)
+    assert loop["pump"][1] < 1e-3 * loop["pump"][0]
+
+
+def test_lock_point_from_typical_tuning():
+    params = model.Params.typical()
+    band, vctrl = isf.lock_point(params, 16)
+    assert 0.3 * params.vdd < vctrl < 0.7 * params.vdd
+    assert float(params.curves[band](vctrl)) == pytest.approx(800e6, rel=0.02)
+
+
+def test_loop_currents_take_the_pump_duty():
+    frequency = numpy.array([1e3, 1e9])
+    off = (frequency, {"m.xcp.xmn0.mx": numpy.full(2, 1e-13), "r.xlpf.xr.rbody": numpy.full(2, 2e-12)})
+    on = (frequency, {"m.xcp.xmn0.mx": numpy.full(2, 1e-11), "r.xlpf.xr.rbody": numpy.full(2, 2e-12)})
+    currents = isf.loop_currents(off, on, 0.01, numpy.array([1e5]))
+    assert currents["pump"] == pytest.approx([0.99 * 1e-26 + 0.01 * 1e-22])
+    assert currents["filter"] == pytest.approx([4e-24])
+    with pytest.raises(isf.IsfError, match="duty"):
+        isf.loop_currents(off, on, 1.5)
+
+
+# -----------------------------------------------------------------------------
+# Noise files
+# -----------------------------------------------------------------------------
+NAMES = ["frequency", "inoise_spectrum", "onoise.m.xring.xs0.xtl.msky130_fd_pr__nfet_01v8",
+         "onoise.m.xring.xs0.xtl.msky130_fd_pr__nfet_01v8.1overf", "onoise_r.xv2i.xrf.rbody",
+         "onoise_r.xv2i.xrf.rbody_thermal", "onoise_spectrum"]
+ROWS = [[1e3, math.inf, 3e-11, 2.9e-11, 1e-12, 1e-12, 4e-11], [1e6, math.inf, 4e-12, 1e-12, 1e-12, 1e-12, 5e-12]]
+
+
+def test_read_noise_file(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(raw_text(NAMES, ROWS))
+    frequency, devices = isf.device_noise(isf.read_raw(path))
+    assert list(frequency) == [1e3, 1e6]
+    assert sorted(devices) == ["m.xring.xs0.xtl.msky130_fd_pr__nfet_01v8", "r.xv2i.xrf.rbody"]
+    assert devices["m.xring.xs0.xtl.msky130_fd_pr__nfet_01v8"] == pytest.approx([3e-11, 4e-12])
+    assert isf.instance("m.xring.xs0.xtl.msky130_fd_pr__nfet_01v8") == "xring.xs0.xtl."
+    assert isf.instance("r.xv2i.xrf.rbody") == "xv2i.xrf."
+
+
+def test_noise_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(isf.IsfError, match="cannot read"):
+        isf.read_raw(tmp_path / "absent.raw")
+    path = tmp_path / "noise.raw"
+    path.write_text(raw_text(NAMES, ROWS, plot="constants"))
+    with pytest.raises(isf.IsfError, match="plot"):
+        isf.read_raw(path)
+    path.write_text(raw_text(NAMES, ROWS).replace("4.000000000e-12", "4.0e-1x"))
+    with pytest.raises(isf.IsfError, match="not a number"):
+        isf.read_raw(path)
+    path.write_text(raw_text(NAMES, ROWS)[:-40])
+    with pytest.raises(isf.IsfError, match="numbers for"):
+        isf.read_raw(path)
+    path.write_text("no rawfile here\n")
+    with pytest.raises(isf.IsfError, match="not an ASCII rawfile"):
+        isf.read_raw(path)
+
+
+def test_negative_device_noise_fails(tmp_path):
+    rows = [list(row) for row in ROWS]
+    rows[1][2] = -1e-12
+    path = tmp_path / "noise.raw"
+    path.write_text(raw_text(NAMES, rows))
+    with pytest.raises(isf.IsfError, match="negative"):
+        isf.device_noise(isf.read_raw(path))
