@@ -14,6 +14,12 @@ loop:
 ring:
 	$(PYTHON) benches/ring.py --corner $(CORNER)
 
+.PHONY: isf
+isf:
+	$(PYTHON) benches/isf.py --corner $(CORNER)
+	$(PYTHON) doc/plots/isf.py $(CORNER)
+	$(PYTHON) doc/plots/phase_noise.py $(CORNER)
+
 .PHONY: bands
 bands:
 	$(PYTHON) tests/cases/bands.py tt ss ff
