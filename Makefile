@@ -24,6 +24,10 @@ isf:
 bands:
 	$(PYTHON) tests/cases/bands.py tt ss ff
 
+.PHONY: model
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER) $(if $(N),--ndiv $(N))
+
 bench:
 	$(PYTHON) -m glostrobe.bench $(BENCH) --corner $(CORNER)
 
