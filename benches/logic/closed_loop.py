@@ -16,6 +16,7 @@ PERIOD_PS = 20_000
 HALF_PS = PERIOD_PS // 2
 FB_HIGH_PS = 2_000
 CMP_DELAY_PS = 1_000
+LOOKAHEAD_PS = 500
 NDIV_BY_NSEL = {0: 10, 1: 12, 2: 14, 3: 16}
 NSEL_BY_NDIV = {ndiv: nsel for nsel, ndiv in NDIV_BY_NSEL.items()}
 
@@ -120,8 +121,9 @@ class ClosedLoop:
     edge with them; its feedback edges and window flags are then driven at their own times.
     """
 
-    def __init__(self, dut, params, *, jitter_ps=0.0, seed=1, duty=0.5):
+    def __init__(self, dut, params, *, jitter_ps=0.0, seed=1, duty=0.5, flags_low=False):
         self.dut = dut
+        self.flags_low = flags_low
         self.params = params
         self.random = random.Random(seed)
         self.jitter_ps = jitter_ps
@@ -130,6 +132,7 @@ class ClosedLoop:
         self.pending = []
         self.writes = []
         self.skip_reference = 0
+        self.skipping_next = False
         self.skipping = False
         self.loop = None
         self.origin_ps = None
@@ -153,6 +156,7 @@ class ClosedLoop:
         vctrl = self.params.hold_level(0)
         self.loop = model.Loop(self.params, self.ndiv(), int(dut.band.value), vctrl, vctrl,
                                int(dut.isel.value), t=0.0)
+        self.run_model(self.origin_ps, [self.origin_ps + HALF_PS], {name: self.value(name) for name in OUTPUTS})
         await self.step_to(self.origin_ps + HALF_PS)
         await self.cycles(reset_cycles)
         await self.release()
@@ -235,16 +239,14 @@ class ClosedLoop:
         dut = self.dut
         rising = self.level == 0
         self.level ^= 1
-        reference = []
-        if rising and self.skip_reference:
-            self.skip_reference -= 1
+        if rising and self.skipping_next:
+            self.skipping_next = False
             self.skipping = True
         elif self.skipping:
             self.skipping = False
         else:
             dut.clk.value = self.level
             if rising:
-                reference = [self.seconds(edge_ps)]
                 self.trace.ref_edges_ps.append(edge_ps)
         if not rising:
             self.bus_setup()
@@ -259,7 +261,24 @@ class ClosedLoop:
         if values["cmp_clk"] == 1:
             self.compare(edge_ps, values["ladder"])
 
-        events = self.loop.advance(self.seconds(edge_ps + HALF_PS), reference,
+        following = edge_ps + HALF_PS
+        reference = []
+        if not rising:
+            if self.skip_reference:
+                self.skip_reference -= 1
+                self.skipping_next = True
+            else:
+                reference = [following]
+        self.run_model(edge_ps, reference, values)
+
+    def run_model(self, edge_ps, reference, values):
+        """Run the model to LOOKAHEAD_PS past the next edge with the controls read after this one.
+
+        The look-ahead lets a jittered feedback edge fall just before the reference edge it belongs
+        to; the model sees a control change LOOKAHEAD_PS late.
+        """
+        until = edge_ps + HALF_PS + LOOKAHEAD_PS
+        events = self.loop.advance(self.seconds(until), [self.seconds(edge) for edge in reference],
                                    band=values["band"] or 0, ndiv=NDIV_BY_NSEL[values["nsel"] or 0],
                                    isel=values["isel"] or 0, hold=values["hold"] != 0,
                                    sel=values["sel"] or 0, en=values["en"] == 1)
@@ -294,6 +313,8 @@ class ClosedLoop:
         return self.origin_ps + int(round(seconds * 1e12))
 
     def schedule(self, when_ps, name, value):
+        if self.flags_low and name in ("wide", "wide_fb"):
+            return
         if name == "fb":
             if self.jitter_ps:
                 spread = self.random.gauss(0.0, self.jitter_ps / 3)
