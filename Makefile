@@ -28,6 +28,10 @@ bands:
 model:
 	$(PYTHON) benches/model.py --corner $(CORNER) $(if $(N),--ndiv $(N))
 
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py
+
 bench:
 	$(PYTHON) -m glostrobe.bench $(BENCH) --corner $(CORNER)
 
