@@ -20,12 +20,10 @@ HOLD_SHARE = {0: 0.50, 1: 0.30, 2: 0.70, 3: 0.70}
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(4)
 SUBSTEP = 0.5e-9
 NEWTON_STEPS = 8
+BISECTIONS = 60
 
 # Transfer sweep for bandwidth and peaking, 10 kHz up to half the reference
 SWEEP_POINTS = 1200
-
-
-BISECTIONS = 60
 
 
 def bisect(function, low, high):
@@ -281,6 +279,8 @@ class Segment:
 
     def vbias(self, t):
         t = np.asarray(t, dtype=float)
+        if self.taub == 0:
+            return self.vctrl(t)
         return (self.alpha + self.beta * (t - self.taub) + self.gamma_b * np.exp(-t / self.tau2)
                 + self.rest_b * np.exp(-t / self.taub))
 

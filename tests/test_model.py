@@ -109,6 +109,12 @@ def test_segment_matches_a_fine_integration(params):
     assert float(segment.vbias(stop)) == pytest.approx(state[2], abs=1e-9)
 
 
+def test_segment_without_bias_pole_follows_vctrl(params):
+    segment = model.Segment(quiet(params, bias_pole_hz=math.inf), 0.95, 0.90, 0.80, 80e-6)
+    t = np.array([0.0, 1e-9, 10e-9])
+    assert segment.vbias(t) == pytest.approx(segment.vctrl(t), abs=1e-15)
+
+
 def test_segment_conserves_charge(params):
     segment = model.Segment(params, 0.9, 0.9, 0.9, -100e-6)
     before = params.c1 * 0.9 + params.c2 * 0.9
