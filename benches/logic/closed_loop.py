@@ -89,6 +89,8 @@ class Cycle:
 class Trace:
     cycles: list = field(default_factory=list)
     hold_en_violations: int = 0
+    loop_changes_at_rising: int = 0
+    loop_changes_at_falling: int = 0
     fb_edges_ps: list = field(default_factory=list)
     ref_edges_ps: list = field(default_factory=list)
     cmp_pulses: int = 0
@@ -138,7 +140,7 @@ class ClosedLoop:
         self.origin_ps = None
         self.level = 0
         self.index = 0
-        self.reading = False
+        self.loop_state = None
 
     # -------------------------------------------------------------------------
     # Start
@@ -255,6 +257,13 @@ class ClosedLoop:
         values = {name: self.value(name) for name in OUTPUTS}
         if values["hold"] and values["en"]:
             self.trace.hold_en_violations += 1
+        state = (values["hold"], values["en"])
+        if self.loop_state is not None and state != self.loop_state:
+            if rising:
+                self.trace.loop_changes_at_rising += 1
+            else:
+                self.trace.loop_changes_at_falling += 1
+        self.loop_state = state
         if rising:
             self.trace.cycles.append(Cycle(self.index, edge_ps, values))
             self.index += 1

@@ -339,7 +339,8 @@ async def slip_in_lock(dut):
 # -----------------------------------------------------------------------------
 @cocotb.test()
 async def enable_low_during_hold(dut):
-    """Search, close, restart by the start bit, close again, then a search that fails."""
+    """Search, close, then restart by the start bit and close again: hold and en change only
+    at falling edges, and never both high."""
     misses = Misses("enable_low_during_hold")
     params = corner_params("tt_025C_1v80")
     driver, start = await begin(dut, params, 16)
@@ -349,8 +350,9 @@ async def enable_low_during_hold(dut):
     opened = [cycle.values for cycle in driver.trace.cycles if cycle.values["hold"]]
     closed = [cycle.values for cycle in driver.trace.cycles if cycle.values["en"]]
     misses.check(opened and closed, "the sequence did not both hold and close")
-    edges = len(driver.trace.rises("en")) + len(driver.trace.rises("hold"))
-    misses.check(edges >= 3, f"only {edges} hold and en changes seen")
+    trace = driver.trace
+    misses.check(trace.loop_changes_at_falling >= 3, f"only {trace.loop_changes_at_falling} loop changes seen")
+    misses.check(trace.loop_changes_at_rising == 0, f"hold or en changed at {trace.loop_changes_at_rising} rising edges")
     misses.finish(driver)
 
 
