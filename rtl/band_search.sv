@@ -24,20 +24,20 @@ module band_search #(
   typedef enum logic [2:0] {IDLE, SETTLE, COUNT, FOUND, FAILED} phase_t;
   typedef enum logic [2:0] {TRIAL, REFINE_FIRST, REFINE_SECOND, STEP, EDGE} trial_t;
 
-  phase_t            phase;
-  trial_t            trial;
-  logic [1:0]        bit_index;
-  logic [6:0]        timer;
-  logic [WIDTH-1:0]  start_count;
-  logic              upward;
-  logic [3:0]        last_band;
+  phase_t                phase;
+  trial_t                trial;
+  logic [1:0]            bit_index;
+  logic [6:0]            timer;
+  logic [WIDTH-1:0]      start_count;
+  logic                  upward;
+  logic [3:0]            last_band;
   logic signed [WIDTH:0] last_error;
 
-  logic [6:0]        window;
-  logic [WIDTH-1:0]  edges;
+  logic [6:0]            window;
+  logic [WIDTH-1:0]      edges;
   logic signed [WIDTH:0] error;
-  logic              fast, slow, nearer_last;
-  logic [3:0]        kept;
+  logic                  fast, slow, nearer_last;
+  logic [3:0]            kept;
 
   // Count window of the trial
   always_comb

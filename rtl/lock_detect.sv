@@ -19,13 +19,13 @@ module lock_detect #(
   localparam int WIDE_CYCLES    = 4;
   localparam int TIMEOUT_CYCLES = 256;
 
-  logic                  wide_sync, wide_fb_sync, outside;
-  logic [WIDTH-1:0]      ref_count, difference, reference;
+  logic                    wide_sync, wide_fb_sync, outside;
+  logic [WIDTH-1:0]        ref_count, difference, reference;
   logic signed [WIDTH-1:0] drift;
-  logic [5:0]            streak;
-  logic [1:0]            wide_run;
-  logic [7:0]            timer;
-  logic                  waiting;
+  logic [5:0]              streak;
+  logic [1:0]              wide_run;
+  logic [7:0]              timer;
+  logic                    waiting;
 
   // Window flags
   sync_bit sync_wide    (.clk, .rst_n, .d(wide),    .q(wide_sync));

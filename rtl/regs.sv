@@ -69,12 +69,13 @@ module regs #(
         recal    <= wdata[1];
         override <= wdata[2];
       end
-      if (write_div)                    nsel      <= wdata[1:0];
-      if (we && addr == ADDR_BAND)      band_code <= wdata[3:0];
-      if (we && addr == ADDR_MON)       mon_phase <= wdata[2:0];
+      if (write_div)                                   nsel      <= wdata[1:0];
+      if (we && addr == ADDR_BAND)                     band_code <= wdata[3:0];
+      if (we && addr == ADDR_MON)                      mon_phase <= wdata[2:0];
 
-      if (lost)                                  lol <= 1'b1;
-      else if (we && addr == ADDR_STATUS && wdata[1]) lol <= 1'b0;
+      // Sticky loss of lock, cleared by writing 1 to its status bit
+      if (lost)                                        lol <= 1'b1;
+      else if (we && addr == ADDR_STATUS && wdata[1])  lol <= 1'b0;
     end
 
   // Reads
