@@ -38,7 +38,7 @@ def main():
         axis.axvspan(*isf.JITTER_BAND, color="grey", alpha=0.08)
         axis.set_xlabel("offset from 800 MHz (Hz)")
         axis.grid(alpha=0.3, which="both")
-    free.set_ylim(-170, -20)
+    free.set_ylim(-170, 0)
     free.set_ylabel("L (dBc/Hz), estimate")
     free.set_title("free-running oscillator", fontsize=9)
     loop.set_title(f"in loop, N = 16: rj = {data['rj_ps']:.1f} ps rms (estimate)", fontsize=9)
