@@ -44,14 +44,16 @@ class Node:
 
 
 # The output node and the tail hold tens of fC of swing. Half a fC moves an edge by 0.3 to 2 ps,
-# a hundred times and more the 0.005 ps that two runs differ by without a kick. A kick at the
-# mirror node reaches the ring through the bias filter and settles with a time constant of about
-# three periods, so those kicks stand eight periods apart and about 5 % of each shift falls into
-# the next kick's window; the tail after the last kick keeps the sum.
+# a hundred times and more the 0.005 ps that two runs differ by without a kick; kicks of a whole
+# fC give an ISF about 5 % rms apart. A kick at p0 or the tail has moved its edges by 92 to 95 %
+# of its final shift three periods later; the rest creeps in through vtail. A kick at the mirror node reaches the ring
+# through the bias filter and settles with a time constant of about three periods, so a quarter
+# of its shift falls into the next kick's window. Its ISF is flat, so that costs little, and the
+# long tail after the last kick keeps the sum.
 NODES = (
-    Node("p0",   "p0",             0.5e-15, 4, 8),
-    Node("tail", "xring.xs0.tail", 0.5e-15, 4, 8),
-    Node("tg",   "xv2i.tg",        1.0e-15, 8, 16),
+    Node("p0",   "p0",             0.5e-15, 3, 6),
+    Node("tail", "xring.xs0.tail", 0.5e-15, 3, 6),
+    Node("tg",   "xv2i.tg",        1.0e-15, 5, 16),
 )
 
 FROZEN = ([f"p{k}" for k in range(CELLS)] + [f"n{k}" for k in range(CELLS)]
