@@ -98,7 +98,9 @@ def phase_shifts(clean, kicked, kicks, charge):
     lag, so the sensitivity is -2 pi shift / (period * charge).
     """
     clean, kicked = _edge_list(clean, "clean"), _edge_list(kicked, "kicked")
-    kicks = _edge_list(kicks, "kick") if numpy.size(kicks) >= 3 else numpy.asarray(kicks, dtype=float)
+    kicks = numpy.asarray(kicks, dtype=float)
+    if kicks.ndim != 1 or kicks.size < 1 or not numpy.isfinite(kicks).all() or (numpy.diff(kicks) <= 0).any():
+        raise IsfError("kick times must be a finite, rising 1-D list")
     if not (math.isfinite(charge) and charge != 0):
         raise IsfError(f"kick charge {charge} must be finite and not zero")
     if kicks.size < 1 or kicks[0] <= clean[1] or kicks[-1] >= clean[-2]:

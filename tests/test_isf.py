@@ -105,6 +105,10 @@ def test_phase_shifts_kicks_outside_run_fail():
         isf.phase_shifts(clean, kicked, kicks + 1e-6, CHARGE)
     with pytest.raises(isf.IsfError, match="charge"):
         isf.phase_shifts(clean, kicked, kicks, 0.0)
+    with pytest.raises(isf.IsfError, match="kick times"):
+        isf.phase_shifts(clean, kicked, kicks[::-1], CHARGE)
+    with pytest.raises(isf.IsfError, match="kick times"):
+        isf.phase_shifts(clean, kicked, [], CHARGE)
 
 
 def test_phase_shifts_crowded_kicks_fail():
