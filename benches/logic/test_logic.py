@@ -7,7 +7,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from closed_loop import (ADDR_BAND, ADDR_CTRL, ADDR_DIV, ADDR_MON, ADDR_MON_CODE, ADDR_STATUS,
+from closed_loop import (ADDR_BAND, ADDR_CTRL, ADDR_DIV, ADDR_MON, ADDR_MON_CODE, ADDR_PUMP, ADDR_STATUS,
                          NSEL_BY_NDIV, ClosedLoop, count_error, params_with_bands, read_bands)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -406,6 +406,31 @@ async def recal_after_loss(dut):
     misses.check(driver.trace.cycles[-1].values["hold"] == 1, "no restart after loss of lock with recal")
     await expect_lock(driver, misses, params, 16, restart, lol=1)
     misses.check(driver.trace.cycles[-1].values["lol"] == 1, "lol not kept through the restart")
+    misses.finish(driver)
+
+
+@cocotb.test()
+async def override_band(dut):
+    """Override closes the loop at the next falling edge on the BAND code, with no search."""
+    misses = Misses("override_band")
+    params = corner_params("tt_025C_1v80")
+    driver, _ = await begin(dut, params, 16)
+    await driver.cycles(BUS_READY_CYCLES)
+    await driver.write(ADDR_BAND, 3)
+    await driver.write(ADDR_CTRL, CTRL_OVERRIDE)
+    written = len(driver.trace.cycles) - 1
+    await driver.cycles(2)
+    misses.check(driver.trace.cycles[-1].values["en"] == 1, "the loop not closed two cycles after the write")
+    locked = await driver.until(lambda values: values["lock"] == 1, LOCK_TIMEOUT)
+    misses.check(locked, "no lock within 256 cycles of closing")
+    closed = [cycle.values for cycle in driver.trace.cycles[written + 2:]]
+    misses.check(all(values["band"] == 3 and values["hold"] == 0 for values in closed),
+                 "band moved or hold rose after closing")
+    readings = {"BAND": (await driver.read(ADDR_BAND), 3), "DIV": (await driver.read(ADDR_DIV), 3),
+                "PUMP": (await driver.read(ADDR_PUMP), driver.trace.cycles[-1].values["isel"]),
+                "CTRL": (await driver.read(ADDR_CTRL), CTRL_OVERRIDE)}
+    for name, (value, expected) in readings.items():
+        misses.check(value == expected, f"{name} reads {value}, not {expected}")
     misses.finish(driver)
 
 
