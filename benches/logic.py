@@ -13,7 +13,11 @@ from glostrobe import rtl_sim  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import logic_reset  # noqa: E402
 
-CASE_MODULE = rtl_sim.TESTS / "test_logic.py"
+# Case modules and the reset values each is built with
+CASE_MODULES = {
+    "test_logic":          {},
+    "test_override_reset": {"override": True, "band": 3},
+}
 
 # Ports of the analog blocks that the logic drives or reads
 INTERFACE = {
@@ -48,9 +52,9 @@ def check_interface(netlists):
             raise rtl_sim.RtlError(f"subcircuit {cell} lacks ports {missing}")
 
 
-def case_names():
-    """Names of the cocotb tests in the case module, in their order."""
-    text = CASE_MODULE.read_text()
+def case_names(module):
+    """Names of the cocotb tests in a case module, in their order."""
+    text = (rtl_sim.TESTS / f"{module}.py").read_text()
     return re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(dut\):", text, re.MULTILINE)
 
 
@@ -66,16 +70,19 @@ def main():
         else:
             check_interface([rtl_sim.ROOT / "spice" / f"{cell}.sp" for cell in INTERFACE])
 
-        expected = case_names()
-        if not expected:
-            raise rtl_sim.RtlError(f"no cases found in {CASE_MODULE}")
         cases = folder / "cases"
         record = cases / "cases.txt"
         cases.mkdir(parents=True, exist_ok=True)
         if record.exists():
             record.unlink()
-        found = dict(rtl_sim.simulate(rtl_sim.build(cases), cases, "test_logic",
-                                      {"GLOSTROBE_CASE_LOG": str(record)}))
+        expected, found = [], {}
+        for module, reset_values in CASE_MODULES.items():
+            names = case_names(module)
+            if not names:
+                raise rtl_sim.RtlError(f"no cases found in {module}")
+            expected += names
+            built = rtl_sim.build(cases, **reset_values)
+            found.update(rtl_sim.simulate(built, cases, module, {"GLOSTROBE_CASE_LOG": str(record)}))
         missing = [name for name in expected if name not in found]
         if missing:
             raise rtl_sim.RtlError(f"cases without a result: {missing}")

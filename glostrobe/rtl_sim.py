@@ -35,20 +35,21 @@ def runner():
     return get_runner("icarus")
 
 
-def build(folder, ndiv=16, override=False):
-    """Compile glostrobe_ctrl for N at reset (and override at reset) into folder/build_nNN.
+def build(folder, ndiv=16, override=False, band=0):
+    """Compile glostrobe_ctrl for N at reset (and override from `band` at reset) into a folder.
 
     Returns the runner that built it, which `simulate` needs.
     """
     if ndiv not in NSEL_BY_NDIV:
         raise RtlError(f"N = {ndiv} is not one of {sorted(NSEL_BY_NDIV)}")
     folder = Path(folder).resolve()
-    target = folder / f"build_n{ndiv}{'_override' if override else ''}"
+    target = folder / (f"build_n{ndiv}_override_band{band}" if override else f"build_n{ndiv}")
     target.mkdir(parents=True, exist_ok=True)
     icarus = runner()
     try:
         icarus.build(sources=sources(), hdl_toplevel=TOP, build_dir=target, always=True,
-                       parameters={"NSEL_RESET": NSEL_BY_NDIV[ndiv], "OVERRIDE_RESET": int(override)},
+                       parameters={"NSEL_RESET": NSEL_BY_NDIV[ndiv], "OVERRIDE_RESET": int(override),
+                                   "BAND_RESET": band},
                        build_args=["-g2012"], timescale=("1ps", "1ps"), log_file=target / "build.log")
     except (SystemExit, Exception) as error:
         raise RtlError(f"Icarus build failed, see {target / 'build.log'}: {error}") from None
