@@ -4,10 +4,29 @@
 .subckt pfd ref fb en up upb dn dnb wide wide_fb vdd vss
 
 * -----------------------------------------------------------------------------
+* Input receivers
+* -----------------------------------------------------------------------------
+* fb comes from the divider's small flop with an edge five times slower than
+* the reference's, and a flop's clock-to-Q delay grows with its clock edge;
+* this cost 35 to 47 ps of static offset. Both inputs get the same receiver,
+* so the flops and delay chains see equal edges. Only rising edges count, so
+* the first inverter is skewed toward its NMOS: a slow edge crosses its low
+* threshold early, which cancels most of its extra delay.
+
+* 4/0.42: a 150 ps edge is 5 ps later than a 27 ps edge at tt, 12 at ss, -4 at ff
+xrefinn   refa         ref          vss          vss  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefinp   refa         ref          vdd          vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrefin2   refa vss vss vdd vdd refi sky130_fd_sc_hd__clkinv_2
+* 4/0.42: same receiver as ref
+xfbinn    fba          fb           vss          vss  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfbinp    fba          fb           vdd          vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfbin2    fba vss vss vdd vdd fbi sky130_fd_sc_hd__clkinv_2
+
+* -----------------------------------------------------------------------------
 * Phase flops
 * -----------------------------------------------------------------------------
-xflopup   ref vdd resetb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1
-xflopdn   fb vdd resetb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
+xflopup   refi vdd resetb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1
+xflopdn   fbi vdd resetb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
 
 * -----------------------------------------------------------------------------
 * Reset path
@@ -56,13 +75,13 @@ xdn4p     dnb          dnc          vdd          vdd  sky130_fd_pr__pfet_01v8   
 * ref catches a late feedback edge, wide_fb on fb catches an early one.
 xeither   qup qdn vss vss vdd vdd either sky130_fd_sc_hd__or2_1
 
-xrefd1    ref vss vss vdd vdd refd1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xrefd1    refi vss vss vdd vdd refd1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xrefd2    refd1 vss vss vdd vdd refd2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xrefd3    refd2 vss vss vdd vdd refd3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xrefd4    refd3 vss vss vdd vdd refd4 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwide     refd4 either vss vss vdd vdd wide sky130_fd_sc_hd__dfxtp_1
 
-xfbd1     fb vss vss vdd vdd fbd1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xfbd1     fbi vss vss vdd vdd fbd1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xfbd2     fbd1 vss vss vdd vdd fbd2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xfbd3     fbd2 vss vss vdd vdd fbd3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xfbd4     fbd3 vss vss vdd vdd fbd4 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -71,6 +90,8 @@ xwidefb   fbd4 either vss vss vdd vdd wide_fb sky130_fd_sc_hd__dfxtp_1
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
+cw_refi    refi    vss  2f
+cw_fbi     fbi     vss  2f
 cw_qup     qup     vss  2f
 cw_qdn     qdn     vss  2f
 cw_resetb  resetb  vss  2f
