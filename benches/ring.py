@@ -43,6 +43,30 @@ def figures(table, details, vdd):
     return values
 
 
+def drift(folder, corner_name, table, vdd, temp):
+    """Margins of the band search's picks for the end targets, rerun at the far temperature."""
+    far = ring.far_temperature(temp)
+    window = [round(share * vdd, 4) for share in ring.WINDOW]
+    picks = {target: ring.search_band(table, target, vdd) for target in ring.DRIFT_TARGETS_MHZ}
+    spice.prepare(folder, corner_name)
+    rerun = ring.tuning(folder, sorted(set(picks.values())), window, temp=far)
+
+    print(f"# drift reruns at {far:g} C: the bench writes its own .temp after the corner's header")
+    values = {"drift_temp_c": far}
+    margins = []
+    for target, band in picks.items():
+        low, middle, high = (rerun[(band, v)] for v in window)
+        margin = ring.drift_margin_pct(low, high, target)
+        margins.append(margin)
+        print(f"# {target:g} MHz: band {band}, {low:.1f} / {middle:.1f} / {high:.1f} MHz at {far:g} C, "
+              f"{table[(band, window[1])]:.1f} MHz at mid-rail at the corner")
+        values[f"drift_band_{target:g}"] = band
+        values[f"drift_margin_{target:g}_pct"] = margin
+        values[f"drift_mid_{target:g}_pct"] = 100 * (middle / table[(band, window[1])] - 1)
+    values["drift_margin_pct"] = min(margins)
+    return values
+
+
 def bias_filter(folder):
     """Corner and gain of vctrl to tail current from the v2i bench deck, run in the same folder."""
     log = spice.run((spice.ROOT / "benches" / "v2i.sp").read_text(), folder, "v2i")
@@ -50,6 +74,12 @@ def bias_filter(folder):
     if "corner_mhz" not in found or "gain_ua_per_v" not in found:
         raise spice.SimulationError(f"{folder}/v2i.log holds no corner_mhz or gain_ua_per_v")
     return {"bias_corner_mhz": found["corner_mhz"], "v2i_gain_ua_per_v": found["gain_ua_per_v"]}
+
+
+def show(values):
+    """Print figures as they come, so that a later failure leaves the earlier ones in the log."""
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}", flush=True)
 
 
 def main(argv=None):
@@ -67,16 +97,15 @@ def main(argv=None):
         window = [round(share * entry.vdd, 4) for share in ring.WINDOW]
         details = {}
         table = ring.tuning(folder, ring.BANDS, window, details)
-        values = figures(table, details, entry.vdd)
-        values.update(bias_filter(folder))
+        for band in ring.BANDS:
+            print(f"# band {band:2d}: " + "  ".join(f"{table[(band, v)]:7.1f}" for v in window) + " MHz")
+        show(figures(table, details, entry.vdd))
+        show({"creep_pct": max(abs(pct) for pct in ring.creep(folder, table, entry.vdd).values())})
+        show(bias_filter(folder))
+        show(drift(folder.parent / f"{folder.name}_drift", args.corner, table, entry.vdd, entry.temp))
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
-
-    for band in ring.BANDS:
-        print(f"# band {band:2d}: " + "  ".join(f"{table[(band, v)]:7.1f}" for v in window) + " MHz")
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
     print(f"cpu_s = {child_seconds() - started:.1f}")
     return 0
 

@@ -38,6 +38,22 @@ KICK_CHARGE = 50e-15
 KICK_WIDTH = 80e-12
 
 
+# Hard start for the creep runs: a kick that drives every node pair past the supply at band 15,
+# then two windows of whole periods whose frequencies are compared
+CREEP_BANDS = (0, 15)
+CREEP_EARLY = (30e-9, 60e-9)
+CREEP_LATE = (270e-9, 300e-9)
+CREEP_STEPS_PER_PERIOD = 120
+START_KICK_CHARGE = 0.8e-12
+START_KICK_WIDTH = 0.4e-9
+
+# Drift reruns: the band search's picks for the end targets, at the far end of the temperature
+# range, against the window's edges less the count error of the 64-cycle refinement
+TEMPERATURE_RANGE = (-40.0, 125.0)
+DRIFT_TARGETS_MHZ = (500.0, 800.0)
+COUNT_ERROR_PCT = 1.6
+
+
 class ShortRun(ValueError):
     """The run ended before enough whole periods."""
 
@@ -140,29 +156,48 @@ def wave_name(band, index):
     return f"tune_b{band}_v{index}.txt"
 
 
-def kick_sources():
+def creep_wave_name(band):
+    return f"creep_b{band}.txt"
+
+
+def kick_sources(charge=KICK_CHARGE, width=KICK_WIDTH):
     """Current pulses into the node pairs in the running pattern, 45 degrees apart."""
-    amplitude = KICK_CHARGE / KICK_WIDTH
+    amplitude = charge / width
     lines = []
     for k in range(4):
         weight = round(math.cos(k * math.pi / 4), 6)
         if weight:
-            lines.append(f"ikick{k}  n{k} p{k}  pulse(0 {amplitude * weight:.4g} 0 20p 20p {KICK_WIDTH - 20e-12:.3g} 1)")
+            lines.append(f"ikick{k}  n{k} p{k}  pulse(0 {amplitude * weight:.4g} 0 20p 20p {width - 20e-12:.3g} 1)")
     return "\n".join(lines)
 
 
-def deck(points, vdd, buffers):
+def deck(points, vdd, buffers, temp=None, hard=False):
     """Bench deck: v2i, ring and phase buffers (or their estimated input load), one run per point.
 
-    `points` is a list of (band, index, vctrl, step, stop).
+    `points` is a list of (band, index, vctrl, step, stop). `temp` replaces the corner's
+    temperature; `hard` starts the ring with the full-swing kick and names the waves for creep.
     """
     lines = []
     for band, index, vctrl, step, stop in points:
+        wave = creep_wave_name(band) if hard else wave_name(band, index)
         lines += [f"alter vb{bit} dc={vdd * ((band >> bit) & 1):g}" for bit in range(4)]
         lines += [f"alter vcontrol dc={vctrl:.5f}",
                   f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                  f"wrdata {wave_name(band, index)} v(p0) v(n0) i(vosc)",
+                  f"wrdata {wave} v(p0) v(n0) i(vosc)",
                   "destroy all"]
+    if temp is None:
+        temperature = ""
+    else:
+        temperature = f"\n* drift rerun: the bench's own temperature, after the corner's header\n.temp {temp:g}\n"
+    if hard:
+        start = (f"* Hard start: {START_KICK_CHARGE * 1e12:g} pC into each node pair, as a power-up would swing them.\n"
+                 + kick_sources(START_KICK_CHARGE, START_KICK_WIDTH))
+    else:
+        start = f"""* Start from the balanced operating point with a kick in the running pattern. Preset node
+* voltages would leave the bottom plates of the open bank units off their level for microseconds.
+* The step in the tail nodes' mean as the ring starts still disturbs vtail, which settles through
+* the bias filter, so the first {SETTLE_S * 1e9:g} ns of every run are not measured.
+{kick_sources()}"""
 
     if buffers:
         # The phase buffer drives a clock pin, a 10 kOhm monitor tap and a divider input or dummy;
@@ -176,7 +211,7 @@ def deck(points, vdd, buffers):
 
     return f"""ring tuning over bands and control voltage
 .include header.spice
-.include cells.spice
+{temperature}.include cells.spice
 .include kit.spice
 
 * -----------------------------------------------------------------------------
@@ -200,11 +235,7 @@ xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd_osc 0  ring
 cw_vtail  vtail  0  30f
 {load}
 
-* Start from the balanced operating point with a kick in the running pattern. Preset node
-* voltages would leave the bottom plates of the open bank units off their level for microseconds.
-* The step in the tail nodes' mean as the ring starts still disturbs vtail, which settles through
-* the bias filter, so the first {SETTLE_S * 1e9:g} ns of every run are not measured.
-{kick_sources()}
+{start}
 
 .options klu
 .control
@@ -224,13 +255,14 @@ def has_buffers(folder):
     return "phase_buffer" in spice.defined((Path(folder) / "cells.spice").read_text())
 
 
-def tuning(folder, bands=BANDS, vctrls=None, details=None):
+def tuning(folder, bands=BANDS, vctrls=None, details=None, temp=None):
     """{(band, vctrl): f_mhz} from parallel runs in a prepared folder.
 
     vctrls default to the window at the folder's supply. The lowest band at the window's top and
     the highest at its bottom run first, long enough for any corner; every other point then runs
     for a few of its own periods, estimated from those two. When `details` is a dict it also gets
-    {(band, vctrl): (common mode, swing, supply current)} of p0 and the oscillator supply.
+    {(band, vctrl): (common mode, swing, supply current)} of p0 and the oscillator supply. `temp`
+    replaces the corner's temperature in every run.
     """
     folder = Path(folder)
     for name in ("header.spice", "cells.spice", "kit.spice"):
@@ -249,7 +281,7 @@ def tuning(folder, bands=BANDS, vctrls=None, details=None):
     # probes
     top, bottom = len(vctrls) - 1, 0
     fast, slow = (bands[0], top), (bands[-1], bottom)
-    periods = _measure(folder, {point: run_size(*probe_bounds(point[0])) for point in (fast, slow)}, vctrls, vdd)
+    periods = _measure(folder, {point: run_size(*probe_bounds(point[0])) for point in (fast, slow)}, vctrls, vdd, temp)
 
     # every other point sized from the probes
     rest = {}
@@ -260,18 +292,18 @@ def tuning(folder, bands=BANDS, vctrls=None, details=None):
                 period = estimate_period((fast[0], periods[fast]), (slow[0], periods[slow]), band, share)
                 rest[(band, index)] = run_size(period, period)
     if rest:
-        _measure(folder, rest, vctrls, vdd)
+        _measure(folder, rest, vctrls, vdd, temp)
     return read_table(folder, bands, vctrls, vdd, details)
 
 
-def _measure(folder, sizes, vctrls, vdd):
+def _measure(folder, sizes, vctrls, vdd, temp=None):
     """{(band, index): period in s} of the points sized in `sizes` ({(band, index): (step, stop)}).
 
     A point that comes out short or coarse is run once more, longer or finer.
     """
     periods = {}
     for attempt in range(2):
-        _run(folder, sizes, vctrls, vdd)
+        _run(folder, sizes, vctrls, vdd, temp)
         again = {}
         for (band, index), (step, stop) in sizes.items():
             try:
@@ -290,7 +322,7 @@ def _measure(folder, sizes, vctrls, vdd):
     return periods
 
 
-def _run(folder, sizes, vctrls, vdd):
+def _run(folder, sizes, vctrls, vdd, temp=None):
     buffers = has_buffers(folder)
     for band, index in sizes:
         (folder / wave_name(band, index)).unlink(missing_ok=True)
@@ -302,16 +334,24 @@ def _run(folder, sizes, vctrls, vdd):
         worker = load.index(min(load))
         groups[worker].append((band, index, vctrls[index], step, stop))
         load[worker] += stop / step
-    decks = [deck(sorted(group), vdd, buffers) for group in groups if group]
+    decks = [deck(sorted(group), vdd, buffers, temp) for group in groups if group]
 
     # A folder prepared without this deck lacks the kit inverter that loads each buffer.
+    _prepare_kit(folder, decks[0])
+    _run_decks(folder, decks, "tune")
+
+
+def _prepare_kit(folder, text):
+    """Add the kit cells a deck needs that the folder's cells lack."""
     known = "".join((folder / name).read_text() for name in ("cells.spice", "kit.spice"))
-    if missing := spice.missing_kit_cells(known + decks[0]):
+    if missing := spice.missing_kit_cells(known + text):
         with (folder / "kit.spice").open("a") as stream:
             stream.write(missing)
 
+
+def _run_decks(folder, decks, stem):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(spice.run, text, folder, f"tune{k}") for k, text in enumerate(decks)]
+        jobs = [pool.submit(spice.run, text, folder, f"{stem}{k}") for k, text in enumerate(decks)]
         for job in jobs:
             job.result()
 
@@ -473,3 +513,92 @@ def pick(table, f_target_mhz, vdd):
         raise ValueError(f"no band reaches {f_target_mhz:g} MHz inside the window")
     _, band, vctrl = min(choices)
     return band, vctrl
+
+
+# -----------------------------------------------------------------------------
+# Creep after a hard start
+# -----------------------------------------------------------------------------
+def window_frequency_mhz(edges, start, stop):
+    """Mean frequency over the whole periods between rising edges inside [start, stop]."""
+    edges = numpy.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < MIN_PERIODS + 1:
+        raise ShortRun(f"{max(inside.size - 1, 0)} whole periods from {start:.3g} to {stop:.3g} s, {MIN_PERIODS} needed")
+    return float((inside.size - 1) / (inside[-1] - inside[0]) / 1e6)
+
+
+def creep_pct(time, positive, negative, early=CREEP_EARLY, late=CREEP_LATE):
+    """Signed change in % of the frequency from the early window to the late one."""
+    time, positive, negative = _series(time, positive, negative)
+    if time[-1] < late[1]:
+        raise ShortRun(f"the run ends at {time[-1]:.3g} s, before the late window ends at {late[1]:.3g} s")
+    edges = measure.crossings(time, positive - negative, 0.0, "rise")
+    first = window_frequency_mhz(edges, *early)
+    last = window_frequency_mhz(edges, *late)
+    return 100 * (last - first) / first
+
+
+def creep(folder, table, vdd, bands=CREEP_BANDS):
+    """{band: creep in %} of hard-started runs at mid-rail, sized from the tuning table."""
+    folder = Path(folder)
+    mid = round(0.5 * vdd, 4)
+    decks = []
+    for band in bands:
+        if (band, mid) not in table:
+            raise ValueError(f"the tuning table has no point for band {band} at {mid} V")
+        step = 1e-6 / table[(band, mid)] / CREEP_STEPS_PER_PERIOD
+        (folder / creep_wave_name(band)).unlink(missing_ok=True)
+        decks.append(deck([(band, 0, mid, step, CREEP_LATE[1] + 2e-9)], vdd, has_buffers(folder), hard=True))
+    _prepare_kit(folder, decks[0])
+    _run_decks(folder, decks, "creep")
+
+    result = {}
+    for band in bands:
+        try:
+            waves = measure.read_wrdata(folder / creep_wave_name(band))
+            result[band] = creep_pct(waves["time"], waves["v(p0)"], waves["v(n0)"])
+        except (ValueError, KeyError) as error:
+            raise spice.SimulationError(f"creep run of band {band}: {error}") from None
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Drift at the far temperature
+# -----------------------------------------------------------------------------
+def far_temperature(temp, span=TEMPERATURE_RANGE):
+    """The end of the temperature range farther from `temp`."""
+    low, high = span
+    if not (math.isfinite(temp) and low <= temp <= high):
+        raise ValueError(f"temperature {temp} lies outside {low:g} to {high:g} C")
+    return high if temp - low < high - temp else low
+
+
+def search_band(table, f_target_mhz, vdd):
+    """The code the band search keeps: of the two codes whose mid-rail frequencies bracket the
+    target, the nearer; the end code when the target lies beyond every band."""
+    if not (math.isfinite(f_target_mhz) and f_target_mhz > 0):
+        raise ValueError(f"target {f_target_mhz} MHz must be positive")
+    mids = {band: at_mid(table, band, vdd) for band in curves(table)}
+    order = sorted(mids)
+    if any(mids[a] <= mids[b] for a, b in zip(order, order[1:])):
+        raise ValueError(f"mid-rail frequencies do not fall with the code: {mids}")
+    if f_target_mhz >= mids[order[0]]:
+        return order[0]
+    if f_target_mhz <= mids[order[-1]]:
+        return order[-1]
+    for fast, slow in zip(order, order[1:]):
+        if mids[fast] >= f_target_mhz >= mids[slow]:
+            return fast if mids[fast] - f_target_mhz <= f_target_mhz - mids[slow] else slow
+    raise ValueError(f"no pair of codes brackets {f_target_mhz} MHz")
+
+
+def drift_margin_pct(f_low_mhz, f_high_mhz, f_target_mhz, count_error_pct=COUNT_ERROR_PCT):
+    """Distance in % of the target to the nearer window edge, less the search's count error.
+
+    Negative when the target lies outside the window's reach or within the count error of an edge.
+    """
+    values = (f_low_mhz, f_high_mhz, f_target_mhz)
+    if not all(math.isfinite(v) and v > 0 for v in values) or f_low_mhz >= f_high_mhz:
+        raise ValueError(f"edges {f_low_mhz} and {f_high_mhz} MHz and target {f_target_mhz} MHz are not usable")
+    nearer = min(f_high_mhz - f_target_mhz, f_target_mhz - f_low_mhz)
+    return 100 * nearer / f_target_mhz - count_error_pct

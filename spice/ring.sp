@@ -5,27 +5,38 @@
 * -----------------------------------------------------------------------------
 * Band bank on one node
 * -----------------------------------------------------------------------------
-.subckt ring_bank node b0 b1 b2 b3 vss
-* binary 15.8, 31.4, 63.2 and 126 fF, so band 15 at mid-rail stays under 485 MHz at ff
-xc0   node k0 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-xc1   node k1 sky130_fd_pr__cap_mim_m3_1 w=3.81 l=3.81
-xc2   node k2 sky130_fd_pr__cap_mim_m3_1 w=5.47 l=5.47
-xc3   node k3 sky130_fd_pr__cap_mim_m3_1 w=7.80 l=7.80
+.subckt ring_bank node b0 b1 b2 b3 vdd vss
+* binary 18.7, 38.2, 79.1 and 161 fF, so band 15 at mid-rail stays under 485 MHz at ff
+xc0   node k0 sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3.06
+xc1   node k1 sky130_fd_pr__cap_mim_m3_1 w=4.37 l=4.37
+xc2   node k2 sky130_fd_pr__cap_mim_m3_1 w=6.29 l=6.29
+xc3   node k3 sky130_fd_pr__cap_mim_m3_1 w=8.97 l=8.97
 
-* width scaled with weight for Ron*C near 13 ps, small for little off-state load on band 0
-xm0   k0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm1   k1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xm2   k2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xm3   k3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=2 ad=0.58  as=1.16  pd=4.58 ps=9.16
+* width scaled with weight for Ron*C near 25 ps at ss, so the smallest unit still counts in full
+xm0   k0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xm1   k1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xm2   k2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=2 ad=0.58  as=1.16  pd=4.58 ps=9.16
+xm3   k3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8   l=0.15 nf=4 ad=1.16  as=1.74  pd=9.16 ps=13.7
+
+* Each off plate is held at its own node's DC level, far above ground, so no kick can turn its
+* switch on. A keeper to a rail would need many times the unit's reactance, which no small device
+* gives without loading the node through its channel; tied to the node, the unit carries no signal
+* charge and a small keeper does.
+* smallest low-threshold device, about 26 kOhm, settles the largest unit in 4 ns
+xk0   node b0 k0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xk1   node b1 k1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xk2   node b2 k2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xk3   node b3 k3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends ring_bank
 
 * -----------------------------------------------------------------------------
 * Delay cell
 * -----------------------------------------------------------------------------
 .subckt ring_cell inp inn outp outn vtail vdd vss
-* low-threshold pair at 2xLmin for flicker, sized for the least load on the stage before
-xin1  outn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
-xin2  outp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+* Minimum length, although flicker would favour 2xLmin: at ss the lower Vgs keeps the tail out of
+* triode, and the smaller gate lightens the stage before.
+xin1  outn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+xin2  outp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 
 * wide diodes hold the low level up for tail headroom at ss and the swing near 0.5 V
 xdd1  outn outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
@@ -35,7 +46,7 @@ xld1  outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 nf=1 ad=0.81 a
 xld2  outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 * twice the v2i reference, and its gates are the bias filter's capacitor
-xtl   tail vtail vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=12 ad=12.2 as=14.2 pd=87.5 ps=102
+xtl   tail vtail vss vss sky130_fd_pr__nfet_01v8 w=112 l=0.5 nf=16 ad=16.2 as=18.3 pd=117 ps=133
 .ends ring_cell
 
 * -----------------------------------------------------------------------------
@@ -47,22 +58,27 @@ xs1   p0 n0 p1 n1 vtail vdd vss ring_cell
 xs2   p1 n1 p2 n2 vtail vdd vss ring_cell
 xs3   p2 n2 p3 n3 vtail vdd vss ring_cell
 
-xbp0  p0 b0 b1 b2 b3 vss ring_bank
-xbp1  p1 b0 b1 b2 b3 vss ring_bank
-xbp2  p2 b0 b1 b2 b3 vss ring_bank
-xbp3  p3 b0 b1 b2 b3 vss ring_bank
-xbn0  n0 b0 b1 b2 b3 vss ring_bank
-xbn1  n1 b0 b1 b2 b3 vss ring_bank
-xbn2  n2 b0 b1 b2 b3 vss ring_bank
-xbn3  n3 b0 b1 b2 b3 vss ring_bank
+xbp0  p0 b0 b1 b2 b3 vdd vss ring_bank
+xbp1  p1 b0 b1 b2 b3 vdd vss ring_bank
+xbp2  p2 b0 b1 b2 b3 vdd vss ring_bank
+xbp3  p3 b0 b1 b2 b3 vdd vss ring_bank
+xbn0  n0 b0 b1 b2 b3 vdd vss ring_bank
+xbn1  n1 b0 b1 b2 b3 vdd vss ring_bank
+xbn2  n2 b0 b1 b2 b3 vdd vss ring_bank
+xbn3  n3 b0 b1 b2 b3 vdd vss ring_bank
 
-* wire to the phase buffers
-cw_p0 p0 vss 4f
-cw_p1 p1 vss 4f
-cw_p2 p2 vss 4f
-cw_p3 p3 vss 4f
-cw_n0 n0 vss 4f
-cw_n1 n1 vss 4f
-cw_n2 n2 vss 4f
-cw_n3 n3 vss 4f
+* Wire on each node from a floorplan of the cell: the four stages in a folded 2 x 2 block with
+* each node's bank beside its stage and the eight phase buffers along one edge. Per node, 8 um to
+* the bank, 23 um along its four units, 2 x 12 um to two buffer inputs, 30 um to the next stage
+* and 6 um of cross-coupling, 91 um of 0.14 um metal1. Magic's sky130A.tech (extract style
+* ngspice) gives metal1 25.78 aF/um2 of area and 40.57 aF/um of fringe a side, 0.085 fF/um; one
+* neighbouring wire brings it to about 0.10 fF/um, so 9.1 fF.
+cw_p0 p0 vss 9.1f
+cw_p1 p1 vss 9.1f
+cw_p2 p2 vss 9.1f
+cw_p3 p3 vss 9.1f
+cw_n0 n0 vss 9.1f
+cw_n1 n1 vss 9.1f
+cw_n2 n2 vss 9.1f
+cw_n3 n3 vss 9.1f
 .ends ring

@@ -362,7 +362,7 @@ def fake_ring(period):
     """A stand-in for _run that writes a sine of period(band, index) for each point, cut at its stop."""
     calls = []
 
-    def run(folder, sizes, vctrls, vdd):
+    def run(folder, sizes, vctrls, vdd, temp=None):
         calls.append(dict(sizes))
         for (band, index), (step, stop) in sizes.items():
             f_hz = 1 / period(band, index)
@@ -430,3 +430,128 @@ def test_tuning_fails_when_a_rerun_is_still_short(tmp_path, monkeypatch):
     monkeypatch.setattr(ring, "_run", run)
     with pytest.raises(spice.SimulationError, match="band 1"):
         ring.tuning(prepared(tmp_path), [0, 1, 2], WINDOW)
+
+
+# -----------------------------------------------------------------------------
+# Creep after a hard start
+# -----------------------------------------------------------------------------
+def stepped(f_hz, change, at=150e-9, stop=305e-9, points=200000):
+    """A differential sine whose frequency changes by `change` (relative) at time `at`."""
+    time = numpy.linspace(0, stop, points)
+    later = numpy.clip(time - at, 0, None)
+    phase = 2 * numpy.pi * f_hz * (time + change * later)
+    swing = 0.4 * numpy.sin(phase + 0.3)
+    return time, 1.2 + swing, 1.2 - swing
+
+
+def test_window_frequency_of_known_edges():
+    edges = numpy.arange(0, 100e-9, 1.25e-9)
+    assert ring.window_frequency_mhz(edges, 30e-9, 60e-9) == pytest.approx(800)
+    with pytest.raises(ring.ShortRun):
+        ring.window_frequency_mhz(edges, 30e-9, 32e-9)
+
+
+@pytest.mark.parametrize("change", [2e-3, -2e-3])
+def test_creep_of_a_known_step_keeps_its_sign(change):
+    time, positive, negative = stepped(700e6, change)
+    assert ring.creep_pct(time, positive, negative) == pytest.approx(100 * change, rel=1e-2)
+    assert ring.creep_pct(time, negative, positive) == pytest.approx(100 * change, rel=1e-2)
+
+
+def test_steady_ring_has_no_creep():
+    time, positive, negative = stepped(1.9e9, 0.0)
+    assert abs(ring.creep_pct(time, positive, negative)) < 1e-4
+
+
+def test_slow_ring_creep_reads_whole_periods():
+    time, positive, negative = stepped(200e6, 1e-3, points=60000)
+    assert ring.creep_pct(time, positive, negative) == pytest.approx(0.1, rel=2e-2)
+
+
+def test_creep_of_a_short_or_garbled_run_fails():
+    time, positive, negative = stepped(700e6, 0.0, stop=250e-9)
+    with pytest.raises(ring.ShortRun, match="late window"):
+        ring.creep_pct(time, positive, negative)
+    time, positive, negative = stepped(700e6, 0.0)
+    positive[5000] = math.nan
+    with pytest.raises(ValueError, match="NaN"):
+        ring.creep_pct(time, positive, negative)
+
+
+def test_hard_start_deck():
+    text = ring.deck([(15, 0, 0.9, 1e-11, 3.02e-7)], VDD, buffers=False, hard=True)
+    assert "wrdata creep_b15.txt" in text and "tune_b15" not in text
+    amplitude = ring.START_KICK_CHARGE / ring.START_KICK_WIDTH
+    assert f"pulse(0 {amplitude:.4g} " in text
+    assert "alter vb3 dc=1.8" in text and "alter vb0 dc=1.8" in text
+
+
+# -----------------------------------------------------------------------------
+# Drift at the far temperature
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("temp, far", [(25, 125), (125, -40), (-40, 125), (60, -40)])
+def test_far_temperature(temp, far):
+    assert ring.far_temperature(temp) == far
+
+
+def test_far_temperature_outside_the_range_fails():
+    for temp in (-55, 150, math.nan):
+        with pytest.raises(ValueError):
+            ring.far_temperature(temp)
+
+
+def test_deck_writes_its_own_temperature_after_the_header():
+    text = ring.deck([(3, 0, 0.9, 1e-11, 2e-8)], VDD, buffers=False, temp=-40)
+    header = text.index(".include header.spice")
+    assert header < text.index(".temp -40") < text.index(".include cells.spice")
+    assert ".temp" not in ring.deck([(3, 0, 0.9, 1e-11, 2e-8)], VDD, buffers=False)
+
+
+@pytest.mark.parametrize("target, band", [(790, 3), (760, 4), (1000, 1), (1150, 0), (200, 15)])
+def test_search_band_keeps_the_nearer_bracketing_code(target, band):
+    table = linear_bands()
+    mids = [1100 * 0.9 ** k for k in range(16)]
+    assert mids[3] > 790 > mids[4] and 790 - mids[4] > mids[3] - 790
+    assert mids[3] > 760 > mids[4] and 760 - mids[4] < mids[3] - 760
+    assert ring.search_band(table, target, VDD) == band
+
+
+def test_search_band_needs_falling_bands():
+    table = table_of({0: [700, 800, 900], 1: [750, 850, 950]})
+    with pytest.raises(ValueError, match="do not fall"):
+        ring.search_band(table, 820, VDD)
+    with pytest.raises(ValueError):
+        ring.search_band(linear_bands(), math.nan, VDD)
+
+
+def test_drift_margin_of_known_edges():
+    assert ring.drift_margin_pct(700, 900, 800) == pytest.approx(12.5 - ring.COUNT_ERROR_PCT)
+    assert ring.drift_margin_pct(780, 900, 800) == pytest.approx(2.5 - 1.6)
+
+
+@pytest.mark.parametrize("low, high, nearer", [(760, 900, 40), (700, 830, 30)])
+def test_drift_margin_takes_the_nearer_edge_either_way(low, high, nearer):
+    assert ring.drift_margin_pct(low, high, 800) == pytest.approx(100 * nearer / 800 - 1.6)
+
+
+def test_drift_margin_outside_the_window_is_negative():
+    assert ring.drift_margin_pct(820, 950, 800) == pytest.approx(-2.5 - 1.6)
+    assert ring.drift_margin_pct(600, 790, 800) == pytest.approx(-1.25 - 1.6)
+
+
+def test_drift_margin_of_bad_edges_fails():
+    for low, high in ((900, 700), (math.nan, 900), (0, 900)):
+        with pytest.raises(ValueError):
+            ring.drift_margin_pct(low, high, 800)
+
+
+def test_tuning_passes_the_temperature_to_every_run(tmp_path, monkeypatch):
+    temps = []
+    run, _ = fake_ring(period_of)
+
+    def recording(folder, sizes, vctrls, vdd, temp=None):
+        temps.append(temp)
+        run(folder, sizes, vctrls, vdd)
+    monkeypatch.setattr(ring, "_run", recording)
+    ring.tuning(prepared(tmp_path), [0, 2], WINDOW, temp=-40)
+    assert temps and set(temps) == {-40}
