@@ -116,6 +116,7 @@ def main(argv=None):
     parser.add_argument("--whole", action="store_true",
                         help="settle the whole transistor deck with the logic instead (make loop)")
     parser.add_argument("--rtl", default=str(RTL), help="folder of the logic's SystemVerilog")
+    parser.add_argument("--out", default=None, help="run folder, by default build/loop/CORNER_nN")
     parser.add_argument("--jobs", type=int, default=ring.WORKERS, help="parallel runs of the ring table")
     args = parser.parse_args(argv)
     ring.WORKERS = fit.WORKERS = max(1, args.jobs)
@@ -125,6 +126,8 @@ def main(argv=None):
 
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
+    elif args.out:
+        folder = Path(args.out).resolve()
     else:
         folder = spice.ROOT / "build" / "loop" / f"{spice.corner(args.corner).name}_n{args.ndiv}"
     corner_name = spice.corner(args.corner).name if not os.environ.get("SIGNOFF_NETLIST") else None

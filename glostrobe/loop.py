@@ -435,7 +435,9 @@ def settling_figures(waves, vdd, vctrl_name="v(vctrl)"):
     if closed.size == 0:
         raise ValueError("the logic never raised en")
     ref = ref[ref > closed[0]]
-    values = {"phase_err_ps": phase_peak,
+    _, start = measure.phase_error_ps(ref[:1], fb, PERIOD, 1)
+    values = {"step_ps": float(start[0]),
+              "phase_err_ps": phase_peak,
               "phase_mean_ps": float(np.mean(series)),
               "vctrl_end": float(np.mean(waves[vctrl_name][t > stop - SETTLE_CYCLES * PERIOD]))}
     return values, ref
