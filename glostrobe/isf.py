@@ -641,6 +641,12 @@ def rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None):
     points, v2i, transresistance = ring_noise(folder / "noise", corner, vctrl, band, frozen)
     off, on, icp_up = pump_noise(folder / "pump", corner, vctrl, isel, params.vdd)
 
+    # A hand run takes spice/ as it stands when each folder is prepared.
+    used = [f"{kind}_{node.name}" for node in NODES for kind in ("kick", "clean")] + ["noise", "pump"]
+    netlists = {(folder / sub / "cells.spice").read_text() for sub in used}
+    if len(netlists) != 1:
+        raise IsfError(f"the sub-folders of {folder} hold {len(netlists)} different netlists; spice/ changed during the run")
+
     rates = ring_rates(points, isf, bias_phase, f_carrier)
     rates["v2i"] = v2i_rate(v2i, transresistance, isf, f_carrier)
     free = {source: phase_spectrum(rate, OFFSETS) for source, rate in rates.items()}
