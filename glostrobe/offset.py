@@ -1,6 +1,8 @@
 # -----------------------------------------------------------------------------
 # offset.py : static offset of the detector and pump
 # -----------------------------------------------------------------------------
+import argparse
+import sys
 from pathlib import Path
 
 import numpy
@@ -215,3 +217,37 @@ def static_offset_ps(folder, vdd, vctrl, isel=0, corner=None):
     """
     offsets, charges = sweep(folder, vdd, vctrl, isel, corner)
     return zero_crossing(offsets, charges)
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+def main(argv=None):
+    from glostrobe import bench
+
+    parser = argparse.ArgumentParser(description="Static offset of the detector and pump at one corner.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--at", type=bench.crossing, default=None,
+                        help="a crossing given by hand, PROCESS,VDD,TEMP,RES,CAP; replaces --corner")
+    parser.add_argument("--vctrl", type=float, default=None, help="default mid-rail")
+    parser.add_argument("--isel", type=int, choices=sorted(PUMP_BITS), default=0)
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args(argv)
+
+    entry = args.at or spice.corner(args.corner)
+    vctrl = args.vctrl if args.vctrl is not None else entry.vdd / 2
+    folder = Path(args.out or spice.ROOT / "build" / "offset" / f"{entry.name}_{vctrl:.3f}_isel{args.isel}")
+    try:
+        offsets, charges = sweep(folder, entry.vdd, vctrl, args.isel, args.at or entry.name)
+        zero = zero_crossing(offsets, charges)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"FAIL {error}", file=sys.stderr)
+        return 1
+    for value, charge in zip(offsets, charges):
+        print(f"# offset {value:8.2f} ps  charge {charge:8.3f} fC", file=sys.stderr)
+    print(f"static_offset_ps = {zero:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

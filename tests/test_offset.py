@@ -1,12 +1,13 @@
 # -----------------------------------------------------------------------------
 # test_offset.py : zero-charge offset interpolation and sweep parsing
 # -----------------------------------------------------------------------------
+import argparse
 import math
 import re
 
 import pytest
 
-from glostrobe import offset, spice
+from glostrobe import bench, offset, spice
 
 GAIN = 0.08
 
@@ -114,3 +115,20 @@ def test_deck_measures_every_cycle():
             assert f"meas tran {name}{k} " in text
     period = re.search(r"(?m)^vosc\s.*\s([\d.]+)n\)$", text)
     assert period and float(period[1]) == pytest.approx(1.25)
+
+
+# -----------------------------------------------------------------------------
+# Crossings given by hand
+# -----------------------------------------------------------------------------
+def test_crossing_corner_fields():
+    entry = bench.crossing("ff,1.71,125,low,low")
+    assert (entry.process, entry.vdd, entry.temp, entry.res, entry.cap) == ("ff", 1.71, 125, "low", "low")
+    assert entry.name == "ff_125C_1v71_rlow_clow"
+    assert bench.crossing("ss,1.80,-40,high,high").name == "ss_n40C_1v80_rhigh_chigh"
+
+
+@pytest.mark.parametrize("text", ["nokit,1.80,25,nom,nom", "ss,1.80,-40,high", "ss,fast,-40,high,high",
+                                  "ss,1.80,-40,higher,high", "ss,3.3,25,nom,nom"])
+def test_garbled_crossing_fails(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        bench.crossing(text)
