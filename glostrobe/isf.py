@@ -557,20 +557,22 @@ def ring_rates(points, isf, bias_phase, f_carrier, offsets=OFFSETS):
     return rates
 
 
-def v2i_rate(v2i, transresistance, isf, f_carrier, offsets=OFFSETS):
-    """Rate of the v2i and bias-filter devices: their vtail noise as a current into tg."""
+def v2i_rates(v2i, transresistance, isf, f_carrier, offsets=OFFSETS):
+    """{instance: rate} of the v2i and bias-filter devices: their vtail noise as a current into tg."""
     frequency, found = v2i
-    phase, sensitivity = isf["tg"]
-    rate = numpy.zeros(len(offsets))
+    rates = {}
     at = numpy.append(offsets, f_carrier)
-    devices = [device for device in found if instance(device).startswith("xv2i.")]
-    if not devices:
-        raise IsfError("no v2i device in the vtail noise file")
-    for device in devices:
+    for device in found:
+        path = instance(device)
+        if not path.startswith("xv2i."):
+            continue
         current = loglog(frequency, found[device], at) / transresistance
-        amplitude = numpy.outer(sensitivity, current)
-        rate += cyclostationary(amplitude[:, :-1], amplitude[:, -1])
-    return rate
+        amplitude = numpy.outer(isf["tg"][1], current)
+        name = path[len("xv2i."):-1]
+        rates[name] = rates.get(name, 0.0) + cyclostationary(amplitude[:, :-1], amplitude[:, -1])
+    if not rates:
+        raise IsfError("no v2i device in the vtail noise file")
+    return rates
 
 
 def loop_currents(off, on, duty, offsets=OFFSETS):
@@ -622,7 +624,8 @@ def rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None):
     model.Params of that corner: its tuning sets the band and vctrl, and the loop takes its
     transfer (continuous() unless `transfer` is given with the same signature). The
     reference is noiseless and the dividers and detector are left out. `details` holds the
-    per-source jitter (rj_SOURCE_ps), phase noise at 1 MHz, the ISF of each node and the spectra.
+    per-source jitter (rj_SOURCE_ps), that of each v2i device (rj_v2i_DEVICE_ps), phase noise
+    at 1 MHz, the ISF of each node and the spectra.
     """
     folder = Path(folder)
     transfer = transfer or continuous
@@ -648,7 +651,8 @@ def rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None):
         raise IsfError(f"the sub-folders of {folder} hold {len(netlists)} different netlists; spice/ changed during the run")
 
     rates = ring_rates(points, isf, bias_phase, f_carrier)
-    rates["v2i"] = v2i_rate(v2i, transresistance, isf, f_carrier)
+    parts = v2i_rates(v2i, transresistance, isf, f_carrier)
+    rates["v2i"] = sum(parts.values())
     free = {source: phase_spectrum(rate, OFFSETS) for source, rate in rates.items()}
 
     duty = params.reset_delay * params.fref
@@ -661,6 +665,9 @@ def rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None):
                "tg_to_vtail_ohm": transresistance, "pump_duty_pct": 100 * duty}
     for source in SOURCES:
         details[f"rj_{source}_ps"] = jitter_ps(OFFSETS, loop[source], f_carrier)
+    free_gain = numpy.abs(1 / (1 + open_loop)) ** 2
+    for name, rate in sorted(parts.items()):
+        details[f"rj_v2i_{name}_ps"] = jitter_ps(OFFSETS, phase_spectrum(rate, OFFSETS) * free_gain, f_carrier)
     total_loop = sum(loop.values())
     total_free = sum(free.values())
     details["pn_free_1mhz_dbc"] = float(dbc(numpy.interp(1e6, OFFSETS, total_free)))

@@ -192,6 +192,20 @@ def test_ring_rates_without_tail_device_fail():
         isf.ring_rates(points, {"p0": (phase, phase), "tail": (phase, phase)}, numpy.arange(4) / 4, 8e8)
 
 
+def test_v2i_rates_as_current_into_tg():
+    phase = numpy.arange(32) / 32
+    sensitivities = {"tg": (phase, 1.4e13 + 0 * phase)}
+    frequency = numpy.array([1e3, 1e9])
+    found = {"m.xv2i.xo.mx": numpy.full(2, 4e-9), "r.xv2i.xrf.rbody": numpy.full(2, 2e-9),
+             "r.xv2i.xrf.rhead": numpy.full(2, 1e-9), "m.xring.xs0.xtl.mx": numpy.full(2, 1.0)}
+    rates = isf.v2i_rates((frequency, found), 400.0, sensitivities, 8e8, numpy.array([1e5]))
+    assert sorted(rates) == ["xo", "xrf"]
+    assert rates["xo"] == pytest.approx([(1.4e13 * 4e-9 / 400) ** 2])
+    assert rates["xrf"] == pytest.approx([(1.4e13 / 400) ** 2 * (4e-18 + 1e-18)])
+    with pytest.raises(isf.IsfError, match="no v2i device"):
+        isf.v2i_rates((frequency, {"m.xring.xs0.xtl.mx": numpy.ones(2)}), 400.0, sensitivities, 8e8)
+
+
 # -----------------------------------------------------------------------------
 # Integral and spectra
 # -----------------------------------------------------------------------------
