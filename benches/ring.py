@@ -100,7 +100,8 @@ def main(argv=None):
         for band in ring.BANDS:
             print(f"# band {band:2d}: " + "  ".join(f"{table[(band, v)]:7.1f}" for v in window) + " MHz")
         show(figures(table, details, entry.vdd))
-        show({"creep_pct": max(abs(pct) for pct in ring.creep(folder, table, entry.vdd).values())})
+        creep = ring.creep(folder, table, entry.vdd).values()
+        show({"creep_pct": max(abs(pct) for pct, _ in creep), "kick_offset_pct": max(abs(pct) for _, pct in creep)})
         show(bias_filter(folder))
         show(drift(folder.parent / f"{folder.name}_drift", args.corner, table, entry.vdd, entry.temp))
     except (spice.SimulationError, ValueError, KeyError) as error:

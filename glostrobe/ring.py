@@ -44,6 +44,7 @@ CREEP_BANDS = (0, 15)
 CREEP_EARLY = (30e-9, 60e-9)
 CREEP_LATE = (270e-9, 300e-9)
 CREEP_STEPS_PER_PERIOD = 120
+GENTLE_WINDOW = (30e-9, 60e-9)
 START_KICK_CHARGE = 0.8e-12
 START_KICK_WIDTH = 0.4e-9
 
@@ -158,6 +159,14 @@ def wave_name(band, index):
 
 def creep_wave_name(band):
     return f"creep_b{band}.txt"
+
+
+# The gentle run that a creep run is compared with takes a tuning wave name no window uses.
+GENTLE_INDEX = 9
+
+
+def gentle_wave_name(band):
+    return wave_name(band, GENTLE_INDEX)
 
 
 def kick_sources(charge=KICK_CHARGE, width=KICK_WIDTH):
@@ -538,8 +547,26 @@ def creep_pct(time, positive, negative, early=CREEP_EARLY, late=CREEP_LATE):
     return 100 * (last - first) / first
 
 
+def kick_offset_pct(hard, gentle, late=CREEP_LATE, window=GENTLE_WINDOW):
+    """Signed % by which a hard-started run's late window sits off a gently started run.
+
+    `hard` and `gentle` are (time, positive, negative) of runs at one time step. A plate left off
+    its level by the kick shows here, however slowly it returns.
+    """
+    edges = []
+    for (time, positive, negative), stop in ((hard, late[1]), (gentle, window[1])):
+        time, positive, negative = _series(time, positive, negative)
+        if time[-1] < stop:
+            raise ShortRun(f"the run ends at {time[-1]:.3g} s, before its window ends at {stop:.3g} s")
+        edges.append(measure.crossings(time, positive - negative, 0.0, "rise"))
+    kicked = window_frequency_mhz(edges[0], *late)
+    calm = window_frequency_mhz(edges[1], *window)
+    return 100 * (kicked - calm) / calm
+
+
 def creep(folder, table, vdd, bands=CREEP_BANDS):
-    """{band: creep in %} of hard-started runs at mid-rail, sized from the tuning table."""
+    """{band: (creep, kick offset) in %} of hard-started runs at mid-rail and gently started runs
+    at the same time step, sized from the tuning table."""
     folder = Path(folder)
     mid = round(0.5 * vdd, 4)
     decks = []
@@ -547,16 +574,22 @@ def creep(folder, table, vdd, bands=CREEP_BANDS):
         if (band, mid) not in table:
             raise ValueError(f"the tuning table has no point for band {band} at {mid} V")
         step = 1e-6 / table[(band, mid)] / CREEP_STEPS_PER_PERIOD
-        (folder / creep_wave_name(band)).unlink(missing_ok=True)
-        decks.append(deck([(band, 0, mid, step, CREEP_LATE[1] + 2e-9)], vdd, has_buffers(folder), hard=True))
+        for name in (creep_wave_name(band), gentle_wave_name(band)):
+            (folder / name).unlink(missing_ok=True)
+        hard = deck([(band, 0, mid, step, CREEP_LATE[1] + 2e-9)], vdd, has_buffers(folder), hard=True)
+        gentle = deck([(band, GENTLE_INDEX, mid, step, GENTLE_WINDOW[1] + 2e-9)], vdd, has_buffers(folder))
+        decks += [hard, gentle]
     _prepare_kit(folder, decks[0])
     _run_decks(folder, decks, "creep")
 
     result = {}
     for band in bands:
         try:
-            waves = measure.read_wrdata(folder / creep_wave_name(band))
-            result[band] = creep_pct(waves["time"], waves["v(p0)"], waves["v(n0)"])
+            hard = measure.read_wrdata(folder / creep_wave_name(band))
+            gentle = measure.read_wrdata(folder / gentle_wave_name(band))
+            hard = (hard["time"], hard["v(p0)"], hard["v(n0)"])
+            gentle = (gentle["time"], gentle["v(p0)"], gentle["v(n0)"])
+            result[band] = (creep_pct(*hard), kick_offset_pct(hard, gentle))
         except (ValueError, KeyError) as error:
             raise spice.SimulationError(f"creep run of band {band}: {error}") from None
     return result

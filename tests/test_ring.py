@@ -555,3 +555,35 @@ def test_tuning_passes_the_temperature_to_every_run(tmp_path, monkeypatch):
     monkeypatch.setattr(ring, "_run", recording)
     ring.tuning(prepared(tmp_path), [0, 2], WINDOW, temp=-40)
     assert temps and set(temps) == {-40}
+
+
+def test_kick_offset_of_known_runs():
+    hard = stepped(700e6, 0.0)
+    gentle = stepped(700e6 / 1.003, 0.0, stop=62e-9, points=50000)
+    assert ring.kick_offset_pct(hard, gentle) == pytest.approx(0.3, rel=1e-2)
+    assert ring.kick_offset_pct(hard, gentle_like(hard)) == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("ratio", [1.002, 1 / 1.002])
+def test_kick_offset_keeps_its_sign(ratio):
+    hard = stepped(900e6 * ratio, 0.0)
+    gentle = stepped(900e6, 0.0, stop=62e-9, points=50000)
+    assert ring.kick_offset_pct(hard, gentle) == pytest.approx(100 * (ratio - 1), rel=1e-2)
+
+
+def test_kick_offset_of_a_short_run_fails():
+    with pytest.raises(ring.ShortRun, match="window ends"):
+        ring.kick_offset_pct(stepped(700e6, 0.0), stepped(700e6, 0.0, stop=50e-9, points=40000))
+
+
+def gentle_like(run):
+    """The first 62 ns of a run, as a gently started run would be cut."""
+    time, positive, negative = run
+    keep = time <= 62e-9
+    return time[keep], positive[keep], negative[keep]
+
+
+def test_creep_and_gentle_decks_use_their_own_waves():
+    assert ring.gentle_wave_name(3) == ring.wave_name(3, ring.GENTLE_INDEX)
+    assert ring.GENTLE_INDEX >= len(ring.WINDOW)
+    assert ring.creep_wave_name(3) not in {ring.wave_name(3, index) for index in range(10)}
