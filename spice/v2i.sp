@@ -48,7 +48,7 @@ xo    tg tg vss vss sky130_fd_pr__nfet_01v8     w=56 l=0.5 nf=8 ad=8.12 as=10.2 
 * -----------------------------------------------------------------------------
 * Bias low-pass
 * -----------------------------------------------------------------------------
-* 1.2 kOhm into the ring's tail gates alone gives about 42, 52 and 60 MHz at ss, tt and ff. A MIM
+* 1.3 kOhm into the ring's tail gates alone gives about 42, 52 and 60 MHz at ss, tt and ff. A MIM
 * here would add its own corner spread to the resistor's.
 xrf   tg vtail vss sky130_fd_pr__res_high_po w=1 l=2.75
 .ends v2i
