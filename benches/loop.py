@@ -18,16 +18,27 @@ def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
-def presets(folder, corner_name, ndiv):
-    """Band and secant preset from the ring and open-loop runs, printed."""
+# -----------------------------------------------------------------------------
+# Model fit and presets
+# -----------------------------------------------------------------------------
+def model_fit(folder, corner_name):
+    """The model's parameters from its block benches at this corner."""
+    params, _ = fit.fit(folder / "model", corner_name)
+    print("# model fitted from the block benches at this corner")
+    report("bias_corner_mhz", params.bias_pole_hz / 1e6)
+    return params
+
+
+def presets(folder, corner_name, params, ndiv):
+    """Band from the fit's ring tuning and the secant preset from open-loop runs, printed."""
     bench_cells = loop.deck(loop.Preset(ndiv, 0, 0.9), 1.8, [], 1e-9, 0, [])
     entry = spice.prepare(folder, corner_name, bench_cells)
-    for part in ("ring", *(f"open{step}" for step in range(loop.PRESET_STEPS))):
-        spice.prepare(folder / part, corner_name, bench_cells)
-    first, ring_slope, table = loop.choose(folder, ndiv, entry.vdd)
-    preset, fb, delay, points, slope = loop.preset_vctrl(folder, first, entry.vdd, ring_slope)
+    for step in range(loop.PRESET_STEPS):
+        spice.prepare(folder / f"open{step}", corner_name, bench_cells)
+    first, ring_slope, table = loop.choose(params, ndiv)
+    preset, fb, delay, driver, points, slope = loop.preset_vctrl(folder, first, entry.vdd, ring_slope)
 
-    print("# preset from the ring run and the open-loop runs of the whole deck")
+    print("# preset from the ring tuning and the open-loop runs of the whole deck")
     print(f"band = {preset.band}")
     for step, (vctrl, frequency) in enumerate(points):
         print(f"open{step}_vctrl = {vctrl:.4f}")
@@ -35,25 +46,37 @@ def presets(folder, corner_name, ndiv):
     print(f"vctrl_preset = {preset.vctrl:.4f}")
     report("kvco_open_mhz_per_v", slope / 1e6)
     report("divider_delay_ps", delay * 1e12)
-    return entry, preset, fb, delay, slope, table
+    report("reference_delay_ps", driver * 1e12)
+    return entry, preset, fb, delay, driver, slope, table
 
 
-def run_length(edges_first, stop):
-    report("run_us", (stop - edges_first) * 1e6)
+def static_offset(folder, corner_name, preset, vdd):
+    """The detector and pump's zero-charge edge offset in s at the preset, or None before it is built."""
+    if importlib.util.find_spec("glostrobe.offset") is None:
+        print("# static_offset_ps not printed: glostrobe/offset.py is not built, the model takes 0")
+        return None
+    from glostrobe import offset
+    i1, i0 = loop.PUMP_SETTING[preset.ndiv]
+    value = offset.static_offset_ps(folder, vdd, preset.vctrl, 2 * i1 + i0, corner_name)
+    print("# static_offset_ps from the detector and pump offset runs at the preset vctrl")
+    report("static_offset_ps", value)
+    return value * 1e-12
 
 
-def settling(folder, corner_name, entry, preset, fb, delay, slope, table, rtl):
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+def settling(folder, corner_name, entry, params, preset, fb, delay, driver, slope, table, rtl):
     """The settling run with the behavioural oscillator; its figures are printed."""
-    corner_hz = loop.bias_corner(folder / "v2i", corner_name)
-    oscillator = loop.Oscillator(preset, loop.FREF * preset.ndiv, slope, corner_hz, delay, fb[0],
-                                 loop.band_table(table, preset, loop.FREF * preset.ndiv, slope, entry.vdd))
+    target = loop.FREF * preset.ndiv
+    oscillator = loop.Oscillator(preset, target, slope, params.bias_pole_hz, delay, fb[0],
+                                 loop.band_table(table, preset, target, slope, entry.vdd))
     spice.prepare(folder / "settle", corner_name, loop.settling_deck(oscillator, entry.vdd, [], 1e-9))
-    waves, log, seconds, stop = loop.settle(folder / "settle", oscillator, entry.vdd, rtl)
+    waves, log, seconds, stop = loop.settle(folder / "settle", oscillator, entry.vdd, rtl, driver)
     values, ref = loop.settling_figures(waves, entry.vdd)
 
     print("# phase_err_ps, lock_cycle and the rest below from the settling run")
-    report("bias_corner_mhz", corner_hz / 1e6)
-    run_length(fb[0] - loop.PHASE_STEP, stop)
+    report("run_us", (stop - fb[0] + loop.PHASE_STEP) * 1e6)
     for name, value in values.items():
         report(name, value)
     report("settle_cpu_s", seconds, 5)
@@ -65,11 +88,11 @@ def settling(folder, corner_name, entry, preset, fb, delay, slope, table, rtl):
     return None
 
 
-def transistor(folder, corner_name, entry, preset, fb, slope, ndiv):
+def transistor(folder, corner_name, entry, preset, first, slope):
     """The twenty-cycle whole-deck run; its figures are printed."""
     spice.prepare(folder / "transistor", corner_name, loop.deck(preset, 1.8, [], 1e-9, 0, []))
-    waves, log, seconds, edges = loop.transistor_run(folder / "transistor", preset, entry.vdd, fb[0])
-    values = loop.lock_figures(waves, entry.vdd, ndiv, edges)
+    waves, log, seconds, edges = loop.transistor_run(folder / "transistor", preset, entry.vdd, first)
+    values = loop.lock_figures(waves, entry.vdd, preset.ndiv, edges)
     step_values, series = loop.step_figures(waves, entry.vdd, edges, slope)
 
     print("# count_err, spur, duty and power from the ten cycles in lock of the transistor run")
@@ -86,29 +109,35 @@ def transistor(folder, corner_name, entry, preset, fb, slope, ndiv):
     return waves, edges
 
 
-def static_offset(folder, corner_name, preset, vdd):
-    """The detector and pump's zero-charge edge offset in s at the preset, or None before it is built."""
-    if importlib.util.find_spec("glostrobe.offset") is None:
-        print("# static_offset_ps not printed: glostrobe/offset.py is not built, the model takes 0")
-        return None
-    from glostrobe import offset
-    i1, i0 = loop.PUMP_SETTING[preset.ndiv]
-    value = offset.static_offset_ps(folder, vdd, preset.vctrl, 2 * i1 + i0, corner_name)
-    print("# static_offset_ps from the detector and pump offset runs at the preset vctrl")
-    report("static_offset_ps", value)
-    return value * 1e-12
-
-
-def model_check(folder, corner_name, preset, waves, vdd, start, cycles, offset, label):
-    """The model fitted at this corner against a transistor run from `start`; figures printed."""
-    params, _ = fit.fit(folder, corner_name, static_offset=offset or 0.0)
+def model_check(params, preset, waves, vdd, start, cycles, label):
+    """The fitted model against a transistor run from `start`; figures printed."""
     error, predicted, measured = loop.model_agreement(params, preset, waves, vdd, start, cycles)
-    print(f"# model_err_pct: the model fitted at this corner against the {label}")
+    print(f"# model_err_pct: the model, its band scaled onto the open-loop runs, against the {label}")
     report("model_err_pct", error)
     print("# model phase error over the same cycles (ps)")
     print("# " + " ".join(f"{value:.1f}" for value in predicted))
 
 
+def whole(folder, corner_name, entry, preset, fb, driver, rtl):
+    """The whole transistor deck settling with the logic; its figures are printed."""
+    spice.prepare(folder / "whole", corner_name, loop.deck(preset, 1.8, [], 1e-9, 0, [], logic=True))
+    waves, log, seconds, stop = loop.whole_settle(folder / "whole", preset, entry.vdd, fb[0] - driver, rtl)
+    values, ref = loop.settling_figures(waves, entry.vdd, "v(xtop.xpll.vctrl)")
+
+    print("# phase_err_ps and lock_cycle from the whole transistor settling run")
+    report("run_us", (stop - fb[0] + loop.PHASE_STEP) * 1e6)
+    for name, value in values.items():
+        report(name, value)
+    report("whole_cpu_s", seconds, 5)
+    print(f"time_steps = {loop.time_points(log)}")
+    print(f"lock_cycle = {loop.lock_cycle(waves, entry.vdd, ref)}")
+    start = fb[0] - loop.PHASE_STEP - 1e-9
+    return waves, start, int((stop - start) / loop.PERIOD) - 1
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the loop's settling and transistor runs from preset codes.")
     parser.add_argument("--corner", default="tt")
@@ -117,7 +146,7 @@ def main(argv=None):
                         help="settle the whole transistor deck with the logic instead (make loop)")
     parser.add_argument("--rtl", default=str(RTL), help="folder of the logic's SystemVerilog")
     parser.add_argument("--out", default=None, help="run folder, by default build/loop/CORNER_nN")
-    parser.add_argument("--jobs", type=int, default=ring.WORKERS, help="parallel runs of the ring table")
+    parser.add_argument("--jobs", type=int, default=ring.WORKERS, help="parallel runs of the model fit")
     args = parser.parse_args(argv)
     ring.WORKERS = fit.WORKERS = max(1, args.jobs)
     if args.ndiv not in loop.DIVIDER_SETTING:
@@ -130,19 +159,24 @@ def main(argv=None):
         folder = Path(args.out).resolve()
     else:
         folder = spice.ROOT / "build" / "loop" / f"{spice.corner(args.corner).name}_n{args.ndiv}"
-    corner_name = spice.corner(args.corner).name if not os.environ.get("SIGNOFF_NETLIST") else None
+    corner_name = None if os.environ.get("SIGNOFF_NETLIST") else spice.corner(args.corner).name
 
+    failure = None
     try:
-        entry, preset, fb, delay, slope, table = presets(folder, corner_name, args.ndiv)
+        params = model_fit(folder, corner_name)
+        entry, preset, fb, delay, driver, slope, table = presets(folder, corner_name, params, args.ndiv)
         if args.whole:
-            whole(folder, corner_name, entry, preset, fb, args.rtl)
-            report("cpu_s", loop.child_seconds(), 5)
-            return 0
-        failure = settling(folder, corner_name, entry, preset, fb, delay, slope, table, args.rtl)
-        waves, edges = transistor(folder, corner_name, entry, preset, fb, slope, args.ndiv)
+            waves, start, cycles = whole(folder, corner_name, entry, preset, fb, driver, args.rtl)
+            label = "whole transistor settling run"
+        else:
+            failure = settling(folder, corner_name, entry, params, preset, fb, delay, driver, slope, table, args.rtl)
+            waves, edges = transistor(folder, corner_name, entry, preset, fb[0] - driver, slope)
+            start, cycles = edges[loop.LOCK_CYCLES] - 1e-9, loop.STEP_CYCLES
+            label = "ten cycles after the step of the transistor run"
         offset = static_offset(folder / "offset", corner_name, preset, entry.vdd)
-        model_check(folder / "model", corner_name, preset, waves, entry.vdd, edges[loop.LOCK_CYCLES] - 1e-9,
-                    loop.STEP_CYCLES, offset, "ten cycles after the step of the transistor run")
+        params.static_offset = offset or 0.0
+        model_check(params.retuned(preset.band, preset.vctrl, loop.FREF * preset.ndiv), preset, waves,
+                    entry.vdd, start, cycles, label)
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
@@ -151,27 +185,6 @@ def main(argv=None):
         print(f"FAIL {failure}", file=sys.stderr)
         return 1
     return 0
-
-
-def whole(folder, corner_name, entry, preset, fb, rtl):
-    """The whole transistor deck settling with the logic; its figures are printed."""
-    spice.prepare(folder / "whole", corner_name, loop.deck(preset, 1.8, [], 1e-9, 0, [], logic=True))
-    waves, log, seconds, stop = loop.whole_settle(folder / "whole", preset, entry.vdd, fb[0], rtl)
-    values, ref = loop.settling_figures(waves, entry.vdd, "v(xtop.xpll.vctrl)")
-
-    print("# phase_err_ps and lock_cycle from the whole transistor settling run")
-    run_length(fb[0] - loop.PHASE_STEP, stop)
-    for name, value in values.items():
-        report(name, value)
-    report("whole_cpu_s", seconds, 5)
-    print(f"time_steps = {loop.time_points(log)}")
-    print(f"lock_cycle = {loop.lock_cycle(waves, entry.vdd, ref)}")
-
-    offset = static_offset(folder / "offset", corner_name, preset, entry.vdd)
-    start = fb[0] - loop.PHASE_STEP - 1e-9
-    cycles = int((stop - start) / loop.PERIOD) - 1
-    model_check(folder / "model", corner_name, preset, waves, entry.vdd, start, cycles, offset,
-                "whole transistor settling run")
 
 
 if __name__ == "__main__":

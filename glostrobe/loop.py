@@ -21,6 +21,7 @@ LOCK_CYCLES = 10
 STEP_CYCLES = 10
 OPEN_STOP = 80e-9
 OPEN_MEASURE = 35e-9
+OPEN_REFERENCE = 10e-9
 PRESET_STEPS = 2
 SECANT_SPAN = 0.015
 RESET_RELEASE = 0.03e-9
@@ -212,27 +213,49 @@ LOGIC_WAVES = ["v(en)", "v(hold)", "v(lock)"]
 # -----------------------------------------------------------------------------
 # Presets
 # -----------------------------------------------------------------------------
-def choose(folder, ndiv, vdd):
-    """Band and a first vctrl for the target from a short ring run at this corner, and its table."""
-    window = [round(vdd * share, 4) for share in ring.WINDOW]
-    table = ring.tuning(Path(folder) / "ring", range(16), window)
-    band, vctrl = ring.pick(table, FREF * ndiv / 1e6, vdd)
-    slope = ring.kvco_mid(table, band, vdd) * 1e6
+def coarse_table(params):
+    """{(band, vctrl): f_mhz} of the model fit's tuning at the points that every band shares."""
+    shared = None
+    for vctrls, _ in params.bands.values():
+        points = {round(float(v), 4) for v in vctrls}
+        shared = points if shared is None else shared & points
+    table = {}
+    for band, (vctrls, frequencies) in params.bands.items():
+        for vctrl, frequency in zip(vctrls, frequencies):
+            if round(float(vctrl), 4) in shared:
+                table[(band, round(float(vctrl), 4))] = frequency / 1e6
+    return table
+
+
+def choose(params, ndiv):
+    """Band and a first vctrl for the target from the model fit's ring tuning at this corner."""
+    table = coarse_table(params)
+    band, vctrl = ring.pick(table, FREF * ndiv / 1e6, params.vdd)
+    slope = ring.kvco_mid(table, band, params.vdd) * 1e6
     return Preset(ndiv, band, vctrl), slope, table
 
 
 def open_loop(folder, preset, vdd, stop=OPEN_STOP):
-    """The whole deck with the detector held off: output frequency, feedback edges, divider delay."""
-    text = deck(preset, vdd, [], stop, enable=0, waves=["v(fb)", "v(ph0)", "v(xtop.xpll.half)"])
+    """The whole deck with the detector held off.
+
+    Returns the output frequency, the feedback edges, the dividers' delay and the reference
+    driver's delay from its source edge to the detector's input.
+    """
+    sources = [OPEN_REFERENCE + k * PERIOD for k in range(int((stop - OPEN_REFERENCE) / PERIOD))]
+    text = deck(preset, vdd, sources, stop, enable=0, waves=["v(ref_clk)", "v(fb)", "v(ph0)", "v(xtop.xpll.half)"])
     spice.run(text, folder, "open")
     waves = measure.read_wrdata(Path(folder) / "waves.txt")
     fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
     out = measure.crossings(waves["time"], waves["v(ph0)"], vdd / 2, "rise")
+    ref = measure.crossings(waves["time"], waves["v(ref_clk)"], vdd / 2, "rise")
     late = out[out > stop - OPEN_MEASURE]
     if len(fb) < 1 or len(late) < 8:
         raise spice.SimulationError(f"the open-loop run gave {len(fb)} feedback and {len(late)} output edges")
+    if len(ref) != len(sources):
+        raise spice.SimulationError(f"the open-loop run gave {len(ref)} reference edges for {len(sources)}")
     delay = fit.divider_delay(waves["time"], waves["v(ph0)"], waves["v(xtop.xpll.half)"], waves["v(fb)"], vdd)
-    return (len(late) - 1) / (late[-1] - late[0]), fb, delay
+    driver = float(np.mean(ref - np.array(sources)))
+    return (len(late) - 1) / (late[-1] - late[0]), fb, delay, driver
 
 
 def preset_vctrl(folder, preset, vdd, slope):
@@ -242,12 +265,13 @@ def preset_vctrl(folder, preset, vdd, slope):
     tail of about 30 ps of phase error through the zero, so the preset comes from the loop's own
     deck and loads rather than from the ring bench. The second point is kept at least
     SECANT_SPAN away from the first, so the slope it gives is not lost in the frequency reading.
-    Returns the preset, the last run's feedback edges and divider delay, the points and the slope.
+    Returns the preset, the last run's feedback edges, divider delay and reference driver delay,
+    the points and the slope.
     """
     target = FREF * preset.ndiv
     points = []
     for step in range(PRESET_STEPS):
-        frequency, fb, delay = open_loop(Path(folder) / f"open{step}", preset, vdd)
+        frequency, fb, delay, driver = open_loop(Path(folder) / f"open{step}", preset, vdd)
         points.append((preset.vctrl, frequency))
         if len(points) == 1:
             move = -(frequency - target) / slope
@@ -261,17 +285,7 @@ def preset_vctrl(folder, preset, vdd, slope):
         preset = Preset(preset.ndiv, preset.band, vctrl)
     if not slope > 0:
         raise spice.SimulationError(f"the open-loop runs give a slope of {slope / 1e6:.1f} MHz/V")
-    return preset, fb, delay, points, slope
-
-
-def bias_corner(folder, corner_name):
-    """The v2i bench's bias-filter corner in Hz at this corner."""
-    text = (spice.ROOT / "benches/v2i.sp").read_text()
-    spice.prepare(folder, corner_name, text)
-    values = spice.measures(spice.run(text, folder, "v2i"))
-    if not values.get("corner_mhz", 0) > 0:
-        raise spice.SimulationError("the v2i bench gave no bias-filter corner")
-    return values["corner_mhz"] * 1e6
+    return preset, fb, delay, driver, points, slope
 
 
 def band_table(table, preset, frequency, slope, vdd):
@@ -376,10 +390,20 @@ def step_edges(first_fb, cycles, step_at=0):
     return [first_fb + k * PERIOD - (PHASE_STEP if k >= step_at else 0.0) for k in range(cycles)]
 
 
-def settle(folder, oscillator, vdd, rtl):
+def settle(folder, oscillator, vdd, rtl, driver):
     """The settling run from the preset with a reference phase step; waves, log, CPU s, stop."""
     compile_logic(folder, oscillator.preset, rtl)
-    edges = step_edges(oscillator.first_fb, int(SETTLE_TIME / PERIOD) + SETTLE_CYCLES + 2)
+
+    # The feedback buffer adds its own delay to the fitted divider's, so a short run finds the
+    # first feedback edge at the detector, and the reference, less its driver's delay, is
+    # stepped from there.
+    spice.run(settling_deck(oscillator, vdd, [], oscillator.first_fb + 2e-9), folder, "probe")
+    probe = measure.read_wrdata(Path(folder) / "waves.txt")
+    first = measure.crossings(probe["time"], probe["v(fb)"], vdd / 2, "rise")
+    if first.size == 0:
+        raise spice.SimulationError("the settling deck's feedback gave no edge in its probe run")
+
+    edges = step_edges(float(first[0]) - driver, int(SETTLE_TIME / PERIOD) + SETTLE_CYCLES + 2)
     stop = edges[0] + SETTLE_TIME + (SETTLE_CYCLES + 0.5) * PERIOD
     started = child_seconds()
     log = spice.run(settling_deck(oscillator, vdd, edges, stop), folder, "settle")
