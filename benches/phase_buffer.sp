@@ -129,7 +129,9 @@ foreach target 800 500
     alterparam code2 = $&c2
     alterparam code3 = $&c3
     reset
-    tran 20p 10n
+    * 16 ns: at ss and -40 C band 8 first crosses at 7.4 ns and a 10 ns trial held no
+    * second rising crossing
+    tran 20p 16n
     let vd = v(p0) - v(n0)
     meas tran ta when vd=0 rise=1 td=5n
     meas tran tb when vd=0 rise=2 td=5n

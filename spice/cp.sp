@@ -94,6 +94,15 @@ xgpa3     pcascodea    unita_on     vdd          vdd  sky130_fd_pr__pfet_01v8   
 xgpb1     pcascodeb    unitb_off    pcascode     vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgpb2     pcascodeb    isel1        pcascode     vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgpb3     pcascodeb    isel1        vdd          vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The PMOS units' mirror gates are switched as well. With only the cascode
+* off, units a and b leaked 11 uA through their low-threshold cascodes at
+* ff, 125 C and 1.71 V, and UP ran 12 % above DN.
+xgma1     pmastera     unita_off    pmaster      vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgma2     pmastera     unita_on     pmaster      vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgma3     pmastera     unita_on     vdd          vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgmb1     pmasterb     unitb_off    pmaster      vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgmb2     pmasterb     isel1        pmaster      vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgmb3     pmasterb     isel1        vdd          vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgna1     ncascodea    unita_off    ncascode     vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgna2     ncascodea    unita_on     ncascode     vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgna3     ncascodea    unita_off    vss          vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -107,9 +116,9 @@ xgnb3     ncascodeb    unitb_off    vss          vss  sky130_fd_pr__nfet_01v8   
 * same finger as the PMOS master
 xpfix     pfixed       pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=80 l=1 nf=8      ad=11.6 as=14.5 pd=82.3 ps=103
 xpfixc    psource      pcascode     pfixed       vdd  sky130_fd_pr__pfet_01v8_lvt  w=80 l=0.35 nf=8   ad=11.6 as=14.5 pd=82.3 ps=103
-xpa       punita       pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 nf=2      ad=2.9 as=5.8 pd=20.6 ps=41.2
+xpa       punita       pmastera     vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 nf=2      ad=2.9 as=5.8 pd=20.6 ps=41.2
 xpac      psource      pcascodea    punita       vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=0.35 nf=2   ad=2.9 as=5.8 pd=20.6 ps=41.2
-xpb       punitb       pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=40 l=1 nf=4      ad=5.8 as=8.7 pd=41.2 ps=61.7
+xpb       punitb       pmasterb     vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=40 l=1 nf=4      ad=5.8 as=8.7 pd=41.2 ps=61.7
 xpbc      psource      pcascodeb    punitb       vdd  sky130_fd_pr__pfet_01v8_lvt  w=40 l=0.35 nf=4   ad=5.8 as=8.7 pd=41.2 ps=61.7
 
 * -----------------------------------------------------------------------------
