@@ -12,13 +12,15 @@ xbd   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 p
 * -----------------------------------------------------------------------------
 * Control share
 * -----------------------------------------------------------------------------
+* The control and offset shares carry about 190 uA together at mid-rail, so that their devices'
+* noise is a small fraction of the tail current.
 * low threshold and wide so the resistor sets the gain
-xv    pd vctrl src  vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
-* 20 kOhm sets the tuning slope, about 15 uA at mid-rail
-xrv   src  vss vss sky130_fd_pr__res_high_po w=1 l=60
+xv    pd vctrl src  vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
+* 5 kOhm sets the tuning slope, about 60 uA at mid-rail
+xrv   src  vss vss sky130_fd_pr__res_high_po w=4 l=60
 
 * -----------------------------------------------------------------------------
-* Offset share, rising with temperature
+* Offset core, rising with temperature
 * -----------------------------------------------------------------------------
 * At a fixed tail current the ring slows by about a quarter from -40 to 125 C, as the loads lose
 * mobility. The offset comes from a beta multiplier in moderate inversion, whose current rises
@@ -33,22 +35,44 @@ xcq   na nb   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 
 * A core with no current would stay there. The reference pulls about 1 uA through the core's PMOS
 * diode at all times, so the zero state cannot hold.
 xcs   nb ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* three times the core, about 30 uA into the mirror
-xvf   pd na   vss  vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=3 ad=2.32 as=2.32 pd=14.3 ps=14.3
+
+* -----------------------------------------------------------------------------
+* Offset low-pass
+* -----------------------------------------------------------------------------
+* Without it the core's own noise would set most of the ring's random jitter.
+* The offset carries no loop signal, so a corner near 75 kHz, far below the loop bandwidth, takes
+* it out and leaves the loop to suppress what passes. The offset settles with a time constant of
+* about 2 us after power-up.
+* 250 kOhm
+xrn   na  naf vss sky130_fd_pr__res_high_po w=0.35 l=251
+* A MOS gate gives its 7 pF in under a third of a MIM's area. naf sits near 0.76 V at every
+* corner, well above the low threshold, so the channel stays inverted.
+xcn   vss naf vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.5
+
+* -----------------------------------------------------------------------------
+* Offset share
+* -----------------------------------------------------------------------------
+* The core's degenerated device and resistor copied 13.2 times, about 125 uA, twelve times the
+* current of the core's diode, which also carries the start-up current. The offset so follows a
+* mirror of that diode over temperature, to about 1 % of the tail current. The degeneration lowers
+* the copies' transconductance, so their own noise and what passes the low-pass count less.
+xvo   pd naf  so   vss sky130_fd_pr__nfet_01v8 w=212 l=2 nf=48 ad=30.7 as=32 pd=226 ps=235
+* 0.76 kOhm
+xro   so  vss vss sky130_fd_pr__res_high_po w=13.2 l=30
 
 * -----------------------------------------------------------------------------
 * Mirror to the tail reference
 * -----------------------------------------------------------------------------
-* low threshold for drain headroom on the control device at ss, gain 3.5 to the reference
-xpd   pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9  as=4.35 pd=21.2 ps=31.7
-xpo   tg pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=7 ad=10.2 as=11.6 pd=72.9 ps=82.9
-* half of one ring tail
-xo    tg tg vss vss sky130_fd_pr__nfet_01v8     w=56 l=0.5 nf=8 ad=8.12 as=10.2 pd=58.3 ps=72.9
+* low threshold for drain headroom on the control device at ss, gain 5.3 to the reference
+xpd   pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=0.5 nf=16 ad=11.6 as=13   pd=84.6 ps=95.2
+xpo   tg pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=426 l=0.5 nf=42 ad=61.8 as=64.7 pd=438  ps=459
+* three ring tails, so each tail copies a third of the reference's noise
+xo    tg tg vss vss sky130_fd_pr__nfet_01v8     w=336 l=0.5 nf=48 ad=48.7 as=50.8 pd=350  ps=364
 
 * -----------------------------------------------------------------------------
 * Bias low-pass
 * -----------------------------------------------------------------------------
-* 1.3 kOhm into the ring's tail gates alone gives about 42, 52 and 60 MHz at ss, tt and ff. A MIM
-* here would add its own corner spread to the resistor's.
-xrf   tg vtail vss sky130_fd_pr__res_high_po w=1 l=2.75
+* The resistor's noise reaches the tails unfiltered, so it is kept small. 330 Ohm into the ring's
+* tail gates, with the mirror, gives about 114, 141 and 169 MHz at ss, tt and ff.
+xrf   tg vtail vss sky130_fd_pr__res_high_po w=4 l=2.75
 .ends v2i
