@@ -6,7 +6,7 @@ NDIV   ?= 16
 BENCH  ?= pfd
 PYTHON ?= python3
 
-.PHONY: loop ring bench test signoff plots
+.PHONY: loop ring isf model bands logic bench test plots
 
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --ndiv $(NDIV) --whole
@@ -14,21 +14,17 @@ loop:
 ring:
 	$(PYTHON) benches/ring.py --corner $(CORNER)
 
-.PHONY: isf
 isf:
 	$(PYTHON) benches/isf.py --corner $(CORNER)
 	$(PYTHON) doc/plots/isf.py $(CORNER)
 	$(PYTHON) doc/plots/phase_noise.py $(CORNER)
 
-.PHONY: bands
 bands:
 	$(PYTHON) tests/cases/bands.py tt ss ff
 
-.PHONY: model
 model:
 	$(PYTHON) benches/model.py --corner $(CORNER) $(if $(N),--ndiv $(N))
 
-.PHONY: logic
 logic:
 	$(PYTHON) benches/logic.py
 
