@@ -24,7 +24,7 @@ MAX_STEP = "50p"
 # fb minus ref, in ps; wide enough to bracket every corner and crossing
 SWEEP_PS = (-120.0, -60.0, -20.0, 20.0, 60.0)
 
-# isel (isel1, isel0): 0 is 80 uA, 1 is 100 uA, 2 and 3 are 120 uA
+# isel (isel1, isel0): 0 is 68 uA, 1 is 85 uA, 2 and 3 are 102 uA
 PUMP_BITS = {0: (0, 0), 1: (0, 1), 2: (1, 0), 3: (1, 1)}
 
 

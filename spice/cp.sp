@@ -32,16 +32,17 @@ xma3      refmirror    refmirror    vdd          vdd  sky130_fd_pr__pfet_01v8_lv
 xma4      refgate      refmirror    vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=1            ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dominant pole of the reference loop
 xccomp    refgate      vss                            sky130_fd_pr__cap_mim_m3_1   w=8 l=8
-* follower sized for 20 uA at about 0.2 V overdrive
+* follower sized for 17 uA at about 0.2 V overdrive
 xmfollow  pmaster      refgate      vsense       vss  sky130_fd_pr__nfet_01v8      w=4 l=0.5          ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Iref = (VDD/5)/18 kOhm; same kind and width as the filter resistor, so
-* Icp*R tracks over corners
-xrref     vsense       vss          vss               sky130_fd_pr__res_high_po    w=1.41 l=77.03
+* Iref = (VDD/5)/21.2 kOhm; same kind and width as the filter resistor, so
+* Icp*R tracks over corners. 17 uA a unit keeps the ff loop under 4 MHz with
+* the bias pole near 170 MHz.
+xrref     vsense       vss          vss               sky130_fd_pr__res_high_po    w=1.41 l=90.62
 
 * -----------------------------------------------------------------------------
 * PMOS master with low-voltage cascode
 * -----------------------------------------------------------------------------
-* one 20 uA unit: W=20 L=1 for matching and 0.2 V overdrive, cascode at
+* one 17 uA unit: W=20 L=1 for matching and 0.2 V overdrive, cascode at
 * the lvt minimum length for headroom
 xmp0      pmastermid   pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 nf=2      ad=2.9 as=5.8 pd=20.6 ps=41.2
 xmp0c     pmaster      pcascode     pmastermid   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=0.35 nf=2   ad=2.9 as=5.8 pd=20.6 ps=41.2
@@ -79,7 +80,7 @@ xcbn1     nmaster      vss                            sky130_fd_pr__cap_mim_m3_1
 xcbn2     ncascode     vss                            sky130_fd_pr__cap_mim_m3_1   w=22 l=22
 
 * -----------------------------------------------------------------------------
-* Current select: isel 00 80 uA, 01 100 uA, 1x 120 uA
+* Current select: isel 00 68 uA, 01 85 uA, 1x 102 uA
 * -----------------------------------------------------------------------------
 xsel0b    isel0 vss vss vdd vdd isel0_b sky130_fd_sc_hd__inv_1
 xunita    isel0_b isel1 vss vss vdd vdd unita_on sky130_fd_sc_hd__nor2_1
@@ -111,7 +112,7 @@ xgnb2     ncascodeb    isel1        ncascode     vss  sky130_fd_pr__nfet_01v8   
 xgnb3     ncascodeb    unitb_off    vss          vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * -----------------------------------------------------------------------------
-* Source units, 20 uA each: four fixed, one on unit a, two on unit b
+* Source units, 17 uA each: four fixed, one on unit a, two on unit b
 * -----------------------------------------------------------------------------
 * same finger as the PMOS master
 xpfix     pfixed       pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=80 l=1 nf=8      ad=11.6 as=14.5 pd=82.3 ps=103
@@ -122,7 +123,7 @@ xpb       punitb       pmasterb     vdd          vdd  sky130_fd_pr__pfet_01v8_lv
 xpbc      psource      pcascodeb    punitb       vdd  sky130_fd_pr__pfet_01v8_lvt  w=40 l=0.35 nf=4   ad=5.8 as=8.7 pd=41.2 ps=61.7
 
 * -----------------------------------------------------------------------------
-* Sink units, 20 uA each
+* Sink units, 17 uA each
 * -----------------------------------------------------------------------------
 * same finger as the NMOS master
 xnfix     nfixed       nmaster      vss          vss  sky130_fd_pr__nfet_01v8      w=40 l=1 nf=4      ad=5.8 as=8.7 pd=41.2 ps=61.7
