@@ -107,8 +107,103 @@ and 41 ps (N = 10) at tt, but 142 ps and 104 ps at ss. The error passes through 
 0.15 us and then returns from about -90 ps through the filter zero, whose time constant is
 about 600 ns. Part of that tail is the loop's own step response (about 20 ps at the window by
 a linear calculation with 80 uA and 300 MHz/V); the rest is the open bank plates' slow
-frequency creep, which the preset cannot see in an 80 ns open-loop run. The rows stay in the
-pending list until the creep is removed from the ring or the loop gain is raised.
+frequency creep, which the preset cannot see in an 80 ns open-loop run. The creep was removed from the ring (section 2.1, bank plates), and the loop bench took the
+two-run form, whose settling run lasts 3.41 us.
+
+1.12 Static offset from the feedback edge rate
+----------------------------------------------
+
+A bench of the detector and pump (``glostrobe/offset.py``) with the loop deck's reference driver
+(kit buffer and 50 Ohm) and the real dividers at N = 16 found the edge offset of zero net pump
+charge at -32.7 ps (tt, vctrl 0.9 V). The feedback edge from the divider's output flop took
+152 ps from 20 to 80 % against 27 ps for the reference, and the detector's flop answered 47 ps
+later on the slow edge; the pump's own asymmetry pulled about 17 ps back. A kit clock buffer on
+each input only moved the gap into the buffers (-34.1 ps). Both detector inputs now pass an
+identical receiver, a 4/0.42 um inverter skewed towards its NMOS followed by ``clkinv_2``, so
+both flops see the same edge. The offset at 0.9 V is now -0.2, -2.9 and -2.9 ps at tt, ss and
+ff (+6.3 ps at ss after the pump change below). Over vctrl 0.8 to 1.0 V it still moves by 20
+to 30 ps, because the make-before-break dump switches kick the pump's internal nodes (nsink
+dips 36 mV at 1.0 V against 7 mV at 0.8 V). Wider and low-threshold NMOS switches halved the
+slope but shifted the curve by -20 ps, and were not kept. The spread is listed as
+``pump_handover``. Figures from hand runs of ``static_offset_ps``, schematic.
+
+1.13 Loop bench in its two-run form
+-----------------------------------
+
+- The logic holds hold high from reset until the falling edge after its reset synchroniser
+  releases. In a 45 ns trial that pulled vzero 1.9 mV towards mid-rail, about 50 ps of tail.
+  The settling run releases reset 30 ps into the run and gives the reference two 100 ps pulses
+  first, so the loop closes at 0.54 ns; vzero still moves about 0.75 mV.
+- Steps read at the source were 431 to 591 ps at the detector, because the reference driver
+  takes 89 ps at tt and 118 ps at ss. The open-loop runs now carry reference edges (detector
+  held off) to measure the driver's delay, and a 2 ns probe run gives the settling deck's first
+  feedback edge, so the step at the detector is 506 to 509 ps.
+- The model's tuning comes from the ring bench's loads and differed from the loop deck by 8.9 %
+  (tt) and 9.3 % (ss). The model is scaled onto the open-loop frequency at the preset, which
+  brought ``model_err_pct`` from 8.9 to 3.9 % at tt.
+- d_cosim maps a node list onto its vector most significant bit first (checked on a 3-bit
+  case), and its outputs are 0 at the operating point, so band and N settle from 0 within about
+  60 ps of the start.
+- The behavioural phase node holds only the phase beyond the preset frequency times t, so the
+  solver's relative tolerance stays meaningful over about 2,700 cycles.
+- The second secant point is kept at least 15 mV from the first, so the slope is not lost in
+  the frequency reading.
+
+1.14 Logic bench
+----------------
+
+- Bus writes in the first two cycles after rst_n rises are dropped while the reset synchroniser
+  still holds the logic, and the first N = 10 cases searched at N = 16. The bench waits three
+  cycles before its first write, and the README states the rule.
+- Jittered feedback edges ahead of a reference edge were produced only after that edge, so a
+  capture on the rising edge still passed. The model now runs 500 ps past the next edge, so
+  jitter lands on both sides.
+- At 1 % fast the count difference steps in the middle of each wide-low stretch, so lock stays
+  off even without ``wide_fb``. A 0.5 % case tests the OR of the flags, and a case with the
+  flags held low tests the count difference.
+- The first slip case skipped a falling edge, which the logic missed and the model did not. The
+  skip now starts at a rising edge.
+- The case ``top_bit_misjudged`` passed on the first band tables and failed in a sign-off run of
+  commit b7a746c ("the top bit was not dropped, so the case did not arise") after the tables were
+  regenerated for the new v2i. Whether the 8-cycle count of a ring 5 % fast reads 8 or 9 depends
+  on the feedback phase at the start of the trial, which every band met before it moves. The case
+  now runs on a fixed ladder of bands 7.5 % apart, with band 8 5 % fast and band 9 2.9 % slow, so
+  a change of the ring no longer decides whether it arises.
+
+1.15 Model and ISF
+------------------
+
+- The continuous transfer read the closed-loop gain about 10 % high at twice the bandwidth at
+  N = 10 with 120 uA (a tenth of the reference). The model's transfer is now that of the
+  sampled loop, each cycle's charge an impulse at its reference edge; it agrees with the
+  stepped model within 0.5 % at 0.3, 1 and 2 times the bandwidth. Noise shaping up to 25 MHz
+  uses the continuous form, because the sampled one folds about half the reference.
+- Both pump currents flow for the flop-output overlap (437 ps at tt), not for the 261 ps from
+  the later flop to RESET_B, and the model takes the overlap.
+- The measured static offset already holds the mismatch times the overlap, so the model shifts
+  its reference by the static offset less its own mismatch term.
+- ``.noise`` aborted with "Noise input source has no AC value". The input is a probe current
+  into the v2i mirror node with ``ac 1``, which also gives the transresistance to the tails.
+- After an aborted ``.noise``, ``write`` saved the constants plot; the reader checks the plot's
+  name. ngspice names noise contributions in two forms (dotted MOSFET names and
+  ``onoise_r..._thermal``), and the reader takes both.
+- A ring and v2i change landed in the middle of one ISF run, which then mixed two netlists.
+  ``rj_ps`` now fails when its sub-folders hold different netlists.
+- scipy was not importable by this machine's python3 before CI's install, so the model and the
+  fits use numpy alone.
+
+
+1.16 Loop bandwidth over 4 MHz at ff after the bias noise fix
+------------------------------------------------------------
+
+The v2i's noise fix raised Kvco at the 800 MHz lock point at ff to 364 MHz/V and moved the bias
+pole to 169 MHz, and the model bench of a sign-off run of commit 86519a7 (stopped before its end)
+read bw_max_mhz 4.031 at ff, N = 16, over the specification's 4 MHz. The 80 uA setting was
+already the lowest, so the pump's reference resistor is now 21.2 kOhm, for units of 17 uA and
+settings of 68, 85 and 102 uA; Icp R still tracks over corners. ``signoff sim`` of the model bench
+with the new pump gave bw_max_mhz 3.353 at ff and bw_min_mhz 1.889 at ss. The jitter estimate at
+ss rose from 10.73 to 11.68 ps, because the lower bandwidth passes more of the oscillator's own
+noise.
 
 2 Blocks
 ========
@@ -145,11 +240,41 @@ pending list until the creep is removed from the ring or the loop gain is raised
   setting for every N until the model fills it; 80 uA with 300 MHz/V gives about the loop gain
   of the first cut at 120 uA.
 
-- Drift at a fixed band was measured once, outside CI, on the ring before its re-tune (tt
-  models, mid-rail, bands 0, 8 and 15): -2.2 to +4.6 % over -40 to 125 C at 1.80 V, and about
-  +-7 % over 1.71 to 1.89 V at 25 C with vctrl following 0.5 VDD. The extremes were -11.6 %
-  (-40 C, 1.71 V, band 15) and +10.0 % (125 C, 1.89 V, band 8). Whether a band chosen at one
-  temperature holds its target at another is open and listed.
+- Bank plates. Every bank unit now has a minimum low-threshold PMOS keeper from its plate to its
+  own node, on while the unit is off, so an off plate sits at the node's DC level and carries
+  no signal charge. ``creep_pct`` at mid-rail is under 0.0003 % at every corner. A creep read
+  from 30 to 300 ns did not see the old floating plates (0.00005 % at tt), which ran 0.22 %
+  fast against a gentle start for microseconds, so the bench also prints ``kick_offset_pct``
+  against a gently started run, with its own row.
+- Creep artefact. At 60 steps a period band 15 read 0.010 to 0.012 % of creep, a step of the
+  period near 150 ns with every bias node flat, from the trapezoidal rule's phase error. The
+  creep runs take 120 steps a period.
+- Drift. With the offset share as (VDD - Vgs)/R the tail rose only 14 % from -40 to 125 C while
+  the ring at a fixed tail slows by about a quarter. The offset share now comes from a beta
+  multiplier in moderate inversion, whose current rises with temperature. Band 3 at tt at
+  mid-rail went from 874.7/804.1/742.1 to 833/812/814 MHz at -40/25/125 C. At the window edges
+  a band still moves 5 to 10 %, because the control share follows 1/R and falls about 8 % as
+  the resistor warms. A 4 times wider control device changed nothing; a 1.5 times wider tail
+  worsened ss mid-rail drift to -2.3 % and pulled the bias pole to 37 MHz, and was not kept.
+  ``drift_margin_pct`` holds at every corner.
+- Tail in triode at ss. The larger tail current left 0.15 V across the tail at 0.70 VDD, and
+  overlap fell to 1.6 %. The input pair at minimum length lowers Vgs and its gate load; band 0
+  at ss rose from 935 to 1219 MHz in that trial.
+- Bank switches. After the units grew, the 0.5 um switch no longer shorted its plate at ss, and
+  band 0 to 1 stepped only 4.7 % against 15 % at ff. The switches are twice as wide.
+- Random jitter from the offset core. The temperature-rising offset was two thirds of the tail
+  current, mirrored straight from the beta multiplier's diode, and its noise gave 36.5 of the
+  39.4 ps estimate at tt. The offset carries no loop signal, so it now passes a 250 kOhm and
+  7 pF low-pass (66 to 86 kHz) into 13.2 degenerated copies of the core's resistor branch, and
+  the loop suppresses what passes below its bandwidth. The tail reference was half a ring tail,
+  so its noise reached every tail doubled; it is now three tails wide, and the control and
+  offset shares run near 190 uA, for about 2 mW more. The bias-filter resistor's noise reaches
+  the tails in full below the pole; 1.3 kOhm gave 5.8 ps, and 330 Ohm gives 3.0 ps with the
+  pole at 114 to 169 MHz. The estimate fell to 10.1, 10.1 and 8.9 ps at tt, ss and ff
+  (``make isf``, schematic, commit 4cbb72d).
+- Bias start-up. The filtered offset core needs 13 to 15 us after the supply ramps to settle
+  within 1 % (vdd ramped in 1 us, four tails as load). Reset must be released after it; no
+  power-on timer is built (listed as ``bias_startup``).
 
 2.2 Phase buffer and dividers
 -----------------------------
@@ -191,3 +316,78 @@ pending list until the creep is removed from the ring or the loop gain is raised
 - vctrl lagged vzero by 10 to 20 ns while C1 charged through its switch. A low-threshold switch
   now ties vctrl to vzero across the filter resistor while holding.
 - Mid-rail to 0.7 VDD took 98 ns at ss; a 120 uA tail with 1:12 mirrors brings it to 64 ns.
+- At ff, 125 C and 1.71 V with low resistors (a crossing), the low-threshold cascodes of the off
+  pump units leaked 11.1 uA and UP ran 12 % high (+7.64 fC at zero offset). The mirror gates of
+  the switched units are now switched off with their cascodes, for 0.19 uA and +0.61 fC.
+- The phase buffer bench's 10 ns band trials held no second crossing at ss and -40 C; they run
+  16 ns.
+
+3 Crossings
+===========
+
+Each block's shortest bench was run once outside CI at the crossings that the ranges allow,
+schematic. A is ss at -40 C with high resistors and capacitors (1.80 V, with 1.71 and 1.89 V
+where supply mattered), B is ff at 125 C and 1.71 V with low ones, C is ss at 125 C and 1.71 V
+with low ones, and D is ff at -40 C and 1.89 V with high ones. Block benches ran by
+``python3 -m glostrobe.bench BENCH --at PROCESS,VDD,TEMP,RES,CAP`` on the netlists of commit
+fb93273 (pump benches at B after the change of commit 47fb704); the ring's tuning ran on the
+ring and v2i of commit b75283b, before the v2i's noise filter, and was not rerun since.
+
+The table below gives the main figures and the outcome of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 58 20
+
+   * - Block
+     - Crossing
+     - Main figures
+     - Outcome
+   * - ring
+     - A
+     - range 172.1 to 1162 MHz, overlap 17.1 %, band 0 / 15 at mid-rail 1045 / 213.3 MHz
+     - pass
+   * - ring
+     - B
+     - range 360.2 to 1669 MHz, overlap 8.5 %, band 0 / 15 at mid-rail 1537 / 399.0 MHz
+     - pass
+   * - ring
+     - C
+     - range 292.1 to 1267 MHz, overlap 0.67 %, the tail squeezed to 0.13 V at 0.70 VDD
+     - miss, listed (``crossing_ring_overlap``)
+   * - ring
+     - D
+     - range 246.4 to 1762 MHz, overlap 22.2 %, band 0 / 15 at mid-rail 1554 / 300.9 MHz
+     - pass
+   * - pfd
+     - A
+     - reset delay 316 ps (362 ps at 1.71 V), net charge at zero -0.77 fC, gain ratio 1.08
+     - pass
+   * - pfd, cp
+     - B
+     - +7.64 fC at zero and UP 12 % high before the pump change; +0.61 fC and 2.08 % after
+     - mended
+   * - pfd, cp
+     - C
+     - -1.57 fC at zero, 84.3 / 84.4 uA, mismatch 2.10 %
+     - miss, listed (``crossing_pump_charge``)
+   * - pfd, cp
+     - D
+     - +0.96 fC at zero, 75.2 / 75.5 uA, mismatch 1.51 %
+     - pass
+   * - vhold
+     - A
+     - back to mid-rail in 75 ns at 1.80 V, 111 ns at 1.71 V
+     - miss at 1.71 V, listed (``crossing_vhold_cold``)
+   * - vhold
+     - B, C, D
+     - back to mid-rail in 38, 41 and 37 ns; levels 50.0, 30.2 to 30.8 and 69.7 to 69.9 % of VDD
+     - pass
+   * - div2, div58
+     - A to D
+     - ratio 2 at 800 and 1000 MHz; M = 5 to 8 at 400 and 500 MHz
+     - pass
+   * - phase_buffer
+     - A to D
+     - duty at 800 MHz 51.82 to 52.01, 49.47 to 49.61, 51.81 to 51.96 and 49.53 to 49.70 %
+     - pass after the bench's longer band trials

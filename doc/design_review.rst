@@ -12,7 +12,8 @@ glostrobe design review
 The plan was reviewed before any circuit was drawn, by readers who saw only the specification
 and the plan and worked concrete cases through it by hand. The findings DR-01 to DR-11 came from
 that review and were fixed in the plan. Findings R2-1 to R2-6 came from a second reading of the
-plan. A finding is marked covered only where the named test or run exists in this project and
+plan, and R3-1 to R3-9 from the review of revision 2, which read the first loop's netlists and
+waveforms beside a linear model of the same loop. A finding is marked covered only where the named test or run exists in this project and
 passes; the others say what is still missing, and the missing part stands in
 ``signoff/pending``.
 
@@ -32,21 +33,25 @@ The table below lists each finding with its severity, the fix and its coverage.
      - At ss and N = 16, band search keeps the slowest band that is still fast (band 0 at
        900 MHz against band 1 at 794 MHz), which needs 11.1 % of pull, beyond its tuning.
      - Refinement counts codes c and c+1 over 64 cycles and keeps the nearer.
-     - Logic bench with targets at band boundaries: not built (open).
+     - Logic bench (``benches/logic.py``, Icarus against the loop model): lock at N = 10 and
+       16 on each corner's band table, and the boundary case ``top_bit_misjudged`` (covered).
    * - DR-02
      - high
      - The end bands flag targets they can reach, e.g. band 0 at 780 MHz at ss for 800 MHz.
      - Recount with vhold at the far window edge before flagging; band 0 at mid-rail at least
        824 MHz at ss and band 15 at mid-rail at most 485 MHz at ff.
-     - Ring bench prints band0_mid_mhz and band15_mid_mhz at every corner (built, see the
-       results table); the logic bench cases are not built (open).
+     - Ring bench prints band0_mid_mhz and band15_mid_mhz at every corner; logic bench cases
+       ``band0_at_window_edge``, ``band15_at_window_edge``, ``target_above_band0`` and
+       ``target_below_band15`` (covered).
    * - DR-03
      - high
      - A count-window lock detector cannot see slips under 3.1 %.
      - Lock from the detector's phase-window bit, a running count difference, loss of lock
        on a change of 2 or on 4 wide cycles, cal_fail on a 256-cycle timeout.
-     - The pfd block gives ``wide`` and ``wide_fb`` (pfd bench); the lock detector and its
-       logic bench cases are not built (open).
+     - pfd bench for the flags; logic bench cases ``pinned_one_percent_fast``,
+       ``pinned_half_percent_fast``, ``count_drift_with_flags_low`` and ``slip_in_lock``;
+       the settling run of the loop bench prints the reference cycle at which lock rose
+       (covered).
    * - DR-04
      - medium
      - The first band decision is taken while vctrl still charges through a 25 kOhm divider.
@@ -57,23 +62,27 @@ The table below lists each finding with its severity, the fix and its coverage.
      - medium
      - The lock-time stretch row is missed by construction (8.96 us before settling).
      - Shorter trial windows, 136 cycles of refinement, phase-window lock in 64 cycles.
-     - Model lock-time figure: not built (open).
+     - Model bench ``lock_time_us`` by the RTL in Icarus against the fitted model at every
+       corner and N. It is a stretch row and is still missed at ss and ff, where one extra
+       refinement step is taken (open, printed).
    * - DR-06
      - high
      - Bandwidth was centred on the crossover, but the row judges the closed-loop bandwidth.
      - 8.8 kOhm, 68 pF, 1.7 pF; pump current from a res_high_po reference so Icp R is fixed.
-     - Model bandwidth rows: not built (open). The lpf and the pump's V/R reference are built.
+     - Model bench ``bw_min_mhz`` and ``bw_max_mhz`` at every corner over N = 10 to 16, with
+       the pump table that the RTL holds (covered).
    * - DR-07
      - high
      - The peaking rule came from a second-order loop; the first cut peaked up to 3.1 dB.
      - The new filter; the transistor run uses a 0.5 ns phase step.
-     - Loop bench runs the 0.5 ns step (built); the model peaking row is not built (open).
+     - Model bench ``peaking_db``; the loop bench's 0.5 ns step and ``model_err_pct``
+       (covered).
    * - DR-08
      - high
      - The transistor loop run was costed at 100 steps a cycle; runs may take 18 to 36 minutes.
      - Measure the typical run first; past 30 minutes a corner, take the two-run form.
-     - Typical run's step count and CPU time recorded in the design notes; over 30 minutes a
-       corner, so the two-run form is next (covered).
+     - Typical run's step count and CPU time recorded in the design notes; the loop bench takes
+       the two-run form at every corner (covered).
    * - DR-09
      - medium
      - Phase spacing counted buffer mismatch once; the statistic fails one run in four.
@@ -98,35 +107,104 @@ The table below lists each finding with its severity, the fix and its coverage.
      - A second sampler clocked 1.5 ns after the feedback edge (``wide_fb``), to be
        synchronised and ORed into ``wide`` by the lock detector.
      - pfd bench (``make bench BENCH=pfd``, schematic, tt): ``wide_fb`` high for feedback
-       leads of 3 and 5 ns and low at zero offset (built); the OR in the lock detector is not built (open).
+       leads of 3 and 5 ns and low at zero offset; the lock detector synchronises both flags
+       and ORs them, logic bench case ``pinned_half_percent_fast`` (covered).
    * - R2-2
      - medium
      - In lock the Gray feedback count changes just as ref_clk samples it, so the running
        difference flickers by one and lock is never declared.
      - Capture the Gray count on the falling edge of ref_clk before synchronising it.
-     - Logic not built (open, rule listed with the logic).
+     - ``feedback_count`` in ``rtl/`` captures on the falling edge; logic bench case
+       ``feedback_at_reference_edge`` with edge jitter (covered).
    * - R2-3
      - high
      - An 8-cycle first trial misjudges the top band bit about 7 % of the time, and the
        refinement that compares c and c+1 cannot recover.
      - Keep stepping the code while both refined counts lie on one side of the target.
-     - Logic not built (open, rule listed with band search).
+     - Band search steps while both refined counts lie on one side; logic bench case
+       ``top_bit_misjudged`` (covered).
    * - R2-4
      - medium
      - A band chosen at one temperature may not reach its target after drift to another.
      - Bench each band's drift at a fixed code over temperature and supply; size tuning and
        overlap to cover it.
-     - Drift measured once on an earlier ring (design notes); no bench or row holds it (open).
+     - Ring bench ``drift_margin_pct`` with its own row at every corner (covered, see R3-9).
    * - R2-5
      - high
      - The pump drives vctrl during band search, so a target outside every band can lock
        through vhold and escape cal_fail.
      - An ``en`` input on the pfd holds UP and DN off during hold; the sequencer releases it
        synchronously when vhold lets go.
-     - pfd bench: UP and DN stay off with ``en`` low (built); the synchronous release is logic
-       (open).
+     - pfd bench: UP and DN stay off with ``en`` low; the sequencer changes hold and ``en``
+       together on a falling edge, logic bench case ``enable_low_during_hold`` (covered).
    * - R2-6
      - medium
      - Three monitor readings at 45, 50 and 55 % miss the worst quantisation error.
      - In each sample, find the input duty at which the codes near 45, 50 and 55 % change.
      - Monitor not built (open, rule listed with the monitor).
+   * - R3-1
+     - high
+     - An off bank unit's bottom plate floats, sits below ground after a large kick, and the ring
+       creeps by about 0.5 % and stays 0.2 % off for microseconds.
+     - A low-threshold PMOS keeper, on while its unit is off, ties every off plate to its own
+       node, so the plate sits at the node's DC level and carries no signal charge.
+     - Ring bench ``creep_pct`` and ``kick_offset_pct`` with their own rows at every corner;
+       lock_corners at ss (covered).
+   * - R3-2
+     - high
+     - Band 0 at ss on a 4 fF wire estimate leaves no room for an extracted ring.
+     - Wire loads of 9.1 fF a node from a floorplan of the cell; band 0 at mid-rail at least
+       906 MHz at ss.
+     - Ring bench at every corner with the floorplan estimate (covered); the extracted ring is
+       the next step (open, ``ring_layout``).
+   * - R3-3
+     - high
+     - A settling run whose oscillator is fitted to the model's own benches cannot show what
+       both lack.
+     - The model is compared with the whole transistor deck over ten cycles after a 0.5 ns step,
+       started from that run's state.
+     - Loop bench ``model_err_pct`` from the transistor run (covered); the README records the
+       whole transistor settling run at tt.
+   * - R3-4
+     - high
+     - A transistor run started from the settling run's vctrl is about 1 % off frequency and
+       reads as a wrong-sign correction.
+     - Preset by the open-loop secant on the transistor deck; ten cycles in lock, then the step;
+       sign from the first cycle's net pump charge.
+     - Loop bench own rows ``count_err`` and ``correction_ok`` (covered).
+   * - R3-5
+     - high
+     - Refinement at c = 15 counts c + 1, which wraps to band 0, and an out-of-band target hangs.
+     - At c = 15 refine with 14 and 15; stepping stops at 0 and 15.
+     - Logic bench cases ``target_above_band0`` and ``target_below_band15``, each ending with
+       cal_fail and no lock (covered).
+   * - R3-6
+     - medium
+     - Bisecting full monitor readings in every sample costs 4 to 20 times the budget.
+     - Each sample's transitions from its own transistor figures, with one full reading a sample.
+     - Monitor bench: not built (open).
+   * - R3-7
+     - medium
+     - A 1.2 us run leaves about 20 ps of the loop's own tail in its judged window.
+     - Settling runs last at least 3 us before their last 20 cycles are judged.
+     - Loop bench settling run of 3.41 us, its length printed (covered).
+   * - R3-8
+     - medium
+     - The typical and fast runs settle near -50 and -40 ps against about -9 ps from a linear
+       model.
+     - The slow feedback edge from the divider flop (152 ps against 27 ps for the reference)
+       made the detector's feedback flop answer 47 ps late. Identical skewed receivers now sit
+       on both detector inputs.
+     - Loop bench ``static_offset_ps`` from a detector and pump bench with the real reference
+       driver and divider (``glostrobe/offset.py``); the model takes the same offset. Under
+       10 ps near the typical lock point, but 20 to 30 ps of spread over vctrl 0.8 to 1.0 V
+       remains (open, ``pump_handover``).
+   * - R3-9
+     - high
+     - The ring slows by about 15 % from -40 to 125 C at a fixed band and vctrl, more than a
+       band tunes, so a band picked cold misses its target hot.
+     - A temperature-rising share of the tail current from a beta multiplier, filtered at about
+       75 kHz so that its noise stays out of the loop's band.
+     - Ring bench ``drift_margin_pct`` with its own row at every corner (covered). Mid-rail
+       drift is within 3.6 %; at the window edges a band still moves up to 10 % because the
+       control slope follows 1/R (design notes).

@@ -40,6 +40,13 @@ def scale_for(corner, band, share, frequency):
     return frequency / float(params.curves[band](share * params.vdd))
 
 
+def ladder_bands(frequency, band, step=0.925, tuning=0.15):
+    """Bands a fixed ratio apart, `band` at `frequency` at mid-rail, +-`tuning` over the window."""
+    vctrl = np.array([0.54, 0.72, 0.90, 1.08, 1.26])
+    shape = 1 + tuning * (vctrl - 0.90) / 0.36
+    return {code: (vctrl, frequency * step ** (code - band) * shape) for code in range(16)}
+
+
 def pinned_params(frequency):
     """Every band at one frequency, barely moved by vctrl."""
     base = corner_params("tt_025C_1v80")
@@ -239,11 +246,14 @@ async def band15_at_window_edge(dut):
 # -----------------------------------------------------------------------------
 @cocotb.test()
 async def top_bit_misjudged(dut):
-    """Band 8 lies 5 % fast and band 9 2.4 % slow: the 8-cycle count can read 8, drop the top
-    bit and leave c = 7, from where only stepping reaches band 9."""
+    """Band 8 lies 5 % fast and band 9 2.9 % slow: the 8-cycle count can read 8, drop the top
+    bit and leave c = 7, from where only stepping reaches band 9.
+
+    Whether the count reads 8 or 9 depends on the feedback phase at the start of the trial, which
+    every band met before it moves, so the case runs on a fixed ladder of bands rather than on a
+    ring's table. On the tt table the case stopped arising when the table was regenerated."""
     misses = Misses("top_bit_misjudged")
-    scale = scale_for("tt_025C_1v80", 8, 0.50, 500e6 * 1.05)
-    params = corner_params("tt_025C_1v80", scale)
+    params = params_with_bands(ladder_bands(525e6, 8))
     driver, start = await begin(dut, params, 10)
     await expect_lock(driver, misses, params, 10, start, windows_max=3)
     trials = [cycle.values["band"] for cycle in driver.trace.cycles[start:] if cycle.values["hold"]]
