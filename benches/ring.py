@@ -47,7 +47,14 @@ def drift(folder, corner_name, table, vdd, temp):
     """Margins of the band search's picks for the end targets, rerun at the far temperature."""
     far = ring.far_temperature(temp)
     window = [round(share * vdd, 4) for share in ring.WINDOW]
-    picks = {target: ring.search_band(table, target, vdd) for target in ring.DRIFT_TARGETS_MHZ}
+    # Bands out of order leave the search's pick undefined, and the bench would then stop before
+    # band_overlap is judged. The reruns take the band nearest each target instead, and say so.
+    mids = [ring.at_mid(table, band, vdd) for band in sorted(ring.curves(table))]
+    pick = ring.search_band
+    if any(faster <= slower for faster, slower in zip(mids, mids[1:])):
+        print("# bands out of order: the drift reruns take the band nearest each target at mid-rail")
+        pick = ring.nearest_band
+    picks = {target: pick(table, target, vdd) for target in ring.DRIFT_TARGETS_MHZ}
     spice.prepare(folder, corner_name)
     rerun = ring.tuning(folder, sorted(set(picks.values())), window, temp=far)
 

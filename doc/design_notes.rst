@@ -205,6 +205,15 @@ with the new pump gave bw_max_mhz 3.353 at ff and bw_min_mhz 1.889 at ss. The ji
 ss rose from 10.73 to 11.68 ps, because the lower bandwidth passes more of the oscillator's own
 noise.
 
+1.17 Planted bank-weight fault stopped the ring bench
+-----------------------------------------------------
+
+In the sign-off run of commit b7a746c the fault ``fault_bank_weights`` was not caught: with the
+bank weights swapped the bands fall out of order, the drift step's band search refused the table,
+and the ring bench exited with an error before ``band_overlap`` was judged, which counts as no
+catch. The drift reruns now take the band nearest each target at mid-rail when the bands are out
+of order, and the bench says so in its output.
+
 2 Blocks
 ========
 
