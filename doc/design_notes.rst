@@ -214,6 +214,15 @@ and the ring bench exited with an error before ``band_overlap`` was judged, whic
 catch. The drift reruns now take the band nearest each target at mid-rail when the bands are out
 of order, and the bench says so in its output.
 
+1.18 CI time
+------------
+
+The sign-off run of commit b7a746c through ``.ci/run`` on a fresh clone took 56.5 minutes of wall
+time on 8 cores: 32 minutes for the rows (1,913 s) and 24.5 minutes for the three planted faults
+(1,468 s). It shared the machine with a whole transistor loop run and, for a while, with another
+sign-off run. The plan aims at 30 minutes. Each loop bench run takes 17 to 22 CPU minutes, and the
+filter-unit fault reruns the model bench, ISF step included, at every corner.
+
 2 Blocks
 ========
 
