@@ -1,15 +1,15 @@
 * -----------------------------------------------------------------------------
 * glostrobe.sp : clock IP top with retiming flops and monitor taps
 * -----------------------------------------------------------------------------
-.subckt glostrobe ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias dq
-+ wide wide_fb fb q0 q1 q2 q3 q4 q5 q6 q7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
-
-xpll ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias
-+    wide wide_fb fb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss pll
 
 * -----------------------------------------------------------------------------
-* Retiming flops, one per phase
+* Phase loads: retiming flops, monitor taps and wires
 * -----------------------------------------------------------------------------
+* The mon ports are the taps' far ends, so a bench can add the mux's on-state input to one.
+.subckt phase_outputs ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
++ mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd vss
+
+* retiming flops, one per phase
 xq0 ph0 dq vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
 xq1 ph1 dq vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
 xq2 ph2 dq vss vss vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
@@ -19,9 +19,7 @@ xq5 ph5 dq vss vss vdd vdd q5 sky130_fd_sc_hd__dfxtp_1
 xq6 ph6 dq vss vss vdd vdd q6 sky130_fd_sc_hd__dfxtp_1
 xq7 ph7 dq vss vss vdd vdd q7 sky130_fd_sc_hd__dfxtp_1
 
-* -----------------------------------------------------------------------------
-* Monitor taps: 10 kOhm per phase hides the mux load from the phase
-* -----------------------------------------------------------------------------
+* Monitor taps: 10 kOhm per phase hides the mux load from the phase.
 * The far ends wait for the monitor mux; until then they end in its estimated input load.
 * 10 kOhm at tt
 xrm0 ph0 mon0 vss sky130_fd_pr__res_high_po_0p35 l=9.1
@@ -41,9 +39,7 @@ cw_mon5 mon5 vss 10f
 cw_mon6 mon6 vss 10f
 cw_mon7 mon7 vss 10f
 
-* -----------------------------------------------------------------------------
-* Wire estimates on the phases
-* -----------------------------------------------------------------------------
+* wire estimates on the phases
 cw_ph0 ph0 vss 15f
 cw_ph1 ph1 vss 15f
 cw_ph2 ph2 vss 15f
@@ -52,4 +48,17 @@ cw_ph4 ph4 vss 15f
 cw_ph5 ph5 vss 15f
 cw_ph6 ph6 vss 15f
 cw_ph7 ph7 vss 15f
+.ends phase_outputs
+
+* -----------------------------------------------------------------------------
+* Top
+* -----------------------------------------------------------------------------
+.subckt glostrobe ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias dq
++ wide wide_fb fb q0 q1 q2 q3 q4 q5 q6 q7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+
+xpll ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias
++    wide wide_fb fb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss pll
+
+xout ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
++    mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd vss phase_outputs
 .ends glostrobe

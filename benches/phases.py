@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# phases.py : adjacent-phase spacing at 800 MHz
+# -----------------------------------------------------------------------------
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from glostrobe import phases, spice  # noqa: E402
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def show(values):
+    """Print figures as they come, so that a later failure leaves the earlier ones in the log."""
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def local_header(folder, seed):
+    """Turn the kit's mismatch on in a hand run's header and seed it, as signoff does for a sample."""
+    header = folder / "header.spice"
+    text = header.read_text()
+    if ".param MC_MM_SWITCH=0" not in text or ".temp" not in text:
+        raise spice.SimulationError(f"{header} has no mismatch switch or temperature line to seed")
+    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    header.write_text(text.replace(".temp", f".option seed={seed}\n.temp", 1))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Phase spacing of the ring's eight loaded outputs at 800 MHz.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seed", type=int, help="draw mismatch with this seed (hand runs only)")
+    args = parser.parse_args(argv)
+
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "phases"
+    else:
+        name = spice.corner(args.corner).name + ("" if args.seed is None else f"_seed{args.seed}")
+        folder = spice.ROOT / "build" / "phases" / name
+    started = child_seconds()
+    try:
+        entry = spice.prepare(folder, args.corner, phases.circuit())
+        if args.seed is not None and not os.environ.get("SIGNOFF_NETLIST"):
+            local_header(folder, args.seed)
+        print(f"# ph{phases.SELECTED} is selected by the monitor: its tap ends in the mux's estimated on-state input")
+        show({"selected_phase": phases.SELECTED})
+
+        search = phases.Search(folder, entry.vdd)
+        band, vctrl, found = phases.lock_point(search)
+        print(f"# lock point: band {band} at {vctrl:.4f} V gives {found:.2f} MHz in {search.runs} search runs")
+        show({"band": band, "vctrl_v": vctrl, "search_runs": search.runs})
+
+        waves = phases.final_run(folder, entry.vdd, band, vctrl)
+        values = phases.figures(waves, entry.vdd)
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        print(f"FAIL {error}", file=sys.stderr)
+        return 1
+    show(values)
+    show({"cpu_s": child_seconds() - started})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,369 @@
+# -----------------------------------------------------------------------------
+# phases.py : phase spacing at 800 MHz, lock point search
+# -----------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy
+
+from glostrobe import measure, ring, spice
+
+PHASES = 8
+TARGET_MHZ = 800.0
+SELECTED = 0
+MIN_CYCLES = 3
+
+# Lock point search: two probe bands at mid-rail, the nearest band, then secant steps on vctrl
+PROBE_BANDS = (1, 6)
+MAX_BAND_STEPS = 16
+KVCO_GUESS_MHZ_PER_V = 350.0
+TOLERANCE = 0.0025
+ACCEPT = 0.005
+MAX_SECANT_STEPS = 6
+WINDOW = (0.30, 0.70)
+
+# Run lengths. The search runs settle and count periods as the ring bench does; the final run
+# settles longer and takes a fine step, since its edges are interpolated to a small share of a
+# picosecond.
+SEARCH_SETTLE_S = 8e-9
+SEARCH_PERIODS = 4
+SEARCH_STEPS_PER_PERIOD = 40
+FINAL_SETTLE_S = 12e-9
+FINAL_CYCLES = 6
+FINAL_STEP_S = 2e-12
+
+# -----------------------------------------------------------------------------
+# Edges and spacing
+# -----------------------------------------------------------------------------
+def phase_edges(edges):
+    """Eight arrays of rising-edge times, each finite and strictly increasing."""
+    edges = list(edges)
+    if len(edges) != PHASES:
+        raise ValueError(f"{len(edges)} phases given, {PHASES} needed")
+    checked = []
+    for k, times in enumerate(edges):
+        times = numpy.asarray(times, dtype=float)
+        if times.ndim != 1 or times.size < 2:
+            raise ValueError(f"ph{k} has {times.size} edges, at least 2 needed")
+        if not numpy.isfinite(times).all():
+            raise ValueError(f"ph{k} edges hold NaN or infinity")
+        if not (numpy.diff(times) > 0).all():
+            raise ValueError(f"ph{k} edges are not strictly increasing")
+        checked.append(times)
+    return checked
+
+
+def cycle_table(edges, start):
+    """(cycles + 1, 8) edge times: each ph0 edge after `start` and the edge of every phase nearest
+    its ideal place, k/8 of a period later.
+
+    Each phase must have a distinct edge within a quarter period of its ideal place, so a missing
+    edge or a phase out of order fails rather than being matched to its neighbour's cycle.
+    """
+    edges = phase_edges(edges)
+    first = edges[0][edges[0] >= start]
+    if first.size < MIN_CYCLES + 2:
+        raise ValueError(f"{max(first.size - 1, 0)} ph0 periods after {start:.4g} s, {MIN_CYCLES + 1} needed")
+    period = (first[-1] - first[0]) / (first.size - 1)
+    if not period > 0:
+        raise ValueError("ph0 period is not positive")
+
+    # the last ph0 edge only closes the cycle before it
+    rows = first[:-1]
+    table = numpy.empty((rows.size, PHASES))
+    for k, times in enumerate(edges):
+        ideal = rows + k * period / PHASES
+        index = numpy.clip(numpy.searchsorted(times, ideal), 1, times.size - 1)
+        below, above = times[index - 1], times[index]
+        nearest = numpy.where(numpy.abs(below - ideal) <= numpy.abs(above - ideal), below, above)
+        off = numpy.abs(nearest - ideal)
+        if (off > period / 4).any():
+            cycle = int(numpy.argmax(off > period / 4))
+            raise ValueError(f"ph{k} has no rising edge within a quarter period of {ideal[cycle]:.6g} s")
+        if numpy.unique(nearest).size != nearest.size:
+            raise ValueError(f"ph{k} edges are matched to more than one cycle")
+        table[:, k] = nearest
+    return table
+
+
+def spacings(edges, start):
+    """(period in s, eight mean spacings in s): ph(k+1) - ph(k) over whole cycles after `start`,
+    with ph0 of the next cycle less ph7 as the eighth."""
+    table = cycle_table(edges, start)
+    closing = table[1:, 0] - table[:-1, 7]
+    steps = numpy.column_stack([numpy.diff(table[:-1], axis=1), closing])
+    if steps.shape[0] < MIN_CYCLES:
+        raise ValueError(f"{steps.shape[0]} whole cycles after {start:.4g} s, {MIN_CYCLES} needed")
+    period = float((table[-1, 0] - table[0, 0]) / (table.shape[0] - 1))
+    return period, steps.mean(axis=0)
+
+
+def spacing_errors_ps(period, steps):
+    """Signed error of each spacing from an eighth of the period, in ps."""
+    steps = numpy.asarray(steps, dtype=float)
+    if steps.shape != (PHASES,) or not numpy.isfinite(steps).all():
+        raise ValueError(f"spacings must be {PHASES} finite values: {steps}")
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"period {period} must be positive")
+    return 1e12 * (steps - period / PHASES)
+
+
+def worst_spacing(errors_ps):
+    """(largest |error| in ps, index k of the spacing ph(k+1) - ph(k))."""
+    errors_ps = numpy.asarray(errors_ps, dtype=float)
+    if errors_ps.shape != (PHASES,) or not numpy.isfinite(errors_ps).all():
+        raise ValueError(f"spacing errors must be {PHASES} finite values: {errors_ps}")
+    index = int(numpy.argmax(numpy.abs(errors_ps)))
+    return float(abs(errors_ps[index])), index
+
+
+def waveform_edges(waves, level, names=None):
+    """Rising crossings at `level` of each phase output in a wrdata table."""
+    names = names or [f"v(ph{k})" for k in range(PHASES)]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise ValueError(f"waveforms lack {missing}")
+    return [measure.crossings(waves["time"], waves[name], level, "rise") for name in names]
+
+
+def frequency_mhz(time, wave, level, start):
+    """Mean frequency of one CMOS output over its whole periods after `start`."""
+    edges = measure.crossings(time, wave, level, "rise")
+    edges = edges[edges >= start]
+    if edges.size < MIN_CYCLES + 1:
+        raise ring.ShortRun(f"{max(edges.size - 1, 0)} periods after {start:.4g} s, {MIN_CYCLES} needed")
+    return float((edges.size - 1) / (edges[-1] - edges[0]) / 1e6)
+
+
+# -----------------------------------------------------------------------------
+# Bench deck
+# -----------------------------------------------------------------------------
+def band_levels(band):
+    if not (isinstance(band, int) and 0 <= band <= 15):
+        raise ValueError(f"band {band!r} is not a code 0 to 15")
+    return [(band >> bit) & 1 for bit in range(4)]
+
+
+CIRCUIT = """\
+.include header.spice
+.include cells.spice
+.include kit.spice
+.include spice/glostrobe.sp
+
+* -----------------------------------------------------------------------------
+* Supply, bias and stimulus
+* -----------------------------------------------------------------------------
+vip       vdd_ip  0      {vdd}
+ibias     vdd_ip  ibias  20u
+rshunt    ibias   0      1meg
+vcontrol  vctrl   0      {0.5 * vdd}
+vb0       b0      0      0
+vb1       b1      0      0
+vb2       b2      0      0
+vb3       b3      0      0
+vm0       m0      0      {vdd}
+vm1       m1      0      {vdd}
+vrst      rst_n   0      pwl(0 0 20p 0 40p {vdd})
+vdq       dq      0      0
+
+* -----------------------------------------------------------------------------
+* Oscillator, phase buffers and divider, wired as in the loop
+* -----------------------------------------------------------------------------
+xv2i   vctrl vtail ibias vdd_ip 0                          v2i
+xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd_ip 0  ring
+xbuf0  p0 n0 ph0 vdd_ip 0  phase_buffer
+xbuf1  p1 n1 ph1 vdd_ip 0  phase_buffer
+xbuf2  p2 n2 ph2 vdd_ip 0  phase_buffer
+xbuf3  p3 n3 ph3 vdd_ip 0  phase_buffer
+xbuf4  n0 p0 ph4 vdd_ip 0  phase_buffer
+xbuf5  n1 p1 ph5 vdd_ip 0  phase_buffer
+xbuf6  n2 p2 ph6 vdd_ip 0  phase_buffer
+xbuf7  n3 p3 ph7 vdd_ip 0  phase_buffer
+xdiv2   ph0 half vdd_ip 0                                  div2
+xdiv58  half m0 m1 rst_n fb vdd_ip 0                       div58
+xdum1  ph1 vdd_ip 0  div2_dummy
+xdum2  ph2 vdd_ip 0  div2_dummy
+xdum3  ph3 vdd_ip 0  div2_dummy
+xdum4  ph4 vdd_ip 0  div2_dummy
+xdum5  ph5 vdd_ip 0  div2_dummy
+xdum6  ph6 vdd_ip 0  div2_dummy
+xdum7  ph7 vdd_ip 0  div2_dummy
+cw_vtail  vtail  0  30f
+cw_half   half   0  5f
+cw_fb     fb     0  10f
+
+* -----------------------------------------------------------------------------
+* Phase loads of the top, and the monitor's on-state input on ph{selected}
+* -----------------------------------------------------------------------------
+xout  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
++     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd_ip 0  phase_outputs
+
+* The mux is not built. Its on-state input is estimated as a transmission gate of about
+* 1 kOhm into a first filter section of 100 kOhm and 2 pF, with 20 fF of wire and of the
+* seven off gates' junctions on the mux output.
+xtgn  mon{selected} vdd_ip mux 0       sky130_fd_pr__nfet_01v8  w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgp  mon{selected} 0      mux vdd_ip  sky130_fd_pr__pfet_01v8  w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrf   mux filter 0  sky130_fd_pr__res_high_po_0p35 l=91
+xcf   filter 0      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+cw_mux  mux  0  20f
+
+* -----------------------------------------------------------------------------
+* Start
+* -----------------------------------------------------------------------------
+{kick}
+"""
+
+
+def circuit(selected=SELECTED):
+    """The bench circuit, equal in every run of a sample so that each run draws the same mismatch."""
+    if not (isinstance(selected, int) and 0 <= selected < PHASES):
+        raise ValueError(f"selected phase {selected!r} is not 0 to {PHASES - 1}")
+    return CIRCUIT.replace("{selected}", str(selected)).replace("{kick}", ring.kick_sources())
+
+
+def deck(points, vdd, title, selected=SELECTED):
+    """A deck that runs each point (band, vctrl, step, stop, wave file, vectors) in turn."""
+    lines = []
+    for band, vctrl, step, stop, wave, vectors in points:
+        lines += [f"alter vb{bit} dc={vdd * level:g}" for bit, level in enumerate(band_levels(band))]
+        lines += [f"alter vcontrol dc={vctrl:.5f}",
+                  f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                  f"wrdata {wave} {' '.join(vectors)}",
+                  "destroy all"]
+    return f"""{title}
+{circuit(selected)}
+.options klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(lines)}
+.endc
+.end
+"""
+
+
+# -----------------------------------------------------------------------------
+# Search runs
+# -----------------------------------------------------------------------------
+class Search:
+    """Frequencies of ph0 at (band, vctrl) points from short runs in one prepared folder."""
+
+    def __init__(self, folder, vdd, selected=SELECTED):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.selected = selected
+        self.known = {}
+        self.runs = 0
+
+    def frequency(self, band, vctrl, period=None):
+        """ph0 frequency in MHz at one point; `period` sizes the run, else the band's bounds over
+        every corner do."""
+        key = (band, round(vctrl, 5))
+        if key in self.known:
+            return self.known[key]
+        if period is None:
+            fastest, slowest = ring.probe_bounds(band)
+        else:
+            fastest, slowest = period, 1.3 * period
+        step = fastest / SEARCH_STEPS_PER_PERIOD
+        stop = SEARCH_SETTLE_S + (SEARCH_PERIODS + 1) * slowest
+        wave = f"search{self.runs}.txt"
+        (self.folder / wave).unlink(missing_ok=True)
+        text = deck([(band, vctrl, step, stop, wave, ["v(ph0)"])], self.vdd,
+                    f"phases search: band {band} at {vctrl:.4f} V", self.selected)
+        spice.run(text, self.folder, f"search{self.runs}")
+        self.runs += 1
+        try:
+            waves = measure.read_wrdata(self.folder / wave)
+            found = frequency_mhz(waves["time"], waves["v(ph0)"], 0.5 * self.vdd, SEARCH_SETTLE_S)
+        except (ValueError, KeyError) as error:
+            raise spice.SimulationError(f"search run at band {band}, {vctrl:.4f} V: {error}") from None
+        self.known[key] = found
+        return found
+
+
+def nearest_band(search, target=TARGET_MHZ):
+    """The band whose mid-rail frequency is nearest the target, from two probes and a bracket.
+
+    Period is taken linear in code to guess the bracket; measured codes then step until two
+    adjacent ones bracket the target, and the nearer is kept.
+    """
+    mid = round(0.5 * search.vdd, 5)
+    low, high = PROBE_BANDS
+    f_low, f_high = search.frequency(low, mid), search.frequency(high, mid)
+    slope = (1 / f_high - 1 / f_low) / (high - low)
+    if not slope > 0:
+        raise spice.SimulationError(f"band {high} at {f_high:.1f} MHz is not slower than band {low} at {f_low:.1f} MHz")
+    guess = low + (1 / target - 1 / f_low) / slope
+    fast = int(min(max(math.floor(guess), 0), 14))
+
+    for _ in range(MAX_BAND_STEPS):
+        f_fast = search.frequency(fast, mid, 1e-6 / target)
+        f_slow = search.frequency(fast + 1, mid, 1e-6 / target)
+        if f_fast < target and fast > 0:
+            fast -= 1
+        elif f_slow > target and fast < 14:
+            fast += 1
+        else:
+            break
+    else:
+        raise spice.SimulationError(f"no two adjacent bands bracket {target:g} MHz in {MAX_BAND_STEPS} steps")
+    band = fast if abs(f_fast - target) <= abs(f_slow - target) else fast + 1
+    return band, search.frequency(band, mid)
+
+
+def lock_point(search, target=TARGET_MHZ):
+    """(band, vctrl, f_mhz): the nearest band at mid-rail, then secant steps on vctrl to the target."""
+    band, f_mid = nearest_band(search, target)
+    low, high = (share * search.vdd for share in WINDOW)
+    points = [(0.5 * search.vdd, f_mid)]
+    vctrl = 0.5 * search.vdd + (target - f_mid) / KVCO_GUESS_MHZ_PER_V
+    for _ in range(MAX_SECANT_STEPS):
+        vctrl = min(max(vctrl, low), high)
+        found = search.frequency(band, vctrl, 1e-6 / target)
+        points.append((vctrl, found))
+        if abs(found / target - 1) <= TOLERANCE:
+            break
+        (v1, f1), (v2, f2) = points[-2:]
+        if f2 == f1:
+            raise spice.SimulationError(f"band {band}: equal frequencies at {v1:.4f} and {v2:.4f} V")
+        vctrl = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+    vctrl, found = min(points, key=lambda point: abs(point[1] - target))
+    if abs(found / target - 1) > ACCEPT:
+        raise spice.SimulationError(f"band {band} reaches {found:.1f} MHz at best, at {vctrl:.4f} V")
+    return band, vctrl, found
+
+
+# -----------------------------------------------------------------------------
+# Final run
+# -----------------------------------------------------------------------------
+def final_run(folder, vdd, band, vctrl, selected=SELECTED, target=TARGET_MHZ):
+    """Waveforms of the eight phases at the lock point, settled and then several cycles long."""
+    folder = Path(folder)
+    stop = FINAL_SETTLE_S + (FINAL_CYCLES + 2) * 1e-6 / target
+    vectors = [f"v(ph{k})" for k in range(PHASES)]
+    (folder / "phases.txt").unlink(missing_ok=True)
+    text = deck([(band, vctrl, FINAL_STEP_S, stop, "phases.txt", vectors)], vdd,
+                f"phases at the lock point: band {band} at {vctrl:.4f} V", selected)
+    spice.run(text, folder, "phases")
+    try:
+        return measure.read_wrdata(folder / "phases.txt")
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from None
+
+
+def figures(waves, vdd, start=FINAL_SETTLE_S):
+    """Period, frequency, spacing errors, the worst and each phase's duty from the final run."""
+    level = 0.5 * vdd
+    period, steps = spacings(waveform_edges(waves, level), start)
+    errors = spacing_errors_ps(period, steps)
+    worst, index = worst_spacing(errors)
+    values = {"spacing_err_ps": worst, "worst_spacing": index, "period_ps": 1e12 * period,
+              "f_mhz": 1e-6 / period}
+    for k, error in enumerate(errors):
+        values[f"spacing{k}_err_ps"] = float(error)
+    stop = float(waves["time"][-1])
+    for k in range(PHASES):
+        values[f"duty{k}_pct"] = measure.duty_pct(waves["time"], waves[f"v(ph{k})"], level, start, stop)
+    return values

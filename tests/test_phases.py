@@ -1,0 +1,208 @@
+# -----------------------------------------------------------------------------
+# test_phases.py : known-answer and bad-input tests of the phase spacing
+# -----------------------------------------------------------------------------
+import math
+
+import numpy
+import pytest
+
+from glostrobe import phases
+
+PERIOD = 1.25e-9
+EIGHTH = PERIOD / 8
+VDD = 1.8
+
+
+# -----------------------------------------------------------------------------
+# Signals
+# -----------------------------------------------------------------------------
+def ideal_edges(cycles=8, shifts=None, start=0.1e-9):
+    """Rising edges of eight phases, phase k delayed by k/8 of the period plus shifts[k]."""
+    shifts = shifts or [0.0] * 8
+    base = start + PERIOD * numpy.arange(cycles)
+    return [base + k * EIGHTH + shifts[k] for k in range(8)]
+
+
+def square_waves(shifts, duty=0.3, stop=12e-9, step=0.1e-12, edge=30e-12):
+    """wrdata-like table of eight CMOS clocks with linear edges, phase k delayed by k/8 + shifts[k].
+
+    A duty far from 50 % puts the falling crossings well away from where the rising ones should be.
+    """
+    time = numpy.arange(0, stop, step)
+    waves = {"time": time}
+    for k in range(8):
+        local = numpy.mod(time - 0.2e-9 - k * EIGHTH - shifts[k], PERIOD)
+        rise = numpy.clip(local / edge + 0.5, 0, 1)
+        fall = numpy.clip((local - duty * PERIOD) / edge + 0.5, 0, 1)
+        waves[f"v(ph{k})"] = VDD * (rise - fall)
+    return waves
+
+
+def errors_of(edges, start=0.0):
+    period, steps = phases.spacings(edges, start)
+    return period, phases.spacing_errors_ps(period, steps)
+
+
+# -----------------------------------------------------------------------------
+# Known answers
+# -----------------------------------------------------------------------------
+def test_ideal_phases_have_no_error():
+    period, errors = errors_of(ideal_edges())
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert numpy.abs(errors).max() < 1e-6
+
+
+def test_one_phase_moved_late():
+    shifts = [0.0] * 8
+    shifts[3] = 7e-12
+    period, errors = errors_of(ideal_edges(shifts=shifts))
+    assert errors[2] == pytest.approx(7.0, abs=0.1)
+    assert errors[3] == pytest.approx(-7.0, abs=0.1)
+    assert phases.worst_spacing(errors)[0] == pytest.approx(7.0, abs=0.1)
+
+
+def test_closing_spacing_is_ph0_after_ph7():
+    shifts = [0.0] * 8
+    shifts[7] = -11e-12
+    _, errors = errors_of(ideal_edges(shifts=shifts))
+    assert errors[6] == pytest.approx(-11.0, abs=0.1)
+    assert errors[7] == pytest.approx(11.0, abs=0.1)
+
+
+def test_sign_follows_the_move():
+    shifts = [0.0] * 8
+    shifts[5] = -4e-12
+    _, errors = errors_of(ideal_edges(shifts=shifts))
+    assert errors[4] == pytest.approx(-4.0, abs=0.1)
+    assert errors[5] == pytest.approx(4.0, abs=0.1)
+
+
+def test_waveforms_give_the_moved_spacing_to_a_tenth_of_a_ps():
+    shifts = [0.0] * 8
+    shifts[2] = 9e-12
+    waves = square_waves(shifts)
+    values = phases.figures(waves, VDD, start=1e-9)
+    assert values["spacing_err_ps"] == pytest.approx(9.0, abs=0.1)
+    assert values["worst_spacing"] == 1
+    assert values["spacing1_err_ps"] == pytest.approx(9.0, abs=0.1)
+    assert values["spacing2_err_ps"] == pytest.approx(-9.0, abs=0.1)
+    assert values["period_ps"] == pytest.approx(1250.0, abs=0.05)
+    assert values["f_mhz"] == pytest.approx(800.0, abs=0.05)
+
+
+def test_waveforms_take_rising_not_falling_edges():
+    shifts = [0.0] * 8
+    shifts[4] = 6e-12
+    for duty in (0.3, 0.7):
+        values = phases.figures(square_waves(shifts, duty=duty), VDD, start=1e-9)
+        assert values["spacing_err_ps"] == pytest.approx(6.0, abs=0.1)
+        assert values["duty4_pct"] == pytest.approx(100 * duty, abs=0.1)
+
+
+def test_a_wave_with_one_wide_phase_is_not_halved():
+    shifts = [0.0] * 8
+    shifts[1] = 20e-12
+    values = phases.figures(square_waves(shifts), VDD, start=1e-9)
+    assert values["spacing_err_ps"] == pytest.approx(20.0, abs=0.1)
+
+
+# -----------------------------------------------------------------------------
+# Worst of unequal spacings, in both orders
+# -----------------------------------------------------------------------------
+def test_worst_takes_the_larger_magnitude_in_either_order():
+    errors = numpy.zeros(8)
+    errors[1], errors[6] = 3.0, -8.0
+    assert phases.worst_spacing(errors) == (8.0, 6)
+    errors = numpy.zeros(8)
+    errors[1], errors[6] = -8.0, 3.0
+    assert phases.worst_spacing(errors) == (8.0, 1)
+
+
+def test_two_moved_phases_in_either_order():
+    first = [0.0] * 8
+    first[2], first[3] = 5e-12, 12e-12
+    second = [0.0] * 8
+    second[2], second[3] = 12e-12, 5e-12
+    worst_first = phases.worst_spacing(errors_of(ideal_edges(shifts=first))[1])
+    worst_second = phases.worst_spacing(errors_of(ideal_edges(shifts=second))[1])
+    assert worst_first == (pytest.approx(12.0, abs=0.1), 3)
+    assert worst_second == (pytest.approx(12.0, abs=0.1), 1)
+
+
+# -----------------------------------------------------------------------------
+# Missing or garbled input
+# -----------------------------------------------------------------------------
+def test_missing_phase_fails():
+    with pytest.raises(ValueError, match="phases given"):
+        phases.spacings(ideal_edges()[:7], 0.0)
+
+
+def test_missing_wave_fails():
+    waves = square_waves([0.0] * 8)
+    del waves["v(ph6)"]
+    with pytest.raises(ValueError, match="lack"):
+        phases.figures(waves, VDD, start=1e-9)
+
+
+def test_too_few_cycles_fail():
+    with pytest.raises(ValueError, match="periods"):
+        phases.spacings(ideal_edges(cycles=4), 0.0)
+
+
+def test_a_phase_with_one_edge_fails():
+    edges = ideal_edges()
+    edges[3] = edges[3][:1]
+    with pytest.raises(ValueError, match="ph3"):
+        phases.spacings(edges, 0.0)
+
+
+def test_a_phase_missing_an_edge_fails():
+    edges = ideal_edges()
+    edges[5] = numpy.delete(edges[5], 4)
+    with pytest.raises(ValueError, match="ph5"):
+        phases.spacings(edges, 0.0)
+
+
+def test_phases_out_of_order_fail():
+    edges = ideal_edges()
+    edges[2], edges[6] = edges[6], edges[2]
+    with pytest.raises(ValueError, match="quarter period"):
+        phases.spacings(edges, 0.0)
+
+
+def test_nan_edge_fails():
+    edges = ideal_edges()
+    edges[1] = edges[1].copy()
+    edges[1][2] = math.nan
+    with pytest.raises(ValueError, match="NaN"):
+        phases.spacings(edges, 0.0)
+
+
+def test_nan_in_a_wave_fails():
+    waves = square_waves([0.0] * 8)
+    waves["v(ph2)"][500] = math.nan
+    with pytest.raises(ValueError, match="NaN"):
+        phases.figures(waves, VDD, start=1e-9)
+
+
+def test_flat_wave_fails():
+    waves = square_waves([0.0] * 8)
+    waves["v(ph7)"][:] = 0.0
+    with pytest.raises(ValueError, match="ph7"):
+        phases.figures(waves, VDD, start=1e-9)
+
+
+def test_garbled_errors_fail():
+    with pytest.raises(ValueError):
+        phases.worst_spacing([1.0] * 7)
+    with pytest.raises(ValueError):
+        phases.worst_spacing([1.0] * 7 + [math.nan])
+    with pytest.raises(ValueError):
+        phases.spacing_errors_ps(0.0, [EIGHTH] * 8)
+
+
+def test_wrong_band_or_phase_fails():
+    with pytest.raises(ValueError):
+        phases.band_levels(16)
+    with pytest.raises(ValueError):
+        phases.circuit(selected=8)
