@@ -6,7 +6,7 @@ NDIV   ?= 16
 BENCH  ?= pfd
 PYTHON ?= python3
 
-.PHONY: loop ring isf model bands logic bench test plots
+.PHONY: loop ring isf model bands logic bench test plots gds layout
 
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --ndiv $(NDIV) --whole
@@ -35,7 +35,17 @@ test:
 	$(PYTHON) -m pytest -q tests
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+	$(PYTHON_EXE) layout/ring.py
+	signoff run signoff/ring.toml
 	signoff run signoff/glostrobe.toml
 
 plots:
 	$(PYTHON) doc/plots/lock_transient.py
+
+gds:
+	$(PYTHON_EXE) layout/ring.py
+
+layout:
+	$(PYTHON_EXE) layout/ring.py --png
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) benches/ring.py --corner $(CORNER)

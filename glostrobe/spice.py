@@ -145,11 +145,26 @@ def leaves():
     return sorted(path.stem for path in SPICE.glob("*.sp") if path.stem not in PARENTS)
 
 
+# Drawn blocks are simulated from their extraction, which `make layout` writes.
+EXTRACTED = ROOT / "build" / "extracted"
+DRAWN = ("ring",)
+
+
+def leaf_netlist(block):
+    """A leaf block's netlist for hand runs: the extraction of a drawn block, else its schematic."""
+    if block not in DRAWN:
+        return (SPICE / f"{block}.sp").read_text()
+    path = EXTRACTED / f"{block}.spice"
+    if not path.is_file():
+        raise SimulationError(f"the {block} is drawn but {path} is missing: run `make layout` to extract it")
+    return path.read_text()
+
+
 def prepare(folder, corner_name=None, deck=""):
     """Write header.spice, cells.spice and kit.spice into a run folder.
 
     Under signoff ($SIGNOFF_NETLIST set) the header and cells are signoff's own;
-    otherwise they are made here for the named corner from spice/.
+    otherwise they are made here for the named corner from spice/, with drawn blocks extracted.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -161,7 +176,7 @@ def prepare(folder, corner_name=None, deck=""):
         entry = corner(corner_name or "tt")
         head = header(entry)
         (folder / ".spiceinit").write_text(SPICEINIT)
-        cells = "".join((SPICE / f"{block}.sp").read_text() + "\n" for block in leaves())
+        cells = "".join(leaf_netlist(block) + "\n" for block in leaves())
     parents = "".join((SPICE / f"{block}.sp").read_text() for block in PARENTS if (SPICE / f"{block}.sp").exists())
     (folder / "header.spice").write_text(head)
     (folder / "cells.spice").write_text(cells)

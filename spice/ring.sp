@@ -67,18 +67,4 @@ xbn1  n1 b0 b1 b2 b3 vdd vss ring_bank
 xbn2  n2 b0 b1 b2 b3 vdd vss ring_bank
 xbn3  n3 b0 b1 b2 b3 vdd vss ring_bank
 
-* Wire on each node from a floorplan of the cell: the four stages in a folded 2 x 2 block with
-* each node's bank beside its stage and the eight phase buffers along one edge. Per node, 8 um to
-* the bank, 23 um along its four units, 2 x 12 um to two buffer inputs, 30 um to the next stage
-* and 6 um of cross-coupling, 91 um of 0.14 um metal1. Magic's sky130A.tech (extract style
-* ngspice) gives metal1 25.78 aF/um2 of area and 40.57 aF/um of fringe a side, 0.085 fF/um; one
-* neighbouring wire brings it to about 0.10 fF/um, so 9.1 fF.
-cw_p0 p0 vss 9.1f
-cw_p1 p1 vss 9.1f
-cw_p2 p2 vss 9.1f
-cw_p3 p3 vss 9.1f
-cw_n0 n0 vss 9.1f
-cw_n1 n1 vss 9.1f
-cw_n2 n2 vss 9.1f
-cw_n3 n3 vss 9.1f
 .ends ring
