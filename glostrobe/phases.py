@@ -30,7 +30,7 @@ SEARCH_PERIODS = 4
 SEARCH_STEPS_PER_PERIOD = 40
 FINAL_SETTLE_S = 12e-9
 FINAL_CYCLES = 6
-FINAL_STEP_S = 2e-12
+FINAL_STEP_S = 5e-12
 
 # -----------------------------------------------------------------------------
 # Edges and spacing
