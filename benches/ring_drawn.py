@@ -12,6 +12,9 @@ from glostrobe import ring, spice  # noqa: E402
 
 BAND = 0
 
+# The v2i and the phase buffers are not drawn, so their schematics drive and load the extracted ring.
+UNDRAWN = ("v2i", "phase_buffer")
+
 
 def main():
     parser = argparse.ArgumentParser(description="band 0 of the extracted ring at mid-rail and the window's top")
@@ -23,10 +26,12 @@ def main():
     else:
         folder = spice.ROOT / "build" / "ring_drawn" / args.corner
     entry = spice.prepare(folder, args.corner)
-
-    # The ring is driven by its v2i and loaded by its eight phase buffers, as the ring bench does.
-    if not ring.has_buffers(folder):
-        raise spice.SimulationError("the netlist holds no phase_buffer, so the ring would run unloaded")
+    cells = folder / "cells.spice"
+    text = cells.read_text()
+    if "ring" not in spice.defined(text):
+        raise spice.SimulationError(f"{cells} holds no ring")
+    missing = [block for block in UNDRAWN if block not in spice.defined(text)]
+    cells.write_text(text + "".join("\n" + (spice.SPICE / f"{block}.sp").read_text() for block in missing))
     mid, top = (round(share * entry.vdd, 4) for share in ring.WINDOW[1:])
     table = ring.tuning(folder, bands=[BAND], vctrls=[mid, top])
 
