@@ -41,10 +41,10 @@ LANE_PITCH = 1.2
 
 # MIM units of one bank, smallest first, as spice/ring.sp
 UNITS = (3.06, 4.37, 6.29, 8.97)
-UNIT_GAP = 1.6
+UNIT_GAP = 1.0
 MIM_EDGE = 0.14
 
-COLUMN = 22.0
+COLUMN = 25.4
 MARGIN = 3.0
 STAGES = 4
 NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
@@ -102,8 +102,8 @@ def vertical(pen, x, y1, y2, layer="met2", width=WIRE2):
     pen.box(layer, x - width / 2, y1, x + width / 2, y2)
 
 
-def tap_rail(pen, x1, x2, y, kind):
-    """Substrate or well tap strip under a met1 rail centred at y."""
+def tap_rail(pen, x1, x2, y, kind, contacts=True):
+    """Substrate or well tap strip under a met1 rail centred at y, with mcons to it if asked."""
     implant = "psdm" if kind == "p" else "nsdm"
     pen.box("tap", x1, y - 0.2, x2, y + 0.2)
     pen.box(implant, x1 - 0.125, y - 0.325, x2 + 0.125, y + 0.325)
@@ -113,7 +113,8 @@ def tap_rail(pen, x1, x2, y, kind):
     for k in range(count):
         x = x1 + 0.2 + k * 1.0 + 0.085
         pen.square("licon", x, y, CONTACT)
-        mcon(pen, x, y)
+        if contacts:
+            mcon(pen, x, y)
 
 
 class Row:
@@ -196,14 +197,14 @@ row = Row
 # Delay cell
 # -----------------------------------------------------------------------------
 # Vertical met2 lines of a column, as offsets from its centre line
-LINES = {"inp": -2.25, "outp": -1.5, "vdd": -0.75, "tail": 0.0, "vss": 0.75, "outn": 1.5, "inn": 2.25}
+# The load supplies stand well clear of the node lines, one each side, so both nodes see the same.
+LINES = {"vdd": -3.0, "inp": -2.25, "outp": -1.5, "tail": 0.0, "vss": 0.75, "outn": 1.5, "inn": 2.25, "vdd_right": 3.0}
 TAIL_Y = 2.1
 INPUT_Y = 11.8
 CROSS_Y = 17.5
 DIODE_Y = 23.0
 STAGE_TAP_Y = 30.2
 STAGE_WELL = (15.3, 30.8)
-ISLAND_Y = 30.25
 
 
 def stage(pen, centre):
@@ -220,7 +221,7 @@ def stage(pen, centre):
     # input pair, 2 x 2 fingers of 3 um
     width = STRIP + 4 * (0.15 + STRIP)
     pair = row(pen, centre - width / 2, INPUT_Y, "n", 0.15, 3.0, ["tail", "outn", "tail", "outp", "tail"],
-               ["inp", "inp", "inn", "inn"], ["tail", "outn", "outp"], lvt=True,
+               ["inp", "inp", "inn", "inn"], ["outn", "tail", "outp"], lvt=True,
                reach={"outn": [line["outn"]], "outp": [line["outp"]],
                       ("bar", "inp"): [line["inp"]], ("bar", "inn"): [line["inn"]]})
     for net in ("tail", "outn", "outp"):
@@ -231,17 +232,18 @@ def stage(pen, centre):
     # cross-coupled loads, then the diode loads
     width = STRIP + 2 * (0.35 + STRIP)
     cross = row(pen, centre - width / 2, CROSS_Y, "p", 0.35, 2.8, ["outn", "vdd", "outp"], ["outp", "outn"],
-                ["outn", "outp", "vdd"],
-                reach={"outn": [line["outn"]], "outp": [line["outp"]], "vdd": [line["vdd"]],
+                ["outn", "vdd", "outp"],
+                reach={"outn": [line["outn"]], "outp": [line["outp"]], "vdd": [line["vdd"], line["vdd_right"]],
                        ("bar", "outp"): [line["outp"]], ("bar", "outn"): [line["outn"]]})
     width = STRIP + 4 * (0.35 + STRIP)
     diode = row(pen, centre - width / 2, DIODE_Y, "p", 0.35, 6.0, ["vdd", "outp", "vdd", "outn", "vdd"],
-                ["outp", "outp", "outn", "outn"], ["outn", "outp", "vdd"],
-                reach={"outn": [line["outn"]], "outp": [line["outp"]], "vdd": [line["vdd"]],
+                ["outp", "outp", "outn", "outn"], ["outn", "vdd", "outp"],
+                reach={"outn": [line["outn"]], "outp": [line["outp"]], "vdd": [line["vdd"], line["vdd_right"]],
                        ("bar", "outp"): [line["outp"]], ("bar", "outn"): [line["outn"]]})
     for drawn in (cross, diode):
         for net in ("outn", "outp", "vdd"):
             via1(pen, line[net], drawn.strap_y(net))
+        via1(pen, line["vdd_right"], drawn.strap_y("vdd"))
         via1(pen, line["outp"], drawn.bar_y)
         via1(pen, line["outn"], drawn.bar_y)
     pen.box("lvtn", centre - 1.65, CROSS_Y - 0.18, centre + 1.65, diode.top() + 0.18)
@@ -250,8 +252,9 @@ def stage(pen, centre):
     vertical(pen, line["vss"], 0.25, tail.strap_y("vss") + 0.16)
     via1(pen, line["vss"], 0.4)
     vertical(pen, line["tail"], tail.strap_y("tail") - 0.16, pair.strap_y("tail") + 0.16)
-    vertical(pen, line["vdd"], cross.strap_y("vdd") - 0.16, STAGE_TAP_Y + 0.16)
-    via1(pen, line["vdd"], STAGE_TAP_Y)
+    for net in ("vdd", "vdd_right"):
+        vertical(pen, line[net], cross.strap_y("vdd") - 0.16, STAGE_TAP_Y + 0.16)
+        via1(pen, line[net], STAGE_TAP_Y)
     vertical(pen, line["inp"], -CHANNEL_BOTTOM, pair.bar_y + 0.16)
     vertical(pen, line["inn"], -CHANNEL_BOTTOM, pair.bar_y + 0.16)
     return line
@@ -260,15 +263,17 @@ def stage(pen, centre):
 # -----------------------------------------------------------------------------
 # Band bank, drawn for the left half of a column and mirrored for the right
 # -----------------------------------------------------------------------------
-BANK_TAP_Y = 31.6
-SWITCH_Y = 35.2
-KEEPER_Y = 43.6
-FIRST_UNIT_Y = 32.0
-INNER_GAP = 0.8
-# met2 jumpers from the gate bars to the b tracks by bit, and the left edges of the switches
-JUMPERS = (7.8, 6.25, 4.6, 2.3)
-SWITCHES = ((7.45, 1.0, 1, "b0"), (5.9, 2.0, 1, "b1"), (4.0, 2.0, 2, "b2"), (1.4, 2.0, 4, "b3"))
-VSS_JUMPER = 8.85
+FIRST_UNIT_Y = 33.0
+INNER_GAP = 1.5
+ISLAND = 0.6
+
+# The node is the bottom plate, one met3 sheet under the bank's four units, and each unit's top
+# plate reaches its own switch and keeper through a short met4 strap to a met3 island beside it.
+# Wire on a top plate sits in series with the open unit and loads band 0, so that side is kept
+# short and away from ground. Below are the switch's width, fingers and the bottom of its
+# diffusion, for each unit.
+SWITCHES = {0: (1.0, 1, 58.4), 1: (2.0, 1, 52.8), 2: (2.0, 2, 45.3), 3: (2.0, 4, 34.9)}
+KEEPER_GAP = 0.7
 
 
 def unit_boxes(centre):
@@ -283,85 +288,76 @@ def unit_boxes(centre):
     return boxes
 
 
-def track_y(bit):
-    return SWITCH_Y + 2.0 + GATE_GAP + BAR + 0.45 + 0.6 * bit
+def rails(index):
+    """y of the b, vss and vdd rails that serve unit `index` in every bank."""
+    width, fingers, y0 = SWITCHES[index]
+    return {f"b{index}": y0 + width + GATE_GAP + BAR / 2, "vss": y0 - STRAP_START - STRAP_PITCH,
+            "vdd": y0 - STRAP_START - 3 * STRAP_PITCH}
 
 
 def bank(pen, centre, node_line):
     boxes = unit_boxes(centre)
-    lines = {index: left - 0.25 for index, (left, bottom, size) in boxes.items()}
+    right = centre - INNER_GAP + MIM_EDGE
 
-    # switches: source on vss, drain on the unit's bottom plate
-    levels = ["vss", "k3", "k2", "k1", "k0"]
-    switches = {}
-    for x0, width, fingers, gate in SWITCHES:
-        bit = int(gate[1])
-        drain = f"k{bit}"
-        nets = ["vss" if k % 2 == 0 else drain for k in range(fingers + 1)]
-        switches[bit] = row(pen, x0, SWITCH_Y, "n", 0.15, width, nets, [gate] * fingers, levels,
-                            reach={drain: [lines[bit]], "vss": [VSS_JUMPER],
-                                   ("bar", gate): [JUMPERS[bit]]})
-        via1(pen, lines[bit], switches[bit].strap_y(drain))
-        via1(pen, JUMPERS[bit], switches[bit].bar_y)
-    strap = switches[0].strap_y("vss")
-    via1(pen, VSS_JUMPER, strap)
-    via1(pen, VSS_JUMPER, BANK_TAP_Y)
-    vertical(pen, VSS_JUMPER, BANK_TAP_Y - 0.16, strap + 0.16)
+    # bottom plates: one sheet, stepped to each unit's width, on the node line below
+    above = None
+    for index in (0, 1, 2, 3):
+        left, bottom, size = boxes[index]
+        top = above if above is not None else bottom + size + MIM_EDGE
+        low = bottom - MIM_EDGE - (0.5 if index == 3 else 0.0)
+        pen.box("met3", left - 0.45, low, right, top)
+        above = bottom - MIM_EDGE
+    via2(pen, node_line, boxes[3][1] - 0.3)
 
-    # keepers: drain on the node, source on the bottom plate, lvt pfet in the well
-    levels = ["node", "k3", "k2", "k1", "k0"]
-    pitch = 0.35 + STRIP
-    reach = {"node": [node_line]}
-    keepers = []
-    for first, second in ((3, 2), (1, 0)):
-        x0 = JUMPERS[first] - STRIP - 0.175
-        nets = [f"k{first}", "node", f"k{second}"]
-        gates = [f"b{first}", f"b{second}"]
-        keepers.append(row(pen, x0, KEEPER_Y, "p", 0.35, 0.42, nets, gates, levels, lvt=True,
-                           reach={"node": [node_line], f"k{first}": [lines[first]], f"k{second}": [lines[second]],
-                                  ("bar", f"b{second}"): [JUMPERS[second]]}))
-    for keeper, (first, second) in zip(keepers, ((3, 2), (1, 0))):
-        for bit in (first, second):
-            via1(pen, lines[bit], keeper.strap_y(f"k{bit}"))
-            via1(pen, JUMPERS[bit], keeper.bar_y)
-    via1(pen, node_line, keepers[0].strap_y("node"))
-    node_top = keepers[0].strap_y("node") + 0.16
-
-    # jumpers from both bars to the b tracks
-    for bit, x in enumerate(JUMPERS):
-        vertical(pen, x, switches[bit].bar_y - 0.16, keepers[0].bar_y + 0.16)
-        via1(pen, x, track_y(bit))
-
-    # MIM units: bottom plate on met3, top plate on capm under a met4 strip
-    strip = (centre - INNER_GAP - 0.9, centre - INNER_GAP - 0.1)
     for index, (left, bottom, size) in boxes.items():
-        pen.box("capm", left, bottom, left + size, bottom + size)
-        pen.box("met3", left - 0.45, bottom - MIM_EDGE, left + size + MIM_EDGE, bottom + size + MIM_EDGE)
-        pad = bottom + size - 0.45 if index == 3 else bottom + 0.3
-        pen.square("via2", lines[index], pad, VIA2)
-        pen.box("met2", lines[index] - 0.15, pad - 0.185, lines[index] + 0.15, pad + 0.185)
-        low = min(switches[index].strap_y(f"k{index}"), pad) - 0.16
-        vertical(pen, lines[index], low, max(pad, keepers[0].strap_y(f"k{index}")) + 0.185)
-        y = bottom + 0.4
-        while y + 0.2 <= bottom + size - 0.4 + 1e-9:
-            pen.box("via3", strip[0] + 0.3, y, strip[0] + 0.5, y + 0.2)
-            y += 0.4
-    top = boxes[0][1] + boxes[0][2] - 0.3
+        width, fingers, y0 = SWITCHES[index]
+        gate = f"b{index}"
+        level = rails(index)
+        island = left - 1.4 - ISLAND / 2
+        pad = left - 0.25
 
-    # top plates down to the node line
-    pen.box("met4", strip[0], ISLAND_Y - 0.35, strip[1], top)
-    pen.box("met3", strip[0], ISLAND_Y - 0.35, strip[1], ISLAND_Y + 0.35)
-    pen.box("via3", strip[1] - 0.35, ISLAND_Y - 0.1, strip[1] - 0.15, ISLAND_Y + 0.1)
-    via2(pen, node_line, ISLAND_Y)
-    return node_top
+        # top plate, met4 strap to its island, down to the switch's drain strap
+        pen.box("capm", left, bottom, left + size, bottom + size)
+        k_y = y0 - STRAP_START
+        for x in (left + 0.35, left + 0.75):
+            pen.square("via3", x, k_y, VIA3)
+        pen.box("met4", island - ISLAND / 2, k_y - 0.3, left + 0.95, k_y + 0.3)
+        pen.box("met3", island - ISLAND / 2, k_y - 0.3, island + ISLAND / 2, k_y + 0.3)
+        pen.square("via3", island - 0.1, k_y, VIA3)
+        via2(pen, island + 0.1, k_y)
+        via1(pen, island + 0.1, k_y)
+
+        # switch from the top plate to vss, substrate tap under its sources
+        x0 = island + 0.3
+        nets = ["vss" if k % 2 == 0 else "k" for k in range(fingers + 1)]
+        keeper_x0 = x0 + STRIP + fingers * (0.15 + STRIP) + KEEPER_GAP
+        switch = row(pen, x0, y0, "n", 0.15, width, nets, [gate] * fingers, ["k", "vss"],
+                     reach={"k": [island + 0.1, keeper_x0 + STRIP / 2]})
+        # The switch's source strips carry the tap's li to the rail, so the tap takes no mcon of its own.
+        tap_rail(pen, x0, switch.x1, level["vss"], "p", contacts=False)
+
+        # keeper from the node to the top plate, lvt pfet in its own well
+        keeper = row(pen, keeper_x0, y0, "p", 0.35, 0.42, ["k", "node"], [gate], ["k", None, "node"], lvt=True,
+                     reach={"node": [pad]})
+        tap_rail(pen, keeper_x0, keeper.x1, level["vdd"], "n")
+        pen.box("nwell", keeper_x0 - 0.18, level["vdd"] - 0.38, keeper.x1 + 0.18, y0 + 0.42 + 0.18)
+        jumper = keeper_x0 + STRIP + 0.175
+        vertical(pen, jumper, keeper.bar_y - 0.16, level[gate] + 0.16)
+        via1(pen, jumper, keeper.bar_y)
+        via1(pen, jumper, level[gate])
+
+        # keeper's drain up to the bottom plate
+        via1(pen, pad, keeper.strap_y("node"))
+        pen.square("via2", pad, keeper.strap_y("node"), VIA2)
+        pen.box("met2", pad - 0.15, keeper.strap_y("node") - 0.185, pad + 0.15, keeper.strap_y("node") + 0.185)
+    return boxes[3][1] - 0.3 + 0.185
 
 
 # -----------------------------------------------------------------------------
 # Channel of node lanes
 # -----------------------------------------------------------------------------
-CHANNEL_TOP = 2.2
+CHANNEL_TOP = 1.4
 CHANNEL_BOTTOM = CHANNEL_TOP + LANE_PITCH * len(NODES) + 0.5
-SHIELDS = (-CHANNEL_TOP + LANE_PITCH, -CHANNEL_TOP - LANE_PITCH * len(NODES))
 
 
 def lane_y(node):
@@ -387,16 +383,11 @@ def draw(layout):
     # rails, wells and implants across the block
     tap_rail(pen, MARGIN, width - MARGIN, 0.4, "p")
     tap_rail(pen, MARGIN, width - MARGIN, STAGE_TAP_Y, "n")
-    tap_rail(pen, MARGIN, width - MARGIN, BANK_TAP_Y, "p")
-    keeper_tap = KEEPER_Y + 0.42 + GATE_GAP + BAR + 0.6
-    tap_rail(pen, MARGIN, width - MARGIN, keeper_tap, "n")
     pen.box("nwell", MARGIN - 0.5, STAGE_WELL[0], width - MARGIN + 0.5, STAGE_WELL[1])
-    pen.box("nwell", MARGIN - 0.5, KEEPER_Y - 3.4, width - MARGIN + 0.5, keeper_tap + 0.6)
     pen.box("psdm", MARGIN, CROSS_Y - 0.125, width - MARGIN, DIODE_Y + 6.125)
-    pen.box("nsdm", MARGIN, SWITCH_Y - 0.125, width - MARGIN, SWITCH_Y + 2.125)
-    for bit in range(4):
-        y = track_y(bit)
-        pen.box("met1", 0.3, y - STRAP / 2, width - MARGIN, y + STRAP / 2)
+    for index in range(len(UNITS)):
+        for net, y in rails(index).items():
+            pen.box("met1", 0.5, y - STRAP / 2, width - 0.5, y + STRAP / 2)
 
     drops = []
     for index in range(STAGES):
@@ -431,22 +422,19 @@ def draw(layout):
         if driver:
             label(top, layout, "met2", node, x, -CHANNEL_BOTTOM + 0.2)
 
-    # grounded shields above and below the lanes, fed from the vss strap
-    for y in SHIELDS:
-        pen.box("met3", 0.7, y - LANE / 2, width - MARGIN, y + LANE / 2)
-        via2(pen, 1.0, y)
 
     # supply straps down the left edge
-    for x, name, ys in ((1.0, "vss", (SHIELDS[1], BANK_TAP_Y)), (2.0, "vdd", (STAGE_TAP_Y, keeper_tap))):
+    supplies = {"vss": (1.0, [0.4] + [rails(index)["vss"] for index in range(len(UNITS))]),
+                "vdd": (2.0, [STAGE_TAP_Y] + [rails(index)["vdd"] for index in range(len(UNITS))])}
+    for name, (x, ys) in supplies.items():
         pen.box("met2", x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
-        for y in ys + ((0.4,) if name == "vss" else ()):
-            if y > 0:
-                pen.box("met1", x - 0.3, y - 0.145, MARGIN + 0.2, y + 0.145)
-                pen.square("via1", x, y, VIA1)
-        label(top, layout, "met2", name, x, sum(ys) / 2)
+        for y in ys:
+            pen.box("met1", x - 0.3, y - 0.145, MARGIN + 0.2, y + 0.145)
+            pen.square("via1", x, y, VIA1)
+        label(top, layout, "met2", name, x, (min(ys) + max(ys)) / 2)
     label(top, layout, "met1", "vtail", 0.6, bar)
-    for bit in range(4):
-        label(top, layout, "met1", f"b{bit}", 0.6, track_y(bit))
+    for index in range(len(UNITS)):
+        label(top, layout, "met1", f"b{index}", 0.6, rails(index)[f"b{index}"])
 
     bottom = -CHANNEL_BOTTOM - 0.5
     height = unit_boxes(COLUMN / 2)[0][1] + UNITS[0] + 1.0

@@ -7,10 +7,12 @@
 * -----------------------------------------------------------------------------
 .subckt ring_bank node b0 b1 b2 b3 vdd vss
 * binary 18.7, 38.2, 79.1 and 161 fF, so band 15 at mid-rail stays under 485 MHz at ff
-xc0   node k0 sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3.06
-xc1   node k1 sky130_fd_pr__cap_mim_m3_1 w=4.37 l=4.37
-xc2   node k2 sky130_fd_pr__cap_mim_m3_1 w=6.29 l=6.29
-xc3   node k3 sky130_fd_pr__cap_mim_m3_1 w=8.97 l=8.97
+* Top plates on the switch side. The bottom plate's capacitance to the substrate then loads the
+* node in every band, and the switch side, in series with each open unit, carries little wire.
+xc0   k0 node sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3.06
+xc1   k1 node sky130_fd_pr__cap_mim_m3_1 w=4.37 l=4.37
+xc2   k2 node sky130_fd_pr__cap_mim_m3_1 w=6.29 l=6.29
+xc3   k3 node sky130_fd_pr__cap_mim_m3_1 w=8.97 l=8.97
 
 * width scaled with weight for Ron*C near 25 ps at ss, so the smallest unit still counts in full
 xm0   k0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
