@@ -35,7 +35,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 	@echo "--- signoff/pending"
 	@cat signoff/pending
-	$(PYTHON_EXE) layout/ring.py
+	$(MAKE) gds
 	signoff run signoff/ring.toml
 	signoff run signoff/glostrobe.toml
 
@@ -43,9 +43,11 @@ plots:
 	$(PYTHON) doc/plots/lock_transient.py
 
 gds:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the Python that has the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/ring.py
 
 layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the Python that has the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/ring.py --png
 	signoff extract signoff/ring.toml ring
 	$(PYTHON) benches/ring.py --corner $(CORNER)
