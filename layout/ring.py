@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # ring.py : drawn ring, four stages and eight banks
 # -----------------------------------------------------------------------------
+import os
 import sys
 from pathlib import Path
 
@@ -190,8 +191,6 @@ class Row:
         return self.y0 + self.width + GATE_GAP + BAR
 
 
-row = Row
-
 
 # -----------------------------------------------------------------------------
 # Delay cell
@@ -199,8 +198,8 @@ row = Row
 # Vertical met2 lines of a column, as offsets from its centre line
 # The load supplies stand well clear of the node lines, one each side, so both nodes see the same.
 LINES = {"vdd": -3.0, "inp": -2.25, "outp": -1.5, "tail": 0.0, "vss": 0.75, "outn": 1.5, "inn": 2.25, "vdd_right": 3.0}
-TAIL_Y = 2.1
-INPUT_Y = 11.8
+TAIL_Y = 7.8
+INPUT_Y = 2.7
 CROSS_Y = 17.5
 DIODE_Y = 23.0
 STAGE_TAP_Y = 30.2
@@ -213,14 +212,14 @@ def stage(pen, centre):
     # tail, 16 fingers of 7 um
     width = STRIP + 16 * (0.5 + STRIP)
     nets = ["vss" if k % 2 == 0 else "tail" for k in range(17)]
-    tail = row(pen, centre - width / 2, TAIL_Y, "n", 0.5, 7.0, nets, ["vtail"] * 16, ["tail", "vss"],
+    tail = Row(pen, centre - width / 2, TAIL_Y, "n", 0.5, 7.0, nets, ["vtail"] * 16, ["tail", "vss"],
                reach={"tail": [line["tail"]], "vss": [line["vss"]]})
     via1(pen, line["tail"], tail.strap_y("tail"))
     via1(pen, line["vss"], tail.strap_y("vss"))
 
     # input pair, 2 x 2 fingers of 3 um
     width = STRIP + 4 * (0.15 + STRIP)
-    pair = row(pen, centre - width / 2, INPUT_Y, "n", 0.15, 3.0, ["tail", "outn", "tail", "outp", "tail"],
+    pair = Row(pen, centre - width / 2, INPUT_Y, "n", 0.15, 3.0, ["tail", "outn", "tail", "outp", "tail"],
                ["inp", "inp", "inn", "inn"], ["outn", "tail", "outp"], lvt=True,
                reach={"outn": [line["outn"]], "outp": [line["outp"]],
                       ("bar", "inp"): [line["inp"]], ("bar", "inn"): [line["inn"]]})
@@ -231,12 +230,12 @@ def stage(pen, centre):
 
     # cross-coupled loads, then the diode loads
     width = STRIP + 2 * (0.35 + STRIP)
-    cross = row(pen, centre - width / 2, CROSS_Y, "p", 0.35, 2.8, ["outn", "vdd", "outp"], ["outp", "outn"],
+    cross = Row(pen, centre - width / 2, CROSS_Y, "p", 0.35, 2.8, ["outn", "vdd", "outp"], ["outp", "outn"],
                 ["outn", "vdd", "outp"],
                 reach={"outn": [line["outn"]], "outp": [line["outp"]], "vdd": [line["vdd"], line["vdd_right"]],
                        ("bar", "outp"): [line["outp"]], ("bar", "outn"): [line["outn"]]})
     width = STRIP + 4 * (0.35 + STRIP)
-    diode = row(pen, centre - width / 2, DIODE_Y, "p", 0.35, 6.0, ["vdd", "outp", "vdd", "outn", "vdd"],
+    diode = Row(pen, centre - width / 2, DIODE_Y, "p", 0.35, 6.0, ["vdd", "outp", "vdd", "outn", "vdd"],
                 ["outp", "outp", "outn", "outn"], ["outn", "vdd", "outp"],
                 reach={"outn": [line["outn"]], "outp": [line["outp"]], "vdd": [line["vdd"], line["vdd_right"]],
                        ("bar", "outp"): [line["outp"]], ("bar", "outn"): [line["outn"]]})
@@ -331,13 +330,13 @@ def bank(pen, centre, node_line):
         x0 = island + 0.3
         nets = ["vss" if k % 2 == 0 else "k" for k in range(fingers + 1)]
         keeper_x0 = x0 + STRIP + fingers * (0.15 + STRIP) + KEEPER_GAP
-        switch = row(pen, x0, y0, "n", 0.15, width, nets, [gate] * fingers, ["k", "vss"],
+        switch = Row(pen, x0, y0, "n", 0.15, width, nets, [gate] * fingers, ["k", "vss"],
                      reach={"k": [island + 0.1, keeper_x0 + STRIP / 2]})
         # The switch's source strips carry the tap's li to the rail, so the tap takes no mcon of its own.
         tap_rail(pen, x0, switch.x1, level["vss"], "p", contacts=False)
 
         # keeper from the node to the top plate, lvt pfet in its own well
-        keeper = row(pen, keeper_x0, y0, "p", 0.35, 0.42, ["k", "node"], [gate], ["k", None, "node"], lvt=True,
+        keeper = Row(pen, keeper_x0, y0, "p", 0.35, 0.42, ["k", "node"], [gate], ["k", None, "node"], lvt=True,
                      reach={"node": [pad]})
         tap_rail(pen, keeper_x0, keeper.x1, level["vdd"], "n")
         pen.box("nwell", keeper_x0 - 0.18, level["vdd"] - 0.38, keeper.x1 + 0.18, y0 + 0.42 + 0.18)
@@ -378,7 +377,6 @@ def draw(layout):
     top = layout.create_cell("ring")
     pen = Pen(top, layout)
     width = MARGIN + STAGES * COLUMN + MARGIN
-    right = width - 0.5
 
     # rails, wells and implants across the block
     tap_rail(pen, MARGIN, width - MARGIN, 0.4, "p")
@@ -422,7 +420,6 @@ def draw(layout):
         if driver:
             label(top, layout, "met2", node, x, -CHANNEL_BOTTOM + 0.2)
 
-
     # supply straps down the left edge
     supplies = {"vss": (1.0, [0.4] + [rails(index)["vss"] for index in range(len(UNITS))]),
                 "vdd": (2.0, [STAGE_TAP_Y] + [rails(index)["vdd"] for index in range(len(UNITS))])}
@@ -450,7 +447,7 @@ def label(cell, layout, layer, text, x, y):
 # -----------------------------------------------------------------------------
 # Screenshot
 # -----------------------------------------------------------------------------
-LYP = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 SHOWN = ("nwell", "diff", "tap", "poly", "li", "met1", "met2", "met3", "capm", "met4")
 
 
