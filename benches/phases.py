@@ -59,6 +59,7 @@ def main(argv=None):
 
         waves = phases.final_run(folder, entry.vdd, band, vctrl)
         values = phases.figures(waves, entry.vdd)
+        values.update(phases.split(waves, entry.vdd))
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1

@@ -126,6 +126,33 @@ def waveform_edges(waves, level, names=None):
     return [measure.crossings(waves["time"], waves[name], level, "rise") for name in names]
 
 
+# The ring's differential pair behind each phase buffer, as the loop wires them
+RING_PAIRS = [("p0", "n0"), ("p1", "n1"), ("p2", "n2"), ("p3", "n3"),
+              ("n0", "p0"), ("n1", "p1"), ("n2", "p2"), ("n3", "p3")]
+
+
+def ring_edges(waves):
+    """Rising zero crossings of the differential pair at each buffer's input."""
+    missing = sorted({f"v({node})" for pair in RING_PAIRS for node in pair} - set(waves))
+    if missing:
+        raise ValueError(f"waveforms lack {missing}")
+    return [measure.crossings(waves["time"], waves[f"v({inp})"] - waves[f"v({inn})"], 0.0, "rise")
+            for inp, inn in RING_PAIRS]
+
+
+def buffer_delays_ps(ring_table, phase_table, period):
+    """Mean delay of each buffer from its input pair's crossing to its output's, in ps.
+
+    Rows of the two tables may start a whole cycle apart, which the modulo removes; a delay must
+    therefore lie within one period.
+    """
+    rows = min(ring_table.shape[0], phase_table.shape[0])
+    if rows < 1 or ring_table.shape[1] != PHASES or phase_table.shape[1] != PHASES:
+        raise ValueError(f"edge tables of shapes {ring_table.shape} and {phase_table.shape} do not pair")
+    lags = numpy.mod(phase_table[:rows] - ring_table[:rows], period)
+    return 1e12 * lags.mean(axis=0)
+
+
 def frequency_mhz(time, wave, level, start):
     """Mean frequency of one CMOS output over its whole periods after `start`."""
     edges = measure.crossings(time, wave, level, "rise")
@@ -321,6 +348,8 @@ def lock_point(search, target=TARGET_MHZ):
     vctrl = 0.5 * search.vdd + (target - f_mid) / KVCO_GUESS_MHZ_PER_V
     for _ in range(MAX_SECANT_STEPS):
         vctrl = min(max(vctrl, low), high)
+        if any(abs(vctrl - tried) < 1e-6 for tried, _ in points):
+            break
         found = search.frequency(band, vctrl, 1e-6 / target)
         points.append((vctrl, found))
         if abs(found / target - 1) <= TOLERANCE:
@@ -342,7 +371,7 @@ def final_run(folder, vdd, band, vctrl, selected=SELECTED, target=TARGET_MHZ):
     """Waveforms of the eight phases at the lock point, settled and then several cycles long."""
     folder = Path(folder)
     stop = FINAL_SETTLE_S + (FINAL_CYCLES + 2) * 1e-6 / target
-    vectors = [f"v(ph{k})" for k in range(PHASES)]
+    vectors = [f"v(ph{k})" for k in range(PHASES)] + [f"v({node})" for node, _ in RING_PAIRS]
     (folder / "phases.txt").unlink(missing_ok=True)
     text = deck([(band, vctrl, FINAL_STEP_S, stop, "phases.txt", vectors)], vdd,
                 f"phases at the lock point: band {band} at {vctrl:.4f} V", selected)
@@ -366,4 +395,16 @@ def figures(waves, vdd, start=FINAL_SETTLE_S):
     stop = float(waves["time"][-1])
     for k in range(PHASES):
         values[f"duty{k}_pct"] = measure.duty_pct(waves["time"], waves[f"v(ph{k})"], level, start, stop)
+    return values
+
+
+def split(waves, vdd, start=FINAL_SETTLE_S):
+    """The ring's own worst spacing error at the buffer inputs, and the spread of buffer delays."""
+    ring_period, ring_steps = spacings(ring_edges(waves), start)
+    ring_worst, _ = worst_spacing(spacing_errors_ps(ring_period, ring_steps))
+    delays = buffer_delays_ps(cycle_table(ring_edges(waves), start),
+                              cycle_table(waveform_edges(waves, 0.5 * vdd), start), ring_period)
+    values = {"ring_spacing_err_ps": ring_worst, "buffer_delay_spread_ps": float(delays.max() - delays.min())}
+    for k, delay in enumerate(delays):
+        values[f"buffer{k}_delay_ps"] = float(delay)
     return values

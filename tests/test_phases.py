@@ -206,3 +206,87 @@ def test_wrong_band_or_phase_fails():
         phases.band_levels(16)
     with pytest.raises(ValueError):
         phases.circuit(selected=8)
+
+
+# -----------------------------------------------------------------------------
+# Lock point search on a made-up ring
+# -----------------------------------------------------------------------------
+class MadeUpRing:
+    """Search stand-in: period linear in code at mid-rail, frequency linear in vctrl."""
+
+    def __init__(self, band0_mhz=1300.0, step_ns=0.16, kvco=400.0):
+        self.vdd = VDD
+        self.band0_mhz, self.step_ns, self.kvco = band0_mhz, step_ns, kvco
+        self.runs = 0
+
+    def frequency(self, band, vctrl, period=None):
+        self.runs += 1
+        mid = 1e3 / (1e3 / self.band0_mhz + self.step_ns * band)
+        return mid * (1 + self.kvco * (vctrl - 0.5 * VDD) / 800.0)
+
+
+def test_search_keeps_the_nearest_band_at_mid_rail():
+    made_up = MadeUpRing()
+    mids = {band: made_up.frequency(band, 0.5 * VDD) for band in range(16)}
+    nearest = min(mids, key=lambda band: abs(mids[band] - 800.0))
+    band, f_mid = phases.nearest_band(made_up)
+    assert band == nearest
+    assert f_mid == pytest.approx(mids[nearest])
+
+
+def test_search_reaches_800_mhz_on_vctrl():
+    made_up = MadeUpRing(band0_mhz=1100.0, step_ns=0.21)
+    band, vctrl, found = phases.lock_point(made_up)
+    assert abs(found / 800.0 - 1) <= phases.TOLERANCE
+    assert made_up.frequency(band, vctrl) == pytest.approx(found)
+    assert 0.3 * VDD <= vctrl <= 0.7 * VDD
+
+
+def test_search_fails_when_no_band_reaches_800_mhz():
+    with pytest.raises(phases.spice.SimulationError, match="reaches"):
+        phases.lock_point(MadeUpRing(band0_mhz=600.0, step_ns=0.2, kvco=100.0))
+
+
+# -----------------------------------------------------------------------------
+# Ring and buffer shares
+# -----------------------------------------------------------------------------
+BUFFER_DELAY = 150e-12
+
+
+def ring_and_phase_waves(ring_shifts, delays, stop=12e-9, step=0.1e-12):
+    """Sine pairs for the ring 45 degrees apart, and CMOS outputs BUFFER_DELAY plus delays[k] later."""
+    time = numpy.arange(0, stop, step)
+    waves = {"time": time}
+    for k in range(4):
+        angle = 2 * numpy.pi * (time - 0.2e-9 - k * EIGHTH - ring_shifts[k]) / PERIOD
+        waves[f"v(p{k})"] = 1.2 + 0.2 * numpy.sin(angle)
+        waves[f"v(n{k})"] = 1.2 - 0.2 * numpy.sin(angle)
+    outputs = square_waves([ring_shifts[k % 4] + BUFFER_DELAY + delays[k] for k in range(8)],
+                           duty=0.5, stop=stop, step=step)
+    waves.update({name: value for name, value in outputs.items() if name != "time"})
+    return waves
+
+
+def test_buffer_delays_are_read_from_the_ring_crossings():
+    delays = [0.0] * 8
+    delays[6] = 5e-12
+    waves = ring_and_phase_waves([0.0] * 4, delays)
+    values = phases.split(waves, VDD, start=1e-9)
+    assert values["ring_spacing_err_ps"] < 0.1
+    assert values["buffer_delay_spread_ps"] == pytest.approx(5.0, abs=0.1)
+    assert values["buffer2_delay_ps"] == pytest.approx(150.0, abs=0.1)
+    assert values["buffer6_delay_ps"] == pytest.approx(155.0, abs=0.1)
+
+
+def test_a_ring_shift_is_not_taken_for_a_buffer():
+    shifts = [0.0, 0.0, 4e-12, 0.0]
+    waves = ring_and_phase_waves(shifts, [0.0] * 8)
+    values = phases.split(waves, VDD, start=1e-9)
+    assert values["ring_spacing_err_ps"] == pytest.approx(4.0, abs=0.1)
+    assert values["buffer_delay_spread_ps"] < 0.1
+
+
+def test_split_without_ring_waves_fails():
+    waves = square_waves([0.0] * 8)
+    with pytest.raises(ValueError, match="lack"):
+        phases.split(waves, VDD, start=1e-9)
