@@ -16,6 +16,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from glostrobe import isf, model, ring, spice  # noqa: E402
 
 
+FORMS = {"flat": "flat extraction", "schematic": "schematic"}
+
+
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -35,6 +38,7 @@ def record(path, rj, details):
     spectra = details["spectra"]
     data = {
         "rj_ps": rj,
+        "ring_netlist": details["ring_netlist"],
         "figures": {name: value for name, value in details.items() if isinstance(value, (int, float))},
         "offsets": list(spectra["offsets"]),
         "free": {source: list(values) for source, values in spectra["free"].items()},
@@ -70,9 +74,10 @@ def main(argv=None):
         return 1
 
     record(folder / "isf.json", rj, details)
-    print(f"# {entry.name}, N = {args.ndiv}, schematic. Random jitter and phase noise are estimates from the")
-    print("# ISF and .noise; the reference is taken as noiseless, dividers and detector are left out, and")
-    print("# the loop takes the model's typical stand-in figures with the ring's tuning measured here.")
+    print(f"# {entry.name}, N = {args.ndiv}, ring from its {FORMS[details['ring_netlist']]}.")
+    print("# Random jitter and phase noise are estimates from the ISF and .noise; the reference is taken")
+    print("# as noiseless, dividers and detector are left out, and the loop takes the model's typical")
+    print("# stand-in figures with the ring's tuning measured here.")
     for name, value in details.items():
         if isinstance(value, (int, float)):
             print(f"{name} = {value:.4g}")

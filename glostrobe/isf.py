@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # isf.py : ring ISF, device noise and the random-jitter estimate
 # -----------------------------------------------------------------------------
+import dataclasses
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -49,19 +50,23 @@ class Node:
 # of its final shift three periods later; the rest creeps in through vtail. A kick at the mirror node reaches the ring
 # through the bias filter and settles with a time constant of about three periods, so a quarter
 # of its shift falls into the next kick's window. Its ISF is flat, so that costs little, and the
-# long tail after the last kick keeps the sum.
+# long tail after the last kick keeps the sum. kicked_nodes() names the tail's net as the netlist
+# at hand does.
 NODES = (
-    Node("p0",   "p0",             0.5e-15, 3, 6),
-    Node("tail", "xring.xs0.tail", 0.5e-15, 3, 6),
-    Node("tg",   "xv2i.tg",        1.0e-15, 5, 16),
+    Node("p0",   "p0",      0.5e-15, 3, 6),
+    Node("tail", None,      0.5e-15, 3, 6),
+    Node("tg",   "xv2i.tg", 1.0e-15, 5, 16),
 )
 
-FROZEN = ([f"p{k}" for k in range(CELLS)] + [f"n{k}" for k in range(CELLS)]
-          + [f"xring.xs{k}.tail" for k in range(CELLS)])
+RING_NODES = [f"p{k}" for k in range(CELLS)] + [f"n{k}" for k in range(CELLS)]
 
-# Devices of cell 0 and its loads; the four cells are alike, each a phase step of T/8 from the last
-CELL_PREFIXES = ("xring.xs0.", "xring.xbp0.", "xring.xbn0.", "xbuf0.", "xbuf4.")
+# Devices of cell 0 and its loads in the schematic's hierarchy; the four cells are alike, each a
+# phase step of T/8 from the last
+CELL_PREFIXES = ("xring.xs0.", "xring.xbp0.", "xring.xbn0.")
 TAIL_DEVICE = "xring.xs0.xtl."
+
+# Phase buffers on p0 and n0, schematics in every form
+BUFFER_PREFIXES = ("xbuf0.", "xbuf4.")
 
 SOURCES = ("ring", "tail", "v2i", "pump", "filter")
 
@@ -255,6 +260,145 @@ def instance(device):
 
 
 # -----------------------------------------------------------------------------
+# Ring netlist: flat extraction or schematic hierarchy
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class RingNets:
+    form: str
+    tails: tuple
+    roles: dict
+
+    def source(self, path):
+        """"tail", "ring" or None for a device's instance path: cell 0 and its loads, or neither."""
+        if path.startswith(BUFFER_PREFIXES):
+            return "ring"
+        if self.form == "schematic":
+            if path.startswith(TAIL_DEVICE):
+                return "tail"
+            return "ring" if path.startswith(CELL_PREFIXES) else None
+        stage, role = self.roles.get(path, (None, None))
+        if stage != 0:
+            return None
+        return "tail" if role == "tail" else "ring"
+
+
+def subcircuits(text):
+    """{name: (ports, [(instance, nets, model)])} of every subcircuit in a netlist, lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise IsfError(f"a .subckt line without a name: {line!r}")
+            name = words[1]
+            found[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            name = None
+        elif name and words[0].startswith("x"):
+            fields = [word for word in words[1:] if "=" not in word]
+            if len(fields) < 2:
+                raise IsfError(f"{name}: unreadable instance line {line!r}")
+            found[name][1].append((words[0], fields[:-1], fields[-1]))
+    return found
+
+
+def _role(nets, model):
+    """(stage, role) of one flat ring device from its terminal nets and model, else None."""
+    if "cap_mim" in model:
+        banks = [net for net in nets if re.fullmatch(r"xb[pn]\d_k\d", net)]
+        return (int(banks[0][3]), "capacitor") if len(banks) == 1 else None
+    if len(nets) != 4 or "fet" not in model:
+        return None
+    drain, gate, source, _ = nets
+    channel = {drain, source}
+    tails = [net for net in channel if re.fullmatch(r"xs\d_tail", net)]
+    banks = [net for net in channel if re.fullmatch(r"xb[pn]\d_k\d", net)]
+    nodes = [net for net in channel if net in RING_NODES]
+    if len(tails) == 1:
+        return int(tails[0][2]), "tail" if gate == "vtail" else "input"
+    if len(banks) == 1:
+        stage = int(banks[0][3])
+        if "nfet" in model and gate == f"b{banks[0][-1]}" and "vss" in channel:
+            return stage, "switch"
+        if "pfet" in model and gate == f"b{banks[0][-1]}" and f"{banks[0][2]}{stage}" in channel:
+            return stage, "keeper"
+        return None
+    if "pfet" in model and "vdd" in channel and len(nodes) == 1 and gate in RING_NODES:
+        other = {"p": "n", "n": "p"}
+        if gate == nodes[0]:
+            return int(gate[1]), "diode"
+        if gate == other[nodes[0][0]] + nodes[0][1]:
+            return int(nodes[0][1]), "cross"
+    return None
+
+
+def ring_nets(text, instance_name="xring"):
+    """RingNets of the `ring` subcircuit in a netlist, by what it holds.
+
+    A flat ring (Magic's extraction) names stage k's tail xs{k}_tail and each device's stage
+    and role follow from its nets and model; the schematic's ring holds cells xs0 to xs3 with an
+    inner net `tail`. A netlist with neither, a mix of both, or a flat device of no known role fails.
+    """
+    found = subcircuits(text)
+    if "ring" not in found:
+        raise IsfError("the netlist holds no ring subcircuit")
+    ports, devices = found["ring"]
+    missing = [net for net in RING_NODES + ["vtail", "vdd", "vss"] if net not in ports]
+    if missing:
+        raise IsfError(f"the ring's ports lack {missing}")
+    nets = {net for _, terminals, _ in devices for net in terminals}
+    cells = {name: model for name, _, model in devices}
+    flat, nested = [], []
+    for stage in range(CELLS):
+        if f"xs{stage}_tail" in nets:
+            flat.append(stage)
+        model = cells.get(f"xs{stage}")
+        if model in found and "tail" in {net for _, terminals, _ in found[model][1] for net in terminals}:
+            nested.append(stage)
+    if len(flat) == CELLS and not nested:
+        tails = tuple(f"{instance_name}.xs{stage}_tail" for stage in range(CELLS))
+        roles = {}
+        for name, terminals, model in devices:
+            role = _role(terminals, model)
+            if role is None:
+                raise IsfError(f"flat ring device {name} ({' '.join(terminals)} {model}) has no known role")
+            roles[f"{instance_name}.{name}."] = role
+        for stage in range(CELLS):
+            held = {role for at, role in roles.values() if at == stage}
+            if not {"tail", "input", "diode", "cross"} <= held:
+                raise IsfError(f"stage {stage} of the flat ring lacks {sorted({'tail', 'input', 'diode', 'cross'} - held)}")
+        return RingNets("flat", tails, roles)
+    if len(nested) == CELLS and not flat:
+        return RingNets("schematic", tuple(f"{instance_name}.xs{stage}.tail" for stage in range(CELLS)), {})
+    raise IsfError(f"the ring names its tails neither xs{{k}}_tail for every stage (found {flat}) "
+                   f"nor xs{{k}}.tail for every stage (found {nested})")
+
+
+def netlist_nets(folder, corner):
+    """RingNets of the netlist that runs in `folder` take: signoff's, or spice/ with drawn blocks extracted."""
+    prepared = _prepared(Path(folder) / "netlist", corner, "")
+    return ring_nets((prepared / "cells.spice").read_text())
+
+
+def frozen_nets(nets):
+    """The held nets: the ring's outputs and the four tails."""
+    return RING_NODES + list(nets.tails)
+
+
+def kicked_nodes(nets):
+    """NODES with the tail of stage 0 named as the netlist names it."""
+    return tuple(dataclasses.replace(node, net=nets.tails[0]) if node.name == "tail" else node for node in NODES)
+
+
+# -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
 def _oscillator(vctrl, band):
@@ -304,6 +448,8 @@ def kick_pwl(kicks, charge):
 
 def transient_deck(node, vctrl, band, period, charge, waves):
     """Kicked run of one node; with charge 0 the clean run, on the same time breakpoints."""
+    if not node.net:
+        raise IsfError(f"node {node.name} names no net; take it from kicked_nodes()")
     kicks = kick_times(SETTLE_S, period, node.spacing)
     stop = kicks[-1] + node.tail * period
     step = period / STEPS_PER_PERIOD
@@ -330,7 +476,7 @@ rusage all
 """
 
 
-def noise_deck(vctrl, band, frozen):
+def noise_deck(vctrl, band, frozen, nets):
     """`.noise` at each bias point with the ring's nodes held at their values from a clean run.
 
     `frozen` is a list of {net: volts}, one a bias point. Each held node's current is sensed
@@ -338,17 +484,17 @@ def noise_deck(vctrl, band, frozen):
     The v2i is static: its noise at vtail and the transresistance from tg to vtail are taken at
     the first bias point.
     """
-    nets = FROZEN
+    held = frozen_nets(nets)
     holds = "\n".join(f"vfz{k}  {net} 0  {frozen[0][net]:.6f}\nhsn{k}  sense{k} 0  vfz{k} 1"
-                      for k, net in enumerate(nets))
-    outputs = {name: nets.index(net) for name, net in (("p0", "p0"), ("n0", "n0"), ("tail", "xring.xs0.tail"))}
+                      for k, net in enumerate(held))
+    outputs = {name: held.index(net) for name, net in (("p0", "p0"), ("n0", "n0"), ("tail", nets.tails[0]))}
     steps = []
     for j, point in enumerate(frozen):
-        steps += [f"alter vfz{k} dc={point[net]:.6f}" for k, net in enumerate(nets)]
+        steps += [f"alter vfz{k} dc={point[net]:.6f}" for k, net in enumerate(held)]
         for name, k in outputs.items():
             steps += [f"noise v(sense{k}) itest {NOISE_SWEEP} 1", "setplot noise1",
                       f"write noise_{j}_{name}.raw", "destroy all"]
-    steps += [f"alter vfz{k} dc={frozen[0][net]:.6f}" for k, net in enumerate(nets)]
+    steps += [f"alter vfz{k} dc={frozen[0][net]:.6f}" for k, net in enumerate(held)]
     steps += [f"noise v(vtail) itest {NOISE_SWEEP} 1", "setplot noise1", "write noise_v2i.raw", "destroy all",
               "ac lin 1 1k 1k", "let transresistance = mag(v(vtail))", "print transresistance"]
     return f"""ring and v2i noise at bias points across the cycle
@@ -436,7 +582,7 @@ def edges_of(path, start=0.0):
     return edges[edges >= start]
 
 
-def bias_points(path, first_kick, count=BIAS_POINTS):
+def bias_points(path, first_kick, nets, count=BIAS_POINTS):
     """[{net: volts}] of the held nets at `count` instants across the last whole period before the first kick."""
     try:
         waves = measure.read_wrdata(path)
@@ -445,7 +591,7 @@ def bias_points(path, first_kick, count=BIAS_POINTS):
         if edges.size < 2:
             raise IsfError(f"{path}: no whole period before the first kick")
         times = edges[-2] + numpy.arange(count) / count * (edges[-1] - edges[-2])
-        return [{net: float(numpy.interp(when, waves["time"], waves[f"v({net})"])) for net in FROZEN}
+        return [{net: float(numpy.interp(when, waves["time"], waves[f"v({net})"])) for net in frozen_nets(nets)}
                 for when in times]
     except (ValueError, KeyError) as error:
         raise IsfError(f"{path}: {error}") from None
@@ -463,15 +609,18 @@ def _prepared(folder, corner, deck):
     return folder
 
 
-def kick_runs(folder, corner, vctrl, band, period, nodes=NODES, scale=1.0):
+def kick_runs(folder, corner, vctrl, band, period, nets, nodes=None, scale=1.0):
     """{node name: (phase, rad/C)} from one kicked and one clean run a node, longest first.
+
+    `nodes` defaults to kicked_nodes(nets).
 
     With `scale` other than 1 only the kicked runs are made, at `scale` times each node's charge,
     and compared with the clean runs already in `folder`.
     """
     folder = Path(folder)
+    nodes = kicked_nodes(nets) if nodes is None else nodes
     waves = ["v(p0)", "v(n0)"]
-    every = [f"v({net})" for net in FROZEN]
+    every = [f"v({net})" for net in frozen_nets(nets)]
     tag = "" if scale == 1.0 else f"_x{scale:g}"
     jobs = []
     for node in sorted(nodes, key=lambda node: -node.spacing):
@@ -491,10 +640,10 @@ def kick_runs(folder, corner, vctrl, band, period, nodes=NODES, scale=1.0):
     return result
 
 
-def ring_noise(folder, corner, vctrl, band, frozen):
+def ring_noise(folder, corner, vctrl, band, frozen, nets):
     """Per-device densities: ({bias point: {output: (f, {device: A/rtHz})}}, (f, {device: V/rtHz at vtail}), ohms)."""
     folder = Path(folder)
-    deck = noise_deck(vctrl, band, frozen)
+    deck = noise_deck(vctrl, band, frozen, nets)
     log = spice.run(deck, _prepared(folder, corner, deck), "noise")
     found = spice.measures(log)
     if "transresistance" not in found or not found["transresistance"] > 0:
@@ -521,8 +670,10 @@ def pump_noise(folder, corner, vctrl, isel, vdd):
 # -----------------------------------------------------------------------------
 # Sources
 # -----------------------------------------------------------------------------
-def ring_rates(points, isf, bias_phase, f_carrier, offsets=OFFSETS):
+def ring_rates(points, isf, bias_phase, f_carrier, nets, offsets=OFFSETS):
     """{"ring": rate, "tail": rate} in (rad/s)^2/Hz of all four cells from cell 0's devices.
+
+    `nets` (a RingNets) tells cell 0's devices and its tail from the rest.
 
     A device seen at two held nodes is a channel between them: its current leaves one and
     enters the other, so the sensitivities subtract. Its sign is taken from the output where it
@@ -534,8 +685,8 @@ def ring_rates(points, isf, bias_phase, f_carrier, offsets=OFFSETS):
         "tail": periodic(*isf["tail"], bias_phase),
     }
     devices = sorted({device for point in points.values() for _, found in point.values() for device in found
-                      if instance(device).startswith(CELL_PREFIXES)})
-    if not any(instance(device).startswith(TAIL_DEVICE) for device in devices):
+                      if nets.source(instance(device))})
+    if not any(nets.source(instance(device)) == "tail" for device in devices):
         raise IsfError("the tail device of cell 0 is missing from the noise files")
     rates = {"ring": numpy.zeros(len(offsets)), "tail": numpy.zeros(len(offsets))}
     at = numpy.append(offsets, f_carrier)
@@ -552,8 +703,7 @@ def ring_rates(points, isf, bias_phase, f_carrier, offsets=OFFSETS):
             for output, density in densities.items():
                 sign = 1.0 if output == largest else -1.0
                 amplitude[j] += sign * sensitivity[output][j] * density
-        source = "tail" if instance(device).startswith(TAIL_DEVICE) else "ring"
-        rates[source] += CELLS * cyclostationary(amplitude[:, :-1], amplitude[:, -1])
+        rates[nets.source(instance(device))] += CELLS * cyclostationary(amplitude[:, :-1], amplitude[:, -1])
     return rates
 
 
@@ -633,24 +783,25 @@ def rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None):
     f_target = ndiv * params.fref
     period = 1 / f_target
 
-    isf = kick_runs(folder, corner, vctrl, band, period)
+    nets = netlist_nets(folder, corner)
+    isf = kick_runs(folder, corner, vctrl, band, period, nets)
     clean = folder / "clean_p0" / "waves.txt"
     edges = edges_of(clean, SETTLE_S)
     f_carrier = float((edges.size - 1) / (edges[-1] - edges[0]))
     first_kick = kick_times(SETTLE_S, period, NODES[0].spacing)[0]
-    frozen = bias_points(clean, first_kick)
+    frozen = bias_points(clean, first_kick, nets)
     bias_phase = numpy.arange(BIAS_POINTS) / BIAS_POINTS
 
-    points, v2i, transresistance = ring_noise(folder / "noise", corner, vctrl, band, frozen)
+    points, v2i, transresistance = ring_noise(folder / "noise", corner, vctrl, band, frozen, nets)
     off, on, icp_up = pump_noise(folder / "pump", corner, vctrl, isel, params.vdd)
 
     # A hand run takes spice/ as it stands when each folder is prepared.
-    used = [f"{kind}_{node.name}" for node in NODES for kind in ("kick", "clean")] + ["noise", "pump"]
+    used = [f"{kind}_{node.name}" for node in NODES for kind in ("kick", "clean")] + ["noise", "pump", "netlist"]
     netlists = {(folder / sub / "cells.spice").read_text() for sub in used}
     if len(netlists) != 1:
         raise IsfError(f"the sub-folders of {folder} hold {len(netlists)} different netlists; spice/ changed during the run")
 
-    rates = ring_rates(points, isf, bias_phase, f_carrier)
+    rates = ring_rates(points, isf, bias_phase, f_carrier, nets)
     parts = v2i_rates(v2i, transresistance, isf, f_carrier)
     rates["v2i"] = sum(parts.values())
     free = {source: phase_spectrum(rate, OFFSETS) for source, rate in rates.items()}
@@ -661,7 +812,7 @@ def rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None):
     up, down = params.pump(isel)
     loop = shaped(free, currents, open_loop, ndiv, (up + down) / 2)
 
-    details = {"band": band, "vctrl_v": vctrl, "f_carrier_mhz": f_carrier / 1e6, "icp_up_ua": icp_up * 1e6,
+    details = {"ring_netlist": nets.form, "band": band, "vctrl_v": vctrl, "f_carrier_mhz": f_carrier / 1e6, "icp_up_ua": icp_up * 1e6,
                "tg_to_vtail_ohm": transresistance, "pump_duty_pct": 100 * duty}
     for source in SOURCES:
         details[f"rj_{source}_ps"] = jitter_ps(OFFSETS, loop[source], f_carrier)
@@ -687,5 +838,5 @@ def linearity(folder, corner, params, isf, ndiv=16, scale=2.0, node=NODES[0]):
     band, vctrl = lock_point(params, ndiv)
     period = 1 / (ndiv * params.fref)
     first = isf[node.name][1]
-    second = kick_runs(folder, corner, vctrl, band, period, (node,), scale)[node.name][1]
+    second = kick_runs(folder, corner, vctrl, band, period, netlist_nets(folder, corner), (node,), scale)[node.name][1]
     return float(numpy.sqrt(((second - first) ** 2).mean() / (first ** 2).mean()))

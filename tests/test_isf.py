@@ -2,6 +2,7 @@
 # test_isf.py : known-answer and bad-input tests of the ISF and jitter estimate
 # -----------------------------------------------------------------------------
 import math
+from pathlib import Path
 
 import numpy
 import pytest
@@ -10,6 +11,10 @@ from glostrobe import isf, model
 
 PERIOD = 1.25e-9
 CHARGE = 0.5e-15
+
+CASES = Path(__file__).resolve().parent / "cases"
+FLAT = (CASES / "isf_flat_ring.spice").read_text()
+NESTED = (CASES / "isf_nested_ring.spice").read_text()
 
 
 # -----------------------------------------------------------------------------
@@ -175,8 +180,9 @@ def test_ring_rates_channel_between_nodes_in_both_orders():
     sensitivities = {"p0": (phase, 1e13 + 0 * phase), "tail": (phase, 4e12 + 0 * phase)}
     bias = numpy.arange(4) / 4
     offsets = numpy.array([1e4, 1e6])
-    one = isf.ring_rates(channel_points("tail", "p0"), sensitivities, bias, 8e8, offsets)
-    other = isf.ring_rates(channel_points("p0", "tail"), sensitivities, bias, 8e8, offsets)
+    nets = isf.ring_nets(NESTED)
+    one = isf.ring_rates(channel_points("tail", "p0"), sensitivities, bias, 8e8, nets, offsets)
+    other = isf.ring_rates(channel_points("p0", "tail"), sensitivities, bias, 8e8, nets, offsets)
     density = isf.loglog([1e3, 1e9], [1e-11, 1e-12], offsets)
     assert one["ring"] == pytest.approx(4 * (6e12 * density) ** 2, rel=1e-9)
     assert other["ring"] == pytest.approx(one["ring"], rel=1e-9)
@@ -189,7 +195,8 @@ def test_ring_rates_without_tail_device_fail():
             found.pop("m.xring.xs0.xtl.mx", None)
     phase = numpy.arange(32) / 32
     with pytest.raises(isf.IsfError, match="tail device"):
-        isf.ring_rates(points, {"p0": (phase, phase), "tail": (phase, phase)}, numpy.arange(4) / 4, 8e8)
+        isf.ring_rates(points, {"p0": (phase, phase), "tail": (phase, phase)}, numpy.arange(4) / 4, 8e8,
+                       isf.ring_nets(NESTED))
 
 
 def test_v2i_rates_as_current_into_tg():
@@ -204,6 +211,130 @@ def test_v2i_rates_as_current_into_tg():
     assert rates["xrf"] == pytest.approx([(1.4e13 / 400) ** 2 * (4e-18 + 1e-18)])
     with pytest.raises(isf.IsfError, match="no v2i device"):
         isf.v2i_rates((frequency, {"m.xring.xs0.xtl.mx": numpy.ones(2)}), 400.0, sensitivities, 8e8)
+
+
+# -----------------------------------------------------------------------------
+# Ring netlist forms
+# -----------------------------------------------------------------------------
+FLAT_ROLES = {
+    0:  (0, "tail"),   1:  (0, "tail"),   2:  (0, "input"),  3:  (0, "input"),
+    4:  (0, "diode"),  5:  (0, "diode"),  6:  (0, "cross"),  7:  (0, "cross"),
+    8:  (0, "switch"), 9:  (0, "keeper"), 10: (0, "capacitor"),
+    11: (0, "switch"), 12: (0, "keeper"), 13: (0, "capacitor"),
+    14: (1, "tail"),   15: (1, "input"),  16: (1, "diode"),  17: (1, "cross"),  18: (1, "switch"),
+    19: (2, "tail"),   20: (2, "input"),  21: (2, "diode"),  22: (2, "cross"),
+    23: (3, "tail"),   24: (3, "input"),  25: (3, "diode"),  26: (3, "cross"),
+}
+
+
+def test_flat_ring_tails_and_roles():
+    nets = isf.ring_nets(FLAT)
+    assert nets.form == "flat"
+    assert nets.tails == tuple(f"xring.xs{stage}_tail" for stage in range(4))
+    assert nets.roles == {f"xring.x{number}.": role for number, role in FLAT_ROLES.items()}
+    assert isf.frozen_nets(nets)[-4:] == list(nets.tails)
+    assert dict((node.name, node.net) for node in isf.kicked_nodes(nets))["tail"] == "xring.xs0_tail"
+
+
+def test_flat_ring_sources_of_cell_zero():
+    nets = isf.ring_nets(FLAT)
+    sources = {number: nets.source(f"xring.x{number}.") for number in FLAT_ROLES}
+    assert [number for number, source in sources.items() if source == "tail"] == [0, 1]
+    assert [number for number, source in sources.items() if source == "ring"] == list(range(2, 14))
+    assert all(sources[number] is None for number in range(14, 27))
+    assert nets.source(isf.instance("m.xring.x12.msky130_fd_pr__pfet_01v8_lvt")) == "ring"
+    assert nets.source(isf.instance("m.xring.x14.msky130_fd_pr__nfet_01v8")) is None
+    assert nets.source("xbuf4.xm1.") == "ring"
+    assert nets.source("xbuf1.xm1.") is None
+    assert nets.source("xv2i.xo.") is None
+
+
+def test_nested_ring_tails_and_sources():
+    nets = isf.ring_nets(NESTED)
+    assert nets.form == "schematic"
+    assert nets.tails == tuple(f"xring.xs{stage}.tail" for stage in range(4))
+    assert nets.source("xring.xs0.xtl.") == "tail"
+    assert nets.source("xring.xs0.xin1.") == "ring"
+    assert nets.source("xring.xbn0.xk2.") == "ring"
+    assert nets.source("xring.xs1.xtl.") is None
+    assert nets.source("xring.xbp1.xm0.") is None
+
+
+def test_ring_without_tail_names_fails():
+    with pytest.raises(isf.IsfError, match="neither"):
+        isf.ring_nets(FLAT.replace("_tail", "_sink"))
+    with pytest.raises(isf.IsfError, match="neither"):
+        isf.ring_nets(NESTED.replace(" tail ", " sink "))
+    with pytest.raises(isf.IsfError, match="neither"):
+        isf.ring_nets(FLAT.replace("xs3_tail", "xs3_sink"))
+    with pytest.raises(isf.IsfError, match="no ring subcircuit"):
+        isf.ring_nets(FLAT.replace(".subckt ring ", ".subckt loop "))
+    with pytest.raises(isf.IsfError, match="ports lack"):
+        isf.ring_nets(FLAT.replace(" n3 vdd vss", " vdd vss", 1))
+
+
+def test_ring_mixing_both_forms_fails():
+    mixed = NESTED.replace(".ends ring\n", "X40 xs0_tail vtail vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5\n"
+                           "X41 xs1_tail vtail vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5\n"
+                           "X42 xs2_tail vtail vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5\n"
+                           "X43 xs3_tail vtail vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5\n.ends ring\n")
+    with pytest.raises(isf.IsfError, match="neither"):
+        isf.ring_nets(mixed)
+
+
+def test_flat_ring_unknown_or_missing_role_fails():
+    with pytest.raises(isf.IsfError, match="x27 .*no known role"):
+        isf.ring_nets(FLAT.replace("Cw0", "X27 p0 b2 vdd vdd sky130_fd_pr__pfet_01v8\nCw0"))
+    with pytest.raises(isf.IsfError, match="stage 2 .*cross"):
+        isf.ring_nets(FLAT.replace("X22 vdd n2 p2", "* X22 vdd n2 p2"))
+
+
+def flat_points(first, second):
+    """Noise files of a flat cell-0 input device seen at two held nodes, with a stage-1 tail at both."""
+    frequency = numpy.array([1e3, 1e9])
+    density = numpy.array([1e-11, 1e-12])
+    loud = 30 * density
+    point = {first: (frequency, {"m.xring.x2.msky130_fd_pr__nfet_01v8_lvt": density,
+                                 "m.xring.x0.msky130_fd_pr__nfet_01v8": density,
+                                 "m.xring.x14.msky130_fd_pr__nfet_01v8": loud}),
+             second: (frequency, {"m.xring.x2.msky130_fd_pr__nfet_01v8_lvt": density,
+                                  "m.xring.x14.msky130_fd_pr__nfet_01v8": loud})}
+    return {j: dict(point) for j in range(4)}
+
+
+def test_ring_rates_of_a_flat_ring_in_both_orders():
+    phase = numpy.arange(32) / 32
+    sensitivities = {"p0": (phase, 1e13 + 0 * phase), "tail": (phase, 4e12 + 0 * phase)}
+    bias = numpy.arange(4) / 4
+    offsets = numpy.array([1e4, 1e6])
+    nets = isf.ring_nets(FLAT)
+    one = isf.ring_rates(flat_points("tail", "p0"), sensitivities, bias, 8e8, nets, offsets)
+    other = isf.ring_rates(flat_points("p0", "tail"), sensitivities, bias, 8e8, nets, offsets)
+    density = isf.loglog([1e3, 1e9], [1e-11, 1e-12], offsets)
+    assert one["ring"] == pytest.approx(4 * (6e12 * density) ** 2, rel=1e-9)
+    assert other["ring"] == pytest.approx(one["ring"], rel=1e-9)
+    assert one["tail"] == pytest.approx(4 * (4e12 * density) ** 2, rel=1e-9)
+
+
+def test_ring_rates_of_a_flat_ring_without_cell_zero_tail_fail():
+    points = flat_points("p0", "tail")
+    for point in points.values():
+        for _, found in point.values():
+            found.pop("m.xring.x0.msky130_fd_pr__nfet_01v8", None)
+    phase = numpy.arange(32) / 32
+    with pytest.raises(isf.IsfError, match="tail device"):
+        isf.ring_rates(points, {"p0": (phase, phase), "tail": (phase, phase)}, numpy.arange(4) / 4, 8e8,
+                       isf.ring_nets(FLAT))
+
+
+def test_decks_name_the_tail_as_the_netlist_does():
+    frozen = [dict.fromkeys(isf.RING_NODES + [f"xring.xs{stage}_tail" for stage in range(4)], 0.5)]
+    deck = isf.noise_deck(0.9, 3, frozen, isf.ring_nets(FLAT))
+    assert "vfz8  xring.xs0_tail 0" in deck and "xs0.tail" not in deck
+    node = isf.kicked_nodes(isf.ring_nets(NESTED))[1]
+    assert "ikick  0 xring.xs0.tail" in isf.transient_deck(node, 0.9, 3, PERIOD, CHARGE, ["v(p0)"])
+    with pytest.raises(isf.IsfError, match="names no net"):
+        isf.transient_deck(isf.NODES[1], 0.9, 3, PERIOD, CHARGE, ["v(p0)"])
 
 
 # -----------------------------------------------------------------------------

@@ -18,6 +18,7 @@ from glostrobe import spice  # noqa: E402
 
 OUT = ROOT / "doc/isf.png"
 LABELS = {"p0": "ring output p0", "tail": "tail of cell 0", "tg": "v2i mirror node tg, before the bias filter"}
+FORMS = {"flat": "ring from its flat extraction", "schematic": "schematic"}
 
 
 def main():
@@ -34,7 +35,7 @@ def main():
     axis.set_xlim(0, 360)
     axis.set_xlabel("kick phase after the rising crossing of p0 - n0 (degrees)")
     axis.set_ylabel("phase shift per charge (rad/fC)")
-    axis.set_title(f"ISF from 32 kicks a node, {corner.name}, 800 MHz (schematic)", fontsize=9)
+    axis.set_title(f"ISF from 32 kicks a node, {corner.name}, 800 MHz ({FORMS[data['ring_netlist']]})", fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -19,6 +19,7 @@ from glostrobe import isf, spice  # noqa: E402
 OUT = ROOT / "doc/phase_noise.png"
 LABELS = {"ring": "ring devices", "tail": "ring tails", "v2i": "v2i and bias filter",
           "pump": "charge pump", "filter": "loop filter resistor"}
+FORMS = {"flat": "ring from its flat extraction", "schematic": "schematic"}
 
 
 def main():
@@ -43,7 +44,8 @@ def main():
     free.set_title("free-running oscillator", fontsize=9)
     loop.set_title(f"in loop, N = 16: rj = {data['rj_ps']:.1f} ps rms (estimate)", fontsize=9)
     loop.legend(fontsize=7, loc="lower left")
-    figure.suptitle(f"Phase noise from ISF and .noise, {corner.name} (schematic); reference noiseless", fontsize=9)
+    figure.suptitle(f"Phase noise from ISF and .noise, {corner.name} ({FORMS[data['ring_netlist']]}); "
+                    "reference noiseless", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT)
     print(f"wrote {OUT.relative_to(ROOT)}")
