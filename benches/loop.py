@@ -66,6 +66,15 @@ def static_offset(folder, corner_name, preset, vdd):
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
+def settling_report(values, after_first_edge, seconds, log, prefix):
+    """Figures common to the settling runs."""
+    report("run_us", (after_first_edge + loop.PHASE_STEP) * 1e6)
+    for name, value in values.items():
+        report(name, value)
+    report(f"{prefix}cpu_s", seconds, 5)
+    print(f"{prefix}time_steps = {loop.time_points(log)}")
+
+
 def settling(folder, corner_name, entry, params, preset, fb, delay, driver, slope, table, rtl):
     """The settling run with the behavioural oscillator; its figures are printed."""
     target = loop.FREF * preset.ndiv
@@ -76,11 +85,7 @@ def settling(folder, corner_name, entry, params, preset, fb, delay, driver, slop
     values, ref = loop.settling_figures(waves, entry.vdd)
 
     print("# phase_err_ps, lock_cycle and the rest below from the settling run")
-    report("run_us", (stop - fb[0] + loop.PHASE_STEP) * 1e6)
-    for name, value in values.items():
-        report(name, value)
-    report("settle_cpu_s", seconds, 5)
-    print(f"settle_time_steps = {loop.time_points(log)}")
+    settling_report(values, stop - fb[0], seconds, log, "settle_")
     try:
         print(f"lock_cycle = {loop.lock_cycle(waves, entry.vdd, ref)}")
     except ValueError as error:
@@ -125,11 +130,7 @@ def whole(folder, corner_name, entry, preset, fb, driver, rtl):
     values, ref = loop.settling_figures(waves, entry.vdd, "v(xtop.xpll.vctrl)")
 
     print("# phase_err_ps and lock_cycle from the whole transistor settling run")
-    report("run_us", (stop - fb[0] + loop.PHASE_STEP) * 1e6)
-    for name, value in values.items():
-        report(name, value)
-    report("whole_cpu_s", seconds, 5)
-    print(f"time_steps = {loop.time_points(log)}")
+    settling_report(values, stop - fb[0], seconds, log, "whole_")
     print(f"lock_cycle = {loop.lock_cycle(waves, entry.vdd, ref)}")
     start = fb[0] - loop.PHASE_STEP - 1e-9
     return waves, start, int((stop - start) / loop.PERIOD) - 1
