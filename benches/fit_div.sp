@@ -29,7 +29,7 @@ rn      sn   n  {rout}
 vdq     dq  0  0
 xbuf    p n ph0 vdd_buf 0  phase_buffer
 xq      ph0 dq 0 0 vdd_load vdd_load q  sky130_fd_sc_hd__dfxtp_1
-xrm     ph0 mon 0  sky130_fd_pr__res_high_po_0p35 l=9.1
+xrm     ph0 mon 0  sky130_fd_pr__res_high_po_0p35 l=36.4
 cw_mon  mon 0  10f
 cw_ph0  ph0 0  15f
 xdiv2   ph0 half vdd_div 0  div2

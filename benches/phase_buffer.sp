@@ -55,15 +55,15 @@ xq5  ph5 dq 0 0 vdd_load vdd_load q5  sky130_fd_sc_hd__dfxtp_1
 xq6  ph6 dq 0 0 vdd_load vdd_load q6  sky130_fd_sc_hd__dfxtp_1
 xq7  ph7 dq 0 0 vdd_load vdd_load q7  sky130_fd_sc_hd__dfxtp_1
 
-* 10 kOhm monitor taps; the mux is not built yet, so each ends in its wire estimate
-xrm0  ph0 mon0 0  sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm1  ph1 mon1 0  sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm2  ph2 mon2 0  sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm3  ph3 mon3 0  sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm4  ph4 mon4 0  sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm5  ph5 mon5 0  sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm6  ph6 mon6 0  sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm7  ph7 mon7 0  sky130_fd_pr__res_high_po_0p35 l=9.1
+* 40 kOhm monitor taps; the mux is not built yet, so each ends in its wire estimate
+xrm0  ph0 mon0 0  sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm1  ph1 mon1 0  sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm2  ph2 mon2 0  sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm3  ph3 mon3 0  sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm4  ph4 mon4 0  sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm5  ph5 mon5 0  sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm6  ph6 mon6 0  sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm7  ph7 mon7 0  sky130_fd_pr__res_high_po_0p35 l=36.4
 cw_mon0  mon0  0  10f
 cw_mon1  mon1  0  10f
 cw_mon2  mon2  0  10f

@@ -19,17 +19,18 @@ xq5 ph5 dq vss vss vdd vdd q5 sky130_fd_sc_hd__dfxtp_1
 xq6 ph6 dq vss vss vdd vdd q6 sky130_fd_sc_hd__dfxtp_1
 xq7 ph7 dq vss vss vdd vdd q7 sky130_fd_sc_hd__dfxtp_1
 
-* Monitor taps: 10 kOhm per phase hides the mux load from the phase.
+* Monitor taps, one per phase, so the mux's load stays off the phase.
 * The far ends wait for the monitor mux; until then they end in its estimated input load.
-* 10 kOhm at tt
-xrm0 ph0 mon0 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm1 ph1 mon1 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm2 ph2 mon2 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm3 ph3 mon3 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm4 ph4 mon4 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm5 ph5 mon5 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm6 ph6 mon6 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xrm7 ph7 mon7 vss sky130_fd_pr__res_high_po_0p35 l=9.1
+* 40 kOhm at tt. The selected tap's far end sits near mid-rail at 800 MHz, so the tap is a
+* resistor to mid-rail on its phase; at 10 kOhm it moved that phase 8.5 ps.
+xrm0 ph0 mon0 vss sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm1 ph1 mon1 vss sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm2 ph2 mon2 vss sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm3 ph3 mon3 vss sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm4 ph4 mon4 vss sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm5 ph5 mon5 vss sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm6 ph6 mon6 vss sky130_fd_pr__res_high_po_0p35 l=36.4
+xrm7 ph7 mon7 vss sky130_fd_pr__res_high_po_0p35 l=36.4
 cw_mon0 mon0 vss 10f
 cw_mon1 mon1 vss 10f
 cw_mon2 mon2 vss 10f
