@@ -7,7 +7,8 @@ glostrobe design notes
 ==========================
 
 Each note below is a failure met while building the loop, with its cause and the fix that
-went into the design or its benches. Every figure is from the schematic. Figures in section 1
+went into the design or its benches. Figures in sections 1 to 3 are from the schematic, and those
+in section 4 from the drawn ring's extraction where it says so. Figures in section 1
 name their run; those in section 2 come from the block benches (``make bench``,
 ``benches/ring.py`` or ``signoff sim`` of the named bench) at tt unless a corner is named, on
 the netlist as it stood at the time of the failure.
@@ -409,3 +410,116 @@ The table below gives the main figures and the outcome of each.
      - A to D
      - duty at 800 MHz 51.82 to 52.01, 49.47 to 49.61, 51.81 to 51.96 and 49.53 to 49.70 %
      - pass after the bench's longer band trials
+
+4 Drawn ring and phases
+=======================
+
+The ring is drawn by ``layout/ring.py`` and simulated from Magic's extraction, capacitance only.
+Figures below come from ``signoff run signoff/ring.toml`` and ``signoff sim signoff/glostrobe.toml
+ring`` on the extraction unless another run is named; the layout is that of commit 23c74ac.
+
+4.1 Band 0 too slow at ss on the first extraction
+-------------------------------------------------
+
+The first drawn ring put band 0 at mid-rail at 779.3 MHz at ss, under the 824 MHz that DR-02
+asks for. Wire on the switch side of each unit sits in series with the open unit and still loads
+band 0 (7 to 12 fF a plate; with that capacitance removed by hand the ring ran at 911 MHz), and
+lanes running the whole block width added about 10 fF between complementary nodes. Six layout
+changes, each judged by the ``ring_drawn`` bench at ss, raised it step by step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Change
+     - Band 0 at mid-rail, ss (MHz)
+   * - lanes across two columns, one switch block a bank
+     - 779.3
+   * - a switch and keeper beside each unit, short plate-to-switch wire
+     - 791.8
+   * - bottom plates on the node, short met4 straps to the switch-side islands
+     - 820.3
+   * - supply lines clear of the node lines, straps apart, 1.5 um between banks, lanes raised
+     - 827.5
+   * - grounded shields at the channel ends removed
+     - 831.5
+   * - input pair below the tail, next to the lanes
+     - 834.4 (kept)
+   * - lane pitch 1.0 um instead of 1.2 um
+     - 834.6 (not kept)
+
+The bottom plate's capacitance to the substrate now loads the node in every band, and the
+schematic's MIMs were turned round with it, top plate on the switch side, so that LVS matches.
+The shields had loaded the end lanes (p0 and n3) about 2.5 fF more than the rest; without them
+the lanes are within about 1.5 fF of one another.
+
+4.2 Bank codes shorted in LVS
+-----------------------------
+
+The first LVS run found b0 to b3 joined. The table of gate jumpers was indexed by position, so
+the b3 bar reached b0's jumper. It is indexed by bit now.
+
+4.3 Ideal capacitors in the drawn block's schematic
+---------------------------------------------------
+
+LVS refuses ideal elements, and the schematic still held the floorplan's wire estimates
+(``cw_*``). They were removed when the ring got its layout key, since the extraction now gives
+the wire.
+
+4.4 Substrate tap contacts on the switch source
+-----------------------------------------------
+
+DRC failed ct.1_b, ct.2 and mcon.2 where a local substrate tap's mcon landed on the switch's
+source mcon. The tap has no mcon of its own now, and the source strips carry its li to the rail.
+
+4.5 Undrawn blocks in the analog configuration
+----------------------------------------------
+
+The first ``signoff/ring.toml`` listed the v2i and phase buffer, which have no layout, and the
+row was then met only on the schematic. The configuration lists the ring alone, and the
+``ring_drawn`` bench adds the v2i and buffers from their schematics.
+
+4.6 Hand runs on a stale extraction
+-----------------------------------
+
+Hand runs read whichever ``build/extracted/ring.spice`` was written last, so an edited layout
+script ran against the old ring until ``make layout`` was run again. Run ``make layout`` after
+every change to the script.
+
+4.7 ISF and model bench stopped on the flat extraction
+------------------------------------------------------
+
+Once the ring was drawn, the ISF estimate, and with it the whole model bench, failed. The kicked
+tail node (``xring.xs0.tail``) and the grouping of noise sources by instance path assumed the
+schematic's hierarchy, while Magic's extraction is flat, names the tail ``xs0_tail`` and numbers
+its devices finger by finger. ``glostrobe/isf.py`` now reads the ring subcircuit of the netlist it
+runs, names each tail from what is there, and groups flat devices by their nets and model. A
+device it cannot place stops the run.
+
+4.8 Bank-weight fault no longer reached the simulated ring
+----------------------------------------------------------
+
+The planted bank-weight fault patched only ``spice/ring.sp``, and its lines no longer applied
+once the MIMs were turned round. The ring is simulated from its layout now, so a schematic swap
+alone would not have reached the benches either. The patch swaps the units in the schematic
+and in ``layout/ring.py``, and the fault rebuilds the GDS (``make gds``). On a copy, LVS still
+matched and band_overlap fell to -10.8 % at ss.
+
+4.9 Selected monitor tap moved its phase by 8.5 ps
+--------------------------------------------------
+
+The first 30-sample run of the phases bench gave a mean + 3 sigma of 28.06 ps, over the 25 ps
+limit, with ph0 selected by the monitor. At 800 MHz the mux node's capacitance holds the
+selected tap's far end near mid-rail, so the 10 kOhm tap acts as a resistor to mid-rail and pulls
+ph0 about 8.5 ps early (its duty rises 0.3 %). The real divider on ph0 loads it less than the
+dummies load the other phases, which moves ph0 another 1.9 ps. The taps are 40 kOhm now, and
+the same seeds give 24.08 ps (``signoff sim signoff/glostrobe.toml phases --corner
+tt_025C_1v80`` on commit 56cc251, extracted ring). The divider's 1.9 ps is left as it is.
+
+4.10 Phases bench step
+----------------------
+
+The final run of the phases bench uses a 5 ps step, which reads within 0.02 ps of a 2 ps step at
+tt and runs about four times faster; a 10 ps step was off by up to 0.06 ps. The final run reads
+0.2 to 0.25 % faster than the search's runs at 40 steps a period, so the figure is taken against
+its own measured period.

@@ -87,13 +87,15 @@ The table below lists each finding with its severity, the fix and its coverage.
      - medium
      - Phase spacing counted buffer mismatch once; the statistic fails one run in four.
      - Buffer delay sigma at most 3 ps.
-     - Phases bench with 30 samples: not built (open).
+     - Phases bench with 30 samples at tt on the extracted ring: buffer delay sigma 3.0 ps,
+       mean + 3 sigma 24.08 ps (covered).
    * - DR-10
      - medium
      - Selecting a phase for the monitor adds 25 fF and 21 ps to that phase.
-     - A 10 kOhm res_high_po per phase in front of the mux.
-     - The resistors are in the top netlist; the phases bench with a selected phase is not
-       built (open).
+     - A res_high_po per phase in front of the mux, 40 kOhm since the phases bench showed a
+       selected 10 kOhm tap pulling its phase 8.5 ps (design notes, section 4).
+     - Every phases bench run holds ph0 selected, with the mux's on-state input estimated until
+       the mux is built (covered for the estimate; the built mux is open, ``mon_mux``).
    * - DR-11
      - medium
      - The monitor bench gave each duty point 400 ns, shorter than one 740 ns reading.
@@ -155,8 +157,9 @@ The table below lists each finding with its severity, the fix and its coverage.
      - Band 0 at ss on a 4 fF wire estimate leaves no room for an extracted ring.
      - Wire loads of 9.1 fF a node from a floorplan of the cell; band 0 at mid-rail at least
        906 MHz at ss.
-     - Ring bench at every corner with the floorplan estimate (covered); the extracted ring is
-       the next step (open, ``ring_layout``).
+     - Ring bench at every corner with the floorplan estimate, then on the drawn ring's
+       extraction, band 0 at mid-rail 832.4 MHz at ss; ``ring_drawn_high`` in the drawn ring's
+       configuration (covered).
    * - R3-3
      - high
      - A settling run whose oscillator is fitted to the model's own benches cannot show what
