@@ -523,3 +523,11 @@ The final run of the phases bench uses a 5 ps step, which reads within 0.02 ps o
 tt and runs about four times faster; a 10 ps step was off by up to 0.06 ps. The final run reads
 0.2 to 0.25 % faster than the search's runs at 40 steps a period, so the figure is taken against
 its own measured period.
+
+4.11 Ring bench past its time-out on the extraction
+---------------------------------------------------
+
+The extracted ring holds each finger as its own device and a capacitor on every net, so the ring
+bench's CPU time rose to 504 s at tt and 616 s at ss. In the first whole sign-off run on the
+extraction, with other runs sharing the machine, the ring bench at ff had not finished after its
+20 minutes, and every ring row at ff went unjudged. The bench's time-out is 40 minutes now.

@@ -7,7 +7,8 @@ stage gives eight phases 45 degrees apart, each converted to CMOS and loaded by 
 The ring's tail bias is filtered through an RC low-pass between the V-to-I converter and the
 ring, and a temperature-rising share of the tail current holds a band's frequency over -40 to
 125 C. Logic in `rtl/` calibrates the band at start-up, closes the loop and watches lock. Every
-analog block is a hand-written ngspice subcircuit on the kit's devices in `spice/`.
+analog block is a hand-written ngspice subcircuit on the kit's devices in `spice/`. The ring is
+drawn (`layout/ring.py`), and every bench that simulates it takes its extraction.
 
 ```
  ref_clk ──► pfd ──► cp ──► lpf ──vctrl──► v2i ──► RC ──vtail──► ring: 4 delay cells, MIM bank each
@@ -19,27 +20,57 @@ analog block is a hand-written ngspice subcircuit on the kit's devices in `spice
 
 ## 1 Results
 
-The figures below come from the sign-off run `signoff run signoff/glostrobe.toml` of commit
-6e38db6 through `.ci/run` on a fresh clone. Ring and loop figures are from the schematic
-(hand-written netlists with estimated wire loads, no layout). Loop dynamics, jitter and lock
-time are from the loop model fitted at each corner. The random jitter is an estimate from the
-ring's impulse sensitivity function and `.noise`, with the reference taken as noiseless.
+The figures below come from `signoff run signoff/glostrobe.toml` on commit 73fa19a, run in the
+working tree before CI. Its ring bench at ff ran past its 20-minute time-out on a loaded machine,
+so the ring's ff figures come from `signoff sim signoff/glostrobe.toml ring --corner
+ff_n40C_1v89` on commit 23c74ac, whose ring, v2i and buffers are those of 73fa19a. The ring is its drawn layout's extraction (Magic, capacitance only), and
+every other block is its schematic with estimated wire loads, so ring, phases and loop figures
+are marked extracted. signoff's own tables label these rows schematic, since it judges the
+models configuration. Loop dynamics, jitter and lock time are from the loop model fitted at each
+corner on the extracted ring. The random jitter is an estimate from the ring's impulse
+sensitivity function and `.noise`, with the reference taken as noiseless.
 
-The ring bench (`benches/ring.py`) tunes all 16 bands over the control window at each corner.
-Its figures are given in the table below.
+The ring bench (`benches/ring.py`) tunes all 16 bands over the control window at each corner,
+on the extracted ring. Its figures are given in the table below.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| range_low, lowest band at 0.30 VDD (MHz) | at most 500 | 255.7 | 192.3 | 364.4 |
-| range_high, highest band at 0.70 VDD (MHz) | at least 800 | 1491 | 1151 | 1991 |
-| band_overlap, least adjacent overlap (%) | at least 3 | 15.48 | 4.98 | 24.69 |
-| band 0 at mid-rail (MHz) | at least 906 at ss | 1330 | 1049 | 1761 |
-| band 15 at mid-rail (MHz) | at most 485 at ff | 301.4 | 218.1 | 439.6 |
-| creep, band 0 or 15, 30 to 300 ns after a hard start (%) | at most 0.02 | 0.000007 | 0.00009 | 0.00003 |
-| kick_offset, hard against gentle start (%) | at most 0.02 | 0.000005 | 0.00001 | 0.00003 |
-| drift_margin at the far temperature (%) | at least 0 | 3.651 | 6.545 | 7.979 |
-| Kvco of the band serving 800 MHz (MHz/V) |  | 349.1 | 252.4 | 364.1 |
-| bias-filter pole (MHz) |  | 140.6 | 113.8 | 169.3 |
+| range_low, lowest band at 0.30 VDD (MHz) | at most 500 | 242.1 | 181.8 | 346.1 |
+| range_high, highest band at 0.70 VDD (MHz) | at least 800 | 1192 | 917.0 | 1593 |
+| band_overlap, least adjacent overlap (%) | at least 3 | 16.35 | 8.15 | 25.48 |
+| band 0 at mid-rail (MHz) | at least 824 at ss | 1057 | 832.4 | 1399 |
+| band 15 at mid-rail (MHz) | at most 485 at ff | 285.3 | 206.2 | 416.7 |
+| creep, band 0 or 15, 30 to 300 ns after a hard start (%) | at most 0.02 | 0.000003 | 0.00001 | 0.000005 |
+| kick_offset, hard against gentle start (%) | at most 0.02 | 0.000007 | 0.00003 | 0.000005 |
+| drift_margin at the far temperature (%) | at least 0 | 6.64 | 7.982 | 4.247 |
+| Kvco of the band serving 800 MHz (MHz/V) |  | 325.7 | 258.0 | 347.4 |
+| bias-filter pole (MHz) |  | 136.1 | 110.3 | 163.5 |
+
+The ring is drawn by `layout/ring.py`, a klayout.db script, and signed off alone by
+`signoff run signoff/ring.toml` (kind analog): zero DRC errors in the kit's KLayout deck and
+Magic's rules, an LVS match, and the row `ring_drawn_high`, band 0 at the top of the control
+window on the extraction, loaded by its eight phase buffers. The table below gives its figures
+from that run on commit 23c74ac (the layout has not changed since) and from the ring bench on the
+extraction, with the ratio of the extracted ring's band 0 and band 15 at mid-rail to the
+schematic's. The bare schematic (no wire load) was run outside sign-off for bands 0 and 15 only.
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| ring_drawn_high, band 0 at 0.70 VDD, extracted (MHz), at least 800 | 1191.8 | 917.0 | 1592.9 |
+| band 0 at mid-rail, extracted against the 9.1 fF floorplan estimate | 0.795 | 0.794 | 0.794 |
+| band 0 at mid-rail, extracted against the bare schematic | 0.722 | 0.721 | 0.717 |
+| band 15 at mid-rail, extracted against the 9.1 fF floorplan estimate | 0.947 | 0.945 | 0.948 |
+| band 15 at mid-rail, extracted against the bare schematic | 0.922 | 0.923 | 0.921 |
+
+The drawn ring covers 7,744 um2 (`ring.area_um2`) and carries 625.7 fF of wiring capacitance in
+all (`ring.wiring_fF`), 31.0 to 32.8 fF on each ring node against the 9.1 fF of the floorplan
+estimate; both figures are from the same run. The four stages stand in four columns in the
+order 0, 1, 3, 2, so that no node spans more than two columns, and the eight node lanes on metal3
+are of equal length. The bottom plates of each bank's MIM units form the node, and each unit has
+its own switch and keeper beside it. Design notes, section 4, records the six layout changes that
+brought band 0 at ss from 779.3 to 834.4 MHz at mid-rail.
+
+![Drawn ring](layout/ring.png)
 
 The model bench (`benches/model.py`) fits the edge-by-edge model from block benches at each
 corner and judges N = 10, 12, 14 and 16 at their lock points with the pump table that the RTL
@@ -47,11 +78,11 @@ holds (68 uA for every N). Its figures are given in the table below.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| bandwidth_min over N (MHz) | at least 1.5 | 2.611 | 1.889 | 2.981 |
-| bandwidth_max over N (MHz) | at most 4 | 3.076 | 2.495 | 3.353 |
-| peaking over N (dB) | at most 2 | 0.921 | 0.923 | 1.06 |
-| random_jitter, estimate (ps rms) | at most 12 | 10.82 | 11.68 | 8.632 |
-| lock_time, worst N, stretch (us) | at most 8 | 7.697 | 8.357 | 8.297 |
+| bandwidth_min over N (MHz) | at least 1.5 | 2.802 | 2.06 | 2.996 |
+| bandwidth_max over N (MHz) | at most 4 | 3.019 | 2.35 | 3.241 |
+| peaking over N (dB) | at most 2 | 0.879 | 0.87 | 1.06 |
+| random_jitter, estimate (ps rms) | at most 12 | 10.16 | 11.97 | 8.366 |
+| lock_time, worst N, stretch (us) | at most 8 | 7.397 | 8.257 | 7.237 |
 
 The loop bench (`benches/loop.py`) takes the two-run form. Its settling run keeps the detector,
 pump, filter and hold source as transistors, co-simulates the logic in Icarus through ngspice's
@@ -64,27 +95,46 @@ first correction and the model's agreement. The table below names the run of eac
 
 | Row | Run | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 26.69 | 22.74 | 26.41 |
-| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 18.88 | 15.75 | 25.77 |
-| reference cycle at which lock rose, N = 16 | settling run |  | 68 | 67 | 68 |
+| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 12.43 | 22.82 | 17.42 |
+| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 22.96 | 19.7 | 25.46 |
+| reference cycle at which lock rose, N = 16 | settling run |  | 68 | 67 | 69 |
 | reference cycle at which lock rose, N = 10 | settling run |  | 68 | 67 | 68 |
-| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 3.233 | 3.947 | 2.55 |
-| reference_spur (dBc), N = 16 | transistor run | at most -33 | -67.97 | -71.94 | -70.88 |
-| duty_low (%), N = 16 | transistor run | at least 47 | 50.27 | 50.65 | 49.75 |
-| duty_low (%), N = 10 | transistor run | at least 47 | 50.12 | 50.39 | 49.95 |
-| duty_high (%), N = 16 | transistor run | at most 53 | 50.35 | 50.7 | 49.83 |
-| duty_high (%), N = 10 | transistor run | at most 53 | 50.16 | 50.42 | 50 |
-| power (mW), N = 16 | transistor run | at most 20 at tt | 9.95 | 9.455 | 12.54 |
+| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 2.823 | 3.85 | 4.477 |
+| reference_spur (dBc), N = 16 | transistor run | at most -33 | -70.52 | -74.19 | -60.72 |
+| duty_low (%), N = 16 | transistor run | at least 47 | 50.32 | 50.63 | 49.83 |
+| duty_low (%), N = 10 | transistor run | at least 47 | 50.18 | 50.39 | 50 |
+| duty_high (%), N = 16 | transistor run | at most 53 | 50.44 | 50.85 | 49.9 |
+| duty_high (%), N = 10 | transistor run | at most 53 | 50.26 | 50.47 | 50.05 |
+| power (mW), N = 16 | transistor run | at most 20 at tt | 10.26 | 8.559 | 12.79 |
 | count_err, output edges less 10 N, N = 16 | transistor run | 0 | 0 | 0 | 0 |
 | count_err, output edges less 10 N, N = 10 | transistor run | 0 | 0 | 0 | 0 |
 | correction_ok, sign of the first correction, N = 16 | transistor run | 1 | 1 | 1 | 1 |
 | correction_ok, sign of the first correction, N = 10 | transistor run | 1 | 1 | 1 | 1 |
-| static offset at the lock point's vctrl (ps), N = 16 | detector and pump bench |  | -20.79 | 16.2 | -10.08 |
-| static offset at the lock point's vctrl (ps), N = 10 | detector and pump bench |  | 19.15 | 8.818 | -9.785 |
+| static offset at the lock point's vctrl (ps), N = 16 | detector and pump bench |  | -7.791 | -21.99 | -1.936 |
+| static offset at the lock point's vctrl (ps), N = 10 | detector and pump bench |  | -17.19 | 15.78 | -10.61 |
 
-The monitor is not built, so the power figures leave it out. Each loop bench run took 1,000 to
-1,320 CPU seconds, and the static offset, the edge offset of zero net pump charge at the loop's
+The monitor is not built, so the power figures leave it out. Each loop bench run took 1,250 to
+1,760 CPU seconds, and the static offset, the edge offset of zero net pump charge at the loop's
 vctrl, is also the model's offset.
+
+The phases bench (`benches/phases.py`) sets the extracted ring, its v2i, the eight loaded phase
+buffers, the divider on ph0 with dummies on ph1 to ph7, and the top's retiming flops, monitor
+taps and wire estimates to 800 MHz. It finds the nearest band at mid-rail, then vctrl by secant
+steps, and prints the largest deviation of the eight adjacent rising-edge spacings from an
+eighth of the period, averaged over six cycles. ph0 is selected by the monitor in every run, with
+the mux's on-state input estimated (about 1 kOhm into 100 kOhm and 2 pF). The table below gives
+its figures from the same sign-off run.
+
+| Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| phase_spacing_corners, no mismatch (ps) | at most 25 | 5.135 | 6.016 | 4.156 |
+| phase_spacing, mean + 3 sigma of 30 samples (ps) | at most 25 | 24.08 |  |  |
+| band and vctrl found for 800 MHz |  | 2, 0.878 V | 0, 0.731 V | 5, 0.944 V |
+
+The 30 samples at tt gave a mean of 12.12 ps, a sigma of 3.99 ps and a largest sample of 23.95 ps.
+The monitor taps are 40 kOhm, not the plan's 10 kOhm: at 10 kOhm the selected tap pulled ph0
+8.5 ps early and the same seeds gave 28.06 ps (design notes, section 4). One phases run takes
+about 140 CPU seconds.
 
 The logic bench (`benches/logic.py`) runs 23 self-checking cases of the RTL in Icarus against
 the loop model, and an Icarus reset test. It gave 0 failures and 0 unknown outputs after reset.
@@ -101,15 +151,18 @@ repairs) gave 39.3 ps over the last 20 cycles, with lock rising at reference cyc
 
 The lock transient above is drawn by `doc/plots/lock_transient.py` from that earlier whole
 transistor run with the logic, on the first loop's netlists (commit 0530d72).
-The plots below show the phase noise by source at tt, an estimate from the ISF and `.noise`, and
-the ISF at the three kicked nodes (`make isf CORNER=tt`).
+The plots below show the phase noise by source at tt and the ISF at the three kicked nodes.
+Both come from `make isf CORNER=tt` (commit a9f60b0) with the ring from its flat extraction and
+the other blocks from their schematics, and the phase noise is an estimate from the ISF and
+`.noise`. That run gave a jitter estimate of 9.55 ps at band 2; the model bench's 10.16 ps above
+takes its own lock point and fit.
 
 ![Phase noise by source at tt, estimate](doc/phase_noise.png)
 
 ![ISF at tt](doc/isf.png)
 
-What is not yet met or built stands in `signoff/pending`, which CI prints: the phases bench, the
-monitor, the logic's OpenROAD flow, the drawn ring, the planted layout fault, the bias start-up
+What is not yet met or built stands in `signoff/pending`, which CI prints: the monitor, the
+logic's OpenROAD flow, the bias start-up
 wait, the static offset's spread over vctrl, and three misses at crossings outside the signed-off corners (design notes, section 3).
 The lock-time goal of 8 us is a stretch row and is missed at some corners where band search takes
 one extra refinement step.
@@ -117,7 +170,8 @@ one extra refinement step.
 ## 2 Blocks and ports
 
 The top subcircuit `glostrobe` (in `spice/glostrobe.sp`) holds the loop `pll` (in `spice/pll.sp`),
-eight `sky130_fd_sc_hd__dfxtp_1` retiming flops and one 10 kOhm monitor tap per phase. The leaf
+eight `sky130_fd_sc_hd__dfxtp_1` retiming flops and one 40 kOhm monitor tap per phase, in the
+subcircuit `phase_outputs`. The leaf
 blocks below are listed as cells in `signoff/glostrobe.toml`.
 
 | Block | File | Function |
@@ -127,7 +181,7 @@ blocks below are listed as cells in `signoff/glostrobe.toml`.
 | lpf | `spice/lpf.sp` | 8.8 kOhm res_high_po, 68 pF and 1.7 pF of MIM |
 | vhold | `spice/vhold.sp` | buffered mid-rail and window-edge source onto vctrl and vzero while `hold` is high |
 | v2i | `spice/v2i.sp` | degenerated V-to-I; a temperature-rising offset share from a beta multiplier through a 75 kHz RC low-pass; 330 Ohm low-pass into the ring tails |
-| ring | `spice/ring.sp` | four differential delay cells with cross-coupled loads and a 4-bit MIM bank on each output; each off bank plate held at its node's level by a keeper; floorplan wire loads of 9.1 fF a node |
+| ring | `spice/ring.sp` | four differential delay cells with cross-coupled loads and a 4-bit MIM bank on each output, bottom plates on the node; each off bank plate held at its node's level by a keeper; drawn by `layout/ring.py` and simulated from its extraction (capacitance only) |
 | phase_buffer | `spice/phase_buffer.sp` | differential-to-CMOS buffer, one per phase |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 on ph0 |
 | div2_dummy | `spice/div2_dummy.sp` | the divider's clock-gate load on ph1 to ph7 |
@@ -223,8 +277,10 @@ make loop CORNER=tt NDIV=16
 make test
 ```
 
-`make test` runs the pytest tests of the measurement, model and fitting code and then
-`signoff run signoff/glostrobe.toml` on the whole configuration. `signoff` is a tool that the
+`make test` runs the pytest tests of the measurement, model and fitting code, builds the ring's
+GDS (`make gds`), and then runs `signoff run signoff/ring.toml`, the drawn ring's DRC (KLayout
+and Magic), LVS, extraction and `ring_drawn_high`, and `signoff run signoff/glostrobe.toml` on
+the whole configuration, whose benches take the ring's extraction. `signoff` is a tool that the
 project needs; it is installed on the machine and is not part of this repository. Only a run
 whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures,
 all of which stand in `signoff/pending` with their reasons; CI prints that list.
@@ -233,6 +289,8 @@ Other targets are listed in the table below.
 
 | Command | What it does |
 |---|---|
+| `make layout CORNER=tt` | draws the ring (`build/layout/ring.gds`, `layout/ring.png`), extracts it and runs the ring bench on the extraction |
+| `make gds` | draws the ring's GDS alone |
 | `make ring CORNER=ss` | ring bench at one corner |
 | `make model N=16 CORNER=tt` | fits the model and prints one N's bandwidth, peaking, lock time and jitter estimate |
 | `make isf CORNER=tt` | ISF extraction and jitter estimate, redraws `doc/isf.png` and `doc/phase_noise.png` |
@@ -241,10 +299,14 @@ Other targets are listed in the table below.
 | `make bench BENCH=pfd CORNER=tt` | one block bench deck from `benches/` |
 | `make plots` | redraws `doc/lock_transient.png` from the last whole run |
 
+Hand runs outside `signoff` simulate the ring from `build/extracted/ring.spice` and stop, naming
+`make layout`, when it is missing. Run `make layout` again after any change to the layout script.
+
 `python3 -m glostrobe.offset --corner tt --vctrl 0.9` prints the detector and pump's static
 offset, and `python3 -m glostrobe.bench pfd --at ss,1.80,-40,high,high` runs a block bench at a
 crossing (process, supply, temperature, resistor and capacitor corner).
 
 The tools used are ngspice 45 with its d_cosim and Icarus Verilog 13, the sky130A kit under
-`$PDK_ROOT` (models from `libs.tech/combined`), Yosys, Python 3.11 with numpy, scipy, pytest,
+`$PDK_ROOT` (models from `libs.tech/combined`), KLayout's Python module (`$PYTHON_EXE`, by
+default `python3`), Magic and Netgen (through `signoff`), Yosys, Python 3.11 with numpy, scipy, pytest,
 matplotlib and cocotb, and `signoff`.
