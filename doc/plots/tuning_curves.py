@@ -35,7 +35,7 @@ def main():
     axis.set_ylabel("ring frequency (MHz)")
     axis.set_xlim(0.28, 0.74)
     axis.grid(alpha=0.3)
-    axis.set_title(f"Ring tuning per band at {entry.name}, schematic with phase buffers", fontsize=8)
+    axis.set_title(f"Ring tuning per band at {entry.name}, extracted ring with phase buffers", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT)
     print(f"wrote {OUT.relative_to(ROOT)}")
