@@ -14,6 +14,14 @@ from glostrobe import fit, loop, ring, spice  # noqa: E402
 RTL = spice.ROOT / "rtl"
 
 
+def whole_number(text):
+    """An integer from text that signoff may write as a float ("16.0"); a fraction fails."""
+    value = float(text)
+    if not value.is_integer():
+        raise ValueError(f"{text!r} is not a whole number")
+    return int(value)
+
+
 def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
@@ -142,7 +150,7 @@ def whole(folder, corner_name, entry, preset, fb, driver, rtl):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the loop's settling and transistor runs from preset codes.")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--ndiv", type=int, default=int(os.environ.get("SIGNOFF_NDIV", "16")))
+    parser.add_argument("--ndiv", type=int, default=whole_number(os.environ.get("SIGNOFF_NDIV", "16")))
     parser.add_argument("--whole", action="store_true",
                         help="settle the whole transistor deck with the logic instead (make loop)")
     parser.add_argument("--rtl", default=str(RTL), help="folder of the logic's SystemVerilog")

@@ -224,6 +224,13 @@ time on 8 cores: 32 minutes for the rows (1,913 s) and 24.5 minutes for the thre
 sign-off run. The plan aims at 30 minutes. Each loop bench run takes 17 to 22 CPU minutes, and the
 filter-unit fault reruns the model bench, ISF step included, at every corner.
 
+1.19 Divide ratio written as a float
+-----------------------------------
+
+``signoff sim signoff/glostrobe.toml loop --at ndiv=16`` sets ``SIGNOFF_NDIV`` to ``16.0``, and the
+loop bench stopped in ``int()``. It now reads the value as a number and takes it only when it is
+whole, so ``16.0`` gives 16 and ``16.5`` still stops the bench.
+
 2 Blocks
 ========
 

@@ -35,7 +35,7 @@ def main():
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     top.plot(t * 1e6, waves["v(xtop.xpll.vctrl)"], lw=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title("Whole loop on transistors with the logic, tt_025C_1v80, N = 16, 0.5 ns step (extracted ring)",
+    top.set_title("Whole loop with the logic, tt_025C_1v80, N = 16, 0.5 ns step (extracted ring)",
                   fontsize=9)
     bottom.plot(ref * 1e6, error, ".-", ms=3, lw=0.8)
     bottom.axhline(100, color="grey", lw=0.6, ls="--")

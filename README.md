@@ -140,17 +140,18 @@ The logic bench (`benches/logic.py`) runs 23 self-checking cases of the RTL in I
 the loop model, and an Icarus reset test. It gave 0 failures and 0 unknown outputs after reset.
 
 The whole transistor settling run with the logic (`make loop CORNER=tt NDIV=16`, whole deck,
-3.41 us) was started on the netlists of commit b7a746c, which equal those of the sign-off run. It
-had not finished when this table was written, so its figures and the model's agreement with it
-are not recorded yet. An earlier run on the first loop's netlists (commit 0530d72, before the
-repairs) gave 39.3 ps over the last 20 cycles, with lock rising at reference cycle 67.
+3.41 us) ran on commit a0a5e09, the extracted ring with the monitor taps still at 10 kOhm. It
+gave 12.51 ps over the last 20 reference cycles, with lock rising at reference cycle 67, in
+6,516 CPU seconds of simulation. The model's trajectory differed from it by 14.08 % of the step:
+the transistor loop undershoots to about -115 ps where the model reaches -52 ps.
 
 ![Tuning curves at tt](doc/tuning_curves.png)
 
 ![Lock transient at tt, N = 16](doc/lock_transient.png)
 
-The lock transient above is drawn by `doc/plots/lock_transient.py` from that earlier whole
-transistor run with the logic, on the first loop's netlists (commit 0530d72).
+The lock transient above is drawn by `doc/plots/lock_transient.py` from that whole transistor
+run, and the tuning curves by `doc/plots/tuning_curves.py` from a ring bench run at tt on the
+extraction of the layout of commit 23c74ac.
 The plots below show the phase noise by source at tt and the ISF at the three kicked nodes.
 Both come from `make isf CORNER=tt` (commit a9f60b0) with the ring from its flat extraction and
 the other blocks from their schematics, and the phase noise is an estimate from the ISF and
@@ -162,10 +163,10 @@ takes its own lock point and fit.
 ![ISF at tt](doc/isf.png)
 
 What is not yet met or built stands in `signoff/pending`, which CI prints: the monitor, the
-logic's OpenROAD flow, the bias start-up
-wait, the static offset's spread over vctrl, and three misses at crossings outside the signed-off corners (design notes, section 3).
-The lock-time goal of 8 us is a stretch row and is missed at some corners where band search takes
-one extra refinement step.
+logic's OpenROAD flow, the bias start-up wait, the static offset's spread over vctrl, and three
+misses at crossings outside the signed-off corners (design notes, section 3). The lock-time goal
+of 8 us is a stretch row and is missed at ss, for N = 10 and 12, where band search takes one
+extra refinement step.
 
 ## 2 Blocks and ports
 
