@@ -6,7 +6,6 @@ import argparse
 import dataclasses
 import json
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -17,11 +16,6 @@ from glostrobe import isf, model, ring, spice  # noqa: E402
 
 
 FORMS = {"flat": "flat extraction", "schematic": "schematic"}
-
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def corner_params(folder, corner, vdd):
@@ -62,10 +56,10 @@ def main(argv=None):
     else:
         entry = spice.corner(args.corner)
         folder = spice.ROOT / "build" / "isf" / entry.name
-    started = child_seconds()
+    started = spice.child_seconds()
     try:
         params = corner_params(folder / "tuning", entry.name, entry.vdd)
-        tuned = child_seconds() - started
+        tuned = spice.child_seconds() - started
         rj, details = isf.rj_ps(folder, params, args.ndiv, args.isel, corner=entry.name)
         if args.linearity:
             spread = isf.linearity(folder, entry.name, params, details["isf"], args.ndiv)
@@ -85,7 +79,7 @@ def main(argv=None):
         print(f"linearity_2x_pct = {100 * spread:.3g}")
     print(f"rj_ps = {rj:.4g}  # estimate")
     print(f"cpu_tuning_s = {tuned:.1f}")
-    print(f"cpu_s = {child_seconds() - started:.1f}")
+    print(f"cpu_s = {spice.child_seconds() - started:.1f}")
     return 0
 
 

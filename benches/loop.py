@@ -189,7 +189,7 @@ def main(argv=None):
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
-    report("cpu_s", loop.child_seconds(), 5)
+    report("cpu_s", spice.child_seconds(), 5)
     if failure:
         print(f"FAIL {failure}", file=sys.stderr)
         return 1

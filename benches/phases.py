@@ -4,17 +4,11 @@
 # -----------------------------------------------------------------------------
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from glostrobe import phases, spice  # noqa: E402
-
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def show(values):
@@ -44,7 +38,7 @@ def main(argv=None):
     else:
         name = spice.corner(args.corner).name + ("" if args.seed is None else f"_seed{args.seed}")
         folder = spice.ROOT / "build" / "phases" / name
-    started = child_seconds()
+    started = spice.child_seconds()
     try:
         entry = spice.prepare(folder, args.corner, phases.circuit())
         if args.seed is not None and not os.environ.get("SIGNOFF_NETLIST"):
@@ -64,7 +58,7 @@ def main(argv=None):
         print(f"FAIL {error}", file=sys.stderr)
         return 1
     show(values)
-    show({"cpu_s": child_seconds() - started})
+    show({"cpu_s": spice.child_seconds() - started})
     return 0
 
 

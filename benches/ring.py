@@ -4,7 +4,6 @@
 # -----------------------------------------------------------------------------
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -12,12 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from glostrobe import ring, spice  # noqa: E402
 
 KVCO_TARGETS_MHZ = (800, 700, 600, 500)
-
-# signoff runs ngspice in HSPICE compatibility mode, which slows this ring by 2 % at tt and 5 % at
-# ss. A local run takes the same mode, so that its figures and plots match the sign-off run.
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def figures(table, details, vdd):
@@ -98,7 +91,7 @@ def main(argv=None):
         folder = Path(os.environ["SIGNOFF_DIR"]) / "ring"
     else:
         folder = spice.ROOT / "build" / "ring" / spice.corner(args.corner).name
-    started = child_seconds()
+    started = spice.child_seconds()
     try:
         entry = spice.prepare(folder, args.corner)
         window = [round(share * entry.vdd, 4) for share in ring.WINDOW]
@@ -114,7 +107,7 @@ def main(argv=None):
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
-    print(f"cpu_s = {child_seconds() - started:.1f}")
+    print(f"cpu_s = {spice.child_seconds() - started:.1f}")
     return 0
 
 

@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 import math
 import re
-import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -405,9 +404,9 @@ def settle(folder, oscillator, vdd, rtl, driver):
 
     edges = step_edges(float(first[0]) - driver, int(SETTLE_TIME / PERIOD) + SETTLE_CYCLES + 2)
     stop = edges[0] + SETTLE_TIME + (SETTLE_CYCLES + 0.5) * PERIOD
-    started = child_seconds()
+    started = spice.child_seconds()
     log = spice.run(settling_deck(oscillator, vdd, edges, stop), folder, "settle")
-    used = child_seconds() - started
+    used = spice.child_seconds() - started
     return measure.read_wrdata(Path(folder) / "waves.txt"), log, used, stop
 
 
@@ -416,9 +415,9 @@ def whole_settle(folder, preset, vdd, first_fb, rtl):
     compile_logic(folder, preset, rtl)
     edges = step_edges(first_fb, int(SETTLE_TIME / PERIOD) + SETTLE_CYCLES + 2)
     stop = edges[0] + SETTLE_TIME + (SETTLE_CYCLES + 0.5) * PERIOD
-    started = child_seconds()
+    started = spice.child_seconds()
     log = spice.run(deck(preset, vdd, edges, stop, enable=1, waves=WAVES + LOGIC_WAVES, logic=True), folder, "loop")
-    used = child_seconds() - started
+    used = spice.child_seconds() - started
     return measure.read_wrdata(Path(folder) / "waves.txt"), log, used, stop
 
 
@@ -426,15 +425,10 @@ def transistor_run(folder, preset, vdd, first_fb):
     """Twenty reference cycles of the whole deck: ten in lock, then the step and ten more."""
     edges = step_edges(first_fb, LOCK_CYCLES + STEP_CYCLES + 1, LOCK_CYCLES)
     stop = edges[LOCK_CYCLES + STEP_CYCLES] + PERIOD / 4
-    started = child_seconds()
+    started = spice.child_seconds()
     log = spice.run(deck(preset, vdd, edges, stop, enable=1, waves=WAVES), folder, "transistor")
-    used = child_seconds() - started
+    used = spice.child_seconds() - started
     return measure.read_wrdata(Path(folder) / "waves.txt"), log, used, edges
-
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # -----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -108,6 +109,12 @@ def missing_kit_cells(text):
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
+def child_seconds():
+    """CPU seconds of the ngspice runs this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(deck, folder, name="run"):
     """Run a deck in batch mode in its own folder; an error or failed measure raises."""
     folder = Path(folder)
