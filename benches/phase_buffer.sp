@@ -5,6 +5,8 @@ phase_buffer bench: duty, delay and power on the ring at 500 and 800 MHz
 .include header.spice
 .include cells.spice
 .include kit.spice
+.include spice/pll.sp
+.include spice/glostrobe.sp
 
 * -----------------------------------------------------------------------------
 * Supplies, bias and band code
@@ -46,41 +48,8 @@ xbuf7  n3 p3 ph7 vdd_buf 0  phase_buffer
 * Loads: retiming flop, monitor tap, wire, divider or its dummy
 * -----------------------------------------------------------------------------
 vdq  dq  0  0
-xq0  ph0 dq 0 0 vdd_load vdd_load q0  sky130_fd_sc_hd__dfxtp_1
-xq1  ph1 dq 0 0 vdd_load vdd_load q1  sky130_fd_sc_hd__dfxtp_1
-xq2  ph2 dq 0 0 vdd_load vdd_load q2  sky130_fd_sc_hd__dfxtp_1
-xq3  ph3 dq 0 0 vdd_load vdd_load q3  sky130_fd_sc_hd__dfxtp_1
-xq4  ph4 dq 0 0 vdd_load vdd_load q4  sky130_fd_sc_hd__dfxtp_1
-xq5  ph5 dq 0 0 vdd_load vdd_load q5  sky130_fd_sc_hd__dfxtp_1
-xq6  ph6 dq 0 0 vdd_load vdd_load q6  sky130_fd_sc_hd__dfxtp_1
-xq7  ph7 dq 0 0 vdd_load vdd_load q7  sky130_fd_sc_hd__dfxtp_1
-
-* 40 kOhm monitor taps; the mux is not built yet, so each ends in its wire estimate
-xrm0  ph0 mon0 0  sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm1  ph1 mon1 0  sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm2  ph2 mon2 0  sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm3  ph3 mon3 0  sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm4  ph4 mon4 0  sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm5  ph5 mon5 0  sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm6  ph6 mon6 0  sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm7  ph7 mon7 0  sky130_fd_pr__res_high_po_0p35 l=36.4
-cw_mon0  mon0  0  10f
-cw_mon1  mon1  0  10f
-cw_mon2  mon2  0  10f
-cw_mon3  mon3  0  10f
-cw_mon4  mon4  0  10f
-cw_mon5  mon5  0  10f
-cw_mon6  mon6  0  10f
-cw_mon7  mon7  0  10f
-
-cw_ph0  ph0  0  15f
-cw_ph1  ph1  0  15f
-cw_ph2  ph2  0  15f
-cw_ph3  ph3  0  15f
-cw_ph4  ph4  0  15f
-cw_ph5  ph5  0  15f
-cw_ph6  ph6  0  15f
-cw_ph7  ph7  0  15f
+xout  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
++     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd_load 0  phase_outputs
 
 * divider on ph0 at N = 16 with the PFD's feedback input as its load
 xdiv2   ph0 half2 vdd_load 0  div2

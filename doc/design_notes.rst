@@ -222,7 +222,9 @@ The sign-off run of commit b7a746c through ``.ci/run`` on a fresh clone took 56.
 time on 8 cores: 32 minutes for the rows (1,913 s) and 24.5 minutes for the three planted faults
 (1,468 s). It shared the machine with a whole transistor loop run and, for a while, with another
 sign-off run. The plan aims at 30 minutes. Each loop bench run takes 17 to 22 CPU minutes, and the
-filter-unit fault reruns the model bench, ISF step included, at every corner.
+filter-unit fault reruns the model bench, ISF step included, at every corner. The run of
+commit d0eb20d, on the extracted ring with the phases bench added, took 48.7 minutes: 2,032 s for
+the rows, 869 s for the three faults, and under a minute for the drawn ring's configuration.
 
 1.19 Divide ratio written as a float
 -----------------------------------
