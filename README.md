@@ -23,10 +23,12 @@ drawn (`layout/ring.py`), and every bench that simulates it takes its extraction
 The figures below come from `signoff run signoff/glostrobe.toml` on commit 73fa19a, run in the
 working tree before CI. Its ring bench at ff ran past its 20-minute time-out on a loaded machine,
 so the ring's ff figures come from `signoff sim signoff/glostrobe.toml ring --corner
-ff_n40C_1v89` on commit 23c74ac, whose ring, v2i and buffers are those of 73fa19a. The ring is its drawn layout's extraction (Magic, capacitance only), and
-every other block is its schematic with estimated wire loads, so ring, phases and loop figures
-are marked extracted. signoff's own tables label these rows schematic, since it judges the
-models configuration. Loop dynamics, jitter and lock time are from the loop model fitted at each
+ff_n40C_1v89` on commit 23c74ac, whose ring, v2i and buffers are those of 73fa19a. The run of
+`.ci/run` on a fresh clone of commit d0eb20d gave the same figures, the ring's ff row included.
+The ring is its drawn layout's extraction (Magic, capacitance only), and every other block is its
+schematic with estimated wire loads, so ring, phases, loop and model figures are marked
+extracted. signoff's own tables label these rows schematic, since it judges the models
+configuration. Loop dynamics, jitter and lock time are from the loop model fitted at each
 corner on the extracted ring. The random jitter is an estimate from the ring's impulse
 sensitivity function and `.noise`, with the reference taken as noiseless.
 
