@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from glostrobe import ring, spice  # noqa: E402
+from glostrobe import bench, ring, spice  # noqa: E402
 
 KVCO_TARGETS_MHZ = (800, 700, 600, 500)
 
@@ -36,7 +36,16 @@ def figures(table, details, vdd):
     return values
 
 
-def drift(folder, corner_name, table, vdd, temp):
+def prepare(folder, corner_name, at=None):
+    """A prepared run folder; a crossing given by hand replaces the corner's header."""
+    entry = spice.prepare(folder, corner_name)
+    if at is None:
+        return entry
+    (Path(folder) / "header.spice").write_text(spice.header(at))
+    return at
+
+
+def drift(folder, corner_name, table, vdd, temp, at=None):
     """Margins of the band search's picks for the end targets, rerun at the far temperature."""
     far = ring.far_temperature(temp)
     window = [round(share * vdd, 4) for share in ring.WINDOW]
@@ -48,7 +57,7 @@ def drift(folder, corner_name, table, vdd, temp):
         print("# bands out of order: the drift reruns take the band nearest each target at mid-rail")
         pick = ring.nearest_band
     picks = {target: pick(table, target, vdd) for target in ring.DRIFT_TARGETS_MHZ}
-    spice.prepare(folder, corner_name)
+    prepare(folder, corner_name, at)
     rerun = ring.tuning(folder, sorted(set(picks.values())), window, temp=far)
 
     print(f"# drift reruns at {far:g} C: the bench writes its own .temp after the corner's header")
@@ -85,15 +94,20 @@ def show(values):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tune the ring over every band at both ends and the middle of the window.")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--at", type=bench.crossing, default=None,
+                        help="a crossing given by hand, PROCESS,VDD,TEMP,RES,CAP; replaces --corner")
+    parser.add_argument("--out", default=None, help="run folder of a hand run")
     args = parser.parse_args(argv)
 
     if os.environ.get("SIGNOFF_DIR"):
+        if args.at or args.out:
+            parser.error("--at and --out are for hand runs; signoff names the corner and folder")
         folder = Path(os.environ["SIGNOFF_DIR"]) / "ring"
     else:
-        folder = spice.ROOT / "build" / "ring" / spice.corner(args.corner).name
+        folder = Path(args.out or spice.ROOT / "build" / "ring" / (args.at or spice.corner(args.corner)).name)
     started = spice.child_seconds()
     try:
-        entry = spice.prepare(folder, args.corner)
+        entry = prepare(folder, "tt" if args.at else args.corner, args.at)
         window = [round(share * entry.vdd, 4) for share in ring.WINDOW]
         details = {}
         table = ring.tuning(folder, ring.BANDS, window, details)
@@ -103,7 +117,7 @@ def main(argv=None):
         creep = ring.creep(folder, table, entry.vdd).values()
         show({"creep_pct": max(abs(pct) for pct, _ in creep), "kick_offset_pct": max(abs(pct) for _, pct in creep)})
         show(bias_filter(folder))
-        show(drift(folder.parent / f"{folder.name}_drift", args.corner, table, entry.vdd, entry.temp))
+        show(drift(folder.parent / f"{folder.name}_drift", args.corner, table, entry.vdd, entry.temp, args.at))
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
