@@ -51,3 +51,7 @@ layout:
 	$(PYTHON_EXE) layout/ring.py --png
 	signoff extract signoff/ring.toml ring
 	$(PYTHON) benches/ring.py --corner $(CORNER)
+
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) doc/datasheet.py
