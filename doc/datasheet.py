@@ -136,8 +136,10 @@ BENCH_TEXT = {
              "noiseless.",
     "logic": "The logic bench (``benches/logic.py``) runs the self-checking cases of the RTL in Icarus "
              "against the loop model, and an Icarus reset test.",
-    "flow": "The flow rows take the logic through the kit's OpenROAD flow.",
+    "flow": "The flow bench takes the logic through the kit's OpenROAD flow.",
 }
+
+BENCH_SOURCES = {"model": "model", "logic": "model", "flow": "OpenROAD flow"}
 
 LOOP_SOURCES = {
     "loop.phase_err_ps":  "settling run, oscillator fitted to the extracted deck",
@@ -273,10 +275,10 @@ def extracted_cells(config):
 
 
 def source_of(bench, config):
-    if bench in ("model", "logic"):
-        return "model"
     for entry in config["bench"]:
         if entry["name"] == bench:
+            if bench in BENCH_SOURCES:
+                return BENCH_SOURCES[bench]
             cells = entry.get("cell", [])
             cells = [cells] if isinstance(cells, str) else cells
             return "extracted" if extracted_cells(config) & set(cells) else "schematic"
@@ -549,8 +551,8 @@ def description(config):
         "the ring's impulse sensitivity function shows that bias noise enters, and the pole is part of the loop "
         "model. A temperature-rising share of the tail current holds a band's frequency over -40 to 125 C. "
         "Logic clocked by the reference calibrates the band at start-up, closes the loop and watches lock. A "
-        "duty-cycle monitor reads any phase in the field"
-        + (", and is not yet built." if source_of("monitor", config) == "not built" else "."),
+        + ("duty-cycle monitor that reads any phase in the field is planned and not yet built."
+           if source_of("monitor", config) == "not built" else "duty-cycle monitor reads any phase in the field."),
         "",
         "The block diagram is shown below.",
         "",
@@ -695,6 +697,7 @@ def characteristics(config, matched, values, record, out):
                 rows.append(cells)
         header = ["Row", "Limit"] + corners + ["Unit", "Source", "Status"]
         lines += list_table(header, rows, [30, 10] + [9] * len(corners) + [6, 12, 15])
+        lines += restricted_rows(benches[bench])
         if bench == "ring":
             lines += plot("tuning_curves", out)
 
@@ -702,6 +705,19 @@ def characteristics(config, matched, values, record, out):
     if absent:
         lines += [f"The run's table holds no row for {', '.join(f'``{entry}``' for entry in absent)}, which the "
                   "configuration now lists.", ""]
+    return lines
+
+
+def restricted_rows(entries):
+    groups = {}
+    for spec, _ in entries:
+        if spec.get("corners") and spec.get("reason"):
+            groups.setdefault((", ".join(spec["corners"]), spec["reason"]), []).append(f"``{spec['name']}``")
+    lines = []
+    for (corners, reason), names in groups.items():
+        subject = f"The row {names[0]} is" if len(names) == 1 else \
+            f"The rows {', '.join(names[:-1])} and {names[-1]} are"
+        lines += [f"{subject} judged at {corners} alone, because {plain(reason)}.", ""]
     return lines
 
 
@@ -831,7 +847,7 @@ def layout(ring_config, ring_matched, ring_values, ring_record, out):
         if area is not None and wiring is not None:
             text += (f", the drawn ring covers {area:,.0f} um2 (``ring.area_um2``) and carries {wiring:.1f} fF "
                      "of wiring capacitance in all (``ring.wiring_fF``, capacitance only)")
-        text += f". DRC reported {plain(drc or 'nothing')} and LVS {plain(lvs or 'nothing')}."
+        text += f". The DRC check reported {plain(drc or 'nothing')}, and the LVS check {plain(lvs or 'nothing')}."
         lines += [text, ""]
     else:
         lines += [f"The drawn ring's figures come from {plain(ring_record['text'])}, so its area, wiring, DRC "

@@ -104,3 +104,13 @@ def test_garbled_values_fail(tmp_path):
 
     with pytest.raises(datasheet.DatasheetError, match=r"values.csv, line 3: value '18l.8'"):
         build(tmp_path, signoff)
+
+
+def test_header_names_the_run_from_its_report(tmp_path):
+    signoff = copy_case(tmp_path)
+    (signoff / "glostrobe/report.json").write_text('{"verdict": "OPEN", "inputs": {}}\n')
+    text = build(tmp_path, signoff)
+    head = "\n".join(text.splitlines()[:6])
+
+    assert "whose report was written at" in head and "signoff/glostrobe" in head
+    assert "records no commit" in text and "Its verdict was OPEN." in text
