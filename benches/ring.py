@@ -110,7 +110,16 @@ def main(argv=None):
         entry = prepare(folder, "tt" if args.at else args.corner, args.at)
         window = [round(share * entry.vdd, 4) for share in ring.WINDOW]
         details = {}
-        table = ring.tuning(folder, ring.BANDS, window, details)
+        try:
+            table = ring.tuning(folder, ring.BANDS, window, details)
+        except ring.Stopped as stopped:
+            if (stopped.band, stopped.vctrl) != (min(ring.BANDS), window[-1]):
+                raise spice.SimulationError(str(stopped)) from None
+            # A ring that does not start at the top of band 0 still has a measured f_high, below
+            # the bound. Its other figures are not measured, so their rows fail as such.
+            print(f"# the ring does not oscillate: {stopped}")
+            show({"f_high_mhz": stopped.bound_mhz()})
+            return 0
         for band in ring.BANDS:
             print(f"# band {band:2d}: " + "  ".join(f"{table[(band, v)]:7.1f}" for v in window) + " MHz")
         show(figures(table, details, entry.vdd))

@@ -56,7 +56,23 @@ COUNT_ERROR_PCT = 1.6
 
 
 class ShortRun(ValueError):
-    """The run ended before enough whole periods."""
+    """The run ended before enough whole periods; `periods` holds how many it had."""
+
+    def __init__(self, message, periods=None):
+        super().__init__(message)
+        self.periods = periods
+
+
+class Stopped(spice.SimulationError):
+    """A point gave no whole period even in its longer rerun: the ring does not oscillate there."""
+
+    def __init__(self, band, vctrl, span_s):
+        super().__init__(f"band {band} at {vctrl:.3f} V: no whole period in {1e9 * span_s:.3g} ns after {SETTLE_S:.3g} s")
+        self.band, self.vctrl, self.span_s = band, vctrl, span_s
+
+    def bound_mhz(self):
+        """Upper bound of the frequency: with no whole period in the span, at most one rising edge fell in it."""
+        return 2.0 / self.span_s / 1e6
 
 
 class CoarseRun(ValueError):
@@ -84,7 +100,8 @@ def settled_edges(time, positive, negative, start=SETTLE_S):
     edges = measure.crossings(time, positive - negative, 0.0, "rise")
     edges = edges[edges >= start]
     if edges.size < MIN_PERIODS + 1:
-        raise ShortRun(f"{max(edges.size - 1, 0)} whole periods after {start:.3g} s, {MIN_PERIODS} needed")
+        periods = max(edges.size - 1, 0)
+        raise ShortRun(f"{periods} whole periods after {start:.3g} s, {MIN_PERIODS} needed", periods)
     return edges
 
 
@@ -318,6 +335,8 @@ def _measure(folder, sizes, vctrls, vdd, temp=None):
             try:
                 periods[(band, index)] = 1e-6 / read_point(folder, band, index, vctrls[index], vdd)[0]
             except (ShortRun, CoarseRun) as error:
+                if attempt and isinstance(error, ShortRun) and error.periods == 0:
+                    raise Stopped(band, vctrls[index], stop - SETTLE_S) from None
                 if attempt:
                     raise spice.SimulationError(f"band {band} at {vctrls[index]:.3f} V: {error.args[0]}") from None
                 if isinstance(error, ShortRun):

@@ -432,6 +432,41 @@ def test_tuning_fails_when_a_rerun_is_still_short(tmp_path, monkeypatch):
         ring.tuning(prepared(tmp_path), [0, 1, 2], WINDOW)
 
 
+def test_tuning_tells_a_stopped_ring_from_a_slow_one(tmp_path, monkeypatch):
+    # band 1 never oscillates; its rerun spans stop - SETTLE_S with no whole period
+    def period(band, index):
+        return 1.0 if band == 1 else period_of(band, index)
+    run, calls = fake_ring(period)
+    monkeypatch.setattr(ring, "_run", run)
+    with pytest.raises(ring.Stopped, match="band 1") as stopped:
+        ring.tuning(prepared(tmp_path), [0, 1, 2], WINDOW)
+    span = calls[-1][(stopped.value.band, WINDOW.index(stopped.value.vctrl))][1] - ring.SETTLE_S
+    assert stopped.value.span_s == pytest.approx(span)
+    assert isinstance(stopped.value, spice.SimulationError)
+
+    # a ring slow enough for one whole period in its rerun is slow, not stopped
+    def slow(band, index):
+        return 6e-9 if band == 1 else period_of(band, index)
+    run, _ = fake_ring(slow)
+    monkeypatch.setattr(ring, "_run", run)
+    with pytest.raises(spice.SimulationError, match="band 1") as short:
+        (tmp_path / "slow").mkdir()
+        ring.tuning(prepared(tmp_path / "slow"), [0, 1, 2], WINDOW)
+    assert not isinstance(short.value, ring.Stopped)
+
+
+def test_stopped_bound_is_two_periods_over_the_span():
+    assert ring.Stopped(0, 1.26, 20e-9).bound_mhz() == pytest.approx(100.0)
+    assert ring.Stopped(0, 1.26, 40e-9).bound_mhz() == pytest.approx(50.0)
+
+
+def test_still_ring_counts_no_period():
+    time = numpy.linspace(0, 20e-9, 1000)
+    with pytest.raises(ring.ShortRun) as short:
+        ring.settled_edges(time, numpy.full_like(time, 1.4), numpy.full_like(time, 1.0))
+    assert short.value.periods == 0
+
+
 # -----------------------------------------------------------------------------
 # Creep after a hard start
 # -----------------------------------------------------------------------------
