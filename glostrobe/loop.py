@@ -116,7 +116,6 @@ def logic_lines():
     inputs = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
     outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     return f"""* logic through d_cosim
-vcmp     cmp  0  0
 alogin   [{" ".join(LOGIC_INPUTS)}] [{inputs}] logic_in
 alogic   [{inputs}] [{outputs}] logic
 alogout  [{outputs}] [{" ".join(LOGIC_OUTPUTS)}] logic_out
@@ -182,8 +181,26 @@ rshunt  ibias    0      1meg
 vrst    rst_n    0  pwl(0 0 {RESET_RELEASE * 0.5e9:g}n 0 {RESET_RELEASE * 1e9:g}n {{vdd}})
 vdq     dq       0  0
 {controls}
+* monitor idle: no phase selected, ladder off, comparator reset
+vmsel0  msel0    0  0
+vmsel1  msel1    0  0
+vmsel2  msel2    0  0
+vmsel3  msel3    0  0
+vmsel4  msel4    0  0
+vmsel5  msel5    0  0
+vmsel6  msel6    0  0
+vmsel7  msel7    0  0
+vc0     c0       0  0
+vc1     c1       0  0
+vc2     c2       0  0
+vc3     c3       0  0
+vc4     c4       0  0
+vmon_en mon_en   0  0
+vcmpclk cmp_clk  0  0
+
 xtop ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias dq
-+    wide wide_fb fb q0 q1 q2 q3 q4 q5 q6 q7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ip 0 glostrobe
++    wide wide_fb fb q0 q1 q2 q3 q4 q5 q6 q7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
++    msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7 c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd_ip 0 glostrobe
 
 * preset control voltage, and a small differential kick near the ring's common mode to start it
 .ic v(xtop.xpll.vctrl)={preset.vctrl:.4f} v(xtop.xpll.vzero)={preset.vctrl:.4f}

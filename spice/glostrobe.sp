@@ -1,11 +1,11 @@
 * -----------------------------------------------------------------------------
-* glostrobe.sp : clock IP top with retiming flops and monitor taps
+* glostrobe.sp : clock IP top with phase loads and the monitor
 * -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
 * Phase loads: retiming flops, monitor taps and wires
 * -----------------------------------------------------------------------------
-* The mon ports are the taps' far ends, so a bench can add the mux's on-state input to one.
+* The mon ports are the taps' far ends, which the monitor's mux takes.
 .subckt phase_outputs ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
 + mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd vss
 
@@ -20,7 +20,6 @@ xq6 ph6 dq vss vss vdd vdd q6 sky130_fd_sc_hd__dfxtp_1
 xq7 ph7 dq vss vss vdd vdd q7 sky130_fd_sc_hd__dfxtp_1
 
 * Monitor taps, one per phase, so the mux's load stays off the phase.
-* The far ends wait for the monitor mux; until then they end in its estimated input load.
 * 40 kOhm at tt. The selected tap's far end sits near mid-rail at 800 MHz, so the tap is a
 * resistor to mid-rail on its phase; at 10 kOhm it moved that phase 8.5 ps.
 xrm0 ph0 mon0 vss sky130_fd_pr__res_high_po_0p35 l=36.4
@@ -52,14 +51,35 @@ cw_ph7 ph7 vss 15f
 .ends phase_outputs
 
 * -----------------------------------------------------------------------------
+* Duty-cycle monitor
+* -----------------------------------------------------------------------------
+.subckt monitor mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5
++ msel6 msel7 c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd vss
+
+xmux        mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
++           mux_out vdd vss  mon_mux
+xfilter     mux_out filt vss  mon_filter
+xcomparator filt tap cmp_clk cmp vdd vss  comparator
+xladder     c0 c1 c2 c3 c4 mon_en tap vdd vss  ladder
+
+* wires between the blocks
+cw_filt  filt  vss  5f
+cw_tap   tap   vss  5f
+.ends monitor
+
+* -----------------------------------------------------------------------------
 * Top
 * -----------------------------------------------------------------------------
 .subckt glostrobe ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias dq
-+ wide wide_fb fb q0 q1 q2 q3 q4 q5 q6 q7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
++ wide wide_fb fb q0 q1 q2 q3 q4 q5 q6 q7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
++ msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7 c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd vss
 
 xpll ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias
 +    wide wide_fb fb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss pll
 
 xout ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
 +    mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd vss phase_outputs
+
+xmon mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
++    c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd vss monitor
 .ends glostrobe
