@@ -28,6 +28,10 @@ model:
 logic:
 	$(PYTHON) benches/logic.py
 
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 bench:
 	$(PYTHON) -m glostrobe.bench $(BENCH) --corner $(CORNER)
 
