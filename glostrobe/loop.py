@@ -111,12 +111,14 @@ def compile_logic(folder, preset, rtl):
         raise spice.SimulationError(f"iverilog exit {done.returncode}: {(done.stdout + done.stderr).strip()[:400]}")
 
 
-def logic_lines():
-    """Bridges and the d_cosim instance of the logic, with every delay and edge set."""
+def logic_lines(top=False):
+    """Bridges and the d_cosim instance of the logic, with every delay and edge set; the top's
+    comparator drives cmp where the top is in the deck, and a source holds it low elsewhere."""
     inputs = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
     outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    cmp = "" if top else "vcmp     cmp  0  0\n"
     return f"""* logic through d_cosim
-alogin   [{" ".join(LOGIC_INPUTS)}] [{inputs}] logic_in
+{cmp}alogin   [{" ".join(LOGIC_INPUTS)}] [{inputs}] logic_in
 alogic   [{inputs}] [{outputs}] logic
 alogout  [{outputs}] [{" ".join(LOGIC_OUTPUTS)}] logic_out
 .model logic      d_cosim     simulation="ivlng" sim_args=["ctrl"] delay=10p
@@ -142,7 +144,7 @@ def deck(preset, vdd, ref_edges, stop, enable, waves, logic=False, step=25e-12):
     else:
         en = "0"
     if logic:
-        controls = logic_lines()
+        controls = logic_lines(top=True)
     else:
         controls = f"""ven     en       0  {en}
 vhold   hold     0  0
