@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# mon_filter.py : monitor mux and averager at one corner
+# -----------------------------------------------------------------------------
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from glostrobe import mon_filter, spice  # noqa: E402
+
+
+def show(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Settling, ripple, duty error and leakage of the monitor's mux and filter.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=None, help="run folder, by default build/mon_filter/CORNER")
+    args = parser.parse_args(argv)
+
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "mon_filter"
+    elif args.out:
+        folder = Path(args.out).resolve()
+    else:
+        folder = spice.ROOT / "build" / "mon_filter" / spice.corner(args.corner).name
+    started = spice.child_seconds()
+    try:
+        entry = spice.prepare(folder, args.corner, mon_filter.kit_cells_named())
+        vdd = entry.vdd
+
+        # on-resistance and leakage
+        show(mon_filter.resistance(folder, vdd))
+        show(mon_filter.leakage(folder, vdd))
+
+        # settling from an empty filter
+        settled = mon_filter.settling(folder, vdd)
+        show(settled)
+        tau = settled["slow_mode_ns"] * 1e-9
+
+        # level, errors and ripple against duty
+        errors, shifts, ripples = {}, {}, {}
+        for f_mhz in mon_filter.FREQUENCIES_MHZ:
+            for duty in mon_filter.DUTIES:
+                values = mon_filter.duty_run(folder, vdd, f_mhz, duty, tau)
+                tag = f"{f_mhz:g}_{duty:g}"
+                show({f"{name}_{tag}": value for name, value in values.items()})
+                errors[tag], shifts[tag] = values["error_pct"], values["shift_pct"]
+                ripples.setdefault(f"{f_mhz:g}", []).append(values["ripple_pct"])
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        print(f"FAIL {error}", file=sys.stderr)
+        return 1
+
+    show({f"ripple_{f_mhz}_pct": max(values) for f_mhz, values in ripples.items()})
+    for label, table in (("error", errors), ("shift", shifts)):
+        name, value = mon_filter.worst(table)
+        print(f"# worst {label} at {name.replace('_', ' MHz, ')} %")
+        show({f"worst_{label}_pct": value})
+    show({"cpu_s": spice.child_seconds() - started})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
