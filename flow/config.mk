@@ -32,7 +32,7 @@ export PLACE_DENSITY     = 0.55
 
 # Timing repair
 export SETUP_SLACK_MARGIN     = 0.2
-export HOLD_SLACK_MARGIN      = 0.1
+export HOLD_SLACK_MARGIN      = 0.25
 export TNS_END_PERCENT        = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
