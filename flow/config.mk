@@ -18,7 +18,7 @@ export WORK_HOME ?= $(ROOT_DIR)/build/flow
 export NUM_CORES ?= 2
 
 # Corners
-# The kit has no 125 C view, so the slow corner is ss at 100 C and 1.60 V, below the
+# The kit's Liberty stops at 100 C, so the slow corner is ss at 100 C and 1.60 V, below the
 # product's 1.71 V, and the fast corner ff at -40 C and 1.95 V, above its 1.89 V.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
