@@ -1,21 +1,109 @@
 * -----------------------------------------------------------------------------
-* ladder.sp : 32-tap res_high_po string and 5-bit tap tree
+* ladder.sp : 32-tap res_high_po string and one-hot tap switches
 * -----------------------------------------------------------------------------
 .subckt ladder c0 c1 c2 c3 c4 en tap vdd vss
 
 * -----------------------------------------------------------------------------
-* Select bits, true and complement
+* Code bits, true and complement
 * -----------------------------------------------------------------------------
-xc0b      c0 vss vss vdd vdd c0b sky130_fd_sc_hd__inv_2
-xc0t      c0b vss vss vdd vdd c0t sky130_fd_sc_hd__inv_2
-xc1b      c1 vss vss vdd vdd c1b sky130_fd_sc_hd__inv_2
-xc1t      c1b vss vss vdd vdd c1t sky130_fd_sc_hd__inv_2
-xc2b      c2 vss vss vdd vdd c2b sky130_fd_sc_hd__inv_2
-xc2t      c2b vss vss vdd vdd c2t sky130_fd_sc_hd__inv_2
-xc3b      c3 vss vss vdd vdd c3b sky130_fd_sc_hd__inv_2
-xc3t      c3b vss vss vdd vdd c3t sky130_fd_sc_hd__inv_2
-xc4b      c4 vss vss vdd vdd c4b sky130_fd_sc_hd__inv_2
-xc4t      c4b vss vss vdd vdd c4t sky130_fd_sc_hd__inv_2
+xc0b      c0 vss vss vdd vdd c0b sky130_fd_sc_hd__inv_1
+xc0t      c0b vss vss vdd vdd c0t sky130_fd_sc_hd__inv_1
+xc1b      c1 vss vss vdd vdd c1b sky130_fd_sc_hd__inv_1
+xc1t      c1b vss vss vdd vdd c1t sky130_fd_sc_hd__inv_1
+xc2b      c2 vss vss vdd vdd c2b sky130_fd_sc_hd__inv_1
+xc2t      c2b vss vss vdd vdd c2t sky130_fd_sc_hd__inv_1
+xc3b      c3 vss vss vdd vdd c3b sky130_fd_sc_hd__inv_1
+xc3t      c3b vss vss vdd vdd c3t sky130_fd_sc_hd__inv_1
+xc4b      c4 vss vss vdd vdd c4b sky130_fd_sc_hd__inv_1
+xc4t      c4b vss vss vdd vdd c4t sky130_fd_sc_hd__inv_1
+
+* -----------------------------------------------------------------------------
+* Predecode: c1 c0 to four lines, c4 c3 c2 to eight
+* -----------------------------------------------------------------------------
+xlow0     c0t c1t vss vss vdd vdd low0 sky130_fd_sc_hd__nor2_1
+xlow1     c0b c1t vss vss vdd vdd low1 sky130_fd_sc_hd__nor2_1
+xlow2     c0t c1b vss vss vdd vdd low2 sky130_fd_sc_hd__nor2_1
+xlow3     c0b c1b vss vss vdd vdd low3 sky130_fd_sc_hd__nor2_1
+xhigh0    c2t c3t c4t vss vss vdd vdd high0 sky130_fd_sc_hd__nor3_1
+xhigh1    c2b c3t c4t vss vss vdd vdd high1 sky130_fd_sc_hd__nor3_1
+xhigh2    c2t c3b c4t vss vss vdd vdd high2 sky130_fd_sc_hd__nor3_1
+xhigh3    c2b c3b c4t vss vss vdd vdd high3 sky130_fd_sc_hd__nor3_1
+xhigh4    c2t c3t c4b vss vss vdd vdd high4 sky130_fd_sc_hd__nor3_1
+xhigh5    c2b c3t c4b vss vss vdd vdd high5 sky130_fd_sc_hd__nor3_1
+xhigh6    c2t c3b c4b vss vss vdd vdd high6 sky130_fd_sc_hd__nor3_1
+xhigh7    c2b c3b c4b vss vss vdd vdd high7 sky130_fd_sc_hd__nor3_1
+
+* -----------------------------------------------------------------------------
+* Tap selects, one high
+* -----------------------------------------------------------------------------
+xselb0    low0 high0 vss vss vdd vdd selb0 sky130_fd_sc_hd__nand2_1
+xsel0     selb0 vss vss vdd vdd sel0 sky130_fd_sc_hd__inv_1
+xselb1    low1 high0 vss vss vdd vdd selb1 sky130_fd_sc_hd__nand2_1
+xsel1     selb1 vss vss vdd vdd sel1 sky130_fd_sc_hd__inv_1
+xselb2    low2 high0 vss vss vdd vdd selb2 sky130_fd_sc_hd__nand2_1
+xsel2     selb2 vss vss vdd vdd sel2 sky130_fd_sc_hd__inv_1
+xselb3    low3 high0 vss vss vdd vdd selb3 sky130_fd_sc_hd__nand2_1
+xsel3     selb3 vss vss vdd vdd sel3 sky130_fd_sc_hd__inv_1
+xselb4    low0 high1 vss vss vdd vdd selb4 sky130_fd_sc_hd__nand2_1
+xsel4     selb4 vss vss vdd vdd sel4 sky130_fd_sc_hd__inv_1
+xselb5    low1 high1 vss vss vdd vdd selb5 sky130_fd_sc_hd__nand2_1
+xsel5     selb5 vss vss vdd vdd sel5 sky130_fd_sc_hd__inv_1
+xselb6    low2 high1 vss vss vdd vdd selb6 sky130_fd_sc_hd__nand2_1
+xsel6     selb6 vss vss vdd vdd sel6 sky130_fd_sc_hd__inv_1
+xselb7    low3 high1 vss vss vdd vdd selb7 sky130_fd_sc_hd__nand2_1
+xsel7     selb7 vss vss vdd vdd sel7 sky130_fd_sc_hd__inv_1
+xselb8    low0 high2 vss vss vdd vdd selb8 sky130_fd_sc_hd__nand2_1
+xsel8     selb8 vss vss vdd vdd sel8 sky130_fd_sc_hd__inv_1
+xselb9    low1 high2 vss vss vdd vdd selb9 sky130_fd_sc_hd__nand2_1
+xsel9     selb9 vss vss vdd vdd sel9 sky130_fd_sc_hd__inv_1
+xselb10   low2 high2 vss vss vdd vdd selb10 sky130_fd_sc_hd__nand2_1
+xsel10    selb10 vss vss vdd vdd sel10 sky130_fd_sc_hd__inv_1
+xselb11   low3 high2 vss vss vdd vdd selb11 sky130_fd_sc_hd__nand2_1
+xsel11    selb11 vss vss vdd vdd sel11 sky130_fd_sc_hd__inv_1
+xselb12   low0 high3 vss vss vdd vdd selb12 sky130_fd_sc_hd__nand2_1
+xsel12    selb12 vss vss vdd vdd sel12 sky130_fd_sc_hd__inv_1
+xselb13   low1 high3 vss vss vdd vdd selb13 sky130_fd_sc_hd__nand2_1
+xsel13    selb13 vss vss vdd vdd sel13 sky130_fd_sc_hd__inv_1
+xselb14   low2 high3 vss vss vdd vdd selb14 sky130_fd_sc_hd__nand2_1
+xsel14    selb14 vss vss vdd vdd sel14 sky130_fd_sc_hd__inv_1
+xselb15   low3 high3 vss vss vdd vdd selb15 sky130_fd_sc_hd__nand2_1
+xsel15    selb15 vss vss vdd vdd sel15 sky130_fd_sc_hd__inv_1
+xselb16   low0 high4 vss vss vdd vdd selb16 sky130_fd_sc_hd__nand2_1
+xsel16    selb16 vss vss vdd vdd sel16 sky130_fd_sc_hd__inv_1
+xselb17   low1 high4 vss vss vdd vdd selb17 sky130_fd_sc_hd__nand2_1
+xsel17    selb17 vss vss vdd vdd sel17 sky130_fd_sc_hd__inv_1
+xselb18   low2 high4 vss vss vdd vdd selb18 sky130_fd_sc_hd__nand2_1
+xsel18    selb18 vss vss vdd vdd sel18 sky130_fd_sc_hd__inv_1
+xselb19   low3 high4 vss vss vdd vdd selb19 sky130_fd_sc_hd__nand2_1
+xsel19    selb19 vss vss vdd vdd sel19 sky130_fd_sc_hd__inv_1
+xselb20   low0 high5 vss vss vdd vdd selb20 sky130_fd_sc_hd__nand2_1
+xsel20    selb20 vss vss vdd vdd sel20 sky130_fd_sc_hd__inv_1
+xselb21   low1 high5 vss vss vdd vdd selb21 sky130_fd_sc_hd__nand2_1
+xsel21    selb21 vss vss vdd vdd sel21 sky130_fd_sc_hd__inv_1
+xselb22   low2 high5 vss vss vdd vdd selb22 sky130_fd_sc_hd__nand2_1
+xsel22    selb22 vss vss vdd vdd sel22 sky130_fd_sc_hd__inv_1
+xselb23   low3 high5 vss vss vdd vdd selb23 sky130_fd_sc_hd__nand2_1
+xsel23    selb23 vss vss vdd vdd sel23 sky130_fd_sc_hd__inv_1
+xselb24   low0 high6 vss vss vdd vdd selb24 sky130_fd_sc_hd__nand2_1
+xsel24    selb24 vss vss vdd vdd sel24 sky130_fd_sc_hd__inv_1
+xselb25   low1 high6 vss vss vdd vdd selb25 sky130_fd_sc_hd__nand2_1
+xsel25    selb25 vss vss vdd vdd sel25 sky130_fd_sc_hd__inv_1
+xselb26   low2 high6 vss vss vdd vdd selb26 sky130_fd_sc_hd__nand2_1
+xsel26    selb26 vss vss vdd vdd sel26 sky130_fd_sc_hd__inv_1
+xselb27   low3 high6 vss vss vdd vdd selb27 sky130_fd_sc_hd__nand2_1
+xsel27    selb27 vss vss vdd vdd sel27 sky130_fd_sc_hd__inv_1
+xselb28   low0 high7 vss vss vdd vdd selb28 sky130_fd_sc_hd__nand2_1
+xsel28    selb28 vss vss vdd vdd sel28 sky130_fd_sc_hd__inv_1
+xselb29   low1 high7 vss vss vdd vdd selb29 sky130_fd_sc_hd__nand2_1
+xsel29    selb29 vss vss vdd vdd sel29 sky130_fd_sc_hd__inv_1
+xselb30   low2 high7 vss vss vdd vdd selb30 sky130_fd_sc_hd__nand2_1
+xsel30    selb30 vss vss vdd vdd sel30 sky130_fd_sc_hd__inv_1
+xselb31   low3 high7 vss vss vdd vdd selb31 sky130_fd_sc_hd__nand2_1
+xsel31    selb31 vss vss vdd vdd sel31 sky130_fd_sc_hd__inv_1
+
+* -----------------------------------------------------------------------------
+* Enable
+* -----------------------------------------------------------------------------
 xenb      en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
 xent      enb vss vss vdd vdd ent sky130_fd_sc_hd__inv_4
 
@@ -187,172 +275,81 @@ xr1       s1           foot         vss               sky130_fd_pr__res_high_po_
 xmfoot    foot         ent          vss          vss  sky130_fd_pr__nfet_01v8      w=80 l=0.15 nf=16  ad=11.6 as=12.76 pd=91.6 ps=100.76
 
 * -----------------------------------------------------------------------------
-* Tap tree, c0 nearest the string
+* Tap switches onto one line
 * -----------------------------------------------------------------------------
-* 1.5/3 um gates: 5 in series stay below the string's own 6 kOhm at the middle tap
-* level 1, c0
-xg0_0n    a0           c0b          t0           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_0p    a0           c0t          t0           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_1n    a0           c0t          t1           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_1p    a0           c0b          t1           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_2n    a1           c0b          t2           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_2p    a1           c0t          t2           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_3n    a1           c0t          t3           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_3p    a1           c0b          t3           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_4n    a2           c0b          t4           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_4p    a2           c0t          t4           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_5n    a2           c0t          t5           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_5p    a2           c0b          t5           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_6n    a3           c0b          t6           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_6p    a3           c0t          t6           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_7n    a3           c0t          t7           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_7p    a3           c0b          t7           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_8n    a4           c0b          t8           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_8p    a4           c0t          t8           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_9n    a4           c0t          t9           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_9p    a4           c0b          t9           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_10n   a5           c0b          t10          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_10p   a5           c0t          t10          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_11n   a5           c0t          t11          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_11p   a5           c0b          t11          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_12n   a6           c0b          t12          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_12p   a6           c0t          t12          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_13n   a6           c0t          t13          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_13p   a6           c0b          t13          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_14n   a7           c0b          t14          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_14p   a7           c0t          t14          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_15n   a7           c0t          t15          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_15p   a7           c0b          t15          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_16n   a8           c0b          t16          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_16p   a8           c0t          t16          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_17n   a8           c0t          t17          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_17p   a8           c0b          t17          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_18n   a9           c0b          t18          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_18p   a9           c0t          t18          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_19n   a9           c0t          t19          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_19p   a9           c0b          t19          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_20n   a10          c0b          t20          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_20p   a10          c0t          t20          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_21n   a10          c0t          t21          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_21p   a10          c0b          t21          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_22n   a11          c0b          t22          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_22p   a11          c0t          t22          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_23n   a11          c0t          t23          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_23p   a11          c0b          t23          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_24n   a12          c0b          t24          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_24p   a12          c0t          t24          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_25n   a12          c0t          t25          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_25p   a12          c0b          t25          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_26n   a13          c0b          t26          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_26p   a13          c0t          t26          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_27n   a13          c0t          t27          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_27p   a13          c0b          t27          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_28n   a14          c0b          t28          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_28p   a14          c0t          t28          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_29n   a14          c0t          t29          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_29p   a14          c0b          t29          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_30n   a15          c0b          t30          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_30p   a15          c0t          t30          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg0_31n   a15          c0t          t31          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg0_31p   a15          c0b          t31          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-* level 2, c1
-xg1_0n    b0           c1b          a0           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_0p    b0           c1t          a0           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_1n    b0           c1t          a1           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_1p    b0           c1b          a1           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_2n    b1           c1b          a2           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_2p    b1           c1t          a2           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_3n    b1           c1t          a3           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_3p    b1           c1b          a3           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_4n    b2           c1b          a4           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_4p    b2           c1t          a4           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_5n    b2           c1t          a5           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_5p    b2           c1b          a5           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_6n    b3           c1b          a6           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_6p    b3           c1t          a6           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_7n    b3           c1t          a7           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_7p    b3           c1b          a7           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_8n    b4           c1b          a8           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_8p    b4           c1t          a8           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_9n    b4           c1t          a9           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_9p    b4           c1b          a9           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_10n   b5           c1b          a10          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_10p   b5           c1t          a10          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_11n   b5           c1t          a11          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_11p   b5           c1b          a11          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_12n   b6           c1b          a12          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_12p   b6           c1t          a12          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_13n   b6           c1t          a13          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_13p   b6           c1b          a13          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_14n   b7           c1b          a14          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_14p   b7           c1t          a14          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg1_15n   b7           c1t          a15          vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg1_15p   b7           c1b          a15          vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-* level 3, c2
-xg2_0n    d0           c2b          b0           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg2_0p    d0           c2t          b0           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg2_1n    d0           c2t          b1           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg2_1p    d0           c2b          b1           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg2_2n    d1           c2b          b2           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg2_2p    d1           c2t          b2           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg2_3n    d1           c2t          b3           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg2_3p    d1           c2b          b3           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg2_4n    d2           c2b          b4           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg2_4p    d2           c2t          b4           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg2_5n    d2           c2t          b5           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg2_5p    d2           c2b          b5           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg2_6n    d3           c2b          b6           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg2_6p    d3           c2t          b6           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg2_7n    d3           c2t          b7           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg2_7p    d3           c2b          b7           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-* level 4, c3
-xg3_0n    e0           c3b          d0           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg3_0p    e0           c3t          d0           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg3_1n    e0           c3t          d1           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg3_1p    e0           c3b          d1           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg3_2n    e1           c3b          d2           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg3_2p    e1           c3t          d2           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg3_3n    e1           c3t          d3           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg3_3p    e1           c3b          d3           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-* level 5, c4
-xg4_0n    tap          c4b          e0           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg4_0p    tap          c4t          e0           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg4_1n    tap          c4t          e1           vss  sky130_fd_pr__nfet_01v8      w=1.5 l=0.15       ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg4_1p    tap          c4b          e1           vdd  sky130_fd_pr__pfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
+* One switch a tap, not a tree: a tree keeps a path from every tap to one of
+* its nodes, which hung about 1 pF on the string and gave it a 4 ns mode that
+* every code change excited. Low-threshold gates conduct across 0.40 to 0.60
+* VDD, where standard ones had 7 kOhm each.
+xs0n      tap          sel0         t0           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs0p      tap          selb0        t0           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1n      tap          sel1         t1           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1p      tap          selb1        t1           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2n      tap          sel2         t2           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2p      tap          selb2        t2           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3n      tap          sel3         t3           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3p      tap          selb3        t3           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4n      tap          sel4         t4           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4p      tap          selb4        t4           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs5n      tap          sel5         t5           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5p      tap          selb5        t5           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs6n      tap          sel6         t6           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs6p      tap          selb6        t6           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs7n      tap          sel7         t7           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs7p      tap          selb7        t7           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs8n      tap          sel8         t8           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs8p      tap          selb8        t8           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs9n      tap          sel9         t9           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs9p      tap          selb9        t9           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs10n     tap          sel10        t10          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs10p     tap          selb10       t10          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs11n     tap          sel11        t11          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs11p     tap          selb11       t11          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs12n     tap          sel12        t12          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs12p     tap          selb12       t12          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs13n     tap          sel13        t13          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs13p     tap          selb13       t13          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs14n     tap          sel14        t14          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs14p     tap          selb14       t14          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs15n     tap          sel15        t15          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs15p     tap          selb15       t15          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs16n     tap          sel16        t16          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs16p     tap          selb16       t16          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs17n     tap          sel17        t17          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs17p     tap          selb17       t17          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs18n     tap          sel18        t18          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs18p     tap          selb18       t18          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs19n     tap          sel19        t19          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs19p     tap          selb19       t19          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs20n     tap          sel20        t20          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs20p     tap          selb20       t20          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs21n     tap          sel21        t21          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs21p     tap          selb21       t21          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs22n     tap          sel22        t22          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs22p     tap          selb22       t22          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs23n     tap          sel23        t23          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs23p     tap          selb23       t23          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs24n     tap          sel24        t24          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs24p     tap          selb24       t24          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs25n     tap          sel25        t25          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs25p     tap          selb25       t25          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs26n     tap          sel26        t26          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs26p     tap          selb26       t26          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs27n     tap          sel27        t27          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs27p     tap          selb27       t27          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs28n     tap          sel28        t28          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs28p     tap          selb28       t28          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs29n     tap          sel29        t29          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs29p     tap          selb29       t29          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs30n     tap          sel30        t30          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs30p     tap          selb30       t30          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs31n     tap          sel31        t31          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs31p     tap          selb31       t31          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
-cw_a0     a0     vss  2f
-cw_a1     a1     vss  2f
-cw_a2     a2     vss  2f
-cw_a3     a3     vss  2f
-cw_a4     a4     vss  2f
-cw_a5     a5     vss  2f
-cw_a6     a6     vss  2f
-cw_a7     a7     vss  2f
-cw_a8     a8     vss  2f
-cw_a9     a9     vss  2f
-cw_a10    a10    vss  2f
-cw_a11    a11    vss  2f
-cw_a12    a12    vss  2f
-cw_a13    a13    vss  2f
-cw_a14    a14    vss  2f
-cw_a15    a15    vss  2f
-cw_b0     b0     vss  2f
-cw_b1     b1     vss  2f
-cw_b2     b2     vss  2f
-cw_b3     b3     vss  2f
-cw_b4     b4     vss  2f
-cw_b5     b5     vss  2f
-cw_b6     b6     vss  2f
-cw_b7     b7     vss  2f
-cw_d0     d0     vss  2f
-cw_d1     d1     vss  2f
-cw_d2     d2     vss  2f
-cw_d3     d3     vss  2f
-cw_e0     e0     vss  2f
-cw_e1     e1     vss  2f
-cw_tap    tap    vss  10f
+* the tap line runs past all 32 switches
+cw_tap    tap    vss  20f
 
 .ends ladder
