@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# comparator.py : comparator offset over mismatch samples
+# -----------------------------------------------------------------------------
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from glostrobe import spice  # noqa: E402
+
+COMMON_MODES = {"low": 0.40, "mid": 0.50, "high": 0.60}
+RAMP = 20e-3
+RAMP_TIME = 2000e-9
+
+OFFSET_DECK = """comparator offset sample
+* -----------------------------------------------------------------------------
+* offset deck : trip points of slow ramps at three common modes
+* -----------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+.include kit.spice
+
+vclksrc   clksrc   0  pulse(0 {{vdd}} 10n 100p 100p 9.9n 20n)
+vdrive    vdddrive 0  {{vdd}}
+xclkbuf   clksrc   0 0 vdddrive vdddrive clk sky130_fd_sc_hd__buf_2
+vcmp      vddcmp   0  {{vdd}}
+.param ramp={ramp}
+.param tramp={ramp_time}
+{instances}
+.tran 20p {stop} 0 200p
+
+.control
+set num_threads=1
+run
+let supply = v(vdddrive)[0]
+let half = supply/2
+{measures}
+.endc
+.end
+"""
+
+INSTANCE = """vcm{name}  cm{name}  0  {{{share}*vdd}}
+vr{name}   inp{name} cm{name} pwl(0 {{-ramp}} 10n {{-ramp}} {{10n+tramp}} {{ramp}} {{10n+2*tramp}} {{-ramp}})
+x{name}    inp{name} cm{name} clk out{name} vddcmp 0    comparator
+"""
+
+MEASURE = """let diff{name} = v(inp{name}) - v(cm{name})
+meas tran tup{name}   when v(out{name})=$&half rise=1 > /dev/null
+meas tran tdown{name} when v(out{name})=$&half fall=1 td={turn} > /dev/null
+meas tran vup{name}   find diff{name} at=tup{name} > /dev/null
+meas tran vdown{name} find diff{name} at=tdown{name} > /dev/null
+let offset = (vup{name} + vdown{name})/2*1e3
+echo "offset_mv_{name} = $&offset"
+"""
+
+
+# -----------------------------------------------------------------------------
+# Deck and figures
+# -----------------------------------------------------------------------------
+def offset_deck():
+    """One deck holding a comparator at each common mode, ramped up and then down."""
+    instances = "".join(INSTANCE.format(name=name, share=share) for name, share in COMMON_MODES.items())
+    measures = "".join(MEASURE.format(name=name, turn=f"{10e-9 + RAMP_TIME:.4g}") for name in COMMON_MODES)
+    return OFFSET_DECK.format(ramp=RAMP, ramp_time=RAMP_TIME, stop=f"{10e-9 + 2 * RAMP_TIME + 10e-9:.4g}",
+                              instances=instances, measures=measures)
+
+
+def parse_offsets(log):
+    """Offsets in mV at each common mode from one run's log; a missing or odd line fails."""
+    offsets = {}
+    for name in COMMON_MODES:
+        found = re.findall(rf"(?m)^offset_mv_{name} = (\S+)\s*$", log)
+        if len(found) != 1:
+            raise ValueError(f"offset_mv_{name}: {len(found)} lines in the log")
+        try:
+            offsets[name] = float(found[0])
+        except ValueError:
+            raise ValueError(f"offset_mv_{name}: {found[0]!r} is not a number") from None
+        if not math.isfinite(offsets[name]) or abs(offsets[name]) >= RAMP * 1e3:
+            raise ValueError(f"offset_mv_{name} = {found[0]} lies outside the ramp")
+    return offsets
+
+
+def statistics(samples):
+    """Mean, sigma (n - 1) and the largest |mean| + 3 sigma over common modes, from per-sample offsets."""
+    if len(samples) < 2:
+        raise ValueError(f"{len(samples)} samples: at least two are needed")
+    figures = {}
+    worst = None
+    for name in COMMON_MODES:
+        values = [sample[name] for sample in samples]
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+        figures[f"mean_mv_{name}"] = mean
+        figures[f"sigma_mv_{name}"] = sigma
+        bound = abs(mean) + 3 * sigma
+        if worst is None or bound > worst[1]:
+            worst = (name, bound)
+    figures["sigma_mv"] = max(figures[f"sigma_mv_{name}"] for name in COMMON_MODES)
+    figures["offset_3sigma_mv"] = worst[1]
+    return figures, worst[0]
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+def local_header(folder, seed):
+    """Turn the kit's mismatch on in a hand run's header and seed it, as signoff does for a sample."""
+    header = folder / "header.spice"
+    text = header.read_text()
+    if ".param MC_MM_SWITCH=0" not in text or ".temp" not in text:
+        raise spice.SimulationError(f"{header} has no mismatch switch or temperature line to seed")
+    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    header.write_text(text.replace(".temp", f".option seed={seed}\n.temp", 1))
+
+
+def sample(corner, seed, root):
+    deck = offset_deck()
+    folder = Path(root) / f"{spice.corner(corner).name}_seed{seed}"
+    spice.prepare(folder, corner, deck)
+    local_header(folder, seed)
+    return parse_offsets(spice.run(deck, folder, "offset"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Comparator offset over seeded mismatch samples (hand runs).")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--samples", type=int, default=20)
+    parser.add_argument("--first-seed", type=int, default=1)
+    parser.add_argument("--out", default=str(spice.ROOT / "build" / "monitor_blocks" / "comparator"))
+    args = parser.parse_args(argv)
+    if os.environ.get("SIGNOFF_NETLIST"):
+        print("FAIL this script draws its own mismatch samples and runs by hand only", file=sys.stderr)
+        return 1
+
+    samples = []
+    started = spice.child_seconds()
+    try:
+        for seed in range(args.first_seed, args.first_seed + args.samples):
+            offsets = sample(args.corner, seed, args.out)
+            print(f"# seed {seed}: " + ", ".join(f"{name} {value:+.3f} mV" for name, value in offsets.items()), flush=True)
+            samples.append(offsets)
+        figures, worst = statistics(samples)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"FAIL {error}", file=sys.stderr)
+        return 1
+    print(f"# {len(samples)} samples at {spice.corner(args.corner).name}, seeds {args.first_seed} to "
+          f"{args.first_seed + args.samples - 1}; worst common mode {worst}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"cpu_s = {spice.child_seconds() - started:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,106 @@
+# -----------------------------------------------------------------------------
+# test_comparator.py : comparator offset parsing and statistics
+# -----------------------------------------------------------------------------
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "comparator.py"
+SPEC = importlib.util.spec_from_file_location("comparator_bench", SCRIPT)
+comparator = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(comparator)
+
+
+def log(low="1.25", mid="-0.5", high="2"):
+    return (f"Doing analysis at TEMP = 25.000000\n"
+            f"offset_mv_low = {low}\noffset_mv_mid = {mid}\noffset_mv_high = {high}\n")
+
+
+# -----------------------------------------------------------------------------
+# Parsing
+# -----------------------------------------------------------------------------
+def test_offsets_read_from_a_log():
+    assert comparator.parse_offsets(log()) == {"low": 1.25, "mid": -0.5, "high": 2.0}
+
+
+def test_missing_offset_fails():
+    with pytest.raises(ValueError, match="offset_mv_high"):
+        comparator.parse_offsets(log().replace("offset_mv_high = 2\n", ""))
+
+
+def test_garbled_offset_fails():
+    with pytest.raises(ValueError, match="offset_mv_mid"):
+        comparator.parse_offsets(log(mid="-0.5x"))
+
+
+def test_failed_measure_fails():
+    # ngspice echoes an empty value when the trip was never found
+    with pytest.raises(ValueError, match="offset_mv_low"):
+        comparator.parse_offsets(log(low=""))
+
+
+def test_offset_outside_the_ramp_fails():
+    with pytest.raises(ValueError, match="outside the ramp"):
+        comparator.parse_offsets(log(high="25"))
+
+
+def test_repeated_offset_fails():
+    with pytest.raises(ValueError, match="2 lines"):
+        comparator.parse_offsets(log() + "offset_mv_low = 1.0\n")
+
+
+# -----------------------------------------------------------------------------
+# Statistics
+# -----------------------------------------------------------------------------
+def samples(low, mid, high):
+    return [{"low": a, "mid": b, "high": c} for a, b, c in zip(low, mid, high)]
+
+
+def test_known_mean_and_sigma():
+    figures, _ = comparator.statistics(samples([1.0, 3.0, 5.0], [0.0, 0.0, 0.0], [-2.0, 2.0, 0.0]))
+    assert figures["mean_mv_low"] == pytest.approx(3.0)
+    assert figures["sigma_mv_low"] == pytest.approx(2.0)
+    assert figures["sigma_mv_high"] == pytest.approx(2.0)
+    assert figures["sigma_mv"] == pytest.approx(2.0)
+    assert figures["offset_3sigma_mv"] == pytest.approx(9.0)
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_worst_common_mode_in_both_orders(order):
+    wide, narrow = [0.0, 4.0, -4.0], [0.0, 1.0, -1.0]
+    values = {order[0]: wide, order[1]: narrow, "mid": [0.0, 0.0, 0.0]}
+    figures, worst = comparator.statistics(samples(values["low"], values["mid"], values["high"]))
+    assert worst == order[0]
+    assert figures["offset_3sigma_mv"] == pytest.approx(12.0)
+    assert figures["sigma_mv"] == pytest.approx(4.0)
+
+
+def test_mean_counts_in_the_worst_bound():
+    figures, worst = comparator.statistics(samples([5.0, 5.0], [0.0, 1.0], [0.0, 0.0]))
+    assert worst == "low"
+    assert figures["offset_3sigma_mv"] == pytest.approx(5.0)
+    assert figures["offset_3sigma_mv"] > 3 * figures["sigma_mv_mid"]
+
+
+def test_one_sample_fails():
+    with pytest.raises(ValueError, match="at least two"):
+        comparator.statistics(samples([1.0], [1.0], [1.0]))
+
+
+def test_missing_common_mode_fails():
+    with pytest.raises(KeyError):
+        comparator.statistics([{"low": 1.0, "mid": 1.0}, {"low": 2.0, "mid": 2.0}])
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+def test_deck_holds_one_comparator_per_common_mode():
+    deck = comparator.offset_deck()
+    assert deck.count(" comparator\n") == 3
+    for name, share in comparator.COMMON_MODES.items():
+        assert f"{{{share}*vdd}}" in deck
+        assert f'echo "offset_mv_{name} = $&offset"' in deck
+    assert math.isclose(float(deck.split(".param ramp=")[1].split()[0]), comparator.RAMP)
