@@ -46,6 +46,13 @@ test:
 plots:
 	$(PYTHON) doc/plots/lock_transient.py
 
+# Monitor sweep with make's own -j as its worker count, 4 without one
+.PHONY: bist
+bist: JOBS = $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),4)
+bist:
+	$(PYTHON) benches/monitor.py --sweep --corner $(CORNER) -j $(JOBS)
+	$(PYTHON) doc/plots/monitor_transfer.py $(CORNER)
+
 gds:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the Python that has the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/ring.py

@@ -1,0 +1,696 @@
+# -----------------------------------------------------------------------------
+# monitor.py : duty-monitor figures, composition and bench runs
+# -----------------------------------------------------------------------------
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from glostrobe import measure, spice
+
+CODES = 32
+TAP_LOW = 0.40
+TAP_SPAN = 0.20
+CODE_PCT = 100 * TAP_SPAN / (CODES - 1)
+WINDOW_PCT = (45.0, 55.0)
+NEAR_PCT = (45.0, 50.0, 55.0)
+COMMON_MODES = (0.45, 0.50, 0.55)
+
+PHASES = 8
+SELECTED = 0
+PHASE_PERIOD = 1.25e-9
+REF_PERIOD = 20e-9
+SETTLE_CYCLES = 32
+DECISIONS = 5
+
+# Edge sources. Phase k's inverter input falls at PHASE_DELAY + k/8 of a period, and ph0's
+# rising edges repeat every sixteenth of a reference period, so every comparator decision
+# samples the filter at the same point of the ripple.
+PHASE_DELAY = 0.5e-9
+SOURCE_EDGE = 40e-12
+REF_EDGE = 100e-12
+REF_DELAY = PHASE_DELAY + 8 * PHASE_PERIOD
+RESET_RELEASE = 5e-9
+START = (REF_DELAY + 0.5 * REF_PERIOD, REF_DELAY + 1.5 * REF_PERIOD)
+
+# Offset bisection: one clocked decision a run, both ends of the range and then halving steps
+OFFSET_RANGE = 24e-3
+OFFSET_STEPS = 8
+OFFSET_CLOCK = 2e-9
+OFFSET_READ = OFFSET_CLOCK + 0.45 * REF_PERIOD
+OFFSET_STOP = OFFSET_CLOCK + 0.5 * REF_PERIOD
+
+# Filter run from precharged filter nodes, long against the slow mode of 65 to 86 ns
+FILTER_STOP = 200e-9
+FILTER_CODE = 16
+SETTLE_CHECK = 60e-9
+
+LEVEL = 0.1
+
+
+# -----------------------------------------------------------------------------
+# Ideal ladder and reading
+# -----------------------------------------------------------------------------
+def _code(code):
+    if not (isinstance(code, (int, numpy.integer)) and 0 <= code < CODES):
+        raise ValueError(f"code {code!r} is not 0 to {CODES - 1}")
+    return int(code)
+
+
+def ideal_tap(code):
+    """Tap k as a share of VDD."""
+    return TAP_LOW + TAP_SPAN * _code(code) / (CODES - 1)
+
+
+def reading_pct(code):
+    """The duty that a code reads: its ideal tap plus half a code, in %."""
+    return 100 * ideal_tap(code) + CODE_PCT / 2
+
+
+# -----------------------------------------------------------------------------
+# Block figures
+# -----------------------------------------------------------------------------
+def _finite(values, name, size=None):
+    values = numpy.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or (size is not None and values.size != size):
+        raise ValueError(f"{name} must be a list of {size or 'some'} values, not shape {values.shape}")
+    if not numpy.isfinite(values).all():
+        raise ValueError(f"{name} holds NaN or infinity")
+    return values
+
+
+def _supply(vdd):
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"supply {vdd} V must be positive")
+    return float(vdd)
+
+
+def checked_taps(taps, vdd):
+    """The 32 ladder taps in V, each inside the supply."""
+    taps = _finite(taps, "taps", CODES)
+    vdd = _supply(vdd)
+    if ((taps <= 0) | (taps >= vdd)).any():
+        raise ValueError(f"a tap lies outside 0 to {vdd} V: {taps.min():.4g} to {taps.max():.4g} V")
+    return taps
+
+
+def tap_errors_mv(taps, vdd):
+    """Each tap less its ideal level, in mV."""
+    taps = checked_taps(taps, vdd)
+    ideal = numpy.array([ideal_tap(code) for code in range(CODES)]) * vdd
+    return 1e3 * (taps - ideal)
+
+
+def worst(values):
+    """(signed value of largest magnitude, its index); the first of equal magnitudes."""
+    values = _finite(values, "values")
+    index = int(numpy.argmax(numpy.abs(values)))
+    return float(values[index]), index
+
+
+def offset_at(levels, offsets, level):
+    """Input-referred offset at a common mode, linear between the measured ones and flat beyond."""
+    levels = _finite(levels, "common modes")
+    offsets = _finite(offsets, "offsets", levels.size)
+    if not (numpy.diff(levels) > 0).all():
+        raise ValueError(f"common modes {levels} are not increasing")
+    if not math.isfinite(level):
+        raise ValueError(f"common mode {level} is not finite")
+    return float(numpy.interp(level, levels, offsets))
+
+
+# -----------------------------------------------------------------------------
+# Composition
+# -----------------------------------------------------------------------------
+def transitions_pct(taps, vdd, levels, offsets, filter_err_pct):
+    """The input duty at which each trial code is decided as reached, in %.
+
+    The comparator says 1 when filt - tap exceeds its offset, and filt is VDD times the duty
+    plus the filter error, so code k is reached above (tap_k + offset) / VDD less the filter error.
+    """
+    taps = checked_taps(taps, vdd)
+    if not math.isfinite(filter_err_pct):
+        raise ValueError(f"filter error {filter_err_pct} is not finite")
+    offset = numpy.array([offset_at(levels, offsets, tap) for tap in taps])
+    return 100 * (taps + offset) / vdd - filter_err_pct
+
+
+def sar_code(duty_pct, transitions):
+    """The code that five decisions, most significant first, give at a duty."""
+    transitions = _finite(transitions, "transitions", CODES)
+    if not math.isfinite(duty_pct):
+        raise ValueError(f"duty {duty_pct} is not finite")
+    code = 0
+    for bit in reversed(range(5)):
+        trial = code | (1 << bit)
+        if duty_pct > transitions[trial]:
+            code = trial
+    return code
+
+
+def reading_error(transitions, window=WINDOW_PCT):
+    """(largest |reading - duty| in %, the duty where it falls, its code) over the window.
+
+    The reading is constant between transitions, so the largest error of each stretch lies at
+    one of its ends, and the stretches' ends are the transitions inside the window and the
+    window's own ends.
+    """
+    transitions = _finite(transitions, "transitions", CODES)
+    low, high = window
+    if not (math.isfinite(low) and math.isfinite(high) and low < high):
+        raise ValueError(f"window {window} is empty")
+    inside = transitions[(transitions > low) & (transitions < high)]
+    ends = numpy.unique(numpy.concatenate([[low, high], inside]))
+    found = (-1.0, low, 0)
+    for left, right in zip(ends[:-1], ends[1:]):
+        code = sar_code((left + right) / 2, transitions)
+        reading = reading_pct(code)
+        for duty in (left, right):
+            error = abs(reading - duty)
+            if error > found[0]:
+                found = (error, float(duty), code)
+    return found
+
+
+def transition_near(transitions, level):
+    """(code, duty in %) of the transition nearest a duty."""
+    transitions = _finite(transitions, "transitions", CODES)
+    codes = numpy.arange(1, CODES)
+    code = int(codes[numpy.argmin(numpy.abs(transitions[1:] - level))])
+    return code, float(transitions[code])
+
+
+def window_middle(transitions, level):
+    """(code, duty in %) at the middle of the composed window of the code read at a duty."""
+    code = sar_code(level, transitions)
+    if code in (0, CODES - 1):
+        raise ValueError(f"duty {level} % reads the end code {code}, which has an open window")
+    return code, float((transitions[code] + transitions[code + 1]) / 2)
+
+
+# -----------------------------------------------------------------------------
+# Waveform figures
+# -----------------------------------------------------------------------------
+def values_at(time, wave, instants):
+    """A waveform interpolated at instants inside it."""
+    time, wave = measure._series(time, wave)
+    instants = _finite(instants, "instants")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise ValueError(f"instants {instants.min():.4g} to {instants.max():.4g} s lie outside the run")
+    return numpy.interp(instants, time, wave)
+
+
+def logic_levels(values, vdd):
+    """0 or 1 for each level, which must lie within LEVEL of a rail."""
+    values = _finite(values, "logic levels")
+    vdd = _supply(vdd)
+    high = values > (1 - LEVEL) * vdd
+    low = values < LEVEL * vdd
+    if not (high | low).all():
+        bad = values[~(high | low)][0]
+        raise ValueError(f"a logic level of {bad:.3f} V is neither 0 nor 1")
+    return high.astype(int)
+
+
+def filter_error_pct(filt, vdd, duty_pct):
+    """The filter output at the sampling instant against VDD times the duty, in % of VDD."""
+    vdd = _supply(vdd)
+    if not (math.isfinite(filt) and math.isfinite(duty_pct)):
+        raise ValueError(f"filter output {filt} and duty {duty_pct} must be finite")
+    return 100 * filt / vdd - duty_pct
+
+
+def code_of(levels, vdd):
+    """The code from five bit levels, most significant first."""
+    bits = logic_levels(levels, vdd)
+    if bits.size != 5:
+        raise ValueError(f"{bits.size} code bits, 5 needed")
+    return int(sum(int(bit) << (4 - index) for index, bit in enumerate(bits)))
+
+
+# -----------------------------------------------------------------------------
+# Bench decks
+# -----------------------------------------------------------------------------
+# Every deck of a sample holds the same devices in the same order, so that each run draws the
+# same mismatch; the decks differ only in their sources, bridges and analyses.
+CIRCUIT = """\
+.include header.spice
+.include cells.spice
+.include kit.spice
+.include spice/glostrobe.sp
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+vip  vdd_ip  0  {{vdd}}
+vtb  vdd_tb  0  {{vdd}}
+vdq  dq      0  0
+
+* -----------------------------------------------------------------------------
+* Edge sources: kit cells driven by pulses
+* -----------------------------------------------------------------------------
+{sources}
+{inverters}
+xeref  refsrc 0 0 vdd_tb vdd_tb ref_clk sky130_fd_sc_hd__buf_2
+
+* -----------------------------------------------------------------------------
+* Phase loads of the top and the monitor
+* -----------------------------------------------------------------------------
+xout  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
++     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd_ip 0  phase_outputs
+xmon  mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
++     c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd_ip 0  monitor
+* wire to the logic's input
+cw_cmp  cmp  0  5f
+
+* -----------------------------------------------------------------------------
+* Controls
+* -----------------------------------------------------------------------------
+{controls}
+"""
+
+INVERTERS = "\n".join(f"xe{k}  src{k} 0 0 vdd_tb vdd_tb ph{k} sky130_fd_sc_hd__inv_2" for k in range(PHASES))
+CONTROLS = [f"msel{k}" for k in range(PHASES)] + [f"c{bit}" for bit in range(5)] + ["mon_en", "cmp_clk"]
+
+
+def phase_sources(vdd, duty_pct):
+    """Pulses into the eight inverters, 45 degrees apart; duty_pct None holds them still.
+
+    An inverter's output is high while its input pulse is low, so the pulse's width sets the duty.
+    """
+    if duty_pct is None:
+        return "\n".join(f"vsrc{k}  src{k} 0 {vdd:g}" for k in range(PHASES))
+    if not (1 < duty_pct < 99):
+        raise ValueError(f"duty {duty_pct} % is outside 1 to 99 %")
+    width = duty_pct / 100 * PHASE_PERIOD - SOURCE_EDGE
+    lines = []
+    for k in range(PHASES):
+        delay = PHASE_DELAY + k * PHASE_PERIOD / PHASES - SOURCE_EDGE / 2
+        lines.append(f"vsrc{k}  src{k} 0 pulse({vdd:g} 0 {delay * 1e12:.3f}p {SOURCE_EDGE * 1e12:g}p "
+                     f"{SOURCE_EDGE * 1e12:g}p {width * 1e12:.4f}p {PHASE_PERIOD * 1e12:g}p)")
+    return "\n".join(lines)
+
+
+def reference_source(vdd, running):
+    if not running:
+        return "vref  refsrc 0 0"
+    delay = REF_DELAY - REF_EDGE / 2
+    width = REF_PERIOD / 2 - REF_EDGE
+    return (f"vref  refsrc 0 pulse(0 {vdd:g} {delay * 1e9:.4f}n {REF_EDGE * 1e12:g}p {REF_EDGE * 1e12:g}p "
+            f"{width * 1e9:.4f}n {REF_PERIOD * 1e9:g}n)")
+
+
+def fixed_controls(vdd, levels, waves=None):
+    """Sources on the monitor's control inputs: a wave if given, else DC at 0 or the level given."""
+    waves = waves or {}
+    return "\n".join(f"v{name}  {name} 0 {waves.get(name, f'{vdd * levels.get(name, 0):g}')}" for name in CONTROLS)
+
+
+def code_levels(code):
+    return {f"c{bit}": (_code(code) >> bit) & 1 for bit in range(5)}
+
+
+def deck(title, vdd, sources, controls, analysis, reference=False):
+    text = CIRCUIT.format(sources=sources + "\n" + reference_source(vdd, reference),
+                          inverters=INVERTERS, controls=controls)
+    return f"""{title}
+{text}
+.options klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{analysis}
+rusage all
+.endc
+.end
+"""
+
+
+# -----------------------------------------------------------------------------
+# Ladder taps by .op
+# -----------------------------------------------------------------------------
+def ladder_deck(vdd):
+    levels = {"mon_en": 1}
+    steps = []
+    for code in range(CODES):
+        steps += [f"alter vc{bit} dc={vdd * level:g}" for bit, level in enumerate(code_levels(code).values())]
+        steps += ["op", f"let tap{code} = v(xmon.tap)", f"print tap{code}"]
+    controls = fixed_controls(vdd, levels)
+    return deck("monitor ladder taps by .op", vdd, phase_sources(vdd, None), controls, "\n".join(steps))
+
+
+TAP_LINE = re.compile(r"(?im)^\s*tap(\d+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$")
+
+
+def ladder_taps(log):
+    """The 32 taps from the ladder run's log; a missing or repeated one fails."""
+    found = {}
+    for code, value in TAP_LINE.findall(log):
+        if int(code) in found:
+            raise ValueError(f"tap {code} is printed twice")
+        found[int(code)] = float(value)
+    if sorted(found) != list(range(CODES)):
+        raise ValueError(f"the ladder run printed taps {sorted(found)}, not 0 to {CODES - 1}")
+    return numpy.array([found[code] for code in range(CODES)])
+
+
+# -----------------------------------------------------------------------------
+# Comparator offset by bisection on DC inputs
+# -----------------------------------------------------------------------------
+DECISION = re.compile(r"(?im)^decision\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def offset_deck(vdd, common_modes=COMMON_MODES):
+    """Both comparator inputs forced to DC levels, one clocked decision a run.
+
+    Each common mode first tries both ends of the range, then bisects it in the control loop; every
+    decision is printed with its difference, so that the offset is worked out again from them.
+    """
+    clock = (f"pulse(0 {vdd:g} {(OFFSET_CLOCK - SOURCE_EDGE / 2) * 1e9:.4f}n {SOURCE_EDGE * 1e12:g}p "
+             f"{SOURCE_EDGE * 1e12:g}p {(REF_PERIOD / 2 - SOURCE_EDGE) * 1e9:.4f}n {REF_PERIOD * 1e9:g}n)")
+    controls = "\n".join([
+        fixed_controls(vdd, {}, {"cmp_clk": clock}),
+        "* DC inputs forced onto the comparator's inputs inside the monitor",
+        f"vforcep  xmon.filt  0 {0.5 * vdd:g}",
+        f"vforcen  xmon.tap   0 {0.5 * vdd:g}"])
+    lines = []
+    for share in common_modes:
+        level = share * vdd
+
+        # Shell variables carry the range from one run's plot to the next.
+        decide = [f"let vp = {level:.6f} + mid / 2", f"let vn = {level:.6f} - mid / 2", 'set midv = "$&mid"',
+                  "alter vforcep dc = $&vp", "alter vforcen dc = $&vn",
+                  f"tran 20p {OFFSET_STOP * 1e9:g}n 0 200p",
+                  f"meas tran said find v(cmp) at={OFFSET_READ * 1e9:g}n",
+                  f"echo decision {level:.6f} $midv $&said"]
+        lines += [f"set lo = {-OFFSET_RANGE:g}", f"set hi = {OFFSET_RANGE:g}"]
+        for end in ("lo", "hi"):
+            lines += [f"let mid = ${end}"] + decide
+        lines += [f"repeat {OFFSET_STEPS}", "let mid = ($lo + $hi) / 2", *decide,
+                  f"if said > {vdd / 2:g}", "set hi = $midv", "else", "set lo = $midv", "end", "end"]
+    return deck("monitor comparator offset from DC inputs", vdd, phase_sources(vdd, None), controls,
+                "\n".join(lines))
+
+
+def decisions(log, vdd):
+    """{common mode in V: (differences, decisions)} from the offset run's log."""
+    found = {}
+    for mode, difference, level in DECISION.findall(log):
+        try:
+            key, step, said = round(float(mode), 6), float(difference), float(level)
+        except ValueError:
+            raise ValueError(f"unreadable decision line: {mode} {difference} {level}") from None
+        found.setdefault(key, ([], []))
+        found[key][0].append(step)
+        found[key][1].append(int(logic_levels([said], vdd)[0]))
+    return found
+
+
+def threshold(differences, decisions):
+    """The input difference at which the comparator turns from 0 to 1, midway between the
+    largest difference decided 0 and the smallest decided 1; any 1 below a 0 fails."""
+    differences = _finite(differences, "differences")
+    decisions = numpy.asarray(decisions)
+    if decisions.shape != differences.shape or not numpy.isin(decisions, (0, 1)).all():
+        raise ValueError("decisions must be 0 or 1, one for each difference")
+    zeros, ones = differences[decisions == 0], differences[decisions == 1]
+    if zeros.size == 0 or ones.size == 0:
+        raise ValueError(f"the comparator said {int(decisions[0])} from {1e3 * differences.min():.2f} "
+                         f"to {1e3 * differences.max():.2f} mV, so its offset lies outside the range")
+    if zeros.max() >= ones.min():
+        raise ValueError(f"the comparator said 1 at {1e3 * ones.min():.3f} mV and 0 at {1e3 * zeros.max():.3f} mV")
+    return float((zeros.max() + ones.min()) / 2)
+
+
+def offsets(log, vdd, common_modes=COMMON_MODES):
+    """(common modes in V, offsets in V) from the offset run; a common mode with too few decisions fails."""
+    found = decisions(log, vdd)
+    levels = [round(share * vdd, 6) for share in common_modes]
+    if sorted(found) != sorted(levels):
+        raise ValueError(f"the offset run decided at common modes {sorted(found)}, not {levels}")
+    values = []
+    for level in levels:
+        differences, said = found[level]
+        if len(said) != OFFSET_STEPS + 2:
+            raise ValueError(f"{len(said)} decisions at {level} V, {OFFSET_STEPS + 2} expected")
+        values.append(threshold(differences, said))
+    return numpy.array(levels), numpy.array(values)
+
+
+# -----------------------------------------------------------------------------
+# Filter error from one run at a set duty
+# -----------------------------------------------------------------------------
+def filter_nodes(cells):
+    """Internal nodes of mon_filter, read from its subcircuit, for the precharge."""
+    match = re.search(r"(?ims)^\.subckt\s+mon_filter\s+(.*?)$(.*?)^\.ends", cells)
+    if not match:
+        raise ValueError("mon_filter is not defined in the cells")
+    body = re.sub(r"\n\+", " ", match[2])
+    ports = match[1].split()
+    if len(ports) != 3:
+        raise ValueError(f"mon_filter has ports {ports}, not in out vss")
+    nodes = set()
+    for line in body.splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        kind = words[0][0].lower()
+        if kind in "rc":
+            nodes.update(words[1:3])
+        elif kind == "x":
+            names = [word for word in words[1:] if "=" not in word]
+            nodes.update(names[:-1])
+        else:
+            raise ValueError(f"mon_filter holds a device this bench cannot read: {line.strip()}")
+    return sorted(node for node in nodes - set(ports) if node not in ("0", "vss"))
+
+
+def sample_instants(ref_edges_fall, lag=45e-12):
+    """The comparator's sampling instants: cmp_clk rises a bridge delay after ref_clk falls."""
+    return numpy.asarray(ref_edges_fall) + lag
+
+
+def filter_deck(vdd, setting_pct, level, cells, selected=SELECTED):
+    """The filter under the set duty, from every filter node precharged to `level` of VDD."""
+    levels = {f"msel{selected}": 1, "mon_en": 1, **code_levels(FILTER_CODE)}
+    analysis = (f"tran 20p {FILTER_STOP * 1e9:g}n 0 50p\n"
+                f"wrdata filter.txt v(ph{selected}) v(ref_clk) v(xmon.filt) v(xmon.tap) v(xmon.mux_out)")
+    controls = fixed_controls(vdd, levels) + "\n" + precharge(vdd * level, cells)
+    return deck(f"monitor filter at a {setting_pct:g} % setting", vdd, phase_sources(vdd, setting_pct), controls,
+                analysis, reference=True)
+
+
+@dataclass
+class FilterRun:
+    filt_v: float
+    error_pct: float
+    drift_mv: float
+    ripple_mv: float
+    tap_v: float
+    own_duty_pct: float
+
+
+def filter_figures(waves, vdd, duty_pct, selected=SELECTED):
+    """The filter output at the last sampling instant against VDD times the duty, its drift over
+    the SETTLE_CHECK before it and its ripple over the four phase periods before it."""
+    time = waves["time"]
+    stop = float(time[-1])
+    instants = sample_instants(measure.crossings(time, waves["v(ref_clk)"], vdd / 2, "fall"))
+    instants = instants[instants < stop - PHASE_PERIOD]
+    if instants.size == 0:
+        raise ValueError("the filter run has no sampling instant")
+    earlier = instants[instants <= instants[-1] - SETTLE_CHECK + 0.5e-9]
+    if earlier.size == 0:
+        raise ValueError(f"the filter run has no sampling instant {SETTLE_CHECK * 1e9:g} ns before its last")
+    last, before = values_at(time, waves["v(xmon.filt)"], [instants[-1], earlier[-1]])
+    late = (time >= instants[-1] - 4 * PHASE_PERIOD) & (time <= instants[-1])
+    ripple = numpy.ptp(waves["v(xmon.filt)"][late])
+    tap = float(values_at(time, waves["v(xmon.tap)"], [instants[-1]])[0])
+    own = measure.duty_pct(time, waves[f"v(ph{selected})"], vdd / 2, stop / 2, stop)
+    return FilterRun(float(last), filter_error_pct(float(last), vdd, duty_pct), 1e3 * float(last - before),
+                     1e3 * float(ripple), tap, own)
+
+
+# -----------------------------------------------------------------------------
+# Full reading with the SAR sequencer co-simulated
+# -----------------------------------------------------------------------------
+LOGIC_INPUTS = ["ref_clk", "rst_n", "start", "cmp"]
+LOGIC_OUTPUTS = (["mon_en"] + [f"msel{k}" for k in reversed(range(PHASES))] + ["cmp_clk"]
+                 + [f"c{bit}" for bit in reversed(range(5))] + ["done"] + [f"code{bit}" for bit in reversed(range(5))])
+READING_STOP = START[0] + (1.5 + SETTLE_CYCLES + DECISIONS + 0.25) * REF_PERIOD
+
+
+def compile_sar(folder, selected=SELECTED):
+    """The sequencer and its wrapper, built by Icarus in the run folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [spice.ROOT / "benches/cosim/sar_cosim.sv", spice.ROOT / "rtl/sar.sv"]
+    if missing := [str(path) for path in sources if not path.is_file()]:
+        raise spice.SimulationError(f"missing logic sources {missing}")
+    command = ["iverilog", "-g2012", "-s", "sar_cosim", "-P", f"sar_cosim.PHASE={selected}",
+               "-o", "sar", *(str(path) for path in sources)]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if done.returncode or not (folder / "sar").exists():
+        raise spice.SimulationError(f"iverilog exit {done.returncode}: {(done.stdout + done.stderr).strip()[:400]}")
+
+
+def reading_deck(vdd, duty_pct, selected=SELECTED):
+    """The monitor under the co-simulated sequencer: reset, one start pulse, one reading."""
+    inputs = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
+    outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    first, last = START
+    controls = f"""* sequencer through d_cosim, its outputs onto the monitor through bridges
+vrst    rst_n  0  pwl(0 0 {RESET_RELEASE * 1e9:g}n 0 {RESET_RELEASE * 1e9 + 0.1:g}n {vdd:g})
+vstart  start  0  pwl(0 0 {first * 1e9:.3f}n 0 {first * 1e9 + 0.1:.3f}n {vdd:g} {last * 1e9:.3f}n {vdd:g} {last * 1e9 + 0.1:.3f}n 0)
+alogin   [{" ".join(LOGIC_INPUTS)}] [{inputs}] logic_in
+alogic   [{inputs}] [{outputs}] logic
+alogout  [{outputs}] [{" ".join(LOGIC_OUTPUTS)}] logic_out
+.model logic      d_cosim     simulation="ivlng" sim_args=["sar"] delay=10p
+.model logic_in   adc_bridge  (in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p)
+.model logic_out  dac_bridge  (out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=50p t_fall=50p)"""
+    waves = [f"v(ph{selected})", "v(ref_clk)", "v(cmp_clk)", "v(cmp)", "v(xmon.filt)", "v(xmon.tap)",
+             "v(mon_en)", "v(done)"] + [f"v(code{bit})" for bit in reversed(range(5))]
+    analysis = (f"tran 20p {READING_STOP * 1e9:.3f}n 0 50p\n"
+                f"wrdata reading.txt {' '.join(waves)}")
+    return deck(f"monitor full reading at {duty_pct:g} % duty", vdd, phase_sources(vdd, duty_pct), controls,
+                analysis, reference=True)
+
+
+@dataclass
+class Reading:
+    duty_pct: float
+    code: int
+    reading_pct: float
+    decisions: list
+    filt_v: list
+    tap_v: list
+
+
+def reading_figures(waves, vdd, selected=SELECTED):
+    """The code the sequencer read, the phase's duty over the reading, and each decision's inputs."""
+    time = waves["time"]
+    stop = float(time[-1])
+    done = measure.crossings(time, waves["v(done)"], vdd / 2, "rise")
+    if done.size != 1:
+        raise ValueError(f"done rose {done.size} times in the reading run")
+    levels = [float(values_at(time, waves[f"v(code{bit})"], [stop])[0]) for bit in reversed(range(5))]
+    code = code_of(levels, vdd)
+    clocks = measure.crossings(time, waves["v(cmp_clk)"], vdd / 2, "rise")
+    if clocks.size != DECISIONS:
+        raise ValueError(f"the comparator was clocked {clocks.size} times, {DECISIONS} expected")
+    decided = logic_levels(values_at(time, waves["v(cmp)"], clocks + 0.45 * REF_PERIOD), vdd)
+    filt = values_at(time, waves["v(xmon.filt)"], clocks)
+    tap = values_at(time, waves["v(xmon.tap)"], clocks)
+    selected_on = measure.crossings(time, waves["v(mon_en)"], vdd / 2, "rise")
+    if selected_on.size != 1:
+        raise ValueError(f"mon_en rose {selected_on.size} times in the reading run")
+    duty = measure.duty_pct(time, waves[f"v(ph{selected})"], vdd / 2, float(selected_on[0]), stop)
+    return Reading(duty, code, reading_pct(code), [int(bit) for bit in decided], list(map(float, filt)),
+                   list(map(float, tap)))
+
+
+# -----------------------------------------------------------------------------
+# Duty of the phase node from a short run at fine tolerance
+# -----------------------------------------------------------------------------
+# The long runs take the default tolerance, which keeps the filter's average but can move a
+# phase edge by a picosecond, a tenth of a percent of duty. The duty that the monitor is judged
+# against therefore comes from a short run at RELTOL 1e-4 with the filter precharged.
+DUTY_SETTLE = 4e-9
+DUTY_STOP = DUTY_SETTLE + 8 * PHASE_PERIOD
+
+
+def duty_deck(vdd, setting_pct, level, cells, name="duty", selected=SELECTED):
+    levels = {f"msel{selected}": 1, "mon_en": 1, **code_levels(FILTER_CODE)}
+    controls = fixed_controls(vdd, levels) + "\n" + precharge(vdd * level, cells)
+    analysis = (f"option reltol=1e-4\ntran 5p {DUTY_STOP * 1e9:g}n 0 50p\n"
+                f"wrdata {name}.txt v(ph{selected}) v(xmon.filt)")
+    return deck(f"monitor phase duty at a {setting_pct:g} % setting", vdd, phase_sources(vdd, setting_pct),
+                controls, analysis)
+
+
+def duty_figures(waves, vdd, selected=SELECTED):
+    """(duty in %, mean of the phase node over whole periods as a share of VDD) after the settling time."""
+    time, wave = waves["time"], waves[f"v(ph{selected})"]
+    duty = measure.duty_pct(time, wave, vdd / 2, DUTY_SETTLE, float(time[-1]))
+    rises = measure.crossings(time, wave, vdd / 2, "rise")
+    rises = rises[rises >= DUTY_SETTLE]
+    inside = (time > rises[0]) & (time < rises[-1])
+    times = numpy.concatenate([[rises[0]], time[inside], [rises[-1]]])
+    values = numpy.concatenate([[vdd / 2], wave[inside], [vdd / 2]])
+    mean = numpy.sum((values[1:] + values[:-1]) * numpy.diff(times)) / 2 / (rises[-1] - rises[0])
+    return duty, float(mean / vdd)
+
+
+def precharge(level, cells):
+    """An initial condition on the mux output and every filter node."""
+    nodes = ["xmon.mux_out", "xmon.filt"] + [f"xmon.xfilter.{node}" for node in filter_nodes(cells)]
+    return "* filter precharged\n.ic " + " ".join(f"v({node})={level:.5f}" for node in nodes)
+
+
+# -----------------------------------------------------------------------------
+# Runs of one sample
+# -----------------------------------------------------------------------------
+class Sample:
+    """The runs of one mismatch sample, each in the same prepared folder and on the same devices."""
+
+    def __init__(self, folder, vdd, cells):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.cells = cells
+
+    def _run(self, text, name):
+        return spice.run(text, self.folder, name)
+
+    def _waves(self, name):
+        try:
+            return measure.read_wrdata(self.folder / f"{name}.txt")
+        except ValueError as error:
+            raise spice.SimulationError(str(error)) from None
+
+    def taps(self):
+        return ladder_taps(self._run(ladder_deck(self.vdd), "ladder"))
+
+    def offsets(self):
+        return offsets(self._run(offset_deck(self.vdd), "offset"), self.vdd)
+
+    def duty(self, setting_pct, level, name="duty"):
+        (self.folder / f"{name}.txt").unlink(missing_ok=True)
+        self._run(duty_deck(self.vdd, setting_pct, level, self.cells, name), name)
+        return duty_figures(self._waves(name), self.vdd)
+
+    def filter(self, setting_pct):
+        """(duty in %, FilterRun): the duty from a short run, then the filter from its mean."""
+        duty, mean = self.duty(setting_pct, setting_pct / 100, "duty_filter")
+        (self.folder / "filter.txt").unlink(missing_ok=True)
+        self._run(filter_deck(self.vdd, setting_pct, mean, self.cells), "filter")
+        return duty, mean, filter_figures(self._waves("filter"), self.vdd, duty)
+
+    def reading(self, setting_pct):
+        """(duty in %, Reading): the duty from a short run, then one full co-simulated reading."""
+        duty, _ = self.duty(setting_pct, setting_pct / 100, "duty_reading")
+        compile_sar(self.folder)
+        (self.folder / "reading.txt").unlink(missing_ok=True)
+        self._run(reading_deck(self.vdd, setting_pct), "reading")
+        return duty, reading_figures(self._waves("reading"), self.vdd)
+
+
+def setting_for(target_pct, duty_at_half_pct):
+    """The pulse setting for a target duty, taking the edge sources' shift at 50 % as constant."""
+    return target_pct - (duty_at_half_pct - 50.0)
+
+
+def composition(taps, vdd, levels, offsets_v, filter_err_pct):
+    """Transitions and the figures composed from the block figures of one sample."""
+    transitions = transitions_pct(taps, vdd, levels, offsets_v, filter_err_pct)
+    error, where, code = reading_error(transitions)
+    values = {"error_pct": error, "error_duty_pct": where, "error_code": code}
+    for level in NEAR_PCT:
+        near, duty = transition_near(transitions, level)
+        values[f"transition{level:.0f}_code"] = near
+        values[f"transition{level:.0f}_pct"] = duty
+        values[f"transition{level:.0f}_err_pct"] = duty - 100 * ideal_tap(near)
+    return transitions, values

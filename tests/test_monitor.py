@@ -1,0 +1,381 @@
+# -----------------------------------------------------------------------------
+# test_monitor.py : known-answer and bad-input tests of the monitor figures
+# -----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy
+import pytest
+
+from glostrobe import monitor
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+HALF_CODE = 10 / 31
+LEVELS = [0.81, 0.90, 0.99]
+
+
+def ideal_taps(vdd=VDD):
+    return numpy.array([monitor.ideal_tap(code) * vdd for code in range(32)])
+
+
+def ideal_transitions(offset=0.0, filter_err=0.0):
+    return monitor.transitions_pct(ideal_taps(), VDD, LEVELS, [offset] * 3, filter_err)
+
+
+# -----------------------------------------------------------------------------
+# Ideal ladder and reading
+# -----------------------------------------------------------------------------
+def test_taps_span_40_to_60_percent():
+    assert monitor.ideal_tap(0) == pytest.approx(0.40)
+    assert monitor.ideal_tap(31) == pytest.approx(0.60)
+    assert monitor.CODE_PCT == pytest.approx(0.64516, abs=1e-5)
+
+
+def test_reading_is_tap_plus_half_a_code():
+    assert monitor.reading_pct(0) == pytest.approx(40 + HALF_CODE)
+    assert monitor.reading_pct(16) == pytest.approx(40 + 20 * 16 / 31 + HALF_CODE)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 3.0, None])
+def test_code_outside_the_ladder_fails(code):
+    with pytest.raises(ValueError):
+        monitor.ideal_tap(code)
+
+
+# -----------------------------------------------------------------------------
+# Composition
+# -----------------------------------------------------------------------------
+def test_ideal_monitor_errs_by_half_a_code():
+    error, _, _ = monitor.reading_error(ideal_transitions())
+    assert error == pytest.approx(HALF_CODE, abs=1e-9)
+
+
+def test_ideal_sar_reads_the_code_below_each_duty():
+    transitions = ideal_transitions()
+    assert monitor.sar_code(50.0, transitions) == 15
+    assert monitor.sar_code(100 * monitor.ideal_tap(16) + 0.01, transitions) == 16
+    assert monitor.sar_code(100 * monitor.ideal_tap(16) - 0.01, transitions) == 15
+    assert monitor.sar_code(30.0, transitions) == 0
+    assert monitor.sar_code(70.0, transitions) == 31
+
+
+def test_positive_offset_moves_transitions_up_by_offset_over_vdd():
+    shift = ideal_transitions(offset=5e-3) - ideal_transitions()
+    assert shift == pytest.approx(numpy.full(32, 100 * 5e-3 / VDD), abs=1e-9)
+
+
+def test_positive_offset_reads_low():
+    duty = 100 * monitor.ideal_tap(16) + 0.1
+    assert monitor.sar_code(duty, ideal_transitions(offset=5e-3)) == 15
+    error, _, _ = monitor.reading_error(ideal_transitions(offset=5e-3))
+    assert error == pytest.approx(HALF_CODE + 100 * 5e-3 / VDD, abs=1e-9)
+
+
+def test_filter_reading_high_moves_transitions_down():
+    shift = ideal_transitions(filter_err=0.2) - ideal_transitions()
+    assert shift == pytest.approx(numpy.full(32, -0.2), abs=1e-9)
+    duty = 100 * monitor.ideal_tap(16) - 0.1
+    assert monitor.sar_code(duty, ideal_transitions(filter_err=0.2)) == 16
+
+
+def test_offset_and_filter_error_of_equal_share_cancel():
+    transitions = ideal_transitions(offset=3.6e-3, filter_err=0.2)
+    assert transitions == pytest.approx(ideal_transitions(), abs=1e-9)
+
+
+def test_offset_follows_the_common_mode_of_each_tap():
+    transitions = monitor.transitions_pct(ideal_taps(), VDD, LEVELS, [-1.8e-3, 0.0, 1.8e-3], 0.0)
+    shift = transitions - ideal_transitions()
+    assert shift[8] == pytest.approx(100 * numpy.interp(ideal_taps()[8], LEVELS, [-1.8e-3, 0, 1.8e-3]) / VDD)
+    assert shift[0] == pytest.approx(-0.1)
+    assert shift[31] == pytest.approx(0.1)
+
+
+def test_offset_between_common_modes_is_linear_and_flat_beyond():
+    assert monitor.offset_at(LEVELS, [1e-3, 2e-3, 4e-3], 0.945) == pytest.approx(3e-3)
+    assert monitor.offset_at(LEVELS, [1e-3, 2e-3, 4e-3], 0.5) == pytest.approx(1e-3)
+    assert monitor.offset_at(LEVELS, [1e-3, 2e-3, 4e-3], 1.5) == pytest.approx(4e-3)
+
+
+def test_one_high_tap_gives_its_error_at_either_end_of_the_window():
+    for code, sign in ((8, +1), (23, -1)):
+        taps = ideal_taps()
+        taps[code] += sign * 9e-3
+        transitions = monitor.transitions_pct(taps, VDD, LEVELS, [0.0] * 3, 0.0)
+        error, where, _ = monitor.reading_error(transitions)
+        assert error == pytest.approx(HALF_CODE + 0.5, abs=1e-9)
+        assert where == pytest.approx(transitions[code])
+
+
+def test_window_ends_count():
+    transitions = ideal_transitions() + 0.3
+    error, where, code = monitor.reading_error(transitions)
+    assert error == pytest.approx(HALF_CODE + 0.3, abs=1e-9)
+    assert monitor.WINDOW_PCT[0] <= where <= monitor.WINDOW_PCT[1]
+
+
+def test_non_monotonic_ladder_reads_as_the_sar_does():
+    transitions = ideal_transitions()
+    transitions[16] = 52.0
+    assert monitor.sar_code(51.0, transitions) == 15
+    assert monitor.sar_code(51.9, transitions) == 15
+    assert monitor.sar_code(52.5, transitions) == 19
+
+
+def test_window_middle_at_50_percent():
+    code, middle = monitor.window_middle(ideal_transitions(), 50.0)
+    assert code == 15
+    assert middle == pytest.approx(50.0, abs=1e-9)
+
+
+def test_transitions_near_45_50_55():
+    transitions = ideal_transitions(filter_err=-0.1)
+    assert monitor.transition_near(transitions, 45.0) == (8, pytest.approx(100 * monitor.ideal_tap(8) + 0.1))
+    assert monitor.transition_near(transitions, 55.0)[0] == 23
+
+
+def test_composition_reports_the_signed_transition_errors():
+    taps = ideal_taps()
+    _, values = monitor.composition(taps, VDD, LEVELS, [1.8e-3] * 3, 0.0)
+    assert values["transition50_err_pct"] == pytest.approx(0.1)
+    assert values["error_pct"] == pytest.approx(HALF_CODE + 0.1)
+
+
+@pytest.mark.parametrize("taps", [ideal_taps()[:31], numpy.append(ideal_taps()[:31], numpy.nan),
+                                  numpy.append(ideal_taps()[:31], 2.0)])
+def test_bad_taps_fail(taps):
+    with pytest.raises(ValueError):
+        monitor.transitions_pct(taps, VDD, LEVELS, [0.0] * 3, 0.0)
+
+
+def test_worst_picks_largest_magnitude_in_either_order():
+    assert monitor.worst([1.0, -3.0, 2.0]) == (-3.0, 1)
+    assert monitor.worst([2.0, -3.0, 1.0][::-1]) == (-3.0, 1)
+    assert monitor.worst([3.5, -3.0]) == (3.5, 0)
+    assert monitor.worst([-3.0, 3.5]) == (3.5, 1)
+    with pytest.raises(ValueError):
+        monitor.worst([])
+
+
+def test_tap_errors_in_millivolts():
+    taps = ideal_taps()
+    taps[5] += 2e-3
+    errors = monitor.tap_errors_mv(taps, VDD)
+    assert errors[5] == pytest.approx(2.0)
+    assert numpy.abs(numpy.delete(errors, 5)).max() < 1e-9
+
+
+def test_setting_for_target_takes_the_sources_shift_off():
+    assert monitor.setting_for(45.0, 50.4) == pytest.approx(44.6)
+    assert monitor.setting_for(45.0, 49.6) == pytest.approx(45.4)
+
+
+# -----------------------------------------------------------------------------
+# Comparator offset
+# -----------------------------------------------------------------------------
+def test_threshold_between_last_zero_and_first_one_in_any_order():
+    differences = [-4e-3, 4e-3, 0.0, -2e-3, -1e-3]
+    said = [0, 1, 1, 0, 1]
+    assert monitor.threshold(differences, said) == pytest.approx(-1.5e-3)
+    assert monitor.threshold(differences[::-1], said[::-1]) == pytest.approx(-1.5e-3)
+
+
+@pytest.mark.parametrize("differences, said", [
+    ([-1e-3, 1e-3], [0, 0]),
+    ([-1e-3, 1e-3], [1, 1]),
+    ([-1e-3, 1e-3], [1, 0]),
+    ([-1e-3, 1e-3], [0, 2]),
+    ([-1e-3, 1e-3, 0.0], [0, 1]),
+])
+def test_threshold_fails_outside_or_inconsistent(differences, said):
+    with pytest.raises(ValueError):
+        monitor.threshold(differences, said)
+
+
+def test_offsets_from_the_case_log():
+    log = (CASES / "monitor_offset.log").read_text()
+    levels, values = monitor.offsets(log, VDD)
+    assert levels == pytest.approx(LEVELS)
+    resolution = 2 * monitor.OFFSET_RANGE / 2 ** monitor.OFFSET_STEPS
+    assert values == pytest.approx([-1.3e-3, 0.4e-3, 2.1e-3], abs=resolution / 2)
+
+
+def test_offsets_fail_on_a_missing_common_mode():
+    log = (CASES / "monitor_offset.log").read_text()
+    cut = "\n".join(line for line in log.splitlines() if not line.startswith("decision 0.990000"))
+    with pytest.raises(ValueError):
+        monitor.offsets(cut, VDD)
+
+
+def test_offsets_fail_on_a_short_bisection():
+    log = (CASES / "monitor_offset.log").read_text()
+    lines = log.splitlines()
+    last = max(index for index, line in enumerate(lines) if line.startswith("decision 0.900000"))
+    with pytest.raises(ValueError):
+        monitor.offsets("\n".join(lines[:last] + lines[last + 1:]), VDD)
+
+
+def test_offsets_fail_on_an_undecided_level():
+    log = (CASES / "monitor_offset.log").read_text().replace("decision 0.900000 0 4.1e-06", "decision 0.900000 0 0.9")
+    assert "decision 0.900000 0 0.9" in log
+    with pytest.raises(ValueError):
+        monitor.offsets(log, VDD)
+
+
+# -----------------------------------------------------------------------------
+# Ladder log
+# -----------------------------------------------------------------------------
+def test_ladder_taps_from_the_case_log():
+    taps = monitor.ladder_taps((CASES / "monitor_ladder.log").read_text())
+    errors = monitor.tap_errors_mv(taps, VDD)
+    assert errors[16] == pytest.approx(2.0, abs=1e-6)
+    assert monitor.worst(errors) == (pytest.approx(2.0, abs=1e-6), 16)
+    assert errors[3] == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_ladder_log_missing_a_tap_fails():
+    log = (CASES / "monitor_ladder.log").read_text()
+    with pytest.raises(ValueError):
+        monitor.ladder_taps("\n".join(line for line in log.splitlines() if not line.startswith("tap7 ")))
+
+
+def test_ladder_log_with_a_tap_twice_fails():
+    log = (CASES / "monitor_ladder.log").read_text()
+    with pytest.raises(ValueError):
+        monitor.ladder_taps(log + "tap7 = 9.0e-01\n")
+
+
+def test_empty_ladder_log_fails():
+    with pytest.raises(ValueError):
+        monitor.ladder_taps("")
+
+
+# -----------------------------------------------------------------------------
+# Waveforms
+# -----------------------------------------------------------------------------
+def clock(time, period, duty, delay, edge=40e-12, vdd=VDD):
+    """A clock with linear edges whose VDD/2 crossings give the duty exactly."""
+    local = numpy.mod(time - delay + edge, period)
+    rise = numpy.clip((local - edge) / edge + 0.5, 0, 1)
+    fall = numpy.clip((local - edge - duty * period) / edge + 0.5, 0, 1)
+    return vdd * (rise - fall)
+
+
+def test_duty_and_mean_of_a_known_clock():
+    time = numpy.arange(0, monitor.DUTY_STOP, 1e-12)
+    waves = {"time": time, "v(ph0)": clock(time, monitor.PHASE_PERIOD, 0.47, 0.3e-9)}
+    duty, mean = monitor.duty_figures(waves, VDD)
+    assert duty == pytest.approx(47.0, abs=0.01)
+    assert mean == pytest.approx(0.47, abs=1e-4)
+
+
+def filter_waves(filt, stop=monitor.FILTER_STOP, drift=0.0, ripple=0.0):
+    time = numpy.arange(0, stop, 5e-12)
+    return {"time": time,
+            "v(ph0)": clock(time, monitor.PHASE_PERIOD, 0.5, 0.5e-9),
+            "v(ref_clk)": clock(time, monitor.REF_PERIOD, 0.5, monitor.REF_DELAY, 100e-12),
+            "v(xmon.filt)": filt + drift * time / stop + ripple * numpy.sin(2 * numpy.pi * time / monitor.PHASE_PERIOD),
+            "v(xmon.tap)": numpy.full(time.size, 0.95),
+            "v(xmon.mux_out)": numpy.full(time.size, filt)}
+
+
+def test_filter_error_sign_and_size():
+    run = monitor.filter_figures(filter_waves(0.9 + 0.0036), VDD, 50.0)
+    assert run.error_pct == pytest.approx(0.2, abs=1e-6)
+    run = monitor.filter_figures(filter_waves(0.9 - 0.0036), VDD, 50.0)
+    assert run.error_pct == pytest.approx(-0.2, abs=1e-6)
+
+
+def test_filter_error_is_against_the_given_duty():
+    run = monitor.filter_figures(filter_waves(0.9), VDD, 49.8)
+    assert run.error_pct == pytest.approx(0.2, abs=1e-6)
+    assert run.own_duty_pct == pytest.approx(50.0, abs=0.01)
+
+
+def test_filter_drift_and_ripple():
+    run = monitor.filter_figures(filter_waves(0.9, drift=1e-3, ripple=0.5e-3), VDD, 50.0)
+    assert run.drift_mv == pytest.approx(1e3 * 1e-3 * monitor.SETTLE_CHECK / monitor.FILTER_STOP, rel=0.05)
+    assert run.ripple_mv == pytest.approx(1.0 + 1e3 * 1e-3 * 4 * monitor.PHASE_PERIOD / monitor.FILTER_STOP, rel=0.05)
+
+
+def test_short_filter_run_fails():
+    with pytest.raises(ValueError):
+        monitor.filter_figures(filter_waves(0.9, stop=60e-9), VDD, 50.0)
+
+
+def reading_waves(code, decisions=(1, 0, 0, 1, 1)):
+    stop = monitor.READING_STOP
+    time = numpy.arange(0, stop, 20e-12)
+    first = monitor.START[0] + 0.5 * monitor.REF_PERIOD + monitor.SETTLE_CYCLES * monitor.REF_PERIOD
+    clocks = first + monitor.REF_PERIOD * numpy.arange(5)
+    cmp_clk = numpy.zeros(time.size)
+    cmp = numpy.zeros(time.size)
+    for edge, said in zip(clocks, decisions):
+        cmp_clk[(time >= edge) & (time < edge + monitor.REF_PERIOD / 2)] = VDD
+        cmp[(time >= edge + 1e-9) & (time < edge + monitor.REF_PERIOD)] = VDD * said
+    done = numpy.where(time > clocks[-1] + 0.5 * monitor.REF_PERIOD, VDD, 0.0)
+    waves = {"time": time, "v(ph0)": clock(time, monitor.PHASE_PERIOD, 0.52, 0.5e-9),
+             "v(ref_clk)": clock(time, monitor.REF_PERIOD, 0.5, monitor.REF_DELAY, 100e-12),
+             "v(cmp_clk)": cmp_clk, "v(cmp)": cmp, "v(xmon.filt)": numpy.full(time.size, 0.936),
+             "v(xmon.tap)": numpy.full(time.size, 0.93),
+             "v(mon_en)": numpy.where((time > monitor.START[0] + 0.5 * monitor.REF_PERIOD) & (time < clocks[-1] + 10e-9),
+                                      VDD, 0.0),
+             "v(done)": done}
+    for bit in range(5):
+        waves[f"v(code{bit})"] = numpy.where(time > clocks[-1] + 0.5 * monitor.REF_PERIOD, VDD * ((code >> bit) & 1), 0.0)
+    return waves
+
+
+def test_reading_code_and_duty():
+    reading = monitor.reading_figures(reading_waves(19), VDD)
+    assert reading.code == 19
+    assert reading.reading_pct == pytest.approx(monitor.reading_pct(19))
+    assert reading.decisions == [1, 0, 0, 1, 1]
+    assert reading.duty_pct == pytest.approx(52.0, abs=0.01)
+
+
+def test_reading_with_a_missing_decision_fails():
+    waves = reading_waves(19)
+    first = monitor.START[0] + 0.5 * monitor.REF_PERIOD + monitor.SETTLE_CYCLES * monitor.REF_PERIOD
+    waves["v(cmp_clk)"][waves["time"] > first + 3.8 * monitor.REF_PERIOD] = 0.0
+    with pytest.raises(ValueError):
+        monitor.reading_figures(waves, VDD)
+
+
+def test_reading_with_an_undecided_bit_fails():
+    waves = reading_waves(19)
+    waves["v(code2)"][-10:] = 0.9
+    with pytest.raises(ValueError):
+        monitor.reading_figures(waves, VDD)
+
+
+def test_code_bits_most_significant_first():
+    assert monitor.code_of([VDD, 0, 0, 0, VDD], VDD) == 17
+    assert monitor.code_of([0, 0, 0, VDD, VDD], VDD) == 3
+    with pytest.raises(ValueError):
+        monitor.code_of([VDD, 0, 0, 0], VDD)
+
+
+# -----------------------------------------------------------------------------
+# Filter netlist
+# -----------------------------------------------------------------------------
+FILTER = """* a two-section filter
+.subckt mon_filter in out vss
+xr1 in mid vss sky130_fd_pr__res_high_po_0p35 l=25
+xc1 mid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xr2 mid out
++ vss sky130_fd_pr__res_high_po_0p35 l=25
+xc2 out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends mon_filter
+"""
+
+
+def test_filter_nodes_are_its_internal_nodes():
+    assert monitor.filter_nodes(FILTER) == ["mid"]
+
+
+def test_filter_nodes_fail_without_the_filter_or_with_an_unknown_device():
+    with pytest.raises(ValueError):
+        monitor.filter_nodes(FILTER.replace("mon_filter", "other"))
+    with pytest.raises(ValueError):
+        monitor.filter_nodes(FILTER.replace("xc2 out", "l1 out mid 1n\nxc2 out"))
