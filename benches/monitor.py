@@ -103,6 +103,7 @@ def sweep_point(folder, corner_name, setting):
 def sweep(corner_name, jobs):
     entry = spice.corner(corner_name)
     root = spice.ROOT / "build" / "monitor" / "bist" / entry.name
+    root.mkdir(parents=True, exist_ok=True)
     started = spice.child_seconds()
     _, sample = prepared(root / "half", corner_name)
     half, _ = sample.duty(50.0, 0.5)
