@@ -13,7 +13,11 @@ xclki     clkb vss vss vdd vdd clki sky130_fd_sc_hd__inv_2
 * Input pair and tail
 * -----------------------------------------------------------------------------
 * 8 um2 a device: the kit's 3.36 mV um threshold mismatch gives 1.8 mV
-* between the two, which leaves room for the latch's share under 3 mV
+* between the two, which leaves room for the latch's share under 3 mV.
+* Their channels form as the tail closes and draw about 15 fC from each input
+* in the first 0.5 ns of evaluation. Both inputs need a low source impedance
+* for that charge: through the ladder's 9 kOhm it puts the trip point 69 mV
+* below the tap at tt.
 xm1       fp           inp          tail         vss  sky130_fd_pr__nfet_01v8      w=8 l=1 nf=2       ad=1.16 as=2.32 pd=8.6 ps=17.2
 xm2       fn           inn          tail         vss  sky130_fd_pr__nfet_01v8      w=8 l=1 nf=2       ad=1.16 as=2.32 pd=8.6 ps=17.2
 * near 0.2 V across the pair's sources at full current, so low inputs still decide
