@@ -48,8 +48,10 @@ vr{name}   inp{name} cm{name} pwl(0 {{-ramp}} 10n {{-ramp}} {{10n+tramp}} {{ramp
 x{name}    inp{name} cm{name} clk out{name} vddcmp 0    comparator
 """
 
+# The SR latch starts at its midpoint in the operating point and falls either way in the
+# first nanoseconds, so the rising trip is taken after the first decision.
 MEASURE = """let diff{name} = v(inp{name}) - v(cm{name})
-meas tran tup{name}   when v(out{name})=$&half rise=1 > /dev/null
+meas tran tup{name}   when v(out{name})=$&half rise=1 td=15n > /dev/null
 meas tran tdown{name} when v(out{name})=$&half fall=1 td={turn} > /dev/null
 meas tran vup{name}   find diff{name} at=tup{name} > /dev/null
 meas tran vdown{name} find diff{name} at=tdown{name} > /dev/null

@@ -87,13 +87,15 @@ run
 let supply = v(vdddrive)[0]
 let half = supply/2
 
-* trip points of the rising and falling ramps, in mV of inp - inn
+* trip points of the rising and falling ramps, in mV of inp - inn; the SR
+* latch starts at its midpoint in the operating point and falls either way
+* in the first nanoseconds, so the rising trip is taken after 15 ns
 let difflow  = v(inplow) - v(cmlow)
 let diffmid  = v(inpmid) - v(cmmid)
 let diffhigh = v(inphigh) - v(cmhigh)
 let diffsys  = v(inpsys) - v(centre)
 foreach name low mid high sys
-  meas tran tup   when v(out$name)=$&half rise=1 > /dev/null
+  meas tran tup   when v(out$name)=$&half rise=1 td=15n > /dev/null
   meas tran tdown when v(out$name)=$&half fall=1 td=2010n > /dev/null
   meas tran vup   find diff$name at=tup > /dev/null
   meas tran vdown find diff$name at=tdown > /dev/null
