@@ -104,6 +104,8 @@ xsel31    selb31 vss vss vdd vdd sel31 sky130_fd_sc_hd__inv_1
 * -----------------------------------------------------------------------------
 * Enable
 * -----------------------------------------------------------------------------
+* en low opens the foot; the string then carries no current and every tap,
+* so the tap line too, rests at VDD
 xenb      en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
 xent      enb vss vss vdd vdd ent sky130_fd_sc_hd__inv_4
 
@@ -280,7 +282,8 @@ xmfoot    foot         ent          vss          vss  sky130_fd_pr__nfet_01v8   
 * One switch a tap, not a tree: a tree keeps a path from every tap to one of
 * its nodes, which hung about 1 pF on the string and gave it a 4 ns mode that
 * every code change excited. Low-threshold gates conduct across 0.40 to 0.60
-* VDD, where standard ones had 7 kOhm each.
+* VDD, where standard ones had 7 kOhm each. At 1/2 um a switch is 1.7 to
+* 4.3 kOhm; wider ones add more to the line's 32 junctions than they save.
 xs0n      tap          sel0         t0           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs0p      tap          selb0        t0           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1n      tap          sel1         t1           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
