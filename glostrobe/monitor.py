@@ -36,6 +36,13 @@ REF_DELAY = PHASE_DELAY + 8 * PHASE_PERIOD
 RESET_RELEASE = 5e-9
 START = (REF_DELAY + 0.5 * REF_PERIOD, REF_DELAY + 1.5 * REF_PERIOD)
 
+# Logic timing: outputs 10 ps after a clock edge through bridges of 50 ps edges, and cmp
+# captured this long before each rising reference edge
+LOGIC_DELAY = 10e-12
+BRIDGE_EDGE = 50e-12
+SAMPLE_LAG = LOGIC_DELAY + BRIDGE_EDGE / 2
+CAPTURE_LEAD = 1e-9
+
 # Offset bisection: one clocked decision a run, both ends of the range and then halving steps
 OFFSET_RANGE = 24e-3
 OFFSET_STEPS = 8
@@ -254,7 +261,6 @@ vdq  dq      0  0
 * -----------------------------------------------------------------------------
 {sources}
 {inverters}
-xeref  refsrc 0 0 vdd_tb vdd_tb ref_clk sky130_fd_sc_hd__buf_2
 
 * -----------------------------------------------------------------------------
 * Phase loads of the top and the monitor
@@ -294,15 +300,6 @@ def phase_sources(vdd, duty_pct):
     return "\n".join(lines)
 
 
-def reference_source(vdd, running):
-    if not running:
-        return "vref  refsrc 0 0"
-    delay = REF_DELAY - REF_EDGE / 2
-    width = REF_PERIOD / 2 - REF_EDGE
-    return (f"vref  refsrc 0 pulse(0 {vdd:g} {delay * 1e9:.4f}n {REF_EDGE * 1e12:g}p {REF_EDGE * 1e12:g}p "
-            f"{width * 1e9:.4f}n {REF_PERIOD * 1e9:g}n)")
-
-
 def fixed_controls(vdd, levels, waves=None):
     """Sources on the monitor's control inputs: a wave if given, else DC at 0 or the level given."""
     waves = waves or {}
@@ -313,9 +310,8 @@ def code_levels(code):
     return {f"c{bit}": (_code(code) >> bit) & 1 for bit in range(5)}
 
 
-def deck(title, vdd, sources, controls, analysis, reference=False):
-    text = CIRCUIT.format(sources=sources + "\n" + reference_source(vdd, reference),
-                          inverters=INVERTERS, controls=controls)
+def deck(title, vdd, sources, controls, analysis):
+    text = CIRCUIT.format(sources=sources, inverters=INVERTERS, controls=controls)
     return f"""{title}
 {text}
 .options klu
@@ -469,19 +465,22 @@ def filter_nodes(cells):
     return sorted(node for node in nodes - set(ports) if node not in ("0", "vss"))
 
 
-def sample_instants(ref_edges_fall, lag=45e-12):
-    """The comparator's sampling instants: cmp_clk rises a bridge delay after ref_clk falls."""
-    return numpy.asarray(ref_edges_fall) + lag
+def sample_instants(stop):
+    """The comparator's sampling instants before `stop`: cmp_clk rises a logic delay and half a
+    bridge edge after each falling reference edge."""
+    count = int((stop - REF_DELAY) / REF_PERIOD) + 1
+    instants = REF_DELAY + (numpy.arange(count) + 0.5) * REF_PERIOD + SAMPLE_LAG
+    return instants[instants < stop]
 
 
 def filter_deck(vdd, setting_pct, level, cells, selected=SELECTED):
     """The filter under the set duty, from every filter node precharged to `level` of VDD."""
     levels = {f"msel{selected}": 1, "mon_en": 1, **code_levels(FILTER_CODE)}
     analysis = (f"tran 20p {FILTER_STOP * 1e9:g}n 0 50p\n"
-                f"wrdata filter.txt v(ph{selected}) v(ref_clk) v(xmon.filt) v(xmon.tap) v(xmon.mux_out)")
+                f"wrdata filter.txt v(ph{selected}) v(xmon.filt) v(xmon.tap) v(xmon.mux_out)")
     controls = fixed_controls(vdd, levels) + "\n" + precharge(vdd * level, cells)
     return deck(f"monitor filter at a {setting_pct:g} % setting", vdd, phase_sources(vdd, setting_pct), controls,
-                analysis, reference=True)
+                analysis)
 
 
 @dataclass
@@ -499,8 +498,7 @@ def filter_figures(waves, vdd, duty_pct, selected=SELECTED):
     the SETTLE_CHECK before it and its ripple over the four phase periods before it."""
     time = waves["time"]
     stop = float(time[-1])
-    instants = sample_instants(measure.crossings(time, waves["v(ref_clk)"], vdd / 2, "fall"))
-    instants = instants[instants < stop - PHASE_PERIOD]
+    instants = sample_instants(stop - PHASE_PERIOD)
     if instants.size == 0:
         raise ValueError("the filter run has no sampling instant")
     earlier = instants[instants <= instants[-1] - SETTLE_CHECK + 0.5e-9]
@@ -518,10 +516,11 @@ def filter_figures(waves, vdd, duty_pct, selected=SELECTED):
 # -----------------------------------------------------------------------------
 # Full reading with the SAR sequencer co-simulated
 # -----------------------------------------------------------------------------
-LOGIC_INPUTS = ["ref_clk", "rst_n", "start", "cmp"]
+LOGIC_INPUTS = ["clk", "rst_n", "start", "cmp"]
 LOGIC_OUTPUTS = (["mon_en"] + [f"msel{k}" for k in reversed(range(PHASES))] + ["cmp_clk"]
                  + [f"c{bit}" for bit in reversed(range(5))] + ["done"] + [f"code{bit}" for bit in reversed(range(5))])
 READING_STOP = START[0] + (1.5 + SETTLE_CYCLES + DECISIONS + 0.25) * REF_PERIOD
+STIMULUS = "logic_in.txt"
 
 
 def compile_sar(folder, selected=SELECTED):
@@ -538,26 +537,62 @@ def compile_sar(folder, selected=SELECTED):
         raise spice.SimulationError(f"iverilog exit {done.returncode}: {(done.stdout + done.stderr).strip()[:400]}")
 
 
+def stimulus(stop=READING_STOP):
+    """d_source lines: the reference clock, reset, start and the cmp capture clock.
+
+    The clock edges fall at the middles of the reference's 100 ps edges, so that the comparator
+    clock and the sampling instants of the filter run line up.
+    """
+    events = {0.0: {"clk": 0, "rst_n": 0, "start": 0, "capture": 0}}
+
+    def set_at(when, name, level):
+        events.setdefault(round(when, 15), {})[name] = level
+
+    set_at(RESET_RELEASE, "rst_n", 1)
+    set_at(START[0], "start", 1)
+    set_at(START[1], "start", 0)
+    edge = REF_DELAY
+    while edge < stop:
+        set_at(edge, "clk", 1)
+        set_at(edge + REF_PERIOD / 2, "clk", 0)
+        set_at(edge + REF_PERIOD - CAPTURE_LEAD, "capture", 1)
+        set_at(edge + REF_PERIOD - CAPTURE_LEAD / 2, "capture", 0)
+        edge += REF_PERIOD
+    state = dict(events[0.0])
+    lines = ["* time clk rst_n start capture"]
+    for when in sorted(events):
+        state.update(events[when])
+        levels = " ".join(f"{state[name]}s" for name in ("clk", "rst_n", "start", "capture"))
+        lines.append(f"{when * 1e9:.4f}e-9 {levels}")
+    return "\n".join(lines) + "\n"
+
+
 def reading_deck(vdd, duty_pct, selected=SELECTED):
-    """The monitor under the co-simulated sequencer: reset, one start pulse, one reading."""
-    inputs = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
+    """The monitor under the co-simulated sequencer: reset, one start pulse, one reading.
+
+    The co-simulator cannot step back, so every input reaches it at a time that no analog step
+    decides: the clock, reset and start come from a digital source, and cmp is captured by an
+    XSPICE flip-flop CAPTURE_LEAD before each rising clock edge. Through an adc_bridge on the
+    buffered reference the ss run stopped with a time reversal in the Icarus shim.
+    """
     outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
-    first, last = START
     controls = f"""* sequencer through d_cosim, its outputs onto the monitor through bridges
-vrst    rst_n  0  pwl(0 0 {RESET_RELEASE * 1e9:g}n 0 {RESET_RELEASE * 1e9 + 0.1:g}n {vdd:g})
-vstart  start  0  pwl(0 0 {first * 1e9:.3f}n 0 {first * 1e9 + 0.1:.3f}n {vdd:g} {last * 1e9:.3f}n {vdd:g} {last * 1e9 + 0.1:.3f}n 0)
-alogin   [{" ".join(LOGIC_INPUTS)}] [{inputs}] logic_in
-alogic   [{inputs}] [{outputs}] logic
+alogsrc  [d_clk d_rst_n d_start d_capture] logic_src
+alogin   [cmp] [d_cmp_now] logic_in
+acapture d_cmp_now d_capture null null d_cmp null capture
+alogic   [d_clk d_rst_n d_start d_cmp] [{outputs}] logic
 alogout  [{outputs}] [{" ".join(LOGIC_OUTPUTS)}] logic_out
-.model logic      d_cosim     simulation="ivlng" sim_args=["sar"] delay=10p
+.model logic_src  d_source    (input_file="{STIMULUS}")
+.model capture    d_dff       (clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
+.model logic      d_cosim     simulation="ivlng" sim_args=["sar"] delay={LOGIC_DELAY * 1e12:g}p
 .model logic_in   adc_bridge  (in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p)
-.model logic_out  dac_bridge  (out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=50p t_fall=50p)"""
-    waves = [f"v(ph{selected})", "v(ref_clk)", "v(cmp_clk)", "v(cmp)", "v(xmon.filt)", "v(xmon.tap)",
+.model logic_out  dac_bridge  (out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={BRIDGE_EDGE * 1e12:g}p t_fall={BRIDGE_EDGE * 1e12:g}p)"""
+    waves = [f"v(ph{selected})", "v(cmp_clk)", "v(cmp)", "v(xmon.filt)", "v(xmon.tap)",
              "v(mon_en)", "v(done)"] + [f"v(code{bit})" for bit in reversed(range(5))]
     analysis = (f"tran 20p {READING_STOP * 1e9:.3f}n 0 50p\n"
                 f"wrdata reading.txt {' '.join(waves)}")
     return deck(f"monitor full reading at {duty_pct:g} % duty", vdd, phase_sources(vdd, duty_pct), controls,
-                analysis, reference=True)
+                analysis)
 
 
 @dataclass
@@ -673,6 +708,7 @@ class Sample:
         """(duty in %, Reading): the duty from a short run, then one full co-simulated reading."""
         duty, _ = self.duty(setting_pct, setting_pct / 100, "duty_reading")
         compile_sar(self.folder)
+        (self.folder / STIMULUS).write_text(stimulus())
         (self.folder / "reading.txt").unlink(missing_ok=True)
         self._run(reading_deck(self.vdd, setting_pct), "reading")
         return duty, reading_figures(self._waves("reading"), self.vdd)
