@@ -247,7 +247,7 @@ CIRCUIT = """\
 .include header.spice
 .include cells.spice
 .include kit.spice
-.include spice/glostrobe.sp
+.include parents.spice
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -278,6 +278,7 @@ cw_cmp  cmp  0  5f
 {controls}
 """
 
+PARENTS = "parents.spice"
 INVERTERS = "\n".join(f"xe{k}  src{k} 0 0 vdd_tb vdd_tb ph{k} sky130_fd_sc_hd__inv_2" for k in range(PHASES))
 CONTROLS = [f"msel{k}" for k in range(PHASES)] + [f"c{bit}" for bit in range(5)] + ["mon_en", "cmp_clk"]
 
@@ -676,6 +677,10 @@ class Sample:
         self.folder = Path(folder)
         self.vdd = vdd
         self.cells = cells
+
+        # Every run of the sample takes the top's netlist as it stood when the sample began, as
+        # its cells do, so that an edit made meanwhile cannot pair a new parent with old cells.
+        (self.folder / PARENTS).write_text((spice.SPICE / "glostrobe.sp").read_text())
 
     def _run(self, text, name):
         return spice.run(text, self.folder, name)
