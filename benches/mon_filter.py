@@ -37,25 +37,27 @@ def main(argv=None):
         show(mon_filter.resistance(folder, vdd))
         show(mon_filter.leakage(folder, vdd))
 
-        # settling from an empty filter
-        settled = mon_filter.settling(folder, vdd)
+        # settling from an empty filter, and the settled tail
+        settled, levels = mon_filter.settling(folder, vdd)
         show(settled)
         tau = settled["slow_mode_ns"] * 1e-9
+        tag = f"{mon_filter.SETTLE_MHZ:g}_50"
+        show({f"{name}_{tag}": value for name, value in levels.items()})
+        errors, shifts = {tag: levels["error_pct"]}, {tag: levels["shift_pct"]}
+        ripples = {f"{mon_filter.SETTLE_MHZ:g}": levels["ripple_pct"]}
 
         # level, errors and ripple against duty
-        errors, shifts, ripples = {}, {}, {}
-        for f_mhz in mon_filter.FREQUENCIES_MHZ:
-            for duty in mon_filter.DUTIES:
-                values = mon_filter.duty_run(folder, vdd, f_mhz, duty, tau)
-                tag = f"{f_mhz:g}_{duty:g}"
-                show({f"{name}_{tag}": value for name, value in values.items()})
-                errors[tag], shifts[tag] = values["error_pct"], values["shift_pct"]
-                ripples.setdefault(f"{f_mhz:g}", []).append(values["ripple_pct"])
+        for duty in mon_filter.DUTIES:
+            values = mon_filter.duty_run(folder, vdd, duty, tau)
+            tag = f"{mon_filter.DUTY_MHZ:g}_{duty:g}"
+            show({f"{name}_{tag}": value for name, value in values.items()})
+            errors[tag], shifts[tag] = values["error_pct"], values["shift_pct"]
+            ripples[f"{mon_filter.DUTY_MHZ:g}"] = max(ripples.get(f"{mon_filter.DUTY_MHZ:g}", 0.0), values["ripple_pct"])
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
 
-    show({f"ripple_{f_mhz}_pct": max(values) for f_mhz, values in ripples.items()})
+    show({f"ripple_{f_mhz}_pct": value for f_mhz, value in ripples.items()})
     for label, table in (("error", errors), ("shift", shifts)):
         name, value = mon_filter.worst(table)
         print(f"# worst {label} at {name.replace('_', ' MHz, ')} %")

@@ -11,8 +11,13 @@ from glostrobe import measure, spice
 
 PHASES = 8
 SELECTED = 0
-SOURCE_EDGE = 40e-12
 SOURCE_DELAY = 1e-9
+
+# Ring-like differential pulses into the product's phase buffers: common mode, half swing and
+# edge as shares of VDD and of the period, as the ring gives them at 800 MHz and tt
+RING_COMMON = 0.625
+RING_HALF_SWING = 0.125
+RING_EDGE = 0.3
 
 # Settling run: the filter starts empty and the phase is selected at SELECT_TIME. The SAR
 # sequencer decides after 32 reference cycles.
@@ -22,11 +27,13 @@ SETTLE_WINDOW = 32 * 20e-9
 SETTLE_STOP = SELECT_TIME + 760e-9
 FIT_FROM = 100e-9
 
-# Duty runs from filter nodes precharged to VDD times the set duty
+# The settling run at 500 MHz and 50 % also gives that point's level and ripple from its tail.
+# The duty runs at 800 MHz start from filter nodes precharged to VDD times the set duty.
+SETTLE_MHZ = 500.0
+DUTY_MHZ = 800.0
 DUTY_STOP = 300e-9
 DUTY_FIT_FROM = 60e-9
 DUTIES = (45.0, 50.0, 55.0)
-FREQUENCIES_MHZ = (500.0, 800.0)
 STEPS_PER_PERIOD = 40
 LATE_CYCLES = 20
 
@@ -172,7 +179,7 @@ vtb  vdd_tb  0  {vdd}
 vdq  dq      0  0
 
 * -----------------------------------------------------------------------------
-* Phases: kit inverters driven by pulses, 45 degrees apart
+* Phases: the product's buffers and divider loads, from ring-like pulses
 * -----------------------------------------------------------------------------
 {sources}
 {inverters}
@@ -207,19 +214,26 @@ def _vdd(vdd):
 
 
 def phase_sources(vdd, f_mhz, duty_pct):
-    """Pulses into the eight inverters; an inverter's output is high while its input is low."""
+    """Differential pulses into the eight phase buffers; ph<k> is high while inp<k> is above inn<k>."""
     vdd = _vdd(vdd)
     if not (f_mhz > 0 and 1 < duty_pct < 99):
         raise ValueError(f"frequency {f_mhz} MHz or duty {duty_pct} % is out of range")
     period = 1e-6 / f_mhz
-    low = duty_pct / 100 * period - SOURCE_EDGE
+    edge = RING_EDGE * period
+    width = duty_pct / 100 * period - edge
+    if width <= 0:
+        raise ValueError(f"a duty of {duty_pct} % is shorter than the source's edge")
+    low, high = (RING_COMMON - RING_HALF_SWING) * vdd, (RING_COMMON + RING_HALF_SWING) * vdd
     lines = []
     for k in range(PHASES):
-        delay = SOURCE_DELAY + k * period / PHASES - SOURCE_EDGE / 2
-        lines.append(f"vsrc{k}  src{k} 0 pulse({vdd:g} 0 {delay * 1e12:.3f}p {SOURCE_EDGE * 1e12:g}p "
-                     f"{SOURCE_EDGE * 1e12:g}p {low * 1e12:.4f}p {period * 1e12:.4f}p)")
-    inverters = "\n".join(f"xe{k}  src{k} 0 0 vdd_tb vdd_tb ph{k} sky130_fd_sc_hd__inv_2" for k in range(PHASES))
-    return "\n".join(lines), inverters
+        delay = SOURCE_DELAY + k * period / PHASES - edge / 2
+        timing = f"{delay * 1e12:.3f}p {edge * 1e12:.3f}p {edge * 1e12:.3f}p {width * 1e12:.4f}p {period * 1e12:.4f}p"
+        lines.append(f"vinp{k}  inp{k} 0 pulse({low:.4f} {high:.4f} {timing})")
+        lines.append(f"vinn{k}  inn{k} 0 pulse({high:.4f} {low:.4f} {timing})")
+    buffers = [f"xbuf{k}  inp{k} inn{k} ph{k} vdd_ip 0  phase_buffer" for k in range(PHASES)]
+    loads = ["xdiv2  ph0 half vdd_ip 0  div2", "cw_half  half  0  5f"]
+    loads += [f"xdum{k}  ph{k} vdd_ip 0  div2_dummy" for k in range(1, PHASES)]
+    return "\n".join(lines), "\n".join(buffers + loads)
 
 
 def select_lines(vdd, selected, at=None):
@@ -239,7 +253,7 @@ def select_lines(vdd, selected, at=None):
 
 def kit_cells_named():
     """A deck's text for spice.prepare to find the kit cells that the decks here use."""
-    return transient_deck(1.8, FREQUENCIES_MHZ[0], DUTIES[1], DUTY_STOP, None, SELECT_TIME, "kit cells")
+    return transient_deck(1.8, DUTY_MHZ, DUTIES[1], DUTY_STOP, None, SELECT_TIME, "kit cells")
 
 
 def transient_deck(vdd, f_mhz, duty_pct, stop, precharge, select_at, title, selected=SELECTED):
@@ -325,53 +339,62 @@ wrdata ron.txt ron
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-def settling(folder, vdd, f_mhz=500.0, duty_pct=50.0):
-    """Slow mode, settling error 32 reference cycles after the select edge, ripple and level."""
+def level_figures(waves, vdd, f_mhz, stop, fit_from, tau=None):
+    """Slow mode (when tau is None), level, errors and ripple of the filter from one run.
+
+    The filter's level is the final value of an exponential fitted to its cycle means from
+    `fit_from`; the phase's crossing duty and time-averaged level come from its last cycles.
+    """
+    time = waves["time"]
+    period = 1e-6 / f_mhz
+    centres, means = cycle_means(time, waves["v(xmon.filt)"], period, fit_from, stop)
+    final, amplitude, tau = exponential_fit(centres, means, tau)
+    late = stop - LATE_CYCLES * period
+    duty = measure.duty_pct(time, waves[f"v(ph{SELECTED})"], vdd / 2, late, stop)
+    phase_mean = time_mean(time, waves[f"v(ph{SELECTED})"], late, stop)
+    error, shift = duty_errors(final, phase_mean, duty, vdd)
+    start = centres[0]
+    ripple = ripple_pp(time, waves["v(xmon.filt)"], late, stop,
+                       lambda instants: final + amplitude * numpy.exp(-(instants - start) / tau))
+    return tau, {"duty_pct": duty, "phase_mean_pct": 100 * phase_mean / vdd, "filt_pct": 100 * final / vdd,
+                 "error_pct": error, "shift_pct": shift, "edge_pct": error - shift, "ripple_pct": 100 * ripple / vdd,
+                 "residue_pct": 100 * abs(amplitude) * math.exp(-(stop - start) / tau) / vdd}
+
+
+def settling(folder, vdd, duty_pct=50.0):
+    """Slow mode and settling error 32 reference cycles after the select edge, from an empty
+    filter, and the level figures of the run's settled tail."""
     folder = Path(folder)
     (folder / "waves.txt").unlink(missing_ok=True)
-    text = transient_deck(vdd, f_mhz, duty_pct, SETTLE_STOP, None, SELECT_TIME,
-                          f"monitor filter settling from empty, {f_mhz:g} MHz, {duty_pct:g} %")
+    text = transient_deck(vdd, SETTLE_MHZ, duty_pct, SETTLE_STOP, None, SELECT_TIME,
+                          f"monitor filter settling from empty, {SETTLE_MHZ:g} MHz, {duty_pct:g} %")
     spice.run(text, folder, "settle")
     waves = measure.read_wrdata(folder / "waves.txt")
-    period = 1e-6 / f_mhz
+    (folder / "waves.txt").rename(folder / "settle.txt")
+    period = 1e-6 / SETTLE_MHZ
     edge = measure.crossings(waves["time"], waves[f"v(msel{SELECTED})"], vdd / 2, "rise")
     if edge.size != 1:
         raise spice.SimulationError(f"the select rose {edge.size} times, once expected")
+    tau, levels = level_figures(waves, vdd, SETTLE_MHZ, SETTLE_STOP, float(edge[0]) + FIT_FROM)
     centres, means = cycle_means(waves["time"], waves["v(xmon.filt)"], period, float(edge[0]), SETTLE_STOP)
-    fit = centres >= edge[0] + FIT_FROM
-    final, amplitude, tau = exponential_fit(centres[fit], means[fit])
+    final = levels["filt_pct"] * vdd / 100
     decided = int(numpy.argmin(numpy.abs(centres - (edge[0] + SETTLE_WINDOW))))
     return {"slow_mode_ns": 1e9 * tau,
             "settle_err_pct": 100 * abs(means[decided] - final) / vdd,
-            "start_step_pct": 100 * abs(means[0] - final) / vdd}
+            "start_step_pct": 100 * abs(means[0] - final) / vdd}, levels
 
 
-def duty_run(folder, vdd, f_mhz, duty_pct, tau):
-    """Level, errors and ripple of the filter at one frequency and duty, from a precharged start."""
+def duty_run(folder, vdd, duty_pct, tau):
+    """Level figures of the filter at DUTY_MHZ and one duty, from a precharged start."""
     folder = Path(folder)
     (folder / "waves.txt").unlink(missing_ok=True)
-    name = f"duty_{f_mhz:g}_{duty_pct:g}"
-    text = transient_deck(vdd, f_mhz, duty_pct, DUTY_STOP, vdd * duty_pct / 100, None,
-                          f"monitor filter at {f_mhz:g} MHz, {duty_pct:g} %")
+    name = f"duty_{DUTY_MHZ:g}_{duty_pct:g}"
+    text = transient_deck(vdd, DUTY_MHZ, duty_pct, DUTY_STOP, vdd * duty_pct / 100, None,
+                          f"monitor filter at {DUTY_MHZ:g} MHz, {duty_pct:g} %")
     spice.run(text, folder, name)
     waves = measure.read_wrdata(folder / "waves.txt")
     (folder / "waves.txt").rename(folder / f"{name}.txt")
-    time = waves["time"]
-    period = 1e-6 / f_mhz
-    start = SOURCE_DELAY + 2 * period
-    centres, means = cycle_means(time, waves["v(xmon.filt)"], period, start, DUTY_STOP)
-    fit = centres >= DUTY_FIT_FROM
-    final, amplitude, _ = exponential_fit(centres[fit], means[fit], tau)
-    late = DUTY_STOP - LATE_CYCLES * period
-    duty = measure.duty_pct(time, waves[f"v(ph{SELECTED})"], vdd / 2, late, DUTY_STOP)
-    phase_mean = time_mean(time, waves[f"v(ph{SELECTED})"], late, DUTY_STOP)
-    error, shift = duty_errors(final, phase_mean, duty, vdd)
-    t0 = centres[fit][0]
-    ripple = ripple_pp(time, waves["v(xmon.filt)"], late, DUTY_STOP,
-                       lambda t: final + amplitude * numpy.exp(-(t - t0) / tau))
-    return {"duty_pct": duty, "phase_mean_pct": 100 * phase_mean / vdd, "filt_pct": 100 * final / vdd,
-            "error_pct": error, "shift_pct": shift, "ripple_pct": 100 * ripple / vdd,
-            "residue_pct": 100 * abs(amplitude) * math.exp(-(DUTY_STOP - t0) / tau) / vdd}
+    return level_figures(waves, vdd, DUTY_MHZ, DUTY_STOP, DUTY_FIT_FROM, tau)[1]
 
 
 def leakage(folder, vdd):

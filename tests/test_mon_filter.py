@@ -168,7 +168,9 @@ def test_decks_refuse_a_bad_duty_or_supply():
         mon_filter.phase_sources(VDD, 500.0, 100.0)
     with pytest.raises(ValueError):
         mon_filter.phase_sources(0.0, 500.0, 50.0)
+    with pytest.raises(ValueError, match="edge"):
+        mon_filter.phase_sources(VDD, 800.0, 20.0)
     text = mon_filter.transient_deck(VDD, 800.0, 45.0, 100e-9, 0.81, None, "check")
-    assert text.count("sky130_fd_sc_hd__inv_2") == 8
+    assert text.count("phase_buffer") == 8 and text.count("div2_dummy") == 7
     assert "msel0 sky130_fd_sc_hd__buf_2" in text and "vss0  ssrc0 0 1.8" in text
     assert ".ic v(xmon.mux_out)=0.81000 v(xmon.filt)=0.81000" in text
