@@ -370,8 +370,8 @@ def offset_deck(vdd, common_modes=COMMON_MODES):
     clock = (f"pulse(0 {vdd:g} {(OFFSET_CLOCK - SOURCE_EDGE / 2) * 1e9:.4f}n {SOURCE_EDGE * 1e12:g}p "
              f"{SOURCE_EDGE * 1e12:g}p {(REF_PERIOD / 2 - SOURCE_EDGE) * 1e9:.4f}n {REF_PERIOD * 1e9:g}n)")
     controls = "\n".join([
-        fixed_controls(vdd, {}, {"cmp_clk": clock}),
-        "* DC inputs forced onto the comparator's inputs inside the monitor",
+        fixed_controls(vdd, {"mon_en": 1}, {"cmp_clk": clock}),
+        "* DC inputs forced onto the comparator's inputs inside the monitor, enabled as in a reading",
         f"vforcep  xmon.filt  0 {0.5 * vdd:g}",
         f"vforcen  xmon.tap   0 {0.5 * vdd:g}"])
     lines = []
