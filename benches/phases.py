@@ -31,20 +31,27 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase spacing of the ring's eight loaded outputs at 800 MHz.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, help="draw mismatch with this seed (hand runs only)")
+    parser.add_argument("--out", default=None, help="run folder, by default build/phases/CORNER")
     args = parser.parse_args(argv)
 
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"]) / "phases"
+    elif args.out:
+        folder = Path(args.out).resolve()
     else:
         name = spice.corner(args.corner).name + ("" if args.seed is None else f"_seed{args.seed}")
         folder = spice.ROOT / "build" / "phases" / name
     started = spice.child_seconds()
     try:
         entry = spice.prepare(folder, args.corner, phases.circuit())
+        if missing := {"mon_mux", "mon_filter"} - spice.defined((folder / "cells.spice").read_text()):
+            raise spice.SimulationError(f"the netlist lacks {sorted(missing)}: the bench selects phases through them")
         if args.seed is not None and not os.environ.get("SIGNOFF_NETLIST"):
             local_header(folder, args.seed)
-        print(f"# ph{phases.SELECTED} is selected by the monitor: its tap ends in the mux's estimated on-state input")
-        show({"selected_phase": phases.SELECTED})
+        windows = phases.select_windows()
+        print(f"# the monitor's mux selects ph0 in the search runs, and ph0 to ph7 in turn in the final run, "
+              f"each judged {phases.SWITCH_SETTLE_CYCLES} cycles after its select edge over "
+              f"{phases.WINDOW_CYCLES} cycles")
 
         search = phases.Search(folder, entry.vdd)
         band, vctrl, found = phases.lock_point(search)
@@ -52,7 +59,7 @@ def main(argv=None):
         show({"band": band, "vctrl_v": vctrl, "search_runs": search.runs})
 
         waves = phases.final_run(folder, entry.vdd, band, vctrl)
-        values = phases.figures(waves, entry.vdd)
+        values = phases.figures(waves, entry.vdd, windows)
         values.update(phases.split(waves, entry.vdd))
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)

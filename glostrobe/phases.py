@@ -2,6 +2,7 @@
 # phases.py : phase spacing at 800 MHz, lock point search
 # -----------------------------------------------------------------------------
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -10,7 +11,6 @@ from glostrobe import measure, ring, spice
 
 PHASES = 8
 TARGET_MHZ = 800.0
-SELECTED = 0
 MIN_CYCLES = 3
 
 # Lock point search: two probe bands at mid-rail, the nearest band, then secant steps on vctrl
@@ -29,8 +29,15 @@ SEARCH_SETTLE_S = 8e-9
 SEARCH_PERIODS = 4
 SEARCH_STEPS_PER_PERIOD = 40
 FINAL_SETTLE_S = 12e-9
-FINAL_CYCLES = 6
 FINAL_STEP_S = 5e-12
+
+# Monitor selection in the final run. ph0 is selected through the settling time, then each phase
+# in turn; a window's spacings are judged after the ring has settled from the switch. A window
+# of six periods holds at least six ph0 edges, so four whole cycles, an even count.
+SELECT_EDGE_S = 100e-12
+SWITCH_SETTLE_CYCLES = 2
+WINDOW_CYCLES = 6
+NOMINAL_PERIOD_S = 1e-6 / TARGET_MHZ
 
 # -----------------------------------------------------------------------------
 # Edges and spacing
@@ -53,17 +60,17 @@ def phase_edges(edges):
     return checked
 
 
-def cycle_table(edges, start):
-    """(cycles + 1, 8) edge times: each ph0 edge after `start` and the edge of every phase nearest
-    its ideal place, k/8 of a period later.
+def cycle_table(edges, start, stop=math.inf):
+    """(cycles + 1, 8) edge times: each ph0 edge in [start, stop] and the edge of every phase
+    nearest its ideal place, k/8 of a period later.
 
     Each phase must have a distinct edge within a quarter period of its ideal place, so a missing
     edge or a phase out of order fails rather than being matched to its neighbour's cycle.
     """
     edges = phase_edges(edges)
-    first = edges[0][edges[0] >= start]
+    first = edges[0][(edges[0] >= start) & (edges[0] <= stop)]
     if first.size < MIN_CYCLES + 2:
-        raise ValueError(f"{max(first.size - 1, 0)} ph0 periods after {start:.4g} s, {MIN_CYCLES + 1} needed")
+        raise ValueError(f"{max(first.size - 1, 0)} ph0 periods in [{start:.4g}, {stop:.4g}] s, {MIN_CYCLES + 1} needed")
     period = (first[-1] - first[0]) / (first.size - 1)
     if not period > 0:
         raise ValueError("ph0 period is not positive")
@@ -86,12 +93,19 @@ def cycle_table(edges, start):
     return table
 
 
-def spacings(edges, start):
-    """(period in s, eight mean spacings in s): ph(k+1) - ph(k) over whole cycles after `start`,
-    with ph0 of the next cycle less ph7 as the eighth."""
-    table = cycle_table(edges, start)
+def spacings(edges, start, stop=math.inf, pairs=False):
+    """(period in s, eight mean spacings in s): ph(k+1) - ph(k) over the whole cycles whose ph0
+    edges lie in [start, stop], with ph0 of the next cycle less ph7 as the eighth.
+
+    With `pairs` an odd last cycle is dropped. The divider on ph0 loads it differently on
+    alternate cycles, which moves spacings 0 and 7 by about 1.2 ps from one cycle to the next,
+    so a mean over an odd count would keep part of that swing.
+    """
+    table = cycle_table(edges, start, stop)
     closing = table[1:, 0] - table[:-1, 7]
     steps = numpy.column_stack([numpy.diff(table[:-1], axis=1), closing])
+    if pairs:
+        steps = steps[:steps.shape[0] - steps.shape[0] % 2]
     if steps.shape[0] < MIN_CYCLES:
         raise ValueError(f"{steps.shape[0]} whole cycles after {start:.4g} s, {MIN_CYCLES} needed")
     period = float((table[-1, 0] - table[0, 0]) / (table.shape[0] - 1))
@@ -181,6 +195,7 @@ CIRCUIT = """\
 * Supply, bias and stimulus
 * -----------------------------------------------------------------------------
 vip       vdd_ip  0      {vdd}
+vtb       vdd_tb  0      {vdd}
 ibias     vdd_ip  ibias  20u
 rshunt    ibias   0      1meg
 vcontrol  vctrl   0      {0.5 * vdd}
@@ -220,19 +235,21 @@ cw_half   half   0  5f
 cw_fb     fb     0  10f
 
 * -----------------------------------------------------------------------------
-* Phase loads of the top, and the monitor's on-state input on ph{selected}
+* Phase loads of the top, and the monitor's mux and filter
 * -----------------------------------------------------------------------------
 xout  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
 +     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd_ip 0  phase_outputs
+xmux     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
++        mux_out vdd_ip 0  mon_mux
+xfilter  mux_out filt 0  mon_filter
+* the comparator's input and its wire, estimated
+cw_filt  filt  0  50f
 
-* The mux is not built. Its on-state input is estimated as a transmission gate of about
-* 1 kOhm into a first filter section of 100 kOhm and 2 pF, with 20 fF of wire and of the
-* seven off gates' junctions on the mux output.
-xtgn  mon{selected} vdd_ip mux 0       sky130_fd_pr__nfet_01v8  w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtgp  mon{selected} 0      mux vdd_ip  sky130_fd_pr__pfet_01v8  w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrf   mux filter 0  sky130_fd_pr__res_high_po_0p35 l=91
-xcf   filter 0      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-cw_mux  mux  0  20f
+* The filter starts at its settled level for a duty near 50 %, as after a reading's settling.
+.ic v(mux_out)={0.5 * vdd} v(filt)={0.5 * vdd}
+
+* selects from kit buffers
+{selects}
 
 * -----------------------------------------------------------------------------
 * Start
@@ -241,14 +258,53 @@ cw_mux  mux  0  20f
 """
 
 
-def circuit(selected=SELECTED):
-    """The bench circuit, equal in every run of a sample so that each run draws the same mismatch."""
-    if not (isinstance(selected, int) and 0 <= selected < PHASES):
-        raise ValueError(f"selected phase {selected!r} is not 0 to {PHASES - 1}")
-    return CIRCUIT.replace("{selected}", str(selected)).replace("{kick}", ring.kick_sources())
+@dataclass(frozen=True)
+class Window:
+    """One phase selected from `switch`; its spacings are judged over [start, stop]."""
+    phase: int
+    switch: float
+    start: float
+    stop: float
 
 
-def deck(points, vdd, title, selected=SELECTED):
+def select_windows(period=NOMINAL_PERIOD_S):
+    """ph0 selected from the start and judged at the end of the settling time, then ph1 to ph7
+    in turn, each judged after SWITCH_SETTLE_CYCLES."""
+    windows = [Window(0, 0.0, FINAL_SETTLE_S, FINAL_SETTLE_S + WINDOW_CYCLES * period)]
+    for phase in range(1, PHASES):
+        switch = windows[-1].stop
+        start = switch + SWITCH_SETTLE_CYCLES * period
+        windows.append(Window(phase, switch, start, start + WINDOW_CYCLES * period))
+    return windows
+
+
+def select_sources(stepping):
+    """Sources into the select buffers: ph0 held selected, or each phase in turn as the windows say."""
+    lines = []
+    windows = select_windows()
+    for phase in range(PHASES):
+        if not stepping:
+            level = "{vdd}" if phase == 0 else "0"
+        else:
+            window = windows[phase]
+            points = [(0.0, 0.0)] if phase else [(0.0, 1.0)]
+            if phase:
+                points += [(window.switch, 0.0), (window.switch + SELECT_EDGE_S, 1.0)]
+            if phase < PHASES - 1:
+                points += [(window.stop, 1.0), (window.stop + SELECT_EDGE_S, 0.0)]
+            level = "pwl(" + " ".join(f"{when * 1e9:.4f}n {'{vdd}' if share else 0}" for when, share in points) + ")"
+        lines.append(f"vsel{phase}  selsrc{phase}  0  {level}")
+        lines.append(f"xselb{phase} selsrc{phase} 0 0 vdd_tb vdd_tb msel{phase} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines)
+
+
+def circuit(stepping=False):
+    """The bench circuit. Its devices are equal in every run of a sample, so that each run draws
+    the same mismatch; only the select sources differ, ph0 held selected in the search runs."""
+    return CIRCUIT.replace("{selects}", select_sources(stepping)).replace("{kick}", ring.kick_sources())
+
+
+def deck(points, vdd, title, stepping=False):
     """A deck that runs each point (band, vctrl, step, stop, wave file, vectors) in turn."""
     lines = []
     for band, vctrl, step, stop, wave, vectors in points:
@@ -258,7 +314,7 @@ def deck(points, vdd, title, selected=SELECTED):
                   f"wrdata {wave} {' '.join(vectors)}",
                   "destroy all"]
     return f"""{title}
-{circuit(selected)}
+{circuit(stepping)}
 .options klu
 .control
 set num_threads=1
@@ -276,10 +332,9 @@ set wr_vecnames
 class Search:
     """Frequencies of ph0 at (band, vctrl) points from short runs in one prepared folder."""
 
-    def __init__(self, folder, vdd, selected=SELECTED):
+    def __init__(self, folder, vdd):
         self.folder = Path(folder)
         self.vdd = vdd
-        self.selected = selected
         self.known = {}
         self.runs = 0
 
@@ -298,7 +353,7 @@ class Search:
         wave = f"search{self.runs}.txt"
         (self.folder / wave).unlink(missing_ok=True)
         text = deck([(band, vctrl, step, stop, wave, ["v(ph0)"])], self.vdd,
-                    f"phases search: band {band} at {vctrl:.4f} V", self.selected)
+                    f"phases search: band {band} at {vctrl:.4f} V")
         spice.run(text, self.folder, f"search{self.runs}")
         self.runs += 1
         try:
@@ -367,14 +422,15 @@ def lock_point(search, target=TARGET_MHZ):
 # -----------------------------------------------------------------------------
 # Final run
 # -----------------------------------------------------------------------------
-def final_run(folder, vdd, band, vctrl, selected=SELECTED, target=TARGET_MHZ):
-    """Waveforms of the eight phases at the lock point, settled and then several cycles long."""
+def final_run(folder, vdd, band, vctrl):
+    """Waveforms of the eight phases at the lock point, each phase selected in turn."""
     folder = Path(folder)
-    stop = FINAL_SETTLE_S + (FINAL_CYCLES + 2) * 1e-6 / target
+    stop = select_windows()[-1].stop + NOMINAL_PERIOD_S / 2
     vectors = [f"v(ph{k})" for k in range(PHASES)] + [f"v({node})" for node, _ in RING_PAIRS]
     (folder / "phases.txt").unlink(missing_ok=True)
     text = deck([(band, vctrl, FINAL_STEP_S, stop, "phases.txt", vectors)], vdd,
-                f"phases at the lock point: band {band} at {vctrl:.4f} V", selected)
+                f"phases at the lock point: band {band} at {vctrl:.4f} V, each phase selected in turn",
+                stepping=True)
     spice.run(text, folder, "phases")
     try:
         return measure.read_wrdata(folder / "phases.txt")
@@ -382,17 +438,34 @@ def final_run(folder, vdd, band, vctrl, selected=SELECTED, target=TARGET_MHZ):
         raise spice.SimulationError(str(error)) from None
 
 
-def figures(waves, vdd, start=FINAL_SETTLE_S):
-    """Period, frequency, spacing errors, the worst and each phase's duty from the final run."""
+def figures(waves, vdd, windows=None):
+    """Spacing errors in each window, the worst over all, and each phase's duty over the windows.
+
+    spacing<k>_err_ps is the signed error of spacing k in the window where its magnitude is
+    largest, and window<j>_err_ps the worst error while ph<j> is selected.
+    """
+    windows = select_windows() if windows is None else windows
+    if not windows:
+        raise ValueError("no window to judge")
     level = 0.5 * vdd
-    period, steps = spacings(waveform_edges(waves, level), start)
-    errors = spacing_errors_ps(period, steps)
-    worst, index = worst_spacing(errors)
-    values = {"spacing_err_ps": worst, "worst_spacing": index, "period_ps": 1e12 * period,
-              "f_mhz": 1e-6 / period}
-    for k, error in enumerate(errors):
-        values[f"spacing{k}_err_ps"] = float(error)
-    stop = float(waves["time"][-1])
+    edges = waveform_edges(waves, level)
+    table = []
+    periods = []
+    for window in windows:
+        period, steps = spacings(edges, window.start, window.stop, pairs=True)
+        table.append(spacing_errors_ps(period, steps))
+        periods.append(period)
+    table = numpy.array(table)
+    row, index = numpy.unravel_index(int(numpy.argmax(numpy.abs(table))), table.shape)
+    period = float(numpy.mean(periods))
+    values = {"spacing_err_ps": float(abs(table[row, index])), "worst_spacing": int(index),
+              "worst_selected": windows[row].phase, "period_ps": 1e12 * period, "f_mhz": 1e-6 / period}
+    for k in range(PHASES):
+        column = table[:, k]
+        values[f"spacing{k}_err_ps"] = float(column[int(numpy.argmax(numpy.abs(column)))])
+    for window, errors in zip(windows, table):
+        values[f"window{window.phase}_err_ps"] = float(errors[int(numpy.argmax(numpy.abs(errors)))])
+    start, stop = windows[0].start, windows[-1].stop
     for k in range(PHASES):
         values[f"duty{k}_pct"] = measure.duty_pct(waves["time"], waves[f"v(ph{k})"], level, start, stop)
     return values

@@ -12,6 +12,9 @@ PERIOD = 1.25e-9
 EIGHTH = PERIOD / 8
 VDD = 1.8
 
+# one window over the whole of a 12 ns table, ph0 selected
+WHOLE = [phases.Window(0, 0.0, 1e-9, 11.9e-9)]
+
 
 # -----------------------------------------------------------------------------
 # Signals
@@ -81,7 +84,7 @@ def test_waveforms_give_the_moved_spacing_to_a_tenth_of_a_ps():
     shifts = [0.0] * 8
     shifts[2] = 9e-12
     waves = square_waves(shifts)
-    values = phases.figures(waves, VDD, start=1e-9)
+    values = phases.figures(waves, VDD, WHOLE)
     assert values["spacing_err_ps"] == pytest.approx(9.0, abs=0.1)
     assert values["worst_spacing"] == 1
     assert values["spacing1_err_ps"] == pytest.approx(9.0, abs=0.1)
@@ -94,7 +97,7 @@ def test_waveforms_take_rising_not_falling_edges():
     shifts = [0.0] * 8
     shifts[4] = 6e-12
     for duty in (0.3, 0.7):
-        values = phases.figures(square_waves(shifts, duty=duty), VDD, start=1e-9)
+        values = phases.figures(square_waves(shifts, duty=duty), VDD, WHOLE)
         assert values["spacing_err_ps"] == pytest.approx(6.0, abs=0.1)
         assert values["duty4_pct"] == pytest.approx(100 * duty, abs=0.1)
 
@@ -102,7 +105,7 @@ def test_waveforms_take_rising_not_falling_edges():
 def test_a_wave_with_one_wide_phase_is_not_halved():
     shifts = [0.0] * 8
     shifts[1] = 20e-12
-    values = phases.figures(square_waves(shifts), VDD, start=1e-9)
+    values = phases.figures(square_waves(shifts), VDD, WHOLE)
     assert values["spacing_err_ps"] == pytest.approx(20.0, abs=0.1)
 
 
@@ -141,7 +144,7 @@ def test_missing_wave_fails():
     waves = square_waves([0.0] * 8)
     del waves["v(ph6)"]
     with pytest.raises(ValueError, match="lack"):
-        phases.figures(waves, VDD, start=1e-9)
+        phases.figures(waves, VDD, WHOLE)
 
 
 def test_too_few_cycles_fail():
@@ -182,14 +185,14 @@ def test_nan_in_a_wave_fails():
     waves = square_waves([0.0] * 8)
     waves["v(ph2)"][500] = math.nan
     with pytest.raises(ValueError, match="NaN"):
-        phases.figures(waves, VDD, start=1e-9)
+        phases.figures(waves, VDD, WHOLE)
 
 
 def test_flat_wave_fails():
     waves = square_waves([0.0] * 8)
     waves["v(ph7)"][:] = 0.0
     with pytest.raises(ValueError, match="ph7"):
-        phases.figures(waves, VDD, start=1e-9)
+        phases.figures(waves, VDD, WHOLE)
 
 
 def test_garbled_errors_fail():
@@ -205,7 +208,121 @@ def test_wrong_band_or_phase_fails():
     with pytest.raises(ValueError):
         phases.band_levels(16)
     with pytest.raises(ValueError):
-        phases.circuit(selected=8)
+        phases.band_levels(-1)
+
+
+# -----------------------------------------------------------------------------
+# Each phase selected in turn
+# -----------------------------------------------------------------------------
+def stepped_waves(moves, step=0.5e-12, edge=30e-12):
+    """Eight CMOS clocks over the bench's select windows; moves maps (selected phase, phase) to a
+    shift that holds from that window's switch to the next one's."""
+    windows = phases.select_windows(PERIOD)
+    stop = windows[-1].stop + PERIOD / 2
+    time = numpy.arange(0, stop, step)
+    waves = {"time": time}
+    for k in range(8):
+        shift = numpy.zeros_like(time)
+        for window in windows:
+            shift[time >= window.switch] = moves.get((window.phase, k), 0.0)
+        waves[f"v(ph{k})"] = clock(time - k * EIGHTH - shift, edge)
+    return waves, windows
+
+
+def clock(time, edge=30e-12):
+    """A 50 % clock with linear edges, rising at 0.2 ns plus whole periods; the edges lie away
+    from the wrap of the modulo, so no crossing falls on a jump."""
+    local = numpy.mod(time - 0.2e-9 + PERIOD / 4, PERIOD)
+    rise = numpy.clip((local - PERIOD / 4) / edge + 0.5, 0, 1)
+    fall = numpy.clip((local - 3 * PERIOD / 4) / edge + 0.5, 0, 1)
+    return VDD * (rise - fall)
+
+
+def test_windows_step_through_every_phase_after_the_settling_time():
+    windows = phases.select_windows(PERIOD)
+    assert [window.phase for window in windows] == list(range(8))
+    assert windows[0].start == pytest.approx(phases.FINAL_SETTLE_S)
+    for before, after in zip(windows, windows[1:]):
+        assert after.switch == pytest.approx(before.stop)
+        assert after.start - after.switch == pytest.approx(phases.SWITCH_SETTLE_CYCLES * PERIOD)
+    for window in windows:
+        assert window.stop - window.start == pytest.approx(phases.WINDOW_CYCLES * PERIOD)
+
+
+def test_select_sources_are_one_hot_in_every_window():
+    text = phases.select_sources(stepping=True)
+    assert text.count("sky130_fd_sc_hd__buf_2") == 8
+    for window in phases.select_windows():
+        middle = (window.start + window.stop) / 2
+        high = []
+        for line in text.splitlines():
+            if not line.startswith("vsel"):
+                continue
+            pairs = line[line.index("pwl(") + 4:-1].split()
+            times = [float(value.rstrip("n")) * 1e-9 for value in pairs[0::2]]
+            shares = [1.0 if value == "{vdd}" else float(value) for value in pairs[1::2]]
+            if numpy.interp(middle, times, shares) > 0.5:
+                high.append(int(line.split()[0][4:]))
+        assert high == [window.phase]
+
+
+def test_a_move_while_one_phase_is_selected_is_found_in_its_window():
+    waves, windows = stepped_waves({(5, 3): 6e-12})
+    values = phases.figures(waves, VDD, windows)
+    assert values["spacing_err_ps"] == pytest.approx(6.0, abs=0.1)
+    assert values["worst_selected"] == 5
+    assert values["spacing2_err_ps"] == pytest.approx(6.0, abs=0.1)
+    assert values["spacing3_err_ps"] == pytest.approx(-6.0, abs=0.1)
+    assert abs(values["window5_err_ps"]) == pytest.approx(6.0, abs=0.1)
+    assert abs(values["window4_err_ps"]) < 0.1
+    assert values["period_ps"] == pytest.approx(1250.0, abs=0.05)
+
+
+def test_the_worst_window_wins_in_either_order():
+    first, windows = stepped_waves({(1, 2): 4e-12, (6, 6): -9e-12})
+    second, _ = stepped_waves({(1, 2): 9e-12, (6, 6): -4e-12})
+    values_first = phases.figures(first, VDD, windows)
+    values_second = phases.figures(second, VDD, windows)
+    assert values_first["spacing_err_ps"] == pytest.approx(9.0, abs=0.1)
+    assert values_first["worst_selected"] == 6
+    assert values_first["spacing5_err_ps"] == pytest.approx(-9.0, abs=0.1)
+    assert values_second["spacing_err_ps"] == pytest.approx(9.0, abs=0.1)
+    assert values_second["worst_selected"] == 1
+    assert values_second["spacing1_err_ps"] == pytest.approx(9.0, abs=0.1)
+
+
+def test_a_move_during_the_switch_settling_is_not_judged():
+    waves, windows = stepped_waves({})
+    time = waves["time"]
+    glitch = (time > windows[3].switch) & (time < windows[3].start - 0.3e-9)
+    waves["v(ph3)"] = numpy.where(glitch, clock(time - 3 * EIGHTH - 15e-12), waves["v(ph3)"])
+    assert phases.figures(waves, VDD, windows)["spacing_err_ps"] < 0.1
+
+
+def test_pairs_drop_an_odd_last_cycle_of_an_alternating_spacing():
+    edges = ideal_edges(cycles=8)
+    edges[1] = edges[1] + numpy.where(numpy.arange(8) % 2, -2e-12, 2e-12) + 3e-12
+    stop = edges[0][6] + 1e-12
+    _, plain = phases.spacings(edges, 0.0, stop)
+    _, paired = phases.spacings(edges, 0.0, stop, pairs=True)
+    assert 1e12 * (paired[0] - EIGHTH) == pytest.approx(3.0, abs=0.01)
+    assert 1e12 * (plain[0] - EIGHTH) == pytest.approx(3.0 + 2.0 / 5, abs=0.01)
+
+
+def test_a_window_too_short_or_none_fails():
+    waves, windows = stepped_waves({})
+    short = [phases.Window(2, windows[2].switch, windows[2].start, windows[2].start + 2 * PERIOD)]
+    with pytest.raises(ValueError, match="periods"):
+        phases.figures(waves, VDD, short)
+    with pytest.raises(ValueError, match="no window"):
+        phases.figures(waves, VDD, [])
+
+
+def test_a_window_past_the_run_fails():
+    waves, windows = stepped_waves({})
+    late = [phases.Window(7, windows[-1].stop, windows[-1].stop + PERIOD, windows[-1].stop + 6 * PERIOD)]
+    with pytest.raises(ValueError, match="periods"):
+        phases.figures(waves, VDD, late)
 
 
 # -----------------------------------------------------------------------------
