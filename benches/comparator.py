@@ -45,7 +45,7 @@ let half = supply/2
 
 INSTANCE = """vcm{name}  cm{name}  0  {{{share}*vdd}}
 vr{name}   inp{name} cm{name} pwl(0 {{-ramp}} 10n {{-ramp}} {{10n+tramp}} {{ramp}} {{10n+2*tramp}} {{-ramp}})
-x{name}    inp{name} cm{name} clk out{name} vddcmp 0    comparator
+x{name}    inp{name} cm{name} clk vddcmp out{name} vddcmp 0    comparator
 """
 
 # The SR latch starts at its midpoint in the operating point and falls either way in the

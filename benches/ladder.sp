@@ -34,11 +34,11 @@ xc4buf    c4src  0 0 vdddrive vdddrive c4 sky130_fd_sc_hd__buf_1
 xenbuf    ensrc  0 0 vdddrive vdddrive en sky130_fd_sc_hd__buf_1
 
 * -----------------------------------------------------------------------------
-* Ladder into the comparator's inn, comparator held in reset
+* Ladder into the comparator's inn, comparator enabled and held in reset
 * -----------------------------------------------------------------------------
 xladder   c0 c1 c2 c3 c4 en tap vddladder 0    ladder
 vcmpinp   cmpinp  0  {0.50*vdd}
-xcmp      cmpinp tap 0 cmpout vddcmp 0    comparator
+xcmp      cmpinp tap 0 vddcmp cmpout vddcmp 0    comparator
 
 * -----------------------------------------------------------------------------
 * Second ladder for the DC sweep and power-down

@@ -59,7 +59,7 @@ cw_ph7 ph7 vss 15f
 xmux        mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
 +           mux_out vdd vss  mon_mux
 xfilter     mux_out filt vss  mon_filter
-xcomparator filt tap cmp_clk cmp vdd vss  comparator
+xcomparator filt tap cmp_clk mon_en cmp vdd vss  comparator
 xladder     c0 c1 c2 c3 c4 mon_en tap vdd vss  ladder
 
 * wires between the blocks
