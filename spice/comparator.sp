@@ -13,7 +13,8 @@ xclki     clkb vss vss vdd vdd clki sky130_fd_sc_hd__inv_2
 * Preamplifier bias, on while en is high
 * -----------------------------------------------------------------------------
 xenb      en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
-xmbiason  rtop         enb          vdd          vdd  sky130_fd_pr__pfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L=1: at L=0.15 it leaked 215 nA with en low at ff, 125 C
+xmbiason  rtop         enb          vdd          vdd  sky130_fd_pr__pfet_01v8      w=4 l=1            ad=1.16 as=1.16 pd=8.58 ps=8.58
 * near 10 uA at tt: (VDD - Vgs) across the same resistor type as the loads,
 * so the loads' drop holds near 0.4 V over process, supply and temperature
 xrref     rtop         nbias        vss               sky130_fd_pr__res_high_po_0p35 l=115
