@@ -643,7 +643,7 @@ def duty_deck(vdd, setting_pct, level, cells, name="duty", selected=SELECTED):
     levels = {f"msel{selected}": 1, "mon_en": 1, **code_levels(FILTER_CODE)}
     controls = fixed_controls(vdd, levels) + "\n" + precharge(vdd * level, cells)
     analysis = (f"option reltol=1e-4\ntran 5p {DUTY_STOP * 1e9:g}n 0 50p\n"
-                f"wrdata {name}.txt v(ph{selected}) v(xmon.filt)")
+                f"wrdata {name}.txt v(ph{selected}) v(xmon.filt) v(xmon.tap)")
     return deck(f"monitor phase duty at a {setting_pct:g} % setting", vdd, phase_sources(vdd, setting_pct),
                 controls, analysis)
 
