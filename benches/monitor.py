@@ -48,6 +48,8 @@ def one_sample(folder, corner_name, seed):
     started = spice.child_seconds()
     entry, sample = prepared(folder, corner_name, seed)
     vdd = entry.vdd
+    hand = seed is None and not os.environ.get("SIGNOFF_NETLIST")
+    full = hand or monitor.reads_in_full((Path(folder) / "header.spice").read_text())
 
     taps = sample.taps()
     errors = monitor.tap_errors_mv(taps, vdd)
@@ -67,6 +69,11 @@ def one_sample(folder, corner_name, seed):
 
     transitions, values = monitor.composition(taps, vdd, levels, offsets, run.error_pct)
     show(values)
+
+    if not full:
+        print("# no full reading: this sample's composition is checked by sample 1's full reading")
+        show({"cpu_s": spice.child_seconds() - started})
+        return
 
     code, target = monitor.window_middle(transitions, 50.0)
     setting = monitor.setting_for(target, duty)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from glostrobe import measure, spice
+from glostrobe import measure, mon_filter, spice
 
 CODES = 32
 TAP_LOW = 0.40
@@ -21,15 +21,16 @@ COMMON_MODES = (0.45, 0.50, 0.55)
 
 PHASES = 8
 SELECTED = 0
-PHASE_PERIOD = 1.25e-9
+PHASE_MHZ = 800.0
+PHASE_PERIOD = 1e-6 / PHASE_MHZ
 REF_PERIOD = 20e-9
 SETTLE_CYCLES = 32
 DECISIONS = 5
 
-# Edge sources. Phase k's inverter input falls at PHASE_DELAY + k/8 of a period, and ph0's
+# Edge sources. Phase k's buffer input crosses at PHASE_DELAY + k/8 of a period, and ph0's
 # rising edges repeat every sixteenth of a reference period, so every comparator decision
 # samples the filter at the same point of the ripple.
-PHASE_DELAY = 0.5e-9
+PHASE_DELAY = mon_filter.SOURCE_DELAY
 SOURCE_EDGE = 40e-12
 REF_EDGE = 100e-12
 REF_DELAY = PHASE_DELAY + 8 * PHASE_PERIOD
@@ -253,14 +254,13 @@ CIRCUIT = """\
 * Supplies
 * -----------------------------------------------------------------------------
 vip  vdd_ip  0  {{vdd}}
-vtb  vdd_tb  0  {{vdd}}
 vdq  dq      0  0
 
 * -----------------------------------------------------------------------------
-* Edge sources: kit cells driven by pulses
+* Phases: the product's buffers and divider loads, from ring-like pulses
 * -----------------------------------------------------------------------------
 {sources}
-{inverters}
+{buffers}
 
 * -----------------------------------------------------------------------------
 * Phase loads of the top and the monitor
@@ -279,26 +279,26 @@ cw_cmp  cmp  0  5f
 """
 
 PARENTS = "parents.spice"
-INVERTERS = "\n".join(f"xe{k}  src{k} 0 0 vdd_tb vdd_tb ph{k} sky130_fd_sc_hd__inv_2" for k in range(PHASES))
 CONTROLS = [f"msel{k}" for k in range(PHASES)] + [f"c{bit}" for bit in range(5)] + ["mon_en", "cmp_clk"]
 
 
 def phase_sources(vdd, duty_pct):
-    """Pulses into the eight inverters, 45 degrees apart; duty_pct None holds them still.
+    """(sources, buffers): ph0 at the set duty and the seven others held low; duty_pct None holds
+    ph0 low as well. The buffers and their loads are the same in every deck."""
+    sources, buffers = mon_filter.phase_sources(vdd, PHASE_MHZ, 50.0 if duty_pct is None else duty_pct)
+    low = (mon_filter.RING_COMMON - mon_filter.RING_HALF_SWING) * vdd
+    high = (mon_filter.RING_COMMON + mon_filter.RING_HALF_SWING) * vdd
 
-    An inverter's output is high while its input pulse is low, so the pulse's width sets the duty.
-    """
-    if duty_pct is None:
-        return "\n".join(f"vsrc{k}  src{k} 0 {vdd:g}" for k in range(PHASES))
-    if not (1 < duty_pct < 99):
-        raise ValueError(f"duty {duty_pct} % is outside 1 to 99 %")
-    width = duty_pct / 100 * PHASE_PERIOD - SOURCE_EDGE
-    lines = []
+    # Toggling neighbours moved the filter by under 0.004 % of duty and cost most time points.
+    held = {}
     for k in range(PHASES):
-        delay = PHASE_DELAY + k * PHASE_PERIOD / PHASES - SOURCE_EDGE / 2
-        lines.append(f"vsrc{k}  src{k} 0 pulse({vdd:g} 0 {delay * 1e12:.3f}p {SOURCE_EDGE * 1e12:g}p "
-                     f"{SOURCE_EDGE * 1e12:g}p {width * 1e12:.4f}p {PHASE_PERIOD * 1e12:g}p)")
-    return "\n".join(lines)
+        if duty_pct is None or k != SELECTED:
+            held[f"vinp{k}"] = f"vinp{k}  inp{k} 0 {low:.4f}"
+            held[f"vinn{k}"] = f"vinn{k}  inn{k} 0 {high:.4f}"
+    lines = [held.pop(line.split()[0], line) for line in sources.splitlines()]
+    if held:
+        raise ValueError(f"the phase sources have no lines {sorted(held)}")
+    return "\n".join(lines), buffers
 
 
 def fixed_controls(vdd, levels, waves=None):
@@ -311,8 +311,9 @@ def code_levels(code):
     return {f"c{bit}": (_code(code) >> bit) & 1 for bit in range(5)}
 
 
-def deck(title, vdd, sources, controls, analysis):
-    text = CIRCUIT.format(sources=sources, inverters=INVERTERS, controls=controls)
+def deck(title, vdd, phases, controls, analysis):
+    sources, buffers = phases
+    text = CIRCUIT.format(sources=sources, buffers=buffers, controls=controls)
     return f"""{title}
 {text}
 .options klu
@@ -717,6 +718,21 @@ class Sample:
         (self.folder / "reading.txt").unlink(missing_ok=True)
         self._run(reading_deck(self.vdd, setting_pct), "reading")
         return duty, reading_figures(self._waves("reading"), self.vdd)
+
+
+SEED_LINE = re.compile(r"(?im)^\s*\.options?\s+seed\s*=\s*(\S+)\s*$")
+
+
+def reads_in_full(header):
+    """Whether a sample makes the full co-simulated reading: only the one seeded 1 does, as
+    every sample of a corner is a seed from 1 up. A header with no seed, or two, fails."""
+    seeds = SEED_LINE.findall(header)
+    if len(seeds) != 1:
+        raise ValueError(f"the header holds {len(seeds)} seed lines, one expected")
+    try:
+        return int(seeds[0]) == 1
+    except ValueError:
+        raise ValueError(f"the header's seed {seeds[0]} is not a whole number") from None
 
 
 def setting_for(target_pct, duty_at_half_pct):

@@ -379,3 +379,55 @@ def test_filter_nodes_fail_without_the_filter_or_with_an_unknown_device():
         monitor.filter_nodes(FILTER.replace("mon_filter", "other"))
     with pytest.raises(ValueError):
         monitor.filter_nodes(FILTER.replace("xc2 out", "l1 out mid 1n\nxc2 out"))
+
+
+# -----------------------------------------------------------------------------
+# Which sample reads in full
+# -----------------------------------------------------------------------------
+HEADER = """* tt_025C_1v80
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.option seed={seed} 
+.temp 25
+.param vdd=1.8
+"""
+
+
+def test_sample_seeded_1_reads_in_full():
+    assert monitor.reads_in_full(HEADER.format(seed=1)) is True
+
+
+def test_sample_seeded_2_does_not_read_in_full():
+    assert monitor.reads_in_full(HEADER.format(seed=2)) is False
+    assert monitor.reads_in_full(HEADER.format(seed=11)) is False
+
+
+@pytest.mark.parametrize("header", [HEADER.replace(".option seed={seed} \n", ""),
+                                   HEADER.format(seed="x1"),
+                                   HEADER.format(seed=1) + ".option seed=2\n", ""])
+def test_header_without_one_whole_seed_fails(header):
+    with pytest.raises(ValueError):
+        monitor.reads_in_full(header)
+
+
+# -----------------------------------------------------------------------------
+# Phase sources
+# -----------------------------------------------------------------------------
+def source_levels(sources):
+    return {line.split()[0]: line.split()[3] for line in sources.splitlines()}
+
+
+def test_only_the_selected_phase_toggles_and_the_others_sit_low():
+    sources, _ = monitor.phase_sources(VDD, 45.0)
+    levels = source_levels(sources)
+    assert levels["vinp0"].startswith("pulse(") and levels["vinn0"].startswith("pulse(")
+    for k in range(1, 8):
+        assert float(levels[f"vinp{k}"]) < float(levels[f"vinn{k}"])
+    held, _ = monitor.phase_sources(VDD, None)
+    assert all(not level.startswith("pulse(") for level in source_levels(held).values())
+
+
+def test_every_deck_holds_the_same_devices():
+    buffers = {monitor.phase_sources(VDD, duty)[1] for duty in (None, 45.0, 55.0)}
+    assert len(buffers) == 1
+    assert sum(line.startswith("xbuf") for line in buffers.pop().splitlines()) == 8
