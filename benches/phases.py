@@ -48,17 +48,24 @@ def main(argv=None):
             raise spice.SimulationError(f"the netlist lacks {sorted(missing)}: the bench selects phases through them")
         if args.seed is not None and not os.environ.get("SIGNOFF_NETLIST"):
             local_header(folder, args.seed)
-        windows = phases.select_windows()
-        print(f"# the monitor's mux selects ph0 in the search runs, and ph0 to ph7 in turn in the final run, "
-              f"each judged {phases.SWITCH_SETTLE_CYCLES} cycles after its select edge over "
-              f"{phases.WINDOW_CYCLES} cycles")
+        # A mismatch sample judges ph0's window alone, the worst at nominal, to keep 30 samples
+        # near the plan's CPU time; the nominal run at each corner steps through all eight.
+        stepping = not spice.mismatch_on(folder)
+        windows = phases.select_windows() if stepping else phases.select_windows()[:1]
+        if stepping:
+            print(f"# the monitor's mux selects ph0 in the search runs, and ph0 to ph7 in turn in the final run, "
+                  f"each judged {phases.SWITCH_SETTLE_CYCLES} cycles after its select edge over "
+                  f"{phases.WINDOW_CYCLES} cycles")
+        else:
+            print(f"# mismatch sample: the monitor's mux selects ph0 throughout, judged over "
+                  f"{phases.WINDOW_CYCLES} cycles after {phases.FINAL_SETTLE_S * 1e9:g} ns")
 
         search = phases.Search(folder, entry.vdd)
         band, vctrl, found = phases.lock_point(search)
         print(f"# lock point: band {band} at {vctrl:.4f} V gives {found:.2f} MHz in {search.runs} search runs")
         show({"band": band, "vctrl_v": vctrl, "search_runs": search.runs})
 
-        waves = phases.final_run(folder, entry.vdd, band, vctrl)
+        waves = phases.final_run(folder, entry.vdd, band, vctrl, stepping)
         values = phases.figures(waves, entry.vdd, windows)
         values.update(phases.split(waves, entry.vdd))
     except (spice.SimulationError, ValueError, KeyError) as error:

@@ -422,15 +422,18 @@ def lock_point(search, target=TARGET_MHZ):
 # -----------------------------------------------------------------------------
 # Final run
 # -----------------------------------------------------------------------------
-def final_run(folder, vdd, band, vctrl):
-    """Waveforms of the eight phases at the lock point, each phase selected in turn."""
+def final_run(folder, vdd, band, vctrl, stepping=True):
+    """Waveforms of the eight phases at the lock point, each phase selected in turn, or ph0 held
+    selected over the first window only."""
     folder = Path(folder)
-    stop = select_windows()[-1].stop + NOMINAL_PERIOD_S / 2
+    windows = select_windows() if stepping else select_windows()[:1]
+    stop = windows[-1].stop + NOMINAL_PERIOD_S / 2
     vectors = [f"v(ph{k})" for k in range(PHASES)] + [f"v({node})" for node, _ in RING_PAIRS]
     (folder / "phases.txt").unlink(missing_ok=True)
     text = deck([(band, vctrl, FINAL_STEP_S, stop, "phases.txt", vectors)], vdd,
-                f"phases at the lock point: band {band} at {vctrl:.4f} V, each phase selected in turn",
-                stepping=True)
+                f"phases at the lock point: band {band} at {vctrl:.4f} V, "
+                + ("each phase selected in turn" if stepping else "ph0 selected"),
+                stepping=stepping)
     spice.run(text, folder, "phases")
     try:
         return measure.read_wrdata(folder / "phases.txt")

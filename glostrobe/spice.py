@@ -167,6 +167,15 @@ def leaf_netlist(block):
     return path.read_text()
 
 
+def mismatch_on(folder):
+    """True when a prepared run folder's header draws the kit's mismatch, as a sample's does."""
+    text = (Path(folder) / "header.spice").read_text()
+    switch = re.findall(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", text)
+    if switch not in (["0"], ["1"]):
+        raise SimulationError(f"{folder}/header.spice sets the mismatch switch {switch or 'nowhere'}")
+    return switch == ["1"]
+
+
 def prepare(folder, corner_name=None, deck=""):
     """Write header.spice, cells.spice and kit.spice into a run folder.
 

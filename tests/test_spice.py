@@ -1,0 +1,28 @@
+# -----------------------------------------------------------------------------
+# test_spice.py : run-folder helpers of glostrobe.spice
+# -----------------------------------------------------------------------------
+import pytest
+
+from glostrobe import spice
+
+
+def header(tmp_path, text):
+    (tmp_path / "header.spice").write_text(text)
+    return tmp_path
+
+
+def test_mismatch_switch_read_either_way(tmp_path):
+    assert spice.mismatch_on(header(tmp_path, ".lib x tt\n.param MC_MM_SWITCH=1\n.option seed=3\n"))
+    assert not spice.mismatch_on(header(tmp_path, ".param MC_MM_SWITCH=0\n.option seed=1\n"))
+
+
+@pytest.mark.parametrize("text", ["", ".param MC_PR_SWITCH=1\n", ".param MC_MM_SWITCH=2\n",
+                                  ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n"])
+def test_missing_or_garbled_switch_fails(tmp_path, text):
+    with pytest.raises(spice.SimulationError):
+        spice.mismatch_on(header(tmp_path, text))
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.mismatch_on(tmp_path)
