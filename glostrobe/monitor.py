@@ -51,12 +51,19 @@ OFFSET_CLOCK = 2e-9
 OFFSET_READ = OFFSET_CLOCK + 0.45 * REF_PERIOD
 OFFSET_STOP = OFFSET_CLOCK + 0.5 * REF_PERIOD
 
-# Filter run from precharged filter nodes, long against the slow mode of 65 to 86 ns
-FILTER_STOP = 200e-9
+# Filter run from precharged filter nodes. The buffered ph0 sits low for its first 2 ns, which
+# drained the precharged mux output by 45 mV and left a 9 mV dip to settle at the slow mode, so
+# the phase is selected only once it toggles.
+FILTER_SELECT = 4e-9
+FILTER_STOP = 104e-9
 FILTER_CODE = 16
 SETTLE_CHECK = 60e-9
 
 LEVEL = 0.1
+
+# Every transient with the phases toggling runs at this tolerance. At the default the buffered
+# ph0 came out 0.5 % of duty lower than at 1e-4, and the filter followed it.
+RELTOL = 1e-4
 
 
 # -----------------------------------------------------------------------------
@@ -477,10 +484,11 @@ def sample_instants(stop):
 
 def filter_deck(vdd, setting_pct, level, cells, selected=SELECTED):
     """The filter under the set duty, from every filter node precharged to `level` of VDD."""
-    levels = {f"msel{selected}": 1, "mon_en": 1, **code_levels(FILTER_CODE)}
-    analysis = (f"tran 20p {FILTER_STOP * 1e9:g}n 0 50p\n"
+    levels = {"mon_en": 1, **code_levels(FILTER_CODE)}
+    select = f"pwl(0 0 {FILTER_SELECT * 1e9:g}n 0 {(FILTER_SELECT + SOURCE_EDGE) * 1e9:g}n {vdd:g})"
+    analysis = (f"option reltol={RELTOL:g}\ntran 20p {FILTER_STOP * 1e9:g}n 0 50p\n"
                 f"wrdata filter.txt v(ph{selected}) v(xmon.filt) v(xmon.tap) v(xmon.mux_out)")
-    controls = fixed_controls(vdd, levels) + "\n" + precharge(vdd * level, cells)
+    controls = fixed_controls(vdd, levels, {f"msel{selected}": select}) + "\n" + precharge(vdd * level, cells)
     return deck(f"monitor filter at a {setting_pct:g} % setting", vdd, phase_sources(vdd, setting_pct), controls,
                 analysis)
 
@@ -492,12 +500,17 @@ class FilterRun:
     drift_mv: float
     ripple_mv: float
     tap_v: float
+    tap_kick_mv: float
     own_duty_pct: float
 
 
 def filter_figures(waves, vdd, duty_pct, selected=SELECTED):
     """The filter output at the last sampling instant against VDD times the duty, its drift over
-    the SETTLE_CHECK before it and its ripple over the four phase periods before it."""
+    the SETTLE_CHECK before it and its ripple over the four phase periods before it.
+
+    The tap is taken from the run's operating point, where it must equal the ladder run's if both
+    drew the same devices; the phase edges kick it by tens of microvolts later on.
+    """
     time = waves["time"]
     stop = float(time[-1])
     instants = sample_instants(stop - PHASE_PERIOD)
@@ -509,10 +522,11 @@ def filter_figures(waves, vdd, duty_pct, selected=SELECTED):
     last, before = values_at(time, waves["v(xmon.filt)"], [instants[-1], earlier[-1]])
     late = (time >= instants[-1] - 4 * PHASE_PERIOD) & (time <= instants[-1])
     ripple = numpy.ptp(waves["v(xmon.filt)"][late])
-    tap = float(values_at(time, waves["v(xmon.tap)"], [instants[-1]])[0])
+    tap = float(waves["v(xmon.tap)"][0])
+    kick = float(values_at(time, waves["v(xmon.tap)"], [instants[-1]])[0]) - tap
     own = measure.duty_pct(time, waves[f"v(ph{selected})"], vdd / 2, stop / 2, stop)
     return FilterRun(float(last), filter_error_pct(float(last), vdd, duty_pct), 1e3 * float(last - before),
-                     1e3 * float(ripple), tap, own)
+                     1e3 * float(ripple), tap, 1e3 * kick, own)
 
 
 # -----------------------------------------------------------------------------
@@ -591,7 +605,7 @@ alogout  [{outputs}] [{" ".join(LOGIC_OUTPUTS)}] logic_out
 .model logic_out  dac_bridge  (out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={BRIDGE_EDGE * 1e12:g}p t_fall={BRIDGE_EDGE * 1e12:g}p)"""
     waves = [f"v(ph{selected})", "v(cmp_clk)", "v(cmp)", "v(xmon.filt)", "v(xmon.tap)",
              "v(mon_en)", "v(done)"] + [f"v(code{bit})" for bit in reversed(range(5))]
-    analysis = (f"tran 20p {READING_STOP * 1e9:.3f}n 0 50p\n"
+    analysis = (f"option reltol={RELTOL:g}\ntran 20p {READING_STOP * 1e9:.3f}n 0 50p\n"
                 f"wrdata reading.txt {' '.join(waves)}")
     return deck(f"monitor full reading at {duty_pct:g} % duty", vdd, phase_sources(vdd, duty_pct), controls,
                 analysis)
@@ -633,9 +647,7 @@ def reading_figures(waves, vdd, selected=SELECTED):
 # -----------------------------------------------------------------------------
 # Duty of the phase node from a short run at fine tolerance
 # -----------------------------------------------------------------------------
-# The long runs take the default tolerance, which keeps the filter's average but can move a
-# phase edge by a picosecond, a tenth of a percent of duty. The duty that the monitor is judged
-# against therefore comes from a short run at RELTOL 1e-4 with the filter precharged.
+# The duty that the monitor is judged against comes from a short run with the filter precharged.
 DUTY_SETTLE = 4e-9
 DUTY_STOP = DUTY_SETTLE + 8 * PHASE_PERIOD
 
@@ -643,7 +655,7 @@ DUTY_STOP = DUTY_SETTLE + 8 * PHASE_PERIOD
 def duty_deck(vdd, setting_pct, level, cells, name="duty", selected=SELECTED):
     levels = {f"msel{selected}": 1, "mon_en": 1, **code_levels(FILTER_CODE)}
     controls = fixed_controls(vdd, levels) + "\n" + precharge(vdd * level, cells)
-    analysis = (f"option reltol=1e-4\ntran 5p {DUTY_STOP * 1e9:g}n 0 50p\n"
+    analysis = (f"option reltol={RELTOL:g}\ntran 5p {DUTY_STOP * 1e9:g}n 0 50p\n"
                 f"wrdata {name}.txt v(ph{selected}) v(xmon.filt) v(xmon.tap)")
     return deck(f"monitor phase duty at a {setting_pct:g} % setting", vdd, phase_sources(vdd, setting_pct),
                 controls, analysis)

@@ -298,6 +298,14 @@ def test_filter_drift_and_ripple():
     assert run.ripple_mv == pytest.approx(1.0 + 1e3 * 1e-3 * 4 * monitor.PHASE_PERIOD / monitor.FILTER_STOP, rel=0.05)
 
 
+def test_filter_tap_from_the_operating_point_and_its_kick_from_the_last_instant():
+    waves = filter_waves(0.9)
+    waves["v(xmon.tap)"] = numpy.where(waves["time"] > 1e-9, 0.95 + 40e-6, 0.95)
+    run = monitor.filter_figures(waves, VDD, 50.0)
+    assert run.tap_v == pytest.approx(0.95, abs=1e-9)
+    assert run.tap_kick_mv == pytest.approx(0.040, abs=1e-6)
+
+
 def test_short_filter_run_fails():
     with pytest.raises(ValueError):
         monitor.filter_figures(filter_waves(0.9, stop=60e-9), VDD, 50.0)
