@@ -71,6 +71,11 @@ TOP_PORTS = {
     "fb":      ("out",    "divided feedback clock"),
     "q":       ("out",    "retimed data, one flop per phase"),
     "ph":      ("out",    "eight phases, 45 degrees apart"),
+    "msel":    ("in",     "monitor phase select, one-hot"),
+    "c":       ("in",     "monitor ladder code, c0 the LSB"),
+    "mon_en":  ("in",     "powers the ladder and the comparator's preamplifier"),
+    "cmp_clk": ("in",     "comparator decides while high"),
+    "cmp":     ("out",    "1 when the filtered duty lies above the ladder tap"),
     "vdd":     ("supply", "1.8 V"),
     "vss":     ("supply", "ground"),
 }
@@ -118,14 +123,16 @@ PUMP_CURRENTS = {0: "68 uA", 1: "85 uA", 2: "102 uA", 3: "102 uA"}
 # -----------------------------------------------------------------------------
 # Benches and their runs
 # -----------------------------------------------------------------------------
-BENCH_ORDER = ["ring", "phases", "loop", "model", "logic", "flow"]
+BENCH_ORDER = ["ring", "phases", "loop", "model", "monitor", "logic", "flow"]
 
 BENCH_TEXT = {
     "ring": "The ring bench (``benches/ring.py``) tunes all 16 bands over the control window of 0.30 to "
             "0.70 VDD at each corner, on the extracted ring with its v2i and phase buffers.",
     "phases": "The phases bench (``benches/phases.py``) sets the extracted ring, its v2i, the loaded phase "
               "buffers, the dividers and the top's phase loads to 800 MHz and reads the largest deviation of "
-              "the eight adjacent rising-edge spacings from an eighth of the period.",
+              "the eight adjacent rising-edge spacings from an eighth of the period. The nominal run at each "
+              "corner selects each phase in turn through the monitor's mux, and each mismatch sample holds "
+              "ph0 selected.",
     "loop": "The loop bench (``benches/loop.py``) takes two runs. Its settling run keeps the detector, pump, "
             "filter and hold source as transistors, co-simulates the logic, and replaces the V-to-I, ring and "
             "dividers by an oscillator fitted at the corner to open-loop runs of the whole transistor deck. "
@@ -138,6 +145,10 @@ BENCH_TEXT = {
     "logic": "The logic bench (``benches/logic.py``) runs the self-checking cases of the RTL in Icarus "
              "against the loop model, and an Icarus reset test.",
     "flow": "The flow bench takes the logic through the kit's OpenROAD flow.",
+    "monitor": "The monitor bench (``benches/monitor.py``) composes each mismatch sample's code transitions "
+               "from its own ladder taps, comparator offset and filter error, with the selected phase driven "
+               "by the product's phase buffer at 800 MHz, and checks the composition by one full reading "
+               "with the SAR co-simulated from the RTL in sample 1 of each corner.",
 }
 
 BENCH_SOURCES = {"model": "model", "logic": "model", "flow": "OpenROAD flow"}

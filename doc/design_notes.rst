@@ -353,13 +353,18 @@ whole, so ``16.0`` gives 16 and ``16.5`` still stops the bench.
 3 Crossings
 ===========
 
-Each block's shortest bench was run once outside CI at the crossings that the ranges allow,
-schematic. A is ss at -40 C with high resistors and capacitors (1.80 V, with 1.71 and 1.89 V
+Each block's shortest bench was run once outside CI at the crossings that the ranges allow, on
+schematics, the drawn ring on its extraction. A is ss at -40 C with high resistors and capacitors (1.80 V, with 1.71 and 1.89 V
 where supply mattered), B is ff at 125 C and 1.71 V with low ones, C is ss at 125 C and 1.71 V
 with low ones, and D is ff at -40 C and 1.89 V with high ones. Block benches ran by
 ``python3 -m glostrobe.bench BENCH --at PROCESS,VDD,TEMP,RES,CAP`` on the netlists of commit
-fb93273 (pump benches at B after the change of commit 47fb704); the ring's tuning ran on the
-ring and v2i of commit b75283b, before the v2i's noise filter, and was not rerun since.
+fb93273 (pump benches at B after the change of commit 47fb704); the drawn ring was rerun
+at A to D by ``python3 benches/ring.py --at ...`` on its extraction (layout of commit 23c74ac,
+netlists of commit 2c5f628), the phases bench at A and B on commit 6fd2df0, the mux, filter and
+ladder benches on commit 16634ee (the mux and filter bench before its phase-buffer drive, so
+its figures are taken against the phase's own mean), and the second comparator on commit f794234
+with a shortened copy of its bench (0.8 mV steps) at B and at A with 1.71 V; the second
+comparator was not run at C and D.
 
 The table below gives the main figures and the outcome of each.
 
@@ -371,21 +376,29 @@ The table below gives the main figures and the outcome of each.
      - Crossing
      - Main figures
      - Outcome
-   * - ring
+   * - ring (drawn)
      - A
-     - range 172.1 to 1162 MHz, overlap 17.1 %, band 0 / 15 at mid-rail 1045 / 213.3 MHz
+     - range 172.6 to 1046 MHz, overlap 24.4 %, band 0 / 15 at mid-rail 905.6 / 216.6 MHz, drift
+       margin 3.73 %; at 1.71 V band 0 at mid-rail 831.5 MHz
      - pass
-   * - ring
+   * - ring (drawn)
      - B
-     - range 360.2 to 1669 MHz, overlap 8.5 %, band 0 / 15 at mid-rail 1537 / 399.0 MHz
+     - range 344.4 to 1342 MHz, overlap 9.38 %, band 0 / 15 at mid-rail 1233 / 380.8 MHz, drift
+       margin 11.8 %
      - pass
-   * - ring
+   * - ring (drawn)
      - C
-     - range 292.1 to 1267 MHz, overlap 0.67 %, the tail squeezed to 0.13 V at 0.70 VDD
-     - miss, listed (``crossing_ring_overlap``)
-   * - ring
+     - range 277.5 to 1014 MHz, overlap 1.79 % (bands 3 and 4), drift margin -1.45 % (band 2
+       reaches 801.2 MHz at the window's top at -40 C)
+     - miss, listed (``crossing_ring_overlap``, ``crossing_ring_drift``)
+   * - ring (drawn)
      - D
-     - range 246.4 to 1762 MHz, overlap 22.2 %, band 0 / 15 at mid-rail 1554 / 300.9 MHz
+     - range 230.6 to 1401 MHz, overlap 27.0 %, band 0 / 15 at mid-rail 1219 / 284.9 MHz, drift
+       margin -0.74 % (band 3 reaches 806.9 MHz at 125 C)
+     - miss, listed (``crossing_ring_drift``)
+   * - phases
+     - A, B
+     - spacing 6.17 and 2.98 ps, duty 51.95 to 52.39 % and 49.42 to 49.59 %
      - pass
    * - pfd
      - A
@@ -419,6 +432,26 @@ The table below gives the main figures and the outcome of each.
      - A to D
      - duty at 800 MHz 51.82 to 52.01, 49.47 to 49.61, 51.81 to 51.96 and 49.53 to 49.70 %
      - pass after the bench's longer band trials
+   * - mon_mux, mon_filter
+     - A
+     - slow mode 81.4 ns, on-resistance up to 6.8 kOhm near 0.55 VDD (17.5 kOhm at 1.71 V), filter
+       0.43 % of duty below the phase's mean at 55 % and 500 MHz (about 1.0 % at 1.71 V)
+     - miss, listed (``crossing_mux_cold``)
+   * - mon_mux, mon_filter
+     - B, C, D
+     - slow mode 57.9, 55.8 and 85.0 ns, ripple at most 0.049 % of VDD, filter within 0.008 % of
+       the phase's mean
+     - pass
+   * - ladder
+     - A to D
+     - largest tap error 0.059 LSB, string current 65.3 to 77.3 uA, off current at most 59.5 nA,
+       settled to 0.1 mV in 10.0 to 14.8 ns
+     - pass
+   * - comparator
+     - A, B
+     - second cut: offset 0 and 1.6 mV at DC inputs, within 0.09 and 0.20 mV of the offset in
+       place; delay at most 1.87 ns; down-ramp trip 2.4 mV above the up-ramp trip at B
+     - pass, memory at B listed (``crossing_comparator_memory``)
 
 4 Drawn ring and phases
 =======================
@@ -540,3 +573,103 @@ The extracted ring holds each finger as its own device and a capacitor on every 
 bench's CPU time rose to 504 s at tt and 616 s at ss. In the first whole sign-off run on the
 extraction, with other runs sharing the machine, the ring bench at ff had not finished after its
 20 minutes, and every ring row at ff went unjudged. The bench's time-out is 40 minutes now.
+
+5 Monitor, flow and faults
+==========================
+
+5.1 Kit inverters as phase sources read 1.2 % low
+-------------------------------------------------
+
+The first monitor and filter benches drove the phases from kit inv_2 cells. Under the 40 kOhm
+tap the inverter's PMOS drooped 52 mV, and its rise of 140 to 150 ps against a fall of 57 to
+81 ps put the phase's averaged level 1.2 to 1.5 % of duty below its duty at the VDD/2
+crossings, so the monitor bench read error_pct 1.82 % at tt. The product's phase buffers now
+drive the benches from ring-like differential pulses. Their own edges still leave the averaged
+level 0.5 to 0.9 % below the crossing duty at 800 MHz (mux and filter bench, commit 95d1efc),
+which is the largest term of the monitor's error.
+
+5.2 Comparator kick through the ladder
+--------------------------------------
+
+The first comparator, a bare StrongARM with an 8/1 um pair, met its 3 mV offset sigma with DC
+sources but drew 10 to 20 fC from each input as evaluation began. Through the ladder's 9 kOhm at
+the middle tap, against the filter's capacitor on the other input, that set the trip point 55 to
+133 mV below the tap (one code is 11.6 mV), and the first full reading came out 6 codes high.
+Clocked dummies, a weak tail and a discharged-start latch each left 36 mV or more. A
+resistor-loaded low-threshold preamplifier, biased while mon_en is high, now takes the latch's
+kick on its own outputs. Each input sees about 1 fC, and the offset in place agrees with the
+DC-input offset within 0.9 mV at every corner and crossing that was run.
+
+5.3 Comparator hysteresis and its bench
+---------------------------------------
+
+The SR latch's gates loaded the StrongARM's nodes with a state-dependent capacitance, which gave
+2.5 to 10 mV of hysteresis; inverters now sit between them. The ramp bench also read a false
+-9.6 mV offset at ff and 125 C, because the SR latch starts at its midpoint in the operating
+point and its first edge was read as a trip. The rising trip is now taken after the first
+decision. With the first cut's minimum-length bias switch the comparator leaked 215 nA idle at
+ff and 125 C; at 1 um it leaks 5.7 nA.
+
+5.4 Tap tree too slow
+---------------------
+
+The ladder's 5-level tree of transmission gates settled to 0.1 mV in 32 ns (28 ns with
+low-threshold gates), against the 10 ns between a code change and the decision, because every
+tree node stays tied to some tap and hangs about 1 pF on the string. One low-threshold switch a
+tap behind a 5-to-32 decoder settles in 8.5 to 15.7 ns, leaving at most 1.81 mV (0.1 % of duty)
+10 ns after a step at ss. Resistor heads and bodies move differently over corners, so every
+string segment is the same unit.
+
+5.5 Mux gate and averaged levels
+--------------------------------
+
+A 1/2 um transmission gate has about 10 kOhm at mid-rail, where the selected tap's far end
+sits; at 16/32 um it has 0.42 kOhm. ngspice writes its time points densely at edges, so a plain
+average of the samples read 0.2 % of VDD high; every mean is now weighted by time.
+
+5.6 Monitor bench against the co-simulated sequencer
+----------------------------------------------------
+
+At ss an adc_bridge on the buffered reference let a rejected analog step move an input time
+back, and the Icarus shim stopped on a time reversal. Clock, reset and start now come from a
+digital source, and cmp is captured by an XSPICE flip-flop 1 ns before each rising edge. The
+bench also copies the top's netlist once a sample, because an edit made during a run paired a
+new parent with old cells.
+
+5.7 CPU time of the monitor and phases benches
+----------------------------------------------
+
+A monitor sample with a full reading took about 1,900 CPU s at tt (ladder 8 s, offset 33 s,
+duty runs 45 s, filter run 149 s, full reading 1,683 s), so 60 samples would have taken 32 CPU
+hours against the plan's 80 CPU minutes. The seven unselected phases are now held still, since
+their toggling moved the filter output by under 0.004 % of duty, and the full co-simulated
+reading runs in sample 1 of each corner only. The phases bench's nominal run steps the select
+through all eight phases in 385 CPU s, four times its earlier cost, so the 30 mismatch samples
+hold ph0 selected, the worst window at nominal. Its windows take an even count of cycles,
+because the divider on ph0 makes spacings 0 and 7 alternate by about 2.5 ps from cycle to cycle.
+
+5.8 Flow hold margin and per-corner timing
+------------------------------------------
+
+With a hold margin of 0.1 ns the routed logic kept only 0.094 ns of hold slack, because hold
+repair works on placement estimates and routing took the rest; a margin of 0.25 ns leaves
+0.245 ns for 33 more cells. The flow's final report gives one worst slack over both corners
+loaded together (0.087 ns of hold against 0.094 ns at the fast corner alone), so the flow bench
+times each corner by itself with ``flow/corner_sta.tcl``. The repair after the clock tree stops
+at 0.161 ns on the feedback counter (RSZ-0062) against its 0.2 ns margin; the routed slack is
+0.37 ns.
+
+5.9 Ring-via fault stopped its bench
+------------------------------------
+
+In the main configuration the missing via of ``fault_ring_via`` leaves a stage's input gate
+open, and the extracted ring does not start. The ring bench stopped with an error at its first
+probe, band 0 at the window's top, and a bench that stops catches nothing. It now prints an
+upper bound on f_high_mhz when the ring has no whole period there (145.5 MHz at tt with the
+fault), so range_high fails, and the other rows fail as not measured.
+
+5.10 Ring bench at the crossings
+--------------------------------
+
+The ring bench could take only the signed-off corners, so the drawn ring had not been run at
+the crossings. It takes ``--at PROCESS,VDD,TEMP,RES,CAP`` for hand runs now.

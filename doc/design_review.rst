@@ -185,7 +185,8 @@ The table below lists each finding with its severity, the fix and its coverage.
      - medium
      - Bisecting full monitor readings in every sample costs 4 to 20 times the budget.
      - Each sample's transitions from its own transistor figures, with one full reading a sample.
-     - Monitor bench: not built (open).
+     - Monitor bench: transitions composed in every sample; the full reading cost 1,683 CPU s, so
+       it runs in sample 1 of each corner only (finding M-5 below; open).
    * - R3-7
      - medium
      - A 1.2 us run leaves about 20 ps of the loop's own tail in its judged window.
@@ -211,3 +212,76 @@ The table below lists each finding with its severity, the fix and its coverage.
      - Ring bench ``drift_margin_pct`` with its own row at every corner (covered). Mid-rail
        drift is within 3.6 %; at the window edges a band still moves up to 10 % because the
        control slope follows 1/R (design notes).
+
+2 Review of the monitor revision
+================================
+
+The monitor was built on transistors with four departures from the plan: 40 kOhm phase taps
+(DR-10), a static preamplifier in front of the StrongARM latch with an enable port, a ladder of
+equal units with one switch a tap behind a decoder in place of a tap tree, and a monitor bench
+that composes each sample's transitions and reads in full in one sample a corner. A reader who
+had no part in the design reviewed that revision from the specification, the plan and a
+description of the changes, and worked its cases by hand. The departures were found sound: the
+bare StrongARM's 10 to 20 fC kick into the ladder's 9 kOhm was 5 to 12 codes, and a tree took 28
+to 32 ns against the 10 ns between a code change and the decision. The findings below came from
+that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and coverage
+   * - M-1
+     - high
+     - The filter averages the phase, whose mean sits 0.5 to 0.9 % of duty below its VDD/2 duty at
+       800 MHz, so every reading is low. With half a code (0.323 %) and a 3-sigma offset
+       (0.421 %) that alone is 1.64 % against the 1.5 % limit.
+     - The ladder's string sits one unit (0.645 % of VDD) lower, the same in every part, so the
+       half-code window centres the edge term. Equal rise and fall in the phase buffer was not
+       taken, because it moves every phase and loop row.
+     - Monitor bench ``error_pct`` at every corner (the sign-off run's figure is in the README).
+   * - M-2
+     - medium
+     - The ladder's 10 ns window loses about 1 ns to the logic's flop and decoder, and the
+       residue 10 ns after a step is up to 1.81 mV at ss (1.42 mV at tt with the preamplifier's
+       gate on the tap).
+     - Not changed. A preset of code 16 during settling or a second cycle for each bit would
+       halve or remove it.
+     - Covered only by the full reading of sample 1 (open).
+   * - M-3
+     - high
+     - The composition leaves out the ladder's residue, the filter's settling from empty and the
+       ripple at the sampling instant, together 0.17 to 0.25 %; a full reading in the middle of
+       a code window cannot see an error that small.
+     - Not changed.
+     - Open; the full reading of sample 1 prints its difference from the composition.
+   * - M-4
+     - medium
+     - The worst of 20 samples understates a 3-sigma offset.
+     - None needed: the row judges the mean + 3 sigma of the samples' errors, not their worst.
+     - ``monitor_error``, statistic 3sigma (covered).
+   * - M-5
+     - medium
+     - A full reading in every sample takes 28 CPU hours a run; the monitor and phases benches
+       together take 417 CPU minutes against the plan's 95.
+     - Unselected phases held still, full reading in sample 1 of each corner, mismatch samples of
+       the phases bench with ph0 held selected.
+     - CPU time printed by each bench (open: still over the plan's table).
+   * - M-6
+     - medium
+     - Any phase can be selected in the field, and the selected phase is pulled about 2 ps, but
+       the phases bench's samples hold ph0.
+     - Not changed in the samples; the nominal run at each corner selects every phase in turn.
+     - ``phase_spacing_corners`` (nominal, all eight selections); samples only for ph0 (open).
+   * - M-7
+     - low
+     - Eight taps' mux-side swing and the selected tap draw about 0.16 mW, over the plan's 0.1 mW
+       idle share.
+     - The taps are phase loads, already inside the loop bench's power row; the idle monitor
+       blocks alone draw 1.2 uW at tt.
+     - ``power`` at tt (covered).
+

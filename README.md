@@ -8,13 +8,17 @@ The ring's tail bias is filtered through an RC low-pass between the V-to-I conve
 ring, and a temperature-rising share of the tail current holds a band's frequency over -40 to
 125 C. Logic in `rtl/` calibrates the band at start-up, closes the loop and watches lock. Every
 analog block is a hand-written ngspice subcircuit on the kit's devices in `spice/`. The ring is
-drawn (`layout/ring.py`), and every bench that simulates it takes its extraction.
+drawn (`layout/ring.py`), and every bench that simulates it takes its extraction. A duty-cycle
+monitor reads any phase in the field: each phase feeds a transmission-gate mux through its own
+40 kOhm tap, a two-section RC filter averages it, and a comparator with a preamplifier finds its
+level against a 5-bit resistor ladder, one bit a reference cycle, under the logic's SAR sequencer.
 
 ```
  ref_clk ──► pfd ──► cp ──► lpf ──vctrl──► v2i ──► RC ──vtail──► ring: 4 delay cells, MIM bank each
    en ──────►▲ │ wide, wide_fb         ▲ vhold (mid-rail or window edge)   │ 8 phases
              │ ▼                                               phase_buffer ×8 ──► ph[7:0], retime flops
              └──── div58 (÷5..8) ◄──── div2 (TSPC ÷2) ◄──── ph0      div2_dummy on ph1..ph7
+                                   monitor: 40 kΩ per phase ──► mon_mux ──► mon_filter ──► comparator ◄── ladder
  logic (ref_clk domain, rtl/): sequencer, band_search, lock_detect, regs, sar
 ```
 
@@ -174,8 +178,8 @@ extra refinement step.
 
 The top subcircuit `glostrobe` (in `spice/glostrobe.sp`) holds the loop `pll` (in `spice/pll.sp`),
 eight `sky130_fd_sc_hd__dfxtp_1` retiming flops and one 40 kOhm monitor tap per phase, in the
-subcircuit `phase_outputs`. The leaf
-blocks below are listed as cells in `signoff/glostrobe.toml`.
+subcircuit `phase_outputs`, and the subcircuit `monitor` of mux, filter, comparator and ladder.
+The leaf blocks below are listed as cells in `signoff/glostrobe.toml`.
 
 | Block | File | Function |
 |---|---|---|
@@ -189,6 +193,10 @@ blocks below are listed as cells in `signoff/glostrobe.toml`.
 | div2 | `spice/div2.sp` | TSPC divide-by-2 on ph0 |
 | div2_dummy | `spice/div2_dummy.sp` | the divider's clock-gate load on ph1 to ph7 |
 | div58 | `spice/div58.sp` | divide-by-5 to 8 of kit cells, M = 5 + 2 m1 + m0 |
+| mon_mux | `spice/mon_mux.sp` | one-hot transmission gates of 16/32 um behind the 40 kOhm taps, about 0.4 kOhm at mid-rail, the same off-state load on every phase |
+| mon_filter | `spice/mon_filter.sp` | two-section RC averager after the tap and mux: 0.22 pF, 22 kOhm of res_high_po and 0.87 pF; slow mode 68 ns at tt and 89 ns at ss |
+| comparator | `spice/comparator.sp` | low-threshold NMOS preamplifier on res_high_po loads, biased from a res_high_po reference while en is high, in front of a StrongARM latch and an SR latch; decides while clk is high; 36 to 53 uA enabled, under 6 nA idle |
+| ladder | `spice/ladder.sp` | 155 equal res_high_po units with 32 taps one unit below 0.40 to 0.60 VDD, one low-threshold switch a tap behind a 5-to-32 decoder of kit cells; 59 to 90 uA, and en low stops the string |
 
 The ports of `glostrobe` are given in the table below. Control inputs are CMOS levels and come
 from the logic.
@@ -208,6 +216,11 @@ from the logic.
 | fb | out | divided feedback clock |
 | q0 to q7 | out | retimed data, one flop per phase |
 | ph0 to ph7 | out | eight phases, 45 degrees apart |
+| msel0 to msel7 | in | monitor phase select, one-hot |
+| c0 to c4 | in | monitor ladder code, c0 the LSB |
+| mon_en | in | powers the ladder and the comparator's preamplifier for a reading |
+| cmp_clk | in | the comparator decides while it is high |
+| cmp | out | 1 when the filtered duty lies above the ladder tap |
 | vdd, vss | supply | 1.8 V and ground |
 
 The v2i's filtered offset core settles to 1 % in 13 to 15 us after the supply ramps, so the
@@ -233,6 +246,17 @@ or 4 consecutive wide cycles, clears lock and sets lol. No lock within 256 cycle
 cal_fail. With recal set, loss of lock restarts the sequence. A monitor reading takes 37 cycles:
 mon_en with a one-hot mon_sel, 32 cycles of settling, then five comparator decisions MSB first.
 Yosys reads the RTL with read_slang and maps it to 1,117 cells, 201 of them flops, with no latch.
+
+The logic goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh`, and its bench
+`benches/flow.py` runs it and reads the figures. `flow/config.mk` reads `rtl/*.sv` with
+read_slang and repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners together; the kit's Liberty stops at 100 C, so these corners are the nearest
+ones beyond the product's range. After the clock tree is built the flow sources the SDC again and
+repairs on the propagated tree. `flow/constraint.sdc` sets ref_clk at 20 ns on clk and fb as its
+own 5 ns clock, asynchronous to ref_clk, bounds both crossings at one fb period, gives each port
+group its budget, and applies a 5 % on-chip-variation derate. The bench times the final database
+once per corner with the flow's own OpenROAD, the final SDC and the flow's extracted parasitics
+(`flow/corner_sta.tcl`). cmp_clk, ref_clk gated for the comparator, carries no output budget.
 
 The registers are listed in the table below. The bus is written on the rising edge of ref_clk
 with we high, and must not be written in the first two cycles after rst_n rises.
@@ -301,15 +325,20 @@ Other targets are listed in the table below.
 | `make bands` | band tables of the ring at tt, ss and ff for the logic bench, into `tests/cases/` |
 | `make bench BENCH=pfd CORNER=tt` | one block bench deck from `benches/` |
 | `make plots` | redraws `doc/lock_transient.png` from the last whole run |
+| `make bist CORNER=tt` | the monitor sweep: full co-simulated readings from 40 to 60 % of duty at one corner, printed against the bench-measured duty, and `doc/monitor_transfer.png` |
+| `make flow` | the logic through the OpenROAD flow, and its four figures |
+| `make datasheet` | assembles `doc/datasheet.rst` from the last sign-off tables in `build/signoff/` (glostrobe and ring), the model bench's logs and the committed plots; a PDF only where rst2pdf is installed |
 
 Hand runs outside `signoff` simulate the ring from `build/extracted/ring.spice` and stop, naming
 `make layout`, when it is missing. Run `make layout` again after any change to the layout script.
 
 `python3 -m glostrobe.offset --corner tt --vctrl 0.9` prints the detector and pump's static
 offset, and `python3 -m glostrobe.bench pfd --at ss,1.80,-40,high,high` runs a block bench at a
-crossing (process, supply, temperature, resistor and capacitor corner).
+crossing (process, supply, temperature, resistor and capacitor corner). The ring bench takes a
+crossing the same way: `python3 benches/ring.py --at ss,1.71,125,low,low --out build/crossings/C/ring`.
 
 The tools used are ngspice 45 with its d_cosim and Icarus Verilog 13, the sky130A kit under
 `$PDK_ROOT` (models from `libs.tech/combined`), KLayout's Python module (`$PYTHON_EXE`, by
 default `python3`), Magic and Netgen (through `signoff`), Yosys, Python 3.11 with numpy, scipy, pytest,
-matplotlib and cocotb, and `signoff`.
+matplotlib and cocotb, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, and
+`signoff`.
