@@ -15,6 +15,11 @@ CODES = 32
 TAP_LOW = 0.40
 TAP_SPAN = 0.20
 CODE_PCT = 100 * TAP_SPAN / (CODES - 1)
+
+# The ladder's string: 155 equal units, tap 0 after 61 of them, one unit (one code) below the
+# reading's tap, so that the half-code window centres the phase's edge term.
+STRING_UNITS = 155
+UNITS_BELOW = 61
 WINDOW_PCT = (45.0, 55.0)
 NEAR_PCT = (45.0, 50.0, 55.0)
 COMMON_MODES = (0.45, 0.50, 0.55)
@@ -112,11 +117,16 @@ def checked_taps(taps, vdd):
     return taps
 
 
+def design_tap(code):
+    """Tap k of the drawn string as a share of VDD: one unit below the reading's tap."""
+    return (UNITS_BELOW + _code(code)) / STRING_UNITS
+
+
 def tap_errors_mv(taps, vdd):
-    """Each tap less its ideal level, in mV."""
+    """Each tap less the string's design level, in mV."""
     taps = checked_taps(taps, vdd)
-    ideal = numpy.array([ideal_tap(code) for code in range(CODES)]) * vdd
-    return 1e3 * (taps - ideal)
+    design = numpy.array([design_tap(code) for code in range(CODES)]) * vdd
+    return 1e3 * (taps - design)
 
 
 def worst(values):

@@ -157,8 +157,15 @@ def test_worst_picks_largest_magnitude_in_either_order():
         monitor.worst([])
 
 
+def test_design_taps_sit_one_code_below_the_reading():
+    assert monitor.design_tap(0) == pytest.approx(0.40 - 0.20 / 31)
+    assert monitor.design_tap(31) == pytest.approx(0.60 - 0.20 / 31)
+    errors = monitor.tap_errors_mv(ideal_taps(), VDD)
+    assert errors == pytest.approx(numpy.full(32, 1e3 * VDD * 0.20 / 31))
+
+
 def test_tap_errors_in_millivolts():
-    taps = ideal_taps()
+    taps = numpy.array([monitor.design_tap(code) * VDD for code in range(32)])
     taps[5] += 2e-3
     errors = monitor.tap_errors_mv(taps, VDD)
     assert errors[5] == pytest.approx(2.0)
