@@ -110,21 +110,11 @@ def statistics(samples):
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-def local_header(folder, seed):
-    """Turn the kit's mismatch on in a hand run's header and seed it, as signoff does for a sample."""
-    header = folder / "header.spice"
-    text = header.read_text()
-    if ".param MC_MM_SWITCH=0" not in text or ".temp" not in text:
-        raise spice.SimulationError(f"{header} has no mismatch switch or temperature line to seed")
-    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-    header.write_text(text.replace(".temp", f".option seed={seed}\n.temp", 1))
-
-
 def sample(corner, seed, root):
     deck = offset_deck()
     folder = Path(root) / f"{spice.corner(corner).name}_seed{seed}"
     spice.prepare(folder, corner, deck)
-    local_header(folder, seed)
+    spice.seeded_header(folder, seed)
     return parse_offsets(spice.run(deck, folder, "offset"))
 
 

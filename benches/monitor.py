@@ -21,22 +21,12 @@ def show(values):
         print(f"{name} = {value:.6g}", flush=True)
 
 
-def seeded_header(folder, seed):
-    """Turn the kit's mismatch on in a hand run's header and seed it, as signoff does for a sample."""
-    header = folder / "header.spice"
-    text = header.read_text()
-    if ".param MC_MM_SWITCH=0" not in text or ".temp" not in text:
-        raise spice.SimulationError(f"{header} has no mismatch switch or temperature line to seed")
-    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-    header.write_text(text.replace(".temp", f".option seed={seed}\n.temp", 1))
-
-
 def prepared(folder, corner_name, seed=None):
     """A run folder with the corner's header and cells; returns (corner, sample runner)."""
     deck = monitor.ladder_deck(1.8)
     entry = spice.prepare(folder, corner_name, deck)
     if seed is not None and not os.environ.get("SIGNOFF_NETLIST"):
-        seeded_header(Path(folder), seed)
+        spice.seeded_header(folder, seed)
     cells = (Path(folder) / "cells.spice").read_text()
     return entry, monitor.Sample(folder, entry.vdd, cells)
 

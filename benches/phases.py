@@ -17,16 +17,6 @@ def show(values):
         print(f"{name} = {value:.6g}", flush=True)
 
 
-def local_header(folder, seed):
-    """Turn the kit's mismatch on in a hand run's header and seed it, as signoff does for a sample."""
-    header = folder / "header.spice"
-    text = header.read_text()
-    if ".param MC_MM_SWITCH=0" not in text or ".temp" not in text:
-        raise spice.SimulationError(f"{header} has no mismatch switch or temperature line to seed")
-    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-    header.write_text(text.replace(".temp", f".option seed={seed}\n.temp", 1))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase spacing of the ring's eight loaded outputs at 800 MHz.")
     parser.add_argument("--corner", default="tt")
@@ -47,7 +37,7 @@ def main(argv=None):
         if missing := {"mon_mux", "mon_filter"} - spice.defined((folder / "cells.spice").read_text()):
             raise spice.SimulationError(f"the netlist lacks {sorted(missing)}: the bench selects phases through them")
         if args.seed is not None and not os.environ.get("SIGNOFF_NETLIST"):
-            local_header(folder, args.seed)
+            spice.seeded_header(folder, args.seed)
         # A mismatch sample judges ph0's window alone, the worst at nominal, to keep 30 samples
         # near the plan's CPU time; the nominal run at each corner steps through all eight.
         stepping = not spice.mismatch_on(folder)

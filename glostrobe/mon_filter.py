@@ -43,25 +43,13 @@ TAU_BOUNDS = (1e-9, 1e-6)
 # -----------------------------------------------------------------------------
 # Waveform figures
 # -----------------------------------------------------------------------------
-def _series(time, value):
-    time = numpy.asarray(time, dtype=float)
-    value = numpy.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError(f"time and value must be 1-D of one length, at least 2 points: {time.shape} {value.shape}")
-    if not (numpy.isfinite(time).all() and numpy.isfinite(value).all()):
-        raise ValueError("waveform holds NaN or infinity")
-    if not (numpy.diff(time) > 0).all():
-        raise ValueError("time is not strictly increasing")
-    return time, value
-
-
 def cycle_means(time, value, period, start, stop):
     """(centres, means): the time-weighted mean of each whole period from `start` up to `stop`.
 
     ngspice writes its own time points, dense at edges, so a plain average of the samples is
     biased towards the levels at the edges; the integral is not.
     """
-    time, value = _series(time, value)
+    time, value = measure._series(time, value)
     if not (math.isfinite(period) and period > 0):
         raise ValueError(f"period {period} must be positive")
     if not (time[0] <= start < stop <= time[-1]):
@@ -130,7 +118,7 @@ def exponential_fit(times, values, tau=None):
 
 def ripple_pp(time, value, start, stop, trend=None):
     """Peak-to-peak of a wave over [start, stop], less a slow trend (a function of time) if given."""
-    time, value = _series(time, value)
+    time, value = measure._series(time, value)
     window = (time >= start) & (time <= stop)
     if window.sum() < 3:
         raise ValueError(f"fewer than 3 points in [{start}, {stop}]")

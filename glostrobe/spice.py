@@ -176,6 +176,16 @@ def mismatch_on(folder):
     return switch == ["1"]
 
 
+def seeded_header(folder, seed):
+    """Turn the kit's mismatch on in a hand run's header and seed it, as signoff does for a sample."""
+    header = Path(folder) / "header.spice"
+    text = header.read_text()
+    if ".param MC_MM_SWITCH=0" not in text or ".temp" not in text:
+        raise SimulationError(f"{header} has no mismatch switch or temperature line to seed")
+    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    header.write_text(text.replace(".temp", f".option seed={seed}\n.temp", 1))
+
+
 def prepare(folder, corner_name=None, deck=""):
     """Write header.spice, cells.spice and kit.spice into a run folder.
 

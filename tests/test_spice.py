@@ -26,3 +26,17 @@ def test_missing_or_garbled_switch_fails(tmp_path, text):
 def test_missing_header_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         spice.mismatch_on(tmp_path)
+
+
+def test_seeded_header_turns_mismatch_on_with_the_seed(tmp_path):
+    folder = header(tmp_path, ".param MC_MM_SWITCH=0\n.temp 25\n")
+    spice.seeded_header(folder, 7)
+    text = (folder / "header.spice").read_text()
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=7\n.temp 25" in text
+    assert spice.mismatch_on(folder)
+
+
+def test_seeded_header_without_switch_or_temperature_fails(tmp_path):
+    for text in (".temp 25\n", ".param MC_MM_SWITCH=0\n"):
+        with pytest.raises(spice.SimulationError):
+            spice.seeded_header(header(tmp_path, text), 3)
