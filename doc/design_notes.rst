@@ -673,3 +673,22 @@ fault), so range_high fails, and the other rows fail as not measured.
 
 The ring bench could take only the signed-off corners, so the drawn ring had not been run at
 the crossings. It takes ``--at PROCESS,VDD,TEMP,RES,CAP`` for hand runs now.
+
+5.11 Monitor filter run from a precharged state
+-----------------------------------------------
+
+The buffered ph0 sits low for about 2 ns after the run starts, which drained the precharged mux
+output by 45 mV and left a 9 mV dip that settled only at the filter's slow mode. The filter run
+now selects ph0 at 4 ns. At ngspice's default RELTOL the phase buffer's duty moved by 0.5 %
+against a run at 1e-4, and the filter followed it, so every run with the phases toggling takes
+RELTOL 1e-4; that costs about 1.2 CPU s for each ns simulated. The ladder's tap moves about
+60 uV with ph0's edges, so the check that the ladder and filter runs drew the same devices
+compares their operating points, not a sampled tap.
+
+5.12 Loop bench with the monitor in the top
+-------------------------------------------
+
+Once the top held the monitor, the loop bench's settling run, which has no top, lost its cmp
+source with the first change and ngspice ran out of memory; the source is back in that run
+only, and the whole deck reads cmp from the top's comparator. The loop and phases benches list
+the monitor's cells, since a bench whose netlist lacks a subcircuit that its top holds fails.
