@@ -1,10 +1,11 @@
 # -----------------------------------------------------------------------------
 # Makefile : glostrobe benches, loop runs and tests
 # -----------------------------------------------------------------------------
-CORNER ?= tt
-NDIV   ?= 16
-BENCH  ?= pfd
-PYTHON ?= python3
+CORNER    ?= tt
+NDIV      ?= 16
+BENCH     ?= pfd
+PYTHON    ?= python3
+BIST_STEP ?= 2.5
 
 .PHONY: loop ring isf model bands logic bench test plots gds layout
 
@@ -50,7 +51,7 @@ plots:
 .PHONY: bist
 bist: JOBS = $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),4)
 bist:
-	$(PYTHON) benches/monitor.py --sweep --corner $(CORNER) -j $(JOBS)
+	$(PYTHON) benches/monitor.py --sweep --corner $(CORNER) -j $(JOBS) --step $(BIST_STEP)
 	$(PYTHON) doc/plots/monitor_transfer.py $(CORNER)
 
 gds:

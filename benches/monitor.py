@@ -12,8 +12,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from glostrobe import monitor, spice  # noqa: E402
 
-SWEEP = [40.0 + 0.5 * step for step in range(41)]
-
 
 def show(values):
     """Print figures as they come, so that a later failure leaves the earlier ones in the log."""
@@ -98,7 +96,7 @@ def sweep_point(folder, corner_name, setting):
     return sample.reading(setting)
 
 
-def sweep(corner_name, jobs):
+def sweep(corner_name, jobs, step):
     entry = spice.corner(corner_name)
     root = spice.ROOT / "build" / "monitor" / "bist" / entry.name
     root.mkdir(parents=True, exist_ok=True)
@@ -107,10 +105,11 @@ def sweep(corner_name, jobs):
     half, _ = sample.duty(50.0, 0.5)
     print(f"# {entry.name}: a 50 % setting gives {half:.3f} % at the phase node")
 
-    settings = [monitor.setting_for(target, half) for target in SWEEP]
+    targets = monitor.sweep_targets(step)
+    settings = [monitor.setting_for(target, half) for target in targets]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(sweep_point, root / f"p{target:.1f}", corner_name, setting)
-                   for target, setting in zip(SWEEP, settings)]
+                   for target, setting in zip(targets, settings)]
         results = [future.result() for future in futures]
 
     rows = []
@@ -143,13 +142,14 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, help="draw mismatch with this seed (hand runs only)")
     parser.add_argument("--sweep", action="store_true", help="full readings over 40 to 60 %% (make bist)")
     parser.add_argument("-j", "--jobs", type=int, default=4, help="sweep workers")
+    parser.add_argument("--step", type=float, default=2.5, help="sweep step in %% of duty")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("-j must be at least 1")
 
     try:
         if args.sweep:
-            sweep(args.corner, args.jobs)
+            sweep(args.corner, args.jobs, args.step)
         else:
             if os.environ.get("SIGNOFF_DIR"):
                 folder = Path(os.environ["SIGNOFF_DIR"]) / "monitor"

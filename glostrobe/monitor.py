@@ -90,6 +90,20 @@ def reading_pct(code):
     return 100 * ideal_tap(code) + CODE_PCT / 2
 
 
+SWEEP_SPAN = (40.0, 60.0)
+
+
+def sweep_targets(step):
+    """Duty targets from 40 to 60 % at `step` %, both ends included."""
+    low, high = SWEEP_SPAN
+    if not (math.isfinite(step) and step > 0):
+        raise ValueError(f"a sweep step must be positive, not {step}")
+    count = round((high - low) / step)
+    if count < 1 or abs(low + count * step - high) > 1e-9:
+        raise ValueError(f"a step of {step} % does not divide 40 to 60 %")
+    return [low + step * index for index in range(count + 1)]
+
+
 # -----------------------------------------------------------------------------
 # Block figures
 # -----------------------------------------------------------------------------

@@ -446,3 +446,19 @@ def test_every_deck_holds_the_same_devices():
     buffers = {monitor.phase_sources(VDD, duty)[1] for duty in (None, 45.0, 55.0)}
     assert len(buffers) == 1
     assert sum(line.startswith("xbuf") for line in buffers.pop().splitlines()) == 8
+
+
+# -----------------------------------------------------------------------------
+# Sweep of make bist
+# -----------------------------------------------------------------------------
+def test_sweep_targets_cover_40_to_60():
+    assert monitor.sweep_targets(5) == pytest.approx([40, 45, 50, 55, 60])
+    assert len(monitor.sweep_targets(0.5)) == 41
+    assert monitor.sweep_targets(2.5)[-1] == pytest.approx(60)
+
+
+@pytest.mark.parametrize("step", [0, -5, 3, 30, float("nan")])
+def test_sweep_step_that_misses_the_ends_fails(step):
+    with pytest.raises(ValueError):
+        monitor.sweep_targets(step)
+

@@ -325,7 +325,7 @@ Other targets are listed in the table below.
 | `make bands` | band tables of the ring at tt, ss and ff for the logic bench, into `tests/cases/` |
 | `make bench BENCH=pfd CORNER=tt` | one block bench deck from `benches/` |
 | `make plots` | redraws `doc/lock_transient.png` from the last whole run |
-| `make bist CORNER=tt` | the monitor sweep: full co-simulated readings from 40 to 60 % of duty at one corner, printed against the bench-measured duty, and `doc/monitor_transfer.png` |
+| `make bist CORNER=tt BIST_STEP=2.5` | the monitor sweep: full co-simulated readings from 40 to 60 % of duty in steps of BIST_STEP at one corner, printed against the bench-measured duty, and `doc/monitor_transfer.png`; make's `-j` sets the readings run at once (4 by default) |
 | `make flow` | the logic through the OpenROAD flow, and its four figures |
 | `make datasheet` | assembles `doc/datasheet.rst` from the last sign-off tables in `build/signoff/` (glostrobe and ring), the model bench's logs and the committed plots; a PDF only where rst2pdf is installed |
 
