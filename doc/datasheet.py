@@ -48,10 +48,10 @@ BLOCKS = {
     "div2":         "TSPC divide-by-2 on ph0",
     "div2_dummy":   "the divider's clock load on ph1 to ph7",
     "div58":        "divide-by-5 to 8 of kit cells, M = 5 + 2 m1 + m0",
-    "mon_mux":      "one-hot transmission-gate mux behind the monitor taps",
+    "mon_mux":      "one-hot transmission-gate mux behind the 40 kOhm monitor taps",
     "mon_filter":   "two-section RC averager of the selected phase",
-    "comparator":   "StrongARM comparator and SR latch",
-    "ladder":       "5-bit res_high_po ladder over 40 to 60 % of VDD",
+    "comparator":   "preamplifier biased during a reading, StrongARM latch and SR latch",
+    "ladder":       "32-tap res_high_po string one unit below 40 to 60 % of VDD, one switch a tap behind a decoder",
 }
 
 # Numbered ports are keyed by their stem (b for b0 to b3).
