@@ -586,7 +586,10 @@ tap the inverter's PMOS drooped 52 mV, and its rise of 140 to 150 ps against a f
 crossings, so the monitor bench read error_pct 1.82 % at tt. The product's phase buffers now
 drive the benches from ring-like differential pulses. Their own edges still leave the averaged
 level 0.5 to 0.9 % below the crossing duty at 800 MHz (mux and filter bench, commit 95d1efc),
-which is the largest term of the monitor's error.
+which is the largest term of the monitor's error: the monitor bench still read 1.01 and 1.11 %
+at tt (seeds 1 and 2, commit c14907b). The ladder's string now sits one unit (one code) lower,
+the same in every part, so the reading's half-code window centres the term, and the same bench
+reads 0.34 to 0.70 % in the samples run at tt, ss and ff (commit 79abe82; README, section 1).
 
 5.2 Comparator kick through the ladder
 --------------------------------------

@@ -243,7 +243,9 @@ that review.
      - The ladder's string sits one unit (0.645 % of VDD) lower, the same in every part, so the
        half-code window centres the edge term. Equal rise and fall in the phase buffer was not
        taken, because it moves every phase and loop row.
-     - Monitor bench ``error_pct`` at every corner (the sign-off run's figure is in the README).
+     - Monitor bench ``error_pct`` at every corner: 0.34 to 0.70 % in the samples run at tt, ss
+       and ff, against 1.01 and 1.11 % before the shift; signoff's statistic over all 60 samples
+       is not yet recorded (README, section 1).
    * - M-2
      - medium
      - The ladder's 10 ns window loses about 1 ns to the logic's flop and decoder, and the

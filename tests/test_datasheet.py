@@ -48,7 +48,7 @@ def test_figures_land_in_their_corner_columns(tmp_path):
 def test_open_rows_and_missing_plots_are_said(tmp_path):
     text = build(tmp_path)
 
-    assert "``monitor_error`` has no figures in this run because the monitor" in text
+    assert "``monitor_error`` has no figures in this run" in text
     assert "The stretch row ``lock_time`` is missed, with 8.257 us at ss_125C_1v71" in text
     for path, _ in datasheet.PLOTS.values():
         assert Path(path).name in text

@@ -24,11 +24,10 @@ level against a 5-bit resistor ladder, one bit a reference cycle, under the logi
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/glostrobe.toml` on commit 73fa19a, run in the
-working tree before CI. Its ring bench at ff ran past its 20-minute time-out on a loaded machine,
-so the ring's ff figures come from `signoff sim signoff/glostrobe.toml ring --corner
-ff_n40C_1v89` on commit 23c74ac, whose ring, v2i and buffers are those of 73fa19a. The run of
-`.ci/run` on a fresh clone of commit d0eb20d gave the same figures, the ring's ff row included.
+The figures below come from `signoff run signoff/glostrobe.toml --release` on a fresh clone of
+commit 79abe82, run outside CI after the `.ci/run` steps before it (the release run, section 6).
+The ring and model figures of that run equal those of the earlier runs on commits 73fa19a and
+3f3e6e1, whose ring, v2i, pump and filter are the same.
 The ring is its drawn layout's extraction (Magic, capacitance only), and every other block is its
 schematic with estimated wire loads, so ring, phases, loop and model figures are marked
 extracted. signoff's own tables label these rows schematic, since it judges the models
@@ -101,17 +100,17 @@ first correction and the model's agreement. The table below names the run of eac
 
 | Row | Run | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 12.43 | 22.82 | 17.42 |
-| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 22.96 | 19.7 | 25.46 |
+| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 12.04 | 22.3 | 15.64 |
+| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 23.38 | 19.86 | 24.19 |
 | reference cycle at which lock rose, N = 16 | settling run |  | 68 | 67 | 69 |
 | reference cycle at which lock rose, N = 10 | settling run |  | 68 | 67 | 68 |
-| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 2.823 | 3.85 | 4.477 |
-| reference_spur (dBc), N = 16 | transistor run | at most -33 | -70.52 | -74.19 | -60.72 |
-| duty_low (%), N = 16 | transistor run | at least 47 | 50.32 | 50.63 | 49.83 |
-| duty_low (%), N = 10 | transistor run | at least 47 | 50.18 | 50.39 | 50 |
-| duty_high (%), N = 16 | transistor run | at most 53 | 50.44 | 50.85 | 49.9 |
-| duty_high (%), N = 10 | transistor run | at most 53 | 50.26 | 50.47 | 50.05 |
-| power (mW), N = 16 | transistor run | at most 20 at tt | 10.26 | 8.559 | 12.79 |
+| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 2.815 | 3.819 | 3.825 |
+| reference_spur (dBc), N = 16 | transistor run | at most -33 | -67.63 | -74.14 | -62.2 |
+| duty_low (%), N = 16 | transistor run | at least 47 | 50.34 | 50.62 | 49.85 |
+| duty_low (%), N = 10 | transistor run | at least 47 | 50.2 | 50.39 | 50.01 |
+| duty_high (%), N = 16 | transistor run | at most 53 | 50.46 | 50.86 | 49.93 |
+| duty_high (%), N = 10 | transistor run | at most 53 | 50.27 | 50.47 | 50.06 |
+| power (mW), N = 16 | transistor run | at most 20 at tt | 10.26 | 8.554 | 12.8 |
 | count_err, output edges less 10 N, N = 16 | transistor run | 0 | 0 | 0 | 0 |
 | count_err, output edges less 10 N, N = 10 | transistor run | 0 | 0 | 0 | 0 |
 | correction_ok, sign of the first correction, N = 16 | transistor run | 1 | 1 | 1 | 1 |
@@ -119,31 +118,97 @@ first correction and the model's agreement. The table below names the run of eac
 | static offset at the lock point's vctrl (ps), N = 16 | detector and pump bench |  | -7.791 | -21.99 | -1.936 |
 | static offset at the lock point's vctrl (ps), N = 10 | detector and pump bench |  | -17.19 | 15.78 | -10.61 |
 
-The monitor is not built, so the power figures leave it out. Each loop bench run took 1,250 to
-1,760 CPU seconds, and the static offset, the edge offset of zero net pump charge at the loop's
+The power figures include the monitor idle, with its ladder and comparator powered down and
+every mux gate off; the idle monitor blocks alone draw 1.2 uW at tt. Each loop bench run took
+1,250 to 1,760 CPU seconds in the earlier runs, and the static offset, the edge offset of zero net pump charge at the loop's
 vctrl, is also the model's offset.
 
 The phases bench (`benches/phases.py`) sets the extracted ring, its v2i, the eight loaded phase
 buffers, the divider on ph0 with dummies on ph1 to ph7, and the top's retiming flops, monitor
-taps and wire estimates to 800 MHz. It finds the nearest band at mid-rail, then vctrl by secant
-steps, and prints the largest deviation of the eight adjacent rising-edge spacings from an
-eighth of the period, averaged over six cycles. ph0 is selected by the monitor in every run, with
-the mux's on-state input estimated (about 1 kOhm into 100 kOhm and 2 pF). The table below gives
-its figures from the same sign-off run.
+taps, wire estimates and the monitor's mux and filter to 800 MHz. It finds the nearest band at
+mid-rail, then vctrl by secant steps, and prints the largest deviation of the eight adjacent
+rising-edge spacings from an eighth of the period. The nominal run at each corner selects ph0 to
+ph7 in turn through the mux, judging each selection over six cycles two cycles after its select
+edge; each mismatch sample holds ph0 selected, the worst selection at nominal, to keep the 30
+samples near the plan's CPU time (design review, M-5 and M-6). The table below gives its figures
+from the same run.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| phase_spacing_corners, no mismatch (ps) | at most 25 | 5.135 | 6.016 | 4.156 |
-| phase_spacing, mean + 3 sigma of 30 samples (ps) | at most 25 | 24.08 |  |  |
+| phase_spacing_corners, no mismatch (ps) | at most 25 | 3.488 | 4.012 | 3.045 |
+| phase_spacing, mean + 3 sigma of 30 samples (ps) | at most 25 | 23.71 |  |  |
 | band and vctrl found for 800 MHz |  | 2, 0.878 V | 0, 0.731 V | 5, 0.944 V |
 
-The 30 samples at tt gave a mean of 12.12 ps, a sigma of 3.99 ps and a largest sample of 23.95 ps.
-The monitor taps are 40 kOhm, not the plan's 10 kOhm: at 10 kOhm the selected tap pulled ph0
-8.5 ps early and the same seeds gave 28.06 ps (design notes, section 4). One phases run takes
-about 140 CPU seconds.
+The 30 samples at tt gave a mean of 11.86 ps, a sigma of 3.95 ps and a largest sample of 22.05 ps,
+against 24.08 ps for the same seeds with the mux's on-state load estimated. The monitor taps are
+40 kOhm, not the plan's 10 kOhm: at 10 kOhm the selected tap pulled ph0 8.5 ps early and the same
+seeds gave 28.06 ps (design notes, section 4). A mismatch sample took 193 CPU seconds on average
+in this run and a nominal run, stepping through the eight selections, 395 to 420.
 
 The logic bench (`benches/logic.py`) runs 23 self-checking cases of the RTL in Icarus against
 the loop model, and an Icarus reset test. It gave 0 failures and 0 unknown outputs after reset.
+
+The monitor bench (`benches/monitor.py`) runs once for each corner and mismatch sample, 20 at
+each corner. It drives ph0 through the product's phase buffer and its divider load at 800 MHz
+from ring-like differential pulses, holds the seven other phases low, and measures ph0's duty at
+its VDD/2 crossings. In each sample it measures the ladder's 32 taps by `.op`, the comparator's
+offset by bisection with DC inputs at 45, 50 and 55 % of VDD, and the filter's output at its
+sampling instant against VDD times the measured duty, from one precharged run at a 50 % setting.
+From these it composes the duty at which each code is reached and prints `error_pct`, the largest
+difference between reading and duty over 45 to 55 %, the reading taken as the tap plus half a code. In sample 1 of
+each corner one full 37-cycle reading, with `rtl/sar.sv` co-simulated in Icarus, checks the
+composition in the middle of a code window near 50 %. A full reading costs about half a CPU hour
+at the tolerance the phase's edges need, so the other samples are composed only (design review,
+M-5). The table below gives its figures from the same run.
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| monitor_error, error_pct over the samples run (%) | 0.343 to 0.703 | 0.338 to 0.557 | 0.382 and 0.479 |
+| mean + 3 sigma of those samples (%), limit 1.5 | 0.852 (20 samples) | 0.699 (8 samples) |  |
+| filter error against the measured duty (%) | -0.838 to -0.757 | -0.730 to -0.651 | -0.821 and -0.814 |
+| comparator offset at 50 % of VDD, DC inputs (mV) | -3.47 to 3.28 | -2.91 to 2.53 | -1.78 and -0.66 |
+
+The tt and ss figures are from the 20 and 8 samples that the release run had finished when this
+was written, and the ff figures from two hand runs, `python3 benches/monitor.py --corner ff
+--seed 1` and `--seed 2`, on the same netlists; signoff's own statistic over all 60 samples was
+not yet printed, and the full readings of sample 1 at each corner had not finished. A composed
+sample took 220 to 290 CPU seconds under the run's load.
+
+The filter follows the phase's time-averaged level within 0.01 % of VDD at every corner; nearly
+all of its error against the crossing duty is the phase buffer's slower rise. The ladder's
+string sits one unit below 0.40 to 0.60 VDD, so the reading's half-code window centres that term
+(design review, M-1). Before that shift the same bench read 1.01 and 1.11 % at tt (seeds 1 and
+2, commit c14907b), and with kit inverters in place of the phase buffers 1.82 % at tt and 1.67 %
+at ss (nominal, commit da6738a). The comparator's first cut, a bare StrongARM, read 6 codes high
+in its full reading, because its input pair's kick through the ladder's 9 kOhm moved the trip
+point 55 to 133 mV (design notes, section 5).
+
+The logic's flow bench (`benches/flow.py`, section 3) gave the figures in the table below, from
+`signoff sim signoff/glostrobe.toml flow` on commit 4f52e70; since then only a comment of the
+flow configuration has changed.
+
+| Row | Limit | Value |
+|---|---|---|
+| flow_violations, detailed-route violations | 0 | 0 |
+| flow_setup, worst setup slack at the slow and fast corners (ns) | at least 0 | 0.3716 (slow) |
+| flow_hold, worst hold slack at the slow and fast corners (ns) | at least 0 | 0.2452 (fast) |
+| flow_derate, from the SDC the flow used (%) | at least 5 | 5 |
+
+The routed logic has 1,582 cells with taps, 201 of them flops, on 12,991 um2 at 42 % of a
+184 by 184 um die (`benches/flow.py` by hand on commit 4f52e70); the flow takes about 6 minutes
+and 8 CPU minutes on 2 cores.
+
+All four planted faults stand in `signoff/glostrobe.toml`, each a patch in `tests/faults/`
+applied to a copy: `fault_bank_weights` (swapped bank weights in the ring and its layout) on
+band_overlap, `fault_filter_unit` (a filter capacitor in the wrong unit) on peaking,
+`fault_band_decision` (an inverted band-search decision) on logic_bench, and `fault_ring_via` (a
+missing via in the drawn ring) on range_high, since the extracted ring then does not start and
+the ring bench prints a bound below 800 MHz. The first three were caught in the fresh-clone CI
+run of commit 3f3e6e1 (band_overlap -10.82 % at ss, peaking 7.28 dB at ff, 17 failed cases).
+`fault_ring_via` was run by hand on a patched copy with `signoff sim signoff/glostrobe.toml ring
+--corner tt_025C_1v80`, which gave range_high 145.5 MHz against at least 800; it is also caught by
+LVS in `signoff/ring.toml`, whose run in the release run's clone passed.
+The release run had not reached its faults stage when this was written.
 
 The whole transistor settling run with the logic (`make loop CORNER=tt NDIV=16`, whole deck,
 3.41 us) ran on commit a0a5e09, the extracted ring with the monitor taps still at 10 kOhm. It
@@ -168,11 +233,10 @@ takes its own lock point and fit.
 
 ![ISF at tt](doc/isf.png)
 
-What is not yet met or built stands in `signoff/pending`, which CI prints: the monitor, the
-logic's OpenROAD flow, the bias start-up wait, the static offset's spread over vctrl, and three
-misses at crossings outside the signed-off corners (design notes, section 3). The lock-time goal
-of 8 us is a stretch row and is missed at ss, for N = 10 and 12, where band search takes one
-extra refinement step.
+What is not yet met or built stands in `signoff/pending`, which CI prints: the bias start-up
+wait, the static offset's spread over vctrl, and misses at crossings outside the signed-off
+corners (design notes, section 3). The lock-time goal of 8 us is a stretch row and is missed at
+ss, for N = 10 and 12, where band search takes one extra refinement step.
 
 ## 2 Blocks and ports
 
@@ -342,3 +406,25 @@ The tools used are ngspice 45 with its d_cosim and Icarus Verilog 13, the sky130
 default `python3`), Magic and Netgen (through `signoff`), Yosys, Python 3.11 with numpy, scipy, pytest,
 matplotlib and cocotb, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, and
 `signoff`.
+
+## 6 Release
+
+`signoff run signoff/glostrobe.toml --release` was started once outside CI, at 11:37 on
+2026-12-21, on a fresh clone of commit 79abe82 with an empty HOME, after the other `.ci/run` steps
+(pytest 518 passed, `make gds`, and `signoff run signoff/ring.toml`, SIGNOFF PASS). It had not
+finished when this README was last written: its ring, model, loop and phases benches were done,
+with 28 of the monitor's 60 samples, and the logic and flow benches and the faults stage had not
+run. Its verdict is therefore not recorded here. What stands in the way of a release, row by row,
+from the configuration and the benches that finished, is the following.
+
+| Row or item | State | Best figure |
+|---|---|---|
+| range, overlap, bandwidth, peaking, random jitter (estimate), spur, duty, power, lock_typical, lock_corners, model_agreement, phase_spacing, phase_spacing_corners, creep, drift_margin, kick_offset, count_err, correction_ok | met in the finished benches | section 1 |
+| monitor_error | samples met so far; the full run's statistic and the three full readings not yet judged | 0.852 % (tt, 20 samples) |
+| logic_bench, logic_cases, logic_reset, flow rows | not yet run in the release run; met in their last runs | 0 failures; 0.3716 and 0.2452 ns |
+| lock_time, stretch | missed at ss, gates nothing | 8.257 us at ss |
+| faults | not yet run in the release run | three caught in CI of 3f3e6e1, ring via by hand |
+| bias_startup, pump_handover, crossing_* (the project's own rows in `signoff/pending`) | open | design notes, section 3 |
+
+No row is held to be out of reach, so none carries `out_of_reach` records and the lock needs no
+change. A release waits for a finished release run with every item met.
