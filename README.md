@@ -163,16 +163,16 @@ M-5). The table below gives its figures from the same run.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| monitor_error, error_pct over the samples run (%) | 0.343 to 0.703 | 0.338 to 0.557 | 0.382 and 0.479 |
-| mean + 3 sigma of those samples (%), limit 1.5 | 0.852 (20 samples) | 0.699 (8 samples) |  |
-| filter error against the measured duty (%) | -0.838 to -0.757 | -0.730 to -0.651 | -0.821 and -0.814 |
-| comparator offset at 50 % of VDD, DC inputs (mV) | -3.47 to 3.28 | -2.91 to 2.53 | -1.78 and -0.66 |
+| monitor_error, error_pct over the samples run (%) | 0.343 to 0.703 | 0.338 to 0.640 | 0.382 to 0.479 |
+| mean + 3 sigma of those samples (%), limit 1.5 | 0.852 (20 samples) | 0.696 (20 samples) | 0.574 (3 samples) |
+| filter error against the measured duty (%) | -0.838 to -0.757 | -0.758 to -0.618 | -0.821 to -0.737 |
+| comparator offset at 50 % of VDD, DC inputs (mV) | -3.47 to 3.28 | -3.47 to 3.47 | -1.78 to 0.47 |
 
-The tt and ss figures are from the 20 and 8 samples that the release run had finished when this
-was written, and the ff figures from two hand runs, `python3 benches/monitor.py --corner ff
---seed 1` and `--seed 2`, on the same netlists; signoff's own statistic over all 60 samples was
-not yet printed, and the full readings of sample 1 at each corner had not finished. A composed
-sample took 220 to 290 CPU seconds under the run's load.
+The figures are from the samples that the release run had finished when this was written, 20
+at tt, 20 at ss and 3 at ff (two hand runs at ff, `python3 benches/monitor.py --corner ff --seed
+1` and `--seed 2`, on the same netlists, gave 0.479 and 0.382 %). signoff's own statistic over
+all 60 samples was not yet printed, and the full readings of sample 1 at each corner had not
+finished after 33 minutes. A composed sample took 177 to 271 CPU seconds under the run's load.
 
 The filter follows the phase's time-averaged level within 0.01 % of VDD at every corner; nearly
 all of its error against the crossing duty is the phase buffer's slower rise. The ladder's
@@ -413,7 +413,7 @@ matplotlib and cocotb, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROA
 2026-12-21, on a fresh clone of commit 79abe82 with an empty HOME, after the other `.ci/run` steps
 (pytest 518 passed, `make gds`, and `signoff run signoff/ring.toml`, SIGNOFF PASS). It had not
 finished when this README was last written: its ring, model, loop and phases benches were done,
-with 28 of the monitor's 60 samples, and the logic and flow benches and the faults stage had not
+with 43 of the monitor's 60 samples, and the logic and flow benches and the faults stage had not
 run. Its verdict is therefore not recorded here. What stands in the way of a release, row by row,
 from the configuration and the benches that finished, is the following.
 
