@@ -153,6 +153,16 @@ def worst(values):
 # -----------------------------------------------------------------------------
 # Bench decks
 # -----------------------------------------------------------------------------
+# The top's phase loads and the monitor, shared with the monitor bench's decks
+PHASE_LOADS = """\
+xout  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
++     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd_ip 0  phase_outputs
+xmon  mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
++     c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd_ip 0  monitor
+* wire to the logic's input
+cw_cmp  cmp  0  5f
+"""
+
 CIRCUIT = """\
 .include header.spice
 .include cells.spice
@@ -175,12 +185,7 @@ vdq  dq      0  0
 * -----------------------------------------------------------------------------
 * Phase loads of the top and the monitor
 * -----------------------------------------------------------------------------
-xout  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
-+     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd_ip 0  phase_outputs
-xmon  mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
-+     c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd_ip 0  monitor
-cw_cmp  cmp  0  5f
-
+""" + PHASE_LOADS + """
 * -----------------------------------------------------------------------------
 * Controls: ladder on at mid code, comparator reset, select through a kit buffer
 * -----------------------------------------------------------------------------

@@ -296,13 +296,7 @@ vdq  dq      0  0
 * -----------------------------------------------------------------------------
 * Phase loads of the top and the monitor
 * -----------------------------------------------------------------------------
-xout  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
-+     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd_ip 0  phase_outputs
-xmon  mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
-+     c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd_ip 0  monitor
-* wire to the logic's input
-cw_cmp  cmp  0  5f
-
+""" + mon_filter.PHASE_LOADS + """
 * -----------------------------------------------------------------------------
 * Controls
 * -----------------------------------------------------------------------------
