@@ -695,3 +695,17 @@ Once the top held the monitor, the loop bench's settling run, which has no top, 
 source with the first change and ngspice ran out of memory; the source is back in that run
 only, and the whole deck reads cmp from the top's comparator. The loop and phases benches list
 the monitor's cells, since a bench whose netlist lacks a subcircuit that its top holds fails.
+
+5.13 Monitor's full reading past its time-out
+---------------------------------------------
+
+The CI run of commit 78ae6f3 failed its spec check after 6,610 s with all four faults caught;
+the part of its output on record does not name the row. On this machine,
+`signoff sim signoff/glostrobe.toml monitor` at ff (20 samples) and at tt and ss (2 samples),
+run beside a release run, met monitor_error in every composed sample (ff 0.343 to 0.675 %), but
+the full readings of sample 1 were still running after 65 minutes of wall time at ff (2,381 CPU
+s so far), which had followed about 10 minutes of block figures. With the phase buffer driving
+ph0, a full reading costs more than the 1,683 CPU s of section 5.7, and under a whole run's load a
+run gets half a core or less, so sample 1 passes the bench's 90-minute time-out and its row
+goes unmeasured. The monitor bench's time-out is 240 minutes now; the readings' figures are in
+README, section 1.
