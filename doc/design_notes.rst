@@ -709,3 +709,15 @@ ph0, a full reading costs more than the 1,683 CPU s of section 5.7, and under a 
 run gets half a core or less, so sample 1 passes the bench's 90-minute time-out and its row
 goes unmeasured. The monitor bench's time-out is 240 minutes now; the readings' figures are in
 README, section 1.
+
+5.14 Time reversal in the co-simulated reading at tt
+----------------------------------------------------
+
+In the same `signoff sim` runs, sample 1 at tt finished its full reading but its log held 33
+time-reversal errors from the Icarus shim, three at each reference clock edge from 671 ns on,
+so the bench failed the run. The clock edges fall in the middle of ph0's source edges, and
+ngspice rejected the step that ended on a clock edge after the co-simulator had been run to it;
+the shim cannot step back, so the sequencer could see an input twice. A source on its own node
+now puts a breakpoint 1 ps before every change that reaches the co-simulator (clock, reset and
+start edges, and the captured cmp 10 ps after each capture), so the step that carries a change
+is 1 ps long. A 60 ns reading at tt landed on every guard and logged no error.

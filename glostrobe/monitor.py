@@ -48,6 +48,12 @@ LOGIC_DELAY = 10e-12
 BRIDGE_EDGE = 50e-12
 SAMPLE_LAG = LOGIC_DELAY + BRIDGE_EDGE / 2
 CAPTURE_LEAD = 1e-9
+CAPTURE_DELAY = 10e-12
+
+# The co-simulator cannot step back, so the analog step that carries each change of its inputs
+# starts this close before the change: a step so short is not rejected, where a 12 ps step
+# across a phase edge was, after the sequencer had already moved on (design notes, 5.14).
+GUARD = 1e-12
 
 # Offset bisection: one clocked decision a run, both ends of the range and then halving steps
 OFFSET_RANGE = 24e-3
@@ -577,6 +583,36 @@ def stimulus(stop=READING_STOP):
     The clock edges fall at the middles of the reference's 100 ps edges, so that the comparator
     clock and the sampling instants of the filter run line up.
     """
+    events = logic_events(stop)
+    state = dict(events[0.0])
+    lines = ["* time clk rst_n start capture"]
+    for when in sorted(events):
+        state.update(events[when])
+        levels = " ".join(f"{state[name]}s" for name in ("clk", "rst_n", "start", "capture"))
+        lines.append(f"{when * 1e9:.4f}e-9 {levels}")
+    return "\n".join(lines) + "\n"
+
+
+def guard_times(stop=READING_STOP):
+    """Instants GUARD before each change that reaches the co-simulator: every clock, reset and
+    start edge of the digital source, and the captured cmp CAPTURE_DELAY after each capture."""
+    events = logic_events(stop)
+    changes = [when for when in events if when > 0]
+    changes += [when + CAPTURE_DELAY for when, change in events.items() if change.get("capture") == 1]
+    return sorted({round(when - GUARD, 15) for when in changes})
+
+
+def guard_source(stop=READING_STOP):
+    """A source on its own node whose corners put an analog breakpoint at every guard time."""
+    corners = [f"{when * 1e9:.4f}n 0" for when in guard_times(stop)]
+    rows = [" ".join(corners[start:start + 8]) for start in range(0, len(corners), 8)]
+    return "vguard guard 0 pwl(0 0\n+ " + "\n+ ".join(rows) + ")\nrguard guard 0 1meg"
+
+
+def logic_events(stop=READING_STOP):
+    """{time: {signal: level}} of the digital source, from time 0 to stop."""
+    if not (math.isfinite(stop) and stop > START[1]):
+        raise ValueError(f"a reading must run past its start pulse, not stop at {stop}")
     events = {0.0: {"clk": 0, "rst_n": 0, "start": 0, "capture": 0}}
 
     def set_at(when, name, level):
@@ -592,13 +628,7 @@ def stimulus(stop=READING_STOP):
         set_at(edge + REF_PERIOD - CAPTURE_LEAD, "capture", 1)
         set_at(edge + REF_PERIOD - CAPTURE_LEAD / 2, "capture", 0)
         edge += REF_PERIOD
-    state = dict(events[0.0])
-    lines = ["* time clk rst_n start capture"]
-    for when in sorted(events):
-        state.update(events[when])
-        levels = " ".join(f"{state[name]}s" for name in ("clk", "rst_n", "start", "capture"))
-        lines.append(f"{when * 1e9:.4f}e-9 {levels}")
-    return "\n".join(lines) + "\n"
+    return events
 
 
 def reading_deck(vdd, duty_pct, selected=SELECTED):
@@ -607,7 +637,9 @@ def reading_deck(vdd, duty_pct, selected=SELECTED):
     The co-simulator cannot step back, so every input reaches it at a time that no analog step
     decides: the clock, reset and start come from a digital source, and cmp is captured by an
     XSPICE flip-flop CAPTURE_LEAD before each rising clock edge. Through an adc_bridge on the
-    buffered reference the ss run stopped with a time reversal in the Icarus shim.
+    buffered reference the ss run stopped with a time reversal in the Icarus shim. A guard
+    source puts a breakpoint GUARD before each of those changes, so that no analog step that
+    carries one is rejected after the co-simulator has run past it.
     """
     outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     controls = f"""* sequencer through d_cosim, its outputs onto the monitor through bridges
@@ -616,8 +648,9 @@ alogin   [cmp] [d_cmp_now] logic_in
 acapture d_cmp_now d_capture null null d_cmp null capture
 alogic   [d_clk d_rst_n d_start d_cmp] [{outputs}] logic
 alogout  [{outputs}] [{" ".join(LOGIC_OUTPUTS)}] logic_out
+{guard_source()}
 .model logic_src  d_source    (input_file="{STIMULUS}")
-.model capture    d_dff       (clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
+.model capture    d_dff       (clk_delay={CAPTURE_DELAY * 1e12:g}p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 .model logic      d_cosim     simulation="ivlng" sim_args=["sar"] delay={LOGIC_DELAY * 1e12:g}p
 .model logic_in   adc_bridge  (in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p)
 .model logic_out  dac_bridge  (out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={BRIDGE_EDGE * 1e12:g}p t_fall={BRIDGE_EDGE * 1e12:g}p)"""

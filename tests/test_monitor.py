@@ -462,3 +462,34 @@ def test_sweep_step_that_misses_the_ends_fails(step):
     with pytest.raises(ValueError):
         monitor.sweep_targets(step)
 
+
+
+# -----------------------------------------------------------------------------
+# Guard breakpoints before the co-simulator's input changes
+# -----------------------------------------------------------------------------
+def test_guard_lies_just_before_every_clock_edge_and_captured_cmp():
+    stop = monitor.START[1] + 3 * monitor.REF_PERIOD
+    guards = monitor.guard_times(stop)
+    first_edge = monitor.REF_DELAY
+    assert any(abs(g - (first_edge - monitor.GUARD)) < 1e-16 for g in guards)
+    assert not any(abs(g - (first_edge + monitor.GUARD)) < 1e-16 for g in guards)
+    capture = first_edge + monitor.REF_PERIOD - monitor.CAPTURE_LEAD
+    assert any(abs(g - (capture + monitor.CAPTURE_DELAY - monitor.GUARD)) < 1e-16 for g in guards)
+    events = monitor.logic_events(stop)
+    captures = [when for when, change in events.items() if change.get("capture") == 1]
+    assert len(guards) == len(events) - 1 + len(captures)
+    assert monitor.GUARD == pytest.approx(1e-12)
+
+
+def test_guard_source_corners_are_the_guard_times():
+    text = monitor.guard_source()
+    corners = [float(word[:-1]) * 1e-9 for word in text.replace("+", " ").split() if word.endswith("n")]
+    assert text.startswith("vguard guard 0 pwl(0 0")
+    assert numpy.allclose(corners, monitor.guard_times(), rtol=0, atol=0.06e-12)
+    assert "vguard" in monitor.reading_deck(1.8, 50.0)
+
+
+@pytest.mark.parametrize("stop", [0.0, monitor.START[1], float("nan")])
+def test_guard_times_refuse_a_reading_that_stops_before_its_start(stop):
+    with pytest.raises(ValueError):
+        monitor.guard_times(stop)
