@@ -13,7 +13,7 @@ import numpy  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from glostrobe import spice  # noqa: E402
+from glostrobe import monitor, spice  # noqa: E402
 
 OUT = ROOT / "doc/monitor_transfer.png"
 LIMIT_PCT = 1.5
@@ -40,8 +40,12 @@ def main():
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=90,
                                          gridspec_kw={"height_ratios": [2, 1]})
     top.plot([40, 60], [40, 60], color="grey", lw=0.6, ls="--", label="reading = duty")
-    top.step(duty, reading, where="mid", lw=0.8, color="tab:blue")
-    top.plot(duty, reading, ".", ms=4, color="tab:blue", label="full readings")
+    # the ideal transfer: code k from tap k to tap k + 1, read as tap k plus half a code
+    edges = [100 * monitor.ideal_tap(code) for code in range(1, monitor.CODES)]
+    steps = [monitor.reading_pct(code) for code in range(monitor.CODES)]
+    top.step([min(39.0, duty.min())] + edges + [max(61.0, duty.max())], steps + [steps[-1]], where="post",
+             lw=0.6, color="tab:green", label="ideal ladder, tap + half a code")
+    top.plot(duty, reading, "o", ms=4, color="tab:blue", label="full readings")
     top.set_ylabel("reading (%)")
     top.legend(loc="upper left", fontsize=8)
     bottom.plot(duty, error, ".-", ms=4, lw=0.8)
