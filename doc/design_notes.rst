@@ -707,8 +707,9 @@ the full readings of sample 1 were still running after 65 minutes of wall time a
 s so far), which had followed about 10 minutes of block figures. With the phase buffer driving
 ph0, a full reading costs more than the 1,683 CPU s of section 5.7, and under a whole run's load a
 run gets half a core or less, so sample 1 passes the bench's 90-minute time-out and its row
-goes unmeasured. The monitor bench's time-out is 240 minutes now; the readings' figures are in
-README, section 1.
+goes unmeasured. The monitor bench's time-out is 240 minutes now. On commit f4a752a sample 1
+took 3,131 to 3,932 CPU s at the three corners and 68.7 minutes of wall time with eight runs on
+the machine's eight cores; the readings' figures are in README, section 1.
 
 5.14 Time reversal in the co-simulated reading at tt
 ----------------------------------------------------
@@ -720,4 +721,5 @@ ngspice rejected the step that ended on a clock edge after the co-simulator had 
 the shim cannot step back, so the sequencer could see an input twice. A source on its own node
 now puts a breakpoint 1 ps before every change that reaches the co-simulator (clock, reset and
 start edges, and the captured cmp 10 ps after each capture), so the step that carries a change
-is 1 ps long. A 60 ns reading at tt landed on every guard and logged no error.
+is 1 ps long. A 60 ns reading at tt landed on every guard and logged no error, and on commit
+f4a752a the full readings of sample 1 at tt, ss and ff finished with no error in their logs.

@@ -260,7 +260,9 @@ that review.
        ripple at the sampling instant, together 0.17 to 0.25 %; a full reading in the middle of
        a code window cannot see an error that small.
      - Not changed.
-     - Open; the full reading of sample 1 prints its difference from the composition.
+     - Open; the full reading of sample 1 prints its difference from the composition: 0 at
+       tt and ff, one code (0.645 %) at ss, where the full reading's filter output lay about
+       5 mV above the filter run's (``signoff sim`` on f4a752a, README, section 1).
    * - M-4
      - medium
      - The worst of 20 samples understates a 3-sigma offset.

@@ -157,22 +157,62 @@ sampling instant against VDD times the measured duty, from one precharged run at
 From these it composes the duty at which each code is reached and prints `error_pct`, the largest
 difference between reading and duty over 45 to 55 %, the reading taken as the tap plus half a code. In sample 1 of
 each corner one full 37-cycle reading, with `rtl/sar.sv` co-simulated in Icarus, checks the
-composition in the middle of a code window near 50 %. A full reading costs about half a CPU hour
+composition in the middle of a code window near 50 %. A full reading costs 2,700 to 3,500 CPU seconds
 at the tolerance the phase's edges need, so the other samples are composed only (design review,
-M-5). The table below gives its figures from the same run.
+M-5). Under a whole run's load sample 1 went past the bench's first time-out of 90 minutes, which
+is now 240 (design notes, 5.13), and a guard breakpoint 1 ps before each change that reaches the
+co-simulator keeps ngspice from rejecting a step that the sequencer has already run past (design
+notes, 5.14). The table below gives the composed figures: tt and ss from the release run on
+commit 79abe82 (section 6), ff from `signoff sim signoff/glostrobe.toml monitor --corner
+ff_n40C_1v89 --samples 20` on commit 78ae6f3, whose monitor netlists and composed samples are
+the same.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| monitor_error, error_pct over the samples run (%) | 0.343 to 0.703 | 0.338 to 0.640 | 0.382 to 0.479 |
-| mean + 3 sigma of those samples (%), limit 1.5 | 0.852 (20 samples) | 0.696 (20 samples) | 0.574 (3 samples) |
-| filter error against the measured duty (%) | -0.838 to -0.757 | -0.758 to -0.618 | -0.821 to -0.737 |
-| comparator offset at 50 % of VDD, DC inputs (mV) | -3.47 to 3.28 | -3.47 to 3.47 | -1.78 to 0.47 |
+| monitor_error, error_pct over the samples (%) | 0.343 to 0.703 | 0.338 to 0.640 | 0.343 to 0.675 |
+| mean + 3 sigma of those samples (%), limit 1.5 | 0.852 (20 samples) | 0.696 (20 samples) | 0.806 (15 samples) |
+| filter error against the measured duty (%) | -0.838 to -0.757 | -0.758 to -0.618 | -0.821 to -0.737 (3 samples) |
+| comparator offset at 50 % of VDD, DC inputs (mV) | -3.47 to 3.28 | -3.47 to 3.47 | -1.78 to 2.53 (8 samples) |
 
-The figures are from the samples that the release run had finished when this was written, 20
-at tt, 20 at ss and 3 at ff (two hand runs at ff, `python3 benches/monitor.py --corner ff --seed
-1` and `--seed 2`, on the same netlists, gave 0.479 and 0.382 %). signoff's own statistic over
-all 60 samples was not yet printed, and the full readings of sample 1 at each corner had not
-finished after 33 minutes. A composed sample took 177 to 271 CPU seconds under the run's load.
+At ff that run judged 19 samples and the row was not measured, because sample 1's full reading
+had not finished after 90 minutes; the ff column gives the 15 composed samples whose figures were
+read before the run's folder was reused. signoff's statistic over all 60 samples in one
+run is not yet on record. A composed sample took 373 to 496 CPU seconds under the load of these
+runs.
+
+The full readings of sample 1 below come from `signoff sim signoff/glostrobe.toml monitor
+--corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89 --samples 2` on commit f4a752a, with the guard.
+The composed code is the code that the same sample's transitions give at the reading's measured
+duty, and composition_diff_pct the reading's difference from it.
+
+| Full reading, sample 1 | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| bench-measured duty over the reading (%) | 50.135 | 49.945 | 50.141 |
+| code read | 15 | 16 | 15 |
+| code composed from the sample's own figures | 15 | 15 | 15 |
+| composition_diff_pct, reading less composed reading (%) | 0.000 | 0.645 | 0.000 |
+| reading less bench-measured duty (%) | -0.135 | 0.700 | -0.141 |
+| CPU seconds of the sample | 3474 | 3131 | 3932 |
+
+At tt the reading equals its composition, 0.135 % below the duty. At ss it reads one code above it,
+0.70 % above the duty and inside the 1.5 % limit: the reading's first decision found the filter only
+0.11 mV above tap 16. The filter's output in the full reading lay about 5 mV (0.29 % of VDD) above
+what the sample's filter run gives at that duty, which moved the 15-to-16 transition just below the
+measured duty, where the composition keeps it above. That gap is of the size of the terms the
+composition leaves out, the ladder's residue, the filter's settling and its ripple (design review,
+M-3). At ff the reading equals its composition, 0.141 % below the duty. The three sample 1 runs took
+68.7 minutes of wall time together beside `make bist`, and their logs hold no error.
+
+`make bist CORNER=tt BIST_STEP=5 -j5` on commit f4a752a made five full co-simulated readings at tt
+with nominal devices, in 15,188 CPU seconds in all. At bench-measured duties of 39.55, 44.83,
+49.99, 55.13 and 60.32 % it read codes 0, 7, 15, 23 and 31, that is 40.32, 44.84, 50.00, 55.16 and
+60.32 %, within 0.035 % of the duty from 44.8 to 60.3 %. Below the ladder's range, at 39.55 %,
+code 0 reads 0.77 % high. Only the point at 49.99 % lies inside 45 to 55 %, so the sweep's printed
+`sweep_error_pct` of 0.015 % judges one point; the default step of 2.5 % adds points near 47.5 and
+52.5 %. The plot below is drawn by `doc/plots/monitor_transfer.py` from that run's
+`build/monitor/bist/tt_025C_1v80/transfer.txt`.
+
+![Monitor transfer at tt, make bist](doc/monitor_transfer.png)
 
 The filter follows the phase's time-averaged level within 0.01 % of VDD at every corner; nearly
 all of its error against the crossing duty is the phase buffer's slower rise. The ladder's
@@ -208,7 +248,8 @@ run of commit 3f3e6e1 (band_overlap -10.82 % at ss, peaking 7.28 dB at ff, 17 fa
 `fault_ring_via` was run by hand on a patched copy with `signoff sim signoff/glostrobe.toml ring
 --corner tt_025C_1v80`, which gave range_high 145.5 MHz against at least 800; it is also caught by
 LVS in `signoff/ring.toml`, whose run in the release run's clone passed.
-The release run had not reached its faults stage when this was written.
+The CI run of commit 78ae6f3 caught all four (its faults check: 4 of 4 items passed, 897 s); the
+part of its output on record gives no figures for them.
 
 The whole transistor settling run with the logic (`make loop CORNER=tt NDIV=16`, whole deck,
 3.41 us) ran on commit a0a5e09, the extracted ring with the monitor taps still at 10 kOhm. It
@@ -409,22 +450,36 @@ matplotlib and cocotb, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROA
 
 ## 6 Release
 
-`signoff run signoff/glostrobe.toml --release` was started once outside CI, at 11:37 on
-2026-12-21, on a fresh clone of commit 79abe82 with an empty HOME, after the other `.ci/run` steps
-(pytest 518 passed, `make gds`, and `signoff run signoff/ring.toml`, SIGNOFF PASS). It had not
-finished when this README was last written: its ring, model, loop and phases benches were done,
-with 43 of the monitor's 60 samples, and the logic and flow benches and the faults stage had not
-run. Its verdict is therefore not recorded here. What stands in the way of a release, row by row,
-from the configuration and the benches that finished, is the following.
+`signoff run signoff/glostrobe.toml --release` has not yet finished once. Each attempt ran outside
+CI on a fresh clone with an empty HOME, after the other `.ci/run` steps (pytest, `make gds`, and
+`signoff run signoff/ring.toml`, SIGNOFF PASS each time):
 
-| Row or item | State | Best figure |
-|---|---|---|
-| range, overlap, bandwidth, peaking, random jitter (estimate), spur, duty, power, lock_typical, lock_corners, model_agreement, phase_spacing, phase_spacing_corners, creep, drift_margin, kick_offset, count_err, correction_ok | met in the finished benches | section 1 |
-| monitor_error | samples met so far; the full run's statistic and the three full readings not yet judged | 0.852 % (tt, 20 samples) |
-| logic_bench, logic_cases, logic_reset, flow rows | not yet run in the release run; met in their last runs | 0 failures; 0.3716 and 0.2452 ns |
-| lock_time, stretch | missed at ss, gates nothing | 8.257 us at ss |
-| faults | not yet run in the release run | three caught in CI of 3f3e6e1, ring via by hand |
-| bias_startup, pump_handover, crossing_* (the project's own rows in `signoff/pending`) | open | design notes, section 3 |
+- commit 79abe82, started at 11:37 on 2026-12-21: ring, model, loop and phases benches and 43 of
+  the monitor's 60 samples finished before the session ended; the figures in section 1 are from
+  it.
+- commit c683909, started at 16:39 on 2026-12-21: stopped after 54 minutes, since its monitor's
+  sample 1 at tt would fail on the time reversal in the co-simulator that a `signoff sim` run on
+  78ae6f3 had shown (design notes, 5.14).
+- commit f4a752a, started at 17:33 on 2026-12-21: stopped after 20 minutes. A whole run takes
+  over two hours on this machine, and the session's remaining time went to the monitor's full
+  readings and `make bist` instead.
+
+The CI run of commit 78ae6f3 failed its spec check after 6,610 s with all four faults caught; the
+part of its output on record does not name the row. The runs on this machine found sample 1 of
+the monitor failing in two ways, a time-out at ff and a time reversal at tt (design notes, 5.13
+and 5.14), and both are mended in f4a752a. What stands in the way of a release, row by row, from
+the configuration and the runs on record, is the following.
+
+| Row or item | State | Run | Best figure |
+|---|---|---|---|
+| range, overlap, bandwidth, peaking, random jitter (estimate), spur, duty, power, lock_typical, lock_corners, model_agreement, phase_spacing, phase_spacing_corners, creep, drift_margin, kick_offset, count_err, correction_ok | met | release run on 79abe82 | section 1 |
+| monitor_error | composed samples met at every corner; sample 1's full readings finished without error at every corner, within 0.70 % of the duty; signoff's statistic over all 60 samples in one run is not yet on record | release run on 79abe82 (tt, ss composed); `signoff sim` on 78ae6f3 (ff composed) and on f4a752a (sample 1 at every corner) | 0.852 % (tt, 20 samples) |
+| logic_bench, logic_cases, logic_reset | met | `signoff sim signoff/glostrobe.toml logic` on 78ae6f3 | 0 failures, 23 cases, 0 unknown outputs |
+| flow_violations, flow_setup, flow_hold, flow_derate | met | `signoff sim signoff/glostrobe.toml flow` on 78ae6f3 | 0; 0.3716 ns (slow); 0.2452 ns (fast); 5 % |
+| lock_time, stretch | missed at ss, gates nothing | release run on 79abe82 | 8.257 us at ss |
+| faults | four of four caught | CI of 78ae6f3 | |
+| bias_startup, pump_handover, crossing_* (the project's own rows in `signoff/pending`) | open | design notes, section 3 | |
 
 No row is held to be out of reach, so none carries `out_of_reach` records and the lock needs no
-change. A release waits for a finished release run with every item met.
+change. A release waits for a finished release run with every item met; the next one should be
+started first, on an otherwise idle machine.
