@@ -578,11 +578,7 @@ def compile_sar(folder, selected=SELECTED):
 
 
 def stimulus(stop=READING_STOP):
-    """d_source lines: the reference clock, reset, start and the cmp capture clock.
-
-    The clock edges fall at the middles of the reference's 100 ps edges, so that the comparator
-    clock and the sampling instants of the filter run line up.
-    """
+    """d_source lines: the reference clock, reset, start and the cmp capture clock."""
     events = logic_events(stop)
     state = dict(events[0.0])
     lines = ["* time clk rst_n start capture"]
@@ -594,8 +590,9 @@ def stimulus(stop=READING_STOP):
 
 
 def guard_times(stop=READING_STOP):
-    """Instants GUARD before each change that reaches the co-simulator: every clock, reset and
-    start edge of the digital source, and the captured cmp CAPTURE_DELAY after each capture."""
+    """Instants GUARD before every edge of the digital source (clock, reset and start, which
+    reach the co-simulator, and the capture clock), and before the captured cmp CAPTURE_DELAY
+    after each capture."""
     events = logic_events(stop)
     changes = [when for when in events if when > 0]
     changes += [when + CAPTURE_DELAY for when, change in events.items() if change.get("capture") == 1]
@@ -610,7 +607,11 @@ def guard_source(stop=READING_STOP):
 
 
 def logic_events(stop=READING_STOP):
-    """{time: {signal: level}} of the digital source, from time 0 to stop."""
+    """{time: {signal: level}} of the digital source, from time 0 to stop.
+
+    The clock edges fall at the middles of the reference's 100 ps edges, so that the comparator
+    clock and the sampling instants of the filter run line up.
+    """
     if not (math.isfinite(stop) and stop > START[1]):
         raise ValueError(f"a reading must run past its start pulse, not stop at {stop}")
     events = {0.0: {"clk": 0, "rst_n": 0, "start": 0, "capture": 0}}

@@ -157,12 +157,12 @@ sampling instant against VDD times the measured duty, from one precharged run at
 From these it composes the duty at which each code is reached and prints `error_pct`, the largest
 difference between reading and duty over 45 to 55 %, the reading taken as the tap plus half a code. In sample 1 of
 each corner one full 37-cycle reading, with `rtl/sar.sv` co-simulated in Icarus, checks the
-composition in the middle of a code window near 50 %. A full reading costs 2,700 to 3,500 CPU seconds
+composition in the middle of a code window near 50 %. A full reading costs about 2,700 to 3,500 CPU seconds
 at the tolerance the phase's edges need, so the other samples are composed only (design review,
 M-5). Under a whole run's load sample 1 went past the bench's first time-out of 90 minutes, which
 is now 240 (design notes, 5.13), and a guard breakpoint 1 ps before each change that reaches the
 co-simulator keeps ngspice from rejecting a step that the sequencer has already run past (design
-notes, 5.14). The table below gives the composed figures: tt and ss from the release run on
+notes, 5.14). The table below gives the composed figures, all on the schematic: tt and ss from the release run on
 commit 79abe82 (section 6), ff from `signoff sim signoff/glostrobe.toml monitor --corner
 ff_n40C_1v89 --samples 20` on commit 78ae6f3, whose monitor netlists and composed samples are
 the same.
@@ -181,7 +181,8 @@ run is not yet on record. A composed sample took 373 to 496 CPU seconds under th
 runs.
 
 The full readings of sample 1 below come from `signoff sim signoff/glostrobe.toml monitor
---corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89 --samples 2` on commit f4a752a, with the guard.
+--corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89 --samples 2` on commit f4a752a, with the guard,
+on the schematic netlists of the monitor and phase-buffer blocks.
 The composed code is the code that the same sample's transitions give at the reading's measured
 duty, and composition_diff_pct the reading's difference from it.
 
@@ -204,7 +205,7 @@ M-3). At ff the reading equals its composition, 0.141 % below the duty. The thre
 68.7 minutes of wall time together beside `make bist`, and their logs hold no error.
 
 `make bist CORNER=tt BIST_STEP=5 -j5` on commit f4a752a made five full co-simulated readings at tt
-with nominal devices, in 15,188 CPU seconds in all. At bench-measured duties of 39.55, 44.83,
+on the schematic netlists with nominal devices, in 15,188 CPU seconds in all. At bench-measured duties of 39.55, 44.83,
 49.99, 55.13 and 60.32 % it read codes 0, 7, 15, 23 and 31, that is 40.32, 44.84, 50.00, 55.16 and
 60.32 %, within 0.035 % of the duty from 44.8 to 60.3 %. Below the ladder's range, at 39.55 %,
 code 0 reads 0.77 % high. Only the point at 49.99 % lies inside 45 to 55 %, so the sweep's printed
