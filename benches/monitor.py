@@ -66,8 +66,10 @@ def one_sample(folder, corner_name, seed):
 
     code, target = monitor.window_middle(transitions, 50.0)
     setting = monitor.setting_for(target, duty)
-    print(f"# full reading at a {setting:.3f} % setting, aimed at {target:.3f} %, the middle of code {code}'s window")
-    full_duty, reading = sample.reading(setting)
+    print(f"# full reading at a {setting:.3f} % setting, aimed at {target:.3f} %, the middle of code {code}'s window,"
+          f" from the filter precharged to the phase's mean, the sequencer settling {monitor.CHECK_SETTLE_CYCLES}"
+          " cycles")
+    full_duty, reading = sample.reading(setting, monitor.CHECK_SETTLE_CYCLES, precharged=True)
     composed = monitor.sar_code(full_duty, transitions)
     difference = reading.reading_pct - monitor.reading_pct(composed)
     show({"full_duty_pct": full_duty, "full_code": reading.code, "full_reading_pct": reading.reading_pct,

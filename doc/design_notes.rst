@@ -723,3 +723,39 @@ now puts a breakpoint 1 ps before every change that reaches the co-simulator (cl
 start edges, and the captured cmp 10 ps after each capture), so the step that carries a change
 is 1 ps long. A 60 ns reading at tt landed on every guard and logged no error, and on commit
 f4a752a the full readings of sample 1 at tt, ss and ff finished with no error in their logs.
+
+5.15 Monitor bench past CI's two hours
+--------------------------------------
+
+The landing CI of commit c0253ff was stopped at CI's limit of two hours before its sign-off run
+ended; the part of its output on record ends at the lock check. The monitor bench alone needed
+about 34,000 CPU s under a whole run's load: 57 composed samples of 373 to 496 s each and the
+three full readings of sample 1 at 3,131 to 3,932 s each, which start late, since the bench's
+runs follow the rows before it, and then ran for over an hour. Two causes, two fixes:
+
+- Every deck of a sample built all eight phase buffers, seven dummy dividers and eight
+  retiming flops, though only ph0 moved. The decks now build the selected phase alone (buffer,
+  divider, flop, tap) and hold the seven others low through their taps; the top's taps moved
+  into a `phase_tap` subcircuit, in the same order, so the loop and phases benches draw the same
+  mismatch as before (a seeded `.op` of the old and new parents gave 3,062 equal node voltages).
+  On this machine, idle, a copy of sample 2's filter deck at tt took 148 s of analysis as it was
+  and 77 s with the selected phase alone. ngspice's bypass option would have cut that to 48 s but
+  moved the filter's output by up to 0.8 mV, so it is not used.
+- The full reading ran the field's 32 settling cycles from an empty filter, 796 ns in all. The
+  sequencer's settling count is now a parameter (32 by default, which the product and the flow
+  keep); the bench's check reading starts, like the filter run, from every filter node precharged
+  to the phase's mean and settles 5 cycles, 256 ns in all, so its first decision falls about as
+  long after the select as the filter run's last sampling instant. `make bist` still reads as
+  the field does, from an empty filter after 32 cycles.
+
+A hand run of the bench at tt with seed 1 (`benches/monitor.py --corner tt --seed 1`, idle
+machine) took 779 CPU s in all: ladder 11 s, offset 62 s, duty runs 19 s each, filter run 112 s
+and the check reading 560 s (26,117 time points); its reading read code 15, equal to its
+composition, 0.300 % below the measured duty. These samples draw other mismatch values than the
+earlier decks, so their figures are new samples, not reruns.
+
+`signoff sim signoff/glostrobe.toml monitor --corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89
+--samples 2` on these decks, beside the logic and flow benches, finished its six runs in 21
+minutes of wall time with no error in their logs: samples without the reading took 170 to 214
+CPU s, sample 1 took 766, 723 and 898 CPU s at tt, ss and ff, and every check reading read code
+15, equal to its composition, 0.300, 0.219 and 0.243 % below the measured duty.

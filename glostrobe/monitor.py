@@ -281,6 +281,10 @@ def code_of(levels, vdd):
 # -----------------------------------------------------------------------------
 # Every deck of a sample holds the same devices in the same order, so that each run draws the
 # same mismatch; the decks differ only in their sources, bridges and analyses.
+#
+# Only the selected phase is built: its buffer, divider load, retiming flop and tap. The seven
+# others sit low, as their buffers held them, through their taps alone. Their buffers, dummy
+# dividers and flops never moved and took half of every run's time (design notes, 5.15).
 CIRCUIT = """\
 .include header.spice
 .include cells.spice
@@ -294,15 +298,19 @@ vip  vdd_ip  0  {{vdd}}
 vdq  dq      0  0
 
 * -----------------------------------------------------------------------------
-* Phases: the product's buffers and divider loads, from ring-like pulses
+* The selected phase from a ring-like pulse through the product's buffer, with its loads
 * -----------------------------------------------------------------------------
 {sources}
 {buffers}
 
 * -----------------------------------------------------------------------------
-* Phase loads of the top and the monitor
+* Monitor
 * -----------------------------------------------------------------------------
-""" + mon_filter.PHASE_LOADS + """
+xmon  mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
++     c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd_ip 0  monitor
+* wire to the logic's input
+cw_cmp  cmp  0  5f
+
 * -----------------------------------------------------------------------------
 * Controls
 * -----------------------------------------------------------------------------
@@ -312,24 +320,34 @@ vdq  dq      0  0
 PARENTS = "parents.spice"
 CONTROLS = [f"msel{k}" for k in range(PHASES)] + [f"c{bit}" for bit in range(5)] + ["mon_en", "cmp_clk"]
 
+# The selected phase's retiming flop, the kit cell that phase_outputs puts on every phase
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
 
-def phase_sources(vdd, duty_pct):
-    """(sources, buffers): ph0 at the set duty and the seven others held low; duty_pct None holds
-    ph0 low as well. The buffers and their loads are the same in every deck."""
-    sources, buffers = mon_filter.phase_sources(vdd, PHASE_MHZ, 50.0 if duty_pct is None else duty_pct)
+
+def phase_sources(vdd, duty_pct, selected=SELECTED):
+    """(sources, devices): the selected phase's buffer input at the set duty, or held low for
+    duty_pct None; the devices are the same in every deck."""
+    if selected not in range(PHASES):
+        raise ValueError(f"phase {selected!r} is not 0 to {PHASES - 1}")
+    sources, _ = mon_filter.phase_sources(vdd, PHASE_MHZ, 50.0 if duty_pct is None else duty_pct)
     low = (mon_filter.RING_COMMON - mon_filter.RING_HALF_SWING) * vdd
     high = (mon_filter.RING_COMMON + mon_filter.RING_HALF_SWING) * vdd
+    if duty_pct is None:
+        lines = [f"vinp{selected}  inp{selected} 0 {low:.4f}", f"vinn{selected}  inn{selected} 0 {high:.4f}"]
+    else:
+        names = (f"vinp{selected}", f"vinn{selected}")
+        lines = [line for line in sources.splitlines() if line.split()[0] in names]
+        if len(lines) != 2:
+            raise ValueError(f"the phase sources have no lines {names}")
+    lines += [f"vph{k}  ph{k} 0 0" for k in range(PHASES) if k != selected]
 
-    # Toggling neighbours moved the filter by under 0.004 % of duty and cost most time points.
-    held = {}
-    for k in range(PHASES):
-        if duty_pct is None or k != SELECTED:
-            held[f"vinp{k}"] = f"vinp{k}  inp{k} 0 {low:.4f}"
-            held[f"vinn{k}"] = f"vinn{k}  inn{k} 0 {high:.4f}"
-    lines = [held.pop(line.split()[0], line) for line in sources.splitlines()]
-    if held:
-        raise ValueError(f"the phase sources have no lines {sorted(held)}")
-    return "\n".join(lines), buffers
+    # ph0 feeds the feedback divider and every other phase a dummy of its input
+    load = "xdiv2  ph0 half vdd_ip 0  div2\ncw_half  half  0  5f" if selected == 0 else \
+        f"xdum{selected}  ph{selected} vdd_ip 0  div2_dummy"
+    devices = [f"xbuf{selected}  inp{selected} inn{selected} ph{selected} vdd_ip 0  phase_buffer", load,
+               f"xq{selected}  ph{selected} dq 0 0 vdd_ip vdd_ip q{selected} {FLOP}"]
+    devices += [f"xt{k}  ph{k} mon{k} 0  phase_tap" for k in range(PHASES)]
+    return "\n".join(lines), "\n".join(devices)
 
 
 def fixed_controls(vdd, levels, waves=None):
@@ -559,11 +577,31 @@ def filter_figures(waves, vdd, duty_pct, selected=SELECTED):
 LOGIC_INPUTS = ["clk", "rst_n", "start", "cmp"]
 LOGIC_OUTPUTS = (["mon_en"] + [f"msel{k}" for k in reversed(range(PHASES))] + ["cmp_clk"]
                  + [f"c{bit}" for bit in reversed(range(5))] + ["done"] + [f"code{bit}" for bit in reversed(range(5))])
-READING_STOP = START[0] + (1.5 + SETTLE_CYCLES + DECISIONS + 0.25) * REF_PERIOD
 STIMULUS = "logic_in.txt"
 
+# The bench's check reading starts from the filter nodes precharged to the phase's mean, as the
+# filter run does, and has the sequencer settle this many cycles in place of 32: its first
+# decision then falls about as long after the select as the filter run's last sampling instant.
+# `make bist` reads as the field does, from an empty filter after 32 cycles (design notes, 5.15).
+CHECK_SETTLE_CYCLES = 5
 
-def compile_sar(folder, selected=SELECTED):
+
+def _settle(cycles):
+    if not (isinstance(cycles, (int, numpy.integer)) and 1 <= cycles <= SETTLE_CYCLES):
+        raise ValueError(f"the sequencer settles 1 to {SETTLE_CYCLES} cycles, not {cycles!r}")
+    return int(cycles)
+
+
+def reading_stop(settle=SETTLE_CYCLES):
+    """The end of a reading whose sequencer settles `settle` cycles: start, settling, five
+    decisions and a quarter cycle for the code to show."""
+    return START[0] + (1.5 + _settle(settle) + DECISIONS + 0.25) * REF_PERIOD
+
+
+READING_STOP = reading_stop()
+
+
+def compile_sar(folder, selected=SELECTED, settle=SETTLE_CYCLES):
     """The sequencer and its wrapper, built by Icarus in the run folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -571,7 +609,7 @@ def compile_sar(folder, selected=SELECTED):
     if missing := [str(path) for path in sources if not path.is_file()]:
         raise spice.SimulationError(f"missing logic sources {missing}")
     command = ["iverilog", "-g2012", "-s", "sar_cosim", "-P", f"sar_cosim.PHASE={selected}",
-               "-o", "sar", *(str(path) for path in sources)]
+               "-P", f"sar_cosim.SETTLE={_settle(settle)}", "-o", "sar", *(str(path) for path in sources)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if done.returncode or not (folder / "sar").exists():
         raise spice.SimulationError(f"iverilog exit {done.returncode}: {(done.stdout + done.stderr).strip()[:400]}")
@@ -632,8 +670,10 @@ def logic_events(stop=READING_STOP):
     return events
 
 
-def reading_deck(vdd, duty_pct, selected=SELECTED):
-    """The monitor under the co-simulated sequencer: reset, one start pulse, one reading.
+def reading_deck(vdd, duty_pct, settle=SETTLE_CYCLES, precharged=None, selected=SELECTED):
+    """The monitor under the co-simulated sequencer: reset, one start pulse, one reading, the
+    sequencer settling `settle` cycles; precharged is None for an empty filter, or (level in V,
+    the cells) to start every filter node at that level.
 
     The co-simulator cannot step back, so every input reaches it at a time that no analog step
     decides: the clock, reset and start come from a digital source, and cmp is captured by an
@@ -642,6 +682,7 @@ def reading_deck(vdd, duty_pct, selected=SELECTED):
     source puts a breakpoint GUARD before each of those changes, so that no analog step that
     carries one is rejected after the co-simulator has run past it.
     """
+    stop = reading_stop(settle)
     outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     controls = f"""* sequencer through d_cosim, its outputs onto the monitor through bridges
 alogsrc  [d_clk d_rst_n d_start d_capture] logic_src
@@ -649,7 +690,7 @@ alogin   [cmp] [d_cmp_now] logic_in
 acapture d_cmp_now d_capture null null d_cmp null capture
 alogic   [d_clk d_rst_n d_start d_cmp] [{outputs}] logic
 alogout  [{outputs}] [{" ".join(LOGIC_OUTPUTS)}] logic_out
-{guard_source()}
+{guard_source(stop)}
 .model logic_src  d_source    (input_file="{STIMULUS}")
 .model capture    d_dff       (clk_delay={CAPTURE_DELAY * 1e12:g}p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 .model logic      d_cosim     simulation="ivlng" sim_args=["sar"] delay={LOGIC_DELAY * 1e12:g}p
@@ -657,10 +698,13 @@ alogout  [{outputs}] [{" ".join(LOGIC_OUTPUTS)}] logic_out
 .model logic_out  dac_bridge  (out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={BRIDGE_EDGE * 1e12:g}p t_fall={BRIDGE_EDGE * 1e12:g}p)"""
     waves = [f"v(ph{selected})", "v(cmp_clk)", "v(cmp)", "v(xmon.filt)", "v(xmon.tap)",
              "v(mon_en)", "v(done)"] + [f"v(code{bit})" for bit in reversed(range(5))]
-    analysis = (f"option reltol={RELTOL:g}\ntran 20p {READING_STOP * 1e9:.3f}n 0 50p\n"
+    analysis = (f"option reltol={RELTOL:g}\ntran 20p {stop * 1e9:.3f}n 0 50p\n"
                 f"wrdata reading.txt {' '.join(waves)}")
-    return deck(f"monitor full reading at {duty_pct:g} % duty", vdd, phase_sources(vdd, duty_pct), controls,
-                analysis)
+    if precharged is not None:
+        level, cells = precharged
+        controls += "\n" + precharge(level, cells)
+    return deck(f"monitor full reading at {duty_pct:g} % duty, {settle} settling cycles", vdd,
+                phase_sources(vdd, duty_pct), controls, analysis)
 
 
 @dataclass
@@ -774,13 +818,15 @@ class Sample:
         self._run(filter_deck(self.vdd, setting_pct, mean, self.cells), "filter")
         return duty, mean, filter_figures(self._waves("filter"), self.vdd, duty)
 
-    def reading(self, setting_pct):
-        """(duty in %, Reading): the duty from a short run, then one full co-simulated reading."""
-        duty, _ = self.duty(setting_pct, setting_pct / 100, "duty_reading")
-        compile_sar(self.folder)
-        (self.folder / STIMULUS).write_text(stimulus())
+    def reading(self, setting_pct, settle=SETTLE_CYCLES, precharged=False):
+        """(duty in %, Reading): the duty from a short run, then one full co-simulated reading,
+        from an empty filter or from one precharged to the phase's mean."""
+        duty, mean = self.duty(setting_pct, setting_pct / 100, "duty_reading")
+        compile_sar(self.folder, settle=settle)
+        (self.folder / STIMULUS).write_text(stimulus(reading_stop(settle)))
         (self.folder / "reading.txt").unlink(missing_ok=True)
-        self._run(reading_deck(self.vdd, setting_pct), "reading")
+        start = (self.vdd * mean, self.cells) if precharged else None
+        self._run(reading_deck(self.vdd, setting_pct, settle, start), "reading")
         return duty, reading_figures(self._waves("reading"), self.vdd)
 
 

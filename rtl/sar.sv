@@ -1,7 +1,11 @@
 // -----------------------------------------------------------------------------
 // sar.sv : monitor settling and 5-bit successive approximation
 // -----------------------------------------------------------------------------
-module sar (
+// SETTLE_CYCLES: reference cycles between selecting a phase and the first decision; the filter
+// needs 32 from empty. A bench that starts the filter precharged may ask for fewer (1 to 32).
+module sar #(
+  parameter int SETTLE_CYCLES = 32
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
@@ -15,8 +19,6 @@ module sar (
   output logic [4:0] code,
   output logic       busy
 );
-
-  localparam int SETTLE_CYCLES = 32;
 
   typedef enum logic [1:0] {IDLE, SETTLE, CONVERT} state_t;
 

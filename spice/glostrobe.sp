@@ -5,7 +5,19 @@
 * -----------------------------------------------------------------------------
 * Phase loads: retiming flops, monitor taps and wires
 * -----------------------------------------------------------------------------
-* The mon ports are the taps' far ends, which the monitor's mux takes.
+* One phase's monitor tap and wires; the mon port is the tap's far end, which the monitor's mux
+* takes. A tap keeps the mux's load off its phase.
+.subckt phase_tap ph mon vss
+* 40 kOhm at tt. The selected tap's far end sits near mid-rail at 800 MHz, so the tap is a
+* resistor to mid-rail on its phase; at 10 kOhm it moved that phase 8.5 ps.
+xrm ph mon vss sky130_fd_pr__res_high_po_0p35 l=36.4
+* wire estimates on the tap's far end and on the phase
+cw_mon mon vss 10f
+cw_ph  ph  vss 15f
+.ends phase_tap
+
+* The flops come first and the taps after them, in phase order, so that a mismatch run draws
+* the same values for every device as when the taps were written out here.
 .subckt phase_outputs ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
 + mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd vss
 
@@ -19,35 +31,15 @@ xq5 ph5 dq vss vss vdd vdd q5 sky130_fd_sc_hd__dfxtp_1
 xq6 ph6 dq vss vss vdd vdd q6 sky130_fd_sc_hd__dfxtp_1
 xq7 ph7 dq vss vss vdd vdd q7 sky130_fd_sc_hd__dfxtp_1
 
-* Monitor taps, one per phase, so the mux's load stays off the phase.
-* 40 kOhm at tt. The selected tap's far end sits near mid-rail at 800 MHz, so the tap is a
-* resistor to mid-rail on its phase; at 10 kOhm it moved that phase 8.5 ps.
-xrm0 ph0 mon0 vss sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm1 ph1 mon1 vss sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm2 ph2 mon2 vss sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm3 ph3 mon3 vss sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm4 ph4 mon4 vss sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm5 ph5 mon5 vss sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm6 ph6 mon6 vss sky130_fd_pr__res_high_po_0p35 l=36.4
-xrm7 ph7 mon7 vss sky130_fd_pr__res_high_po_0p35 l=36.4
-cw_mon0 mon0 vss 10f
-cw_mon1 mon1 vss 10f
-cw_mon2 mon2 vss 10f
-cw_mon3 mon3 vss 10f
-cw_mon4 mon4 vss 10f
-cw_mon5 mon5 vss 10f
-cw_mon6 mon6 vss 10f
-cw_mon7 mon7 vss 10f
-
-* wire estimates on the phases
-cw_ph0 ph0 vss 15f
-cw_ph1 ph1 vss 15f
-cw_ph2 ph2 vss 15f
-cw_ph3 ph3 vss 15f
-cw_ph4 ph4 vss 15f
-cw_ph5 ph5 vss 15f
-cw_ph6 ph6 vss 15f
-cw_ph7 ph7 vss 15f
+* monitor taps and wires, one per phase
+xt0 ph0 mon0 vss phase_tap
+xt1 ph1 mon1 vss phase_tap
+xt2 ph2 mon2 vss phase_tap
+xt3 ph3 mon3 vss phase_tap
+xt4 ph4 mon4 vss phase_tap
+xt5 ph5 mon5 vss phase_tap
+xt6 ph6 mon6 vss phase_tap
+xt7 ph7 mon7 vss phase_tap
 .ends phase_outputs
 
 * -----------------------------------------------------------------------------

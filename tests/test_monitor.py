@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from glostrobe import monitor
+from glostrobe import monitor, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
@@ -437,15 +437,35 @@ def test_only_the_selected_phase_toggles_and_the_others_sit_low():
     levels = source_levels(sources)
     assert levels["vinp0"].startswith("pulse(") and levels["vinn0"].startswith("pulse(")
     for k in range(1, 8):
-        assert float(levels[f"vinp{k}"]) < float(levels[f"vinn{k}"])
+        assert float(levels[f"vph{k}"]) == 0.0
     held, _ = monitor.phase_sources(VDD, None)
-    assert all(not level.startswith("pulse(") for level in source_levels(held).values())
+    levels = source_levels(held)
+    assert all(not level.startswith("pulse(") for level in levels.values())
+    assert float(levels["vinp0"]) < float(levels["vinn0"])
+
+
+def test_only_the_selected_phase_is_built_and_every_phase_has_its_tap():
+    for selected, load in ((0, "div2"), (3, "div2_dummy")):
+        sources, devices = monitor.phase_sources(VDD, 50.0, selected)
+        cells = [line.split()[-1] for line in devices.splitlines() if line.startswith("x")]
+        assert cells.count("phase_buffer") == 1 and cells.count(load) == 1
+        assert cells.count(monitor.FLOP) == 1 and cells.count("phase_tap") == 8
+        assert f"vph{selected} " not in sources and f"vinp{selected} " in sources
+    with pytest.raises(ValueError):
+        monitor.phase_sources(VDD, 50.0, 8)
 
 
 def test_every_deck_holds_the_same_devices():
-    buffers = {monitor.phase_sources(VDD, duty)[1] for duty in (None, 45.0, 55.0)}
-    assert len(buffers) == 1
-    assert sum(line.startswith("xbuf") for line in buffers.pop().splitlines()) == 8
+    devices = {monitor.phase_sources(VDD, duty)[1] for duty in (None, 45.0, 55.0)}
+    assert len(devices) == 1
+
+
+def test_the_selected_phase_takes_the_flop_that_phase_outputs_puts_on_every_phase():
+    text = (spice.SPICE / "glostrobe.sp").read_text()
+    body = text[text.index(".subckt phase_outputs"):text.index(".ends phase_outputs")]
+    flops = [line.split()[-1] for line in body.splitlines() if line.startswith("xq")]
+    taps = [line.split()[-1] for line in body.splitlines() if line.startswith("xt")]
+    assert flops == [monitor.FLOP] * 8 and taps == ["phase_tap"] * 8
 
 
 # -----------------------------------------------------------------------------
@@ -493,3 +513,28 @@ def test_guard_source_corners_are_the_guard_times():
 def test_guard_times_refuse_a_reading_that_stops_before_its_start(stop):
     with pytest.raises(ValueError):
         monitor.guard_times(stop)
+
+
+# -----------------------------------------------------------------------------
+# The bench's check reading
+# -----------------------------------------------------------------------------
+def test_reading_stop_counts_settling_decisions_and_start():
+    assert monitor.READING_STOP == pytest.approx(monitor.START[0] + 38.75 * monitor.REF_PERIOD)
+    assert monitor.READING_STOP - monitor.reading_stop(5) == pytest.approx(27 * monitor.REF_PERIOD)
+
+
+@pytest.mark.parametrize("cycles", [0, 33, 2.5, None])
+def test_settling_outside_the_sequencer_timer_fails(cycles):
+    with pytest.raises(ValueError):
+        monitor.reading_stop(cycles)
+
+
+def test_check_reading_deck_is_precharged_and_stops_after_its_own_settling():
+    cells = ".subckt mon_filter in out vss\nr1 in mid 1k\nc1 mid vss 1p\nr2 mid out 1k\n.ends\n"
+    text = monitor.reading_deck(VDD, 50.0, 5, (0.9, cells))
+    assert ".ic v(xmon.mux_out)=0.90000 v(xmon.filt)=0.90000 v(xmon.xfilter.mid)=0.90000" in text
+    assert f"tran 20p {monitor.reading_stop(5) * 1e9:.3f}n" in text
+    guards = monitor.guard_times(monitor.reading_stop(5))
+    assert f"{guards[-1] * 1e9:.4f}n 0" in text
+    empty = monitor.reading_deck(VDD, 50.0)
+    assert ".ic" not in empty and f"tran 20p {monitor.READING_STOP * 1e9:.3f}n" in empty

@@ -5,7 +5,8 @@
 
 // d_cosim maps its node lists onto the vectors most significant bit first.
 module sar_cosim #(
-  parameter bit [2:0] PHASE = 3'd0
+  parameter bit [2:0] PHASE  = 3'd0,
+  parameter int       SETTLE = 32
 ) (
   input  wire [3:0]  in,
   output wire [20:0] out
@@ -18,7 +19,7 @@ module sar_cosim #(
   assign {clk, rst_n, start, cmp} = in;
   assign out = {mon_en, mon_sel, cmp_clk, ladder, done, code};
 
-  sar sar (
+  sar #(.SETTLE_CYCLES(SETTLE)) sar (
     .clk     (clk),
     .rst_n   (rst_n),
     .start   (start),
