@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from glostrobe import fit, loop, ring, spice  # noqa: E402
+from glostrobe import fit, loop, monitor, ring, spice  # noqa: E402
 
 RTL = spice.ROOT / "rtl"
 
@@ -108,7 +108,14 @@ def transistor(folder, corner_name, entry, preset, first, slope):
     values = loop.lock_figures(waves, entry.vdd, preset.ndiv, edges)
     step_values, series = loop.step_figures(waves, entry.vdd, edges, slope)
 
-    print("# count_err, spur, duty and power from the ten cycles in lock of the transistor run")
+    # The run's top leaves out the monitor's idle comparator and ladder; their supply comes from
+    # the whole monitor held idle by .op in the same folder, and joins the run's power.
+    idle = monitor.idle_uw(spice.run(monitor.idle_deck(entry.vdd), folder / "transistor", "monitor_idle"))
+    values["power_mw"] += idle / 1e3
+
+    print("# count_err, spur, duty and power from the ten cycles in lock of the transistor run,")
+    print(f"# power with the idle monitor's {idle:.3f} uW from its .op")
+    report("monitor_idle_uw", idle)
     print(f"count_err = {values.pop('count_err')}")
     for name, value in values.items():
         report(name, value)

@@ -49,12 +49,8 @@ def one_sample(folder, corner_name, seed):
 
     print("# the filter run starts from every filter node precharged to the phase's mean over a short run")
     duty, mean, run = sample.filter(50.0)
-    if abs(run.tap_v - taps[monitor.FILTER_CODE]) > 1e-5:
-        raise spice.SimulationError(f"tap {monitor.FILTER_CODE} reads {run.tap_v:.6f} V in the filter run and "
-                                    f"{taps[monitor.FILTER_CODE]:.6f} V by .op, so the runs drew different devices")
     show({"duty50_pct": duty, "phase_mean_pct": 100 * mean, "filter_err_pct": run.error_pct,
-          "filter_drift_mv": run.drift_mv, "ripple_mv": run.ripple_mv, "tap_kick_mv": run.tap_kick_mv,
-          "filter_run_duty_pct": run.own_duty_pct})
+          "filter_drift_mv": run.drift_mv, "ripple_mv": run.ripple_mv, "filter_run_duty_pct": run.own_duty_pct})
 
     transitions, values = monitor.composition(taps, vdd, levels, offsets, run.error_pct)
     show(values)

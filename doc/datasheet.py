@@ -147,8 +147,9 @@ BENCH_TEXT = {
     "flow": "The flow bench takes the logic through the kit's OpenROAD flow.",
     "monitor": "The monitor bench (``benches/monitor.py``) composes each mismatch sample's code transitions "
                "from its own ladder taps, comparator offset and filter error, with the selected phase driven "
-               "by the product's phase buffer at 800 MHz, and checks the composition by one full reading "
-               "with the SAR co-simulated from the RTL in sample 1 of each corner.",
+               "by the product's phase buffer at 800 MHz, and checks the composition in sample 1 of each corner "
+               "by one reading with the SAR co-simulated from the RTL, from a filter precharged to the phase's "
+               "mean and 5 settling cycles in place of the field's 32 from empty.",
 }
 
 BENCH_SOURCES = {"model": "model", "logic": "model", "flow": "OpenROAD flow"}

@@ -748,6 +748,28 @@ runs follow the rows before it, and then ran for over an hour. Two causes, two f
   long after the select as the filter run's last sampling instant. `make bist` still reads as
   the field does, from an empty filter after 32 cycles.
 
+- The offset, duty and filter runs still built the whole monitor, though their ladder (forced
+  or held at one code) and, in the duty and filter runs, their comparator (held in reset) never
+  moved, and the ladder's tap tree and string are most of the monitor's devices. Those runs now
+  build a part of the monitor cut from the top's own monitor subcircuit: less the ladder for
+  the offset run, less the comparator and ladder for the duty and filter runs. The monitor draws
+  its blocks in the order mux, filter, comparator, ladder, so a part that drops blocks from the
+  end draws the same mismatch for those it keeps. The filter run loses the comparator's gate on
+  its output, which carries the filter's output capacitor, and its check that the tap equals
+  the ladder run's, since it has no tap; the decks' device order is held by tests instead. The
+  ladder run and the check reading build the whole monitor.
+
+- The loop bench's whole transistor decks (its two open-loop runs, the twenty-cycle run and
+  `make loop`) built the top with the whole monitor idle, and its ladder and comparator were
+  2,400 of the deck's 8,549 equations; each loop run took about 53 minutes of wall time in the
+  CI run of 6e348e8, which was stopped after 65 minutes. Those decks now take a top cut from
+  the product's own, its monitor replaced by the mux and filter part (6,136 equations): the
+  idle comparator and ladder touch no phase, and the taps still see the mux. Their supply joins
+  the loop's power from an `.op` of the whole monitor held idle (nothing selected, ladder and
+  comparator powered down, the taps' far ends at VDD/2), printed as `monitor_idle_uw`: 0.001 uW
+  at tt in a hand run, far below the 1.2 uW given before for the idle blocks. The logic's cmp
+  input is held low by a source, as the idle comparator holds it.
+
 A hand run of the bench at tt with seed 1 (`benches/monitor.py --corner tt --seed 1`, idle
 machine) took 779 CPU s in all: ladder 11 s, offset 62 s, duty runs 19 s each, filter run 112 s
 and the check reading 560 s (26,117 time points); its reading read code 15, equal to its
@@ -759,3 +781,11 @@ earlier decks, so their figures are new samples, not reruns.
 minutes of wall time with no error in their logs: samples without the reading took 170 to 214
 CPU s, sample 1 took 766, 723 and 898 CPU s at tt, ss and ff, and every check reading read code
 15, equal to its composition, 0.300, 0.219 and 0.243 % below the measured duty.
+
+With the monitor's parts and the loop's top, `signoff sim signoff/glostrobe.toml monitor
+--corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89 --samples 2` gave the same ladder and offset
+figures as the decks before for the same seeds, samples without the reading in 33 to 58 CPU s
+and sample 1 in 505, 480 and 598 CPU s at tt, ss and ff; every check reading read code 15, equal
+to its composition. `signoff sim signoff/glostrobe.toml loop --corner tt_025C_1v80` at N = 16
+printed the same open-loop, settling, count, spur, duty, power (10.26 mW) and correction figures
+as the CI run of 6e348e8, with the twenty-cycle run in 721 CPU s.

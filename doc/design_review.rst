@@ -262,7 +262,10 @@ that review.
      - Not changed.
      - Open; the full reading of sample 1 prints its difference from the composition: 0 at
        tt and ff, one code (0.645 %) at ss, where the full reading's filter output lay about
-       5 mV above the filter run's (``signoff sim`` on f4a752a, README, section 1).
+       5 mV above the filter run's (``signoff sim`` on f4a752a, README, section 1). Since
+       6e348e8 sample 1's check reading starts from a precharged filter and settles 5 cycles,
+       so it no longer sees the settling from empty; ``make bist`` reads from empty (design
+       notes, 5.15).
    * - M-4
      - medium
      - The worst of 20 samples understates a 3-sigma offset.
@@ -274,7 +277,10 @@ that review.
        together take 417 CPU minutes against the plan's 95.
      - Unselected phases held still, full reading in sample 1 of each corner, mismatch samples of
        the phases bench with ph0 held selected.
-     - CPU time printed by each bench (open: still over the plan's table).
+     - CPU time printed by each bench (open: still over the plan's table). Since 6e348e8 the
+       monitor's decks build the selected phase alone and sample 1 makes a 256 ns check reading:
+       170 to 214 CPU s a sample and 723 to 898 s for sample 1 in ``signoff sim`` with 2
+       samples a corner, against 373 to 3,932 s before (design notes, 5.15).
    * - M-6
      - medium
      - Any phase can be selected in the field, and the selected phase is pulled about 2 ps, but

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from glostrobe import fit, measure, model, ring, spice
+from glostrobe import fit, measure, model, monitor, ring, spice
 
 FREF = 50e6
 PERIOD = 1 / FREF
@@ -111,14 +111,14 @@ def compile_logic(folder, preset, rtl):
         raise spice.SimulationError(f"iverilog exit {done.returncode}: {(done.stdout + done.stderr).strip()[:400]}")
 
 
-def logic_lines(top=False):
-    """Bridges and the d_cosim instance of the logic, with every delay and edge set; the top's
-    comparator drives cmp where the top is in the deck, and a source holds it low elsewhere."""
+def logic_lines():
+    """Bridges and the d_cosim instance of the logic, with every delay and edge set; a source holds
+    cmp low, as the idle comparator would (the loop's top holds no comparator)."""
     inputs = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
     outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
-    cmp = "" if top else "vcmp     cmp  0  0\n"
     return f"""* logic through d_cosim
-{cmp}alogin   [{" ".join(LOGIC_INPUTS)}] [{inputs}] logic_in
+vcmp     cmp  0  0
+alogin   [{" ".join(LOGIC_INPUTS)}] [{inputs}] logic_in
 alogic   [{inputs}] [{outputs}] logic
 alogout  [{outputs}] [{" ".join(LOGIC_OUTPUTS)}] logic_out
 .model logic      d_cosim     simulation="ivlng" sim_args=["ctrl"] delay=10p
@@ -130,6 +130,10 @@ alogout  [{outputs}] [{" ".join(LOGIC_OUTPUTS)}] logic_out
 # -----------------------------------------------------------------------------
 # Whole transistor deck
 # -----------------------------------------------------------------------------
+TOP_CELL = "glostrobe_monitor_filter"
+LOOP_TOP = monitor.top_with_part((spice.SPICE / "glostrobe.sp").read_text(), "monitor_filter")
+
+
 def deck(preset, vdd, ref_edges, stop, enable, waves, logic=False, step=25e-12):
     """The whole transistor deck: glostrobe with bench sources or the logic, one corner's models."""
     b = [(preset.band >> bit) & 1 for bit in range(4)]
@@ -144,7 +148,7 @@ def deck(preset, vdd, ref_edges, stop, enable, waves, logic=False, step=25e-12):
     else:
         en = "0"
     if logic:
-        controls = logic_lines(top=True)
+        controls = logic_lines()
     else:
         controls = f"""ven     en       0  {en}
 vhold   hold     0  0
@@ -166,6 +170,9 @@ vb3     b3       0  {level[b[3]]}
 .include spice/pll.sp
 .include spice/glostrobe.sp
 
+* The top with its monitor's idle comparator and ladder left out: they touch no phase, took about a
+* third of every time step, and their supply is added from the monitor's idle run (design notes, 5.15).
+{LOOP_TOP}
 * supplies
 vip     vdd_ip   0  {{vdd}}
 vbench  vdd_tb   0  {{vdd}}
@@ -202,7 +209,7 @@ vcmpclk cmp_clk  0  0
 
 xtop ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias dq
 +    wide wide_fb fb q0 q1 q2 q3 q4 q5 q6 q7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-+    msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7 c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd_ip 0 glostrobe
++    msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7 c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd_ip 0 {TOP_CELL}
 
 * preset control voltage, and a small differential kick near the ring's common mode to start it
 .ic v(xtop.xpll.vctrl)={preset.vctrl:.4f} v(xtop.xpll.vzero)={preset.vctrl:.4f}

@@ -305,14 +305,6 @@ def test_filter_drift_and_ripple():
     assert run.ripple_mv == pytest.approx(1.0 + 1e3 * 1e-3 * 4 * monitor.PHASE_PERIOD / monitor.FILTER_STOP, rel=0.05)
 
 
-def test_filter_tap_from_the_operating_point_and_its_kick_from_the_last_instant():
-    waves = filter_waves(0.9)
-    waves["v(xmon.tap)"] = numpy.where(waves["time"] > 1e-9, 0.95 + 40e-6, 0.95)
-    run = monitor.filter_figures(waves, VDD, 50.0)
-    assert run.tap_v == pytest.approx(0.95, abs=1e-9)
-    assert run.tap_kick_mv == pytest.approx(0.040, abs=1e-6)
-
-
 def test_short_filter_run_fails():
     with pytest.raises(ValueError):
         monitor.filter_figures(filter_waves(0.9, stop=60e-9), VDD, 50.0)
@@ -538,3 +530,95 @@ def test_check_reading_deck_is_precharged_and_stops_after_its_own_settling():
     assert f"{guards[-1] * 1e9:.4f}n 0" in text
     empty = monitor.reading_deck(VDD, 50.0)
     assert ".ic" not in empty and f"tran 20p {monitor.READING_STOP * 1e9:.3f}n" in empty
+
+
+# -----------------------------------------------------------------------------
+# Parts of the monitor
+# -----------------------------------------------------------------------------
+MONITOR = """* top
+.subckt monitor a b en vdd vss
+xmux a b mid vdd vss mon_mux
++ 
+xfilter mid filt vss mon_filter
+xcomparator filt tap en cmp vdd vss comparator
+xladder en tap vdd vss ladder
+cw_filt filt vss 5f
+cw_tap tap vss 5f
+.ends monitor
+"""
+
+
+def element_names(text):
+    return [line.split()[0] for line in text.splitlines() if line and line[0] in "xXcCrR"]
+
+
+def test_parts_drop_blocks_from_the_end_and_the_wire_left_alone():
+    comparator = monitor.monitor_part(MONITOR, "monitor_comparator")
+    assert element_names(comparator) == ["xmux", "xfilter", "xcomparator", "cw_filt", "cw_tap"]
+    assert ".subckt monitor_comparator a b en vdd vss" in comparator
+    filtered = monitor.monitor_part(MONITOR, "monitor_filter")
+    assert element_names(filtered) == ["xmux", "xfilter", "cw_filt"]
+    assert filtered.rstrip().endswith(".ends monitor_filter")
+
+
+def test_parts_of_the_top_keep_its_blocks_in_order():
+    parents = (spice.SPICE / "glostrobe.sp").read_text()
+    whole = parents[parents.index(".subckt monitor "):parents.index(".ends monitor")]
+    order = [name for name in element_names(whole) if name.startswith("x")]
+    assert order == ["xmux", "xfilter", "xcomparator", "xladder"]
+    for name, dropped in monitor.PARTS.items():
+        kept = [name for name in element_names(monitor.monitor_part(parents, name)) if name.startswith("x")]
+        assert kept == order[:len(order) - len(dropped)]
+
+
+@pytest.mark.parametrize("parents, name", [(MONITOR, "monitor_nokit"), ("* no monitor here\n", "monitor_filter"),
+                                           (MONITOR.replace("xladder", "xstring"), "monitor_filter"),
+                                           (MONITOR.replace("cw_tap", "lw_tap"), "monitor_filter")])
+def test_parts_fail_on_an_unknown_part_a_missing_block_or_device(parents, name):
+    with pytest.raises(ValueError):
+        monitor.monitor_part(parents, name)
+
+
+def test_decks_take_the_part_that_their_run_needs():
+    assert "0  monitor_comparator" in monitor.offset_deck(VDD)
+    assert "cw_cmp" in monitor.offset_deck(VDD)
+    cells = ".subckt mon_filter in out vss\nr1 in mid 1k\nc1 mid vss 1p\nr2 mid out 1k\n.ends\n"
+    for text in (monitor.filter_deck(VDD, 50.0, 0.5, cells), monitor.duty_deck(VDD, 50.0, 0.5, cells)):
+        assert "0  monitor_filter" in text and "cw_cmp" not in text
+    assert "0  monitor\n" in monitor.ladder_deck(VDD) and "0  monitor\n" in monitor.reading_deck(VDD, 50.0)
+    with pytest.raises(ValueError):
+        monitor.deck("t", VDD, monitor.phase_sources(VDD, None), "", "op", "monitor_nokit")
+
+
+TOP = """.subckt glostrobe a b vdd vss
+xpll a vdd vss pll
+xmon a b
++ en vdd vss monitor
+.ends glostrobe
+""" + MONITOR
+
+
+def test_top_with_a_part_swaps_only_its_monitor():
+    text = monitor.top_with_part(TOP, "monitor_filter")
+    assert ".subckt glostrobe_monitor_filter a b vdd vss" in text
+    assert "xmon a b en vdd vss monitor_filter" in text and "xpll a vdd vss pll" in text
+    assert text.index(".subckt monitor_filter") < text.index(".subckt glostrobe_monitor_filter")
+    assert text.rstrip().endswith(".ends glostrobe_monitor_filter")
+
+
+@pytest.mark.parametrize("parents", [MONITOR, TOP.replace("en vdd vss monitor", "en vdd vss ladder"),
+                                     TOP.replace("xpll a vdd vss pll", "xmon2 a b en vdd vss monitor")])
+def test_top_with_a_part_fails_without_one_monitor(parents):
+    with pytest.raises(ValueError):
+        monitor.top_with_part(parents, "monitor_filter")
+
+
+def test_idle_power_from_the_idle_run():
+    assert monitor.idle_uw("op\nidle_uw = 1.2500e-03\n") == pytest.approx(1.25e-3)
+    assert "let idle_uw = -1.8 * i(vip) * 1e6" in monitor.idle_deck(1.8)
+
+
+@pytest.mark.parametrize("log", ["", "idle_uw = 1\nidle_uw = 2\n", "idle_uw = -0.5\n", "idle_uw = nan\n"])
+def test_idle_power_missing_twice_or_negative_fails(log):
+    with pytest.raises(ValueError):
+        monitor.idle_uw(log)
