@@ -767,7 +767,10 @@ runs follow the rows before it, and then ran for over an hour. Two causes, two f
   idle comparator and ladder touch no phase, and the taps still see the mux. Their supply joins
   the loop's power from an `.op` of the whole monitor held idle (nothing selected, ladder and
   comparator powered down, the taps' far ends at VDD/2), printed as `monitor_idle_uw`: 0.001 uW
-  at tt in a hand run, far below the 1.2 uW given before for the idle blocks. The logic's cmp
+  at tt in a hand run, far below the 1.2 uW given before for the idle blocks. In the `.ci/run` of
+  d837380 it gave 0.0011 uW at ff and 18.69 uW at ss (125 C), where the power at N = 16 came to
+  8.573 mW against 8.554 mW in the release run of 79abe82 with the monitor in the transient; the
+  power row is judged at tt. The logic's cmp
   input is held low by a source, as the idle comparator holds it.
 
 A hand run of the bench at tt with seed 1 (`benches/monitor.py --corner tt --seed 1`, idle
@@ -789,3 +792,15 @@ and sample 1 in 505, 480 and 598 CPU s at tt, ss and ff; every check reading rea
 to its composition. `signoff sim signoff/glostrobe.toml loop --corner tt_025C_1v80` at N = 16
 printed the same open-loop, settling, count, spur, duty, power (10.26 mW) and correction figures
 as the CI run of 6e348e8, with the twenty-cycle run in 721 CPU s.
+
+5.16 Model bench at its time-out
+--------------------------------
+
+The `.ci/run` of commit d837380 on a fresh clone with an empty HOME ended its spec check after
+4,833 s with 25 of 29 items passed: the model bench at ff had not finished after its 30-minute
+time-out, so bandwidth_min, bandwidth_max, peaking and random_jitter had no ff value; every
+other item passed or stood on the pending list. Under that run's load the model bench took 29.6
+and 27.2 minutes of wall time at tt and ss, and in the stopped run of 6e348e8 29.4 and 27.5, so
+each run sat at the edge of the time-out; the first minutes of the d837380 run also shared the
+machine with a `signoff sim` of the loop started before it. The model bench's time-out is 60
+minutes now; its circuits and rows are unchanged.
