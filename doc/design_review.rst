@@ -277,10 +277,12 @@ that review.
        together take 417 CPU minutes against the plan's 95.
      - Unselected phases held still, full reading in sample 1 of each corner, mismatch samples of
        the phases bench with ph0 held selected.
-     - CPU time printed by each bench (open: still over the plan's table). Since 6e348e8 the
-       monitor's decks build the selected phase alone and sample 1 makes a 256 ns check reading:
-       170 to 214 CPU s a sample and 723 to 898 s for sample 1 in ``signoff sim`` with 2
-       samples a corner, against 373 to 3,932 s before (design notes, 5.15).
+     - CPU time printed by each bench. Since d837380 the monitor's decks build the selected
+       phase alone, its offset, duty and filter runs leave out the blocks they hold idle, and
+       sample 1 makes a 256 ns check reading: 33 to 58 CPU s a sample and 480 to 598 s for
+       sample 1 in ``signoff sim`` with 2 samples a corner, against 373 to 3,932 s before, about
+       66 CPU minutes for the bench's 60 runs against the plan's 80 (design notes, 5.15). The
+       whole CI run is still over the plan's 35 minutes (open).
    * - M-6
      - medium
      - Any phase can be selected in the field, and the selected phase is pulled about 2 ps, but
