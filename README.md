@@ -474,7 +474,7 @@ following. Every figure is from the `.ci/run` of d837380 unless another run is n
 | lock_typical, lock_corners, model_agreement, spur, duty, power, count_err, correction_ok (loop bench) | met at every corner | section 1 |
 | phase_spacing, phase_spacing_corners (phases bench) | met | section 1 |
 | monitor_error | met at every corner, 20 samples each | 0.867 % (tt, mean + 3 sigma) |
-| bandwidth, peaking, random jitter (estimate) | met at tt and ss; at ff not measured in that run (time-out), met in `signoff sim signoff/glostrobe.toml model --corner ff_n40C_1v89` on commit 43dae58 (16.5 minutes of wall time beside the run's faults) | section 1; rj 8.366 ps at ff |
+| bandwidth, peaking, random jitter (estimate) | met at tt and ss; at ff not measured in that run (time-out), met in `signoff sim signoff/glostrobe.toml model --corner ff_n40C_1v89` on the working tree committed as 43dae58 (16.5 minutes of wall time beside the run's faults) | section 1; rj 8.366 ps at ff |
 | lock_time, stretch | missed at ss, a stretch row that gates nothing (pending) | 8.257 us at ss |
 | logic_bench, logic_cases, logic_reset | met | 0 failures, 23 cases, 0 unknown outputs |
 | flow_violations, flow_setup, flow_hold, flow_derate | met | 0; 0.3716 ns (slow); 0.2452 ns (fast); 5 % |
