@@ -731,7 +731,7 @@ The landing CI of commit c0253ff was stopped at CI's limit of two hours before i
 ended; the part of its output on record ends at the lock check. The monitor bench alone needed
 about 34,000 CPU s under a whole run's load: 57 composed samples of 373 to 496 s each and the
 three full readings of sample 1 at 3,131 to 3,932 s each, which start late, since the bench's
-runs follow the rows before it, and then ran for over an hour. Two causes, two fixes:
+runs follow the rows before it, and then ran for over an hour. Four causes and their fixes:
 
 - Every deck of a sample built all eight phase buffers, seven dummy dividers and eight
   retiming flops, though only ph0 moved. The decks now build the selected phase alone (buffer,
@@ -747,7 +747,6 @@ runs follow the rows before it, and then ran for over an hour. Two causes, two f
   to the phase's mean and settles 5 cycles, 256 ns in all, so its first decision falls about as
   long after the select as the filter run's last sampling instant. `make bist` still reads as
   the field does, from an empty filter after 32 cycles.
-
 - The offset, duty and filter runs still built the whole monitor, though their ladder (forced
   or held at one code) and, in the duty and filter runs, their comparator (held in reset) never
   moved, and the ladder's tap tree and string are most of the monitor's devices. Those runs now
@@ -758,11 +757,10 @@ runs follow the rows before it, and then ran for over an hour. Two causes, two f
   its output, which carries the filter's output capacitor, and its check that the tap equals
   the ladder run's, since it has no tap; the decks' device order is held by tests instead. The
   ladder run and the check reading build the whole monitor.
-
 - The loop bench's whole transistor decks (its two open-loop runs, the twenty-cycle run and
   `make loop`) built the top with the whole monitor idle, and its ladder and comparator were
-  2,400 of the deck's 8,549 equations; each loop run took about 53 minutes of wall time in the
-  CI run of 6e348e8, which was stopped after 65 minutes. Those decks now take a top cut from
+  2,400 of the deck's 8,549 equations; the loop runs at tt took about 47 minutes of wall time in
+  the CI run of 6e348e8, which was stopped after 65 minutes. Those decks now take a top cut from
   the product's own, its monitor replaced by the mux and filter part (6,136 equations): the
   idle comparator and ladder touch no phase, and the taps still see the mux. Their supply joins
   the loop's power from an `.op` of the whole monitor held idle (nothing selected, ladder and
@@ -770,17 +768,17 @@ runs follow the rows before it, and then ran for over an hour. Two causes, two f
   at tt in a hand run, far below the 1.2 uW given before for the idle blocks. In the `.ci/run` of
   d837380 it gave 0.0011 uW at ff and 18.69 uW at ss (125 C), where the power at N = 16 came to
   8.573 mW against 8.554 mW in the release run of 79abe82 with the monitor in the transient; the
-  power row is judged at tt. The logic's cmp
-  input is held low by a source, as the idle comparator holds it.
+  power row is judged at tt. The logic's cmp input is held low by a source, as the idle
+  comparator holds it.
 
-A hand run of the bench at tt with seed 1 (`benches/monitor.py --corner tt --seed 1`, idle
-machine) took 779 CPU s in all: ladder 11 s, offset 62 s, duty runs 19 s each, filter run 112 s
+Before the parts of the third fix, a hand run of the bench at tt with seed 1 (`benches/monitor.py
+--corner tt --seed 1`, idle machine) took 779 CPU s in all: ladder 11 s, offset 62 s, duty runs 19 s each, filter run 112 s
 and the check reading 560 s (26,117 time points); its reading read code 15, equal to its
 composition, 0.300 % below the measured duty. These samples draw other mismatch values than the
 earlier decks, so their figures are new samples, not reruns.
 
 `signoff sim signoff/glostrobe.toml monitor --corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89
---samples 2` on these decks, beside the logic and flow benches, finished its six runs in 21
+--samples 2` on those decks, beside the logic and flow benches, finished its six runs in 21
 minutes of wall time with no error in their logs: samples without the reading took 170 to 214
 CPU s, sample 1 took 766, 723 and 898 CPU s at tt, ss and ff, and every check reading read code
 15, equal to its composition, 0.300, 0.219 and 0.243 % below the measured duty.
