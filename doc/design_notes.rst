@@ -759,7 +759,7 @@ runs follow the rows before it, and then ran for over an hour. Four causes and t
   ladder run and the check reading build the whole monitor.
 - The loop bench's whole transistor decks (its two open-loop runs, the twenty-cycle run and
   `make loop`) built the top with the whole monitor idle, and its ladder and comparator were
-  2,400 of the deck's 8,549 equations; the loop runs at tt took about 47 minutes of wall time in
+  2,400 of the deck's 8,549 equations; the loop runs at tt took about 50 minutes of wall time in
   the CI run of 6e348e8, which was stopped after 65 minutes. Those decks now take a top cut from
   the product's own, its monitor replaced by the mux and filter part (6,136 equations): the
   idle comparator and ladder touch no phase, and the taps still see the mux. Their supply joins
