@@ -372,6 +372,20 @@ PARTS = {"monitor_comparator": ("xladder",), "monitor_filter": ("xcomparator", "
 GROUND = {"0", "vss", "gnd"}
 
 
+def subckt_lines(text, name):
+    """The lines of subcircuit `name` in `text`, from its .subckt line to its .ends line, with
+    continuation lines joined; a text without it fails."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise ValueError(f"no {name} subcircuit is defined")
+    return re.sub(r"\n\+", " ", match[0]).splitlines()
+
+
+def _elements(lines):
+    """The element lines of a subcircuit's body, split into words."""
+    return [line.split() for line in lines[1:-1] if line.strip() and line.strip()[0] not in "*."]
+
+
 def _element_nodes(words):
     """The nodes of one element line: two for R and C, every word before the cell for X."""
     kind = words[0][0].lower()
@@ -380,7 +394,7 @@ def _element_nodes(words):
     if kind == "x":
         names = [word for word in words[1:] if "=" not in word]
         return names[:-1]
-    raise ValueError(f"the monitor holds a device this bench cannot cut: {' '.join(words)}")
+    raise ValueError(f"a device this bench cannot read: {' '.join(words)}")
 
 
 def monitor_part(parents, name):
@@ -388,12 +402,9 @@ def monitor_part(parents, name):
     and less any wire capacitor or resistor left on a node that nothing else reaches."""
     if name not in PARTS:
         raise ValueError(f"no monitor part {name!r}; parts are {sorted(PARTS)}")
-    match = re.search(r"(?ims)^\.subckt\s+monitor\s(.*?)^\.ends\s+monitor\b", parents)
-    if not match:
-        raise ValueError("the parents hold no monitor subcircuit")
-    lines = re.sub(r"\n\+", " ", match[1]).splitlines()
-    ports = lines[0].split()
-    elements = [line.split() for line in lines[1:] if line.strip() and line.strip()[0] not in "*."]
+    lines = subckt_lines(parents, "monitor")
+    ports = lines[0].split()[2:]
+    elements = _elements(lines)
     names = [words[0].lower() for words in elements]
     if missing := [block for block in PARTS[name] if block not in names]:
         raise ValueError(f"the monitor has no {missing}")
@@ -415,11 +426,7 @@ def monitor_part(parents, name):
 
 def top_with_part(parents, name, top="glostrobe"):
     """The top of `parents` renamed `{top}_{name}`, its monitor replaced by the part `name`."""
-    match = re.search(rf"(?ims)^\.subckt\s+{top}\s.*?^\.ends\s+{top}\b", parents)
-    if not match:
-        raise ValueError(f"the parents hold no {top} subcircuit")
-    text = re.sub(r"\n\+", " ", match[0])
-    lines = text.splitlines()
+    lines = subckt_lines(parents, top)
     monitors = [index for index, line in enumerate(lines) if line.split() and line.split()[-1] == "monitor"
                 and line.split()[0].lower().startswith("x")]
     if len(monitors) != 1:
@@ -476,8 +483,8 @@ def deck(title, vdd, phases, controls, analysis, cell="monitor"):
         raise ValueError(f"no monitor part {cell!r}")
     sources, buffers = phases
     # A part without the comparator leaves cmp undriven, and a node with a capacitor alone has no DC path
-    wire = "* wire to the logic's input\ncw_cmp  cmp  0  5f" if cell != "monitor_filter" else \
-        "* cmp: this part holds no comparator"
+    wire = "* cmp: this part holds no comparator" if "xcomparator" in PARTS.get(cell, ()) else \
+        "* wire to the logic's input\ncw_cmp  cmp  0  5f"
     text = CIRCUIT.format(sources=sources, buffers=buffers, controls=controls, cell=cell, cmp_wire=wire)
     return f"""{title}
 {text}
@@ -609,26 +616,11 @@ def offsets(log, vdd, common_modes=COMMON_MODES):
 # -----------------------------------------------------------------------------
 def filter_nodes(cells):
     """Internal nodes of mon_filter, read from its subcircuit, for the precharge."""
-    match = re.search(r"(?ims)^\.subckt\s+mon_filter\s+(.*?)$(.*?)^\.ends", cells)
-    if not match:
-        raise ValueError("mon_filter is not defined in the cells")
-    body = re.sub(r"\n\+", " ", match[2])
-    ports = match[1].split()
+    lines = subckt_lines(cells, "mon_filter")
+    ports = lines[0].split()[2:]
     if len(ports) != 3:
         raise ValueError(f"mon_filter has ports {ports}, not in out vss")
-    nodes = set()
-    for line in body.splitlines():
-        words = line.split()
-        if not words or words[0][0] in "*.":
-            continue
-        kind = words[0][0].lower()
-        if kind in "rc":
-            nodes.update(words[1:3])
-        elif kind == "x":
-            names = [word for word in words[1:] if "=" not in word]
-            nodes.update(names[:-1])
-        else:
-            raise ValueError(f"mon_filter holds a device this bench cannot read: {line.strip()}")
+    nodes = {node for words in _elements(lines) for node in _element_nodes(words)}
     return sorted(node for node in nodes - set(ports) if node not in ("0", "vss"))
 
 
