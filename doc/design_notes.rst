@@ -731,7 +731,9 @@ The landing CI of commit c0253ff was stopped at CI's limit of two hours before i
 ended; the part of its output on record ends at the lock check. The monitor bench alone needed
 about 34,000 CPU s under a whole run's load: 57 composed samples of 373 to 496 s each and the
 three full readings of sample 1 at 3,131 to 3,932 s each, which start late, since the bench's
-runs follow the rows before it, and then ran for over an hour. Four causes and their fixes:
+runs follow the rows before it, and then ran for over an hour. Every run named in this section
+is on the schematic netlists of the monitor and phase-buffer blocks, and the loop's on the
+extracted ring with the other blocks schematic. Four causes and their fixes:
 
 - Every deck of a sample built all eight phase buffers, seven dummy dividers and eight
   retiming flops, though only ph0 moved. The decks now build the selected phase alone (buffer,

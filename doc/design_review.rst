@@ -280,7 +280,7 @@ that review.
      - CPU time printed by each bench. Since d837380 the monitor's decks build the selected
        phase alone, its offset, duty and filter runs leave out the blocks they hold idle, and
        sample 1 makes a 256 ns check reading: 33 to 58 CPU s a sample and 480 to 598 s for
-       sample 1 in ``signoff sim`` with 2 samples a corner, against 373 to 3,932 s before, about
+       sample 1 in ``signoff sim`` with 2 samples a corner on the schematic (working tree of d837380), against 373 to 3,932 s before, about
        66 CPU minutes for the bench's 60 runs against the plan's 80 (design notes, 5.15). The
        whole CI run is still over the plan's 35 minutes (open).
    * - M-6
