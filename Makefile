@@ -6,24 +6,29 @@ NDIV      ?= 16
 BENCH     ?= pfd
 PYTHON    ?= python3
 BIST_STEP ?= 2.5
+PYTHON_EXE ?= python3
+
+# Drawn ring and its extraction, which every bench that simulates the ring reads
+RING_GDS       = build/layout/ring.gds
+RING_EXTRACTED = build/extracted/ring.spice
 
 .PHONY: loop ring isf model bands logic bench test plots gds layout
 
-loop:
+loop: $(RING_EXTRACTED)
 	$(PYTHON) benches/loop.py --corner $(CORNER) --ndiv $(NDIV) --whole
 
-ring:
+ring: $(RING_EXTRACTED)
 	$(PYTHON) benches/ring.py --corner $(CORNER)
 
-isf:
+isf: $(RING_EXTRACTED)
 	$(PYTHON) benches/isf.py --corner $(CORNER)
 	$(PYTHON) doc/plots/isf.py $(CORNER)
 	$(PYTHON) doc/plots/phase_noise.py $(CORNER)
 
-bands:
+bands: $(RING_EXTRACTED)
 	$(PYTHON) tests/cases/bands.py tt ss ff
 
-model:
+model: $(RING_EXTRACTED)
 	$(PYTHON) benches/model.py --corner $(CORNER) $(if $(N),--ndiv $(N))
 
 logic:
@@ -55,11 +60,15 @@ bist:
 	$(PYTHON) doc/plots/monitor_transfer.py $(CORNER)
 
 gds:
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the Python that has the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/ring.py
 
+$(RING_GDS): layout/ring.py spice/ring.sp
+	$(PYTHON_EXE) layout/ring.py
+
+$(RING_EXTRACTED): $(RING_GDS) spice/ring.sp signoff/ring.toml
+	signoff extract signoff/ring.toml ring
+
 layout:
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the Python that has the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/ring.py --png
 	signoff extract signoff/ring.toml ring
 	$(PYTHON) benches/ring.py --corner $(CORNER)
