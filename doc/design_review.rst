@@ -297,3 +297,100 @@ that review.
        blocks alone draw 1.2 uW at tt.
      - ``power`` at tt (covered).
 
+
+3 Review of revision 3
+======================
+
+Revision 3 of the plan followed the landing of the logic, model, corners, drawn ring, phases
+bench, monitor and flow. Its findings came from a fresh-clone run of ``.ci/run``, the landings'
+CI records, the landed netlists, logs and plots, the crossings table, and a second reading of the
+specification and the locked limits that worked concrete cases by hand (R4-7 to R4-11). Parts
+that are not built yet stand in ``signoff/pending`` under keys without a colon.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and coverage
+   * - R4-1
+     - high
+     - The landing CI of 4daabe1 took 6,959 s of CI's 7,200. Each loop run repeated the whole
+       model fit, all 16 bands at five points, and the model bench's fit and ISF ran again under
+       the filter-unit fault at every corner.
+     - The model and loop fits tune over the window only the bands near each N's target and
+       their neighbours, and every other band at mid-rail only. The further cuts of the loop,
+       model, phases and ring benches are listed in design notes, section 6.
+     - Wall time of the fresh-clone ``.ci/run`` and the CPU table by bench in design notes,
+       section 6 (open until a release run has finished on the cut sign-off).
+   * - R4-2
+     - high
+     - The random-jitter estimate is 11.97 ps at ss against 12 ps, with the dividers and the
+       detector left out. Flicker of the ring and the v2i mirror reaches the frequency through
+       the ISF's DC term, and the 68 uA pump table gives ss the lowest bandwidth.
+     - Not built yet: flicker area, a pump table by band, and the dividers and detector as
+       sources with an own row at most 9 ps.
+     - Open (``rj_sources``, ``pump_table_by_band``).
+   * - R4-3
+     - high
+     - On the drawn ring bands 3 and 4 overlap by 1.79 % at crossing C and the drift margin is
+       -1.45 % there and -0.74 % at crossing D. At tt the bands that serve 500 to 800 MHz are
+       the coarsest.
+     - Not built yet: bank and tuning resized, the ring redrawn, and a ``crossings`` bench.
+     - Open (``crossings_bench``, ``crossing_ring_overlap``, ``crossing_ring_drift``).
+   * - R4-4
+     - medium
+     - The v2i's offset core settles in 13 to 15 us, but band search starts 0.5 us after reset
+       release.
+     - Not built yet: a ``fast`` switch with a start current, a stated reset length and a
+       ``startup`` bench.
+     - Open (``bias_startup``).
+   * - R4-5
+     - medium
+     - At crossing A at 1.71 V the hold source takes 111 ns back to mid-rail against 80 ns, and
+       the mux's on-resistance reaches 17.5 kOhm at -40 C, so the filter reads about 1.0 % low.
+     - Not built yet.
+     - Open (``crossing_vhold_cold``, ``crossing_mux_cold``).
+   * - R4-6
+     - medium
+     - Over the whole transistor settling run at tt the loop undershoots 14.08 % of the step
+       beyond the model, while the CI row over ten cycles reads 2.8 to 3.8 %.
+     - Not found yet. The whole run at tt on the present netlists and a settling run with a
+       100 ps step were not run in this revision.
+     - Open (``model_large_signal``).
+   * - R4-7
+     - high
+     - Deskew by comparing neighbouring spacings hunts between two codes or chains errors from
+       ph0.
+     - Not built yet: each spacing against the mean of all eight, a chopper, a move only where
+       both decisions agree, and an end after a sweep with no change or 16 sweeps.
+     - Open (``deskew``).
+   * - R4-8
+     - high
+     - An XNOR of two phases misses a buffer's crossing offset, which moves the rising and
+       falling edges in opposite directions.
+     - Not built yet: rising-edge window detectors.
+     - Open (``skew_detect``).
+   * - R4-9
+     - high
+     - Closing ``fast`` alone hangs about 10 pF on a node that the core's start path feeds with
+       about 0.6 uA, so a 2 us reset is too short.
+     - Not built yet: a start current of about 10 uA while ``fast`` is high.
+     - Open (``bias_startup``).
+   * - R4-10
+     - medium
+     - The plan's CPU targets sat below measured floors, among them six 20-cycle transistor runs
+       at 721 CPU s.
+     - Targets of 45 minutes for what is built and 60 with revision 3, faults costed as the runs
+       they repeat.
+     - CPU table by bench in design notes, section 6.
+   * - R4-11
+     - medium
+     - Trims referenced to ph0 need about 7 ps sigma of range, so ±18 ps fails 10 to 13 % of
+       parts.
+     - Not built yet: codes re-centred on their mean after each sweep, ±22 ps of range and a
+       trim sigma under 1 ps.
+     - Open (``phase_trim``).
