@@ -13,7 +13,6 @@ from glostrobe import measure, model, ring, spice
 BENCHES = spice.ROOT / "benches"
 DECKS = ("fit_pfd", "fit_cp", "fit_lpf", "fit_div", "v2i")
 WORKERS = 2
-REFERENCE_MHZ = 50.0
 
 # Tuning of every band over the window, as shares of the supply. A cubic through these five
 # points gives the same gain at the lock points within 0.2 % as one through nine.
@@ -159,24 +158,7 @@ def _tuning(folder, vdd, bands, shares):
     return ring.tuning(folder, bands, [round(share * vdd, 4) for share in shares])
 
 
-def lock_bands(folder, vdd, ndivs, neighbours=1):
-    """({band: f_mhz} of every band at mid-rail, the bands to tune fully for the N in `ndivs`).
-
-    Band search settles on the band nearest the target at mid-rail, so the lock band and its
-    neighbours are tuned over the window and the other bands only at mid-rail.
-    """
-    middle = round(0.5 * vdd, 4)
-    table = ring.tuning(Path(folder) / "ring_mid", ring.BANDS, [middle])
-    mid_rail = {band: table[(band, middle)] for band in ring.BANDS}
-    picked = set()
-    for ndiv in ndivs:
-        target = ndiv * REFERENCE_MHZ
-        band = min(mid_rail, key=lambda code: abs(mid_rail[code] - target))
-        picked.update(code for code in range(band - neighbours, band + neighbours + 1) if code in mid_rail)
-    return mid_rail, sorted(picked)
-
-
-def fit(folder, corner=None, static_offset=0.0, ndivs=model.NDIVS):
+def fit(folder, corner=None, static_offset=0.0):
     """Params of one corner from its block benches, run in `folder`.
 
     The folder is prepared here for `corner` (short or full name), or from signoff's header and
@@ -188,15 +170,13 @@ def fit(folder, corner=None, static_offset=0.0, ndivs=model.NDIVS):
     decks = "".join(_deck(name) for name in DECKS)
     entry = spice.prepare(folder, corner, decks)
     spice.prepare(folder / "ring", corner, decks)
-    spice.prepare(folder / "ring_mid", corner, decks)
     vdd = entry.vdd
 
     # block decks two at a time, then the tuning on two workers
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {name: pool.submit(spice.run, _deck(name), folder, name) for name in DECKS}
         logs = {name: job.result() for name, job in jobs.items()}
-    mid_rail, bands = lock_bands(folder, vdd, ndivs)
-    table = _tuning(folder / "ring", vdd, bands, SHARES)
+    table = _tuning(folder / "ring", vdd, range(16), SHARES)
     tuned = {band: (v, f * 1e6) for band, (v, f) in ring.curves(table).items()}
 
     # bias pole, overlap, filter and divider
@@ -215,7 +195,7 @@ def fit(folder, corner=None, static_offset=0.0, ndivs=model.NDIVS):
     # pump at the lock points
     draft = model.Params(vdd=vdd, bands=tuned, icp={0: 1.0, 1: 1.0, 2: 1.0}, mismatch={0: 0.0, 1: 0.0, 2: 0.0},
                          r=r, c1=c1, c2=c2, bias_pole_hz=bias_pole, reset_delay=reset_delay, divider_delay=delay)
-    locks = [model.lock_point(draft, ndiv)[1] for ndiv in ndivs]
+    locks = [model.lock_point(draft, ndiv)[1] for ndiv in model.NDIVS]
     sweep = read_columns(folder / "cp_currents.txt")
     currents = {(setting, side): sweep[f"{side}{code}"] for setting, code in ((0, "00"), (1, "01"), (2, "10"))
                 for side in ("up", "dn")}
@@ -224,5 +204,5 @@ def fit(folder, corner=None, static_offset=0.0, ndivs=model.NDIVS):
     params = model.Params(vdd=vdd, bands=tuned, icp=icp, mismatch=mismatch, r=r, c1=c1, c2=c2,
                           bias_pole_hz=bias_pole, reset_delay=reset_delay, divider_delay=delay,
                           static_offset=static_offset, corner=entry.name)
-    details = {"mid_rail_mhz": mid_rail, "v2i_gain_ua_per_v": figure(v2i, "gain_ua_per_v", "v2i"), "lock_vctrl_mean": float(np.mean(locks))}
+    details = {"v2i_gain_ua_per_v": figure(v2i, "gain_ua_per_v", "v2i"), "lock_vctrl_mean": float(np.mean(locks))}
     return params, details
