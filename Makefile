@@ -23,6 +23,11 @@ isf:
 bands:
 	$(PYTHON) tests/cases/bands.py tt ss ff
 
+# Nominal lock point at tt that the phases bench's mismatch samples run at
+.PHONY: phases_lock
+phases_lock:
+	$(PYTHON) benches/phases_lock.py tt
+
 model:
 	$(PYTHON) benches/model.py --corner $(CORNER) $(if $(N),--ndiv $(N))
 

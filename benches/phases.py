@@ -39,7 +39,8 @@ def main(argv=None):
         if args.seed is not None and not os.environ.get("SIGNOFF_NETLIST"):
             spice.seeded_header(folder, args.seed)
         # A mismatch sample judges ph0's window alone, the worst at nominal, to keep 30 samples
-        # near the plan's CPU time; the nominal run at each corner steps through all eight.
+        # near the plan's CPU time; the nominal run at each corner steps through all eight. A
+        # sample also takes the nominal lock point from the generated table, without a search.
         stepping = not spice.mismatch_on(folder)
         windows = phases.select_windows() if stepping else phases.select_windows()[:1]
         if stepping:
@@ -50,13 +51,21 @@ def main(argv=None):
             print(f"# mismatch sample: the monitor's mux selects ph0 throughout, judged over "
                   f"{phases.WINDOW_CYCLES} cycles after {phases.FINAL_SETTLE_S * 1e9:g} ns")
 
-        search = phases.Search(folder, entry.vdd)
-        band, vctrl, found = phases.lock_point(search)
-        print(f"# lock point: band {band} at {vctrl:.4f} V gives {found:.2f} MHz in {search.runs} search runs")
-        show({"band": band, "vctrl_v": vctrl, "search_runs": search.runs})
+        # lock point
+        if stepping:
+            search = phases.Search(folder, entry.vdd)
+            band, vctrl, found = phases.lock_point(search)
+            print(f"# lock point: band {band} at {vctrl:.4f} V gives {found:.2f} MHz in {search.runs} search runs")
+            show({"band": band, "vctrl_v": vctrl, "search_runs": search.runs})
+        else:
+            band, vctrl = phases.nominal_lock_point(entry.name)
+            print(f"# lock point: band {band} at {vctrl:.4f} V, the nominal one from the generated lock table")
+            show({"band": band, "vctrl_v": vctrl, "search_runs": 0})
 
         waves = phases.final_run(folder, entry.vdd, band, vctrl, stepping)
         values = phases.figures(waves, entry.vdd, windows)
+        if not stepping:
+            phases.check_sample_frequency(values["f_mhz"])
         values.update(phases.split(waves, entry.vdd))
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)

@@ -407,3 +407,67 @@ def test_split_without_ring_waves_fails():
     waves = square_waves([0.0] * 8)
     with pytest.raises(ValueError, match="lack"):
         phases.split(waves, VDD, start=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Nominal lock table
+# -----------------------------------------------------------------------------
+def write_table(tmp_path, points):
+    path = tmp_path / "phases_lock.txt"
+    path.write_text(phases.lock_table_text(points))
+    return path
+
+
+def test_lock_table_round_trips(tmp_path):
+    path = write_table(tmp_path, {"tt_025C_1v80": (2, 0.87812, 800.41, 9), "ss_125C_1v71": (0, 0.73105, 799.2, 11)})
+    assert phases.nominal_lock_point("tt_025C_1v80", path) == (2, pytest.approx(0.87812))
+    assert phases.nominal_lock_point("ss_125C_1v71", path) == (0, pytest.approx(0.73105))
+
+
+def test_the_committed_lock_table_reads_and_holds_tt():
+    band, vctrl = phases.nominal_lock_point("tt_025C_1v80")
+    phases.band_levels(band)
+    assert 0.3 * VDD <= vctrl <= 0.7 * VDD
+
+
+def test_a_missing_lock_table_or_corner_fails(tmp_path):
+    with pytest.raises(phases.spice.SimulationError, match="phases_lock"):
+        phases.nominal_lock_point("tt_025C_1v80", tmp_path / "absent.txt")
+    path = write_table(tmp_path, {"tt_025C_1v80": (2, 0.878, 800.4, 9)})
+    with pytest.raises(phases.spice.SimulationError, match="no lock point for ff"):
+        phases.nominal_lock_point("ff_n40C_1v89", path)
+
+
+def test_a_table_not_marked_generated_fails(tmp_path):
+    path = tmp_path / "phases_lock.txt"
+    path.write_text("tt_025C_1v80  2  0.87800  800.40  9\n")
+    with pytest.raises(phases.spice.SimulationError, match="generated"):
+        phases.read_lock_table(path)
+
+
+@pytest.mark.parametrize("line", ["tt_025C_1v80  2  0.87800  800.40",
+                                  "tt_025C_1v80  two  0.87800  800.40  9",
+                                  "tt_025C_1v80  2  0.878.0  800.40  9",
+                                  "tt_025C_1v80  16  0.87800  800.40  9",
+                                  "tt_025C_1v80  2  nan  800.40  9",
+                                  "tt_025C_1v80  2  0.87800  812.00  9",
+                                  "ff_n40C_1v89  5  0.94400  800.10  9"])
+def test_a_garbled_line_fails(tmp_path, line):
+    path = write_table(tmp_path, {"ff_n40C_1v89": (5, 0.944, 800.1, 9)})
+    path.write_text(path.read_text() + line + "\n")
+    with pytest.raises(phases.spice.SimulationError, match="line 7"):
+        phases.read_lock_table(path)
+
+
+def test_an_empty_table_fails(tmp_path):
+    with pytest.raises(phases.spice.SimulationError, match="no lock point"):
+        phases.read_lock_table(write_table(tmp_path, {}))
+
+
+def test_a_sample_off_800_mhz_fails_as_from_a_stale_table():
+    phases.check_sample_frequency(800.0 * (1 + 0.9 * phases.SAMPLE_TOLERANCE))
+    phases.check_sample_frequency(800.0 * (1 - 0.9 * phases.SAMPLE_TOLERANCE))
+    for f_mhz in (800.0 * (1 + 1.1 * phases.SAMPLE_TOLERANCE), 800.0 * (1 - 1.1 * phases.SAMPLE_TOLERANCE),
+                  707.0, 903.0, math.nan):
+        with pytest.raises(phases.spice.SimulationError, match="stale"):
+            phases.check_sample_frequency(f_mhz)

@@ -133,13 +133,15 @@ net pump charge at the loop's vctrl, is also the model's offset.
 
 The phases bench (`benches/phases.py`) sets the extracted ring, its v2i, the eight loaded phase
 buffers, the divider on ph0 with dummies on ph1 to ph7, and the top's retiming flops, monitor
-taps, wire estimates and the monitor's mux and filter to 800 MHz. It finds the nearest band at
-mid-rail, then vctrl by secant steps, and prints the largest deviation of the eight adjacent
-rising-edge spacings from an eighth of the period. The nominal run at each corner selects ph0 to
-ph7 in turn through the mux, judging each selection over six cycles two cycles after its select
-edge; each mismatch sample holds ph0 selected, the worst selection at nominal, to keep the 30
-samples near the plan's CPU time (design review, M-5 and M-6). The table below gives its figures
-from the same run.
+taps, wire estimates and the monitor's mux and filter to 800 MHz. The nominal run at each corner
+finds the nearest band at mid-rail, then vctrl by secant steps. A mismatch sample runs at the
+nominal lock point of its corner, taken from a generated table (`make phases_lock`), and fails
+when its own frequency there lies more than 9 % from 800 MHz. Each run prints the largest
+deviation of the eight adjacent rising-edge spacings from an eighth of its own period. The
+nominal run at each corner selects ph0 to ph7 in turn through the mux, judging each selection
+over six cycles two cycles after its select edge; each mismatch sample holds ph0 selected, the
+worst selection at nominal, to keep the 30 samples near the plan's CPU time (design review, M-5
+and M-6). The table below gives its figures from the same run.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
