@@ -28,6 +28,11 @@ isf: $(RING_EXTRACTED)
 bands: $(RING_EXTRACTED)
 	$(PYTHON) tests/cases/bands.py tt ss ff
 
+# Nominal lock point at tt that the phases bench's mismatch samples run at
+.PHONY: phases_lock
+phases_lock: $(RING_EXTRACTED)
+	$(PYTHON) benches/phases_lock.py tt
+
 model: $(RING_EXTRACTED)
 	$(PYTHON) benches/model.py --corner $(CORNER) $(if $(N),--ndiv $(N))
 
