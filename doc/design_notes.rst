@@ -804,3 +804,52 @@ and 27.2 minutes of wall time at tt and ss, and in the stopped run of 6e348e8 29
 each run sat at the edge of the time-out; the first minutes of the d837380 run also shared the
 machine with a `signoff sim` of the loop started before it. The model bench's time-out is 60
 minutes now; its circuits and rows are unchanged.
+
+6 Sign-off time
+===============
+
+6.1 Order in which the spec check starts its runs
+-------------------------------------------------
+
+signoff starts the spec check's runs in the order of the rows that need them, the locked limits
+first and the project's own rows after, with each row's corners, conditions and samples in turn,
+on as many workers as the machine has cores. This was read from signoff's configuration reader
+and its spec check, not from a run's logs. The ring, model and loop rows come first, then the
+phases samples, the monitor samples, the logic and the flow, so the flow always starts last and
+the project's own rows cannot move a run earlier. The lever is the length of the loop and model
+runs, not their order.
+
+6.2 Cuts tried and their figures
+--------------------------------
+
+Each figure below is from one hand run at tt on the extracted ring with the other blocks from
+their schematics, on a machine shared with the other runs named here.
+
+The ring bench (`python3 benches/ring.py --corner tt`, commit e74333e) took 263 CPU s and 2 min
+37 s of wall time on its two workers, with every figure of the tt column in README section 1.
+The band-0 hard-start creep run (302 ns at 120 steps a period) took about 104 s of it, and the
+tuning of all 16 bands about one minute. Its cost in CI's run, 776 to 1,268 CPU s, comes from the
+run's load, not from the bench.
+
+Fitting only the bands near each N's target (every band at mid-rail, five points for the nearest
+band and its neighbours) cut the model bench at tt to 389 CPU s and 3.5 minutes of wall time, and
+gave bandwidth 2.814 to 3.016 MHz and peaking 0.877 dB (2.802, 3.019 and 0.879 before), but a
+lock time of 8.677 us at N = 14 against 7.397 us at worst before. The cause was not found, so the
+cut was reverted. The ISF's shared clean run failed on a vector saved twice in that run, and its
+fix was not run.
+
+The loop bench with the lock band's fit and five cycles after the step in place of ten took about
+600 to 700 CPU s at tt and N = 16, against 1,872 to 2,304 in CI's run. The model's difference
+from the transistor run peaked at cycle 3 (2.96 %), but it grew again to 1.74 % by cycle 10, so
+five cycles were not shown to hold at the other corners and N = 10. The settling run spends about
+27,000 of its 69,950 points on the 100 ps maximum step through quiet stretches. A 500 ps step
+moved phase_err from 10.6 to 31.1 ps, because the behavioural phase node starts about six cycles
+from zero and loosens the solver's relative tolerance. Neither cut is landed.
+
+The phases bench's mismatch samples now run at the nominal tt lock point, band 2 at 0.87774 V, from
+a table written by `make phases_lock`, and each fails where its own frequency lies more than 9 %
+from 800 MHz. Seed 1 took 31.2 CPU s against 72.5 with its own search, and its spacing error read
+16.32 ps against 16.49. Twelve seeds spread the frequency at that point by about 2.2 % (sigma).
+The 30-sample figure was not rerun.
+
+No whole `.ci/run` and no release run were made on these commits.

@@ -321,11 +321,11 @@ that are not built yet stand in ``signoff/pending`` under keys without a colon.
      - The landing CI of 4daabe1 took 6,959 s of CI's 7,200. Each loop run repeated the whole
        model fit, all 16 bands at five points, and the model bench's fit and ISF ran again under
        the filter-unit fault at every corner.
-     - The model and loop fits tune over the window only the bands near each N's target and
-       their neighbours, and every other band at mid-rail only. The further cuts of the loop,
-       model, phases and ring benches are listed in design notes, section 6.
+     - The phases bench's mismatch samples run at the nominal lock point. The fits that tune
+       only the bands near each N's target, the shared ISF clean run and the shorter loop runs
+       were tried and are not landed (design notes, section 6).
      - Wall time of the fresh-clone ``.ci/run`` and the CPU table by bench in design notes,
-       section 6 (open until a release run has finished on the cut sign-off).
+       section 6 (open: no whole run of the cut sign-off was made).
    * - R4-2
      - high
      - The random-jitter estimate is 11.97 ps at ss against 12 ps, with the dividers and the
