@@ -431,8 +431,10 @@ Other targets are listed in the table below.
 | `make flow` | the logic through the OpenROAD flow, and its four figures |
 | `make datasheet` | assembles `doc/datasheet.rst` from the last sign-off tables in `build/signoff/` (glostrobe and ring), the model bench's logs and the committed plots; a PDF only where rst2pdf is installed |
 
-Hand runs outside `signoff` simulate the ring from `build/extracted/ring.spice` and stop, naming
-`make layout`, when it is missing. Run `make layout` again after any change to the layout script.
+Hand runs outside `signoff` simulate the ring from `build/extracted/ring.spice`. The make targets
+that simulate the ring (loop, ring, isf, model, bands, phases_lock) draw and extract it first when
+it is missing or older than the layout script, and a bench script run alone stops, naming
+`make layout`, when it is missing.
 
 `python3 -m glostrobe.offset --corner tt --vctrl 0.9` prints the detector and pump's static
 offset, and `python3 -m glostrobe.bench pfd --at ss,1.80,-40,high,high` runs a block bench at a
