@@ -42,7 +42,7 @@ def main(argv=None):
         # near the plan's CPU time; the nominal run at each corner steps through all eight. A
         # sample also takes the nominal lock point from the generated table, without a search.
         stepping = not spice.mismatch_on(folder)
-        windows = phases.select_windows() if stepping else phases.select_windows()[:1]
+        windows = phases.select_windows() if stepping else phases.sample_windows()
         if stepping:
             print(f"# the monitor's mux selects ph0 in the search runs, and ph0 to ph7 in turn in the final run, "
                   f"each judged {phases.SWITCH_SETTLE_CYCLES} cycles after its select edge over "

@@ -278,6 +278,12 @@ def select_windows(period=NOMINAL_PERIOD_S):
     return windows
 
 
+def sample_windows():
+    """ph0's one window in a mismatch sample, six periods long at the slowest frequency that
+    check_sample_frequency accepts, so a slow sample still holds four whole cycles."""
+    return select_windows(NOMINAL_PERIOD_S * (1 + SAMPLE_TOLERANCE))[:1]
+
+
 def select_sources(stepping):
     """Sources into the select buffers: ph0 held selected, or each phase in turn as the windows say."""
     lines = []
@@ -504,7 +510,7 @@ def final_run(folder, vdd, band, vctrl, stepping=True):
     """Waveforms of the eight phases at the lock point, each phase selected in turn, or ph0 held
     selected over the first window only."""
     folder = Path(folder)
-    windows = select_windows() if stepping else select_windows()[:1]
+    windows = select_windows() if stepping else sample_windows()
     stop = windows[-1].stop + NOMINAL_PERIOD_S / 2
     vectors = [f"v(ph{k})" for k in range(PHASES)] + [f"v({node})" for node, _ in RING_PAIRS]
     (folder / "phases.txt").unlink(missing_ok=True)

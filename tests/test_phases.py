@@ -471,3 +471,25 @@ def test_a_sample_off_800_mhz_fails_as_from_a_stale_table():
                   707.0, 903.0, math.nan):
         with pytest.raises(phases.spice.SimulationError, match="stale"):
             phases.check_sample_frequency(f_mhz)
+
+
+# -----------------------------------------------------------------------------
+# Mismatch sample window
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("share", [1 + phases.SAMPLE_TOLERANCE, 1.0, 1 - phases.SAMPLE_TOLERANCE])
+def test_sample_window_holds_four_whole_cycles_at_the_accepted_frequencies(share):
+    period = phases.NOMINAL_PERIOD_S * share
+    (window,) = phases.sample_windows()
+    for offset in numpy.linspace(0, period, 7, endpoint=False):
+        base = offset + period * numpy.arange(int((window.stop + period) / period) + 1)
+        edges = [base + k * period / 8 for k in range(8)]
+        found, steps = phases.spacings(edges, window.start, window.stop, pairs=True)
+        assert found == pytest.approx(period)
+        assert len(steps) == 8
+
+
+def test_a_sample_slower_than_the_tolerance_is_refused():
+    slow = phases.TARGET_MHZ * (1 - 1.5 * phases.SAMPLE_TOLERANCE)
+    with pytest.raises(Exception, match="beyond"):
+        phases.check_sample_frequency(slow)
+    phases.check_sample_frequency(phases.TARGET_MHZ * (1 - 0.9 * phases.SAMPLE_TOLERANCE))
