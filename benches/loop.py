@@ -29,21 +29,25 @@ def report(name, value, digits=4):
 # -----------------------------------------------------------------------------
 # Model fit and presets
 # -----------------------------------------------------------------------------
-def model_fit(folder, corner_name):
-    """The model's parameters from its block benches at this corner."""
-    params, _ = fit.fit(folder / "model", corner_name)
-    print("# model fitted from the block benches at this corner")
+def model_fit(folder, corner_name, ndiv):
+    """The model's parameters from its block benches at this corner, with the window's tuning of
+    N's lock band and its neighbours, and the codes so tuned."""
+    params, details = fit.fit(folder / "model", corner_name, ndivs=(ndiv,))
+    print("# model fitted from the block benches at this corner; bands tuned over the window:")
+    print(f"# {' '.join(str(band) for band in details['tuned_bands'])}, the rest scaled from mid-rail")
     report("bias_corner_mhz", params.bias_pole_hz / 1e6)
-    return params
+    return params, details["tuned_bands"]
 
 
-def presets(folder, corner_name, params, ndiv):
+def presets(folder, corner_name, params, ndiv, tuned):
     """Band from the fit's ring tuning and the secant preset from open-loop runs, printed."""
     bench_cells = loop.deck(loop.Preset(ndiv, 0, 0.9), 1.8, [], 1e-9, 0, [])
     entry = spice.prepare(folder, corner_name, bench_cells)
     for step in range(loop.PRESET_STEPS):
         spice.prepare(folder / f"open{step}", corner_name, bench_cells)
     first, ring_slope, table = loop.choose(params, ndiv)
+    if first.band not in tuned:
+        raise ValueError(f"band {first.band} holds the target but was not tuned over the window ({tuned})")
     preset, fb, delay, driver, points, slope = loop.preset_vctrl(folder, first, entry.vdd, ring_slope)
 
     print("# preset from the ring tuning and the open-loop runs of the whole deck")
@@ -179,8 +183,8 @@ def main(argv=None):
 
     failure = None
     try:
-        params = model_fit(folder, corner_name)
-        entry, preset, fb, delay, driver, slope, table = presets(folder, corner_name, params, args.ndiv)
+        params, tuned = model_fit(folder, corner_name, args.ndiv)
+        entry, preset, fb, delay, driver, slope, table = presets(folder, corner_name, params, args.ndiv, tuned)
         if args.whole:
             waves, start, cycles = whole(folder, corner_name, entry, preset, fb, driver, args.rtl)
             label = "whole transistor settling run"

@@ -14,9 +14,11 @@ BENCHES = spice.ROOT / "benches"
 DECKS = ("fit_pfd", "fit_cp", "fit_lpf", "fit_div", "v2i")
 WORKERS = 2
 
-# Tuning of every band over the window, as shares of the supply. A cubic through these five
+# Tuning of the lock bands over the window, as shares of the supply. A cubic through these five
 # points gives the same gain at the lock points within 0.2 % as one through nine.
 SHARES = (0.30, 0.40, 0.50, 0.60, 0.70)
+MIDDLE = 0.50
+NEIGHBOURS = 1
 
 # Divider edges are taken after the chain has settled into its cycle
 DIVIDER_SETTLE = 15e-9
@@ -154,12 +156,53 @@ def _deck(name):
     return (BENCHES / f"{name}.sp").read_text()
 
 
-def _tuning(folder, vdd, bands, shares):
-    return ring.tuning(folder, bands, [round(share * vdd, 4) for share in shares])
+def lock_bands(mid_rail, ndivs, fref_mhz=model.Params.fref / 1e6, neighbours=NEIGHBOURS):
+    """Codes to tune over the window: for each N the band whose mid-rail frequency is nearest the
+    target, as band search ends there, and its neighbours."""
+    if not mid_rail or not ndivs:
+        raise ValueError("lock bands need mid-rail frequencies and at least one N")
+    picked = set()
+    for ndiv in ndivs:
+        nearest = min(mid_rail, key=lambda band: abs(mid_rail[band] - ndiv * fref_mhz))
+        picked.update(band for band in range(nearest - neighbours, nearest + neighbours + 1) if band in mid_rail)
+    return sorted(picked)
 
 
-def fit(folder, corner=None, static_offset=0.0):
-    """Params of one corner from its block benches, run in `folder`.
+def scaled_bands(mid_rail, tuned, middle):
+    """{band: (vctrls, Hz)} of every band: the tuned bands as measured, each other band its
+    mid-rail frequency times the shape of the nearest tuned band's curve."""
+    if not tuned:
+        raise ValueError("no band was tuned over the window")
+    bands = {}
+    for band, f_mhz in sorted(mid_rail.items()):
+        if band in tuned:
+            bands[band] = tuned[band]
+            continue
+        nearest = min(tuned, key=lambda code: (abs(code - band), code))
+        vctrls, frequencies = tuned[nearest]
+        scale = 1e6 * f_mhz / float(np.interp(middle, vctrls, frequencies))
+        bands[band] = (vctrls, frequencies * scale)
+    return bands
+
+
+def tune(folder, vdd, ndivs):
+    """({band: (vctrls, Hz)} of all 16 bands, codes tuned over the window).
+
+    Every band runs at mid-rail, which is all that band search reads; the lock bands of the N in
+    `ndivs` and their neighbours also run over the window.
+    """
+    folder = Path(folder)
+    middle = round(MIDDLE * vdd, 4)
+    table = ring.tuning(folder / "ring_mid", ring.BANDS, [middle])
+    mid_rail = {band: table[(band, middle)] for band in ring.BANDS}
+    picked = lock_bands(mid_rail, ndivs)
+    table = ring.tuning(folder / "ring", picked, [round(share * vdd, 4) for share in SHARES])
+    tuned = {band: (v, f * 1e6) for band, (v, f) in ring.curves(table).items()}
+    return scaled_bands(mid_rail, tuned, middle), picked
+
+
+def fit(folder, corner=None, static_offset=0.0, ndivs=model.NDIVS):
+    """Params of one corner from its block benches, run in `folder`, for the N in `ndivs`.
 
     The folder is prepared here for `corner` (short or full name), or from signoff's header and
     netlist when $SIGNOFF_NETLIST is set. static_offset in s is the feedback edge offset of zero
@@ -170,14 +213,14 @@ def fit(folder, corner=None, static_offset=0.0):
     decks = "".join(_deck(name) for name in DECKS)
     entry = spice.prepare(folder, corner, decks)
     spice.prepare(folder / "ring", corner, decks)
+    spice.prepare(folder / "ring_mid", corner, decks)
     vdd = entry.vdd
 
     # block decks two at a time, then the tuning on two workers
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {name: pool.submit(spice.run, _deck(name), folder, name) for name in DECKS}
         logs = {name: job.result() for name, job in jobs.items()}
-    table = _tuning(folder / "ring", vdd, range(16), SHARES)
-    tuned = {band: (v, f * 1e6) for band, (v, f) in ring.curves(table).items()}
+    tuned, picked = tune(folder, vdd, ndivs)
 
     # bias pole, overlap, filter and divider
     v2i = spice.measures(logs["v2i"])
@@ -195,7 +238,7 @@ def fit(folder, corner=None, static_offset=0.0):
     # pump at the lock points
     draft = model.Params(vdd=vdd, bands=tuned, icp={0: 1.0, 1: 1.0, 2: 1.0}, mismatch={0: 0.0, 1: 0.0, 2: 0.0},
                          r=r, c1=c1, c2=c2, bias_pole_hz=bias_pole, reset_delay=reset_delay, divider_delay=delay)
-    locks = [model.lock_point(draft, ndiv)[1] for ndiv in model.NDIVS]
+    locks = [model.lock_point(draft, ndiv)[1] for ndiv in ndivs]
     sweep = read_columns(folder / "cp_currents.txt")
     currents = {(setting, side): sweep[f"{side}{code}"] for setting, code in ((0, "00"), (1, "01"), (2, "10"))
                 for side in ("up", "dn")}
@@ -204,5 +247,6 @@ def fit(folder, corner=None, static_offset=0.0):
     params = model.Params(vdd=vdd, bands=tuned, icp=icp, mismatch=mismatch, r=r, c1=c1, c2=c2,
                           bias_pole_hz=bias_pole, reset_delay=reset_delay, divider_delay=delay,
                           static_offset=static_offset, corner=entry.name)
-    details = {"v2i_gain_ua_per_v": figure(v2i, "gain_ua_per_v", "v2i"), "lock_vctrl_mean": float(np.mean(locks))}
+    details = {"v2i_gain_ua_per_v": figure(v2i, "gain_ua_per_v", "v2i"), "lock_vctrl_mean": float(np.mean(locks)),
+               "tuned_bands": picked}
     return params, details

@@ -301,7 +301,7 @@ def tuning(folder, bands=BANDS, vctrls=None, details=None, temp=None):
     if vctrls is None:
         vctrls = [round(share * vdd, 4) for share in WINDOW]
     vctrls = [float(vctrl) for vctrl in vctrls]
-    if len(vctrls) < 2 or any(not math.isfinite(v) for v in vctrls) or sorted(set(vctrls)) != vctrls:
+    if not vctrls or any(not math.isfinite(v) for v in vctrls) or sorted(set(vctrls)) != vctrls:
         raise ValueError(f"control voltages must be finite and strictly rising: {vctrls}")
 
     # probes
@@ -314,7 +314,7 @@ def tuning(folder, bands=BANDS, vctrls=None, details=None, temp=None):
     for band in bands:
         for index, vctrl in enumerate(vctrls):
             if (band, index) not in periods:
-                share = (vctrl - vctrls[0]) / (vctrls[-1] - vctrls[0])
+                share = (vctrl - vctrls[0]) / (vctrls[-1] - vctrls[0]) if len(vctrls) > 1 else 0.5
                 period = estimate_period((fast[0], periods[fast]), (slow[0], periods[slow]), band, share)
                 rest[(band, index)] = run_size(period, period)
     if rest:

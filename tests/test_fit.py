@@ -161,3 +161,40 @@ def test_read_columns_missing_file_fails(tmp_path):
 def test_missing_figure_fails():
     with pytest.raises(fit.spice.SimulationError):
         fit.figure({"corner_mhz": 49.0}, "gain_ua_per_v", "v2i")
+
+
+# -----------------------------------------------------------------------------
+# Bands tuned over the window
+# -----------------------------------------------------------------------------
+MID_RAIL = {band: 1174.0 * 0.92 ** band for band in range(16)}
+
+
+def test_lock_bands_are_the_nearest_at_mid_rail_and_their_neighbours():
+    nearest = min(MID_RAIL, key=lambda band: abs(MID_RAIL[band] - 800.0))
+    assert fit.lock_bands(MID_RAIL, (16,)) == [nearest - 1, nearest, nearest + 1]
+    assert fit.lock_bands(MID_RAIL, (16,), neighbours=0) == [nearest]
+    both = fit.lock_bands(MID_RAIL, (10, 16))
+    assert nearest in both and min(MID_RAIL, key=lambda band: abs(MID_RAIL[band] - 500.0)) in both
+    assert fit.lock_bands({0: 1200.0, 1: 1100.0}, (16,)) == [0, 1]
+
+
+def test_lock_bands_need_frequencies_and_an_n():
+    with pytest.raises(ValueError):
+        fit.lock_bands({}, (16,))
+    with pytest.raises(ValueError):
+        fit.lock_bands(MID_RAIL, ())
+
+
+def test_scaled_bands_keep_tuned_curves_and_scale_the_nearest_shape():
+    vctrls = np.array([0.54, 0.72, 0.9, 1.08, 1.26])
+    shape = np.array([0.8, 0.9, 1.0, 1.08, 1.15])
+    tuned = {4: (vctrls, 700e6 * shape), 6: (vctrls, 600e6 * shape ** 2)}
+    bands = fit.scaled_bands({3: 750.0, 4: 700.0, 5: 650.0, 6: 600.0, 9: 450.0}, tuned, 0.9)
+    assert sorted(bands) == [3, 4, 5, 6, 9]
+    assert bands[4][1] is tuned[4][1]
+    np.testing.assert_allclose(bands[3][1], 750e6 * shape)
+    np.testing.assert_allclose(bands[9][1], 450e6 * shape ** 2)
+    # equally near: the lower code's shape
+    np.testing.assert_allclose(bands[5][1], 650e6 * shape)
+    with pytest.raises(ValueError):
+        fit.scaled_bands({3: 750.0}, {}, 0.9)
