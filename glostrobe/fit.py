@@ -189,16 +189,19 @@ def tune(folder, vdd, ndivs):
     """({band: (vctrls, Hz)} of all 16 bands, codes tuned over the window).
 
     Every band runs at mid-rail, which is all that band search reads; the lock bands of the N in
-    `ndivs` and their neighbours also run over the window.
+    `ndivs` and their neighbours also run over the window. Each point is sized as in a run of the
+    whole grid, so it reads exactly as it would there.
     """
-    folder = Path(folder)
-    middle = round(MIDDLE * vdd, 4)
-    table = ring.tuning(folder / "ring_mid", ring.BANDS, [middle])
-    mid_rail = {band: table[(band, middle)] for band in ring.BANDS}
+    vctrls = [round(share * vdd, 4) for share in SHARES]
+    middle = SHARES.index(MIDDLE)
+    table = ring.tuning(folder, ring.BANDS, vctrls, points={(band, middle) for band in ring.BANDS})
+    mid_rail = {band: table[(band, vctrls[middle])] for band in ring.BANDS}
     picked = lock_bands(mid_rail, ndivs)
-    table = ring.tuning(folder / "ring", picked, [round(share * vdd, 4) for share in SHARES])
+    window = {(band, index) for band in picked for index in range(len(vctrls)) if index != middle}
+    table.update(ring.tuning(folder, ring.BANDS, vctrls, points=window))
+    table = {(band, vctrl): f_mhz for (band, vctrl), f_mhz in table.items() if band in picked}
     tuned = {band: (v, f * 1e6) for band, (v, f) in ring.curves(table).items()}
-    return scaled_bands(mid_rail, tuned, middle), picked
+    return scaled_bands(mid_rail, tuned, vctrls[middle]), picked
 
 
 def fit(folder, corner=None, static_offset=0.0, ndivs=model.NDIVS):
@@ -213,14 +216,13 @@ def fit(folder, corner=None, static_offset=0.0, ndivs=model.NDIVS):
     decks = "".join(_deck(name) for name in DECKS)
     entry = spice.prepare(folder, corner, decks)
     spice.prepare(folder / "ring", corner, decks)
-    spice.prepare(folder / "ring_mid", corner, decks)
     vdd = entry.vdd
 
     # block decks two at a time, then the tuning on two workers
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {name: pool.submit(spice.run, _deck(name), folder, name) for name in DECKS}
         logs = {name: job.result() for name, job in jobs.items()}
-    tuned, picked = tune(folder, vdd, ndivs)
+    tuned, picked = tune(folder / "ring", vdd, ndivs)
 
     # bias pole, overlap, filter and divider
     v2i = spice.measures(logs["v2i"])

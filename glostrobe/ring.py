@@ -281,14 +281,15 @@ def has_buffers(folder):
     return "phase_buffer" in spice.defined((Path(folder) / "cells.spice").read_text())
 
 
-def tuning(folder, bands=BANDS, vctrls=None, details=None, temp=None):
+def tuning(folder, bands=BANDS, vctrls=None, details=None, temp=None, points=None):
     """{(band, vctrl): f_mhz} from parallel runs in a prepared folder.
 
     vctrls default to the window at the folder's supply. The lowest band at the window's top and
     the highest at its bottom run first, long enough for any corner; every other point then runs
     for a few of its own periods, estimated from those two. When `details` is a dict it also gets
     {(band, vctrl): (common mode, swing, supply current)} of p0 and the oscillator supply. `temp`
-    replaces the corner's temperature in every run.
+    replaces the corner's temperature in every run. `points`, a set of (band, vctrl index), runs
+    only those points of the grid, each sized exactly as in the whole grid's run.
     """
     folder = Path(folder)
     for name in ("header.spice", "cells.spice", "kit.spice"):
@@ -303,6 +304,10 @@ def tuning(folder, bands=BANDS, vctrls=None, details=None, temp=None):
     vctrls = [float(vctrl) for vctrl in vctrls]
     if not vctrls or any(not math.isfinite(v) for v in vctrls) or sorted(set(vctrls)) != vctrls:
         raise ValueError(f"control voltages must be finite and strictly rising: {vctrls}")
+    grid = {(band, index) for band in bands for index in range(len(vctrls))}
+    points = grid if points is None else {(int(band), int(index)) for band, index in points}
+    if not points or not points <= grid:
+        raise ValueError(f"points {sorted(points - grid)} lie outside bands {bands} at {len(vctrls)} control voltages")
 
     # probes
     top, bottom = len(vctrls) - 1, 0
@@ -313,13 +318,13 @@ def tuning(folder, bands=BANDS, vctrls=None, details=None, temp=None):
     rest = {}
     for band in bands:
         for index, vctrl in enumerate(vctrls):
-            if (band, index) not in periods:
+            if (band, index) in points and (band, index) not in periods:
                 share = (vctrl - vctrls[0]) / (vctrls[-1] - vctrls[0]) if len(vctrls) > 1 else 0.5
                 period = estimate_period((fast[0], periods[fast]), (slow[0], periods[slow]), band, share)
                 rest[(band, index)] = run_size(period, period)
     if rest:
         _measure(folder, rest, vctrls, vdd, temp)
-    return read_table(folder, bands, vctrls, vdd, details)
+    return read_table(folder, bands, vctrls, vdd, details, points)
 
 
 def _measure(folder, sizes, vctrls, vdd, temp=None):
@@ -413,11 +418,14 @@ def read_point(folder, band, index, vctrl, vdd):
     return f_mhz, common, single, -charge / (last - first)
 
 
-def read_table(folder, bands, vctrls, vdd, details=None):
-    """The tuning table from the waveforms that a tuning run left in `folder`."""
+def read_table(folder, bands, vctrls, vdd, details=None, points=None):
+    """The tuning table from the waveforms that a tuning run left in `folder`, of `points` alone
+    when that set of (band, vctrl index) is given."""
     table = {}
     for band in bands:
         for index, vctrl in enumerate(vctrls):
+            if points is not None and (band, index) not in points:
+                continue
             try:
                 f_mhz, common, single, current = read_point(folder, band, index, vctrl, vdd)
             except (ShortRun, CoarseRun) as error:

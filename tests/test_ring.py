@@ -622,3 +622,14 @@ def test_creep_and_gentle_decks_use_their_own_waves():
     assert ring.gentle_wave_name(3) == ring.wave_name(3, ring.GENTLE_INDEX)
     assert ring.GENTLE_INDEX >= len(ring.WINDOW)
     assert ring.creep_wave_name(3) not in {ring.wave_name(3, index) for index in range(10)}
+
+
+def test_points_outside_the_grid_fail(tmp_path):
+    for name in ("header.spice", "cells.spice", "kit.spice"):
+        (tmp_path / name).write_text(".param vdd=1.8\n")
+    with pytest.raises(ValueError, match="outside bands"):
+        ring.tuning(tmp_path, [0, 1], WINDOW, points={(2, 0)})
+    with pytest.raises(ValueError, match="outside bands"):
+        ring.tuning(tmp_path, [0, 1], WINDOW, points={(0, len(WINDOW))})
+    with pytest.raises(ValueError, match="outside bands"):
+        ring.tuning(tmp_path, [0, 1], WINDOW, points=set())
