@@ -47,15 +47,17 @@ class Node:
 # The output node and the tail hold tens of fC of swing. Half a fC moves an edge by 0.3 to 2 ps,
 # a hundred times and more the 0.005 ps that two runs differ by without a kick; kicks of a whole
 # fC give an ISF about 5 % rms apart. A kick at p0 or the tail has moved its edges by 92 to 95 %
-# of its final shift three periods later; the rest creeps in through vtail. A kick at the mirror node reaches the ring
-# through the bias filter and settles with a time constant of about three periods, so a quarter
-# of its shift falls into the next kick's window. Its ISF is flat, so that costs little, and the
-# long tail after the last kick keeps the sum. kicked_nodes() names the tail's net as the netlist
-# at hand does.
+# of its final shift three periods later; the rest creeps in through vtail. A kick at the mirror
+# node reaches the ring through the bias filter and settles with a time constant of about three
+# periods. What a kick has not shifted by the next kick falls into that kick's window, whose
+# phase lies 1/32 of a cycle later, and the long tail after the last kick keeps the sum. The
+# first kicks still read low and the last one high: for a flat ISF settling over three periods
+# this adds 0.2 % to the rms at five periods apart, 1.3 % at three and 3.8 % at two, so the mirror
+# keeps three. kicked_nodes() names the tail's net as the netlist at hand does.
 NODES = (
-    Node("p0",   "p0",      0.5e-15, 3, 6),
-    Node("tail", None,      0.5e-15, 3, 6),
-    Node("tg",   "xv2i.tg", 1.0e-15, 5, 16),
+    Node("p0",   "p0",      0.5e-15, 2, 6),
+    Node("tail", None,      0.5e-15, 2, 6),
+    Node("tg",   "xv2i.tg", 1.0e-15, 3, 16),
 )
 
 RING_NODES = [f"p{k}" for k in range(CELLS)] + [f"n{k}" for k in range(CELLS)]
@@ -446,20 +448,44 @@ def kick_pwl(kicks, charge):
     return " ".join(points)
 
 
-def transient_deck(node, vctrl, band, period, charge, waves):
-    """Kicked run of one node; with charge 0 the clean run, on the same time breakpoints."""
-    if not node.net:
-        raise IsfError(f"node {node.name} names no net; take it from kicked_nodes()")
-    kicks = kick_times(SETTLE_S, period, node.spacing)
-    stop = kicks[-1] + node.tail * period
+def schedule(nodes, period):
+    """{node name: (kick centres, stop)}: each node's kicks and the end of its kicked run."""
+    plan = {}
+    for node in nodes:
+        kicks = kick_times(SETTLE_S, period, node.spacing)
+        plan[node.name] = (kicks, kicks[-1] + node.tail * period)
+    return plan
+
+
+def transient_deck(nodes, kicked, vctrl, band, period, charge, waves):
+    """Run with the kick sources of all `nodes`, those of the node named `kicked` at `charge`.
+
+    The other sources keep their pulses at zero height, and with `kicked` None all do: that is
+    the clean run, which lasts as long as the longest kicked run. Every run so has the same time
+    breakpoints up to its stop, and one clean run pairs with the kicked run of each node.
+    """
+    for node in nodes:
+        if not node.net:
+            raise IsfError(f"node {node.name} names no net; take it from kicked_nodes()")
+    if kicked is not None and kicked not in {node.name for node in nodes}:
+        raise IsfError(f"no kicked node is named {kicked}")
+    plan = schedule(nodes, period)
+    stop = max(end for _, end in plan.values()) if kicked is None else plan[kicked][1]
     step = period / STEPS_PER_PERIOD
-    return f"""ISF kicks at {node.net}, {charge * 1e15:g} fC
+    heights = {node.name: charge if node.name == kicked else 0.0 for node in nodes}
+    width = max(len(node.name) for node in nodes) + len("ikick_") + 2
+    sources = "\n".join(f"{'ikick_' + node.name:<{width}}0 {node.net}  pwl({kick_pwl(plan[node.name][0], heights[node.name])})"
+                         for node in nodes)
+    saved = " ".join(dict.fromkeys(waves))
+    title = "ISF clean run" if kicked is None else f"ISF kicks at {kicked}, {charge * 1e15:g} fC"
+    return f"""{title}
 {_oscillator(vctrl, band)}
 * start in the running pattern
 {ring.kick_sources()}
 
-* A clean run keeps the pulses at zero height, so both runs share their time breakpoints.
-ikick  0 {node.net}  pwl({kick_pwl(kicks, charge)})
+* Every run carries every node's pulses, at zero height but the kicked node's, so all runs
+* share their time breakpoints.
+{sources}
 
 .options klu
 .tran {step:.4g} {stop:.4g} 0 {step:.4g}
@@ -467,9 +493,9 @@ ikick  0 {node.net}  pwl({kick_pwl(kicks, charge)})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save {" ".join(waves)}
+save {saved}
 run
-wrdata waves.txt {" ".join(waves)}
+wrdata waves.txt {saved}
 rusage all
 .endc
 .end
@@ -609,34 +635,52 @@ def _prepared(folder, corner, deck):
     return folder
 
 
-def kick_runs(folder, corner, vctrl, band, period, nets, nodes=None, scale=1.0):
-    """{node name: (phase, rad/C)} from one kicked and one clean run a node, longest first.
+def paired(clean, kicked, stop, period):
+    """(clean, kicked) edges of one pair of runs.
 
-    `nodes` defaults to kicked_nodes(nets).
+    The clean run's edges are kept up to half a period before the kicked run's `stop`, and as
+    many kicked edges. A shorter kicked run shares the clean run's steps up to its own last step.
+    """
+    clean = _edge_list(clean, "clean")
+    clean = clean[clean < stop - period / 2]
+    kicked = _edge_list(kicked, "kicked")
+    if kicked.size < clean.size:
+        raise IsfError(f"{kicked.size} kicked edges against {clean.size} clean ones before {stop:.4g} s")
+    return clean, kicked[:clean.size]
+
+
+def kick_runs(folder, corner, vctrl, band, period, nets, names=None, scale=1.0):
+    """{node name: (phase, rad/C)} from one kicked run a node and the clean run they share.
+
+    `names` picks the nodes kicked, by default all of kicked_nodes(nets); every deck carries the
+    sources of all of them. Runs start longest first, the clean run as long as the longest.
 
     With `scale` other than 1 only the kicked runs are made, at `scale` times each node's charge,
-    and compared with the clean runs already in `folder`.
+    and compared with the clean run already in `folder`.
     """
     folder = Path(folder)
-    nodes = kicked_nodes(nets) if nodes is None else nodes
-    waves = ["v(p0)", "v(n0)"]
-    every = [f"v({net})" for net in frozen_nets(nets)]
+    nodes = kicked_nodes(nets)
+    plan = schedule(nodes, period)
+    chosen = sorted((node for node in nodes if names is None or node.name in names), key=lambda node: -plan[node.name][1])
+    if not chosen:
+        raise IsfError(f"no kicked node is named in {names}")
     tag = "" if scale == 1.0 else f"_x{scale:g}"
     jobs = []
-    for node in sorted(nodes, key=lambda node: -node.spacing):
-        kicked = transient_deck(node, vctrl, band, period, node.charge * scale, waves)
+    if not tag:
+        every = ["v(p0)", "v(n0)"] + [f"v({net})" for net in frozen_nets(nets)]
+        clean = transient_deck(nodes, None, vctrl, band, period, 0.0, every)
+        jobs.append((clean, _prepared(folder / "clean", corner, clean), "clean"))
+    for node in chosen:
+        kicked = transient_deck(nodes, node.name, vctrl, band, period, node.charge * scale, ["v(p0)", "v(n0)"])
         jobs.append((kicked, _prepared(folder / f"kick_{node.name}{tag}", corner, kicked), "kick"))
-        if not tag:
-            clean = transient_deck(node, vctrl, band, period, 0.0, every if node.name == "p0" else waves)
-            jobs.append((clean, _prepared(folder / f"clean_{node.name}", corner, clean), "clean"))
     _run_all(jobs)
 
+    clean = edges_of(folder / "clean" / "waves.txt")
     result = {}
-    for node in nodes:
-        kicks = kick_times(SETTLE_S, period, node.spacing)
-        clean = edges_of(folder / f"clean_{node.name}" / "waves.txt")
+    for node in chosen:
+        kicks, stop = plan[node.name]
         kicked = edges_of(folder / f"kick_{node.name}{tag}" / "waves.txt")
-        result[node.name] = phase_shifts(clean, kicked, kicks, node.charge * scale)
+        result[node.name] = phase_shifts(*paired(clean, kicked, stop, period), kicks, node.charge * scale)
     return result
 
 
@@ -785,10 +829,10 @@ def rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None):
 
     nets = netlist_nets(folder, corner)
     isf = kick_runs(folder, corner, vctrl, band, period, nets)
-    clean = folder / "clean_p0" / "waves.txt"
+    clean = folder / "clean" / "waves.txt"
     edges = edges_of(clean, SETTLE_S)
     f_carrier = float((edges.size - 1) / (edges[-1] - edges[0]))
-    first_kick = kick_times(SETTLE_S, period, NODES[0].spacing)[0]
+    first_kick = min(kicks[0] for kicks, _ in schedule(NODES, period).values())
     frozen = bias_points(clean, first_kick, nets)
     bias_phase = numpy.arange(BIAS_POINTS) / BIAS_POINTS
 
@@ -796,7 +840,7 @@ def rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None):
     off, on, icp_up = pump_noise(folder / "pump", corner, vctrl, isel, params.vdd)
 
     # A hand run takes spice/ as it stands when each folder is prepared.
-    used = [f"{kind}_{node.name}" for node in NODES for kind in ("kick", "clean")] + ["noise", "pump", "netlist"]
+    used = ["clean"] + [f"kick_{node.name}" for node in NODES] + ["noise", "pump", "netlist"]
     netlists = {(folder / sub / "cells.spice").read_text() for sub in used}
     if len(netlists) != 1:
         raise IsfError(f"the sub-folders of {folder} hold {len(netlists)} different netlists; spice/ changed during the run")
@@ -838,5 +882,5 @@ def linearity(folder, corner, params, isf, ndiv=16, scale=2.0, node=NODES[0]):
     band, vctrl = lock_point(params, ndiv)
     period = 1 / (ndiv * params.fref)
     first = isf[node.name][1]
-    second = kick_runs(folder, corner, vctrl, band, period, netlist_nets(folder, corner), (node,), scale)[node.name][1]
+    second = kick_runs(folder, corner, vctrl, band, period, netlist_nets(folder, corner), (node.name,), scale)[node.name][1]
     return float(numpy.sqrt(((second - first) ** 2).mean() / (first ** 2).mean()))

@@ -2,6 +2,7 @@
 # test_isf.py : known-answer and bad-input tests of the ISF and jitter estimate
 # -----------------------------------------------------------------------------
 import math
+import re
 from pathlib import Path
 
 import numpy
@@ -25,15 +26,21 @@ def sensitivity(phase):
     return (2e12 + 1.5e13 * numpy.cos(2 * math.pi * phase) + 4e12 * numpy.sin(4 * math.pi * phase))
 
 
-def kicked_edges(spacing=4, count=isf.KICKS, first=15e-9, function=sensitivity, charge=CHARGE):
-    """(clean, kicked, kicks): edges every PERIOD, each kick moving all later edges at once."""
+def kicked_edges(spacing=4, count=isf.KICKS, first=15e-9, function=sensitivity, charge=CHARGE, settle=0.0, tail=8):
+    """(clean, kicked, kicks): edges every PERIOD, each kick moving later edges.
+
+    With `settle` zero a kick moves all later edges at once; otherwise its shift creeps in with
+    that time constant in periods.
+    """
     kicks = isf.kick_times(first, PERIOD, spacing, count)
-    clean = 0.3e-9 + numpy.arange(int((kicks[-1] + 8 * PERIOD) / PERIOD)) * PERIOD
+    clean = 0.3e-9 + numpy.arange(int((kicks[-1] + tail * PERIOD) / PERIOD)) * PERIOD
     kicked = clean.copy()
     for centre in kicks:
         phase = ((centre - clean[0]) / PERIOD) % 1.0
         delay = -function(phase) * charge * PERIOD / (2 * math.pi)
-        kicked[clean > centre + PERIOD / 2] += delay
+        later = clean > centre + PERIOD / 2
+        share = 1 - numpy.exp(-(clean[later] - centre) / (settle * PERIOD)) if settle else 1.0
+        kicked[later] += delay * share
     return clean, kicked, kicks
 
 
@@ -57,6 +64,30 @@ def test_phase_shifts_recover_known_isf():
     expected_phase = ((kicks - clean[0]) / PERIOD) % 1.0
     assert phase == pytest.approx(expected_phase, abs=1e-9)
     assert found == pytest.approx(sensitivity(expected_phase), rel=1e-6, abs=1e6)
+
+
+@pytest.mark.parametrize("node", isf.NODES, ids=lambda node: node.name)
+def test_phase_shifts_at_each_node_spacing(node):
+    clean, kicked, kicks = kicked_edges(node.spacing, tail=node.tail, charge=node.charge)
+    assert numpy.diff(kicks) == pytest.approx(numpy.full(kicks.size - 1, (node.spacing + 1 / 32) * PERIOD))
+    phase, found = isf.phase_shifts(clean, kicked, kicks, node.charge)
+    expected_phase = ((kicks - clean[0]) / PERIOD) % 1.0
+    assert phase == pytest.approx(expected_phase, abs=1e-9)
+    assert found == pytest.approx(sensitivity(expected_phase), rel=1e-6, abs=1e6)
+
+
+@pytest.mark.parametrize("spacing, rms", [(2, 1.0383), (3, 1.0131), (5, 1.0024)])
+def test_phase_shifts_of_a_slow_flat_kick(spacing, rms):
+    """The mirror's case: a flat ISF whose shift settles over three periods. The sum holds, the
+    first kick reads only what it shifted by the edge before the next kick, the last one high."""
+    flat = lambda phase: 1e13 + 0 * phase
+    clean, kicked, kicks = kicked_edges(spacing, function=flat, settle=3.0, tail=40)
+    _, found = isf.phase_shifts(clean, kicked, kicks, CHARGE)
+    seen = clean[clean < kicks[1]][-1] - kicks[0]
+    assert found.mean() == pytest.approx(1e13, rel=1e-6)
+    assert found[0] == pytest.approx(1e13 * (1 - math.exp(-seen / (3 * PERIOD))), rel=1e-6)
+    assert numpy.sqrt((found ** 2).mean()) == pytest.approx(rms * 1e13, rel=1e-4)
+    assert found[0] < found[1] < found[2] < 1e13 < found[-1]
 
 
 def test_phase_shifts_later_edge_is_negative():
@@ -121,6 +152,27 @@ def test_phase_shifts_crowded_kicks_fail():
     crowded = 15e-9 + numpy.arange(5) * 0.2 * PERIOD
     with pytest.raises(isf.IsfError, match="within one period"):
         isf.phase_shifts(clean, kicked, crowded, CHARGE)
+
+
+def test_paired_edges_end_before_the_kicked_stop():
+    clean, kicked, _ = kicked_edges(2)
+    stop = clean[40] + 0.2 * PERIOD
+    first, second = isf.paired(clean, kicked[:41], stop, PERIOD)
+    assert first == pytest.approx(clean[:40]) and second == pytest.approx(kicked[:40])
+    first, second = isf.paired(clean, kicked, clean[-1] + PERIOD, PERIOD)
+    assert first.size == second.size == clean.size
+
+
+def test_paired_short_or_garbled_kicked_run_fails():
+    clean, kicked, _ = kicked_edges(2)
+    with pytest.raises(isf.IsfError, match="kicked edges"):
+        isf.paired(clean, kicked[:30], clean[40] + 0.2 * PERIOD, PERIOD)
+    broken = kicked.copy()
+    broken[10] = numpy.nan
+    with pytest.raises(isf.IsfError, match="finite"):
+        isf.paired(clean, broken, clean[40], PERIOD)
+    with pytest.raises(isf.IsfError, match="increasing"):
+        isf.paired(clean[::-1], kicked, clean[40], PERIOD)
 
 
 def test_kick_pulses_carry_their_charge():
@@ -331,10 +383,59 @@ def test_decks_name_the_tail_as_the_netlist_does():
     frozen = [dict.fromkeys(isf.RING_NODES + [f"xring.xs{stage}_tail" for stage in range(4)], 0.5)]
     deck = isf.noise_deck(0.9, 3, frozen, isf.ring_nets(FLAT))
     assert "vfz8  xring.xs0_tail 0" in deck and "xs0.tail" not in deck
-    node = isf.kicked_nodes(isf.ring_nets(NESTED))[1]
-    assert "ikick  0 xring.xs0.tail" in isf.transient_deck(node, 0.9, 3, PERIOD, CHARGE, ["v(p0)"])
+    nodes = isf.kicked_nodes(isf.ring_nets(NESTED))
+    assert "ikick_tail  0 xring.xs0.tail  pwl(" in isf.transient_deck(nodes, "tail", 0.9, 3, PERIOD, CHARGE, ["v(p0)"])
     with pytest.raises(isf.IsfError, match="names no net"):
-        isf.transient_deck(isf.NODES[1], 0.9, 3, PERIOD, CHARGE, ["v(p0)"])
+        isf.transient_deck(isf.NODES, "p0", 0.9, 3, PERIOD, CHARGE, ["v(p0)"])
+    with pytest.raises(isf.IsfError, match="no kicked node"):
+        isf.transient_deck(nodes, "p1", 0.9, 3, PERIOD, CHARGE, ["v(p0)"])
+
+
+def deck_sources(deck):
+    """({source: (times, levels)}, stop) of the kick sources and .tran line of a transient deck."""
+    sources = {}
+    for name, points in re.findall(r"(?m)^(ikick_\w+)\s+0 \S+\s+pwl\(([^)]*)\)", deck):
+        values = numpy.array(points.split(), dtype=float).reshape(-1, 2)
+        sources[name] = (values[:, 0], values[:, 1])
+    stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", deck)[1])
+    return sources, stop
+
+
+def test_kicked_and_clean_decks_share_breakpoints():
+    nodes = isf.kicked_nodes(isf.ring_nets(FLAT))
+    clean, clean_stop = deck_sources(isf.transient_deck(nodes, None, 0.9, 3, PERIOD, 0.0, ["v(p0)"]))
+    plan = isf.schedule(nodes, PERIOD)
+    assert sorted(clean) == ["ikick_p0", "ikick_tail", "ikick_tg"]
+    assert clean_stop == pytest.approx(max(stop for _, stop in plan.values()), rel=1e-3)
+    assert all((levels == 0).all() for _, levels in clean.values())
+    for node in nodes:
+        kicked, stop = deck_sources(isf.transient_deck(nodes, node.name, 0.9, 3, PERIOD, node.charge, ["v(p0)"]))
+        assert stop == pytest.approx(plan[node.name][1], rel=1e-3) and stop <= clean_stop
+        assert sorted(kicked) == sorted(clean)
+        for name, (times, levels) in kicked.items():
+            assert times.tolist() == clean[name][0].tolist()
+            assert (levels != 0).any() == (name == f"ikick_{node.name}")
+        times, levels = kicked[f"ikick_{node.name}"]
+        assert numpy.trapezoid(levels, times) == pytest.approx(isf.KICKS * node.charge, rel=1e-6)
+
+
+def test_node_schedules_and_stops():
+    plan = isf.schedule(isf.NODES, PERIOD)
+    for node in isf.NODES:
+        kicks, stop = plan[node.name]
+        assert kicks[0] == pytest.approx(isf.SETTLE_S)
+        assert kicks[-1] == pytest.approx(isf.SETTLE_S + 31 * (node.spacing + 1 / 32) * PERIOD)
+        assert stop == pytest.approx(kicks[-1] + node.tail * PERIOD)
+
+
+def test_clean_deck_saves_each_vector_once():
+    nets = isf.ring_nets(FLAT)
+    every = ["v(p0)", "v(n0)"] + [f"v({net})" for net in isf.frozen_nets(nets)]
+    deck = isf.transient_deck(isf.kicked_nodes(nets), None, 0.9, 3, PERIOD, 0.0, every)
+    saved = re.search(r"(?m)^save (.*)$", deck)[1].split()
+    assert len(saved) == len(set(saved)) == 12
+    assert saved[:2] == ["v(p0)", "v(n0)"] and "v(xring.xs3_tail)" in saved
+    assert re.search(r"(?m)^wrdata waves.txt (.*)$", deck)[1].split() == saved
 
 
 # -----------------------------------------------------------------------------
