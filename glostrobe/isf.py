@@ -51,13 +51,18 @@ class Node:
 # node reaches the ring through the bias filter and settles with a time constant of about three
 # periods. What a kick has not shifted by the next kick falls into that kick's window, whose
 # phase lies 1/32 of a cycle later, and the long tail after the last kick keeps the sum. The
-# first kicks still read low and the last one high: for a flat ISF settling over three periods
-# this adds 0.2 % to the rms at five periods apart, 1.3 % at three and 3.8 % at two, so the mirror
-# keeps three. kicked_nodes() names the tail's net as the netlist at hand does.
+# mirror's ISF is flat, and kicks two periods apart gave its figures at tt within 0.1 % of five.
+#
+# The kicks step by 1/32 of the target period, and the ring at its lock point runs slightly
+# faster, so 32 kicks span more than one cycle and the mean over the kicks counts the overlap
+# twice. At tt they span 1.22 cycles three periods apart and 1.14 cycles two periods apart, which
+# moved the means of p0 and the tail by 18 %, so those keep three periods.
+#
+# kicked_nodes() names the tail's net as the netlist at hand does.
 NODES = (
-    Node("p0",   "p0",      0.5e-15, 2, 6),
-    Node("tail", None,      0.5e-15, 2, 6),
-    Node("tg",   "xv2i.tg", 1.0e-15, 3, 16),
+    Node("p0",   "p0",      0.5e-15, 3, 6),
+    Node("tail", None,      0.5e-15, 3, 6),
+    Node("tg",   "xv2i.tg", 1.0e-15, 2, 16),
 )
 
 RING_NODES = [f"p{k}" for k in range(CELLS)] + [f"n{k}" for k in range(CELLS)]
