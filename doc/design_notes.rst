@@ -853,3 +853,86 @@ from 800 MHz. Seed 1 took 31.2 CPU s against 72.5 with its own search, and its s
 The 30-sample figure was not rerun.
 
 No whole `.ci/run` and no release run were made on these commits.
+
+6.3 Shared clean run of the ISF
+-------------------------------
+
+The random-jitter estimate now takes one clean run for its three kicked nodes. Every transient
+deck carries the kick sources of p0, the tail and the mirror node tg, each on its own schedule
+and at zero height except the kicked node's, so all runs share their time breakpoints. A kicked
+run stops after its own last kick's tail and the clean run after the longest. The kicks at tg
+sit two periods apart in place of five, and p0 and the tail keep three. The transient runs so
+last 427 periods in place of 816, in four runs in place of six. In the runs below, every kicked
+run's edges before its first kick equal those of its clean run to the last digit written.
+
+Kicks two periods apart at p0 and the tail were tried first and moved the mean ISF of both by
+18 %. The kicks step by 1/32 of the target period while the ring runs at 802.1 MHz, so the 32
+kicks span 1.14 cycles at two periods apart against 1.22 at three, and the mean over the kicks
+counts a different overlap twice. Interpolated over one whole cycle, the two spacings agreed
+within 1.2 % at both nodes. The bench's figures are means over the kicks, so p0 and the tail
+keep three periods.
+
+The table below gives the estimates of `python3 benches/isf.py --corner tt` after `make
+build/extracted/ring.spice`, at N = 16 on the ring from its flat extraction, with CPU seconds as
+the bench prints them and user plus system time from `/usr/bin/time`. The before column ran at
+commit 491cf2d, the tried column at ba06d83 and the after column at c68ee48, on a machine
+shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - Figure
+     - Before, 3 / 3 / 5
+     - Tried, 2 / 2 / 3
+     - After, 3 / 3 / 2
+   * - isf_p0_mean_rad_per_fc
+     - -0.004671
+     - -0.003813 (-18.4 %)
+     - -0.004678 (+0.15 %)
+   * - isf_p0_rms_rad_per_fc
+     - 0.01091
+     - 0.01051 (-3.7 %)
+     - 0.01092 (+0.10 %)
+   * - isf_tail_mean_rad_per_fc
+     - -0.002013
+     - -0.001633 (-18.9 %)
+     - -0.002014 (+0.08 %)
+   * - isf_tail_rms_rad_per_fc
+     - 0.005161
+     - 0.004965 (-3.8 %)
+     - 0.005157 (-0.07 %)
+   * - isf_tg_mean_rad_per_fc
+     - 0.002462
+     - 0.002459 (-0.12 %)
+     - 0.002460 (-0.09 %)
+   * - isf_tg_rms_rad_per_fc
+     - 0.002462
+     - 0.002459 (-0.11 %)
+     - 0.002461 (-0.04 %)
+   * - rj_ps
+     - 9.546
+     - 9.542 (-0.04 %)
+     - 9.541 (-0.05 %)
+   * - cpu_tuning_s
+     - 98.0
+     - 107.4
+     - 82.5
+   * - cpu_s
+     - 583.6
+     - 383.9
+     - 309.5
+   * - user plus system time (s)
+     - 586.8
+     - 386.9
+     - 312.8
+   * - wall time (min:s)
+     - 5:05
+     - 3:20
+     - 2:46
+
+The spacing heads each column for p0, the tail and tg in periods. The six transient runs of
+the before column took 477.0 CPU s by their ngspice logs and the four of the after column 216.6.
+A further run with `--linearity` at c68ee48 printed the same figures of the after column and
+linearity_2x_pct = 4.77 in 397.5 CPU s. The model bench calls the same estimate, and its own
+time was not measured here.
