@@ -936,3 +936,54 @@ the before column took 477.0 CPU s by their ngspice logs and the four of the aft
 A further run with `--linearity` at c68ee48 printed the same figures of the after column and
 linearity_2x_pct = 4.77 in 397.5 CPU s. The model bench calls the same estimate, and its own
 time was not measured here.
+
+6.4 Model fit cut to the bands it uses
+--------------------------------------
+
+The model's fit now runs every band at mid-rail and only the lock band of each N and its two
+neighbours over the whole window (bands 1 to 7 at tt). Every other band takes the shape of the
+nearest tuned band's curve, scaled to its own mid-rail frequency. Band search holds vctrl at
+mid-rail, so it reads those bands only there. The loop bench fits the same way for its own N
+alone.
+
+The first form of this cut, tried in 6.2, moved the lock time at N = 14 from 6.977 to 8.677 us.
+Two causes were found. The model was handed only the tuned bands, so band search met bands with
+no curve. With every band filled in, the lock time still moved to 8.697 us, because the tuned
+points came from runs sized from the probes of other bands, and a 0.16 % change of the lock
+band's gain moved the lock detector's count by one window. Each point now runs with the step and
+length that it takes in the whole grid's run, from the same two probes, so it reads exactly as
+before.
+
+The table below compares `python3 benches/model.py --corner tt` on the extracted ring before the
+cut (commit 491cf2d) and after both this cut and the ISF's shared clean run of 6.3 (commit
+403e4bc), each on two workers on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Before
+     - After
+   * - bw_min_mhz, bw_max_mhz
+     - 2.802, 3.019
+     - 2.802, 3.019
+   * - peaking_db
+     - 0.879
+     - 0.879
+   * - lock_time_us at N = 10, 12, 14, 16
+     - 7.397, 7.237, 6.977, 6.837
+     - 7.397, 7.237, 6.977, 6.837
+   * - rj_ps (estimate)
+     - 10.16
+     - 10.19
+   * - user time (s)
+     - 795
+     - 408
+   * - wall time (min:s)
+     - 9:23
+     - 3:47
+
+Every other printed figure of the fit (filter, pump, divider, each N's band, vctrl and gain) is
+the same to the digits printed. The fit cut alone (commit ffe57f7) gave every figure of the
+before column, rj_ps included, in 580 s of user time.
