@@ -987,3 +987,29 @@ cut (commit 491cf2d) and after both this cut and the ISF's shared clean run of 6
 Every other printed figure of the fit (filter, pump, divider, each N's band, vctrl and gain) is
 the same to the digits printed. The fit cut alone (commit ffe57f7) gave every figure of the
 before column, rj_ps included, in 580 s of user time.
+
+6.5 Undershoot beyond the model (design review R4-6)
+----------------------------------------------------
+
+The loop bench's settling run at tt and N = 16 was run twice by hand on commit 403e4bc, once
+with the bench's 0.5 ns reference step and once with a 0.1 ns step, everything else equal
+(the bench's own fit, presets and logic, behavioural oscillator). The phase error after the loop
+closed reached -82.5 ps after the 506.1 ps step and -45.7 ps after the 105.9 ps step, so the
+undershoot reads 16.3 % and 43.1 % of the step. A linear loop would give the same share for both.
+
+The difference of the two trajectories, divided by the difference of their steps, is the part
+that scales with the step. It undershoots by 10.0 % at cycle 13, which is the linear loop of the
+fitted figures. The rest, about -35 to -45 ps from cycle 8 to cycle 20 in both runs, does not
+depend on the step. It decays over about 3 us, the slow mode of the filter's zero, towards the
+static offset of -8 ps. So the extra undershoot is not a large-signal effect of the 0.5 ns step.
+It is a disturbance of the filter's large capacitor when the loop closes, about 1.3 mV at the
+bench's rate of 30 ps of tail a millivolt, which the model does not hold. Charge from the hold
+source's release and the detector's first pulse after enable are the two candidates, and neither
+has been isolated yet.
+
+The whole transistor settling run with the logic (`make loop CORNER=tt NDIV=16` on commit
+e9e353c, 3,663 CPU s) closes with a 147.3 ps error and reaches -112.3 ps at cycle 11, where the
+model started from its state reaches -50.7 ps, 13.56 % of the 0.5 ns step over the whole run.
+Its transistor loop falls from 147 ps to -4 ps in three cycles where the model needs five, the
+same sign and size of disturbance at closing as in the settling runs, so the cause is listed
+with these runs and stays open (``model_large_signal``).

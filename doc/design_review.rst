@@ -358,8 +358,10 @@ that are not built yet stand in ``signoff/pending`` under keys without a colon.
      - medium
      - Over the whole transistor settling run at tt the loop undershoots 14.08 % of the step
        beyond the model, while the CI row over ten cycles reads 2.8 to 3.8 %.
-     - Not found yet. The whole run at tt on the present netlists and a settling run with a
-       100 ps step were not run in this revision.
+     - The whole run at tt on the present netlists reads 13.56 %. Settling runs with 0.5 and
+       0.1 ns steps show that the part scaling with the step undershoots 10.0 %, as the linear
+       loop does; the rest is a disturbance at the loop's closing, whose source is not isolated
+       (design notes, 6.5).
      - Open (``model_large_signal``).
    * - R4-7
      - high

@@ -249,10 +249,12 @@ The CI run of commit 78ae6f3 caught all four (its faults check: 4 of 4 items pas
 part of its output on record gives no figures for them.
 
 The whole transistor settling run with the logic (`make loop CORNER=tt NDIV=16`, whole deck,
-3.41 us) ran on commit a0a5e09, the extracted ring with the monitor taps still at 10 kOhm. It
-gave 12.51 ps over the last 20 reference cycles, with lock rising at reference cycle 67, in
-6,516 CPU seconds of simulation. The model's trajectory differed from it by 14.08 % of the step:
-the transistor loop undershoots to about -115 ps where the model reaches -52 ps.
+3.41 us) ran on commit e9e353c, the extracted ring with the present netlists. It gave 12.56 ps
+over the last 20 reference cycles, with lock rising at reference cycle 67, in 3,663 CPU seconds
+of simulation (302,157 time points). The model's trajectory, started from that run's state,
+differed from it by 13.56 % of the step over the whole run: the transistor loop undershoots to
+-112.3 ps at cycle 11 after closing where the model reaches -50.7 ps. Design notes 6.5 traces
+this to a disturbance at the loop's closing that does not scale with the step.
 
 ![Tuning curves at tt](doc/tuning_curves.png)
 
