@@ -346,6 +346,7 @@ def settling_deck(oscillator, vdd, ref_edges, stop):
 
 .param fpre={oscillator.frequency:.6e} vpre={preset.vctrl:.5f} delay={oscillator.delay:.4e}
 .param cpole={1 / (2 * math.pi * 1e3 * oscillator.corner_hz):.4e}
+.param phase_start={start:.5f}
 
 * supplies
 vip     vdd_ip   0  {{vdd}}
@@ -384,17 +385,23 @@ cpole   vbias  0      {{cpole}}
 * frequency offset from the preset in MHz, by band
 bshift  shift  0  v={{pwl(v(code), {shifts}) + pwl(v(code), {gains})*(v(vbias) - vpre)}}
 
-* The node holds the phase in output cycles beyond fpre*time, so it stays small and keeps
-* the solver's relative tolerance meaningful over thousands of cycles.
+* The node holds the phase in output cycles beyond fpre*time and starts at zero, the start being in
+* phase_start. The solver's relative tolerance of 1e-3 on a node started six cycles out is 7.5 ps at
+* 800 MHz; from zero the node stays under half a cycle.
 bphase  0 phase  i={{1e6*v(shift)}}
 cphase  phase 0  1
 
 * dividers: feedback edge when the delayed output phase passes a multiple of N
-bfb     fbi 0  v={{vdd/2*(1 + tanh(20*sin(2*pi*(fpre*(time - delay) + v(phase) - 1e6*v(shift)*delay)/v(ratio))))}}
+bfb     fbi 0  v={{vdd/2*(1 + tanh(20*sin(2*pi*(fpre*(time - delay) + phase_start + v(phase) - 1e6*v(shift)*delay)/v(ratio))))}}
 xfbb    fbi 0 0 vdd_tb vdd_tb fb  sky130_fd_sc_hd__buf_2
 cw_fb   fb  0  10f
 
-.ic v(vctrl)={preset.vctrl:.4f} v(vzero)={preset.vctrl:.4f} v(vbias)={preset.vctrl:.4f} v(phase)={start:.5f}
+* The buffer's gate charge lies under chgtol, so the step control did not see fbi's edge and stepped
+* across it. A capacitor on the ideal source changes no node voltage, and its charge makes the step
+* control follow the edge.
+cstep   fbi 0  1p
+
+.ic v(vctrl)={preset.vctrl:.4f} v(vzero)={preset.vctrl:.4f} v(vbias)={preset.vctrl:.4f} v(phase)=0
 .options klu
 .tran 5p {stop * 1e9:.2f}n 0 100p
 .control

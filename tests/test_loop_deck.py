@@ -1,0 +1,60 @@
+# -----------------------------------------------------------------------------
+# test_loop_deck.py : settling deck text against known start phases
+# -----------------------------------------------------------------------------
+import re
+
+import pytest
+
+from glostrobe import loop
+
+DELAY = 0.43e-9
+
+
+def oscillator(first_fb, ndiv=16):
+    preset = loop.Preset(ndiv, 2, 0.875)
+    return loop.Oscillator(preset, 800e6, 340e6, 136e6, DELAY, first_fb, {2: (0.0, 340e6)})
+
+
+def deck(first_fb, ndiv=16):
+    return loop.settling_deck(oscillator(first_fb, ndiv), 1.8, [20e-9, 40e-9], 60e-9)
+
+
+def phase_start(text):
+    found = re.findall(r"(?m)^\.param phase_start=(\S+)$", text)
+    assert len(found) == 1
+    return float(found[0])
+
+
+# -----------------------------------------------------------------------------
+# Start phase
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("first_fb, start", [
+    (DELAY + 7.5e-9, -6.0),
+    (DELAY + 15e-9, 4.0),
+    (DELAY + 1.25e-9, -1.0),
+])
+def test_start_phase_in_the_parameter(first_fb, start):
+    assert phase_start(deck(first_fb)) == pytest.approx(start, abs=1e-5)
+
+
+def test_start_phase_at_n_10():
+    assert phase_start(deck(DELAY + 10e-9, ndiv=10)) == pytest.approx(2.0, abs=1e-5)
+
+
+def test_phase_node_starts_at_zero():
+    text = deck(DELAY + 7.5e-9)
+    conditions = re.findall(r"(?m)^\.ic .*$", text)
+    assert len(conditions) == 1
+    assert re.search(r"\bv\(phase\)=0(\s|$)", conditions[0])
+
+
+def test_feedback_adds_the_start_to_the_phase_node():
+    feedback = re.findall(r"(?m)^bfb .*$", deck(DELAY + 7.5e-9))
+    assert len(feedback) == 1
+    assert "phase_start + v(phase)" in feedback[0]
+
+
+def test_step_capacitor_sits_on_the_feedback_source():
+    text = deck(DELAY + 7.5e-9)
+    assert re.search(r"(?m)^bfb\s+fbi\s+0\s", text)
+    assert re.search(r"(?m)^cstep\s+fbi\s+0\s+1p$", text)
