@@ -402,8 +402,9 @@ cw_fb   fb  0  10f
 cstep   fbi 0  1p
 
 .ic v(vctrl)={preset.vctrl:.4f} v(vzero)={preset.vctrl:.4f} v(vbias)={preset.vctrl:.4f} v(phase)=0
+* Quiet stretches between edges take the 500 ps maximum step; 1 ns moved lock_cycle (design notes, 6.3).
 .options klu
-.tran 5p {stop * 1e9:.2f}n 0 100p
+.tran 5p {stop * 1e9:.2f}n 0 500p
 .control
 set num_threads=1
 set wr_singlescale
