@@ -853,3 +853,238 @@ from 800 MHz. Seed 1 took 31.2 CPU s against 72.5 with its own search, and its s
 The 30-sample figure was not rerun.
 
 No whole `.ci/run` and no release run were made on these commits.
+
+6.3 Time points of the loop bench's settling run
+------------------------------------------------
+
+The figures in this section are schematic figures with the extracted ring, at tt and N = 16
+unless N = 10 is named, from ``python3 benches/loop.py --corner tt --ndiv N`` and from copies of
+that run's settling deck run alone by ``ngspice -b settle.sp``. The first bench run used the
+fit's two workers and the others ``--jobs 1``, which changes no figure. CPU seconds are from
+``/usr/bin/time`` or the bench's own report on a machine shared with other runs, so they move
+with its load by up to a third. The time-point counts do not.
+
+On commit e9e353c the settling run took 69,922 time points, of which its waves keep 57,370. In
+each 20 ns reference cycle about 90 points fall in the 2 ns around the rising reference and
+feedback edges and about 90 around the falling edges. The 16 ns between take about 160 points,
+all on the 100 ps maximum step, so 27,063 steps of the run cover 2.71 of its 3.42 us.
+
+With the maximum step at 500 ps the phase error of the last 20 cycles scattered over 54 ps from
+cycle to cycle, against 8.9 ps at 100 ps. The waves showed why. Before a rising feedback edge
+the solver took one step of 321 ps across the behavioural divider's edge, so the buffer behind
+it switched within a single step. The divider is an ideal source, and the buffer's gate charge
+of about 3 fC (1.73 fF in the kit's tt timing library) lies under ngspice's chgtol of 10 fC, so
+no charge the step control weighs followed the edge. The same fault accounts for part of the
+scatter at 100 ps, and so of phase_err, which is the peak of the 20 cycles.
+
+The settling deck now differs in three points, all outside the circuit.
+
+1. The phase node starts at zero, and its start (-6.08 cycles at N = 16) sits in the parameter
+   ``phase_start`` of the feedback source. The relative tolerance of 1e-3 on a node six cycles
+   out is 7.6 ps at 800 MHz, and from zero the node stays under half a cycle.
+2. A 1 pF capacitor sits on the feedback source. It changes no node voltage, and its charge
+   makes the step control take 50 to 75 ps steps through the edge.
+3. The maximum step is 500 ps. A step of 1 ns saved only 724 more points and moved lock_cycle
+   from 68 to 110.
+
+The settling deck of the e9e353c run was rerun alone with each change, as the table below
+gives. The spread is the largest less the smallest phase error of the last 20 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 8 8 10 10
+
+   * - Settling deck
+     - phase_err_ps
+     - phase_mean_ps
+     - vctrl_end
+     - lock_cycle
+     - spread (ps)
+     - time points
+     - CPU s
+   * - as on e9e353c, 100 ps
+     - 13.11
+     - -8.338
+     - 0.87559
+     - 68
+     - 8.88
+     - 69,922
+     - 195.3
+   * - phase_start, 500 ps
+     - 39.40
+     - -7.249
+     - 0.87571
+     - 68
+     - 53.74
+     - 49,138
+     - 180.0
+   * - phase_start, 100 ps
+     - 11.67
+     - -8.808
+     - 0.87558
+     - 68
+     - 7.51
+     - 69,981
+     - 215.6
+   * - phase_start and capacitor, 100 ps
+     - 10.06
+     - -8.421
+     - 0.87558
+     - 68
+     - 4.43
+     - 71,811
+     - 195.5
+   * - phase_start and capacitor, 500 ps
+     - 10.16
+     - -7.881
+     - 0.87565
+     - 68
+     - 4.46
+     - 51,973
+     - 177.6
+   * - phase_start and capacitor, 1 ns
+     - 10.34
+     - -8.516
+     - 0.87565
+     - 110
+     - 3.89
+     - 51,249
+     - 189.7
+   * - phase_start and capacitor, 20 ps
+     - 7.96
+     - -7.858
+     - 0.87553
+     - 68
+     - 0.18
+     - 180,988
+     - 477.8
+   * - phase_start and capacitor, 500 ps, chgtol 1e-16
+     - 9.30
+     - -9.039
+     - 0.87568
+     - 68
+     - 0.43
+     - 193,458
+     - 484.5
+
+The run on a 20 ps maximum step settles to -7.8 to -8.0 ps over the last 20 cycles, so the
+scatter is the solver's and not the loop's. With the capacitor and the 500 ps step the mean lies
+within 0.03 ps of it, and phase_err 2.2 ps above it against 5.2 ps for the deck of e9e353c. The
+remaining spread of about 4.5 ps was not traced. A chgtol of 1e-16 takes the spread out but costs
+3.7 times the points and moves the mean by 1.2 ps. ``.options trtol=1`` changed not one time
+point. Run alone one after the other on one core, the settling decks of the e9e353c and c26adcc
+bench runs at N = 16 took 195.3 and 163.5 CPU s, 16 % less for 26 % fewer points.
+
+The bench figures before and after are given in the table below. The first column is CI's run
+of commit 4daabe1 on the same netlists, the second the e9e353c run, and the third the run of
+commit c26adcc. The whole-bench CPU seconds include the model fit, the open-loop runs and the
+offset runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - 4daabe1 (CI)
+     - e9e353c
+     - c26adcc
+   * - phase_err_ps, N = 16
+     - 12.04
+     - 13.11
+     - 10.62
+   * - phase_mean_ps, N = 16
+     -
+     - -8.338
+     - -8.358
+   * - step_ps, N = 16
+     -
+     - 502.9
+     - 504.0
+   * - vctrl_end, N = 16
+     -
+     - 0.8756
+     - 0.8756
+   * - lock_cycle, N = 16
+     - 68
+     - 68
+     - 68
+   * - settling run time points, N = 16
+     - 64,546 to 70,419 over CI's runs
+     - 69,922
+     - 51,884
+   * - settling run CPU s, N = 16
+     - 442 to 569 over CI's runs
+     - 258.8
+     - 150.3
+   * - model_err_pct, N = 16
+     - 2.815
+     - 2.956
+     - 2.956
+   * - spur_dbc, N = 16
+     - -67.63
+     - -67.62
+     - -67.62
+   * - duty_min_pct and duty_max_pct, N = 16
+     - 50.34 and 50.46
+     - 50.34 and 50.46
+     - 50.34 and 50.46
+   * - power_mw, N = 16
+     - 10.26
+     - 10.26
+     - 10.26
+   * - count_err and correction_ok, N = 16
+     - 0 and 1
+     - 0 and 1
+     - 0 and 1
+   * - bench CPU s, N = 16
+     - 1,872 to 2,304 over CI's runs
+     - 839.2
+     - 680.7
+   * - phase_err_ps, N = 10
+     - 23.38
+     - 24.62
+     - 22.85
+   * - phase_mean_ps, N = 10
+     -
+     - -20.33
+     - -19.81
+   * - vctrl_end, N = 10
+     -
+     - 0.8064
+     - 0.8065
+   * - lock_cycle, N = 10
+     - 68
+     - 68
+     - 68
+   * - settling run time points, N = 10
+     -
+     - 70,501
+     - 52,444
+   * - settling run CPU s, N = 10
+     -
+     - 188.3
+     - 154.6
+   * - model_err_pct, N = 10
+     -
+     - 2.989
+     - 2.989
+   * - spur_dbc, N = 10
+     -
+     - -73.98
+     - -73.98
+   * - duty_min_pct and duty_max_pct, N = 10
+     - 50.2 and 50.27
+     - 50.2 and 50.27
+     - 50.2 and 50.27
+   * - power_mw, N = 10
+     -
+     - 9.215
+     - 9.215
+   * - count_err and correction_ok, N = 10
+     - 0 and 1
+     - 0 and 1
+     - 0 and 1
+   * - bench CPU s, N = 10
+     -
+     - 683.7
+     - 642.3
