@@ -834,25 +834,29 @@ run's load, not from the bench.
 Fitting only the bands near each N's target (every band at mid-rail, five points for the nearest
 band and its neighbours) cut the model bench at tt to 389 CPU s and 3.5 minutes of wall time, and
 gave bandwidth 2.814 to 3.016 MHz and peaking 0.877 dB (2.802, 3.019 and 0.879 before), but a
-lock time of 8.677 us at N = 14 against 7.397 us at worst before. The cause was not found, so the
-cut was reverted. The ISF's shared clean run failed on a vector saved twice in that run, and its
-fix was not run.
+lock time of 8.677 us at N = 14 against 7.397 us at worst before, so it was reverted. Its causes
+and the form that landed are in 6.4. The ISF's shared clean run failed on a vector saved twice in
+that run, and the form that landed is in 6.3.
 
 The loop bench with the lock band's fit and five cycles after the step in place of ten took about
 600 to 700 CPU s at tt and N = 16, against 1,872 to 2,304 in CI's run. The model's difference
 from the transistor run peaked at cycle 3 (2.96 %), but it grew again to 1.74 % by cycle 10, so
 five cycles were not shown to hold at the other corners and N = 10. The settling run spends about
 27,000 of its 69,950 points on the 100 ps maximum step through quiet stretches. A 500 ps step
-moved phase_err from 10.6 to 31.1 ps, because the behavioural phase node starts about six cycles
-from zero and loosens the solver's relative tolerance. Neither cut is landed.
+moved phase_err from 10.6 to 31.1 ps. Neither cut landed in that form. The transistor run keeps
+ten cycles after the step, over which design review R3-3 judges the model's agreement, and the
+settling run's cut that landed is in 6.6.
 
 The phases bench's mismatch samples now run at the nominal tt lock point, band 2 at 0.87774 V, from
 a table written by `make phases_lock`, and each fails where its own frequency lies more than 9 %
 from 800 MHz. Seed 1 took 31.2 CPU s against 72.5 with its own search, and its spacing error read
 16.32 ps against 16.49. Twelve seeds spread the frequency at that point by about 2.2 % (sigma).
-The 30-sample figure was not rerun.
 
-No whole `.ci/run` and no release run were made on these commits.
+In the landing CI of those commits two of the 30 samples gave no figure. They ran 3 % slow, and
+a window of six nominal periods held too few whole cycles. A sample's window is now six periods
+at the slowest frequency that its check accepts. `signoff run signoff/glostrobe.toml --only spec
+--items phase_spacing` on a fresh clone of commit 491cf2d then gave 24.01 ps (mean + 3 sigma of 30
+samples, at most 25) against 23.71 ps with each sample's own search, in 344 s of wall time.
 
 6.3 Shared clean run of the ISF
 -------------------------------
