@@ -386,12 +386,13 @@ the pump charge with its measured mismatch, the exact filter solution between ed
 pole, and the oscillator's phase on the fitted tuning of the band in use, with the divider
 delay and the detector's static offset. Bandwidth and peaking come from the sampled loop's linear
 transfer. `glostrobe/fit.py` fits every parameter from block benches at the same corner: ring
-tuning, v2i gain and bias pole, pump currents and mismatch, R, C1 and C2 from the filter's
+tuning (every band at mid-rail, and each N's lock band and its neighbours over the window), v2i gain and bias pole, pump currents and mismatch, R, C1 and C2 from the filter's
 admittance, detector overlap and divider delay.
 
 `make isf CORNER=tt` sets the ring, its v2i and its eight loaded phase buffers to the 800 MHz
 lock point, and extracts the ISF at the ring output p0, the tail of one cell and the v2i mirror
-node before the bias filter, from 32 charge kicks a node in one kicked and one clean transient.
+node before the bias filter, from 32 charge kicks a node in a kicked transient of its own, each
+paired with one clean transient that carries every node's kick sources at zero height.
 `.noise` at eight bias points across the period, with the ring's nodes held at their clean-run
 values, gives each device's noise current. The ISF-weighted sum gives the free-running phase
 noise by source, which the model's loop transfer shapes, and its integral from 10 kHz to 25 MHz
