@@ -1252,3 +1252,162 @@ offset runs.
      -
      - 683.7
      - 642.3
+
+6.7 Sign-off time after the cuts
+--------------------------------
+
+`.ci/run` on a fresh clone of commit d8a73ad with an empty HOME and CI=true ended SIGNOFF PASS
+on both configurations in 33 min 44 s of wall time on the 8-core machine, by `/usr/bin/time`
+(exit 0). Its spec check passed 29 of 29 items in 1,552 s and its faults check 4 of 4 in 453 s,
+against 4,848 s and 1,425 s in the run of commit 4daabe1 that the sign-off issue measured. Its
+clone had no ../shared beside it, so its lock check was not applicable. Nothing else ran on the
+machine during it.
+
+The table below is taken from that run's folders. The wall time of a run is from its command's
+start to the end of its log, and its CPU time is what the bench prints (`cpu_s`, the simulator's
+child processes). The model, logic and flow benches print no CPU time, so only their wall time
+is given. Every figure was taken under the whole run's load, which roughly doubles a bench's CPU
+time against an idle machine (the loop bench at tt and N = 16 took 681 CPU s alone, 759 here).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 8 16 16 16
+
+   * - Bench
+     - Run kind
+     - Runs
+     - Wall time a run (min)
+     - CPU a run (s)
+     - Started and ended (min)
+   * - loop
+     - whole bench, N = 10 and 16
+     - 6
+     - 11.4 to 15.8
+     - 679 to 988
+     - 0.0 to 22.5
+   * - loop
+     - its settling run
+     - 6
+     -
+     - 154 to 212
+     -
+   * - loop
+     - its twenty transistor cycles
+     - 6
+     -
+     - 265 to 449
+     -
+   * - model
+     - whole bench
+     - 3
+     - 6.4 to 7.3
+     - 422 at tt for the ISF's four transients
+     - 0.0 to 7.3
+   * - ring
+     - whole bench
+     - 3
+     - 5.0 to 7.2
+     - 279 to 462
+     - 0.0 to 7.2
+   * - phases
+     - mismatch sample at tt
+     - 30
+     - 0.4 to 0.8
+     - 26 to 46
+     - 7.2 to 16.0
+   * - phases
+     - nominal run
+     - 3
+     - 3.8 to 4.8
+     - 228 to 288
+     - 15.5 to 20.8
+   * - monitor
+     - sample without the reading
+     - 57
+     - 0.2 to 0.4
+     - 12 to 24
+     - 16.4 to 22.7
+   * - monitor
+     - sample 1 with the check reading
+     - 3
+     - 2.6 to 3.6
+     - 156 to 214
+     - 16.0 to 24.1
+   * - logic
+     - bench and reset test
+     - 1
+     - 0.4
+     -
+     - 22.5 to 22.8
+   * - flow
+     - OpenROAD flow and its reports
+     - 1
+     - 3.3
+     -
+     - 22.6 to 25.9
+
+The faults check reran, at every corner, the bench of the row that each fault names:
+fault_bank_weights three ring runs (2.8 to 4.0 minutes and 253 to 390 CPU s each),
+fault_filter_unit three model runs (3.3 to 4.2 minutes each), fault_ring_via three ring runs that
+stop within 0.3 minutes on the ring that does not start, and fault_band_decision one logic run
+(0.8 minutes). They ran side by side from 25.9 to 33.4 minutes.
+
+The loop runs no longer set the end of the spec check. The flow, last in the rows' order, started
+at 22.6 minutes and ended the check at 25.9. In the run of 4daabe1 the last loop run ended 69
+minutes into the check.
+
+The following table compares the figures of this run with those of README section 1, which come
+from the release run of commit 79abe82 and the `.ci/run` of commit d837380 on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Before (tt, ss, ff)
+     - After (tt, ss, ff)
+   * - ring rows, creep, kick_offset, drift_margin
+     - as README section 1
+     - the same to every digit printed
+   * - bandwidth_min, bandwidth_max (MHz)
+     - 2.802 to 3.019, 2.06 to 2.35, 2.996 to 3.241
+     - the same
+   * - peaking (dB), lock_time (us)
+     - 0.879, 0.87, 1.06; 7.397, 8.257, 7.237
+     - the same
+   * - random_jitter, estimate (ps)
+     - 10.16, 11.97, 8.366
+     - 10.19, 11.98, 8.391
+   * - phase error, N = 16 (ps), settling run
+     - 12.04, 22.3, 15.64
+     - 9.791, 22.1, 15.76
+   * - phase error, N = 10 (ps), settling run
+     - 23.38, 19.86, 24.19
+     - 21.88, 21.25, 22.52
+   * - lock_cycle, N = 16 and N = 10
+     - 68, 67, 69 and 68, 67, 68
+     - the same
+   * - model_agreement, N = 16 (%)
+     - 2.815, 3.819, 3.825
+     - 2.809, 3.841, 3.822
+   * - spur, duty, power, count_err, correction_ok
+     - as README section 1
+     - the same to every digit printed
+   * - phase_spacing_corners (ps)
+     - 3.488, 4.012, 3.045
+     - the same
+   * - phase_spacing, mean + 3 sigma of 30 samples at tt (ps)
+     - 23.71
+     - 24.01
+   * - monitor_error, mean + 3 sigma of 20 samples (%)
+     - 0.867, 0.736, 0.863
+     - the same
+   * - logic and flow rows
+     - 0 failures, 23 cases; 0, 0.3716, 0.2452 ns, 5 %
+     - the same
+
+The settling run's phase error moves by up to 2.3 ps, within the 4.5 ps spread that its last 20
+cycles show run to run with the 500 ps step and the 8.9 ps with the old 100 ps step (6.6). The
+spacing's 3 sigma moved by 0.3 ps, as the samples now run at the nominal lock point in place of
+their own, with the same seeds. The jitter estimate moved by 0.3 % with the ISF's spacing (6.3).
+Every other figure is unchanged.
