@@ -24,14 +24,12 @@ level against a 5-bit resistor ladder, one bit a reference cycle, under the logi
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/glostrobe.toml --release` on a fresh clone of
-commit 79abe82, run outside CI after the `.ci/run` steps before it (the release run, section 6).
-The ring and model figures of that run equal those of the earlier runs on commits 73fa19a and
-3f3e6e1, whose ring, v2i, pump and filter are the same. The `.ci/run` of commit d837380 (section
-6) printed the same ring, model (tt, ss and ff bandwidth, peaking and lock time), loop and phases
-figures, but for the power at ss, 8.573 mW where the loop's top now leaves out the idle
-comparator and ladder and adds their `.op` supply (design notes, 5.15); its monitor figures are
-in the monitor table below, and its model run at ff gave no random-jitter figure (section 6).
+The figures below come from `.ci/run` on a fresh clone of commit d8a73ad with an empty HOME
+(SIGNOFF PASS, section 6), and the release run of section 6 on commit 07cfe5b, whose benches are
+the same, printed the same figures. Design notes 6.7 compares them with the figures of the
+earlier release run of commit 79abe82 and the `.ci/run` of commit d837380 on the same netlists:
+only the settling run's phase error, the model's agreement, the jitter estimate and the phase
+spacing's 3 sigma moved, by the cuts of design notes section 6.
 The ring is its drawn layout's extraction (Magic, capacitance only), and every other block is its
 schematic with estimated wire loads, so ring, phases, loop and model figures are marked
 extracted. signoff's own tables label these rows schematic, since it judges the models
@@ -90,7 +88,7 @@ holds (68 uA for every N). Its figures are given in the table below.
 | bandwidth_min over N (MHz) | at least 1.5 | 2.802 | 2.06 | 2.996 |
 | bandwidth_max over N (MHz) | at most 4 | 3.019 | 2.35 | 3.241 |
 | peaking over N (dB) | at most 2 | 0.879 | 0.87 | 1.06 |
-| random_jitter, estimate (ps rms) | at most 12 | 10.16 | 11.97 | 8.366 |
+| random_jitter, estimate (ps rms) | at most 12 | 10.19 | 11.98 | 8.391 |
 | lock_time, worst N, stretch (us) | at most 8 | 7.397 | 8.257 | 7.237 |
 
 The loop bench (`benches/loop.py`) takes the two-run form. Its settling run keeps the detector,
@@ -104,11 +102,11 @@ first correction and the model's agreement. The table below names the run of eac
 
 | Row | Run | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 12.04 | 22.3 | 15.64 |
-| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 23.38 | 19.86 | 24.19 |
+| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 9.791 | 22.1 | 15.76 |
+| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 21.88 | 21.25 | 22.52 |
 | reference cycle at which lock rose, N = 16 | settling run |  | 68 | 67 | 69 |
 | reference cycle at which lock rose, N = 10 | settling run |  | 68 | 67 | 68 |
-| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 2.815 | 3.819 | 3.825 |
+| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 2.809 | 3.841 | 3.822 |
 | reference_spur (dBc), N = 16 | transistor run | at most -33 | -67.63 | -74.14 | -62.2 |
 | duty_low (%), N = 16 | transistor run | at least 47 | 50.34 | 50.62 | 49.85 |
 | duty_low (%), N = 10 | transistor run | at least 47 | 50.2 | 50.39 | 50.01 |
@@ -127,8 +125,8 @@ every mux gate off. Since commit d837380 the loop's whole decks build the top wi
 mux and filter only, since its idle comparator and ladder touch no phase and took about a third
 of every time step; their supply comes from an `.op` of the whole monitor held idle, printed as
 `monitor_idle_uw` (0.001 uW at tt in `signoff sim signoff/glostrobe.toml loop --corner
-tt_025C_1v80` on the working tree of d837380, which printed every figure of the tt column above
-unchanged), and joins the power (design notes, 5.15). The static offset, the edge offset of zero
+tt_025C_1v80` on the working tree of d837380, and 0.001011 uW in the `.ci/run` of d8a73ad), and
+joins the power (design notes, 5.15). The static offset, the edge offset of zero
 net pump charge at the loop's vctrl, is also the model's offset.
 
 The phases bench (`benches/phases.py`) sets the extracted ring, its v2i, the eight loaded phase
@@ -146,14 +144,15 @@ and M-6). The table below gives its figures from the same run.
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
 | phase_spacing_corners, no mismatch (ps) | at most 25 | 3.488 | 4.012 | 3.045 |
-| phase_spacing, mean + 3 sigma of 30 samples (ps) | at most 25 | 23.71 |  |  |
+| phase_spacing, mean + 3 sigma of 30 samples (ps) | at most 25 | 24.01 |  |  |
 | band and vctrl found for 800 MHz |  | 2, 0.878 V | 0, 0.731 V | 5, 0.944 V |
 
-The 30 samples at tt gave a mean of 11.86 ps, a sigma of 3.95 ps and a largest sample of 22.05 ps,
-against 24.08 ps for the same seeds with the mux's on-state load estimated. The monitor taps are
+The 30 samples at tt gave a mean of 11.86 ps, a sigma of 4.05 ps and a largest sample of 22.01 ps.
+With each sample's own lock search in place of the nominal lock point (release run of 79abe82)
+the same seeds gave 23.71 ps, and with the mux's on-state load estimated 24.08 ps. The monitor taps are
 40 kOhm, not the plan's 10 kOhm: at 10 kOhm the selected tap pulled ph0 8.5 ps early and the same
-seeds gave 28.06 ps (design notes, section 4). A mismatch sample took 193 CPU seconds on average
-in this run and a nominal run, stepping through the eight selections, 395 to 420.
+seeds gave 28.06 ps (design notes, section 4). A mismatch sample took 36 CPU seconds on average
+in this run and a nominal run, stepping through the eight selections, 228 to 288.
 
 The logic bench (`benches/logic.py`) runs 23 self-checking cases of the RTL in Icarus against
 the loop model, and an Icarus reset test. It gave 0 failures and 0 unknown outputs after reset.
@@ -266,7 +265,7 @@ extraction of the layout of commit 23c74ac.
 The plots below show the phase noise by source at tt and the ISF at the three kicked nodes.
 Both come from `make isf CORNER=tt` (commit a9f60b0) with the ring from its flat extraction and
 the other blocks from their schematics, and the phase noise is an estimate from the ISF and
-`.noise`. That run gave a jitter estimate of 9.55 ps at band 2; the model bench's 10.16 ps above
+`.noise`. That run gave a jitter estimate of 9.55 ps at band 2; the model bench's 10.19 ps above
 takes its own lock point and fit.
 
 ![Phase noise by source at tt, estimate](doc/phase_noise.png)
@@ -452,40 +451,31 @@ matplotlib and cocotb, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROA
 
 ## 6 Release
 
-`signoff run signoff/glostrobe.toml --release` has not yet finished once; no run in this
-session gave it the two hours it takes beside the work. Earlier attempts, each outside CI on a
-fresh clone with an empty HOME after the other `.ci/run` steps: commit 79abe82 (ring, model, loop
-and phases benches and 43 of the monitor's 60 samples finished before its session ended),
-commit c683909 (stopped after 54 minutes on the co-simulator's time reversal, design notes,
-5.14) and commit f4a752a (stopped after 20 minutes).
+Both release runs have finished, each once outside CI on a fresh clone of commit 07cfe5b (the
+sign-off of commit d8a73ad with documents after it) beside the project's shared folder, so the
+lock was compared. The table below gives their verdicts and wall times by `/usr/bin/time`.
 
-The landing CI of commit c0253ff was stopped at CI's limit of two hours, and the monitor bench
-alone then needed about 34,000 CPU seconds under a whole run's load (design notes, 5.15). After
-the changes of that section, `.ci/run` on a fresh clone of commit d837380 with an empty HOME and
-CI=true ran its spec check in 4,833 s: 25 of its 29 items passed, and the four that did not
-(bandwidth_min, bandwidth_max, peaking, random_jitter) had no ff value, because the model bench at
-ff passed its 30-minute time-out under the run's load. That time-out is 60 minutes since, and the
-model bench alone at ff was run again (below); the whole run was not repeated. Its faults check
-caught fault_bank_weights, fault_ring_via and fault_band_decision, and failed fault_filter_unit
-because, with the ff peaking missing, its row failed without the fault too; under the fault the
-fault moved peaking to 6.53, 6.46 and 7.28 dB at tt, ss and ff. The run ended SIGNOFF FAIL after 111 minutes of wall
-time (faults 1,786 s), and its first minutes and its faults shared the machine with `signoff sim`
-runs of the loop and the model, so CI's two hours leave a margin of minutes, not more.
+| Run | Verdict | Checks | Wall time |
+|---|---|---|---|
+| `signoff run signoff/ring.toml --release` | SIGNOFF PASS | lock 2 of 2, DRC, LVS, extraction, spec 2 of 2, faults 1 of 1 | 13 s |
+| `signoff run signoff/glostrobe.toml --release` | SIGNOFF PASS | lock 2 of 2, spec 29 of 29 in 1,702 s, faults 4 of 4 in 453 s | 35 min 56 s |
 
-What stands in the way of a release, row by row, from that run and the configuration, is the
-following. Every figure is from the `.ci/run` of d837380 unless another run is named.
+Every item printed the same figure as in the `.ci/run` of commit d8a73ad, which ended SIGNOFF PASS
+on both configurations in 33 min 44 s of wall time on a fresh clone with an empty HOME (design
+notes, 6.7). Nothing else ran on the machine during either run. The stretch row lock_time is
+missed at ss (8.257 us against 8) and gates nothing.
 
-| Row or item | State | Best figure |
-|---|---|---|
-| range, overlap, creep, drift_margin, kick_offset (ring bench, extracted ring) | met at every corner | section 1 |
-| lock_typical, lock_corners, model_agreement, spur, duty, power, count_err, correction_ok (loop bench) | met at every corner | section 1 |
-| phase_spacing, phase_spacing_corners (phases bench) | met | section 1 |
-| monitor_error | met at every corner, 20 samples each | 0.867 % (tt, mean + 3 sigma) |
-| bandwidth, peaking, random jitter (estimate) | met at tt and ss; at ff not measured in that run (time-out), met in `signoff sim signoff/glostrobe.toml model --corner ff_n40C_1v89` on the working tree committed as 43dae58 (16.5 minutes of wall time beside the run's faults) | section 1; rj 8.366 ps at ff |
-| lock_time, stretch | missed at ss, a stretch row that gates nothing (pending) | 8.257 us at ss |
-| logic_bench, logic_cases, logic_reset | met | 0 failures, 23 cases, 0 unknown outputs |
-| flow_violations, flow_setup, flow_hold, flow_derate | met | 0; 0.3716 ns (slow); 0.2452 ns (fast); 5 % |
-| bias_startup, pump_handover, crossing_* (the project's own rows in `signoff/pending`) | open | design notes, section 3 |
+The project's own rows in `signoff/pending` do not block a release, and they are the design's
+open items, to be mended next. The table below lists them.
+
+| Open item | State |
+|---|---|
+| bias_startup | the v2i's offset core needs 13 to 15 us after the supply ramps, longer than the sequencer's start-up wait, and no bias-ready flag is built |
+| pump_handover | the zero-charge edge offset moves 20 to 30 ps over vctrl 0.8 to 1.0 V |
+| crossing_ring_overlap, crossing_ring_drift, crossing_vhold_cold, crossing_pump_charge, crossing_mux_cold, crossing_comparator_memory | misses at crossings outside the signed-off corners (design notes, section 3); crossings_bench stands for the bench that runs them |
+| model_large_signal | the whole transistor run at tt undershoots 13.56 % of the step beyond the model, from a disturbance at the loop's closing (design notes, 6.5) |
+| rj_sources, pump_table_by_band | the jitter estimate leaves out the dividers and the detector; one pump setting for every N |
+| deskew, skew_detect, phase_trim | the per-phase deskew is not built yet |
 
 No row is held to be out of reach, so none carries `out_of_reach` records and the lock needs no
-change. A release waits for a finished release run with every item met.
+change.
