@@ -321,11 +321,13 @@ that are not built yet stand in ``signoff/pending`` under keys without a colon.
      - The landing CI of 4daabe1 took 6,959 s of CI's 7,200. Each loop run repeated the whole
        model fit, all 16 bands at five points, and the model bench's fit and ISF ran again under
        the filter-unit fault at every corner.
-     - The phases bench's mismatch samples run at the nominal lock point. The fits that tune
-       only the bands near each N's target, the shared ISF clean run and the shorter loop runs
-       were tried and are not landed (design notes, section 6).
-     - Wall time of the fresh-clone ``.ci/run`` and the CPU table by bench in design notes,
-       section 6 (open: no whole run of the cut sign-off was made).
+     - The phases bench's mismatch samples run at the nominal lock point. The fit tunes every
+       band at mid-rail and only the lock bands and their neighbours over the window, each
+       point sized as in the whole grid. The ISF's kicked runs share one clean run, and the
+       settling run takes a 500 ps maximum step with its phase node from zero. The transistor
+       run keeps its twenty cycles (R3-3).
+     - The fresh-clone ``.ci/run`` of d8a73ad: 33 min 44 s, SIGNOFF PASS, with the CPU table by
+       bench and run kind and the figures before and after in design notes, 6.7.
    * - R4-2
      - high
      - The random-jitter estimate is 11.97 ps at ss against 12 ps, with the dividers and the
@@ -388,7 +390,8 @@ that are not built yet stand in ``signoff/pending`` under keys without a colon.
        at 721 CPU s.
      - Targets of 45 minutes for what is built and 60 with revision 3, faults costed as the runs
        they repeat.
-     - CPU table by bench in design notes, section 6.
+     - CPU table by bench and run kind in design notes, 6.7, faults costed there as the runs
+       they repeat.
    * - R4-11
      - medium
      - Trims referenced to ph0 need about 7 ps sigma of range, so ±18 ps fails 10 to 13 % of
