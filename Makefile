@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 RING_GDS       = build/layout/ring.gds
 RING_EXTRACTED = build/extracted/ring.spice
 
-.PHONY: loop ring isf model bands logic bench test plots gds layout
+.PHONY: loop ring isf model bands crossings logic bench test plots gds layout
 
 loop: $(RING_EXTRACTED)
 	$(PYTHON) benches/loop.py --corner $(CORNER) --ndiv $(NDIV) --whole
@@ -24,6 +24,9 @@ isf: $(RING_EXTRACTED)
 	$(PYTHON) benches/isf.py --corner $(CORNER)
 	$(PYTHON) doc/plots/isf.py $(CORNER)
 	$(PYTHON) doc/plots/phase_noise.py $(CORNER)
+
+crossings: $(RING_EXTRACTED)
+	$(PYTHON) benches/crossings.py
 
 bands: $(RING_EXTRACTED)
 	$(PYTHON) tests/cases/bands.py tt ss ff

@@ -1411,3 +1411,16 @@ cycles show run to run with the 500 ps step and the 8.9 ps with the old 100 ps s
 spacing's 3 sigma moved by 0.3 ps, as the samples now run at the nominal lock point in place of
 their own, with the same seeds. The jitter estimate moved by 0.3 % with the ISF's spacing (6.3).
 Every other figure is unchanged.
+
+6.8 Crossings bench
+-------------------
+
+The crossings bench runs the ring's tuning of all 16 bands over the window and the drift reruns
+of the ring bench at crossings C and D, on the extraction, with the ring bench's own preparation
+and drift code. It leaves out the creep runs, which no crossing row reads. Under signoff it runs
+once, as a bench with no corners, and took 142 s of wall time in `signoff run
+signoff/glostrobe.toml --only spec --items crossing_drift_c` on the working tree of its commit,
+and 261 CPU s alone by hand. Its figures equal those of the ring bench's hand runs at C and D in
+section 3 (overlap 1.786 % at C, drift margin -1.447 % at C and -0.7372 % at D). The ring's
+second cut, which the three failing rows wait for, is not drawn yet.
+

@@ -53,6 +53,19 @@ on the extracted ring. Its figures are given in the table below.
 | Kvco of the band serving 800 MHz (MHz/V) |  | 325.7 | 258.0 | 347.4 |
 | bias-filter pole (MHz) |  | 136.1 | 110.3 | 163.5 |
 
+The crossings bench (`benches/crossings.py`, `make crossings`) runs the ring bench's overlap and
+drift margin on the extraction at crossing C (ss, 125 C, 1.71 V, low resistors and capacitors)
+and D (ff, -40 C, 1.89 V, high ones), once under the typical corner's name. Its own rows hold the
+specification's thresholds, and the ring's second cut aims at the design targets beside them. The
+table below gives its figures from `signoff run signoff/glostrobe.toml --only spec --items
+crossing_drift_c` on the working tree committed as the bench's commit; the ring is still its
+first cut, so three rows stand in `signoff/pending`.
+
+| Row | Limit | Design target | Crossing C | Crossing D |
+|---|---|---|---|---|
+| crossing_overlap_c, crossing_overlap_d (%) | at least 3 | at least 6 | 1.786 | 27.0 |
+| crossing_drift_c, crossing_drift_d (%) | at least 0 | at least 2 | -1.447 | -0.7372 |
+
 The ring is drawn by `layout/ring.py`, a klayout.db script, and signed off alone by
 `signoff run signoff/ring.toml` (kind analog): zero DRC errors in the kit's KLayout deck and
 Magic's rules, an LVS match, and the row `ring_drawn_high`, band 0 at the top of the control
@@ -426,6 +439,7 @@ Other targets are listed in the table below.
 | `make model N=16 CORNER=tt` | fits the model and prints one N's bandwidth, peaking, lock time and jitter estimate |
 | `make isf CORNER=tt` | ISF extraction and jitter estimate, redraws `doc/isf.png` and `doc/phase_noise.png` |
 | `make logic` | logic bench and reset test |
+| `make crossings` | the crossings bench: band overlap and drift margin of the extracted ring at crossings C and D |
 | `make bands` | band tables of the ring at tt, ss and ff for the logic bench, into `tests/cases/` |
 | `make bench BENCH=pfd CORNER=tt` | one block bench deck from `benches/` |
 | `make plots` | redraws `doc/lock_transient.png` from the last whole run |
@@ -434,7 +448,7 @@ Other targets are listed in the table below.
 | `make datasheet` | assembles `doc/datasheet.rst` from the last sign-off tables in `build/signoff/` (glostrobe and ring), the model bench's logs and the committed plots; a PDF only where rst2pdf is installed |
 
 Hand runs outside `signoff` simulate the ring from `build/extracted/ring.spice`. The make targets
-that simulate the ring (loop, ring, isf, model, bands, phases_lock) draw and extract it first when
+that simulate the ring (loop, ring, isf, model, bands, crossings, phases_lock) draw and extract it first when
 it is missing or older than the layout script, and a bench script run alone stops, naming
 `make layout`, when it is missing.
 
