@@ -1419,7 +1419,7 @@ The crossings bench runs the ring's tuning of all 16 bands over the window and t
 of the ring bench at crossings C and D, on the extraction, with the ring bench's own preparation
 and drift code. It leaves out the creep runs, which no crossing row reads. Under signoff it runs
 once, as a bench with no corners, and took 142 s of wall time in `signoff run
-signoff/glostrobe.toml --only spec --items crossing_drift_c` on the working tree of its commit,
+signoff/glostrobe.toml --only spec --items crossing_drift_c` on the working tree committed as 56b77c1,
 and 261 CPU s alone by hand. Its figures equal those of the ring bench's hand runs at C and D in
 section 3 (overlap 1.786 % at C, drift margin -1.447 % at C and -0.7372 % at D). The ring's
 second cut, which the three failing rows wait for, is not drawn yet.

@@ -58,7 +58,7 @@ drift margin on the extraction at crossing C (ss, 125 C, 1.71 V, low resistors a
 and D (ff, -40 C, 1.89 V, high ones), once under the typical corner's name. Its own rows hold the
 specification's thresholds, and the ring's second cut aims at the design targets beside them. The
 table below gives its figures from `signoff run signoff/glostrobe.toml --only spec --items
-crossing_drift_c` on the working tree committed as the bench's commit; the ring is still its
+crossing_drift_c` on the working tree committed as 56b77c1; the ring is still its
 first cut, so three rows stand in `signoff/pending`.
 
 | Row | Limit | Design target | Crossing C | Crossing D |
