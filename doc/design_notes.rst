@@ -1424,3 +1424,10 @@ and 261 CPU s alone by hand. Its figures equal those of the ring bench's hand ru
 section 3 (overlap 1.786 % at C, drift margin -1.447 % at C and -0.7372 % at D). The ring's
 second cut, which the three failing rows wait for, is not drawn yet.
 
+`.ci/run` on a fresh clone of commit 56b77c1, with the crossings bench, ended SIGNOFF PASS on the
+ring and SIGNOFF OPEN on glostrobe (exit 0) in 35 min 50 s of wall time on the 8-core machine, by
+`/usr/bin/time`. Its spec check passed 30 of 33 items in 1,682 s, the three others being the
+crossing rows in `signoff/pending`, and its faults check 4 of 4 in 446 s. The crossings bench
+started after the flow, under the project's own rows, and took 2.7 minutes and 302 CPU s. Every
+other item printed the same figure as in the run of commit d8a73ad.
+

@@ -479,6 +479,11 @@ on both configurations in 33 min 44 s of wall time on a fresh clone with an empt
 notes, 6.7). Nothing else ran on the machine during either run. The stretch row lock_time is
 missed at ss (8.257 us against 8) and gates nothing.
 
+Since then the crossings bench has joined the sign-off with three rows that the ring's first cut
+misses (section 1), so `.ci/run` on a fresh clone of commit 56b77c1 ends SIGNOFF OPEN, with every
+other item as above, in 35 min 50 s (design notes, 6.8), and a release waits for the ring's second
+cut.
+
 The project's own rows in `signoff/pending` do not block a release, and they are the design's
 open items, to be mended next. The table below lists them.
 
