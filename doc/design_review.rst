@@ -342,7 +342,8 @@ that are not built yet stand in ``signoff/pending`` under keys without a colon.
        -1.45 % there and -0.74 % at crossing D. At tt the bands that serve 500 to 800 MHz are
        the coarsest.
      - Not built yet: bank and tuning resized, the ring redrawn, and a ``crossings`` bench.
-     - Open (``crossings_bench``, ``crossing_ring_overlap``, ``crossing_ring_drift``).
+     - The crossings bench is built (design notes, 6.8); its rows crossing_overlap_c,
+       crossing_drift_c and crossing_drift_d are open until the ring's second cut.
    * - R4-4
      - medium
      - The v2i's offset core settles in 13 to 15 us, but band search starts 0.5 us after reset

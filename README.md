@@ -491,7 +491,7 @@ open items, to be mended next. The table below lists them.
 |---|---|
 | bias_startup | the v2i's offset core needs 13 to 15 us after the supply ramps, longer than the sequencer's start-up wait, and no bias-ready flag is built |
 | pump_handover | the zero-charge edge offset moves 20 to 30 ps over vctrl 0.8 to 1.0 V |
-| crossing_ring_overlap, crossing_ring_drift, crossing_vhold_cold, crossing_pump_charge, crossing_mux_cold, crossing_comparator_memory | misses at crossings outside the signed-off corners (design notes, section 3); crossings_bench stands for the bench that runs them |
+| crossing_vhold_cold, crossing_pump_charge, crossing_mux_cold, crossing_comparator_memory | misses at crossings outside the signed-off corners (design notes, section 3); the ring's overlap and drift at C and D now stand as the crossings bench's rows (section 1) |
 | model_large_signal | the whole transistor run at tt undershoots 13.56 % of the step beyond the model, from a disturbance at the loop's closing (design notes, 6.5) |
 | rj_sources, pump_table_by_band | the jitter estimate leaves out the dividers and the detector; one pump setting for every N |
 | deskew, skew_detect, phase_trim | the per-phase deskew is not built yet |
