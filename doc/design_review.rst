@@ -341,7 +341,8 @@ that are not built yet stand in ``signoff/pending`` under keys without a colon.
      - On the drawn ring bands 3 and 4 overlap by 1.79 % at crossing C and the drift margin is
        -1.45 % there and -0.74 % at crossing D. At tt the bands that serve 500 to 800 MHz are
        the coarsest.
-     - Not built yet: bank and tuning resized, the ring redrawn, and a ``crossings`` bench.
+     - Bank and tuning resized and the ring redrawn, not built yet; the ``crossings`` bench
+       is built.
      - The crossings bench is built (design notes, 6.8); its rows crossing_overlap_c,
        crossing_drift_c and crossing_drift_d are open until the ring's second cut.
    * - R4-4
