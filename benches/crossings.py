@@ -59,8 +59,7 @@ def main(argv=None):
         for label, text in CROSSINGS.items():
             at = bench.crossing(text)
             print(f"# crossing {label.upper()}: {at.name}")
-            for name, value in at_crossing(folder / label, label, at, rings).items():
-                print(f"{name} = {value:.4g}", flush=True)
+            rings.show(at_crossing(folder / label, label, at, rings))
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1

@@ -302,7 +302,7 @@ def tuning(folder, bands=BANDS, vctrls=None, details=None, temp=None, points=Non
     if vctrls is None:
         vctrls = [round(share * vdd, 4) for share in WINDOW]
     vctrls = [float(vctrl) for vctrl in vctrls]
-    if not vctrls or any(not math.isfinite(v) for v in vctrls) or sorted(set(vctrls)) != vctrls:
+    if len(vctrls) < 2 or any(not math.isfinite(v) for v in vctrls) or sorted(set(vctrls)) != vctrls:
         raise ValueError(f"control voltages must be finite and strictly rising: {vctrls}")
     grid = {(band, index) for band in bands for index in range(len(vctrls))}
     points = grid if points is None else {(int(band), int(index)) for band, index in points}
@@ -319,7 +319,7 @@ def tuning(folder, bands=BANDS, vctrls=None, details=None, temp=None, points=Non
     for band in bands:
         for index, vctrl in enumerate(vctrls):
             if (band, index) in points and (band, index) not in periods:
-                share = (vctrl - vctrls[0]) / (vctrls[-1] - vctrls[0]) if len(vctrls) > 1 else 0.5
+                share = (vctrl - vctrls[0]) / (vctrls[-1] - vctrls[0])
                 period = estimate_period((fast[0], periods[fast]), (slow[0], periods[slow]), band, share)
                 rest[(band, index)] = run_size(period, period)
     if rest:

@@ -229,6 +229,8 @@ def test_bad_requests_fail(tmp_path):
         ring.tuning(tmp_path, [16], WINDOW)
     with pytest.raises(ValueError, match="strictly rising"):
         ring.tuning(tmp_path, [0], [0.9, 0.54])
+    with pytest.raises(ValueError, match="strictly rising"):
+        ring.tuning(tmp_path, [0], [0.9])
 
 
 def test_header_without_supply_fails(tmp_path):
