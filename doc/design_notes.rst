@@ -997,7 +997,8 @@ before column, rj_ps included, in 580 s of user time.
 
 The loop bench's settling run at tt and N = 16 was run twice by hand on commit 403e4bc, once
 with the bench's 0.5 ns reference step and once with a 0.1 ns step, everything else equal
-(the bench's own fit, presets and logic, behavioural oscillator). The phase error after the loop
+(the bench's own fit, presets and logic, behavioural oscillator). Its detector, pump, filter and
+hold source are schematics, and the oscillator is fitted to the extracted ring. The phase error after the loop
 closed reached -82.5 ps after the 506.1 ps step and -45.7 ps after the 105.9 ps step, so the
 undershoot reads 16.3 % and 43.1 % of the step. A linear loop would give the same share for both.
 
@@ -1358,6 +1359,9 @@ minutes into the check.
 
 The following table compares the figures of this run with those of README section 1, which come
 from the release run of commit 79abe82 and the `.ci/run` of commit d837380 on the same netlists.
+Ring, phases and loop figures are from the extracted ring with the other blocks' schematics, the
+monitor's from its schematics, and bandwidth, peaking, lock time and jitter from the model fitted
+on them, the jitter an estimate.
 
 .. list-table::
    :header-rows: 1
