@@ -19,6 +19,8 @@ vhalf     half      0  {vdd/2}
 ibias     vdd_ring  ibias  20u
 rshunt    ibias     0      1meg
 vcontrol  vctrl     0  {0.5*vdd}
+* the bench starts from the operating point, so no fast start
+vfast     fast      0  0
 vb0       b0        0  {code0*vdd}
 vb1       b1        0  {code1*vdd}
 vb2       b2        0  {code2*vdd}
@@ -27,7 +29,7 @@ vb3       b3        0  {code3*vdd}
 * -----------------------------------------------------------------------------
 * Ring with vctrl held at mid-rail
 * -----------------------------------------------------------------------------
-xv2i   vctrl vtail ibias vdd_ring 0  v2i
+xv2i   vctrl vtail ibias fast vdd_ring 0  v2i
 xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd_ring 0  ring
 cw_vtail  vtail  0  30f
 .ic v(p0)=1.6 v(n0)=1.0

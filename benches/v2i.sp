@@ -14,6 +14,8 @@ vring     vdd_ring  0  {vdd}
 ibias     vdd_bias  ibias  20u
 rshunt    ibias     0      1meg
 vcontrol  vctrl     0  dc {0.5 * vdd} ac 1
+* the bench starts from the operating point, so no fast start
+vfast     fast      0  0
 vb0       b0        0  {vdd}
 vb1       b1        0  {vdd}
 vb2       b2        0  0
@@ -22,7 +24,7 @@ vb3       b3        0  0
 * -----------------------------------------------------------------------------
 * V-to-I and its real load, band 3
 * -----------------------------------------------------------------------------
-xv2i   vctrl vtail ibias vdd_bias 0  v2i
+xv2i   vctrl vtail ibias fast vdd_bias 0  v2i
 xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd_ring 0  ring
 cw_vtail  vtail  0  30f
 cbuf_p0   p0  0  5f

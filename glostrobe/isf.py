@@ -426,12 +426,14 @@ vbench    vbuf     0  {{vdd}}
 ibias     vdd_osc  ibias  20u
 rshunt    ibias    0      1meg
 vcontrol  vctrl    0  {vctrl:.5f}
+* the runs start from the operating point, so no fast start
+vfast     fast     0  0
 {bits}
 
 * -----------------------------------------------------------------------------
 * Oscillator and its loads
 * -----------------------------------------------------------------------------
-xv2i   vctrl vtail ibias vdd_osc 0  v2i
+xv2i   vctrl vtail ibias fast vdd_osc 0  v2i
 xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd_osc 0  ring
 cw_vtail  vtail  0  30f
 

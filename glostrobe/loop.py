@@ -188,6 +188,8 @@ rshunt  ibias    0      1meg
 
 * controls
 vrst    rst_n    0  pwl(0 0 {RESET_RELEASE * 0.5e9:g}n 0 {RESET_RELEASE * 1e9:g}n {{vdd}})
+* the runs start from preset codes and voltages, so no fast start
+vfast   fast     0  0
 vdq     dq       0  0
 {controls}
 * monitor idle: no phase selected, ladder off, comparator reset
@@ -207,7 +209,7 @@ vc4     c4       0  0
 vmon_en mon_en   0  0
 vcmpclk cmp_clk  0  0
 
-xtop ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias dq
+xtop ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n fast ibias dq
 +    wide wide_fb fb q0 q1 q2 q3 q4 q5 q6 q7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 +    msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7 c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd_ip 0 {TOP_CELL}
 

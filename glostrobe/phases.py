@@ -199,6 +199,8 @@ vtb       vdd_tb  0      {vdd}
 ibias     vdd_ip  ibias  20u
 rshunt    ibias   0      1meg
 vcontrol  vctrl   0      {0.5 * vdd}
+* the run starts from the operating point, so no fast start
+vfast     fast    0      0
 vb0       b0      0      0
 vb1       b1      0      0
 vb2       b2      0      0
@@ -211,7 +213,7 @@ vdq       dq      0      0
 * -----------------------------------------------------------------------------
 * Oscillator, phase buffers and divider, wired as in the loop
 * -----------------------------------------------------------------------------
-xv2i   vctrl vtail ibias vdd_ip 0                          v2i
+xv2i   vctrl vtail ibias fast vdd_ip 0                     v2i
 xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd_ip 0  ring
 xbuf0  p0 n0 ph0 vdd_ip 0  phase_buffer
 xbuf1  p1 n1 ph1 vdd_ip 0  phase_buffer

@@ -248,6 +248,8 @@ vbench    vbuf     0  {{vdd}}
 ibias     vdd_osc  ibias  20u
 rshunt    ibias    0      1meg
 vcontrol  vctrl    0  {{0.5 * vdd}}
+* the runs start from the operating point, so no fast start
+vfast     fast     0  0
 vb0       b0       0  0
 vb1       b1       0  0
 vb2       b2       0  0
@@ -256,7 +258,7 @@ vb3       b3       0  0
 * -----------------------------------------------------------------------------
 * Oscillator and its loads
 * -----------------------------------------------------------------------------
-xv2i   vctrl vtail ibias vdd_osc 0  v2i
+xv2i   vctrl vtail ibias fast vdd_osc 0  v2i
 xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd_osc 0  ring
 cw_vtail  vtail  0  30f
 {load}

@@ -62,11 +62,11 @@ cw_tap   tap   vss  5f
 * -----------------------------------------------------------------------------
 * Top
 * -----------------------------------------------------------------------------
-.subckt glostrobe ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias dq
+.subckt glostrobe ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n fast ibias dq
 + wide wide_fb fb q0 q1 q2 q3 q4 q5 q6 q7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7 c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd vss
 
-xpll ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias
+xpll ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n fast ibias
 +    wide wide_fb fb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss pll
 
 xout ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7

@@ -1,7 +1,7 @@
 * -----------------------------------------------------------------------------
 * pll.sp : charge-pump loop, ring, phase buffers and divider
 * -----------------------------------------------------------------------------
-.subckt pll ref en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n ibias
+.subckt pll ref en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n fast ibias
 + wide wide_fb fb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * -----------------------------------------------------------------------------
@@ -15,7 +15,7 @@ xhold  hold sel0 sel1 vctrl vzero vdd vss                     vhold
 * -----------------------------------------------------------------------------
 * Oscillator
 * -----------------------------------------------------------------------------
-xv2i   vctrl vtail ibias vdd vss                              v2i
+xv2i   vctrl vtail ibias fast vdd vss                         v2i
 xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd vss      ring
 
 * -----------------------------------------------------------------------------

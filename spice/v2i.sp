@@ -1,7 +1,7 @@
 * -----------------------------------------------------------------------------
 * v2i.sp : degenerated V-to-I, tail mirror and bias low-pass
 * -----------------------------------------------------------------------------
-.subckt v2i vctrl vtail ibias vdd vss
+.subckt v2i vctrl vtail ibias fast vdd vss
 
 * -----------------------------------------------------------------------------
 * Reference input
@@ -48,6 +48,30 @@ xrn   na  naf vss sky130_fd_pr__res_high_po w=0.35 l=251
 * A MOS gate gives its 7 pF in under a third of a MIM's area. naf sits near 0.76 V at every
 * corner, well above the low threshold, so the channel stays inverted.
 xcn   vss naf vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.5
+
+* -----------------------------------------------------------------------------
+* Fast start
+* -----------------------------------------------------------------------------
+* While fast is high the switch shorts the low-pass resistor and a copy of the reference charges
+* the low-pass node, which the core's own start path would take microseconds to lift. The start
+* current enters on the core's side of the switch, so that its off leakage falls on the core's
+* low-impedance node rather than behind 250 kOhm.
+* smallest low-threshold device, a few kOhm at 0.76 V with fast at VDD
+xsw   na  fast naf vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* start current, half the reference, only while fast is high
+xsn   sd  ibias se   vss sky130_fd_pr__nfet_01v8     w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xse   se  fast  vss  vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd   sd  sd    vdd  vdd sky130_fd_pr__pfet_01v8     w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsc   sc  sd    vdd  vdd sky130_fd_pr__pfet_01v8     w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsg   na  ns    sc   vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The start current stops itself once the core carries about 4 uA, well below its 7 to 16 uA over
+* corners, so that it leaves no charge on the node when fast falls. A copy of the core's PMOS
+* current against a fifth of the reference lifts ns and turns the start device off.
+xfp   ns  nb    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfn   ns  ibias fe   vss sky130_fd_pr__nfet_01v8     w=0.8 l=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xfe   fe  fast  vss  vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
 * Offset share
