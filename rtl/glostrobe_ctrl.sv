@@ -17,6 +17,7 @@ module glostrobe_ctrl #(
   output logic       hold,
   output logic [1:0] sel,                 // vhold level: 00 mid-rail, 01 0.30 VDD, 10 0.70 VDD
   output logic       en,                  // pfd enable (close_loop)
+  output logic       fast,                // v2i fast start, high in reset and start-up
   output logic [3:0] band,
   output logic [1:0] nsel,                // {m1, m0}: N = 2 (5 + 2 m1 + m0), 00 = 10 ... 11 = 16
   output logic [1:0] isel,                // pump setting {isel1, isel0}
@@ -61,7 +62,7 @@ module glostrobe_ctrl #(
   // Sequence
   sequencer #(.OVERRIDE_RESET(OVERRIDE_RESET)) control (
     .clk, .rst_n(rst_sync_n), .restart, .override, .recal, .search_done, .search_fail,
-    .lost, .timeout, .search_run, .override_active, .closed, .hold, .en,
+    .lost, .timeout, .search_run, .override_active, .closed, .hold, .en, .fast,
     .busy(sequence_busy), .cal_fail
   );
 

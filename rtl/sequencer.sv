@@ -18,12 +18,17 @@ module sequencer #(
   output logic closed,
   output logic hold,
   output logic en,
+  output logic fast,
   output logic busy,
   output logic cal_fail
 );
 
   // Precharge of vctrl and vzero by the hold source before the first trial
   localparam int STARTUP_CYCLES = 24;
+
+  // The bias's fast start ends this many cycles before band search, so that the v2i's switch
+  // opens on a settled core and not while a trial counts.
+  localparam int FAST_LEAD = 4;
 
   typedef enum logic [1:0] {STARTUP, SEARCH, CLOSE, STOP} state_t;
 
@@ -61,6 +66,15 @@ module sequencer #(
 
         default: ;
       endcase
+
+  // Fast start of the bias, from reset to a few cycles before band search
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      fast <= 1'b1;
+    else if (restart || (recal && lost))
+      fast <= !override;
+    else if (state != STARTUP || timer == 5'(STARTUP_CYCLES - FAST_LEAD - 1))
+      fast <= 1'b0;
 
   assign search_run = state == SEARCH;
   assign busy       = state == STARTUP || state == SEARCH;

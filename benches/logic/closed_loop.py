@@ -22,7 +22,7 @@ NSEL_BY_NDIV = {ndiv: nsel for nsel, ndiv in NDIV_BY_NSEL.items()}
 
 ADDR_CTRL, ADDR_DIV, ADDR_BAND, ADDR_STATUS, ADDR_MON, ADDR_MON_CODE, ADDR_PUMP = range(7)
 
-OUTPUTS = ("rdata", "hold", "sel", "en", "band", "nsel", "isel", "lock", "lol", "cal_fail",
+OUTPUTS = ("rdata", "hold", "sel", "en", "fast", "band", "nsel", "isel", "lock", "lol", "cal_fail",
            "mon_en", "mon_sel", "cmp_clk", "ladder", "mon_done")
 
 

@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt_025C_1v80", "ss_125C_1v71", "ff_n40C_1v89")
 
 STARTUP_CYCLES = 24
+FAST_LEAD = 4
 BINARY_CYCLES = 4 * 4 + 8 + 16 + 32 + 32
 WINDOW_CYCLES = 4 + 64
 SYNC_CYCLES = 3
@@ -397,6 +398,28 @@ async def reset_during_search(dut):
     misses.check(values["hold"] == 1 and values["en"] == 0 and values["band"] == 0 and values["sel"] == 0,
                  f"outputs after reset: {values}")
     await expect_lock(driver, misses, params, 16, start)
+    misses.finish(driver)
+
+
+@cocotb.test()
+async def fast_through_startup(dut):
+    misses = Misses("fast_through_startup")
+    params = corner_params("tt_025C_1v80")
+    driver, start = await begin(dut, params, 16)
+    await expect_lock(driver, misses, params, 16, start)
+    cycles = driver.trace.cycles
+    held = [cycle.values["fast"] for cycle in cycles[:start]]
+    misses.check(held and all(level == 1 for level in held), f"fast in reset: {held}")
+
+    # band search sets its first trial band one cycle after it starts
+    search = next((cycle.index for cycle in cycles[start:] if cycle.values["band"] != 0), None)
+    fall = next((cycle.index for cycle in cycles[start:] if cycle.values["fast"] == 0), None)
+    misses.check(search is not None and fall is not None, "band search or the fall of fast not seen")
+    if search is not None and fall is not None:
+        misses.check(fall - start >= STARTUP_CYCLES - FAST_LEAD,
+                     f"fast fell {fall - start} cycles after release, before the start-up cycles ended")
+        misses.check(search - 1 - fall >= 1, f"fast fell {search - 1 - fall} cycles before band search")
+    misses.check(all(cycle.values["fast"] == 0 for cycle in cycles[fall or start:]), "fast rose again")
     misses.finish(driver)
 
 
