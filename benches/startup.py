@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# startup.py : bias start-up through reset, and ring start
+# -----------------------------------------------------------------------------
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from glostrobe import bench, spice, startup  # noqa: E402
+
+
+def show(values):
+    """Print figures as they come, so that a later failure leaves the earlier ones in the log."""
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def prepare(folder, corner_name, at=None):
+    """A prepared run folder; a crossing given by hand replaces the corner's header."""
+    entry = spice.prepare(folder, corner_name)
+    if at is None:
+        return entry
+    (Path(folder) / "header.spice").write_text(spice.header(at))
+    return at
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Bias start-up with the sequencer co-simulated, and ring start.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--at", type=bench.crossing, default=None,
+                        help="a crossing given by hand, PROCESS,VDD,TEMP,RES,CAP; replaces --corner")
+    parser.add_argument("--reset-us", type=float, default=startup.RESET_LENGTH * 1e6,
+                        help="reset length after the supply and reference are up, in us")
+    parser.add_argument("--out", default=None, help="run folder of a hand run")
+    args = parser.parse_args(argv)
+
+    if os.environ.get("SIGNOFF_DIR"):
+        if args.at or args.out:
+            parser.error("--at and --out are for hand runs; signoff names the corner and folder")
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "startup"
+    else:
+        folder = Path(args.out or spice.ROOT / "build" / "startup" / (args.at or spice.corner(args.corner)).name)
+    started = spice.child_seconds()
+    try:
+        entry = prepare(folder / "bias", "tt" if args.at else args.corner, args.at)
+        print(f"# reset held {args.reset_us:g} us after a {startup.RAMP * 1e6:g} us ramp of the supply and reference")
+        show(startup.bias_run(folder / "bias", entry.vdd, args.reset_us * 1e-6))
+
+        prepare(folder / "ring", "tt" if args.at else args.corner, args.at)
+        print(f"# ring start: band {startup.START_BAND} at the window's bottom, from the operating point and a "
+              f"{startup.START_KICK_CHARGE * 1e18:g} aC kick to {100 * startup.START_SHARE:g} % of the final swing")
+        show({"ring_start_ns": startup.start_run(folder / "ring", entry.vdd)})
+    except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"FAIL {error}", file=sys.stderr)
+        return 1
+    show({"cpu_s": spice.child_seconds() - started})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
