@@ -12,7 +12,7 @@ from glostrobe import measure, ring, spice
 
 PERIOD = 20e-9
 RAMP = 1e-6
-RESET_LENGTH = 3e-6
+RESET_LENGTH = 2.5e-6
 CLOCK_EDGE = 100e-12
 SETTLE_AFTER_SEARCH = 0.2e-6
 
