@@ -657,11 +657,13 @@ def operating_conditions(config):
         ["Divide ratio N, 10, 12, 14 or 16", "10", "", "16", ""],
         ["Output frequency, 50 MHz times N", "500", "", "800", "MHz"],
         ["Bias current into ibias", "", "20", "", "uA"],
-        ["Reset release after the supply ramps", "15", "", "", "us"],
+        ["Reset held low after VDD and ibias are up", "2.5", "", "", "us"],
     ]
     lines = heading("4 Operating conditions") + [
-        "The IP is specified over the conditions in the table below. The v2i's filtered offset core settles "
-        "to 1 % in 13 to 15 us after the supply ramps, so the logic's reset must be released after that time.",
+        "The IP is specified over the conditions in the table below. The logic's reset must be held low for "
+        "at least 2.5 us after VDD and the 20 uA ibias are up. Through reset and the start-up cycles the "
+        "logic's fast output precharges the v2i's offset low-pass, so the tail current lies within 0.2 % of "
+        "its final value from the start of band search.",
         "",
     ]
     lines += list_table(["Parameter", "Min", "Typ", "Max", "Unit"], rows, [46, 12, 12, 12, 18])

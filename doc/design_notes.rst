@@ -1435,3 +1435,73 @@ crossing rows in `signoff/pending`, and its faults check 4 of 4 in 446 s. The cr
 started after the flow, under the project's own rows, and took 2.7 minutes and 302 CPU s. Every
 other item printed the same figure as in the run of commit d8a73ad.
 
+
+7 Ring and bias, second cut
+===========================
+
+7.2 Start-up
+------------
+
+The v2i's offset reaches the offset share through a 250 kOhm low-pass into node naf, about 10 pF
+with the offset devices' gates, so it settled to 1 % only 13 to 15 us after the supply ramped,
+while band search starts about 0.5 us after reset release. The v2i now has a ``fast`` input. While
+it is high, a low-threshold NMOS switch (0.42/0.15) shorts the resistor, and a PMOS copy of half
+the 20 uA reference charges na and naf together. The start current enters on the core's side of
+the switch, so its off leakage lands on the core's low-impedance node. It stops itself: a copy of
+the core's PMOS current against a fifth of the reference lifts node ns and turns the start device
+off once the core carries about 4 uA, against 7 to 16 uA over the corners and crossings. The switch
+stays closed until ``fast`` falls, so naf leaves with the core's own level. With ``fast`` low the
+start branch and the flag carry no current.
+
+The sequencer raises ``fast`` in reset and drops it four cycles before band search, 22 cycles
+after reset release (0.43 us). A restart or a re-calibration after loss of lock raises it again
+for the start-up cycles, when the start current stays off because the core is already running.
+
+The ``startup`` bench ramps VDD and the 20 uA reference together over 1 us, holds reset for the
+datasheet's length, and runs the sequencer in Icarus through ``d_cosim``, its ``fast`` reaching the
+v2i through a kit buffer on the ramped supply. The ring's outputs are tied in pairs, so its four
+tails load the v2i at the ring's balanced point without oscillating. The bench judges the total
+tail current against the ``.op`` of the same deck with ``fast`` low over the longest band search
+that the RTL can take, 1,261 cycles (25.22 us) from the search's start. A second short run kicks
+the ring in band 15 at the window's bottom with a thousandth of the ring bench's kick (50 aC) and
+gives the time to 90 % of its final swing.
+
+The following failures were met.
+
+1. A reset of 1.5 us after the ramp gives 0.279 % at crossing A (ss, -40 C, 1.71 V, high
+   resistors and capacitors), where the core settles slowest, and 2.0 us gives 0.0645 %. The
+   error at the fall of ``fast`` falls about 25 times each microsecond there, so the datasheet
+   states 2.5 us, which gives 0.0215 %.
+2. At ss_125C_1v71 the tail reads about 0.03 % high while ``fast`` is high. ns sits about 70 mV
+   below VDD with the flag's sink on, and the start device leaks into na at 125 C. The residue
+   shows as the 0.020 % at ss, inside the row, and is left as it is.
+3. The planted fault ``fast_dropped`` (``fast`` falls at reset release) is not caught by the
+   ``bias_error`` row. With it the row reads 0.0111, 0.0063 and 0.0113 % at tt, ss and ff and
+   0.0406 % at crossing A, because the 2.5 us reset alone settles the core and the fault takes
+   only 0.37 us off the fast start. The design and reset length were not changed to suit the
+   fault. The logic bench's ``fast_through_startup`` case fails under the same patch. The fault is
+   listed in ``signoff/pending``.
+4. A first scratch deck drove ``fast`` with a behavioural ``pwl(time, ...)``, which ngspice
+   extrapolates past its last point, so ``fast`` fell to large negative voltages and dragged naf
+   40 mV low. The bench drives ``fast`` from the logic through a kit buffer instead.
+
+Switch leakage was checked by ``.op`` of the v2i with the ring's tails as load, with and without
+the fast devices, at ff, 125 C, 1.89 V with low resistors and capacitors. The offset share moved
+by 0.0003 % and the tail current by 0.0002 %, against the 0.05 % allowed. At tt, ss and ff the tail
+current at the operating point moved by at most 1.3 parts in a million.
+
+The start-up figures are given in the table below, from `signoff sim signoff/glostrobe.toml
+startup --corner CORNER` at the three corners and `python3 benches/startup.py --at
+ss,1.71,-40,high,high` at crossing A, each on the extracted ring, with CPU seconds by
+`/usr/bin/time` (user and system), two runs at a time.
+
+=============  ==============  ====================  ===========  ==================  =====
+Case           bias_error (%)  At search start (%)   Ring start   With fault (%)      CPU s
+=============  ==============  ====================  ===========  ==================  =====
+tt_025C_1v80   0.0112          -0.0112               8.81 ns      0.0111              67
+ss_125C_1v71   0.0201          0.0201                13.87 ns     0.0063              64
+ff_n40C_1v89   0.0137          -0.0137               6.35 ns      0.0113              70
+crossing A     0.0215          -0.0215               13.28 ns     0.0406              65
+=============  ==============  ====================  ===========  ==================  =====
+
+The logic bench with the new case passed 24 of 24 cases in 24 CPU s.

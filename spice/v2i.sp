@@ -41,8 +41,8 @@ xcs   nb ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 
 * -----------------------------------------------------------------------------
 * Without it the core's own noise would set most of the ring's random jitter.
 * The offset carries no loop signal, so a corner near 75 kHz, far below the loop bandwidth, takes
-* it out and leaves the loop to suppress what passes. The offset settles with a time constant of
-* about 2 us after power-up.
+* it out and leaves the loop to suppress what passes. Its time constant of about 2.5 us is bypassed
+* at power-up by the fast start below.
 * 250 kOhm
 xrn   na  naf vss sky130_fd_pr__res_high_po w=0.35 l=251
 * A MOS gate gives its 7 pF in under a third of a MIM's area. naf sits near 0.76 V at every
