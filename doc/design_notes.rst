@@ -1505,3 +1505,9 @@ crossing A     0.0215          -0.0215               13.28 ns     0.0406        
 =============  ==============  ====================  ===========  ==================  =====
 
 The logic bench with the new case passed 24 of 24 cases in 24 CPU s.
+
+With ``fast`` tied low the v2i bench (`python3 -m glostrobe.bench v2i --corner CORNER`) prints the
+same tail current, supply current, gain and bias corner at tt, ss and ff as before the change, to
+its six printed digits. The logic's flow (`python3 benches/flow.py`) with the new port routed with
+no violation, 0.4467 ns of setup slack at the slow corner and 0.2448 ns of hold slack at the fast
+corner, in 205 s of wall time and 307 CPU s.
