@@ -64,7 +64,9 @@ xsn   sd  ibias se   vss sky130_fd_pr__nfet_01v8     w=2 l=1 nf=1 ad=0.58 as=0.5
 xse   se  fast  vss  vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsd   sd  sd    vdd  vdd sky130_fd_pr__pfet_01v8     w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsc   sc  sd    vdd  vdd sky130_fd_pr__pfet_01v8     w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsg   na  ns    sc   vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Long channel: ns stays some 70 mV below VDD once the flag trips, where a minimum-length device
+* leaked 90 nA into na at ff, 125 C and lifted the tail current 0.45 % until fast fell.
+xsg   na  ns    sc   vdd sky130_fd_pr__pfet_01v8     w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The start current stops itself once the core carries about 4 uA, well below its 7 to 16 uA over
 * corners, so that it leaves no charge on the node when fast falls. A copy of the core's PMOS
