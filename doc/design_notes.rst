@@ -1468,46 +1468,59 @@ gives the time to 90 % of its final swing.
 
 The following failures were met.
 
-1. A reset of 1.5 us after the ramp gives 0.279 % at crossing A (ss, -40 C, 1.71 V, high
-   resistors and capacitors), where the core settles slowest, and 2.0 us gives 0.0645 %. The
+1. With a minimum-length start device (1/0.15) the three corners passed, but the row read 0.438 %
+   at ff, 125 C, 1.89 V and 0.345 % at 1.71 V, both with low resistors and capacitors. Once the
+   flag trips, ns sits about 66 mV below VDD, because the flag's 4 uA sink flows through its PMOS,
+   and the start device leaked 90 nA into na at that temperature. na stood 2 mV high and the tail
+   current 0.45 % high until ``fast`` fell, and naf then carried the residue into band search
+   with its 2.5 us time constant. By ``.op`` at that crossing a 1/1 device leaks 1.4 pA against
+   92 nA for the 1/0.15 device at the same bias. The start device is now 4/1, and both crossings
+   read 0.0107 %.
+2. A reset of 1.5 us after the ramp gives 0.336 % at crossing A (ss, -40 C, 1.71 V, high
+   resistors and capacitors), where the core settles slowest, and 2.0 us gives 0.0758 %. The
    error at the fall of ``fast`` falls about 25 times each microsecond there, so the datasheet
-   states 2.5 us, which gives 0.0215 %.
-2. At ss_125C_1v71 the tail reads about 0.03 % high while ``fast`` is high. ns sits about 70 mV
-   below VDD with the flag's sink on, and the start device leaks into na at 125 C. The residue
-   shows as the 0.020 % at ss, inside the row, and is left as it is.
+   states 2.5 us, which gives 0.0237 %.
 3. The planted fault ``fast_dropped`` (``fast`` falls at reset release) is not caught by the
-   ``bias_error`` row. With it the row reads 0.0111, 0.0063 and 0.0113 % at tt, ss and ff and
-   0.0406 % at crossing A, because the 2.5 us reset alone settles the core and the fault takes
-   only 0.37 us off the fast start. The design and reset length were not changed to suit the
-   fault. The logic bench's ``fast_through_startup`` case fails under the same patch. The fault is
-   listed in ``signoff/pending``.
+   ``bias_error`` row. With it the row reads 0.0126, 0.0524 and 0.0114 % at tt, ss and ff and
+   0.0471 % at crossing A, because the 2.5 us reset alone settles the core and the fault takes
+   only 0.37 us off the fast start. The design and the reset length were not changed to suit the
+   fault. The logic bench's ``fast_through_startup`` case fails under the same patch. The fault
+   is listed in ``signoff/pending``.
 4. A first scratch deck drove ``fast`` with a behavioural ``pwl(time, ...)``, which ngspice
    extrapolates past its last point, so ``fast`` fell to large negative voltages and dragged naf
    40 mV low. The bench drives ``fast`` from the logic through a kit buffer instead.
 
 Switch leakage was checked by ``.op`` of the v2i with the ring's tails as load, with and without
 the fast devices, at ff, 125 C, 1.89 V with low resistors and capacitors. The offset share moved
-by 0.0003 % and the tail current by 0.0002 %, against the 0.05 % allowed. At tt, ss and ff the tail
-current at the operating point moved by at most 1.3 parts in a million.
+by 0.0006 % and the tail current by 0.0003 %, against the 0.05 % allowed. At tt, ss and ff the tail
+current at the operating point moved by at most 5 parts in a million.
 
 The start-up figures are given in the table below, from `signoff sim signoff/glostrobe.toml
 startup --corner CORNER` at the three corners and `python3 benches/startup.py --at
-ss,1.71,-40,high,high` at crossing A, each on the extracted ring, with CPU seconds by
-`/usr/bin/time` (user and system), two runs at a time.
+PROCESS,VDD,TEMP,RES,CAP` at the crossings, each on the extracted ring and with the 2.5 us reset,
+with CPU seconds by `/usr/bin/time` (user and system), two runs at a time. The fault column was
+run the same way on a copy with ``tests/faults/fast_dropped.patch`` applied.
 
-=============  ==============  ====================  ===========  ==================  =====
-Case           bias_error (%)  At search start (%)   Ring start   With fault (%)      CPU s
-=============  ==============  ====================  ===========  ==================  =====
-tt_025C_1v80   0.0112          -0.0112               8.81 ns      0.0111              67
-ss_125C_1v71   0.0201          0.0201                13.87 ns     0.0063              64
-ff_n40C_1v89   0.0137          -0.0137               6.35 ns      0.0113              70
-crossing A     0.0215          -0.0215               13.28 ns     0.0406              65
-=============  ==============  ====================  ===========  ==================  =====
+=============================  ==============  ===========  ==============  =====
+Case                           bias_error (%)  Ring start   With fault (%)  CPU s
+=============================  ==============  ===========  ==============  =====
+tt_025C_1v80                   0.0124          8.64 ns      0.0126          77
+ss_125C_1v71                   0.0249          13.87 ns     0.0524          71
+ff_n40C_1v89                   0.0137          6.35 ns      0.0114          84
+A, ss, -40 C, 1.71 V, high     0.0237          13.09 ns     0.0471          80
+ff, 125 C, 1.89 V, low         0.0107          8.44 ns      not run         70
+ff, 125 C, 1.71 V, low         0.0107          8.95 ns      not run         69
+=============================  ==============  ===========  ==============  =====
 
-The logic bench with the new case passed 24 of 24 cases in 24 CPU s.
+In every case the tail current lies below its final value at the start of band search and
+approaches it from there. The ring's start time comes from an exponential growth out of a tiny
+kick, so it moves by a few percent with any change that touches the operating point (8.81 ns at
+tt before the start device was lengthened).
 
-With ``fast`` tied low the v2i bench (`python3 -m glostrobe.bench v2i --corner CORNER`) prints the
-same tail current, supply current, gain and bias corner at tt, ss and ff as before the change, to
-its six printed digits. The logic's flow (`python3 benches/flow.py`) with the new port routed with
-no violation, 0.4467 ns of setup slack at the slow corner and 0.2448 ns of hold slack at the fast
-corner, in 205 s of wall time and 307 CPU s.
+With ``fast`` tied low the v2i bench (`python3 -m glostrobe.bench v2i --corner CORNER`) printed the
+same tail current, supply current, gain and bias corner at tt and ff as before the change, to its
+six printed digits. At ss they moved by at most two units in the sixth digit (317.509 against
+317.511 uA of tail current). The logic bench with the new case passed 24
+of 24 cases in 24 CPU s. The logic's flow (`python3 benches/flow.py`) with the new port routed
+with no violation, 0.4467 ns of setup slack at the slow corner and 0.2448 ns of hold slack at the
+fast corner, in 205 s of wall time and 307 CPU s.
