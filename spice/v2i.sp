@@ -56,7 +56,7 @@ xcn   vss naf vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 nf=10 ad=7.25 as=8.7
 * the low-pass node, which the core's own start path would take microseconds to lift. The start
 * current enters on the core's side of the switch, so that its off leakage falls on the core's
 * low-impedance node rather than behind 250 kOhm.
-* smallest low-threshold device, a few kOhm at 0.76 V with fast at VDD
+* smallest low-threshold device, on with its source near 0.76 V and fast at VDD
 xsw   na  fast naf vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start current, half the reference, only while fast is high
