@@ -41,9 +41,12 @@ LANE = 0.4
 LANE_PITCH = 1.2
 
 # MIM units of one bank, smallest first, as spice/ring.sp
-UNITS = (3.06, 4.37, 6.29, 8.97)
-UNIT_GAP = 1.0
+UNITS = (3.0, 4.095, 5.695, 7.985)
 MIM_EDGE = 0.14
+
+# Bottom of each unit, smallest first. The switch rows and their rails were placed beside the
+# first cut's larger units, so the smaller units keep those bottoms.
+UNIT_BOTTOMS = (55.63, 50.26, 42.97, 33.0)
 
 COLUMN = 25.4
 MARGIN = 3.0
@@ -262,7 +265,6 @@ def stage(pen, centre):
 # -----------------------------------------------------------------------------
 # Band bank, drawn for the left half of a column and mirrored for the right
 # -----------------------------------------------------------------------------
-FIRST_UNIT_Y = 33.0
 INNER_GAP = 1.5
 ISLAND = 0.6
 
@@ -278,13 +280,7 @@ KEEPER_GAP = 0.7
 def unit_boxes(centre):
     """(left, bottom, size) of the four MIM units of the left bank, smallest first."""
     right = centre - INNER_GAP
-    boxes = {}
-    y = FIRST_UNIT_Y
-    for index in (3, 2, 1, 0):
-        size = UNITS[index]
-        boxes[index] = (right - size, y, size)
-        y += size + UNIT_GAP
-    return boxes
+    return {index: (right - UNITS[index], UNIT_BOTTOMS[index], UNITS[index]) for index in (3, 2, 1, 0)}
 
 
 def rails(index):
