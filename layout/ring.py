@@ -42,11 +42,12 @@ LANE_PITCH = 1.2
 
 # MIM units of one bank, smallest first, as spice/ring.sp
 UNITS = (3.0, 4.095, 5.695, 7.985)
+UNIT_GAP = 1.0
 MIM_EDGE = 0.14
 
-# Bottom of each unit, smallest first. The switch rows and their rails were placed beside the
-# first cut's larger units, so the smaller units keep those bottoms.
-UNIT_BOTTOMS = (55.63, 50.26, 42.97, 33.0)
+# Lowest bottom of each unit, smallest first. The switch rows and their rails were placed beside
+# the first cut's larger units, so a smaller unit keeps its bottom there.
+UNIT_FLOORS = (55.63, 50.26, 42.97, 33.0)
 
 COLUMN = 25.4
 MARGIN = 3.0
@@ -280,7 +281,13 @@ KEEPER_GAP = 0.7
 def unit_boxes(centre):
     """(left, bottom, size) of the four MIM units of the left bank, smallest first."""
     right = centre - INNER_GAP
-    return {index: (right - UNITS[index], UNIT_BOTTOMS[index], UNITS[index]) for index in (3, 2, 1, 0)}
+    boxes = {}
+    y = UNIT_FLOORS[3]
+    for index in (3, 2, 1, 0):
+        y = max(y, UNIT_FLOORS[index])
+        boxes[index] = (right - UNITS[index], y, UNITS[index])
+        y += UNITS[index] + UNIT_GAP
+    return boxes
 
 
 def rails(index):
