@@ -1435,3 +1435,120 @@ crossing rows in `signoff/pending`, and its faults check 4 of 4 in 446 s. The cr
 started after the flow, under the project's own rows, and took 2.7 minutes and 302 CPU s. Every
 other item printed the same figure as in the run of commit d8a73ad.
 
+
+7 Ring and bias, second cut
+===========================
+
+7.1 Ring bank and channels
+--------------------------
+
+The bank on each node is now 18.0, 33.5, 64.9 and 128 fF drawn (units of 3.0, 4.095, 5.695 and
+7.985 um), about 80 % of the first cut's 18.7, 38.2, 79.1 and 161 fF. The v2i's control share
+(``xv``, ``xrv``) and every channel length are unchanged. All figures in this section come from
+the extracted ring.
+
+Range bounds the bank at 80 %, not half. The review's estimate took the ratio of the window's
+ends at tt (4.9). The bound that counts is band 15 at mid-rail at ff, which stood at 416.7 MHz on
+the first cut against 485 MHz with band 0 at 1399 MHz, a ratio of 3.36 where 2.9 is the least
+allowed. The bank could therefore shrink only to about 80 % of its capacitance; band 15 at ff now
+reads 479.6 MHz. Band 0 at mid-rail at ss does not depend on the bank and moved from 832.4 to
+838.2 MHz, as the smaller bottom plates load the nodes less.
+
+Uneven steps from the off switches. A least-squares fit of the period against the code on the
+first cut's band tables gave unit weights of 1 : 2.10 : 4.43 : 9.05 at tt and 1 : 2.17 : 4.66 :
+9.64 at crossing C, so the codes 3 to 4 and 7 to 8 made the coarsest steps (13.2 % between bands
+3 and 4 at C, where the overlap was 1.79 %). An open unit keeps about 2.5 fF through its off
+switch and keeper, which counts most on the smallest unit, and the MIM's edge term shrinks at low
+capacitance. A first resize that stepped evenly at tt (2.94, 4.075, 5.72 and 8.075 um) read an
+overlap of 4.87 % at C, still between bands 3 and 4. Sized to step evenly at low capacitance, as
+at ff and C, the steps at C fall smoothly from 10.0 % to 4.7 % down the bands and the overlap
+reads 5.20 %. At high capacitance the weights turn slightly sub-binary (1 : 1.94 : 3.83 : 7.57 at
+crossing D), where the overlap is 27 %.
+
+Swapped units overlapped in the fault's layout. The switch rows stand at fixed heights beside their
+units, so the smaller units first kept the first cut's bottoms. With the bank-weight fault's units
+swapped, the 5.695 um unit then overlapped the smallest one, LVS failed and the extraction stopped,
+which would have left ``band_overlap`` unjudged. The units now stack upward from those floors with
+a 1 um gap, so a larger unit lifts the ones above it. The product's extraction is unchanged by
+this, and the fault's ring bench at tt reads an overlap of 1.082 %.
+
+Longer channels do not fit the speed. With the input pair at 0.3 um, band 0 at mid-rail at ss fell
+from 838 to 650.1 MHz, and with the diode and cross-coupled loads at 0.7 um to 475.2 MHz (one hand
+run each of band 0 on a redrawn copy), both far under the 824 MHz of DR-02. The input pair and the
+loads keep their minimum lengths of 0.15 and 0.35 um, and the tails keep 0.5 um.
+
+Crossing C stays under the design targets. At C the tail node averages 0.20 to 0.24 V (0.12 to
+0.15 V at -40 C) under a vtail of 0.72 to 0.78 V, against 0.34 to 0.39 V at tt (band 2 at mid-rail
+and at the window's top, hand transients on the first resize), so the tails leave saturation and
+band 2 rises only 5.4 % above mid-rail, against 13.7 % at tt. The overlap therefore reads 5.20 % and the drift margin 1.561 %. The 800 MHz target
+there takes band 2 at 799.5 MHz, which at -40 C runs 2.3 % slower and reaches 825.3 MHz at the
+window's top, so even a band centred on the target leaves about 1.8 %. A cross-coupled pair of
+half the width ran faster but cut the overlap at C to 3.23 %. More gain in the control share would
+raise Kvco at every corner, with bw_max_mhz already 3.353 at ff against 4, so ``xv`` and ``xrv``
+are unchanged. Both C figures meet their rows (3 % and 0), and the miss of the targets is listed in
+``signoff/pending`` as ``crossing_ring_margin``. Headroom for the tails at ss and 1.71 V, or less
+drift of the tail current over temperature at C, would be needed to reach them.
+
+The table below gives the figures of the second cut on the extraction of commit 958b292, whose
+netlist equals that of ad8b665, with the commands that made them and their CPU time from the
+benches' own ``cpu_s``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 14 14 38
+
+   * - Corner or crossing
+     - Overlap (%)
+     - Drift margin (%)
+     - Band 0 / 15 at mid-rail (MHz)
+     - Range (MHz)
+     - Command and CPU time
+   * - tt_025C_1v80
+     - 18.92
+     - 7.223
+     - 1065 / 329.7
+     - 280.0 to 1200
+     - ``make layout`` (``benches/ring.py --corner tt``), 258.8 s
+   * - ss_125C_1v71
+     - 8.534
+     - 12.72
+     - 838.2 / 238.8
+     - 210.6 to 923.2
+     - ``python3 benches/ring.py --corner ss --out build/r_ss``, 210.8 s
+   * - ff_n40C_1v89
+     - 27.98
+     - 3.861
+     - 1410 / 479.6
+     - 398.5 to 1604
+     - ``python3 benches/ring.py --corner ff --out build/r_ff``, 380.0 s
+   * - A (ss, 1.71 V, -40 C, high)
+     - 21.67
+     - 5.179
+     - 836.8 / 231.8
+     - 186.1 to 947.0
+     - ``python3 benches/ring.py --at ss,1.71,-40,high,high --out build/r_a``, 294.5 s
+   * - B (ff, 1.71 V, 125 C, low)
+     - 11.87
+     - 11.30
+     - 1242 / 437.4
+     - 395.5 to 1352
+     - ``python3 benches/ring.py --at ff,1.71,125,low,low --out build/r_b``, 345.5 s
+   * - C (ss, 1.71 V, 125 C, low)
+     - 5.20
+     - 1.561
+     - 967.7 / 349.5
+     - 319.3 to 1021
+     - ``python3 benches/crossings.py --out build/crossings``, 236.9 s for C and D
+   * - D (ff, 1.89 V, -40 C, high)
+     - 27.08
+     - 3.086
+     - 1228 / 329.9
+     - 267.2 to 1411
+     - the same run
+
+``signoff run signoff/ring.toml`` ended SIGNOFF PASS in 24 s of wall time (ring_drawn_high 923.2 MHz
+at ss, the via fault caught by LVS). ``make bands`` rewrote the logic bench's band tables in 269 CPU
+s, and ``make phases_lock`` moved the nominal lock point at tt from band 2 at 0.87774 V to band 2 at
+0.79685 V (800.52 MHz). At that point ``signoff sim signoff/glostrobe.toml phases --corner
+tt_025C_1v80`` read phase_spacing 21.14 ps at mean + 3 sigma of 30 samples, against 24.01 ps on
+the first cut, and phase_spacing_corners 3.50 ps, in 1,069 CPU s.
