@@ -1551,4 +1551,6 @@ at ss, the via fault caught by LVS). ``make bands`` rewrote the logic bench's ba
 s, and ``make phases_lock`` moved the nominal lock point at tt from band 2 at 0.87774 V to band 2 at
 0.79685 V (800.52 MHz). At that point ``signoff sim signoff/glostrobe.toml phases --corner
 tt_025C_1v80`` read phase_spacing 21.14 ps at mean + 3 sigma of 30 samples, against 24.01 ps on
-the first cut, and phase_spacing_corners 3.50 ps, in 1,069 CPU s.
+the first cut, and phase_spacing_corners 3.50 ps, in 1,069 CPU s. ``signoff sim
+signoff/glostrobe.toml ring --corner ss_125C_1v71`` met all six ring rows with the figures of the
+hand run at ss in 219 CPU s, and ``make logic`` on the new band tables passed its 23 cases.
