@@ -1480,12 +1480,12 @@ loads keep their minimum lengths of 0.15 and 0.35 um, and the tails keep 0.5 um.
 Crossing C stays under the design targets. At C the tail node averages 0.20 to 0.24 V (0.12 to
 0.15 V at -40 C) under a vtail of 0.72 to 0.78 V, against 0.34 to 0.39 V at tt (band 2 at mid-rail
 and at the window's top, hand transients on the first resize), so the tails leave saturation and
-band 2 rises only 5.4 % above mid-rail, against 13.7 % at tt. The overlap therefore reads 5.20 % and the drift margin 1.561 %. The 800 MHz target
-there takes band 2 at 799.5 MHz, which at -40 C runs 2.3 % slower and reaches 825.3 MHz at the
-window's top, so even a band centred on the target leaves about 1.8 %. A cross-coupled pair of
-half the width ran faster but cut the overlap at C to 3.23 %. More gain in the control share would
-raise Kvco at every corner, with bw_max_mhz already 3.353 at ff against 4, so ``xv`` and ``xrv``
-are unchanged. Both C figures meet their rows (3 % and 0), and the miss of the targets is listed in
+band 2 rises only 5.4 % above mid-rail, against 13.7 % at tt. The overlap therefore reads 5.20 %
+and the drift margin 1.561 %. The 800 MHz target there takes band 2 at 799.5 MHz, which at -40 C
+runs 2.3 % slower and reaches 825.3 MHz at the window's top, so even a band centred on the target
+leaves about 1.8 %. A cross-coupled pair of half the width ran faster but cut the overlap at C to
+3.23 %. More gain in the control share would raise Kvco at every corner, with bw_max_mhz already
+3.353 at ff against 4 (section 1.16), so ``xv`` and ``xrv`` are unchanged. Both C figures meet their rows (3 % and 0), and the miss of the targets is listed in
 ``signoff/pending`` as ``crossing_ring_margin``. Headroom for the tails at ss and 1.71 V, or less
 drift of the tail current over temperature at C, would be needed to reach them.
 
