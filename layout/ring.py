@@ -41,9 +41,13 @@ LANE = 0.4
 LANE_PITCH = 1.2
 
 # MIM units of one bank, smallest first, as spice/ring.sp
-UNITS = (3.06, 4.37, 6.29, 8.97)
+UNITS = (3.0, 4.095, 5.695, 7.985)
 UNIT_GAP = 1.0
 MIM_EDGE = 0.14
+
+# Lowest bottom of each unit, smallest first. The switch rows and their rails were placed beside
+# the first cut's larger units, so a smaller unit keeps its bottom there.
+UNIT_FLOORS = (55.63, 50.26, 42.97, 33.0)
 
 COLUMN = 25.4
 MARGIN = 3.0
@@ -262,7 +266,6 @@ def stage(pen, centre):
 # -----------------------------------------------------------------------------
 # Band bank, drawn for the left half of a column and mirrored for the right
 # -----------------------------------------------------------------------------
-FIRST_UNIT_Y = 33.0
 INNER_GAP = 1.5
 ISLAND = 0.6
 
@@ -279,11 +282,11 @@ def unit_boxes(centre):
     """(left, bottom, size) of the four MIM units of the left bank, smallest first."""
     right = centre - INNER_GAP
     boxes = {}
-    y = FIRST_UNIT_Y
+    y = UNIT_FLOORS[3]
     for index in (3, 2, 1, 0):
-        size = UNITS[index]
-        boxes[index] = (right - size, y, size)
-        y += size + UNIT_GAP
+        y = max(y, UNIT_FLOORS[index])
+        boxes[index] = (right - UNITS[index], y, UNITS[index])
+        y += UNITS[index] + UNIT_GAP
     return boxes
 
 
