@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from glostrobe import phases, spice  # noqa: E402
+from glostrobe.bench import crossing  # noqa: E402
 
 
 def show(values):
@@ -20,20 +21,27 @@ def show(values):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase spacing of the ring's eight loaded outputs at 800 MHz.")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--at", type=crossing, default=None,
+                        help="a crossing given by hand, PROCESS,VDD,TEMP,RES,CAP; replaces --corner")
     parser.add_argument("--seed", type=int, help="draw mismatch with this seed (hand runs only)")
     parser.add_argument("--out", default=None, help="run folder, by default build/phases/CORNER")
     args = parser.parse_args(argv)
+    if args.at and (args.seed is not None or os.environ.get("SIGNOFF_NETLIST")):
+        parser.error("--at is for one hand run without mismatch")
 
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"]) / "phases"
     elif args.out:
         folder = Path(args.out).resolve()
     else:
-        name = spice.corner(args.corner).name + ("" if args.seed is None else f"_seed{args.seed}")
+        name = (args.at or spice.corner(args.corner)).name + ("" if args.seed is None else f"_seed{args.seed}")
         folder = spice.ROOT / "build" / "phases" / name
     started = spice.child_seconds()
     try:
-        entry = spice.prepare(folder, args.corner, phases.circuit())
+        entry = spice.prepare(folder, "tt" if args.at else args.corner, phases.circuit())
+        if args.at:
+            (folder / "header.spice").write_text(spice.header(args.at))
+            entry = args.at
         if missing := {"mon_mux", "mon_filter"} - spice.defined((folder / "cells.spice").read_text()):
             raise spice.SimulationError(f"the netlist lacks {sorted(missing)}: the bench selects phases through them")
         if args.seed is not None and not os.environ.get("SIGNOFF_NETLIST"):

@@ -493,3 +493,28 @@ def test_a_sample_slower_than_the_tolerance_is_refused():
     with pytest.raises(Exception, match="beyond"):
         phases.check_sample_frequency(slow)
     phases.check_sample_frequency(phases.TARGET_MHZ * (1 - 0.9 * phases.SAMPLE_TOLERANCE))
+
+
+# -----------------------------------------------------------------------------
+# Hand crossing runs of the bench
+# -----------------------------------------------------------------------------
+def bench_main():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "phases.py"
+    spec = importlib.util.spec_from_file_location("phases_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.main
+
+
+def test_crossing_refuses_a_mismatch_seed():
+    with pytest.raises(SystemExit):
+        bench_main()(["--at", "ss,1.71,-40,high,high", "--seed", "3"])
+
+
+def test_crossing_refuses_a_garbled_corner():
+    with pytest.raises(SystemExit):
+        bench_main()(["--at", "ss,1.71,-40,high"])
+    with pytest.raises(SystemExit):
+        bench_main()(["--at", "nokit,1.71,-40,high,high"])
