@@ -70,8 +70,8 @@ def main(argv=None):
     record(folder / "isf.json", rj, details)
     print(f"# {entry.name}, N = {args.ndiv}, ring from its {FORMS[details['ring_netlist']]}.")
     print("# Random jitter and phase noise are estimates from the ISF and .noise; the reference is taken")
-    print("# as noiseless, dividers and detector are left out, and the loop takes the model's typical")
-    print("# stand-in figures with the ring's tuning measured here.")
+    print("# as noiseless, the dividers and the detector enter as edge-time noise at the detector, and the")
+    print("# loop takes the model's typical stand-in figures with the ring's tuning measured here.")
     for name, value in details.items():
         if isinstance(value, (int, float)):
             print(f"{name} = {value:.4g}")

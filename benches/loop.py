@@ -68,7 +68,7 @@ def static_offset(folder, corner_name, preset, vdd):
         print("# static_offset_ps not printed: glostrobe/offset.py is not built, the model takes 0")
         return None
     from glostrobe import offset
-    i1, i0 = loop.PUMP_SETTING[preset.ndiv]
+    i1, i0 = loop.pump_setting(preset.ndiv, preset.band)
     value = offset.static_offset_ps(folder, vdd, preset.vctrl, 2 * i1 + i0, corner_name)
     print("# static_offset_ps from the detector and pump offset runs at the preset vctrl")
     report("static_offset_ps", value)

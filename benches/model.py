@@ -22,13 +22,15 @@ def held_table():
 
 
 def random_jitter(folder, params, isel, corner):
-    """The ISF estimate at 800 MHz; a missing extraction fails."""
+    """The ISF estimate at 800 MHz and its figures by source; a missing extraction fails."""
     try:
         isf = importlib.import_module("glostrobe.isf")
     except ImportError as error:
         raise ValueError(f"no ISF extraction to estimate rj_ps with: {error}") from None
-    estimate, _ = isf.rj_ps(folder, params, ndiv=JITTER_NDIV, isel=isel, corner=corner)
-    return float(estimate)
+    estimate, details = isf.rj_ps(folder, params, ndiv=JITTER_NDIV, isel=isel, corner=corner)
+    figures = {f"{kind}_{source}_{unit}": details[f"{kind}_{source}_{unit}"]
+               for source in isf.SOURCES for kind, unit in (("rj", "ps"), ("rj_share", "pct"))}
+    return float(estimate), figures
 
 
 def lock_time(folder, params, ndiv):
@@ -74,24 +76,23 @@ def main(argv=None):
         # pump tables
         step = "the pump table"
         held = held_table()
-        chosen = model.choose_table([params])
         print(f"# pump table held in the register block: {model.format_table(held)}")
-        print(f"# pump table the model fills at this corner: {model.format_table(chosen)}")
 
-        # bandwidth and peaking at each lock point
+        # bandwidth and peaking at each lock point, with the held table's setting for its band
         bandwidths, peakings = [], []
         for ndiv in ndivs:
-            band, vctrl, bw, peaking = model.figures(params, ndiv, held[ndiv])
+            band, wanted = model.corner_setting(params, ndiv)
+            band, vctrl, bw, peaking = model.figures(params, ndiv, held[(ndiv, band)])
             kvco = params.curves[band].gain(vctrl)
             bandwidths.append(bw)
             peakings.append(peaking)
             print(f"n{ndiv}_band = {band}")
             print(f"n{ndiv}_vctrl = {vctrl:.4f}")
             print(f"n{ndiv}_kvco_mhz_per_v = {kvco / 1e6:.4g}")
-            print(f"n{ndiv}_isel = {held[ndiv]}")
+            print(f"n{ndiv}_isel = {held[(ndiv, band)]}")
             print(f"n{ndiv}_bw_mhz = {bw / 1e6:.4g}")
             print(f"n{ndiv}_peaking_db = {peaking:.3g}")
-            print(f"n{ndiv}_chosen_isel = {chosen[ndiv]}")
+            print(f"n{ndiv}_wanted_isel = {wanted}")
         print(f"bw_min_mhz = {min(bandwidths) / 1e6:.4g}")
         print(f"bw_max_mhz = {max(bandwidths) / 1e6:.4g}")
         print(f"peaking_db = {max(peakings):.3g}")
@@ -109,8 +110,12 @@ def main(argv=None):
         # random jitter, an estimate
         step = "the random-jitter estimate"
         if JITTER_NDIV in ndivs:
-            rj = random_jitter(folder / "isf", params, held[JITTER_NDIV], args.corner)
-            print("# rj_ps is an estimate from the ISF and .noise, reference taken as noiseless")
+            band, _ = model.lock_point(params, JITTER_NDIV)
+            rj, shares = random_jitter(folder / "isf", params, held[(JITTER_NDIV, band)], args.corner)
+            print("# rj_ps is an estimate from the ISF and .noise with the dividers and the detector as")
+            print("# edge-time noise at the detector; the reference is taken as noiseless")
+            for name, value in shares.items():
+                print(f"{name} = {value:.4g}")
             print(f"rj_ps = {rj:.4g}")
     except Exception as error:  # every failure of a step fails the bench
         print(f"FAIL {step}: {type(error).__name__}: {error}", file=sys.stderr)

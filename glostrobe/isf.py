@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from glostrobe import measure, model, ring, spice
+from glostrobe import edge_noise, measure, model, ring, spice
 
 KICKS = 32
 STEPS_PER_PERIOD = 200
@@ -75,7 +75,7 @@ TAIL_DEVICE = "xring.xs0.xtl."
 # Phase buffers on p0 and n0, schematics in every form
 BUFFER_PREFIXES = ("xbuf0.", "xbuf4.")
 
-SOURCES = ("ring", "tail", "v2i", "pump", "filter")
+SOURCES = ("ring", "tail", "v2i", "pump", "filter", "dividers", "detector")
 
 
 class IsfError(ValueError):
@@ -802,6 +802,15 @@ def shaped(free, currents, open_loop, ndiv, icp, offsets=OFFSETS):
     return result
 
 
+def edge_shaped(timing, open_loop, f_carrier):
+    """In-loop S_phi by source of edge-time noise at the detector (s^2/Hz), which the loop passes
+    to the output as it passes the reference's, through G/(1+G)."""
+    if not f_carrier > 0:
+        raise IsfError(f"carrier {f_carrier} must be positive")
+    gain = numpy.abs(open_loop / (1 + open_loop)) ** 2 * (2 * math.pi * f_carrier) ** 2
+    return {source: numpy.asarray(s_t, dtype=float) * gain for source, s_t in timing.items()}
+
+
 # -----------------------------------------------------------------------------
 # Estimate
 # -----------------------------------------------------------------------------
@@ -822,9 +831,10 @@ def rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None):
     uses $SIGNOFF_HEADER and $SIGNOFF_NETLIST; by hand `corner` names the corner. `params` is a
     model.Params of that corner: its tuning sets the band and vctrl, and the loop takes its
     transfer (continuous() unless `transfer` is given with the same signature). The
-    reference is noiseless and the dividers and detector are left out. `details` holds the
-    per-source jitter (rj_SOURCE_ps), that of each v2i device (rj_v2i_DEVICE_ps), phase noise
-    at 1 MHz, the ISF of each node and the spectra.
+    reference is noiseless; the dividers' and the detector's noise enters as edge-time noise at
+    the detector (glostrobe.edge_noise). `details` holds the per-source jitter (rj_SOURCE_ps),
+    each source's share of the variance (rj_share_SOURCE_pct), that of each v2i device
+    (rj_v2i_DEVICE_ps), phase noise at 1 MHz, the ISF of each node and the spectra.
     """
     folder = Path(folder)
     transfer = transfer or continuous
@@ -843,9 +853,10 @@ def rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None):
 
     points, v2i, transresistance = ring_noise(folder / "noise", corner, vctrl, band, frozen, nets)
     off, on, icp_up = pump_noise(folder / "pump", corner, vctrl, isel, params.vdd)
+    timing, _ = edge_noise.edge_jitter(folder / "edges", corner, f_carrier, vctrl, isel, params.fref, OFFSETS)
 
     # A hand run takes spice/ as it stands when each folder is prepared.
-    used = ["clean"] + [f"kick_{node.name}" for node in NODES] + ["noise", "pump", "netlist"]
+    used = ["clean"] + [f"kick_{node.name}" for node in NODES] + ["noise", "pump", "edges", "netlist"]
     netlists = {(folder / sub / "cells.spice").read_text() for sub in used}
     if len(netlists) != 1:
         raise IsfError(f"the sub-folders of {folder} hold {len(netlists)} different netlists; spice/ changed during the run")
@@ -860,11 +871,15 @@ def rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None):
     open_loop, _ = transfer(params, ndiv, isel, band, vctrl, OFFSETS)
     up, down = params.pump(isel)
     loop = shaped(free, currents, open_loop, ndiv, (up + down) / 2)
+    loop.update(edge_shaped(timing, open_loop, f_carrier))
 
     details = {"ring_netlist": nets.form, "band": band, "vctrl_v": vctrl, "f_carrier_mhz": f_carrier / 1e6, "icp_up_ua": icp_up * 1e6,
                "tg_to_vtail_ohm": transresistance, "pump_duty_pct": 100 * duty}
     for source in SOURCES:
         details[f"rj_{source}_ps"] = jitter_ps(OFFSETS, loop[source], f_carrier)
+    total = sum(details[f"rj_{source}_ps"] ** 2 for source in SOURCES)
+    for source in SOURCES:
+        details[f"rj_share_{source}_pct"] = 100 * details[f"rj_{source}_ps"] ** 2 / total
     free_gain = numpy.abs(1 / (1 + open_loop)) ** 2
     for name, rate in sorted(parts.items()):
         details[f"rj_v2i_{name}_ps"] = jitter_ps(OFFSETS, phase_spectrum(rate, OFFSETS) * free_gain, f_carrier)

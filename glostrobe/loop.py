@@ -32,8 +32,6 @@ WAKE_EDGES = (0.1e-9, 0.3e-9)
 WAKE_WIDTH = 0.1e-9
 WAKE_RISE = 30e-12
 
-# Pump setting by divide ratio (isel1, isel0): first cut until the model fills the register table
-PUMP_SETTING = {10: (0, 0), 12: (0, 0), 14: (0, 0), 16: (0, 0)}
 DIVIDER_SETTING = {10: (0, 0), 12: (0, 1), 14: (1, 0), 16: (1, 1)}
 
 # Loop filter capacitors, C1 on vzero and C2 on vctrl
@@ -44,6 +42,15 @@ FILTER_C2 = 1.7e-12
 LOGIC_INPUTS = ["ref_clk", "rst_n", "fb", "wide", "wide_fb", "cmp"]
 LOGIC_OUTPUTS = ["hold", "sel1", "sel0", "en", "b3", "b2", "b1", "b0", "m1", "m0",
                  "isel1", "isel0", "lock", "lol", "cal_fail"]
+
+
+REGISTERS = spice.ROOT / "rtl" / "regs.sv"
+
+
+def pump_setting(ndiv, band):
+    """(isel1, isel0) that the register block's pump table gives N at a band."""
+    isel = model.read_table(REGISTERS.read_text())[(ndiv, band)]
+    return isel >> 1, isel & 1
 
 
 @dataclass
@@ -138,7 +145,7 @@ def deck(preset, vdd, ref_edges, stop, enable, waves, logic=False, step=25e-12):
     """The whole transistor deck: glostrobe with bench sources or the logic, one corner's models."""
     b = [(preset.band >> bit) & 1 for bit in range(4)]
     m1, m0 = DIVIDER_SETTING[preset.ndiv]
-    i1, i0 = PUMP_SETTING[preset.ndiv]
+    i1, i0 = pump_setting(preset.ndiv, preset.band)
     level = {0: "0", 1: "{vdd}"}
     # The detector stays reset until just before the first reference edge, as the sequencer's
     # close_loop would hold it; flops that power up set would otherwise pump for a whole cycle.
@@ -552,7 +559,7 @@ def model_agreement(params, preset, waves, vdd, start, cycles, names=("v(xtop.xp
 
     vctrl = float(np.interp(start, t, waves[names[0]]))
     vzero = float(np.interp(start, t, waves[names[1]]))
-    i1, i0 = PUMP_SETTING[preset.ndiv]
+    i1, i0 = pump_setting(preset.ndiv, preset.band)
     isel = 2 * i1 + i0
     loop_model = model.Loop(params, preset.ndiv, preset.band, vctrl, vzero, isel, start,
                             vbias=vctrl, next_fb=float(fb[fb > start][0]))

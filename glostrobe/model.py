@@ -1,10 +1,12 @@
 # -----------------------------------------------------------------------------
 # model.py : edge-by-edge loop model and its linear transfer
 # -----------------------------------------------------------------------------
+import argparse
 import dataclasses
 import json
 import math
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -551,9 +553,11 @@ def figures(params, ndiv, isel):
 # Pump table
 # -----------------------------------------------------------------------------
 BANDWIDTH_LIMITS = (1.5e6, 4e6)
+BANDWIDTH_TARGET = (2.5e6, 3.6e6)
 PEAKING_LIMIT = 2.0
-TABLE_NAME = "PUMP_TABLE"
+TABLE_NAMES = ("PUMP_BOUNDARY", "PUMP_SLOW", "PUMP_TABLE")
 NSEL = {10: 0, 12: 1, 14: 2, 16: 3}
+BANDS = 16
 
 
 def margin(bw, peaking):
@@ -562,38 +566,186 @@ def margin(bw, peaking):
     return min(bw / low - 1, 1 - bw / high, 1 - peaking / PEAKING_LIMIT)
 
 
+@dataclass(frozen=True)
+class PumpTable:
+    """Pump setting by N and band: bands up to boundary[N] take slow[N], the others rest[N].
+
+    At one N a slower process or a hotter ring needs a faster band, that is a lower code, so
+    the bands at or below the boundary are the slow corner's.
+    """
+    boundary: dict
+    slow: dict
+    rest: dict
+
+    def __post_init__(self):
+        for name in ("boundary", "slow", "rest"):
+            values = getattr(self, name)
+            if set(values) != set(NDIVS):
+                raise ValueError(f"the pump table's {name} holds N = {sorted(values)}, not {list(NDIVS)}")
+        for ndiv in NDIVS:
+            if not 0 <= self.boundary[ndiv] < BANDS:
+                raise ValueError(f"boundary band {self.boundary[ndiv]} at N = {ndiv} is not a band")
+            if self.slow[ndiv] not in range(4) or self.rest[ndiv] not in range(4):
+                raise ValueError(f"pump settings {self.slow[ndiv]}, {self.rest[ndiv]} at N = {ndiv} are not 2-bit")
+
+    def __getitem__(self, key):
+        ndiv, band = key
+        if ndiv not in NSEL or not 0 <= band < BANDS:
+            raise KeyError(key)
+        return self.slow[ndiv] if band <= self.boundary[ndiv] else self.rest[ndiv]
+
+
+def corner_setting(params, ndiv):
+    """(band, isel): the lock band at N and the lowest setting that brings the loop to the bottom
+    of BANDWIDTH_TARGET inside the limits, or failing that the one with the widest bandwidth
+    inside them. A higher setting adds pump noise and peaking, so no more is taken than needed."""
+    band, vctrl = lock_point(params, ndiv)
+    inside = []
+    for isel in SETTINGS:
+        bw, peaking = bandwidth_peaking(params, ndiv, isel, band, vctrl)
+        if margin(bw, peaking) > 0:
+            inside.append((isel, bw))
+    if not inside:
+        raise ValueError(f"no pump setting keeps N = {ndiv} inside the limits at {params.corner}")
+    reaching = [isel for isel, bw in inside if bw >= BANDWIDTH_TARGET[0]]
+    return band, min(reaching) if reaching else max(inside, key=lambda entry: entry[1])[0]
+
+
+def group_setting(group, ndiv, wanted):
+    """The setting shared by corners on one side of a boundary: the one they all want, else the
+    one with the most margin at their worst corner."""
+    if len(set(wanted)) == 1:
+        return wanted[0]
+    worst = {isel: min(margin(*figures(params, ndiv, isel)[2:]) for params in group) for isel in SETTINGS}
+    return max(SETTINGS, key=lambda isel: worst[isel])
+
+
 def choose_table(corners):
-    """{N: isel} with the most margin at its worst corner, for a list of Params."""
+    """PumpTable from the Params of several corners.
+
+    Each corner wants corner_setting() at its own lock band. At each N the corners are split by
+    lock band into a slow side (lower codes) and the rest, at the split that gives the most
+    corners their wanted setting; the boundary lies halfway between the two sides' nearest bands.
+    Corners that share a band share a setting.
+    """
     if not corners:
         raise ValueError("no corner to choose the pump table at")
-    table = {}
+    boundary, slow, rest = {}, {}, {}
     for ndiv in NDIVS:
-        worst = {isel: min(margin(*figures(params, ndiv, isel)[2:]) for params in corners) for isel in SETTINGS}
-        table[ndiv] = max(SETTINGS, key=lambda isel: worst[isel])
-    return table
+        wanted = [corner_setting(params, ndiv) for params in corners]
+        bands = sorted({band for band, _ in wanted})
+        best = None
+        for split in [-1] + bands[:-1]:
+            low = [k for k, (band, _) in enumerate(wanted) if band <= split]
+            high = [k for k, (band, _) in enumerate(wanted) if band > split]
+            settings = {}
+            for side in (low, high):
+                if side:
+                    shared = group_setting([corners[k] for k in side], ndiv, [wanted[k][1] for k in side])
+                    settings.update({k: shared for k in side})
+            served = sum(settings[k] == wanted[k][1] for k in range(len(corners)))
+            if best is None or served > best[0]:
+                best = (served, split, settings)
+        _, split, settings = best
+        high = [wanted[k][0] for k in settings if wanted[k][0] > split]
+        rest[ndiv] = next(settings[k] for k in settings if wanted[k][0] > split)
+        if split < 0:
+            boundary[ndiv], slow[ndiv] = 0, rest[ndiv]
+        else:
+            boundary[ndiv] = (split + min(high)) // 2
+            slow[ndiv] = next(settings[k] for k in settings if wanted[k][0] <= split)
+    return PumpTable(boundary, slow, rest)
 
 
-def read_table(text):
-    """{N: isel} from the register block's source, which holds the table as one marked constant:
-        localparam logic [7:0] PUMP_TABLE = {2'bAA, 2'bBB, 2'bCC, 2'bDD};
-    indexed PUMP_TABLE[2 * nsel +: 2], so the rightmost entry serves nsel 0 (N = 10).
-    """
-    found = re.findall(r"localparam\s+logic\s*\[7:0\]\s*" + TABLE_NAME + r"\s*=\s*\{([^}]*)\}\s*;", text)
+def _entries(text, name, width):
+    """Entries of `localparam logic [..] NAME = {...};`, leftmost first, each a `width`-bit literal."""
+    size = 4 * width
+    found = re.findall(r"localparam\s+logic\s*\[" + str(size - 1) + r":0\]\s*" + name + r"\s*=\s*\{([^}]*)\}\s*;", text)
     if len(found) != 1:
-        raise ValueError(f"the register block holds {len(found)} {TABLE_NAME} constants, not one")
-    if f"{TABLE_NAME}[2 * nsel +: 2]" not in text:
-        raise ValueError(f"{TABLE_NAME} is not indexed as [2 * nsel +: 2]")
-    entries = [entry.strip() for entry in found[0].split(",")]
+        raise ValueError(f"the register block holds {len(found)} {name} constants of {size} bits, not one")
+    if f"{name}[{width} * nsel +: {width}]" not in text:
+        raise ValueError(f"{name} is not indexed as [{width} * nsel +: {width}]")
     values = []
-    for entry in entries:
-        match = re.fullmatch(r"2'b([01]{2})", entry)
+    for entry in (entry.strip() for entry in found[0].split(",")):
+        match = re.fullmatch(rf"{width}'(b[01]{{{width}}}|d\d+)", entry)
         if not match:
-            raise ValueError(f"{TABLE_NAME} entry {entry!r} is not a 2-bit binary literal")
-        values.append(int(match[1], 2))
+            raise ValueError(f"{name} entry {entry!r} is not a {width}-bit literal")
+        value = int(match[1][1:], 2 if match[1][0] == "b" else 10)
+        if value >= 2 ** width:
+            raise ValueError(f"{name} entry {entry!r} does not fit {width} bits")
+        values.append(value)
     if len(values) != 4:
-        raise ValueError(f"{TABLE_NAME} holds {len(values)} entries, not 4")
+        raise ValueError(f"{name} holds {len(values)} entries, not 4")
     return {ndiv: values[3 - nsel] for ndiv, nsel in NSEL.items()}
 
 
+def read_table(text):
+    """PumpTable from the register block's source, which holds it as three marked constants:
+        localparam logic [15:0] PUMP_BOUNDARY = {4'dA, 4'dB, 4'dC, 4'dD};
+        localparam logic [7:0]  PUMP_SLOW     = {2'bAA, 2'bBB, 2'bCC, 2'bDD};
+        localparam logic [7:0]  PUMP_TABLE    = {2'bAA, 2'bBB, 2'bCC, 2'bDD};
+    indexed [4 * nsel +: 4] and [2 * nsel +: 2], so the rightmost entry serves nsel 0 (N = 10).
+    """
+    return PumpTable(_entries(text, "PUMP_BOUNDARY", 4), _entries(text, "PUMP_SLOW", 2), _entries(text, "PUMP_TABLE", 2))
+
+
 def format_table(table):
-    return ", ".join(f"{ndiv}:{table[ndiv]:02b}" for ndiv in NDIVS)
+    parts = []
+    for ndiv in NDIVS:
+        if table.slow[ndiv] == table.rest[ndiv]:
+            parts.append(f"{ndiv}: {table.rest[ndiv]:02b}")
+        else:
+            parts.append(f"{ndiv}: {table.slow[ndiv]:02b} to band {table.boundary[ndiv]}, {table.rest[ndiv]:02b} above")
+    return "; ".join(parts)
+
+
+def table_text(table, corners):
+    """The register block's three constants for `table`, marked as generated from `corners`."""
+    order = sorted(NDIVS, reverse=True)
+    boundary = ", ".join(f"4'd{table.boundary[ndiv]}" for ndiv in order)
+    slow = ", ".join(f"2'b{table.slow[ndiv]:02b}" for ndiv in order)
+    rest = ", ".join(f"2'b{table.rest[ndiv]:02b}" for ndiv in order)
+    return (f"  // Pump table, generated by glostrobe/model.py from the model's fit at {', '.join(corners)}.\n"
+            f"  // By nsel, N = 16, 14, 12, 10 from the left: bands up to PUMP_BOUNDARY take PUMP_SLOW,\n"
+            f"  // the others PUMP_TABLE.\n"
+            f"  localparam logic [15:0] PUMP_BOUNDARY = {{{boundary}}};\n"
+            f"  localparam logic [7:0]  PUMP_SLOW     = {{{slow}}};\n"
+            f"  localparam logic [7:0]  PUMP_TABLE    = {{{rest}}};\n")
+
+
+TABLE_BLOCK = re.compile(r"  // Pump table, generated by .*?\n(?:  //.*\n)*(?:  localparam logic \[\d+:0\]\s+PUMP_\w+\s*=\s*\{[^}]*\};\n){3}")
+
+
+def write_table(path, table, corners):
+    """Replace the generated constants in the register block at `path`; exactly one block must stand."""
+    path = Path(path)
+    text = path.read_text()
+    if len(TABLE_BLOCK.findall(text)) != 1:
+        raise ValueError(f"{path} holds no single generated pump table block")
+    text = TABLE_BLOCK.sub(lambda _: table_text(table, corners), text)
+    if read_table(text) != table:
+        raise ValueError(f"{path} does not read back the table written")
+    path.write_text(text)
+
+
+def main(argv=None):
+    """Fill the register block's pump table from the model benches' params.json of each corner."""
+    parser = argparse.ArgumentParser(description="Fill rtl/regs.sv's pump table from fitted corners.")
+    parser.add_argument("params", nargs="+", help="params.json of the model bench, one a corner")
+    parser.add_argument("--registers", default=str(Path(__file__).resolve().parent.parent / "rtl" / "regs.sv"))
+    args = parser.parse_args(argv)
+    corners = [Params.from_json(path) for path in args.params]
+    table = choose_table(corners)
+    for params in corners:
+        for ndiv in NDIVS:
+            band, vctrl = lock_point(params, ndiv)
+            bw, peaking = bandwidth_peaking(params, ndiv, table[(ndiv, band)], band, vctrl)
+            print(f"{params.corner} N = {ndiv}: band {band}, setting {table[(ndiv, band)]:02b}, "
+                  f"{bw / 1e6:.3f} MHz, {peaking:.2f} dB")
+    write_table(args.registers, table, [params.corner for params in corners])
+    print(f"pump table: {format_table(table)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
