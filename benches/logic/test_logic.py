@@ -7,6 +7,8 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
+from glostrobe import model
+
 from closed_loop import (ADDR_BAND, ADDR_CTRL, ADDR_DIV, ADDR_MON, ADDR_MON_CODE, ADDR_PUMP, ADDR_STATUS,
                          NSEL_BY_NDIV, ClosedLoop, count_error, params_with_bands, read_bands)
 
@@ -442,6 +444,38 @@ async def override_band(dut):
     for name, (value, expected) in readings.items():
         misses.check(value == expected, f"{name} reads {value}, not {expected}")
     misses.finish(driver)
+
+
+# -----------------------------------------------------------------------------
+# Pump table by band
+# -----------------------------------------------------------------------------
+async def pump_case(dut, name, side):
+    """After band search at N = 16, PUMP reads the register block's setting for the band picked:
+    the table's boundary band (side 0) or the band above it (side 1)."""
+    misses = Misses(name)
+    table = model.read_table((ROOT / "rtl" / "regs.sv").read_text())
+    boundary = table.boundary[16]
+    band = (boundary, boundary + 1)[side] if boundary < 15 else (boundary - 1, boundary)[side]
+    params = params_with_bands(ladder_bands(800e6, band))
+    driver, start = await begin(dut, params, 16)
+    await expect_lock(driver, misses, params, 16, start)
+    last = driver.trace.cycles[-1].values
+    expected = table[(16, last["band"])]
+    misses.check(last["band"] == band, f"search picked band {last['band']}, not {band}")
+    misses.check(last["isel"] == expected, f"isel {last['isel']} at band {last['band']}, not {expected}")
+    reading = await driver.read(ADDR_PUMP)
+    misses.check(reading == expected, f"PUMP reads {reading} at band {last['band']}, not {expected}")
+    misses.finish(driver)
+
+
+@cocotb.test()
+async def pump_at_boundary(dut):
+    await pump_case(dut, "pump_at_boundary", 0)
+
+
+@cocotb.test()
+async def pump_above_boundary(dut):
+    await pump_case(dut, "pump_above_boundary", 1)
 
 
 # -----------------------------------------------------------------------------
