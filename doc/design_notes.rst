@@ -1435,3 +1435,178 @@ crossing rows in `signoff/pending`, and its faults check 4 of 4 in 446 s. The cr
 started after the flow, under the project's own rows, and took 2.7 minutes and 302 CPU s. Every
 other item printed the same figure as in the run of commit d8a73ad.
 
+
+7 Ring and bias, second cut
+===========================
+
+7.3 Jitter sources and pump table
+---------------------------------
+
+**Dividers and detector as sources.** The jitter estimate now adds the dividers' and the
+detector's device noise (``glostrobe/edge_noise.py``). One deck carries a ring-shaped ph0 at the
+carrier frequency through div2, div58 at N = 16, the detector and the pump's switches, and the
+reference as an ideal clock through a kit buffer and 50 Ohm. A first run finds the feedback
+edges, and a second puts the reference edges on them, so the detector sees both edges together as
+in lock. Along each edge path the deck takes a bias point at every node's crossing, 16 nodes from
+ph0 through div2's qb, div58's output flop, the detector's receiver and flop to dn, and 9 nodes
+from ref_clk through the receiver and flop to upb. At each point every net that drives a gate is
+held at its value from the transient, and ``.noise`` gives the current into the node. Stack nodes
+stay free, so the noise of a stack's lower device reaches the node above it. A noise current i
+moves the crossing by i (V/2) / (slope I), where I is the node's charging current at the point
+(the held source's current in an ``op``) and V/2 over the slope is the time the node has spent
+leaving its rail. The flicker part stays at its offset, and the white floor, which passes the
+edge's bandwidth of slope / V, folds into 0 to 25 MHz, as an edge is taken once a reference cycle.
+Both paths' edge-time noise is referred to the reference edge and reaches the output through the
+closed loop G/(1+G). The reference itself stays noiseless. The model bench prints each source's
+jitter and share of the variance.
+
+The first deck saved every held net over the whole run, 72 MB of waves and 200 CPU s at tt. The
+probe run now saves fb alone at a 10 ps step, and the edge run keeps its nets from 2 ns before
+the last reference edge, which halved the CPU time to about 100 s.
+
+**Shares.** The model bench (``signoff sim signoff/glostrobe.toml model --corner CORNER``) gives
+the shares below at N = 16 on the final tree of this section. The v2i's terms at ss come from
+``python3 benches/isf.py --corner ss`` (the model's typical stand-in loop at setting 00): xo 3.31
+ps, xrf 3.04, xpd 2.69, xcd 1.89, xvo 1.85, xrn 1.62, xro 1.49 and xpo 1.27. At tt the same bench
+gives xo 3.19, xrf 2.78, xpd 2.34, xcd 1.79, xvo 1.54, xrn 1.38, xro 1.26 and xpo 1.11. The v2i,
+the ring's cells and their tails set about 95 % of the variance at every corner, so the ring's
+sizing and the v2i's resistors and offset core are where the rest of the jitter lies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - ring
+     - tail
+     - v2i
+     - pump
+     - filter
+     - dividers
+     - detector
+   * - tt
+     - 4.94 ps, 26.0 %
+     - 4.93 ps, 25.9 %
+     - 6.38 ps, 43.4 %
+     - 1.91 ps, 3.9 %
+     - 0.75 ps, 0.6 %
+     - 0.09 ps, 0.01 %
+     - 0.37 ps, 0.14 %
+   * - ss
+     - 5.55 ps, 28.9 %
+     - 4.91 ps, 22.7 %
+     - 6.72 ps, 42.5 %
+     - 2.36 ps, 5.2 %
+     - 0.77 ps, 0.6 %
+     - 0.14 ps, 0.02 %
+     - 0.43 ps, 0.18 %
+   * - ff
+     - 3.75 ps, 22.6 %
+     - 4.19 ps, 28.3 %
+     - 5.24 ps, 44.1 %
+     - 1.59 ps, 4.0 %
+     - 0.61 ps, 0.6 %
+     - 0.08 ps, 0.01 %
+     - 0.51 ps, 0.42 %
+
+**v2i mirror.** At the loop's bandwidth the v2i's largest term was xo's flicker. A ``.noise`` of
+the four tails' current on the v2i bench put xo's flicker at 2 MHz at twice its thermal noise,
+and xpd's below its thermal noise. Doubling the length and width of xpd and xpo left their noise
+at 2 MHz unchanged and took the bias corner from 136 to 57 MHz at tt, as the pd node's gate area
+grew fourfold, so they keep their size. xo at 1 um and 672 um cut the tail current from 351 to
+201 uA at tt, because the diode no longer tracks the tails' 0.5 um channels, and at 1 um and 432
+um it restored the current but raised the v2i's gain by 14 %, which would take ff's bandwidth at
+N = 14 near 3.9 MHz. xo is now 384 um by 0.75 um. xv keeps its size, as the resistor degenerates
+its noise (0.3 ps) and its gate sits on vctrl beside the filter's 1.7 pF. The v2i bench gives the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Tail current a cell, uA
+     - Gain, uA/V
+     - Bias corner, MHz
+   * - tt
+     - 351.3 to 348.1
+     - 244.4 to 263.3
+     - 136.1 to 134.3
+   * - ss
+     - 317.5 to 317.2
+     - 178.3 to 190.3
+     - 110.3 to 109.0
+   * - ff
+     - 419.8 to 409.9
+     - 323.0 to 347.8
+     - 163.5 to 161.4
+
+The ISF bench at tt moved xo's term from 3.88 to 3.19 ps and its whole estimate from 9.54 to
+9.13 ps. The ring draws 13 uA less at tt at mid-rail and the v2i the same, about 0.02 mW less
+than the 10.26 mW measured, by the v2i bench's operating point. The loop bench, which prints the
+power, was not rerun.
+
+**Pump table by band.** At one N a slower process or a hotter ring needs a faster band, a lower
+code, so the register block holds for each N a boundary band, a setting for the bands up to it
+and one for the rest. ``python3 -m glostrobe.model PARAMS_TT PARAMS_SS PARAMS_FF`` fills them
+from the model benches' ``params.json``. Each corner wants the lowest setting that brings its
+loop to the 2.5 MHz bottom of the architecture's target window inside the limits, since a higher
+one adds pump noise and peaking. The corners are split by lock band where that serves the most
+corners, and the boundary lies halfway between the two sides' nearest bands, so that a ring
+redrawn with shifted bands gets new boundaries from its own fits. From the fits at tt, ss and ff
+of this tree (``/tmp`` hand fits by ``glostrobe.fit.fit``, 117, 93 and 166 CPU s) the table
+reads as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 36
+
+   * - N
+     - band at tt, ss, ff
+     - bands to boundary
+     - above
+     - bandwidth at tt, ss, ff in MHz
+   * - 10
+     - 6, 4, 11
+     - 0 to 5, 01
+     - 00
+     - 3.26, 2.88, 3.56
+   * - 12
+     - 4, 2, 8
+     - none, 00
+     - 00
+     - 3.30, 2.53, 3.55
+   * - 14
+     - 3, 1, 6
+     - 0 to 2, 01
+     - 00
+     - 3.21, 3.17, 3.69
+   * - 16
+     - 2, 0, 5
+     - 0 to 1, 01
+     - 00
+     - 3.06, 2.95, 3.44
+
+At N = 12 ss reaches 2.53 MHz at setting 00, so no band there takes 01. The v2i's higher gain
+raised every bandwidth by about 7 %, and ff stays under 3.7 MHz with at most 0.97 dB of
+peaking. The logic bench's cases pump_at_boundary and pump_above_boundary lock at N = 16 on a
+ladder of bands with band 1 and band 2 at 800 MHz and read PUMP after the search. With the
+comparison planted as "below" in place of "up to" the first case failed, reading 00 at band 1.
+
+**rj_margin.** The row holds ``model.rj_ps`` at most 9 ps, the project's target under the
+specification's 12 ps. It is not met, and its key stands in ``signoff/pending`` with the best
+figures. The attempts are recorded below.
+
+1. xo at 0.75 um and the pump table by band. rj_ps went from 10.19, 11.98 and 8.39 ps (without
+   the dividers and the detector) to 9.68 at tt, 10.32 at ss and 7.889 at ff, with them.
+2. Setting 10 at ss for N = 16, a hand run of ``isf.rj_ps`` on the ss fit: 3.65 MHz, above the
+   3.6 MHz top of the target window, and 9.49 ps. Not taken into the table, and still over 9 ps.
+
+The model bench took 342, 304 and 363 s of wall time at tt, ss and ff on its two workers and
+513, 450 and 560 CPU s by ``/usr/bin/time``, of which the divider and detector runs take about
+100. The ISF bench took 310 CPU s at tt and 463 at ss, and the hand run of the second attempt 342.
+
+**Lock time at ff.** On the same tree the stretch row lock_time read 8.477 us at ff for N = 10
+and 8.157 for N = 12, against 7.24 us before, and 7.997 at ss against 8.26. The bands moved with
+the tail current at ff (2.4 % less at mid-rail) and the bandwidths with the gain. Its cause at
+ff is not isolated here, and the row's note in ``signoff/pending`` gives the new figures.
