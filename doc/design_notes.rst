@@ -1610,3 +1610,7 @@ The model bench took 342, 304 and 363 s of wall time at tt, ss and ff on its two
 and 8.157 for N = 12, against 7.24 us before, and 7.997 at ss against 8.26. The bands moved with
 the tail current at ff (2.4 % less at mid-rail) and the bandwidths with the gain. Its cause at
 ff is not isolated here, and the row's note in ``signoff/pending`` gives the new figures.
+
+The flow (``python3 benches/flow.py``) on this tree ended with 0 route violations, 0.3828 ns of
+setup slack at the slow corner and 0.2449 ns of hold slack at the fast one with the 5 % derate,
+in 218 s of wall time and 348 CPU s.
