@@ -33,9 +33,11 @@ xmfoot    ladderfoot   hold         vss          vss  sky130_fd_pr__nfet_01v8   
 * -----------------------------------------------------------------------------
 * Tap select: 00 0.50, 01 0.30, 1x 0.70 of VDD
 * -----------------------------------------------------------------------------
-* minimum pass gates: they only charge the amplifier's input gate
-xs5n      target       pickmid      tap5         vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs5p      target       pickmidb     tap5         vdd  sky130_fd_pr__pfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum pass gates: they only charge the amplifier's input gate; at mid-rail
+* both standard devices sit near threshold at ss and -40 C, so the mid tap's
+* gate is low-threshold and wider
+xs5n      target       pickmid      tap5         vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs5p      target       pickmidb     tap5         vdd  sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35         ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs3n      target       picklow      tap3         vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs3p      target       picklowb     tap3         vdd  sky130_fd_pr__pfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs7n      target       sel1         tap7         vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
