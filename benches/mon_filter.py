@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from glostrobe import mon_filter, spice  # noqa: E402
+from glostrobe.bench import crossing  # noqa: E402
 
 
 def show(values):
@@ -19,18 +20,25 @@ def show(values):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling, ripple, duty error and leakage of the monitor's mux and filter.")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--at", type=crossing, default=None,
+                        help="a crossing given by hand, PROCESS,VDD,TEMP,RES,CAP; replaces --corner")
     parser.add_argument("--out", default=None, help="run folder, by default build/mon_filter/CORNER")
     args = parser.parse_args(argv)
+    if args.at and os.environ.get("SIGNOFF_NETLIST"):
+        parser.error("--at is for hand runs")
 
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"]) / "mon_filter"
     elif args.out:
         folder = Path(args.out).resolve()
     else:
-        folder = spice.ROOT / "build" / "mon_filter" / spice.corner(args.corner).name
+        folder = spice.ROOT / "build" / "mon_filter" / (args.at or spice.corner(args.corner)).name
     started = spice.child_seconds()
     try:
-        entry = spice.prepare(folder, args.corner, mon_filter.kit_cells_named())
+        entry = spice.prepare(folder, "tt" if args.at else args.corner, mon_filter.kit_cells_named())
+        if args.at:
+            (folder / "header.spice").write_text(spice.header(args.at))
+            entry = args.at
         vdd = entry.vdd
 
         # on-resistance and leakage

@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from glostrobe import monitor, spice  # noqa: E402
+from glostrobe.bench import crossing  # noqa: E402
 
 
 def show(values):
@@ -20,9 +21,16 @@ def show(values):
 
 
 def prepared(folder, corner_name, seed=None):
-    """A run folder with the corner's header and cells; returns (corner, sample runner)."""
+    """A run folder with the corner's header and cells; returns (corner, sample runner).
+
+    `corner_name` may also be a crossing given by hand (a spice.Corner), whose header replaces the typical one.
+    """
     deck = monitor.ladder_deck(1.8)
-    entry = spice.prepare(folder, corner_name, deck)
+    crossing = isinstance(corner_name, spice.Corner)
+    entry = spice.prepare(folder, "tt" if crossing else corner_name, deck)
+    if crossing:
+        (Path(folder) / "header.spice").write_text(spice.header(corner_name))
+        entry = corner_name
     if seed is not None and not os.environ.get("SIGNOFF_NETLIST"):
         spice.seeded_header(folder, seed)
     cells = (Path(folder) / "cells.spice").read_text()
@@ -137,6 +145,8 @@ def sweep(corner_name, jobs, step):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Duty-monitor error from block figures and one full reading.")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--at", type=crossing, default=None,
+                        help="a crossing given by hand, PROCESS,VDD,TEMP,RES,CAP; replaces --corner")
     parser.add_argument("--seed", type=int, help="draw mismatch with this seed (hand runs only)")
     parser.add_argument("--sweep", action="store_true", help="full readings over 40 to 60 %% (make bist)")
     parser.add_argument("-j", "--jobs", type=int, default=4, help="sweep workers")
@@ -144,6 +154,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("-j must be at least 1")
+    if args.at and (args.sweep or os.environ.get("SIGNOFF_NETLIST")):
+        parser.error("--at is for one hand-run sample")
 
     try:
         if args.sweep:
@@ -152,9 +164,10 @@ def main(argv=None):
             if os.environ.get("SIGNOFF_DIR"):
                 folder = Path(os.environ["SIGNOFF_DIR"]) / "monitor"
             else:
-                name = spice.corner(args.corner).name + ("" if args.seed is None else f"_seed{args.seed}")
+                entry = args.at or spice.corner(args.corner)
+                name = entry.name + ("" if args.seed is None else f"_seed{args.seed}")
                 folder = spice.ROOT / "build" / "monitor" / name
-            one_sample(folder, args.corner, args.seed)
+            one_sample(folder, args.at or args.corner, args.seed)
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@
 * -----------------------------------------------------------------------------
 * Select complements
 * -----------------------------------------------------------------------------
-* Minimum inverters; each drives one gate's PMOS, about 45 fF.
+* Minimum inverters; each drives one gate's PMOS, about 150 fF.
 xin0  selb0  sel0  vss  vss  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  nf=1  ad=0.19  as=0.19  pd=1.88   ps=1.88
 xip0  selb0  sel0  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15  nf=1  ad=0.38  as=0.38  pd=3.18   ps=3.18
 xin1  selb1  sel1  vss  vss  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  nf=1  ad=0.19  as=0.19  pd=1.88   ps=1.88
@@ -30,25 +30,28 @@ xip7  selb7  sel7  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15  nf=1  ad=0
 * -----------------------------------------------------------------------------
 * The selected tap end swings only tens of millivolts about the filtered level, where both
 * devices are weakest, and any difference of the on-resistance between the two halves of the
-* cycle shifts the mean. Wide gates keep it near 0.5 kOhm at mid-rail, so that shift stays
+* cycle shifts the mean. Wide gates keep it under 0.5 kOhm at mid-rail, so that shift stays
 * a few hundredths of a percent of duty. The phase side takes the shared inner diffusions, so
 * each tap end carries the smaller junction, the same on all eight.
-xtn0  mon0  sel0   out  vss  sky130_fd_pr__nfet_01v8  w=16    l=0.15  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
-xtp0  mon0  selb0  out  vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.15  nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
-xtn1  mon1  sel1   out  vss  sky130_fd_pr__nfet_01v8  w=16    l=0.15  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
-xtp1  mon1  selb1  out  vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.15  nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
-xtn2  mon2  sel2   out  vss  sky130_fd_pr__nfet_01v8  w=16    l=0.15  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
-xtp2  mon2  selb2  out  vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.15  nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
-xtn3  mon3  sel3   out  vss  sky130_fd_pr__nfet_01v8  w=16    l=0.15  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
-xtp3  mon3  selb3  out  vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.15  nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
-xtn4  mon4  sel4   out  vss  sky130_fd_pr__nfet_01v8  w=16    l=0.15  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
-xtp4  mon4  selb4  out  vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.15  nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
-xtn5  mon5  sel5   out  vss  sky130_fd_pr__nfet_01v8  w=16    l=0.15  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
-xtp5  mon5  selb5  out  vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.15  nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
-xtn6  mon6  sel6   out  vss  sky130_fd_pr__nfet_01v8  w=16    l=0.15  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
-xtp6  mon6  selb6  out  vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.15  nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
-xtn7  mon7  sel7   out  vss  sky130_fd_pr__nfet_01v8  w=16    l=0.15  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
-xtp7  mon7  selb7  out  vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.15  nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
+* Standard devices reached 17.5 kOhm near 0.55 VDD at ss, -40 C and 1.71 V, where both sit near
+* threshold. Low-threshold devices hold under 0.9 kOhm there; their lengths, above the minimum,
+* cut the off gates' leakage at 125 C by a factor of 2 to 6.
+xtn0  mon0  sel0   out  vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.25  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
+xtp0  mon0  selb0  out  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5   nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
+xtn1  mon1  sel1   out  vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.25  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
+xtp1  mon1  selb1  out  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5   nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
+xtn2  mon2  sel2   out  vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.25  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
+xtp2  mon2  selb2  out  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5   nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
+xtn3  mon3  sel3   out  vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.25  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
+xtp3  mon3  selb3  out  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5   nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
+xtn4  mon4  sel4   out  vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.25  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
+xtp4  mon4  selb4  out  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5   nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
+xtn5  mon5  sel5   out  vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.25  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
+xtp5  mon5  selb5  out  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5   nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
+xtn6  mon6  sel6   out  vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.25  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
+xtp6  mon6  selb6  out  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5   nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
+xtn7  mon7  sel7   out  vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.25  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
+xtp7  mon7  selb7  out  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5   nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
 
 * -----------------------------------------------------------------------------
 * Wire loads
