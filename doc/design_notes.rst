@@ -419,7 +419,7 @@ The table below gives the main figures and the outcome of each.
    * - vhold
      - A
      - back to mid-rail in 75 ns at 1.80 V, 111 ns at 1.71 V
-     - miss at 1.71 V, listed (``crossing_vhold_cold``)
+     - miss at 1.71 V, mended (7.4)
    * - vhold
      - B, C, D
      - back to mid-rail in 38, 41 and 37 ns; levels 50.0, 30.2 to 30.8 and 69.7 to 69.9 % of VDD
@@ -436,7 +436,7 @@ The table below gives the main figures and the outcome of each.
      - A
      - slow mode 81.4 ns, on-resistance up to 6.8 kOhm near 0.55 VDD (17.5 kOhm at 1.71 V), filter
        0.43 % of duty below the phase's mean at 55 % and 500 MHz (about 1.0 % at 1.71 V)
-     - miss, listed (``crossing_mux_cold``)
+     - miss, mended (7.4)
    * - mon_mux, mon_filter
      - B, C, D
      - slow mode 57.9, 55.8 and 85.0 ns, ripple at most 0.049 % of VDD, filter within 0.008 % of
@@ -1435,3 +1435,217 @@ crossing rows in `signoff/pending`, and its faults check 4 of 4 in 446 s. The cr
 started after the flow, under the project's own rows, and took 2.7 minutes and 302 CPU s. Every
 other item printed the same figure as in the run of commit d8a73ad.
 
+
+7 Ring and bias, second cut
+===========================
+
+7.4 Hold source and monitor at crossing A
+-----------------------------------------
+
+Design review R4-5 found two misses at crossing A (ss, -40 C, high resistors and capacitors) at
+1.71 V, both from transmission gates that sit near threshold at mid-rail there. Every figure
+below is from the schematics by hand runs on this machine, one ngspice run at a time, with CPU
+seconds by ``/usr/bin/time``.
+
+**Hold source back to mid-rail in 111 ns.** The source's output stage was not the limit. Probed
+in the bench at crossing A at 1.71 V, vctrl slewed from 0.30 VDD to the mid tap's 0.855 V in
+about 50 ns, but the amplifier's input node had been pushed about 60 mV above its tap through
+the input pair's gate as the tail rose 0.33 V, and vctrl followed it to 0.904 V. The mid tap's
+minimum gate (0.5 um NMOS, 1 um PMOS, standard threshold) has both devices at 0.86 V of gate
+drive there, the NMOS also raised by its body, so the input node relaxed back through it with a time constant of
+about 20 ns. The low and high taps are not affected, since one device of each of their gates
+has the whole supply as gate drive. The mid tap's gate is now low-threshold, 2 um NMOS at
+0.15 um and 4 um PMOS at 0.35 um, the least length the kit allows for that PMOS; the input node
+overshoots by 10 mV and vctrl returns in 62 ns.
+
+A longer wait in the band search was not chosen. Every count of the search follows a wait, and a
+search counts at least six times (four trials and two refinements), so each cycle added to
+``WAIT_CYCLES`` adds at least 120 ns to lock time, which at ss already stands at 8.26 us against
+the 8 us stretch goal. A stronger output stage would raise the 486 uA drawn while holding and
+the off-state leakage of the wider output switches on vctrl. The tap gate carries no current
+while holding and does not touch vctrl, and the RTL, the logic bench and the model's lock time
+are untouched.
+
+The table below gives the settling of vctrl to 5 mV of its final level after each select edge,
+before and after the change, from ``python3 -m glostrobe.bench vhold --corner CORNER`` or ``--at
+PROCESS,VDD,TEMP,RES,CAP``, 4.8 to 6.1 CPU s a run. The held levels moved by under 0.001 % of
+VDD and the off current by under 0.04 nA, and ``leak_vctrl_na`` (0.0341 nA at ss) did not move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner or crossing
+     - back to mid (ns)
+     - mid to 0.7 VDD (ns)
+     - mid to 0.3 VDD (ns)
+   * - tt_025C_1v80
+     - 38.1, now 39.3
+     - 46.0, now 46.0
+     - 31.4, now 31.8
+   * - ss_125C_1v71
+     - 60.2, now 60.5
+     - 69.7, now 69.5
+     - 50.2, now 50.3
+   * - ff_n40C_1v89
+     - 24.3, now 24.9
+     - 30.1, now 30.3
+     - 32.4, now 32.8
+   * - A at 1.71 V
+     - 110.6, now 62.1
+     - 67.7, now 68.1
+     - 48.2, now 47.9
+   * - A at 1.80 V
+     - 75.4, now 52.0
+     - 57.4, now 57.8
+     - 43.0, now 43.2
+   * - A at 1.89 V
+     - 57.5, now 44.4
+     - 50.0, now 50.5
+     - 39.4, now 39.0
+   * - B (ff, 125 C, 1.71 V, low)
+     - 38.4, now 38.9
+     - 49.3, now 48.9
+     - 30.8, now 31.2
+   * - C (ss, 125 C, 1.71 V, low)
+     - 40.7, now 41.5
+     - 49.0, now 49.3
+     - 32.8, now 32.8
+   * - D (ff, -40 C, 1.89 V, high)
+     - 37.3, now 37.9
+     - 44.8, now 44.4
+     - 33.5, now 33.8
+
+The longest step is now mid-rail to 0.7 VDD at ss_125C_1v71 and at A, 69.5 and 68.1 ns, which
+the search meets when an edge trial moves the select, 10 ns inside the wait.
+
+**Monitor mux at 17.5 kOhm.** The mux's standard gates (16 um NMOS and 32 um PMOS at 0.15 um)
+are both near threshold at mid-rail at crossing A; at 1.71 V the selected gate peaked at 17.5 kOhm
+near 0.55 VDD, and the mux and filter bench put the filter 1.07 % of VDD below the phase's mean
+at 500 MHz and 50 % (1.41 % at 800 MHz and 50 %), where its level lies near that peak. The gates
+are now low-threshold with the same widths and finger counts, 16 um NMOS at 0.25 um and 32 um
+PMOS at 0.5 um, so every tap end carries the same junction as before, equal on all eight. The
+lengths above the minimum cut the off gates' leakage at 125 C.
+
+The table below gives the gates that were tried, from ``mon_filter.resistance`` and
+``mon_filter.leakage`` of the mux bench's decks at each corner (about 2 CPU s a corner). The
+largest on-resistance is over 0 to VDD; the leakage is the current of the seven off gates with
+their phases held at VDD (high) or at 0 (low) and the selected one at mid-rail, at ss_125C_1v71.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Gates (NMOS, PMOS; W/L in um)
+     - largest at A (kOhm)
+     - largest at tt (kOhm)
+     - largest at B (kOhm)
+     - leakage high (nA)
+     - leakage low (nA)
+   * - standard 16/0.15, standard 32/0.15 (before)
+     - 17.49
+     - 0.659
+     - 0.264
+     - 101
+     - 1.48
+   * - low-threshold 16/0.15, standard 32/0.15
+     - 6.22
+     - 0.368
+     - 0.201
+     - 101
+     - 10.8
+   * - low-threshold 16/0.25, standard 32/0.15
+     - 4.88
+     - 0.410
+     - 0.227
+     - 101
+     - 4.72
+   * - low-threshold 8/0.15, low-threshold 16/0.35
+     - 1.05
+     - 0.481
+     - 0.446
+     - 889
+     - 4.59
+   * - low-threshold 16/0.15, low-threshold 32/0.35
+     - 0.502
+     - 0.237
+     - 0.223
+     - 1,569
+     - 11.7
+   * - low-threshold 16/0.25, low-threshold 32/0.35
+     - 0.475
+     - 0.245
+     - 0.239
+     - 1,569
+     - 5.57
+   * - low-threshold 16/0.25, low-threshold 32/0.5 (chosen)
+     - 0.847
+     - 0.368
+     - 0.360
+     - 244
+     - 5.57
+
+A standard PMOS leaves the gate above 4.8 kOhm at A whatever the NMOS. The high case is
+the worst a stopped ring could give: with the ring running, each unselected tap end sits near its
+phase's mean, as the selected one does, and the off gates see only the difference of two means.
+The monitor bench holds the unselected phases low, so it sees the low case, which moves the
+filter by -0.014 % of VDD at ss_125C_1v71 against -0.004 % before. At B the high case reaches
+4.5 uA against 2.6 uA before.
+
+The mux and filter bench at crossing A at 1.71 V (``python3 benches/mon_filter.py --at
+ss,1.71,-40,high,high``, which takes a hand crossing as the monitor bench does now) gave the
+figures in the table below, before and after the change, in 868 and 929 CPU s. The shift is the
+filter's level less the phase's time-averaged level; the rest of the error is the phase's edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure at crossing A, 1.71 V
+     - before
+     - after
+   * - largest on-resistance, at mid-rail (Ohm)
+     - 17,490, 2,731
+     - 847, 428
+   * - shift at 500 MHz and 50 % (% of VDD)
+     - -1.070
+     - -0.012
+   * - shift at 800 MHz and 45, 50, 55 % (% of VDD)
+     - -0.094, -1.412, +0.033
+     - -0.001, -0.009, -0.008
+   * - error against the crossing duty at 800 MHz, worst of 45 to 55 % (%)
+     - -2.384
+     - -1.039
+   * - ripple at 800 MHz (% of VDD)
+     - 0.117
+     - 0.009
+   * - slow mode (ns), settling error after 32 cycles (%)
+     - 72.3, 0.055
+     - 83.9, 0.023
+
+The monitor's composition was run once at crossing A with nominal devices by ``python3
+benches/monitor.py --at ss,1.71,-40,high,high``. With the new gates it gave ``error_pct`` =
+0.592 % (filter error -0.891 % of duty, filter drift -1.75 mV over the short run), in 145 CPU s.
+The same run with the old gates gave 1.900 %, over the 1.5 % limit, with a filter error of
+-2.199 % and a drift of -10.4 mV, in 167 CPU s. In both runs the check reading, aimed at the
+middle of the composed code's window, landed within 0.04 % of duty of that code's lower
+transition and read code 14, 0.625 and 0.602 % below the bench-measured duty. The composed code
+was 15 with the new gates, one above the reading, and 12 with the old ones. The comparator saw
+the filter 6.9 to 7.6 mV higher with the new gates at each of the five decisions.
+
+``signoff sim signoff/glostrobe.toml monitor --corner tt_025C_1v80 -j 1`` (20 samples) met
+monitor_error at 0.727 % (mean + 3 sigma; samples 0.347 to 0.649 %) against 0.867 % before, in
+486 CPU s. The filter error ran from -0.817 to -0.759 % against -0.833 to -0.764 % before, and
+sample 1's check reading read code 15, equal to its composition, 0.211 % below the measured
+duty. The samples draw new values for the mux, whose devices changed model.
+
+Seen from a phase through its tap, a deselected gate loads the tap end with 15.8 fF at tt (16.6
+fF at A, 17.2 fF at ss_125C_1v71, 14.5 fF at ff_n40C_1v89) against 18.1 fF before, equal on all
+eight by construction (``.ac`` at 100 MHz of the mux alone, tap end and output at mid-rail, under
+1 CPU s a corner). The select inverters now drive about 150 fF of PMOS gate against 45 fF.
+
+Not run with the new gates: the phases bench (the spacing row stands at 24.01 ps of 25 on the
+old gates, whose off load through the 40 kOhm tap was larger), the monitor bench at ss_125C_1v71
+and ff_n40C_1v89, the mux and filter bench at the signed-off corners and at crossings B to D
+(only the resistance and leakage decks ran there), and the loop and model benches, which carry
+the hold source and the mux but read neither change's figures.
