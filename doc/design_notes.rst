@@ -1452,11 +1452,11 @@ in the bench at crossing A at 1.71 V, vctrl slewed from 0.30 VDD to the mid tap'
 about 50 ns, but the amplifier's input node had been pushed about 60 mV above its tap through
 the input pair's gate as the tail rose 0.33 V, and vctrl followed it to 0.904 V. The mid tap's
 minimum gate (0.5 um NMOS, 1 um PMOS, standard threshold) has both devices at 0.86 V of gate
-drive there, the NMOS also raised by its body, so the input node relaxed back through it with a time constant of
-about 20 ns. The low and high taps are not affected, since one device of each of their gates
-has the whole supply as gate drive. The mid tap's gate is now low-threshold, 2 um NMOS at
-0.15 um and 4 um PMOS at 0.35 um, the least length the kit allows for that PMOS; the input node
-overshoots by 10 mV and vctrl returns in 62 ns.
+drive there, the NMOS also raised by its body, so the input node relaxed back through it with a
+time constant of about 20 ns. The low and high taps are not affected, since one device of each
+of their gates has 0.7 VDD of gate drive. The mid tap's gate is now low-threshold, 2 um
+NMOS at 0.15 um and 4 um PMOS at 0.35 um, the least length the kit allows for that PMOS; the
+input node overshoots by 10 mV and vctrl returns in 62 ns.
 
 A longer wait in the band search was not chosen. Every count of the search follows a wait, and a
 search counts at least six times (four trials and two refinements), so each cycle added to
