@@ -341,23 +341,35 @@ that are not built yet stand in ``signoff/pending`` under keys without a colon.
      - On the drawn ring bands 3 and 4 overlap by 1.79 % at crossing C and the drift margin is
        -1.45 % there and -0.74 % at crossing D. At tt the bands that serve 500 to 800 MHz are
        the coarsest.
-     - Bank and tuning resized and the ring redrawn, not built yet; the ``crossings`` bench
-       is built.
-     - The crossings bench is built (design notes, 6.8); its rows crossing_overlap_c,
-       crossing_drift_c and crossing_drift_d are open until the ring's second cut.
+     - The bank is about 80 % of the first cut's, its units sized to step evenly at low
+       capacitance, and the ring is redrawn. Band 15 at mid-rail at ff (479.6 MHz against 485)
+       leaves no room for a smaller bank, and longer channels took band 0 at ss under 824 MHz
+       (design notes, 7.1).
+     - The crossings bench's rows at C and D are met on the extraction (overlap 5.20 and 27.08 %,
+       drift margin 1.561 and 3.086 %), and the ring bench at tt, ss, ff and crossings A and B
+       meets both design targets. At C the design targets of 6 % and 2 % are missed and listed
+       (``crossing_ring_margin``).
    * - R4-4
      - medium
      - The v2i's offset core settles in 13 to 15 us, but band search starts 0.5 us after reset
        release.
-     - Not built yet: a ``fast`` switch with a start current, a stated reset length and a
-       ``startup`` bench.
-     - Open (``bias_startup``).
+     - A ``fast`` input shorts the offset low-pass resistor and switches in a self-limiting
+       start current; the sequencer holds it high in reset and until four cycles before band
+       search. The datasheet states a 2.5 us reset after supply and reference are up.
+     - The ``startup`` bench's own row ``bias_error`` (at most 0.2 %) at every corner, 0.0124,
+       0.0249 and 0.0137 % by hand runs at tt, ss and ff (design notes, 7.2). The planted fault
+       with ``fast`` dropped at reset release is caught by the logic bench's
+       ``fast_through_startup`` case and not by ``bias_error``, listed as a miss.
    * - R4-5
      - medium
      - At crossing A at 1.71 V the hold source takes 111 ns back to mid-rail against 80 ns, and
        the mux's on-resistance reaches 17.5 kOhm at -40 C, so the filter reads about 1.0 % low.
-     - Not built yet.
-     - Open (``crossing_vhold_cold``, ``crossing_mux_cold``).
+     - The hold source's mid tap gate is low-threshold and wider (62 ns at A at 1.71 V); the
+       wait is unchanged, as each added cycle costs at least 120 ns of lock time. The mux gates
+       are low-threshold, under 0.9 kOhm at A at 1.71 V (design notes, 7.4).
+     - The hold source's bench at A and at B to D, and the monitor's composition at A at 1.71 V,
+       ``error_pct`` 0.592 % against 1.900 % with the old gates, by hand runs (design notes,
+       7.4); the monitor bench at every corner in CI.
    * - R4-6
      - medium
      - Over the whole transistor settling run at tt the loop undershoots 14.08 % of the step
@@ -384,8 +396,10 @@ that are not built yet stand in ``signoff/pending`` under keys without a colon.
      - high
      - Closing ``fast`` alone hangs about 10 pF on a node that the core's start path feeds with
        about 0.6 uA, so a 2 us reset is too short.
-     - Not built yet: a start current of about 10 uA while ``fast`` is high.
-     - Open (``bias_startup``).
+     - A start current of about 10 uA, copied from ibias, that a copy of the core's current cuts
+       off once the core carries about 4 uA; the reset length chosen at crossing A.
+     - The ``startup`` bench at crossing A by hand: 0.0237 % with the 2.5 us reset, 0.0758 % with
+       2.0 us and 0.336 % with 1.5 us (design notes, 7.2).
    * - R4-10
      - medium
      - The plan's CPU targets sat below measured floors, among them six 20-cycle transistor runs
