@@ -16,6 +16,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from glostrobe import model  # noqa: E402
 
 SIGNOFF = ROOT / "build/signoff"
 CONFIG = ROOT / "signoff/glostrobe.toml"
@@ -418,11 +420,10 @@ def registers(path):
              re.findall(r"localparam\s+logic\s*\[\d+:\d+\]\s*ADDR_(\w+)\s*=\s*\d+'d(\d+)", text)]
     if not found:
         raise DatasheetError(f"{name(path)}: no register addresses read")
-    table = re.search(r"PUMP_TABLE\s*=\s*\{([^}]*)\}", text)
-    if not table:
-        raise DatasheetError(f"{name(path)}: no PUMP_TABLE read")
-    settings = [int(code, 2) for code in re.findall(r"2'b([01]{2})", table.group(1))]
-    pump = dict(zip(reversed(DIVIDE_RATIOS), settings))
+    try:
+        pump = model.read_table(text)
+    except ValueError as error:
+        raise DatasheetError(f"{name(path)}: {error}") from None
     return sorted(found, key=lambda item: item[1]), pump
 
 
@@ -629,14 +630,19 @@ def register_map():
     ]
     lines += list_table(["Address", "Name", "Access", "Bits"], rows, [10, 14, 22, 54])
 
-    settings = sorted(set(pump.values()))
-    if len(settings) == 1:
-        table = f"{settings[0]:02b} ({PUMP_CURRENTS[settings[0]]}) for every N"
-    else:
-        table = ", ".join(f"{setting:02b} at N = {ratio}" for ratio, setting in sorted(pump.items()))
+    parts = []
+    for ratio in DIVIDE_RATIOS:
+        slow, rest, boundary = pump.slow[ratio], pump.rest[ratio], pump.boundary[ratio]
+        if slow == rest:
+            parts.append(f"{rest:02b} ({PUMP_CURRENTS[rest]}) at N = {ratio}")
+        else:
+            parts.append(f"{slow:02b} ({PUMP_CURRENTS[slow]}) at N = {ratio} in bands 0 to {boundary} and "
+                         f"{rest:02b} ({PUMP_CURRENTS[rest]}) above")
+    table = ", ".join(parts)
     nsel = parameters.get("NSEL_RESET")
     lines += [
-        f"The pump table reads {table}. At reset DIV holds {nsel} (N = {DIVIDE_RATIOS[nsel]}), BAND holds "
+        "The pump setting follows N and the band that the search picked, since a faster band at one N "
+        f"marks a slower process or a hotter part. The generated table reads {table}. At reset DIV holds {nsel} (N = {DIVIDE_RATIOS[nsel]}), BAND holds "
         f"{parameters.get('BAND_RESET')} and CTRL.override is {parameters.get('OVERRIDE_RESET')}. These reset "
         "values are parameters of glostrobe_ctrl. With override set at reset, the loop closes from the preset "
         "band at the first falling edge after the synchroniser releases.",

@@ -114,3 +114,34 @@ def test_header_names_the_run_from_its_report(tmp_path):
 
     assert "whose report was written at" in head and "signoff/glostrobe" in head
     assert "records no commit" in text and "Its verdict was OPEN." in text
+
+
+# -----------------------------------------------------------------------------
+# Pump table by N and band
+# -----------------------------------------------------------------------------
+REGISTER_BLOCK = """
+  localparam logic [3:0] ADDR_CTRL = 4'd0;
+  localparam logic [3:0] ADDR_PUMP = 4'd6;
+  localparam logic [15:0] PUMP_BOUNDARY = {4'd1, 4'd2, 4'd4, 4'd0};
+  localparam logic [7:0]  PUMP_SLOW     = {2'b01, 2'b01, 2'b10, 2'b00};
+  localparam logic [7:0]  PUMP_TABLE    = {2'b00, 2'b00, 2'b00, 2'b00};
+  assign pump_setting = band_in_use <= PUMP_BOUNDARY[4 * nsel +: 4] ? PUMP_SLOW[2 * nsel +: 2]
+                                                                     : PUMP_TABLE[2 * nsel +: 2];
+"""
+
+
+def test_pump_table_reads_by_n_and_band(tmp_path):
+    path = tmp_path / "regs.sv"
+    path.write_text(REGISTER_BLOCK)
+    found, pump = datasheet.registers(path)
+    assert found == [("CTRL", 0), ("PUMP", 6)]
+    assert (pump.slow[16], pump.boundary[16], pump.rest[16]) == (1, 1, 0)
+    assert (pump.slow[12], pump.boundary[12]) == (2, 4)
+    assert pump.slow[10] == pump.rest[10] == 0
+
+
+def test_pump_table_missing_a_constant_fails(tmp_path):
+    path = tmp_path / "regs.sv"
+    path.write_text(REGISTER_BLOCK.replace("PUMP_SLOW", "PUMP_SLOWER"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.registers(path)
