@@ -18,7 +18,8 @@ from glostrobe import isf, spice  # noqa: E402
 
 OUT = ROOT / "doc/phase_noise.png"
 LABELS = {"ring": "ring devices", "tail": "ring tails", "v2i": "v2i and bias filter",
-          "pump": "charge pump", "filter": "loop filter resistor"}
+          "pump": "charge pump", "filter": "loop filter resistor", "dividers": "dividers",
+          "detector": "detector"}
 FORMS = {"flat": "ring from its flat extraction", "schematic": "schematic"}
 
 
