@@ -1644,8 +1644,15 @@ fF at A, 17.2 fF at ss_125C_1v71, 14.5 fF at ff_n40C_1v89) against 18.1 fF befor
 eight by construction (``.ac`` at 100 MHz of the mux alone, tap end and output at mid-rail, under
 1 CPU s a corner). The select inverters now drive about 150 fF of PMOS gate against 45 fF.
 
-Not run with the new gates: the phases bench (the spacing row stands at 24.01 ps of 25 on the
-old gates, whose off load through the 40 kOhm tap was larger), the monitor bench at ss_125C_1v71
-and ff_n40C_1v89, the mux and filter bench at the signed-off corners and at crossings B to D
+``signoff sim signoff/glostrobe.toml phases --corner tt_025C_1v80 -j 1`` on the extracted ring
+met phase_spacing at 24.029 ps (mean + 3 sigma of 30 samples) against 24.01 ps before, and
+phase_spacing_corners at 3.603 ps against 3.488 ps, in 1,028 CPU s. Hand runs of the nominal
+case (``python3 benches/phases.py --corner tt``) gave 3.603 ps with the new gates and 3.488 ps
+with the old ones, in 151 and 163 CPU s, with the ring's own spacing error 1.215 ps in both, so
+the 0.115 ps comes from the mux. In this bench ph0 is selected and carries the filter behind its
+tap, so the seven others, whose tap ends lost 2.3 fF each, now differ from it a little more.
+
+Not run with the new gates: the monitor bench at ss_125C_1v71 and ff_n40C_1v89, the phases bench
+at ss and ff, the mux and filter bench at the signed-off corners and at crossings B to D
 (only the resistance and leakage decks ran there), and the loop and model benches, which carry
 the hold source and the mux but read neither change's figures.
