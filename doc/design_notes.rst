@@ -1637,7 +1637,11 @@ the filter 6.9 to 7.6 mV higher with the new gates at each of the five decisions
 monitor_error at 0.727 % (mean + 3 sigma; samples 0.347 to 0.649 %) against 0.867 % before, in
 486 CPU s. The filter error ran from -0.817 to -0.759 % against -0.833 to -0.764 % before, and
 sample 1's check reading read code 15, equal to its composition, 0.211 % below the measured
-duty. The samples draw new values for the mux, whose devices changed model.
+duty. At ss_125C_1v71, where the off gates leak most into the bench's low-held phases, the same
+command met it at 0.770 % (samples 0.340 to 0.654 %) against 0.736 % before, in 450 CPU s, with
+the filter error from -0.803 to -0.691 % against -0.756 to -0.624 %, and sample 1 read code 15,
+equal to its composition, 0.091 % below the measured duty. The samples draw new values for the
+mux, whose devices changed model.
 
 Seen from a phase through its tap, a deselected gate loads the tap end with 15.8 fF at tt (16.6
 fF at A, 17.2 fF at ss_125C_1v71, 14.5 fF at ff_n40C_1v89) against 18.1 fF before, equal on all
@@ -1652,7 +1656,7 @@ with the old ones, in 151 and 163 CPU s, with the ring's own spacing error 1.215
 the 0.115 ps comes from the mux. In this bench ph0 is selected and carries the filter behind its
 tap, so the seven others, whose tap ends lost 2.3 fF each, now differ from it a little more.
 
-Not run with the new gates: the monitor bench at ss_125C_1v71 and ff_n40C_1v89, the phases bench
+Not run with the new gates: the monitor bench at ff_n40C_1v89, the phases bench
 at ss and ff, the mux and filter bench at the signed-off corners and at crossings B to D
 (only the resistance and leakage decks ran there), and the loop and model benches, which carry
 the hold source and the mux but read neither change's figures.
