@@ -302,14 +302,14 @@ The leaf blocks below are listed as cells in `signoff/glostrobe.toml`.
 | pfd | `spice/pfd.sp` | tristate detector of two kit flops with a reset delay, behind identical input receivers on ref and fb; `en` holds it reset; `wide` and `wide_fb` sample UP or DN about 1.5 ns after the reference and the feedback edge |
 | cp | `spice/cp.sp` | cascoded current-steering pump with a dump buffer and its own V/R reference on res_high_po; 68, 85 or 102 uA |
 | lpf | `spice/lpf.sp` | 8.8 kOhm res_high_po, 68 pF and 1.7 pF of MIM |
-| vhold | `spice/vhold.sp` | buffered mid-rail and window-edge source onto vctrl and vzero while `hold` is high |
-| v2i | `spice/v2i.sp` | degenerated V-to-I; a temperature-rising offset share from a beta multiplier through a 75 kHz RC low-pass; 330 Ohm low-pass into the ring tails |
-| ring | `spice/ring.sp` | four differential delay cells with cross-coupled loads and a 4-bit MIM bank on each output, bottom plates on the node; each off bank plate held at its node's level by a keeper; drawn by `layout/ring.py` and simulated from its extraction (capacitance only) |
+| vhold | `spice/vhold.sp` | buffered mid-rail and window-edge source onto vctrl and vzero while `hold` is high; a low-threshold gate on the mid tap, so it returns within the search's wait at -40 C and 1.71 V |
+| v2i | `spice/v2i.sp` | degenerated V-to-I; a temperature-rising offset share from a beta multiplier through a 75 kHz RC low-pass, whose resistor `fast` shorts while a self-limiting start current of about 10 uA charges the core; 330 Ohm low-pass into the ring tails |
+| ring | `spice/ring.sp` | four differential delay cells with cross-coupled loads and a 4-bit MIM bank of 18.0, 33.5, 64.9 and 128 fF on each output, bottom plates on the node; each off bank plate held at its node's level by a keeper; drawn by `layout/ring.py` and simulated from its extraction (capacitance only) |
 | phase_buffer | `spice/phase_buffer.sp` | differential-to-CMOS buffer, one per phase |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 on ph0 |
 | div2_dummy | `spice/div2_dummy.sp` | the divider's clock-gate load on ph1 to ph7 |
 | div58 | `spice/div58.sp` | divide-by-5 to 8 of kit cells, M = 5 + 2 m1 + m0 |
-| mon_mux | `spice/mon_mux.sp` | one-hot transmission gates of 16/32 um behind the 40 kOhm taps, about 0.4 kOhm at mid-rail, the same off-state load on every phase |
+| mon_mux | `spice/mon_mux.sp` | one-hot low-threshold transmission gates of 16/32 um behind the 40 kOhm taps, under 0.9 kOhm at mid-rail down to -40 C and 1.71 V, the same off-state load on every phase |
 | mon_filter | `spice/mon_filter.sp` | two-section RC averager after the tap and mux: 0.22 pF, 22 kOhm of res_high_po and 0.87 pF; slow mode 68 ns at tt and 89 ns at ss |
 | comparator | `spice/comparator.sp` | low-threshold NMOS preamplifier on res_high_po loads, biased from a res_high_po reference while en is high, in front of a StrongARM latch and an SR latch; decides while clk is high; 36 to 53 uA enabled, under 6 nA idle |
 | ladder | `spice/ladder.sp` | 155 equal res_high_po units with 32 taps one unit below 0.40 to 0.60 VDD, one low-threshold switch a tap behind a 5-to-32 decoder of kit cells; 59 to 90 uA, and en low stops the string |
@@ -326,6 +326,7 @@ from the logic.
 | b0 to b3 | in | band code, 0 fastest |
 | m0, m1 | in | feedback divide ratio N = 2 (5 + 2 m1 + m0) |
 | rst_n | in | asynchronous divider reset, active low |
+| fast | in | fast start of the v2i's offset low-pass, high in reset and through the start-up cycles |
 | ibias | in | 20 uA reference current, which starts the v2i's offset core |
 | dq | in | data into the eight retiming flops |
 | wide, wide_fb | out | phase-window flags for the lock detector |
@@ -339,15 +340,18 @@ from the logic.
 | cmp | out | 1 when the filtered duty lies above the ladder tap |
 | vdd, vss | supply | 1.8 V and ground |
 
-The v2i's filtered offset core settles to 1 % in 13 to 15 us after the supply ramps, so the
-logic's reset must be released after that time.
+The SoC holds rst_n low for at least 2.5 us after VDD and the 20 uA ibias are up. The
+sequencer holds `fast` high through reset and its start-up cycles, so the v2i's offset core
+starts and settles through its shorted low-pass, and the tail current stays within 0.2 % of its
+final value over the whole band search (design notes, 7.2). The 2.5 us are set at crossing A
+(ss, -40 C, 1.71 V, high resistors and capacitors), where the core settles slowest.
 
 ## 3 Logic
 
 The logic in `rtl/` is synthesisable SystemVerilog clocked by ref_clk, one module a file, with
 glostrobe_ctrl as its top. Reset is asserted asynchronously and released through a two-flop
-synchroniser. After release, hold is high for 24 cycles and band search runs at the N held in
-DIV. The code is set MSB first over windows of 8, 16, 32 and 32 reference cycles, each after a
+synchroniser. `fast` is high in reset and falls four cycles before band search. After release,
+hold is high for 24 cycles and band search runs at the N held in DIV. The code is set MSB first over windows of 8, 16, 32 and 32 reference cycles, each after a
 4-cycle wait, with vctrl held at mid-rail. Codes c and c+1 (14 and 15 when c is 15) are then
 counted over 64 cycles each, the code keeps stepping while both counts lie on one side of the
 target, and the nearer code is kept. An end band whose count never changes sign is counted again
@@ -385,11 +389,18 @@ with we high, and must not be written in the first two cycles after rst_n rises.
 | 3 | STATUS | ro, write 1 to bit 1 clears lol | 0 lock, 1 lol, 2 cal_fail, 3 busy, 4 mon_done |
 | 4 | MON | rw | 2:0 phase to measure |
 | 5 | MON_CODE | ro | 4:0 last reading |
-| 6 | PUMP | ro | 1:0 pump setting in use, from the table `PUMP_TABLE` in `rtl/regs.sv` (00 for every N) |
+| 6 | PUMP | ro | 1:0 pump setting in use, from the pump table in `rtl/regs.sv` by N and the band in use |
 
 The reset values of CTRL.override, BAND and DIV are parameters of glostrobe_ctrl. With override
 set at reset the loop closes from the preset band at the first falling edge after the
 synchroniser releases, which the loop bench uses.
+
+The pump setting follows N and the band that the search picked, because at one N a faster band
+marks a slower process or a hotter part, whose oscillator gain is lower. Bands up to
+`PUMP_BOUNDARY` take `PUMP_SLOW` and the others `PUMP_TABLE`. `python3 -m glostrobe.model` fills
+the three constants from the model bench's fits at tt, ss and ff, giving each corner the lowest
+setting that brings its loop to 2.5 MHz within the bandwidth and peaking limits, with the
+boundary halfway between the corners' lock bands (design notes, 7.3).
 
 ## 4 Model and jitter estimate
 
@@ -408,7 +419,10 @@ paired with one clean transient that carries every node's kick sources at zero h
 `.noise` at eight bias points across the period, with the ring's nodes held at their clean-run
 values, gives each device's noise current. The ISF-weighted sum gives the free-running phase
 noise by source, which the model's loop transfer shapes, and its integral from 10 kHz to 25 MHz
-is the random-jitter estimate. The dividers, the detector and the reference are left out.
+is the random-jitter estimate. The dividers and the detector join it as edge-time noise
+(`glostrobe/edge_noise.py`): `.noise` at each node's crossing on the feedback and reference
+paths, divided by the edge's slope, referred to the reference edge and shaped by the closed
+loop. The reference is taken as noiseless. The model bench prints each source's share.
 
 ## 5 Use
 
@@ -440,6 +454,7 @@ Other targets are listed in the table below.
 | `make isf CORNER=tt` | ISF extraction and jitter estimate, redraws `doc/isf.png` and `doc/phase_noise.png` |
 | `make logic` | logic bench and reset test |
 | `make crossings` | the crossings bench: band overlap and drift margin of the extracted ring at crossings C and D |
+| `python3 benches/startup.py --corner tt` | the start-up bench: tail-current error over band search after the datasheet's reset, and the ring's start in band 15 |
 | `make bands` | band tables of the ring at tt, ss and ff for the logic bench, into `tests/cases/` |
 | `make bench BENCH=pfd CORNER=tt` | one block bench deck from `benches/` |
 | `make plots` | redraws `doc/lock_transient.png` from the last whole run |
@@ -455,7 +470,8 @@ it is missing or older than the layout script, and a bench script run alone stop
 `python3 -m glostrobe.offset --corner tt --vctrl 0.9` prints the detector and pump's static
 offset, and `python3 -m glostrobe.bench pfd --at ss,1.80,-40,high,high` runs a block bench at a
 crossing (process, supply, temperature, resistor and capacitor corner). The ring bench takes a
-crossing the same way: `python3 benches/ring.py --at ss,1.71,125,low,low --out build/crossings/C/ring`.
+crossing the same way: `python3 benches/ring.py --at ss,1.71,125,low,low --out build/crossings/C/ring`,
+and so do the phases, monitor, mux and filter, and start-up benches (`--at`).
 
 The tools used are ngspice 45 with its d_cosim and Icarus Verilog 13, the sky130A kit under
 `$PDK_ROOT` (models from `libs.tech/combined`), KLayout's Python module (`$PYTHON_EXE`, by
