@@ -1808,6 +1808,78 @@ The model bench took 342, 304 and 363 s of wall time at tt, ss and ff on its two
 513, 450 and 560 CPU s by ``/usr/bin/time``, of which the divider and detector runs take about
 100. The ISF bench took 310 CPU s at tt and 463 at ss, and the hand run of the second attempt 342.
 
+**Attempt 3 (design review R4-2).** It tried two sources that reach the ring's tails within the
+loop's band, the bias low-pass resistor and the tails' own flicker. Every figure below is from
+this machine, on the tree of commit d7a151c and on that tree with the change named, with CPU
+seconds by ``/usr/bin/time`` (user and system).
+
+a. The bias low-pass resistor ``xrf`` is halved to 165 Ohm (8 um wide at the same 2.75 um). Its
+   noise reaches the tails unfiltered. The bias pole that it sets with the tails' gates rises by
+   about a quarter, not twice, as the mirror's own node takes part. The change is kept. The
+   table below gives the model bench's figures (``signoff sim -j 2 signoff/glostrobe.toml model
+   --corner CORNER --out FOLDER``), each pair before and after the change.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 10 18 18 18 18 18
+
+      * - Corner
+        - rj_ps
+        - v2i term (ps)
+        - Bias pole (MHz)
+        - Lock time (us)
+        - CPU s
+      * - tt
+        - 9.894, 9.753
+        - 6.524, 6.181
+        - 134.6, 167.4
+        - 7.497, 7.497
+        - 504, 528
+      * - ss
+        - 10.41, 10.20
+        - 6.785, 6.427
+        - 109.3, 134.5
+        - 8.977, 8.977
+        - 458, 441
+      * - ff
+        - 7.857, 7.680
+        - 5.226, 4.954
+        - 161.7, 204.7
+        - 7.157, 7.157
+        - 558, 566
+
+   The tails' term rose slightly with the change, from 5.024 to 5.134 ps at tt, 4.966 to 5.007
+   at ss and stayed at 4.18 at ff, and the ring cells' term from 5.063 to 5.112 ps at tt. The
+   bandwidths moved by at most 0.011 MHz and the peaking by at most 0.002 dB. The v2i's gain
+   is unchanged, and ``python3 -m glostrobe.model`` on the three fits, written to a copy of
+   ``rtl/regs.sv``, gave the pump table that the register block holds.
+
+b. The ring's tails at 1 um and 224 um (16 fingers of 14 um), the W/L of the 0.5 um tails, with
+   ``xo`` at 1 um and 672 um, three tails as its comment states, so that the mirror matches.
+   The taller tail row lifted the loads, banks and rails of every column by 7 um. The first
+   drawing failed Magic's latch-up rule LU.2 (N-diffusion within 15 um of a substrate tap) 68
+   times at the top of the tail rows, and a substrate tap at each end of every tail row cleared
+   it. ``signoff run -j 1 signoff/ring.toml`` then ended SIGNOFF PASS (ring.area_um2 8,497
+   against 7,744, ring.wiring_fF 677.6 against 625.7) in 29 s of wall time and 46 CPU s. By the
+   v2i bench the tail current rose about 5 % (366.3, 334.1 and 431.3 uA a cell at tt, ss and ff
+   against 348.1, 317.2 and 409.9), the gain stayed within 2.5 %, and the bias corner with the
+   165 Ohm resistor fell to 87.8, 66.0 and 107.1 MHz.
+
+   The ring bench at ss (``python3 benches/ring.py --corner ss --out build/r_ss`` on one worker,
+   235 CPU s) read band 0 at mid-rail at 782.6 MHz, under the 824 MHz of DR-02, and a drift
+   margin of -15.42 %, as band 0 at -40 C ran at 628.8 MHz at mid-rail. A 40 ns run of that
+   band's deck read the same 782.6 MHz from 8 ns on, so the bench's settling is not the cause.
+   In that run the tail node averaged 0.35 V under a vtail of 0.65 V, in saturation, and the
+   swing was 0.63 V against 0.57 V in the same deck with the present ring and v2i swapped in
+   (862.9 MHz there). Each ring node gained 0.7 fF of wiring (about 2 %), and 25 fF added to
+   each tail node of the present ring in that deck slowed band 0 by 1.7 %, so neither accounts
+   for the 9 % lost. The cause was not isolated further. Part b is dropped, so the ring's
+   netlist, its layout and ``xo`` are unchanged. The ring bench at tt and ff, the crossings
+   bench and the model bench were not run on it.
+
+With part a, rj_ps stays over 9 ps at tt and ss. The v2i, the ring's cells and their tails
+still hold 94 to 95 % of the variance at tt and ss.
+
 **Lock time at ff.** On the same tree the stretch row lock_time read 8.477 us at ff for N = 10
 and 8.157 for N = 12, against 7.24 us before, and 7.997 at ss against 8.26. The bands moved with
 the tail current at ff (2.4 % less at mid-rail) and the bandwidths with the gain. Its cause at
