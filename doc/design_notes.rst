@@ -1852,7 +1852,9 @@ a. The bias low-pass resistor ``xrf`` is halved to 165 Ohm (8 um wide at the sam
    at ss and stayed at 4.18 at ff, and the ring cells' term from 5.063 to 5.112 ps at tt. The
    bandwidths moved by at most 0.011 MHz and the peaking by at most 0.002 dB. The v2i's gain
    is unchanged, and ``python3 -m glostrobe.model`` on the three fits, written to a copy of
-   ``rtl/regs.sv``, gave the pump table that the register block holds.
+   ``rtl/regs.sv``, gave the pump table that the register block holds. The ISF bench
+   (``python3 benches/isf.py --corner CORNER``) put the resistor's own term at 1.999 ps at tt
+   and 2.167 ps at ss, against the 2.78 and 3.04 ps of the shares above, in 431 and 423 CPU s.
 
 b. The ring's tails at 1 um and 224 um (16 fingers of 14 um), the W/L of the 0.5 um tails, with
    ``xo`` at 1 um and 672 um, three tails as its comment states, so that the mirror matches.
