@@ -303,7 +303,7 @@ The leaf blocks below are listed as cells in `signoff/glostrobe.toml`.
 | cp | `spice/cp.sp` | cascoded current-steering pump with a dump buffer and its own V/R reference on res_high_po; 68, 85 or 102 uA |
 | lpf | `spice/lpf.sp` | 8.8 kOhm res_high_po, 68 pF and 1.7 pF of MIM |
 | vhold | `spice/vhold.sp` | buffered mid-rail and window-edge source onto vctrl and vzero while `hold` is high; a low-threshold gate on the mid tap, so it returns within the search's wait at -40 C and 1.71 V |
-| v2i | `spice/v2i.sp` | degenerated V-to-I; a temperature-rising offset share from a beta multiplier through a 75 kHz RC low-pass, whose resistor `fast` shorts while a self-limiting start current of about 10 uA charges the core; 330 Ohm low-pass into the ring tails |
+| v2i | `spice/v2i.sp` | degenerated V-to-I; a temperature-rising offset share from a beta multiplier through a 75 kHz RC low-pass, whose resistor `fast` shorts while a self-limiting start current of about 10 uA charges the core; 165 Ohm low-pass into the ring tails |
 | ring | `spice/ring.sp` | four differential delay cells with cross-coupled loads and a 4-bit MIM bank of 18.0, 33.5, 64.9 and 128 fF on each output, bottom plates on the node; each off bank plate held at its node's level by a keeper; drawn by `layout/ring.py` and simulated from its extraction (capacitance only) |
 | phase_buffer | `spice/phase_buffer.sp` | differential-to-CMOS buffer, one per phase |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 on ph0 |
