@@ -2038,3 +2038,172 @@ Not run with the new gates: the monitor bench at ff_n40C_1v89, the phases bench
 at ss and ff, the mux and filter bench at the signed-off corners and at crossings B to D
 (only the resistance and leakage decks ran there), and the loop and model benches, which carry
 the hold source and the mux but read neither change's figures.
+
+7.5 Phase buffer duty at crossing A
+-----------------------------------
+
+The crossings rerun read the phase buffer's duty at 800 MHz at 53.60 to 53.98 % at crossing A
+at 1.71 V (ss, -40 C, high resistors and capacitors), over the duty rows' 53 %. Section 3 had run
+crossing A at 1.80 V only. On this branch ``python3 -m glostrobe.bench phase_buffer --at
+ss,1.71,-40,high,high`` reads 53.55 to 53.87 % in 141 CPU s. Every figure below is from the
+schematics by hand runs on this machine, one ngspice run a core, with CPU seconds by
+``/usr/bin/time``. The buffer is not mended, and the miss is listed as ``crossing_duty_cold``.
+
+**Cause.** Each output edge is timed by one inverter output alone. The output rises when za
+falls, pulled down by the inverter NMOS as o1p rises, and falls when za rises, pulled up by the
+inverter PMOS as o1p falls. From the pair's output crossing to za at mid-rail the two edges take
+132 and 155 ps at tt but 120 and 215 ps at crossing A at 1.71 V. The pull-up loses its drive at
+ss, -40 C and 1.71 V, where za reaches mid-rail only once o1p has fallen 0.51 V below the
+crossing, against 0.23 V above it for the other edge. The weak latch does not pull za up with
+zb, which falls in 121 ps on the same edge. The driver's pull-up slows there too (119 ps against
+74 ps for its pull-down, 76 and 62 ps at tt) and takes back 45 of the 95 ps, so the falling
+output is 50 ps late, 4 % of the 1,257 ps period.
+
+The netlist's comment held that the pair's output common mode and the inverters' threshold
+track over corners. They do at the signed-off corners but not at crossing A. From ``.op`` of one
+buffer with both inputs at 1.2 V and ``.dc`` of one inverter alone (under 1 CPU s a corner), the
+common mode stands 27, 22 and 3 mV above the threshold at tt, ss and ff, -35, 45 and -11 mV at
+crossings B, C and D, 97 mV at A at 1.80 V and 127 mV at A at 1.71 V. There the threshold
+falls to 0.749 V, 93 mV below tt, while the common mode, one tail NMOS Vgs, rises to 0.876 V.
+The comment now says so.
+
+**Attempts.** The changes were first tried in a copy of the bench deck reduced to its 800 MHz
+run at the band the bench had found (band 2 at tt, band 0 at A), with the edges inside
+``xbuf0`` measured. The copy was a scratch file and is not kept. It reads the bench's figures
+for the unchanged buffer, 30 to 36 CPU s a run, 42 runs and 1,332 CPU s in all. The table
+below gives the duty range, rise and fall delay and the power of all eight buffers at tt and at
+A at 1.71 V, against the unchanged buffer in the first row. The tt column was not run for the
+first four changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Change
+     - tt: duty (%), delay (ps), power (mW)
+     - A at 1.71 V: duty (%), delay (ps), power (mW)
+   * - none
+     - 50.36 to 50.52, 339 / 346, 4.760
+     - 53.55 to 53.87, 401 / 451, 3.703
+   * - latch 3.36 um, all four devices
+     - not run
+     - 51.44 to 51.78, 482 / 506, 4.752
+   * - latch PMOS 3.36 um
+     - not run
+     - 50.77 to 51.13, 458 / 473, 4.367
+   * - latch PMOS 2.5 um
+     - not run
+     - 51.83 to 52.16, 431 / 460, 4.024
+   * - inverter PMOS 6 um
+     - not run
+     - 52.54 to 52.91, 417 / 455, 3.713
+   * - inverter PMOS 8 / 0.3 um
+     - 52.87 to 53.09, 430 / 469, 4.957
+     - 57.07 to 57.55, 469 / 565, 4.005
+   * - inverter PMOS 6 / 0.25 um
+     - 52.46 to 52.66, 396 / 429, 4.838
+     - 56.25 to 56.65, 442 / 527, 3.908
+   * - inverter PMOS low-threshold 2 / 0.35 um
+     - 51.93 to 52.10, 360 / 386, 4.955
+     - 53.35 to 53.64, 397 / 445, 3.675
+   * - inverter PMOS low-threshold 3 / 0.35 um
+     - 50.62 to 50.80, 374 / 385, 5.170
+     - 52.03 to 52.37, 411 / 443, 3.691
+   * - latch PMOS low-threshold 1.68 / 0.35 um
+     - 50.31 to 50.47, 348 / 355, 4.914
+     - 53.22 to 53.54, 410 / 456, 3.816
+   * - latch PMOS low-threshold 2.5 / 0.35 um
+     - 49.81 to 49.98, 371 / 373, 5.334
+     - 51.33 to 51.66, 445 / 468, 4.214
+   * - inverter NMOS 2.5 um
+     - 49.52 to 49.69, 350 / 348, 4.795
+     - 51.77 to 52.08, 421 / 449, 3.618
+   * - inverter NMOS 2.5 um, PMOS 3 um
+     - 50.37 to 50.53, 349 / 357, 4.739
+     - 52.44 to 52.74, 413 / 449, 3.616
+   * - inverter NMOS 2.5 um, driver PMOS 3.6 um
+     - 50.33 to 50.47, 345 / 352, 4.842
+     - 52.79 to 53.11, 414 / 454, 3.654
+   * - driver NMOS low-threshold, same size
+     - 49.57 to 49.74, 339 / 337, 4.760
+     - 52.77 to 53.09, 401 / 441, 3.701
+   * - driver NMOS 2.5 / 0.25 um
+     - 49.97 to 50.14, 352 / 356, 4.951
+     - 52.88 to 53.21, 415 / 457, 3.838
+   * - driver NMOS 1.12 um, PMOS 2.25 um
+     - 50.03 to 50.24, 348 / 353, 4.661
+     - 52.89 to 53.23, 415 / 458, 3.622
+   * - tail 22 um
+     - 49.34 to 49.49, 343 / 339, 5.084
+     - 51.35 to 51.63, 411 / 433, 3.745
+   * - tail 22 um, inverter PMOS 3 um
+     - 50.27 to 50.37, 345 / 347, 5.002
+     - 52.12 to 52.38, 403 / 435, 3.740
+   * - tail 22 um, inverter PMOS 3 um, loads 51.2 um long
+     - 50.20 to 50.35, 356 / 361, 4.894
+     - 51.91 to 52.18, 421 / 450, 3.629
+   * - tail 22 um, inverter PMOS low-threshold 2 / 0.35 um, driver NMOS low-threshold
+     - 50.46 to 50.61, 372 / 381, 5.253
+     - 51.24 to 51.49, 412 / 433, 3.791
+
+With the tail at 22 um and the inverter PMOS at 3 um the probe also read 49.69 to 49.78 % at
+crossing B and 50.00 to 50.07 % at ff, with 6.0 and 5.9 % more power than the unchanged buffer.
+Longer inverter PMOS lose drive at every corner. A wider inverter PMOS loads the pair and leaves
+za's rise at 213 ps. Every change that moves the duty at A more than at tt costs delay or power
+at tt. A wider tail lowers the common mode by 60 to 90 mV and moves A about twice as far as tt,
+but the pair's current, 2(VDD - vcm)/R, rises with it, and the power at tt by 6.8 %. A longer
+load holds that current but slows the pair. A low-threshold inverter or latch PMOS keeps its
+drive cold but is slower at tt. A stronger latch fights the inverters on every edge. Changes
+that move tt and A alike, such as the driver's NMOS, leave A's margin to tt unchanged.
+
+The tail at 22 um, the one single sizing change that puts A inside the rows with margin, was run
+through the whole bench at every corner in a copy of the tree, as was the unchanged buffer
+(``python3 -m glostrobe.bench phase_buffer --corner CORNER`` or ``--at PROCESS,VDD,TEMP,RES,CAP``,
+131 to 191 CPU s a run, 16 runs and 2,437 CPU s in all). The table below gives the figures of
+the bench's 800 MHz run, whose nearest band ran at 749 to 840 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner or crossing
+     - duty (%), unchanged / tail 22 um
+     - delay rise / fall (ps), unchanged / tail 22 um
+     - power (mW), unchanged / tail 22 um
+   * - tt_025C_1v80
+     - 50.36 to 50.52 / 49.34 to 49.49
+     - 339 / 346, 343 / 339
+     - 4.761 / 5.084
+   * - ss_125C_1v71
+     - 50.68 to 50.90 / 49.32 to 49.49
+     - 414 / 426, 417 / 412
+     - 4.033 / 4.307
+   * - ff_n40C_1v89
+     - 49.85 to 49.93 / 49.19 to 49.26
+     - 278 / 276, 285 / 274
+     - 5.806 / 6.293
+   * - A at 1.71 V
+     - 53.55 to 53.87 / 51.35 to 51.63
+     - 401 / 451, 411 / 433
+     - 3.703 / 3.745
+   * - A at 1.80 V
+     - 51.88 to 52.08 / 50.36 to 50.53
+     - 389 / 418, 398 / 407
+     - 4.091 / 4.211
+   * - B (ff, 125 C, 1.71 V, low)
+     - 49.50 to 49.59 / 48.43 to 48.53
+     - 320 / 313, 324 / 303
+     - 4.854 / 5.340
+   * - C (ss, 125 C, 1.71 V, low)
+     - 51.79 to 51.99 / 49.98 to 50.12
+     - 348 / 374, 354 / 352
+     - 4.237 / 4.472
+   * - D (ff, -40 C, 1.89 V, high)
+     - 49.63 to 49.76 / 49.07 to 49.19
+     - 332 / 330, 338 / 328
+     - 5.289 / 5.757
+
+It meets the duty at A at 1.71 V with 1.4 % to spare, but it moves tt, ss, ff and crossings B
+and D down by 0.6 to 1.4 %, to 48.43 % at B, lengthens every rise delay by 3 to 10 ps and
+raises power by 5.5 to 10.0 % at every corner but A (1.1 and 2.9 % there), so it was not taken.
+The phases bench was not run, since the buffer's circuit is unchanged.

@@ -16,7 +16,8 @@ xr2   vdd  o1p  vss  sky130_fd_pr__res_high_po_1p41  l=47.4
 
 * The tail gate senses the output common mode, which settles at one tail Vgs, where the
 * tail carries 2(VDD-vcm)/R. The tail is sized to put that level on the threshold of the
-* inverters below, and the two track over corners.
+* inverters below, within 30 mV at tt, ss and ff. At ss, -40 C and 1.71 V the threshold
+* falls 127 mV below it and the duty reads 53.9 % (design notes, 7.5).
 xrc1  o1n  cm   vss  sky130_fd_pr__res_high_po_0p35  l=49
 xrc2  o1p  cm   vss  sky130_fd_pr__res_high_po_0p35  l=49
 * long for output resistance
