@@ -2054,7 +2054,9 @@ falls, pulled down by the inverter NMOS as o1p rises, and falls when za rises, p
 inverter PMOS as o1p falls. From the pair's output crossing to za at mid-rail the two edges take
 132 and 155 ps at tt but 120 and 215 ps at crossing A at 1.71 V. The pull-up loses its drive at
 ss, -40 C and 1.71 V, where za reaches mid-rail only once o1p has fallen 0.51 V below the
-crossing, against 0.23 V above it for the other edge. The weak latch does not pull za up with
+crossing, against 0.23 V above it for the other edge (0.41 and 0.33 V at tt). The pair's
+outputs cross at 0.95 V there, 0.56 VDD, against 0.87 V, 0.49 VDD, at tt, so the PMOS starts
+from 0.76 V of gate drive. The weak latch does not pull za up with
 zb, which falls in 121 ps on the same edge. The driver's pull-up slows there too (119 ps against
 74 ps for its pull-down, 76 and 62 ps at tt) and takes back 45 of the 95 ps, so the falling
 output is 50 ps late, 4 % of the 1,257 ps period.
@@ -2070,7 +2072,7 @@ The comment now says so.
 **Attempts.** The changes were first tried in a copy of the bench deck reduced to its 800 MHz
 run at the band the bench had found (band 2 at tt, band 0 at A), with the edges inside
 ``xbuf0`` measured. The copy was a scratch file and is not kept. It reads the bench's figures
-for the unchanged buffer, 30 to 36 CPU s a run, 42 runs and 1,332 CPU s in all. The table
+for the unchanged buffer, 29 to 36 CPU s a run, 44 runs and 1,394 CPU s in all. The table
 below gives the duty range, rise and fall delay and the power of all eight buffers at tt and at
 A at 1.71 V, against the unchanged buffer in the first row. The tt column was not run for the
 first four changes.
