@@ -2049,17 +2049,16 @@ ss,1.71,-40,high,high`` reads 53.55 to 53.87 % in 141 CPU s. Every figure below 
 schematics by hand runs on this machine, one ngspice run a core, with CPU seconds by
 ``/usr/bin/time``. The buffer is not mended, and the miss is listed as ``crossing_duty_cold``.
 
-**Cause.** Each output edge is timed by one inverter output alone. The output rises when za
-falls, pulled down by the inverter NMOS as o1p rises, and falls when za rises, pulled up by the
-inverter PMOS as o1p falls. From the pair's output crossing to za at mid-rail the two edges take
-132 and 155 ps at tt but 120 and 215 ps at crossing A at 1.71 V. The pull-up loses its drive at
-ss, -40 C and 1.71 V, where za reaches mid-rail only once o1p has fallen 0.51 V below the
-crossing, against 0.23 V above it for the other edge (0.41 and 0.33 V at tt). The pair's
-outputs cross at 0.95 V there, 0.56 VDD, against 0.87 V, 0.49 VDD, at tt, so the PMOS starts
-from 0.76 V of gate drive. The weak latch does not pull za up with
-zb, which falls in 121 ps on the same edge. The driver's pull-up slows there too (119 ps against
-74 ps for its pull-down, 76 and 62 ps at tt) and takes back 45 of the 95 ps, so the falling
-output is 50 ps late, 4 % of the 1,257 ps period.
+**Cause.** Each output edge is timed by one inverter output alone. The output rises when za falls,
+pulled down by the inverter NMOS as o1p rises, and falls when za rises, pulled up by the inverter
+PMOS as o1p falls. From the pair's output crossing to za at mid-rail the two edges take 132 and 155
+ps at tt but 120 and 215 ps at crossing A at 1.71 V. The pull-up loses its drive at ss, -40 C and
+1.71 V, where za reaches mid-rail only once o1p has fallen 0.51 V below the crossing, against 0.23
+V above it for the other edge (0.41 and 0.33 V at tt). The pair's outputs cross at 0.95 V there,
+0.56 VDD, against 0.87 V, 0.49 VDD, at tt, so the PMOS starts from 0.76 V between source and gate.
+The weak latch does not pull za up with zb, which falls in 121 ps on the same edge. The driver's
+pull-up slows there too (119 ps against 74 ps for its pull-down, 76 and 62 ps at tt) and takes back
+45 of the 95 ps, so the falling output is 50 ps late, 4 % of the 1,257 ps period.
 
 The netlist's comment held that the pair's output common mode and the inverters' threshold
 track over corners. They do at the signed-off corners but not at crossing A. From ``.op`` of one
