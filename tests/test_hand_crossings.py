@@ -43,9 +43,15 @@ def test_a_crossing_under_signoff_is_refused(name, monkeypatch):
 
 def test_a_monitor_folder_takes_the_crossing_header(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    # a fresh clone has no extraction; the monitor's folder does not simulate the ring
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "ring.spice").write_text(".subckt ring vtail vdd vss\n.ends ring\n")
+    monkeypatch.setattr(spice, "EXTRACTED", extracted)
     entry = bench.crossing("ss,1.71,-40,high,high")
-    got, sample = load("monitor").prepared(tmp_path, entry)
+    folder = tmp_path / "run"
+    got, sample = load("monitor").prepared(folder, entry)
     assert got == entry and sample is not None
-    text = (tmp_path / "header.spice").read_text()
+    text = (folder / "header.spice").read_text()
     assert text == spice.header(entry)
     assert ".temp -40" in text and ".param vdd=1.71" in text and "res_high__cap_high.spice" in text
