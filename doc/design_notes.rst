@@ -2282,3 +2282,125 @@ It meets the duty at A at 1.71 V with 1.4 % to spare, but it moves tt, ss, ff an
 and D down by 0.6 to 1.4 %, to 48.43 % at B, lengthens every rise delay by 3 to 10 ps and
 raises power by 5.5 to 10.0 % at every corner but A (1.1 and 2.9 % there), so it was not taken.
 The phases bench was not run, since the buffer's circuit is unchanged.
+
+7.6 Crossings on the second cut
+-------------------------------
+
+Each block's shortest bench was rerun once outside CI at the crossings of section 3 on the second
+cut: A is ss at -40 C with high resistors and capacitors, at 1.80 V and at 1.71 V, B is ff at
+125 C and 1.71 V with low ones, C is ss at 125 C and 1.71 V with low ones, and D is ff at -40 C and
+1.89 V with high ones. One run went at a time on each of up to five workers, beside the helpers'
+runs. The runs, their commits and their CPU seconds (``/usr/bin/time``, user and system) are
+given below.
+
+- pfd, cp, div2, div58, ladder and comparator: ``python3 -m glostrobe.bench BENCH --at ...`` on
+  commit 91b63ad, whose netlists and decks of these blocks are those of the second cut. About
+  43 to 54 s a run for the detector, 325 to 455 s for the pump, 27 to 36 and 94 to 126 s for the
+  dividers, 37 to 56 s for the ladder and 397 to 550 s for the comparator.
+- v2i: the same command on commit 1da8fc5, under 1 s a run. vhold: on commit d7a151c, 5 to 6 s.
+- phase_buffer: the same command on commit aa01dde (design notes, 7.5), about 140 s a run.
+- ring: ``python3 benches/ring.py --at ...`` on commit 1da8fc5 at A (1.71 V) and B, 256 and
+  329 s; at C and D the crossings bench of the fresh-clone CI run (section 6.8 gives the bench).
+- phases: ``python3 benches/phases.py --at ...`` (nominal devices, the lock point searched at the
+  crossing) on commit 21c3b06, which carries the second cut's ring but not the later v2i, mux
+  and hold changes, 153 to 201 s.
+- mon_filter: ``python3 benches/mon_filter.py --at ...`` on commit d7a151c, 849 to 956 s; the run
+  at D was stopped unfinished to leave the machine to the CI run, so D is not run.
+- startup: ``python3 benches/startup.py --at ...`` on commit d7a151c, before the bias low-pass
+  resistor was halved, 62 to 78 s. The monitor's composition at A at 1.71 V is that of 7.4.
+
+The table below gives the main figures and the outcome of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 58 20
+
+   * - Block
+     - Crossing
+     - Main figures
+     - Outcome
+   * - ring (drawn)
+     - A
+     - at 1.71 V overlap 29.51 %, drift margin 5.981 %, band 0 / 15 at mid-rail 793.8 / 218.0 MHz;
+       800 MHz on band 0, 739.3 to 928.3 MHz over the window at 125 C
+     - pass
+   * - ring (drawn)
+     - B
+     - overlap 13.23 %, drift margin 7.624 %, band 0 / 15 at mid-rail 1267 / 446.6 MHz
+     - pass
+   * - ring (drawn)
+     - C, D
+     - the crossings bench's rows, section 6 of the README; on commit 958b292 overlap 5.20 and
+       27.08 %, drift margin 1.561 and 3.086 %
+     - pass; C under the 6 % and 2 % design targets, listed (``crossing_ring_margin``)
+   * - phases
+     - A
+     - spacing 4.278 ps and duty 52.02 to 52.22 % at 1.80 V; 4.367 ps and 53.68 to 54.00 % at
+       1.71 V
+     - duty miss at 1.71 V, listed (``crossing_duty_cold``, 7.5)
+   * - phases
+     - B, C, D
+     - spacing 3.516, 4.610 and 2.650 ps; duty 49.54 to 49.60, 51.79 to 51.97 and 49.62 to 49.71 %
+     - pass
+   * - phase_buffer
+     - A to D
+     - duty at 800 MHz 51.88 to 52.08 % (A, 1.80 V), 53.55 to 53.87 % (A, 1.71 V), 49.50 to 49.59,
+       51.79 to 51.99 and 49.63 to 49.76 % (B, C, D)
+     - miss at A at 1.71 V, listed (``crossing_duty_cold``)
+   * - pfd
+     - A to D
+     - reset delay 315.9 ps at A (362.3 ps at 1.71 V), 243.7, 376.9 and 187.9 ps at B, C and D;
+       net charge at zero -0.565 and -0.560 fC at A, +0.889, -1.527 and +1.303 fC at B, C, D;
+       gain ratio 1.029 to 1.046
+     - miss at C and D, listed (``crossing_pump_charge``)
+   * - cp
+     - A to D
+     - setting 00 up / down 59.7 / 60.5 uA at A (55.9 / 56.7 at 1.71 V), 74.9 / 74.8, 71.7 / 72.2
+       and 64.1 / 64.4 uA at B, C, D; largest mismatch over the settings 1.54 to 2.02 %
+     - pass
+   * - div2, div58
+     - A to D
+     - ratio 2 at 800 and 1000 MHz; M = 5 to 8 at 400 and 500 MHz
+     - pass
+   * - v2i
+     - A to D
+     - tail current 207.8 uA at A (180.6 at 1.71 V), 539.5, 423.1 and 297.4 uA at B, C, D; bias
+       corner 178.1 MHz at A (165.8 at 1.71 V), 157.2, 155.9 and 174.5 MHz
+     - pass
+   * - vhold
+     - A to D
+     - back to mid-rail in 52.0 ns at A (62.1 ns at 1.71 V), 38.9, 41.5 and 37.9 ns at B, C, D;
+       mid to 0.7 VDD at most 68.1 ns
+     - pass, inside the 80 ns wait (7.4)
+   * - mon_mux, mon_filter
+     - A, B, C
+     - worst shift of the filter from the phase's mean -0.0110 % at A (-0.0116 % at 1.71 V),
+       -0.0044 and -0.0079 % at B and C; worst error against the crossing's duty at 800 MHz
+       -0.921 % at A (-1.039 % at 1.71 V), -0.658 and -0.683 %; slow mode 83.5 to 83.9, 62.7 and
+       59.3 ns
+     - pass; D not run
+   * - monitor
+     - A
+     - composition at 1.71 V, ``error_pct`` 0.592 % (7.4)
+     - pass
+   * - ladder
+     - A to D
+     - INL at most 0.060 LSB, string current 62.1 to 77.3 uA, off current at most 59.5 nA (B),
+       settled within 20.8 ns
+     - pass
+   * - comparator
+     - A to D
+     - offset 0 to 1.80 mV over the bench's levels, memory 2.0, 0.8 and 1.6 mV at B, C and D
+       against one 0.4 mV step or less at A; decision at most 1.93 ns (A, 1.71 V)
+     - memory listed (``crossing_comparator_memory``)
+   * - startup
+     - A to D
+     - ``bias_error_pct`` 0.0153 % at A (0.0271 % at 1.71 V), 0.0114, 0.0287 and 0.0157 % at B, C,
+       D; the ring starts in band 15 in 11.75 ns at A (12.67 ns at 1.71 V), 7.82, 8.29 and 8.57 ns
+     - pass
+
+Two misses are new against the first table. The phase buffer's duty at A at 1.71 V was not seen
+before, because the first table ran the buffer and the phases bench at A at 1.80 V only. The
+detector's net charge at D reads +1.303 fC against +0.96 fC in the first table, whose run was
+on the pump before its units were cut to 17 uA (commit b7a746c); both misses stand in
+``signoff/pending``.
