@@ -333,9 +333,15 @@ that are not built yet stand in ``signoff/pending`` under keys without a colon.
      - The random-jitter estimate is 11.97 ps at ss against 12 ps, with the dividers and the
        detector left out. Flicker of the ring and the v2i mirror reaches the frequency through
        the ISF's DC term, and the 68 uA pump table gives ss the lowest bandwidth.
-     - Not built yet: flicker area, a pump table by band, and the dividers and detector as
-       sources with an own row at most 9 ps.
-     - Open (``rj_sources``, ``pump_table_by_band``).
+     - The dividers and the detector join the estimate as edge-time noise; the pump setting
+       comes from a table by N and band that the model fills (85 uA for the slow corner's
+       bands at N = 12, 14 and 16); the v2i's tail-reference diode is longer and the bias
+       low-pass resistor halved. Tails of twice the length took band 0 at ss under 824 MHz and
+       were dropped (design notes, 7.3).
+     - The model bench prints each source's share, and the own row ``rj_margin`` (at most 9 ps)
+       reads 9.753, 10.20 and 7.680 ps at tt, ss and ff by hand runs after three recorded
+       attempts, met at ff only and listed; the logic bench's ``pump_at_boundary`` and
+       ``pump_above_boundary`` cases read the table.
    * - R4-3
      - high
      - On the drawn ring bands 3 and 4 overlap by 1.79 % at crossing C and the drift margin is
