@@ -6,7 +6,7 @@ It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 10,
 stage gives eight phases 45 degrees apart, each converted to CMOS and loaded by a retiming flop.
 The ring's tail bias is filtered through an RC low-pass between the V-to-I converter and the
 ring, and a temperature-rising share of the tail current holds a band's frequency over -40 to
-125 C. Logic in `rtl/` calibrates the band at start-up, closes the loop and watches lock. Every
+125 C. Logic in `rtl/` starts the bias, calibrates the band, closes the loop and watches lock. Every
 analog block is a hand-written ngspice subcircuit on the kit's devices in `spice/`. The ring is
 drawn (`layout/ring.py`), and every bench that simulates it takes its extraction. A duty-cycle
 monitor reads any phase in the field: each phase feeds a transmission-gate mux through its own
@@ -15,7 +15,7 @@ level against a 5-bit resistor ladder, one bit a reference cycle, under the logi
 
 ```
  ref_clk ──► pfd ──► cp ──► lpf ──vctrl──► v2i ──► RC ──vtail──► ring: 4 delay cells, MIM bank each
-   en ──────►▲ │ wide, wide_fb         ▲ vhold (mid-rail or window edge)   │ 8 phases
+   en ──────►▲ │ wide, wide_fb         ▲ vhold ▲ fast (start-up)           │ 8 phases
              │ ▼                                               phase_buffer ×8 ──► ph[7:0], retime flops
              └──── div58 (÷5..8) ◄──── div2 (TSPC ÷2) ◄──── ph0      div2_dummy on ph1..ph7
                                    monitor: 40 kΩ per phase ──► mon_mux ──► mon_filter ──► comparator ◄── ladder
