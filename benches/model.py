@@ -81,7 +81,7 @@ def main(argv=None):
         # bandwidth and peaking at each lock point, with the held table's setting for its band
         bandwidths, peakings = [], []
         for ndiv in ndivs:
-            band, wanted = model.corner_setting(params, ndiv)
+            band, _ = model.lock_point(params, ndiv)
             band, vctrl, bw, peaking = model.figures(params, ndiv, held[(ndiv, band)])
             kvco = params.curves[band].gain(vctrl)
             bandwidths.append(bw)
@@ -92,7 +92,12 @@ def main(argv=None):
             print(f"n{ndiv}_isel = {held[(ndiv, band)]}")
             print(f"n{ndiv}_bw_mhz = {bw / 1e6:.4g}")
             print(f"n{ndiv}_peaking_db = {peaking:.3g}")
-            print(f"n{ndiv}_wanted_isel = {wanted}")
+            # The setting the table's generator would want is a note: a loop that no setting keeps
+            # inside the limits is still judged, on the held table's setting, by its rows.
+            try:
+                print(f"n{ndiv}_wanted_isel = {model.corner_setting(params, ndiv)[1]}")
+            except ValueError as error:
+                print(f"# {error}")
         print(f"bw_min_mhz = {min(bandwidths) / 1e6:.4g}")
         print(f"bw_max_mhz = {max(bandwidths) / 1e6:.4g}")
         print(f"peaking_db = {max(peakings):.3g}")
