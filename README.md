@@ -24,12 +24,11 @@ level against a 5-bit resistor ladder, one bit a reference cycle, under the logi
 
 ## 1 Results
 
-The figures below come from `.ci/run` on a fresh clone of commit d8a73ad with an empty HOME
-(SIGNOFF PASS, section 6), and the release run of section 6 on commit 07cfe5b, whose benches are
-the same, printed the same figures. Design notes 6.7 compares them with the figures of the
-earlier release run of commit 79abe82 and the `.ci/run` of commit d837380 on the same netlists:
-only the settling run's phase error, the model's agreement, the jitter estimate and the phase
-spacing's 3 sigma moved, by the cuts of design notes section 6.
+The figures below come from `.ci/run` on a fresh clone of commit 035c7f8 with an empty HOME
+(section 6), the sign-off of the ring's second cut, the start-up, the jitter sources and the pump
+table by band, the hold source and the monitor's mux (design notes, section 7). The `.ci/run` of
+commit 13b8263 before it, whose benches differ only in the model bench's handling of a loop that
+no pump setting keeps inside the limits, printed the same spec figures.
 The ring is its drawn layout's extraction (Magic, capacitance only), and every other block is its
 schematic with estimated wire loads, so ring, phases, loop and model figures are marked
 extracted. signoff's own tables label these rows schematic, since it judges the models
@@ -42,67 +41,81 @@ on the extracted ring. Its figures are given in the table below.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| range_low, lowest band at 0.30 VDD (MHz) | at most 500 | 242.1 | 181.8 | 346.1 |
-| range_high, highest band at 0.70 VDD (MHz) | at least 800 | 1192 | 917.0 | 1593 |
-| band_overlap, least adjacent overlap (%) | at least 3 | 16.35 | 8.15 | 25.48 |
-| band 0 at mid-rail (MHz) | at least 824 at ss | 1057 | 832.4 | 1399 |
-| band 15 at mid-rail (MHz) | at most 485 at ff | 285.3 | 206.2 | 416.7 |
-| creep, band 0 or 15, 30 to 300 ns after a hard start (%) | at most 0.02 | 0.000003 | 0.00001 | 0.000005 |
-| kick_offset, hard against gentle start (%) | at most 0.02 | 0.000007 | 0.00003 | 0.000005 |
-| drift_margin at the far temperature (%) | at least 0 | 6.64 | 7.982 | 4.247 |
-| Kvco of the band serving 800 MHz (MHz/V) |  | 325.7 | 258.0 | 347.4 |
-| bias-filter pole (MHz) |  | 136.1 | 110.3 | 163.5 |
+| range_low, lowest band at 0.30 VDD (MHz) | at most 500 | 274.5 | 208.7 | 385.4 |
+| range_high, highest band at 0.70 VDD (MHz) | at least 800 | 1207 | 928.3 | 1607 |
+| band_overlap, least adjacent overlap (%) | at least 3 | 22.01 | 10.13 | 32.61 |
+| band 0 at mid-rail (MHz) | at least 824 at ss | 1059 | 837.7 | 1392 |
+| band 15 at mid-rail (MHz) | at most 485 at ff | 327.9 | 238.6 | 473.1 |
+| creep, band 0 or 15, 30 to 300 ns after a hard start (%) | at most 0.02 | 0.000019 | 0.00039 | 0.00013 |
+| kick_offset, hard against gentle start (%) | at most 0.02 | 0.000026 | 0.00031 | 0.000003 |
+| drift_margin at the far temperature (%) | at least 0 | 6.846 | 14.1 | 7.264 |
+| Kvco of the band serving 800 MHz (MHz/V) |  | 361.6 | 276.3 | 376.7 |
+| bias-filter pole, from the model's fit (MHz) |  | 167.4 | 134.5 | 204.7 |
 
 The crossings bench (`benches/crossings.py`, `make crossings`) runs the ring bench's overlap and
 drift margin on the extraction at crossing C (ss, 125 C, 1.71 V, low resistors and capacitors)
 and D (ff, -40 C, 1.89 V, high ones), once under the typical corner's name. Its own rows hold the
-specification's thresholds, and the ring's second cut aims at the design targets beside them. The
-table below gives its figures from `signoff run signoff/glostrobe.toml --only spec --items
-crossing_drift_c` on the working tree committed as 56b77c1; the ring is still its
-first cut, so three rows stand in `signoff/pending`.
+specification's thresholds, and the design targets of the second cut stand beside them. The
+table below gives its figures from the same run.
 
 | Row | Limit | Design target | Crossing C | Crossing D |
 |---|---|---|---|---|
-| crossing_overlap_c, crossing_overlap_d (%) | at least 3 | at least 6 | 1.786 | 27.0 |
-| crossing_drift_c, crossing_drift_d (%) | at least 0 | at least 2 | -1.447 | -0.7372 |
+| crossing_overlap_c, crossing_overlap_d (%) | at least 3 | at least 6 | 5.449 | 31.51 |
+| crossing_drift_c, crossing_drift_d (%) | at least 0 | at least 2 | 1.253 | 5.391 |
+
+Both rows are met at C and D. At C the ring misses the design targets, because its tails leave
+saturation at ss and 1.71 V, so the bands rise only about 5 % above mid-rail there, and band 15
+at ff leaves the bank no room to shrink (design notes, 7.1; listed as `crossing_ring_margin`).
+The ring bench at tt, ss and ff above and at crossings A and B meets both targets.
 
 The ring is drawn by `layout/ring.py`, a klayout.db script, and signed off alone by
 `signoff run signoff/ring.toml` (kind analog): zero DRC errors in the kit's KLayout deck and
 Magic's rules, an LVS match, and the row `ring_drawn_high`, band 0 at the top of the control
-window on the extraction, loaded by its eight phase buffers. The table below gives its figures
-from that run on commit 23c74ac (the layout has not changed since) and from the ring bench on the
-extraction, with the ratio of the extracted ring's band 0 and band 15 at mid-rail to the
-schematic's. The bare schematic (no wire load) was run outside sign-off for bands 0 and 15 only.
+window on the extraction, loaded by its eight phase buffers. Its run in the same `.ci/run` ended
+SIGNOFF PASS, with `ring_drawn_high` at 1206.5, 928.3 and 1606.6 MHz at tt, ss and ff. The
+ratios of the extracted ring to the schematic were measured on the first cut (commit 23c74ac,
+0.72 to 0.79 for band 0 and 0.92 to 0.95 for band 15 at mid-rail) and were not rerun on the
+second.
 
-| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| ring_drawn_high, band 0 at 0.70 VDD, extracted (MHz), at least 800 | 1191.8 | 917.0 | 1592.9 |
-| band 0 at mid-rail, extracted against the 9.1 fF floorplan estimate | 0.795 | 0.794 | 0.794 |
-| band 0 at mid-rail, extracted against the bare schematic | 0.722 | 0.721 | 0.717 |
-| band 15 at mid-rail, extracted against the 9.1 fF floorplan estimate | 0.947 | 0.945 | 0.948 |
-| band 15 at mid-rail, extracted against the bare schematic | 0.922 | 0.923 | 0.921 |
-
-The drawn ring covers 7,744 um2 (`ring.area_um2`) and carries 625.7 fF of wiring capacitance in
-all (`ring.wiring_fF`), 31.0 to 32.8 fF on each ring node against the 9.1 fF of the floorplan
-estimate; both figures are from the same run. The four stages stand in four columns in the
+The drawn ring covers 7,744 um2 (`ring.area_um2`) and carries 621.6 fF of wiring capacitance in
+all (`ring.wiring_fF`), both figures from the same run. The second cut keeps the first cut's
+floorplan and draws smaller bank units, each stacked up from its first-cut floor. The four stages stand in four columns in the
 order 0, 1, 3, 2, so that no node spans more than two columns, and the eight node lanes on metal3
 are of equal length. The bottom plates of each bank's MIM units form the node, and each unit has
 its own switch and keeper beside it. Design notes, section 4, records the six layout changes that
-brought band 0 at ss from 779.3 to 834.4 MHz at mid-rail.
+brought band 0 at ss from 779.3 to 834.4 MHz at mid-rail on the first cut, and 7.1 the second.
 
 ![Drawn ring](layout/ring.png)
 
 The model bench (`benches/model.py`) fits the edge-by-edge model from block benches at each
-corner and judges N = 10, 12, 14 and 16 at their lock points with the pump table that the RTL
-holds (68 uA for every N). Its figures are given in the table below.
+corner and judges N = 10, 12, 14 and 16 at their lock points with the pump setting that the
+RTL's table gives for the band picked (section 3): 85 uA at ss for N = 12, 14 and 16, and 68 uA
+elsewhere. Its figures are given in the table below. `rj_margin` is the project's own row, a
+design target under the specification's 12 ps.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| bandwidth_min over N (MHz) | at least 1.5 | 2.802 | 2.06 | 2.996 |
-| bandwidth_max over N (MHz) | at most 4 | 3.019 | 2.35 | 3.241 |
-| peaking over N (dB) | at most 2 | 0.879 | 0.87 | 1.06 |
-| random_jitter, estimate (ps rms) | at most 12 | 10.19 | 11.98 | 8.391 |
-| lock_time, worst N, stretch (us) | at most 8 | 7.397 | 8.257 | 7.237 |
+| bandwidth_min over N (MHz) | at least 1.5 | 2.928 | 2.537 | 3.405 |
+| bandwidth_max over N (MHz) | at most 4 | 3.211 | 3.189 | 3.562 |
+| peaking over N (dB) | at most 2 | 0.853 | 0.757 | 0.97 |
+| random_jitter, estimate (ps rms) | at most 12 | 9.753 | 10.2 | 7.68 |
+| rj_margin, the same estimate (ps rms), own row | at most 9 | 9.753 | 10.2 | 7.68 |
+| lock_time, worst N, stretch (us) | at most 8 | 7.497 | 8.977 | 7.157 |
+
+`rj_margin` is missed at tt and ss after three recorded attempts (design notes, 7.3) and stands
+in `signoff/pending` with these figures. The estimate's sources at N = 16 are given in the table
+below, each as its own jitter (ps rms) and its share of the variance, from the same run. The
+reference is taken as noiseless.
+
+| Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| ring cells | 5.112, 27.5 % | 5.592, 30.1 % | 3.719, 23.5 % |
+| ring tails | 5.134, 27.7 % | 5.007, 24.1 % | 4.179, 29.6 % |
+| v2i and bias filter | 6.181, 40.2 % | 6.427, 39.7 % | 4.954, 41.6 % |
+| charge pump | 1.926, 3.9 % | 2.357, 5.3 % | 1.585, 4.3 % |
+| loop filter resistor | 0.760, 0.61 % | 0.767, 0.57 % | 0.604, 0.62 % |
+| dividers | 0.096, 0.010 % | 0.145, 0.020 % | 0.080, 0.011 % |
+| detector | 0.371, 0.14 % | 0.432, 0.18 % | 0.509, 0.44 % |
 
 The loop bench (`benches/loop.py`) takes the two-run form. Its settling run keeps the detector,
 pump, filter and hold source as transistors, co-simulates the logic in Icarus through ngspice's
@@ -115,23 +128,23 @@ first correction and the model's agreement. The table below names the run of eac
 
 | Row | Run | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 9.791 | 22.1 | 15.76 |
-| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 21.88 | 21.25 | 22.52 |
-| reference cycle at which lock rose, N = 16 | settling run |  | 68 | 67 | 69 |
+| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 20.98 | 15.16 | 7.839 |
+| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 4.603 | 15.76 | 11.15 |
+| reference cycle at which lock rose, N = 16 | settling run |  | 68 | 67 | 68 |
 | reference cycle at which lock rose, N = 10 | settling run |  | 68 | 67 | 68 |
-| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 2.809 | 3.841 | 3.822 |
-| reference_spur (dBc), N = 16 | transistor run | at most -33 | -67.63 | -74.14 | -62.2 |
-| duty_low (%), N = 16 | transistor run | at least 47 | 50.34 | 50.62 | 49.85 |
-| duty_low (%), N = 10 | transistor run | at least 47 | 50.2 | 50.39 | 50.01 |
-| duty_high (%), N = 16 | transistor run | at most 53 | 50.46 | 50.86 | 49.93 |
-| duty_high (%), N = 10 | transistor run | at most 53 | 50.27 | 50.47 | 50.06 |
-| power (mW), N = 16 | transistor run | at most 20 at tt | 10.26 | 8.573 | 12.8 |
+| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 3.435 | 4.908 | 3.698 |
+| reference_spur (dBc), N = 16 | transistor run | at most -33 | -71.04 | -71.67 | -60.13 |
+| duty_low (%), N = 16 | transistor run | at least 47 | 50.35 | 50.62 | 49.85 |
+| duty_low (%), N = 10 | transistor run | at least 47 | 50.18 | 50.36 | 49.99 |
+| duty_high (%), N = 16 | transistor run | at most 53 | 50.48 | 50.85 | 49.92 |
+| duty_high (%), N = 10 | transistor run | at most 53 | 50.24 | 50.45 | 50.04 |
+| power (mW), N = 16 | transistor run | at most 20 at tt | 10.02 | 8.54 | 12.88 |
 | count_err, output edges less 10 N, N = 16 | transistor run | 0 | 0 | 0 | 0 |
 | count_err, output edges less 10 N, N = 10 | transistor run | 0 | 0 | 0 | 0 |
 | correction_ok, sign of the first correction, N = 16 | transistor run | 1 | 1 | 1 | 1 |
 | correction_ok, sign of the first correction, N = 10 | transistor run | 1 | 1 | 1 | 1 |
-| static offset at the lock point's vctrl (ps), N = 16 | detector and pump bench |  | -7.791 | -21.99 | -1.936 |
-| static offset at the lock point's vctrl (ps), N = 10 | detector and pump bench |  | -17.19 | 15.78 | -10.61 |
+| static offset at the lock point's vctrl (ps), N = 16 | detector and pump bench |  | -16.25 | -16.38 | 3.988 |
+| static offset at the lock point's vctrl (ps), N = 10 | detector and pump bench |  | 1.723 | -17.98 | 0.6643 |
 
 The power figures include the monitor idle, with its ladder and comparator powered down and
 every mux gate off. Since commit d837380 the loop's whole decks build the top with the monitor's
@@ -156,19 +169,19 @@ and M-6). The table below gives its figures from the same run.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| phase_spacing_corners, no mismatch (ps) | at most 25 | 3.488 | 4.012 | 3.045 |
-| phase_spacing, mean + 3 sigma of 30 samples (ps) | at most 25 | 24.01 |  |  |
-| band and vctrl found for 800 MHz |  | 2, 0.878 V | 0, 0.731 V | 5, 0.944 V |
+| phase_spacing_corners, no mismatch (ps) | at most 25 | 3.606 | 4.145 | 3.177 |
+| phase_spacing, mean + 3 sigma of 30 samples (ps) | at most 25 | 23.73 |  |  |
+| band and vctrl found for 800 MHz |  | 2, 0.815 V | 0, 0.722 V | 6, 0.976 V |
 
-The 30 samples at tt gave a mean of 11.86 ps, a sigma of 4.05 ps and a largest sample of 22.01 ps.
-With each sample's own lock search in place of the nominal lock point (release run of 79abe82)
-the same seeds gave 23.71 ps, and with the mux's on-state load estimated 24.08 ps. The monitor taps are
+The 30 samples at tt gave a mean of 11.21 ps, a sigma of 4.17 ps and a largest sample of 21.11 ps,
+against 24.01 ps at mean + 3 sigma on the first cut. The monitor taps are
 40 kOhm, not the plan's 10 kOhm: at 10 kOhm the selected tap pulled ph0 8.5 ps early and the same
-seeds gave 28.06 ps (design notes, section 4). A mismatch sample took 36 CPU seconds on average
-in this run and a nominal run, stepping through the eight selections, 228 to 288.
+seeds gave 28.06 ps (design notes, section 4). A mismatch sample took 33 CPU seconds on average
+in this run and a nominal run, stepping through the eight selections, 163 to 179.
 
-The logic bench (`benches/logic.py`) runs 23 self-checking cases of the RTL in Icarus against
-the loop model, and an Icarus reset test. It gave 0 failures and 0 unknown outputs after reset.
+The logic bench (`benches/logic.py`) runs 26 self-checking cases of the RTL in Icarus against
+the loop model, among them `fast` through start-up and the pump table on both sides of its
+boundary, and an Icarus reset test. It gave 0 failures and 0 unknown outputs after reset.
 
 The monitor bench (`benches/monitor.py`) runs once for each corner and mismatch sample, 20 at
 each corner. It drives ph0 through the product's phase buffer and its divider load at 800 MHz
@@ -186,23 +199,24 @@ window near 50 %. It starts from the filter precharged to the phase's mean and h
 settle 5 cycles in place of the field's 32 from empty, so that it fits CI's time; `make bist`
 reads as the field does.
 
-The table below gives the figures of the `.ci/run` of commit d837380 on a fresh clone with an
-empty HOME (schematic netlists of the monitor and phase-buffer blocks).
+The table below gives the figures of the same `.ci/run` (schematic netlists of the monitor and
+phase-buffer blocks, with the second cut's low-threshold mux gates).
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| monitor_error, error_pct over the 20 samples (%) | 0.343 to 0.778 | 0.340 to 0.637 | 0.339 to 0.745 |
-| mean + 3 sigma of those samples (%), limit 1.5 | 0.867 | 0.736 | 0.863 |
-| filter error against the measured duty (%) | -0.833 to -0.764 | -0.756 to -0.624 | -0.855 to -0.745 |
-| comparator offset at 50 % of VDD, DC inputs (mV) | -3.84 to 3.28 | -4.03 to 3.09 | -3.66 to 3.47 |
-| check reading of sample 1: bench-measured duty (%) | 50.300 | 50.186 | 50.249 |
+| monitor_error, error_pct over the 20 samples (%) | 0.347 to 0.649 | 0.340 to 0.654 | 0.353 to 0.675 |
+| mean + 3 sigma of those samples (%), limit 1.5 | 0.727 | 0.770 | 0.723 |
+| filter error against the measured duty (%) | -0.817 to -0.759 | -0.803 to -0.691 | -0.862 to -0.708 |
+| comparator offset at 50 % of VDD, DC inputs (mV) | -6.66 to 4.22 | -6.84 to 4.59 | -6.47 to 4.22 |
+| check reading of sample 1: bench-measured duty (%) | 50.211 | 50.091 | 50.175 |
 | code read, and code composed from the sample's own figures | 15, 15 | 15, 15 | 15, 15 |
-| reading less bench-measured duty (%) | -0.300 | -0.186 | -0.249 |
-| CPU seconds of a sample without the reading | 29 to 38 | 33 to 47 | 45 to 65 |
-| CPU seconds of sample 1 | 503 | 456 | 511 |
+| reading less bench-measured duty (%) | -0.211 | -0.091 | -0.175 |
+| CPU seconds of a sample without the reading | 13 to 17 | 13 to 17 | 18 to 24 |
+| CPU seconds of sample 1 | 144 | 129 | 170 |
 
-Every check reading read the code that its sample's composition gives. These decks draw other
-mismatch values than those before commit 6e348e8, so the samples are new ones. On commit
+Every check reading read the code that its sample's composition gives. The mux's devices changed
+model in the second cut, so these samples draw other mismatch values than the first cut's
+(0.867, 0.736 and 0.863 % at mean + 3 sigma). On commit
 f4a752a, with all eight phases built and a full 37-cycle reading from an empty filter, sample 1
 read code 15 at tt and ff, equal to its composition, and code 16 at ss, one code above it and
 0.70 % above the duty: that reading's filter output lay about 5 mV above the sample's filter run
@@ -232,36 +246,47 @@ in its full reading, because its input pair's kick through the ladder's 9 kOhm m
 point 55 to 133 mV (design notes, section 5).
 
 The logic's flow bench (`benches/flow.py`, section 3) gave the figures in the table below, from
-`signoff sim signoff/glostrobe.toml flow` on commit 4f52e70, and the same four figures again on
-the working tree of commit 6e348e8, whose `rtl/sar.sv` takes its settling count as a parameter
-(32 by default).
+the same run, with the `fast` port and the pump table by band.
 
 | Row | Limit | Value |
 |---|---|---|
 | flow_violations, detailed-route violations | 0 | 0 |
-| flow_setup, worst setup slack at the slow and fast corners (ns) | at least 0 | 0.3716 (slow) |
-| flow_hold, worst hold slack at the slow and fast corners (ns) | at least 0 | 0.2452 (fast) |
+| flow_setup, worst setup slack at the slow and fast corners (ns) | at least 0 | 0.3372 (slow) |
+| flow_hold, worst hold slack at the slow and fast corners (ns) | at least 0 | 0.2449 (fast) |
 | flow_derate, from the SDC the flow used (%) | at least 5 | 5 |
 
-The routed logic has 1,582 cells with taps, 201 of them flops, on 12,991 um2 at 42 % of a
-184 by 184 um die (`benches/flow.py` by hand on commit 4f52e70); the flow takes about 6 minutes
+On the first cut's logic the routed design had 1,582 cells with taps, 201 of them flops, on
+12,991 um2 at 42 % of a 184 by 184 um die (`benches/flow.py` by hand on commit 4f52e70); the flow takes about 6 minutes
 and 8 CPU minutes on 2 cores.
 
-All four planted faults stand in `signoff/glostrobe.toml`, each a patch in `tests/faults/`
-applied to a copy: `fault_bank_weights` (swapped bank weights in the ring and its layout) on
-band_overlap, `fault_filter_unit` (a filter capacitor in the wrong unit) on peaking,
-`fault_band_decision` (an inverted band-search decision) on logic_bench, and `fault_ring_via` (a
-missing via in the drawn ring) on range_high, since the extracted ring then does not start and
-the ring bench prints a bound below 800 MHz. The first three were caught in the fresh-clone CI
-run of commit 3f3e6e1 (band_overlap -10.82 % at ss, peaking 7.28 dB at ff, 17 failed cases).
-`fault_ring_via` was run by hand on a patched copy with `signoff sim signoff/glostrobe.toml ring
---corner tt_025C_1v80`, which gave range_high 145.5 MHz against at least 800; it is also caught by
-LVS in `signoff/ring.toml`, whose run in the release run's clone passed.
-The CI run of commit 78ae6f3 caught all four (its faults check: 4 of 4 items passed, 897 s); the
-part of its output on record gives no figures for them.
+Six planted faults stand in `signoff/glostrobe.toml`, each a patch in `tests/faults/` applied to
+a copy: `fault_bank_weights` (swapped bank weights in the ring and its layout) on band_overlap,
+`fault_filter_unit` (a filter capacitor in the wrong unit) on peaking, `fault_band_decision` (an
+inverted band-search decision) on logic_bench, `fault_ring_via` (a missing via in the drawn ring)
+on range_high, and `fast_dropped` (the sequencer drops `fast` at reset release) twice, on
+bias_error as `fault_fast_dropped` and on logic_bench as `fault_fast_dropped_logic`. Under the
+filter-unit fault peaking reads 6.38, 5.94 and 6.91 dB at tt, ss and ff (the model benches of
+`signoff run signoff/glostrobe.toml --only faults --items fault_filter_unit` on commit 035c7f8,
+stopped after those runs). `fault_fast_dropped` is not caught by its row: the 2.5 us reset alone
+settles the bias, so the row reads 0.0126, 0.0524 and 0.0114 % under the fault against 0.2, and it
+stands in `signoff/pending` as a listed miss; the logic bench's `fast_through_startup` case catches
+the same patch. Section 6 gives the faults check of the `.ci/run`.
+
+The start-up bench (`benches/startup.py`) ramps VDD and the 20 uA ibias over 1 us, holds rst_n
+low for the datasheet's 2.5 us, co-simulates the sequencer in Icarus so that `fast` follows the
+RTL, and judges the ring's tail current against its final value over the longest band search
+that the RTL can take, with the ring's four tails as the v2i's load. A second short run gives the
+time for the ring to start in band 15 at the window's bottom. The table below gives its figures
+from the same run; at crossing A by hand it read 0.0237 % with the 2.5 us reset and 0.336 % with
+1.5 us (design notes, 7.2).
+
+| Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| bias_error, tail current from its final value over band search (%), own row | at most 0.2 | 0.0135 | 0.0266 | 0.0151 |
+| ring start in band 15 at the window's bottom (ns) |  | 7.73 | 12.26 | 5.78 |
 
 The whole transistor settling run with the logic (`make loop CORNER=tt NDIV=16`, whole deck,
-3.41 us) ran on commit e9e353c, the extracted ring with the present netlists. It gave 12.56 ps
+3.41 us) ran on commit e9e353c, the first cut's extracted ring, and was not rerun on the second. It gave 12.56 ps
 over the last 20 reference cycles, with lock rising at reference cycle 67, in 3,663 CPU seconds
 of simulation (302,157 time points). The model's trajectory, started from that run's state,
 differed from it by 13.56 % of the step over the whole run: the transistor loop undershoots to
@@ -275,20 +300,21 @@ this to a disturbance at the loop's closing that does not scale with the step.
 The lock transient above is drawn by `doc/plots/lock_transient.py` from that whole transistor
 run, and the tuning curves by `doc/plots/tuning_curves.py` from a ring bench run at tt on the
 extraction of the layout of commit 23c74ac.
-The plots below show the phase noise by source at tt and the ISF at the three kicked nodes.
-Both come from `make isf CORNER=tt` (commit a9f60b0) with the ring from its flat extraction and
-the other blocks from their schematics, and the phase noise is an estimate from the ISF and
-`.noise`. That run gave a jitter estimate of 9.55 ps at band 2; the model bench's 10.19 ps above
-takes its own lock point and fit.
+The plots below show the phase noise by source at tt, now with the dividers and the detector, and
+the ISF at the three kicked nodes. Both come from `make isf CORNER=tt` on commit 1da8fc5 with the
+second cut's ring from its flat extraction and the other blocks from their schematics, and the
+phase noise is an estimate from the ISF and `.noise`. That run gave a jitter estimate of 9.167 ps
+at band 2; the model bench's 9.753 ps above takes its own lock point and fit.
 
 ![Phase noise by source at tt, estimate](doc/phase_noise.png)
 
 ![ISF at tt](doc/isf.png)
 
-What is not yet met or built stands in `signoff/pending`, which CI prints: the bias start-up
-wait, the static offset's spread over vctrl, and misses at crossings outside the signed-off
-corners (design notes, section 3). The lock-time goal of 8 us is a stretch row and is missed at
-ss, for N = 10 and 12, where band search takes one extra refinement step.
+What is not yet met or built stands in `signoff/pending`, which CI prints: the own jitter row at
+tt and ss, the start-up fault that its row does not catch, the static offset's spread over vctrl,
+the model's large-signal undershoot, misses at crossings outside the signed-off corners (design
+notes, 7.6), and the deskew of the next step. The lock-time goal of 8 us is a stretch row and is
+missed at ss (8.977 us, N = 10).
 
 ## 2 Blocks and ports
 
