@@ -170,22 +170,23 @@ README_FIGURES = [
     ("reference cycle at which lock rose in that run", "67", "same run"),
     ("model against that run, largest difference of the trajectory", "14.08 % of the step", "same run"),
 ]
-ISF_README = ("9.55 ps at band 2", "``make isf CORNER=tt``, commit a9f60b0, ring from its flat extraction")
+ISF_README = ("9.167 ps at band 2", "``make isf CORNER=tt``, commit 1da8fc5, ring from its flat extraction")
 
 PLOTS = {
     "tuning_curves": ("doc/tuning_curves.png", "Tuning curves of the 16 bands at tt, from a ring bench run on the "
-                      "extraction of the layout of commit 23c74ac."),
+                      "extraction of the first cut's layout, commit 23c74ac."),
     "lock_transient": ("doc/lock_transient.png", "Lock transient at tt, N = 16, from the whole transistor run "
                        "of commit a0a5e09 (``make loop``)."),
     "phase_noise": ("doc/phase_noise.png", "Phase noise by source at tt, an estimate from the ISF and .noise "
-                    "(``make isf CORNER=tt``, commit a9f60b0, ring from its flat extraction)."),
+                    "(``make isf CORNER=tt``, commit 1da8fc5, ring from its flat extraction)."),
     "isf": ("doc/isf.png", "ISF at the three kicked nodes at tt, from the same run."),
     "ring": ("layout/ring.png", "The drawn ring (``layout/ring.py``)."),
     "monitor_transfer": ("doc/monitor_transfer.png", "Monitor reading against the bench-measured duty."),
 }
 
 ISF_SOURCES = {"ring": "ring devices", "tail": "ring tails", "v2i": "v2i and bias filter",
-               "pump": "charge pump", "filter": "loop filter resistor"}
+               "pump": "charge pump", "filter": "loop filter resistor", "dividers": "dividers",
+               "detector": "detector"}
 
 
 # -----------------------------------------------------------------------------
@@ -786,6 +787,25 @@ def loop_dynamics(config, matched, values, signoff, isf_run, out):
                   f"gives {text} (``random_jitter``, model, estimate).", ""]
     else:
         lines += ["The run's values hold no random-jitter estimate.", ""]
+
+    # shares by source at every corner, from the model bench's logs
+    rows, missing = [], []
+    for corner in corners:
+        log = Path(signoff) / "glostrobe/spec/model" / corner / "command.log"
+        figures = log_figures(log) if log.is_file() else {}
+        keys = [f"rj_{key}_ps" for key in ISF_SOURCES] + [f"rj_share_{key}_pct" for key in ISF_SOURCES]
+        if not all(key in figures for key in keys):
+            missing.append(corner)
+            continue
+        for key, label in ISF_SOURCES.items():
+            rows.append([corner, label, number(figures[f"rj_{key}_ps"]), number(figures[f"rj_share_{key}_pct"])])
+    if rows:
+        lines += ["The model bench's estimate at N = 16 by source, each as its own jitter and its share of the "
+                  "variance, from the same sign-off run, is given in the table below. Every figure in it is an "
+                  "estimate from the model.", ""]
+        lines += list_table(["Corner", "Source", "Random jitter (ps rms)", "Share (%)"], rows, [22, 38, 20, 20])
+    if missing:
+        lines += [f"The model bench's log in the run gives no shares by source for {', '.join(missing)}.", ""]
 
     isf_run = Path(isf_run)
     if isf_run.is_file():

@@ -2404,3 +2404,24 @@ before, because the first table ran the buffer and the phases bench at A at 1.80
 detector's net charge at D reads +1.303 fC against +0.96 fC in the first table, whose run was
 on the pump before its units were cut to 17 uA (commit b7a746c); both misses stand in
 ``signoff/pending``.
+
+7.7 Sign-off time with the second cut
+-------------------------------------
+
+``.ci/run`` on a fresh clone of commit 13b8263 with an empty HOME took 31 min 48 s of wall time
+and 11,996 CPU s (``/usr/bin/time``), with the start-up bench and its two faults added. Its spec
+check met 34 of 35 items in 1,373 s, the failure being ``rj_margin`` on the pending list, but it
+ended SIGNOFF FAIL on the faults check. Under ``fault_filter_unit`` the model bench stopped at
+every corner with "no pump setting keeps N = 10 inside the limits": it asked, for each N, which
+setting the table's generator would want, and that question has no answer for a loop that the
+fault puts outside the limits, so peaking had no value to fail. The bench now judges the held
+table's setting and prints the generator's wish as a note when there is one. On commit 035c7f8
+the model benches under the fault read peaking 6.38, 5.94 and 6.91 dB at tt, ss and ff (that
+faults run was stopped after them, to leave the machine to CI).
+
+``.ci/run`` on a fresh clone of commit 035c7f8 with an empty HOME then ended with exit 0 in 40 min 3 s
+of wall time and 13,345 CPU s on the 8-core machine, nothing else running beside it: the ring's
+configuration SIGNOFF PASS, and the glostrobe configuration SIGNOFF OPEN with spec 34 of 35 items
+in 1,403 s and faults 5 of 6 in 980 s, every failure on the pending list. That is inside the
+60 minutes that the plan allows with the new benches.
+

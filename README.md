@@ -507,35 +507,29 @@ matplotlib and cocotb, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROA
 
 ## 6 Release
 
-Both release runs have finished, each once outside CI on a fresh clone of commit 07cfe5b (the
-sign-off of commit d8a73ad with documents after it) beside the project's shared folder, so the
-lock was compared. The table below gives their verdicts and wall times by `/usr/bin/time`.
+The last release runs, both SIGNOFF PASS, were made on commit 07cfe5b, the first cut (ring in
+13 s, glostrobe in 35 min 56 s, on a fresh clone beside the project's shared folder, so the lock
+was compared). They were not rerun on the second cut.
 
-| Run | Verdict | Checks | Wall time |
-|---|---|---|---|
-| `signoff run signoff/ring.toml --release` | SIGNOFF PASS | lock 2 of 2, DRC, LVS, extraction, spec 2 of 2, faults 1 of 1 | 13 s |
-| `signoff run signoff/glostrobe.toml --release` | SIGNOFF PASS | lock 2 of 2, spec 29 of 29 in 1,702 s, faults 4 of 4 in 453 s | 35 min 56 s |
-
-Every item printed the same figure as in the `.ci/run` of commit d8a73ad, which ended SIGNOFF PASS
-on both configurations in 33 min 44 s of wall time on a fresh clone with an empty HOME (design
-notes, 6.7). Nothing else ran on the machine during either run. The stretch row lock_time is
-missed at ss (8.257 us against 8) and gates nothing.
-
-Since then the crossings bench has joined the sign-off with three rows that the ring's first cut
-misses (section 1), so `.ci/run` on a fresh clone of commit 56b77c1 ends SIGNOFF OPEN, with every
-other item as above, in 35 min 50 s (design notes, 6.8), and a release waits for the ring's second
-cut.
+`.ci/run` on a fresh clone of commit 035c7f8 with an empty HOME ended with exit 0 in 40 min 3 s of
+wall time on the 8-core machine (`/usr/bin/time`), nothing else running beside it:
+`signoff run signoff/ring.toml` SIGNOFF PASS, and `signoff run signoff/glostrobe.toml` SIGNOFF OPEN
+with spec 34 of 35 items in 1,403 s and faults 5 of 6 in 980 s. The failing spec item is
+`rj_margin` at tt and ss and the failing fault is `fault_fast_dropped`, both in `signoff/pending`.
+The `.ci/run` of commit 13b8263 before it ended SIGNOFF FAIL in 31 min 48 s with the same spec
+figures, because the model bench stopped under the filter-unit fault when no pump setting kept
+the faulty loop inside the limits (design notes, 7.7).
 
 The project's own rows in `signoff/pending` do not block a release, and they are the design's
-open items, to be mended next. The table below lists them.
+open items. The table below lists them.
 
 | Open item | State |
 |---|---|
-| bias_startup | the v2i's offset core needs 13 to 15 us after the supply ramps, longer than the sequencer's start-up wait, and no bias-ready flag is built |
+| rj_margin | own row at most 9 ps, 9.753 and 10.2 ps at tt and ss after three recorded attempts (design notes, 7.3) |
+| fault_fast_dropped | the start-up fault is not caught by bias_error, since the 2.5 us reset alone settles the bias; the logic bench catches it |
 | pump_handover | the zero-charge edge offset moves 20 to 30 ps over vctrl 0.8 to 1.0 V |
-| crossing_vhold_cold, crossing_pump_charge, crossing_mux_cold, crossing_comparator_memory | misses at crossings outside the signed-off corners (design notes, section 3); the ring's overlap and drift at C and D now stand as the crossings bench's rows (section 1) |
+| crossing_ring_margin, crossing_duty_cold, crossing_pump_charge, crossing_comparator_memory | misses at crossings outside the signed-off corners (design notes, 7.6) |
 | model_large_signal | the whole transistor run at tt undershoots 13.56 % of the step beyond the model, from a disturbance at the loop's closing (design notes, 6.5) |
-| rj_sources, pump_table_by_band | the jitter estimate leaves out the dividers and the detector; one pump setting for every N |
 | deskew, skew_detect, phase_trim | the per-phase deskew is not built yet |
 
 No row is held to be out of reach, so none carries `out_of_reach` records and the lock needs no
