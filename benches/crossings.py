@@ -30,7 +30,7 @@ def ring_bench():
 
 def at_crossing(folder, label, at, rings):
     """Overlap and drift margin of the extracted ring at one crossing."""
-    entry = rings.prepare(folder, "tt", at)
+    entry = spice.prepare(folder, "tt", at=at)
     window = [round(share * entry.vdd, 4) for share in ring.WINDOW]
     table = ring.tuning(folder, ring.BANDS, window)
     for band in ring.BANDS:

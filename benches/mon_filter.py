@@ -35,10 +35,7 @@ def main(argv=None):
         folder = spice.ROOT / "build" / "mon_filter" / (args.at or spice.corner(args.corner)).name
     started = spice.child_seconds()
     try:
-        entry = spice.prepare(folder, "tt" if args.at else args.corner, mon_filter.kit_cells_named())
-        if args.at:
-            (folder / "header.spice").write_text(spice.header(args.at))
-            entry = args.at
+        entry = spice.prepare(folder, args.corner, mon_filter.kit_cells_named(), at=args.at)
         vdd = entry.vdd
 
         # on-resistance and leakage

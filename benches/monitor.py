@@ -26,11 +26,8 @@ def prepared(folder, corner_name, seed=None):
     `corner_name` may also be a crossing given by hand (a spice.Corner), whose header replaces the typical one.
     """
     deck = monitor.ladder_deck(1.8)
-    crossing = isinstance(corner_name, spice.Corner)
-    entry = spice.prepare(folder, "tt" if crossing else corner_name, deck)
-    if crossing:
-        (Path(folder) / "header.spice").write_text(spice.header(corner_name))
-        entry = corner_name
+    crossing = corner_name if isinstance(corner_name, spice.Corner) else None
+    entry = spice.prepare(folder, "tt" if crossing else corner_name, deck, at=crossing)
     if seed is not None and not os.environ.get("SIGNOFF_NETLIST"):
         spice.seeded_header(folder, seed)
     cells = (Path(folder) / "cells.spice").read_text()

@@ -38,10 +38,7 @@ def main(argv=None):
         folder = spice.ROOT / "build" / "phases" / name
     started = spice.child_seconds()
     try:
-        entry = spice.prepare(folder, "tt" if args.at else args.corner, phases.circuit())
-        if args.at:
-            (folder / "header.spice").write_text(spice.header(args.at))
-            entry = args.at
+        entry = spice.prepare(folder, args.corner, phases.circuit(), at=args.at)
         if missing := {"mon_mux", "mon_filter"} - spice.defined((folder / "cells.spice").read_text()):
             raise spice.SimulationError(f"the netlist lacks {sorted(missing)}: the bench selects phases through them")
         if args.seed is not None and not os.environ.get("SIGNOFF_NETLIST"):

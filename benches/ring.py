@@ -36,15 +36,6 @@ def figures(table, details, vdd):
     return values
 
 
-def prepare(folder, corner_name, at=None):
-    """A prepared run folder; a crossing given by hand replaces the corner's header."""
-    entry = spice.prepare(folder, corner_name)
-    if at is None:
-        return entry
-    (Path(folder) / "header.spice").write_text(spice.header(at))
-    return at
-
-
 def drift(folder, corner_name, table, vdd, temp, at=None):
     """Margins of the band search's picks for the end targets, rerun at the far temperature."""
     far = ring.far_temperature(temp)
@@ -57,7 +48,7 @@ def drift(folder, corner_name, table, vdd, temp, at=None):
         print("# bands out of order: the drift reruns take the band nearest each target at mid-rail")
         pick = ring.nearest_band
     picks = {target: pick(table, target, vdd) for target in ring.DRIFT_TARGETS_MHZ}
-    prepare(folder, corner_name, at)
+    spice.prepare(folder, corner_name, at=at)
     rerun = ring.tuning(folder, sorted(set(picks.values())), window, temp=far)
 
     print(f"# drift reruns at {far:g} C: the bench writes its own .temp after the corner's header")
@@ -107,7 +98,7 @@ def main(argv=None):
         folder = Path(args.out or spice.ROOT / "build" / "ring" / (args.at or spice.corner(args.corner)).name)
     started = spice.child_seconds()
     try:
-        entry = prepare(folder, "tt" if args.at else args.corner, args.at)
+        entry = spice.prepare(folder, args.corner, at=args.at)
         window = [round(share * entry.vdd, 4) for share in ring.WINDOW]
         details = {}
         try:

@@ -17,15 +17,6 @@ def show(values):
         print(f"{name} = {value:.6g}", flush=True)
 
 
-def prepare(folder, corner_name, at=None):
-    """A prepared run folder; a crossing given by hand replaces the corner's header."""
-    entry = spice.prepare(folder, corner_name)
-    if at is None:
-        return entry
-    (Path(folder) / "header.spice").write_text(spice.header(at))
-    return at
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Bias start-up with the sequencer co-simulated, and ring start.")
     parser.add_argument("--corner", default="tt")
@@ -44,11 +35,11 @@ def main(argv=None):
         folder = Path(args.out or spice.ROOT / "build" / "startup" / (args.at or spice.corner(args.corner)).name)
     started = spice.child_seconds()
     try:
-        entry = prepare(folder / "bias", "tt" if args.at else args.corner, args.at)
+        entry = spice.prepare(folder / "bias", args.corner, at=args.at)
         print(f"# reset held {args.reset_us:g} us after a {startup.RAMP * 1e6:g} us ramp of the supply and reference")
         show(startup.bias_run(folder / "bias", entry.vdd, args.reset_us * 1e-6))
 
-        prepare(folder / "ring", "tt" if args.at else args.corner, args.at)
+        spice.prepare(folder / "ring", args.corner, at=args.at)
         print(f"# ring start: band {startup.START_BAND} at the window's bottom, from the operating point and a "
               f"{startup.START_KICK_CHARGE * 1e18:g} aC kick to {100 * startup.START_SHARE:g} % of the final swing")
         show({"ring_start_ns": startup.start_run(folder / "ring", entry.vdd)})

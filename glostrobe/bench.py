@@ -38,9 +38,7 @@ def main(argv=None):
     deck = spice.ROOT / "benches" / f"{args.bench}.sp"
     entry = args.at or spice.corner(args.corner)
     folder = Path(args.out or spice.ROOT / "build" / "bench" / args.bench / entry.name)
-    spice.prepare(folder, "tt" if args.at else entry.name, deck.read_text())
-    if args.at:
-        (folder / "header.spice").write_text(spice.header(entry))
+    spice.prepare(folder, entry.name, deck.read_text(), at=args.at)
     try:
         log = spice.run(deck.read_text(), folder, args.bench)
     except spice.SimulationError as error:

@@ -186,20 +186,23 @@ def seeded_header(folder, seed):
     header.write_text(text.replace(".temp", f".option seed={seed}\n.temp", 1))
 
 
-def prepare(folder, corner_name=None, deck=""):
+def prepare(folder, corner_name=None, deck="", at=None):
     """Write header.spice, cells.spice and kit.spice into a run folder.
 
     Under signoff ($SIGNOFF_NETLIST set) the header and cells are signoff's own;
     otherwise they are made here for the named corner from spice/, with drawn blocks extracted.
+    A crossing given by hand as `at` (a Corner) replaces the corner's header and is returned.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if at is not None and os.environ.get("SIGNOFF_NETLIST"):
+        raise SimulationError("a crossing given by hand cannot run under signoff, which names the corner")
     if os.environ.get("SIGNOFF_NETLIST"):
         head = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         entry = signoff_corner()
     else:
-        entry = corner(corner_name or "tt")
+        entry = at or corner(corner_name or "tt")
         head = header(entry)
         (folder / ".spiceinit").write_text(SPICEINIT)
         cells = "".join(leaf_netlist(block) + "\n" for block in leaves())

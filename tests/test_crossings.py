@@ -43,4 +43,4 @@ def test_a_garbled_crossing_fails():
 
 def test_the_ring_bench_loads_with_its_drift_reruns():
     rings = crossings_bench().ring_bench()
-    assert callable(rings.drift) and callable(rings.prepare)
+    assert callable(rings.drift)

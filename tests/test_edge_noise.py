@@ -7,20 +7,10 @@ import numpy
 import pytest
 
 from glostrobe import edge_noise, isf
+from test_isf import raw_text
 
 FREF = 50e6
 OFFSETS = isf.OFFSETS
-
-
-def raw_text(names, rows):
-    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
-    lines.append("Values:")
-    for index, row in enumerate(rows):
-        lines.append(f" {index}\t{row[0]:.9e}")
-        lines += [f"\t{value:.9e}" for value in row[1:]]
-    return "\n".join(lines) + "\n"
 
 
 def ramp_waves(edges, slopes, vdd=1.8, step=1e-12, stop=3e-9):

@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 import pytest
 
-from glostrobe import spice
+from glostrobe import bench, spice
 
 
 def header(tmp_path, text):
@@ -40,3 +40,29 @@ def test_seeded_header_without_switch_or_temperature_fails(tmp_path):
     for text in (".temp 25\n", ".param MC_MM_SWITCH=0\n"):
         with pytest.raises(spice.SimulationError):
             spice.seeded_header(header(tmp_path, text), 3)
+
+
+# -----------------------------------------------------------------------------
+# Run folder at a crossing given by hand
+# -----------------------------------------------------------------------------
+def stub_extraction(tmp_path, monkeypatch):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "ring.spice").write_text(".subckt ring vtail vdd vss\n.ends ring\n")
+    monkeypatch.setattr(spice, "EXTRACTED", extracted)
+
+
+def test_prepare_at_a_crossing_writes_its_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    stub_extraction(tmp_path, monkeypatch)
+    at = bench.crossing("ff,1.71,125,low,low")
+    entry = spice.prepare(tmp_path / "run", "ss", at=at)
+    assert entry == at
+    assert (tmp_path / "run" / "header.spice").read_text() == spice.header(at)
+    assert spice.prepare(tmp_path / "plain", "ss") == spice.corner("ss")
+
+
+def test_prepare_at_a_crossing_refuses_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(spice.SimulationError):
+        spice.prepare(tmp_path / "run", "tt", at=bench.crossing("ss,1.71,-40,high,high"))
