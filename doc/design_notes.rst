@@ -2425,3 +2425,14 @@ configuration SIGNOFF PASS, and the glostrobe configuration SIGNOFF OPEN with sp
 in 1,403 s and faults 5 of 6 in 980 s, every failure on the pending list. That is inside the
 60 minutes that the plan allows with the new benches.
 
+Two more failures were met on the way. The first fresh-clone run stopped in pytest, because a new
+test of the monitor's hand-crossing folder read ``build/extracted/ring.spice``, which a fresh
+clone does not have; the test now writes a stub extraction of its own. After the CI run of
+035c7f8, the five benches that take a hand crossing each prepared a typical folder and then
+rewrote its header; ``spice.prepare`` now takes the crossing itself (commit 1bd5080). On that
+commit ``python3 -m glostrobe.bench vhold --at ss,1.71,-40,high,high`` read the same 62.104 ns,
+``signoff sim signoff/glostrobe.toml startup --corner tt_025C_1v80`` the same 0.013517 %,
+``python3 benches/startup.py --at ss,1.71,-40,high,high`` 0.02707 % (0.02707 in 7.6, before the
+bias resistor was halved), and ``python3 benches/phases.py --at ff,1.89,-40,high,high`` 2.692 ps
+and 49.63 to 49.71 % (2.650 ps on the older tree of 7.6). The whole ``.ci/run`` was not repeated on it.
+
