@@ -2432,7 +2432,7 @@ clone does not have; the test now writes a stub extraction of its own. After the
 rewrote its header; ``spice.prepare`` now takes the crossing itself (commit 1bd5080). On that
 commit ``python3 -m glostrobe.bench vhold --at ss,1.71,-40,high,high`` read the same 62.104 ns,
 ``signoff sim signoff/glostrobe.toml startup --corner tt_025C_1v80`` the same 0.013517 %,
-``python3 benches/startup.py --at ss,1.71,-40,high,high`` 0.02707 % (0.02707 in 7.6, before the
+``python3 benches/startup.py --at ss,1.71,-40,high,high`` 0.027070 % (0.027074 % in 7.6, before the
 bias resistor was halved), and ``python3 benches/phases.py --at ff,1.89,-40,high,high`` 2.692 ps
 and 49.63 to 49.71 % (2.650 ps on the older tree of 7.6). The whole ``.ci/run`` was not repeated on it.
 
