@@ -2436,3 +2436,12 @@ commit ``python3 -m glostrobe.bench vhold --at ss,1.71,-40,high,high`` read the 
 bias resistor was halved), and ``python3 benches/phases.py --at ff,1.89,-40,high,high`` 2.692 ps
 and 49.63 to 49.71 % (2.650 ps on the older tree of 7.6). The whole ``.ci/run`` was not repeated on it.
 
+
+The landing CI of commit 8af5f92 ended SIGNOFF FAIL after 2,540 s on its spec check. Commit
+1bd5080 had made ``spice.prepare`` refuse a hand crossing under signoff, on the reading that
+signoff names the corner; but the crossings bench runs under signoff and sets its own crossings C
+and D by design, so all four crossing rows had no value. Cause: a refusal added without running
+the one bench that takes a crossing under signoff. Fix: under signoff a crossing replaces only the
+header, and the cells stay signoff's, as before 1bd5080; a test writes signoff's files and checks
+both. ``signoff run signoff/glostrobe.toml --only spec --items 'crossing_*'`` on the mended tree
+then met all four rows in 136 s.

@@ -191,16 +191,17 @@ def prepare(folder, corner_name=None, deck="", at=None):
 
     Under signoff ($SIGNOFF_NETLIST set) the header and cells are signoff's own;
     otherwise they are made here for the named corner from spice/, with drawn blocks extracted.
-    A crossing given by hand as `at` (a Corner) replaces the corner's header and is returned.
+    A crossing given by hand as `at` (a Corner) replaces the corner's header and is returned;
+    under signoff the cells stay signoff's (the crossings bench runs there under the typical name).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if at is not None and os.environ.get("SIGNOFF_NETLIST"):
-        raise SimulationError("a crossing given by hand cannot run under signoff, which names the corner")
     if os.environ.get("SIGNOFF_NETLIST"):
         head = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        entry = signoff_corner()
+        entry = at or signoff_corner()
+        if at is not None:
+            head = header(at)
     else:
         entry = at or corner(corner_name or "tt")
         head = header(entry)

@@ -62,7 +62,14 @@ def test_prepare_at_a_crossing_writes_its_header(tmp_path, monkeypatch):
     assert spice.prepare(tmp_path / "plain", "ss") == spice.corner("ss")
 
 
-def test_prepare_at_a_crossing_refuses_signoff(tmp_path, monkeypatch):
+def test_prepare_at_a_crossing_under_signoff_keeps_its_cells(tmp_path, monkeypatch):
+    """The crossings bench runs under signoff: signoff's cells, the crossing's header."""
+    (tmp_path / "cells.spice").write_text("* signoff cells\n")
+    (tmp_path / "header.spice").write_text("* signoff header\n.temp 27\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    with pytest.raises(spice.SimulationError):
-        spice.prepare(tmp_path / "run", "tt", at=bench.crossing("ss,1.71,-40,high,high"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    at = bench.crossing("ss,1.71,-40,high,high")
+    entry = spice.prepare(tmp_path / "run", "tt", at=at)
+    assert entry == at
+    assert (tmp_path / "run" / "header.spice").read_text() == spice.header(at)
+    assert (tmp_path / "run" / "cells.spice").read_text() == "* signoff cells\n"
