@@ -36,6 +36,15 @@ bands: $(RING_EXTRACTED)
 phases_lock: $(RING_EXTRACTED)
 	$(PYTHON) benches/phases_lock.py tt
 
+# One mismatch sample's deskew, seed 1, with its transistor check of one decision pair
+.PHONY: deskew
+deskew: $(RING_EXTRACTED)
+	mkdir -p build/deskew
+	echo "# run: make deskew CORNER=$(CORNER), mismatch seed 1, commit $$(git rev-parse --short HEAD), extracted ring, other blocks schematic" > build/deskew/$(CORNER).log
+	$(PYTHON) benches/phases.py --corner $(CORNER) --seed 1 --out build/deskew/$(CORNER) >> build/deskew/$(CORNER).log || { cat build/deskew/$(CORNER).log; exit 1; }
+	cat build/deskew/$(CORNER).log
+	$(PYTHON) doc/plots/deskew.py $(CORNER)
+
 model: $(RING_EXTRACTED)
 	$(PYTHON) benches/model.py --corner $(CORNER) $(if $(N),--ndiv $(N))
 

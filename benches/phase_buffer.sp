@@ -37,44 +37,96 @@ cw_vtail  vtail  0  30f
 * -----------------------------------------------------------------------------
 * Phase buffers, wired as in the loop
 * -----------------------------------------------------------------------------
-xbuf0  p0 n0 ph0 vdd_buf 0  phase_buffer
-xbuf1  p1 n1 ph1 vdd_buf 0  phase_buffer
-xbuf2  p2 n2 ph2 vdd_buf 0  phase_buffer
-xbuf3  p3 n3 ph3 vdd_buf 0  phase_buffer
-xbuf4  n0 p0 ph4 vdd_buf 0  phase_buffer
-xbuf5  n1 p1 ph5 vdd_buf 0  phase_buffer
-xbuf6  n2 p2 ph6 vdd_buf 0  phase_buffer
-xbuf7  n3 p3 ph7 vdd_buf 0  phase_buffer
+xbuf0  p0 n0 pb0 vdd_buf 0  phase_buffer
+xbuf1  p1 n1 pb1 vdd_buf 0  phase_buffer
+xbuf2  p2 n2 pb2 vdd_buf 0  phase_buffer
+xbuf3  p3 n3 pb3 vdd_buf 0  phase_buffer
+xbuf4  n0 p0 pb4 vdd_buf 0  phase_buffer
+xbuf5  n1 p1 pb5 vdd_buf 0  phase_buffer
+xbuf6  n2 p2 pb6 vdd_buf 0  phase_buffer
+xbuf7  n3 p3 pb7 vdd_buf 0  phase_buffer
 
 * -----------------------------------------------------------------------------
-* Loads: retiming flop, monitor tap, wire, divider or its dummy
+* Loads: the trim and after it the retiming flop, monitor tap and skew detector; divider or its dummy
 * -----------------------------------------------------------------------------
 vdq  dq  0  0
-xout  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
-+     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd_load 0  phase_outputs
+* trims at their reset code, skew mode off
+vt00    t00    0  0
+vt01    t01    0  0
+vt02    t02    0  0
+vt03    t03    0  0
+vt04    t04    0  {vdd}
+vt10    t10    0  0
+vt11    t11    0  0
+vt12    t12    0  0
+vt13    t13    0  0
+vt14    t14    0  {vdd}
+vt20    t20    0  0
+vt21    t21    0  0
+vt22    t22    0  0
+vt23    t23    0  0
+vt24    t24    0  {vdd}
+vt30    t30    0  0
+vt31    t31    0  0
+vt32    t32    0  0
+vt33    t33    0  0
+vt34    t34    0  {vdd}
+vt40    t40    0  0
+vt41    t41    0  0
+vt42    t42    0  0
+vt43    t43    0  0
+vt44    t44    0  {vdd}
+vt50    t50    0  0
+vt51    t51    0  0
+vt52    t52    0  0
+vt53    t53    0  0
+vt54    t54    0  {vdd}
+vt60    t60    0  0
+vt61    t61    0  0
+vt62    t62    0  0
+vt63    t63    0  0
+vt64    t64    0  {vdd}
+vt70    t70    0  0
+vt71    t71    0  0
+vt72    t72    0  0
+vt73    t73    0  0
+vt74    t74    0  {vdd}
+vskew_en  skew_en  0  0
+xout  pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 dq q0 q1 q2 q3 q4 q5 q6 q7
++     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
++     skew_en w0 w1 w2 w3 w4 w5 w6 w7
++     t00 t01 t02 t03 t04
++     t10 t11 t12 t13 t14
++     t20 t21 t22 t23 t24
++     t30 t31 t32 t33 t34
++     t40 t41 t42 t43 t44
++     t50 t51 t52 t53 t54
++     t60 t61 t62 t63 t64
++     t70 t71 t72 t73 t74
++     vdd_load 0  phase_outputs
 
-* divider on ph0 at N = 16 with the PFD's feedback input as its load
-xdiv2   ph0 half2 vdd_load 0  div2
+* divider on pb0 at N = 16 with the PFD's feedback input as its load
+xdiv2   pb0 half2 vdd_load 0  div2
 xdiv58  half2 vdd_load vdd_load vdd_load fb vdd_load 0  div58
 cw_half2  half2  0  5f
 cw_fb     fb     0  10f
 xpfdfb  fb vdd_load vdd_load 0 0 vdd_load vdd_load qfb  sky130_fd_sc_hd__dfrtp_1
 xdlyfb  fb 0 0 vdd_load vdd_load fbd  sky130_fd_sc_hd__clkdlybuf4s50_1
 
-xdum1  ph1 vdd_load 0  div2_dummy
-xdum2  ph2 vdd_load 0  div2_dummy
-xdum3  ph3 vdd_load 0  div2_dummy
-xdum4  ph4 vdd_load 0  div2_dummy
-xdum5  ph5 vdd_load 0  div2_dummy
-xdum6  ph6 vdd_load 0  div2_dummy
-xdum7  ph7 vdd_load 0  div2_dummy
+xdum1  pb1 vdd_load 0  div2_dummy
+xdum2  pb2 vdd_load 0  div2_dummy
+xdum3  pb3 vdd_load 0  div2_dummy
+xdum4  pb4 vdd_load 0  div2_dummy
+xdum5  pb5 vdd_load 0  div2_dummy
+xdum6  pb6 vdd_load 0  div2_dummy
+xdum7  pb7 vdd_load 0  div2_dummy
 
 * -----------------------------------------------------------------------------
 * Band search, then one run at each target
 * -----------------------------------------------------------------------------
 * The band is found MSB first at mid-rail as the logic does it, with short runs; step 0
 * measures band 0, step 9 the next code up, and the nearer of the last two is kept. Delays run from the buffer's input crossing
-* to its output at VDD/2; skew is ph0 (divider) less the mean of ph1-ph7 (dummies).
+* to its output at VDD/2; skew is pb0 (divider) less the mean of pb1-pb7 (dummies).
 .control
 set num_threads=1
 foreach target 800 500
@@ -153,9 +205,9 @@ foreach target 800 500
   foreach k 0 1 2 3 4 5 6 7
     meas tran ti when d{$k}=0 rise=1 td=16n
     meas tran tj when d{$k}=0 fall=1 td=$&ti
-    meas tran o0 when v(ph{$k})=v(half) rise=1 td=$&ti
-    meas tran o1 when v(ph{$k})=v(half) fall=1 td=$&o0
-    meas tran o2 when v(ph{$k})=v(half) rise=1 td=$&o1
+    meas tran o0 when v(pb{$k})=v(half) rise=1 td=$&ti
+    meas tran o1 when v(pb{$k})=v(half) fall=1 td=$&o0
+    meas tran o2 when v(pb{$k})=v(half) rise=1 td=$&o1
     let period = o2 - o0
     let duty = 100*(o1 - o0)/period
     let rise = o0 - ti

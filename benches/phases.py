@@ -67,11 +67,35 @@ def main(argv=None):
             print(f"# lock point: band {band} at {vctrl:.4f} V, the nominal one from the generated lock table")
             show({"band": band, "vctrl_v": vctrl, "search_runs": 0})
 
-        waves = phases.final_run(folder, entry.vdd, band, vctrl, stepping)
+        # untrimmed, every code at 16, with the skew detector enabled after the judged windows
+        waves = phases.final_run(folder, entry.vdd, band, vctrl, stepping, skew=True)
         values = phases.figures(waves, entry.vdd, windows)
         if not stepping:
             phases.check_sample_frequency(values["f_mhz"])
         values.update(phases.split(waves, entry.vdd))
+        show(values)
+
+        # deskew composed from this part's windows, the trims' nominal curve and a drawn offset
+        _, start, stop = phases.skew_span(windows)
+        period, means = phases.window_means(waves, entry.vdd, start, stop)
+        window_errors = phases.window_errors_ps(period, means)
+        curve = phases.trim_calibration(folder, entry.vdd, band, vctrl)
+        offset = phases.drawn_offset_mv(folder)
+        print(f"# deskew composed in Icarus from the windows' means, the trims' nominal delays at codes "
+              f"{', '.join(str(code) for code in curve)} and a comparator offset of {offset:.3f} mV")
+        result = phases.compose_deskew(folder, window_errors, period, entry.vdd, curve, offset)
+        show({f"skew{k}_err_ps": error for k, error in enumerate(window_errors)})
+        show({f"trim_code{code}_ps": delay for code, delay in curve.items()})
+        show({"cmp_offset_mv": offset, "deskew_done": int(result.done), "deskew_fail": int(result.fail),
+              "deskew_sweeps": result.sweeps})
+        show({f"deskew_code{k}": code for k, code in enumerate(result.codes)})
+
+        # deskewed: the same part at the reached codes, skew mode off
+        after = phases.final_run(folder, entry.vdd, band, vctrl, stepping, codes=result.codes, name="deskewed")
+        deskewed = phases.figures(after, entry.vdd, windows)
+        values = {"deskewed_err_ps": deskewed["spacing_err_ps"]}
+        values.update({f"deskewed{k}_err_ps": deskewed[f"spacing{k}_err_ps"] for k in range(phases.PHASES)})
+        values.update({f"deskewed_duty{k}_pct": deskewed[f"duty{k}_pct"] for k in range(phases.PHASES)})
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from glostrobe import fit, measure, model, monitor, ring, spice
+from glostrobe import fit, measure, model, monitor, outputs, ring, spice
 
 FREF = 50e6
 PERIOD = 1 / FREF
@@ -138,6 +138,7 @@ alogout  [{outputs}] [{" ".join(LOGIC_OUTPUTS)}] logic_out
 # Whole transistor deck
 # -----------------------------------------------------------------------------
 TOP_CELL = "glostrobe_monitor_filter"
+TOP_CODES = "\n".join("+    " + " ".join(outputs.code_nodes(phase)) for phase in range(outputs.PHASES))
 LOOP_TOP = monitor.top_with_part((spice.SPICE / "glostrobe.sp").read_text(), "monitor_filter")
 
 
@@ -215,10 +216,16 @@ vc3     c3       0  0
 vc4     c4       0  0
 vmon_en mon_en   0  0
 vcmpclk cmp_clk  0  0
+* skew mode off, every trim at its reset code
+vskew_en skew_en 0  0
+vchop   chop     0  0
+{outputs.code_sources([outputs.TRIM_RESET] * outputs.PHASES)}
 
 xtop ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n fast ibias dq
 +    wide wide_fb fb q0 q1 q2 q3 q4 q5 q6 q7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-+    msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7 c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd_ip 0 {TOP_CELL}
++    msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7 c0 c1 c2 c3 c4 mon_en cmp_clk cmp skew_en chop
+{TOP_CODES}
++    vdd_ip 0 {TOP_CELL}
 
 * preset control voltage, and a small differential kick near the ring's common mode to start it
 .ic v(xtop.xpll.vctrl)={preset.vctrl:.4f} v(xtop.xpll.vzero)={preset.vctrl:.4f}

@@ -2,12 +2,13 @@
 # phases.py : phase spacing at 800 MHz, lock point search
 # -----------------------------------------------------------------------------
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from glostrobe import measure, ring, spice
+from glostrobe import deskew, measure, outputs, ring, spice
 
 PHASES = 8
 TARGET_MHZ = 800.0
@@ -38,6 +39,10 @@ SELECT_EDGE_S = 100e-12
 SWITCH_SETTLE_CYCLES = 2
 WINDOW_CYCLES = 6
 NOMINAL_PERIOD_S = 1e-6 / TARGET_MHZ
+
+# Skew mode after the judged windows: the detector's outputs settle within a cycle of skew_en
+SKEW_SETTLE_CYCLES = 2
+BUFFER_OUTPUTS = [f"v(pb{k})" for k in range(8)]
 
 # -----------------------------------------------------------------------------
 # Edges and spacing
@@ -177,6 +182,62 @@ def frequency_mhz(time, wave, level, start):
 
 
 # -----------------------------------------------------------------------------
+# Trims and windows
+# -----------------------------------------------------------------------------
+def trim_delays_ps(waves, vdd, start, stop=math.inf):
+    """Each trim's mean delay from its buffer's output pb<k> to its phase ph<k>, in ps."""
+    level = 0.5 * vdd
+    before = cycle_table(waveform_edges(waves, level, BUFFER_OUTPUTS), start, stop)
+    after = cycle_table(waveform_edges(waves, level), start, stop)
+    period = (before[-1, 0] - before[0, 0]) / (before.shape[0] - 1)
+    return buffer_delays_ps(before, after, period)
+
+
+def window_means(waves, vdd, start, stop):
+    """(period in s, eight means of the detector's outputs w<k> as shares of VDD) over the whole
+    ph0 cycles in [start, stop]."""
+    names = [f"v(w{k})" for k in range(PHASES)]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise ValueError(f"waveforms lack {missing}")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"VDD {vdd} must be positive")
+    edges = measure.crossings(waves["time"], waves["v(ph0)"], 0.5 * vdd, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < MIN_CYCLES + 1:
+        raise ValueError(f"{max(edges.size - 1, 0)} ph0 periods in [{start:.4g}, {stop:.4g}] s, {MIN_CYCLES} needed")
+    first, last = float(edges[0]), float(edges[-1])
+    time = numpy.asarray(waves["time"], dtype=float)
+    inside = (time > first) & (time < last)
+    grid = numpy.concatenate([[first], time[inside], [last]])
+    means = [float(numpy.trapezoid(numpy.interp(grid, time, waves[name]), grid)) / (last - first) / vdd
+             for name in names]
+    return (last - first) / (edges.size - 1), means
+
+
+def window_errors_ps(period, means):
+    """Each window's spacing error against the mean of all eight, in ps, as the filters compare
+    them: the detector's fixed extra width is the same in all eight and drops out."""
+    means = numpy.asarray(means, dtype=float)
+    if means.shape != (PHASES,) or not numpy.isfinite(means).all():
+        raise ValueError(f"window means must be {PHASES} finite values: {means}")
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"period {period} must be positive")
+    return 1e12 * period * (means - means.mean())
+
+
+def trim_curve_ps(delays_ps, codes):
+    """{code: mean delay in ps} of the trims at each code of a calibration run."""
+    if len(delays_ps) != PHASES:
+        raise ValueError(f"{len(delays_ps)} trim delays given, {PHASES} needed")
+    codes = outputs.checked_codes(codes)
+    curve = {}
+    for code in sorted(set(codes)):
+        curve[code] = float(numpy.mean([delay for delay, held in zip(delays_ps, codes) if held == code]))
+    return curve
+
+
+# -----------------------------------------------------------------------------
 # Bench deck
 # -----------------------------------------------------------------------------
 def band_levels(band):
@@ -215,32 +276,35 @@ vdq       dq      0      0
 * -----------------------------------------------------------------------------
 xv2i   vctrl vtail ibias fast vdd_ip 0                     v2i
 xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd_ip 0  ring
-xbuf0  p0 n0 ph0 vdd_ip 0  phase_buffer
-xbuf1  p1 n1 ph1 vdd_ip 0  phase_buffer
-xbuf2  p2 n2 ph2 vdd_ip 0  phase_buffer
-xbuf3  p3 n3 ph3 vdd_ip 0  phase_buffer
-xbuf4  n0 p0 ph4 vdd_ip 0  phase_buffer
-xbuf5  n1 p1 ph5 vdd_ip 0  phase_buffer
-xbuf6  n2 p2 ph6 vdd_ip 0  phase_buffer
-xbuf7  n3 p3 ph7 vdd_ip 0  phase_buffer
-xdiv2   ph0 half vdd_ip 0                                  div2
+xbuf0  p0 n0 pb0 vdd_ip 0  phase_buffer
+xbuf1  p1 n1 pb1 vdd_ip 0  phase_buffer
+xbuf2  p2 n2 pb2 vdd_ip 0  phase_buffer
+xbuf3  p3 n3 pb3 vdd_ip 0  phase_buffer
+xbuf4  n0 p0 pb4 vdd_ip 0  phase_buffer
+xbuf5  n1 p1 pb5 vdd_ip 0  phase_buffer
+xbuf6  n2 p2 pb6 vdd_ip 0  phase_buffer
+xbuf7  n3 p3 pb7 vdd_ip 0  phase_buffer
+xdiv2   pb0 half vdd_ip 0                                  div2
 xdiv58  half m0 m1 rst_n fb vdd_ip 0                       div58
-xdum1  ph1 vdd_ip 0  div2_dummy
-xdum2  ph2 vdd_ip 0  div2_dummy
-xdum3  ph3 vdd_ip 0  div2_dummy
-xdum4  ph4 vdd_ip 0  div2_dummy
-xdum5  ph5 vdd_ip 0  div2_dummy
-xdum6  ph6 vdd_ip 0  div2_dummy
-xdum7  ph7 vdd_ip 0  div2_dummy
+xdum1  pb1 vdd_ip 0  div2_dummy
+xdum2  pb2 vdd_ip 0  div2_dummy
+xdum3  pb3 vdd_ip 0  div2_dummy
+xdum4  pb4 vdd_ip 0  div2_dummy
+xdum5  pb5 vdd_ip 0  div2_dummy
+xdum6  pb6 vdd_ip 0  div2_dummy
+xdum7  pb7 vdd_ip 0  div2_dummy
 cw_vtail  vtail  0  30f
 cw_half   half   0  5f
 cw_fb     fb     0  10f
 
 * -----------------------------------------------------------------------------
-* Phase loads of the top, and the monitor's mux and filter
+* Trims and phase loads of the top, and the monitor's mux and filter
 * -----------------------------------------------------------------------------
-xout  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
-+     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd_ip 0  phase_outputs
+{outputs}
+{codes}
+{skew}
+* the windows' two taps and wire, estimated
+{window_loads}
 xmux     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
 +        mux_out vdd_ip 0  mon_mux
 xfilter  mux_out filt 0  mon_filter
@@ -306,13 +370,32 @@ def select_sources(stepping):
     return "\n".join(lines)
 
 
-def circuit(stepping=False):
+def skew_source(skew_on):
+    """skew_en low throughout, or rising at `skew_on` seconds."""
+    if skew_on is None:
+        return "vskew_en  skew_en  0  0"
+    return f"vskew_en  skew_en  0  pwl(0 0 {skew_on * 1e9:.4f}n 0 {(skew_on + SELECT_EDGE_S) * 1e9:.4f}n {{vdd}})"
+
+
+def window_loads():
+    """Each window's tap to filter A's mux and its resistor to filter B, both far ends near an
+    eighth of VDD, and its wire."""
+    lines = ["vwfar  wfar  0  {0.125 * vdd}"]
+    for k in range(PHASES):
+        lines += [f"rwa{k}  w{k}  wfar  40k", f"rwb{k}  w{k}  wfar  40k", f"cw_w{k}  w{k}  0  10f"]
+    return "\n".join(lines)
+
+
+def circuit(stepping=False, codes=None, skew_on=None):
     """The bench circuit. Its devices are equal in every run of a sample, so that each run draws
-    the same mismatch; only the select sources differ, ph0 held selected in the search runs."""
-    return CIRCUIT.replace("{selects}", select_sources(stepping)).replace("{kick}", ring.kick_sources())
+    the same mismatch; only the sources differ: selects, trim codes and skew_en."""
+    codes = [outputs.TRIM_RESET] * PHASES if codes is None else codes
+    return (CIRCUIT.replace("{selects}", select_sources(stepping)).replace("{kick}", ring.kick_sources())
+            .replace("{outputs}", outputs.instance()).replace("{codes}", outputs.code_sources(codes))
+            .replace("{skew}", skew_source(skew_on)).replace("{window_loads}", window_loads()))
 
 
-def deck(points, vdd, title, stepping=False):
+def deck(points, vdd, title, stepping=False, codes=None, skew_on=None):
     """A deck that runs each point (band, vctrl, step, stop, wave file, vectors) in turn."""
     lines = []
     for band, vctrl, step, stop, wave, vectors in points:
@@ -322,7 +405,7 @@ def deck(points, vdd, title, stepping=False):
                   f"wrdata {wave} {' '.join(vectors)}",
                   "destroy all"]
     return f"""{title}
-{circuit(stepping)}
+{circuit(stepping, codes, skew_on)}
 .options klu
 .control
 set num_threads=1
@@ -508,23 +591,101 @@ def check_sample_frequency(f_mhz, target=TARGET_MHZ, tolerance=SAMPLE_TOLERANCE)
 # -----------------------------------------------------------------------------
 # Final run
 # -----------------------------------------------------------------------------
-def final_run(folder, vdd, band, vctrl, stepping=True):
+def skew_span(windows, period=NOMINAL_PERIOD_S):
+    """(skew_on, start, stop): skew_en rises after the last judged window, and the windows'
+    means are taken over WINDOW_CYCLES after SKEW_SETTLE_CYCLES."""
+    skew_on = windows[-1].stop
+    start = skew_on + SKEW_SETTLE_CYCLES * period
+    return skew_on, start, start + WINDOW_CYCLES * period
+
+
+def final_run(folder, vdd, band, vctrl, stepping=True, codes=None, skew=False, name="phases"):
     """Waveforms of the eight phases at the lock point, each phase selected in turn, or ph0 held
-    selected over the first window only."""
+    selected over the first window only; the buffers' outputs pb<k> with them. With `skew` the
+    detector is enabled after the judged windows and its outputs are kept too."""
     folder = Path(folder)
     windows = select_windows() if stepping else sample_windows()
-    stop = windows[-1].stop + NOMINAL_PERIOD_S / 2
-    vectors = [f"v(ph{k})" for k in range(PHASES)] + [f"v({node})" for node, _ in RING_PAIRS]
-    (folder / "phases.txt").unlink(missing_ok=True)
-    text = deck([(band, vctrl, FINAL_STEP_S, stop, "phases.txt", vectors)], vdd,
-                f"phases at the lock point: band {band} at {vctrl:.4f} V, "
+    skew_on, _, stop = skew_span(windows) if skew else (None, None, windows[-1].stop)
+    stop += NOMINAL_PERIOD_S / 2
+    vectors = [f"v(ph{k})" for k in range(PHASES)] + [f"v(pb{k})" for k in range(PHASES)]
+    vectors += [f"v({node})" for node, _ in RING_PAIRS]
+    if skew:
+        vectors += [f"v(w{k})" for k in range(PHASES)]
+    codes = [outputs.TRIM_RESET] * PHASES if codes is None else codes
+    wave = f"{name}.txt"
+    (folder / wave).unlink(missing_ok=True)
+    text = deck([(band, vctrl, FINAL_STEP_S, stop, wave, vectors)], vdd,
+                f"phases at the lock point: band {band} at {vctrl:.4f} V, codes {' '.join(map(str, codes))}, "
                 + ("each phase selected in turn" if stepping else "ph0 selected"),
-                stepping=stepping)
-    spice.run(text, folder, "phases")
+                stepping=stepping, codes=codes, skew_on=skew_on)
+    spice.run(text, folder, name)
     try:
-        return measure.read_wrdata(folder / "phases.txt")
+        return measure.read_wrdata(folder / wave)
     except ValueError as error:
         raise spice.SimulationError(str(error)) from None
+
+
+# -----------------------------------------------------------------------------
+# Deskew
+# -----------------------------------------------------------------------------
+# Codes of the calibration run: each trim code that the deskew's model needs, on several phases
+CALIBRATION_CODES = (0, 16, 31, 0, 16, 31, 0, 16)
+
+
+def nominal_folder(folder):
+    """A sub-folder of a run folder with the same cells and the mismatch switched off."""
+    folder = Path(folder)
+    nominal = folder / "nominal"
+    nominal.mkdir(exist_ok=True)
+    header = (folder / "header.spice").read_text()
+    if ".param MC_MM_SWITCH=" not in header:
+        raise spice.SimulationError(f"{folder}/header.spice sets no mismatch switch")
+    header = header.replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0")
+    (nominal / "header.spice").write_text("".join(line + "\n" for line in header.splitlines()
+                                                  if not line.lower().startswith(".option seed")))
+    for name in ("cells.spice", "kit.spice", ".spiceinit"):
+        if (folder / name).exists():
+            (nominal / name).write_text((folder / name).read_text())
+    link = nominal / "spice"
+    if not link.exists():
+        link.symlink_to(spice.SPICE)
+    return nominal
+
+
+def trim_calibration(folder, vdd, band, vctrl):
+    """{code: delay in ps} of the trims without mismatch, at codes 0, 16 and 31 in one run."""
+    nominal = nominal_folder(folder)
+    waves = final_run(nominal, vdd, band, vctrl, stepping=False, codes=list(CALIBRATION_CODES), name="trims")
+    window = sample_windows()[0]
+    return trim_curve_ps(trim_delays_ps(waves, vdd, window.start, window.stop), CALIBRATION_CODES)
+
+
+OFFSET_SIGMA_MV = 1.0
+SEED_LINE = re.compile(r"(?im)^\.option\s+seed\s*=\s*(\S+)\s*$")
+
+
+def drawn_offset_mv(folder, sigma_mv=None):
+    """The comparator offset of this part: none at nominal, else drawn at the comparator's sigma
+    with the sample's own seed, so that every run of a sample draws the same one."""
+    sigma_mv = OFFSET_SIGMA_MV if sigma_mv is None else sigma_mv
+    header = (Path(folder) / "header.spice").read_text()
+    if not spice.mismatch_on(folder):
+        return 0.0
+    seeds = SEED_LINE.findall(header)
+    if len(seeds) != 1:
+        raise spice.SimulationError(f"{folder}/header.spice holds {len(seeds)} seed lines, one expected")
+    try:
+        seed = int(seeds[0])
+    except ValueError:
+        raise spice.SimulationError(f"the header's seed {seeds[0]} is not a whole number") from None
+    return float(numpy.random.default_rng(seed).normal(0.0, sigma_mv))
+
+
+def compose_deskew(folder, window_errors, period, vdd, curve, offset_mv):
+    """The codes that the RTL's deskew reaches against this part's figures, run in Icarus."""
+    spacings = [1e12 * period / PHASES + error for error in window_errors]
+    gain = 1e3 * vdd / (1e12 * period) / 2
+    return deskew.compose(spacings, 1e12 * period, curve, gain, offset_mv, Path(folder) / "deskew")
 
 
 def figures(waves, vdd, windows=None):
@@ -565,7 +726,7 @@ def split(waves, vdd, start=FINAL_SETTLE_S):
     ring_period, ring_steps = spacings(ring_edges(waves), start)
     ring_worst, _ = worst_spacing(spacing_errors_ps(ring_period, ring_steps))
     delays = buffer_delays_ps(cycle_table(ring_edges(waves), start),
-                              cycle_table(waveform_edges(waves, 0.5 * vdd), start), ring_period)
+                              cycle_table(waveform_edges(waves, 0.5 * vdd, BUFFER_OUTPUTS), start), ring_period)
     values = {"ring_spacing_err_ps": ring_worst, "buffer_delay_spread_ps": float(delays.max() - delays.min())}
     for k, delay in enumerate(delays):
         values[f"buffer{k}_delay_ps"] = float(delay)

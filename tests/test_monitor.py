@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # test_monitor.py : known-answer and bad-input tests of the monitor figures
 # -----------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import numpy
@@ -456,7 +457,7 @@ def test_the_selected_phase_takes_the_flop_that_phase_outputs_puts_on_every_phas
     text = (spice.SPICE / "glostrobe.sp").read_text()
     body = text[text.index(".subckt phase_outputs"):text.index(".ends phase_outputs")]
     flops = [line.split()[-1] for line in body.splitlines() if line.startswith("xq")]
-    taps = [line.split()[-1] for line in body.splitlines() if line.startswith("xt")]
+    taps = [line.split()[-1] for line in body.splitlines() if re.match(r"xt\d", line)]
     assert flops == [monitor.FLOP] * 8 and taps == ["phase_tap"] * 8
 
 

@@ -370,17 +370,22 @@ def test_search_fails_when_no_band_reaches_800_mhz():
 BUFFER_DELAY = 150e-12
 
 
-def ring_and_phase_waves(ring_shifts, delays, stop=12e-9, step=0.1e-12):
-    """Sine pairs for the ring 45 degrees apart, and CMOS outputs BUFFER_DELAY plus delays[k] later."""
+def ring_and_phase_waves(ring_shifts, delays, stop=12e-9, step=0.1e-12, trims=None):
+    """Sine pairs for the ring 45 degrees apart, buffer outputs pb<k> BUFFER_DELAY plus delays[k]
+    later, and phases ph<k> a further trims[k] (20 ps each unless given) after them."""
     time = numpy.arange(0, stop, step)
     waves = {"time": time}
     for k in range(4):
         angle = 2 * numpy.pi * (time - 0.2e-9 - k * EIGHTH - ring_shifts[k]) / PERIOD
         waves[f"v(p{k})"] = 1.2 + 0.2 * numpy.sin(angle)
         waves[f"v(n{k})"] = 1.2 - 0.2 * numpy.sin(angle)
-    outputs = square_waves([ring_shifts[k % 4] + BUFFER_DELAY + delays[k] for k in range(8)],
+    trims = [20e-12] * 8 if trims is None else trims
+    buffers = square_waves([ring_shifts[k % 4] + BUFFER_DELAY + delays[k] for k in range(8)],
                            duty=0.5, stop=stop, step=step)
-    waves.update({name: value for name, value in outputs.items() if name != "time"})
+    trimmed = square_waves([ring_shifts[k % 4] + BUFFER_DELAY + delays[k] + trims[k] for k in range(8)],
+                           duty=0.5, stop=stop, step=step)
+    waves.update({f"v(pb{k})": buffers[f"v(ph{k})"] for k in range(8)})
+    waves.update({f"v(ph{k})": trimmed[f"v(ph{k})"] for k in range(8)})
     return waves
 
 
@@ -401,6 +406,82 @@ def test_a_ring_shift_is_not_taken_for_a_buffer():
     values = phases.split(waves, VDD, start=1e-9)
     assert values["ring_spacing_err_ps"] == pytest.approx(4.0, abs=0.1)
     assert values["buffer_delay_spread_ps"] < 0.1
+
+
+def test_buffer_delays_leave_the_trims_out():
+    trims = [20e-12] * 8
+    trims[3] = 35e-12
+    values = phases.split(ring_and_phase_waves([0.0] * 4, [0.0] * 8, trims=trims), VDD, start=1e-9)
+    assert values["buffer_delay_spread_ps"] < 0.1
+
+
+# -----------------------------------------------------------------------------
+# Trims and windows
+# -----------------------------------------------------------------------------
+def test_trim_delays_are_read_from_buffer_to_phase():
+    trims = [20e-12 + 1.5e-12 * k for k in range(8)]
+    delays = phases.trim_delays_ps(ring_and_phase_waves([0.0] * 4, [0.0] * 8, trims=trims), VDD, start=1e-9)
+    assert delays == pytest.approx([20.0 + 1.5 * k for k in range(8)], abs=0.05)
+
+
+def test_trim_delays_need_the_buffer_outputs():
+    with pytest.raises(ValueError, match="lack"):
+        phases.trim_delays_ps(square_waves([0.0] * 8), VDD, start=1e-9)
+
+
+def window_waves(widths, stop=12e-9, step=0.1e-12):
+    """ph0 at 50 % duty and windows w<k> of the given widths, each starting k/8 of a period in."""
+    time = numpy.arange(0, stop, step)
+    waves = square_waves([0.0] * 8, duty=0.5, stop=stop, step=step, edge=1e-15)
+    for k, width in enumerate(widths):
+        local = numpy.mod(time - 0.2e-9 - k * EIGHTH, PERIOD)
+        waves[f"v(w{k})"] = VDD * (local < width)
+    return waves
+
+
+def test_window_means_follow_the_widths():
+    widths = [EIGHTH] * 8
+    widths[2] = EIGHTH + 10e-12
+    widths[5] = EIGHTH - 4e-12
+    period, means = phases.window_means(window_waves(widths), VDD, 1e-9, 11e-9)
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert means[0] == pytest.approx(0.125, abs=1e-4)
+    errors = phases.window_errors_ps(period, means)
+    assert errors[2] == pytest.approx(10.0 - 6.0 / 8, abs=0.05)
+    assert errors[5] == pytest.approx(-4.0 - 6.0 / 8, abs=0.05)
+    assert errors[0] == pytest.approx(-6.0 / 8, abs=0.05)
+
+
+def test_a_fixed_extra_width_drops_out_of_the_window_errors():
+    widths = [EIGHTH + 7e-12] * 8
+    widths[4] += 3e-12
+    errors = phases.window_errors_ps(*phases.window_means(window_waves(widths), VDD, 1e-9, 11e-9))
+    assert errors[4] == pytest.approx(3.0 - 3.0 / 8, abs=0.05)
+    assert errors[1] == pytest.approx(-3.0 / 8, abs=0.05)
+
+
+def test_window_means_without_windows_fail():
+    with pytest.raises(ValueError, match="lack"):
+        phases.window_means(square_waves([0.0] * 8), VDD, 1e-9, 11e-9)
+
+
+def test_window_means_over_too_short_a_span_fail():
+    with pytest.raises(ValueError, match="periods"):
+        phases.window_means(window_waves([EIGHTH] * 8), VDD, 1e-9, 3e-9)
+
+
+def test_window_errors_refuse_garbled_means():
+    with pytest.raises(ValueError):
+        phases.window_errors_ps(PERIOD, [0.125] * 7)
+    with pytest.raises(ValueError):
+        phases.window_errors_ps(PERIOD, [0.125] * 7 + [float("nan")])
+
+
+def test_trim_curve_takes_the_mean_at_each_code():
+    curve = phases.trim_curve_ps([10, 34, 57, 12, 36, 55, 11, 35], [0, 16, 31, 0, 16, 31, 0, 16])
+    assert curve == {0: pytest.approx(11.0), 16: pytest.approx(35.0), 31: pytest.approx(56.0)}
+    with pytest.raises(ValueError):
+        phases.trim_curve_ps([10] * 8, [0, 16, 32, 0, 16, 31, 0, 16])
 
 
 def test_split_without_ring_waves_fails():
