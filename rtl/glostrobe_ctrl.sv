@@ -26,7 +26,11 @@ module glostrobe_ctrl #(
   output logic [7:0] mon_sel,
   output logic       cmp_clk,
   output logic [4:0] ladder,              // ladder tap code c4..c0 under trial
-  output logic       mon_done
+  output logic       mon_done,
+  output logic       skew_en,             // monitor in skew mode
+  output logic       chop,                // comparator inputs swapped
+  output logic [4:0] t0, t1, t2, t3,      // trim codes {t4 .. t0} of ph0 to ph7
+  output logic [4:0] t4, t5, t6, t7
 );
 
   localparam int COUNT_WIDTH = 10;
@@ -41,6 +45,17 @@ module glostrobe_ctrl #(
   logic                   override_active, closed;
   logic                   lost, timeout;
   logic                   sequence_busy, monitor_busy;
+  logic                   deskew_start, deskew_busy, deskew_done, deskew_fail;
+  logic                   trim_write;
+  logic [2:0]             trim_phase;
+  logic [4:0]             trim_data;
+  logic [7:0][4:0]        trim_code;
+  logic                   reading_request, reading_waiting, reading_go;
+  logic                   deskew_request, deskew_waiting, deskew_go;
+  logic                   reading_en, deskew_en;
+  logic [7:0]             reading_sel, deskew_sel;
+  logic                   reading_clk, deskew_clk;
+  logic [4:0]             deskew_sweeps;
 
   // Reset and feedback count
   reset_sync reset (.clk, .rst_n, .rst_sync_n);
@@ -54,9 +69,11 @@ module glostrobe_ctrl #(
     .OVERRIDE_RESET(OVERRIDE_RESET), .BAND_RESET(BAND_RESET), .NSEL_RESET(NSEL_RESET)
   ) registers (
     .clk, .rst_n(rst_sync_n), .addr, .wdata, .we, .rdata,
-    .band_in_use(band), .lock, .lost, .cal_fail, .busy(sequence_busy || monitor_busy),
-    .mon_done, .mon_code,
-    .restart, .recal, .override, .mon_start, .nsel, .isel, .band_code, .mon_phase, .lol
+    .band_in_use(band), .lock, .lost, .cal_fail,
+    .busy(sequence_busy || monitor_busy || deskew_busy || reading_waiting || deskew_waiting),
+    .mon_done, .mon_code, .deskew_done, .deskew_fail, .trim_code,
+    .restart, .recal, .override, .mon_start, .nsel, .isel, .band_code, .mon_phase, .lol,
+    .deskew_start, .trim_write, .trim_phase, .trim_data
   );
 
   // Sequence
@@ -79,9 +96,40 @@ module glostrobe_ctrl #(
   );
 
   // Monitor
+  // The duty reading and deskew share the monitor. A request made while the other runs waits
+  // for its end; a duty reading goes first when both are requested at once.
+  assign reading_request = mon_start || reading_waiting;
+  assign deskew_request  = deskew_start || deskew_waiting;
+  assign reading_go      = reading_request && !deskew_busy;
+  assign deskew_go       = deskew_request && !deskew_busy && !monitor_busy && !reading_request;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      reading_waiting <= 1'b0;
+      deskew_waiting  <= 1'b0;
+    end else begin
+      reading_waiting <= reading_request && !reading_go;
+      deskew_waiting  <= deskew_request && !deskew_go && !deskew_busy;
+    end
+
   sar monitor (
-    .clk, .rst_n(rst_sync_n), .start(mon_start), .phase(mon_phase), .cmp, .mon_en, .mon_sel,
-    .cmp_clk, .ladder, .done(mon_done), .code(mon_code), .busy(monitor_busy)
+    .clk, .rst_n(rst_sync_n), .start(reading_go), .phase(mon_phase), .cmp, .mon_en(reading_en),
+    .mon_sel(reading_sel), .cmp_clk(reading_clk), .ladder, .done(mon_done), .code(mon_code),
+    .busy(monitor_busy)
   );
+
+  // Deskew
+  deskew sweep (
+    .clk, .rst_n(rst_sync_n), .start(deskew_go), .cmp, .write(trim_write), .write_phase(trim_phase),
+    .write_code(trim_data), .skew_en, .chop, .mon_en(deskew_en), .mon_sel(deskew_sel),
+    .cmp_clk(deskew_clk), .code(trim_code), .sweeps(deskew_sweeps), .done(deskew_done),
+    .fail(deskew_fail), .busy(deskew_busy)
+  );
+
+  assign mon_en  = reading_en || deskew_en;
+  assign mon_sel = reading_sel | deskew_sel;
+  assign cmp_clk = reading_clk | deskew_clk;
+
+  assign {t7, t6, t5, t4, t3, t2, t1, t0} = trim_code;
 
 endmodule
