@@ -16,6 +16,7 @@ import logic_reset  # noqa: E402
 # Case modules and the reset values each is built with
 CASE_MODULES = {
     "test_logic":          {},
+    "test_deskew":         {},
     "test_override_reset": {"override": True, "band": 3},
 }
 

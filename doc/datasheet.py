@@ -105,21 +105,40 @@ LOGIC_PORTS = {
     "lol":      "sticky loss of lock",
     "cal_fail": "band search or lock failed",
     "mon_en":   "monitor enable",
-    "mon_sel":  "one-hot phase select of the monitor mux",
+    "mon_sel":  "one-hot select of the monitor mux, a phase in a duty reading and a window in skew mode",
     "cmp_clk":  "comparator clock",
     "ladder":   "ladder tap code under trial {c4 .. c0}",
     "mon_done": "monitor reading done",
+    "skew_en":  "monitor in skew mode, high while deskew runs",
+    "chop":     "comparator inputs swapped for the second decision of a pair",
+    "t0":       "trim code of ph0 {t4 .. t0}, 16 at reset",
+    "t1":       "trim code of ph1",
+    "t2":       "trim code of ph2",
+    "t3":       "trim code of ph3",
+    "t4":       "trim code of ph4",
+    "t5":       "trim code of ph5",
+    "t6":       "trim code of ph6",
+    "t7":       "trim code of ph7",
 }
 
 REGISTERS = {
     "CTRL":     ("rw", "0 start (self-clearing, restarts the sequence), 1 recal, 2 override (band from BAND, "
-                       "no search), 3 mon_start (self-clearing)"),
+                       "no search), 3 mon_start (self-clearing), 4 deskew (self-clearing)"),
     "DIV":      ("rw", "1:0 nsel for N = 10, 12, 14, 16, and a write restarts the sequence"),
     "BAND":     ("rw", "3:0 override code, and reads back the band in use"),
-    "STATUS":   ("ro, write 1 to bit 1 clears lol", "0 lock, 1 lol, 2 cal_fail, 3 busy, 4 mon_done"),
+    "STATUS":   ("ro, write 1 to bit 1 clears lol", "0 lock, 1 lol, 2 cal_fail, 3 busy, 4 mon_done, "
+                                                   "5 deskew_done, 6 deskew_fail"),
     "MON":      ("rw", "2:0 phase to measure"),
     "MON_CODE": ("ro", "4:0 last reading"),
     "PUMP":     ("ro", "1:0 pump setting in use, from the register block's pump table"),
+    "TRIM0":    ("rw", "4:0 trim code of ph0, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM1":    ("rw", "4:0 trim code of ph1, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM2":    ("rw", "4:0 trim code of ph2, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM3":    ("rw", "4:0 trim code of ph3, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM4":    ("rw", "4:0 trim code of ph4, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM5":    ("rw", "4:0 trim code of ph5, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM6":    ("rw", "4:0 trim code of ph6, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM7":    ("rw", "4:0 trim code of ph7, which reads back the code in use. A write while deskew runs is ignored"),
 }
 
 PUMP_CURRENTS = {0: "68 uA", 1: "85 uA", 2: "102 uA", 3: "102 uA"}

@@ -40,7 +40,8 @@ set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb]
 set bus_inputs     [get_ports {addr[*] wdata[*] we}]
 set async_inputs   [get_ports {rst_n wide wide_fb}]
 set bus_outputs    [get_ports {rdata[*] lock lol cal_fail mon_done}]
-set analog_outputs [get_ports {hold sel[*] en band[*] nsel[*] isel[*] mon_en mon_sel[*] ladder[*]}]
+set analog_outputs [get_ports {hold sel[*] en band[*] nsel[*] isel[*] mon_en mon_sel[*] ladder[*]
+                                skew_en chop t0[*] t1[*] t2[*] t3[*] t4[*] t5[*] t6[*] t7[*]}]
 
 # cmp_clk is ref_clk gated for the comparator, so it carries no data budget.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]

@@ -21,9 +21,11 @@ NDIV_BY_NSEL = {0: 10, 1: 12, 2: 14, 3: 16}
 NSEL_BY_NDIV = {ndiv: nsel for nsel, ndiv in NDIV_BY_NSEL.items()}
 
 ADDR_CTRL, ADDR_DIV, ADDR_BAND, ADDR_STATUS, ADDR_MON, ADDR_MON_CODE, ADDR_PUMP = range(7)
+ADDR_TRIM = tuple(range(7, 15))
+TRIMS = tuple(f"t{phase}" for phase in range(8))
 
 OUTPUTS = ("rdata", "hold", "sel", "en", "fast", "band", "nsel", "isel", "lock", "lol", "cal_fail",
-           "mon_en", "mon_sel", "cmp_clk", "ladder", "mon_done")
+           "mon_en", "mon_sel", "cmp_clk", "ladder", "mon_done", "skew_en", "chop") + TRIMS
 
 
 # -----------------------------------------------------------------------------
@@ -94,6 +96,7 @@ class Trace:
     fb_edges_ps: list = field(default_factory=list)
     ref_edges_ps: list = field(default_factory=list)
     cmp_pulses: int = 0
+    skew_pulses: int = 0
     release_ps: int = None
     release_index: int = None
 
@@ -120,11 +123,14 @@ class ClosedLoop:
     """Reference clock, bus and loop model around glostrobe_ctrl, stepped half a period at a time.
 
     At each clock edge the logic's outputs are read after the edge and the model is run to the next
-    edge with them; its feedback edges and window flags are then driven at their own times.
+    edge with them; its feedback edges and window flags are then driven at their own times. In
+    skew mode the comparator's decisions come from `skew`, an object whose decide(edge_ps, values)
+    gives the comparator's output for the window and chop in values.
     """
 
-    def __init__(self, dut, params, *, jitter_ps=0.0, seed=1, duty=0.5, flags_low=False):
+    def __init__(self, dut, params, *, jitter_ps=0.0, seed=1, duty=0.5, flags_low=False, skew=None):
         self.dut = dut
+        self.skew = skew
         self.flags_low = flags_low
         self.params = params
         self.random = random.Random(seed)
@@ -268,7 +274,7 @@ class ClosedLoop:
             self.trace.cycles.append(Cycle(self.index, edge_ps, values))
             self.index += 1
         if values["cmp_clk"] == 1:
-            self.compare(edge_ps, values["ladder"])
+            self.compare(edge_ps, values)
 
         following = edge_ps + HALF_PS
         reference = []
@@ -302,9 +308,14 @@ class ClosedLoop:
         else:
             dut.we.value = 0
 
-    def compare(self, edge_ps, ladder):
-        """Model comparator: after each cmp_clk rise, 1 when the duty lies above the ladder tap."""
-        tap = 0.40 + 0.20 * ladder / 31
+    def compare(self, edge_ps, values):
+        """Model comparator: after each cmp_clk rise, in skew mode the skew model's decision, and
+        otherwise 1 when the duty lies above the ladder tap."""
+        if values["skew_en"] and self.skew is not None:
+            self.trace.skew_pulses += 1
+            self.schedule(edge_ps + CMP_DELAY_PS, "cmp", int(self.skew.decide(edge_ps, values)))
+            return
+        tap = 0.40 + 0.20 * values["ladder"] / 31
         self.trace.cmp_pulses += 1
         self.schedule(edge_ps + CMP_DELAY_PS, "cmp", int(self.duty > tap))
 

@@ -409,13 +409,25 @@ with we high, and must not be written in the first two cycles after rst_n rises.
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
-| 0 | CTRL | rw | 0 start (self-clearing, restarts the sequence), 1 recal, 2 override (band from BAND, no search; the loop closes at the next falling edge without hold), 3 mon_start (self-clearing) |
+| 0 | CTRL | rw | 0 start (self-clearing, restarts the sequence), 1 recal, 2 override (band from BAND, no search; the loop closes at the next falling edge without hold), 3 mon_start (self-clearing), 4 deskew (self-clearing, starts deskew) |
 | 1 | DIV | rw | 1:0 nsel, N = 10, 12, 14, 16; a write restarts the sequence |
 | 2 | BAND | rw | 3:0 override code; reads the band in use |
-| 3 | STATUS | ro, write 1 to bit 1 clears lol | 0 lock, 1 lol, 2 cal_fail, 3 busy, 4 mon_done |
+| 3 | STATUS | ro, write 1 to bit 1 clears lol | 0 lock, 1 lol, 2 cal_fail, 3 busy (also while deskew runs or a monitor request waits), 4 mon_done, 5 deskew_done, 6 deskew_fail |
 | 4 | MON | rw | 2:0 phase to measure |
 | 5 | MON_CODE | ro | 4:0 last reading |
 | 6 | PUMP | ro | 1:0 pump setting in use, from the pump table in `rtl/regs.sv` by N and the band in use |
+| 7 | TRIM0 | rw | 4:0 trim code of ph0, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 8 | TRIM1 | rw | 4:0 trim code of ph1, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 9 | TRIM2 | rw | 4:0 trim code of ph2, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 10 | TRIM3 | rw | 4:0 trim code of ph3, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 11 | TRIM4 | rw | 4:0 trim code of ph4, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 12 | TRIM5 | rw | 4:0 trim code of ph5, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 13 | TRIM6 | rw | 4:0 trim code of ph6, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 14 | TRIM7 | rw | 4:0 trim code of ph7, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
+
+A duty reading and deskew share the monitor. A mon_start written while deskew runs waits until
+deskew ends, a deskew start written during a duty reading waits for the reading's end, and when
+both are requested at once the duty reading goes first.
 
 The reset values of CTRL.override, BAND and DIV are parameters of glostrobe_ctrl. With override
 set at reset the loop closes from the preset band at the first falling edge after the
