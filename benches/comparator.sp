@@ -65,19 +65,19 @@ vcentre3  centre3  0  {vdd*(0.40 + 0.20*3/31)}
 vrplace3  ramp3    centre3  pwl(0 {-ramp} 10n {-ramp} {10n+tramp} {ramp} {10n+2*tramp} {-ramp})
 rplace3   ramp3    tapin3   40k
 xfilter3  tapin3 inpplace3 0    mon_filter
-xladder3  vddladder vddladder 0 0 0 vddladder tapplace3 vddladder 0    ladder
+xladder3  vddladder vddladder 0 0 0 vddladder 0 0 tapplace3 vddladder 0    ladder
 xplace3   inpplace3 tapplace3 clk vddplace outplace3 vddplace 0        comparator
 vcentre15 centre15 0  {vdd*(0.40 + 0.20*15/31)}
 vrplace15 ramp15   centre15 pwl(0 {-ramp} 10n {-ramp} {10n+tramp} {ramp} {10n+2*tramp} {-ramp})
 rplace15  ramp15   tapin15  40k
 xfilter15 tapin15 inpplace15 0    mon_filter
-xladder15 vddladder vddladder vddladder vddladder 0 vddladder tapplace15 vddladder 0    ladder
+xladder15 vddladder vddladder vddladder vddladder 0 vddladder 0 0 tapplace15 vddladder 0    ladder
 xplace15  inpplace15 tapplace15 clk vddplace outplace15 vddplace 0     comparator
 vcentre28 centre28 0  {vdd*(0.40 + 0.20*28/31)}
 vrplace28 ramp28   centre28 pwl(0 {-ramp} 10n {-ramp} {10n+tramp} {ramp} {10n+2*tramp} {-ramp})
 rplace28  ramp28   tapin28  40k
 xfilter28 tapin28 inpplace28 0    mon_filter
-xladder28 0 0 vddladder vddladder vddladder vddladder tapplace28 vddladder 0    ladder
+xladder28 0 0 vddladder vddladder vddladder vddladder 0 0 tapplace28 vddladder 0    ladder
 xplace28  inpplace28 tapplace28 clk vddplace outplace28 vddplace 0     comparator
 
 * -----------------------------------------------------------------------------

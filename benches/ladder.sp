@@ -1,6 +1,6 @@
-ladder bench: taps against ideal, string and power-down current, tap settling
+ladder bench: taps against ideal, string and power-down current, tap settling, skew input
 * -----------------------------------------------------------------------------
-* ladder.sp : taps, INL, string current, power-down and settling
+* ladder.sp : taps, INL, string current, power-down, settling, skew input
 * -----------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
@@ -36,7 +36,7 @@ xenbuf    ensrc  0 0 vdddrive vdddrive en sky130_fd_sc_hd__buf_1
 * -----------------------------------------------------------------------------
 * Ladder into the comparator's inn, comparator enabled and held in reset
 * -----------------------------------------------------------------------------
-xladder   c0 c1 c2 c3 c4 en tap vddladder 0    ladder
+xladder   c0 c1 c2 c3 c4 en 0 0 tap vddladder 0    ladder
 vcmpinp   cmpinp  0  {0.50*vdd}
 xcmp      cmpinp tap 0 vddcmp cmpout vddcmp 0    comparator
 
@@ -50,7 +50,11 @@ vd2       d2  0  0
 vd3       d3  0  0
 vd4       d4  0  0
 vden      den 0  {vdd}
-xdc       d0 d1 d2 d3 d4 den dctap vdddc 0    ladder
+vdskew    dskew 0  0
+* the divided mean behind the divider's 250 kOhm, at 0 V as filter B rests in duty mode
+vdmeansrc dmeansrc 0  0
+rdmean    dmeansrc dmean  250k
+xdc       d0 d1 d2 d3 d4 den dskew dmean dctap vdddc 0    ladder
 
 .tran 10p 300n 0 50p
 
@@ -117,6 +121,33 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 echo "inl_lsb = $worst"
 echo "string_current_ua = $worstcurrent"
+
+* the mean gate's off leakage at code 16: the tap with the mean at 0 V against the tap with
+* the mean at the tap's own level, in mV
+alter vd4 dc = $supplyvalue
+alter vd0 dc = 0
+alter vd1 dc = 0
+alter vd2 dc = 0
+alter vd3 dc = 0
+op
+let tapsame = v(dctap)
+set tapsamevalue = "$&tapsame"
+alter vdmeansrc dc = $tapsamevalue
+op
+let mean_leak_shift_mv = (tapsame - v(dctap))*1e3
+print mean_leak_shift_mv
+
+* skew mode with en high, as mon_en holds it: string current, and the divided mean's level on
+* the tap against its source, moved by the powered-down ladder's leakage through 250 kOhm
+alter vdskew dc = $supplyvalue
+let meanlevel = 0.5625*$supplyvalue
+set meanvalue = "$&meanlevel"
+alter vdmeansrc dc = $meanvalue
+op
+let skew_current_ua = abs(i(vdcsupply))*1e6
+let skew_tap_shift_mv = (v(dctap) - meanlevel)*1e3
+print skew_current_ua skew_tap_shift_mv
+alter vdskew dc = 0
 
 * power-down: supply current and tap level with en low
 alter vden dc = 0

@@ -158,7 +158,7 @@ PHASE_LOADS = """\
 xout  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
 +     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd_ip 0  phase_outputs
 xmon  mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
-+     c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd_ip 0  monitor
++     c0 c1 c2 c3 c4 mon_en cmp_clk cmp 0 0 0 0 0 0 0 0 skew_en chop vdd_ip 0  monitor
 * wire to the logic's input
 cw_cmp  cmp  0  5f
 """
@@ -187,7 +187,7 @@ vdq  dq      0  0
 * -----------------------------------------------------------------------------
 """ + PHASE_LOADS + """
 * -----------------------------------------------------------------------------
-* Controls: ladder on at mid code, comparator reset, select through a kit buffer
+* Controls: duty mode, ladder on at mid code, comparator reset, select through a kit buffer
 * -----------------------------------------------------------------------------
 vmon_en  mon_en   0  {vdd}
 vcmpclk  cmp_clk  0  0
@@ -196,6 +196,8 @@ vc1  c1  0  0
 vc2  c2  0  0
 vc3  c3  0  0
 vc4  c4  0  {vdd}
+vskew_en  skew_en  0  0
+vchop     chop     0  0
 {selects}
 """
 

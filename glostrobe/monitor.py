@@ -307,7 +307,7 @@ vdq  dq      0  0
 * Monitor
 * -----------------------------------------------------------------------------
 xmon  mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
-+     c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd_ip 0  {cell}
++     c0 c1 c2 c3 c4 mon_en cmp_clk cmp 0 0 0 0 0 0 0 0 skew_en chop vdd_ip 0  {cell}
 {cmp_wire}
 
 * -----------------------------------------------------------------------------
@@ -317,7 +317,8 @@ xmon  mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel
 """
 
 PARENTS = "parents.spice"
-CONTROLS = [f"msel{k}" for k in range(PHASES)] + [f"c{bit}" for bit in range(5)] + ["mon_en", "cmp_clk"]
+# The duty-mode decks hold the windows at 0 and skew_en and chop low.
+CONTROLS = [f"msel{k}" for k in range(PHASES)] + [f"c{bit}" for bit in range(5)] + ["mon_en", "cmp_clk", "skew_en", "chop"]
 
 # The selected phase's retiming flop, the kit cell that phase_outputs puts on every phase
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
@@ -363,12 +364,13 @@ def code_levels(code):
 # Parts of the monitor
 # -----------------------------------------------------------------------------
 # A run that leaves blocks idle builds the monitor without them, cut from the top's own monitor
-# subcircuit. Its blocks are drawn in the order mux, filter, comparator, ladder, so a part that
-# drops blocks from the end draws the same mismatch for those it keeps. The offset run forces
-# the ladder's node, so it drops the ladder; the duty and filter runs hold the comparator in
-# reset and the code still, so they drop both, and the filter loses only the comparator's gate
-# on its output (design notes, 5.15).
-PARTS = {"monitor_comparator": ("xladder",), "monitor_filter": ("xcomparator", "xladder")}
+# subcircuit. Its blocks are drawn in the order phase mux, filter A, selects, window mux,
+# windows, filter B, chopper, comparator, ladder, so a part that drops blocks from the end
+# draws the same mismatch for those it keeps. The offset run forces the ladder's node, so it
+# drops the ladder; the duty and filter runs hold the comparator in reset and the code still,
+# so they drop both and the chopper, and filter A loses only the comparator's gate and the
+# chopper's off dividers on its output (design notes, 5.15 and 7.8).
+PARTS = {"monitor_comparator": ("xladder",), "monitor_filter": ("xchop", "xcomparator", "xladder")}
 GROUND = {"0", "vss", "gnd"}
 
 
@@ -452,7 +454,7 @@ vip  vdd_ip  0  {vdd:g}
 {taps}
 {fixed_controls(vdd, {})}
 xmon  mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
-+     c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd_ip 0  monitor
++     c0 c1 c2 c3 c4 mon_en cmp_clk cmp 0 0 0 0 0 0 0 0 skew_en chop vdd_ip 0  monitor
 cw_cmp  cmp  0  5f
 .control
 set num_threads=1

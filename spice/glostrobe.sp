@@ -45,14 +45,26 @@ xt7 ph7 mon7 vss phase_tap
 * -----------------------------------------------------------------------------
 * Duty-cycle monitor
 * -----------------------------------------------------------------------------
+* Duty mode: the phase mux takes phase k's tap into filter A, compared with the ladder's tap.
+* Skew mode: the window mux takes window k's tap into filter A, filter B takes the mean of all
+* eight windows, both pass the dividers, the chopper can swap them, and the ladder is down with
+* the divided mean on its tap. The blocks that every part keeps come first (monitor.py, PARTS).
 .subckt monitor mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5
-+ msel6 msel7 c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd vss
++ msel6 msel7 c0 c1 c2 c3 c4 mon_en cmp_clk cmp w0 w1 w2 w3 w4 w5 w6 w7 skew_en chop vdd vss
 
-xmux        mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
+xmux        mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 psel0 psel1 psel2 psel3 psel4 psel5 psel6 psel7
 +           mux_out vdd vss  mon_mux
 xfilter     mux_out filt vss  mon_filter
-xcomparator filt tap cmp_clk mon_en cmp vdd vss  comparator
-xladder     c0 c1 c2 c3 c4 mon_en tap vdd vss  ladder
+xselect     msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7 skew_en psel0 psel1 psel2 psel3 psel4
++           psel5 psel6 psel7 wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 vdd vss  mon_select
+xwindowmux  wmon0 wmon1 wmon2 wmon3 wmon4 wmon5 wmon6 wmon7 wsel0 wsel1 wsel2 wsel3 wsel4 wsel5
++           wsel6 wsel7 mux_out vdd vss  mon_mux
+xwindow     w0 w1 w2 w3 w4 w5 w6 w7 wmon0 wmon1 wmon2 wmon3 wmon4 wmon5 wmon6 wmon7 mean vdd vss
++           mon_window
+xmean       mean filt_mean vss  mon_filter
+xchop       filt filt_mean tap skew_en chop inp inn div_mean vdd vss  mon_chop
+xcomparator inp inn cmp_clk mon_en cmp vdd vss  comparator
+xladder     c0 c1 c2 c3 c4 mon_en skew_en div_mean tap vdd vss  ladder
 
 * wires between the blocks
 cw_filt  filt  vss  5f
@@ -72,6 +84,7 @@ xpll ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n fast ibias
 xout ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
 +    mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd vss phase_outputs
 
+* The windows and skew controls are held low until the top takes skew_detect and its ports.
 xmon mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
-+    c0 c1 c2 c3 c4 mon_en cmp_clk cmp vdd vss monitor
++    c0 c1 c2 c3 c4 mon_en cmp_clk cmp vss vss vss vss vss vss vss vss vss vss vdd vss monitor
 .ends glostrobe

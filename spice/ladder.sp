@@ -1,7 +1,7 @@
 * -----------------------------------------------------------------------------
-* ladder.sp : 32-tap res_high_po string and one-hot tap switches
+* ladder.sp : 32-tap res_high_po string, tap switches and skew input
 * -----------------------------------------------------------------------------
-.subckt ladder c0 c1 c2 c3 c4 en tap vdd vss
+.subckt ladder c0 c1 c2 c3 c4 en skew_en mean_in tap vdd vss
 
 * -----------------------------------------------------------------------------
 * Code bits, true and complement
@@ -24,14 +24,15 @@ xlow0     c0t c1t vss vss vdd vdd low0 sky130_fd_sc_hd__nor2_1
 xlow1     c0b c1t vss vss vdd vdd low1 sky130_fd_sc_hd__nor2_1
 xlow2     c0t c1b vss vss vdd vdd low2 sky130_fd_sc_hd__nor2_1
 xlow3     c0b c1b vss vss vdd vdd low3 sky130_fd_sc_hd__nor2_1
-xhigh0    c2t c3t c4t vss vss vdd vdd high0 sky130_fd_sc_hd__nor3_1
-xhigh1    c2b c3t c4t vss vss vdd vdd high1 sky130_fd_sc_hd__nor3_1
-xhigh2    c2t c3b c4t vss vss vdd vdd high2 sky130_fd_sc_hd__nor3_1
-xhigh3    c2b c3b c4t vss vss vdd vdd high3 sky130_fd_sc_hd__nor3_1
-xhigh4    c2t c3t c4b vss vss vdd vdd high4 sky130_fd_sc_hd__nor3_1
-xhigh5    c2b c3t c4b vss vss vdd vdd high5 sky130_fd_sc_hd__nor3_1
-xhigh6    c2t c3b c4b vss vss vdd vdd high6 sky130_fd_sc_hd__nor3_1
-xhigh7    c2b c3b c4b vss vss vdd vdd high7 sky130_fd_sc_hd__nor3_1
+* skew_en holds the eight high lines low, so no tap is selected in skew mode
+xhigh0    c2t c3t c4t skew_en vss vss vdd vdd high0 sky130_fd_sc_hd__nor4_1
+xhigh1    c2b c3t c4t skew_en vss vss vdd vdd high1 sky130_fd_sc_hd__nor4_1
+xhigh2    c2t c3b c4t skew_en vss vss vdd vdd high2 sky130_fd_sc_hd__nor4_1
+xhigh3    c2b c3b c4t skew_en vss vss vdd vdd high3 sky130_fd_sc_hd__nor4_1
+xhigh4    c2t c3t c4b skew_en vss vss vdd vdd high4 sky130_fd_sc_hd__nor4_1
+xhigh5    c2b c3t c4b skew_en vss vss vdd vdd high5 sky130_fd_sc_hd__nor4_1
+xhigh6    c2t c3b c4b skew_en vss vss vdd vdd high6 sky130_fd_sc_hd__nor4_1
+xhigh7    c2b c3b c4b skew_en vss vss vdd vdd high7 sky130_fd_sc_hd__nor4_1
 
 * -----------------------------------------------------------------------------
 * Tap selects, one high
@@ -104,9 +105,10 @@ xsel31    selb31 vss vss vdd vdd sel31 sky130_fd_sc_hd__inv_1
 * -----------------------------------------------------------------------------
 * Enable
 * -----------------------------------------------------------------------------
-* en low opens the foot; the string then carries no current and every tap,
-* so the tap line too, rests at VDD
-xenb      en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
+* en low or skew_en high opens the foot; the string then carries no current and every tap
+* rests at VDD
+xskewb    skew_en vss vss vdd vdd skew_enb sky130_fd_sc_hd__inv_1
+xenb      en skew_enb vss vss vdd vdd enb sky130_fd_sc_hd__nand2_1
 xent      enb vss vss vdd vdd ent sky130_fd_sc_hd__inv_4
 
 * -----------------------------------------------------------------------------
@@ -281,82 +283,105 @@ xr1       s1           foot         vss               sky130_fd_pr__res_high_po_
 xmfoot    foot         ent          vss          vss  sky130_fd_pr__nfet_01v8      w=80 l=0.15 nf=16  ad=11.6 as=12.76 pd=91.6 ps=100.76
 
 * -----------------------------------------------------------------------------
-* Tap switches onto one line
+* Tap switches onto the tap line
 * -----------------------------------------------------------------------------
 * One switch a tap, not a tree: a tree keeps a path from every tap to one of
 * its nodes, which hung about 1 pF on the string and gave it a 4 ns mode that
 * every code change excited. Low-threshold gates conduct across 0.40 to 0.60
 * VDD, where standard ones had 7 kOhm each. At 1/2 um a switch is 1.7 to
 * 4.3 kOhm; wider ones add more to the line's 32 junctions than they save.
-xs0n      tap          sel0         t0           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs0p      tap          selb0        t0           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1n      tap          sel1         t1           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1p      tap          selb1        t1           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2n      tap          sel2         t2           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2p      tap          selb2        t2           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3n      tap          sel3         t3           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3p      tap          selb3        t3           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs4n      tap          sel4         t4           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4p      tap          selb4        t4           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs5n      tap          sel5         t5           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs5p      tap          selb5        t5           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs6n      tap          sel6         t6           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs6p      tap          selb6        t6           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs7n      tap          sel7         t7           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs7p      tap          selb7        t7           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs8n      tap          sel8         t8           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs8p      tap          selb8        t8           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs9n      tap          sel9         t9           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs9p      tap          selb9        t9           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs10n     tap          sel10        t10          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs10p     tap          selb10       t10          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs11n     tap          sel11        t11          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs11p     tap          selb11       t11          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs12n     tap          sel12        t12          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs12p     tap          selb12       t12          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs13n     tap          sel13        t13          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs13p     tap          selb13       t13          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs14n     tap          sel14        t14          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs14p     tap          selb14       t14          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs15n     tap          sel15        t15          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs15p     tap          selb15       t15          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs16n     tap          sel16        t16          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs16p     tap          selb16       t16          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs17n     tap          sel17        t17          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs17p     tap          selb17       t17          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs18n     tap          sel18        t18          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs18p     tap          selb18       t18          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs19n     tap          sel19        t19          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs19p     tap          selb19       t19          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs20n     tap          sel20        t20          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs20p     tap          selb20       t20          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs21n     tap          sel21        t21          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs21p     tap          selb21       t21          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs22n     tap          sel22        t22          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs22p     tap          selb22       t22          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs23n     tap          sel23        t23          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs23p     tap          selb23       t23          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs24n     tap          sel24        t24          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs24p     tap          selb24       t24          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs25n     tap          sel25        t25          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs25p     tap          selb25       t25          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs26n     tap          sel26        t26          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs26p     tap          selb26       t26          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs27n     tap          sel27        t27          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs27p     tap          selb27       t27          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs28n     tap          sel28        t28          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs28p     tap          selb28       t28          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs29n     tap          sel29        t29          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs29p     tap          selb29       t29          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs30n     tap          sel30        t30          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs30p     tap          selb30       t30          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs31n     tap          sel31        t31          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs31p     tap          selb31       t31          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs0n      line         sel0         t0           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs0p      line         selb0        t0           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1n      line         sel1         t1           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1p      line         selb1        t1           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2n      line         sel2         t2           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2p      line         selb2        t2           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3n      line         sel3         t3           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3p      line         selb3        t3           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4n      line         sel4         t4           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4p      line         selb4        t4           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs5n      line         sel5         t5           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5p      line         selb5        t5           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs6n      line         sel6         t6           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs6p      line         selb6        t6           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs7n      line         sel7         t7           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs7p      line         selb7        t7           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs8n      line         sel8         t8           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs8p      line         selb8        t8           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs9n      line         sel9         t9           vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs9p      line         selb9        t9           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs10n     line         sel10        t10          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs10p     line         selb10       t10          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs11n     line         sel11        t11          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs11p     line         selb11       t11          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs12n     line         sel12        t12          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs12p     line         selb12       t12          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs13n     line         sel13        t13          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs13p     line         selb13       t13          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs14n     line         sel14        t14          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs14p     line         selb14       t14          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs15n     line         sel15        t15          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs15p     line         selb15       t15          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs16n     line         sel16        t16          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs16p     line         selb16       t16          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs17n     line         sel17        t17          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs17p     line         selb17       t17          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs18n     line         sel18        t18          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs18p     line         selb18       t18          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs19n     line         sel19        t19          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs19p     line         selb19       t19          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs20n     line         sel20        t20          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs20p     line         selb20       t20          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs21n     line         sel21        t21          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs21p     line         selb21       t21          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs22n     line         sel22        t22          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs22p     line         selb22       t22          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs23n     line         sel23        t23          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs23p     line         selb23       t23          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs24n     line         sel24        t24          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs24p     line         selb24       t24          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs25n     line         sel25        t25          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs25p     line         selb25       t25          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs26n     line         sel26        t26          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs26p     line         selb26       t26          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs27n     line         sel27        t27          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs27p     line         selb27       t27          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs28n     line         sel28        t28          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs28p     line         selb28       t28          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs29n     line         sel29        t29          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs29p     line         selb29       t29          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs30n     line         sel30        t30          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs30p     line         selb30       t30          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs31n     line         sel31        t31          vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs31p     line         selb31       t31          vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* -----------------------------------------------------------------------------
+* Tap line to the output, and the mean in skew mode
+* -----------------------------------------------------------------------------
+* With the string powered down every off tap switch sees VDD on its far side and leaked 114 nA
+* at tt and 0.9 uA at ss onto its line. In skew mode the line is held near mid-rail instead,
+* which takes that current, and the series gate sees under 0.1 VDD across gates held at the
+* rails, so it leaks nothing onto the divided mean behind its 250 kOhm.
+xseriesn  tap          skew_enb     line         vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xseriesp  tap          skew_en      line         vdd  sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35         ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* 100 kOhm legs, 9 uA in skew mode: 0.9 uA of leakage moves the line 45 mV
+xbiastop  vdd          bias         vss               sky130_fd_pr__res_high_po_0p35 l=91
+xbiasbot  bias         biasfoot     vss               sky130_fd_pr__res_high_po_0p35 l=91
+xbiasfoot biasfoot     skew_en      vss          vss  sky130_fd_pr__nfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+* standard NMOS alone: in duty mode the bias node rests at VDD and this gate stays far off
+xhold     line         skew_en      bias         vss  sky130_fd_pr__nfet_01v8      w=1 l=0.5          ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The copy of the monitor's skew gate on the divided filter A. Standard NMOS: in duty mode
+* mean_in rests near 0 V, where a low-threshold device leaked onto the tap.
+xmeann    tap          skew_en      mean_in      vss  sky130_fd_pr__nfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeanp    tap          skew_enb     mean_in      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
 * the tap line runs past all 32 switches
-cw_tap    tap    vss  20f
+cw_line   line   vss  20f
+cw_tap    tap    vss  5f
 
 .ends ladder

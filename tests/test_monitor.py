@@ -540,10 +540,12 @@ MONITOR = """* top
 xmux a b mid vdd vss mon_mux
 + 
 xfilter mid filt vss mon_filter
-xcomparator filt tap en cmp vdd vss comparator
+xchop filt tap inp inn vdd vss mon_chop
+xcomparator inp inn en cmp vdd vss comparator
 xladder en tap vdd vss ladder
 cw_filt filt vss 5f
 cw_tap tap vss 5f
+cw_inp inp vss 5f
 .ends monitor
 """
 
@@ -554,7 +556,7 @@ def element_names(text):
 
 def test_parts_drop_blocks_from_the_end_and_the_wire_left_alone():
     comparator = monitor.monitor_part(MONITOR, "monitor_comparator")
-    assert element_names(comparator) == ["xmux", "xfilter", "xcomparator", "cw_filt", "cw_tap"]
+    assert element_names(comparator) == ["xmux", "xfilter", "xchop", "xcomparator", "cw_filt", "cw_tap", "cw_inp"]
     assert ".subckt monitor_comparator a b en vdd vss" in comparator
     filtered = monitor.monitor_part(MONITOR, "monitor_filter")
     assert element_names(filtered) == ["xmux", "xfilter", "cw_filt"]
@@ -565,7 +567,7 @@ def test_parts_of_the_top_keep_its_blocks_in_order():
     parents = (spice.SPICE / "glostrobe.sp").read_text()
     whole = parents[parents.index(".subckt monitor "):parents.index(".ends monitor")]
     order = [name for name in element_names(whole) if name.startswith("x")]
-    assert order == ["xmux", "xfilter", "xcomparator", "xladder"]
+    assert order == ["xmux", "xfilter", "xselect", "xwindowmux", "xwindow", "xmean", "xchop", "xcomparator", "xladder"]
     for name, dropped in monitor.PARTS.items():
         kept = [name for name in element_names(monitor.monitor_part(parents, name)) if name.startswith("x")]
         assert kept == order[:len(order) - len(dropped)]
