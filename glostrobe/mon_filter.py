@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 from scipy import optimize
 
-from glostrobe import measure, spice
+from glostrobe import measure, outputs, spice
 
 PHASES = 8
 SELECTED = 0
@@ -154,11 +154,9 @@ def worst(values):
 # Bench decks
 # -----------------------------------------------------------------------------
 # The top's phase loads and the monitor, shared with the monitor bench's decks
-PHASE_LOADS = """\
-xout  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dq q0 q1 q2 q3 q4 q5 q6 q7
-+     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 vdd_ip 0  phase_outputs
+PHASE_LOADS = outputs.instance() + "\n* trims at their reset code\n" + outputs.code_sources([outputs.TRIM_RESET] * PHASES) + """
 xmon  mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
-+     c0 c1 c2 c3 c4 mon_en cmp_clk cmp 0 0 0 0 0 0 0 0 skew_en chop vdd_ip 0  monitor
++     c0 c1 c2 c3 c4 mon_en cmp_clk cmp w0 w1 w2 w3 w4 w5 w6 w7 skew_en chop vdd_ip 0  monitor
 * wire to the logic's input
 cw_cmp  cmp  0  5f
 """
@@ -225,9 +223,9 @@ def phase_sources(vdd, f_mhz, duty_pct):
         timing = f"{delay * 1e12:.3f}p {edge * 1e12:.3f}p {edge * 1e12:.3f}p {width * 1e12:.4f}p {period * 1e12:.4f}p"
         lines.append(f"vinp{k}  inp{k} 0 pulse({low:.4f} {high:.4f} {timing})")
         lines.append(f"vinn{k}  inn{k} 0 pulse({high:.4f} {low:.4f} {timing})")
-    buffers = [f"xbuf{k}  inp{k} inn{k} ph{k} vdd_ip 0  phase_buffer" for k in range(PHASES)]
-    loads = ["xdiv2  ph0 half vdd_ip 0  div2", "cw_half  half  0  5f"]
-    loads += [f"xdum{k}  ph{k} vdd_ip 0  div2_dummy" for k in range(1, PHASES)]
+    buffers = [f"xbuf{k}  inp{k} inn{k} pb{k} vdd_ip 0  phase_buffer" for k in range(PHASES)]
+    loads = ["xdiv2  pb0 half vdd_ip 0  div2", "cw_half  half  0  5f"]
+    loads += [f"xdum{k}  pb{k} vdd_ip 0  div2_dummy" for k in range(1, PHASES)]
     return "\n".join(lines), "\n".join(buffers + loads)
 
 

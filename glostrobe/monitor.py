@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from glostrobe import measure, mon_filter, spice
+from glostrobe import measure, mon_filter, outputs, spice
 
 CODES = 32
 TAP_LOW = 0.40
@@ -341,12 +341,20 @@ def phase_sources(vdd, duty_pct, selected=SELECTED):
             raise ValueError(f"the phase sources have no lines {names}")
     lines += [f"vph{k}  ph{k} 0 0" for k in range(PHASES) if k != selected]
 
-    # ph0 feeds the feedback divider and every other phase a dummy of its input
-    load = "xdiv2  ph0 half vdd_ip 0  div2\ncw_half  half  0  5f" if selected == 0 else \
-        f"xdum{selected}  ph{selected} vdd_ip 0  div2_dummy"
-    devices = [f"xbuf{selected}  inp{selected} inn{selected} ph{selected} vdd_ip 0  phase_buffer", load,
+    lines += [f"v{node}  {node} 0 {vdd:g}" if outputs.TRIM_RESET >> bit & 1 else f"v{node}  {node} 0 0"
+              for bit, node in enumerate(outputs.code_nodes(selected))]
+
+    # The buffer's output feeds the feedback divider on ph0 and a dummy of its input elsewhere,
+    # then the phase's trim at its reset code; the trimmed phase takes the flop, its tap and the
+    # idle skew detector's two inputs.
+    load = "xdiv2  pb0 half vdd_ip 0  div2\ncw_half  half  0  5f" if selected == 0 else \
+        f"xdum{selected}  pb{selected} vdd_ip 0  div2_dummy"
+    devices = [f"xbuf{selected}  inp{selected} inn{selected} pb{selected} vdd_ip 0  phase_buffer", load,
+               f"xtrim{selected}  pb{selected} ph{selected} {' '.join(outputs.code_nodes(selected))} vdd_ip 0  phase_trim",
                f"xq{selected}  ph{selected} dq 0 0 vdd_ip vdd_ip q{selected} {FLOP}"]
     devices += [f"xt{k}  ph{k} mon{k} 0  phase_tap" for k in range(PHASES)]
+    devices.append("xskew  " + " ".join(f"ph{k}" for k in range(PHASES)) + " skew_en "
+                   + " ".join(f"sw{k}" for k in range(PHASES)) + " vdd_ip 0  skew_detect")
     return "\n".join(lines), "\n".join(devices)
 
 

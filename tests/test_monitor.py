@@ -443,6 +443,7 @@ def test_only_the_selected_phase_is_built_and_every_phase_has_its_tap():
         cells = [line.split()[-1] for line in devices.splitlines() if line.startswith("x")]
         assert cells.count("phase_buffer") == 1 and cells.count(load) == 1
         assert cells.count(monitor.FLOP) == 1 and cells.count("phase_tap") == 8
+        assert cells.count("phase_trim") == 1 and cells.count("skew_detect") == 1
         assert f"vph{selected} " not in sources and f"vinp{selected} " in sources
     with pytest.raises(ValueError):
         monitor.phase_sources(VDD, 50.0, 8)
