@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from glostrobe import phases, spice  # noqa: E402
+from glostrobe import deskew, phases, spice  # noqa: E402
 from glostrobe.bench import crossing  # noqa: E402
 
 
@@ -67,7 +67,8 @@ def main(argv=None):
             print(f"# lock point: band {band} at {vctrl:.4f} V, the nominal one from the generated lock table")
             show({"band": band, "vctrl_v": vctrl, "search_runs": 0})
 
-        # untrimmed, every code at 16, with the skew detector enabled after the judged windows
+        # Untrimmed, every code at 16, in skew mode: the detector's inputs load every phase alike,
+        # and its windows are read over the judged cycles.
         waves = phases.final_run(folder, entry.vdd, band, vctrl, stepping, skew=True)
         values = phases.figures(waves, entry.vdd, windows)
         if not stepping:
@@ -76,10 +77,9 @@ def main(argv=None):
         show(values)
 
         # deskew composed from this part's windows, the trims' nominal curve and a drawn offset
-        _, start, stop = phases.skew_span(windows)
-        period, means = phases.window_means(waves, entry.vdd, start, stop)
+        period, means = phases.window_means(waves, entry.vdd, windows[0].start, windows[-1].stop)
         window_errors = phases.window_errors_ps(period, means)
-        curve = phases.trim_calibration(folder, entry.vdd, band, vctrl)
+        curve = phases.trim_calibration(folder, entry.vdd)
         offset = phases.drawn_offset_mv(folder)
         print(f"# deskew composed in Icarus from the windows' means, the trims' nominal delays at codes "
               f"{', '.join(str(code) for code in curve)} and a comparator offset of {offset:.3f} mV")
@@ -96,7 +96,7 @@ def main(argv=None):
         values = {"deskewed_err_ps": deskewed["spacing_err_ps"]}
         values.update({f"deskewed{k}_err_ps": deskewed[f"spacing{k}_err_ps"] for k in range(phases.PHASES)})
         values.update({f"deskewed_duty{k}_pct": deskewed[f"duty{k}_pct"] for k in range(phases.PHASES)})
-    except (spice.SimulationError, ValueError, KeyError) as error:
+    except (spice.SimulationError, deskew.DeskewError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
     show(values)

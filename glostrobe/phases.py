@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from glostrobe import deskew, measure, outputs, ring, spice
+from glostrobe import deskew, measure, mon_filter, outputs, ring, spice
 
 PHASES = 8
 TARGET_MHZ = 800.0
@@ -40,8 +40,6 @@ SWITCH_SETTLE_CYCLES = 2
 WINDOW_CYCLES = 6
 NOMINAL_PERIOD_S = 1e-6 / TARGET_MHZ
 
-# Skew mode after the judged windows: the detector's outputs settle within a cycle of skew_en
-SKEW_SETTLE_CYCLES = 2
 BUFFER_OUTPUTS = [f"v(pb{k})" for k in range(8)]
 
 # -----------------------------------------------------------------------------
@@ -370,11 +368,9 @@ def select_sources(stepping):
     return "\n".join(lines)
 
 
-def skew_source(skew_on):
-    """skew_en low throughout, or rising at `skew_on` seconds."""
-    if skew_on is None:
-        return "vskew_en  skew_en  0  0"
-    return f"vskew_en  skew_en  0  pwl(0 0 {skew_on * 1e9:.4f}n 0 {(skew_on + SELECT_EDGE_S) * 1e9:.4f}n {{vdd}})"
+def skew_source(skew):
+    """skew_en high throughout in skew mode, else low."""
+    return f"vskew_en  skew_en  0  {'{vdd}' if skew else 0}"
 
 
 def window_loads():
@@ -386,16 +382,16 @@ def window_loads():
     return "\n".join(lines)
 
 
-def circuit(stepping=False, codes=None, skew_on=None):
+def circuit(stepping=False, codes=None, skew=False):
     """The bench circuit. Its devices are equal in every run of a sample, so that each run draws
     the same mismatch; only the sources differ: selects, trim codes and skew_en."""
     codes = [outputs.TRIM_RESET] * PHASES if codes is None else codes
     return (CIRCUIT.replace("{selects}", select_sources(stepping)).replace("{kick}", ring.kick_sources())
             .replace("{outputs}", outputs.instance()).replace("{codes}", outputs.code_sources(codes))
-            .replace("{skew}", skew_source(skew_on)).replace("{window_loads}", window_loads()))
+            .replace("{skew}", skew_source(skew)).replace("{window_loads}", window_loads()))
 
 
-def deck(points, vdd, title, stepping=False, codes=None, skew_on=None):
+def deck(points, vdd, title, stepping=False, codes=None, skew=False):
     """A deck that runs each point (band, vctrl, step, stop, wave file, vectors) in turn."""
     lines = []
     for band, vctrl, step, stop, wave, vectors in points:
@@ -405,7 +401,7 @@ def deck(points, vdd, title, stepping=False, codes=None, skew_on=None):
                   f"wrdata {wave} {' '.join(vectors)}",
                   "destroy all"]
     return f"""{title}
-{circuit(stepping, codes, skew_on)}
+{circuit(stepping, codes, skew)}
 .options klu
 .control
 set num_threads=1
@@ -591,22 +587,13 @@ def check_sample_frequency(f_mhz, target=TARGET_MHZ, tolerance=SAMPLE_TOLERANCE)
 # -----------------------------------------------------------------------------
 # Final run
 # -----------------------------------------------------------------------------
-def skew_span(windows, period=NOMINAL_PERIOD_S):
-    """(skew_on, start, stop): skew_en rises after the last judged window, and the windows'
-    means are taken over WINDOW_CYCLES after SKEW_SETTLE_CYCLES."""
-    skew_on = windows[-1].stop
-    start = skew_on + SKEW_SETTLE_CYCLES * period
-    return skew_on, start, start + WINDOW_CYCLES * period
-
-
 def final_run(folder, vdd, band, vctrl, stepping=True, codes=None, skew=False, name="phases"):
     """Waveforms of the eight phases at the lock point, each phase selected in turn, or ph0 held
     selected over the first window only; the buffers' outputs pb<k> with them. With `skew` the
-    detector is enabled after the judged windows and its outputs are kept too."""
+    detector runs from the start and its outputs are kept too."""
     folder = Path(folder)
     windows = select_windows() if stepping else sample_windows()
-    skew_on, _, stop = skew_span(windows) if skew else (None, None, windows[-1].stop)
-    stop += NOMINAL_PERIOD_S / 2
+    stop = windows[-1].stop + NOMINAL_PERIOD_S / 2
     vectors = [f"v(ph{k})" for k in range(PHASES)] + [f"v(pb{k})" for k in range(PHASES)]
     vectors += [f"v({node})" for node, _ in RING_PAIRS]
     if skew:
@@ -616,8 +603,8 @@ def final_run(folder, vdd, band, vctrl, stepping=True, codes=None, skew=False, n
     (folder / wave).unlink(missing_ok=True)
     text = deck([(band, vctrl, FINAL_STEP_S, stop, wave, vectors)], vdd,
                 f"phases at the lock point: band {band} at {vctrl:.4f} V, codes {' '.join(map(str, codes))}, "
-                + ("each phase selected in turn" if stepping else "ph0 selected"),
-                stepping=stepping, codes=codes, skew_on=skew_on)
+                + ("each phase selected in turn" if stepping else "ph0 selected") + (", skew mode" if skew else ""),
+                stepping=stepping, codes=codes, skew=skew)
     spice.run(text, folder, name)
     try:
         return measure.read_wrdata(folder / wave)
@@ -652,12 +639,55 @@ def nominal_folder(folder):
     return nominal
 
 
-def trim_calibration(folder, vdd, band, vctrl):
-    """{code: delay in ps} of the trims without mismatch, at codes 0, 16 and 31 in one run."""
+CALIBRATION_DECK = """trims at codes {codes} from ring-like pulses, no mismatch
+.include header.spice
+.include cells.spice
+.include kit.spice
+.include spice/glostrobe.sp
+vip  vdd_ip  0  {vdd}
+vdq  dq      0  0
+{sources}
+{buffers}
+{outputs}
+{code_sources}
+vskew_en  skew_en  0  0
+{taps}
+.options klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step} {stop} 0 {step}
+wrdata trims.txt {vectors}
+.endc
+.end
+"""
+CALIBRATION_SETTLE_S = 2e-9
+
+
+def calibration_deck(vdd):
+    """The eight phase buffers and the top's phase outputs at the calibration codes, driven by
+    the duty bench's ring-like pulses at 800 MHz in place of the ring."""
+    sources, buffers = mon_filter.phase_sources(vdd, TARGET_MHZ, 50.0)
+    vectors = [f"v(pb{k})" for k in range(PHASES)] + [f"v(ph{k})" for k in range(PHASES)]
+    return CALIBRATION_DECK.format(
+        codes=" ".join(map(str, CALIBRATION_CODES)), vdd=vdd, sources=sources, buffers=buffers,
+        outputs=outputs.instance(), code_sources=outputs.code_sources(list(CALIBRATION_CODES)),
+        taps="\n".join(f"vmon{k}  mon{k}  0  {0.5 * vdd:g}" for k in range(PHASES)),
+        step=f"{FINAL_STEP_S:.4g}", stop=f"{CALIBRATION_SETTLE_S + (WINDOW_CYCLES + 0.5) * NOMINAL_PERIOD_S:.4g}",
+        vectors=" ".join(vectors))
+
+
+def trim_calibration(folder, vdd):
+    """{code: delay in ps} of the trims without mismatch at codes 0, 16 and 31, in one run."""
     nominal = nominal_folder(folder)
-    waves = final_run(nominal, vdd, band, vctrl, stepping=False, codes=list(CALIBRATION_CODES), name="trims")
-    window = sample_windows()[0]
-    return trim_curve_ps(trim_delays_ps(waves, vdd, window.start, window.stop), CALIBRATION_CODES)
+    (nominal / "trims.txt").unlink(missing_ok=True)
+    spice.run(calibration_deck(vdd), nominal, "trims")
+    try:
+        waves = measure.read_wrdata(nominal / "trims.txt")
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from None
+    return trim_curve_ps(trim_delays_ps(waves, vdd, CALIBRATION_SETTLE_S), CALIBRATION_CODES)
 
 
 OFFSET_SIGMA_MV = 1.0
