@@ -54,6 +54,7 @@ BLOCKS = {
     "mon_filter":   "two-section RC averager of the selected phase",
     "comparator":   "preamplifier biased during a reading, StrongARM latch and SR latch",
     "ladder":       "32-tap res_high_po string one unit below 40 to 60 % of VDD, one switch a tap behind a decoder",
+    "skew_detect":  "eight rising-edge window detectors, ph_k rise to ph_k+1 rise, gated by skew_en",
 }
 
 # Numbered ports are keyed by their stem (b for b0 to b3).
