@@ -65,7 +65,7 @@ cw_w7  w7  0  10f
 * -----------------------------------------------------------------------------
 * Runs
 * -----------------------------------------------------------------------------
-* Every run is six periods; the detector has no slow node, so periods 3 to 5 are judged.
+* Every run is six periods; the detector has no slow node, so periods 3 and 4 are judged.
 * A sample's run (the driver sets samples_only to 1) takes the nominal case alone.
 .control
 set num_threads=1
@@ -76,6 +76,8 @@ let to = 4*t
 let eighth = t/8
 let qfrom = from + 2*eighth - 50e-12
 let qto = from + 2*eighth + 250e-12
+let athigh = from + 3*eighth
+let atlow = from + 7*eighth
 
 * nominal: window means and pulse widths, supply, load on ph0
 alterparam shift_ps = 0
@@ -98,6 +100,12 @@ foreach k 0 1 2 3 4 5 6 7
   print mean_mv_w{$k} extra_ps_w{$k} pulse_ps_w{$k}
 end
 if $samples_only = 0
+  * w0's levels as ph1 starts to rise, the end of the window, and half a period on
+  meas tran top find v(w0) at=$&athigh
+  meas tran bottom find v(w0) at=$&atlow
+  let high_v = top
+  let low_mv = 1e3*bottom
+  print high_v low_mv
   meas tran supply avg i(vdet) from=$&from to=$&to
   let power_uw = -1e6*supply*$vdd
   print power_uw
@@ -138,7 +146,8 @@ if $samples_only = 0
   end
   alterparam duty = 0.5
 
-  * idle: supply, largest swing of any detector node, load on ph0
+  * idle: supply, largest swing of any detector node, load on ph0; the supply's mean
+  * over a transient also carries the charge that the phases couple onto floating nodes
   alterparam enable = 0
   reset
   tran 1p 7.5n 0 1p
@@ -160,6 +169,11 @@ if $samples_only = 0
   meas tran charge integ i(vmeter) from=$&qfrom to=$&qto
   let idle_input_ff = 1e15*charge/$vdd
   print idle_input_ff
+
+  * leakage alone, every phase held low
+  op
+  let idle_leakage_nw = -1e9*i(vdet)*$vdd
+  print idle_leakage_nw
 end
 .endc
 .end

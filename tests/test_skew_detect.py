@@ -19,7 +19,7 @@ GAIN = 1.4  # mV a ps
 def full_log(gain=GAIN, bend=0.0, duty_step=0.0):
     """Measures of an ideal detector: windows 225 mV plus gain times the spacing error, one
     window bent by `bend` mV at +20 ps, and the duty runs moved by `duty_step` mV."""
-    values = {"supply_v": VDD, "power_uw": 400.0, "idle_power_nw": 5.0, "idle_swing_mv": 20.0,
+    values = {"supply_v": VDD, "high_v": 1.7, "low_mv": -10.0, "power_uw": 400.0, "idle_power_nw": 5.0, "idle_leakage_nw": 1.0, "idle_swing_mv": 20.0,
               "input_ff": 6.0, "idle_input_ff": 5.0, "edge_ps": 35.0}
     for k in range(8):
         values[f"mean_mv_w{k}"] = 225.0
