@@ -2445,3 +2445,106 @@ the one bench that takes a crossing under signoff. Fix: under signoff a crossing
 header, and the cells stay signoff's, as before 1bd5080; a test writes signoff's files and checks
 both. ``signoff run signoff/glostrobe.toml --only spec --items 'crossing_*'`` on the mended tree
 then met all four rows in 136 s.
+
+
+7.8 Deskew logic
+----------------
+
+``rtl/deskew.sv`` runs the sequence of the architecture's skew mode. On a DESKEW start it centres
+the eight codes on 16, raises skew_en and mon_en, selects window 0 and settles 64 reference
+cycles. Each window then takes a decision with chop low and, 4 cycles after the swap, one with
+chop high, and moves ph_(k+1) one code when both agree. Each later window settles 20 cycles from
+its selection. After window 7 the codes are centred again, halves rounded up, and a sweep with
+no move or the 16th sweep ends with deskew_done. deskew_fail ends the sequence when a step or a
+centring would put a code at 0 or 31, and the codes are then left as the last step set them. The
+three settling counts are parameters (``SETTLE_CYCLES``, ``ENTRY_SETTLE_CYCLES`` and
+``CHOP_SETTLE_CYCLES``).
+
+The swap leaves both filters and the selection in place, so only the comparator's input nodes
+and the chopper's charge settle after it, through the dividers' output resistance. Four cycles
+(80 ns) were chosen for that. The skew path's pair bench is the run that can confirm the figure
+on transistors, and it was not run here. Codes are centred at the start as well as after each
+sweep, because codes written to 0 or 31 through TRIM0 to TRIM7 would otherwise end the sequence
+at its first step. A common shift moves no spacing, so the start's centring changes no decision.
+
+A duty reading requested during deskew waits until deskew ends and then starts at the next
+cycle. A DESKEW start during a duty reading waits for the reading's end, and when both come at
+once the reading goes first. STATUS.busy is high while deskew runs or a request waits. TRIM
+writes are ignored while deskew runs. The routed logic has 2,883 standard cells on 22,625 um2,
+taps included, against 12,991 um2 before (``benches/flow.py``).
+
+Deskew time. A sweep that moves nothing from the start takes 253 reference cycles (5.06 us),
+which is 64 + 7 x 20 settling cycles, 8 x 6 cycles of pairs and one to centre. Each later sweep
+takes 209 cycles (4.18 us), so the 16-sweep end comes 3,388 cycles (67.76 us) after the start.
+Both counts are known answers of ``tests/test_deskew.py`` through the composer.
+
+The figures of this part are given in the table below, each from the command named, with CPU
+seconds (user and system) by ``/usr/bin/time``, one run at a time. The logic bench and its fault
+ran on the tree of the commit that carries these notes, and the flow on the RTL and SDC of commit
+6de3c55, which are unchanged since.
+
+=============================================  ====================================  =====
+Command                                        Result                                CPU s
+=============================================  ====================================  =====
+``python3 benches/logic.py``                   34 cases, 0 failures, 0 unknown        49
+``python3 benches/logic.py``, fault applied    7 failures, every deskew case but one  65
+``python3 benches/flow.py``                    0 violations, 0.3988 and 0.2461 ns     749
+``python3 -m pytest -q tests``                 681 passed                             12
+=============================================  ====================================  =====
+
+The flow's worst setup slack is at the slow corner and its worst hold slack at the fast corner,
+both with the 5 % derate, against 0.3372 and 0.2449 ns before. Under
+``tests/faults/deskew_chop_dropped.patch``, applied to a copy of the tree, every deskew case but
+the one without offset failed, because pairs that disagreed still moved a code. Through the
+composer on the part of the 4 mV case, the faulted RTL left 10.60 ps after 16 sweeps, against
+5.36 ps after 7 sweeps without the fault. The case without offset passed under the fault, since
+without offset the two decisions of a pair agree except at zero error.
+
+Failures met:
+
+1. The first cut ended skew mode from a second ``always_ff`` that drove the same flops as the
+   sequence. Cause: two processes on one register, which synthesis refuses. Fix: the ends of the
+   sequence are decoded once and applied at the end of the one process.
+2. The composer's testbench read the trim table into a two-dimensional real array, and Icarus
+   stopped at run time with "$fscanf argument 3 is not assignable". Fix: a flat array of 24.
+3. Under ngspice's d_cosim, the wrapper with one 54-bit output vector stopped with no output and
+   no error until the time-out. A module with a 33-bit output hung the same way, one with 32 bits
+   ran, and one with two 27-bit outputs ran. Fix: ``benches/cosim/deskew_cosim.sv`` gives its
+   controls on a 14-bit vector and the codes on two of 20 bits. ``tests/test_deskew.py`` runs it
+   under d_cosim for one pair at 5 settling cycles.
+4. The case from codes 31 first ran without offset on a random part and failed with 4.61 ps left
+   on s_0 after 16 sweeps, three steps. Cause: a travelling wave of the rule itself. Window 0 is
+   long and every other spacing lies less than a step below T/8, so each move of ph_(k+1) makes
+   window k+1 long in turn, all eight phases step earlier in every sweep, and the centring
+   removes that common shift. The sweep then repeats unchanged. The RTL follows the rule of the
+   interface, so the logic was not changed. The case now runs at 4 mV, whose 5.6 ps dead zone
+   stops the wave.
+5. The toggling case first ran on a random part at 0.5 mV and was judged against a step plus the
+   dead zone. It read 1.90 ps, over the one step that the case must hold. Cause: the same wave.
+   The case now runs on a constructed part, ph3 8 ps late with 0.25 mV of offset, against one
+   step alone (1.56 ps for its trims), and ends at 1.43 ps with codes still moving in the 16th
+   sweep.
+
+The rule's residual was measured on random parts with the composer (edge errors of 4.9 ps sigma,
+a step of 1.5 ps, no detector mismatch), and on drawn offsets with a Python copy of the rule that
+gave the same codes and sweep counts as the RTL on 60 parts. The results are given in the table
+below, where the worst spacing is the largest of a part's eight errors after deskew. The runs
+took 35 CPU s for the composer's 1,000 runs and 4 CPU s for the Python rows.
+
+====================  =====  ====================  ==============  =======  ================
+Comparator offset     Parts  Worst spacing, mean   Mean + 3 sigma  Largest  Beyond one step
+====================  =====  ====================  ==============  =======  ================
+0 mV                  200    1.82 ps               3.78 ps         4.67 ps  107
+0.5 mV                200    1.12 ps               2.54 ps         2.20 ps  41
+1 mV                  200    1.21 ps               1.65 ps         1.39 ps  0
+2 mV                  200    2.55 ps               3.14 ps         2.78 ps  200
+drawn, sigma 1 mV     300    1.39 ps               3.07 ps         3.28 ps  115
+drawn, sigma 1.9 mV   300    2.06 ps               5.67 ps         6.28 ps  176
+====================  =====  ====================  ==============  =======  ================
+
+The architecture's statement that a code still toggling after 16 sweeps lies within one step of
+its target therefore does not hold on every part when the dead zone is much narrower than a
+step, and the bench's toggling case shows it on one constructed part only. A dead zone near one
+step (1 mV) gave the smallest residual. Moving the window's start edge on every other sweep was
+tried in the Python copy and left more, 9.75 ps at mean + 3 sigma without offset, so it is not
+proposed.

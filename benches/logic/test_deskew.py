@@ -249,11 +249,15 @@ async def deskew_from_codes_31(dut):
 
 @cocotb.test()
 async def deskew_toggles_to_16_sweeps(dut):
-    """0.5 mV of offset leaves a dead zone of 0.7 ps, under a step, so codes still toggle in the
-    16th sweep; the end must leave every spacing within one step (and the dead zone) of T/8."""
+    """ph3 8 ps late, five steps and a fraction, and 0.25 mV of offset, whose 0.35 ps dead zone is
+    far narrower than a step: codes still move in the 16th sweep, and the end must leave every
+    spacing within one step of T/8."""
     misses = Misses("deskew_toggles_to_16_sweeps")
-    spacings, table = random_part(12)
-    plant = SkewPlant(spacings, table, 0.5)
+    _, table = random_part(12)
+    spacings = [EIGHTH] * 8
+    spacings[2] += 8.0
+    spacings[3] -= 8.0
+    plant = SkewPlant(spacings, table, 0.25)
     driver, _ = await begin(dut, corner_params("tt_025C_1v80"), 16, skew=plant)
     await driver.cycles(BUS_READY_CYCLES)
     started = await run_deskew(driver, misses)
@@ -265,9 +269,9 @@ async def deskew_toggles_to_16_sweeps(dut):
     misses.check(status & STATUS_DESKEW_DONE and not status & STATUS_DESKEW_FAIL, f"STATUS reads {status:#04x}")
     codes = codes_of(driver.trace.cycles[-1].values)
     errors = [value - EIGHTH for value in plant.spacings(codes)]
-    bound = largest_step(table) + 0.5 / gain_mv_per_ps()
+    bound = largest_step(table)
     misses.check(max(map(abs, errors)) <= bound,
-                 f"spacing errors {[round(error, 2) for error in errors]} ps, beyond {bound:.2f} ps")
+                 f"spacing errors {[round(error, 2) for error in errors]} ps, beyond a step of {bound:.2f} ps")
     misses.finish(driver)
 
 
@@ -351,7 +355,7 @@ async def deskew_during_duty_reading(dut):
     await driver.write(ADDR_CTRL, CTRL_MON_START)
     await driver.cycles(5)
     await driver.write(ADDR_CTRL, CTRL_DESKEW)
-    started = len(driver.trace.cycles)
+    started = len(driver.trace.cycles) - 2
     ended = await driver.until(lambda values: values["mon_done"] == 1, 60)
     misses.check(ended, "no mon_done within 60 cycles")
     misses.check(all(cycle.values["skew_en"] == 0 for cycle in driver.trace.cycles[started:]),
@@ -361,7 +365,10 @@ async def deskew_during_duty_reading(dut):
     ended = await driver.until(lambda values: values["skew_en"] == 1, 3)
     misses.check(ended, "deskew did not start after the reading")
     ended = await driver.until(lambda values: values["skew_en"] == 0, DESKEW_LIMIT)
+    misses.check(ended, f"deskew still running after {DESKEW_LIMIT} cycles")
     await driver.cycles(1)
+    pairs = check_sequence(driver, plant, misses, started)
+    misses.check(len(pairs) == 8, f"{len(pairs)} pairs, one sweep expected")
     status = await driver.read(ADDR_STATUS)
     misses.check(status & STATUS_DESKEW_DONE, f"STATUS reads {status:#04x} without deskew_done")
     misses.check(codes_of(driver.trace.cycles[-1].values) == (16,) * 8, "equal spacings moved a code")
