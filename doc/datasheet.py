@@ -59,7 +59,6 @@ BLOCKS = {
     "mon_select":   "kit gates that steer the one-hot selects to the phase or the window mux",
     "mon_window":   "40 kOhm window taps and eight equal resistors into the mean's filter",
     "mon_chop":     "switched 1:1 dividers to VDD, comparator input select and chopper",
-    "skew_detect":  "eight rising-edge window detectors, ph_k rise to ph_k+1 rise, gated by skew_en",
 }
 
 # Numbered ports are keyed by their stem (b for b0 to b3).
