@@ -28,36 +28,36 @@ xpen   skew_enb   skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0
 * The enable NMOS holds armed_k low when idle and needs no strength.
 xna0   armed0     ph1       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xnae0  armed0     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae0  armtop0    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xpa0   armed0     ph1       armtop0    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xpae0  armtop0    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xpa0   armed0     ph1       armtop0    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
 xna1   armed1     ph2       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xnae1  armed1     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae1  armtop1    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xpa1   armed1     ph2       armtop1    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xpae1  armtop1    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xpa1   armed1     ph2       armtop1    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
 xna2   armed2     ph3       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xnae2  armed2     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae2  armtop2    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xpa2   armed2     ph3       armtop2    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xpae2  armtop2    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xpa2   armed2     ph3       armtop2    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
 xna3   armed3     ph4       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xnae3  armed3     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae3  armtop3    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xpa3   armed3     ph4       armtop3    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xpae3  armtop3    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xpa3   armed3     ph4       armtop3    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
 xna4   armed4     ph5       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xnae4  armed4     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae4  armtop4    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xpa4   armed4     ph5       armtop4    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xpae4  armtop4    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xpa4   armed4     ph5       armtop4    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
 xna5   armed5     ph6       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xnae5  armed5     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae5  armtop5    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xpa5   armed5     ph6       armtop5    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xpae5  armtop5    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xpa5   armed5     ph6       armtop5    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
 xna6   armed6     ph7       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xnae6  armed6     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae6  armtop6    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xpa6   armed6     ph7       armtop6    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xpae6  armtop6    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xpa6   armed6     ph7       armtop6    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
 xna7   armed7     ph0       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xnae7  armed7     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae7  armtop7    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xpa7   armed7     ph0       armtop7    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xpae7  armtop7    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xpa7   armed7     ph0       armtop7    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
 
 * -----------------------------------------------------------------------------
 * Start inputs, windowb_k = not (ph_k and armed_k)
