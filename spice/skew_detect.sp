@@ -22,10 +22,11 @@ xpen   skew_enb   skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0
 * -----------------------------------------------------------------------------
 * The NMOS on ph_k+1 ends the window. Its threshold mismatch against the phase's edge is
 * one of the largest terms of the width's sigma, and a kit NMOS of minimum length matches
-* far worse below 2 um, so it is 3 um. The pull-up only
-* re-arms, 3/8 of a period before the next start, so it is small, with the enable device
-* at the rail so that idle arming nodes are left floating low, not pumped from the supply.
-* The enable NMOS holds armed_k low when idle and needs no strength.
+* far worse below 2 um, so it is 3 um. The pull-up re-arms 3/8 of a period before the next
+* start. At 0.84 um it left armed_k 0.1 V short of the rail at ss when ph_k rose, so it is
+* 1.68 um. Its enable device sits at the rail so that idle arming nodes float low rather
+* than being pumped from the supply. The enable NMOS holds armed_k low when idle and needs
+* no strength.
 xna0   armed0     ph1       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xnae0  armed0     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 xpae0  armtop0    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
@@ -64,9 +65,11 @@ xpa7   armed7     ph0       armtop7    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0
 * -----------------------------------------------------------------------------
 * The series NMOS start the window: 3 um on ph_k for the same reason as the end input,
 * 2.5 um on armed_k so that windowb_k falls fast into the driver, whose PMOS threshold
-* then matters less. The ph_k device sits at the rail: idle, its drain floats at ground
-* and draws nothing. The PMOS on armed_k ends the window into 5.5 um of driver gate
-* (3.5 um); the one on ph_k only keeps windowb_k high between re-arming and the next start.
+* then matters less. The ph_k device sits at the rail, so idle its drain floats at ground
+* and draws nothing. Keep it there: on top it charges gatemid_k at every window end, which
+* widened the window by 15 ps at tt. The PMOS on armed_k ends the window into 5.5 um of
+* driver gate (3.5 um); the one on ph_k only keeps windowb_k high between re-arming and the
+* next start.
 xnga0  windowb0   armed0    gatemid0   vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58
 xng0   gatemid0   ph0       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xpga0  windowb0   armed0    vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
