@@ -2548,3 +2548,91 @@ step, and the bench's toggling case shows it on one constructed part only. A dea
 step (1 mV) gave the smallest residual. Moving the window's start edge on every other sweep was
 tried in the Python copy and left more, 9.75 ps at mean + 3 sigma without offset, so it is not
 proposed.
+
+7.10 Skew detector
+------------------
+
+``spice/skew_detect.sp`` holds eight rising-edge window detectors. Window k is high from ph_k's
+rising edge to ph_(k+1)'s, so its mean level is VDD·s_k/T and no falling edge moves it. An
+inverter on ph_(k+1) gives armed_k, a NAND of ph_k and armed_k starts the window, and an inverter
+drives the two 40 kOhm taps. Every phase drives one start input and one end input. With skew_en
+low, armed_k is held low, every window gate and output is held, and the supply carries leakage
+only. The 3 um NMOS on the phases hold down the width mismatch, and the 3.5 um driver PMOS keeps the
+output's drop under the taps' current near 0.1 V in every window.
+
+The detector's figures at the three corners are given in the table below. Each comes from the
+schematic with estimated wire loads, by ``python3 benches/skew_detect.py --corner CORNER`` on the
+netlist of commit b1d045b, one ngspice run at a time. The mismatch rows are from 30 seeded samples
+at tt (``--samples 30``, seeds 1 to 30), and the CPU seconds are the driver's own ``cpu_s``.
+
+=====================================================  =======  =======  =======  ==============
+Figure                                                 tt       ss       ff       Target
+=====================================================  =======  =======  =======  ==============
+Extra width, mean of the eight windows (ps)            -0.16    1.98     -1.17
+Extra width, spread of the eight windows (ps)          0.047    0.043    0.047
+Gain against a spacing error on ph1 (mV/ps)            1.388    1.340    1.450
+Gain, % of VDD/T                                       96.4     97.9     95.9
+Largest residual of the line over ±20 ps (ps)          0.026    0.075    0.013
+Window move at 47 and 53 % duty (ps)                   0.151    0.322    0.060
+Output as ph1 starts to rise (V)                       1.682    1.484    1.800
+Output low (mV)                                        4.6      5.8      3.9
+Power in skew mode at 800 MHz (uW)                     988.7    903.0    1083.8   under 500
+Idle power, mean over the transient (nW)               3.2      198.9    -10.0
+Idle leakage by ``.op``, phases low (nW)               8.1      178.0    1.9
+Largest swing of a detector node when idle (mV)        258      248      276
+Load on ph0 in skew mode (fF)                          11.0     10.9     11.3
+Load on ph0 when idle (fF)                             8.9      8.8      9.2
+Width sigma over 240 windows (ps)                      0.843                      under 1
+Width sigma about each part's mean (ps)                0.857
+Largest width from its part's mean (ps)                2.00
+CPU s                                                  173      37       36
+=====================================================  =======  =======  =======  ==============
+
+The duty runs move every falling edge by 3 % of a period, 37.5 ps, and move the windows by 0.06
+to 0.32 ps, so a buffer's crossing offset that moves its rising and falling edges in opposite
+directions is read through its rising edge alone. At ss the output reaches 1.48 V only as the
+window ends, because the driver and the high-resistance taps slow its rising edge. That shape is
+common to the eight windows (spread 0.043 ps), and the gain stays at 97.9 % of VDD/T. The idle
+transient at ff reads -10.0 nW, so over those two periods the toggling phases return more charge
+to the supply than the 1.9 nW of leakage draws. The floating nodes move by up to 276 mV there
+(gatemid_k down to -0.24 V), and the path of that charge was not isolated.
+
+Power in skew mode misses its 0.5 mW target at every corner and is reported as pending. At tt the
+bench's loads, the taps and 10 fF of wire on each output, take about 350 uW, measured with and
+without them. Each window's own nodes take about 80 uW, of which armed_k draws 33 uW and
+windowb_k 36 uW, from a copy of the netlist with those pull-ups on separate sources. The three
+attempts recorded are given in the table below. Their power comes from the bench deck's nominal
+transient alone, run by a scratch driver at tt, and their sigma from ``python3
+benches/skew_detect.py --corner tt --samples 30`` on the changed netlist over commit b1d045b.
+
+=======  ==========================================================  =========  ================
+Attempt  Change                                                      Power, tt  Width sigma, tt
+=======  ==========================================================  =========  ================
+1        ph_k device on top of the start stack, armed_k at the rail  1075 uW    not run
+2        armed_k's start NMOS and PMOS 1.5 um, driver NMOS 1 um      829 uW     1.597 ps
+3        armed_k's start NMOS 1.5 um, driver NMOS 1.5 um             907 uW     0.986 ps
+=======  ==========================================================  =========  ================
+
+Attempt 1 widened the window by 15 ps (note 2). Attempt 2 slowed the window's end through the
+smaller PMOS, and window 0's extra width read 33.9 ps. Attempt 3 read 1.007 ps about each part's mean, so
+it leaves no margin on the sigma. The best figure that meets the sigma is therefore 988.7 uW, the
+netlist of commit b1d045b. With the loads alone at 70 % of the budget, the target needs a lighter
+output load or an output stage other than a driven inverter.
+
+Failures met:
+
+1. At ss on the netlist of commit 8b9b4b7, whose arming PMOS pair was 0.84 um, armed_k reached
+   only 1.60 V of 1.71 V before ph_k rose. windowb_k and gatemid_k, falling at the start, then
+   pulled it through the start devices' gate capacitance down to 1.45 V, so the start edge ran
+   on a weakened gate that depends on the pair's drive. Cause: the series pair charges 6 um of
+   start gate within 3/8 of a period, and at ss it was too weak for that. Fix: the pair at 1.68 um.
+   armed_k now reaches 1.71 V and dips to 1.54 V, for 32 uW more at tt (956.6 to 988.7 uW). The
+   other dip, windowb_k at re-arming, where it shares charge with gatemid_k through the armed_k
+   NMOS, falls from 1.70 to 1.61 V at ss and leaves the output at 5.8 mV. The levels are from
+   the bench deck's nominal transient at ss by a scratch driver.
+2. Putting the ph_k device on top of the start stack, to keep the start's charge off armed_k,
+   widened the window from -0.16 to 15.1 ps at tt and from 1.98 to 21.1 ps at ss, and raised the
+   power to 1075 uW at tt. Cause: ph_k is still high when the window ends, so windowb_k's rising
+   edge also charges gatemid_k to about 0.9 V through the ph_k device. Fix: the ph_k device
+   stays at the rail, and note 1's wider pair handles the dip.
+3. The power over 0.5 mW at every corner is open, with the three attempts above.
