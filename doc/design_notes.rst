@@ -2557,8 +2557,8 @@ rising edge to ph_(k+1)'s, so its mean level is VDD·s_k/T and no falling edge m
 inverter on ph_(k+1) gives armed_k, a NAND of ph_k and armed_k starts the window, and an inverter
 drives the two 40 kOhm taps. Every phase drives one start input and one end input. With skew_en
 low, armed_k is held low, every window gate and output is held, and the supply carries leakage
-only. The 3 um NMOS on the phases hold down the width mismatch, and the 3.5 um driver PMOS keeps the
-output's drop under the taps' current near 0.1 V in every window.
+only. The 3 um NMOS on the phases hold down the width mismatch, and the 3.5 um driver PMOS
+keeps the output's drop under the taps' current near 0.1 V in every window.
 
 The detector's figures at the three corners are given in the table below. Each comes from the
 schematic with estimated wire loads, by ``python3 benches/skew_detect.py --corner CORNER`` on the
