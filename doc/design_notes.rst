@@ -2614,10 +2614,10 @@ Attempt  Change                                                      Power, tt  
 =======  ==========================================================  =========  ================
 
 Attempt 1 widened the window by 15 ps (note 2). Attempt 2 slowed the window's end through the
-smaller PMOS, and window 0's extra width read 33.9 ps. Attempt 3 read 1.007 ps about each part's mean, so
-it leaves no margin on the sigma. The best figure that meets the sigma is therefore 988.7 uW, the
-netlist of commit b1d045b. With the loads alone at 70 % of the budget, the target needs a lighter
-output load or an output stage other than a driven inverter.
+smaller PMOS, and window 0's extra width read 33.9 ps. Attempt 3 read 1.007 ps about each part's
+mean, so it leaves no margin on the sigma. The best figure that meets the sigma is therefore 988.7
+uW, the netlist of commit b1d045b. With the loads alone at 70 % of the budget, the target needs a
+lighter output load or an output stage other than a driven inverter.
 
 Failures met:
 
