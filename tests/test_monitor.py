@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # test_monitor.py : known-answer and bad-input tests of the monitor figures
 # -----------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import numpy
@@ -442,6 +443,7 @@ def test_only_the_selected_phase_is_built_and_every_phase_has_its_tap():
         cells = [line.split()[-1] for line in devices.splitlines() if line.startswith("x")]
         assert cells.count("phase_buffer") == 1 and cells.count(load) == 1
         assert cells.count(monitor.FLOP) == 1 and cells.count("phase_tap") == 8
+        assert cells.count("phase_trim") == 1 and cells.count("skew_detect") == 1
         assert f"vph{selected} " not in sources and f"vinp{selected} " in sources
     with pytest.raises(ValueError):
         monitor.phase_sources(VDD, 50.0, 8)
@@ -456,7 +458,7 @@ def test_the_selected_phase_takes_the_flop_that_phase_outputs_puts_on_every_phas
     text = (spice.SPICE / "glostrobe.sp").read_text()
     body = text[text.index(".subckt phase_outputs"):text.index(".ends phase_outputs")]
     flops = [line.split()[-1] for line in body.splitlines() if line.startswith("xq")]
-    taps = [line.split()[-1] for line in body.splitlines() if line.startswith("xt")]
+    taps = [line.split()[-1] for line in body.splitlines() if re.match(r"xt\d", line)]
     assert flops == [monitor.FLOP] * 8 and taps == ["phase_tap"] * 8
 
 
@@ -540,10 +542,12 @@ MONITOR = """* top
 xmux a b mid vdd vss mon_mux
 + 
 xfilter mid filt vss mon_filter
-xcomparator filt tap en cmp vdd vss comparator
+xchop filt tap inp inn vdd vss mon_chop
+xcomparator inp inn en cmp vdd vss comparator
 xladder en tap vdd vss ladder
 cw_filt filt vss 5f
 cw_tap tap vss 5f
+cw_inp inp vss 5f
 .ends monitor
 """
 
@@ -554,7 +558,7 @@ def element_names(text):
 
 def test_parts_drop_blocks_from_the_end_and_the_wire_left_alone():
     comparator = monitor.monitor_part(MONITOR, "monitor_comparator")
-    assert element_names(comparator) == ["xmux", "xfilter", "xcomparator", "cw_filt", "cw_tap"]
+    assert element_names(comparator) == ["xmux", "xfilter", "xchop", "xcomparator", "cw_filt", "cw_tap", "cw_inp"]
     assert ".subckt monitor_comparator a b en vdd vss" in comparator
     filtered = monitor.monitor_part(MONITOR, "monitor_filter")
     assert element_names(filtered) == ["xmux", "xfilter", "cw_filt"]
@@ -565,7 +569,7 @@ def test_parts_of_the_top_keep_its_blocks_in_order():
     parents = (spice.SPICE / "glostrobe.sp").read_text()
     whole = parents[parents.index(".subckt monitor "):parents.index(".ends monitor")]
     order = [name for name in element_names(whole) if name.startswith("x")]
-    assert order == ["xmux", "xfilter", "xcomparator", "xladder"]
+    assert order == ["xmux", "xfilter", "xselect", "xwindowmux", "xwindow", "xmean", "xchop", "xcomparator", "xladder"]
     for name, dropped in monitor.PARTS.items():
         kept = [name for name in element_names(monitor.monitor_part(parents, name)) if name.startswith("x")]
         assert kept == order[:len(order) - len(dropped)]
