@@ -57,26 +57,11 @@ xd2r   ref 0 0 vdd_refload vdd_refload d2r  sky130_fd_sc_hd__inv_1
 * One run a code
 * -----------------------------------------------------------------------------
 * Delays run from the trim's input at VDD/2 to its output at VDD/2, the mean of three
-* cycles after 2.5 ns. A step is the delay at a code less that at the code below. The added
-* power is that of the buffer, trim and loads less that of the reference, at code 16.
+* cycles after 2.5 ns, printed for each code. The added power is that of the buffer, trim
+* and loads less that of the reference, at code 16.
 * Each tran starts a new plot, so every figure kept across codes is made before the first.
 .control
 set num_threads=1
-let step_max = -1000
-let step_min = 1000
-let fall_step_max = -1000
-let fall_step_min = 1000
-let duty_max = 0
-let duty_min = 100
-let rising_last = 0
-let falling_last = 0
-let rise_0 = 0
-let fall_0 = 0
-let rise_16 = 0
-let fall_16 = 0
-let rise_31 = 0
-let fall_31 = 0
-let duty_16 = 0
 let ref_duty = 0
 let trim_uw = 0
 let added_uw = 0
@@ -107,38 +92,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let falling = falling + 1e12*(out_fall - in_fall)/3
     let duty = duty + 100*(out_fall - out_rise)/(out_next - out_rise)/3
   end
-  if $code > 0
-    let rise_step = rising - rising_last
-    let fall_step = falling - falling_last
-    if rise_step > step_max
-      let step_max = rise_step
-    end
-    if rise_step < step_min
-      let step_min = rise_step
-    end
-    if fall_step > fall_step_max
-      let fall_step_max = fall_step
-    end
-    if fall_step < fall_step_min
-      let fall_step_min = fall_step
-    end
-  end
-  if duty > duty_max
-    let duty_max = duty
-  end
-  if duty < duty_min
-    let duty_min = duty
-  end
-  let rising_last = rising
-  let falling_last = falling
-  if $code = 0
-    let rise_0 = rising
-    let fall_0 = falling
-  end
+  echo "rise_ps_code$code = $&rising"
+  echo "fall_ps_code$code = $&falling"
+  echo "duty_pct_code$code = $&duty"
   if $code = 16
-    let rise_16 = rising
-    let fall_16 = falling
-    let duty_16 = duty
     meas tran vsup avg v(vdd_trim) from=2.5n to=6.25n
     meas tran i_trim avg i(vtrim) from=2.5n to=6.25n
     meas tran i_buf avg i(vbuf) from=2.5n to=6.25n
@@ -152,37 +109,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let added_uw = -1e6*vsup*(i_trim + i_buf + i_load - i_ref - i_refload)
     let ref_duty = 100*(ref_fall - ref_rise)/(ref_next - ref_rise)
   end
-  if $code = 31
-    let rise_31 = rising
-    let fall_31 = falling
-  end
-  echo "code $code: rise $&rising ps, fall $&falling ps, duty $&duty %"
 end
 
-let delay_ps = rise_16
-print delay_ps
-let delay_fall_ps = fall_16
-print delay_fall_ps
-let step_max_ps = step_max
-print step_max_ps
-let step_min_ps = step_min
-print step_min_ps
-let step_max_fall_ps = fall_step_max
-print step_max_fall_ps
-let step_min_fall_ps = fall_step_min
-print step_min_fall_ps
-let range_up_ps = rise_31 - rise_16
-print range_up_ps
-let range_down_ps = rise_16 - rise_0
-print range_down_ps
-let range_up_fall_ps = fall_31 - fall_16
-print range_up_fall_ps
-let range_down_fall_ps = fall_16 - fall_0
-print range_down_fall_ps
-let duty_pct = duty_16
-print duty_pct
-let duty_moved_pct = duty_max - duty_min
-print duty_moved_pct
 let untrimmed_duty_pct = ref_duty
 print untrimmed_duty_pct
 let trim_power_uw = trim_uw

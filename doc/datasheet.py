@@ -47,7 +47,6 @@ BLOCKS = {
     "v2i":          "degenerated V-to-I with a temperature-rising offset share and an RC low-pass into the ring tails",
     "ring":         "four differential delay cells with cross-coupled loads and a 4-bit MIM bank on each output",
     "phase_buffer": "differential-to-CMOS buffer, one per phase",
-    "phase_trim":   "5-bit delay trim after each phase buffer, binary groups of equal MOS-capacitor units",
     "div2":         "TSPC divide-by-2 on ph0",
     "div2_dummy":   "the divider's clock load on ph1 to ph7",
     "div58":        "divide-by-5 to 8 of kit cells, M = 5 + 2 m1 + m0",
