@@ -162,8 +162,12 @@ def cost_deck():
 def cost(folder, corner, cell):
     deck = cost_deck()
     prepared(folder, corner, None, deck, cell)
-    log = spice.run(deck, folder, "cost")
-    found = re.findall(r"(?im)^\s*transient analysis time\s*=\s*([\d.]+)", log)
+    return tran_seconds(spice.run(deck, folder, "cost"))
+
+
+def tran_seconds(log):
+    """The CPU seconds that ngspice's rusage gives the one transient of a log."""
+    found = re.findall(r"(?im)^\s*transient analysis time\s*=\s*([\d.]+)\s*$", log)
     if len(found) != 1:
         raise ValueError(f"the cost run printed its transient time {len(found)} times, once expected")
     return float(found[0])
