@@ -2548,3 +2548,105 @@ step, and the bench's toggling case shows it on one constructed part only. A dea
 step (1 mV) gave the smallest residual. Moving the window's start edge on every other sweep was
 tried in the Python copy and left more, 9.75 ps at mean + 3 sigma without offset, so it is not
 proposed.
+
+7.9 Phase trim
+--------------
+
+``spice/phase_trim.sp`` delays one phase by a 5-bit code on t0 (LSB) to t4, code 0 the shortest
+delay. The phase passes two inverters. The first drives node x and the second, sized at four
+times the phase buffer's driver, drives the phase output. Each node carries a bank of 31 PMOS
+capacitor units in binary groups, a group being one device of n fingers with its gate on the node
+and its source and drain on the group's line. A line is high when its bit is set, which inverts
+the group's channel and adds its gate capacitance to the node. Each output edge passes one bank
+on a rising node and one on a falling node, so both edges move alike and the duty stays. Both
+banks share the lines. The two nodes move in opposite directions, so most of the charge that one
+bank pushes into a line is taken back by the other. The cell has 34 devices and a wire estimate.
+
+The gates of the units are long (0.582 um on x, 0.314 um on out, 0.84 um fingers), which puts
+most of a unit's capacitance in the channel and keeps the overlap of the depleted bank, which
+only adds base delay, small. The two lengths set the step and make the fall edge's steps equal
+to the rise edge's.
+
+The bench ``benches/phase_trim.sp`` drives the trim from a phase buffer on the ring's swing at
+800 MHz and loads it with a retiming flop, a monitor tap and two skew-detector inputs. A second
+buffer into the same loads without a trim is the reference for the added power. The deck prints
+the delay of both edges and the duty for each code, and ``benches/phase_trim.py`` derives the
+figures. A step is the delay at a code less that at the code below, the range is taken about
+code 16, and each worst figure is the worse of the two edges. ``tests/test_phase_trim.py`` checks
+the figures on a known curve.
+
+7.9.1 Results
+~~~~~~~~~~~~~
+
+The figures of the adopted cell are given in the table below, from the schematic with the
+estimated wire load. Each curve ran as ``python3 benches/phase_trim.py --corner C`` on the cell of
+commit 466c62d. The sigma ran at tt as ``--samples 30 -j 2`` (seeds 1 to 30).
+
+=========================  ========  ========  ========  =============
+Figure                     tt        ss        ff        Limit
+=========================  ========  ========  ========  =============
+Step, largest              1.492 ps  1.987 ps  1.199 ps  1.5 ps at tt
+Step, smallest             1.407 ps  1.870 ps  1.098 ps  above 0
+Range up from code 16      22.13 ps  29.19 ps  17.02 ps  at least 22
+Range down from code 16    23.24 ps  31.01 ps  18.05 ps  at least 22
+Duty moved over 32 codes   0.009 %   0.080 %   0.088 %   under 0.3 %
+Delay at code 16, rise     140.3 ps  178.5 ps  111.6 ps
+Delay sigma at code 16     0.853 ps                      under 1 ps
+Trim power at code 16      454 uW    419 uW    497 uW
+Added power at code 16     464 uW    432 uW    505 uW
+=========================  ========  ========  ========  =============
+
+The range at ff is short of the limit and is pending. The sigma is that of the fall edge, the
+rise edge's being 0.534 ps. Eight cells in a 10 ns transient (``--cost``) took 16.6 CPU s against
+70.1 s for the first cut (commit 479759c) and 23.1 s for the compact four-stage cut (commit
+76e4231), each timed by ngspice's rusage with other runs on the machine.
+
+The cell's input is 3.9 um2 of gate against 0.62 um2 in the first cut, so the phase buffer's
+edge into the trim is slower than before. The phases bench is the run that shows what that does
+to the untrimmed spacing, and it was not run here.
+
+7.9.2 Range at ff
+~~~~~~~~~~~~~~~~~
+
+Fifteen steps of at most 1.5 ps put the range above code 16 at 22.5 ps or less at tt, so the
+cell meets 22 ps at ff only if its range there is at least 97.8 % of that at tt. The first cut
+and the three attempts are given in the table below, each from the block bench at the three
+corners, or from a four-code run (codes 0, 15, 16 and 31) where marked. Every range is that of
+the shorter edge.
+
+====  ==============================================  ========  ========  ========  ========
+No.   Change                                          tt up     ss up     ff up     ff / tt
+====  ==============================================  ========  ========  ========  ========
+0     First cut, four stages, 31 separate units       22.23 ps                      0.83
+      (commit 479759c)
+1     Units merged into one device a group, shared    22.27 ps  29.27 ps  18.19 ps  0.82
+      lines (commit 76e4231)
+2     Two stages, long-gate units (commit 466c62d)    22.13 ps  29.19 ps  17.02 ps  0.77
+3     xhigh_po between the first stage and x, PMOS    31.76 ps  32.59 ps  27.69 ps  0.87
+      and NMOS units on x, none on out (four codes)
+====  ==============================================  ========  ========  ========  ========
+
+Attempt 3 used a resistor whose negative temperature coefficient offsets its low sheet at ff,
+which keeps it at about 0.99 of its tt value there, against 0.88 at ss. The range at ff rose to
+0.87 of tt for the rise edge and 0.89 for the fall edge, with 1.03 and 1.08 at ss. Its 32-code run
+at tt read steps of 1.94 to 3.01 ps and 0.66 % of duty moved, and the 16-unit group was heavier
+than the fifteen small units (40.7 ps down against 31.8 ps up). The cell was not resized to the
+tt step. A version with one
+resistor of twice the value and half the units read 0.85, so the units' own capacitance, whose
+inverted window narrows at ff and -40 C and whose narrow fingers lose width there, takes most of
+what the resistor gains. The best cell that meets every tt limit is attempt 2, at 17.02 ps.
+
+7.9.3 Failures met
+~~~~~~~~~~~~~~~~~~
+
+1. The compact four-stage cut read a 1.564 ps fall step at tt. Cause: both banks were equal, and
+   the rising nodes, driven by the PMOS, carry most of each edge's step in unequal shares for the
+   two edges. Fix: two stages with a gate length for each bank, set so that the edges' steps match.
+2. The same cut read 2.45 ps of delay sigma at code 16. Cause: 200 ps of delay through four
+   stages of minimum-length devices, with the PMOS threshold mismatch (5.86 mV um) the larger.
+   Fix: two stages, 2xLmin NMOS, a 12 um PMOS on the slow rising edge of x and long-gate units
+   with little overlap, for 140 ps and 0.853 ps.
+3. A 12 um PMOS in the first stage alone moved the duty to 46.8 %. Cause: it shortened the fall
+   path only. Fix: the first stage's NMOS to 7 um and the banks set again.
+4. The cost run first failed to read its time. Cause: ngspice prints "Transient analysis time",
+   not the text searched for. Fix: the pattern, with a test of one, none and two matches.
