@@ -92,7 +92,7 @@ def test_a_garbled_number_fails():
         phase_trim.log_figures(text)
 
 
-def test_a_zero_delay_fails():
+def test_a_zero_figure_fails():
     text = (CASES / "linear.log").read_text().replace("duty_pct_code3 = 50.012", "duty_pct_code3 = 0")
     with pytest.raises(ValueError, match="duty_pct_code3 = 0.0"):
         phase_trim.log_figures(text)
