@@ -2582,21 +2582,21 @@ The figures of the adopted cell are given in the table below, from the schematic
 estimated wire load. Each curve ran as ``python3 benches/phase_trim.py --corner C`` on the cell of
 commit 466c62d. The sigma ran at tt as ``--samples 30 -j 2`` (seeds 1 to 30).
 
-=========================  ========  ========  ========  =============
-Figure                     tt        ss        ff        Limit
-=========================  ========  ========  ========  =============
-Step, largest              1.492 ps  1.987 ps  1.199 ps  1.5 ps at tt
-Step, smallest             1.407 ps  1.870 ps  1.098 ps  above 0
-Range up from code 16      22.13 ps  29.19 ps  17.02 ps  at least 22
-Range down from code 16    23.24 ps  31.01 ps  18.05 ps  at least 22
-Duty moved over 32 codes   0.009 %   0.080 %   0.088 %   under 0.3 %
+=========================  ========  ========  ========
+Figure                     tt        ss        ff
+=========================  ========  ========  ========
+Step, largest              1.492 ps  1.987 ps  1.199 ps
+Step, smallest             1.407 ps  1.870 ps  1.098 ps
+Range up from code 16      22.13 ps  29.19 ps  17.02 ps
+Range down from code 16    23.24 ps  31.01 ps  18.05 ps
+Duty moved over 32 codes   0.009 %   0.080 %   0.088 %
 Delay at code 16, rise     140.3 ps  178.5 ps  111.6 ps
-Delay sigma at code 16     0.853 ps                      under 1 ps
+Delay sigma at code 16     0.853 ps
 Trim power at code 16      454 uW    419 uW    497 uW
 Added power at code 16     464 uW    432 uW    505 uW
-=========================  ========  ========  ========  =============
+=========================  ========  ========  ========
 
-The range at ff is short of the limit and is pending. The sigma is that of the fall edge, the
+The range at ff is short of its limit and is pending. The sigma is that of the fall edge, the
 rise edge's being 0.534 ps. Eight cells in a 10 ns transient (``--cost``) took 16.6 CPU s against
 70.1 s for the first cut (commit 479759c) and 23.1 s for the compact four-stage cut (commit
 76e4231), each timed by ngspice's rusage with other runs on the machine.
