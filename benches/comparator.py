@@ -12,13 +12,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from glostrobe import spice  # noqa: E402
 
-COMMON_MODES = {"low": 0.40, "mid": 0.50, "high": 0.60}
+# duty mode over the ladder's span, and skew mode's divided filters near 56 % of VDD
+COMMON_MODES = {"low": 0.40, "mid": 0.50, "high": 0.60, "skew": 0.56}
 RAMP = 20e-3
 RAMP_TIME = 2000e-9
 
 OFFSET_DECK = """comparator offset sample
 * -----------------------------------------------------------------------------
-* offset deck : trip points of slow ramps at three common modes
+* offset deck : trip points of slow ramps at four common modes
 * -----------------------------------------------------------------------------
 .include header.spice
 .include cells.spice

@@ -13,16 +13,27 @@ comparator = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(comparator)
 
 
-def log(low="1.25", mid="-0.5", high="2"):
+def log(low="1.25", mid="-0.5", high="2", skew="0.75"):
     return (f"Doing analysis at TEMP = 25.000000\n"
-            f"offset_mv_low = {low}\noffset_mv_mid = {mid}\noffset_mv_high = {high}\n")
+            f"offset_mv_low = {low}\noffset_mv_mid = {mid}\noffset_mv_high = {high}\n"
+            f"offset_mv_skew = {skew}\n")
 
 
 # -----------------------------------------------------------------------------
 # Parsing
 # -----------------------------------------------------------------------------
 def test_offsets_read_from_a_log():
-    assert comparator.parse_offsets(log()) == {"low": 1.25, "mid": -0.5, "high": 2.0}
+    assert comparator.parse_offsets(log()) == {"low": 1.25, "mid": -0.5, "high": 2.0, "skew": 0.75}
+
+
+def test_skew_mode_common_mode_is_56_percent():
+    assert comparator.COMMON_MODES["skew"] == pytest.approx(0.56)
+    assert [comparator.COMMON_MODES[name] for name in ("low", "mid", "high")] == [0.40, 0.50, 0.60]
+
+
+def test_missing_skew_offset_fails():
+    with pytest.raises(ValueError, match="offset_mv_skew"):
+        comparator.parse_offsets(log().replace("offset_mv_skew = 0.75\n", ""))
 
 
 def test_missing_offset_fails():
@@ -54,8 +65,9 @@ def test_repeated_offset_fails():
 # -----------------------------------------------------------------------------
 # Statistics
 # -----------------------------------------------------------------------------
-def samples(low, mid, high):
-    return [{"low": a, "mid": b, "high": c} for a, b, c in zip(low, mid, high)]
+def samples(low, mid, high, skew=None):
+    skew = skew or [0.0] * len(low)
+    return [{"low": a, "mid": b, "high": c, "skew": d} for a, b, c, d in zip(low, mid, high, skew)]
 
 
 def test_known_mean_and_sigma():
@@ -65,6 +77,17 @@ def test_known_mean_and_sigma():
     assert figures["sigma_mv_high"] == pytest.approx(2.0)
     assert figures["sigma_mv"] == pytest.approx(2.0)
     assert figures["offset_3sigma_mv"] == pytest.approx(9.0)
+    assert figures["sigma_mv_skew"] == pytest.approx(0.0)
+
+
+def test_skew_mode_sigma_and_worst_bound():
+    figures, worst = comparator.statistics(samples([0.0, 0.0, 0.0], [0.0, 0.0, 0.0], [0.0, 0.0, 0.0],
+                                                   [1.0, 1.5, 2.0]))
+    assert figures["mean_mv_skew"] == pytest.approx(1.5)
+    assert figures["sigma_mv_skew"] == pytest.approx(0.5)
+    assert figures["sigma_mv"] == pytest.approx(0.5)
+    assert worst == "skew"
+    assert figures["offset_3sigma_mv"] == pytest.approx(3.0)
 
 
 @pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
@@ -91,7 +114,7 @@ def test_one_sample_fails():
 
 def test_missing_common_mode_fails():
     with pytest.raises(KeyError):
-        comparator.statistics([{"low": 1.0, "mid": 1.0}, {"low": 2.0, "mid": 2.0}])
+        comparator.statistics([{"low": 1.0, "mid": 1.0, "high": 1.0}, {"low": 2.0, "mid": 2.0, "high": 2.0}])
 
 
 # -----------------------------------------------------------------------------
@@ -99,7 +122,7 @@ def test_missing_common_mode_fails():
 # -----------------------------------------------------------------------------
 def test_deck_holds_one_comparator_per_common_mode():
     deck = comparator.offset_deck()
-    assert deck.count(" comparator\n") == 3
+    assert deck.count(" comparator\n") == 4
     for name, share in comparator.COMMON_MODES.items():
         assert f"{{{share}*vdd}}" in deck
         assert f'echo "offset_mv_{name} = $&offset"' in deck
