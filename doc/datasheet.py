@@ -50,10 +50,15 @@ BLOCKS = {
     "div2":         "TSPC divide-by-2 on ph0",
     "div2_dummy":   "the divider's clock load on ph1 to ph7",
     "div58":        "divide-by-5 to 8 of kit cells, M = 5 + 2 m1 + m0",
+    "phase_trim":   "5-bit capacitive delay trim after each phase buffer, code 0 the shortest delay",
+    "skew_detect":  "eight rising-edge window detectors, ph<k> rise to ph<k+1> rise, gated by skew_en",
     "mon_mux":      "one-hot transmission-gate mux behind the 40 kOhm monitor taps",
     "mon_filter":   "two-section RC averager of the selected phase",
     "comparator":   "preamplifier biased during a reading, StrongARM latch and SR latch",
     "ladder":       "32-tap res_high_po string one unit below 40 to 60 % of VDD, one switch a tap behind a decoder",
+    "mon_select":   "kit gates that steer the one-hot selects to the phase or the window mux",
+    "mon_window":   "40 kOhm window taps and eight equal resistors into the mean's filter",
+    "mon_chop":     "switched 1:1 dividers to VDD, comparator input select and chopper",
 }
 
 # Numbered ports are keyed by their stem (b for b0 to b3).
@@ -78,7 +83,10 @@ TOP_PORTS = {
     "c":       ("in",     "monitor ladder code, c0 the LSB"),
     "mon_en":  ("in",     "powers the ladder and the comparator's preamplifier"),
     "cmp_clk": ("in",     "comparator decides while high"),
-    "cmp":     ("out",    "1 when the filtered duty lies above the ladder tap"),
+    "cmp":     ("out",    "1 when the filtered duty lies above the ladder tap, or in skew mode the selected window above the mean"),
+    "skew_en": ("in",     "skew mode: the window detectors run and the monitor compares a window with the mean of all eight"),
+    "chop":    ("in",     "swaps the comparator's inputs in skew mode, for the second decision of a pair"),
+    "t":       ("in",     "trim codes, t<k>0 to t<k>4 for ph<k>, t<k>0 the LSB, code 0 the shortest delay"),
     "vdd":     ("supply", "1.8 V"),
     "vss":     ("supply", "ground"),
 }
@@ -105,21 +113,40 @@ LOGIC_PORTS = {
     "lol":      "sticky loss of lock",
     "cal_fail": "band search or lock failed",
     "mon_en":   "monitor enable",
-    "mon_sel":  "one-hot phase select of the monitor mux",
+    "mon_sel":  "one-hot select of the monitor mux, a phase in a duty reading and a window in skew mode",
     "cmp_clk":  "comparator clock",
     "ladder":   "ladder tap code under trial {c4 .. c0}",
     "mon_done": "monitor reading done",
+    "skew_en":  "monitor in skew mode, high while deskew runs",
+    "chop":     "comparator inputs swapped for the second decision of a pair",
+    "t0":       "trim code of ph0 {t4 .. t0}, 16 at reset",
+    "t1":       "trim code of ph1",
+    "t2":       "trim code of ph2",
+    "t3":       "trim code of ph3",
+    "t4":       "trim code of ph4",
+    "t5":       "trim code of ph5",
+    "t6":       "trim code of ph6",
+    "t7":       "trim code of ph7",
 }
 
 REGISTERS = {
     "CTRL":     ("rw", "0 start (self-clearing, restarts the sequence), 1 recal, 2 override (band from BAND, "
-                       "no search), 3 mon_start (self-clearing)"),
+                       "no search), 3 mon_start (self-clearing), 4 deskew (self-clearing)"),
     "DIV":      ("rw", "1:0 nsel for N = 10, 12, 14, 16, and a write restarts the sequence"),
     "BAND":     ("rw", "3:0 override code, and reads back the band in use"),
-    "STATUS":   ("ro, write 1 to bit 1 clears lol", "0 lock, 1 lol, 2 cal_fail, 3 busy, 4 mon_done"),
+    "STATUS":   ("ro, write 1 to bit 1 clears lol", "0 lock, 1 lol, 2 cal_fail, 3 busy, 4 mon_done, "
+                                                   "5 deskew_done, 6 deskew_fail"),
     "MON":      ("rw", "2:0 phase to measure"),
     "MON_CODE": ("ro", "4:0 last reading"),
     "PUMP":     ("ro", "1:0 pump setting in use, from the register block's pump table"),
+    "TRIM0":    ("rw", "4:0 trim code of ph0, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM1":    ("rw", "4:0 trim code of ph1, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM2":    ("rw", "4:0 trim code of ph2, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM3":    ("rw", "4:0 trim code of ph3, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM4":    ("rw", "4:0 trim code of ph4, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM5":    ("rw", "4:0 trim code of ph5, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM6":    ("rw", "4:0 trim code of ph6, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM7":    ("rw", "4:0 trim code of ph7, which reads back the code in use. A write while deskew runs is ignored"),
 }
 
 PUMP_CURRENTS = {0: "68 uA", 1: "85 uA", 2: "102 uA", 3: "102 uA"}
