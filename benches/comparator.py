@@ -17,6 +17,14 @@ COMMON_MODES = {"low": 0.40, "mid": 0.50, "high": 0.60, "skew": 0.56}
 RAMP = 20e-3
 RAMP_TIME = 2000e-9
 
+# Input capacitance: each input driven in turn, the other held, in three states of en and clk.
+# Deciding holds inp 20 mV high so that the latch sits in one state, not at its balance point.
+STATES = {"enabled": ("vdd", "0"), "deciding": ("vdd", "vdd"), "idle": ("0", "0")}
+SIDES = ("inp", "inn")
+DECIDING_STEP = 20e-3
+CAPACITANCE_HZ = 1e6
+REFERENCE_FF = 100.0
+
 OFFSET_DECK = """comparator offset sample
 * -----------------------------------------------------------------------------
 * offset deck : trip points of slow ramps at four common modes
@@ -61,6 +69,44 @@ echo "offset_mv_{name} = $&offset"
 """
 
 
+CAPACITANCE_DECK = """comparator input capacitance
+* -----------------------------------------------------------------------------
+* capacitance deck : small-signal load of each input, by state and common mode
+* -----------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+.include kit.spice
+
+vcmp      vddcmp   0  {{vdd}}
+vref      refsrc   0  dc 0 ac 1
+vrefsense refsrc   refin  0
+cref      refin    0  {reference}f
+{instances}
+.ac lin 1 {frequency:g} {frequency:g}
+
+.control
+set num_threads=1
+run
+let cin_ff_reference = imag(i(vrefsense))/(2*pi*{frequency:g})*1e15
+echo "cin_ff_reference = $&cin_ff_reference"
+{measures}
+.endc
+.end
+"""
+
+# The driven input's source sits above its sense source, so current into the comparator reads positive.
+CAPACITANCE_INSTANCE = """vp{tag}  psrc{tag}  0  dc {{{share}*vdd+{step:g}}}{pac}
+vps{tag} psrc{tag}  p{tag}  0
+vn{tag}  nsrc{tag}  0  dc {{{share}*vdd}}{nac}
+vns{tag} nsrc{tag}  n{tag}  0
+x{tag}   p{tag} n{tag} {clk} {enable} out{tag} vddcmp 0    comparator
+"""
+
+CAPACITANCE_MEASURE = """let cin_ff_{tag} = imag(i(v{sense}{tag}))/(2*pi*{frequency:g})*1e15
+echo "cin_ff_{tag} = $&cin_ff_{tag}"
+"""
+
+
 # -----------------------------------------------------------------------------
 # Deck and figures
 # -----------------------------------------------------------------------------
@@ -86,6 +132,48 @@ def parse_offsets(log):
         if not math.isfinite(offsets[name]) or abs(offsets[name]) >= RAMP * 1e3:
             raise ValueError(f"offset_mv_{name} = {found[0]} lies outside the ramp")
     return offsets
+
+
+def capacitance_tags():
+    return [f"{state}_{mode}_{side}" for state in STATES for mode in COMMON_MODES for side in SIDES]
+
+
+def capacitance_deck():
+    """One comparator for each state, common mode and driven input, with a reference capacitor."""
+    instances, measures = [], []
+    for tag in capacitance_tags():
+        state, mode, side = tag.split("_")
+        enable, clk = (f"vddcmp" if level == "vdd" else "0" for level in STATES[state])
+        step = DECIDING_STEP if state == "deciding" else 0.0
+        instances.append(CAPACITANCE_INSTANCE.format(
+            tag=tag, share=COMMON_MODES[mode], step=step, clk=clk, enable=enable,
+            pac=" ac 1" if side == "inp" else "", nac=" ac 1" if side == "inn" else ""))
+        measures.append(CAPACITANCE_MEASURE.format(tag=tag, sense="ps" if side == "inp" else "ns",
+                                                   frequency=CAPACITANCE_HZ))
+    return CAPACITANCE_DECK.format(reference=REFERENCE_FF, frequency=CAPACITANCE_HZ,
+                                   instances="".join(instances), measures="".join(measures))
+
+
+def parse_capacitances(log):
+    """Input capacitances in fF by tag; the reference capacitor must read its own value."""
+    values = {}
+    for tag in ["reference"] + capacitance_tags():
+        found = re.findall(rf"(?m)^cin_ff_{tag} = (\S+)\s*$", log)
+        if len(found) != 1:
+            raise ValueError(f"cin_ff_{tag}: {len(found)} lines in the log")
+        try:
+            values[tag] = float(found[0])
+        except ValueError:
+            raise ValueError(f"cin_ff_{tag}: {found[0]!r} is not a number") from None
+        if not math.isfinite(values[tag]):
+            raise ValueError(f"cin_ff_{tag} = {found[0]} is not finite")
+    if abs(values["reference"] - REFERENCE_FF) > 0.01 * REFERENCE_FF:
+        raise ValueError(f"the {REFERENCE_FF:g} fF reference read {values['reference']:g} fF")
+    reference = values.pop("reference")
+    negative = [tag for tag, value in values.items() if value <= 0]
+    if negative:
+        raise ValueError(f"cin_ff_{negative[0]} = {values[negative[0]]:g} fF is not a load")
+    return values, reference
 
 
 def statistics(samples):
@@ -119,16 +207,38 @@ def sample(corner, seed, root):
     return parse_offsets(spice.run(deck, folder, "offset"))
 
 
+def capacitance(corner, root):
+    deck = capacitance_deck()
+    folder = Path(root) / f"{spice.corner(corner).name}_capacitance"
+    spice.prepare(folder, corner, deck)
+    return parse_capacitances(spice.run(deck, folder, "capacitance"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Comparator offset over seeded mismatch samples (hand runs).")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("--first-seed", type=int, default=1)
+    parser.add_argument("--capacitance", action="store_true", help="input capacitance with nominal devices instead")
     parser.add_argument("--out", default=str(spice.ROOT / "build" / "monitor_blocks" / "comparator"))
     args = parser.parse_args(argv)
     if os.environ.get("SIGNOFF_NETLIST"):
         print("FAIL this script draws its own mismatch samples and runs by hand only", file=sys.stderr)
         return 1
+
+    if args.capacitance:
+        started = spice.child_seconds()
+        try:
+            values, reference = capacitance(args.corner, args.out)
+        except (spice.SimulationError, ValueError) as error:
+            print(f"FAIL {error}", file=sys.stderr)
+            return 1
+        print(f"# input capacitance at {CAPACITANCE_HZ / 1e6:g} MHz, {spice.corner(args.corner).name}, "
+              f"reference {reference:.4g} fF")
+        for tag, value in values.items():
+            print(f"cin_ff_{tag} = {value:.4g}")
+        print(f"cpu_s = {spice.child_seconds() - started:.4g}")
+        return 0
 
     samples = []
     started = spice.child_seconds()

@@ -100,6 +100,23 @@ def test_worst_common_mode_in_both_orders(order):
     assert figures["sigma_mv"] == pytest.approx(4.0)
 
 
+@pytest.mark.parametrize("order", [("skew", "mid"), ("mid", "skew")])
+def test_skew_against_duty_mode_in_both_orders(order):
+    values = {"low": [0.0, 0.0, 0.0], "mid": [0.0, 0.0, 0.0], "high": [0.0, 0.0, 0.0], "skew": [0.0, 0.0, 0.0]}
+    values[order[0]] = [0.0, 0.9, -0.9]
+    values[order[1]] = [0.0, 0.6, -0.6]
+    figures, worst = comparator.statistics(samples(values["low"], values["mid"], values["high"], values["skew"]))
+    assert worst == order[0]
+    assert figures["sigma_mv"] == pytest.approx(0.9)
+    assert figures[f"sigma_mv_{order[1]}"] == pytest.approx(0.6)
+    assert figures["offset_3sigma_mv"] == pytest.approx(2.7)
+
+
+def test_garbled_skew_offset_fails():
+    with pytest.raises(ValueError, match="offset_mv_skew"):
+        comparator.parse_offsets(log(skew="nan"))
+
+
 def test_mean_counts_in_the_worst_bound():
     figures, worst = comparator.statistics(samples([5.0, 5.0], [0.0, 1.0], [0.0, 0.0]))
     assert worst == "low"
@@ -127,3 +144,55 @@ def test_deck_holds_one_comparator_per_common_mode():
         assert f"{{{share}*vdd}}" in deck
         assert f'echo "offset_mv_{name} = $&offset"' in deck
     assert math.isclose(float(deck.split(".param ramp=")[1].split()[0]), comparator.RAMP)
+
+
+# -----------------------------------------------------------------------------
+# Input capacitance
+# -----------------------------------------------------------------------------
+def capacitance_log(values=None, reference="100.2"):
+    values = values or {}
+    lines = [f"cin_ff_reference = {reference}"]
+    lines += [f"cin_ff_{tag} = {values.get(tag, '42.5')}" for tag in comparator.capacitance_tags()]
+    return "Doing analysis at TEMP = 25.000000\n" + "\n".join(lines) + "\n"
+
+
+def test_capacitances_read_from_a_log():
+    values, reference = comparator.parse_capacitances(capacitance_log({"enabled_skew_inp": "61.25"}))
+    assert reference == pytest.approx(100.2)
+    assert values["enabled_skew_inp"] == pytest.approx(61.25)
+    assert values["idle_low_inn"] == pytest.approx(42.5)
+    assert len(values) == len(comparator.STATES) * len(comparator.COMMON_MODES) * 2
+
+
+@pytest.mark.parametrize("reference", ["50", "200", "-100"])
+def test_reference_off_by_a_factor_or_sign_fails(reference):
+    with pytest.raises(ValueError, match="reference"):
+        comparator.parse_capacitances(capacitance_log(reference=reference))
+
+
+def test_missing_capacitance_fails():
+    text = capacitance_log().replace("cin_ff_deciding_skew_inn = 42.5\n", "")
+    with pytest.raises(ValueError, match="cin_ff_deciding_skew_inn"):
+        comparator.parse_capacitances(text)
+
+
+def test_garbled_capacitance_fails():
+    with pytest.raises(ValueError, match="cin_ff_enabled_mid_inp"):
+        comparator.parse_capacitances(capacitance_log({"enabled_mid_inp": "4x2"}))
+
+
+def test_negative_capacitance_fails():
+    with pytest.raises(ValueError, match="not a load"):
+        comparator.parse_capacitances(capacitance_log({"idle_high_inp": "-3"}))
+
+
+def test_capacitance_deck_drives_one_input_an_instance():
+    deck = comparator.capacitance_deck()
+    tags = comparator.capacitance_tags()
+    assert deck.count(" comparator\n") == len(tags)
+    assert deck.count(" ac 1") == len(tags) + 1
+    assert "cref      refin    0  100.0f" in deck
+    assert "vpdeciding_skew_inp  psrcdeciding_skew_inp  0  dc {0.56*vdd+0.02} ac 1" in deck
+    assert "vnidle_mid_inn  nsrcidle_mid_inn  0  dc {0.5*vdd} ac 1" in deck
+    assert "xidle_mid_inn   pidle_mid_inn nidle_mid_inn 0 0 " in deck
+    assert "xdeciding_low_inp   pdeciding_low_inp ndeciding_low_inp vddcmp vddcmp " in deck
