@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -57,13 +58,27 @@ vr{name}   inp{name} cm{name} pwl(0 {{-ramp}} 10n {{-ramp}} {{10n+tramp}} {{ramp
 x{name}    inp{name} cm{name} clk vddcmp out{name} vddcmp 0    comparator
 """
 
+# Skew mode: both filter outputs, held by ideal sources, reach the comparator through the
+# product's dividers and chopper (chop low). The ladder's gate that puts div_mean on inn is a
+# short here. The ramp is doubled at the filter side so that the pins see +-ramp.
+DIVIDED_INSTANCE = """vfm{name}  mean{name} 0  {{{filter_share:g}*vdd}}
+vr{name}   filt{name} mean{name} pwl(0 {{-2*ramp}} 10n {{-2*ramp}} {{10n+tramp}} {{2*ramp}} {{10n+2*tramp}} {{-2*ramp}})
+xchop{name} filt{name} mean{name} div{name} vddcmp 0 inp{name} cm{name} div{name} vddcmp 0    mon_chop
+x{name}    inp{name} cm{name} clk vddcmp out{name} vddcmp 0    comparator
+"""
+DIVIDED = ("skew",)
+
 # The SR latch starts at its midpoint in the operating point and falls either way in the
-# first nanoseconds, so the rising trip is taken after the first decision.
+# first nanoseconds, so the rising trip is taken after the first decision. The difference is
+# read at the pins 50 ps before the deciding clock edge, ahead of that decision's kick, which
+# moves the divided inputs.
 MEASURE = """let diff{name} = v(inp{name}) - v(cm{name})
 meas tran tup{name}   when v(out{name})=$&half rise=1 td=15n > /dev/null
 meas tran tdown{name} when v(out{name})=$&half fall=1 td={turn} > /dev/null
-meas tran vup{name}   find diff{name} at=tup{name} > /dev/null
-meas tran vdown{name} find diff{name} at=tdown{name} > /dev/null
+let edgeup{name}   = 10n + floor((tup{name} - 10n)/20n)*20n - 50p
+let edgedown{name} = 10n + floor((tdown{name} - 10n)/20n)*20n - 50p
+meas tran vup{name}   find diff{name} at=edgeup{name} > /dev/null
+meas tran vdown{name} find diff{name} at=edgedown{name} > /dev/null
 let offset = (vup{name} + vdown{name})/2*1e3
 echo "offset_mv_{name} = $&offset"
 """
@@ -111,8 +126,10 @@ echo "cin_ff_{tag} = $&cin_ff_{tag}"
 # Deck and figures
 # -----------------------------------------------------------------------------
 def offset_deck():
-    """One deck holding a comparator at each common mode, ramped up and then down."""
-    instances = "".join(INSTANCE.format(name=name, share=share) for name, share in COMMON_MODES.items())
+    """One deck holding a comparator at each common mode, ramped up and then down, skew mode divided."""
+    instances = "".join(DIVIDED_INSTANCE.format(name=name, filter_share=round(2 * share - 1, 6))
+                        if name in DIVIDED else INSTANCE.format(name=name, share=share)
+                        for name, share in COMMON_MODES.items())
     measures = "".join(MEASURE.format(name=name, turn=f"{10e-9 + RAMP_TIME:.4g}") for name in COMMON_MODES)
     return OFFSET_DECK.format(ramp=RAMP, ramp_time=RAMP_TIME, stop=f"{10e-9 + 2 * RAMP_TIME + 10e-9:.4g}",
                               instances=instances, measures=measures)
@@ -192,6 +209,7 @@ def statistics(samples):
         if worst is None or bound > worst[1]:
             worst = (name, bound)
     figures["sigma_mv"] = max(figures[f"sigma_mv_{name}"] for name in COMMON_MODES)
+    figures["offset_sigma_mv_skew"] = figures["sigma_mv_skew"]
     figures["offset_3sigma_mv"] = worst[1]
     return figures, worst[0]
 
@@ -219,6 +237,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("--first-seed", type=int, default=1)
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
     parser.add_argument("--capacitance", action="store_true", help="input capacitance with nominal devices instead")
     parser.add_argument("--out", default=str(spice.ROOT / "build" / "monitor_blocks" / "comparator"))
     args = parser.parse_args(argv)
@@ -240,13 +259,19 @@ def main(argv=None):
         print(f"cpu_s = {spice.child_seconds() - started:.4g}")
         return 0
 
+    if args.jobs < 1:
+        print(f"FAIL --jobs {args.jobs}: at least one run is needed", file=sys.stderr)
+        return 1
     samples = []
+    seeds = range(args.first_seed, args.first_seed + args.samples)
     started = spice.child_seconds()
     try:
-        for seed in range(args.first_seed, args.first_seed + args.samples):
-            offsets = sample(args.corner, seed, args.out)
-            print(f"# seed {seed}: " + ", ".join(f"{name} {value:+.3f} mV" for name, value in offsets.items()), flush=True)
-            samples.append(offsets)
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            runs = [pool.submit(sample, args.corner, seed, args.out) for seed in seeds]
+            for seed, run in zip(seeds, runs):
+                offsets = run.result()
+                print(f"# seed {seed}: " + ", ".join(f"{name} {value:+.3f} mV" for name, value in offsets.items()), flush=True)
+                samples.append(offsets)
         figures, worst = statistics(samples)
     except (spice.SimulationError, ValueError) as error:
         print(f"FAIL {error}", file=sys.stderr)

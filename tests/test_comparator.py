@@ -86,6 +86,7 @@ def test_skew_mode_sigma_and_worst_bound():
     assert figures["mean_mv_skew"] == pytest.approx(1.5)
     assert figures["sigma_mv_skew"] == pytest.approx(0.5)
     assert figures["sigma_mv"] == pytest.approx(0.5)
+    assert figures["offset_sigma_mv_skew"] == pytest.approx(0.5)
     assert worst == "skew"
     assert figures["offset_3sigma_mv"] == pytest.approx(3.0)
 
@@ -109,6 +110,7 @@ def test_skew_against_duty_mode_in_both_orders(order):
     assert worst == order[0]
     assert figures["sigma_mv"] == pytest.approx(0.9)
     assert figures[f"sigma_mv_{order[1]}"] == pytest.approx(0.6)
+    assert figures["offset_sigma_mv_skew"] == pytest.approx(0.9 if order[0] == "skew" else 0.6)
     assert figures["offset_3sigma_mv"] == pytest.approx(2.7)
 
 
@@ -141,8 +143,21 @@ def test_deck_holds_one_comparator_per_common_mode():
     deck = comparator.offset_deck()
     assert deck.count(" comparator\n") == 4
     for name, share in comparator.COMMON_MODES.items():
-        assert f"{{{share}*vdd}}" in deck
+        if name not in comparator.DIVIDED:
+            assert f"{{{share}*vdd}}" in deck
         assert f'echo "offset_mv_{name} = $&offset"' in deck
+        assert f"find diff{name} at=edgeup{name}" in deck
+
+
+def test_skew_mode_comes_through_the_dividers():
+    deck = comparator.offset_deck()
+    assert comparator.DIVIDED == ("skew",)
+    assert deck.count(" mon_chop\n") == 1
+    # (VDD + 0.12 VDD) / 2 is the 0.56 VDD common mode; a factor of 2 or sign error breaks it
+    assert "vfmskew  meanskew 0  {0.12*vdd}" in deck
+    assert "{10n+tramp} {2*ramp}" in deck
+    assert "xchopskew filtskew meanskew divskew vddcmp 0 inpskew cmskew divskew vddcmp 0    mon_chop" in deck
+    assert "{0.56*vdd}" not in deck
     assert math.isclose(float(deck.split(".param ramp=")[1].split()[0]), comparator.RAMP)
 
 
