@@ -2548,3 +2548,101 @@ step, and the bench's toggling case shows it on one constructed part only. A dea
 step (1 mV) gave the smallest residual. Moving the window's start edge on every other sweep was
 tried in the Python copy and left more, 9.75 ps at mean + 3 sigma without offset, so it is not
 proposed.
+
+7.11 Comparator for skew mode
+-----------------------------
+
+The comparator keeps its resistor-loaded preamplifier, StrongARM latch and SR output latch. For
+skew mode the preamplifier's pair moved from low-threshold devices of 16 um2 to regular-threshold
+devices of 48 um2 (W=48, L=1), whose threshold mismatch alone is estimated at 0.69 mV between the
+two from the kit's coefficient. The loads are 1.41 um wide for a gain of 7 to 11, and the tail,
+its reference and the latch's input pair were doubled in width. These sizes are those of commit
+d8fc208, and every figure below is from the schematic.
+
+In the offset bench (``benches/comparator.py``) the skew-mode comparator no longer sees ideal
+sources. Its inputs come through the product's ``mon_chop`` block with skew_en high and chop low,
+so both pins pass the 1:1 dividers and the chopper's straight gates. The two filter outputs are
+ideal sources at 0.12 VDD, which puts the pins at 0.56 VDD, and the ramp is doubled at the filter
+side so that the pins see the same 20 mV ramp as the duty-mode instances. The ladder's gate that
+puts the divided mean on inn is replaced by a short. The trip is read as the difference at the
+comparator's pins 50 ps before the deciding clock edge, ahead of that decision's kick. The skew
+figure is printed as ``offset_sigma_mv_skew``, and it was made by the following command.
+
+.. code-block:: none
+
+   python3 benches/comparator.py --corner tt --samples 30 --first-seed 1 --jobs 2
+
+The offsets over 30 seeded mismatch samples (seeds 1 to 30) are given in the table below, from
+commit 896e1a4 at tt. Every instance of a sample draws its own mismatch, so the four common modes
+are independent parts. The duty-mode instances trip on a 0.4 mV grid, and the skew instance reads
+continuous values because its pins lag the ramp through the dividers.
+
+=====================================  ==========  ===========
+Common mode                            Mean, mV    Sigma, mV
+=====================================  ==========  ===========
+0.40 VDD, duty mode                    0.060       1.036
+0.50 VDD, duty mode                    0.060       0.854
+0.60 VDD, duty mode                    0.167       0.745
+0.56 VDD, skew mode, through dividers  0.227       0.620
+=====================================  ==========  ===========
+
+The skew-mode sigma, ``offset_sigma_mv_skew = 0.6202``, meets the 1 mV target of skew mode with
+38 % margin. The largest mean + 3 sigma is 3.17 mV, at 0.40 VDD. The run took 1,108 CPU s. At ss
+and ff the skew instance was run with nominal devices alone, by the bench's own deck and parser
+with the kit's mismatch off, and read -0.010 mV at ss and 0.028 mV at ff (0.018 mV at tt). No
+mismatch samples were run at ss or ff.
+
+The block bench (``benches/comparator.sp``) was run once at each corner with nominal devices, by
+``python3 -m glostrobe.bench comparator --corner CORNER``, on commit 896e1a4 for the new sizes and
+on commit 4515cf6 for the comparator before the resize. Its figures are given in the table below.
+The offsets of this bench are nominal and lie on the ramp's 0.2 mV grid. The memory row is the
+up-ramp trip less the down-ramp trip, the largest in magnitude over the bench's nine trips.
+
+===============================================  =========  ========  =========  ========  =========  ========
+Figure                                           tt before  tt after  ss before  ss after  ff before  ff after
+===============================================  =========  ========  =========  ========  =========  ========
+Offset at 0.50 VDD, DC inputs (mV)                     0.4       0.2        0.2       0.2        0.8       0.4
+Offset in place, largest of taps 3, 15, 28 (mV)       1.20      0.36       0.35      0.24       1.74      1.22
+Memory, largest of nine trips (mV)                   -1.08      0.40      -0.40      0.40      -1.60     -0.40
+Delay, clk to out rising (ps)                         1123       812       1411      1154       1044       679
+Delay, clk to out falling (ps)                         708       665       1039       968        545       500
+Kick into inp while deciding (fC)                     1.04      3.54       1.25      2.82       1.59      3.09
+Kick into inp over a cycle (fC)                       1.82     -0.57      -0.29      1.74       3.06      0.11
+Current, idle (nA)                                    0.05      0.05       1.16      1.84       0.06      0.06
+Current, enabled (uA)                                 43.6      45.0       35.8      37.2       53.4      54.8
+Current, clocked at 50 MHz (uA)                       52.7      55.3       45.0      47.4       62.9      65.4
+===============================================  =========  ========  =========  ========  =========  ========
+
+The rising delay fell by 28 % at tt and the memory fell to one step of the ramp or less at every
+corner. The kick charge into each input while the latch
+decides rose from 1.04 to 3.54 fC at tt with the larger pair's gate-drain capacitance, but the
+offset in place, read through the ladder's tap and the filter, stayed at or below the design
+before, at most 1.22 mV at ff. The clocked current rose by 2.6 uA at tt. The monitor bench, which
+holds the specification's reading row, was not rerun with the new sizes.
+
+The input capacitance was measured by ``python3 benches/comparator.py --capacitance --corner
+CORNER`` at 1 MHz with nominal devices, against a 100 fF reference capacitor in the same deck,
+which read its own value. The range of each state over the four common modes and both inputs is
+given in the table below, with the design before (commit 4515cf6) measured by the same deck. Enabled means en high and clk low, deciding means both high
+with inp 20 mV above inn, and idle means both low.
+
+========  ==============  ==============  ==============  =============
+State     tt, fF          ss, fF          ff, fF          tt before, fF
+========  ==============  ==============  ==============  =============
+Enabled   220.7 to 230.5  202.5 to 212.7  237.3 to 244.9  61.7 to 64.5
+Deciding  207.0 to 236.3  191.8 to 217.6  220.9 to 252.4  58.4 to 66.8
+Idle      89.7 to 97.1    95.5 to 102.3   90.1 to 97.7    26.2 to 28.0
+========  ==============  ==============  ==============  =============
+
+In skew mode each divided node has a source resistance near 265 kOhm (one 500 kOhm leg against
+the other leg in series with the filter's 62 kOhm). With about 240 fF on the node, the
+comparator's 221 fF and the chopper's wires, the time constant is near 64 ns, so the 80 ns of
+``CHOP_SETTLE_CYCLES`` leave about 29 % of the input difference from before the swap. This is a
+calculation from the measured capacitance and was not simulated here.
+
+Failures met:
+
+1. The first hand run of the offset bench stopped before ngspice started, because the run
+   folder's cells are assembled from every leaf and the drawn ring's extraction was missing in
+   the clone. Fix: the extraction was copied into ``build/extracted`` before the runs. It holds
+   no comparator device.
