@@ -211,3 +211,9 @@ def test_capacitance_deck_drives_one_input_an_instance():
     assert "vnidle_mid_inn  nsrcidle_mid_inn  0  dc {0.5*vdd} ac 1" in deck
     assert "xidle_mid_inn   pidle_mid_inn nidle_mid_inn 0 0 " in deck
     assert "xdeciding_low_inp   pdeciding_low_inp ndeciding_low_inp vddcmp vddcmp " in deck
+
+
+def test_no_parallel_runs_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert comparator.main(["--jobs", "0", "--samples", "2"]) == 1
+    assert "--jobs 0" in capsys.readouterr().err
