@@ -2573,24 +2573,24 @@ figure is printed as ``offset_sigma_mv_skew``, and it was made by the following 
    python3 benches/comparator.py --corner tt --samples 30 --first-seed 1 --jobs 2
 
 The offsets over 30 seeded mismatch samples (seeds 1 to 30) are given in the table below, from
-commit 896e1a4 at tt. Every instance of a sample draws its own mismatch, so the four common modes
+commit 896e1a4 at tt and ss (``--corner ss``, same seeds). Every instance of a sample draws its own mismatch, so the four common modes
 are independent parts. The duty-mode instances trip on a 0.4 mV grid, and the skew instance reads
 continuous values because its pins lag the ramp through the dividers.
 
-=====================================  ==========  ===========
-Common mode                            Mean, mV    Sigma, mV
-=====================================  ==========  ===========
-0.40 VDD, duty mode                    0.060       1.036
-0.50 VDD, duty mode                    0.060       0.854
-0.60 VDD, duty mode                    0.167       0.745
-0.56 VDD, skew mode, through dividers  0.227       0.620
-=====================================  ==========  ===========
+=====================================  ============  =============  ============  =============
+Common mode                            Mean tt, mV   Sigma tt, mV   Mean ss, mV   Sigma ss, mV
+=====================================  ============  =============  ============  =============
+0.40 VDD, duty mode                    0.060         1.036          -0.087        1.031
+0.50 VDD, duty mode                    0.060         0.854          0.060         0.916
+0.60 VDD, duty mode                    0.167         0.745          0.153         0.805
+0.56 VDD, skew mode, through dividers  0.227         0.620          0.264         0.668
+=====================================  ============  =============  ============  =============
 
 The skew-mode sigma, ``offset_sigma_mv_skew = 0.6202``, meets the 1 mV target of skew mode with
-38 % margin. The largest mean + 3 sigma is 3.17 mV, at 0.40 VDD. The run took 1,108 CPU s. At ss
-and ff the skew instance was run with nominal devices alone, by the bench's own deck and parser
-with the kit's mismatch off, and read -0.010 mV at ss and 0.028 mV at ff (0.018 mV at tt). No
-mismatch samples were run at ss or ff.
+38 % margin, and 0.6684 mV at ss. The largest mean + 3 sigma is 3.17 mV at tt and 3.18 mV at ss,
+both at 0.40 VDD. The runs took 1,108 and 1,154 CPU s. At ff the skew instance was run with
+nominal devices alone, by the bench's own deck and parser with the kit's mismatch off, and read
+0.028 mV (-0.010 mV at ss and 0.018 mV at tt). No mismatch samples were run at ff.
 
 The block bench (``benches/comparator.sp``) was run once at each corner with nominal devices, by
 ``python3 -m glostrobe.bench comparator --corner CORNER``, on commit 896e1a4 for the new sizes and
