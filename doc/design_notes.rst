@@ -2566,11 +2566,8 @@ ideal sources at 0.12 VDD, which puts the pins at 0.56 VDD, and the ramp is doub
 side so that the pins see the same 20 mV ramp as the duty-mode instances. The ladder's gate that
 puts the divided mean on inn is replaced by a short. The trip is read as the difference at the
 comparator's pins 50 ps before the deciding clock edge, ahead of that decision's kick. The skew
-figure is printed as ``offset_sigma_mv_skew``, and it was made by the following command.
-
-.. code-block:: none
-
-   python3 benches/comparator.py --corner tt --samples 30 --first-seed 1 --jobs 2
+figure is printed as ``offset_sigma_mv_skew``, and it was made by
+``python3 benches/comparator.py --corner tt --samples 30 --first-seed 1 --jobs 2``.
 
 The offsets over 30 seeded mismatch samples (seeds 1 to 30) are given in the table below, from
 commit 896e1a4 at tt and ss (``--corner ss``, same seeds). Every instance of a sample draws its own mismatch, so the four common modes
