@@ -786,7 +786,10 @@ def reading_deck(vdd, duty_pct, settle=SETTLE_CYCLES, precharged=None, selected=
     """
     stop = reading_stop(settle)
     outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
-    controls = f"""* sequencer through d_cosim, its outputs onto the monitor through bridges
+    controls = f"""* duty mode
+vskew_en  skew_en  0  0
+vchop     chop     0  0
+* sequencer through d_cosim, its outputs onto the monitor through bridges
 alogsrc  [d_clk d_rst_n d_start d_capture] logic_src
 alogin   [cmp] [d_cmp_now] logic_in
 acapture d_cmp_now d_capture null null d_cmp null capture

@@ -38,14 +38,15 @@ xskewp    side         skew_enb     div          vdd  sky130_fd_pr__pfet_01v8_lv
 * -----------------------------------------------------------------------------
 * Chopper: chop high swaps the comparator's inputs
 * -----------------------------------------------------------------------------
-* The straight gates carry every duty reading, so they are low-threshold, fast from the ladder's
-* tap. The crossed gates are standard: with the monitor idle the ladder's tap rests at VDD, and
-* low-threshold ones leaked it onto filter A's floating output, which then sat at 1.73 V and
-* drew 11.8 uA through the idle comparator at tt.
-xstraightpn  inp       chopb        side         vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstraightpp  inp       chop         side         vdd  sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35         ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstraightnn  inn       chopb        tap          vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstraightnp  inn       chop         tap          vdd  sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35         ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Four equal standard gates. With the monitor idle the ladder's tap rests at VDD, and
+* low-threshold crossed gates leaked it onto filter A's floating output, which then sat at
+* 1.73 V and drew 11.8 uA through the idle comparator at tt. Equal gates on both sides of each
+* node cancel the charge that a chop edge moves: with low-threshold straight gates against
+* standard crossed ones, it moved the divided difference 1.9 mV behind 265 kOhm.
+xstraightpn  inp       chopb        side         vss  sky130_fd_pr__nfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstraightpp  inp       chop         side         vdd  sky130_fd_pr__pfet_01v8      w=4 l=0.35         ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstraightnn  inn       chopb        tap          vss  sky130_fd_pr__nfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstraightnp  inn       chop         tap          vdd  sky130_fd_pr__pfet_01v8      w=4 l=0.35         ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcrosspn     inp       chop         tap          vss  sky130_fd_pr__nfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcrosspp     inp       chopb        tap          vdd  sky130_fd_pr__pfet_01v8      w=4 l=0.35         ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcrossnn     inn       chop         side         vss  sky130_fd_pr__nfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58

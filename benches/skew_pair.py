@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# skew_pair.py : chopped decision pairs of the monitor in skew mode
+# -----------------------------------------------------------------------------
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from glostrobe import skew, spice  # noqa: E402
+
+
+def show(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def offsets_ps(text):
+    try:
+        values = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"offsets {text!r} are not numbers separated by commas") from None
+    if not values or any(value <= 0 for value in values):
+        raise argparse.ArgumentTypeError("offsets must be positive")
+    return sorted(values, reverse=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Chopped decision pairs of the monitor in skew mode, the dead "
+                                                 "zone, the signal and the settling after a selection change.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=None, help="run folder, by default build/skew_pair/CORNER")
+    parser.add_argument("--window", type=int, default=0, help="the selected window k")
+    parser.add_argument("--settle", type=int, default=skew.SETTLE_CYCLES,
+                        help="reference cycles from the precharged start to the first decision")
+    parser.add_argument("--chop-settle", type=int, default=None,
+                        help="reference cycles from the first decision to the second, by default --settle")
+    parser.add_argument("--offsets", type=offsets_ps, default=[2.0, 1.0, 0.5, 0.25],
+                        help="window offsets d in ps, tried from the largest down until a pair disagrees")
+    parser.add_argument("--selection-offset", type=float, default=25.0,
+                        help="offset of window 0 in ps for the selection change to window 1; 0 skips it")
+    args = parser.parse_args(argv)
+
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "skew_pair"
+    elif args.out:
+        folder = Path(args.out).resolve()
+    else:
+        folder = spice.ROOT / "build" / "skew_pair" / spice.corner(args.corner).name
+    started = spice.child_seconds()
+    try:
+        entry = spice.prepare(folder, args.corner, skew.op_deck(1.8, skew.window_widths(0.0), 0))
+        bench = skew.Bench(folder, entry.vdd)
+
+        # signal and power at the operating point
+        levels, power = bench.levels(skew.window_widths(0.0, args.window), args.window, "op_zero")
+        shifted, _ = bench.levels(skew.window_widths(1e-12, args.window), args.window, "op_one")
+        show({"skew_power_uw": power, "divided_a_v": levels["xmon.xchop.div"], "divided_b_v": levels["xmon.div_mean"],
+              "divided_pct": 100 * levels["xmon.xchop.div"] / entry.vdd,
+              "zero_difference_mv": 1e3 * (levels["xmon.xchop.div"] - levels["xmon.div_mean"])})
+        signal = 1e3 * ((shifted["xmon.xchop.div"] - shifted["xmon.div_mean"])
+                        - (levels["xmon.xchop.div"] - levels["xmon.div_mean"]))
+        show({"signal_mv_per_ps": signal})
+
+        # chopped pairs from the largest offset down
+        tried, agreed = [], []
+        print(f"# pairs on window {args.window}, {args.settle} cycles to the first decision, "
+              f"{args.chop_settle or args.settle} to the second, filters precharged to the operating point")
+        for offset in args.offsets:
+            pair = bench.pair(offset * 1e-12, args.window, args.settle, args.chop_settle, name=f"pair_{offset:g}")
+            print(f"# d {offset:g} ps: cmp {pair.decisions[0]} {pair.decisions[1]} with chop 0 1, says longer "
+                  f"{pair.says_longer[0]} {pair.says_longer[1]}, inp - inn {pair.difference_mv[0]:.4f} "
+                  f"{pair.difference_mv[1]:.4f} mV, {'agree' if pair.agree else 'disagree'}", flush=True)
+            if pair.agree and pair.says_longer[0] != 1:
+                raise spice.SimulationError(f"both decisions say window {args.window} is shorter at +{offset:g} ps")
+            tried.append(offset)
+            agreed.append(pair.agree)
+            show({f"pair_power_uw_{offset:g}": pair.power_uw})
+            if not pair.agree:
+                break
+        show({"dead_zone_ps": skew.dead_zone(tried, agreed), "smallest_offset_tried_ps": min(tried),
+              "all_tried_agree": float(all(agreed))})
+
+        # settling after a selection change
+        if args.selection_offset:
+            step, residue = bench.selection(args.selection_offset * 1e-12)
+            print(f"# window 0 at +{args.selection_offset:g} ps to window 1, {skew.SETTLE_CYCLES} cycles after the change")
+            show({"selection_step_pct": step, "settle_filt_pct": residue["v(xmon.filt)"],
+                  "settle_divided_a_pct": residue["v(xmon.xchop.div)"],
+                  "settle_divided_b_pct": residue["v(xmon.div_mean)"]})
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        print(f"FAIL {error}", file=sys.stderr)
+        return 1
+    show({"cpu_s": spice.child_seconds() - started})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
