@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # test_monitor.py : known-answer and bad-input tests of the monitor figures
 # -----------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import numpy
@@ -442,6 +443,7 @@ def test_only_the_selected_phase_is_built_and_every_phase_has_its_tap():
         cells = [line.split()[-1] for line in devices.splitlines() if line.startswith("x")]
         assert cells.count("phase_buffer") == 1 and cells.count(load) == 1
         assert cells.count(monitor.FLOP) == 1 and cells.count("phase_tap") == 8
+        assert cells.count("phase_trim") == 1 and cells.count("skew_detect") == 1
         assert f"vph{selected} " not in sources and f"vinp{selected} " in sources
     with pytest.raises(ValueError):
         monitor.phase_sources(VDD, 50.0, 8)
@@ -456,7 +458,7 @@ def test_the_selected_phase_takes_the_flop_that_phase_outputs_puts_on_every_phas
     text = (spice.SPICE / "glostrobe.sp").read_text()
     body = text[text.index(".subckt phase_outputs"):text.index(".ends phase_outputs")]
     flops = [line.split()[-1] for line in body.splitlines() if line.startswith("xq")]
-    taps = [line.split()[-1] for line in body.splitlines() if line.startswith("xt")]
+    taps = [line.split()[-1] for line in body.splitlines() if re.match(r"xt\d", line)]
     assert flops == [monitor.FLOP] * 8 and taps == ["phase_tap"] * 8
 
 
