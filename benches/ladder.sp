@@ -134,7 +134,7 @@ let tapsame = v(dctap)
 set tapsamevalue = "$&tapsame"
 alter vdmeansrc dc = $tapsamevalue
 op
-let mean_leak_shift_mv = (tapsame - v(dctap))*1e3
+let mean_leak_shift_mv = ($tapsamevalue - v(dctap))*1e3
 print mean_leak_shift_mv
 
 * skew mode with en high, as mon_en holds it: string current, and the divided mean's level on
@@ -145,7 +145,7 @@ set meanvalue = "$&meanlevel"
 alter vdmeansrc dc = $meanvalue
 op
 let skew_current_ua = abs(i(vdcsupply))*1e6
-let skew_tap_shift_mv = (v(dctap) - meanlevel)*1e3
+let skew_tap_shift_mv = (v(dctap) - $meanvalue)*1e3
 print skew_current_ua skew_tap_shift_mv
 alter vdskew dc = 0
 

@@ -5,6 +5,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -37,10 +38,13 @@ def main(argv=None):
     parser.add_argument("--chop-settle", type=int, default=None,
                         help="reference cycles from the first decision to the second, by default --settle")
     parser.add_argument("--offsets", type=offsets_ps, default=[2.0, 1.0, 0.5, 0.25],
-                        help="window offsets d in ps, tried from the largest down until a pair disagrees")
+                        help="window offsets d in ps, one pair each")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="pair runs at a time")
     parser.add_argument("--selection-offset", type=float, default=25.0,
                         help="offset of window 0 in ps for the selection change to window 1; 0 skips it")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("-j must be at least 1")
 
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"]) / "skew_pair"
@@ -63,23 +67,21 @@ def main(argv=None):
                         - (levels["xmon.xchop.div"] - levels["xmon.div_mean"]))
         show({"signal_mv_per_ps": signal})
 
-        # chopped pairs from the largest offset down
-        tried, agreed = [], []
+        # chopped pairs, WORKERS at a time
         print(f"# pairs on window {args.window}, {args.settle} cycles to the first decision, "
               f"{args.chop_settle or args.settle} to the second, filters precharged to the operating point")
-        for offset in args.offsets:
-            pair = bench.pair(offset * 1e-12, args.window, args.settle, args.chop_settle, name=f"pair_{offset:g}")
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            pairs = list(pool.map(lambda offset: bench.pair(offset * 1e-12, args.window, args.settle, args.chop_settle,
+                                                            name=f"pair_{offset:g}"), args.offsets))
+        for offset, pair in zip(args.offsets, pairs):
             print(f"# d {offset:g} ps: cmp {pair.decisions[0]} {pair.decisions[1]} with chop 0 1, says longer "
                   f"{pair.says_longer[0]} {pair.says_longer[1]}, inp - inn {pair.difference_mv[0]:.4f} "
                   f"{pair.difference_mv[1]:.4f} mV, {'agree' if pair.agree else 'disagree'}", flush=True)
             if pair.agree and pair.says_longer[0] != 1:
                 raise spice.SimulationError(f"both decisions say window {args.window} is shorter at +{offset:g} ps")
-            tried.append(offset)
-            agreed.append(pair.agree)
             show({f"pair_power_uw_{offset:g}": pair.power_uw})
-            if not pair.agree:
-                break
-        show({"dead_zone_ps": skew.dead_zone(tried, agreed), "smallest_offset_tried_ps": min(tried),
+        agreed = [pair.agree for pair in pairs]
+        show({"dead_zone_ps": skew.dead_zone(args.offsets, agreed), "smallest_offset_tried_ps": min(args.offsets),
               "all_tried_agree": float(all(agreed))})
 
         # settling after a selection change

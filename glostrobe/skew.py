@@ -36,7 +36,11 @@ RELTOL = 1e-4
 FILTER_A = ["xmon.mux_out", "xmon.filt"]
 FILTER_B = ["xmon.mean", "xmon.filt_mean"]
 DIVIDED = ["xmon.xchop.div", "xmon.div_mean", "xmon.xchop.side", "xmon.tap", "xmon.inp", "xmon.inn"]
-PRECHARGED = FILTER_A + FILTER_B + DIVIDED
+# The window taps' far ends and the mean's resistor strings start at the operating point too: left
+# to the start's windows at 0 V, they moved filter B 1.6 mV in its first 10 ns.
+WINDOW_NODES = [f"xmon.wmon{k}" for k in range(PHASES)] + ["xmon.xwindow.sum"] + \
+    [f"xmon.xwindow.m{k}_{unit}" for k in range(PHASES) for unit in range(1, PHASES)]
+PRECHARGED = FILTER_A + FILTER_B + DIVIDED + WINDOW_NODES
 CONTROLS = [f"msel{k}" for k in range(PHASES)] + [f"c{bit}" for bit in range(5)] + \
     ["mon_en", "cmp_clk", "skew_en", "chop"]
 
@@ -201,8 +205,8 @@ def op_deck(vdd, widths, selected, chop=0):
     divided node, printed as pre0 .. preN in PRECHARGED order, and the supply power."""
     lines = ["op"]
     lines += [f"let pre{index} = v({node})" for index, node in enumerate(PRECHARGED)]
-    lines += [f"print {' '.join(f'pre{index}' for index in range(len(PRECHARGED)))}",
-              f"let skew_uw = -{vdd:g} * i(vip) * 1e6", "print skew_uw"]
+    lines += [f"print pre{index}" for index in range(len(PRECHARGED))]
+    lines += [f"let skew_uw = -{vdd:g} * i(vip) * 1e6", "print skew_uw"]
     return deck(f"monitor skew mode operating point, window {selected}", vdd, dc_windows(vdd, widths),
                 op_controls(vdd, selected, chop), "\n".join(lines)).replace(".options klu\n", "")
 
@@ -255,14 +259,14 @@ WAVES = ["v(cmp_clk)", "v(cmp)", "v(chop)", "v(xmon.inp)", "v(xmon.inn)", "v(xmo
          "v(xmon.filt)", "v(xmon.filt_mean)", "i(vip)"]
 
 
-def pair_deck(vdd, widths, selected, levels, settle=SETTLE_CYCLES, chop_settle=None, windows=None):
+def pair_deck(vdd, widths, selected, levels, settle=SETTLE_CYCLES, chop_settle=None, windows=None, name="pair"):
     """One chopped pair of decisions on window `selected` from filters precharged to `levels`;
     `windows` replaces the ideal window sources (text defining w0..w7)."""
     times = decision_times(settle, chop_settle)
     stop = times[1] + REF_PERIOD / 2
     sources = window_sources(vdd, widths) if windows is None else windows
     analysis = (f"option reltol={RELTOL:g}\ntran 5p {stop * 1e9:.4f}n 0 20p\n"
-                f"wrdata pair.txt {' '.join(WAVES)}")
+                f"wrdata {name}.txt {' '.join(WAVES)}")
     return deck(f"monitor skew pair on window {selected}, {settle} settling cycles", vdd, sources,
                 skew_controls(vdd, selected, times), analysis, extra=precharge(levels))
 
@@ -427,13 +431,12 @@ class Bench:
         widths = window_widths(offset, selected)
         if levels is None:
             levels, _ = self.levels(widths, selected, f"{name}_op")
-        (self.folder / "pair.txt").unlink(missing_ok=True)
-        spice.run(pair_deck(self.vdd, widths, selected, levels, settle, chop_settle), self.folder, name)
+        (self.folder / f"{name}.txt").unlink(missing_ok=True)
+        spice.run(pair_deck(self.vdd, widths, selected, levels, settle, chop_settle, name=name), self.folder, name)
         try:
-            waves = measure.read_wrdata(self.folder / "pair.txt")
+            waves = measure.read_wrdata(self.folder / f"{name}.txt")
         except ValueError as error:
             raise spice.SimulationError(str(error)) from None
-        (self.folder / "pair.txt").rename(self.folder / f"{name}.txt")
         return pair_figures(waves, self.vdd, decision_times(settle, chop_settle))
 
     def selection(self, offset, first=0, second=1, cycles=SETTLE_CYCLES, lead=2 * REF_PERIOD):

@@ -14,8 +14,10 @@ xc2b      c2 vss vss vdd vdd c2b sky130_fd_sc_hd__inv_1
 xc2t      c2b vss vss vdd vdd c2t sky130_fd_sc_hd__inv_1
 xc3b      c3 vss vss vdd vdd c3b sky130_fd_sc_hd__inv_1
 xc3t      c3b vss vss vdd vdd c3t sky130_fd_sc_hd__inv_1
-xc4b      c4 vss vss vdd vdd c4b sky130_fd_sc_hd__inv_1
-xc4t      c4b vss vss vdd vdd c4t sky130_fd_sc_hd__inv_1
+* skew_en sets both c4 lines high, which holds all eight high lines low, so no tap is selected
+* in skew mode. A fourth input on the high lines' gates slowed every code step.
+xc4b      c4 skew_enb vss vss vdd vdd c4b sky130_fd_sc_hd__nand2_1
+xc4t      c4b skew_enb vss vss vdd vdd c4t sky130_fd_sc_hd__nand2_1
 
 * -----------------------------------------------------------------------------
 * Predecode: c1 c0 to four lines, c4 c3 c2 to eight
@@ -24,15 +26,14 @@ xlow0     c0t c1t vss vss vdd vdd low0 sky130_fd_sc_hd__nor2_1
 xlow1     c0b c1t vss vss vdd vdd low1 sky130_fd_sc_hd__nor2_1
 xlow2     c0t c1b vss vss vdd vdd low2 sky130_fd_sc_hd__nor2_1
 xlow3     c0b c1b vss vss vdd vdd low3 sky130_fd_sc_hd__nor2_1
-* skew_en holds the eight high lines low, so no tap is selected in skew mode
-xhigh0    c2t c3t c4t skew_en vss vss vdd vdd high0 sky130_fd_sc_hd__nor4_1
-xhigh1    c2b c3t c4t skew_en vss vss vdd vdd high1 sky130_fd_sc_hd__nor4_1
-xhigh2    c2t c3b c4t skew_en vss vss vdd vdd high2 sky130_fd_sc_hd__nor4_1
-xhigh3    c2b c3b c4t skew_en vss vss vdd vdd high3 sky130_fd_sc_hd__nor4_1
-xhigh4    c2t c3t c4b skew_en vss vss vdd vdd high4 sky130_fd_sc_hd__nor4_1
-xhigh5    c2b c3t c4b skew_en vss vss vdd vdd high5 sky130_fd_sc_hd__nor4_1
-xhigh6    c2t c3b c4b skew_en vss vss vdd vdd high6 sky130_fd_sc_hd__nor4_1
-xhigh7    c2b c3b c4b skew_en vss vss vdd vdd high7 sky130_fd_sc_hd__nor4_1
+xhigh0    c2t c3t c4t vss vss vdd vdd high0 sky130_fd_sc_hd__nor3_1
+xhigh1    c2b c3t c4t vss vss vdd vdd high1 sky130_fd_sc_hd__nor3_1
+xhigh2    c2t c3b c4t vss vss vdd vdd high2 sky130_fd_sc_hd__nor3_1
+xhigh3    c2b c3b c4t vss vss vdd vdd high3 sky130_fd_sc_hd__nor3_1
+xhigh4    c2t c3t c4b vss vss vdd vdd high4 sky130_fd_sc_hd__nor3_1
+xhigh5    c2b c3t c4b vss vss vdd vdd high5 sky130_fd_sc_hd__nor3_1
+xhigh6    c2t c3b c4b vss vss vdd vdd high6 sky130_fd_sc_hd__nor3_1
+xhigh7    c2b c3b c4b vss vss vdd vdd high7 sky130_fd_sc_hd__nor3_1
 
 * -----------------------------------------------------------------------------
 * Tap selects, one high

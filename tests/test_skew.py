@@ -104,9 +104,9 @@ def op_log(values, power="125.5"):
 
 
 def test_op_levels_read_every_node():
-    values = [0.1 * (index + 1) for index in range(len(skew.PRECHARGED))]
+    values = [0.5 + 0.01 * index for index in range(len(skew.PRECHARGED))]
     levels = skew.op_levels(op_log(values), VDD)
-    assert levels[skew.PRECHARGED[3]] == pytest.approx(0.4)
+    assert levels[skew.PRECHARGED[3]] == pytest.approx(0.53)
     assert skew.op_power_uw(op_log(values)) == pytest.approx(125.5)
 
 
