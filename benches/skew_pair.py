@@ -84,6 +84,9 @@ def main(argv=None):
         show({"dead_zone_ps": skew.dead_zone(args.offsets, agreed), "smallest_offset_tried_ps": min(args.offsets),
               "all_tried_agree": float(all(agreed))})
 
+        # idle, mon_en and skew_en low
+        show({"idle_nw": bench.idle()})
+
         # settling after a selection change
         if args.selection_offset:
             step, residue = bench.selection(args.selection_offset * 1e-12)

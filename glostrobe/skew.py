@@ -211,8 +211,17 @@ def op_deck(vdd, widths, selected, chop=0):
                 op_controls(vdd, selected, chop), "\n".join(lines)).replace(".options klu\n", "")
 
 
+def idle_deck(vdd):
+    """The monitor idle, mon_en and skew_en low with the windows gated low, and its supply power."""
+    windows = "\n".join(f"vw{k}  w{k} 0 0" for k in range(PHASES))
+    controls = "\n".join(f"v{name}  {name} 0 0" for name in CONTROLS)
+    analysis = f"op\nlet idle_nw = -{vdd:g} * i(vip) * 1e9\nprint idle_nw"
+    return deck("monitor idle", vdd, windows, controls, analysis).replace(".options klu\n", "")
+
+
 PRE_LINE = re.compile(r"(?im)^\s*pre(\d+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$")
 POWER_LINE = re.compile(r"(?im)^\s*skew_uw\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$")
+IDLE_LINE = re.compile(r"(?im)^\s*idle_nw\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$")
 
 
 def op_levels(log, vdd):
@@ -240,6 +249,17 @@ def op_power_uw(log):
     value = float(found[0])
     if not (math.isfinite(value) and value >= 0):
         raise ValueError(f"the monitor draws {value} uW in skew mode")
+    return value
+
+
+def idle_power_nw(log):
+    """The idle monitor's supply power from its operating point's log."""
+    found = IDLE_LINE.findall(log)
+    if len(found) != 1:
+        raise ValueError(f"the idle operating point printed {len(found)} supply powers, one expected")
+    value = float(found[0])
+    if not (math.isfinite(value) and value >= 0):
+        raise ValueError(f"the idle monitor draws {value} nW")
     return value
 
 
@@ -424,6 +444,10 @@ class Bench:
         """(levels, power in uW): the settled filter and divided levels by the operating point."""
         log = spice.run(op_deck(self.vdd, widths, selected), self.folder, name)
         return op_levels(log, self.vdd), op_power_uw(log)
+
+    def idle(self):
+        """The idle monitor's supply power in nW."""
+        return idle_power_nw(spice.run(idle_deck(self.vdd), self.folder, "idle"))
 
     def pair(self, offset, selected=0, settle=SETTLE_CYCLES, chop_settle=None, levels=None, name="pair"):
         """A chopped pair on window `selected` at a width offset in s, from filters precharged to

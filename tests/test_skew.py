@@ -124,6 +124,23 @@ def test_op_power_fails_without_one_value():
         skew.op_power_uw("skew_uw = 1\nskew_uw = 2\n")
 
 
+def test_idle_deck_holds_every_control_and_window_low():
+    text = skew.idle_deck(VDD)
+    assert "vskew_en  skew_en 0 0" in text and "vmon_en  mon_en 0 0" in text and "vmsel3  msel3 0 0" in text
+    assert "vw7  w7 0 0" in text and "pulse(" not in text
+    assert "idle_nw = -1.8 * i(vip) * 1e9" in text
+
+
+def test_idle_power_reads_one_value():
+    assert skew.idle_power_nw("idle_nw = 42.5\n") == pytest.approx(42.5)
+
+
+@pytest.mark.parametrize("log", ["", "idle_nw = 1\nidle_nw = 2\n", "idle_nw = -3\n", "skew_uw = 4\n"])
+def test_idle_power_fails_on_a_missing_repeated_or_negative_value(log):
+    with pytest.raises(ValueError):
+        skew.idle_power_nw(log)
+
+
 # -----------------------------------------------------------------------------
 # Pair figures
 # -----------------------------------------------------------------------------
