@@ -67,6 +67,11 @@ def main(argv=None):
                         - (levels["xmon.xchop.div"] - levels["xmon.div_mean"]))
         show({"signal_mv_per_ps": signal})
 
+        # ladder alone in skew mode, its mean input at the divided mean
+        ladder = bench.ladder(levels["xmon.div_mean"])
+        show({"ladder_skew_na": max(abs(supply) for supply, _ in ladder.values()),
+              "ladder_onto_mean_na": max(abs(onto) for _, onto in ladder.values())})
+
         # chopped pairs, WORKERS at a time
         print(f"# pairs on window {args.window}, {args.settle} cycles to the first decision, "
               f"{args.chop_settle or args.settle} to the second, filters precharged to the operating point")
@@ -86,6 +91,10 @@ def main(argv=None):
 
         # idle, mon_en and skew_en low
         show({"idle_nw": bench.idle()})
+
+        # filter B against filter A on a window at the true mean, the others uneven
+        error = bench.mean(args.window)
+        show({"mean_error_mv": error, "mean_error_ps": error / signal})
 
         # settling after a selection change
         if args.selection_offset:

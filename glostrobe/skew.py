@@ -219,6 +219,43 @@ def idle_deck(vdd):
     return deck("monitor idle", vdd, windows, controls, analysis).replace(".options klu\n", "")
 
 
+LADDER = """\
+.include header.spice
+.include cells.spice
+.include kit.spice
+
+* -----------------------------------------------------------------------------
+* Ladder alone in skew mode, on its own supply
+* -----------------------------------------------------------------------------
+vladder  vdd_ladder  0  {vdd:g}
+vmean    mean_in     0  {mean:.6f}
+xladder  c0 c1 c2 c3 c4 en skew_en mean_in tap vdd_ladder 0  ladder
+{controls}
+"""
+
+
+def ladder_deck(vdd, mean, code):
+    """The ladder in skew mode at code `code`, its mean input held at the divided mean `mean`:
+    its supply current and the current it puts onto the divided mean, both in nA."""
+    vdd = _supply(vdd)
+    if not (math.isfinite(mean) and 0 < mean < vdd):
+        raise ValueError(f"a divided mean of {mean} V lies outside the supply")
+    if not (isinstance(code, (int, numpy.integer)) and 0 <= code < 32):
+        raise ValueError(f"ladder code {code!r} is not 0 to 31")
+    levels = {f"c{bit}": vdd * ((code >> bit) & 1) for bit in range(5)} | {"en": vdd, "skew_en": vdd}
+    controls = "\n".join(f"v{name}  {name} 0 {level:g}" for name, level in levels.items())
+    analysis = (f"op\nlet ladder_na = -i(vladder) * 1e9\nlet onto_mean_na = -i(vmean) * 1e9\n"
+                f"print ladder_na\nprint onto_mean_na")
+    return f"""ladder in skew mode at code {code}
+{LADDER.format(vdd=vdd, mean=mean, controls=controls)}
+.control
+set num_threads=1
+{analysis}
+.endc
+.end
+"""
+
+
 PRE_LINE = re.compile(r"(?im)^\s*pre(\d+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$")
 POWER_LINE = re.compile(r"(?im)^\s*skew_uw\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$")
 IDLE_LINE = re.compile(r"(?im)^\s*idle_nw\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$")
@@ -261,6 +298,23 @@ def idle_power_nw(log):
     if not (math.isfinite(value) and value >= 0):
         raise ValueError(f"the idle monitor draws {value} nW")
     return value
+
+
+LADDER_LINE = re.compile(r"(?im)^\s*(ladder_na|onto_mean_na)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$")
+
+
+def ladder_currents(log):
+    """(supply current, current onto the divided mean) in nA from the ladder deck's log."""
+    found = {}
+    for name, value in LADDER_LINE.findall(log):
+        if name.lower() in found:
+            raise ValueError(f"{name} is printed twice")
+        found[name.lower()] = float(value)
+    if sorted(found) != ["ladder_na", "onto_mean_na"]:
+        raise ValueError(f"the ladder deck printed {sorted(found)}, not ladder_na and onto_mean_na")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise ValueError(f"ladder currents {found} are not finite")
+    return found["ladder_na"], found["onto_mean_na"]
 
 
 def precharge(levels):
@@ -341,6 +395,34 @@ def settle_residue_pct(step_waves, reference_waves, vdd, instant):
             values.append(float(numpy.interp(instant, time, waves[node])))
         residue[node] = 100 * abs(values[0] - values[1]) / vdd
     return residue
+
+
+# Uneven windows about the selected one, which stays at T/8, so both filters should read the same.
+MEAN_SPREAD = (20e-12, -20e-12, 10e-12, -10e-12, 5e-12, -5e-12, 0.0)
+
+
+def uneven_widths(selected=0, spread=MEAN_SPREAD, period=PHASE_PERIOD):
+    """Window `selected` at T/8 and the seven others T/8 plus `spread`, which must sum to zero."""
+    selected = _selected(selected)
+    spread = numpy.asarray(spread, dtype=float)
+    if spread.shape != (PHASES - 1,) or not numpy.isfinite(spread).all() or abs(spread.sum()) > 1e-15:
+        raise ValueError(f"seven finite offsets summing to zero are needed, not {spread}")
+    widths = numpy.full(PHASES, period / PHASES)
+    widths[[k for k in range(PHASES) if k != selected]] += spread
+    return widths
+
+
+def mean_error_mv(waves, instant, span=PHASE_PERIOD):
+    """Divided filter A less divided filter B in mV, averaged over the `span` before `instant`."""
+    for node in ("v(xmon.xchop.div)", "v(xmon.div_mean)"):
+        if node not in waves:
+            raise ValueError(f"the mean run wrote no {node}")
+    time = waves["time"]
+    if not (math.isfinite(instant) and time[0] <= instant - span and instant <= time[-1]):
+        raise ValueError(f"the span before {instant} s lies outside the mean run")
+    grid = numpy.linspace(instant - span, instant, 251)
+    difference = numpy.interp(grid, time, waves["v(xmon.xchop.div)"] - waves["v(xmon.div_mean)"])
+    return 1e3 * float(numpy.trapezoid(difference, grid) / span)
 
 
 # -----------------------------------------------------------------------------
@@ -448,6 +530,26 @@ class Bench:
     def idle(self):
         """The idle monitor's supply power in nW."""
         return idle_power_nw(spice.run(idle_deck(self.vdd), self.folder, "idle"))
+
+    def ladder(self, mean, codes=(0, 16, 31)):
+        """{code: (supply nA, onto the divided mean nA)} of the ladder alone in skew mode."""
+        return {code: ladder_currents(spice.run(ladder_deck(self.vdd, mean, code), self.folder, f"ladder_{code}"))
+                for code in codes}
+
+    def mean(self, selected=0, cycles=SETTLE_CYCLES, spread=MEAN_SPREAD):
+        """Divided A less divided B in mV over the last phase period after `cycles` reference
+        cycles, window `selected` at T/8 and the others uneven, from the operating point."""
+        widths = uneven_widths(selected, spread)
+        levels, _ = self.levels(widths, selected, "mean_op")
+        instant = cycles * REF_PERIOD
+        (self.folder / "mean.txt").unlink(missing_ok=True)
+        spice.run(select_deck(self.vdd, widths, None, selected, levels, REF_PERIOD, instant, name="mean"),
+                  self.folder, "mean")
+        try:
+            waves = measure.read_wrdata(self.folder / "mean.txt")
+        except ValueError as error:
+            raise spice.SimulationError(str(error)) from None
+        return mean_error_mv(waves, instant)
 
     def pair(self, offset, selected=0, settle=SETTLE_CYCLES, chop_settle=None, levels=None, name="pair"):
         """A chopped pair on window `selected` at a width offset in s, from filters precharged to

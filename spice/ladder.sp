@@ -359,19 +359,15 @@ xs31p     line         selb31       t31          vdd  sky130_fd_pr__pfet_01v8_lv
 * -----------------------------------------------------------------------------
 * Tap line to the output, and the mean in skew mode
 * -----------------------------------------------------------------------------
-* With the string powered down every off tap switch sees VDD on its far side and leaked 114 nA
-* at tt and 0.9 uA at ss onto its line. In skew mode the line is held near mid-rail instead,
-* which takes that current, and the series gate sees under 0.1 VDD across gates held at the
-* rails, so it leaks nothing onto the divided mean behind its 250 kOhm.
+* With the string powered down every off tap switch sees VDD on its far side, and together they
+* leaked 114 nA at tt and 0.9 uA at ss onto a floating line. In skew mode the line is pulled to VDD
+* instead, so the tap switches carry nothing and the ladder draws leakage only. The series PMOS
+* is standard: at VDD on the line a low-threshold one leaked 3.5 nA at tt onto the divided mean
+* behind its 250 kOhm. In duty mode the low-threshold NMOS carries the 0.40 to 0.60 VDD taps.
 xseriesn  tap          skew_enb     line         vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xseriesp  tap          skew_en      line         vdd  sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35         ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* 100 kOhm legs, 9 uA in skew mode: 0.9 uA of leakage moves the line 45 mV
-xbiastop  vdd          bias         vss               sky130_fd_pr__res_high_po_0p35 l=91
-xbiasbot  bias         biasfoot     vss               sky130_fd_pr__res_high_po_0p35 l=91
-xbiasfoot biasfoot     skew_en      vss          vss  sky130_fd_pr__nfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
-* standard NMOS alone: in duty mode the bias node rests at VDD and this gate stays far off
-xhold     line         skew_en      bias         vss  sky130_fd_pr__nfet_01v8      w=1 l=0.5          ad=0.29 as=0.29 pd=2.58 ps=2.58
+xseriesp  tap          skew_en      line         vdd  sky130_fd_pr__pfet_01v8      w=4 l=0.35         ad=1.16 as=1.16 pd=8.58 ps=8.58
+* line pull-up, smallest standard device
+xpull     line         skew_enb     vdd          vdd  sky130_fd_pr__pfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The copy of the monitor's skew gate on the divided filter A. Standard NMOS: in duty mode
 * mean_in rests near 0 V, where a low-threshold device leaked onto the tap.

@@ -141,6 +141,54 @@ def test_idle_power_fails_on_a_missing_repeated_or_negative_value(log):
         skew.idle_power_nw(log)
 
 
+def test_ladder_deck_holds_skew_mode_and_the_code():
+    text = skew.ladder_deck(VDD, 1.0125, 19)
+    assert "vskew_en  skew_en 0 1.8" in text and "ven  en 0 1.8" in text and "vmean    mean_in     0  1.012500" in text
+    assert "vc0  c0 0 1.8" in text and "vc1  c1 0 1.8" in text and "vc2  c2 0 0" in text and "vc4  c4 0 1.8" in text
+    assert "xladder  c0 c1 c2 c3 c4 en skew_en mean_in tap vdd_ladder 0  ladder" in text
+    for mean, code in ((2.0, 0), (1.0, 32), (1.0, 1.0)):
+        with pytest.raises(ValueError):
+            skew.ladder_deck(VDD, mean, code)
+
+
+def test_ladder_currents_read_both_values_in_either_order():
+    assert skew.ladder_currents("ladder_na = 0.48\nonto_mean_na = -0.001\n") == (0.48, -0.001)
+    assert skew.ladder_currents("onto_mean_na = 3.5\nladder_na = 9864\n") == (9864, 3.5)
+
+
+@pytest.mark.parametrize("log", ["", "ladder_na = 1\n", "ladder_na = 1\nladder_na = 2\nonto_mean_na = 0\n",
+                                 "ladder_na = 1\nonto_mean_na = nan\n"])
+def test_ladder_currents_fail_on_a_missing_or_repeated_value(log):
+    with pytest.raises(ValueError):
+        skew.ladder_currents(log)
+
+
+def test_uneven_widths_keep_the_selected_window_and_the_period():
+    widths = skew.uneven_widths(2)
+    assert widths[2] == pytest.approx(T / 8)
+    assert widths[0] == pytest.approx(T / 8 + 20e-12) and widths[1] == pytest.approx(T / 8 - 20e-12)
+    assert widths[3] == pytest.approx(T / 8 + 10e-12)
+    assert widths.sum() == pytest.approx(T, abs=1e-18)
+    with pytest.raises(ValueError):
+        skew.uneven_widths(0, (1e-12,) + (0.0,) * 6)
+    with pytest.raises(ValueError):
+        skew.uneven_widths(0, (0.0,) * 8)
+
+
+def test_mean_error_averages_the_ripple_and_keeps_the_sign():
+    time = numpy.linspace(0, 10e-9, 4001)
+    ripple = 1e-3 * numpy.sin(2 * numpy.pi * time / T)
+    waves = {"time": time, "v(xmon.xchop.div)": 1.0 + 0.4e-3 + ripple, "v(xmon.div_mean)": numpy.full_like(time, 1.0)}
+    assert skew.mean_error_mv(waves, 10e-9) == pytest.approx(0.4, abs=1e-3)
+    swapped = {**waves, "v(xmon.xchop.div)": waves["v(xmon.div_mean)"], "v(xmon.div_mean)": waves["v(xmon.xchop.div)"]}
+    assert skew.mean_error_mv(swapped, 10e-9) == pytest.approx(-0.4, abs=1e-3)
+    with pytest.raises(ValueError):
+        skew.mean_error_mv(waves, 11e-9)
+    del waves["v(xmon.div_mean)"]
+    with pytest.raises(ValueError):
+        skew.mean_error_mv(waves, 10e-9)
+
+
 # -----------------------------------------------------------------------------
 # Pair figures
 # -----------------------------------------------------------------------------
