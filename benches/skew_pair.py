@@ -39,7 +39,7 @@ def main(argv=None):
                         help="reference cycles from the first decision to the second, by default --settle")
     parser.add_argument("--offsets", type=offsets_ps, default=[2.0, 1.0, 0.5, 0.25],
                         help="window offsets d in ps, one pair each")
-    parser.add_argument("-j", "--jobs", type=int, default=2, help="pair runs at a time")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--selection-offset", type=float, default=25.0,
                         help="offset of window 0 in ps for the selection change to window 1; 0 skips it")
     args = parser.parse_args(argv)
@@ -98,7 +98,7 @@ def main(argv=None):
 
         # settling after a selection change
         if args.selection_offset:
-            step, residue = bench.selection(args.selection_offset * 1e-12)
+            step, residue = bench.selection(args.selection_offset * 1e-12, jobs=args.jobs)
             print(f"# window 0 at +{args.selection_offset:g} ps to window 1, {skew.SETTLE_CYCLES} cycles after the change")
             show({"selection_step_pct": step, "settle_filt_pct": residue["v(xmon.filt)"],
                   "settle_divided_a_pct": residue["v(xmon.xchop.div)"],

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -565,7 +566,7 @@ class Bench:
             raise spice.SimulationError(str(error)) from None
         return pair_figures(waves, self.vdd, decision_times(settle, chop_settle))
 
-    def selection(self, offset, first=0, second=1, cycles=SETTLE_CYCLES, lead=2 * REF_PERIOD):
+    def selection(self, offset, first=0, second=1, cycles=SETTLE_CYCLES, lead=2 * REF_PERIOD, jobs=2):
         """Residue in % of VDD `cycles` reference cycles after a change from window `first` to
         `second`, against a run with `second` selected throughout; both runs start from their
         own windows' operating points."""
@@ -574,13 +575,16 @@ class Bench:
         final, _ = self.levels(widths, second, "select_second_op")
         instant = lead + cycles * REF_PERIOD
         stop = instant + PHASE_PERIOD
-        waves = {}
-        for name, before, levels in (("select_step", first, start), ("select_reference", None, final)):
+
+        def run(name, before, levels):
             (self.folder / f"{name}.txt").unlink(missing_ok=True)
             spice.run(select_deck(self.vdd, widths, before, second, levels, lead, stop, name=name), self.folder, name)
             try:
-                waves[name] = measure.read_wrdata(self.folder / f"{name}.txt")
+                return name, measure.read_wrdata(self.folder / f"{name}.txt")
             except ValueError as error:
                 raise spice.SimulationError(str(error)) from None
+
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            waves = dict(pool.map(lambda job: run(*job), (("select_step", first, start), ("select_reference", None, final))))
         step = 100 * abs(final["xmon.xchop.div"] - start["xmon.xchop.div"]) / self.vdd
         return step, settle_residue_pct(waves["select_step"], waves["select_reference"], self.vdd, instant)
