@@ -27,6 +27,16 @@ def offsets_ps(text):
     return sorted(values, reverse=True)
 
 
+RUNS = ("pairs", "mean", "selection")
+
+
+def runs(text):
+    chosen = [] if text == "none" else text.split(",")
+    if unknown := [name for name in chosen if name not in RUNS]:
+        raise argparse.ArgumentTypeError(f"unknown runs {unknown}, not among {RUNS}")
+    return tuple(chosen)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Chopped decision pairs of the monitor in skew mode, the dead "
                                                  "zone, the signal and the settling after a selection change.")
@@ -42,6 +52,8 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--selection-offset", type=float, default=25.0,
                         help="offset of window 0 in ps for the selection change to window 1; 0 skips it")
+    parser.add_argument("--runs", type=runs, default=RUNS,
+                        help=f"transient runs to make, some of {','.join(RUNS)} separated by commas, or none")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("-j must be at least 1")
@@ -72,32 +84,37 @@ def main(argv=None):
         show({"ladder_skew_na": max(abs(supply) for supply, _ in ladder.values()),
               "ladder_onto_mean_na": max(abs(onto) for _, onto in ladder.values())})
 
-        # chopped pairs, WORKERS at a time
-        print(f"# pairs on window {args.window}, {args.settle} cycles to the first decision, "
-              f"{args.chop_settle or args.settle} to the second, filters precharged to the operating point")
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            pairs = list(pool.map(lambda offset: bench.pair(offset * 1e-12, args.window, args.settle, args.chop_settle,
-                                                            name=f"pair_{offset:g}"), args.offsets))
-        for offset, pair in zip(args.offsets, pairs):
-            print(f"# d {offset:g} ps: cmp {pair.decisions[0]} {pair.decisions[1]} with chop 0 1, says longer "
-                  f"{pair.says_longer[0]} {pair.says_longer[1]}, inp - inn {pair.difference_mv[0]:.4f} "
-                  f"{pair.difference_mv[1]:.4f} mV, {'agree' if pair.agree else 'disagree'}", flush=True)
-            if pair.agree and pair.says_longer[0] != 1:
-                raise spice.SimulationError(f"both decisions say window {args.window} is shorter at +{offset:g} ps")
-            show({f"pair_power_uw_{offset:g}": pair.power_uw})
-        agreed = [pair.agree for pair in pairs]
-        show({"dead_zone_ps": skew.dead_zone(args.offsets, agreed), "smallest_offset_tried_ps": min(args.offsets),
-              "all_tried_agree": float(all(agreed))})
-
         # idle, mon_en and skew_en low
         show({"idle_nw": bench.idle()})
 
+        if skipped := [name for name in RUNS if name not in args.runs]:
+            print(f"# not run: {', '.join(skipped)}")
+
+        # chopped pairs, -j at a time
+        if "pairs" in args.runs:
+            print(f"# pairs on window {args.window}, {args.settle} cycles to the first decision, "
+                  f"{args.chop_settle or args.settle} to the second, filters precharged to the operating point")
+            with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+                pairs = list(pool.map(lambda offset: bench.pair(offset * 1e-12, args.window, args.settle, args.chop_settle,
+                                                                name=f"pair_{offset:g}"), args.offsets))
+            for offset, pair in zip(args.offsets, pairs):
+                print(f"# d {offset:g} ps: cmp {pair.decisions[0]} {pair.decisions[1]} with chop 0 1, says longer "
+                      f"{pair.says_longer[0]} {pair.says_longer[1]}, inp - inn {pair.difference_mv[0]:.4f} "
+                      f"{pair.difference_mv[1]:.4f} mV, {'agree' if pair.agree else 'disagree'}", flush=True)
+                if pair.agree and pair.says_longer[0] != 1:
+                    raise spice.SimulationError(f"both decisions say window {args.window} is shorter at +{offset:g} ps")
+                show({f"pair_power_uw_{offset:g}": pair.power_uw})
+            agreed = [pair.agree for pair in pairs]
+            show({"dead_zone_ps": skew.dead_zone(args.offsets, agreed), "smallest_offset_tried_ps": min(args.offsets),
+                  "all_tried_agree": float(all(agreed))})
+
         # filter B against filter A on a window at the true mean, the others uneven
-        error = bench.mean(args.window)
-        show({"mean_error_mv": error, "mean_error_ps": error / signal})
+        if "mean" in args.runs:
+            error = bench.mean(args.window)
+            show({"mean_error_mv": error, "mean_error_ps": error / signal})
 
         # settling after a selection change
-        if args.selection_offset:
+        if "selection" in args.runs and args.selection_offset:
             step, residue = bench.selection(args.selection_offset * 1e-12, jobs=args.jobs)
             print(f"# window 0 at +{args.selection_offset:g} ps to window 1, {skew.SETTLE_CYCLES} cycles after the change")
             show({"selection_step_pct": step, "settle_filt_pct": residue["v(xmon.filt)"],
