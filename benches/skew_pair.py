@@ -72,7 +72,9 @@ def main(argv=None):
         # signal and power at the operating point
         levels, power = bench.levels(skew.window_widths(0.0, args.window), args.window, "op_zero")
         shifted, _ = bench.levels(skew.window_widths(1e-12, args.window), args.window, "op_one")
-        show({"skew_power_uw": power, "divided_a_v": levels["xmon.xchop.div"], "divided_b_v": levels["xmon.div_mean"],
+        # The operating point holds the comparator in reset with its SR latch at the balanced
+        # point, so its power carries that latch's crowbar current; the pairs give the power.
+        show({"op_power_uw": power, "divided_a_v": levels["xmon.xchop.div"], "divided_b_v": levels["xmon.div_mean"],
               "divided_pct": 100 * levels["xmon.xchop.div"] / entry.vdd,
               "zero_difference_mv": 1e3 * (levels["xmon.xchop.div"] - levels["xmon.div_mean"])})
         signal = 1e3 * ((shifted["xmon.xchop.div"] - shifted["xmon.div_mean"])

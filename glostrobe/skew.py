@@ -212,12 +212,18 @@ def op_deck(vdd, widths, selected, chop=0):
                 op_controls(vdd, selected, chop), "\n".join(lines)).replace(".options klu\n", "")
 
 
-def idle_deck(vdd):
-    """The monitor idle, mon_en and skew_en low with the windows gated low, and its supply power."""
+def idle_deck(vdd, held=0):
+    """The monitor idle, mon_en and skew_en low with the windows gated low, its output latch
+    holding `held`, and its supply power."""
+    if held not in (0, 1):
+        raise ValueError(f"the output latch holds 0 or 1, not {held!r}")
     windows = "\n".join(f"vw{k}  w{k} 0 0" for k in range(PHASES))
     controls = "\n".join(f"v{name}  {name} 0 0" for name in CONTROLS)
+    # Without a nodeset the operating point sat the SR latch at its balanced point, 0.79 V on
+    # both outputs, and read 21.2 uW of crowbar current at tt.
+    latch = f"* output latch state\n.nodeset v(cmp)={held * vdd:g} v(xmon.xcomparator.qb)={(1 - held) * vdd:g}"
     analysis = f"op\nlet idle_nw = -{vdd:g} * i(vip) * 1e9\nprint idle_nw"
-    return deck("monitor idle", vdd, windows, controls, analysis).replace(".options klu\n", "")
+    return deck(f"monitor idle, latch at {held}", vdd, windows, controls, analysis, extra=latch).replace(".options klu\n", "")
 
 
 LADDER = """\
@@ -529,8 +535,8 @@ class Bench:
         return op_levels(log, self.vdd), op_power_uw(log)
 
     def idle(self):
-        """The idle monitor's supply power in nW."""
-        return idle_power_nw(spice.run(idle_deck(self.vdd), self.folder, "idle"))
+        """The idle monitor's supply power in nW, the larger of its two latch states."""
+        return max(idle_power_nw(spice.run(idle_deck(self.vdd, held), self.folder, f"idle_{held}")) for held in (0, 1))
 
     def ladder(self, mean, codes=(0, 16, 31)):
         """{code: (supply nA, onto the divided mean nA)} of the ladder alone in skew mode."""

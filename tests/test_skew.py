@@ -129,6 +129,10 @@ def test_idle_deck_holds_every_control_and_window_low():
     assert "vskew_en  skew_en 0 0" in text and "vmon_en  mon_en 0 0" in text and "vmsel3  msel3 0 0" in text
     assert "vw7  w7 0 0" in text and "pulse(" not in text
     assert "idle_nw = -1.8 * i(vip) * 1e9" in text
+    assert ".nodeset v(cmp)=0 v(xmon.xcomparator.qb)=1.8" in text
+    assert ".nodeset v(cmp)=1.8 v(xmon.xcomparator.qb)=0" in skew.idle_deck(VDD, 1)
+    with pytest.raises(ValueError):
+        skew.idle_deck(VDD, 2)
 
 
 def test_idle_power_reads_one_value():
