@@ -2548,3 +2548,122 @@ step, and the bench's toggling case shows it on one constructed part only. A dea
 step (1 mV) gave the smallest residual. Moving the window's start edge on every other sweep was
 tried in the Python copy and left more, 9.75 ps at mean + 3 sigma without offset, so it is not
 proposed.
+
+
+7.12 Monitor skew path
+----------------------
+
+In skew mode the window mux, a second ``mon_mux``, takes window k's 40 kOhm tap into filter A.
+``mon_window`` puts the mean of the eight windows into filter B, a copy of ``mon_filter``,
+through eight strings of eight tap units and a copy of the mux's selected gate, so both filters
+see one tap and one gate of source resistance at every corner. ``mon_chop`` hangs a 1:1 divider
+of two 500 kOhm legs from VDD on each filter output, headed by a PMOS that skew_en turns on. The
+divided filter A reaches the comparator's inp through a transmission gate, and the divided filter
+B reaches the ladder's tap, and so inn, through the copy of that gate inside the ladder. The
+chopper is four transmission gates of equal standard devices, and chop high swaps inp and inn.
+In skew mode the ladder's foot is open, both c4 lines are high so every tap switch is open, and
+a standard PMOS pulls the tap line to VDD, so the ladder draws leakage only.
+
+The dividers' current passes the 62 kOhm of tap, gate and second section, which raises each
+filter output by about 92 mV at tt, alike on both paths. The comparator therefore sees the
+12.5 % window level at 58.8 % of VDD rather than the 56.25 % of an unloaded divider, and the
+signal is 6 % under the unloaded 0.72 mV a picosecond. Both stay inside the preamplifier's
+range, and the shift is common to the two inputs.
+
+The main sizes of the path are listed below with their reasons, which the netlists repeat beside
+each device.
+
+=====================  ==========================  ================================================
+Device                 Size                        Reason
+=====================  ==========================  ================================================
+Window tap             res_high_po 0.35 x 36.4 um  40 kOhm, the phase tap's, so filter A keeps the
+                                                   duty path's time constants
+Mean resistor          eight tap units a window    the eight in parallel equal one tap
+Divider leg            res_high_po 0.69 x 1003 um  500 kOhm, so the 62 kOhm source takes 6 % of the
+                                                   signal, and 0.08 % mismatch a leg
+Divider header         PMOS 4/0.15                 no divider current in duty mode
+Chopper gates          NMOS 2/0.15, PMOS 4/0.35    equal standard gates cancel a chop edge's
+                                                   charge and leak nothing when idle
+Ladder line pull-up    PMOS 1/0.15                 smallest standard device, leakage only
+Ladder series PMOS     PMOS 4/0.35, standard       1 pA onto the divided mean at tt
+=====================  ==========================  ================================================
+
+The path's figures are given in the table below. Every one is from the schematics, at the corner
+named, by ``python3 benches/skew_pair.py --corner CORNER`` on the commit named, with two ngspice
+runs at a time beside other sessions' runs. The run folder holds the ring's extraction, but no
+ring is in these decks. A pair is one chopped pair of decisions on window 0, from filters
+precharged to the operating point, with 20 reference cycles to the first decision and 20 more to
+the second unless the table says otherwise. Corners ss and ff ran the operating points only
+(``--runs none``).
+
+===============================================  ==============  =======  =======  =======
+Figure                                           tt              ss       ff       Commit
+===============================================  ==============  =======  =======  =======
+Divided filter A at T/8, % of VDD                58.80           58.75    58.85    971a3e6
+Signal, divided A less B, mV a ps of window 0    0.678           0.645    0.711    971a3e6
+Divided A less B at equal windows, mV            0.0004          -0.0545  0.0003   971a3e6
+Dead zone of a pair, ps                          under 0.25      not run  not run  c453dc3
+inp less inn at 0.25 ps, mV                      0.193, -0.179   not run  not run  c453dc3
+Pair at 0.5 ps, second decision 4 cycles later   pending         not run  not run  fc4e56b
+Filter B against the true mean, mV               0.0114          not run  not run  c453dc3
+Filter B against the true mean, ps               0.017           not run  not run  c453dc3
+Residue 20 cycles after a selection, % of VDD    pending         not run  not run  c453dc3
+Skew-mode power over a pair, uW                  86.3            not run  not run  c453dc3
+Ladder supply in skew mode, nA                   0.48            6.64     0.51     971a3e6
+Ladder current onto the divided mean, pA         0.95            10.3     1.0      971a3e6
+Idle power, larger latch state, nW               15.5            152.9    5.3      fc4e56b
+===============================================  ==============  =======  =======  =======
+
+Pairs at 0.25, 0.5, 1 and 2 ps all agreed, so the dead zone of the nominal comparator, whose
+offset here is its systematic part alone, lies under the smallest offset tried. With a mismatch
+offset the dead zone is that offset over the signal, 1.5 ps a millivolt at tt, so the
+comparator's offset in skew mode remains the term that sets it. At every offset the second
+decision's input was 14 to 18 uV smaller than the first's, the charge of the chop edge, under
+0.03 ps of window. The filter B figure has window 0 at T/8 and the others 20, -20, 10, -10, 5,
+-5 and 0 ps off it, averaged over the last phase period after 20 cycles. The selection figure
+steps from window 0 at +25 ps to window 1 and compares a run with window 1 selected throughout,
+against the 0.05 % of VDD that the plan gives for 20 cycles.
+
+The power is the supply's mean over the whole pair run at 0.25 ps, comparator clocked twice.
+The operating point reads 106.6 uW at tt, because it leaves the comparator's SR latch at its
+balanced point (note 9), so the pair's figure is the one given. The ladder figures are from the
+ladder alone on its own supply at codes 0, 16 and 31, its mean input held at the divided mean;
+10.3 pA behind 250 kOhm is 2.6 uV at ss. The ss difference at equal windows, 0.085 ps, comes from
+leakage at 125 C elsewhere than the ladder and was not traced. In duty mode the mended ladder
+(``python3 -m glostrobe.bench ladder --corner CORNER``, commit 971a3e6) settles in 16.35, 21.78
+and 12.38 ns at tt, ss and ff and is 2.21, 7.12 and 0.48 mV from its level 10 ns after a step,
+against 16.75 ns and 2.54 mV at tt before the change. A pair took 620 to 880 s of ngspice
+analysis, an operating point under 2 s, and each ladder bench 52 to 78 CPU s.
+
+Failures met. Notes 1 to 5 come from the first cut's runs of this bench (commits 1f02df7 to
+2f66bef), as recorded in its netlists, and notes 6 to 9 from this revision's runs at tt.
+
+1. With the monitor idle the ladder's tap rests at VDD, and the first chopper's low-threshold
+   crossed gates leaked it onto filter A's floating output, which sat at 1.73 V and drew 11.8 uA
+   through the idle comparator at tt. Fix: standard devices in every chopper gate.
+2. With low-threshold straight gates against standard crossed ones, the charge of a chop edge
+   moved the divided difference by 1.9 mV behind its 265 kOhm. Fix: four equal gates, so the
+   charge on each comparator input cancels.
+3. In skew mode the duty gate holds filter A near 0.15 VDD against 0.56 VDD on its other side, and
+   a low-threshold NMOS there leaked onto the divided node. The ladder's mean gate had the same
+   fault in duty mode. Fix: standard NMOS in both.
+4. A period with every window low ahead of the first window drained the precharged filter B by
+   5 mV. Fix: window 0 rises half an edge after the start, so the first period is whole.
+5. The window taps' far ends and the mean's strings, left at 0 V by the precharge, moved filter B
+   by 1.6 mV in its first 10 ns. Fix: they start at the operating point as the filters do.
+6. The ladder held its tap line near mid-rail in skew mode through two 100 kOhm legs and drew
+   9.86 uA (17.8 uW) there (``benches/ladder.sp`` at tt on the ladder of commit 58da85a). Cause:
+   the line was held where the off tap switches, which see VDD on the string's side, leak
+   through it. Fix: a standard PMOS pulls the line to VDD in skew mode, so the tap switches carry
+   nothing, and the ladder draws 0.48 nA.
+7. With the line at VDD, the series gate's low-threshold PMOS leaked 3.47 nA at tt and 48.8 nA
+   at ss onto the divided mean, 0.87 mV at tt behind 250 kOhm, about 1.3 ps. Fix: a standard
+   PMOS there, 0.95 pA at tt and 10 pA at ss.
+8. The first pair run of this revision stopped at its start, since the run folder's cells take
+   every leaf, the ring is drawn, and the clone held no extraction. Fix: the ring was drawn and
+   extracted in the clone (``python3 layout/ring.py``, ``signoff extract signoff/ring.toml
+   ring``), which gave the lead's netlist byte for byte.
+9. The idle operating point read 21.2 uW at tt. Cause: with the comparator's clock low both SR
+   latch inputs are inactive, and the solver left the latch at its balanced point, 0.79 V on
+   both outputs, with crowbar current in its gates. Fix: the idle deck holds the latch at 0 and
+   then at 1 by a nodeset and gives the larger power, 15.5 nW at tt.
