@@ -2604,7 +2604,7 @@ Signal, divided A less B, mV a ps of window 0    0.678           0.645    0.711 
 Divided A less B at equal windows, mV            0.0004          -0.0545  0.0003   971a3e6
 Dead zone of a pair, ps                          under 0.25      not run  not run  c453dc3
 inp less inn at 0.25 ps, mV                      0.193, -0.179   not run  not run  c453dc3
-Pair at 0.5 ps, second decision 4 cycles later   pending         not run  not run  fc4e56b
+Second input at 0.5 ps, 4 cycles after swap, mV  -0.184          not run  not run  fc4e56b
 Filter B against the true mean, mV               0.0114          not run  not run  c453dc3
 Filter B against the true mean, ps               0.017           not run  not run  c453dc3
 Residue 20 cycles after a selection, % of VDD    pending         not run  not run  c453dc3
@@ -2619,7 +2619,13 @@ offset here is its systematic part alone, lies under the smallest offset tried. 
 offset the dead zone is that offset over the signal, 1.5 ps a millivolt at tt, so the
 comparator's offset in skew mode remains the term that sets it. At every offset the second
 decision's input was 14 to 18 uV smaller than the first's, the charge of the chop edge, under
-0.03 ps of window. The filter B figure has window 0 at T/8 and the others 20, -20, 10, -10, 5,
+0.03 ps of window. The swap moves the charge on the comparator's inputs onto the other divided node, where it
+settles with the filter's slow mode. A pair at 0.5 ps with its second decision 4 cycles after the
+swap, as the deskew logic takes it (``--runs pairs --offsets 0.5 --chop-settle 4``, 420 CPU s),
+still agreed, but the second decision saw -0.184 mV against -0.319 mV after 20 cycles, 58 % of
+the signal. A mismatch offset would then need a signal 1.7 times as large before the pair agrees,
+so the logic's 4 cycles after the swap widen the dead zone. A longer wait after the swap was not
+run here. The filter B figure has window 0 at T/8 and the others 20, -20, 10, -10, 5,
 -5 and 0 ps off it, averaged over the last phase period after 20 cycles. The selection figure
 steps from window 0 at +25 ps to window 1 and compares a run with window 1 selected throughout,
 against the 0.05 % of VDD that the plan gives for 20 cycles.
