@@ -2607,7 +2607,7 @@ inp less inn at 0.25 ps, mV                      0.193, -0.179   not run  not ru
 Second input at 0.5 ps, 4 cycles after swap, mV  -0.184          not run  not run  fc4e56b
 Filter B against the true mean, mV               0.0114          not run  not run  c453dc3
 Filter B against the true mean, ps               0.017           not run  not run  c453dc3
-Residue 20 cycles after a selection, % of VDD    pending         not run  not run  c453dc3
+Residue 20 cycles after a selection, % of VDD    0.0149          not run  not run  c453dc3
 Skew-mode power over a pair, uW                  86.3            not run  not run  c453dc3
 Ladder supply in skew mode, nA                   0.48            6.64     0.51     971a3e6
 Ladder current onto the divided mean, pA         0.95            10.3     1.0      971a3e6
@@ -2627,8 +2627,11 @@ the signal. A mismatch offset would then need a signal 1.7 times as large before
 so the logic's 4 cycles after the swap widen the dead zone. A longer wait after the swap was not
 run here. The filter B figure has window 0 at T/8 and the others 20, -20, 10, -10, 5,
 -5 and 0 ps off it, averaged over the last phase period after 20 cycles. The selection figure
-steps from window 0 at +25 ps to window 1 and compares a run with window 1 selected throughout,
-against the 0.05 % of VDD that the plan gives for 20 cycles.
+steps from window 0 at +25 ps to window 1, a step of 1.08 % of VDD on the divided filter A, and
+compares it with a run that has window 1 selected throughout. Twenty cycles after the change the
+residue is 0.0112 % of VDD on filter A, 0.0149 % (0.27 mV) on the divided filter A and 0.0055 %
+on the divided filter B, under the 0.05 % that the plan gives for 20 cycles. The whole tt run
+took 3,745 CPU s of ngspice.
 
 The power is the supply's mean over the whole pair run at 0.25 ps, comparator clocked twice.
 The operating point reads 106.6 uW at tt, because it leaves the comparator's SR latch at its
