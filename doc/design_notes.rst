@@ -2637,7 +2637,8 @@ The power is the supply's mean over the whole pair run at 0.25 ps, comparator cl
 The operating point reads 106.6 uW at tt, because it leaves the comparator's SR latch at its
 balanced point (note 9), so the pair's figure is the one given. The ladder figures are from the
 ladder alone on its own supply at codes 0, 16 and 31, its mean input held at the divided mean;
-10.3 pA behind 250 kOhm is 2.6 uV at ss. The ss difference at equal windows, 0.085 ps, comes from
+10.3 pA behind 250 kOhm is 2.6 uV at ss. The idle figures at ss and ff come from the bench's
+idle runs (``skew.Bench.idle``) in the ss and ff run folders on commit fc4e56b. The ss difference at equal windows, 0.085 ps, comes from
 leakage at 125 C elsewhere than the ladder and was not traced. In duty mode the mended ladder
 (``python3 -m glostrobe.bench ladder --corner CORNER``, commit 971a3e6) settles in 16.35, 21.78
 and 12.38 ns at tt, ss and ff and is 2.21, 7.12 and 0.48 mV from its level 10 ns after a step,
