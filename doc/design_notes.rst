@@ -2624,8 +2624,8 @@ settles with the filter's slow mode. A pair at 0.5 ps with its second decision 4
 swap, as the deskew logic takes it (``--runs pairs --offsets 0.5 --chop-settle 4``, 420 CPU s),
 still agreed, but the second decision saw -0.184 mV against -0.319 mV after 20 cycles, 58 % of
 the signal. A mismatch offset would then need a signal 1.7 times as large before the pair agrees,
-so the logic's 4 cycles after the swap widen the dead zone. A longer wait after the swap was not
-run here. The filter B figure has window 0 at T/8 and the others 20, -20, 10, -10, 5,
+so the logic's 4 cycles after the swap widen the dead zone. With 10 cycles after the swap
+(``--chop-settle 10``, commit 4b8bef8, 524 CPU s) the second decision saw -0.300 mV, 94 %. The filter B figure has window 0 at T/8 and the others 20, -20, 10, -10, 5,
 -5 and 0 ps off it, averaged over the last phase period after 20 cycles. The selection figure
 steps from window 0 at +25 ps to window 1, a step of 1.08 % of VDD on the divided filter A, and
 compares it with a run that has window 1 selected throughout. Twenty cycles after the change the
