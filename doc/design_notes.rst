@@ -2593,26 +2593,27 @@ named, by ``python3 benches/skew_pair.py --corner CORNER`` on the commit named, 
 runs at a time beside other sessions' runs. The run folder holds the ring's extraction, but no
 ring is in these decks. A pair is one chopped pair of decisions on window 0, from filters
 precharged to the operating point, with 20 reference cycles to the first decision and 20 more to
-the second unless the table says otherwise. Corners ss and ff ran the operating points only
-(``--runs none``).
+the second unless the table says otherwise. At ss and ff the operating points ran
+(``--runs none``, commit 971a3e6) and one pair at 0.5 ps (``--runs pairs --offsets 0.5``,
+commit bfc0c95, 874 and 757 CPU s). Where a row names two commits, the first is that of tt.
 
-===============================================  ==============  =======  =======  =======
-Figure                                           tt              ss       ff       Commit
-===============================================  ==============  =======  =======  =======
-Divided filter A at T/8, % of VDD                58.80           58.75    58.85    971a3e6
-Signal, divided A less B, mV a ps of window 0    0.678           0.645    0.711    971a3e6
-Divided A less B at equal windows, mV            0.0004          -0.0545  0.0003   971a3e6
-Dead zone of a pair, ps                          under 0.25      not run  not run  c453dc3
-inp less inn at 0.25 ps, mV                      0.193, -0.179   not run  not run  c453dc3
-Second input at 0.5 ps, 4 cycles after swap, mV  -0.184          not run  not run  fc4e56b
-Filter B against the true mean, mV               0.0114          not run  not run  c453dc3
-Filter B against the true mean, ps               0.017           not run  not run  c453dc3
-Residue 20 cycles after a selection, % of VDD    0.0149          not run  not run  c453dc3
-Skew-mode power over a pair, uW                  86.3            not run  not run  c453dc3
-Ladder supply in skew mode, nA                   0.48            6.64     0.51     971a3e6
-Ladder current onto the divided mean, pA         0.95            10.3     1.0      971a3e6
-Idle power, larger latch state, nW               15.5            152.9    5.3      fc4e56b
-===============================================  ==============  =======  =======  =======
+===============================================  =============  =========  =========  ================
+Figure                                           tt             ss         ff         Commit
+===============================================  =============  =========  =========  ================
+Divided filter A at T/8, % of VDD                58.80          58.75      58.85      971a3e6
+Signal, divided A less B, mV a ps of window 0    0.678          0.645      0.711      971a3e6
+Divided A less B at equal windows, mV            0.0004         -0.0545    0.0003     971a3e6
+Dead zone of a pair, ps                          under 0.25     under 0.5  under 0.5  c453dc3, bfc0c95
+inp less inn at 0.25 ps, mV                      0.193, -0.179  not run    not run    c453dc3
+Second input at 0.5 ps, 4 cycles after swap, mV  -0.184         not run    not run    fc4e56b
+Filter B against the true mean, mV               0.0114         not run    not run    c453dc3
+Filter B against the true mean, ps               0.017          not run    not run    c453dc3
+Residue 20 cycles after a selection, % of VDD    0.0149         not run    not run    c453dc3
+Skew-mode power over a pair, uW                  86.3           67.4       110.9      c453dc3, bfc0c95
+Ladder supply in skew mode, nA                   0.48           6.64       0.51       971a3e6
+Ladder current onto the divided mean, pA         0.95           10.3       1.0        971a3e6
+Idle power, larger latch state, nW               15.5           152.9      5.3        fc4e56b
+===============================================  =============  =========  =========  ================
 
 Pairs at 0.25, 0.5, 1 and 2 ps all agreed, so the dead zone of the nominal comparator, whose
 offset here is its systematic part alone, lies under the smallest offset tried. With a mismatch
