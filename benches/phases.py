@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from glostrobe import deskew, phases, spice  # noqa: E402
+from glostrobe import deskew, monitor, phases, spice  # noqa: E402
 from glostrobe.bench import crossing  # noqa: E402
 
 
@@ -79,16 +79,35 @@ def main(argv=None):
         # deskew composed from this part's windows, the trims' nominal curve and a drawn offset
         period, means = phases.window_means(waves, entry.vdd, windows[0].start, windows[-1].stop)
         window_errors = phases.window_errors_ps(period, means)
-        curve = phases.trim_calibration(folder, entry.vdd)
+        if stepping:
+            curve = phases.trim_calibration(folder, entry.vdd)
+            phases.check_trim_curve(curve, entry.name)
+        else:
+            curve = phases.nominal_trim_curve(entry.name)
         offset = phases.drawn_offset_mv(folder)
         print(f"# deskew composed in Icarus from the windows' means, the trims' nominal delays at codes "
-              f"{', '.join(str(code) for code in curve)} and a comparator offset of {offset:.3f} mV")
+              f"{', '.join(str(code) for code in curve)} " + ("from a calibration run" if stepping else "from the lock table")
+              + f" and a comparator offset of {offset:.3f} mV")
         result = phases.compose_deskew(folder, window_errors, period, entry.vdd, curve, offset)
         show({f"skew{k}_err_ps": error for k, error in enumerate(window_errors)})
         show({f"trim_code{code}_ps": delay for code, delay in curve.items()})
         show({"cmp_offset_mv": offset, "deskew_done": int(result.done), "deskew_fail": int(result.fail),
               "deskew_sweeps": result.sweeps})
         show({f"deskew_code{k}": code for k, code in enumerate(result.codes)})
+
+        # sample 1: window 0's first pair on transistors with the RTL co-simulated
+        if not stepping and monitor.reads_in_full((folder / "header.spice").read_text()):
+            print(f"# transistor check: window 0's first pair from filters precharged to the windows' means, "
+                  f"{phases.CHECK_SETTLE_CYCLES} cycles of settling, ph{phases.CHECK_PHASE} moved to read "
+                  f"{phases.CHECK_SIGNAL_PS:g} ps off T/8 or more, the buffers' edges from sources")
+            check = phases.transistor_check(folder, entry.vdd, waves, windows[0], window_errors, means, period,
+                                            curve, offset)
+            show(check)
+            said = [check["check_first"], check["check_second"], check["check_code"]]
+            composed = [check["check_composed_first"], check["check_composed_second"], check["check_composed_code"]]
+            if said != composed:
+                raise spice.SimulationError(f"the transistor pair said {said[:2]} and left code {said[2]}, the "
+                                            f"composed one {composed[:2]} and code {composed[2]}")
 
         # deskewed: the same part at the reached codes, skew mode off
         after = phases.final_run(folder, entry.vdd, band, vctrl, stepping, codes=result.codes, name="deskewed")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# phases_lock.py : nominal lock point table for mismatch samples
+# phases_lock.py : nominal lock point and trim table for samples
 # -----------------------------------------------------------------------------
 import argparse
 import sys
@@ -11,8 +11,8 @@ from glostrobe import phases, spice  # noqa: E402
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Search the nominal lock point at 800 MHz at each corner "
-                                                 "and write the table the mismatch samples run at.")
+    parser = argparse.ArgumentParser(description="Search the nominal lock point at 800 MHz at each corner, measure the "
+                                                 "trims' nominal curve, and write the table the mismatch samples run at.")
     parser.add_argument("corners", nargs="*", default=["tt"])
     parser.add_argument("--table", default=str(phases.LOCK_TABLE))
     args = parser.parse_args(argv)
@@ -29,7 +29,10 @@ def main(argv=None):
             band, vctrl, found = phases.lock_point(search)
             print(f"{entry.name}: band {band} at {vctrl:.5f} V gives {found:.2f} MHz in {search.runs} search runs",
                   flush=True)
-            points[entry.name] = (band, vctrl, found, search.runs)
+            curve = phases.trim_calibration(folder, entry.vdd)
+            print(f"{entry.name}: trims {', '.join(f'{curve[code]:.3f}' for code in phases.TRIM_CODES)} ps at codes "
+                  f"{', '.join(map(str, phases.TRIM_CODES))}", flush=True)
+            points[entry.name] = (band, vctrl, found, search.runs, curve)
     except (spice.SimulationError, ValueError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1

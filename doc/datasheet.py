@@ -163,7 +163,10 @@ BENCH_TEXT = {
               "buffers, the dividers and the top's phase loads to 800 MHz and reads the largest deviation of "
               "the eight adjacent rising-edge spacings from an eighth of the period. The nominal run at each "
               "corner selects each phase in turn through the monitor's mux, and each mismatch sample holds "
-              "ph0 selected.",
+              "ph0 selected. The same run in skew mode gives the eight window means, the deskew RTL runs in "
+              "Icarus against them with the trims' nominal curve and a comparator offset drawn at the "
+              "comparator's sigma, and a second transistor run at the codes it reached gives the deskewed "
+              "spacing. In sample 1 one decision pair runs on transistors with the RTL co-simulated.",
     "loop": "The loop bench (``benches/loop.py``) takes two runs. Its settling run keeps the detector, pump, "
             "filter and hold source as transistors, co-simulates the logic, and replaces the V-to-I, ring and "
             "dividers by an oscillator fitted at the corner to open-loop runs of the whole transistor deck. "
@@ -209,6 +212,8 @@ PLOTS = {
     "isf": ("doc/isf.png", "ISF at the three kicked nodes at tt, from the same run."),
     "ring": ("layout/ring.png", "The drawn ring (``layout/ring.py``)."),
     "monitor_transfer": ("doc/monitor_transfer.png", "Monitor reading against the bench-measured duty."),
+    "deskew": ("doc/deskew.png", "Spacing errors of one mismatch sample at tt before and after deskew "
+               "(``make deskew CORNER=tt``, seed 1, extracted ring, other blocks from their schematics)."),
 }
 
 ISF_SOURCES = {"ring": "ring devices", "tail": "ring tails", "v2i": "v2i and bias filter",
@@ -751,6 +756,8 @@ def characteristics(config, matched, values, record, out):
         lines += restricted_rows(benches[bench])
         if bench == "ring":
             lines += plot("tuning_curves", out)
+        if bench == "phases":
+            lines += plot("deskew", out)
 
     absent = [spec["name"] for spec in config["spec"] if spec["name"] not in {spec["name"] for spec, _ in matched}]
     if absent:

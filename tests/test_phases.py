@@ -493,6 +493,10 @@ def test_split_without_ring_waves_fails():
 # -----------------------------------------------------------------------------
 # Nominal lock table
 # -----------------------------------------------------------------------------
+CURVE = {0: 189.5, 16: 213.25, 31: 235.5}
+SLOW_CURVE = {0: 240.0, 16: 270.0, 31: 298.0}
+
+
 def write_table(tmp_path, points):
     path = tmp_path / "phases_lock.txt"
     path.write_text(phases.lock_table_text(points))
@@ -500,9 +504,27 @@ def write_table(tmp_path, points):
 
 
 def test_lock_table_round_trips(tmp_path):
-    path = write_table(tmp_path, {"tt_025C_1v80": (2, 0.87812, 800.41, 9), "ss_125C_1v71": (0, 0.73105, 799.2, 11)})
+    path = write_table(tmp_path, {"tt_025C_1v80": (2, 0.87812, 800.41, 9, CURVE), "ss_125C_1v71": (0, 0.73105, 799.2, 11, SLOW_CURVE)})
     assert phases.nominal_lock_point("tt_025C_1v80", path) == (2, pytest.approx(0.87812))
     assert phases.nominal_lock_point("ss_125C_1v71", path) == (0, pytest.approx(0.73105))
+
+
+def test_trim_curves_come_back_by_corner(tmp_path):
+    path = write_table(tmp_path, {"tt_025C_1v80": (2, 0.87812, 800.41, 9, CURVE), "ss_125C_1v71": (0, 0.73105, 799.2, 11, SLOW_CURVE)})
+    assert phases.nominal_trim_curve("tt_025C_1v80", path) == pytest.approx(CURVE)
+    assert phases.nominal_trim_curve("ss_125C_1v71", path) == pytest.approx(SLOW_CURVE)
+    with pytest.raises(phases.spice.SimulationError, match="no lock point for ff"):
+        phases.nominal_trim_curve("ff_n40C_1v89", path)
+
+
+def test_a_nominal_run_off_the_tables_curve_fails_as_stale(tmp_path):
+    path = write_table(tmp_path, {"tt_025C_1v80": (2, 0.87812, 800.41, 9, CURVE)})
+    phases.check_trim_curve({0: 189.55, 16: 213.2, 31: 235.5}, "tt_025C_1v80", path)
+    phases.check_trim_curve(SLOW_CURVE, "ss_125C_1v71", path)
+    for moved in ({0: 189.5, 16: 213.5, 31: 235.5}, {0: 189.2, 16: 213.25, 31: 235.5},
+                  {0: 189.5, 16: 213.25, 31: 2 * 235.5}, {0: 189.5, 16: 213.25, 31: math.nan}):
+        with pytest.raises(phases.spice.SimulationError, match="stale"):
+            phases.check_trim_curve(moved, "tt_025C_1v80", path)
 
 
 def test_the_committed_lock_table_reads_and_holds_tt():
@@ -514,27 +536,30 @@ def test_the_committed_lock_table_reads_and_holds_tt():
 def test_a_missing_lock_table_or_corner_fails(tmp_path):
     with pytest.raises(phases.spice.SimulationError, match="phases_lock"):
         phases.nominal_lock_point("tt_025C_1v80", tmp_path / "absent.txt")
-    path = write_table(tmp_path, {"tt_025C_1v80": (2, 0.878, 800.4, 9)})
+    path = write_table(tmp_path, {"tt_025C_1v80": (2, 0.878, 800.4, 9, CURVE)})
     with pytest.raises(phases.spice.SimulationError, match="no lock point for ff"):
         phases.nominal_lock_point("ff_n40C_1v89", path)
 
 
 def test_a_table_not_marked_generated_fails(tmp_path):
     path = tmp_path / "phases_lock.txt"
-    path.write_text("tt_025C_1v80  2  0.87800  800.40  9\n")
+    path.write_text("tt_025C_1v80  2  0.87800  800.40  9  190.0  213.0  236.0\n")
     with pytest.raises(phases.spice.SimulationError, match="generated"):
         phases.read_lock_table(path)
 
 
-@pytest.mark.parametrize("line", ["tt_025C_1v80  2  0.87800  800.40",
-                                  "tt_025C_1v80  two  0.87800  800.40  9",
-                                  "tt_025C_1v80  2  0.878.0  800.40  9",
-                                  "tt_025C_1v80  16  0.87800  800.40  9",
-                                  "tt_025C_1v80  2  nan  800.40  9",
-                                  "tt_025C_1v80  2  0.87800  812.00  9",
-                                  "ff_n40C_1v89  5  0.94400  800.10  9"])
+@pytest.mark.parametrize("line", ["tt_025C_1v80  2  0.87800  800.40  9  190.0  213.0",
+                                  "tt_025C_1v80  two  0.87800  800.40  9  190.0  213.0  236.0",
+                                  "tt_025C_1v80  2  0.878.0  800.40  9  190.0  213.0  236.0",
+                                  "tt_025C_1v80  16  0.87800  800.40  9  190.0  213.0  236.0",
+                                  "tt_025C_1v80  2  nan  800.40  9  190.0  213.0  236.0",
+                                  "tt_025C_1v80  2  0.87800  812.00  9  190.0  213.0  236.0",
+                                  "tt_025C_1v80  2  0.87800  800.40  9  213.0  190.0  236.0",
+                                  "tt_025C_1v80  2  0.87800  800.40  9  190.0  213.0  nan",
+                                  "tt_025C_1v80  2  0.87800  800.40  9  190.0  213.0  -236.0",
+                                  "ff_n40C_1v89  5  0.94400  800.10  9  190.0  213.0  236.0"])
 def test_a_garbled_line_fails(tmp_path, line):
-    path = write_table(tmp_path, {"ff_n40C_1v89": (5, 0.944, 800.1, 9)})
+    path = write_table(tmp_path, {"ff_n40C_1v89": (5, 0.944, 800.1, 9, CURVE)})
     path.write_text(path.read_text() + line + "\n")
     with pytest.raises(phases.spice.SimulationError, match="line 7"):
         phases.read_lock_table(path)
@@ -599,3 +624,188 @@ def test_crossing_refuses_a_garbled_corner():
         bench_main()(["--at", "ss,1.71,-40,high"])
     with pytest.raises(SystemExit):
         bench_main()(["--at", "nokit,1.71,-40,high,high"])
+
+
+# -----------------------------------------------------------------------------
+# Transistor check
+# -----------------------------------------------------------------------------
+def buffer_waves(shifts, rise_edge=30e-12, fall_edge=50e-12, duty=0.5, stop=12e-9, step=0.1e-12):
+    """Buffer outputs pb<k> with linear edges of their own lengths, pb<k> k/8 of the period plus
+    shifts[k] after 0.2 ns; duty is either one value or one a phase."""
+    duties = duty if isinstance(duty, list) else [duty] * 8
+    time = numpy.arange(0, stop, step)
+    waves = {"time": time}
+    for k in range(8):
+        # the period wraps a quarter before the rise, so both edges are whole
+        local = numpy.mod(time - 0.2e-9 - k * EIGHTH - shifts[k] + PERIOD / 4, PERIOD) - PERIOD / 4
+        rise = numpy.clip(local / rise_edge + 0.5, 0, 1)
+        fall = numpy.clip((local - duties[k] * PERIOD) / fall_edge + 0.5, 0, 1)
+        waves[f"v(pb{k})"] = VDD * (rise - fall)
+    return waves
+
+
+def pulse_wave(line, time):
+    """An ngspice pulse source's wave from its deck line, periodic before a negative delay."""
+    numbers = line[line.index("pulse(") + 6:line.rindex(")")].split()
+    first, second = float(numbers[0]), float(numbers[1])
+    delay, up, down, width, period = (float(number.rstrip("p")) * 1e-12 for number in numbers[2:])
+    local = numpy.mod(time - delay, period)
+    share = numpy.clip(local / up, 0, 1) - numpy.clip((local - up - width) / down, 0, 1)
+    wave = first + (second - first) * share
+    return numpy.where(time < delay, first, wave) if delay >= 0 else wave
+
+
+def test_buffer_edges_read_each_phase_and_its_edge_times():
+    shifts = [0.0] * 8
+    shifts[3] = 5e-12
+    period, edges = phases.edge_timing(buffer_waves(shifts, duty=[0.5] * 6 + [0.45, 0.5]), VDD, 1e-9, 11e-9, "pb")
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert (edges[3].rise - edges[2].rise) == pytest.approx(EIGHTH + 5e-12, abs=0.05e-12)
+    assert (edges[4].rise - edges[3].rise) == pytest.approx(EIGHTH - 5e-12, abs=0.05e-12)
+    assert (edges[6].fall - edges[6].rise) % PERIOD == pytest.approx(0.45 * PERIOD, abs=0.05e-12)
+    assert edges[0].rise_time == pytest.approx(0.6 * 30e-12, abs=0.05e-12)
+    assert edges[0].fall_time == pytest.approx(0.6 * 50e-12, abs=0.05e-12)
+
+
+def test_buffer_edges_start_half_a_spacing_after_pb0():
+    _, edges = phases.edge_timing(buffer_waves([0.0] * 8), VDD, 1e-9, 11e-9, "pb")
+    assert edges[0].rise == pytest.approx(PERIOD - EIGHTH / 2, abs=0.05e-12)
+    assert edges[1].rise == pytest.approx(EIGHTH / 2, abs=0.05e-12)
+
+
+def test_buffer_sources_repeat_the_edges_from_time_0():
+    shifts = [0.0, 2e-12, -3e-12, 0.0, 4e-12, 0.0, -1e-12, 6e-12]
+    waves = buffer_waves(shifts, duty=[0.5, 0.47, 0.5, 0.53, 0.5, 0.5, 0.5, 0.5])
+    period, edges = phases.edge_timing(waves, VDD, 1e-9, 11e-9, "pb")
+    lines = phases.pulse_sources(period, edges, VDD, "pb").splitlines()
+    assert len(lines) == 8 and lines[5].startswith("vpb5  pb5  0  pulse(0 1.8 -")
+    time = numpy.arange(0, 12e-9, 0.1e-12)
+    copied = {"time": time, **{f"v(pb{k})": pulse_wave(line, time) for k, line in enumerate(lines)}}
+    again_period, again = phases.edge_timing(copied, VDD, 0.0, 11e-9, "pb")
+    assert again_period == pytest.approx(period, rel=1e-6)
+    for k in range(8):
+        assert again[k].rise == pytest.approx(edges[k].rise, abs=0.1e-12)
+        assert again[k].fall == pytest.approx(edges[k].fall, abs=0.1e-12)
+        assert again[k].rise_time == pytest.approx(edges[k].rise_time, abs=0.1e-12)
+    # a shift moves both edges of its phase alone
+    moved = phases.pulse_sources(period, edges, VDD, "pb", [0.0, 0.0, 0.0, 2e-12, 0.0, 0.0, 0.0, 0.0]).splitlines()
+    shifted = {"time": time, **{f"v(pb{k})": pulse_wave(line, time) for k, line in enumerate(moved)}}
+    _, after = phases.edge_timing(shifted, VDD, 0.0, 11e-9, "pb")
+    assert after[3].rise - edges[3].rise == pytest.approx(2e-12, abs=0.1e-12)
+    assert after[3].fall - edges[3].fall == pytest.approx(2e-12, abs=0.1e-12)
+    assert after[4].rise == pytest.approx(edges[4].rise, abs=0.1e-12)
+    # the first period is already in steady state: a phase high at time 0 starts high
+    assert [pulse_wave(line, numpy.array([0.0]))[0] > VDD / 2 for line in lines] == [1, 0, 0, 0, 0, 1, 1, 1]
+
+
+def test_edge_timing_reads_the_node_asked_for():
+    waves = buffer_waves([0.0] * 8)
+    with pytest.raises(ValueError, match="ph0"):
+        phases.edge_timing(waves, VDD, 1e-9, 11e-9)
+
+
+def test_buffer_edges_fail_on_a_missing_or_garbled_output():
+    waves = buffer_waves([0.0] * 8)
+    del waves["v(pb5)"]
+    with pytest.raises(ValueError, match="pb5"):
+        phases.edge_timing(waves, VDD, 1e-9, 11e-9, "pb")
+    waves = buffer_waves([0.0] * 8)
+    waves["v(pb2)"] = waves["v(pb2)"].copy()
+    waves["v(pb2)"][500] = math.nan
+    with pytest.raises(ValueError, match="pb2"):
+        phases.edge_timing(waves, VDD, 1e-9, 11e-9, "pb")
+    with pytest.raises(ValueError, match="edges"):
+        phases.edge_timing(buffer_waves([0.0] * 8), VDD, 1e-9, 2.5e-9, "pb")
+
+
+def test_buffer_edges_fail_when_a_phase_runs_at_another_period():
+    waves = buffer_waves([0.0] * 8)
+    slow = buffer_waves([0.0] * 8, stop=12e-9)
+    time = waves["time"]
+    local = numpy.mod(time - 0.2e-9 + PERIOD / 4, 1.01 * PERIOD) - PERIOD / 4
+    slow["v(pb4)"] = VDD * (numpy.clip(local / 30e-12 + 0.5, 0, 1) - numpy.clip((local - 0.5 * PERIOD) / 50e-12 + 0.5, 0, 1))
+    waves["v(pb4)"] = slow["v(pb4)"]
+    with pytest.raises(ValueError, match="periods"):
+        phases.edge_timing(waves, VDD, 1e-9, 11e-9, "pb")
+
+
+def check_waves(decisions, chops, code, vdd=VDD):
+    """The check's wave table: two comparator clocks at 20 and 60 ns, cmp and chop at each, ph1's
+    code bits at the end."""
+    time = numpy.arange(0, 120e-9, 0.1e-9)
+    clock = ((time > 20e-9) & (time < 30e-9)) | ((time > 60e-9) & (time < 70e-9))
+    first = time < 40e-9
+    waves = {"time": time, "v(cmp_clk)": vdd * clock,
+             "v(cmp)": vdd * numpy.where(first, decisions[0], decisions[1]),
+             "v(chop)": vdd * numpy.where(first, chops[0], chops[1])}
+    for bit, node in enumerate(phases.outputs.code_nodes(phases.CHECK_PHASE)):
+        waves[f"v({node})"] = numpy.full(time.size, vdd * (code >> bit & 1))
+    for name, level in phases.CHECK_HELD.items():
+        waves[f"v({name}_logic)"] = numpy.where(time > 10e-9, vdd * level, 0.0)
+    return waves
+
+
+def test_check_figures_undo_the_chop_and_read_the_code(monkeypatch):
+    monkeypatch.setattr(phases.skew, "READ_AFTER", 5e-9)
+    said, code = phases.check_figures(check_waves([1, 0], [0, 1], 19), VDD)
+    assert said == [1, 1] and code == 19
+    said, code = phases.check_figures(check_waves([0, 0], [0, 1], 12), VDD)
+    assert said == [0, 1] and code == 12
+
+
+def test_check_figures_fail_on_a_wrong_chop_or_clock(monkeypatch):
+    monkeypatch.setattr(phases.skew, "READ_AFTER", 5e-9)
+    with pytest.raises(ValueError, match="chop"):
+        phases.check_figures(check_waves([1, 0], [1, 0], 16), VDD)
+    waves = check_waves([1, 0], [0, 1], 16)
+    waves["v(cmp_clk)"] = VDD * ((waves["time"] > 20e-9) & (waves["time"] < 30e-9))
+    with pytest.raises(ValueError, match="clocked 1 times"):
+        phases.check_figures(waves, VDD)
+    waves = check_waves([1, 0], [0, 1], 16)
+    waves["v(cmp)"] = numpy.full(waves["time"].size, VDD / 2)
+    with pytest.raises(ValueError, match="neither"):
+        phases.check_figures(waves, VDD)
+
+
+def test_check_figures_fail_when_the_logic_leaves_the_held_controls(monkeypatch):
+    monkeypatch.setattr(phases.skew, "READ_AFTER", 5e-9)
+    for name, moved in (("mon_en", 0.0), ("msel0", 0.0), ("msel3", VDD), ("skew_en", 0.0)):
+        waves = check_waves([1, 0], [0, 1], 16)
+        waves[f"v({name}_logic)"] = numpy.where(waves["time"] > 50e-9, moved, waves[f"v({name}_logic)"])
+        with pytest.raises(ValueError, match=f"logic's {name} is not"):
+            phases.check_figures(waves, VDD)
+    waves = check_waves([1, 0], [0, 1], 16)
+    del waves["v(mon_en_logic)"]
+    with pytest.raises(ValueError, match="no wave"):
+        phases.check_figures(waves, VDD)
+
+
+def test_moved_code_follows_the_rule_in_both_orders():
+    assert phases.moved_code(16, 1, 1) == 15
+    assert phases.moved_code(16, 0, 0) == 17
+    assert phases.moved_code(16, 1, 0) == 16
+    assert phases.moved_code(16, 0, 1) == 16
+
+
+def test_check_codes_move_ph1_away_from_t8_with_the_error():
+    curve = {0: 0.0, 16: 24.0, 31: 46.5}
+    codes = phases.check_codes([2.0] + [0.0] * 7, curve)
+    assert codes == [16, 19, 16, 16, 16, 16, 16, 16]
+    codes = phases.check_codes([-2.0] + [0.0] * 7, curve)
+    assert codes == [16, 13, 16, 16, 16, 16, 16, 16]
+    assert phases.check_codes([7.0] + [0.0] * 7, curve)[1] == 16
+
+
+def test_slow_edges_that_overlap_their_neighbours_repeat_too():
+    waves = buffer_waves([0.0] * 8, rise_edge=150e-12, fall_edge=90e-12)
+    period, edges = phases.edge_timing(waves, VDD, 1e-9, 11e-9, "pb")
+    lines = phases.pulse_sources(period, edges, VDD, "pb").splitlines()
+    time = numpy.arange(0, 12e-9, 0.1e-12)
+    copied = {"time": time, **{f"v(pb{k})": pulse_wave(line, time) for k, line in enumerate(lines)}}
+    # time 0 of the sources is half a spacing after pb0's rise, at 0.2 ns in the table
+    origin = 0.2e-9 + PERIOD / 16
+    span = (time > 2e-9) & (time < 6e-9)
+    numpy.testing.assert_allclose(copied["v(pb3)"][span], numpy.interp(time[span] + origin, time, waves["v(pb3)"]),
+                                  atol=2e-3)
+    _, again = phases.edge_timing(copied, VDD, 0.0, 11e-9, "pb")
+    assert again[0].rise_time == pytest.approx(0.6 * 150e-12, abs=0.1e-12)

@@ -7,10 +7,14 @@
 // ports. A vector of more than 32 bits stopped the Icarus shim (ngspice 45) with no output, so the
 // codes leave on two vectors of 20 bits, ph7 to ph4 and ph3 to ph0. SETTLE serves both
 // the entry into skew mode and each selection change, since a co-simulated pair starts from
-// filters precharged to their means. The codes start at 16 and the first pair is window 0's.
+// filters precharged to their means. Every idle cycle between reset and the start writes WRITE_CODE into the
+// TRIM register of WRITE_PHASE, so the pair can start from one code moved; the other codes
+// start at 16 and the first pair is window 0's.
 module deskew_cosim #(
   parameter int SETTLE      = 20,
-  parameter int CHOP_SETTLE = 4
+  parameter int CHOP_SETTLE = 4,
+  parameter int WRITE_PHASE = 1,
+  parameter int WRITE_CODE  = 16
 ) (
   input  wire [3:0]  in,
   output wire [13:0] out,
@@ -27,7 +31,6 @@ module deskew_cosim #(
   assign out                     = {skew_en, chop, mon_en, mon_sel, cmp_clk, done, fail};
   assign {codes_high, codes_low} = code;
 
-  // TRIM bus idle
   deskew #(
     .SETTLE_CYCLES       (SETTLE),
     .ENTRY_SETTLE_CYCLES (SETTLE),
@@ -37,9 +40,9 @@ module deskew_cosim #(
     .rst_n       (rst_n),
     .start       (start),
     .cmp         (cmp),
-    .write       (1'b0),
-    .write_phase (3'd0),
-    .write_code  (5'd0),
+    .write       (rst_n && !start && !busy && !done && !fail),
+    .write_phase (3'(WRITE_PHASE)),
+    .write_code  (5'(WRITE_CODE)),
     .skew_en     (skew_en),
     .chop        (chop),
     .mon_en      (mon_en),

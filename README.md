@@ -332,13 +332,18 @@ The leaf blocks below are listed as cells in `signoff/glostrobe.toml`.
 | v2i | `spice/v2i.sp` | degenerated V-to-I; a temperature-rising offset share from a beta multiplier through a 75 kHz RC low-pass, whose resistor `fast` shorts while a self-limiting start current of about 10 uA charges the core; 165 Ohm low-pass into the ring tails |
 | ring | `spice/ring.sp` | four differential delay cells with cross-coupled loads and a 4-bit MIM bank of 18.0, 33.5, 64.9 and 128 fF on each output, bottom plates on the node; each off bank plate held at its node's level by a keeper; drawn by `layout/ring.py` and simulated from its extraction (capacitance only) |
 | phase_buffer | `spice/phase_buffer.sp` | differential-to-CMOS buffer, one per phase |
+| phase_trim | `spice/phase_trim.sp` | 5-bit delay trim after each buffer: two inverters, each node loaded by a PMOS-capacitor bank on code lines shared by both; 34 devices, code 0 the shortest, 16 at reset |
+| skew_detect | `spice/skew_detect.sp` | eight rising-edge window detectors, window k high from ph_k's rise to ph_(k+1)'s, outputs held low while skew_en is low; every phase drives one start and one end input |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 on ph0 |
 | div2_dummy | `spice/div2_dummy.sp` | the divider's clock-gate load on ph1 to ph7 |
 | div58 | `spice/div58.sp` | divide-by-5 to 8 of kit cells, M = 5 + 2 m1 + m0 |
 | mon_mux | `spice/mon_mux.sp` | one-hot low-threshold transmission gates of 16/32 um behind the 40 kOhm taps, under 0.9 kOhm at mid-rail down to -40 C and 1.71 V, the same off-state load on every phase |
 | mon_filter | `spice/mon_filter.sp` | two-section RC averager after the tap and mux: 0.22 pF, 22 kOhm of res_high_po and 0.87 pF; slow mode 68 ns at tt and 89 ns at ss |
 | comparator | `spice/comparator.sp` | low-threshold NMOS preamplifier on res_high_po loads, biased from a res_high_po reference while en is high, in front of a StrongARM latch and an SR latch; decides while clk is high; 36 to 53 uA enabled, under 6 nA idle |
-| ladder | `spice/ladder.sp` | 155 equal res_high_po units with 32 taps one unit below 0.40 to 0.60 VDD, one low-threshold switch a tap behind a 5-to-32 decoder of kit cells; 59 to 90 uA, and en low stops the string |
+| ladder | `spice/ladder.sp` | 155 equal res_high_po units with 32 taps one unit below 0.40 to 0.60 VDD, one low-threshold switch a tap behind a 5-to-32 decoder of kit cells; 59 to 90 uA, and en low stops the string; in skew mode the string is off, every tap switch open, and a transmission gate puts divided filter B on the output |
+| mon_select | `spice/mon_select.sp` | phase selects for the duty mux, window selects for the window mux in skew mode |
+| mon_window | `spice/mon_window.sp` | one 40 kOhm tap a window into the window mux, and eight equal resistors that take the windows' mean into filter B |
+| mon_chop | `spice/mon_chop.sp` | identical 1:1 dividers to VDD after filters A and B in skew mode, the input select and the chopper that swaps the comparator's inputs while chop is high |
 
 The ports of `glostrobe` are given in the table below. Control inputs are CMOS levels and come
 from the logic.
@@ -363,7 +368,10 @@ from the logic.
 | c0 to c4 | in | monitor ladder code, c0 the LSB |
 | mon_en | in | powers the ladder and the comparator's preamplifier for a reading |
 | cmp_clk | in | the comparator decides while it is high |
-| cmp | out | 1 when the filtered duty lies above the ladder tap |
+| cmp | out | 1 when the filtered duty lies above the ladder tap, or in skew mode, with chop low, when the selected window is longer than the mean |
+| skew_en | in | skew mode: the detectors run, the ladder is off, and divided filter B is the comparator's reference |
+| chop | in | swaps the comparator's inputs in skew mode, for the second decision of a pair |
+| t00 to t74 | in | trim codes, t<k>0 to t<k>4 for ph<k>, t<k>0 the LSB |
 | vdd, vss | supply | 1.8 V and ground |
 
 The SoC holds rst_n low for at least 2.5 us after VDD and the 20 uA ibias are up. The
