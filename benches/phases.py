@@ -41,6 +41,8 @@ def main(argv=None):
         entry = spice.prepare(folder, args.corner, phases.circuit(), at=args.at)
         if missing := {"mon_mux", "mon_filter"} - spice.defined((folder / "cells.spice").read_text()):
             raise spice.SimulationError(f"the netlist lacks {sorted(missing)}: the bench selects phases through them")
+        if missing := set(phases.CHECK_CELLS) - spice.defined((folder / "cells.spice").read_text()):
+            raise spice.SimulationError(f"the netlist lacks {sorted(missing)}: sample 1's transistor check holds them")
         if args.seed is not None and not os.environ.get("SIGNOFF_NETLIST"):
             spice.seeded_header(folder, args.seed)
         # A mismatch sample judges ph0's window alone, the worst at nominal, to keep 30 samples

@@ -389,15 +389,26 @@ that are not built yet stand in ``signoff/pending`` under keys without a colon.
      - high
      - Deskew by comparing neighbouring spacings hunts between two codes or chains errors from
        ph0.
-     - Not built yet: each spacing against the mean of all eight, a chopper, a move only where
-       both decisions agree, and an end after a sweep with no change or 16 sweeps.
-     - Open (``deskew``).
+     - ``rtl/deskew.sv`` compares each spacing with the mean of all eight, takes each decision
+       twice with the chopper swapping the comparator's inputs, moves a code only where both
+       agree, centres the codes after each sweep, and ends after a sweep with no move or after
+       16 sweeps.
+     - Logic bench deskew cases with 0 and 4 mV of offset, from codes 0 and 31, beyond the
+       range, the toggling case and a duty reading during deskew; the planted fault
+       ``fault_deskew_chop_dropped`` fails them (design notes, 7.8). The phases bench's
+       ``deskewed_err_ps`` row and its transistor check of one pair (7.13).
    * - R4-8
      - high
      - An XNOR of two phases misses a buffer's crossing offset, which moves the rising and
        falling edges in opposite directions.
-     - Not built yet: rising-edge window detectors.
-     - Open (``skew_detect``).
+     - ``skew_detect``: eight rising-edge window detectors, ph_k rise to ph_(k+1) rise, each
+       phase on one start and one end input; both filters through identical 1:1 dividers to
+       VDD.
+     - The skew detector's bench: a duty of 47 or 53 %, which moves every falling edge by
+       37.5 ps, moves the windows by 0.06 to 0.32 ps, and the width sigma is 0.843 ps over 30
+       samples at tt (design notes, 7.10). The phases bench's ``deskewed_err_ps`` on transistors
+       at the composed codes. The detectors' power in skew mode, 988.7 uW at tt against a design
+       target of 0.5 mW, stays open (``skew_detect_power``).
    * - R4-9
      - high
      - Closing ``fast`` alone hangs about 10 pF on a node that the core's start path feeds with
@@ -418,6 +429,9 @@ that are not built yet stand in ``signoff/pending`` under keys without a colon.
      - medium
      - Trims referenced to ph0 need about 7 ps sigma of range, so ±18 ps fails 10 to 13 % of
        parts.
-     - Not built yet: codes re-centred on their mean after each sweep, ±22 ps of range and a
-       trim sigma under 1 ps.
-     - Open (``phase_trim``).
+     - Codes centred on their mean after each sweep; ``phase_trim`` of 34 devices with a step of
+       at most 1.492 ps and a range of +22.13 and -23.24 ps at tt, and a delay sigma at code 16
+       of 0.853 ps over 30 samples.
+     - The trim's bench at tt, ss and ff (design notes, 7.9) and the phases bench's untrimmed and
+       deskewed rows. The range at ff, +17.02 and -18.05 ps, stays open
+       (``phase_trim_range_ff``).

@@ -775,6 +775,7 @@ def compose_deskew(folder, window_errors, period, vdd, curve, offset_mv):
 # then cannot hang on the comparator's offset, which the composition draws and the transistors
 # hold as their own.
 CHECK_SETTLE_CYCLES = 5
+CHECK_CELLS = ("skew_detect", "mon_mux", "mon_filter", "comparator", "ladder", "mon_select", "mon_window", "mon_chop")
 CHECK_CHOP_SETTLE_CYCLES = 4
 CHECK_SIGNAL_PS = 6.0
 CHECK_PHASE = 1

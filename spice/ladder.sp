@@ -113,12 +113,11 @@ xenb      en skew_enb vss vss vdd vdd enb sky130_fd_sc_hd__nand2_1
 xent      enb vss vss vdd vdd ent sky130_fd_sc_hd__inv_4
 
 * -----------------------------------------------------------------------------
-* String: 155 equal units, 61 below tap 0 and 63 above tap 31
+* String: 155 equal units, 62 below tap 0 and 62 above tap 31
 * -----------------------------------------------------------------------------
-* The string sits one unit (0.645 % of VDD, one code) below 0.40 to 0.60 VDD.
-* The filter averages the phase, whose slow rise puts its mean 0.7 to 1.0 % of
-* duty under the duty at its VDD/2 crossings at 800 MHz, and the shift centres
-* that term in the reading's half-code window. It is the same in every part.
+* The taps sit at 0.40 to 0.60 VDD. The trimmed phase's edges are near
+* symmetric, so the filter's mean of it lies within about 0.15 % of the duty at
+* its VDD/2 crossings, under a quarter of a code, and no shift is taken.
 * Every part of the string is the same unit, so head and body, which move
 * differently over corners and temperature, keep every ratio. 5.73 um is the
 * kit's widest: the head's 6.3 % um mismatch and the body's 2.1 % um give
@@ -185,40 +184,40 @@ xr98      s98          s97          vss               sky130_fd_pr__res_high_po_
 xr97      s97          s96          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
 xr96      s96          s95          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
 xr95      s95          s94          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr94      s94          s93          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr93      s93          t31          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr92      t31          t30          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr91      t30          t29          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr90      t29          t28          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr89      t28          t27          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr88      t27          t26          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr87      t26          t25          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr86      t25          t24          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr85      t24          t23          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr84      t23          t22          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr83      t22          t21          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr82      t21          t20          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr81      t20          t19          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr80      t19          t18          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr79      t18          t17          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr78      t17          t16          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr77      t16          t15          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr76      t15          t14          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr75      t14          t13          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr74      t13          t12          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr73      t12          t11          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr72      t11          t10          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr71      t10          t9           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr70      t9           t8           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr69      t8           t7           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr68      t7           t6           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr67      t6           t5           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr66      t5           t4           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr65      t4           t3           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr64      t3           t2           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr63      t2           t1           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr62      t1           t0           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
-xr61      t0           s60          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr94      s94          t31          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr93      t31          t30          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr92      t30          t29          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr91      t29          t28          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr90      t28          t27          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr89      t27          t26          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr88      t26          t25          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr87      t25          t24          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr86      t24          t23          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr85      t23          t22          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr84      t22          t21          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr83      t21          t20          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr82      t20          t19          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr81      t19          t18          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr80      t18          t17          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr79      t17          t16          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr78      t16          t15          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr77      t15          t14          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr76      t14          t13          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr75      t13          t12          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr74      t12          t11          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr73      t11          t10          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr72      t10          t9           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr71      t9           t8           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr70      t8           t7           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr69      t7           t6           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr68      t6           t5           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr67      t5           t4           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr66      t4           t3           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr65      t3           t2           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr64      t2           t1           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr63      t1           t0           vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr62      t0           s61          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
+xr61      s61          s60          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
 xr60      s60          s59          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
 xr59      s59          s58          vss               sky130_fd_pr__res_high_po_5p73 l=1.54
 xr58      s58          s57          vss               sky130_fd_pr__res_high_po_5p73 l=1.54

@@ -437,6 +437,26 @@ A duty reading and deskew share the monitor. A mon_start written while deskew ru
 deskew ends, a deskew start written during a duty reading waits for the reading's end, and when
 both are requested at once the duty reading goes first.
 
+Deskew trims the eight phases for write leveling, once at initialisation. Each phase passes a
+5-bit trim after its buffer, whose code resets to 16 and moves the phase about 1.5 ps a code at
+tt. The divider taps ph0 before its trim, so no code moves a feedback edge. A DESKEW start centres
+the codes on 16 and puts the monitor in skew mode. Window k of the detectors is high from ph_k's
+rising edge to ph_(k+1)'s, so its mean is VDD s_k/T for the spacing s_k, and a buffer's crossing
+offset, which moves a phase's rising and falling edges in opposite directions, is read in full.
+Filter A takes the selected window through its own 40 kOhm tap and the window mux, and filter B
+takes the mean of all eight windows through eight equal resistors, which is VDD/8 for matched
+detectors. Both pass identical 1:1 dividers to VDD into the comparator, whose ladder is then off
+with every tap switch open. Each spacing is therefore compared with T/8, at about 0.68 mV a
+picosecond at tt.
+
+Each window is judged twice, the second time with the chopper swapping the comparator's inputs,
+so that the comparator's offset cancels. ph_(k+1) moves one code earlier when both decisions say
+s_k > T/8, one code later when both say s_k < T/8, and not at all when they disagree. After each
+sweep of k from 0 to 7 every code is shifted by the rounded difference of the eight codes' mean
+from 16, which moves no spacing. Deskew ends with deskew_done after a sweep that moves nothing or
+after 16 sweeps, and with deskew_fail when a code would reach 0 or 31. A decision follows 20
+reference cycles of settling after a selection change (64 after the start).
+
 The reset values of CTRL.override, BAND and DIV are parameters of glostrobe_ctrl. With override
 set at reset the loop closes from the preset band at the first falling edge after the
 synchroniser releases, which the loop bench uses.
