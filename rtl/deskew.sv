@@ -14,7 +14,7 @@
 module deskew #(
   parameter int SETTLE_CYCLES       = 20,
   parameter int ENTRY_SETTLE_CYCLES = 64,
-  parameter int CHOP_SETTLE_CYCLES  = 4,
+  parameter int CHOP_SETTLE_CYCLES  = 16,
   parameter int SWEEPS              = 16
 ) (
   input  logic            clk,

@@ -17,10 +17,10 @@ TABLE = {0: -24.0, 16: 0.0, 31: 22.5}
 STEP = 1.5
 
 # Reference cycles of a sweep that changes nothing, at the RTL's default settling counts:
-# 64 on entry, 20 for each later window, and per pair two decision cycles and 4 for the swap,
-# then one cycle to centre the codes.
-FIRST_SWEEP_CYCLES = 64 + 7 * 20 + 8 * (2 + 4) + 1
-SWEEP_CYCLES = 8 * (20 + 2 + 4) + 1
+# 64 on entry, 20 for each later window, and per pair two decision cycles and 16 for the swap,
+# then one cycle to centre the codes: 349 for the first sweep and 305 for each later one.
+FIRST_SWEEP_CYCLES = 64 + 7 * 20 + 8 * (2 + 16) + 1
+SWEEP_CYCLES = 8 * (20 + 2 + 16) + 1
 
 
 def one_long(extra, window=3):
@@ -202,11 +202,13 @@ def test_testbench_output_read():
 # Wrapper under d_cosim
 # -----------------------------------------------------------------------------
 def test_cosim_wrapper_takes_one_pair_in_ngspice(tmp_path):
-    """The wrapper at 5 cycles of settling under ngspice's d_cosim, cmp held low: the pair
-    disagrees, so window 0's decisions fall 5.5 and 10.5 cycles after the start edge and no code moves."""
+    """The wrapper at 5 cycles of settling and 4 after the swap under ngspice's d_cosim, cmp held
+    low: the pair disagrees, so window 0's decisions fall 5.5 and 10.5 cycles after the start edge
+    and no code moves."""
     sources = [deskew.ROOT / "benches/cosim/deskew_cosim.sv", deskew.ROOT / "rtl/deskew.sv"]
-    built = subprocess.run(["iverilog", "-g2012", "-s", "deskew_cosim", "-P", "deskew_cosim.SETTLE=5", "-o",
-                            "deskew", *map(str, sources)], cwd=tmp_path, capture_output=True, text=True)
+    built = subprocess.run(["iverilog", "-g2012", "-s", "deskew_cosim", "-P", "deskew_cosim.SETTLE=5",
+                            "-P", "deskew_cosim.CHOP_SETTLE=4", "-o", "deskew", *map(str, sources)],
+                           cwd=tmp_path, capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
 
     # clk, rst_n, start, cmp by time in ns

@@ -11,7 +11,7 @@
 module deskew_compose #(
   parameter int SETTLE       = 20,
   parameter int ENTRY_SETTLE = 64,
-  parameter int CHOP_SETTLE  = 4,
+  parameter int CHOP_SETTLE  = 16,
   parameter int LIMIT_CYCLES = 20000
 );
   localparam int PERIOD_PS = 20_000;

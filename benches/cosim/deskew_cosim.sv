@@ -12,7 +12,7 @@
 // start at 16 and the first pair is window 0's.
 module deskew_cosim #(
   parameter int SETTLE      = 20,
-  parameter int CHOP_SETTLE = 4,
+  parameter int CHOP_SETTLE = 16,
   parameter int WRITE_PHASE = 1,
   parameter int WRITE_CODE  = 16
 ) (
