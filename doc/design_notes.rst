@@ -2452,7 +2452,7 @@ then met all four rows in 136 s.
 
 ``rtl/deskew.sv`` runs the sequence of the architecture's skew mode. On a DESKEW start it centres
 the eight codes on 16, raises skew_en and mon_en, selects window 0 and settles 64 reference
-cycles. Each window then takes a decision with chop low and, 4 cycles after the swap, one with
+cycles. Each window then takes a decision with chop low and, 16 cycles after the swap, one with
 chop high, and moves ph_(k+1) one code when both agree. Each later window settles 20 cycles from
 its selection. After window 7 the codes are centred again, halves rounded up, and a sweep with
 no move or the 16th sweep ends with deskew_done. deskew_fail ends the sequence when a step or a
@@ -2461,9 +2461,9 @@ three settling counts are parameters (``SETTLE_CYCLES``, ``ENTRY_SETTLE_CYCLES``
 ``CHOP_SETTLE_CYCLES``).
 
 The swap leaves both filters and the selection in place, so only the comparator's input nodes
-and the chopper's charge settle after it, through the dividers' output resistance. Four cycles
-(80 ns) were chosen for that. The skew path's pair bench is the run that can confirm the figure
-on transistors, and it was not run here. Codes are centred at the start as well as after each
+and the chopper's charge settle after it, through the dividers' output resistance. The first cut
+took 4 cycles (80 ns) for that. On the resized comparator the pair bench showed the second
+decision of a 0.5 ps pair then on the wrong side, so 16 cycles (320 ns) are now taken (7.14). Codes are centred at the start as well as after each
 sweep, because codes written to 0 or 31 through TRIM0 to TRIM7 would otherwise end the sequence
 at its first step. A common shift moves no spacing, so the start's centring changes no decision.
 
@@ -2473,21 +2473,22 @@ once the reading goes first. STATUS.busy is high while deskew runs or a request 
 writes are ignored while deskew runs. The routed logic has 2,883 standard cells on 22,625 um2,
 taps included, against 12,991 um2 before (``benches/flow.py``).
 
-Deskew time. A sweep that moves nothing from the start takes 253 reference cycles (5.06 us),
-which is 64 + 7 x 20 settling cycles, 8 x 6 cycles of pairs and one to centre. Each later sweep
-takes 209 cycles (4.18 us), so the 16-sweep end comes 3,388 cycles (67.76 us) after the start.
-Both counts are known answers of ``tests/test_deskew.py`` through the composer.
+Deskew time. A sweep that moves nothing from the start takes 349 reference cycles (6.98 us),
+which is 64 + 7 x 20 settling cycles, 8 x 18 cycles of pairs and one to centre. Each later sweep
+takes 305 cycles (6.10 us), so the 16-sweep end comes 4,924 cycles (98.48 us) after the start.
+Both counts are known answers of ``tests/test_deskew.py`` through the composer. With 4 cycles
+after the swap the same figures were 253, 209 and 3,388 cycles (5.06, 4.18 and 67.76 us).
 
 The figures of this part are given in the table below, each from the command named, with CPU
 seconds (user and system) by ``/usr/bin/time``, one run at a time. The logic bench and its fault
-ran on the tree of the commit that carries these notes, and the flow on the RTL and SDC of commit
-6de3c55, which are unchanged since.
+ran on commit f862cf7, with 16 cycles after the swap. The flow ran on the RTL and SDC of commit
+6de3c55 and the test suite on commit 34ec202, both with 4 cycles, and neither was rerun.
 
 =============================================  ====================================  =====
 Command                                        Result                                CPU s
 =============================================  ====================================  =====
-``python3 benches/logic.py``                   34 cases, 0 failures, 0 unknown        49
-``python3 benches/logic.py``, fault applied    7 failures, every deskew case but one  65
+``python3 benches/logic.py``                   34 cases, 0 failures, 0 unknown        71
+``python3 benches/logic.py``, fault applied    7 failures, every deskew case but one  102
 ``python3 benches/flow.py``                    0 violations, 0.3988 and 0.2461 ns     749
 ``python3 -m pytest -q tests``                 681 passed                             12
 =============================================  ====================================  =====
@@ -2968,3 +2969,63 @@ Failures met. Notes 1 to 5 come from the first cut's runs of this bench (commits
    latch inputs are inactive, and the solver left the latch at its balanced point, 0.79 V on
    both outputs, with crowbar current in its gates. Fix: the idle deck holds the latch at 0 and
    then at 1 by a nodeset and gives the larger power, 15.5 nW at tt.
+
+
+7.14 Settling after the swap
+----------------------------
+
+After the chopper's swap the divided nodes settle through their 265 kOhm onto the comparator's
+inputs, so the second decision of a pair sees less than the full signal when it comes early. The
+count ``CHOP_SETTLE_CYCLES`` of ``rtl/deskew.sv`` sets that time, and it is taken as the smallest
+count whose second decision sees at least 90 % of the input difference that it sees after 20
+cycles.
+
+Every run was made on the schematic at tt with nominal devices, on commit cda2aa3, by
+``python3 benches/skew_pair.py --corner tt --runs pairs --offsets 0.5 --chop-settle N --settle 20
+-j 1 --out build/chop/N``, four runs at a time beside other sessions' runs. Each is one pair on
+window 0 at 0.5 ps, 20 cycles from the precharged start to the first decision, whose input
+difference read 0.3681 mV in every run. The second decision's difference ``inp - inn`` at each
+count is given in the table below.
+
+====  ===================  ===================  ======  =====
+N     Second input, mV     % of 20 cycles       Pair    CPU s
+====  ===================  ===================  ======  =====
+4     +0.0368              -13.0                differ  --
+8     -0.1212              42.7                 agree   745
+12    -0.2079              73.2                 agree   828
+16    -0.2564              90.3                 agree   850
+20    -0.2839              100                  agree   934
+====  ===================  ===================  ======  =====
+
+The count is 16 (320 ns), set in ``rtl/deskew.sv``, ``benches/cosim/deskew_cosim.sv``,
+``benches/cosim/deskew_compose.sv`` and the logic bench. At 4 cycles the second decision was on
+the wrong side, so the pair disagreed at 0.5 ps and moved no code. The steps between counts fall
+by 0.55 to 0.57 each 4 cycles, a time constant near 140 ns, about twice the 64 ns that 7.11
+estimates from the measured capacitance. By the same ratio the difference would settle near
+-0.320 mV, so the 20-cycle reference is itself about 89 % settled. This is an extrapolation and
+was not simulated. The margin at 16 cycles over 90 % is 0.3 %, and no other corner was run.
+
+The deskew times at 16 cycles after the swap are given in the table below, at the 20 ns reference
+period, as known answers of ``tests/test_deskew.py``.
+
+==================  ======  =======
+Span                Cycles  us
+==================  ======  =======
+First sweep         349     6.98
+Each later sweep    305     6.10
+16 sweeps           4,924   98.48
+==================  ======  =======
+
+The logic bench's limit for a deskew run went from 3,600 to 5,200 cycles, above the 16-sweep
+end. ``python3 benches/logic.py`` on commit f862cf7 gave 34 cases with 0 failures, and under
+``tests/faults/deskew_chop_dropped.patch``, applied to a copy of the tree, 7 failures, every
+deskew case but the one without offset, as before. ``python3 -m pytest -q tests/test_deskew.py``
+passed 37 tests. The d_cosim wrapper test now sets 4 cycles after the swap itself, so its
+one pair still ends inside its 400 ns run.
+
+Failures met:
+
+1. The pair at 0.5 ps with 4 cycles after the swap disagreed, and the bench stopped with "the
+   pair disagrees at the largest offset, 0.5". Cause: the resized comparator's 221 fF inputs
+   behind the dividers settle with a time constant near 140 ns, so 80 ns left the second input
+   at +0.0368 mV against -0.2839 mV after 20 cycles. Fix: 16 cycles after the swap.
