@@ -2994,6 +2994,7 @@ N     Second input, mV     % of 20 cycles       Pair    CPU s
 8     -0.1212              42.7                 agree   745
 12    -0.2079              73.2                 agree   828
 16    -0.2564              90.3                 agree   850
+18    -0.2721              95.8                 agree   968
 20    -0.2839              100                  agree   934
 ====  ===================  ===================  ======  =====
 
@@ -3003,7 +3004,8 @@ the wrong side, so the pair disagreed at 0.5 ps and moved no code. The steps bet
 by 0.55 to 0.57 each 4 cycles, a time constant near 140 ns, about twice the 64 ns that 7.11
 estimates from the measured capacitance. By the same ratio the difference would settle near
 -0.320 mV, so the 20-cycle reference is itself about 89 % settled. This is an extrapolation and
-was not simulated. The margin at 16 cycles over 90 % is 0.3 %, and no other corner was run.
+was not simulated. The margin at 16 cycles over 90 % is 0.3 %, and no other corner was run. A count of 18, run as
+the next candidate, gives 95.8 % for 16 more cycles a sweep (5,180 cycles over 16 sweeps).
 
 The deskew times at 16 cycles after the swap are given in the table below, at the 20 ns reference
 period, as known answers of ``tests/test_deskew.py``.
