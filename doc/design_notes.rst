@@ -2484,14 +2484,14 @@ seconds (user and system) by ``/usr/bin/time``, one run at a time. The logic ben
 ran on commit f862cf7, with 16 cycles after the swap. The flow ran on the RTL and SDC of commit
 6de3c55 and the test suite on commit 34ec202, both with 4 cycles, and neither was rerun.
 
-=============================================  ====================================  =====
-Command                                        Result                                CPU s
-=============================================  ====================================  =====
-``python3 benches/logic.py``                   34 cases, 0 failures, 0 unknown        71
-``python3 benches/logic.py``, fault applied    7 failures, every deskew case but one  102
-``python3 benches/flow.py``                    0 violations, 0.3988 and 0.2461 ns     749
-``python3 -m pytest -q tests``                 681 passed                             12
-=============================================  ====================================  =====
+=============================================  ======================================  =====
+Command                                        Result                                  CPU s
+=============================================  ======================================  =====
+``python3 benches/logic.py``                   34 cases, 0 failures, 0 unknown         71
+``python3 benches/logic.py``, fault applied    7 failures, every deskew case but one   102
+``python3 benches/flow.py``                    0 violations, 0.3988 and 0.2461 ns      749
+``python3 -m pytest -q tests``                 681 passed                              12
+=============================================  ======================================  =====
 
 The flow's worst setup slack is at the slow corner and its worst hold slack at the fast corner,
 both with the 5 % derate, against 0.3372 and 0.2449 ns before. Under
