@@ -192,19 +192,21 @@ def trim_delays_ps(waves, vdd, start, stop=math.inf):
     return buffer_delays_ps(before, after, period)
 
 
-def window_means(waves, vdd, start, stop):
+def window_means(waves, vdd, start, stop, clock="v(ph0)"):
     """(period in s, eight means of the detector's outputs w<k> as shares of VDD) over the whole
-    ph0 cycles in [start, stop]."""
+    cycles of the clock's rising edges in [start, stop]."""
     names = [f"v(w{k})" for k in range(PHASES)]
     missing = [name for name in names if name not in waves]
     if missing:
         raise ValueError(f"waveforms lack {missing}")
     if not (math.isfinite(vdd) and vdd > 0):
         raise ValueError(f"VDD {vdd} must be positive")
-    edges = measure.crossings(waves["time"], waves["v(ph0)"], 0.5 * vdd, "rise")
+    if clock not in waves:
+        raise ValueError(f"waveforms lack the clock {clock}")
+    edges = measure.crossings(waves["time"], waves[clock], 0.5 * vdd, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < MIN_CYCLES + 1:
-        raise ValueError(f"{max(edges.size - 1, 0)} ph0 periods in [{start:.4g}, {stop:.4g}] s, {MIN_CYCLES} needed")
+        raise ValueError(f"{max(edges.size - 1, 0)} {clock} periods in [{start:.4g}, {stop:.4g}] s, {MIN_CYCLES} needed")
     first, last = float(edges[0]), float(edges[-1])
     time = numpy.asarray(waves["time"], dtype=float)
     inside = (time > first) & (time < last)
@@ -271,15 +273,6 @@ vrst      rst_n   0      pwl(0 0 20p 0 40p {vdd})
 vdq       dq      0      0
 
 * -----------------------------------------------------------------------------
-* Trims and phase loads of the top
-* -----------------------------------------------------------------------------
-* The phase outputs are the first instance and lead with their detectors, so that a sample's
-* transistor check, which holds the detectors alone, draws the same mismatch for them.
-{outputs}
-{codes}
-{skew}
-
-* -----------------------------------------------------------------------------
 * Oscillator, phase buffers and divider, wired as in the loop
 * -----------------------------------------------------------------------------
 xv2i   vctrl vtail ibias fast vdd_ip 0                     v2i
@@ -306,8 +299,11 @@ cw_half   half   0  5f
 cw_fb     fb     0  10f
 
 * -----------------------------------------------------------------------------
-* Monitor's mux and filter
+* Trims and phase loads of the top, and the monitor's mux and filter
 * -----------------------------------------------------------------------------
+{outputs}
+{codes}
+{skew}
 * the windows' two taps and wire, estimated
 {window_loads}
 xmux     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
@@ -775,8 +771,8 @@ def compose_deskew(folder, window_errors, period, vdd, curve, offset_mv):
 # then cannot hang on the comparator's offset, which the composition draws and the transistors
 # hold as their own.
 CHECK_SETTLE_CYCLES = 5
-CHECK_CELLS = ("skew_detect", "mon_mux", "mon_filter", "comparator", "ladder", "mon_select", "mon_window", "mon_chop")
-CHECK_CHOP_SETTLE_CYCLES = 4
+CHECK_CELLS = ("mon_mux", "mon_filter", "comparator", "ladder", "mon_select", "mon_window", "mon_chop")
+CHECK_CHOP_SETTLE_CYCLES = 16
 CHECK_SIGNAL_PS = 6.0
 CHECK_PHASE = 1
 CHECK_STEP_S = 50e-12
@@ -824,12 +820,14 @@ def compile_check(folder, code):
 
 @dataclass(frozen=True)
 class EdgeTiming:
-    """One clock's edges in a period from the deck's time 0: its VDD/2 rise and fall and its
-    20-80 % rise and fall times."""
+    """One pulse train's edges in a period from the deck's time 0: its VDD/2 rise and fall, its
+    20-80 % rise and fall times, and its low and high levels."""
     rise: float
     fall: float
     rise_time: float
     fall_time: float
+    low: float
+    high: float
 
 
 def _fit_edges(times, name):
@@ -855,8 +853,9 @@ def _transition(time, wave, low, high, mids, edge, name):
 
 
 def edge_timing(waves, vdd, start, stop, node="ph"):
-    """Period and {phase: EdgeTiming} of the clocks <node><k> over [start, stop], each edge
-    reduced into the period that begins half a spacing after <node>0's rise."""
+    """Period and {k: EdgeTiming} of the pulse trains <node><k> over [start, stop], each edge
+    reduced into the period that begins half a spacing after <node>0's rise, and each level the
+    1st or 99th percentile of its samples."""
     time = waves["time"]
     fits = {}
     for k in range(PHASES):
@@ -873,36 +872,41 @@ def edge_timing(waves, vdd, start, stop, node="ph"):
         falls = measure.crossings(time[span], wave[span], vdd / 2, "fall")
         rise, rise_period = _fit_edges(rises, name)
         fall, fall_period = _fit_edges(falls, name)
+        low, high = numpy.percentile(wave[span], [1, 99])
         fits[k] = (rise, fall, rise_period, fall_period,
                    _transition(time[span], wave[span], 0.2 * vdd, 0.8 * vdd, rises, "rise", name),
-                   _transition(time[span], wave[span], 0.2 * vdd, 0.8 * vdd, falls, "fall", name))
+                   _transition(time[span], wave[span], 0.2 * vdd, 0.8 * vdd, falls, "fall", name),
+                   float(low), float(high))
     periods = [fit[2] for fit in fits.values()] + [fit[3] for fit in fits.values()]
     period = float(numpy.mean(periods))
     if max(periods) - min(periods) > 1e-3 * period:
         raise ValueError(f"the {node} clocks' periods spread from {min(periods):g} to {max(periods):g} s")
     origin = fits[0][0] + period / (2 * PHASES)
-    edges = {k: EdgeTiming((rise - origin) % period, (fall - origin) % period, rise_time, fall_time)
-             for k, (rise, fall, _, _, rise_time, fall_time) in fits.items()}
+    edges = {k: EdgeTiming((rise - origin) % period, (fall - origin) % period, rise_time, fall_time, low, high)
+             for k, (rise, fall, _, _, rise_time, fall_time, low, high) in fits.items()}
     return period, edges
 
 
-def pulse_sources(period, edges, vdd, node="ph", shifts=None):
-    """Pulse sources on <node><k> that repeat the edges in steady state from time 0, each moved
-    later by shifts[k] in s, as linear ramps with the measured 20-80 % times. Each delay lies
-    within the period before time 0, where ngspice continues the periodic wave, so that no
-    source holds its low level over a first partial period."""
-    shifts = [0.0] * PHASES if shifts is None else shifts
+def pulse_sources(period, edges, node="ph", rise_shifts=None, fall_shifts=None):
+    """Pulse sources on <node><k> that repeat the edges in steady state from time 0, each rise
+    moved later by rise_shifts[k] and each fall by fall_shifts[k] in s, as linear ramps with the
+    measured 20-80 % times between the measured levels. Each delay lies within the period before
+    time 0, where ngspice continues the periodic wave, so that no source holds its low level over
+    a first partial period."""
+    rise_shifts = [0.0] * PHASES if rise_shifts is None else rise_shifts
+    fall_shifts = [0.0] * PHASES if fall_shifts is None else fall_shifts
     lines = []
     for k in range(PHASES):
         edge = edges[k]
         rise_ramp, fall_ramp = edge.rise_time / 0.6, edge.fall_time / 0.6
-        rise = (edge.rise + shifts[k]) % period
-        width = (edge.fall - edge.rise) % period - (rise_ramp + fall_ramp) / 2
-        if width <= 0 or width + rise_ramp + fall_ramp >= period:
-            raise ValueError(f"{node}{k}'s edges at {edge.rise:g} and {edge.fall:g} s with ramps of {rise_ramp:g} "
+        rise = (edge.rise + rise_shifts[k]) % period
+        fall = (edge.fall + fall_shifts[k]) % period
+        width = (fall - rise) % period - (rise_ramp + fall_ramp) / 2
+        if width <= 0 or width + rise_ramp + fall_ramp >= period or not edge.high > edge.low:
+            raise ValueError(f"{node}{k}'s edges at {rise:g} and {fall:g} s with ramps of {rise_ramp:g} "
                              f"and {fall_ramp:g} s do not fit one period")
         delay = (rise - rise_ramp / 2) % period - period
-        lines.append(f"v{node}{k}  {node}{k}  0  pulse(0 {vdd:g} {delay * 1e12:.3f}p "
+        lines.append(f"v{node}{k}  {node}{k}  0  pulse({edge.low:.5f} {edge.high:.5f} {delay * 1e12:.3f}p "
                      f"{rise_ramp * 1e12:.3f}p {fall_ramp * 1e12:.3f}p {width * 1e12:.3f}p {period * 1e12:.4f}p)")
     return "\n".join(lines)
 
@@ -914,16 +918,13 @@ CHECK_CIRCUIT = """\
 .include spice/glostrobe.sp
 
 * -----------------------------------------------------------------------------
-* Supply, detectors and the sample's phases
+* Supply and the sample's windows
 * -----------------------------------------------------------------------------
-* The detectors are the first instance, as in the phase outputs of the sample's runs, so they
-* draw the same mismatch.
 vip       vdd_ip  0      {vdd}
-xskew ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 skew_en w0 w1 w2 w3 w4 w5 w6 w7 vdd_ip 0  skew_detect
 {held}
 
-* the phases of the run at code 16, ph{phase} moved by the trims' nominal curve to code {code}
-{phases}
+* the detectors' windows of the run at code 16, ph{phase} moved by the trims' nominal curve to code {code}
+{windows}
 
 * -----------------------------------------------------------------------------
 * Whole monitor in skew mode
@@ -941,11 +942,12 @@ vc4  c4  0  0
 """
 
 
-def check_deck(vdd, period, edges, codes, curve, levels):
-    """The sample's detectors and the whole monitor under the co-simulated deskew, fed from
-    sources that repeat its phases at code 16 with the check's code on ph1. The monitor's controls
-    are held in skew mode from time 0, so that the precharged filters are fed from the first
-    cycle; the logic drives the comparator's clock and the chopper."""
+def check_deck(vdd, period, windows, codes, curve, levels):
+    """The whole monitor in skew mode under the co-simulated deskew, fed from sources that repeat
+    the sample's windows at code 16, with the window edges that the check's codes move shifted by
+    the trims' nominal curve. The monitor's controls are held in skew mode from time 0, so that
+    the precharged filters are fed from the first cycle; the logic drives the comparator's clock
+    and the chopper."""
     stop = check_stop()
     table = deskew.trim_table(curve)
     shifts = [1e-12 * (deskew.delay_at(table, phase, code) - table[outputs.TRIM_RESET][phase])
@@ -953,7 +955,7 @@ def check_deck(vdd, period, edges, codes, curve, levels):
     nodes = " ".join(node for phase in reversed(range(PHASES)) for node in reversed(outputs.code_nodes(phase)))
     outputs_names = " ".join(f"d_{name}" for name in CHECK_OUTPUTS) + " " + " ".join(f"d_{node}" for node in nodes.split())
     circuit = CHECK_CIRCUIT.format(vdd=f"{vdd:g}", phase=CHECK_PHASE, code=codes[CHECK_PHASE],
-                                   phases=pulse_sources(period, edges, vdd, "ph", shifts),
+                                   windows=pulse_sources(period, windows, "w", shifts, shifts[1:] + shifts[:1]),
                                    taps="\n".join(f"vmon{k}  mon{k}  0  {0.5 * vdd:g}" for k in range(PHASES)),
                                    held="\n".join(f"v{name:<8} {name:<8} 0  {vdd * level:g}" for name, level in CHECK_HELD.items()),
                                    precharge=skew.precharge(levels))
@@ -970,7 +972,7 @@ alogout  [{outputs_names}] [{" ".join(CHECK_OUTPUTS)} {nodes}] logic_out
 .model logic_in   adc_bridge  (in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p)
 .model logic_out  dac_bridge  (out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={monitor.BRIDGE_EDGE * 1e12:g}p t_fall={monitor.BRIDGE_EDGE * 1e12:g}p)
 """
-    waves = ["v(cmp_clk)", "v(cmp)", "v(chop)", "v(done)", "v(fail)", "v(xmon.inp)", "v(xmon.inn)", "v(ph0)"] + \
+    waves = ["v(cmp_clk)", "v(cmp)", "v(chop)", "v(done)", "v(fail)", "v(xmon.inp)", "v(xmon.inn)"] + \
             [f"v({name}_logic)" for name in CHECK_HELD] + [f"v({node})" for node in outputs.code_nodes(CHECK_PHASE)] + \
             [f"v(w{k})" for k in range(PHASES)]
     return f"""deskew check: one decision pair on window 0 with the deskew RTL co-simulated
@@ -1060,16 +1062,16 @@ def transistor_check(folder, vdd, waves, window, window_errors, means, period, c
     compile_check(folder, codes[CHECK_PHASE])
     (folder / monitor.STIMULUS).write_text(monitor.stimulus(check_stop()))
     (folder / "check.txt").unlink(missing_ok=True)
-    phase_period, edges = edge_timing(waves, vdd, window.start, window.stop, "ph")
-    spice.run(check_deck(vdd, phase_period, edges, codes, curve, levels), folder, "check")
+    window_period, edges = edge_timing(waves, vdd, window.start, window.stop, "w")
+    spice.run(check_deck(vdd, window_period, edges, codes, curve, levels), folder, "check")
     try:
         check_waves = measure.read_wrdata(folder / "check.txt")
         said, code = check_figures(check_waves, vdd)
-        seen_period, seen = window_means(check_waves, vdd, 0.0, monitor.START[0])
+        seen = window_errors_ps(*window_means(check_waves, vdd, 0.0, monitor.START[0], "v(w0)"))
     except ValueError as error:
         raise spice.SimulationError(f"deskew check: {error}") from None
     return {"check_code_before": codes[CHECK_PHASE], "check_error_ps": pair.error_ps,
-            "check_window0_err_ps": window_errors_ps(seen_period, seen)[0],
+            "check_window0_err_ps": seen[0],
             "check_composed_first": pair.first, "check_composed_second": pair.second,
             "check_composed_code": moved_code(codes[CHECK_PHASE], pair.first, pair.second),
             "check_first": said[0], "check_second": said[1], "check_code": code}

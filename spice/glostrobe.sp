@@ -30,11 +30,6 @@ cw_ph  ph  vss 15f
 + t70 t71 t72 t73 t74
 + vdd vss
 
-* Rising-edge window detectors, idle outside skew mode; each phase drives one start and one end
-* input. They are the first instance, so that the phases bench's transistor check, which holds
-* them alone at the top, draws the same mismatch for them.
-xskew ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 skew_en w0 w1 w2 w3 w4 w5 w6 w7 vdd vss  skew_detect
-
 * one trim after each buffer; the divider taps pb0 before its trim, so no code moves a feedback edge
 xtrim0 pb0 ph0 t00 t01 t02 t03 t04 vdd vss  phase_trim
 xtrim1 pb1 ph1 t10 t11 t12 t13 t14 vdd vss  phase_trim
@@ -64,6 +59,8 @@ xt4 ph4 mon4 vss phase_tap
 xt5 ph5 mon5 vss phase_tap
 xt6 ph6 mon6 vss phase_tap
 xt7 ph7 mon7 vss phase_tap
+* rising-edge window detectors, idle outside skew mode; each phase drives one start and one end input
+xskew ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 skew_en w0 w1 w2 w3 w4 w5 w6 w7 vdd vss  skew_detect
 .ends phase_outputs
 
 * -----------------------------------------------------------------------------

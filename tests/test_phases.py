@@ -2,6 +2,7 @@
 # test_phases.py : known-answer and bad-input tests of the phase spacing
 # -----------------------------------------------------------------------------
 import math
+import re
 
 import numpy
 import pytest
@@ -677,8 +678,8 @@ def test_buffer_sources_repeat_the_edges_from_time_0():
     shifts = [0.0, 2e-12, -3e-12, 0.0, 4e-12, 0.0, -1e-12, 6e-12]
     waves = buffer_waves(shifts, duty=[0.5, 0.47, 0.5, 0.53, 0.5, 0.5, 0.5, 0.5])
     period, edges = phases.edge_timing(waves, VDD, 1e-9, 11e-9, "pb")
-    lines = phases.pulse_sources(period, edges, VDD, "pb").splitlines()
-    assert len(lines) == 8 and lines[5].startswith("vpb5  pb5  0  pulse(0 1.8 -")
+    lines = phases.pulse_sources(period, edges, "pb").splitlines()
+    assert len(lines) == 8 and lines[5].startswith("vpb5  pb5  0  pulse(0.00000 1.80000 -")
     time = numpy.arange(0, 12e-9, 0.1e-12)
     copied = {"time": time, **{f"v(pb{k})": pulse_wave(line, time) for k, line in enumerate(lines)}}
     again_period, again = phases.edge_timing(copied, VDD, 0.0, 11e-9, "pb")
@@ -688,11 +689,13 @@ def test_buffer_sources_repeat_the_edges_from_time_0():
         assert again[k].fall == pytest.approx(edges[k].fall, abs=0.1e-12)
         assert again[k].rise_time == pytest.approx(edges[k].rise_time, abs=0.1e-12)
     # a shift moves both edges of its phase alone
-    moved = phases.pulse_sources(period, edges, VDD, "pb", [0.0, 0.0, 0.0, 2e-12, 0.0, 0.0, 0.0, 0.0]).splitlines()
+    moved = phases.pulse_sources(period, edges, "pb", [0.0, 0.0, 0.0, 2e-12, 0.0, 0.0, 0.0, 0.0],
+                                 [0.0, 0.0, 0.0, 0.0, -3e-12, 0.0, 0.0, 0.0]).splitlines()
     shifted = {"time": time, **{f"v(pb{k})": pulse_wave(line, time) for k, line in enumerate(moved)}}
     _, after = phases.edge_timing(shifted, VDD, 0.0, 11e-9, "pb")
     assert after[3].rise - edges[3].rise == pytest.approx(2e-12, abs=0.1e-12)
-    assert after[3].fall - edges[3].fall == pytest.approx(2e-12, abs=0.1e-12)
+    assert after[3].fall == pytest.approx(edges[3].fall, abs=0.1e-12)
+    assert after[4].fall - edges[4].fall == pytest.approx(-3e-12, abs=0.1e-12)
     assert after[4].rise == pytest.approx(edges[4].rise, abs=0.1e-12)
     # the first period is already in steady state: a phase high at time 0 starts high
     assert [pulse_wave(line, numpy.array([0.0]))[0] > VDD / 2 for line in lines] == [1, 0, 0, 0, 0, 1, 1, 1]
@@ -799,7 +802,7 @@ def test_check_codes_move_ph1_away_from_t8_with_the_error():
 def test_slow_edges_that_overlap_their_neighbours_repeat_too():
     waves = buffer_waves([0.0] * 8, rise_edge=150e-12, fall_edge=90e-12)
     period, edges = phases.edge_timing(waves, VDD, 1e-9, 11e-9, "pb")
-    lines = phases.pulse_sources(period, edges, VDD, "pb").splitlines()
+    lines = phases.pulse_sources(period, edges, "pb").splitlines()
     time = numpy.arange(0, 12e-9, 0.1e-12)
     copied = {"time": time, **{f"v(pb{k})": pulse_wave(line, time) for k, line in enumerate(lines)}}
     # time 0 of the sources is half a spacing after pb0's rise, at 0.2 ns in the table
@@ -809,3 +812,29 @@ def test_slow_edges_that_overlap_their_neighbours_repeat_too():
                                   atol=2e-3)
     _, again = phases.edge_timing(copied, VDD, 0.0, 11e-9, "pb")
     assert again[0].rise_time == pytest.approx(0.6 * 150e-12, abs=0.1e-12)
+
+
+def test_the_check_settles_after_the_swap_as_the_rtl_does():
+    text = (phases.spice.ROOT / "rtl/deskew.sv").read_text()
+    found = re.findall(r"parameter\s+int\s+CHOP_SETTLE_CYCLES\s*=\s*(\d+)", text)
+    assert len(found) == 1
+    assert phases.CHECK_CHOP_SETTLE_CYCLES == int(found[0])
+
+
+def test_pulse_sources_keep_the_levels_of_a_window():
+    waves = buffer_waves([0.0] * 8, duty=0.125)
+    for k in range(8):
+        waves[f"v(pb{k})"] = 0.02 + waves[f"v(pb{k})"] * (1.75 - 0.02) / VDD
+    period, edges = phases.edge_timing(waves, VDD, 1e-9, 11e-9, "pb")
+    assert edges[2].low == pytest.approx(0.02, abs=1e-6) and edges[2].high == pytest.approx(1.75, abs=1e-6)
+    line = phases.pulse_sources(period, edges, "pb").splitlines()[2]
+    assert line.startswith("vpb2  pb2  0  pulse(0.02000 1.75000 -")
+
+
+def test_window_means_take_whole_cycles_of_the_clock_named():
+    waves = window_waves([0.125 * PERIOD] * 8)
+    waves["v(w0)"] = waves["v(w0)"]
+    period, means = phases.window_means(waves, VDD, 1e-9, 11e-9, "v(w0)")
+    assert period == pytest.approx(PERIOD, rel=1e-4)
+    with pytest.raises(ValueError, match="clock v\\(w9\\)"):
+        phases.window_means(waves, VDD, 1e-9, 11e-9, "v(w9)")
