@@ -780,6 +780,25 @@ def logic_events(stop=READING_STOP):
     return events
 
 
+def cosim_lines(vdd, outputs, stop, program):
+    """A sequencer built by Icarus as `program`, through d_cosim: clock, reset and start from the
+    digital stimulus, cmp captured before each clock edge, and its outputs onto nodes of the same
+    names through bridges."""
+    digital = " ".join(f"d_{name}" for name in outputs)
+    return f"""* sequencer through d_cosim, its outputs onto the circuit through bridges
+alogsrc  [d_clk d_rst_n d_start d_capture] logic_src
+alogin   [cmp] [d_cmp_now] logic_in
+acapture d_cmp_now d_capture null null d_cmp null capture
+alogic   [d_clk d_rst_n d_start d_cmp] [{digital}] logic
+alogout  [{digital}] [{" ".join(outputs)}] logic_out
+{guard_source(stop)}
+.model logic_src  d_source    (input_file="{STIMULUS}")
+.model capture    d_dff       (clk_delay={CAPTURE_DELAY * 1e12:g}p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
+.model logic      d_cosim     simulation="ivlng" sim_args=["{program}"] delay={LOGIC_DELAY * 1e12:g}p
+.model logic_in   adc_bridge  (in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p)
+.model logic_out  dac_bridge  (out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={BRIDGE_EDGE * 1e12:g}p t_fall={BRIDGE_EDGE * 1e12:g}p)"""
+
+
 def reading_deck(vdd, duty_pct, settle=SETTLE_CYCLES, precharged=None, selected=SELECTED):
     """The monitor under the co-simulated sequencer: reset, one start pulse, one reading, the
     sequencer settling `settle` cycles; precharged is None for an empty filter, or (level in V,
@@ -793,22 +812,10 @@ def reading_deck(vdd, duty_pct, settle=SETTLE_CYCLES, precharged=None, selected=
     carries one is rejected after the co-simulator has run past it.
     """
     stop = reading_stop(settle)
-    outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     controls = f"""* duty mode
 vskew_en  skew_en  0  0
 vchop     chop     0  0
-* sequencer through d_cosim, its outputs onto the monitor through bridges
-alogsrc  [d_clk d_rst_n d_start d_capture] logic_src
-alogin   [cmp] [d_cmp_now] logic_in
-acapture d_cmp_now d_capture null null d_cmp null capture
-alogic   [d_clk d_rst_n d_start d_cmp] [{outputs}] logic
-alogout  [{outputs}] [{" ".join(LOGIC_OUTPUTS)}] logic_out
-{guard_source(stop)}
-.model logic_src  d_source    (input_file="{STIMULUS}")
-.model capture    d_dff       (clk_delay={CAPTURE_DELAY * 1e12:g}p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
-.model logic      d_cosim     simulation="ivlng" sim_args=["sar"] delay={LOGIC_DELAY * 1e12:g}p
-.model logic_in   adc_bridge  (in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p)
-.model logic_out  dac_bridge  (out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={BRIDGE_EDGE * 1e12:g}p t_fall={BRIDGE_EDGE * 1e12:g}p)"""
+{cosim_lines(vdd, LOGIC_OUTPUTS, stop, "sar")}"""
     waves = [f"v(ph{selected})", "v(cmp_clk)", "v(cmp)", "v(xmon.filt)", "v(xmon.tap)",
              "v(mon_en)", "v(done)"] + [f"v(code{bit})" for bit in reversed(range(5))]
     analysis = (f"option reltol={RELTOL:g}\ntran 20p {stop * 1e9:.3f}n 0 50p\n"

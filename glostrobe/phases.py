@@ -821,7 +821,8 @@ def compile_check(folder, code):
 @dataclass(frozen=True)
 class EdgeTiming:
     """One pulse train's edges in a period from the deck's time 0: its VDD/2 rise and fall, its
-    20-80 % rise and fall times, and its low and high levels."""
+    20-80 % rise and fall times, its low level, and the high level of a trapezoid with these
+    edges and the train's own mean."""
     rise: float
     fall: float
     rise_time: float
@@ -852,10 +853,23 @@ def _transition(time, wave, low, high, mids, edge, name):
     return float(numpy.mean(spans))
 
 
+LEVEL_GRID_S = 0.5e-12
+
+
+def _levels(time, wave, rises, period, rise, fall, vdd):
+    """Low level (the median over time below VDD/2) and the high level that gives a trapezoid
+    with the edges' mid-level width the wave's mean over its whole cycles."""
+    grid = numpy.arange(rises[0], rises[-1], LEVEL_GRID_S)
+    values = numpy.interp(grid, time, wave)
+    low = float(numpy.median(values[values < vdd / 2]))
+    mean = float(numpy.trapezoid(values, grid) / (grid[-1] - grid[0]))
+    width = (fall - rise) % period
+    return low, low + (mean - low) * period / width
+
+
 def edge_timing(waves, vdd, start, stop, node="ph"):
     """Period and {k: EdgeTiming} of the pulse trains <node><k> over [start, stop], each edge
-    reduced into the period that begins half a spacing after <node>0's rise, and each level the
-    1st or 99th percentile of its samples."""
+    reduced into the period that begins half a spacing after <node>0's rise."""
     time = waves["time"]
     fits = {}
     for k in range(PHASES):
@@ -872,11 +886,11 @@ def edge_timing(waves, vdd, start, stop, node="ph"):
         falls = measure.crossings(time[span], wave[span], vdd / 2, "fall")
         rise, rise_period = _fit_edges(rises, name)
         fall, fall_period = _fit_edges(falls, name)
-        low, high = numpy.percentile(wave[span], [1, 99])
+        low, high = _levels(time, wave, rises, 0.5 * (rise_period + fall_period), rise, fall, vdd)
         fits[k] = (rise, fall, rise_period, fall_period,
                    _transition(time[span], wave[span], 0.2 * vdd, 0.8 * vdd, rises, "rise", name),
                    _transition(time[span], wave[span], 0.2 * vdd, 0.8 * vdd, falls, "fall", name),
-                   float(low), float(high))
+                   low, high)
     periods = [fit[2] for fit in fits.values()] + [fit[3] for fit in fits.values()]
     period = float(numpy.mean(periods))
     if max(periods) - min(periods) > 1e-3 * period:
@@ -911,37 +925,6 @@ def pulse_sources(period, edges, node="ph", rise_shifts=None, fall_shifts=None):
     return "\n".join(lines)
 
 
-CHECK_CIRCUIT = """\
-.include header.spice
-.include cells.spice
-.include kit.spice
-.include spice/glostrobe.sp
-
-* -----------------------------------------------------------------------------
-* Supply and the sample's windows
-* -----------------------------------------------------------------------------
-vip       vdd_ip  0      {vdd}
-{held}
-
-* the detectors' windows of the run at code 16, ph{phase} moved by the trims' nominal curve to code {code}
-{windows}
-
-* -----------------------------------------------------------------------------
-* Whole monitor in skew mode
-* -----------------------------------------------------------------------------
-xmon  mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7
-+     c0 c1 c2 c3 c4 mon_en cmp_clk cmp w0 w1 w2 w3 w4 w5 w6 w7 skew_en chop vdd_ip 0  monitor
-cw_cmp  cmp  0  5f
-{taps}
-vc0  c0  0  0
-vc1  c1  0  0
-vc2  c2  0  0
-vc3  c3  0  0
-vc4  c4  0  0
-{precharge}
-"""
-
-
 def check_deck(vdd, period, windows, codes, curve, levels):
     """The whole monitor in skew mode under the co-simulated deskew, fed from sources that repeat
     the sample's windows at code 16, with the window edges that the check's codes move shifted by
@@ -952,43 +935,18 @@ def check_deck(vdd, period, windows, codes, curve, levels):
     table = deskew.trim_table(curve)
     shifts = [1e-12 * (deskew.delay_at(table, phase, code) - table[outputs.TRIM_RESET][phase])
               for phase, code in enumerate(codes)]
-    nodes = " ".join(node for phase in reversed(range(PHASES)) for node in reversed(outputs.code_nodes(phase)))
-    outputs_names = " ".join(f"d_{name}" for name in CHECK_OUTPUTS) + " " + " ".join(f"d_{node}" for node in nodes.split())
-    circuit = CHECK_CIRCUIT.format(vdd=f"{vdd:g}", phase=CHECK_PHASE, code=codes[CHECK_PHASE],
-                                   windows=pulse_sources(period, windows, "w", shifts, shifts[1:] + shifts[:1]),
-                                   taps="\n".join(f"vmon{k}  mon{k}  0  {0.5 * vdd:g}" for k in range(PHASES)),
-                                   held="\n".join(f"v{name:<8} {name:<8} 0  {vdd * level:g}" for name, level in CHECK_HELD.items()),
-                                   precharge=skew.precharge(levels))
-    logic = f"""* deskew through d_cosim, its outputs onto the monitor and the trims through bridges
-alogsrc  [d_clk d_rst_n d_start d_capture] logic_src
-alogin   [cmp] [d_cmp_now] logic_in
-acapture d_cmp_now d_capture null null d_cmp null capture
-alogic   [d_clk d_rst_n d_start d_cmp] [{outputs_names}] logic
-alogout  [{outputs_names}] [{" ".join(CHECK_OUTPUTS)} {nodes}] logic_out
-{monitor.guard_source(stop)}
-.model logic_src  d_source    (input_file="{monitor.STIMULUS}")
-.model capture    d_dff       (clk_delay={monitor.CAPTURE_DELAY * 1e12:g}p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
-.model logic      d_cosim     simulation="ivlng" sim_args=["deskew"] delay={monitor.LOGIC_DELAY * 1e12:g}p
-.model logic_in   adc_bridge  (in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p)
-.model logic_out  dac_bridge  (out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={monitor.BRIDGE_EDGE * 1e12:g}p t_fall={monitor.BRIDGE_EDGE * 1e12:g}p)
-"""
+    code_nodes = [node for phase in reversed(range(PHASES)) for node in reversed(outputs.code_nodes(phase))]
+    held = "\n".join(f"v{name:<8} {name:<8} 0  {vdd * level:g}" for name, level in CHECK_HELD.items())
+    controls = held + "\n" + "\n".join(f"vc{bit}  c{bit}  0  0" for bit in range(5))
+    extra = skew.precharge(levels) + "\n" + monitor.cosim_lines(vdd, CHECK_OUTPUTS + code_nodes, stop, "deskew") + "\n"
     waves = ["v(cmp_clk)", "v(cmp)", "v(chop)", "v(done)", "v(fail)", "v(xmon.inp)", "v(xmon.inn)"] + \
             [f"v({name}_logic)" for name in CHECK_HELD] + [f"v({node})" for node in outputs.code_nodes(CHECK_PHASE)] + \
             [f"v(w{k})" for k in range(PHASES)]
-    return f"""deskew check: one decision pair on window 0 with the deskew RTL co-simulated
-{circuit}
-{logic}
-.options klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option reltol={monitor.RELTOL:g}
-tran 5p {stop * 1e9:.3f}n 0 {CHECK_STEP_S * 1e12:g}p
-wrdata check.txt {" ".join(waves)}
-.endc
-.end
-"""
+    analysis = (f"option reltol={monitor.RELTOL:g}\ntran 5p {stop * 1e9:.3f}n 0 {CHECK_STEP_S * 1e12:g}p\n"
+                f"wrdata check.txt {' '.join(waves)}")
+    return skew.deck(f"deskew check: one decision pair on window 0 with the deskew RTL co-simulated, ph{CHECK_PHASE} "
+                     f"at code {codes[CHECK_PHASE]}", vdd, pulse_sources(period, windows, "w", shifts, shifts[1:] + shifts[:1]),
+                     controls, analysis, extra=extra)
 
 
 def check_figures(waves, vdd):

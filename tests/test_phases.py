@@ -826,9 +826,16 @@ def test_pulse_sources_keep_the_levels_of_a_window():
     for k in range(8):
         waves[f"v(pb{k})"] = 0.02 + waves[f"v(pb{k})"] * (1.75 - 0.02) / VDD
     period, edges = phases.edge_timing(waves, VDD, 1e-9, 11e-9, "pb")
-    assert edges[2].low == pytest.approx(0.02, abs=1e-6) and edges[2].high == pytest.approx(1.75, abs=1e-6)
+    assert edges[2].low == pytest.approx(0.02, abs=1e-6)
+    assert edges[2].high == pytest.approx(1.75, abs=0.01)
+    # the source keeps the window's mean, which the filters see, to a tenth of a millivolt
     line = phases.pulse_sources(period, edges, "pb").splitlines()[2]
-    assert line.startswith("vpb2  pb2  0  pulse(0.02000 1.75000 -")
+    assert line.startswith("vpb2  pb2  0  pulse(0.02000 1.75")
+    time = numpy.arange(0, 10 * PERIOD, 0.1e-12)
+    source_mean = pulse_wave(line, time).mean()
+    wave_mean = waves["v(pb2)"][(waves["time"] >= 1e-9) & (waves["time"] < 1e-9 + 8 * PERIOD)].mean()
+    assert source_mean == pytest.approx(wave_mean, abs=1e-4)
+    assert source_mean == pytest.approx(0.02 + 1.73 * 0.125, abs=1e-3)
 
 
 def test_window_means_take_whole_cycles_of_the_clock_named():

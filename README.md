@@ -454,8 +454,12 @@ so that the comparator's offset cancels. ph_(k+1) moves one code earlier when bo
 s_k > T/8, one code later when both say s_k < T/8, and not at all when they disagree. After each
 sweep of k from 0 to 7 every code is shifted by the rounded difference of the eight codes' mean
 from 16, which moves no spacing. Deskew ends with deskew_done after a sweep that moves nothing or
-after 16 sweeps, and with deskew_fail when a code would reach 0 or 31. A decision follows 20
-reference cycles of settling after a selection change (64 after the start).
+after 16 sweeps, and with deskew_fail when a code would reach 0 or 31. A first decision follows
+20 reference cycles of settling after a selection change (64 after the start), and the second 16
+cycles after the swap, because the comparator's inputs settle behind the dividers with a time
+constant near 140 ns (design notes, 7.14). A sweep that moves nothing from the start takes
+349 reference cycles (6.98 us), each later sweep 305 (6.10 us), and the 16-sweep end comes 4,924
+cycles (98.48 us) after the start.
 
 The reset values of CTRL.override, BAND and DIV are parameters of glostrobe_ctrl. With override
 set at reset the loop closes from the preset band at the first falling edge after the
@@ -526,6 +530,12 @@ Other targets are listed in the table below.
 | `make plots` | redraws `doc/lock_transient.png` from the last whole run |
 | `make bist CORNER=tt BIST_STEP=2.5` | the monitor sweep: full co-simulated readings from 40 to 60 % of duty in steps of BIST_STEP at one corner, printed against the bench-measured duty, and `doc/monitor_transfer.png`; make's `-j` sets the readings run at once (4 by default) |
 | `make flow` | the logic through the OpenROAD flow, and its four figures |
+| `make phases_lock` | the nominal lock point at 800 MHz at tt and the trims' nominal delay at codes 0, 16 and 31, into the generated `benches/phases_lock.txt` that the phases bench's samples read |
+| `make deskew CORNER=tt` | one mismatch sample's deskew (seed 1): the run at code 16, the deskew composed in Icarus, the transistor check of one decision pair and the run at the reached codes; prints the spacings before and after into `build/deskew/CORNER.log` and draws `doc/deskew.png` |
+| `python3 benches/phase_trim.py --corner tt` | the trim's step, range, duty move and power over the 32 codes; `--samples 30` adds the delay sigma at code 16 |
+| `python3 benches/skew_detect.py --corner tt` | the detectors' gain, linearity, duty move, power and idle leakage; `--samples 30` adds the width sigma |
+| `python3 benches/skew_pair.py --corner tt` | chopped decision pairs of the monitor in skew mode, the dead zone, filter B against the windows' mean and the settling after a selection change |
+| `python3 benches/comparator.py --corner tt --samples 30` | the comparator's offset over mismatch samples at four common modes, skew mode through the dividers |
 | `make datasheet` | assembles `doc/datasheet.rst` from the last sign-off tables in `build/signoff/` (glostrobe and ring), the model bench's logs and the committed plots; a PDF only where rst2pdf is installed |
 
 Hand runs outside `signoff` simulate the ring from `build/extracted/ring.spice`. The make targets
