@@ -91,7 +91,7 @@ let lsb = 0.20*supply/31
 set supplyvalue = "$&supply"
 set lsbvalue = "$&lsb"
 
-* taps by .op against the string's design, VDD*(61 + k)/155, one unit below
+* taps by .op against the string's design, VDD*(62 + k)/155, which is
 * 0.40 + 0.20*k/31, in mV and LSB
 set worst = 0
 set worstcurrent = 0
@@ -109,7 +109,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let bit = floor($code/16) % 2
   alter vd4 dc = bit*$supplyvalue
   op
-  let ideal = $supplyvalue*(61 + $code)/155
+  let ideal = $supplyvalue*(62 + $code)/155
   let deviation = (v(dctap) - ideal)*1e3
   let inl = deviation/($lsbvalue*1e3)
   echo "tap_deviation_mv_$code = $&deviation"

@@ -55,7 +55,7 @@ BLOCKS = {
     "mon_mux":      "one-hot transmission-gate mux behind the 40 kOhm monitor taps",
     "mon_filter":   "two-section RC averager of the selected phase",
     "comparator":   "preamplifier biased during a reading, StrongARM latch and SR latch",
-    "ladder":       "32-tap res_high_po string one unit below 40 to 60 % of VDD, one switch a tap behind a decoder",
+    "ladder":       "32-tap res_high_po string over 40 to 60 % of VDD, one switch a tap behind a decoder",
     "mon_select":   "kit gates that steer the one-hot selects to the phase or the window mux",
     "mon_window":   "40 kOhm window taps and eight equal resistors into the mean's filter",
     "mon_chop":     "switched 1:1 dividers to VDD, comparator input select and chopper",

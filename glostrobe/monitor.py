@@ -16,10 +16,9 @@ TAP_LOW = 0.40
 TAP_SPAN = 0.20
 CODE_PCT = 100 * TAP_SPAN / (CODES - 1)
 
-# The ladder's string: 155 equal units, tap 0 after 61 of them, one unit (one code) below the
-# reading's tap, so that the half-code window centres the phase's edge term.
+# The ladder's string: 155 equal units, tap 0 after 62 of them, so every tap is the reading's.
 STRING_UNITS = 155
-UNITS_BELOW = 61
+UNITS_BELOW = 62
 WINDOW_PCT = (45.0, 55.0)
 NEAR_PCT = (45.0, 50.0, 55.0)
 COMMON_MODES = (0.45, 0.50, 0.55)
@@ -138,7 +137,7 @@ def checked_taps(taps, vdd):
 
 
 def design_tap(code):
-    """Tap k of the drawn string as a share of VDD: one unit below the reading's tap."""
+    """Tap k of the drawn string as a share of VDD."""
     return (UNITS_BELOW + _code(code)) / STRING_UNITS
 
 

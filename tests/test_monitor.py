@@ -158,11 +158,11 @@ def test_worst_picks_largest_magnitude_in_either_order():
         monitor.worst([])
 
 
-def test_design_taps_sit_one_code_below_the_reading():
-    assert monitor.design_tap(0) == pytest.approx(0.40 - 0.20 / 31)
-    assert monitor.design_tap(31) == pytest.approx(0.60 - 0.20 / 31)
+def test_design_taps_are_the_readings_taps():
+    assert monitor.design_tap(0) == pytest.approx(0.40)
+    assert monitor.design_tap(31) == pytest.approx(0.60)
     errors = monitor.tap_errors_mv(ideal_taps(), VDD)
-    assert errors == pytest.approx(numpy.full(32, 1e3 * VDD * 0.20 / 31))
+    assert errors == pytest.approx(numpy.zeros(32), abs=1e-9)
 
 
 def test_tap_errors_in_millivolts():

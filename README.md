@@ -236,10 +236,12 @@ code 0 reads 0.77 % high. Only the point at 49.99 % lies inside 45 to 55 %, so t
 
 ![Monitor transfer at tt, make bist](doc/monitor_transfer.png)
 
-The filter follows the phase's time-averaged level within 0.01 % of VDD at every corner; nearly
-all of its error against the crossing duty is the phase buffer's slower rise. The ladder's
-string sits one unit below 0.40 to 0.60 VDD, so the reading's half-code window centres that term
-(design review, M-1). Before that shift the same bench read 1.01 and 1.11 % at tt (seeds 1 and
+The filter follows the phase's time-averaged level within 0.01 % of VDD at every corner. Before
+the trims, nearly all of its error against the crossing duty was the phase buffer's slower rise,
+and the ladder's string sat one unit below 0.40 to 0.60 VDD so that the reading's half-code window
+centred that term (design review, M-1). The trim's output stage now drives the phase with edges
+near symmetric, the filter error at tt is +0.126 % (`python3 benches/monitor.py --corner tt`,
+commit 21b1acf), and the string is back at 0.40 to 0.60 VDD (design notes, 7.15). Before that shift the same bench read 1.01 and 1.11 % at tt (seeds 1 and
 2, commit c14907b), and with kit inverters in place of the phase buffers 1.82 % at tt and 1.67 %
 at ss (nominal, commit da6738a). The comparator's first cut, a bare StrongARM, read 6 codes high
 in its full reading, because its input pair's kick through the ladder's 9 kOhm moved the trip
@@ -340,7 +342,7 @@ The leaf blocks below are listed as cells in `signoff/glostrobe.toml`.
 | mon_mux | `spice/mon_mux.sp` | one-hot low-threshold transmission gates of 16/32 um behind the 40 kOhm taps, under 0.9 kOhm at mid-rail down to -40 C and 1.71 V, the same off-state load on every phase |
 | mon_filter | `spice/mon_filter.sp` | two-section RC averager after the tap and mux: 0.22 pF, 22 kOhm of res_high_po and 0.87 pF; slow mode 68 ns at tt and 89 ns at ss |
 | comparator | `spice/comparator.sp` | low-threshold NMOS preamplifier on res_high_po loads, biased from a res_high_po reference while en is high, in front of a StrongARM latch and an SR latch; decides while clk is high; 36 to 53 uA enabled, under 6 nA idle |
-| ladder | `spice/ladder.sp` | 155 equal res_high_po units with 32 taps one unit below 0.40 to 0.60 VDD, one low-threshold switch a tap behind a 5-to-32 decoder of kit cells; 59 to 90 uA, and en low stops the string; in skew mode the string is off, every tap switch open, and a transmission gate puts divided filter B on the output |
+| ladder | `spice/ladder.sp` | 155 equal res_high_po units with 32 taps at 0.40 to 0.60 VDD, one low-threshold switch a tap behind a 5-to-32 decoder of kit cells; 59 to 90 uA, and en low stops the string; in skew mode the string is off, every tap switch open, and a transmission gate puts divided filter B on the output |
 | mon_select | `spice/mon_select.sp` | phase selects for the duty mux, window selects for the window mux in skew mode |
 | mon_window | `spice/mon_window.sp` | one 40 kOhm tap a window into the window mux, and eight equal resistors that take the windows' mean into filter B |
 | mon_chop | `spice/mon_chop.sp` | identical 1:1 dividers to VDD after filters A and B in skew mode, the input select and the chopper that swaps the comparator's inputs while chop is high |
