@@ -775,6 +775,7 @@ CHECK_CELLS = ("mon_mux", "mon_filter", "comparator", "ladder", "mon_select", "m
 CHECK_CHOP_SETTLE_CYCLES = 16
 CHECK_SIGNAL_PS = 6.0
 CHECK_PHASE = 1
+CHECK_BALANCE = 5
 CHECK_STEP_S = 50e-12
 CHECK_OUTPUTS = (["skew_en_logic", "chop", "mon_en_logic"] + [f"msel{k}_logic" for k in reversed(range(PHASES))]
                  + ["cmp_clk", "done", "fail"])
@@ -784,8 +785,9 @@ CHECK_HELD = {"skew_en": 1, "mon_en": 1, **{f"msel{k}": int(k == 0) for k in ran
 
 
 def check_codes(window_errors, curve):
-    """Codes for the check: every trim at 16 but ph1's, moved away from T/8 until window 0
-    reads at least CHECK_SIGNAL_PS off it by the trims' nominal curve."""
+    """Codes for the check: ph1's moved away from T/8 until window 0 reads at least
+    CHECK_SIGNAL_PS off it by the trims' nominal curve, and ph5's, which window 0 does not see,
+    moved back as far, so that the codes' mean stays 16 and the start's centring moves none."""
     error = float(window_errors[0])
     sign = 1 if error >= 0 else -1
     for moved in range(outputs.TRIM_RESET):
@@ -793,6 +795,7 @@ def check_codes(window_errors, curve):
         if abs(error + deskew.delay_at(deskew.trim_table(curve), CHECK_PHASE, code) - curve[16]) >= CHECK_SIGNAL_PS:
             codes = [outputs.TRIM_RESET] * PHASES
             codes[CHECK_PHASE] = code
+            codes[CHECK_BALANCE] = outputs.TRIM_RESET - sign * moved
             return codes
     raise spice.SimulationError(f"no code of ph{CHECK_PHASE} puts window 0 {CHECK_SIGNAL_PS:g} ps off T/8")
 

@@ -793,10 +793,11 @@ def test_moved_code_follows_the_rule_in_both_orders():
 def test_check_codes_move_ph1_away_from_t8_with_the_error():
     curve = {0: 0.0, 16: 24.0, 31: 46.5}
     codes = phases.check_codes([2.0] + [0.0] * 7, curve)
-    assert codes == [16, 19, 16, 16, 16, 16, 16, 16]
+    assert codes == [16, 19, 16, 16, 16, 13, 16, 16]
     codes = phases.check_codes([-2.0] + [0.0] * 7, curve)
-    assert codes == [16, 13, 16, 16, 16, 16, 16, 16]
-    assert phases.check_codes([7.0] + [0.0] * 7, curve)[1] == 16
+    assert codes == [16, 13, 16, 16, 16, 19, 16, 16]
+    assert phases.check_codes([7.0] + [0.0] * 7, curve) == [16] * 8
+    assert sum(phases.check_codes([0.5] + [0.0] * 7, curve)) == 16 * 8
 
 
 def test_slow_edges_that_overlap_their_neighbours_repeat_too():
