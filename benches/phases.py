@@ -101,8 +101,7 @@ def main(argv=None):
         if not stepping and monitor.reads_in_full((folder / "header.spice").read_text()):
             print(f"# transistor check: window 0's first pair from filters precharged to the windows' means, "
                   f"{phases.CHECK_SETTLE_CYCLES} cycles of settling, ph{phases.CHECK_PHASE} moved to read "
-                  f"{phases.CHECK_SIGNAL_PS:g} ps off T/8 or more and ph{phases.CHECK_BALANCE} back as far, "
-                  f"the sample's windows from sources")
+                  f"{phases.CHECK_SIGNAL_PS:g} ps off T/8 or more, the sample's windows from sources")
             check = phases.transistor_check(folder, entry.vdd, waves, windows[0], window_errors, means, period,
                                             curve, offset)
             show(check)

@@ -3031,3 +3031,105 @@ Failures met:
    pair disagrees at the largest offset, 0.5". Cause: the resized comparator's 221 fF inputs
    behind the dividers settle with a time constant near 140 ns, so 80 ns left the second input
    at +0.0368 mV against -0.2839 mV after 20 cycles. Fix: 16 cycles after the swap.
+
+
+7.15 Phases bench with deskew
+-----------------------------
+
+The phases bench carries the untrimmed and the deskewed spacing in one set of samples, 30 at tt
+and one nominal run at each corner. Each run at code 16 holds the detectors enabled, so that its
+eight window means come from the same cycles as its spacings. The trims' nominal delays at codes
+0, 16 and 31 come from the generated lock table (``make phases_lock``), and each corner's nominal
+run measures them again and fails when they differ from the table by more than 0.1 ps, so that a
+stale table cannot pass. ``rtl/deskew.sv`` then runs in Icarus against the sample's window errors,
+with a comparator offset drawn at the skew-mode sigma of 0.620 mV (7.11) from the sample's own
+seed, and a second transistor run at the codes it reached gives ``deskewed_err_ps``. Before the
+lock table held the curve, every sample ran its own calibration of 37 CPU s.
+
+In sample 1 one decision pair runs on transistors with ``rtl/deskew.sv`` co-simulated through
+d_cosim, with the whole monitor in skew mode. Filters A and B, the divided nodes, the window taps
+and the mean's strings start at the operating point of the windows' means, and the first
+decision follows 5 cycles of settling, the second 16 after the swap as in the product. The eight
+windows come from pulse sources that repeat the sample's windows of its run at code 16, with
+their edges, their low level and a high level that keeps each window's mean. ph1's code is first
+moved until window 0 reads at least 6 ps off T/8, which moves window 0's fall and window 1's
+rise. The composed pair then cannot hang on the comparator's offset, which the composition draws
+and the transistors hold as their own. The start's centring may shift every code by one, which
+moves no spacing, so the composed code is the rule applied to ph1's code at the first decision. The monitor's controls are held in skew mode from
+time 0, and the logic's own must agree at both decisions.
+
+The first figures of the trimmed part were taken by ``signoff sim signoff/glostrobe.toml phases
+-j 6`` in a clone of commit de7dfa5, whose phases circuit and deskew logic are those of the
+commit that carries these notes. Sample 1 of that run stopped at its check on a fault since
+mended (note 6 below), so 29 samples carry a deskewed figure. They are given in the table below,
+in ps, from the schematic with the extracted ring.
+
+===============================  ======  ======  ==============  =======
+Figure                           Mean    Sigma   Mean + 3 sigma  Largest
+===============================  ======  ======  ==============  =======
+Untrimmed spacing, 30 samples    11.73   4.40    24.92           22.43
+Deskewed spacing, 29 samples     2.14    0.53    3.73            3.16
+===============================  ======  ======  ==============  =======
+
+The untrimmed row is 24.92 ps against 25, where it was 23.71 ps before the trims. The trim's input
+stage, 3.9 um2 of gate against 0.62 um2 in the first cut, slows each buffer's edge, and the slower
+edge turns the buffers' mismatch into more delay spread. That margin of 0.3 % is the weakest point
+of the trimmed phases, and a lighter input stage in the trim is the next step for it. The nominal
+runs read 2.573 and 3.464 ps at tt and ss.
+
+Comparator for skew mode. The comparator before the resize was measured in the same offset bench
+(the tree of commit 49e253a with the comparator of commit 4515cf6 and the design taps of commit
+e1164c6): its skew-mode sigma is 1.91 mV over seeds 1 to 18, after which the run was stopped to
+free the machine. The deskew logic was composed again on the 30 samples' windows of the table's
+run, with offsets drawn at each sigma, and the composed spacings at the reached codes, before any
+trim mismatch, are 2.67 ps at mean + 3 sigma with 0.620 mV and 5.98 ps with 1.9 mV. The deskewed
+transistor runs read about 0.8 ps above the composed spacings on average, so with the old
+comparator the 6 ps row would fail. The resized comparator is kept. Its inputs of 221 to 231 fF,
+against 62 to 64 fF, cost two things. The divided nodes settle after the swap with a time constant
+near 140 ns, so the second decision waits 16 cycles (7.14). And in duty mode the ladder's tap line
+keeps about 10 % of each SAR step at the next decision, against about 2 % before. The nominal
+monitor bench at tt (``python3 benches/monitor.py --corner tt``, commit 21b1acf) read code 16 in
+its check reading, where the composition of the same run gives 15, and the comparator before the
+resize read 15 and 15 on the tree just named. The composition behind ``monitor_error`` does not
+model that residue, so the row is met on the composition alone, and the check reading stands in
+``signoff/pending`` as ``monitor_check_reading``. A SAR that waits two cycles for each bit, or a
+lighter preamplifier pair at a slightly higher offset, would remove it.
+
+Failures met:
+
+1. The monitor bench at tt read ``error_pct`` 1.08 % at nominal with the trims in place, against
+   0.35 to 0.65 % over the samples of the last CI run. Cause: the ladder's string sat one unit
+   below 0.40 to 0.60 VDD to centre the phase buffer's slow rise, 0.7 to 1.0 % of duty, in the
+   reading's half-code window, and the trim's output stage now drives the phase with edges near
+   symmetric (filter error +0.126 %). Fix: the string is back at 0.40 to 0.60 VDD, 62 units
+   below tap 0, and the bench read 0.436 %.
+2. The first transistor check held the whole chip, the ring at the sample's held vctrl, for
+   276 ns at a 50 ps step, an estimated 1,300 CPU s. With the ring and buffers replaced by pulse
+   sources and the first-cut trims, the flops, the detectors and the monitor on transistors, it
+   had run 29 CPU minutes without finishing when it was stopped. With the phases from sources and
+   the detectors and monitor alone it took 1,115 CPU s at 4 cycles after the swap, an estimated
+   36 CPU minutes at 16. Fix: the windows come from sources into the whole monitor.
+3. The kit's mismatch is drawn in the order in which the deck's instances are expanded. Two kit
+   NMOS under seed 7 showed it: a device's current followed its position, not its name, and a
+   subcircuit's first device drew the same at the top as first inside another subcircuit. A check
+   deck that held the detectors without the ring would have drawn other detectors than the
+   sample's. The check therefore takes the sample's windows, which carry its detectors' mismatch.
+4. In the first check the logic drove mon_en and the selects, which stayed low until its start.
+   The divided nodes then fell by about 100 mV at the start and were still settling at the first
+   decision, which said "longer" on a window 9 ps short. Fix: the controls are held in skew mode
+   from time 0, as the precharge assumes.
+5. The first pulse sources started every train low, so trains that are high at time 0 were low
+   for up to a period, and with ramps of 150 ps on the trimmed phases no instant is free of edges.
+   Fix: every delay lies in the period before time 0, where ngspice continues the periodic wave (a
+   150 ps ramp at -100 ps read 1.2 V at time 0). The first window sources took their levels from
+   percentiles of the solver's samples, which crowd at the edges, and put a window's mean off the
+   precharge. Fix: the low level is the median over time, and the high level keeps the mean.
+6. The check's pair agreed with the composed one, but ph1's code ended at 18 against 19. Cause:
+   with only ph1 moved to code 20 the codes' mean was 16.5, and the start's centring moved every
+   code down by one before the pair, which the composed code did not count. Moving ph5 back as
+   far was tried, but the co-simulation wrapper writes one TRIM register only, so the logic still
+   centred. Fix: the composed code is the rule applied to ph1's code at the first decision, as the
+   co-simulated logic holds it after its centring.
+7. Under signoff the check stopped on an unknown subcircuit, because the phases bench listed only
+   the mux and filter of the monitor among its cells. Fix: the bench lists every cell of the
+   monitor, and the bench refuses a netlist that lacks one.

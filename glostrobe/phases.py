@@ -775,7 +775,6 @@ CHECK_CELLS = ("mon_mux", "mon_filter", "comparator", "ladder", "mon_select", "m
 CHECK_CHOP_SETTLE_CYCLES = 16
 CHECK_SIGNAL_PS = 6.0
 CHECK_PHASE = 1
-CHECK_BALANCE = 5
 CHECK_STEP_S = 50e-12
 CHECK_OUTPUTS = (["skew_en_logic", "chop", "mon_en_logic"] + [f"msel{k}_logic" for k in reversed(range(PHASES))]
                  + ["cmp_clk", "done", "fail"])
@@ -785,9 +784,9 @@ CHECK_HELD = {"skew_en": 1, "mon_en": 1, **{f"msel{k}": int(k == 0) for k in ran
 
 
 def check_codes(window_errors, curve):
-    """Codes for the check: ph1's moved away from T/8 until window 0 reads at least
-    CHECK_SIGNAL_PS off it by the trims' nominal curve, and ph5's, which window 0 does not see,
-    moved back as far, so that the codes' mean stays 16 and the start's centring moves none."""
+    """Codes for the check: every trim at 16 but ph1's, moved away from T/8 until window 0
+    reads at least CHECK_SIGNAL_PS off it by the trims' nominal curve. The start's centring may
+    then shift every code by one, which moves no spacing."""
     error = float(window_errors[0])
     sign = 1 if error >= 0 else -1
     for moved in range(outputs.TRIM_RESET):
@@ -795,7 +794,6 @@ def check_codes(window_errors, curve):
         if abs(error + deskew.delay_at(deskew.trim_table(curve), CHECK_PHASE, code) - curve[16]) >= CHECK_SIGNAL_PS:
             codes = [outputs.TRIM_RESET] * PHASES
             codes[CHECK_PHASE] = code
-            codes[CHECK_BALANCE] = outputs.TRIM_RESET - sign * moved
             return codes
     raise spice.SimulationError(f"no code of ph{CHECK_PHASE} puts window 0 {CHECK_SIGNAL_PS:g} ps off T/8")
 
@@ -954,8 +952,8 @@ def check_deck(vdd, period, windows, codes, curve, levels):
 
 def check_figures(waves, vdd):
     """What each of the pair's decisions says of window 0 (cmp XOR chop at its clock, 1 for
-    longer than T/8) and ph1's code from the logic at the end of the run. The logic's monitor
-    controls must match the held ones at both decisions."""
+    longer than T/8), and ph1's code from the logic at the first decision and at the end of the
+    run. The logic's monitor controls must match the held ones at both decisions."""
     time = waves["time"]
     clocks = measure.crossings(time, waves["v(cmp_clk)"], vdd / 2, "rise")
     if clocks.size != 2:
@@ -973,8 +971,12 @@ def check_figures(waves, vdd):
             raise ValueError(f"the check holds no wave of the logic's {name}")
         if [skew._level(float(numpy.interp(instant, time, wave)), vdd) for instant in clocks] != [level, level]:
             raise ValueError(f"the logic's {name} is not {level} at both decisions, as the held one is")
-    bits = [skew._level(float(waves[f"v({node})"][-1]), vdd) for node in outputs.code_nodes(CHECK_PHASE)]
-    return [decision ^ chop for decision, chop in zip(decided, chops)], sum(bit << index for index, bit in enumerate(bits))
+    codes = []
+    for instant in (clocks[0], time[-1]):
+        bits = [skew._level(float(numpy.interp(instant, time, waves[f"v({node})"])), vdd)
+                for node in outputs.code_nodes(CHECK_PHASE)]
+        codes.append(sum(bit << index for index, bit in enumerate(bits)))
+    return [decision ^ chop for decision, chop in zip(decided, chops)], codes[0], codes[1]
 
 
 def moved_code(code, first, second):
@@ -1027,14 +1029,14 @@ def transistor_check(folder, vdd, waves, window, window_errors, means, period, c
     spice.run(check_deck(vdd, window_period, edges, codes, curve, levels), folder, "check")
     try:
         check_waves = measure.read_wrdata(folder / "check.txt")
-        said, code = check_figures(check_waves, vdd)
+        said, before, code = check_figures(check_waves, vdd)
         seen = window_errors_ps(*window_means(check_waves, vdd, 0.0, monitor.START[0], "v(w0)"))
     except ValueError as error:
         raise spice.SimulationError(f"deskew check: {error}") from None
-    return {"check_code_before": codes[CHECK_PHASE], "check_error_ps": pair.error_ps,
+    return {"check_code_written": codes[CHECK_PHASE], "check_code_before": before, "check_error_ps": pair.error_ps,
             "check_window0_err_ps": seen[0],
             "check_composed_first": pair.first, "check_composed_second": pair.second,
-            "check_composed_code": moved_code(codes[CHECK_PHASE], pair.first, pair.second),
+            "check_composed_code": moved_code(before, pair.first, pair.second),
             "check_first": said[0], "check_second": said[1], "check_code": code}
 
 

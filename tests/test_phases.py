@@ -732,17 +732,18 @@ def test_buffer_edges_fail_when_a_phase_runs_at_another_period():
         phases.edge_timing(waves, VDD, 1e-9, 11e-9, "pb")
 
 
-def check_waves(decisions, chops, code, vdd=VDD):
+def check_waves(decisions, chops, code, vdd=VDD, before=None):
     """The check's wave table: two comparator clocks at 20 and 60 ns, cmp and chop at each, ph1's
-    code bits at the end."""
+    code bits `before` (by default `code`) up to 65 ns and `code` after."""
     time = numpy.arange(0, 120e-9, 0.1e-9)
     clock = ((time > 20e-9) & (time < 30e-9)) | ((time > 60e-9) & (time < 70e-9))
     first = time < 40e-9
     waves = {"time": time, "v(cmp_clk)": vdd * clock,
              "v(cmp)": vdd * numpy.where(first, decisions[0], decisions[1]),
              "v(chop)": vdd * numpy.where(first, chops[0], chops[1])}
+    before = code if before is None else before
     for bit, node in enumerate(phases.outputs.code_nodes(phases.CHECK_PHASE)):
-        waves[f"v({node})"] = numpy.full(time.size, vdd * (code >> bit & 1))
+        waves[f"v({node})"] = vdd * numpy.where(time < 65e-9, before >> bit & 1, code >> bit & 1)
     for name, level in phases.CHECK_HELD.items():
         waves[f"v({name}_logic)"] = numpy.where(time > 10e-9, vdd * level, 0.0)
     return waves
@@ -750,10 +751,12 @@ def check_waves(decisions, chops, code, vdd=VDD):
 
 def test_check_figures_undo_the_chop_and_read_the_code(monkeypatch):
     monkeypatch.setattr(phases.skew, "READ_AFTER", 5e-9)
-    said, code = phases.check_figures(check_waves([1, 0], [0, 1], 19), VDD)
-    assert said == [1, 1] and code == 19
-    said, code = phases.check_figures(check_waves([0, 0], [0, 1], 12), VDD)
-    assert said == [0, 1] and code == 12
+    said, before, code = phases.check_figures(check_waves([1, 0], [0, 1], 18, before=19), VDD)
+    assert said == [1, 1] and (before, code) == (19, 18)
+    said, before, code = phases.check_figures(check_waves([0, 0], [0, 1], 12), VDD)
+    assert said == [0, 1] and (before, code) == (12, 12)
+    said, before, code = phases.check_figures(check_waves([0, 1], [0, 1], 13, before=12), VDD)
+    assert said == [0, 0] and (before, code) == (12, 13)
 
 
 def test_check_figures_fail_on_a_wrong_chop_or_clock(monkeypatch):
@@ -793,11 +796,10 @@ def test_moved_code_follows_the_rule_in_both_orders():
 def test_check_codes_move_ph1_away_from_t8_with_the_error():
     curve = {0: 0.0, 16: 24.0, 31: 46.5}
     codes = phases.check_codes([2.0] + [0.0] * 7, curve)
-    assert codes == [16, 19, 16, 16, 16, 13, 16, 16]
+    assert codes == [16, 19, 16, 16, 16, 16, 16, 16]
     codes = phases.check_codes([-2.0] + [0.0] * 7, curve)
-    assert codes == [16, 13, 16, 16, 16, 19, 16, 16]
+    assert codes == [16, 13, 16, 16, 16, 16, 16, 16]
     assert phases.check_codes([7.0] + [0.0] * 7, curve) == [16] * 8
-    assert sum(phases.check_codes([0.5] + [0.0] * 7, curve)) == 16 * 8
 
 
 def test_slow_edges_that_overlap_their_neighbours_repeat_too():

@@ -315,8 +315,9 @@ at band 2; the model bench's 9.753 ps above takes its own lock point and fit.
 What is not yet met or built stands in `signoff/pending`, which CI prints: the own jitter row at
 tt and ss, the start-up fault that its row does not catch, the static offset's spread over vctrl,
 the model's large-signal undershoot, misses at crossings outside the signed-off corners (design
-notes, 7.6), and the deskew of the next step. The lock-time goal of 8 us is a stretch row and is
-missed at ss (8.977 us, N = 10).
+notes, 7.6), the trims' range at ff, the detectors' power in skew mode, and the duty check
+reading with the comparator resized for skew mode. The lock-time goal of 8 us is a stretch row
+and is missed at ss (8.977 us, N = 10).
 
 ## 2 Blocks and ports
 
@@ -582,7 +583,9 @@ open items. The table below lists them.
 | pump_handover | the zero-charge edge offset moves 20 to 30 ps over vctrl 0.8 to 1.0 V |
 | crossing_ring_margin, crossing_duty_cold, crossing_pump_charge, crossing_comparator_memory | misses at crossings outside the signed-off corners (design notes, 7.6) |
 | model_large_signal | the whole transistor run at tt undershoots 13.56 % of the step beyond the model, from a disturbance at the loop's closing (design notes, 6.5) |
-| deskew, skew_detect, phase_trim | the per-phase deskew is not built yet |
+| phase_trim_range_ff | the trims' range about code 16 is +17.02 and -18.05 ps at ff against a design target of 22 ps each way, after three recorded attempts (design notes, 7.9) |
+| skew_detect_power | the detectors draw 988.7 uW in skew mode at tt against a design target of 0.5 mW, after three recorded attempts (design notes, 7.10) |
+| monitor_check_reading | with the comparator resized for skew mode the ladder's tap line keeps about 10 % of each SAR step at the next decision, so the check reading at tt reads one code above the composition behind monitor_error (design notes, 7.15) |
 
 No row is held to be out of reach, so none carries `out_of_reach` records and the lock needs no
 change.
