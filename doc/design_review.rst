@@ -424,7 +424,9 @@ that are not built yet stand in ``signoff/pending`` under keys without a colon.
      - Targets of 45 minutes for what is built and 60 with revision 3, faults costed as the runs
        they repeat.
      - CPU table by bench and run kind in design notes, 6.7, faults costed there as the runs
-       they repeat.
+       they repeat; the phases bench with deskew by run kind in 7.15, its samples taking the
+       trims' curve from the lock table and sample 1's check from precharged filters with 5
+       cycles of settling; the fresh-clone ``.ci/run`` time in the README, section 6.
    * - R4-11
      - medium
      - Trims referenced to ph0 need about 7 ps sigma of range, so ±18 ps fails 10 to 13 % of

@@ -179,6 +179,15 @@ against 24.01 ps at mean + 3 sigma on the first cut. The monitor taps are
 seeds gave 28.06 ps (design notes, section 4). A mismatch sample took 33 CPU seconds on average
 in this run and a nominal run, stepping through the eight selections, 163 to 179.
 
+One sample's deskew is shown in the plot below, from `make deskew CORNER=tt` (mismatch seed 1,
+commit a1576f5, extracted ring, other blocks schematic, 710 CPU s). Its worst spacing error was
+8.688 ps with every trim at code 16 and 1.567 ps at the codes that deskew reached after 16 sweeps
+(20 20 19 16 14 10 12 17 for ph0 to ph7). In its transistor check both decisions said that window
+0, moved to 6.83 ps long by ph1's code, was longer than T/8, as the composed pair did, and ph1's
+code went from 19 to 18 in both.
+
+![Spacings of one sample before and after deskew, tt, make deskew](doc/deskew.png)
+
 The logic bench (`benches/logic.py`) runs 26 self-checking cases of the RTL in Icarus against
 the loop model, among them `fast` through start-up and the pump table on both sides of its
 boundary, and an Icarus reset test. It gave 0 failures and 0 unknown outputs after reset.
