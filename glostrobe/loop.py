@@ -279,11 +279,12 @@ def choose(params, ndiv):
 def open_loop(folder, preset, vdd, stop=OPEN_STOP):
     """The whole deck with the detector held off.
 
-    Returns the output frequency, the feedback edges, the dividers' delay and the reference
-    driver's delay from its source edge to the detector's input.
+    Returns the output frequency, the feedback edges, the dividers' delay from ph0's buffer output
+    and the reference driver's delay from its source edge to the detector's input.
     """
     sources = [OPEN_REFERENCE + k * PERIOD for k in range(int((stop - OPEN_REFERENCE) / PERIOD))]
-    text = deck(preset, vdd, sources, stop, enable=0, waves=["v(ref_clk)", "v(fb)", "v(ph0)", "v(xtop.xpll.half)"])
+    text = deck(preset, vdd, sources, stop, enable=0,
+                waves=["v(ref_clk)", "v(fb)", "v(ph0)", "v(xtop.pb0)", "v(xtop.xpll.half)"])
     spice.run(text, folder, "open")
     waves = measure.read_wrdata(Path(folder) / "waves.txt")
     fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
@@ -294,7 +295,8 @@ def open_loop(folder, preset, vdd, stop=OPEN_STOP):
         raise spice.SimulationError(f"the open-loop run gave {len(fb)} feedback and {len(late)} output edges")
     if len(ref) != len(sources):
         raise spice.SimulationError(f"the open-loop run gave {len(ref)} reference edges for {len(sources)}")
-    delay = fit.divider_delay(waves["time"], waves["v(ph0)"], waves["v(xtop.xpll.half)"], waves["v(fb)"], vdd)
+    # the divider is clocked by ph0's buffer output, ahead of ph0's trim
+    delay = fit.divider_delay(waves["time"], waves["v(xtop.pb0)"], waves["v(xtop.xpll.half)"], waves["v(fb)"], vdd)
     driver = float(np.mean(ref - np.array(sources)))
     return (len(late) - 1) / (late[-1] - late[0]), fb, delay, driver
 
