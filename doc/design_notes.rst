@@ -3071,6 +3071,19 @@ Untrimmed spacing, 30 samples    11.73   4.40    24.92           22.43
 Deskewed spacing, 29 samples     2.14    0.53    3.73            3.16
 ===============================  ======  ======  ==============  =======
 
+The ``.ci/run`` of commit a1576f5 then gave the same figures for samples 2 to 30, and sample 1
+with its check: 8.688 ps untrimmed, 1.567 ps deskewed, so the untrimmed row read 24.923 ps and
+the deskewed row 3.719 ps at mean + 3 sigma over 30 samples. Its CPU time by run kind is given in
+the table below, as the bench prints it (``cpu_s``) under the whole run's load.
+
+=====================================================  ====  ============
+Run kind                                               Runs  CPU s a run
+=====================================================  ====  ============
+Mismatch sample, both runs and the composition         29    96 to 108
+Sample 1, with the transistor check                    1     636
+Nominal run: search, trim calibration, both runs       3     481 to 529
+=====================================================  ====  ============
+
 The untrimmed row is 24.92 ps against 25, where it was 23.71 ps before the trims. The trim's input
 stage, 3.9 um2 of gate against 0.62 um2 in the first cut, slows each buffer's edge, and the slower
 edge turns the buffers' mismatch into more delay spread. That margin of 0.3 % is the weakest point

@@ -156,28 +156,41 @@ joins the power (design notes, 5.15). The static offset, the edge offset of zero
 net pump charge at the loop's vctrl, is also the model's offset.
 
 The phases bench (`benches/phases.py`) sets the extracted ring, its v2i, the eight loaded phase
-buffers, the divider on ph0 with dummies on ph1 to ph7, and the top's retiming flops, monitor
-taps, wire estimates and the monitor's mux and filter to 800 MHz. The nominal run at each corner
-finds the nearest band at mid-rail, then vctrl by secant steps. A mismatch sample runs at the
-nominal lock point of its corner, taken from a generated table (`make phases_lock`), and fails
-when its own frequency there lies more than 9 % from 800 MHz. Each run prints the largest
-deviation of the eight adjacent rising-edge spacings from an eighth of its own period. The
-nominal run at each corner selects ph0 to ph7 in turn through the mux, judging each selection
-over six cycles two cycles after its select edge; each mismatch sample holds ph0 selected, the
-worst selection at nominal, to keep the 30 samples near the plan's CPU time (design review, M-5
-and M-6). The table below gives its figures from the same run.
+buffers, the divider on ph0's buffer output with dummies on ph1 to ph7, the eight trims at code 16,
+the top's retiming flops, monitor taps, skew detectors, wire estimates and the monitor's mux and
+filter to 800 MHz. The nominal run at each corner finds the nearest band at mid-rail, then vctrl by
+secant steps. A mismatch sample runs at the nominal lock point of its corner, taken from a
+generated table (`make phases_lock`), and fails when its own frequency there lies more than 9 %
+from 800 MHz. Each run prints the largest deviation of the eight adjacent rising-edge spacings
+from an eighth of its own period. The nominal run at each corner selects ph0 to ph7 in turn
+through the mux, judging each selection over six cycles two cycles after its select edge; each
+mismatch sample holds ph0 selected, the worst selection at nominal (design review, M-5 and M-6).
+
+The same bench runs the deskew. Each run holds the detectors in skew mode, and their eight window
+means give the spacings that the monitor compares. `rtl/deskew.sv` runs in Icarus against them,
+with the trims' nominal delays at codes 0, 16 and 31 from the generated table and a comparator
+offset drawn at the skew-mode sigma of 0.620 mV from the sample's own seed, and a second
+transistor run at the codes it reached gives `deskewed_err_ps`. In sample 1 one decision pair
+runs on transistors with the RTL co-simulated, the whole monitor fed from the sample's windows,
+from filters precharged to the windows' means and 5 cycles of settling, and its decisions and
+code must equal the composed ones (design notes, 7.15). The table below gives the figures of the
+`.ci/run` of commit a1576f5, whose phases circuit is the one of commit a73448a (section 6).
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| phase_spacing_corners, no mismatch (ps) | at most 25 | 3.606 | 4.145 | 3.177 |
-| phase_spacing, mean + 3 sigma of 30 samples (ps) | at most 25 | 23.73 |  |  |
-| band and vctrl found for 800 MHz |  | 2, 0.815 V | 0, 0.722 V | 6, 0.976 V |
+| phase_spacing_corners, no mismatch, every trim at code 16 (ps) | at most 25 | 2.573 | 3.464 | 1.993 |
+| phase_spacing, mean + 3 sigma of 30 samples, every trim at code 16 (ps) | at most 25 | 24.92 |  |  |
+| deskewed_err_corners, no mismatch, at the reached codes (ps) | at most 6 | 2.571 | 3.474 | 1.985 |
+| deskewed_err, mean + 3 sigma of 30 samples, at the reached codes (ps) | at most 6 | 3.719 |  |  |
+| band and vctrl found for 800 MHz |  | 2, 0.808 V | 0, 0.721 V | 6, 0.976 V |
 
-The 30 samples at tt gave a mean of 11.21 ps, a sigma of 4.17 ps and a largest sample of 21.11 ps,
-against 24.01 ps at mean + 3 sigma on the first cut. The monitor taps are
-40 kOhm, not the plan's 10 kOhm: at 10 kOhm the selected tap pulled ph0 8.5 ps early and the same
-seeds gave 28.06 ps (design notes, section 4). A mismatch sample took 33 CPU seconds on average
-in this run and a nominal run, stepping through the eight selections, 163 to 179.
+The 30 samples at tt gave a mean of 11.73 ps, a sigma of 4.40 ps and a largest sample of 22.43 ps
+with every trim at code 16, against 23.73 ps at mean + 3 sigma before the trims. The trim's input
+stage, 3.9 um2 of gate, slows each buffer's edge, and the slower edge spreads the buffers'
+mismatch, so the row's margin is down to 0.3 % (design notes, 7.15). After deskew
+the samples gave a mean of 2.12 ps, a sigma of 0.53 ps and a largest sample of 3.16 ps. At
+nominal no code moves, so the deskewed figure is the untrimmed one. A sample took 96 to 108 CPU s
+in this run and sample 1, with its transistor check, 636 CPU s; a nominal run took 481 to 529.
 
 One sample's deskew is shown in the plot below, from `make deskew CORNER=tt` (mismatch seed 1,
 commit a1576f5, extracted ring, other blocks schematic, 710 CPU s). Its worst spacing error was
