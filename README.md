@@ -201,9 +201,13 @@ code went from 19 to 18 in both.
 
 ![Spacings of one sample before and after deskew, tt, make deskew](doc/deskew.png)
 
-The logic bench (`benches/logic.py`) runs 26 self-checking cases of the RTL in Icarus against
-the loop model, among them `fast` through start-up and the pump table on both sides of its
-boundary, and an Icarus reset test. It gave 0 failures and 0 unknown outputs after reset.
+The logic bench (`benches/logic.py`) runs 34 self-checking cases of the RTL in Icarus against
+the loop model, among them `fast` through start-up, the pump table on both sides of its boundary
+and the deskew cases around a model of the eight spacings and the comparator (with 0 and 4 mV of
+offset, from codes 0 and 31, a phase beyond the trims' range, the toggling case and a duty
+reading requested during deskew), and an Icarus reset test. It gave 0 failures and 0 unknown
+outputs after reset in the `.ci/run` of commit a1576f5, and under the planted fault that drops
+the chopper's second decision the deskew cases with offset fail (design notes, 7.8 and 7.14).
 
 The monitor bench (`benches/monitor.py`) runs once for each corner and mismatch sample, 20 at
 each corner. It drives ph0 through the product's phase buffer and its divider load at 800 MHz
@@ -581,6 +585,18 @@ matplotlib and cocotb, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROA
 `signoff`.
 
 ## 6 Release
+
+`.ci/run` on a fresh clone of commit a73448a with an empty HOME ended with exit 0 in 67 min 52 s
+of wall time on the 8-core machine (`/usr/bin/time`), over the 60 minutes that the plan allows
+with the deskew benches (listed as `ci_time`): `signoff run signoff/ring.toml` SIGNOFF PASS, and
+`signoff run signoff/glostrobe.toml` SIGNOFF OPEN with spec 36 of 37 items in 2,892 s and faults
+6 of 7 in 1,158 s, every failure in `signoff/pending` (`rj_margin` and `fault_fast_dropped`).
+Its figures that differ from the tables above, which come from earlier runs unless they name
+this one: power at tt 13.94 mW (the trims add about 3.7 mW), loop phase error 3.49 to 20.93 ps,
+spur -58.28 to -78.29 dBc, duty 49.24 to 50.58 %, model agreement 2.989 to 5.222 %;
+monitor_error 0.593, 0.647 and 0.545 % at mean + 3 sigma at tt, ss and ff, with the check
+reading of sample 1 at code 16 against a composed 15 at every corner (`monitor_check_reading`);
+the flow's slack 0.344 and 0.2489 ns; the logic bench 34 cases with 0 failures.
 
 The last release runs, both SIGNOFF PASS, were made on commit 07cfe5b, the first cut (ring in
 13 s, glostrobe in 35 min 56 s, on a fresh clone beside the project's shared folder, so the lock
