@@ -3146,3 +3146,12 @@ Failures met:
 7. Under signoff the check stopped on an unknown subcircuit, because the phases bench listed only
    the mux and filter of the monitor among its cells. Fix: the bench lists every cell of the
    monitor, and the bench refuses a netlist that lacks one.
+8. The first ``.ci/run`` with the trims (commit a1576f5) stopped every loop run with "div2 delay
+   1.97e-09 s is not under 0.8 of its input period". Cause: the loop bench timed the dividers from
+   ph0, but they are clocked by ph0's buffer output ahead of its trim, so the last ph0 edge before
+   the divider's output was the previous cycle's. Fix: the open-loop runs time the dividers from
+   the buffer output (``v(xtop.pb0)``), as the model's divider fit does. The loop bench at tt and
+   N = 16 then read a divider delay of 437.8 ps and met every row (commit a73448a, 1,018 CPU s).
+9. The same run's monitor bench stopped at every sample on an unknown subcircuit ``phase_trim``,
+   since its deck now carries ph0's trim and the detectors but its cell list did not. Fix: the
+   monitor bench lists both cells.

@@ -24,8 +24,9 @@ level against a 5-bit resistor ladder, one bit a reference cycle, under the logi
 
 ## 1 Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 035c7f8 with an empty HOME
-(section 6), the sign-off of the ring's second cut, the start-up, the jitter sources and the pump
+The loop, phases, deskew, monitor and logic figures below come from the `.ci/run` of commit
+a73448a or a1576f5 on a fresh clone with an empty HOME, as each table says (section 6). The others
+come from `.ci/run` on a fresh clone of commit 035c7f8 with an empty HOME, the sign-off of the ring's second cut, the start-up, the jitter sources and the pump
 table by band, the hold source and the monitor's mux (design notes, section 7). The `.ci/run` of
 commit 13b8263 before it, whose benches differ only in the model bench's handling of a loop that
 no pump setting keeps inside the limits, printed the same spec figures.
@@ -124,27 +125,28 @@ corner to two open-loop runs of the whole transistor deck. It starts from preset
 0.5 ns reference step at the detector, runs 3.41 us, and judges the last 20 reference cycles.
 Its transistor run is the whole deck for twenty reference cycles from the secant preset: ten in
 lock give the edge count, spur, duty and power, and the step and ten more give the sign of the
-first correction and the model's agreement. The table below names the run of each figure.
+first correction and the model's agreement. The table below names the run of each figure, all
+from the `.ci/run` of commit a73448a (extracted ring, other blocks from their schematics).
 
 | Row | Run | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 20.98 | 15.16 | 7.839 |
-| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 4.603 | 15.76 | 11.15 |
+| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 20.93 | 15.75 | 7.629 |
+| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 3.49 | 16.06 | 11.52 |
 | reference cycle at which lock rose, N = 16 | settling run |  | 68 | 67 | 68 |
 | reference cycle at which lock rose, N = 10 | settling run |  | 68 | 67 | 68 |
-| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 3.435 | 4.908 | 3.698 |
-| reference_spur (dBc), N = 16 | transistor run | at most -33 | -71.04 | -71.67 | -60.13 |
-| duty_low (%), N = 16 | transistor run | at least 47 | 50.35 | 50.62 | 49.85 |
-| duty_low (%), N = 10 | transistor run | at least 47 | 50.18 | 50.36 | 49.99 |
-| duty_high (%), N = 16 | transistor run | at most 53 | 50.48 | 50.85 | 49.92 |
-| duty_high (%), N = 10 | transistor run | at most 53 | 50.24 | 50.45 | 50.04 |
-| power (mW), N = 16 | transistor run | at most 20 at tt | 10.02 | 8.54 | 12.88 |
+| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 2.989 | 3.413 | 3.357 |
+| reference_spur (dBc), N = 16 | transistor run | at most -33 | -64.66 | -72.23 | -58.28 |
+| duty_low (%), N = 16 | transistor run | at least 47 | 49.8 | 50.38 | 49.24 |
+| duty_low (%), N = 10 | transistor run | at least 47 | 49.85 | 50.19 | 49.64 |
+| duty_high (%), N = 16 | transistor run | at most 53 | 49.92 | 50.58 | 49.3 |
+| duty_high (%), N = 10 | transistor run | at most 53 | 49.92 | 50.3 | 49.68 |
+| power (mW), N = 16 | transistor run | at most 20 at tt | 13.94 | 12.18 | 17.16 |
 | count_err, output edges less 10 N, N = 16 | transistor run | 0 | 0 | 0 | 0 |
 | count_err, output edges less 10 N, N = 10 | transistor run | 0 | 0 | 0 | 0 |
 | correction_ok, sign of the first correction, N = 16 | transistor run | 1 | 1 | 1 | 1 |
 | correction_ok, sign of the first correction, N = 10 | transistor run | 1 | 1 | 1 | 1 |
-| static offset at the lock point's vctrl (ps), N = 16 | detector and pump bench |  | -16.25 | -16.38 | 3.988 |
-| static offset at the lock point's vctrl (ps), N = 10 | detector and pump bench |  | 1.723 | -17.98 | 0.6643 |
+| static offset at the lock point's vctrl (ps), N = 16 | detector and pump bench |  | -16.29 | -16.31 | 3.947 |
+| static offset at the lock point's vctrl (ps), N = 10 | detector and pump bench |  | 1.599 | -17.76 | 0.6035 |
 
 The power figures include the monitor idle, with its ladder and comparator powered down and
 every mux gate off. Since commit d837380 the loop's whole decks build the top with the monitor's
@@ -152,7 +154,9 @@ mux and filter only, since its idle comparator and ladder touch no phase and too
 of every time step; their supply comes from an `.op` of the whole monitor held idle, printed as
 `monitor_idle_uw` (0.001 uW at tt in `signoff sim signoff/glostrobe.toml loop --corner
 tt_025C_1v80` on the working tree of d837380, and 0.001011 uW in the `.ci/run` of d8a73ad), and
-joins the power (design notes, 5.15). The static offset, the edge offset of zero
+joins the power (design notes, 5.15). In the `.ci/run` of a73448a it read 18.83 to 36.19 uW with
+the resized comparator, which the skew path's idle deck traces to the solver leaving the SR latch
+at its balanced point (design notes, 7.12); the trims add about 3.7 mW at tt. The static offset, the edge offset of zero
 net pump charge at the loop's vctrl, is also the model's offset.
 
 The phases bench (`benches/phases.py`) sets the extracted ring, its v2i, the eight loaded phase
@@ -225,24 +229,26 @@ window near 50 %. It starts from the filter precharged to the phase's mean and h
 settle 5 cycles in place of the field's 32 from empty, so that it fits CI's time; `make bist`
 reads as the field does.
 
-The table below gives the figures of the same `.ci/run` (schematic netlists of the monitor and
-phase-buffer blocks, with the second cut's low-threshold mux gates).
+The table below gives the figures of the `.ci/run` of commit a73448a (schematic netlists of the
+monitor, phase-buffer and trim blocks, with the comparator resized for skew mode).
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| monitor_error, error_pct over the 20 samples (%) | 0.347 to 0.649 | 0.340 to 0.654 | 0.353 to 0.675 |
-| mean + 3 sigma of those samples (%), limit 1.5 | 0.727 | 0.770 | 0.723 |
-| filter error against the measured duty (%) | -0.817 to -0.759 | -0.803 to -0.691 | -0.862 to -0.708 |
-| comparator offset at 50 % of VDD, DC inputs (mV) | -6.66 to 4.22 | -6.84 to 4.59 | -6.47 to 4.22 |
-| check reading of sample 1: bench-measured duty (%) | 50.211 | 50.091 | 50.175 |
-| code read, and code composed from the sample's own figures | 15, 15 | 15, 15 | 15, 15 |
-| reading less bench-measured duty (%) | -0.211 | -0.091 | -0.175 |
-| CPU seconds of a sample without the reading | 13 to 17 | 13 to 17 | 18 to 24 |
-| CPU seconds of sample 1 | 144 | 129 | 170 |
+| monitor_error, error_pct over the 20 samples (%) | 0.363 to 0.532 | 0.346 to 0.574 | 0.351 to 0.490 |
+| mean + 3 sigma of those samples (%), limit 1.5 | 0.593 | 0.647 | 0.545 |
+| filter error against the measured duty (%) | 0.099 to 0.133 | 0.129 to 0.194 | 0.064 to 0.089 |
+| comparator offset at 50 % of VDD, DC inputs (mV) | -1.78 to 1.22 | -1.78 to 1.22 | -1.78 to 1.03 |
+| check reading of sample 1: bench-measured duty (%) | 49.886 | 49.797 | 50.076 |
+| code read, and code composed from the sample's own figures | 16, 15 | 16, 15 | 16, 15 |
+| reading less bench-measured duty (%) | 0.759 | 0.849 | 0.569 |
+| CPU seconds of a sample without the reading | 49 to 62 | 42 to 50 | 64 to 80 |
+| CPU seconds of sample 1 | 368 | 300 | 389 |
 
-Every check reading read the code that its sample's composition gives. The mux's devices changed
-model in the second cut, so these samples draw other mismatch values than the first cut's
-(0.867, 0.736 and 0.863 % at mean + 3 sigma). On commit
+Every check reading read one code above its sample's composition, because the comparator's larger
+inputs leave part of each SAR step on the ladder's tap line at the next decision (design notes,
+7.15; listed as `monitor_check_reading`). In the `.ci/run` of commit 035c7f8, before the trims and
+the comparator's resize, every check reading read the code of its composition, with 0.727, 0.770
+and 0.723 % at mean + 3 sigma. On commit
 f4a752a, with all eight phases built and a full 37-cycle reading from an empty filter, sample 1
 read code 15 at tt and ff, equal to its composition, and code 16 at ss, one code above it and
 0.70 % above the duty: that reading's filter output lay about 5 mV above the sample's filter run
@@ -267,7 +273,7 @@ the trims, nearly all of its error against the crossing duty was the phase buffe
 and the ladder's string sat one unit below 0.40 to 0.60 VDD so that the reading's half-code window
 centred that term (design review, M-1). The trim's output stage now drives the phase with edges
 near symmetric, the filter error at tt is +0.126 % (`python3 benches/monitor.py --corner tt`,
-commit 21b1acf), and the string is back at 0.40 to 0.60 VDD (design notes, 7.15). Before that shift the same bench read 1.01 and 1.11 % at tt (seeds 1 and
+commit 21b1acf, schematic), and the string is back at 0.40 to 0.60 VDD (design notes, 7.15). Before that shift the same bench read 1.01 and 1.11 % at tt (seeds 1 and
 2, commit c14907b), and with kit inverters in place of the phase buffers 1.82 % at tt and 1.67 %
 at ss (nominal, commit da6738a). The comparator's first cut, a bare StrongARM, read 6 codes high
 in its full reading, because its input pair's kick through the ladder's 9 kOhm moved the trip
@@ -591,12 +597,9 @@ of wall time on the 8-core machine (`/usr/bin/time`), over the 60 minutes that t
 with the deskew benches (listed as `ci_time`): `signoff run signoff/ring.toml` SIGNOFF PASS, and
 `signoff run signoff/glostrobe.toml` SIGNOFF OPEN with spec 36 of 37 items in 2,892 s and faults
 6 of 7 in 1,158 s, every failure in `signoff/pending` (`rj_margin` and `fault_fast_dropped`).
-Its figures that differ from the tables above, which come from earlier runs unless they name
-this one: power at tt 13.94 mW (the trims add about 3.7 mW), loop phase error 3.49 to 20.93 ps,
-spur -58.28 to -78.29 dBc, duty 49.24 to 50.58 %, model agreement 2.989 to 5.222 %;
-monitor_error 0.593, 0.647 and 0.545 % at mean + 3 sigma at tt, ss and ff, with the check
-reading of sample 1 at code 16 against a composed 15 at every corner (`monitor_check_reading`);
-the flow's slack 0.344 and 0.2489 ns; the logic bench 34 cases with 0 failures.
+The loop, phases, monitor and logic figures of section 1 come from it or from the run of
+a1576f5 before it, as each table says. The commits after a73448a change only README.md, doc/ and
+the reason text of pending rows, and were not run through CI again.
 
 The last release runs, both SIGNOFF PASS, were made on commit 07cfe5b, the first cut (ring in
 13 s, glostrobe in 35 min 56 s, on a fresh clone beside the project's shared folder, so the lock
