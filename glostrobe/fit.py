@@ -194,11 +194,12 @@ def tune(folder, vdd, ndivs):
     """
     vctrls = [round(share * vdd, 4) for share in SHARES]
     middle = SHARES.index(MIDDLE)
-    table = ring.tuning(folder, ring.BANDS, vctrls, points={(band, middle) for band in ring.BANDS})
+    probes = {}
+    table = ring.tuning(folder, ring.BANDS, vctrls, points={(band, middle) for band in ring.BANDS}, probes=probes)
     mid_rail = {band: table[(band, vctrls[middle])] for band in ring.BANDS}
     picked = lock_bands(mid_rail, ndivs)
     window = {(band, index) for band in picked for index in range(len(vctrls)) if index != middle}
-    table.update(ring.tuning(folder, ring.BANDS, vctrls, points=window))
+    table.update(ring.tuning(folder, ring.BANDS, vctrls, points=window, probes=probes))
     table = {(band, vctrl): f_mhz for (band, vctrl), f_mhz in table.items() if band in picked}
     tuned = {band: (v, f * 1e6) for band, (v, f) in ring.curves(table).items()}
     return scaled_bands(mid_rail, tuned, vctrls[middle]), picked

@@ -283,7 +283,7 @@ def has_buffers(folder):
     return "phase_buffer" in spice.defined((Path(folder) / "cells.spice").read_text())
 
 
-def tuning(folder, bands=BANDS, vctrls=None, details=None, temp=None, points=None):
+def tuning(folder, bands=BANDS, vctrls=None, details=None, temp=None, points=None, probes=None):
     """{(band, vctrl): f_mhz} from parallel runs in a prepared folder.
 
     vctrls default to the window at the folder's supply. The lowest band at the window's top and
@@ -291,7 +291,9 @@ def tuning(folder, bands=BANDS, vctrls=None, details=None, temp=None, points=Non
     for a few of its own periods, estimated from those two. When `details` is a dict it also gets
     {(band, vctrl): (common mode, swing, supply current)} of p0 and the oscillator supply. `temp`
     replaces the corner's temperature in every run. `points`, a set of (band, vctrl index), runs
-    only those points of the grid, each sized exactly as in the whole grid's run.
+    only those points of the grid, each sized exactly as in the whole grid's run. `probes`, a
+    dict, keeps the probe periods of a call for a later call on the same folder and grid, which
+    then sizes its points from them without running the probes again.
     """
     folder = Path(folder)
     for name in ("header.spice", "cells.spice", "kit.spice"):
@@ -314,7 +316,13 @@ def tuning(folder, bands=BANDS, vctrls=None, details=None, temp=None, points=Non
     # probes
     top, bottom = len(vctrls) - 1, 0
     fast, slow = (bands[0], top), (bands[-1], bottom)
-    periods = _measure(folder, {point: run_size(*probe_bounds(point[0])) for point in (fast, slow)}, vctrls, vdd, temp)
+    key = (str(folder.resolve()), fast, slow, tuple(vctrls), temp)
+    if probes is not None and key in probes:
+        periods = dict(probes[key])
+    else:
+        periods = _measure(folder, {point: run_size(*probe_bounds(point[0])) for point in (fast, slow)}, vctrls, vdd, temp)
+        if probes is not None:
+            probes[key] = dict(periods)
 
     # every other point sized from the probes
     rest = {}

@@ -397,6 +397,35 @@ def test_tuning_probes_first_then_sizes_each_point(tmp_path, monkeypatch):
     assert table[(1, WINDOW[1])] == pytest.approx(1e-6 / period_of(1, 1), rel=1e-3)
 
 
+def test_tuning_probes_once_for_two_calls_on_one_grid(tmp_path, monkeypatch):
+    run, calls = fake_ring(period_of)
+    monkeypatch.setattr(ring, "_run", run)
+    folder = prepared(tmp_path)
+    middle = {(band, 1) for band in range(3)}
+    window = {(band, index) for band in range(3) for index in (0, 2)}
+    probes = {}
+    ring.tuning(folder, [0, 1, 2], WINDOW, points=middle, probes=probes)
+    table = ring.tuning(folder, [0, 1, 2], WINDOW, points=window, probes=probes)
+
+    assert len(calls) == 3
+    assert set(calls[0]) == {(0, 2), (2, 0)}
+    assert set(calls[2]) == window - {(0, 2), (2, 0)}
+    assert set(table) == {(band, WINDOW[index]) for band, index in window}
+
+    # sized as by a second call that probes again
+    fresh, fresh_calls = fake_ring(period_of)
+    monkeypatch.setattr(ring, "_run", fresh)
+    ring.tuning(folder, [0, 1, 2], WINDOW, points=window)
+    assert len(fresh_calls) == 2 and fresh_calls[1] == calls[2]
+    monkeypatch.setattr(ring, "_run", run)
+
+    # another grid or temperature probes afresh
+    ring.tuning(folder, [0, 1, 2], WINDOW, points=window, temp=125.0, probes=probes)
+    assert set(calls[-2]) == {(0, 2), (2, 0)}
+    ring.tuning(folder, [0, 1], WINDOW, probes=probes)
+    assert set(calls[-2]) == {(0, 2), (1, 0)}
+
+
 def test_tuning_reruns_a_short_point_longer(tmp_path, monkeypatch):
     # band 1 is far slower than the probes say, so its first runs end short
     def period(band, index):
