@@ -665,6 +665,14 @@ def kick_runs(folder, corner, vctrl, band, period, nets, names=None, scale=1.0):
     With `scale` other than 1 only the kicked runs are made, at `scale` times each node's charge,
     and compared with the clean run already in `folder`.
     """
+    jobs, read = kick_plan(folder, corner, vctrl, band, period, nets, names, scale)
+    _run_all(jobs)
+    return read()
+
+
+def kick_plan(folder, corner, vctrl, band, period, nets, names=None, scale=1.0):
+    """(jobs, read) of kick_runs: its (deck, folder, name) jobs, the clean run first when made,
+    and a function that reads the shifts once they have run."""
     folder = Path(folder)
     nodes = kicked_nodes(nets)
     plan = schedule(nodes, period)
@@ -680,15 +688,16 @@ def kick_runs(folder, corner, vctrl, band, period, nets, names=None, scale=1.0):
     for node in chosen:
         kicked = transient_deck(nodes, node.name, vctrl, band, period, node.charge * scale, ["v(p0)", "v(n0)"])
         jobs.append((kicked, _prepared(folder / f"kick_{node.name}{tag}", corner, kicked), "kick"))
-    _run_all(jobs)
 
-    clean = edges_of(folder / "clean" / "waves.txt")
-    result = {}
-    for node in chosen:
-        kicks, stop = plan[node.name]
-        kicked = edges_of(folder / f"kick_{node.name}{tag}" / "waves.txt")
-        result[node.name] = phase_shifts(*paired(clean, kicked, stop, period), kicks, node.charge * scale)
-    return result
+    def read():
+        clean = edges_of(folder / "clean" / "waves.txt")
+        result = {}
+        for node in chosen:
+            kicks, stop = plan[node.name]
+            kicked = edges_of(folder / f"kick_{node.name}{tag}" / "waves.txt")
+            result[node.name] = phase_shifts(*paired(clean, kicked, stop, period), kicks, node.charge * scale)
+        return result
+    return jobs, read
 
 
 def ring_noise(folder, corner, vctrl, band, frozen, nets):
@@ -845,17 +854,39 @@ def rj_ps(folder, params, ndiv=16, isel=0, corner=None, transfer=None):
     period = 1 / f_target
 
     nets = netlist_nets(folder, corner)
-    isf = kick_runs(folder, corner, vctrl, band, period, nets)
+    jobs, read = kick_plan(folder, corner, vctrl, band, period, nets)
     clean = folder / "clean" / "waves.txt"
-    edges = edges_of(clean, SETTLE_S)
-    f_carrier = float((edges.size - 1) / (edges[-1] - edges[0]))
     first_kick = min(kicks[0] for kicks, _ in schedule(NODES, period).values())
-    frozen = bias_points(clean, first_kick, nets)
     bias_phase = numpy.arange(BIAS_POINTS) / BIAS_POINTS
 
-    points, v2i, transresistance = ring_noise(folder / "noise", corner, vctrl, band, frozen, nets)
-    off, on, icp_up = pump_noise(folder / "pump", corner, vctrl, isel, params.vdd)
-    timing, _ = edge_noise.edge_jitter(folder / "edges", corner, f_carrier, vctrl, isel, params.fref, OFFSETS)
+    def carrier():
+        runs[0].result()
+        edges = edges_of(clean, SETTLE_S)
+        return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+    def divider_edges():
+        return edge_noise.edge_jitter(folder / "edges", corner, carrier(), vctrl, isel, params.fref, OFFSETS)[0]
+
+    def device_noise_runs():
+        runs[0].result()
+        return ring_noise(folder / "noise", corner, vctrl, band, bias_points(clean, first_kick, nets), nets)
+
+    # One queue on WORKERS threads. The divider edges' three runs make the longest chain and need
+    # only the clean run's carrier, so they are queued after the first kicked run. A task waits
+    # only on the clean run, which is queued ahead of it, so no worker count can deadlock.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = [pool.submit(spice.run, *job) for job in jobs[:2]]
+        timing = pool.submit(divider_edges)
+        runs += [pool.submit(spice.run, *job) for job in jobs[2:]]
+        noise = pool.submit(device_noise_runs)
+        pump = pool.submit(pump_noise, folder / "pump", corner, vctrl, isel, params.vdd)
+        for run in runs:
+            run.result()
+        f_carrier = carrier()
+        points, v2i, transresistance = noise.result()
+        off, on, icp_up = pump.result()
+        timing = timing.result()
+    isf = read()
 
     # A hand run takes spice/ as it stands when each folder is prepared.
     used = ["clean"] + [f"kick_{node.name}" for node in NODES] + ["noise", "pump", "edges", "netlist"]
