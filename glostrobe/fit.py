@@ -12,7 +12,7 @@ from glostrobe import measure, model, ring, spice
 
 BENCHES = spice.ROOT / "benches"
 DECKS = ("fit_pfd", "fit_cp", "fit_lpf", "fit_div", "v2i")
-WORKERS = 2
+WORKERS = 3
 
 # Tuning of the lock bands over the window, as shares of the supply. A cubic through these five
 # points gives the same gain at the lock points within 0.2 % as one through nine.
@@ -219,7 +219,7 @@ def fit(folder, corner=None, static_offset=0.0, ndivs=model.NDIVS):
     spice.prepare(folder / "ring", corner, decks)
     vdd = entry.vdd
 
-    # block decks two at a time, then the tuning on two workers
+    # block decks, then the tuning
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {name: pool.submit(spice.run, _deck(name), folder, name) for name in DECKS}
         logs = {name: job.result() for name, job in jobs.items()}

@@ -16,7 +16,7 @@ KICKS = 32
 STEPS_PER_PERIOD = 200
 BIAS_POINTS = 8
 CELLS = 4
-WORKERS = 2
+WORKERS = 3
 
 # The start kick and the step in the tails' mean disturb vtail, which settles through the bias
 # filter; no charge kick comes before this.

@@ -25,7 +25,7 @@ MAX_PERIOD_SPREAD = 0.03
 MIN_SWING_SHARE = 0.1
 LENGTH_MARGIN = 1.1
 RERUN_STRETCH = 2.5
-WORKERS = 2
+WORKERS = 3
 
 # Period bounds in s over every corner: band 0 at the window's top, band 15 at its bottom
 PROBE_BOUNDS = {0: (0.5e-9, 1.25e-9), 15: (2.2e-9, 6.0e-9)}
