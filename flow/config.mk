@@ -15,7 +15,7 @@ export SYNTH_HDL_FRONTEND = slang
 
 # Work and results
 export WORK_HOME ?= $(ROOT_DIR)/build/flow
-export NUM_CORES ?= 2
+export NUM_CORES ?= 4
 
 # Corners
 # The kit's Liberty stops at 100 C, so the slow corner is ss at 100 C and 1.60 V, below the

@@ -16,4 +16,4 @@ mkdir -p "$work"
 cd "$work"
 
 # The flow's lvs target fails as installed, and finish does not need it.
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=4 finish
