@@ -473,10 +473,19 @@ def whole_settle(folder, preset, vdd, first_fb, rtl):
     return measure.read_wrdata(Path(folder) / "waves.txt"), log, used, stop
 
 
+def transistor_schedule(first_fb):
+    """Reference edges and stop of the transistor run: ten edges in lock, then the step and ten more.
+
+    The run stops a quarter period after the last edge that the step figures compare, since no
+    figure reads a later edge.
+    """
+    edges = step_edges(first_fb, LOCK_CYCLES + STEP_CYCLES, LOCK_CYCLES)
+    return edges, edges[-1] + PERIOD / 4
+
+
 def transistor_run(folder, preset, vdd, first_fb):
     """Twenty reference cycles of the whole deck: ten in lock, then the step and ten more."""
-    edges = step_edges(first_fb, LOCK_CYCLES + STEP_CYCLES + 1, LOCK_CYCLES)
-    stop = edges[LOCK_CYCLES + STEP_CYCLES] + PERIOD / 4
+    edges, stop = transistor_schedule(first_fb)
     started = spice.child_seconds()
     log = spice.run(deck(preset, vdd, edges, stop, enable=1, waves=WAVES), folder, "transistor")
     used = spice.child_seconds() - started

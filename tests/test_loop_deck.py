@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 import re
 
+import numpy
 import pytest
 
 from glostrobe import loop
@@ -58,3 +59,35 @@ def test_step_capacitor_sits_on_the_feedback_source():
     text = deck(DELAY + 7.5e-9)
     assert re.search(r"(?m)^bfb\s+fbi\s+0\s", text)
     assert re.search(r"(?m)^cstep\s+fbi\s+0\s+1p$", text)
+
+
+# -----------------------------------------------------------------------------
+# Transistor run schedule
+# -----------------------------------------------------------------------------
+def square(time, rises, vdd=1.8, rise=50e-12):
+    """A clock that rises at each of `rises` and falls half a reference period later."""
+    level = numpy.zeros_like(time)
+    for edge in rises:
+        fall = edge + loop.PERIOD / 2
+        level += numpy.clip((time - edge) / rise + 0.5, 0, 1) - numpy.clip((time - fall) / rise + 0.5, 0, 1)
+    return vdd * level
+
+
+def test_transistor_schedule_edges_and_stop():
+    edges, stop = loop.transistor_schedule(7.8e-9)
+    assert len(edges) == loop.LOCK_CYCLES + loop.STEP_CYCLES
+    assert edges[0] == pytest.approx(7.8e-9, abs=1e-15)
+    stepped = edges[loop.LOCK_CYCLES] - edges[loop.LOCK_CYCLES - 1]
+    assert stepped == pytest.approx(loop.PERIOD - loop.PHASE_STEP, abs=1e-15)
+    assert stop - edges[-1] == pytest.approx(loop.PERIOD / 4, abs=1e-15)
+
+
+def test_transistor_schedule_holds_every_compared_edge():
+    edges, stop = loop.transistor_schedule(7.8e-9)
+    time = numpy.arange(0, stop, 5e-12)
+    lag = [30e-12 * (k - loop.LOCK_CYCLES + 1) if k >= loop.LOCK_CYCLES else 0.0 for k in range(len(edges))]
+    waves = {"time": time, "v(ref_clk)": square(time, edges), "v(fb)": square(time, numpy.add(edges, lag)),
+             "v(xtop.xpll.vzero)": numpy.full_like(time, 0.9), "v(xtop.xpll.vctrl)": numpy.full_like(time, 0.9)}
+    values, series = loop.step_figures(waves, 1.8, edges, 300e6)
+    assert series == pytest.approx([30.0 * k for k in range(1, loop.STEP_CYCLES + 1)], abs=0.5)
+    assert values["step_charge_fc"] == pytest.approx(0.0, abs=1e-9)
