@@ -4,8 +4,10 @@
 # -----------------------------------------------------------------------------
 import argparse
 import importlib.util
+import multiprocessing
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor, wait
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -63,13 +65,19 @@ def presets(folder, corner_name, params, ndiv, tuned):
 
 
 def static_offset(folder, corner_name, preset, vdd):
-    """The detector and pump's zero-charge edge offset in s at the preset, or None before it is built."""
+    """The detector and pump's zero-charge edge offset in ps at the preset, or None before it is built."""
     if importlib.util.find_spec("glostrobe.offset") is None:
-        print("# static_offset_ps not printed: glostrobe/offset.py is not built, the model takes 0")
         return None
     from glostrobe import offset
     i1, i0 = loop.pump_setting(preset.ndiv, preset.band)
-    value = offset.static_offset_ps(folder, vdd, preset.vctrl, 2 * i1 + i0, corner_name)
+    return offset.static_offset_ps(folder, vdd, preset.vctrl, 2 * i1 + i0, corner_name)
+
+
+def offset_report(value):
+    """Prints the static offset and returns it in s, 0 before the offset bench is built."""
+    if value is None:
+        print("# static_offset_ps not printed: glostrobe/offset.py is not built, the model takes 0")
+        return 0.0
     print("# static_offset_ps from the detector and pump offset runs at the preset vctrl")
     report("static_offset_ps", value)
     return value * 1e-12
@@ -105,16 +113,25 @@ def settling(folder, corner_name, entry, params, preset, fb, delay, driver, slop
     return None
 
 
-def transistor(folder, corner_name, entry, preset, first, slope):
-    """The twenty-cycle whole-deck run; its figures are printed."""
+def transistor_start(pool, folder, corner_name, entry, preset, first):
+    """The twenty-cycle whole-deck run, started in its own process."""
     spice.prepare(folder / "transistor", corner_name, loop.deck(preset, 1.8, [], 1e-9, 0, []))
-    waves, log, seconds, edges = loop.transistor_run(folder / "transistor", preset, entry.vdd, first)
+    return pool.submit(loop.transistor_run, folder / "transistor", preset, entry.vdd, first)
+
+
+def monitor_idle(folder, entry):
+    """The idle monitor's supply in uW from its .op in the transistor run's folder."""
+    return monitor.idle_uw(spice.run(monitor.idle_deck(entry.vdd), folder / "transistor", "monitor_idle"))
+
+
+def transistor(job, entry, preset, slope, idle):
+    """Figures of the twenty-cycle whole-deck run, printed once it ends."""
+    waves, log, seconds, edges = job.result()
     values = loop.lock_figures(waves, entry.vdd, preset.ndiv, edges)
     step_values, series = loop.step_figures(waves, entry.vdd, edges, slope)
 
     # The run's top leaves out the monitor's idle comparator and ladder; their supply comes from
     # the whole monitor held idle by .op in the same folder, and joins the run's power.
-    idle = monitor.idle_uw(spice.run(monitor.idle_deck(entry.vdd), folder / "transistor", "monitor_idle"))
     values["power_mw"] += idle / 1e3
 
     print("# count_err, spur, duty and power from the ten cycles in lock of the transistor run,")
@@ -166,7 +183,8 @@ def main(argv=None):
                         help="settle the whole transistor deck with the logic instead (make loop)")
     parser.add_argument("--rtl", default=str(RTL), help="folder of the logic's SystemVerilog")
     parser.add_argument("--out", default=None, help="run folder, by default build/loop/CORNER_nN")
-    parser.add_argument("--jobs", type=int, default=ring.WORKERS, help="parallel runs of the model fit")
+    parser.add_argument("--jobs", type=int, default=ring.WORKERS,
+                        help="parallel runs of the model fit, and beside the transistor run")
     args = parser.parse_args(argv)
     ring.WORKERS = fit.WORKERS = max(1, args.jobs)
     if args.ndiv not in loop.DIVIDER_SETTING:
@@ -187,14 +205,24 @@ def main(argv=None):
         entry, preset, fb, delay, driver, slope, table = presets(folder, corner_name, params, args.ndiv, tuned)
         if args.whole:
             waves, start, cycles = whole(folder, corner_name, entry, preset, fb, driver, args.rtl)
+            offset = static_offset(folder / "offset", corner_name, preset, entry.vdd)
             label = "whole transistor settling run"
         else:
-            failure = settling(folder, corner_name, entry, params, preset, fb, delay, driver, slope, table, args.rtl)
-            waves, edges = transistor(folder, corner_name, entry, preset, fb[0] - driver, slope)
+            # The transistor run takes most of the bench, so with two jobs the settling, offset and
+            # idle runs go beside it. Its process is joined only after the settling run's CPU time
+            # is read, because joining adds its CPU to this process's children.
+            with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as pool:
+                job = transistor_start(pool, folder, corner_name, entry, preset, fb[0] - driver)
+                if args.jobs < 2:
+                    wait([job])
+                failure = settling(folder, corner_name, entry, params, preset, fb, delay, driver, slope, table,
+                                   args.rtl)
+                offset = static_offset(folder / "offset", corner_name, preset, entry.vdd)
+                idle = monitor_idle(folder, entry)
+                waves, edges = transistor(job, entry, preset, slope, idle)
             start, cycles = edges[loop.LOCK_CYCLES] - 1e-9, loop.STEP_CYCLES
             label = "ten cycles after the step of the transistor run"
-        offset = static_offset(folder / "offset", corner_name, preset, entry.vdd)
-        params.static_offset = offset or 0.0
+        params.static_offset = offset_report(offset)
         model_check(params.retuned(preset.band, preset.vctrl, loop.FREF * preset.ndiv), preset, waves,
                     entry.vdd, start, cycles, label)
     except (spice.SimulationError, ValueError, KeyError) as error:
