@@ -487,7 +487,7 @@ def idle_uw(log):
     return value
 
 
-def deck(title, vdd, phases, controls, analysis, cell="monitor"):
+def deck(title, vdd, phases, controls, analysis, cell="monitor", options="klu"):
     if cell != "monitor" and cell not in PARTS:
         raise ValueError(f"no monitor part {cell!r}")
     sources, buffers = phases
@@ -497,7 +497,7 @@ def deck(title, vdd, phases, controls, analysis, cell="monitor"):
     text = CIRCUIT.format(sources=sources, buffers=buffers, controls=controls, cell=cell, cmp_wire=wire)
     return f"""{title}
 {text}
-.options klu
+.options {options}
 .control
 set num_threads=1
 set wr_singlescale
@@ -512,6 +512,12 @@ rusage all
 # -----------------------------------------------------------------------------
 # Ladder taps by .op
 # -----------------------------------------------------------------------------
+# Every operating point of the ladder and offset runs failed its plain Newton run and went on to
+# gmin stepping, so those runs skip it. The transient decks keep it: without it their starting
+# state moved the filter error by 0.0003 % at tt.
+DC_OPTIONS = "klu noopiter"
+
+
 def ladder_deck(vdd):
     levels = {"mon_en": 1}
     steps = []
@@ -519,7 +525,8 @@ def ladder_deck(vdd):
         steps += [f"alter vc{bit} dc={vdd * level:g}" for bit, level in enumerate(code_levels(code).values())]
         steps += ["op", f"let tap{code} = v(xmon.tap)", f"print tap{code}"]
     controls = fixed_controls(vdd, levels)
-    return deck("monitor ladder taps by .op", vdd, phase_sources(vdd, None), controls, "\n".join(steps))
+    return deck("monitor ladder taps by .op", vdd, phase_sources(vdd, None), controls, "\n".join(steps),
+                options=DC_OPTIONS)
 
 
 TAP_LINE = re.compile(r"(?im)^\s*tap(\d+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$")
@@ -572,7 +579,7 @@ def offset_deck(vdd, common_modes=COMMON_MODES):
         lines += [f"repeat {OFFSET_STEPS}", "let mid = ($lo + $hi) / 2", *decide,
                   f"if said > {vdd / 2:g}", "set hi = $midv", "else", "set lo = $midv", "end", "end"]
     return deck("monitor comparator offset from DC inputs", vdd, phase_sources(vdd, None), controls,
-                "\n".join(lines), "monitor_comparator")
+                "\n".join(lines), "monitor_comparator", DC_OPTIONS)
 
 
 def decisions(log, vdd):

@@ -534,6 +534,15 @@ def test_check_reading_deck_is_precharged_and_stops_after_its_own_settling():
     assert ".ic" not in empty and f"tran 20p {monitor.READING_STOP * 1e9:.3f}n" in empty
 
 
+def test_only_the_dc_decks_skip_the_plain_newton_run():
+    cells = ".subckt mon_filter in out vss\nr1 in mid 1k\nc1 mid vss 1p\nr2 mid out 1k\n.ends\n"
+    for text in (monitor.ladder_deck(VDD), monitor.offset_deck(VDD)):
+        assert text.count(".options klu noopiter\n") == 1
+    for text in (monitor.filter_deck(VDD, 50.0, 0.5, cells), monitor.duty_deck(VDD, 50.0, 0.5, cells),
+                 monitor.reading_deck(VDD, 50.0)):
+        assert ".options klu\n" in text and "noopiter" not in text
+
+
 # -----------------------------------------------------------------------------
 # Parts of the monitor
 # -----------------------------------------------------------------------------
