@@ -75,6 +75,11 @@ LEVEL = 0.1
 # ph0 came out 0.5 % of duty lower than at 1e-4, and the filter followed it.
 RELTOL = 1e-4
 
+# ngspice drops trtol from its default of 7 to 1 once a deck holds an XSPICE device, which
+# doubled the check reading's time points. The reading is set back to 7, the filter run's own,
+# so the reading and the composition it checks share one truncation tolerance.
+XSPICE_TRTOL = 7
+
 
 # -----------------------------------------------------------------------------
 # Ideal ladder and reading
@@ -824,7 +829,7 @@ vchop     chop     0  0
 {cosim_lines(vdd, LOGIC_OUTPUTS, stop, "sar")}"""
     waves = [f"v(ph{selected})", "v(cmp_clk)", "v(cmp)", "v(xmon.filt)", "v(xmon.tap)",
              "v(mon_en)", "v(done)"] + [f"v(code{bit})" for bit in reversed(range(5))]
-    analysis = (f"option reltol={RELTOL:g}\ntran 20p {stop * 1e9:.3f}n 0 50p\n"
+    analysis = (f"option reltol={RELTOL:g} xtrtol={XSPICE_TRTOL:g}\ntran 20p {stop * 1e9:.3f}n 0 50p\n"
                 f"wrdata reading.txt {' '.join(waves)}")
     if precharged is not None:
         level, cells = precharged

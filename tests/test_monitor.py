@@ -534,6 +534,12 @@ def test_check_reading_deck_is_precharged_and_stops_after_its_own_settling():
     assert ".ic" not in empty and f"tran 20p {monitor.READING_STOP * 1e9:.3f}n" in empty
 
 
+def test_check_reading_keeps_the_filter_run_truncation_tolerance():
+    cells = ".subckt mon_filter in out vss\nr1 in mid 1k\nc1 mid vss 1p\nr2 mid out 1k\n.ends\n"
+    assert "option reltol=0.0001 xtrtol=7\n" in monitor.reading_deck(VDD, 50.0)
+    assert "trtol" not in monitor.filter_deck(VDD, 50.0, 0.5, cells)
+
+
 def test_only_the_dc_decks_skip_the_plain_newton_run():
     cells = ".subckt mon_filter in out vss\nr1 in mid 1k\nc1 mid vss 1p\nr2 mid out 1k\n.ends\n"
     for text in (monitor.ladder_deck(VDD), monitor.offset_deck(VDD)):
