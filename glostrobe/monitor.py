@@ -75,6 +75,11 @@ LEVEL = 0.1
 # ph0 came out 0.5 % of duty lower than at 1e-4, and the filter followed it.
 RELTOL = 1e-4
 
+# ngspice drops trtol from its default of 7 to 1 once a deck holds an XSPICE device, which
+# doubled the check reading's time points. The reading is set back to 7, the filter run's own,
+# so the reading and the composition it checks share one truncation tolerance.
+XSPICE_TRTOL = 7
+
 
 # -----------------------------------------------------------------------------
 # Ideal ladder and reading
@@ -487,7 +492,7 @@ def idle_uw(log):
     return value
 
 
-def deck(title, vdd, phases, controls, analysis, cell="monitor"):
+def deck(title, vdd, phases, controls, analysis, cell="monitor", options="klu"):
     if cell != "monitor" and cell not in PARTS:
         raise ValueError(f"no monitor part {cell!r}")
     sources, buffers = phases
@@ -497,7 +502,7 @@ def deck(title, vdd, phases, controls, analysis, cell="monitor"):
     text = CIRCUIT.format(sources=sources, buffers=buffers, controls=controls, cell=cell, cmp_wire=wire)
     return f"""{title}
 {text}
-.options klu
+.options {options}
 .control
 set num_threads=1
 set wr_singlescale
@@ -512,6 +517,12 @@ rusage all
 # -----------------------------------------------------------------------------
 # Ladder taps by .op
 # -----------------------------------------------------------------------------
+# Every operating point of the ladder and offset runs failed its plain Newton run and went on to
+# gmin stepping, so those runs skip it. The transient decks keep it: without it their starting
+# state moved the filter error by 0.0003 % at tt.
+DC_OPTIONS = "klu noopiter"
+
+
 def ladder_deck(vdd):
     levels = {"mon_en": 1}
     steps = []
@@ -519,7 +530,8 @@ def ladder_deck(vdd):
         steps += [f"alter vc{bit} dc={vdd * level:g}" for bit, level in enumerate(code_levels(code).values())]
         steps += ["op", f"let tap{code} = v(xmon.tap)", f"print tap{code}"]
     controls = fixed_controls(vdd, levels)
-    return deck("monitor ladder taps by .op", vdd, phase_sources(vdd, None), controls, "\n".join(steps))
+    return deck("monitor ladder taps by .op", vdd, phase_sources(vdd, None), controls, "\n".join(steps),
+                options=DC_OPTIONS)
 
 
 TAP_LINE = re.compile(r"(?im)^\s*tap(\d+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$")
@@ -572,7 +584,7 @@ def offset_deck(vdd, common_modes=COMMON_MODES):
         lines += [f"repeat {OFFSET_STEPS}", "let mid = ($lo + $hi) / 2", *decide,
                   f"if said > {vdd / 2:g}", "set hi = $midv", "else", "set lo = $midv", "end", "end"]
     return deck("monitor comparator offset from DC inputs", vdd, phase_sources(vdd, None), controls,
-                "\n".join(lines), "monitor_comparator")
+                "\n".join(lines), "monitor_comparator", DC_OPTIONS)
 
 
 def decisions(log, vdd):
@@ -817,7 +829,7 @@ vchop     chop     0  0
 {cosim_lines(vdd, LOGIC_OUTPUTS, stop, "sar")}"""
     waves = [f"v(ph{selected})", "v(cmp_clk)", "v(cmp)", "v(xmon.filt)", "v(xmon.tap)",
              "v(mon_en)", "v(done)"] + [f"v(code{bit})" for bit in reversed(range(5))]
-    analysis = (f"option reltol={RELTOL:g}\ntran 20p {stop * 1e9:.3f}n 0 50p\n"
+    analysis = (f"option reltol={RELTOL:g} xtrtol={XSPICE_TRTOL:g}\ntran 20p {stop * 1e9:.3f}n 0 50p\n"
                 f"wrdata reading.txt {' '.join(waves)}")
     if precharged is not None:
         level, cells = precharged
