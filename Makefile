@@ -31,10 +31,10 @@ crossings: $(RING_EXTRACTED)
 bands: $(RING_EXTRACTED)
 	$(PYTHON) tests/cases/bands.py tt ss ff
 
-# Nominal lock point at tt that the phases bench's mismatch samples run at
+# Nominal lock points that the phases bench's nominal runs and mismatch samples (tt) start at
 .PHONY: phases_lock
 phases_lock: $(RING_EXTRACTED)
-	$(PYTHON) benches/phases_lock.py tt
+	$(PYTHON) benches/phases_lock.py tt ss ff
 
 # One mismatch sample's deskew, seed 1, with its transistor check of one decision pair
 .PHONY: deskew

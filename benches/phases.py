@@ -18,6 +18,13 @@ def show(values):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def note(shift):
+    if shift:
+        print(f"# window moved {shift * 1e9:.4f} ns earlier")
+    else:
+        print("# a crossing lies at a moved bound: run again at full length, window unmoved")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase spacing of the ring's eight loaded outputs at 800 MHz.")
     parser.add_argument("--corner", default="tt")
@@ -51,31 +58,47 @@ def main(argv=None):
         stepping = not spice.mismatch_on(folder)
         windows = phases.select_windows() if stepping else phases.sample_windows()
         if stepping:
-            print(f"# the monitor's mux selects ph0 in the search runs, and ph0 to ph7 in turn in the final run, "
+            print(f"# the monitor's mux selects ph0 in any search run, and ph0 to ph7 in turn in the final run, "
                   f"each judged {phases.SWITCH_SETTLE_CYCLES} cycles after its select edge over "
                   f"{phases.WINDOW_CYCLES} cycles")
         else:
             print(f"# mismatch sample: the monitor's mux selects ph0 throughout, judged over "
-                  f"{phases.WINDOW_CYCLES} cycles after {phases.FINAL_SETTLE_S * 1e9:g} ns")
+                  f"{phases.WINDOW_CYCLES} cycles after {phases.FINAL_SETTLE_S * 1e9:g} ns, moved "
+                  f"{phases.EARLY_CYCLES} of the run's own periods earlier in a run that ends as much sooner")
 
-        # lock point
+        # Untrimmed, every code at 16, in skew mode: the detector's inputs load every phase alike,
+        # and its windows are read over the judged cycles. A nominal run starts at the lock table's
+        # point where the table holds its corner, and searches anew only when the final run's
+        # frequency there is further off than the search accepts.
         if stepping:
-            search = phases.Search(folder, entry.vdd)
-            band, vctrl, found = phases.lock_point(search)
-            print(f"# lock point: band {band} at {vctrl:.4f} V gives {found:.2f} MHz in {search.runs} search runs")
-            show({"band": band, "vctrl_v": vctrl, "search_runs": search.runs})
+            band, runs = None, 0
+            if entry.name in phases.read_lock_table():
+                band, vctrl = phases.nominal_lock_point(entry.name)
+                waves = phases.final_run(folder, entry.vdd, band, vctrl, stepping, skew=True)
+                values = phases.figures(waves, entry.vdd, windows)
+                within = "within" if phases.lock_accepted(values["f_mhz"]) else "beyond"
+                print(f"# lock point: band {band} at {vctrl:.4f} V from the generated lock table gives "
+                      f"{values['f_mhz']:.2f} MHz in the final run, {within} the search's {100 * phases.ACCEPT:g} %")
+                if within == "beyond":
+                    band = None
+            if band is None:
+                search = phases.Search(folder, entry.vdd)
+                band, vctrl, found = phases.lock_point(search)
+                runs = search.runs
+                print(f"# lock point: band {band} at {vctrl:.4f} V gives {found:.2f} MHz in {runs} search runs")
+                waves = phases.final_run(folder, entry.vdd, band, vctrl, stepping, skew=True)
+                values = phases.figures(waves, entry.vdd, windows)
+            show({"band": band, "vctrl_v": vctrl, "search_runs": runs})
+            values.update(phases.split(waves, entry.vdd))
         else:
             band, vctrl = phases.nominal_lock_point(entry.name)
             print(f"# lock point: band {band} at {vctrl:.4f} V, the nominal one from the generated lock table")
             show({"band": band, "vctrl_v": vctrl, "search_runs": 0})
-
-        # Untrimmed, every code at 16, in skew mode: the detector's inputs load every phase alike,
-        # and its windows are read over the judged cycles.
-        waves = phases.final_run(folder, entry.vdd, band, vctrl, stepping, skew=True)
-        values = phases.figures(waves, entry.vdd, windows)
-        if not stepping:
+            waves, windows, shift = phases.sample_run(folder, entry.vdd, band, vctrl, skew=True)
+            note(shift)
+            values = phases.figures(waves, entry.vdd, windows)
             phases.check_sample_frequency(values["f_mhz"])
-        values.update(phases.split(waves, entry.vdd))
+            values.update(phases.split(waves, entry.vdd, phases.FINAL_SETTLE_S - shift, phases.full_stop() - shift))
         show(values)
 
         # deskew composed from this part's windows, the trims' nominal curve and a drawn offset
@@ -112,7 +135,12 @@ def main(argv=None):
                                             f"composed one {composed[:2]} and code {composed[2]}")
 
         # deskewed: the same part at the reached codes, skew mode off
-        after = phases.final_run(folder, entry.vdd, band, vctrl, stepping, codes=result.codes, name="deskewed")
+        if stepping:
+            after = phases.final_run(folder, entry.vdd, band, vctrl, stepping, codes=result.codes, name="deskewed")
+        else:
+            after, windows, shift = phases.sample_run(folder, entry.vdd, band, vctrl, codes=result.codes,
+                                                      name="deskewed")
+            note(shift)
         deskewed = phases.figures(after, entry.vdd, windows)
         values = {"deskewed_err_ps": deskewed["spacing_err_ps"]}
         values.update({f"deskewed{k}_err_ps": deskewed[f"spacing{k}_err_ps"] for k in range(phases.PHASES)})

@@ -394,9 +394,15 @@ def circuit(stepping=False, codes=None, skew=False):
             .replace("{skew}", skew_source(skew)).replace("{window_loads}", window_loads()))
 
 
+def save_line(vectors):
+    """Keep only the written vectors. By default ngspice keeps every node of the deck at every
+    step, which cost about 15 % of a final run's CPU time and changes no value."""
+    return "save " + " ".join(dict.fromkeys(vectors))
+
+
 def deck(points, vdd, title, stepping=False, codes=None, skew=False):
     """A deck that runs each point (band, vctrl, step, stop, wave file, vectors) in turn."""
-    lines = []
+    lines = [save_line(vector for *_, vectors in points for vector in vectors)]
     for band, vctrl, step, stop, wave, vectors in points:
         lines += [f"alter vb{bit} dc={vdd * level:g}" for bit, level in enumerate(band_levels(band))]
         lines += [f"alter vcontrol dc={vctrl:.5f}",
@@ -619,6 +625,11 @@ def check_trim_curve(curve, corner, path=LOCK_TABLE, tolerance=CURVE_TOLERANCE_P
                                     f"stale; run {LOCK_GENERATOR}")
 
 
+def lock_accepted(f_mhz, target=TARGET_MHZ, accept=ACCEPT):
+    """Whether a nominal run at the table's lock point is as near the target as a search accepts."""
+    return bool(math.isfinite(f_mhz) and abs(f_mhz / target - 1) <= accept)
+
+
 def check_sample_frequency(f_mhz, target=TARGET_MHZ, tolerance=SAMPLE_TOLERANCE):
     """A sample's own frequency at the nominal lock point must lie within the tolerance."""
     if not (math.isfinite(f_mhz) and abs(f_mhz / target - 1) <= tolerance):
@@ -630,13 +641,13 @@ def check_sample_frequency(f_mhz, target=TARGET_MHZ, tolerance=SAMPLE_TOLERANCE)
 # -----------------------------------------------------------------------------
 # Final run
 # -----------------------------------------------------------------------------
-def final_run(folder, vdd, band, vctrl, stepping=True, codes=None, skew=False, name="phases"):
+def final_run(folder, vdd, band, vctrl, stepping=True, codes=None, skew=False, name="phases", stop=None):
     """Waveforms of the eight phases at the lock point, each phase selected in turn, or ph0 held
     selected over the first window only; the buffers' outputs pb<k> with them. With `skew` the
     detector runs from the start and its outputs are kept too."""
     folder = Path(folder)
     windows = select_windows() if stepping else sample_windows()
-    stop = windows[-1].stop + NOMINAL_PERIOD_S / 2
+    stop = windows[-1].stop + NOMINAL_PERIOD_S / 2 if stop is None else stop
     vectors = [f"v(ph{k})" for k in range(PHASES)] + [f"v(pb{k})" for k in range(PHASES)]
     vectors += [f"v({node})" for node, _ in RING_PAIRS]
     if skew:
@@ -653,6 +664,78 @@ def final_run(folder, vdd, band, vctrl, stepping=True, codes=None, skew=False, n
         return measure.read_wrdata(folder / wave)
     except ValueError as error:
         raise spice.SimulationError(str(error)) from None
+
+
+# -----------------------------------------------------------------------------
+# Sample runs
+# -----------------------------------------------------------------------------
+# A sample's run ends EARLY_CYCLES periods sooner than the full one, and its window moves as many
+# of the run's own periods earlier, so that it holds the same edges of the steady state. The
+# divider repeats the spacings every second cycle, so the shift is even. A run in which a
+# crossing lies within EDGE_GUARD_S of a moved bound could gain or lose an edge, so it is run
+# again at full length.
+EARLY_CYCLES = 4
+EDGE_GUARD_S = 0.2e-12
+GUARD_LEVELS = (0.2, 0.5, 0.8)
+
+
+def full_stop():
+    """End of a sample's full-length run."""
+    return sample_windows()[-1].stop + NOMINAL_PERIOD_S / 2
+
+
+def early_stop():
+    """End of a sample's short run, long enough at the fastest frequency that
+    check_sample_frequency accepts."""
+    return full_stop() - EARLY_CYCLES * NOMINAL_PERIOD_S / (1 + SAMPLE_TOLERANCE)
+
+
+def shifted(windows, shift):
+    return [Window(window.phase, window.switch, window.start - shift, window.stop - shift) for window in windows]
+
+
+def early_shift(waves, vdd):
+    """EARLY_CYCLES periods of ph0 in s, from its edges over an even count of cycles after the
+    earliest moved window start, or None when the moved bounds do not hold the same edges."""
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"VDD {vdd} must be positive")
+    time = numpy.asarray(waves["time"], dtype=float)
+    earliest = FINAL_SETTLE_S - EARLY_CYCLES * NOMINAL_PERIOD_S * (1 + SAMPLE_TOLERANCE)
+    edges = waveform_edges(waves, 0.5 * vdd)[0]
+    edges = edges[edges >= earliest]
+    cycles = (edges.size - 1) // 2 * 2
+    if cycles < 2:
+        raise ValueError(f"{max(edges.size - 1, 0)} ph0 periods after {earliest:.4g} s, 2 needed")
+    shift = EARLY_CYCLES * (edges[cycles] - edges[0]) / cycles
+    bounds = [FINAL_SETTLE_S - shift, full_stop() - shift]
+    bounds += [bound - shift for window in sample_windows() for bound in (window.start, window.stop)]
+    if max(bounds) > time[-1]:
+        return None
+
+    # every crossing that a figure's bounds can take in or leave out
+    traces = [waves[name] for name in waves if re.fullmatch(r"v\((ph|pb|w)\d\)", name)]
+    crossings = [measure.crossings(time, trace, share * vdd, edge)
+                 for trace in traces for share in GUARD_LEVELS for edge in ("rise", "fall")]
+    crossings += [measure.crossings(time, waves[f"v({inp})"] - waves[f"v({inn})"], 0.0, edge)
+                  for inp, inn in RING_PAIRS if f"v({inp})" in waves and f"v({inn})" in waves
+                  for edge in ("rise", "fall")]
+    crossings = numpy.concatenate(crossings)
+    if any(numpy.any(numpy.abs(crossings - bound) < EDGE_GUARD_S) for bound in bounds):
+        return None
+    return float(shift)
+
+
+def sample_run(folder, vdd, band, vctrl, codes=None, skew=False, name="phases"):
+    """(waves, windows, shift) of a mismatch sample: the short run and its window moved earlier
+    by `shift`, or the full-length run and its own window with a shift of 0."""
+    waves = final_run(folder, vdd, band, vctrl, False, codes, skew, name, stop=early_stop())
+    try:
+        shift = early_shift(waves, vdd)
+    except ValueError as error:
+        raise spice.SimulationError(f"{name}: {error}") from None
+    if shift is None:
+        waves, shift = final_run(folder, vdd, band, vctrl, False, codes, skew, name), 0.0
+    return waves, shifted(sample_windows(), shift), shift
 
 
 # -----------------------------------------------------------------------------
@@ -700,6 +783,7 @@ vskew_en  skew_en  0  0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save {vectors}
 tran {step} {stop} 0 {step}
 wrdata trims.txt {vectors}
 .endc
@@ -943,8 +1027,8 @@ def check_deck(vdd, period, windows, codes, curve, levels):
     waves = ["v(cmp_clk)", "v(cmp)", "v(chop)", "v(done)", "v(fail)", "v(xmon.inp)", "v(xmon.inn)"] + \
             [f"v({name}_logic)" for name in CHECK_HELD] + [f"v({node})" for node in outputs.code_nodes(CHECK_PHASE)] + \
             [f"v(w{k})" for k in range(PHASES)]
-    analysis = (f"option reltol={monitor.RELTOL:g}\ntran 5p {stop * 1e9:.3f}n 0 {CHECK_STEP_S * 1e12:g}p\n"
-                f"wrdata check.txt {' '.join(waves)}")
+    analysis = (f"option reltol={monitor.RELTOL:g}\n{save_line(waves)}\n"
+                f"tran 5p {stop * 1e9:.3f}n 0 {CHECK_STEP_S * 1e12:g}p\nwrdata check.txt {' '.join(waves)}")
     return skew.deck(f"deskew check: one decision pair on window 0 with the deskew RTL co-simulated, ph{CHECK_PHASE} "
                      f"at code {codes[CHECK_PHASE]}", vdd, pulse_sources(period, windows, "w", shifts, shifts[1:] + shifts[:1]),
                      controls, analysis, extra=extra)
@@ -1073,12 +1157,12 @@ def figures(waves, vdd, windows=None):
     return values
 
 
-def split(waves, vdd, start=FINAL_SETTLE_S):
+def split(waves, vdd, start=FINAL_SETTLE_S, stop=math.inf):
     """The ring's own worst spacing error at the buffer inputs, and the spread of buffer delays."""
-    ring_period, ring_steps = spacings(ring_edges(waves), start)
+    ring_period, ring_steps = spacings(ring_edges(waves), start, stop)
     ring_worst, _ = worst_spacing(spacing_errors_ps(ring_period, ring_steps))
-    delays = buffer_delays_ps(cycle_table(ring_edges(waves), start),
-                              cycle_table(waveform_edges(waves, 0.5 * vdd, BUFFER_OUTPUTS), start), ring_period)
+    delays = buffer_delays_ps(cycle_table(ring_edges(waves), start, stop),
+                              cycle_table(waveform_edges(waves, 0.5 * vdd, BUFFER_OUTPUTS), start, stop), ring_period)
     values = {"ring_spacing_err_ps": ring_worst, "buffer_delay_spread_ps": float(delays.max() - delays.min())}
     for k, delay in enumerate(delays):
         values[f"buffer{k}_delay_ps"] = float(delay)

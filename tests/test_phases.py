@@ -848,3 +848,84 @@ def test_window_means_take_whole_cycles_of_the_clock_named():
     assert period == pytest.approx(PERIOD, rel=1e-4)
     with pytest.raises(ValueError, match="clock v\\(w9\\)"):
         phases.window_means(waves, VDD, 1e-9, 11e-9, "v(w9)")
+
+
+# -----------------------------------------------------------------------------
+# Early sample runs
+# -----------------------------------------------------------------------------
+def edge_waves(period, offset=0.2e-9, stop=None, alternate=2e-12, step=0.5e-12, edge=30e-12):
+    """Eight clocks from their edges, ph0 moved by +alternate and -alternate on alternate cycles
+    and ph3 3 ps late."""
+    stop = phases.early_stop() if stop is None else stop
+    time = numpy.arange(0, stop, step)
+    waves = {"time": time}
+    cycles = numpy.arange(int(stop / period) + 2)
+    for k in range(8):
+        rises = offset + cycles * period + k * period / 8
+        if k == 0:
+            rises = rises + numpy.where(cycles % 2, -alternate, alternate)
+        if k == 3:
+            rises = rises + 3e-12
+        value = numpy.zeros_like(time)
+        for rise in rises:
+            value += numpy.clip((time - rise) / edge + 0.5, 0, 1) - numpy.clip((time - rise - period / 2) / edge + 0.5, 0, 1)
+        waves[f"v(ph{k})"] = VDD * value
+    return waves
+
+
+@pytest.mark.parametrize("share", [1 + 0.9 * phases.SAMPLE_TOLERANCE, 1.0, 1 - 0.9 * phases.SAMPLE_TOLERANCE])
+def test_early_shift_is_four_periods_of_the_run(share):
+    period = phases.NOMINAL_PERIOD_S * share
+    shift = phases.early_shift(edge_waves(period), VDD)
+    assert shift == pytest.approx(phases.EARLY_CYCLES * period, abs=1e-15)
+
+
+def test_a_moved_window_reads_the_full_runs_figures():
+    period = 1.2e-9
+    full = edge_waves(period, stop=phases.full_stop())
+    shift = phases.early_shift(full, VDD)
+    (window,) = phases.sample_windows()
+    moved = phases.shifted([window], shift)
+    assert moved[0].start == pytest.approx(window.start - 4 * period, abs=1e-15)
+    before = phases.figures(full, VDD, [window])
+    after = phases.figures(edge_waves(period), VDD, moved)
+    for k in range(8):
+        assert after[f"spacing{k}_err_ps"] == pytest.approx(before[f"spacing{k}_err_ps"], abs=1e-6)
+    assert after["spacing2_err_ps"] == pytest.approx(3.0, abs=0.5)
+    assert after["spacing3_err_ps"] == pytest.approx(-3.0, abs=0.5)
+
+
+def test_a_crossing_at_a_moved_bound_asks_for_the_full_run():
+    period = 1.2e-9
+    offset = 0.2e-9 + (phases.FINAL_SETTLE_S - 4 * period - 0.2e-9) % period
+    assert phases.early_shift(edge_waves(period, offset=offset - 0.05e-12), VDD) is None
+    assert phases.early_shift(edge_waves(period, offset=offset - 2e-12), VDD) is not None
+
+
+def test_a_run_too_short_for_the_moved_bounds_asks_for_the_full_run():
+    period = phases.NOMINAL_PERIOD_S / (1 + 1.5 * phases.SAMPLE_TOLERANCE)
+    assert phases.early_shift(edge_waves(period), VDD) is None
+
+
+def test_early_shift_fails_on_a_missing_or_short_wave():
+    waves = edge_waves(1.2e-9)
+    with pytest.raises(ValueError, match="VDD"):
+        phases.early_shift(waves, math.nan)
+    del waves["v(ph3)"]
+    with pytest.raises(ValueError, match="lack"):
+        phases.early_shift(waves, VDD)
+    with pytest.raises(ValueError, match="periods"):
+        phases.early_shift(edge_waves(1.2e-9, stop=7e-9), VDD)
+
+
+def test_split_stops_at_the_given_bound():
+    waves = ring_and_phase_waves([0.0] * 4, [5e-12] * 8)
+    short = {name: values[waves["time"] <= 8e-9] for name, values in waves.items()}
+    assert phases.split(waves, VDD, start=1e-9, stop=8e-9) == phases.split(short, VDD, start=1e-9)
+
+
+def test_the_table_lock_point_is_accepted_as_the_search_accepts():
+    assert phases.lock_accepted(800.0 * (1 + 0.9 * phases.ACCEPT))
+    assert phases.lock_accepted(800.0 * (1 - 0.9 * phases.ACCEPT))
+    for f_mhz in (800.0 * (1 + 1.1 * phases.ACCEPT), 800.0 * (1 - 1.1 * phases.ACCEPT), 400.0, 1600.0, math.nan):
+        assert not phases.lock_accepted(f_mhz)
