@@ -676,7 +676,6 @@ def final_run(folder, vdd, band, vctrl, stepping=True, codes=None, skew=False, n
 # again at full length.
 EARLY_CYCLES = 4
 EDGE_GUARD_S = 0.2e-12
-GUARD_LEVELS = (0.2, 0.5, 0.8)
 
 
 def full_stop():
@@ -712,13 +711,12 @@ def early_shift(waves, vdd):
     if max(bounds) > time[-1]:
         return None
 
-    # every crossing that a figure's bounds can take in or leave out
-    traces = [waves[name] for name in waves if re.fullmatch(r"v\((ph|pb|w)\d\)", name)]
-    crossings = [measure.crossings(time, trace, share * vdd, edge)
-                 for trace in traces for share in GUARD_LEVELS for edge in ("rise", "fall")]
-    crossings += [measure.crossings(time, waves[f"v({inp})"] - waves[f"v({inn})"], 0.0, edge)
-                  for inp, inn in RING_PAIRS if f"v({inp})" in waves and f"v({inn})" in waves
-                  for edge in ("rise", "fall")]
+    # edges whose count between the bounds sets a figure: each phase's rises, pb0's and the ring's
+    crossings = [measure.crossings(time, waves[name], 0.5 * vdd, "rise")
+                 for name in [f"v(ph{k})" for k in range(PHASES)] + ["v(pb0)"] if name in waves]
+    inp, inn = RING_PAIRS[0]
+    if f"v({inp})" in waves and f"v({inn})" in waves:
+        crossings.append(measure.crossings(time, waves[f"v({inp})"] - waves[f"v({inn})"], 0.0, "rise"))
     crossings = numpy.concatenate(crossings)
     if any(numpy.any(numpy.abs(crossings - bound) < EDGE_GUARD_S) for bound in bounds):
         return None

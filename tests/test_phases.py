@@ -898,8 +898,9 @@ def test_a_moved_window_reads_the_full_runs_figures():
 def test_a_crossing_at_a_moved_bound_asks_for_the_full_run():
     period = 1.2e-9
     offset = 0.2e-9 + (phases.FINAL_SETTLE_S - 4 * period - 0.2e-9) % period
-    assert phases.early_shift(edge_waves(period, offset=offset - 0.05e-12), VDD) is None
-    assert phases.early_shift(edge_waves(period, offset=offset - 2e-12), VDD) is not None
+    assert phases.early_shift(edge_waves(period, offset=offset - 0.05e-12, alternate=0.0), VDD) is None
+    assert phases.early_shift(edge_waves(period, offset=offset - 1e-12, alternate=0.0), VDD) is not None
+    assert phases.early_shift(edge_waves(period, offset=offset + 0.05e-12, alternate=0.0), VDD) is None
 
 
 def test_a_run_too_short_for_the_moved_bounds_asks_for_the_full_run():
