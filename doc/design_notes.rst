@@ -3155,3 +3155,77 @@ Failures met:
 9. The same run's monitor bench stopped at every sample on an unknown subcircuit ``phase_trim``,
    since its deck now carries ph0's trim and the detectors but its cell list did not. Fix: the
    monitor bench lists both cells.
+
+7.16 Sign-off time with deskew
+------------------------------
+
+A ``.ci/run`` of commit 46f44b3 on a fresh clone with an empty HOME, with nothing else on the
+machine during its spec check, took 3,377 s for that check, which met 36 of 37 items. The spec
+check is bound by the processor: its benches printed about 21,200 CPU s with the model bench
+(not printed) at about 550 s a corner, near 24,000 CPU s on 8 cores, and the cores were loaded
+from start to end. The table below gives its runs by kind, as the benches print ``cpu_s``.
+Its faults check ran under the load of the hand runs below, so its time was not recorded.
+
+=====================================================  ====  ============
+Run kind                                               Runs  CPU s a run
+=====================================================  ====  ============
+Loop, N = 10 and 16                                    6     965 to 1,589
+Phases, mismatch sample                                29    119 to 155
+Phases, sample 1 with the transistor check             1     758
+Phases, nominal run                                    3     739 to 797
+Monitor, sample without the reading                    57    52 to 116
+Monitor, sample 1 with the check reading               3     350 to 679
+Ring                                                   3     276 to 455
+Crossings                                              1     314
+Start-up                                               3     82 to 93
+=====================================================  ====  ============
+
+The end of the check was set by three late runs: the monitor's sample 1 at ff, which started
+at 41.8 minutes and ran 11.5, the phases bench's nominal runs, which started after its 30
+samples, and the logic's flow, which started at 47.1 minutes and ran 9.1, 6.3 of them in detail
+routing on 2 threads. The faults check runs every fault at once, and its length is set by the
+model bench under ``fault_filter_unit``, whose three corners ran one after another there.
+
+The runs were cut as follows, each by hand runs at one corner on the schematic netlists with
+the extracted ring, comparing the printed figures before and after. CPU seconds on the shared
+machine moved by up to 20 % between identical runs, so time points are quoted where they count.
+
+- Loop bench (ff, N = 16, 1,392.8 CPU s): the transistor run took 653 s, the two open-loop runs
+  176 and 187 s, the settling run 169 s, the model fit about 100 s and the offset runs 65 s. The
+  transistor run went a reference cycle past the last edge that a figure reads, and now stops a
+  quarter period after the twentieth (22,440 points against 23,584). With two or more jobs the
+  settling, offset and idle-monitor runs go beside the transistor run, in its own process, so
+  the bench's wall time fell from 22 min 45 s to 16 min 12 s. Every printed figure was the same.
+- Phases bench: a sample's deck keeps only the vectors that it writes (32.2 against 38.2 CPU s
+  for one run, the same output). A sample judges its window four of its own periods earlier, in
+  a run 16.21 ns long against 20.8 ns, whose waves up to that time are the same; a window can
+  only move by an even number of periods, because the divider alternates the spacings, and the
+  sample reruns at full length when a counted edge lies within 0.2 ps of a moved bound. Over
+  seeds 1 to 5 ``spacing_err_ps`` moved by -0.0008 to +0.0012 ps and ``deskewed_err_ps`` by at
+  most -0.0028 ps, inside the +-0.01 ps by which windows 2 to 6 cycles apart already differed in
+  the full-length run. The nominal runs start at the generated table's lock point, which now
+  holds tt, ss and ff, and search only when the final run is off by more than the 0.5 % that the
+  search accepts; at tt and ff every figure but ``search_runs`` was the same. A nominal run took
+  408 to 486 CPU s against 605 to 623, and a sample 77 to 99 against 95 to 151.
+- Monitor bench: ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE device ("Reducing
+  trtol to 1 for xspice 'A' devices"), so the check reading, which holds d_cosim and its bridges,
+  took about twice the steps of the filter run behind the composition (52,612 points and 440 s at
+  ff). The reading now sets ``xtrtol=7``, the filter run's own tolerance: 24,095 points, and the
+  same code, composition difference and measured duty at tt, ss and ff. The filter level at each
+  decision moved by -0.29 to +0.61 mV. A hand run of the tt filter deck at trtol 1 gave a filter
+  error of 0.1061 % against 0.1258 % at 7, so the composition carries about 0.02 % of duty of step
+  error; it was left as it is. Every operating point of the ladder and offset decks failed the plain
+  Newton run and converged by gmin stepping; those decks now set ``noopiter``, with every tap and
+  offset the same to 10 digits. Sample 1 took 202 to 227 CPU s against 346 to 507.
+- Model bench: the fit's window tuning reuses the probe periods of its mid-rail call, from the same
+  decks, and the ISF estimate starts the divider-edge runs as soon as the clean run gives the carrier.
+  The ring, fit and ISF runs use 3 workers in place of 2. ``python3 benches/model.py --corner ff``
+  went from 6:04 to 4:20 of wall time with every printed figure and ``params.json`` the same.
+- Flow: 4 threads in place of 2. Three runs gave the same figures and the same database hash at
+  every step, and detail routing took 253 to 310 s.
+
+Tried and not kept: ``.options bypass=1`` nearly halved the loop deck's analysis time but moved
+the ring's start from its kick (first feedback edge 6.42 ns against 7.81 ns); shorter open-loop
+runs move the divider and driver delays that the preset reads; ``noopiter`` on the monitor's
+transient decks moved the filter error by 0.0003 %; a sample window moved by 6 periods would
+start before the spacings settle to within 0.02 ps.

@@ -162,10 +162,13 @@ net pump charge at the loop's vctrl, is also the model's offset.
 The phases bench (`benches/phases.py`) sets the extracted ring, its v2i, the eight loaded phase
 buffers, the divider on ph0's buffer output with dummies on ph1 to ph7, the eight trims at code 16,
 the top's retiming flops, monitor taps, skew detectors, wire estimates and the monitor's mux and
-filter to 800 MHz. The nominal run at each corner finds the nearest band at mid-rail, then vctrl by
-secant steps. A mismatch sample runs at the nominal lock point of its corner, taken from a
-generated table (`make phases_lock`), and fails when its own frequency there lies more than 9 %
-from 800 MHz. Each run prints the largest deviation of the eight adjacent rising-edge spacings
+filter to 800 MHz. Every run starts at the nominal lock point of its corner, taken from a
+generated table (`make phases_lock`). The nominal run at each corner searches the band and vctrl
+afresh only when its final run there lies more than 0.5 % from 800 MHz, the search's own
+acceptance, and a mismatch sample fails when its frequency lies more than 9 % from 800 MHz. A
+sample judges its window four of its own periods earlier than the 12 ns settling of the nominal
+runs, in a run that ends as much sooner, and reruns at full length when an edge that a figure counts lies within
+0.2 ps of a moved bound. Each run prints the largest deviation of the eight adjacent rising-edge spacings
 from an eighth of its own period. The nominal run at each corner selects ph0 to ph7 in turn
 through the mux, judging each selection over six cycles two cycles after its select edge; each
 mismatch sample holds ph0 selected, the worst selection at nominal (design review, M-5 and M-6).
@@ -565,7 +568,7 @@ Other targets are listed in the table below.
 | `make plots` | redraws `doc/lock_transient.png` from the last whole run |
 | `make bist CORNER=tt BIST_STEP=2.5` | the monitor sweep: full co-simulated readings from 40 to 60 % of duty in steps of BIST_STEP at one corner, printed against the bench-measured duty, and `doc/monitor_transfer.png`; make's `-j` sets the readings run at once (4 by default) |
 | `make flow` | the logic through the OpenROAD flow, and its four figures |
-| `make phases_lock` | the nominal lock point at 800 MHz at tt and the trims' nominal delay at codes 0, 16 and 31, into the generated `benches/phases_lock.txt` that the phases bench's samples read |
+| `make phases_lock` | the nominal lock point at 800 MHz at tt, ss and ff and the trims' nominal delay at codes 0, 16 and 31, into the generated `benches/phases_lock.txt` that every run of the phases bench starts from |
 | `make deskew CORNER=tt` | one mismatch sample's deskew (seed 1): the run at code 16, the deskew composed in Icarus, the transistor check of one decision pair and the run at the reached codes; prints the spacings before and after into `build/deskew/CORNER.log` and draws `doc/deskew.png` |
 | `python3 benches/phase_trim.py --corner tt` | the trim's step, range, duty move and power over the 32 codes; `--samples 30` adds the delay sigma at code 16 |
 | `python3 benches/skew_detect.py --corner tt` | the detectors' gain, linearity, duty move, power and idle leakage; `--samples 30` adds the width sigma |
