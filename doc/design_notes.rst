@@ -3229,3 +3229,15 @@ the ring's start from its kick (first feedback edge 6.42 ns against 7.81 ns); sh
 runs move the divider and driver delays that the preset reads; ``noopiter`` on the monitor's
 transient decks moved the filter error by 0.0003 %; a sample window moved by 6 periods would
 start before the spacings settle to within 0.02 ps.
+
+The ``.ci/run`` of commit db830a0, with these cuts, took 73 min 10 s of wall time on a fresh clone,
+with its spec check in 3,580 s and its faults check in 775 s (6 of 7, every failure pending). The machine was slower a CPU
+second than in the run of 46f44b3: the ring bench's decks, which no cut touched, took 497.6,
+605.0 and 769.0 CPU s at ss, tt and ff against 275.5, 342.2 and 454.5, and the loop at ff and
+N = 16 took 1,987 CPU s against 1,589. The cut runs took less than before in spite of it: the
+monitor's sample 1 took 282 to 305 CPU s against 350 to 679, and its 60 samples 4,745 CPU s in
+all; the phases bench's nominal runs took 662 to 700 CPU s against 739 to 797. Sample 1 of the
+phases bench, whose check deck no cut touched, took 987 against 758. The figures of the rows
+were those of the run before: ``phase_spacing`` 24.924 ps and ``deskewed_err`` 3.720 ps at mean
++ 3 sigma, ``deskewed_err_corners`` 1.985 to 3.474 ps. Whether the cuts bring the whole run
+under 60 minutes on a machine at the speed of the earlier run was not shown here.

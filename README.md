@@ -595,6 +595,17 @@ matplotlib and cocotb, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROA
 
 ## 6 Release
 
+`.ci/run` on a fresh clone of commit db830a0 with an empty HOME ended with exit 0 in 73 min 10 s of
+wall time on the 8-core machine (`/usr/bin/time`), nothing else running beside it, over the 60
+minutes allowed with the deskew benches (still listed as `ci_time`): `signoff run
+signoff/ring.toml` SIGNOFF PASS, and `signoff run signoff/glostrobe.toml` SIGNOFF OPEN with spec 36 of
+37 items in 3,580 s and faults 6 of 7 in 775 s, every failure in `signoff/pending`. The run carries the cuts of design notes 7.16, but the
+machine ran about 1.7 times slower a CPU second than in the run of commit 46f44b3 before them
+(the ring bench's unchanged decks took 497.6 to 769.0 CPU s a corner against 275.5 to 454.5),
+whose spec check took 3,377 s. Its rows read as before: `phase_spacing` 24.924 ps and
+`deskewed_err` 3.720 ps at mean + 3 sigma, power 13.94 mW at tt, and the monitor's check reading
+code 16 against 15 composed at every corner.
+
 `.ci/run` on a fresh clone of commit a73448a with an empty HOME ended with exit 0 in 67 min 52 s
 of wall time on the 8-core machine (`/usr/bin/time`), over the 60 minutes that the plan allows
 with the deskew benches (listed as `ci_time`): `signoff run signoff/ring.toml` SIGNOFF PASS, and
