@@ -3237,7 +3237,12 @@ second than in the run of 46f44b3: the ring bench's decks, which no cut touched,
 N = 16 took 1,987 CPU s against 1,589. The cut runs took less than before in spite of it: the
 monitor's sample 1 took 282 to 305 CPU s against 350 to 679, and its 60 samples 4,745 CPU s in
 all; the phases bench's nominal runs took 662 to 700 CPU s against 739 to 797. Sample 1 of the
-phases bench, whose check deck no cut touched, took 987 against 758. The figures of the rows
-were those of the run before: ``phase_spacing`` 24.924 ps and ``deskewed_err`` 3.720 ps at mean
+phases bench, whose check deck no cut touched, took 987 against 758. The figures of the rows, on
+the extracted ring with the other blocks from their schematics, were those of the run before: ``phase_spacing`` 24.924 ps and ``deskewed_err`` 3.720 ps at mean
 + 3 sigma, ``deskewed_err_corners`` 1.985 to 3.474 ps. Whether the cuts bring the whole run
 under 60 minutes on a machine at the speed of the earlier run was not shown here.
+
+Failure met: the first test of the phases bench's edge guard placed ph0's edge exactly on a moved
+bound but kept the test clock's +-2 ps alternation from cycle to cycle, so the edge lay 2 ps off
+the bound and the guard was never exercised. Fix: the test sets the alternation to zero and
+checks both sides of the bound.

@@ -602,7 +602,8 @@ signoff/ring.toml` SIGNOFF PASS, and `signoff run signoff/glostrobe.toml` SIGNOF
 37 items in 3,580 s and faults 6 of 7 in 775 s, every failure in `signoff/pending`. The run carries the cuts of design notes 7.16, but the
 machine ran about 1.7 times slower a CPU second than in the run of commit 46f44b3 before them
 (the ring bench's unchanged decks took 497.6 to 769.0 CPU s a corner against 275.5 to 454.5),
-whose spec check took 3,377 s. Its rows read as before: `phase_spacing` 24.924 ps and
+whose spec check took 3,377 s. Its rows, on the extracted ring with the other blocks from their
+schematics, read as before: `phase_spacing` 24.924 ps and
 `deskewed_err` 3.720 ps at mean + 3 sigma, power 13.94 mW at tt, and the monitor's check reading
 code 16 against 15 composed at every corner.
 
