@@ -37,7 +37,10 @@ def main(argv=None):
     try:
         entry = spice.prepare(folder / "bias", args.corner, at=args.at)
         print(f"# reset held {args.reset_us:g} us after a {startup.RAMP * 1e6:g} us ramp of the supply and reference")
-        show(startup.bias_run(folder / "bias", entry.vdd, args.reset_us * 1e-6))
+        figures = startup.bias_run(folder / "bias", entry.vdd, args.reset_us * 1e-6)
+        if "fast_fall_us" not in figures:
+            print("# fast never rose")
+        show(figures)
 
         spice.prepare(folder / "ring", args.corner, at=args.at)
         print(f"# ring start: band {startup.START_BAND} at the window's bottom, from the operating point and a "

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from glostrobe import isf, measure, spice
+from glostrobe import measure, spice
 
 # Edge paths to the pump's switches, each node in the order its edge passes. The first node of
 # each path is its input: ph0 belongs to the ring's source and the reference is noiseless.
@@ -112,7 +112,7 @@ def sampled(frequency, density, window, fref, offsets):
         raise EdgeNoiseError(f"window {window} and fref {fref} must be positive")
     power = density ** 2
     floor = float(power[-1])
-    excess = numpy.maximum(isf.loglog(frequency, power, offsets) - floor, 0.0)
+    excess = numpy.maximum(measure.loglog(frequency, power, offsets) - floor, 0.0)
     return excess + floor * (1 / (2 * window)) / (fref / 2)
 
 
@@ -126,7 +126,7 @@ def flat_devices(text, instances):
     instance line whose model is no subcircuit; its path is the instance names joined by dots,
     as ngspice names nodes.
     """
-    found = isf.subcircuits(text)
+    found = measure.subcircuits(text)
     devices = []
 
     def walk(prefix, nets, cell, depth):
@@ -291,7 +291,7 @@ set filetype=ascii
 # -----------------------------------------------------------------------------
 def source_of(device):
     """"dividers", "detector" or None for a noise file's device name."""
-    path = isf.instance(device)
+    path = measure.instance(device)
     for source, prefixes in SOURCES.items():
         if path.startswith(prefixes):
             return source
@@ -377,7 +377,7 @@ def edge_jitter(folder, corner, f_out, vctrl, isel, fref, offsets):
             switching = abs(found.get(f"switching_{j}", math.nan))
             if not (math.isfinite(switching) and switching > 0):
                 raise EdgeNoiseError(f"no switching current at {node}'s edge in {folder}/noise.log")
-            frequency, power = node_noise(isf.read_raw(folder / f"noise_{j}.raw"))
+            frequency, power = node_noise(measure.read_raw(folder / f"noise_{j}.raw"))
             for source, values in power.items():
                 density = timing_density(numpy.sqrt(values), half, slope, switching)
                 spectra[source] += sampled(frequency, density, half / slope, fref, offsets)

@@ -198,48 +198,6 @@ def jitter_ps(offsets, s_phi, f_carrier, band=JITTER_BAND):
     return float(math.sqrt(variance) / (2 * math.pi * f_carrier) * 1e12)
 
 
-def loglog(frequency, density, at):
-    """A positive spectrum interpolated on log axes, held flat beyond its ends."""
-    frequency = numpy.asarray(frequency, dtype=float)
-    density = numpy.asarray(density, dtype=float)
-    if (density < 0).any() or not numpy.isfinite(density).all():
-        raise IsfError("a noise density is negative or not finite (a fully-on thick-oxide switch?)")
-    floor = numpy.maximum(density, 1e-300)
-    return numpy.exp(numpy.interp(numpy.log(at), numpy.log(frequency), numpy.log(floor)))
-
-
-# -----------------------------------------------------------------------------
-# ngspice noise files
-# -----------------------------------------------------------------------------
-def read_raw(path):
-    """{vector: values} of an ASCII rawfile with one real plot."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise IsfError(f"cannot read {path}: {error}") from None
-    try:
-        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
-        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
-        plot = next(line.split(":", 1)[1].strip() for line in lines if line.startswith("Plotname:"))
-        start = lines.index("Variables:") + 1
-        names = [lines[start + k].split()[1] for k in range(count)]
-        body = " ".join(lines[lines.index("Values:") + 1:]).split()
-    except (StopIteration, ValueError, IndexError):
-        raise IsfError(f"{path} is not an ASCII rawfile") from None
-    if plot != "Noise Spectral Density Curves":
-        raise IsfError(f"{path} holds the plot {plot!r}, not noise spectral densities")
-    if len(body) != points * (count + 1):
-        raise IsfError(f"{path}: {len(body)} numbers for {points} points of {count} vectors")
-    try:
-        table = numpy.array(body, dtype=float).reshape(points, count + 1)
-    except ValueError:
-        raise IsfError(f"{path}: a value is not a number") from None
-    if not (table[:, 0] == numpy.arange(points)).all():
-        raise IsfError(f"{path}: garbled point index")
-    return {name: table[:, k + 1] for k, name in enumerate(names)}
-
-
 def device_noise(raw):
     """(frequency, {device: A/rtHz or V/rtHz}) of the per-device totals in a noise rawfile."""
     if "frequency" not in raw:
@@ -258,12 +216,6 @@ def device_noise(raw):
     if not devices:
         raise IsfError("the noise file lists no device")
     return raw["frequency"], devices
-
-
-def instance(device):
-    """Hierarchical instance path of an ngspice device name, e.g. xring.xs0.xtl."""
-    path = device.split(".", 1)[1] if "." in device else device
-    return path.rsplit(".", 1)[0] + "." if "." in path else path
 
 
 # -----------------------------------------------------------------------------
@@ -287,34 +239,6 @@ class RingNets:
         if stage != 0:
             return None
         return "tail" if role == "tail" else "ring"
-
-
-def subcircuits(text):
-    """{name: (ports, [(instance, nets, model)])} of every subcircuit in a netlist, lower case."""
-    lines = []
-    for line in text.lower().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found, name = {}, None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            if len(words) < 2:
-                raise IsfError(f"a .subckt line without a name: {line!r}")
-            name = words[1]
-            found[name] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            name = None
-        elif name and words[0].startswith("x"):
-            fields = [word for word in words[1:] if "=" not in word]
-            if len(fields) < 2:
-                raise IsfError(f"{name}: unreadable instance line {line!r}")
-            found[name][1].append((words[0], fields[:-1], fields[-1]))
-    return found
 
 
 def _role(nets, model):
@@ -354,7 +278,7 @@ def ring_nets(text, instance_name="xring"):
     and role follow from its nets and model; the schematic's ring holds cells xs0 to xs3 with an
     inner net `tail`. A netlist with neither, a mix of both, or a flat device of no known role fails.
     """
-    found = subcircuits(text)
+    found = measure.subcircuits(text)
     if "ring" not in found:
         raise IsfError("the netlist holds no ring subcircuit")
     ports, devices = found["ring"]
@@ -710,8 +634,8 @@ def ring_noise(folder, corner, vctrl, band, frozen, nets):
         raise IsfError(f"{folder}/noise.log gives no transresistance from tg to vtail")
     points = {}
     for j in range(len(frozen)):
-        points[j] = {name: device_noise(read_raw(folder / f"noise_{j}_{name}.raw")) for name in ("p0", "n0", "tail")}
-    return points, device_noise(read_raw(folder / "noise_v2i.raw")), found["transresistance"]
+        points[j] = {name: device_noise(measure.read_raw(folder / f"noise_{j}_{name}.raw")) for name in ("p0", "n0", "tail")}
+    return points, device_noise(measure.read_raw(folder / "noise_v2i.raw")), found["transresistance"]
 
 
 def pump_noise(folder, corner, vctrl, isel, vdd):
@@ -722,8 +646,8 @@ def pump_noise(folder, corner, vctrl, isel, vdd):
     found = spice.measures(log)
     if "icp_up" not in found:
         raise IsfError(f"{folder}/pump.log gives no up current")
-    off = device_noise(read_raw(folder / "noise_off.raw"))
-    on = device_noise(read_raw(folder / "noise_on.raw"))
+    off = device_noise(measure.read_raw(folder / "noise_off.raw"))
+    on = device_noise(measure.read_raw(folder / "noise_on.raw"))
     return off, on, abs(found["icp_up"])
 
 
@@ -745,8 +669,8 @@ def ring_rates(points, isf, bias_phase, f_carrier, nets, offsets=OFFSETS):
         "tail": periodic(*isf["tail"], bias_phase),
     }
     devices = sorted({device for point in points.values() for _, found in point.values() for device in found
-                      if nets.source(instance(device))})
-    if not any(nets.source(instance(device)) == "tail" for device in devices):
+                      if nets.source(measure.instance(device))})
+    if not any(nets.source(measure.instance(device)) == "tail" for device in devices):
         raise IsfError("the tail device of cell 0 is missing from the noise files")
     rates = {"ring": numpy.zeros(len(offsets)), "tail": numpy.zeros(len(offsets))}
     at = numpy.append(offsets, f_carrier)
@@ -756,14 +680,14 @@ def ring_rates(points, isf, bias_phase, f_carrier, nets, offsets=OFFSETS):
             densities = {}
             for output, (frequency, found) in point.items():
                 if device in found:
-                    densities[output] = loglog(frequency, found[device], at)
+                    densities[output] = measure.loglog(frequency, found[device], at)
             if not densities:
                 continue
             largest = max(densities, key=lambda output: densities[output][-1])
             for output, density in densities.items():
                 sign = 1.0 if output == largest else -1.0
                 amplitude[j] += sign * sensitivity[output][j] * density
-        rates[nets.source(instance(device))] += CELLS * cyclostationary(amplitude[:, :-1], amplitude[:, -1])
+        rates[nets.source(measure.instance(device))] += CELLS * cyclostationary(amplitude[:, :-1], amplitude[:, -1])
     return rates
 
 
@@ -773,10 +697,10 @@ def v2i_rates(v2i, transresistance, isf, f_carrier, offsets=OFFSETS):
     rates = {}
     at = numpy.append(offsets, f_carrier)
     for device in found:
-        path = instance(device)
+        path = measure.instance(device)
         if not path.startswith("xv2i."):
             continue
-        current = loglog(frequency, found[device], at) / transresistance
+        current = measure.loglog(frequency, found[device], at) / transresistance
         amplitude = numpy.outer(isf["tg"][1], current)
         name = path[len("xv2i."):-1]
         rates[name] = rates.get(name, 0.0) + cyclostationary(amplitude[:, :-1], amplitude[:, -1])
@@ -791,14 +715,14 @@ def loop_currents(off, on, duty, offsets=OFFSETS):
         raise IsfError(f"pump duty {duty} lies outside 0 to 1")
     result = {"pump": numpy.zeros(len(offsets)), "filter": numpy.zeros(len(offsets))}
     for device in set(off[1]) | set(on[1]):
-        path = instance(device)
+        path = measure.instance(device)
         source = "pump" if path.startswith("xcp.") else "filter" if path.startswith("xlpf.") else None
         if source is None:
             continue
         power = numpy.zeros(len(offsets))
         for share, (frequency, found) in ((1 - duty, off), (duty, on)):
             if device in found:
-                power += share * loglog(frequency, found[device], offsets) ** 2
+                power += share * measure.loglog(frequency, found[device], offsets) ** 2
         result[source] += power
     return result
 

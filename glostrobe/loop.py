@@ -468,7 +468,9 @@ def whole_settle(folder, preset, vdd, first_fb, rtl):
     edges = step_edges(first_fb, int(SETTLE_TIME / PERIOD) + SETTLE_CYCLES + 2)
     stop = edges[0] + SETTLE_TIME + (SETTLE_CYCLES + 0.5) * PERIOD
     started = spice.child_seconds()
-    log = spice.run(deck(preset, vdd, edges, stop, enable=1, waves=WAVES + LOGIC_WAVES, logic=True), folder, "loop")
+    text = deck(preset, vdd, edges, stop, enable=1, waves=WAVES + LOGIC_WAVES, logic=True)
+    log = spice.run(text, folder, "loop", progress=lambda time: print(
+        f"# whole run at {time * 1e6:.3f} of {stop * 1e6:.3f} us simulated", flush=True))
     used = spice.child_seconds() - started
     return measure.read_wrdata(Path(folder) / "waves.txt"), log, used, stop
 

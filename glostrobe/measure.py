@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# measure.py : loop figures from ngspice wrdata waveforms
+# measure.py : readers and figures of ngspice output
 # -----------------------------------------------------------------------------
 import math
 import warnings
@@ -68,6 +68,82 @@ def read_wrdata(path):
     if not (numpy.diff(table[:, 0]) > 0).all():
         raise ValueError(f"{path}: time is not strictly increasing")
     return {name: table[:, column] for column, name in enumerate(names)}
+
+
+# -----------------------------------------------------------------------------
+# Noise rawfiles and netlists
+# -----------------------------------------------------------------------------
+def loglog(frequency, density, at):
+    """A positive spectrum interpolated on log axes, held flat beyond its ends."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    if (density < 0).any() or not numpy.isfinite(density).all():
+        raise ValueError("a noise density is negative or not finite (a fully-on thick-oxide switch?)")
+    floor = numpy.maximum(density, 1e-300)
+    return numpy.exp(numpy.interp(numpy.log(at), numpy.log(frequency), numpy.log(floor)))
+
+
+def read_raw(path):
+    """{vector: values} of an ASCII rawfile with one real plot."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
+        plot = next(line.split(":", 1)[1].strip() for line in lines if line.startswith("Plotname:"))
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        body = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError(f"{path} is not an ASCII rawfile") from None
+    if plot != "Noise Spectral Density Curves":
+        raise ValueError(f"{path} holds the plot {plot!r}, not noise spectral densities")
+    if len(body) != points * (count + 1):
+        raise ValueError(f"{path}: {len(body)} numbers for {points} points of {count} vectors")
+    try:
+        table = numpy.array(body, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise ValueError(f"{path}: a value is not a number") from None
+    if not (table[:, 0] == numpy.arange(points)).all():
+        raise ValueError(f"{path}: garbled point index")
+    return {name: table[:, k + 1] for k, name in enumerate(names)}
+
+
+def instance(device):
+    """Hierarchical instance path of an ngspice device name, e.g. xring.xs0.xtl."""
+    path = device.split(".", 1)[1] if "." in device else device
+    return path.rsplit(".", 1)[0] + "." if "." in path else path
+
+
+def subcircuits(text):
+    """{name: (ports, [(instance, nets, model)])} of every subcircuit in a netlist, lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise ValueError(f"a .subckt line without a name: {line!r}")
+            name = words[1]
+            found[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            name = None
+        elif name and words[0].startswith("x"):
+            fields = [word for word in words[1:] if "=" not in word]
+            if len(fields) < 2:
+                raise ValueError(f"{name}: unreadable instance line {line!r}")
+            found[name][1].append((words[0], fields[:-1], fields[-1]))
+    return found
 
 
 # -----------------------------------------------------------------------------

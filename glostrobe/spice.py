@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -115,20 +116,79 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(deck, folder, name="run"):
-    """Run a deck in batch mode in its own folder; an error or failed measure raises."""
+def run(deck, folder, name="run", progress=None):
+    """Run a deck in batch mode in its own folder; an error or failed measure raises.
+
+    With `progress`, a callable, the run's simulated time is passed to it as the run goes.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    if progress is None:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        log, code = done.stdout + done.stderr, done.returncode
+    else:
+        log, code = _followed(path.name, folder, progress)
     (folder / f"{name}.log").write_text(log)
     problems = re.findall(r"(?im)^.*(?:error|failed|aborted|timestep too small|singular matrix).*$", log)
     problems = [line for line in problems if not re.search(r"(?i)warning|no error|reltol|cannot find", line)]
-    if done.returncode or problems:
-        raise SimulationError(f"{path}: ngspice exit {done.returncode}; {problems[:3]}")
+    if code or problems:
+        raise SimulationError(f"{path}: ngspice exit {code}; {problems[:3]}")
     return log
+
+
+# -----------------------------------------------------------------------------
+# Progress of long runs
+# -----------------------------------------------------------------------------
+# ngspice prints a reference value at most every quarter second of its CPU clock, so every 60th
+# comes about every 15 s of a loaded core.
+PROGRESS_EVERY = 60
+REFERENCE = re.compile(r"\s*Reference value\s*:\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*", re.IGNORECASE)
+
+
+def follow(stream, every, report):
+    """The text of an ngspice output stream less its reference-value prints.
+
+    `report` gets every `every`-th simulated time as the stream delivers it. The stream is read
+    as it arrives (read1), so a quiet run blocks here and does not spin.
+    """
+    if every < 1:
+        raise ValueError(f"progress every {every} reference values: at least 1 expected")
+    kept, pending, count = [], "", 0
+    while True:
+        chunk = stream.read1(4096)
+        pending += chunk.decode(errors="replace")
+        *segments, pending = re.split(r"(?<=[\r\n])", pending)
+        if not chunk:
+            segments.append(pending)
+        for segment in segments:
+            value = REFERENCE.fullmatch(segment)
+            if not value:
+                kept.append(segment)
+                continue
+            count += 1
+            if count % every == 0:
+                report(float(value[1]))
+        if not chunk:
+            return "".join(kept)
+
+
+def _followed(deck_name, folder, report, every=PROGRESS_EVERY):
+    """(log, exit code) of a batch run whose reference values go to `report` as they come."""
+    # A hand run's init turns the reference values off, and only that print changes here.
+    init = Path(folder) / ".spiceinit"
+    if init.is_file():
+        init.write_text(init.read_text().replace("set norefvalue\n", ""))
+    with subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE) as process:
+        errors = []
+        reader = threading.Thread(target=lambda: errors.append(process.stderr.read()))
+        reader.start()
+        text = follow(process.stdout, every, report)
+        reader.join()
+        code = process.wait()
+    return text + errors[0].decode(errors="replace"), code
 
 
 def measures(log):
@@ -157,13 +217,30 @@ EXTRACTED = ROOT / "build" / "extracted"
 DRAWN = ("ring",)
 
 
+_making = threading.Lock()
+
+
+def make_extraction(path):
+    """Draw and extract a missing drawn block by its make target, as the ring's make targets do."""
+    target = os.path.relpath(path, ROOT)
+    done = subprocess.run(["make", "--no-print-directory", target], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode or not Path(path).is_file():
+        log = (done.stdout + done.stderr).strip()[-400:]
+        raise SimulationError(f"`make {target}` exit {done.returncode}, no extraction: {log}")
+
+
 def leaf_netlist(block):
-    """A leaf block's netlist for hand runs: the extraction of a drawn block, else its schematic."""
+    """A leaf block's netlist for hand runs: the extraction of a drawn block, else its schematic.
+
+    Every run folder holds every leaf, so a missing extraction is made here even for a deck that
+    does not instantiate the drawn block.
+    """
     if block not in DRAWN:
         return (SPICE / f"{block}.sp").read_text()
     path = EXTRACTED / f"{block}.spice"
-    if not path.is_file():
-        raise SimulationError(f"the {block} is drawn but {path} is missing: run `make layout` to extract it")
+    with _making:
+        if not path.is_file():
+            make_extraction(path)
     return path.read_text()
 
 

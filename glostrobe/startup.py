@@ -70,10 +70,13 @@ def search_start(time, search, vdd):
 
 
 def fast_fall(time, fast, vdd):
-    """Time of the last fall of fast; none fails."""
+    """Time of the last fall of fast, or None when fast never rose; high at the end fails."""
+    time, fast = measure._series(time, fast)
     falls = measure.crossings(time, fast, vdd / 2, "fall")
     if falls.size == 0:
-        raise StartupError("fast never fell")
+        if (fast > vdd / 2).any():
+            raise StartupError("fast never fell")
+        return None
     return float(falls[-1])
 
 
@@ -230,18 +233,22 @@ def bias_run(folder, vdd, reset_length=RESET_LENGTH, rtl=None):
     time = waves["time"]
     begin = search_start(time, waves["v(search)"], vdd)
     fell = fast_fall(time, waves["v(fast)"], vdd)
-    if not release < fell < begin:
+
+    # A fast that never rose leaves the bias to its own start, which the row judges.
+    if fell is not None and not release < fell < begin:
         raise StartupError(f"fast fell at {fell * 1e6:.4f} us, outside reset release at {release * 1e6:.4f} us "
                            f"to band search at {begin * 1e6:.4f} us")
     error = bias_error_pct(time, -waves["i(vring)"], final, begin, begin + span)
     at_search = 100 * (-numpy.interp(begin, time, waves["i(vring)"]) / final - 1)
-    return {"bias_error_pct": error,
-            "bias_at_search_pct": at_search,
-            "tail_final_ua": final * 1e6 / 4,
-            "release_us": release * 1e6,
-            "fast_fall_us": fell * 1e6,
-            "search_start_us": begin * 1e6,
-            "search_span_us": span * 1e6}
+    figures = {"bias_error_pct": error,
+               "bias_at_search_pct": at_search,
+               "tail_final_ua": final * 1e6 / 4,
+               "release_us": release * 1e6,
+               "search_start_us": begin * 1e6,
+               "search_span_us": span * 1e6}
+    if fell is not None:
+        figures["fast_fall_us"] = fell * 1e6
+    return figures
 
 
 def start_run(folder, vdd):

@@ -33,9 +33,8 @@ xip7  selb7  sel7  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15  nf=1  ad=0
 * cycle shifts the mean. Wide gates keep it under 0.5 kOhm at mid-rail, so that shift stays
 * a few hundredths of a percent of duty. The phase side takes the shared inner diffusions, so
 * each tap end carries the smaller junction, the same on all eight.
-* Standard devices reached 17.5 kOhm near 0.55 VDD at ss, -40 C and 1.71 V, where both sit near
-* threshold. Low-threshold devices hold under 0.9 kOhm there; their lengths, above the minimum,
-* cut the off gates' leakage at 125 C by a factor of 2 to 6.
+* Both devices are low-threshold, because standard ones sit near threshold at mid-rail at ss,
+* -40 C and 1.71 V. Their lengths, above the minimum, cut the off gates' leakage at 125 C.
 xtn0  mon0  sel0   out  vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.25  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
 xtp0  mon0  selb0  out  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5   nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74
 xtn1  mon1  sel1   out  vss  sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.25  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16

@@ -39,14 +39,14 @@ xk3   node b3 k3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=
 * -----------------------------------------------------------------------------
 .subckt ring_cell inp inn outp outn vtail vdd vss
 * Minimum length, although flicker would favour 2xLmin: at ss the lower Vgs keeps the tail out of
-* triode, and the smaller gate lightens the stage before. At 0.3 um band 0 at mid-rail at ss fell
-* from 838 to 650 MHz on the extraction, far under the 824 MHz of DR-02.
+* triode, and the smaller gate lightens the stage before. A longer pair puts band 0 at ss below
+* the 824 MHz that band search needs at mid-rail.
 xin1  outn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 xin2  outp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 
 * wide diodes hold the low level up for tail headroom at ss and the swing near 0.5 V
-* The loads keep the low-threshold minimum of 0.35 um: at 0.7 um band 0 at mid-rail at ss fell
-* from 838 to 475 MHz on the extraction.
+* The loads keep the low-threshold minimum of 0.35 um, since a longer load costs band 0 its reach
+* at ss.
 xdd1  outn outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 xdd2  outp outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 * cross pair at 0.23 of the diodes adds gain without latching

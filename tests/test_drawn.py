@@ -1,6 +1,9 @@
 # -----------------------------------------------------------------------------
 # test_drawn.py : hand runs take the drawn ring's extraction
 # -----------------------------------------------------------------------------
+import os
+import subprocess
+
 import pytest
 
 from glostrobe import spice
@@ -12,9 +15,32 @@ def test_drawn_block_takes_its_extraction(tmp_path, monkeypatch):
     assert "* extracted" in spice.leaf_netlist("ring")
 
 
-def test_missing_extraction_fails_and_names_make_layout(tmp_path, monkeypatch):
+def test_missing_extraction_is_made_by_its_make_target(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "EXTRACTED", tmp_path)
-    with pytest.raises(spice.SimulationError, match="make layout"):
+    calls = []
+
+    def make(command, cwd, **options):
+        calls.append((command, cwd))
+        (tmp_path / "ring.spice").write_text(".subckt ring a b\n* made\n.ends\n")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(spice.subprocess, "run", make)
+    assert "* made" in spice.leaf_netlist("ring")
+    assert calls == [(["make", "--no-print-directory", os.path.relpath(tmp_path / "ring.spice", spice.ROOT)],
+                      spice.ROOT)]
+    assert "* made" in spice.leaf_netlist("ring")
+    assert len(calls) == 1
+
+
+def test_failed_make_of_the_extraction_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "EXTRACTED", tmp_path)
+    monkeypatch.setattr(spice.subprocess, "run",
+                        lambda command, cwd, **options: subprocess.CompletedProcess(command, 2, "", "no rule"))
+    with pytest.raises(spice.SimulationError, match="make .*ring.spice.* exit 2.*no rule"):
+        spice.leaf_netlist("ring")
+    monkeypatch.setattr(spice.subprocess, "run",
+                        lambda command, cwd, **options: subprocess.CompletedProcess(command, 0, "", ""))
+    with pytest.raises(spice.SimulationError, match="no extraction"):
         spice.leaf_netlist("ring")
 
 

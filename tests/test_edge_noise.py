@@ -6,7 +6,7 @@ import math
 import numpy
 import pytest
 
-from glostrobe import edge_noise, isf
+from glostrobe import edge_noise, isf, measure
 from test_isf import raw_text
 
 FREF = 50e6
@@ -139,7 +139,7 @@ def test_node_noise_sums_power_by_source(tmp_path):
     rows = [[1e3, 0, 3e-12, 2e-12, 4e-12, 1e-12, 9e-12, 1e-11], [1e6, 0, 3e-12, 2e-12, 4e-12, 2e-12, 9e-12, 1e-11]]
     path = tmp_path / "noise.raw"
     path.write_text(raw_text(names, rows))
-    frequency, power = edge_noise.node_noise(isf.read_raw(path))
+    frequency, power = edge_noise.node_noise(measure.read_raw(path))
     assert list(frequency) == [1e3, 1e6]
     assert power["dividers"] == pytest.approx([25e-24, 25e-24], rel=1e-6)
     assert power["detector"] == pytest.approx([1e-24, 4e-24], rel=1e-6)
@@ -149,10 +149,10 @@ def test_node_noise_without_chain_devices_or_with_negative_noise_fails(tmp_path)
     path = tmp_path / "noise.raw"
     path.write_text(raw_text(["frequency", "onoise.m.xcp.xswno.msky130_fd_pr__nfet_01v8"], [[1e3, 1e-12], [1e6, 1e-12]]))
     with pytest.raises(edge_noise.EdgeNoiseError):
-        edge_noise.node_noise(isf.read_raw(path))
+        edge_noise.node_noise(measure.read_raw(path))
     path.write_text(raw_text(["frequency", "onoise.m.xpfd.xup2n.msky130_fd_pr__nfet_01v8"], [[1e3, -1e-12], [1e6, 1e-12]]))
     with pytest.raises(edge_noise.EdgeNoiseError):
-        edge_noise.node_noise(isf.read_raw(path))
+        edge_noise.node_noise(measure.read_raw(path))
 
 
 # -----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from glostrobe import isf, model
+from glostrobe import isf, measure, model
 
 PERIOD = 1.25e-9
 CHARGE = 0.5e-15
@@ -235,7 +235,7 @@ def test_ring_rates_channel_between_nodes_in_both_orders():
     nets = isf.ring_nets(NESTED)
     one = isf.ring_rates(channel_points("tail", "p0"), sensitivities, bias, 8e8, nets, offsets)
     other = isf.ring_rates(channel_points("p0", "tail"), sensitivities, bias, 8e8, nets, offsets)
-    density = isf.loglog([1e3, 1e9], [1e-11, 1e-12], offsets)
+    density = measure.loglog([1e3, 1e9], [1e-11, 1e-12], offsets)
     assert one["ring"] == pytest.approx(4 * (6e12 * density) ** 2, rel=1e-9)
     assert other["ring"] == pytest.approx(one["ring"], rel=1e-9)
 
@@ -294,8 +294,8 @@ def test_flat_ring_sources_of_cell_zero():
     assert [number for number, source in sources.items() if source == "tail"] == [0, 1]
     assert [number for number, source in sources.items() if source == "ring"] == list(range(2, 14))
     assert all(sources[number] is None for number in range(14, 27))
-    assert nets.source(isf.instance("m.xring.x12.msky130_fd_pr__pfet_01v8_lvt")) == "ring"
-    assert nets.source(isf.instance("m.xring.x14.msky130_fd_pr__nfet_01v8")) is None
+    assert nets.source(measure.instance("m.xring.x12.msky130_fd_pr__pfet_01v8_lvt")) == "ring"
+    assert nets.source(measure.instance("m.xring.x14.msky130_fd_pr__nfet_01v8")) is None
     assert nets.source("xbuf4.xm1.") == "ring"
     assert nets.source("xbuf1.xm1.") is None
     assert nets.source("xv2i.xo.") is None
@@ -362,7 +362,7 @@ def test_ring_rates_of_a_flat_ring_in_both_orders():
     nets = isf.ring_nets(FLAT)
     one = isf.ring_rates(flat_points("tail", "p0"), sensitivities, bias, 8e8, nets, offsets)
     other = isf.ring_rates(flat_points("p0", "tail"), sensitivities, bias, 8e8, nets, offsets)
-    density = isf.loglog([1e3, 1e9], [1e-11, 1e-12], offsets)
+    density = measure.loglog([1e3, 1e9], [1e-11, 1e-12], offsets)
     assert one["ring"] == pytest.approx(4 * (6e12 * density) ** 2, rel=1e-9)
     assert other["ring"] == pytest.approx(one["ring"], rel=1e-9)
     assert one["tail"] == pytest.approx(4 * (4e12 * density) ** 2, rel=1e-9)
@@ -475,8 +475,8 @@ def test_phase_spectrum_of_white_rate():
 
 
 def test_loglog_negative_noise_fails():
-    with pytest.raises(isf.IsfError, match="negative"):
-        isf.loglog([1, 10], [1e-12, -1e-12], [5])
+    with pytest.raises(ValueError, match="negative"):
+        measure.loglog([1, 10], [1e-12, -1e-12], [5])
 
 
 # -----------------------------------------------------------------------------
@@ -525,30 +525,30 @@ ROWS = [[1e3, math.inf, 3e-11, 2.9e-11, 1e-12, 1e-12, 4e-11], [1e6, math.inf, 4e
 def test_read_noise_file(tmp_path):
     path = tmp_path / "noise.raw"
     path.write_text(raw_text(NAMES, ROWS))
-    frequency, devices = isf.device_noise(isf.read_raw(path))
+    frequency, devices = isf.device_noise(measure.read_raw(path))
     assert list(frequency) == [1e3, 1e6]
     assert sorted(devices) == ["m.xring.xs0.xtl.msky130_fd_pr__nfet_01v8", "r.xv2i.xrf.rbody"]
     assert devices["m.xring.xs0.xtl.msky130_fd_pr__nfet_01v8"] == pytest.approx([3e-11, 4e-12])
-    assert isf.instance("m.xring.xs0.xtl.msky130_fd_pr__nfet_01v8") == "xring.xs0.xtl."
-    assert isf.instance("r.xv2i.xrf.rbody") == "xv2i.xrf."
+    assert measure.instance("m.xring.xs0.xtl.msky130_fd_pr__nfet_01v8") == "xring.xs0.xtl."
+    assert measure.instance("r.xv2i.xrf.rbody") == "xv2i.xrf."
 
 
 def test_noise_file_missing_or_garbled_fails(tmp_path):
-    with pytest.raises(isf.IsfError, match="cannot read"):
-        isf.read_raw(tmp_path / "absent.raw")
+    with pytest.raises(ValueError, match="cannot read"):
+        measure.read_raw(tmp_path / "absent.raw")
     path = tmp_path / "noise.raw"
     path.write_text(raw_text(NAMES, ROWS, plot="constants"))
-    with pytest.raises(isf.IsfError, match="plot"):
-        isf.read_raw(path)
+    with pytest.raises(ValueError, match="plot"):
+        measure.read_raw(path)
     path.write_text(raw_text(NAMES, ROWS).replace("4.000000000e-12", "4.0e-1x"))
-    with pytest.raises(isf.IsfError, match="not a number"):
-        isf.read_raw(path)
+    with pytest.raises(ValueError, match="not a number"):
+        measure.read_raw(path)
     path.write_text(raw_text(NAMES, ROWS)[:-40])
-    with pytest.raises(isf.IsfError, match="numbers for"):
-        isf.read_raw(path)
+    with pytest.raises(ValueError, match="numbers for"):
+        measure.read_raw(path)
     path.write_text("no rawfile here\n")
-    with pytest.raises(isf.IsfError, match="not an ASCII rawfile"):
-        isf.read_raw(path)
+    with pytest.raises(ValueError, match="not an ASCII rawfile"):
+        measure.read_raw(path)
 
 
 def test_negative_device_noise_fails(tmp_path):
@@ -557,4 +557,4 @@ def test_negative_device_noise_fails(tmp_path):
     path = tmp_path / "noise.raw"
     path.write_text(raw_text(NAMES, rows))
     with pytest.raises(isf.IsfError, match="negative"):
-        isf.device_noise(isf.read_raw(path))
+        isf.device_noise(measure.read_raw(path))

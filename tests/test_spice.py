@@ -1,6 +1,8 @@
 # -----------------------------------------------------------------------------
 # test_spice.py : run-folder helpers of glostrobe.spice
 # -----------------------------------------------------------------------------
+import io
+
 import pytest
 
 from glostrobe import bench, spice
@@ -73,3 +75,39 @@ def test_prepare_at_a_crossing_under_signoff_keeps_its_cells(tmp_path, monkeypat
     assert entry == at
     assert (tmp_path / "run" / "header.spice").read_text() == spice.header(at)
     assert (tmp_path / "run" / "cells.spice").read_text() == "* signoff cells\n"
+
+
+# -----------------------------------------------------------------------------
+# Progress of long runs
+# -----------------------------------------------------------------------------
+class Trickle(io.BytesIO):
+    """An output stream that delivers a few bytes a read, as a pipe does."""
+
+    def read1(self, size=-1):
+        return super().read1(5)
+
+
+def reference_output(times):
+    return ("Doing analysis at TEMP = 25\n" + "".join(f" Reference value : {time:12.5e}\r" for time in times)
+            + "\nNo. of Data Rows : 42\nphase = 1.5e-12\n")
+
+
+def test_follow_reports_every_nth_time_and_keeps_the_rest():
+    times = [1e-9 * (k + 1) for k in range(7)]
+    reported = []
+    text = spice.follow(Trickle(reference_output(times).encode()), 3, reported.append)
+    assert reported == pytest.approx([3e-9, 6e-9])
+    assert "Reference value" not in text
+    assert text == "Doing analysis at TEMP = 25\n\nNo. of Data Rows : 42\nphase = 1.5e-12\n"
+    assert spice.measures(text)["phase"] == pytest.approx(1.5e-12)
+
+
+def test_follow_without_or_with_garbled_reference_values_reports_nothing():
+    reported = []
+    plain = "No. of Data Rows : 42\n"
+    assert spice.follow(Trickle(plain.encode()), 1, reported.append) == plain
+    garbled = " Reference value : 1.0x-06\r\n"
+    assert spice.follow(Trickle(garbled.encode()), 1, reported.append) == garbled
+    assert reported == []
+    with pytest.raises(ValueError, match="at least 1"):
+        spice.follow(Trickle(plain.encode()), 0, reported.append)

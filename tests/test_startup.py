@@ -83,6 +83,19 @@ def test_search_start_and_fast_fall():
         startup.search_start(time, numpy.zeros(time.size), 1.8)
     with pytest.raises(startup.StartupError, match="never fell"):
         startup.fast_fall(time, numpy.full(time.size, 1.8), 1.8)
+    with pytest.raises(startup.StartupError, match="never fell"):
+        startup.fast_fall(time, 1.8 - fast, 1.8)
+
+
+def test_fast_that_never_rose_has_no_fall():
+    time = numpy.linspace(0, 1e-6, 1001)
+    assert startup.fast_fall(time, numpy.full(time.size, 0.05), 1.8) is None
+    glitch = numpy.where((time > 0.2e-6) & (time < 0.3e-6), 1.8, 0.0)
+    assert startup.fast_fall(time, glitch, 1.8) == pytest.approx(0.3e-6, abs=1e-9)
+    broken = numpy.zeros(time.size)
+    broken[5] = numpy.nan
+    with pytest.raises(ValueError, match="NaN"):
+        startup.fast_fall(time, broken, 1.8)
 
 
 # -----------------------------------------------------------------------------
