@@ -3246,3 +3246,99 @@ Failure met: the first test of the phases bench's edge guard placed ph0's edge e
 bound but kept the test clock's +-2 ps alternation from cycle to cycle, so the edge lay 2 ps off
 the bound and the guard was never exercised. Fix: the test sets the alternation to zero and
 checks both sides of the bound.
+
+8.6 Start-up fault and repairs
+------------------------------
+
+**Start-up fault.** The fault ``fault_fast_dropped`` on ``bias_error`` is replaced by
+``fault_fast_low_in_reset``. Its patch, ``tests/faults/fast_low_in_reset.patch``, gives the
+sequencer's ``fast`` flop a reset value of 0, so ``fast`` stays low through reset and start-up. The
+v2i's switch then never shorts the 250 kOhm low-pass and its start current never flows, so the
+offset core starts on its own start path and the offset share follows it with the low-pass's
+time constant of about 2.5 us. The old patch stays on the logic bench as
+``fault_fast_dropped_logic``, and the design and the reset length are unchanged.
+
+The figures are given in the table below, from ``python3 benches/startup.py --corner CORNER`` on a
+fresh clone of commit 4040565, and on a copy of that clone with the patch applied by
+``patch -p1``, with the drawn ring's extraction and the other blocks from their schematics. CPU
+seconds are by ``/usr/bin/time`` (user and system), one run at a time.
+
+============  ==============  ==============  ===========  =====  ===========
+Corner        bias_error (%)  With fault (%)  Ring start   CPU s  CPU s fault
+============  ==============  ==============  ===========  =====  ===========
+tt_025C_1v80  0.013517        46.094          7.73 ns      67     62
+ss_125C_1v71  0.02664         45.656          12.26 ns     76     60
+ff_n40C_1v89  0.015121        41.793          5.78 ns      73     70
+============  ==============  ==============  ===========  =====  ===========
+
+In every run the largest distance lay at the start of band search, with the current below its
+final value. The fault leaves the ring's start run unchanged.
+
+Under the fault the tail current at tt came within 1 % of its final value 13.2 us after the ramp
+began and within 0.2 % after 16.9 us, against the search's start at 4.01 us, so the row fails by
+two orders of magnitude at every corner. ``signoff sim signoff/glostrobe.toml startup --corner
+ss_125C_1v71`` on the unpatched working tree of commit 4040565 read 0.02664 %, met, in 65 CPU s.
+The faults check of ``signoff run`` was not run.
+
+**Shared noise readers.** ``glostrobe/edge_noise.py`` and ``glostrobe/isf.py`` imported each
+other. The rawfile reader ``read_raw``, the subcircuit lister ``subcircuits``, the device path
+``instance`` and the log-axis interpolation ``loglog`` now stand in ``glostrobe/measure.py`` beside
+the wrdata reader, and both modules import them from there. They raise ``ValueError`` with the
+same messages. ``IsfError`` was a ``ValueError``, and no caller caught it by name. Their tests call
+the moved functions and expect the same messages.
+
+**Extraction for hand runs.** A hand run's folder holds every leaf, so on a fresh clone every block
+bench stopped for want of the ring's extraction. A hand run now makes a missing extraction by its
+make target (``make build/extracted/ring.spice``) under a lock, so that parallel runs make it once,
+and fails with make's output when make fails or leaves no file. Including only what a deck
+instantiates was not taken: ``spice.prepare`` receives a deck only to find its kit cells, and
+several benches prepare a folder before the deck that runs in it is written (the fit's ring folder,
+the start-up bench's bias folder). On a fresh clone of commit 4040565 with no build folder,
+``python3 -m glostrobe.bench phase_buffer --at ss,1.71,-40,high,high`` made the extraction and ran
+in 368 CPU s, with a duty of 53.03 to 53.36 % at 800 MHz on the extracted ring, and ``python3 -m
+glostrobe.bench div58 --corner tt``, whose deck holds no ring, ran in 142 CPU s. The first command
+on a fresh clone of commit 4e598b3 stopped with the missing extraction.
+
+**Progress of the whole run.** ``make loop`` printed nothing during its whole transistor run.
+``spice.run`` now takes a progress callback. The run's output is read as it arrives, ngspice's
+reference values are taken out of the log, and every 60th simulated time is passed on. ngspice
+prints a reference value at most every quarter second of its CPU clock, so the whole run prints
+about every 15 CPU s. The bias deck of the start-up bench at tt, run through the same path by
+hand on commit 4040565, printed 7.700, 14.520 and 22.900 us of its 29.720 us at 16, 31 and 48 s
+of wall time, in 58 CPU s and 42,793 time points, and its log held no reference value. The whole
+run itself was not run.
+
+**Ring spacing.** The phases bench already prints the ring's own spacing error at its nodes,
+``ring_spacing_err_ps``, in every nominal run and sample (``split`` in ``glostrobe/phases.py``). The
+stretch row ``ring_spacing`` now judges it at mean + 3 sigma over the same 30 samples as
+``phase_spacing``, against the 11 ps target of the ring's next cut. It adds no run, and neither
+``benches/phases.py`` nor ``glostrobe/phases.py`` changed. It was not run here.
+
+**History comments.** These comments recorded earlier runs and now stand here, with the
+reasons left beside the devices. No device line changed.
+
+- ``spice/ring.sp``: with the input pair at 0.3 um, band 0 at mid-rail at ss fell from 838 to
+  650 MHz on the extraction, and with the loads at 0.7 um to 475 MHz (7.1).
+- ``spice/v2i.sp``: xv's noise, degenerated by its resistor, was 0.3 ps at tt. Doubling the
+  length and width of xpd and xpo left their noise unchanged and took the bias corner from 136 to
+  57 MHz at tt (7.3). xo's flicker was the largest v2i term at the loop's bandwidth, 3.9 ps of
+  6.3 ps at tt, and 0.75 um cut it about a fifth.
+- ``spice/mon_mux.sp``: the standard gates reached 17.5 kOhm near 0.55 VDD at ss, -40 C and
+  1.71 V (7.4). The low-threshold gates hold under 0.9 kOhm there, and their lengths cut the off
+  gates' leakage at 125 C by a factor of 2 to 6.
+
+The runs behind the figures without a section were not named in the comments.
+
+The following failures were met.
+
+1. The start-up bench stopped on "fast never fell" whenever ``fast`` never rose, and signoff
+   counts a bench that stops as no catch. Found by reading before the first patched run. The
+   bench now judges a ``fast`` that never rose by its row and prints ``# fast never rose``. A
+   ``fast`` high at the end of the run, or falling outside reset release to band search, still
+   stops it.
+2. The ``phase_buffer`` bench deck instantiates the ring (``xring``), so including only what a
+   deck instantiates would not have let it run without the extraction. The extraction is made
+   by its make target instead.
+3. ``unset norefvalue`` did not turn ngspice's reference values back on after ``set
+   norefvalue``: a 2 us RC deck printed 26 of them with no init file and none with both lines in
+   it. The whole run's folder init now drops ``set norefvalue``, which changes only that print.

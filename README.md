@@ -296,18 +296,19 @@ On the first cut's logic the routed design had 1,582 cells with taps, 201 of the
 12,991 um2 at 42 % of a 184 by 184 um die (`benches/flow.py` by hand on commit 4f52e70); the flow takes about 6 minutes
 and 8 CPU minutes on 2 cores.
 
-Six planted faults stand in `signoff/glostrobe.toml`, each a patch in `tests/faults/` applied to
-a copy: `fault_bank_weights` (swapped bank weights in the ring and its layout) on band_overlap,
+Six planted faults stand in `signoff/glostrobe.toml`, each a patch in `tests/faults/` applied to a
+copy: `fault_bank_weights` (swapped bank weights in the ring and its layout) on band_overlap,
 `fault_filter_unit` (a filter capacitor in the wrong unit) on peaking, `fault_band_decision` (an
 inverted band-search decision) on logic_bench, `fault_ring_via` (a missing via in the drawn ring)
-on range_high, and `fast_dropped` (the sequencer drops `fast` at reset release) twice, on
-bias_error as `fault_fast_dropped` and on logic_bench as `fault_fast_dropped_logic`. Under the
-filter-unit fault peaking reads 6.38, 5.94 and 6.91 dB at tt, ss and ff (the model benches of
-`signoff run signoff/glostrobe.toml --only faults --items fault_filter_unit` on commit 035c7f8,
-stopped after those runs). `fault_fast_dropped` is not caught by its row: the 2.5 us reset alone
-settles the bias, so the row reads 0.0126, 0.0524 and 0.0114 % under the fault against 0.2, and it
-stands in `signoff/pending` as a listed miss; the logic bench's `fast_through_startup` case catches
-the same patch. Section 6 gives the faults check of the `.ci/run`.
+on range_high, `fault_fast_low_in_reset` (the sequencer holds `fast` low through reset) on
+bias_error, and `fault_fast_dropped_logic` (the sequencer drops `fast` at reset release) on
+logic_bench. Under the filter-unit fault peaking reads 6.38, 5.94 and 6.91 dB at tt, ss and ff (the
+model benches of `signoff run signoff/glostrobe.toml --only faults --items fault_filter_unit` on
+commit 035c7f8, stopped after those runs). Under the fast-low fault the tail current is still
+rising at the start of band search, and bias_error reads 46.09, 45.66 and 41.79 % at tt, ss and ff
+against 0.2 (the start-up bench by hand on a patched copy, design notes, 8.6). The fault that drops
+`fast` at reset release is left to the logic bench, because the 2.5 us reset alone settles the bias
+under it. Section 6 gives the faults check of the `.ci/run`.
 
 The start-up bench (`benches/startup.py`) ramps VDD and the 20 uA ibias over 1 us, holds rst_n
 low for the datasheet's 2.5 us, co-simulates the sequencer in Icarus so that `fast` follows the
@@ -347,12 +348,11 @@ at band 2; the model bench's 9.753 ps above takes its own lock point and fit.
 
 ![ISF at tt](doc/isf.png)
 
-What is not yet met or built stands in `signoff/pending`, which CI prints: the own jitter row at
-tt and ss, the start-up fault that its row does not catch, the static offset's spread over vctrl,
-the model's large-signal undershoot, misses at crossings outside the signed-off corners (design
-notes, 7.6), the trims' range at ff, the detectors' power in skew mode, and the duty check
-reading with the comparator resized for skew mode. The lock-time goal of 8 us is a stretch row
-and is missed at ss (8.977 us, N = 10).
+What is not yet met or built stands in `signoff/pending`, which CI prints: the own jitter row at tt
+and ss, the static offset's spread over vctrl, the model's large-signal undershoot, misses at
+crossings outside the signed-off corners (design notes, 7.6), the trims' range at ff, the
+detectors' power in skew mode, and the duty check reading with the comparator resized for skew
+mode. The lock-time goal of 8 us is a stretch row and is missed at ss (8.977 us, N = 10).
 
 ## 2 Blocks and ports
 
@@ -543,6 +543,9 @@ make loop CORNER=tt NDIV=16
 make test
 ```
 
+`make loop` prints the simulated time of its whole run about every 15 CPU seconds while it runs.
+Its run time on the second cut of the ring is not yet recorded.
+
 `make test` runs the pytest tests of the measurement, model and fitting code, builds the ring's
 GDS (`make gds`), and then runs `signoff run signoff/ring.toml`, the drawn ring's DRC (KLayout
 and Magic), LVS, extraction and `ring_drawn_high`, and `signoff run signoff/glostrobe.toml` on
@@ -578,8 +581,8 @@ Other targets are listed in the table below.
 
 Hand runs outside `signoff` simulate the ring from `build/extracted/ring.spice`. The make targets
 that simulate the ring (loop, ring, isf, model, bands, crossings, phases_lock) draw and extract it first when
-it is missing or older than the layout script, and a bench script run alone stops, naming
-`make layout`, when it is missing.
+it is missing or older than the layout script, and a bench script run alone makes it by the same
+target when it is missing.
 
 `python3 -m glostrobe.offset --corner tt --vctrl 0.9` prints the detector and pump's static
 offset, and `python3 -m glostrobe.bench pfd --at ss,1.80,-40,high,high` runs a block bench at a
@@ -635,7 +638,6 @@ open items. The table below lists them.
 | Open item | State |
 |---|---|
 | rj_margin | own row at most 9 ps, 9.753 and 10.2 ps at tt and ss after three recorded attempts (design notes, 7.3) |
-| fault_fast_dropped | the start-up fault is not caught by bias_error, since the 2.5 us reset alone settles the bias; the logic bench catches it |
 | pump_handover | the zero-charge edge offset moves 20 to 30 ps over vctrl 0.8 to 1.0 V |
 | crossing_ring_margin, crossing_duty_cold, crossing_pump_charge, crossing_comparator_memory | misses at crossings outside the signed-off corners (design notes, 7.6) |
 | model_large_signal | the whole transistor run at tt undershoots 13.56 % of the step beyond the model, from a disturbance at the loop's closing (design notes, 6.5) |
