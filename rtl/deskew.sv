@@ -3,7 +3,7 @@
 // -----------------------------------------------------------------------------
 // Window k runs from ph_k's rising edge to ph_(k+1)'s, and cmp XOR chop = 1 says s_k > T/8.
 // A pair of decisions, chop low then high, moves ph_(k+1) one code earlier when both say long
-// and one code later when both say short. Codes are centred on 16 when a deskew starts and
+// and one code later when both say short. Codes are centred on 32 when a deskew starts and
 // after every sweep; a common shift of all eight moves no spacing.
 //
 // SETTLE_CYCLES:       reference cycles from a selection change to the first decision of a pair
@@ -23,21 +23,21 @@ module deskew #(
   input  logic            cmp,
   input  logic            write,          // TRIM write, taken only while idle
   input  logic [2:0]      write_phase,
-  input  logic [4:0]      write_code,
+  input  logic [5:0]      write_code,
   output logic            skew_en,
   output logic            chop,
   output logic            mon_en,
   output logic [7:0]      mon_sel,
   output logic            cmp_clk,
-  output logic [7:0][4:0] code,           // code[k] trims ph_k
+  output logic [7:0][5:0] code,           // code[k] trims ph_k
   output logic [4:0]      sweeps,
   output logic            done,
   output logic            fail,
   output logic            busy
 );
 
-  localparam logic [4:0] CENTRE_CODE = 5'd16;
-  localparam logic [4:0] LAST_CODE   = 5'd31;
+  localparam logic [5:0] CENTRE_CODE = 6'd32;
+  localparam logic [5:0] LAST_CODE   = 6'd63;
 
   typedef enum logic [1:0] {IDLE, SETTLE, DECIDE, CENTRE} state_t;
 
@@ -47,10 +47,10 @@ module deskew #(
   logic              deciding, longer, changed;
   logic [2:0]        moved;
   logic              earlier, later;
-  logic [4:0]        stepped;
-  logic [7:0]        total;
+  logic [5:0]        stepped;
+  logic [8:0]        total;
   logic signed [6:0] shift;
-  logic [7:0][4:0]   centred;
+  logic [7:0][5:0]   centred;
   logic              centre_fail;
   logic              step_fail, sweep_fail, sweeps_done;
 
@@ -59,20 +59,22 @@ module deskew #(
   assign moved   = window + 3'd1;
   assign earlier = longer && !cmp;
   assign later   = !longer && cmp;
-  assign stepped = earlier ? code[moved] - 5'd1 : code[moved] + 5'd1;
+  assign stepped = earlier ? code[moved] - 6'd1 : code[moved] + 6'd1;
 
-  // Centring on 16, halves rounded up
+  // Centring on 32, halves rounded up
   always_comb begin
+    logic [5:0]        rounded;
     logic signed [7:0] level;
     total = '0;
     for (int phase = 0; phase < 8; phase++)
-      total = total + 8'(code[phase]);
-    shift       = 7'(signed'({1'b0, (total + 8'd4) >> 3})) - 7'sd16;
+      total = total + 9'(code[phase]);
+    rounded     = 6'((total + 9'd4) >> 3);
+    shift       = 7'(signed'({1'b0, rounded})) - 7'sd32;
     centre_fail = 1'b0;
     for (int phase = 0; phase < 8; phase++) begin
-      level          = 8'(signed'({1'b0, code[phase]})) - 8'(shift);
-      centred[phase] = code[phase] - 5'(shift);
-      if (level <= 8'sd0 || level >= 8'sd31)
+      level          = 8'(signed'({2'b0, code[phase]})) - 8'(shift);
+      centred[phase] = code[phase] - 6'(shift);
+      if (level <= 8'sd0 || level >= 8'sd63)
         centre_fail = 1'b1;
     end
   end

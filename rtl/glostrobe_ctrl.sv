@@ -29,8 +29,8 @@ module glostrobe_ctrl #(
   output logic       mon_done,
   output logic       skew_en,             // monitor in skew mode
   output logic       chop,                // comparator inputs swapped
-  output logic [4:0] t0, t1, t2, t3,      // trim codes {t4 .. t0} of ph0 to ph7
-  output logic [4:0] t4, t5, t6, t7
+  output logic [5:0] t0, t1, t2, t3,      // trim codes of ph0 to ph7, bit 0 the LSB
+  output logic [5:0] t4, t5, t6, t7
 );
 
   localparam int COUNT_WIDTH = 10;
@@ -48,8 +48,8 @@ module glostrobe_ctrl #(
   logic                   deskew_start, deskew_busy, deskew_done, deskew_fail;
   logic                   trim_write;
   logic [2:0]             trim_phase;
-  logic [4:0]             trim_data;
-  logic [7:0][4:0]        trim_code;
+  logic [5:0]             trim_data;
+  logic [7:0][5:0]        trim_code;
   logic                   reading_request, reading_waiting, reading_go;
   logic                   deskew_request, deskew_waiting, deskew_go;
   logic                   reading_en, deskew_en;

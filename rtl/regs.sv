@@ -22,7 +22,7 @@ module regs #(
   input  logic [4:0]      mon_code,
   input  logic            deskew_done,
   input  logic            deskew_fail,
-  input  logic [7:0][4:0] trim_code,
+  input  logic [7:0][5:0] trim_code,
 
   output logic            restart,
   output logic            recal,
@@ -36,7 +36,7 @@ module regs #(
   output logic            deskew_start,
   output logic            trim_write,
   output logic [2:0]      trim_phase,
-  output logic [4:0]      trim_data
+  output logic [5:0]      trim_data
 );
 
   localparam logic [3:0] ADDR_CTRL     = 4'd0;
@@ -64,7 +64,7 @@ module regs #(
 
   logic       write_ctrl, write_div;
   logic [1:0] pump_setting;
-  logic [4:0] trim_read;
+  logic [5:0] trim_read;
 
   assign write_ctrl = we && addr == ADDR_CTRL;
   assign write_div  = we && addr == ADDR_DIV;
@@ -72,7 +72,7 @@ module regs #(
   // TRIM writes go to the deskew block, which holds the codes in use
   assign trim_write = we && addr >= ADDR_TRIM0 && addr <= ADDR_TRIM7;
   assign trim_phase = 3'(addr - ADDR_TRIM0);
-  assign trim_data  = wdata[4:0];
+  assign trim_data  = wdata[5:0];
   assign trim_read  = trim_code[trim_phase];
 
   // Pump setting of the band in use; a lower band at one N means a slower process or a hotter ring
@@ -122,7 +122,7 @@ module regs #(
       ADDR_MON_CODE: rdata = {3'd0, mon_code};
       ADDR_PUMP:     rdata = {6'd0, isel};
       ADDR_TRIM0, ADDR_TRIM1, ADDR_TRIM2, ADDR_TRIM3, ADDR_TRIM4, ADDR_TRIM5, ADDR_TRIM6, ADDR_TRIM7:
-                     rdata = {3'd0, trim_read};
+                     rdata = {2'd0, trim_read};
       default:       rdata = 8'd0;
     endcase
 

@@ -5,7 +5,7 @@
 
 // figures.txt in the run folder holds, whitespace-separated: the period in ps, the signal gain
 // at the comparator in mV a ps, the comparator's offset in mV, the eight rising-edge spacings at
-// code 16 in ps, each phase's trim delay in ps at codes 0, 16 and 31, and the eight start codes.
+// code 32 in ps, each phase's trim delay in ps at codes 0, 32 and 63, and the eight start codes.
 // The comparator decides sign(gain * (s_k - T/8) + offset), the chopper changing the sign of
 // the first term only. Every decision pair is printed as "pair sweep k first second error_ps".
 module deskew_compose #(
@@ -20,15 +20,15 @@ module deskew_compose #(
   logic            clk = 1'b0, rst_n = 1'b0, start = 1'b0, cmp = 1'b0;
   logic            write = 1'b0;
   logic [2:0]      write_phase = '0;
-  logic [4:0]      write_code = '0;
+  logic [5:0]      write_code = '0;
   logic            skew_en, chop, mon_en, cmp_clk, done, fail, busy;
   logic [7:0]      mon_sel;
-  logic [7:0][4:0] code;
+  logic [7:0][5:0] code;
   logic [4:0]      sweeps;
 
   real    period, gain, offset;
   real    spacing [8];
-  real    delay [24];             // ph_p at codes 0, 16, 31 at 3 p to 3 p + 2
+  real    delay [24];             // ph_p at codes 0, 32, 63 at 3 p to 3 p + 2
   integer start_code [8];
   integer first, window, cycles, started;
 
@@ -47,9 +47,9 @@ module deskew_compose #(
   // Model
   // ---------------------------------------------------------------------------
   function automatic real delay_at(integer phase, integer level);
-    if (level <= 16)
-      return delay[3 * phase] + (delay[3 * phase + 1] - delay[3 * phase]) * level / 16.0;
-    return delay[3 * phase + 1] + (delay[3 * phase + 2] - delay[3 * phase + 1]) * (level - 16) / 15.0;
+    if (level <= 32)
+      return delay[3 * phase] + (delay[3 * phase + 1] - delay[3 * phase]) * level / 32.0;
+    return delay[3 * phase + 1] + (delay[3 * phase + 2] - delay[3 * phase + 1]) * (level - 32) / 31.0;
   endfunction
 
   function automatic real shift_of(integer phase);
@@ -115,7 +115,7 @@ module deskew_compose #(
     for (int phase = 0; phase < 8; phase++) begin
       write       = 1'b1;
       write_phase = 3'(phase);
-      write_code  = 5'(start_code[phase]);
+      write_code  = 6'(start_code[phase]);
       @(negedge clk);
     end
     write = 1'b0;
