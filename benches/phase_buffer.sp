@@ -55,54 +55,62 @@ vt00    t00    0  0
 vt01    t01    0  0
 vt02    t02    0  0
 vt03    t03    0  0
-vt04    t04    0  {vdd}
+vt04    t04    0  0
+vt05    t05    0  {vdd}
 vt10    t10    0  0
 vt11    t11    0  0
 vt12    t12    0  0
 vt13    t13    0  0
-vt14    t14    0  {vdd}
+vt14    t14    0  0
+vt15    t15    0  {vdd}
 vt20    t20    0  0
 vt21    t21    0  0
 vt22    t22    0  0
 vt23    t23    0  0
-vt24    t24    0  {vdd}
+vt24    t24    0  0
+vt25    t25    0  {vdd}
 vt30    t30    0  0
 vt31    t31    0  0
 vt32    t32    0  0
 vt33    t33    0  0
-vt34    t34    0  {vdd}
+vt34    t34    0  0
+vt35    t35    0  {vdd}
 vt40    t40    0  0
 vt41    t41    0  0
 vt42    t42    0  0
 vt43    t43    0  0
-vt44    t44    0  {vdd}
+vt44    t44    0  0
+vt45    t45    0  {vdd}
 vt50    t50    0  0
 vt51    t51    0  0
 vt52    t52    0  0
 vt53    t53    0  0
-vt54    t54    0  {vdd}
+vt54    t54    0  0
+vt55    t55    0  {vdd}
 vt60    t60    0  0
 vt61    t61    0  0
 vt62    t62    0  0
 vt63    t63    0  0
-vt64    t64    0  {vdd}
+vt64    t64    0  0
+vt65    t65    0  {vdd}
 vt70    t70    0  0
 vt71    t71    0  0
 vt72    t72    0  0
 vt73    t73    0  0
-vt74    t74    0  {vdd}
+vt74    t74    0  0
+vt75    t75    0  {vdd}
 vskew_en  skew_en  0  0
 xout  pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 dq q0 q1 q2 q3 q4 q5 q6 q7
 +     mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 +     skew_en w0 w1 w2 w3 w4 w5 w6 w7
-+     t00 t01 t02 t03 t04
-+     t10 t11 t12 t13 t14
-+     t20 t21 t22 t23 t24
-+     t30 t31 t32 t33 t34
-+     t40 t41 t42 t43 t44
-+     t50 t51 t52 t53 t54
-+     t60 t61 t62 t63 t64
-+     t70 t71 t72 t73 t74
++     t00 t01 t02 t03 t04 t05
++     t10 t11 t12 t13 t14 t15
++     t20 t21 t22 t23 t24 t25
++     t30 t31 t32 t33 t34 t35
++     t40 t41 t42 t43 t44 t45
++     t50 t51 t52 t53 t54 t55
++     t60 t61 t62 t63 t64 t65
++     t70 t71 t72 t73 t74 t75
 +     vdd_load 0  phase_outputs
 
 * divider on pb0 at N = 16 with the PFD's feedback input as its load

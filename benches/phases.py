@@ -66,7 +66,7 @@ def main(argv=None):
                   f"{phases.WINDOW_CYCLES} cycles after {phases.FINAL_SETTLE_S * 1e9:g} ns, moved "
                   f"{phases.EARLY_CYCLES} of the run's own periods earlier in a run that ends as much sooner")
 
-        # Untrimmed, every code at 16, in skew mode: the detector's inputs load every phase alike,
+        # Untrimmed, every code at 32, in skew mode: the detector's inputs load every phase alike,
         # and its windows are read over the judged cycles. A nominal run starts at the lock table's
         # point where the table holds its corner, and searches anew only when the final run's
         # frequency there is further off than the search accepts.

@@ -50,7 +50,7 @@ BLOCKS = {
     "div2":         "TSPC divide-by-2 on ph0",
     "div2_dummy":   "the divider's clock load on ph1 to ph7",
     "div58":        "divide-by-5 to 8 of kit cells, M = 5 + 2 m1 + m0",
-    "phase_trim":   "5-bit capacitive delay trim after each phase buffer, code 0 the shortest delay",
+    "phase_trim":   "6-bit capacitive delay trim after each phase buffer, code 0 the shortest delay",
     "skew_detect":  "eight rising-edge window detectors, ph<k> rise to ph<k+1> rise, gated by skew_en",
     "mon_mux":      "one-hot transmission-gate mux behind the 40 kOhm monitor taps",
     "mon_filter":   "two-section RC averager of the selected phase",
@@ -86,7 +86,7 @@ TOP_PORTS = {
     "cmp":     ("out",    "1 when the filtered duty lies above the ladder tap, or in skew mode the selected window above the mean"),
     "skew_en": ("in",     "skew mode: the window detectors run and the monitor compares a window with the mean of all eight"),
     "chop":    ("in",     "swaps the comparator's inputs in skew mode, for the second decision of a pair"),
-    "t":       ("in",     "trim codes, t<k>0 to t<k>4 for ph<k>, t<k>0 the LSB, code 0 the shortest delay"),
+    "t":       ("in",     "trim codes, t<k>0 to t<k>5 for ph<k>, t<k>0 the LSB, code 0 the shortest delay"),
     "vdd":     ("supply", "1.8 V"),
     "vss":     ("supply", "ground"),
 }
@@ -119,7 +119,7 @@ LOGIC_PORTS = {
     "mon_done": "monitor reading done",
     "skew_en":  "monitor in skew mode, high while deskew runs",
     "chop":     "comparator inputs swapped for the second decision of a pair",
-    "t0":       "trim code of ph0 {t4 .. t0}, 16 at reset",
+    "t0":       "trim code of ph0, 0 to 63, bit 0 the LSB, 32 at reset",
     "t1":       "trim code of ph1",
     "t2":       "trim code of ph2",
     "t3":       "trim code of ph3",
@@ -139,14 +139,22 @@ REGISTERS = {
     "MON":      ("rw", "2:0 phase to measure"),
     "MON_CODE": ("ro", "4:0 last reading"),
     "PUMP":     ("ro", "1:0 pump setting in use, from the register block's pump table"),
-    "TRIM0":    ("rw", "4:0 trim code of ph0, which reads back the code in use. A write while deskew runs is ignored"),
-    "TRIM1":    ("rw", "4:0 trim code of ph1, which reads back the code in use. A write while deskew runs is ignored"),
-    "TRIM2":    ("rw", "4:0 trim code of ph2, which reads back the code in use. A write while deskew runs is ignored"),
-    "TRIM3":    ("rw", "4:0 trim code of ph3, which reads back the code in use. A write while deskew runs is ignored"),
-    "TRIM4":    ("rw", "4:0 trim code of ph4, which reads back the code in use. A write while deskew runs is ignored"),
-    "TRIM5":    ("rw", "4:0 trim code of ph5, which reads back the code in use. A write while deskew runs is ignored"),
-    "TRIM6":    ("rw", "4:0 trim code of ph6, which reads back the code in use. A write while deskew runs is ignored"),
-    "TRIM7":    ("rw", "4:0 trim code of ph7, which reads back the code in use. A write while deskew runs is ignored"),
+    "TRIM0":    ("rw", "5:0 trim code of ph0, 0 to 63 and 32 at reset, which reads back the code in use. "
+                       "A write while deskew runs is ignored"),
+    "TRIM1":    ("rw", "5:0 trim code of ph1, 0 to 63 and 32 at reset, which reads back the code in use. "
+                       "A write while deskew runs is ignored"),
+    "TRIM2":    ("rw", "5:0 trim code of ph2, 0 to 63 and 32 at reset, which reads back the code in use. "
+                       "A write while deskew runs is ignored"),
+    "TRIM3":    ("rw", "5:0 trim code of ph3, 0 to 63 and 32 at reset, which reads back the code in use. "
+                       "A write while deskew runs is ignored"),
+    "TRIM4":    ("rw", "5:0 trim code of ph4, 0 to 63 and 32 at reset, which reads back the code in use. "
+                       "A write while deskew runs is ignored"),
+    "TRIM5":    ("rw", "5:0 trim code of ph5, 0 to 63 and 32 at reset, which reads back the code in use. "
+                       "A write while deskew runs is ignored"),
+    "TRIM6":    ("rw", "5:0 trim code of ph6, 0 to 63 and 32 at reset, which reads back the code in use. "
+                       "A write while deskew runs is ignored"),
+    "TRIM7":    ("rw", "5:0 trim code of ph7, 0 to 63 and 32 at reset, which reads back the code in use. "
+                       "A write while deskew runs is ignored"),
 }
 
 PUMP_CURRENTS = {0: "68 uA", 1: "85 uA", 2: "102 uA", 3: "102 uA"}

@@ -6,14 +6,16 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from glostrobe import outputs
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches/cosim/deskew_compose.sv", ROOT / "rtl/deskew.sv"]
 TOP = "deskew_compose"
 
 PHASES = 8
-LAST_CODE = 31
-CENTRE_CODE = 16
-TABLE_CODES = (0, 16, 31)
+LAST_CODE = outputs.TRIM_MAX
+CENTRE_CODE = outputs.TRIM_RESET
+TABLE_CODES = (0, CENTRE_CODE, LAST_CODE)
 
 # The spacings are measured over one period, so their sum may differ from it by rounding only.
 SUM_TOLERANCE = 1e-3
@@ -75,10 +77,10 @@ def check_spacings(spacings_ps, period_ps):
 
 
 def trim_table(trim_ps):
-    """{code: [delay of ph0 .. ph7]} at codes 0, 16 and 31 from a table per phase or per cell.
+    """{code: [delay of ph0 .. ph7]} at codes 0, 32 and 63 from a table per phase or per cell.
 
     Each entry is one delay in ps (the same cell at every phase) or eight. The delay must rise
-    with the code, since code 0 is the shortest and code 31 the longest.
+    with the code, since code 0 is the shortest and code 63 the longest.
     """
     if not isinstance(trim_ps, dict) or sorted(trim_ps) != list(TABLE_CODES):
         raise DeskewError(f"the trim table must give codes {TABLE_CODES}, not {trim_ps!r}")
@@ -113,7 +115,7 @@ def check_codes(codes):
 
 
 def delay_at(table, phase, code):
-    """A phase's trim delay in ps at a code, linear between codes 0, 16 and 31."""
+    """A phase's trim delay in ps at a code, linear between codes 0, 32 and 63."""
     low, centre, high = (table[point][phase] for point in TABLE_CODES)
     if code <= CENTRE_CODE:
         return low + (centre - low) * code / CENTRE_CODE
@@ -121,7 +123,7 @@ def delay_at(table, phase, code):
 
 
 def spacings_at(spacings_ps, trim_ps, codes):
-    """Rising-edge spacings in ps at codes, from the spacings at code 16 and the trim's table."""
+    """Rising-edge spacings in ps at codes, from the spacings at code 32 and the trim's table."""
     table = trim_table(trim_ps)
     codes = check_codes(codes)
     shift = [delay_at(table, phase, codes[phase]) - table[CENTRE_CODE][phase] for phase in range(PHASES)]
@@ -166,11 +168,11 @@ def compose(spacings_ps, period_ps, trim_ps, gain_mv_per_ps, offset_mv, folder, 
             settle=None, entry_settle=None, chop_settle=None):
     """Run rtl/deskew.sv in Icarus against one sample's figures.
 
-    spacings_ps: the eight rising-edge spacings at code 16, s_k from ph_k to ph_(k+1), ph8 being ph0
+    spacings_ps: the eight rising-edge spacings at code 32, s_k from ph_k to ph_(k+1), ph8 being ph0
     period_ps:   the period they sum to
-    trim_ps:     {0: delay, 16: delay, 31: delay} in ps, each one number or eight (one a phase)
+    trim_ps:     {0: delay, 32: delay, 63: delay} in ps, each one number or eight (one a phase)
     gain_mv_per_ps, offset_mv: the signal at the comparator and its input offset
-    start_codes: eight codes written to TRIM0 to TRIM7 before the start, 16 when None
+    start_codes: eight codes written to TRIM0 to TRIM7 before the start, 32 when None
     settle, entry_settle, chop_settle: the RTL's settling counts, its own defaults when None
 
     Returns a Result with the codes reached, done and fail, the sweeps and every decision pair,

@@ -2,8 +2,8 @@
 # outputs.py : phase outputs' instance, trim codes and their sources
 # -----------------------------------------------------------------------------
 PHASES = 8
-TRIM_BITS = 5
-TRIM_RESET = 16
+TRIM_BITS = 6
+TRIM_RESET = 32
 TRIM_MAX = (1 << TRIM_BITS) - 1
 
 
@@ -13,7 +13,7 @@ def code_nodes(phase):
 
 
 def checked_codes(codes):
-    """Eight trim codes, each an integer 0 to 31."""
+    """Eight trim codes, each an integer 0 to 63."""
     codes = list(codes)
     if len(codes) != PHASES:
         raise ValueError(f"{len(codes)} trim codes given, {PHASES} needed")

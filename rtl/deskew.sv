@@ -80,7 +80,10 @@ module deskew #(
   end
 
   // Ends of the sequence
-  assign step_fail   = state == DECIDE && chop && (earlier || later) && (stepped == '0 || stepped == LAST_CODE);
+  // A step to code 0 or to LAST_CODE is decoded from the code before the step, because cmp comes
+  // late in the cycle and has no time to pass the adder as well at the slow corner.
+  assign step_fail   = state == DECIDE && chop && ((earlier && code[moved] <= 6'd1) ||
+                                                   (later && code[moved] >= LAST_CODE - 6'd1));
   assign sweep_fail  = state == CENTRE && centre_fail;
   assign sweeps_done = state == CENTRE && !centre_fail && (!changed || sweeps == 5'(SWEEPS - 1));
 

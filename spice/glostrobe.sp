@@ -17,28 +17,28 @@ cw_ph  ph  vss 15f
 .ends phase_tap
 
 * The buffers' outputs pb0 to pb7 pass their trims to become the phases ph0 to ph7, which every
-* phase load takes; t<k>0 to t<k>4 are ph<k>'s code, t<k>0 the LSB.
+* phase load takes; t<k>0 to t<k>5 are ph<k>'s code, t<k>0 the LSB.
 .subckt phase_outputs pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 dq q0 q1 q2 q3 q4 q5 q6 q7
 + mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 skew_en w0 w1 w2 w3 w4 w5 w6 w7
-+ t00 t01 t02 t03 t04
-+ t10 t11 t12 t13 t14
-+ t20 t21 t22 t23 t24
-+ t30 t31 t32 t33 t34
-+ t40 t41 t42 t43 t44
-+ t50 t51 t52 t53 t54
-+ t60 t61 t62 t63 t64
-+ t70 t71 t72 t73 t74
++ t00 t01 t02 t03 t04 t05
++ t10 t11 t12 t13 t14 t15
++ t20 t21 t22 t23 t24 t25
++ t30 t31 t32 t33 t34 t35
++ t40 t41 t42 t43 t44 t45
++ t50 t51 t52 t53 t54 t55
++ t60 t61 t62 t63 t64 t65
++ t70 t71 t72 t73 t74 t75
 + vdd vss
 
 * one trim after each buffer; the divider taps pb0 before its trim, so no code moves a feedback edge
-xtrim0 pb0 ph0 t00 t01 t02 t03 t04 vdd vss  phase_trim
-xtrim1 pb1 ph1 t10 t11 t12 t13 t14 vdd vss  phase_trim
-xtrim2 pb2 ph2 t20 t21 t22 t23 t24 vdd vss  phase_trim
-xtrim3 pb3 ph3 t30 t31 t32 t33 t34 vdd vss  phase_trim
-xtrim4 pb4 ph4 t40 t41 t42 t43 t44 vdd vss  phase_trim
-xtrim5 pb5 ph5 t50 t51 t52 t53 t54 vdd vss  phase_trim
-xtrim6 pb6 ph6 t60 t61 t62 t63 t64 vdd vss  phase_trim
-xtrim7 pb7 ph7 t70 t71 t72 t73 t74 vdd vss  phase_trim
+xtrim0 pb0 ph0 t00 t01 t02 t03 t04 t05 vdd vss  phase_trim
+xtrim1 pb1 ph1 t10 t11 t12 t13 t14 t15 vdd vss  phase_trim
+xtrim2 pb2 ph2 t20 t21 t22 t23 t24 t25 vdd vss  phase_trim
+xtrim3 pb3 ph3 t30 t31 t32 t33 t34 t35 vdd vss  phase_trim
+xtrim4 pb4 ph4 t40 t41 t42 t43 t44 t45 vdd vss  phase_trim
+xtrim5 pb5 ph5 t50 t51 t52 t53 t54 t55 vdd vss  phase_trim
+xtrim6 pb6 ph6 t60 t61 t62 t63 t64 t65 vdd vss  phase_trim
+xtrim7 pb7 ph7 t70 t71 t72 t73 t74 t75 vdd vss  phase_trim
 
 * retiming flops, one per phase
 xq0 ph0 dq vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
@@ -98,14 +98,14 @@ cw_tap   tap   vss  5f
 .subckt glostrobe ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n fast ibias dq
 + wide wide_fb fb q0 q1 q2 q3 q4 q5 q6 q7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7 c0 c1 c2 c3 c4 mon_en cmp_clk cmp skew_en chop
-+ t00 t01 t02 t03 t04
-+ t10 t11 t12 t13 t14
-+ t20 t21 t22 t23 t24
-+ t30 t31 t32 t33 t34
-+ t40 t41 t42 t43 t44
-+ t50 t51 t52 t53 t54
-+ t60 t61 t62 t63 t64
-+ t70 t71 t72 t73 t74
++ t00 t01 t02 t03 t04 t05
++ t10 t11 t12 t13 t14 t15
++ t20 t21 t22 t23 t24 t25
++ t30 t31 t32 t33 t34 t35
++ t40 t41 t42 t43 t44 t45
++ t50 t51 t52 t53 t54 t55
++ t60 t61 t62 t63 t64 t65
++ t70 t71 t72 t73 t74 t75
 + vdd vss
 
 xpll ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n fast ibias
@@ -113,14 +113,14 @@ xpll ref_clk en hold sel0 sel1 isel0 isel1 b0 b1 b2 b3 m0 m1 rst_n fast ibias
 
 xout pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 dq q0 q1 q2 q3 q4 q5 q6 q7
 +    mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 skew_en w0 w1 w2 w3 w4 w5 w6 w7
-+    t00 t01 t02 t03 t04
-+    t10 t11 t12 t13 t14
-+    t20 t21 t22 t23 t24
-+    t30 t31 t32 t33 t34
-+    t40 t41 t42 t43 t44
-+    t50 t51 t52 t53 t54
-+    t60 t61 t62 t63 t64
-+    t70 t71 t72 t73 t74
++    t00 t01 t02 t03 t04 t05
++    t10 t11 t12 t13 t14 t15
++    t20 t21 t22 t23 t24 t25
++    t30 t31 t32 t33 t34 t35
++    t40 t41 t42 t43 t44 t45
++    t50 t51 t52 t53 t54 t55
++    t60 t61 t62 t63 t64 t65
++    t70 t71 t72 t73 t74 t75
 +    vdd vss phase_outputs
 
 xmon mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 msel0 msel1 msel2 msel3 msel4 msel5 msel6 msel7

@@ -12,8 +12,8 @@ PERIOD = 1250.0
 EIGHTH = PERIOD / 8
 GAIN = 0.72
 
-# 1.5 ps a code on both sides of 16
-TABLE = {0: -24.0, 16: 0.0, 31: 22.5}
+# 1.5 ps a code on both sides of 32
+TABLE = {0: -48.0, 32: 0.0, 63: 46.5}
 STEP = 1.5
 
 # Reference cycles of a sweep that changes nothing, at the RTL's default settling counts:
@@ -34,10 +34,10 @@ def errors(spacings):
 # -----------------------------------------------------------------------------
 # Known answers
 # -----------------------------------------------------------------------------
-def test_equal_spacings_stay_at_16(tmp_path):
+def test_equal_spacings_stay_at_32(tmp_path):
     result = deskew.compose([EIGHTH] * 8, PERIOD, TABLE, GAIN, 1.0, tmp_path)
 
-    assert result.codes == [16] * 8
+    assert result.codes == [32] * 8
     assert result.done and not result.fail
     assert result.sweeps == 1
     assert result.cycles == FIRST_SWEEP_CYCLES
@@ -50,7 +50,7 @@ def test_one_spacing_10_ps_long_ends_within_a_step(tmp_path):
     result = deskew.compose(spacings, PERIOD, TABLE, GAIN, 0.5, tmp_path)
 
     assert result.done and not result.fail
-    assert result.codes != [16] * 8
+    assert result.codes != [32] * 8
     assert abs(result.spacings_ps[3] - EIGHTH) <= STEP
     assert max(abs(error) for error in errors(result.spacings_ps)) <= STEP + 0.5 / GAIN
     # window 2 reads short first and moves ph3 a code later, which takes a step off window 3
@@ -58,15 +58,20 @@ def test_one_spacing_10_ps_long_ends_within_a_step(tmp_path):
     assert math.isclose(result.pairs[3].error_ps, 10.0 - STEP, abs_tol=1e-4)
 
 
-def test_phase_40_ps_off_fails(tmp_path):
+def test_phase_60_ps_off_fails(tmp_path):
+    # ph3 needs 40 codes below the others, which a mean of 32 would put at code -3. It starts at
+    # 12 because sixteen sweeps from the reset code move a code by about 28 codes at most.
     spacings = [EIGHTH] * 8
-    spacings[2] += 40.0
-    spacings[3] -= 40.0
-    result = deskew.compose(spacings, PERIOD, TABLE, GAIN, 0.0, tmp_path)
+    spacings[2] += 60.0
+    spacings[3] -= 60.0
+    start = [35] * 8
+    start[3] = 12
+    result = deskew.compose(spacings, PERIOD, TABLE, GAIN, 0.0, tmp_path, start_codes=start)
 
     # the codes are left as the last step set them, one code from a range end
     assert result.fail and not result.done
-    assert min(result.codes) <= 1 or max(result.codes) >= 30
+    assert min(result.codes) <= 1
+    assert result.sweeps < 16
 
 
 def test_offset_cancels_in_the_pair(tmp_path):
@@ -94,7 +99,7 @@ def test_toggling_codes_end_after_16_sweeps(tmp_path):
 def test_start_codes_are_centred_first(tmp_path):
     result = deskew.compose([EIGHTH] * 8, PERIOD, TABLE, GAIN, 1.0, tmp_path, start_codes=[3] * 8)
 
-    assert result.codes == [16] * 8 and result.done
+    assert result.codes == [32] * 8 and result.done
 
 
 def test_per_phase_table_equal_to_per_cell(tmp_path):
@@ -114,8 +119,8 @@ def test_settling_counts_set_the_sweep_length(tmp_path):
 
 
 def test_spacings_at_a_code():
-    codes = [16] * 8
-    codes[1] = 17
+    codes = [32] * 8
+    codes[1] = 33
     moved = deskew.spacings_at([EIGHTH] * 8, TABLE, codes)
 
     assert moved[0] == pytest.approx(EIGHTH + STEP)
@@ -124,11 +129,12 @@ def test_spacings_at_a_code():
 
 
 def test_delay_between_table_codes():
-    table = deskew.trim_table({0: -20.0, 16: 0.0, 31: 30.0})
+    table = deskew.trim_table({0: -20.0, 32: 0.0, 63: 31.0})
 
-    assert deskew.delay_at(table, 0, 8) == pytest.approx(-10.0)
-    assert deskew.delay_at(table, 7, 31) == pytest.approx(30.0)
-    assert deskew.delay_at(table, 7, 19) == pytest.approx(6.0)
+    assert deskew.delay_at(table, 0, 8) == pytest.approx(-15.0)
+    assert deskew.delay_at(table, 0, 16) == pytest.approx(-10.0)
+    assert deskew.delay_at(table, 7, 63) == pytest.approx(31.0)
+    assert deskew.delay_at(table, 7, 37) == pytest.approx(5.0)
 
 
 # -----------------------------------------------------------------------------
@@ -149,11 +155,12 @@ def test_garbled_spacings_fail(tmp_path, spacings, period):
 
 
 @pytest.mark.parametrize("table", [
-    {0: -24.0, 16: 0.0},
-    {0: -24.0, 16: 0.0, 31: -1.0},
-    {0: -24.0, 16: 0.0, 31: [22.5] * 7},
-    {0: -24.0, 16: float("inf"), 31: 22.5},
-    [-24.0, 0.0, 22.5],
+    {0: -48.0, 32: 0.0},
+    {0: -48.0, 32: 0.0, 63: -1.0},
+    {0: -48.0, 32: 0.0, 63: [46.5] * 7},
+    {0: -48.0, 32: float("inf"), 63: 46.5},
+    {0: -24.0, 16: 0.0, 31: 22.5},
+    [-48.0, 0.0, 46.5],
 ])
 def test_garbled_trim_table_fails(tmp_path, table):
     with pytest.raises(deskew.DeskewError):
@@ -161,9 +168,10 @@ def test_garbled_trim_table_fails(tmp_path, table):
 
 
 @pytest.mark.parametrize("options", [
-    {"start_codes": [16] * 7},
-    {"start_codes": [32] + [16] * 7},
-    {"start_codes": [16.0] * 8},
+    {"start_codes": [32] * 7},
+    {"start_codes": [64] + [32] * 7},
+    {"start_codes": [-1] + [32] * 7},
+    {"start_codes": [32.0] * 8},
     {"settle": 0},
 ])
 def test_garbled_codes_and_counts_fail(tmp_path, options):
@@ -204,7 +212,7 @@ def test_testbench_output_read():
 def test_cosim_wrapper_takes_one_pair_in_ngspice(tmp_path):
     """The wrapper at 5 cycles of settling and 4 after the swap under ngspice's d_cosim, cmp held
     low: the pair disagrees, so window 0's decisions fall 5.5 and 10.5 cycles after the start edge
-    and no code moves."""
+    and ph1's code stays at 32, bit 5 alone high."""
     sources = [deskew.ROOT / "benches/cosim/deskew_cosim.sv", deskew.ROOT / "rtl/deskew.sv"]
     built = subprocess.run(["iverilog", "-g2012", "-s", "deskew_cosim", "-P", "deskew_cosim.SETTLE=5",
                             "-P", "deskew_cosim.CHOP_SETTLE=4", "-o", "deskew", *map(str, sources)],
@@ -221,22 +229,24 @@ def test_cosim_wrapper_takes_one_pair_in_ngspice(tmp_path):
     lines = [f"{when}e-9 " + " ".join(f"{level}s" for level in events[when]) for when in sorted(events)]
     (tmp_path / "logic_in.txt").write_text("\n".join(lines) + "\n")
 
-    outputs = [f"o{bit}" for bit in reversed(range(14))] + [f"h{bit}" for bit in reversed(range(20))] \
-        + [f"l{bit}" for bit in reversed(range(20))]
+    outputs = [f"o{bit}" for bit in reversed(range(14))] + [f"h{bit}" for bit in reversed(range(24))] \
+        + [f"l{bit}" for bit in reversed(range(24))]
     deck = f"""deskew wrapper under d_cosim
 asource [clk rst_n start cmp] source
 alogic [clk rst_n start cmp] [{' '.join(outputs)}] logic
-abridge [o13 o12 o2 l5] [skew_en chop cmp_clk code1_0] bridge
+abridge [o13 o12 o2 l6 l11 l5] [skew_en chop cmp_clk code1_0 code1_5 code0_5] bridge
 rskew skew_en 0 1k
 rchop chop 0 1k
 rclock cmp_clk 0 1k
 rcode code1_0 0 1k
+rtop code1_5 0 1k
+rtop0 code0_5 0 1k
 .model source d_source (input_file="logic_in.txt")
 .model logic  d_cosim simulation="ivlng" sim_args=["deskew"] delay=10p
 .model bridge dac_bridge (out_low=0 out_high=1 t_rise=10p t_fall=10p)
 .control
 tran 0.1n 400n 0 0.5n
-wrdata wrapper.txt v(skew_en) v(chop) v(cmp_clk) v(code1_0)
+wrdata wrapper.txt v(skew_en) v(chop) v(cmp_clk) v(code1_0) v(code1_5) v(code0_5)
 quit
 .endc
 .end
@@ -257,3 +267,4 @@ quit
     assert rises(5)[:2] == [start_edge + 110, start_edge + 210]
     assert rises(3)[:1] == [start_edge + 120]
     assert rises(7) == []
+    assert rows[-1][9] > 0.5 and rows[-1][11] > 0.5

@@ -21,6 +21,9 @@ EDGE_SIGMA_PS = 4.9
 STEP_PS = 1.5
 STEP_SPREAD = 0.05
 
+# TRIM0 to TRIM7 after reset
+RESET_CODE = 32
+
 # RTL settling counts, reference cycles
 SETTLE_CYCLES = 20
 ENTRY_SETTLE_CYCLES = 64
@@ -80,7 +83,7 @@ def gain_mv_per_ps():
 
 
 def random_part(seed, late=None):
-    """Spacings at code 16 from seeded edge errors, and a trim table whose step differs a few
+    """Spacings at code 32 from seeded edge errors, and a trim table whose step differs a few
     percent from phase to phase; `late` = (phase, ps) puts one phase that much later."""
     draw = random.Random(seed)
     edges = [draw.gauss(0.0, EDGE_SIGMA_PS) for _ in range(8)]
@@ -91,12 +94,12 @@ def random_part(seed, late=None):
     spacings = [EIGHTH + edges[(k + 1) % 8] - edges[k] for k in range(8)]
     below = [STEP_PS * (1 + STEP_SPREAD * draw.uniform(-1, 1)) for _ in range(8)]
     above = [STEP_PS * (1 + STEP_SPREAD * draw.uniform(-1, 1)) for _ in range(8)]
-    table = {0: [-16 * step for step in below], 16: [0.0] * 8, 31: [15 * step for step in above]}
+    table = {0: [-32 * step for step in below], 32: [0.0] * 8, 63: [31 * step for step in above]}
     return spacings, table
 
 
 def largest_step(table):
-    return max(max(-low / 16, high / 15) for low, high in zip(table[0], table[31]))
+    return max(max(-low / 32, high / 31) for low, high in zip(table[0], table[63]))
 
 
 # -----------------------------------------------------------------------------
@@ -181,6 +184,8 @@ async def deskewed_part(dut, name, spacings, table, offset_mv, start_codes=None,
     driver, _ = await begin(dut, corner_params("tt_025C_1v80"), 16, skew=plant)
     await driver.cycles(BUS_READY_CYCLES)
     if start_codes is not None:
+        readings = [await driver.read(address) for address in ADDR_TRIM]
+        misses.check(readings == [RESET_CODE] * 8, f"TRIM reads {readings} after reset, not {RESET_CODE}")
         for address, code in zip(ADDR_TRIM, start_codes):
             await driver.write(address, code)
         readings = [await driver.read(address) for address in ADDR_TRIM]
@@ -189,7 +194,7 @@ async def deskewed_part(dut, name, spacings, table, offset_mv, start_codes=None,
     started = await run_deskew(driver, misses)
     centred = next(codes_of(cycle.values) for cycle in driver.trace.cycles[started:] if cycle.values["skew_en"])
     if start_codes is not None:
-        misses.check(sum(centred) in range(124, 132), f"codes {centred} not centred on 16 at the start")
+        misses.check(sum(centred) in range(252, 260), f"codes {centred} not centred on 32 at the start")
     pairs = check_sequence(driver, plant, misses, started)
 
     status = await driver.read(ADDR_STATUS)
@@ -234,16 +239,16 @@ async def deskew_with_4mv_offset(dut):
 
 @cocotb.test()
 async def deskew_from_codes_0(dut):
-    """All eight trims written to 0: the start centres them on 16 and the part converges."""
+    """All eight trims written to 0: the start centres them on 32 and the part converges."""
     spacings, table = random_part(8)
     await deskewed_part(dut, "deskew_from_codes_0", spacings, table, -4.0, start_codes=[0] * 8,
                         sweeps_below=SWEEPS)
 
 
 @cocotb.test()
-async def deskew_from_codes_31(dut):
+async def deskew_from_codes_63(dut):
     spacings, table = random_part(8)
-    await deskewed_part(dut, "deskew_from_codes_31", spacings, table, 4.0, start_codes=[31] * 8,
+    await deskewed_part(dut, "deskew_from_codes_63", spacings, table, 4.0, start_codes=[63] * 8,
                         sweeps_below=SWEEPS)
 
 
@@ -280,12 +285,18 @@ async def deskew_toggles_to_16_sweeps(dut):
 # -----------------------------------------------------------------------------
 @cocotb.test()
 async def deskew_beyond_range(dut):
-    """ph4 40 ps late needs 27 codes, beyond the 15 above 16: deskew ends with deskew_fail."""
+    """ph4 60 ps late needs about 40 codes below the others, which a mean of 32 cannot give:
+    deskew ends with deskew_fail. ph4 is written to 12 and the others to 35 first, because sixteen
+    sweeps from the reset code move a code by about 28 codes at most."""
     misses = Misses("deskew_beyond_range")
-    spacings, table = random_part(5, late=(4, 40.0))
+    spacings, table = random_part(5, late=(4, 60.0))
     plant = SkewPlant(spacings, table, 1.0)
     driver, _ = await begin(dut, corner_params("tt_025C_1v80"), 16, skew=plant)
     await driver.cycles(BUS_READY_CYCLES)
+    start_codes = [35] * 8
+    start_codes[4] = 12
+    for address, code in zip(ADDR_TRIM, start_codes):
+        await driver.write(address, code)
     started = await run_deskew(driver, misses)
     check_sequence(driver, plant, misses, started)
     status = await driver.read(ADDR_STATUS)
@@ -293,7 +304,7 @@ async def deskew_beyond_range(dut):
                  f"STATUS reads {status:#04x}, deskew_fail alone expected")
     last = driver.trace.cycles[-1].values
     codes = codes_of(last)
-    misses.check(min(codes) <= 1 or max(codes) >= 30, f"codes {codes} end far from the range ends")
+    misses.check(min(codes) <= 1, f"codes {codes} end far from code 0")
     misses.check(last["skew_en"] == 0 and last["mon_en"] == 0 and last["mon_sel"] == 0, "monitor left on")
     misses.finish(driver)
 
@@ -348,7 +359,7 @@ async def duty_reading_during_deskew(dut):
 async def deskew_during_duty_reading(dut):
     """A DESKEW start during a duty reading waits for the reading's end."""
     misses = Misses("deskew_during_duty_reading")
-    plant = SkewPlant([EIGHTH] * 8, {0: -24.0, 16: 0.0, 31: 22.5}, 1.0)
+    plant = SkewPlant([EIGHTH] * 8, {0: -48.0, 32: 0.0, 63: 46.5}, 1.0)
     driver, _ = await begin(dut, corner_params("tt_025C_1v80"), 16, duty=0.523, skew=plant)
     await driver.cycles(BUS_READY_CYCLES)
     await driver.write(ADDR_MON, 5)
@@ -371,5 +382,5 @@ async def deskew_during_duty_reading(dut):
     misses.check(len(pairs) == 8, f"{len(pairs)} pairs, one sweep expected")
     status = await driver.read(ADDR_STATUS)
     misses.check(status & STATUS_DESKEW_DONE, f"STATUS reads {status:#04x} without deskew_done")
-    misses.check(codes_of(driver.trace.cycles[-1].values) == (16,) * 8, "equal spacings moved a code")
+    misses.check(codes_of(driver.trace.cycles[-1].values) == (32,) * 8, "equal spacings moved a code")
     misses.finish(driver)

@@ -43,7 +43,7 @@ def main():
     index = numpy.arange(PHASES)
 
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=90)
-    axis.bar(index - 0.2, before, 0.4, label="every trim at code 16")
+    axis.bar(index - 0.2, before, 0.4, label="every trim at its reset code")
     axis.bar(index + 0.2, after, 0.4, label="at the codes deskew reached")
     for sign in (1, -1):
         axis.axhline(sign * TARGET_PS, color="tab:red", lw=0.6, ls="--")

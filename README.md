@@ -160,7 +160,7 @@ at its balanced point (design notes, 7.12); the trims add about 3.7 mW at tt. Th
 net pump charge at the loop's vctrl, is also the model's offset.
 
 The phases bench (`benches/phases.py`) sets the extracted ring, its v2i, the eight loaded phase
-buffers, the divider on ph0's buffer output with dummies on ph1 to ph7, the eight trims at code 16,
+buffers, the divider on ph0's buffer output with dummies on ph1 to ph7, the eight trims at code 32,
 the top's retiming flops, monitor taps, skew detectors, wire estimates and the monitor's mux and
 filter to 800 MHz. Every run starts at the nominal lock point of its corner, taken from a
 generated table (`make phases_lock`). The nominal run at each corner searches the band and vctrl
@@ -175,7 +175,7 @@ mismatch sample holds ph0 selected, the worst selection at nominal (design revie
 
 The same bench runs the deskew. Each run holds the detectors in skew mode, and their eight window
 means give the spacings that the monitor compares. `rtl/deskew.sv` runs in Icarus against them,
-with the trims' nominal delays at codes 0, 16 and 31 from the generated table and a comparator
+with the trims' nominal delays at codes 0, 32 and 63 from the generated table and a comparator
 offset drawn at the skew-mode sigma of 0.620 mV from the sample's own seed, and a second
 transistor run at the codes it reached gives `deskewed_err_ps`. In sample 1 one decision pair
 runs on transistors with the RTL co-simulated, the whole monitor fed from the sample's windows,
@@ -211,7 +211,7 @@ code went from 19 to 18 in both.
 The logic bench (`benches/logic.py`) runs 34 self-checking cases of the RTL in Icarus against
 the loop model, among them `fast` through start-up, the pump table on both sides of its boundary
 and the deskew cases around a model of the eight spacings and the comparator (with 0 and 4 mV of
-offset, from codes 0 and 31, a phase beyond the trims' range, the toggling case and a duty
+offset, from codes 0 and 63, a phase beyond the trims' range, the toggling case and a duty
 reading requested during deskew), and an Icarus reset test. It gave 0 failures and 0 unknown
 outputs after reset in the `.ci/run` of commit a1576f5, and under the planted fault that drops
 the chopper's second decision the deskew cases with offset fail (design notes, 7.8 and 7.14).
@@ -370,7 +370,7 @@ The leaf blocks below are listed as cells in `signoff/glostrobe.toml`.
 | v2i | `spice/v2i.sp` | degenerated V-to-I; a temperature-rising offset share from a beta multiplier through a 75 kHz RC low-pass, whose resistor `fast` shorts while a self-limiting start current of about 10 uA charges the core; 165 Ohm low-pass into the ring tails |
 | ring | `spice/ring.sp` | four differential delay cells with cross-coupled loads and a 4-bit MIM bank of 18.0, 33.5, 64.9 and 128 fF on each output, bottom plates on the node; each off bank plate held at its node's level by a keeper; drawn by `layout/ring.py` and simulated from its extraction (capacitance only) |
 | phase_buffer | `spice/phase_buffer.sp` | differential-to-CMOS buffer, one per phase |
-| phase_trim | `spice/phase_trim.sp` | 5-bit delay trim after each buffer: two inverters, each node loaded by a PMOS-capacitor bank on code lines shared by both; 34 devices, code 0 the shortest, 16 at reset |
+| phase_trim | `spice/phase_trim.sp` | 6-bit delay trim after each buffer: two inverters, each node loaded by a PMOS-capacitor bank on code lines shared by both; 34 devices, code 0 the shortest, 32 at reset |
 | skew_detect | `spice/skew_detect.sp` | eight rising-edge window detectors, window k high from ph_k's rise to ph_(k+1)'s, outputs held low while skew_en is low; every phase drives one start and one end input |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 on ph0 |
 | div2_dummy | `spice/div2_dummy.sp` | the divider's clock-gate load on ph1 to ph7 |
@@ -409,7 +409,7 @@ from the logic.
 | cmp | out | 1 when the filtered duty lies above the ladder tap, or in skew mode, with chop low, when the selected window is longer than the mean |
 | skew_en | in | skew mode: the detectors run, the ladder is off, and divided filter B is the comparator's reference |
 | chop | in | swaps the comparator's inputs in skew mode, for the second decision of a pair |
-| t00 to t74 | in | trim codes, t<k>0 to t<k>4 for ph<k>, t<k>0 the LSB |
+| t00 to t75 | in | trim codes, t<k>0 to t<k>5 for ph<k>, t<k>0 the LSB |
 | vdd, vss | supply | 1.8 V and ground |
 
 The SoC holds rst_n low for at least 2.5 us after VDD and the 20 uA ibias are up. The
@@ -462,23 +462,23 @@ with we high, and must not be written in the first two cycles after rst_n rises.
 | 4 | MON | rw | 2:0 phase to measure |
 | 5 | MON_CODE | ro | 4:0 last reading |
 | 6 | PUMP | ro | 1:0 pump setting in use, from the pump table in `rtl/regs.sv` by N and the band in use |
-| 7 | TRIM0 | rw | 4:0 trim code of ph0, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
-| 8 | TRIM1 | rw | 4:0 trim code of ph1, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
-| 9 | TRIM2 | rw | 4:0 trim code of ph2, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
-| 10 | TRIM3 | rw | 4:0 trim code of ph3, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
-| 11 | TRIM4 | rw | 4:0 trim code of ph4, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
-| 12 | TRIM5 | rw | 4:0 trim code of ph5, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
-| 13 | TRIM6 | rw | 4:0 trim code of ph6, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
-| 14 | TRIM7 | rw | 4:0 trim code of ph7, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 7 | TRIM0 | rw | 5:0 trim code of ph0, 0 to 63 and 32 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 8 | TRIM1 | rw | 5:0 trim code of ph1, 0 to 63 and 32 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 9 | TRIM2 | rw | 5:0 trim code of ph2, 0 to 63 and 32 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 10 | TRIM3 | rw | 5:0 trim code of ph3, 0 to 63 and 32 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 11 | TRIM4 | rw | 5:0 trim code of ph4, 0 to 63 and 32 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 12 | TRIM5 | rw | 5:0 trim code of ph5, 0 to 63 and 32 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 13 | TRIM6 | rw | 5:0 trim code of ph6, 0 to 63 and 32 at reset, which reads back the code in use; a write while deskew runs is ignored |
+| 14 | TRIM7 | rw | 5:0 trim code of ph7, 0 to 63 and 32 at reset, which reads back the code in use; a write while deskew runs is ignored |
 
 A duty reading and deskew share the monitor. A mon_start written while deskew runs waits until
 deskew ends, a deskew start written during a duty reading waits for the reading's end, and when
 both are requested at once the duty reading goes first.
 
 Deskew trims the eight phases for write leveling, once at initialisation. Each phase passes a
-5-bit trim after its buffer, whose code resets to 16 and moves the phase about 1.5 ps a code at
-tt. The divider taps ph0 before its trim, so no code moves a feedback edge. A DESKEW start centres
-the codes on 16 and puts the monitor in skew mode. Window k of the detectors is high from ph_k's
+6-bit trim after its buffer, whose code runs from 0 to 63, resets to 32 and moves the phase
+about 1.5 ps a code at tt. The divider taps ph0 before its trim, so no code moves a feedback edge.
+A DESKEW start centres the codes on 32 and puts the monitor in skew mode. Window k of the detectors is high from ph_k's
 rising edge to ph_(k+1)'s, so its mean is VDD s_k/T for the spacing s_k, and a buffer's crossing
 offset, which moves a phase's rising and falling edges in opposite directions, is read in full.
 Filter A takes the selected window through its own 40 kOhm tap and the window mux, and filter B
@@ -491,8 +491,8 @@ Each window is judged twice, the second time with the chopper swapping the compa
 so that the comparator's offset cancels. ph_(k+1) moves one code earlier when both decisions say
 s_k > T/8, one code later when both say s_k < T/8, and not at all when they disagree. After each
 sweep of k from 0 to 7 every code is shifted by the rounded difference of the eight codes' mean
-from 16, which moves no spacing. Deskew ends with deskew_done after a sweep that moves nothing or
-after 16 sweeps, and with deskew_fail when a code would reach 0 or 31. A first decision follows
+from 32, which moves no spacing. Deskew ends with deskew_done after a sweep that moves nothing or
+after 16 sweeps, and with deskew_fail when a code would reach 0 or 63. A first decision follows
 20 reference cycles of settling after a selection change (64 after the start), and the second 16
 cycles after the swap, because the comparator's inputs settle behind the dividers with a time
 constant near 140 ns (design notes, 7.14). A sweep that moves nothing from the start takes
@@ -568,8 +568,8 @@ Other targets are listed in the table below.
 | `make plots` | redraws `doc/lock_transient.png` from the last whole run |
 | `make bist CORNER=tt BIST_STEP=2.5` | the monitor sweep: full co-simulated readings from 40 to 60 % of duty in steps of BIST_STEP at one corner, printed against the bench-measured duty, and `doc/monitor_transfer.png`; make's `-j` sets the readings run at once (4 by default) |
 | `make flow` | the logic through the OpenROAD flow, and its four figures |
-| `make phases_lock` | the nominal lock point at 800 MHz at tt, ss and ff and the trims' nominal delay at codes 0, 16 and 31, into the generated `benches/phases_lock.txt` that every run of the phases bench starts from |
-| `make deskew CORNER=tt` | one mismatch sample's deskew (seed 1): the run at code 16, the deskew composed in Icarus, the transistor check of one decision pair and the run at the reached codes; prints the spacings before and after into `build/deskew/CORNER.log` and draws `doc/deskew.png` |
+| `make phases_lock` | the nominal lock point at 800 MHz at tt, ss and ff and the trims' nominal delay at codes 0, 32 and 63, into the generated `benches/phases_lock.txt` that every run of the phases bench starts from |
+| `make deskew CORNER=tt` | one mismatch sample's deskew (seed 1): the run at code 32, the deskew composed in Icarus, the transistor check of one decision pair and the run at the reached codes; prints the spacings before and after into `build/deskew/CORNER.log` and draws `doc/deskew.png` |
 | `python3 benches/phase_trim.py --corner tt` | the trim's step, range, duty move and power over the 32 codes; `--samples 30` adds the delay sigma at code 16 |
 | `python3 benches/skew_detect.py --corner tt` | the detectors' gain, linearity, duty move, power and idle leakage; `--samples 30` adds the width sigma |
 | `python3 benches/skew_pair.py --corner tt` | chopped decision pairs of the monitor in skew mode, the dead zone, filter B against the windows' mean and the settling after a selection change |
