@@ -17,6 +17,9 @@ LAST_CODE = outputs.TRIM_MAX
 CENTRE_CODE = outputs.TRIM_RESET
 TABLE_CODES = (0, CENTRE_CODE, LAST_CODE)
 
+# The RTL's sweep limit, the steps from the reset code to code 0
+SWEEPS = 1 << (outputs.TRIM_BITS - 1)
+
 # The spacings are measured over one period, so their sum may differ from it by rounding only.
 SUM_TOLERANCE = 1e-3
 

@@ -14,8 +14,7 @@
 module deskew #(
   parameter int SETTLE_CYCLES       = 20,
   parameter int ENTRY_SETTLE_CYCLES = 64,
-  parameter int CHOP_SETTLE_CYCLES  = 16,
-  parameter int SWEEPS              = 16
+  parameter int CHOP_SETTLE_CYCLES  = 16
 ) (
   input  logic            clk,
   input  logic            rst_n,
@@ -30,14 +29,20 @@ module deskew #(
   output logic [7:0]      mon_sel,
   output logic            cmp_clk,
   output logic [7:0][5:0] code,           // code[k] trims ph_k
-  output logic [4:0]      sweeps,
+  output logic [5:0]      sweeps,         // 0 to SWEEPS
   output logic            done,
   output logic            fail,
   output logic            busy
 );
 
-  localparam logic [5:0] CENTRE_CODE = 6'd32;
-  localparam logic [5:0] LAST_CODE   = 6'd63;
+  localparam int         CODE_BITS   = $bits(write_code);
+  localparam logic [5:0] CENTRE_CODE = 6'(1 << (CODE_BITS - 1));
+  localparam logic [5:0] LAST_CODE   = 6'((1 << CODE_BITS) - 1);
+
+  // A code moves at most one step a sweep, and the centring can take part of it back, so the
+  // limit is the count of steps from the reset code to code 0, the farther end. A phase beyond
+  // the range then reaches an end and fails rather than stopping short with deskew_done.
+  localparam int         SWEEPS      = 1 << (CODE_BITS - 1);
 
   typedef enum logic [1:0] {IDLE, SETTLE, DECIDE, CENTRE} state_t;
 
@@ -85,7 +90,7 @@ module deskew #(
   assign step_fail   = state == DECIDE && chop && ((earlier && code[moved] <= 6'd1) ||
                                                    (later && code[moved] >= LAST_CODE - 6'd1));
   assign sweep_fail  = state == CENTRE && centre_fail;
-  assign sweeps_done = state == CENTRE && !centre_fail && (!changed || sweeps == 5'(SWEEPS - 1));
+  assign sweeps_done = state == CENTRE && !centre_fail && (!changed || sweeps == 6'(SWEEPS - 1));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

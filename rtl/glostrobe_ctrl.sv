@@ -55,7 +55,7 @@ module glostrobe_ctrl #(
   logic                   reading_en, deskew_en;
   logic [7:0]             reading_sel, deskew_sel;
   logic                   reading_clk, deskew_clk;
-  logic [4:0]             deskew_sweeps;
+  logic [5:0]             deskew_sweeps;
 
   // Reset and feedback count
   reset_sync reset (.clk, .rst_n, .rst_sync_n);

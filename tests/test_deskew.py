@@ -59,19 +59,28 @@ def test_one_spacing_10_ps_long_ends_within_a_step(tmp_path):
 
 
 def test_phase_60_ps_off_fails(tmp_path):
-    # ph3 needs 40 codes below the others, which a mean of 32 would put at code -3. It starts at
-    # 12 because sixteen sweeps from the reset code move a code by about 28 codes at most.
+    # ph3 needs 40 codes below the others, which a mean of 32 would put at code -3
     spacings = [EIGHTH] * 8
     spacings[2] += 60.0
     spacings[3] -= 60.0
-    start = [35] * 8
-    start[3] = 12
-    result = deskew.compose(spacings, PERIOD, TABLE, GAIN, 0.0, tmp_path, start_codes=start)
+    result = deskew.compose(spacings, PERIOD, TABLE, GAIN, 0.0, tmp_path)
 
     # the codes are left as the last step set them, one code from a range end
     assert result.fail and not result.done
     assert min(result.codes) <= 1
-    assert result.sweeps < 16
+    assert result.sweeps < deskew.SWEEPS
+
+
+def test_phase_50_ps_off_converges_before_the_limit(tmp_path):
+    # ph3 needs 33 codes below the others, which puts it at code 3
+    spacings = [EIGHTH] * 8
+    spacings[2] += 50.0
+    spacings[3] -= 50.0
+    result = deskew.compose(spacings, PERIOD, TABLE, GAIN, 0.5, tmp_path)
+
+    assert result.done and not result.fail
+    assert result.sweeps < deskew.SWEEPS
+    assert max(abs(error) for error in errors(result.spacings_ps)) <= STEP + 0.5 / GAIN
 
 
 def test_offset_cancels_in_the_pair(tmp_path):
@@ -86,13 +95,14 @@ def test_offset_cancels_in_the_pair(tmp_path):
     assert inside and all(pair.first != pair.second for pair in inside)
 
 
-def test_toggling_codes_end_after_16_sweeps(tmp_path):
+def test_toggling_codes_end_at_the_sweep_limit(tmp_path):
     spacings = [EIGHTH + 0.7, EIGHTH - 0.7] * 4
     result = deskew.compose(spacings, PERIOD, TABLE, GAIN, 0.0, tmp_path)
 
+    assert deskew.SWEEPS == 32
     assert result.done and not result.fail
-    assert result.sweeps == 16
-    assert result.cycles == FIRST_SWEEP_CYCLES + 15 * SWEEP_CYCLES
+    assert result.sweeps == 32
+    assert result.cycles == FIRST_SWEEP_CYCLES + 31 * SWEEP_CYCLES
     assert max(abs(error) for error in errors(result.spacings_ps)) <= STEP
 
 

@@ -24,7 +24,7 @@ module deskew_compose #(
   logic            skew_en, chop, mon_en, cmp_clk, done, fail, busy;
   logic [7:0]      mon_sel;
   logic [7:0][5:0] code;
-  logic [4:0]      sweeps;
+  logic [5:0]      sweeps;
 
   real    period, gain, offset;
   real    spacing [8];

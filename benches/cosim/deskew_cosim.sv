@@ -25,7 +25,7 @@ module deskew_cosim #(
   wire        skew_en, chop, mon_en, cmp_clk, done, fail, busy;
   wire [7:0]  mon_sel;
   wire [47:0] code;
-  wire [4:0]  sweeps;
+  wire [5:0]  sweeps;
 
   assign {clk, rst_n, start, cmp} = in;
   assign out                     = {skew_en, chop, mon_en, mon_sel, cmp_clk, done, fail};

@@ -28,8 +28,10 @@ RESET_CODE = 32
 SETTLE_CYCLES = 20
 ENTRY_SETTLE_CYCLES = 64
 CHOP_SETTLE_CYCLES = 16
-SWEEPS = 16
-DESKEW_LIMIT = 5200
+SWEEPS = deskew.SWEEPS
+FIRST_SWEEP_CYCLES = ENTRY_SETTLE_CYCLES + 7 * SETTLE_CYCLES + 8 * (2 + CHOP_SETTLE_CYCLES) + 1
+SWEEP_CYCLES = 8 * (SETTLE_CYCLES + 2 + CHOP_SETTLE_CYCLES) + 1
+DESKEW_LIMIT = FIRST_SWEEP_CYCLES + SWEEPS * SWEEP_CYCLES
 READING_CYCLES = 37
 
 
@@ -253,11 +255,11 @@ async def deskew_from_codes_63(dut):
 
 
 @cocotb.test()
-async def deskew_toggles_to_16_sweeps(dut):
+async def deskew_toggles_to_the_sweep_limit(dut):
     """ph3 8 ps late, five steps and a fraction, and 0.25 mV of offset, whose 0.35 ps dead zone is
-    far narrower than a step: codes still move in the 16th sweep, and the end must leave every
-    spacing within one step of T/8."""
-    misses = Misses("deskew_toggles_to_16_sweeps")
+    far narrower than a step: codes still move in the last sweep the limit allows, and the end
+    must leave every spacing within one step of T/8."""
+    misses = Misses("deskew_toggles_to_the_sweep_limit")
     _, table = random_part(12)
     spacings = [EIGHTH] * 8
     spacings[2] += 8.0
@@ -269,7 +271,7 @@ async def deskew_toggles_to_16_sweeps(dut):
     pairs = check_sequence(driver, plant, misses, started)
     misses.check(len(pairs) == 8 * SWEEPS, f"{len(pairs)} pairs, not {8 * SWEEPS}")
     moved = [first.window for first, second in pairs[-8:] if first.cmp == 1 - second.cmp]
-    misses.check(len(moved) > 0, "no code moved in the 16th sweep")
+    misses.check(len(moved) > 0, f"no code moved in sweep {SWEEPS}")
     status = await driver.read(ADDR_STATUS)
     misses.check(status & STATUS_DESKEW_DONE and not status & STATUS_DESKEW_FAIL, f"STATUS reads {status:#04x}")
     codes = codes_of(driver.trace.cycles[-1].values)
@@ -286,19 +288,15 @@ async def deskew_toggles_to_16_sweeps(dut):
 @cocotb.test()
 async def deskew_beyond_range(dut):
     """ph4 60 ps late needs about 40 codes below the others, which a mean of 32 cannot give:
-    deskew ends with deskew_fail. ph4 is written to 12 and the others to 35 first, because sixteen
-    sweeps from the reset code move a code by about 28 codes at most."""
+    from the reset codes deskew ends with deskew_fail before the sweep limit."""
     misses = Misses("deskew_beyond_range")
     spacings, table = random_part(5, late=(4, 60.0))
     plant = SkewPlant(spacings, table, 1.0)
     driver, _ = await begin(dut, corner_params("tt_025C_1v80"), 16, skew=plant)
     await driver.cycles(BUS_READY_CYCLES)
-    start_codes = [35] * 8
-    start_codes[4] = 12
-    for address, code in zip(ADDR_TRIM, start_codes):
-        await driver.write(address, code)
     started = await run_deskew(driver, misses)
-    check_sequence(driver, plant, misses, started)
+    pairs = check_sequence(driver, plant, misses, started)
+    misses.check(len(pairs) < 8 * SWEEPS, f"{len(pairs)} pairs, an end before sweep {SWEEPS} expected")
     status = await driver.read(ADDR_STATUS)
     misses.check(status & STATUS_DESKEW_FAIL and not status & STATUS_DESKEW_DONE and not status & STATUS_BUSY,
                  f"STATUS reads {status:#04x}, deskew_fail alone expected")
