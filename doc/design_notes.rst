@@ -3316,3 +3316,45 @@ Failures met:
    left at 16, so from reset a phase far beyond the range ends with deskew_done.
 4. The five-bit lock table has as many fields a row as the six-bit one, so the reader took its
    codes 16 and 31 for 32 and 63. Fix: the reader checks the column line against its own columns.
+
+The sweep limit of 16 no longer serves six-bit codes. A code moves at most one step a sweep by its
+own decision, and the centring after the sweep takes part of that back, so 16 sweeps from code 32
+reach neither end. Runs through ``glostrobe.deskew.compose`` on the RTL of commit 9a29575, at
+1.5 ps a code with no comparator offset and ph3 late, ended a phase 50 ps late at code 4 with
+3.5 ps left, and one 60 ps late at the same codes with 13.5 ps left, both with deskew_done after
+16 sweeps. The first had not converged, and the second lies beyond the range and should have
+failed. In ``rtl/deskew.sv`` the limit is now the number of steps from the reset code to code 0,
+``SWEEPS = 1 << (CODE_BITS - 1)`` with ``CODE_BITS`` taken from the width of the TRIM code, which
+gives 32 sweeps. ``SWEEPS`` is a local parameter, and the sweep counter and its port are six bits
+wide, as are the sweep wires in glostrobe_ctrl and the two cosim wrappers. ``glostrobe.deskew``
+derives the same limit from the trim width for the benches and tests. The logic bench's
+beyond-range case starts from the reset codes again, with ph4 60 ps late, and must end with
+deskew_fail before the limit. Its cycle bound is the first sweep and 32 later sweeps (10,109
+cycles), and the toggling case, now ``deskew_toggles_to_the_sweep_limit``, runs 32 sweeps. In
+the deskew tests the 60 ps phase also starts from the reset codes, a new test takes a 50 ps phase
+with 0.5 mV of offset to deskew_done before the limit, and the toggling test expects 32 sweeps
+in 9,804 cycles. The hunk of ``deskew_chop_dropped.patch`` now starts five lines lower, with
+the same lines and opening lines.
+
+With the limit at 32 the same compose runs ended 55 and 60 ps with deskew_fail at code 0 after 18
+sweeps (5,648 cycles). The 50 ps phase came within a step of T/8 and, with no offset and so no
+dead zone, toggled between two codes to the 32-sweep end with 1.5 ps left. With 0.5 mV of offset
+it ended with deskew_done after 18 sweeps and 0.5 ps left. The runs on the tree of commit 9ba5613
+are given in the table below, with CPU seconds (user and system) by ``/usr/bin/time``.
+
+=============================================================  =========================================  =====
+Command                                                        Result                                     CPU s
+=============================================================  =========================================  =====
+``python3 benches/logic.py``                                   34 cases, 0 failures, 0 unknown            74.4
+``python3 benches/logic.py``, ``deskew_chop_dropped.patch``    7 failures, every deskew case but one      131.1
+``python3 benches/logic.py``, ``band_decision.patch``          20 failures                                100.7
+``python3 benches/flow.py``                                    0 violations, 0.4056 and 0.2462 ns         680.9
+``python3 -m pytest -q tests``                                 828 passed, 1 expected failure             11.9
+=============================================================  =========================================  =====
+
+Each patch was applied by ``patch -p1`` to a copy of the tree, and under the chop fault only
+``deskew_without_offset`` passed, as before. The flow ran on two cores under ``taskset``, with its
+own four threads, in about 7 minutes of wall time. Its worst setup slack is at the slow corner and
+its worst hold slack at the fast corner, with the 5 % derate, on 3,098 standard cells and 24,336
+um2, taps included, against 2,963 cells and 23,758 um2 on commit 9a29575. The phases bench was not
+run, since the committed lock table still holds the five-bit trim's delays.

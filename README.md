@@ -492,12 +492,21 @@ so that the comparator's offset cancels. ph_(k+1) moves one code earlier when bo
 s_k > T/8, one code later when both say s_k < T/8, and not at all when they disagree. After each
 sweep of k from 0 to 7 every code is shifted by the rounded difference of the eight codes' mean
 from 32, which moves no spacing. Deskew ends with deskew_done after a sweep that moves nothing or
-after 16 sweeps, and with deskew_fail when a code would reach 0 or 63. A first decision follows
-20 reference cycles of settling after a selection change (64 after the start), and the second 16
-cycles after the swap, because the comparator's inputs settle behind the dividers with a time
-constant near 140 ns (design notes, 7.14). A sweep that moves nothing from the start takes
-349 reference cycles (6.98 us), each later sweep 305 (6.10 us), and the 16-sweep end comes 4,924
-cycles (98.48 us) after the start.
+after 32 sweeps, and with deskew_fail when a code would reach 0 or 63. The sweep limit is the
+number of steps from the reset code to code 0 and follows the code width. A code moves at most one
+step a sweep and the centring can take part of it back, so a shorter limit would end a phase
+beyond the trims' range with deskew_done short of a range end (design notes, 8.2). A first
+decision follows 20 reference cycles of settling after a selection change (64 after the start),
+and the second 16 cycles after the swap, because the comparator's inputs settle behind the
+dividers with a time constant near 140 ns (design notes, 7.14).
+
+The deskew time follows from these counts, with two decision cycles a pair and one cycle to
+centre the codes after each sweep, at 20 ns a reference cycle. A sweep that moves nothing from
+the start takes 64 + 7 × 20 + 8 × (2 + 16) + 1 = 349 reference cycles (6.98 us), and each later
+sweep 8 × (20 + 2 + 16) + 1 = 305 (6.10 us). The 32-sweep end, the longest deskew, comes
+349 + 31 × 305 = 9,804 cycles (196.08 us) after the start. The deskew tests
+(`tests/test_deskew.py`) check the first sweep's count and the 32-sweep end against the RTL in
+Icarus.
 
 The reset values of CTRL.override, BAND and DIV are parameters of glostrobe_ctrl. With override
 set at reset the loop closes from the preset band at the first falling edge after the
