@@ -3,7 +3,7 @@
 // -----------------------------------------------------------------------------
 // Window k runs from ph_k's rising edge to ph_(k+1)'s, and cmp XOR chop = 1 says s_k > T/8.
 // A pair of decisions, chop low then high, moves ph_(k+1) one code earlier when both say long
-// and one code later when both say short. Codes are centred on 16 when a deskew starts and
+// and one code later when both say short. Codes are centred on 32 when a deskew starts and
 // after every sweep; a common shift of all eight moves no spacing.
 //
 // SETTLE_CYCLES:       reference cycles from a selection change to the first decision of a pair
@@ -14,8 +14,7 @@
 module deskew #(
   parameter int SETTLE_CYCLES       = 20,
   parameter int ENTRY_SETTLE_CYCLES = 64,
-  parameter int CHOP_SETTLE_CYCLES  = 16,
-  parameter int SWEEPS              = 16
+  parameter int CHOP_SETTLE_CYCLES  = 16
 ) (
   input  logic            clk,
   input  logic            rst_n,
@@ -23,21 +22,27 @@ module deskew #(
   input  logic            cmp,
   input  logic            write,          // TRIM write, taken only while idle
   input  logic [2:0]      write_phase,
-  input  logic [4:0]      write_code,
+  input  logic [5:0]      write_code,
   output logic            skew_en,
   output logic            chop,
   output logic            mon_en,
   output logic [7:0]      mon_sel,
   output logic            cmp_clk,
-  output logic [7:0][4:0] code,           // code[k] trims ph_k
-  output logic [4:0]      sweeps,
+  output logic [7:0][5:0] code,           // code[k] trims ph_k
+  output logic [5:0]      sweeps,         // 0 to SWEEPS
   output logic            done,
   output logic            fail,
   output logic            busy
 );
 
-  localparam logic [4:0] CENTRE_CODE = 5'd16;
-  localparam logic [4:0] LAST_CODE   = 5'd31;
+  localparam int         CODE_BITS   = $bits(write_code);
+  localparam logic [5:0] CENTRE_CODE = 6'(1 << (CODE_BITS - 1));
+  localparam logic [5:0] LAST_CODE   = 6'((1 << CODE_BITS) - 1);
+
+  // A code moves at most one step a sweep, and the centring can take part of it back, so the
+  // limit is the count of steps from the reset code to code 0, the farther end. A phase beyond
+  // the range then reaches an end and fails rather than stopping short with deskew_done.
+  localparam int         SWEEPS      = 1 << (CODE_BITS - 1);
 
   typedef enum logic [1:0] {IDLE, SETTLE, DECIDE, CENTRE} state_t;
 
@@ -47,10 +52,10 @@ module deskew #(
   logic              deciding, longer, changed;
   logic [2:0]        moved;
   logic              earlier, later;
-  logic [4:0]        stepped;
-  logic [7:0]        total;
+  logic [5:0]        stepped;
+  logic [8:0]        total;
   logic signed [6:0] shift;
-  logic [7:0][4:0]   centred;
+  logic [7:0][5:0]   centred;
   logic              centre_fail;
   logic              step_fail, sweep_fail, sweeps_done;
 
@@ -59,28 +64,33 @@ module deskew #(
   assign moved   = window + 3'd1;
   assign earlier = longer && !cmp;
   assign later   = !longer && cmp;
-  assign stepped = earlier ? code[moved] - 5'd1 : code[moved] + 5'd1;
+  assign stepped = earlier ? code[moved] - 6'd1 : code[moved] + 6'd1;
 
-  // Centring on 16, halves rounded up
+  // Centring on 32, halves rounded up
   always_comb begin
+    logic [5:0]        rounded;
     logic signed [7:0] level;
     total = '0;
     for (int phase = 0; phase < 8; phase++)
-      total = total + 8'(code[phase]);
-    shift       = 7'(signed'({1'b0, (total + 8'd4) >> 3})) - 7'sd16;
+      total = total + 9'(code[phase]);
+    rounded     = 6'((total + 9'd4) >> 3);
+    shift       = 7'(signed'({1'b0, rounded})) - 7'sd32;
     centre_fail = 1'b0;
     for (int phase = 0; phase < 8; phase++) begin
-      level          = 8'(signed'({1'b0, code[phase]})) - 8'(shift);
-      centred[phase] = code[phase] - 5'(shift);
-      if (level <= 8'sd0 || level >= 8'sd31)
+      level          = 8'(signed'({2'b0, code[phase]})) - 8'(shift);
+      centred[phase] = code[phase] - 6'(shift);
+      if (level <= 8'sd0 || level >= 8'sd63)
         centre_fail = 1'b1;
     end
   end
 
   // Ends of the sequence
-  assign step_fail   = state == DECIDE && chop && (earlier || later) && (stepped == '0 || stepped == LAST_CODE);
+  // A step to code 0 or to LAST_CODE is decoded from the code before the step, because cmp comes
+  // late in the cycle and has no time to pass the adder as well at the slow corner.
+  assign step_fail   = state == DECIDE && chop && ((earlier && code[moved] <= 6'd1) ||
+                                                   (later && code[moved] >= LAST_CODE - 6'd1));
   assign sweep_fail  = state == CENTRE && centre_fail;
-  assign sweeps_done = state == CENTRE && !centre_fail && (!changed || sweeps == 5'(SWEEPS - 1));
+  assign sweeps_done = state == CENTRE && !centre_fail && (!changed || sweeps == 6'(SWEEPS - 1));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -21,12 +21,17 @@ EDGE_SIGMA_PS = 4.9
 STEP_PS = 1.5
 STEP_SPREAD = 0.05
 
+# TRIM0 to TRIM7 after reset
+RESET_CODE = 32
+
 # RTL settling counts, reference cycles
 SETTLE_CYCLES = 20
 ENTRY_SETTLE_CYCLES = 64
 CHOP_SETTLE_CYCLES = 16
-SWEEPS = 16
-DESKEW_LIMIT = 5200
+SWEEPS = deskew.SWEEPS
+FIRST_SWEEP_CYCLES = ENTRY_SETTLE_CYCLES + 7 * SETTLE_CYCLES + 8 * (2 + CHOP_SETTLE_CYCLES) + 1
+SWEEP_CYCLES = 8 * (SETTLE_CYCLES + 2 + CHOP_SETTLE_CYCLES) + 1
+DESKEW_LIMIT = FIRST_SWEEP_CYCLES + SWEEPS * SWEEP_CYCLES
 READING_CYCLES = 37
 
 
@@ -80,7 +85,7 @@ def gain_mv_per_ps():
 
 
 def random_part(seed, late=None):
-    """Spacings at code 16 from seeded edge errors, and a trim table whose step differs a few
+    """Spacings at code 32 from seeded edge errors, and a trim table whose step differs a few
     percent from phase to phase; `late` = (phase, ps) puts one phase that much later."""
     draw = random.Random(seed)
     edges = [draw.gauss(0.0, EDGE_SIGMA_PS) for _ in range(8)]
@@ -91,12 +96,12 @@ def random_part(seed, late=None):
     spacings = [EIGHTH + edges[(k + 1) % 8] - edges[k] for k in range(8)]
     below = [STEP_PS * (1 + STEP_SPREAD * draw.uniform(-1, 1)) for _ in range(8)]
     above = [STEP_PS * (1 + STEP_SPREAD * draw.uniform(-1, 1)) for _ in range(8)]
-    table = {0: [-16 * step for step in below], 16: [0.0] * 8, 31: [15 * step for step in above]}
+    table = {0: [-32 * step for step in below], 32: [0.0] * 8, 63: [31 * step for step in above]}
     return spacings, table
 
 
 def largest_step(table):
-    return max(max(-low / 16, high / 15) for low, high in zip(table[0], table[31]))
+    return max(max(-low / 32, high / 31) for low, high in zip(table[0], table[63]))
 
 
 # -----------------------------------------------------------------------------
@@ -181,6 +186,8 @@ async def deskewed_part(dut, name, spacings, table, offset_mv, start_codes=None,
     driver, _ = await begin(dut, corner_params("tt_025C_1v80"), 16, skew=plant)
     await driver.cycles(BUS_READY_CYCLES)
     if start_codes is not None:
+        readings = [await driver.read(address) for address in ADDR_TRIM]
+        misses.check(readings == [RESET_CODE] * 8, f"TRIM reads {readings} after reset, not {RESET_CODE}")
         for address, code in zip(ADDR_TRIM, start_codes):
             await driver.write(address, code)
         readings = [await driver.read(address) for address in ADDR_TRIM]
@@ -189,7 +196,7 @@ async def deskewed_part(dut, name, spacings, table, offset_mv, start_codes=None,
     started = await run_deskew(driver, misses)
     centred = next(codes_of(cycle.values) for cycle in driver.trace.cycles[started:] if cycle.values["skew_en"])
     if start_codes is not None:
-        misses.check(sum(centred) in range(124, 132), f"codes {centred} not centred on 16 at the start")
+        misses.check(sum(centred) in range(252, 260), f"codes {centred} not centred on 32 at the start")
     pairs = check_sequence(driver, plant, misses, started)
 
     status = await driver.read(ADDR_STATUS)
@@ -234,25 +241,25 @@ async def deskew_with_4mv_offset(dut):
 
 @cocotb.test()
 async def deskew_from_codes_0(dut):
-    """All eight trims written to 0: the start centres them on 16 and the part converges."""
+    """All eight trims written to 0: the start centres them on 32 and the part converges."""
     spacings, table = random_part(8)
     await deskewed_part(dut, "deskew_from_codes_0", spacings, table, -4.0, start_codes=[0] * 8,
                         sweeps_below=SWEEPS)
 
 
 @cocotb.test()
-async def deskew_from_codes_31(dut):
+async def deskew_from_codes_63(dut):
     spacings, table = random_part(8)
-    await deskewed_part(dut, "deskew_from_codes_31", spacings, table, 4.0, start_codes=[31] * 8,
+    await deskewed_part(dut, "deskew_from_codes_63", spacings, table, 4.0, start_codes=[63] * 8,
                         sweeps_below=SWEEPS)
 
 
 @cocotb.test()
-async def deskew_toggles_to_16_sweeps(dut):
+async def deskew_toggles_to_the_sweep_limit(dut):
     """ph3 8 ps late, five steps and a fraction, and 0.25 mV of offset, whose 0.35 ps dead zone is
-    far narrower than a step: codes still move in the 16th sweep, and the end must leave every
-    spacing within one step of T/8."""
-    misses = Misses("deskew_toggles_to_16_sweeps")
+    far narrower than a step: codes still move in the last sweep the limit allows, and the end
+    must leave every spacing within one step of T/8."""
+    misses = Misses("deskew_toggles_to_the_sweep_limit")
     _, table = random_part(12)
     spacings = [EIGHTH] * 8
     spacings[2] += 8.0
@@ -264,7 +271,7 @@ async def deskew_toggles_to_16_sweeps(dut):
     pairs = check_sequence(driver, plant, misses, started)
     misses.check(len(pairs) == 8 * SWEEPS, f"{len(pairs)} pairs, not {8 * SWEEPS}")
     moved = [first.window for first, second in pairs[-8:] if first.cmp == 1 - second.cmp]
-    misses.check(len(moved) > 0, "no code moved in the 16th sweep")
+    misses.check(len(moved) > 0, f"no code moved in sweep {SWEEPS}")
     status = await driver.read(ADDR_STATUS)
     misses.check(status & STATUS_DESKEW_DONE and not status & STATUS_DESKEW_FAIL, f"STATUS reads {status:#04x}")
     codes = codes_of(driver.trace.cycles[-1].values)
@@ -280,20 +287,22 @@ async def deskew_toggles_to_16_sweeps(dut):
 # -----------------------------------------------------------------------------
 @cocotb.test()
 async def deskew_beyond_range(dut):
-    """ph4 40 ps late needs 27 codes, beyond the 15 above 16: deskew ends with deskew_fail."""
+    """ph4 60 ps late needs about 40 codes below the others, which a mean of 32 cannot give:
+    from the reset codes deskew ends with deskew_fail before the sweep limit."""
     misses = Misses("deskew_beyond_range")
-    spacings, table = random_part(5, late=(4, 40.0))
+    spacings, table = random_part(5, late=(4, 60.0))
     plant = SkewPlant(spacings, table, 1.0)
     driver, _ = await begin(dut, corner_params("tt_025C_1v80"), 16, skew=plant)
     await driver.cycles(BUS_READY_CYCLES)
     started = await run_deskew(driver, misses)
-    check_sequence(driver, plant, misses, started)
+    pairs = check_sequence(driver, plant, misses, started)
+    misses.check(len(pairs) < 8 * SWEEPS, f"{len(pairs)} pairs, an end before sweep {SWEEPS} expected")
     status = await driver.read(ADDR_STATUS)
     misses.check(status & STATUS_DESKEW_FAIL and not status & STATUS_DESKEW_DONE and not status & STATUS_BUSY,
                  f"STATUS reads {status:#04x}, deskew_fail alone expected")
     last = driver.trace.cycles[-1].values
     codes = codes_of(last)
-    misses.check(min(codes) <= 1 or max(codes) >= 30, f"codes {codes} end far from the range ends")
+    misses.check(min(codes) <= 1, f"codes {codes} end far from code 0")
     misses.check(last["skew_en"] == 0 and last["mon_en"] == 0 and last["mon_sel"] == 0, "monitor left on")
     misses.finish(driver)
 
@@ -348,7 +357,7 @@ async def duty_reading_during_deskew(dut):
 async def deskew_during_duty_reading(dut):
     """A DESKEW start during a duty reading waits for the reading's end."""
     misses = Misses("deskew_during_duty_reading")
-    plant = SkewPlant([EIGHTH] * 8, {0: -24.0, 16: 0.0, 31: 22.5}, 1.0)
+    plant = SkewPlant([EIGHTH] * 8, {0: -48.0, 32: 0.0, 63: 46.5}, 1.0)
     driver, _ = await begin(dut, corner_params("tt_025C_1v80"), 16, duty=0.523, skew=plant)
     await driver.cycles(BUS_READY_CYCLES)
     await driver.write(ADDR_MON, 5)
@@ -371,5 +380,5 @@ async def deskew_during_duty_reading(dut):
     misses.check(len(pairs) == 8, f"{len(pairs)} pairs, one sweep expected")
     status = await driver.read(ADDR_STATUS)
     misses.check(status & STATUS_DESKEW_DONE, f"STATUS reads {status:#04x} without deskew_done")
-    misses.check(codes_of(driver.trace.cycles[-1].values) == (16,) * 8, "equal spacings moved a code")
+    misses.check(codes_of(driver.trace.cycles[-1].values) == (32,) * 8, "equal spacings moved a code")
     misses.finish(driver)
