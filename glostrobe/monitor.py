@@ -30,6 +30,7 @@ PHASE_PERIOD = 1e-6 / PHASE_MHZ
 REF_PERIOD = 20e-9
 SETTLE_CYCLES = 32
 DECISIONS = 5
+BIT_CYCLES = 2
 
 # Edge sources. Phase k's buffer input crosses at PHASE_DELAY + k/8 of a period, and ph0's
 # rising edges repeat every sixteenth of a reference period, so every comparator decision
@@ -715,8 +716,8 @@ def _settle(cycles):
 
 def reading_stop(settle=SETTLE_CYCLES):
     """The end of a reading whose sequencer settles `settle` cycles: start, settling, five
-    decisions and a quarter cycle for the code to show."""
-    return START[0] + (1.5 + _settle(settle) + DECISIONS + 0.25) * REF_PERIOD
+    decisions of BIT_CYCLES each and a quarter cycle for the code to show."""
+    return START[0] + (1.5 + _settle(settle) + DECISIONS * BIT_CYCLES + 0.25) * REF_PERIOD
 
 
 READING_STOP = reading_stop()

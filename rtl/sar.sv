@@ -1,10 +1,14 @@
 // -----------------------------------------------------------------------------
 // sar.sv : monitor settling and 5-bit successive approximation
 // -----------------------------------------------------------------------------
-// SETTLE_CYCLES: reference cycles between selecting a phase and the first decision; the filter
+// SETTLE_CYCLES: reference cycles between selecting a phase and the first trial code; the filter
 // needs 32 from empty. A bench that starts the filter precharged may ask for fewer (1 to 32).
+// BIT_CYCLES:    reference cycles a bit (1 to 32). The comparator's inputs hold about 10 % of a
+// ladder step half a cycle after it, so each trial code settles one whole cycle more before its
+// decision, and the comparator is clocked in the last cycle alone.
 module sar #(
-  parameter int SETTLE_CYCLES = 32
+  parameter int SETTLE_CYCLES = 32,
+  parameter int BIT_CYCLES    = 2
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -27,9 +31,12 @@ module sar #(
   logic [2:0] bit_index;
   logic       deciding;
   logic [4:0] decided;
+  logic       last_cycle;
 
   // cmp = 1: the filtered duty lies above the tap, so the bit stays
   assign decided = cmp ? ladder : ladder & ~(5'd1 << bit_index);
+
+  assign last_cycle = timer == 5'(BIT_CYCLES - 1);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -55,14 +62,18 @@ module sar #(
         SETTLE:
           if (timer == 5'(SETTLE_CYCLES - 1)) begin
             state     <= CONVERT;
+            timer     <= '0;
             bit_index <= 3'd4;
             ladder    <= 5'b10000;
-            deciding  <= 1'b1;
+            deciding  <= BIT_CYCLES == 1;
           end else
             timer <= timer + 1'b1;
 
         CONVERT:
-          if (bit_index == 3'd0) begin
+          if (!last_cycle) begin
+            timer    <= timer + 1'b1;
+            deciding <= timer == 5'(BIT_CYCLES - 2);
+          end else if (bit_index == 3'd0) begin
             state    <= IDLE;
             code     <= decided;
             done     <= 1'b1;
@@ -73,13 +84,15 @@ module sar #(
           end else begin
             ladder    <= decided | (5'd1 << (bit_index - 1'b1));
             bit_index <= bit_index - 1'b1;
+            timer     <= '0;
+            deciding  <= BIT_CYCLES == 1;
           end
 
         default: ;
       endcase
 
-  // The comparator fires in the low half of each decision cycle, after the ladder has
-  // settled for half a period. deciding changes only while clk is high, so the gate cannot glitch.
+  // The comparator fires in the low half of a bit's last cycle, after the ladder has settled for
+  // BIT_CYCLES - 1/2 periods. deciding changes only while clk is high, so the gate cannot glitch.
   assign cmp_clk = deciding & ~clk;
 
   assign busy = state != IDLE;

@@ -315,7 +315,7 @@ def reading_waves(code, decisions=(1, 0, 0, 1, 1)):
     stop = monitor.READING_STOP
     time = numpy.arange(0, stop, 20e-12)
     first = monitor.START[0] + 0.5 * monitor.REF_PERIOD + monitor.SETTLE_CYCLES * monitor.REF_PERIOD
-    clocks = first + monitor.REF_PERIOD * numpy.arange(5)
+    clocks = first + monitor.REF_PERIOD * (monitor.BIT_CYCLES * numpy.arange(5) + monitor.BIT_CYCLES - 1)
     cmp_clk = numpy.zeros(time.size)
     cmp = numpy.zeros(time.size)
     for edge, said in zip(clocks, decisions):
@@ -345,7 +345,7 @@ def test_reading_code_and_duty():
 def test_reading_with_a_missing_decision_fails():
     waves = reading_waves(19)
     first = monitor.START[0] + 0.5 * monitor.REF_PERIOD + monitor.SETTLE_CYCLES * monitor.REF_PERIOD
-    waves["v(cmp_clk)"][waves["time"] > first + 3.8 * monitor.REF_PERIOD] = 0.0
+    waves["v(cmp_clk)"][waves["time"] > first + (5 * monitor.BIT_CYCLES - 1.2) * monitor.REF_PERIOD] = 0.0
     with pytest.raises(ValueError):
         monitor.reading_figures(waves, VDD)
 
@@ -513,8 +513,15 @@ def test_guard_times_refuse_a_reading_that_stops_before_its_start(stop):
 # The bench's check reading
 # -----------------------------------------------------------------------------
 def test_reading_stop_counts_settling_decisions_and_start():
-    assert monitor.READING_STOP == pytest.approx(monitor.START[0] + 38.75 * monitor.REF_PERIOD)
+    assert monitor.READING_STOP == pytest.approx(monitor.START[0] + 43.75 * monitor.REF_PERIOD)
     assert monitor.READING_STOP - monitor.reading_stop(5) == pytest.approx(27 * monitor.REF_PERIOD)
+
+
+def test_bit_cycles_are_the_sequencer_default():
+    text = (spice.ROOT / "rtl/sar.sv").read_text()
+    found = re.findall(r"parameter\s+int\s+BIT_CYCLES\s*=\s*(\d+)", text)
+    assert found == [str(monitor.BIT_CYCLES)]
+    assert monitor.BIT_CYCLES == 2
 
 
 @pytest.mark.parametrize("cycles", [0, 33, 2.5, None])

@@ -27,7 +27,7 @@ ENTRY_SETTLE_CYCLES = 64
 CHOP_SETTLE_CYCLES = 16
 SWEEPS = 16
 DESKEW_LIMIT = 5200
-READING_CYCLES = 37
+READING_CYCLES = 42
 
 
 # -----------------------------------------------------------------------------
@@ -304,7 +304,7 @@ async def deskew_beyond_range(dut):
 @cocotb.test()
 async def duty_reading_during_deskew(dut):
     """A duty reading requested during deskew waits until deskew ends, then reads as it would
-    alone: 37 cycles, MON_CODE 19 for 52.3 % duty; STATUS shows busy while it waits."""
+    alone: 42 cycles, MON_CODE 19 for 52.3 % duty; STATUS shows busy while it waits."""
     misses = Misses("duty_reading_during_deskew")
     spacings, table = random_part(5)
     plant = SkewPlant(spacings, table, 4.0)

@@ -26,6 +26,11 @@ ACQUIRE_LIMIT = 1500
 HOLD_LOCK_CYCLES = 150
 LOCK_TIMEOUT = 256
 
+# A duty reading: 32 cycles of settling, then five bits of two cycles, the ladder settling
+# for 1.5 periods before each decision
+READING_CYCLES = 32 + 5 * 2
+BIT_SETTLE_PS = 30_000
+
 CTRL_START, CTRL_RECAL, CTRL_OVERRIDE, CTRL_MON_START = 1, 2, 4, 8
 STATUS_LOCK, STATUS_LOL, STATUS_CAL_FAIL, STATUS_BUSY, STATUS_MON_DONE = 1, 2, 4, 8, 16
 
@@ -506,9 +511,18 @@ async def pump_above_boundary(dut):
 # -----------------------------------------------------------------------------
 @cocotb.test()
 async def monitor_reading(dut):
-    """Duty 52.3 % lies between taps 19 and 20 of 0.40 + 0.20 k / 31, so the code is 19."""
+    """Duty 52.3 % lies between taps 19 and 20 of 0.40 + 0.20 k / 31, so the code is 19. Each
+    decision sees a trial code that has stood on the ladder since 1.5 periods before it."""
     misses = Misses("monitor_reading")
     driver, _ = await begin(dut, corner_params("tt_025C_1v80"), 16, duty=0.523)
+    decided = []
+    compare = driver.compare
+
+    def recording(edge_ps, values):
+        decided.append((edge_ps, values["ladder"]))
+        compare(edge_ps, values)
+
+    driver.compare = recording
     await driver.cycles(BUS_READY_CYCLES)
     await driver.write(ADDR_MON, 5)
     await driver.write(ADDR_CTRL, CTRL_MON_START)
@@ -518,7 +532,10 @@ async def monitor_reading(dut):
     done_at = driver.trace.rises("mon_done")
     if rises and done_at:
         cycles = (done_at[0] - rises[0]) // 20_000
-        misses.check(cycles == 37, f"reading took {cycles} cycles, not 37")
+        misses.check(cycles == READING_CYCLES, f"reading took {cycles} cycles, not {READING_CYCLES}")
+    ladder_at = {cycle.time_ps: cycle.values["ladder"] for cycle in driver.trace.cycles}
+    early = [(edge, code) for edge, code in decided if ladder_at.get(edge - BIT_SETTLE_PS) != code]
+    misses.check(not early, f"decisions less than 1.5 periods after their trial code (ps, code): {early}")
     misses.check(falls and done_at and falls[0] == done_at[0], "mon_en not dropped with mon_done")
     selected = {cycle.values["mon_sel"] for cycle in driver.trace.cycles if cycle.values["mon_en"]}
     misses.check(selected == {1 << 5}, f"mon_sel {selected}, not phase 5 alone")
