@@ -876,9 +876,9 @@ def monitor(matched, values, config, pending, out):
     corners = [entry["name"] for entry in config["corner"]]
     lines = heading("7 Monitor accuracy") + [
         "The monitor selects one phase through its tap and a transmission-gate mux, averages it in a "
-        "two-section RC filter and compares the result with a 5-bit ladder over 40 to 60 % of VDD, one bit a "
-        "reference cycle after 32 cycles of settling. A reading takes 37 reference cycles, one code is "
-        "0.645 % of duty, and the reading is the tap plus half a code.",
+        "two-section RC filter and compares the result with a 5-bit ladder over 40 to 60 % of VDD, one bit "
+        "every two reference cycles after 32 cycles of settling. A reading takes 42 reference cycles (0.84 us), "
+        "one code is 0.645 % of duty, and the reading is the tap plus half a code.",
         "",
     ]
     spec, row = next(((spec, row) for spec, row in matched if spec["figure"].startswith("monitor.")), (None, None))

@@ -3246,3 +3246,81 @@ Failure met: the first test of the phases bench's edge guard placed ph0's edge e
 bound but kept the test clock's +-2 ps alternation from cycle to cycle, so the edge lay 2 ps off
 the bound and the guard was never exercised. Fix: the test sets the alternation to zero and
 checks both sides of the bound.
+
+8.5 Monitor SAR settling
+------------------------
+
+In duty mode the ladder's tap line carries the comparator's preamplifier pair, 221 to 231 fF of
+input since the resize for skew mode (7.11), through the tap switch and the string, about
+9 kOhm at the middle tap. The sequencer set each trial code on a rising reference edge and
+clocked the comparator half a period later, so the tap had 10 ns to settle. The first trial code
+follows the 32 (in the check reading 5) settling cycles at code 0, so its step is 176 to 194 mV,
+and at its decision the tap still stood 15.7 mV below tap 16 at tt, 26.6 mV at ss and 8.1 mV at
+ff. In the middle of code 15's window the filter lay 5.7 to 17.5 mV below tap 16 there, so the
+first decision said 1, the four after it said 0, and the check reading read code 16 where its
+composition gives 15.
+
+Three designs were open: two or more reference cycles a bit, a buffer on the tap whose offset
+joins the composition, or a reset of the tap line between decisions. The reset is excluded,
+since every decision would then start about 9 mV from its tap at 55 % duty. A tap buffer is
+another amplifier on the monitor's supply, biased while mon_en is high, whose own step response
+must settle within half a cycle at ss and whose offset each sample must measure. Two cycles a
+bit change only the sequencer and the reading time, so they were built first and measured.
+
+``rtl/sar.sv`` takes ``BIT_CYCLES`` reference cycles a bit, 2 by default (1 gives the earlier
+sequencer). The trial code goes onto the ladder at a bit's first rising edge, and the comparator
+is clocked only in the second half of the bit's last cycle, 30 ns after the code. A reading
+takes 42 cycles (0.84 us) in place of 37, and the ports are unchanged. The bench's check reading
+keeps its 5 settling cycles, and its deck runs 5 cycles longer (``glostrobe/monitor.py``,
+``BIT_CYCLES``, which a test ties to the RTL's default). The logic bench's ``monitor_reading``
+case now checks the reading's length and that each decision's trial code stood on the ladder
+1.5 periods before it. With ``BIT_CYCLES`` set to 1 by hand, that case alone failed on both
+counts.
+
+The check reading of sample 1 was run by ``python3 benches/monitor.py --corner C --seed 1`` at
+tt, ss and ff, with the one-cycle sequencer on a copy of commit 4e598b3 and with two cycles on
+commit a955b6d, two runs at a time beside other sessions' runs. Every figure is from the
+schematic netlists of the monitor, phase-buffer and trim blocks. The one-cycle runs printed the
+measured duties and reading errors of sample 1 in the ``.ci/run`` of commit a73448a, so they
+drew the same devices as the sign-off's sample. The figures are given in the table below. The
+tap residue is the tap at the first decision less tap 16 from the ladder's ``.op``.
+
+======  ======  =====  ========  ==========  ============  ===========  ===========  ========  ========
+Corner  Cycles  Code   Composed  Difference  Reading less  Tap residue  Largest      Reading   Sample 1
+        a bit   read   code      (%)         duty (%)      (mV)         later (mV)   points    CPU s
+======  ======  =====  ========  ==========  ============  ===========  ===========  ========  ========
+tt      1       16     15        0.645       0.759         -15.69       -10.79       16,906    256.3
+tt      2       15     15        0           0.114         -0.37        0.25         23,463    397.2
+ss      1       16     15        0.645       0.849         -26.61       -18.67       15,344    235.9
+ss      2       15     15        0           0.204         -1.59        0.74         21,295    387.8
+ff      1       16     15        0.645       0.569         -8.11        -4.81        18,107    356.6
+ff      2       15     15        0           -0.076        -0.07        0.13         25,115    450.7
+======  ======  =====  ========  ==========  ============  ===========  ===========  ========  ========
+
+With two cycles the check reading equals its composition at tt, ss and ff. The largest residue
+left, 1.59 mV at ss on the first decision, is 0.09 % of duty and 14 % of a code, against 13.4 mV
+between the filter and tap 16 at that decision, so no third cycle is needed. It can move only a
+duty within 0.09 % of transition 16 at ss, which the composition does not model. The reading's
+time points rose by 39 % at every corner. Its analysis time rose from 199, 181 and 278 s to 348,
+326 and 368 s at tt, ss and ff, more than the points, because the machine's load differed
+between the runs. In CI the check reading of each corner should therefore cost about 40 % more,
+an estimated 80 to 120 CPU s.
+
+The same waveforms show the comparator moving the filter's output as well, and the composition
+holds none of it. When mon_en rises, the preamplifier's bias pulls the output 44 mV down at tt,
+and it recovers near the filter's slow mode (about 80 ns here), so in the check reading, with 5 settling
+cycles, it stood 3.9, 6.5 and 1.7 mV below the composition's level at the first decision at tt,
+ss and ff. Each tap step also couples through the input pair onto the filter: the 94 mV step
+before the second decision at tt moved it by 6.6 mV (7 %), which decays at the same slow mode.
+At the second decision the output stood 7.8, 9.0 and 6.6 mV below that level at tt, ss and ff,
+and by the fifth within 0.5 mV of it. The check reading's margins at the second and third
+decisions are 33 to 87 mV, so it cannot see this. If the 6.6 mV decays at the slow mode alone,
+4.5 mV of it remains at the next decision, so transitions 8 and 24 would move toward the previous
+decision by about 0.25 % of duty, and transitions 4, 12, 20 and 28 by about half that. This is an
+estimate from one waveform, not a measurement, and ``make bist`` near 45 and 55 % would show it.
+
+Failures met:
+
+1. The check reading read code 16 against 15 composed at tt, ss and ff. Cause: one reference
+   cycle a bit left 4 to 15 % of the first trial code's 176 to 194 mV step on the tap line at its
+   decision, behind the comparator's 221 to 231 fF inputs. Fix: two reference cycles a bit.

@@ -11,7 +11,7 @@ analog block is a hand-written ngspice subcircuit on the kit's devices in `spice
 drawn (`layout/ring.py`), and every bench that simulates it takes its extraction. A duty-cycle
 monitor reads any phase in the field: each phase feeds a transmission-gate mux through its own
 40 kOhm tap, a two-section RC filter averages it, and a comparator with a preamplifier finds its
-level against a 5-bit resistor ladder, one bit a reference cycle, under the logic's SAR sequencer.
+level against a 5-bit resistor ladder, one bit every two reference cycles, under the logic's SAR sequencer.
 
 ```
  ref_clk ──► pfd ──► cp ──► lpf ──vctrl──► v2i ──► RC ──vtail──► ring: 4 delay cells, MIM bank each
@@ -247,9 +247,13 @@ monitor, phase-buffer and trim blocks, with the comparator resized for skew mode
 | CPU seconds of a sample without the reading | 49 to 62 | 42 to 50 | 64 to 80 |
 | CPU seconds of sample 1 | 368 | 300 | 389 |
 
-Every check reading read one code above its sample's composition, because the comparator's larger
-inputs leave part of each SAR step on the ladder's tap line at the next decision (design notes,
-7.15; listed as `monitor_check_reading`). In the `.ci/run` of commit 035c7f8, before the trims and
+In that run every check reading read one code above its sample's composition. The sequencer
+then took one reference cycle a bit, and behind the comparator's larger inputs the ladder's tap
+line kept 4 to 15 % of the first trial code's step at its decision. It now takes two cycles a bit.
+The check reading of sample 1 by hand (`python3 benches/monitor.py --corner tt --seed 1`, and at
+ss and ff, commit a955b6d, schematic) read code 15, equal to its composition, at tt, ss and ff,
+0.114, 0.204 and -0.076 % from the measured duty, in 397, 388 and 451 CPU s with 39 % more time
+points in the reading than before (design notes, 8.5). In the `.ci/run` of commit 035c7f8, before the trims and
 the comparator's resize, every check reading read the code of its composition, with 0.727, 0.770
 and 0.723 % at mean + 3 sigma. On commit
 f4a752a, with all eight phases built and a full 37-cycle reading from an empty filter, sample 1
@@ -435,8 +439,10 @@ together.
 Lock is asserted after 64 cycles with the synchronised OR of wide and wide_fb low and an
 unchanged running difference of reference and feedback counts. A change of the difference by 2,
 or 4 consecutive wide cycles, clears lock and sets lol. No lock within 256 cycles of closing sets
-cal_fail. With recal set, loss of lock restarts the sequence. A monitor reading takes 37 cycles:
-mon_en with a one-hot mon_sel, 32 cycles of settling, then five comparator decisions MSB first.
+cal_fail. With recal set, loss of lock restarts the sequence. A monitor reading takes 42 cycles (0.84 us):
+mon_en with a one-hot mon_sel, 32 cycles of settling, then five comparator decisions MSB first, two
+cycles a bit. The comparator is clocked in the second half of a bit's second cycle, 1.5 periods
+after its trial code reaches the ladder, because the comparator's input capacitance slows the tap.
 Yosys reads the RTL with read_slang and maps it to 1,117 cells, 201 of them flops, with no latch.
 
 The logic goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh`, and its bench
@@ -460,7 +466,7 @@ with we high, and must not be written in the first two cycles after rst_n rises.
 | 2 | BAND | rw | 3:0 override code; reads the band in use |
 | 3 | STATUS | ro, write 1 to bit 1 clears lol | 0 lock, 1 lol, 2 cal_fail, 3 busy (also while deskew runs or a monitor request waits), 4 mon_done, 5 deskew_done, 6 deskew_fail |
 | 4 | MON | rw | 2:0 phase to measure |
-| 5 | MON_CODE | ro | 4:0 last reading |
+| 5 | MON_CODE | ro | 4:0 last reading, updated with mon_done 42 cycles (0.84 us) after mon_en rises |
 | 6 | PUMP | ro | 1:0 pump setting in use, from the pump table in `rtl/regs.sv` by N and the band in use |
 | 7 | TRIM0 | rw | 4:0 trim code of ph0, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
 | 8 | TRIM1 | rw | 4:0 trim code of ph1, 16 at reset, which reads back the code in use; a write while deskew runs is ignored |
