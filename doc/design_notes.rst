@@ -3306,6 +3306,14 @@ time points rose by 39 % at every corner. Its analysis time rose from 199, 181 a
 between the runs. In CI the check reading of each corner should therefore cost about 40 % more,
 an estimated 80 to 120 CPU s.
 
+``signoff sim signoff/glostrobe.toml monitor --corner tt_025C_1v80 -j 2`` on commit a955b6d ran
+the 20 samples in about 13 minutes of wall time. It met ``monitor_error`` at 0.5925 % at mean +
+3 sigma (limit 1.5 %, target 0.75 %), with ``error_pct`` from 0.363 to 0.532 %, the figures of
+the ``.ci/run`` of commit a73448a, since the composition does not depend on the sequencer. Its
+sample 1 read code 15, equal to its composition, in 279.0 CPU s, with the reading's 23,463 time
+points in 224.4 s of analysis, and the other samples took 46.3 to 62.9 CPU s. The same reading
+took 347.6 s in the hand run above. ss and ff were not run with 20 samples.
+
 The same waveforms show the comparator moving the filter's output as well, and the composition
 holds none of it. When mon_en rises, the preamplifier's bias pulls the output 44 mV down at tt,
 and it recovers near the filter's slow mode (about 80 ns here), so in the check reading, with 5 settling

@@ -703,7 +703,8 @@ STIMULUS = "logic_in.txt"
 
 # The bench's check reading starts from the filter nodes precharged to the phase's mean, as the
 # filter run does, and has the sequencer settle this many cycles in place of 32: its first
-# decision then falls a cycle and a half after the filter run's last sampling instant.
+# decision then falls about 130 ns after the select, 33 ns later than the filter run's last
+# sampling instant after its own.
 # `make bist` reads as the field does, from an empty filter after 32 cycles (design notes, 5.15).
 CHECK_SETTLE_CYCLES = 5
 

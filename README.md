@@ -253,7 +253,9 @@ line kept 4 to 15 % of the first trial code's step at its decision. It now takes
 The check reading of sample 1 by hand (`python3 benches/monitor.py --corner tt --seed 1`, and at
 ss and ff, commit a955b6d, schematic) read code 15, equal to its composition, at tt, ss and ff,
 0.114, 0.204 and -0.076 % from the measured duty, in 397, 388 and 451 CPU s with 39 % more time
-points in the reading than before (design notes, 8.5). In the `.ci/run` of commit 035c7f8, before the trims and
+points in the reading than before. `signoff sim signoff/glostrobe.toml monitor --corner
+tt_025C_1v80 -j 2` on the same commit gave 0.5925 % at mean + 3 sigma over its 20 samples, as
+before, and its sample 1 took 279.0 CPU s (design notes, 8.5). In the `.ci/run` of commit 035c7f8, before the trims and
 the comparator's resize, every check reading read the code of its composition, with 0.727, 0.770
 and 0.723 % at mean + 3 sigma. On commit
 f4a752a, with all eight phases built and a full 37-cycle reading from an empty filter, sample 1
