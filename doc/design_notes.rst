@@ -3283,7 +3283,8 @@ commit a955b6d, two runs at a time beside other sessions' runs. Every figure is 
 schematic netlists of the monitor, phase-buffer and trim blocks. The one-cycle runs printed the
 measured duties and reading errors of sample 1 in the ``.ci/run`` of commit a73448a, so they
 drew the same devices as the sign-off's sample. The figures are given in the table below. The
-tap residue is the tap at the first decision less tap 16 from the ladder's ``.op``.
+tap residue is the tap at the first decision less tap 16 from the ladder's ``.op``, both read
+from the run's own files, and the largest later one is taken over the other four decisions.
 
 ======  ======  =====  ========  ==========  ============  ===========  ===========  ========  ========
 Corner  Cycles  Code   Composed  Difference  Reading less  Tap residue  Largest      Reading   Sample 1
@@ -3314,8 +3315,8 @@ sample 1 read code 15, equal to its composition, in 279.0 CPU s, with the readin
 points in 224.4 s of analysis, and the other samples took 46.3 to 62.9 CPU s. The same reading
 took 347.6 s in the hand run above. ss and ff were not run with 20 samples.
 
-The same waveforms show the comparator moving the filter's output as well, and the composition
-holds none of it. When mon_en rises, the preamplifier's bias pulls the output 44 mV down at tt,
+The waveforms of the two-cycle hand runs show the comparator moving the filter's output as well,
+and the composition holds none of it. When mon_en rises, the preamplifier's bias pulls the output 44 mV down at tt,
 and it recovers near the filter's slow mode (about 80 ns here), so in the check reading, with 5 settling
 cycles, it stood 3.9, 6.5 and 1.7 mV below the composition's level at the first decision at tt,
 ss and ff. Each tap step also couples through the input pair onto the filter: the 94 mV step

@@ -3,9 +3,9 @@
 // -----------------------------------------------------------------------------
 // SETTLE_CYCLES: reference cycles between selecting a phase and the first trial code; the filter
 // needs 32 from empty. A bench that starts the filter precharged may ask for fewer (1 to 32).
-// BIT_CYCLES:    reference cycles a bit (1 to 32). The comparator's inputs hold about 10 % of a
-// ladder step half a cycle after it, so each trial code settles one whole cycle more before its
-// decision, and the comparator is clocked in the last cycle alone.
+// BIT_CYCLES:    reference cycles a bit (1 to 32). Behind the comparator's input capacitance the
+// tap still holds 4 to 15 % of a ladder step half a cycle after it, so each trial code settles
+// one whole cycle more before its decision, and the comparator is clocked in the last cycle alone.
 module sar #(
   parameter int SETTLE_CYCLES = 32,
   parameter int BIT_CYCLES    = 2
