@@ -3323,13 +3323,45 @@ ss and ff. Each tap step also couples through the input pair onto the filter: th
 before the second decision at tt moved it by 6.6 mV (7 %), which decays at the same slow mode.
 At the second decision the output stood 7.8, 9.0 and 6.6 mV below that level at tt, ss and ff,
 and by the fifth within 0.5 mV of it. The check reading's margins at the second and third
-decisions are 33 to 87 mV, so it cannot see this. If the 6.6 mV decays at the slow mode alone,
-4.5 mV of it remains at the next decision, so transitions 8 and 24 would move toward the previous
-decision by about 0.25 % of duty, and transitions 4, 12, 20 and 28 by about half that. This is an
-estimate from one waveform, not a measurement, and ``make bist`` near 45 and 55 % would show it.
+decisions are 33 to 87 mV, so it cannot see this. At the first decision the recovery from
+mon_en's rise, which the field's 32 cycles do not leave, offsets the first step's share.
+
+``make bist CORNER=tt BIST_STEP=5 -j2`` on commit 920ce63 (logic and netlists of a955b6d,
+schematic, nominal devices) made five full readings from an empty filter after 32 cycles, in
+2,800.5 CPU s in all. They are given in the table below, with the filter output at the decision
+that set the code less VDD times the duty plus the nominal filter error of 0.126 %.
+
+=========  ====  =========  =========  ==========================  ============
+Duty (%)   Code  Reading    Reading    Filter above its level at   Step before
+                 (%)        less duty  the deciding decision (mV)  it (mV)
+                            (%)
+=========  ====  =========  =========  ==========================  ============
+39.616     0     40.323     0.707      --                          --
+44.800     7     44.839     0.039      --                          --
+50.006     16    50.645     0.640      5.5 (first)                 185
+55.191     24    55.806     0.615      5.0 (second)                92
+60.316     31    60.323     0.007      --                          --
+=========  ====  =========  =========  ==========================  ============
+
+The taps at those decisions, 0.9056 and 0.9972 V, put codes 16 and 24 near 50.19 and 55.28 % with
+the nominal filter error, so 50.006 and 55.191 % should read 15 and 23. They read one code high,
+because the coupled step held the filter output above the tap. The earlier sweep on commit
+f4a752a, before the resize, read 15 and 23 at 49.99 and 55.13 %. Two cycles a bit therefore meet
+the check reading against its composition, but the field reading still reads one code high for a
+duty up to about 0.3 % below a transition that follows a large step. This is not fixed here.
 
 Failures met:
 
 1. The check reading read code 16 against 15 composed at tt, ss and ff. Cause: one reference
    cycle a bit left 4 to 15 % of the first trial code's 176 to 194 mV step on the tap line at its
    decision, behind the comparator's 221 to 231 fF inputs. Fix: two reference cycles a bit.
+2. ``make bist`` read codes 16 and 24 at 50.006 and 55.191 % (0.640 and 0.615 % high). Cause:
+   each tap step couples through the comparator's input pair onto the filter output, which then
+   recovers at the filter's slow mode (about 80 ns), so 30 ns after a step of 185 or 92 mV it
+   stood 5.0 to 5.5 mV above its level. Not fixed. A tap buffer would not remove it, since the
+   coupling is at the pair. Holding the ladder at code 16 through the settling cycles removes the
+   first step. A copy of commit 920ce63 with that change alone read code 15 at 50.005 % (reading
+   less duty -0.005 %, filter output 0.7 mV below its level at the first decision), in one full
+   reading at tt on the sweep's 50 % setting (786.5 CPU s). It was not run at 55 % and is not
+   built here. The remaining steps of 93 mV and less would need about 6 to 7 cycles a bit to fall
+   under 1 mV at tt and ss by the slow mode alone, an estimate that was not simulated.

@@ -264,15 +264,18 @@ read code 15 at tt and ff, equal to its composition, and code 16 at ss, one code
 (design review, M-3). The check reading now starts where the filter run does, so it no longer
 sees the filter's settling from empty; `make bist` below does.
 
-`make bist CORNER=tt BIST_STEP=5 -j5` on commit f4a752a made five full co-simulated readings at tt
-on the schematic netlists with nominal devices, in 15,188 CPU seconds in all, with all eight
-phases built; since commit 6e348e8 its decks build the selected phase alone, and it has not been
-run again. At bench-measured duties of 39.55, 44.83,
-49.99, 55.13 and 60.32 % it read codes 0, 7, 15, 23 and 31, that is 40.32, 44.84, 50.00, 55.16 and
-60.32 %, within 0.035 % of the duty from 44.8 to 60.3 %. Below the ladder's range, at 39.55 %,
-code 0 reads 0.77 % high. Only the point at 49.99 % lies inside 45 to 55 %, so the sweep's printed
-`sweep_error_pct` of 0.015 % judges one point; the default step of 2.5 % adds points near 47.5 and
-52.5 %. The plot below is drawn by `doc/plots/monitor_transfer.py` from that run's
+`make bist CORNER=tt BIST_STEP=5 -j2` on commit 920ce63, whose logic and netlists are those of
+a955b6d, made five full co-simulated readings at tt from an empty filter after 32 cycles, on the
+schematic netlists with nominal devices, in 2,800.5 CPU seconds in all. At bench-measured duties
+of 39.62, 44.80, 50.01, 55.19 and 60.32 % it read codes 0, 7, 16, 24 and 31, that is 40.32,
+44.84, 50.65, 55.81 and 60.32 %. The readings at 50.01 and 55.19 % are one code high, 0.640 and
+0.615 % above the duty, so `sweep_error_pct` reads 0.640 %. Each tap step couples through the
+comparator's input pair onto the filter output, which stood about 5.5 and 5.0 mV above its
+level at the deciding decision, 30 ns after a step of 185 and 92 mV, and neither the composition
+nor the check reading holds that (design notes, 8.5). Below the ladder's range, at 39.62 %, code 0 reads
+0.71 % high. On commit f4a752a, before the comparator's resize and with one cycle a bit, the same
+sweep read codes 0, 7, 15, 23 and 31 at 39.55, 44.83, 49.99, 55.13 and 60.32 %. The plot below
+is drawn by `doc/plots/monitor_transfer.py` from the new run's
 `build/monitor/bist/tt_025C_1v80/transfer.txt`.
 
 ![Monitor transfer at tt, make bist](doc/monitor_transfer.png)
