@@ -3316,14 +3316,14 @@ points in 224.4 s of analysis, and the other samples took 46.3 to 62.9 CPU s. Th
 took 347.6 s in the hand run above. ss and ff were not run with 20 samples.
 
 The waveforms of the two-cycle hand runs show the comparator moving the filter's output as well,
-and the composition holds none of it. When mon_en rises, the preamplifier's bias pulls the output 44 mV down at tt,
-and it recovers near the filter's slow mode (about 80 ns here), so in the check reading, with 5 settling
-cycles, it stood 3.9, 6.5 and 1.7 mV below the composition's level at the first decision at tt,
-ss and ff. Each tap step also couples through the input pair onto the filter: the 94 mV step
-before the second decision at tt moved it by 6.6 mV (7 %), which decays at the same slow mode.
-At the second decision the output stood 7.8, 9.0 and 6.6 mV below that level at tt, ss and ff,
-and by the fifth within 0.5 mV of it. The check reading's margins at the second and third
-decisions are 33 to 87 mV, so it cannot see this. At the first decision the recovery from
+and the composition holds none of it. When mon_en rises and the comparator and ladder power up, the
+output falls 44 mV at tt and recovers near the filter's slow mode (about 80 ns here), so in the
+check reading, with 5 settling cycles, it stood 3.9, 6.5 and 1.7 mV below the composition's level
+at the first decision at tt, ss and ff. Each tap step also couples through the input pair onto the
+filter. The 94 mV step before the second decision at tt moved it by 6.6 mV (7 %), which decays at
+the same slow mode. At the second decision the output stood 7.8, 9.0 and 6.6 mV below that level at
+tt, ss and ff, and by the fifth within 0.5 mV of it. The check reading's margins at the second and
+third decisions are 33 to 87 mV, so it cannot see this. At the first decision the recovery from
 mon_en's rise, which the field's 32 cycles do not leave, offsets the first step's share.
 
 ``make bist CORNER=tt BIST_STEP=5 -j2`` on commit 920ce63 (logic and netlists of a955b6d,
