@@ -3265,7 +3265,7 @@ seconds are by ``/usr/bin/time`` (user and system), one run at a time.
 
 ============  ==============  ==============  ===========  =====  ====
 Corner        bias_error (%)  With fault (%)  Ring start   CPU s  CPU s fault
-============  ==============  ==============  ===========  =====  ===========
+============  ==============  ==============  ===========  =====  ====
 tt_025C_1v80  0.013517        46.094          7.73 ns      67     62
 ss_125C_1v71  0.02664         45.656          12.26 ns     76     60
 ff_n40C_1v89  0.015121        41.793          5.78 ns      73     70
@@ -3454,3 +3454,122 @@ own four threads, in about 7 minutes of wall time. Its worst setup slack is at t
 its worst hold slack at the fast corner, with the 5 % derate, on 3,098 standard cells and 24,336
 um2, taps included, against 2,963 cells and 23,758 um2 on commit 9a29575. The phases bench was not
 run, since the committed lock table still holds the five-bit trim's delays.
+=======
+8.5 Monitor SAR settling
+------------------------
+
+In duty mode the ladder's tap line carries the comparator's preamplifier pair, 221 to 231 fF of
+input since the resize for skew mode (7.11), through the tap switch and the string, about
+9 kOhm at the middle tap. The sequencer set each trial code on a rising reference edge and
+clocked the comparator half a period later, so the tap had 10 ns to settle. The first trial code
+follows the 32 (in the check reading 5) settling cycles at code 0, so its step is 176 to 194 mV,
+and at its decision the tap still stood 15.7 mV below tap 16 at tt, 26.6 mV at ss and 8.1 mV at
+ff. In the middle of code 15's window the filter lay 5.7 to 17.5 mV below tap 16 there, so the
+first decision said 1, the four after it said 0, and the check reading read code 16 where its
+composition gives 15.
+
+Three designs were open: two or more reference cycles a bit, a buffer on the tap whose offset
+joins the composition, or a reset of the tap line between decisions. The reset is excluded,
+since every decision would then start about 9 mV from its tap at 55 % duty. A tap buffer is
+another amplifier on the monitor's supply, biased while mon_en is high, whose own step response
+must settle within half a cycle at ss and whose offset each sample must measure. Two cycles a
+bit change only the sequencer and the reading time, so they were built first and measured.
+
+``rtl/sar.sv`` takes ``BIT_CYCLES`` reference cycles a bit, 2 by default (1 gives the earlier
+sequencer). The trial code goes onto the ladder at a bit's first rising edge, and the comparator
+is clocked only in the second half of the bit's last cycle, 30 ns after the code. A reading
+takes 42 cycles (0.84 us) in place of 37, and the ports are unchanged. The bench's check reading
+keeps its 5 settling cycles, and its deck runs 5 cycles longer (``glostrobe/monitor.py``,
+``BIT_CYCLES``, which a test ties to the RTL's default). The logic bench's ``monitor_reading``
+case now checks the reading's length and that each decision's trial code stood on the ladder
+1.5 periods before it. With ``BIT_CYCLES`` set to 1 by hand, that case alone failed on both
+counts.
+
+The check reading of sample 1 was run by ``python3 benches/monitor.py --corner C --seed 1`` at
+tt, ss and ff, with the one-cycle sequencer on a copy of commit 4e598b3 and with two cycles on
+commit a955b6d, two runs at a time beside other sessions' runs. Every figure is from the
+schematic netlists of the monitor, phase-buffer and trim blocks. The one-cycle runs printed the
+measured duties and reading errors of sample 1 in the ``.ci/run`` of commit a73448a, so they
+drew the same devices as the sign-off's sample. The figures are given in the table below. The
+tap residue is the tap at the first decision less tap 16 from the ladder's ``.op``, both read
+from the run's own files, and the largest later one is taken over the other four decisions.
+
+======  ======  =====  ========  ==========  ============  ===========  ===========  ========  ========
+Corner  Cycles  Code   Composed  Difference  Reading less  Tap residue  Largest      Reading   Sample 1
+        a bit   read   code      (%)         duty (%)      (mV)         later (mV)   points    CPU s
+======  ======  =====  ========  ==========  ============  ===========  ===========  ========  ========
+tt      1       16     15        0.645       0.759         -15.69       -10.79       16,906    256.3
+tt      2       15     15        0           0.114         -0.37        0.25         23,463    397.2
+ss      1       16     15        0.645       0.849         -26.61       -18.67       15,344    235.9
+ss      2       15     15        0           0.204         -1.59        0.74         21,295    387.8
+ff      1       16     15        0.645       0.569         -8.11        -4.81        18,107    356.6
+ff      2       15     15        0           -0.076        -0.07        0.13         25,115    450.7
+======  ======  =====  ========  ==========  ============  ===========  ===========  ========  ========
+
+With two cycles the check reading equals its composition at tt, ss and ff. The largest residue
+left, 1.59 mV at ss on the first decision, is 0.09 % of duty and 14 % of a code, against 13.4 mV
+between the filter and tap 16 at that decision, so no third cycle is needed. It can move only a
+duty within 0.09 % of transition 16 at ss, which the composition does not model. The reading's
+time points rose by 39 % at every corner. Its analysis time rose from 199, 181 and 278 s to 348,
+326 and 368 s at tt, ss and ff, more than the points, because the machine's load differed
+between the runs. In CI the check reading of each corner should therefore cost about 40 % more,
+an estimated 80 to 120 CPU s.
+
+``signoff sim signoff/glostrobe.toml monitor --corner tt_025C_1v80 -j 2`` on commit a955b6d ran
+the 20 samples in about 13 minutes of wall time. It met ``monitor_error`` at 0.5925 % at mean +
+3 sigma (limit 1.5 %, target 0.75 %), with ``error_pct`` from 0.363 to 0.532 %, the figures of
+the ``.ci/run`` of commit a73448a, since the composition does not depend on the sequencer. Its
+sample 1 read code 15, equal to its composition, in 279.0 CPU s, with the reading's 23,463 time
+points in 224.4 s of analysis, and the other samples took 46.3 to 62.9 CPU s. The same reading
+took 347.6 s in the hand run above. ss and ff were not run with 20 samples.
+
+The waveforms of the two-cycle hand runs show the comparator moving the filter's output as well,
+and the composition holds none of it. When mon_en rises and the comparator and ladder power up, the
+output falls 44 mV at tt and recovers near the filter's slow mode (about 80 ns here), so in the
+check reading, with 5 settling cycles, it stood 3.9, 6.5 and 1.7 mV below the composition's level
+at the first decision at tt, ss and ff. Each tap step also couples through the input pair onto the
+filter. The 94 mV step before the second decision at tt moved it by 6.6 mV (7 %), which decays at
+the same slow mode. At the second decision the output stood 7.8, 9.0 and 6.6 mV below that level at
+tt, ss and ff, and by the fifth within 0.5 mV of it. The check reading's margins at the second and
+third decisions are 33 to 87 mV, so it cannot see this. At the first decision the recovery from
+mon_en's rise, which the field's 32 cycles do not leave, offsets the first step's share.
+
+``make bist CORNER=tt BIST_STEP=5 -j2`` on commit 920ce63 (logic and netlists of a955b6d,
+schematic, nominal devices) made five full readings from an empty filter after 32 cycles, in
+2,800.5 CPU s in all. They are given in the table below, with the filter output at the decision
+that set the code less VDD times the duty plus the nominal filter error of 0.126 %.
+
+=========  ====  =========  =========  ==========================  ============
+Duty (%)   Code  Reading    Reading    Filter above its level at   Step before
+                 (%)        less duty  the deciding decision (mV)  it (mV)
+                            (%)
+=========  ====  =========  =========  ==========================  ============
+39.616     0     40.323     0.707      --                          --
+44.800     7     44.839     0.039      --                          --
+50.006     16    50.645     0.640      5.5 (first)                 185
+55.191     24    55.806     0.615      5.0 (second)                92
+60.316     31    60.323     0.007      --                          --
+=========  ====  =========  =========  ==========================  ============
+
+The taps at those decisions, 0.9056 and 0.9972 V, put codes 16 and 24 near 50.19 and 55.28 % with
+the nominal filter error, so 50.006 and 55.191 % should read 15 and 23. They read one code high,
+because the coupled step held the filter output above the tap. The earlier sweep on commit
+f4a752a, before the resize, read 15 and 23 at 49.99 and 55.13 %. Two cycles a bit therefore meet
+the check reading against its composition, but the field reading still reads one code high for a
+duty up to about 0.3 % below a transition that follows a large step. This is not fixed here.
+
+Failures met:
+
+1. The check reading read code 16 against 15 composed at tt, ss and ff. Cause: one reference
+   cycle a bit left 4 to 15 % of the first trial code's 176 to 194 mV step on the tap line at its
+   decision, behind the comparator's 221 to 231 fF inputs. Fix: two reference cycles a bit.
+2. ``make bist`` read codes 16 and 24 at 50.006 and 55.191 % (0.640 and 0.615 % high). Cause:
+   each tap step couples through the comparator's input pair onto the filter output, which then
+   recovers at the filter's slow mode (about 80 ns), so 30 ns after a step of 185 or 92 mV it
+   stood 5.0 to 5.5 mV above its level. Not fixed. A tap buffer would not remove it, since the
+   coupling is at the pair. Holding the ladder at code 16 through the settling cycles removes the
+   first step. A copy of commit 920ce63 with that change alone read code 15 at 50.005 % (reading
+   less duty -0.005 %, filter output 0.7 mV below its level at the first decision), in one full
+   reading at tt on the sweep's 50 % setting (786.5 CPU s). It was not run at 55 % and is not
+   built here. The remaining steps of 93 mV and less would need about 6 to 7 cycles a bit to fall
+   under 1 mV at tt and ss by the slow mode alone, an estimate that was not simulated.

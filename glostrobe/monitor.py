@@ -30,6 +30,7 @@ PHASE_PERIOD = 1e-6 / PHASE_MHZ
 REF_PERIOD = 20e-9
 SETTLE_CYCLES = 32
 DECISIONS = 5
+BIT_CYCLES = 2
 
 # Edge sources. Phase k's buffer input crosses at PHASE_DELAY + k/8 of a period, and ph0's
 # rising edges repeat every sixteenth of a reference period, so every comparator decision
@@ -702,7 +703,8 @@ STIMULUS = "logic_in.txt"
 
 # The bench's check reading starts from the filter nodes precharged to the phase's mean, as the
 # filter run does, and has the sequencer settle this many cycles in place of 32: its first
-# decision then falls about as long after the select as the filter run's last sampling instant.
+# decision then falls about 130 ns after the select, 33 ns later than the filter run's last
+# sampling instant after its own.
 # `make bist` reads as the field does, from an empty filter after 32 cycles (design notes, 5.15).
 CHECK_SETTLE_CYCLES = 5
 
@@ -715,8 +717,8 @@ def _settle(cycles):
 
 def reading_stop(settle=SETTLE_CYCLES):
     """The end of a reading whose sequencer settles `settle` cycles: start, settling, five
-    decisions and a quarter cycle for the code to show."""
-    return START[0] + (1.5 + _settle(settle) + DECISIONS + 0.25) * REF_PERIOD
+    decisions of BIT_CYCLES each and a quarter cycle for the code to show."""
+    return START[0] + (1.5 + _settle(settle) + DECISIONS * BIT_CYCLES + 0.25) * REF_PERIOD
 
 
 READING_STOP = reading_stop()

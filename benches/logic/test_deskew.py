@@ -32,7 +32,7 @@ SWEEPS = deskew.SWEEPS
 FIRST_SWEEP_CYCLES = ENTRY_SETTLE_CYCLES + 7 * SETTLE_CYCLES + 8 * (2 + CHOP_SETTLE_CYCLES) + 1
 SWEEP_CYCLES = 8 * (SETTLE_CYCLES + 2 + CHOP_SETTLE_CYCLES) + 1
 DESKEW_LIMIT = FIRST_SWEEP_CYCLES + SWEEPS * SWEEP_CYCLES
-READING_CYCLES = 37
+READING_CYCLES = 42
 
 
 # -----------------------------------------------------------------------------
@@ -313,7 +313,7 @@ async def deskew_beyond_range(dut):
 @cocotb.test()
 async def duty_reading_during_deskew(dut):
     """A duty reading requested during deskew waits until deskew ends, then reads as it would
-    alone: 37 cycles, MON_CODE 19 for 52.3 % duty; STATUS shows busy while it waits."""
+    alone: 42 cycles, MON_CODE 19 for 52.3 % duty; STATUS shows busy while it waits."""
     misses = Misses("duty_reading_during_deskew")
     spacings, table = random_part(5)
     plant = SkewPlant(spacings, table, 4.0)

@@ -11,7 +11,7 @@ analog block is a hand-written ngspice subcircuit on the kit's devices in `spice
 drawn (`layout/ring.py`), and every bench that simulates it takes its extraction. A duty-cycle
 monitor reads any phase in the field: each phase feeds a transmission-gate mux through its own
 40 kOhm tap, a two-section RC filter averages it, and a comparator with a preamplifier finds its
-level against a 5-bit resistor ladder, one bit a reference cycle, under the logic's SAR sequencer.
+level against a 5-bit resistor ladder, one bit every two reference cycles, under the logic's SAR sequencer.
 
 ```
  ref_clk ──► pfd ──► cp ──► lpf ──vctrl──► v2i ──► RC ──vtail──► ring: 4 delay cells, MIM bank each
@@ -247,9 +247,15 @@ monitor, phase-buffer and trim blocks, with the comparator resized for skew mode
 | CPU seconds of a sample without the reading | 49 to 62 | 42 to 50 | 64 to 80 |
 | CPU seconds of sample 1 | 368 | 300 | 389 |
 
-Every check reading read one code above its sample's composition, because the comparator's larger
-inputs leave part of each SAR step on the ladder's tap line at the next decision (design notes,
-7.15; listed as `monitor_check_reading`). In the `.ci/run` of commit 035c7f8, before the trims and
+In that run every check reading read one code above its sample's composition. The sequencer
+then took one reference cycle a bit, and behind the comparator's larger inputs the ladder's tap
+line kept 4 to 15 % of the first trial code's step at its decision. It now takes two cycles a bit.
+The check reading of sample 1 by hand (`python3 benches/monitor.py --corner tt --seed 1`, and at
+ss and ff, commit a955b6d, schematic) read code 15, equal to its composition, at tt, ss and ff,
+0.114, 0.204 and -0.076 % from the measured duty, in 397, 388 and 451 CPU s with 39 % more time
+points in the reading than before. `signoff sim signoff/glostrobe.toml monitor --corner
+tt_025C_1v80 -j 2` on the same commit gave 0.5925 % at mean + 3 sigma over its 20 samples, as
+before, and its sample 1 took 279.0 CPU s (design notes, 8.5). In the `.ci/run` of commit 035c7f8, before the trims and
 the comparator's resize, every check reading read the code of its composition, with 0.727, 0.770
 and 0.723 % at mean + 3 sigma. On commit
 f4a752a, with all eight phases built and a full 37-cycle reading from an empty filter, sample 1
@@ -258,15 +264,18 @@ read code 15 at tt and ff, equal to its composition, and code 16 at ss, one code
 (design review, M-3). The check reading now starts where the filter run does, so it no longer
 sees the filter's settling from empty; `make bist` below does.
 
-`make bist CORNER=tt BIST_STEP=5 -j5` on commit f4a752a made five full co-simulated readings at tt
-on the schematic netlists with nominal devices, in 15,188 CPU seconds in all, with all eight
-phases built; since commit 6e348e8 its decks build the selected phase alone, and it has not been
-run again. At bench-measured duties of 39.55, 44.83,
-49.99, 55.13 and 60.32 % it read codes 0, 7, 15, 23 and 31, that is 40.32, 44.84, 50.00, 55.16 and
-60.32 %, within 0.035 % of the duty from 44.8 to 60.3 %. Below the ladder's range, at 39.55 %,
-code 0 reads 0.77 % high. Only the point at 49.99 % lies inside 45 to 55 %, so the sweep's printed
-`sweep_error_pct` of 0.015 % judges one point; the default step of 2.5 % adds points near 47.5 and
-52.5 %. The plot below is drawn by `doc/plots/monitor_transfer.py` from that run's
+`make bist CORNER=tt BIST_STEP=5 -j2` on commit 920ce63, whose logic and netlists are those of
+a955b6d, made five full co-simulated readings at tt from an empty filter after 32 cycles, on the
+schematic netlists with nominal devices, in 2,800.5 CPU seconds in all. At bench-measured duties
+of 39.62, 44.80, 50.01, 55.19 and 60.32 % it read codes 0, 7, 16, 24 and 31, that is 40.32,
+44.84, 50.65, 55.81 and 60.32 %. The readings at 50.01 and 55.19 % are one code high, 0.640 and
+0.615 % above the duty, so `sweep_error_pct` reads 0.640 %. Each tap step couples through the
+comparator's input pair onto the filter output, which stood about 5.5 and 5.0 mV above its
+level at the deciding decision, 30 ns after a step of 185 and 92 mV, and neither the composition
+nor the check reading holds that (design notes, 8.5). Below the ladder's range, at 39.62 %, code 0 reads
+0.71 % high. On commit f4a752a, before the comparator's resize and with one cycle a bit, the same
+sweep read codes 0, 7, 15, 23 and 31 at 39.55, 44.83, 49.99, 55.13 and 60.32 %. The plot below
+is drawn by `doc/plots/monitor_transfer.py` from the new run's
 `build/monitor/bist/tt_025C_1v80/transfer.txt`.
 
 ![Monitor transfer at tt, make bist](doc/monitor_transfer.png)
@@ -435,8 +444,10 @@ together.
 Lock is asserted after 64 cycles with the synchronised OR of wide and wide_fb low and an
 unchanged running difference of reference and feedback counts. A change of the difference by 2,
 or 4 consecutive wide cycles, clears lock and sets lol. No lock within 256 cycles of closing sets
-cal_fail. With recal set, loss of lock restarts the sequence. A monitor reading takes 37 cycles:
-mon_en with a one-hot mon_sel, 32 cycles of settling, then five comparator decisions MSB first.
+cal_fail. With recal set, loss of lock restarts the sequence. A monitor reading takes 42 cycles (0.84 us):
+mon_en with a one-hot mon_sel, 32 cycles of settling, then five comparator decisions MSB first, two
+cycles a bit. The comparator is clocked in the second half of a bit's second cycle, 1.5 periods
+after its trial code reaches the ladder, because the comparator's input capacitance slows the tap.
 Yosys reads the RTL with read_slang and maps it to 1,117 cells, 201 of them flops, with no latch.
 
 The logic goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh`, and its bench
@@ -460,7 +471,7 @@ with we high, and must not be written in the first two cycles after rst_n rises.
 | 2 | BAND | rw | 3:0 override code; reads the band in use |
 | 3 | STATUS | ro, write 1 to bit 1 clears lol | 0 lock, 1 lol, 2 cal_fail, 3 busy (also while deskew runs or a monitor request waits), 4 mon_done, 5 deskew_done, 6 deskew_fail |
 | 4 | MON | rw | 2:0 phase to measure |
-| 5 | MON_CODE | ro | 4:0 last reading |
+| 5 | MON_CODE | ro | 4:0 last reading, updated with mon_done 42 cycles (0.84 us) after mon_en rises |
 | 6 | PUMP | ro | 1:0 pump setting in use, from the pump table in `rtl/regs.sv` by N and the band in use |
 | 7 | TRIM0 | rw | 5:0 trim code of ph0, 0 to 63 and 32 at reset, which reads back the code in use; a write while deskew runs is ignored |
 | 8 | TRIM1 | rw | 5:0 trim code of ph1, 0 to 63 and 32 at reset, which reads back the code in use; a write while deskew runs is ignored |
