@@ -110,6 +110,8 @@ def nominal_figures(measures):
         "idle_power_nw": value(measures, "idle_power_nw"),
         "idle_leakage_nw": value(measures, "idle_leakage_nw"),
         "idle_swing_mv": value(measures, "idle_swing_mv"),
+        "idle_rail_mv": value(measures, "idle_rail_mv"),
+        "idle_op_rail_mv": value(measures, "idle_op_rail_mv"),
         "input_ff": value(measures, "input_ff"),
         "idle_input_ff": value(measures, "idle_input_ff"),
         "edge_ps": value(measures, "edge_ps"),

@@ -3,147 +3,120 @@
 * -----------------------------------------------------------------------------
 .subckt skew_detect ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 skew_en w0 w1 w2 w3 w4 w5 w6 w7 vdd vss
 
-* w_k = ph_k and not ph_k+1, so it is high from ph_k's rising edge to ph_k+1's and no
-* falling edge moves it. The end input arms the window (armed_k = not ph_k+1), a NAND of
-* ph_k and armed_k starts it, and an inverter drives the two 40 kOhm taps. Every phase
-* drives one start input and one end input. With skew_en low armed_k is held low, so every
-* window gate and output is held, and each phase device sits between a rail and an off
-* device: the supply then carries leakage only.
+* -----------------------------------------------------------------------------
+* Shared foot of the start inverters
+* -----------------------------------------------------------------------------
+* One footer serves the eight start inverters, which fall one at a time. It is wide because its
+* bounce lifts the inverters that are low and so weakens their windows' pull-up. skew_en low opens
+* it and the PMOS holds the foot at VDD, so an idle inverter whose phase is high has VDD on both
+* sides of its NMOS.
+xfoot  foot       skew_en   vss        vss  sky130_fd_pr__nfet_01v8  w=30    l=0.15  nf=6  ad=4.35 as=5.8 pd=31.74  ps=42.32
+xfooth foot       skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * -----------------------------------------------------------------------------
-* Enable
+* Start inverters, startb_k = not ph_k while skew_en is high
 * -----------------------------------------------------------------------------
-* minimum: static in both modes
-xnen   skew_enb   skew_en   vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpen   skew_enb   skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
+* The NMOS's threshold mismatch against ph_k's edge is a direct term of the width's sigma, so it
+* is 1.5 um, in two fingers to halve its drain on startb_k. The PMOS restores startb_k half a
+* period before the next start and needs no strength. The enable PMOS holds startb_k at VDD
+* when idle, which holds the window low.
+xsn0   startb0    ph0       foot       vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  nf=2  ad=0.2175 as=0.435 pd=2.08  ps=4.16
+xsp0   startb0    ph0       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xse0   startb0    skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsn1   startb1    ph1       foot       vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  nf=2  ad=0.2175 as=0.435 pd=2.08  ps=4.16
+xsp1   startb1    ph1       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xse1   startb1    skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsn2   startb2    ph2       foot       vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  nf=2  ad=0.2175 as=0.435 pd=2.08  ps=4.16
+xsp2   startb2    ph2       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xse2   startb2    skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsn3   startb3    ph3       foot       vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  nf=2  ad=0.2175 as=0.435 pd=2.08  ps=4.16
+xsp3   startb3    ph3       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xse3   startb3    skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsn4   startb4    ph4       foot       vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  nf=2  ad=0.2175 as=0.435 pd=2.08  ps=4.16
+xsp4   startb4    ph4       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xse4   startb4    skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsn5   startb5    ph5       foot       vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  nf=2  ad=0.2175 as=0.435 pd=2.08  ps=4.16
+xsp5   startb5    ph5       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xse5   startb5    skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsn6   startb6    ph6       foot       vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  nf=2  ad=0.2175 as=0.435 pd=2.08  ps=4.16
+xsp6   startb6    ph6       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xse6   startb6    skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsn7   startb7    ph7       foot       vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  nf=2  ad=0.2175 as=0.435 pd=2.08  ps=4.16
+xsp7   startb7    ph7       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xse7   startb7    skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * -----------------------------------------------------------------------------
-* End inputs, armed_k = not ph_k+1 while skew_en is high
+* Window gates, w_k = not (startb_k or ph_k+1)
 * -----------------------------------------------------------------------------
-* The NMOS on ph_k+1 ends the window. Its threshold mismatch against the phase's edge is
-* one of the largest terms of the width's sigma, and a kit NMOS of minimum length matches
-* far worse below 2 um, so it is 3 um. The pull-up re-arms 3/8 of a period before the next
-* start. At 0.84 um it left armed_k 0.1 V short of the rail at ss when ph_k rose, so it is
-* 1.68 um. Its enable device sits at the rail so that idle arming nodes float low rather
-* than being pumped from the supply. The enable NMOS holds armed_k low when idle and needs
-* no strength.
-xna0   armed0     ph1       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xnae0  armed0     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae0  armtop0    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xpa0   armed0     ph1       armtop0    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xna1   armed1     ph2       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xnae1  armed1     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae1  armtop1    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xpa1   armed1     ph2       armtop1    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xna2   armed2     ph3       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xnae2  armed2     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae2  armtop2    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xpa2   armed2     ph3       armtop2    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xna3   armed3     ph4       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xnae3  armed3     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae3  armtop3    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xpa3   armed3     ph4       armtop3    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xna4   armed4     ph5       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xnae4  armed4     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae4  armtop4    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xpa4   armed4     ph5       armtop4    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xna5   armed5     ph6       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xnae5  armed5     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae5  armtop5    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xpa5   armed5     ph6       armtop5    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xna6   armed6     ph7       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xnae6  armed6     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae6  armtop6    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xpa6   armed6     ph7       armtop6    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xna7   armed7     ph0       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xnae7  armed7     skew_enb  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xpae7  armtop7    skew_enb  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xpa7   armed7     ph0       armtop7    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=1  ad=0.487 as=0.487 pd=3.94  ps=3.94
-
-* -----------------------------------------------------------------------------
-* Start inputs, windowb_k = not (ph_k and armed_k)
-* -----------------------------------------------------------------------------
-* The series NMOS start the window: 3 um on ph_k for the same reason as the end input,
-* 2.5 um on armed_k so that windowb_k falls fast into the driver, whose PMOS threshold
-* then matters less. The ph_k device sits at the rail, so idle its drain floats at ground
-* and draws nothing. Keep it there: on top it charges gatemid_k at every window end, which
-* widened the window by 15 ps at tt. The PMOS on armed_k ends the window into 5.5 um of
-* driver gate (3.5 um); the one on ph_k only keeps windowb_k high between re-arming and the
-* next start.
-xnga0  windowb0   armed0    gatemid0   vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58
-xng0   gatemid0   ph0       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xpga0  windowb0   armed0    vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xpg0   windowb0   ph0       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xnga1  windowb1   armed1    gatemid1   vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58
-xng1   gatemid1   ph1       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xpga1  windowb1   armed1    vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xpg1   windowb1   ph1       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xnga2  windowb2   armed2    gatemid2   vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58
-xng2   gatemid2   ph2       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xpga2  windowb2   armed2    vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xpg2   windowb2   ph2       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xnga3  windowb3   armed3    gatemid3   vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58
-xng3   gatemid3   ph3       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xpga3  windowb3   armed3    vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xpg3   windowb3   ph3       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xnga4  windowb4   armed4    gatemid4   vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58
-xng4   gatemid4   ph4       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xpga4  windowb4   armed4    vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xpg4   windowb4   ph4       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xnga5  windowb5   armed5    gatemid5   vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58
-xng5   gatemid5   ph5       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xpga5  windowb5   armed5    vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xpg5   windowb5   ph5       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xnga6  windowb6   armed6    gatemid6   vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58
-xng6   gatemid6   ph6       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xpga6  windowb6   armed6    vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xpg6   windowb6   ph6       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xnga7  windowb7   armed7    gatemid7   vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58
-xng7   gatemid7   ph7       vss        vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xpga7  windowb7   armed7    vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xpg7   windowb7   ph7       vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-
-* -----------------------------------------------------------------------------
-* Output drivers
-* -----------------------------------------------------------------------------
-* Each drives two 40 kOhm taps near 12.5 % of VDD and 10 fF of wire. The PMOS drops
-* about 0.1 V under the taps' 80 uA, the same in all eight, so the gain stays near
-* VDD/T; the NMOS sinks the taps' 11 uA and ends the window on windowb_k's rising edge.
-xno0   w0         windowb0  vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xpo0   w0         windowb0  vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xno1   w1         windowb1  vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xpo1   w1         windowb1  vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xno2   w2         windowb2  vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xpo2   w2         windowb2  vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xno3   w3         windowb3  vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xpo3   w3         windowb3  vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xno4   w4         windowb4  vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xpo4   w4         windowb4  vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xno5   w5         windowb5  vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xpo5   w5         windowb5  vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xno6   w6         windowb6  vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xpo6   w6         windowb6  vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
-xno7   w7         windowb7  vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xpo7   w7         windowb7  vdd        vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
+* The NMOS on ph_k+1 ends the window in one stage, 2 um for its threshold match. The NMOS on
+* startb_k holds the window low from ph_k+1's fall to the next start; at 0.84 um its low level is
+* close to the end NMOS's, so the phases' duty, which sets how long each one holds, hardly
+* moves the mean. In the pull-up, ph_k+1's PMOS sits at the rail, so the stack's middle is at
+* VDD when a window starts. Its 8 um load the phase rather than this supply and set how fast
+* the output settles within the window, which sets the gain and its linearity. startb_k's
+* 3.5 um PMOS is the largest load on startb_k. skew_en low holds the middle at VDD.
+xen0   w0         ph1       vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=2  ad=0.29 as=0.58 pd=2.58  ps=5.16
+xhn0   w0         startb0   vss        vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xtp0   stack0     ph1       vdd        vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1  ad=2.32 as=2.32 pd=16.58  ps=16.58
+xbp0   w0         startb0   stack0     vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=2  ad=0.5075 as=1.015 pd=4.08  ps=8.16
+xkp0   stack0     skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xen1   w1         ph2       vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=2  ad=0.29 as=0.58 pd=2.58  ps=5.16
+xhn1   w1         startb1   vss        vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xtp1   stack1     ph2       vdd        vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1  ad=2.32 as=2.32 pd=16.58  ps=16.58
+xbp1   w1         startb1   stack1     vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=2  ad=0.5075 as=1.015 pd=4.08  ps=8.16
+xkp1   stack1     skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xen2   w2         ph3       vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=2  ad=0.29 as=0.58 pd=2.58  ps=5.16
+xhn2   w2         startb2   vss        vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xtp2   stack2     ph3       vdd        vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1  ad=2.32 as=2.32 pd=16.58  ps=16.58
+xbp2   w2         startb2   stack2     vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=2  ad=0.5075 as=1.015 pd=4.08  ps=8.16
+xkp2   stack2     skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xen3   w3         ph4       vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=2  ad=0.29 as=0.58 pd=2.58  ps=5.16
+xhn3   w3         startb3   vss        vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xtp3   stack3     ph4       vdd        vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1  ad=2.32 as=2.32 pd=16.58  ps=16.58
+xbp3   w3         startb3   stack3     vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=2  ad=0.5075 as=1.015 pd=4.08  ps=8.16
+xkp3   stack3     skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xen4   w4         ph5       vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=2  ad=0.29 as=0.58 pd=2.58  ps=5.16
+xhn4   w4         startb4   vss        vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xtp4   stack4     ph5       vdd        vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1  ad=2.32 as=2.32 pd=16.58  ps=16.58
+xbp4   w4         startb4   stack4     vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=2  ad=0.5075 as=1.015 pd=4.08  ps=8.16
+xkp4   stack4     skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xen5   w5         ph6       vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=2  ad=0.29 as=0.58 pd=2.58  ps=5.16
+xhn5   w5         startb5   vss        vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xtp5   stack5     ph6       vdd        vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1  ad=2.32 as=2.32 pd=16.58  ps=16.58
+xbp5   w5         startb5   stack5     vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=2  ad=0.5075 as=1.015 pd=4.08  ps=8.16
+xkp5   stack5     skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xen6   w6         ph7       vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=2  ad=0.29 as=0.58 pd=2.58  ps=5.16
+xhn6   w6         startb6   vss        vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xtp6   stack6     ph7       vdd        vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1  ad=2.32 as=2.32 pd=16.58  ps=16.58
+xbp6   w6         startb6   stack6     vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=2  ad=0.5075 as=1.015 pd=4.08  ps=8.16
+xkp6   stack6     skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xen7   w7         ph0       vss        vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=2  ad=0.29 as=0.58 pd=2.58  ps=5.16
+xhn7   w7         startb7   vss        vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xtp7   stack7     ph0       vdd        vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1  ad=2.32 as=2.32 pd=16.58  ps=16.58
+xbp7   w7         startb7   stack7     vdd  sky130_fd_pr__pfet_01v8  w=3.5   l=0.15  nf=2  ad=0.5075 as=1.015 pd=4.08  ps=8.16
+xkp7   stack7     skew_en   vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
-cw_armed0    armed0    vss  0.5f
-cw_windowb0  windowb0  vss  0.5f
-cw_armed1    armed1    vss  0.5f
-cw_windowb1  windowb1  vss  0.5f
-cw_armed2    armed2    vss  0.5f
-cw_windowb2  windowb2  vss  0.5f
-cw_armed3    armed3    vss  0.5f
-cw_windowb3  windowb3  vss  0.5f
-cw_armed4    armed4    vss  0.5f
-cw_windowb4  windowb4  vss  0.5f
-cw_armed5    armed5    vss  0.5f
-cw_windowb5  windowb5  vss  0.5f
-cw_armed6    armed6    vss  0.5f
-cw_windowb6  windowb6  vss  0.5f
-cw_armed7    armed7    vss  0.5f
-cw_windowb7  windowb7  vss  0.5f
-cw_skew_enb  skew_enb  vss  4f
+* The window taps and the heads of the mean's strings are placed beside the outputs, as the phase
+* taps are beside their phases, so an output carries a short run and the run to the monitor is
+* on the taps' far ends.
+cw_w0       w0       vss  3f
+cw_w1       w1       vss  3f
+cw_w2       w2       vss  3f
+cw_w3       w3       vss  3f
+cw_w4       w4       vss  3f
+cw_w5       w5       vss  3f
+cw_w6       w6       vss  3f
+cw_w7       w7       vss  3f
+cw_startb0  startb0  vss  0.5f
+cw_startb1  startb1  vss  0.5f
+cw_startb2  startb2  vss  0.5f
+cw_startb3  startb3  vss  0.5f
+cw_startb4  startb4  vss  0.5f
+cw_startb5  startb5  vss  0.5f
+cw_startb6  startb6  vss  0.5f
+cw_startb7  startb7  vss  0.5f
+cw_foot     foot     vss  2f
 .ends skew_detect

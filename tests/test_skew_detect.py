@@ -23,8 +23,8 @@ def full_log(gain=GAIN, bend=0.0, duty_step=0.0, gain1=None, bend1=0.0, duty53_s
     gains = (gain, gain if gain1 is None else gain1)
     steps = {47: duty_step, 53: duty_step if duty53_step is None else duty53_step}
     values = {"supply_v": VDD, "high_v": 1.7, "low_mv": -10.0, "power_uw": 400.0, "idle_power_nw": 5.0,
-              "idle_leakage_nw": 1.0, "idle_swing_mv": 20.0, "input_ff": 6.0, "idle_input_ff": 5.0,
-              "edge_ps": 35.0}
+              "idle_leakage_nw": 1.0, "idle_swing_mv": 20.0, "idle_rail_mv": 3.0, "idle_op_rail_mv": 0.5,
+              "input_ff": 6.0, "idle_input_ff": 5.0, "edge_ps": 35.0}
     for k in range(8):
         values[f"mean_mv_w{k}"] = 225.0
         values[f"extra_ps_w{k}"] = -2.0 + 0.1 * k
@@ -121,8 +121,8 @@ def test_widths_and_levels_reach_their_own_names():
     figures = skew_detect.nominal_figures(full_log())
     assert figures["pulse_extra_ps"] == pytest.approx(1.7)
     expected = {"high_v": 1.7, "low_mv": -10.0, "power_uw": 400.0, "idle_power_nw": 5.0,
-                "idle_leakage_nw": 1.0, "idle_swing_mv": 20.0, "input_ff": 6.0, "idle_input_ff": 5.0,
-                "edge_ps": 35.0}
+                "idle_leakage_nw": 1.0, "idle_swing_mv": 20.0, "idle_rail_mv": 3.0, "idle_op_rail_mv": 0.5,
+                "input_ff": 6.0, "idle_input_ff": 5.0, "edge_ps": 35.0}
     assert {name: figures[name] for name in expected} == expected
 
 
@@ -143,6 +143,10 @@ def test_a_missing_or_nan_measure_fails():
     values = full_log()
     values["power_uw"] = math.nan
     with pytest.raises(ValueError, match="power_uw"):
+        skew_detect.nominal_figures(values)
+    values = full_log()
+    del values["idle_rail_mv"]
+    with pytest.raises(ValueError, match="idle_rail_mv"):
         skew_detect.nominal_figures(values)
 
 
