@@ -3246,3 +3246,142 @@ Failure met: the first test of the phases bench's edge guard placed ph0's edge e
 bound but kept the test clock's +-2 ps alternation from cycle to cycle, so the edge lay 2 ps off
 the bound and the guard was never exercised. Fix: the test sets the alternation to zero and
 checks both sides of the bound.
+
+
+8.4 Skew detector, second cut
+-----------------------------
+
+Each window is now one static gate, w_k = not (startb_k or ph_(k+1)), where startb_k is ph_k
+inverted while skew_en is high. The window rises when ph_k's inverter turns on the lower PMOS
+of the pull-up stack and falls when the NMOS on ph_(k+1) turns on, so the end takes one stage
+and the start two, and no falling edge moves either. ph_(k+1)'s PMOS is the upper device of the
+stack, so the stack's middle is at VDD when a window starts. The eight start inverters share one
+30 um footer, which skew_en opens. With skew_en low, a small PMOS holds each startb_k at VDD,
+which holds every window low through its NMOS, a second one holds each stack's middle at VDD,
+and a third holds the shared foot at VDD. Every node then has a conducting path to a rail. The
+block has 66 devices against 82 in the first cut and needs no inverted enable. Each phase drives
+one start inverter and the end NMOS and upper PMOS of the window before it.
+
+The main sizes are listed below with their reasons, which the netlist repeats.
+
+==============  =====================  ========================================================
+Device          Size                   Reason
+==============  =====================  ========================================================
+Footer          NMOS 30/0.15, nf=6     its bounce weakens the windows whose inverter is low
+Start NMOS      NMOS 1.5/0.15, nf=2    threshold match against ph_k's edge
+End NMOS        NMOS 2/0.15, nf=2      threshold match against ph_(k+1)'s edge
+Hold NMOS       NMOS 0.84/0.15         low level close to the end NMOS's, so duty hardly moves
+Upper PMOS      PMOS 8/0.15            settling within the window, a load on the phase only
+Lower PMOS      PMOS 3.5/0.15, nf=2    the largest load on startb_k
+Enable holds    PMOS 0.42/0.15         idle only
+Output wire     3 fF                   taps beside the output
+==============  =====================  ========================================================
+
+The window taps and the heads of the mean's strings are placed beside the detector outputs, as
+the phase taps are beside their phases, so that the run to the monitor is on the taps' far ends,
+which ``mon_window`` already loads with 10 fF. An output then carries 3 fF of wire in place of the
+10 fF that the first cut's bench put on it (the top deck had none). The bench's loads now follow
+``mon_window``: filter A's 40 kOhm tap and one of filter B's strings of eight tap units, both to
+0.125 VDD. The first cut's bench took the string as a second 40 kOhm tap, so its loads drew about 1.8
+times the current of the real ones. The taps' resistance is unchanged, because it sets filter A's time constants,
+which the duty path shares, and the 62 kOhm source that the skew path's dividers see.
+
+The skew-mode power at tt is shared as given in the table below, from the bench deck's nominal
+transient in the run folder of ``python3 benches/skew_detect.py --corner tt`` on commit eb9c837,
+rerun by a scratch driver with the taps, the output wire, or both removed, and with the pull-ups
+on separate supplies. The shares do not add exactly, since the loads also change the edges.
+
+==================================================  =========  =======
+Part                                                uW         Share
+==================================================  =========  =======
+Whole block with its loads                          495.7      100 %
+Taps (removed, wire kept)                           85.6       17.3 %
+Output wire, 3 fF a window (removed, taps kept)     55.2       11.1 %
+Taps and wire together                              151.8      30.6 %
+Start inverters' supply                             111.7      22.5 %
+Output stacks' supply, taps and wire included       384.0      77.5 %
+==================================================  =========  =======
+
+Each femtofarad of wire on the eight outputs costs about 18 uW, so the 10 fF of the first cut's
+bench would add about 130 uW. The first cut's netlist (commit 4e598b3) with the new loads drew
+834.8 uW at tt, by a copy of the new bench with that netlist's node names and 3 fF on each
+output.
+
+The detector's figures are given in the table below, from the schematic with estimated wire
+loads, by ``python3 benches/skew_detect.py --corner CORNER`` on commit eb9c837, one ngspice run at
+a time. The width rows are from ``--samples 30 -j 2`` (seeds 1 to 30) at tt. The first cut's
+figures are those of 7.10 (commit b1d045b, the old loads) and, in the last column, its netlist
+of commit 4e598b3 on the new loads at tt.
+
+================================================  =======  =======  =======  ==========  ==========
+Figure                                            tt       ss       ff       First, tt   First, new
+================================================  =======  =======  =======  ==========  ==========
+Extra width, mean of the eight windows (ps)       -27.99   -29.48   -24.64   -0.16       6.67
+Extra width, spread of the eight windows (ps)     0.047    0.048    0.048    0.047       0.048
+Gain against a spacing error on ph1 (mV/ps)       1.380    1.324    1.448    1.388       1.414
+Gain, % of VDD/T                                  95.8     96.8     95.8     96.4        98.2
+Largest residual of the line over ±20 ps (ps)     0.019    0.076    0.002    0.026       0.015
+Window move at 47 and 53 % duty (ps)              0.063    0.080    0.059    0.151       0.149
+Output as ph1 starts to rise (V)                  1.700    1.577    1.802    1.682       1.736
+Output low (mV)                                   4.8      7.6      3.1      4.6         3.0
+Power in skew mode at 800 MHz (uW)                495.7    462.3    536.8    988.7       834.8
+Idle power, mean over the transient (nW)          115.6    641.6    85.8     3.2         3.2
+Idle leakage by ``.op``, phases low (nW)          9.9      198.6    2.2      8.1         8.2
+Largest swing of a detector node when idle (mV)   388      384      381      258         258
+Idle, largest mean of a node from its rail (mV)   15.8     21.1     11.8     not run     not run
+Idle, largest node from its rail by ``.op`` (mV)  6.7      8.7      5.5      not run     not run
+Load on ph0 in skew mode (fF)                     14.2     14.2     14.4     11.0        11.0
+Load on ph0 when idle (fF)                        12.6     12.7     12.6     8.9         8.9
+Width sigma over 240 windows (ps)                 0.746                      0.843
+Width sigma about each part's mean (ps)           0.736                      0.857
+Largest width from its part's mean (ps)           2.03                       2.00
+CPU s, nominal                                    30       30       30       173
+================================================  =======  =======  =======  ==========  ==========
+
+The power meets its 0.5 mW target at tt with 4.3 uW to spare, and the width sigma meets its
+1 ps with 25 % margin. The gain misses the first cut's figure by 0.6 % at tt (1.380 against
+1.388 mV/ps) and by 2.4 % on the same loads (1.414), because the stack's output is still settling
+when the window ends. The residual of the line is better than the first cut's printed figure at
+tt and level with it at ss, but 0.003 ps worse than the first cut on the same loads. The duty
+move is less than half the first cut's. A lower PMOS of 4 um met the gain (1.3905 mV/ps, 0.031
+ps residual) at 512.4 uW, and was not kept because the power is the row's target.
+
+In idle no node toggles and each is held. At ``.op`` the largest distance from a rail is that of
+a window output (6.7 mV at tt), held by its NMOS against the taps' current from the filters'
+level. In the transient it is that of a stack's middle, whose mean sits 15.8 mV above VDD at tt.
+ph_(k+1) couples onto that node through the 8 um upper PMOS, and the 0.42 um enable PMOS holds
+it, so it rises to 2.03 V and falls to 1.64 V at tt and returns to VDD between edges. This is
+the swing in the table. The transient's mean is 106 nW over ``.op``'s leakage at tt, 0.07 fC a
+period, and its path was not traced.
+
+The windows are about 28 ps short of T/8, since the end takes one stage and the start two, so
+filter A and filter B sit at 10.3 % of VDD in place of 12.5 %. With ideal windows of T/8 less
+27.985 ps in the monitor's skew-mode operating point (``skew.Bench.levels`` by a scratch driver,
+tt, commit eb9c837), filter A's output moves from 0.318 to 0.280 V and the divided filter A from
+58.80 to 57.75 % of VDD (1.0584 to 1.0395 V), alike on both divided nodes. The difference at
+equal windows stays at 0.0004 mV and the signal at 0.593 mV for a 1 ps change of window 0 alone.
+``python3 benches/skew_pair.py --corner tt --runs none -j 1`` on commit 4e598b3 and on commit
+eb9c837 printed the same figures (divided A 58.80 %, signal 0.6782 mV a ps, equal windows
+0.0004 mV, idle 15.55 nW), since its decks drive the monitor from ideal windows and hold no
+detector. Its pairs, mean and selection runs were not run.
+
+Failures met. Unless named otherwise, the runs are of ``python3 benches/skew_detect.py --corner tt``
+with the new loads and scratch sizes over commit 4e598b3, the schematic.
+
+1. The first sizes (stack PMOS 3.5 um each, start and end NMOS 2 um, footer 4 um, hold NMOS
+   0.42 um) gave 445.0 uW but a gain of 94.6 %, an extra width of -40.1 ps, and 0.075 ps of
+   residual. Cause: the series stack settled too slowly within the window. Fix: the upper PMOS
+   on the phase grew, where its gate costs this supply nothing.
+2. With a 4 um footer the residual reached 0.131 ps and the duty move 0.369 ps. Cause: the foot's
+   bounce at each start lifted the inverters that were low and weakened their windows, so
+   windows interacted. Fix: a 30 um footer, 0.036 ps and 0.254 ps.
+3. The duty move stayed at 0.254 ps, alike in all eight windows. Cause: a window is held low by
+   the end NMOS after ph_(k+1) rises and by the 0.42 um hold NMOS after it falls, whose low level
+   against the taps was higher, and the duty sets how long each holds. Fix: the hold
+   NMOS at 0.84 um, 0.063 ps.
+4. An end NMOS of 1 um, tried to balance the start's extra stage, gave a width sigma of 1.264 ps.
+   Fix: 2 um, and the windows stay short.
+5. A high-threshold upper PMOS saved 3.4 uW of crowbar current at the window's end but raised the residual
+   from 0.028 to 0.045 ps. It was not kept.
+6. The idle swing in the bench named the first cut's nodes. Fix: the new node names, and the
+   distance of each node's mean from its rail, in the transient and at ``.op``, as new figures.
