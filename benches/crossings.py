@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# crossings.py : ring overlap and drift margin at crossings C and D
+# crossings.py : ring at crossings C and D, buffer duty at A
 # -----------------------------------------------------------------------------
 import argparse
 import importlib.util
@@ -12,12 +12,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from glostrobe import bench, ring, spice  # noqa: E402
 
 # Crossings of design notes section 3: C is ss, 125 C, 1.71 V with low resistors and capacitors,
-# D is ff, -40 C, 1.89 V with high ones
+# D is ff, -40 C, 1.89 V with high ones, A is ss, -40 C, 1.71 V with high ones
 CROSSINGS = {"c": "ss,1.71,125,low,low", "d": "ff,1.89,-40,high,high"}
+DUTY_CROSSING = ("a", "ss,1.71,-40,high,high")
+DUTY_DECK = Path(__file__).resolve().parent / "phase_buffer.sp"
+DUTY_TARGETS_MHZ = (500, 800)
 
-# Design targets of the ring's second cut, printed beside the rows' own thresholds
+# Design targets of the second cuts, printed beside the rows' own thresholds
 TARGET_OVERLAP_PCT = 6.0
 TARGET_DRIFT_PCT = 2.0
+TARGET_DUTY_PCT = 2.0
 
 
 def ring_bench():
@@ -42,8 +46,40 @@ def at_crossing(folder, label, at, rings):
     return values
 
 
+def worst_duty(low, high):
+    """Of a phase set's least and greatest duty in %, the one farther from 50 %."""
+    for value in (low, high):
+        if not 0 < value < 100:
+            raise ValueError(f"a duty of {value} % is no duty")
+    if low > high:
+        raise ValueError(f"least duty {low} % above the greatest {high} %")
+    return low if 50 - low > high - 50 else high
+
+
+def duty_figures(measures, label):
+    """The worst phase duty at each target from the phase buffer bench's printed figures."""
+    values = {}
+    for target in DUTY_TARGETS_MHZ:
+        names = (f"duty_min_pct_{target}", f"duty_max_pct_{target}", f"f_mhz_{target}")
+        missing = [name for name in names if name not in measures]
+        if missing:
+            raise ValueError(f"the duty run printed no {', '.join(missing)}")
+        print(f"# crossing {label.upper()}, {target} MHz: band {measures.get(f'band_{target}', -1):g} at "
+              f"{measures[names[2]]:.1f} MHz, duty {measures[names[0]]:.3f} to {measures[names[1]]:.3f} %")
+        values[f"duty_{label}_{target}_pct"] = worst_duty(measures[names[0]], measures[names[1]])
+    return values
+
+
+def duty_at_crossing(folder, label, at):
+    """The phase buffer bench, eight buffers with their real loads, at one crossing."""
+    deck = DUTY_DECK.read_text()
+    spice.prepare(folder, "tt", deck, at=at)
+    return duty_figures(spice.measures(spice.run(deck, folder, "phase_buffer")), label)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Ring overlap and drift margin on the extraction at crossings C and D.")
+    parser = argparse.ArgumentParser(description="Ring overlap and drift margin on the extraction at crossings C and D, "
+                                                 "phase buffer duty at crossing A.")
     parser.add_argument("--out", default=None, help="run folder of a hand run")
     args = parser.parse_args(argv)
 
@@ -54,12 +90,16 @@ def main(argv=None):
     started = spice.child_seconds()
     rings = ring_bench()
     print(f"# design targets of the second cut: overlap at least {TARGET_OVERLAP_PCT:g} %, "
-          f"drift margin at least {TARGET_DRIFT_PCT:g} %")
+          f"drift margin at least {TARGET_DRIFT_PCT:g} %, duty within 50 +- {TARGET_DUTY_PCT:g} %")
     try:
         for label, text in CROSSINGS.items():
             at = bench.crossing(text)
             print(f"# crossing {label.upper()}: {at.name}")
             rings.show(at_crossing(folder / label, label, at, rings))
+        label, text = DUTY_CROSSING
+        at = bench.crossing(text)
+        print(f"# crossing {label.upper()}: {at.name}")
+        rings.show(duty_at_crossing(folder / f"duty_{label}", label, at))
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1

@@ -34,7 +34,8 @@ rn1000  sn1000  n1000  {rout}
 * -----------------------------------------------------------------------------
 vdq  dq  0  0
 
-xbuf800   p800 n800 ph800 vdd_buf 0  phase_buffer
+xbias800  vbn800 vdd_buf 0  phase_bias
+xbuf800   p800 n800 ph800 vbn800 vdd_buf 0  phase_buffer
 xq800     ph800 dq 0 0 vdd_load vdd_load q800  sky130_fd_sc_hd__dfxtp_1
 xrm800    ph800 mon800 0  sky130_fd_pr__res_high_po_0p35 l=9.1
 cw_mon800 mon800 0  10f
@@ -46,7 +47,8 @@ cw_fb800  fb800 0  10f
 xpfd800   fb800 vdd_load vdd_load 0 0 vdd_load vdd_load up800  sky130_fd_sc_hd__dfrtp_1
 xdly800   fb800 0 0 vdd_load vdd_load fbd800  sky130_fd_sc_hd__clkdlybuf4s50_1
 
-xbuf1000   p1000 n1000 ph1000 vdd_load 0  phase_buffer
+xbias1000  vbn1000 vdd_load 0  phase_bias
+xbuf1000   p1000 n1000 ph1000 vbn1000 vdd_load 0  phase_buffer
 xq1000     ph1000 dq 0 0 vdd_load vdd_load q1000  sky130_fd_sc_hd__dfxtp_1
 xrm1000    ph1000 mon1000 0  sky130_fd_pr__res_high_po_0p35 l=9.1
 cw_mon1000 mon1000 0  10f

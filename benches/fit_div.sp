@@ -27,7 +27,8 @@ rn      sn   n  {rout}
 * Phase buffer, ph0 loads, div2 and div58 at N = 16, detector input as load
 * -----------------------------------------------------------------------------
 vdq     dq  0  0
-xbuf    p n ph0 vdd_buf 0  phase_buffer
+xbias   vbn vdd_buf 0  phase_bias
+xbuf    p n ph0 vbn vdd_buf 0  phase_buffer
 xq      ph0 dq 0 0 vdd_load vdd_load q  sky130_fd_sc_hd__dfxtp_1
 xrm     ph0 mon 0  sky130_fd_pr__res_high_po_0p35 l=36.4
 cw_mon  mon 0  10f

@@ -35,16 +35,17 @@ cw_vtail  vtail  0  30f
 .ic v(p0)=1.6 v(n0)=1.0
 
 * -----------------------------------------------------------------------------
-* Phase buffers, wired as in the loop
+* Phase buffers and their bias, wired as in the loop
 * -----------------------------------------------------------------------------
-xbuf0  p0 n0 pb0 vdd_buf 0  phase_buffer
-xbuf1  p1 n1 pb1 vdd_buf 0  phase_buffer
-xbuf2  p2 n2 pb2 vdd_buf 0  phase_buffer
-xbuf3  p3 n3 pb3 vdd_buf 0  phase_buffer
-xbuf4  n0 p0 pb4 vdd_buf 0  phase_buffer
-xbuf5  n1 p1 pb5 vdd_buf 0  phase_buffer
-xbuf6  n2 p2 pb6 vdd_buf 0  phase_buffer
-xbuf7  n3 p3 pb7 vdd_buf 0  phase_buffer
+xbias  vbn vdd_buf 0  phase_bias
+xbuf0  p0 n0 pb0 vbn vdd_buf 0  phase_buffer
+xbuf1  p1 n1 pb1 vbn vdd_buf 0  phase_buffer
+xbuf2  p2 n2 pb2 vbn vdd_buf 0  phase_buffer
+xbuf3  p3 n3 pb3 vbn vdd_buf 0  phase_buffer
+xbuf4  n0 p0 pb4 vbn vdd_buf 0  phase_buffer
+xbuf5  n1 p1 pb5 vbn vdd_buf 0  phase_buffer
+xbuf6  n2 p2 pb6 vbn vdd_buf 0  phase_buffer
+xbuf7  n3 p3 pb7 vbn vdd_buf 0  phase_buffer
 
 * -----------------------------------------------------------------------------
 * Loads: the trim and after it the retiming flop, monitor tap and skew detector; divider or its dummy

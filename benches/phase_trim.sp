@@ -31,7 +31,8 @@ vdq       dq           0  0
 * sine of that level and swing drives the buffer at every corner.
 vp  p  0  sin(1.14 0.22 800meg 0 0 0)
 vn  n  0  sin(1.14 0.22 800meg 0 0 180)
-xbuf  p n in vdd_buf 0  phase_buffer
+xbias  vbn vdd_buf 0  phase_bias
+xbuf  p n in vbn vdd_buf 0  phase_buffer
 
 * -----------------------------------------------------------------------------
 * Trim and the loads of one phase
@@ -47,7 +48,8 @@ xd2    out 0 0 vdd_load vdd_load d2  sky130_fd_sc_hd__inv_1
 * -----------------------------------------------------------------------------
 * Reference: a buffer into the same loads without a trim
 * -----------------------------------------------------------------------------
-xbufr  p n ref vdd_ref 0  phase_buffer
+xbiasr  vbnr vdd_ref 0  phase_bias
+xbufr  p n ref vbnr vdd_ref 0  phase_buffer
 xqr    ref dq 0 0 vdd_refload vdd_refload qr  sky130_fd_sc_hd__dfxtp_1
 xtapr  ref half 0  phase_tap
 xd1r   ref 0 0 vdd_refload vdd_refload d1r  sky130_fd_sc_hd__inv_1

@@ -47,6 +47,7 @@ BLOCKS = {
     "v2i":          "degenerated V-to-I with a temperature-rising offset share and an RC low-pass into the ring tails",
     "ring":         "four differential delay cells with cross-coupled loads and a 4-bit MIM bank on each output",
     "phase_buffer": "differential-to-CMOS buffer, one per phase",
+    "phase_bias":   "replica bias that holds the buffers' common mode at their inverters' threshold",
     "div2":         "TSPC divide-by-2 on ph0",
     "div2_dummy":   "the divider's clock load on ph1 to ph7",
     "div58":        "divide-by-5 to 8 of kit cells, M = 5 + 2 m1 + m0",

@@ -166,7 +166,8 @@ def held_nets(devices):
 # Decks
 # -----------------------------------------------------------------------------
 INSTANCES = (
-    ("xbuf",   ["p", "n", "ph0", "vdd_buf", "0"],                                              "phase_buffer"),
+    ("xbias",  ["vbn", "vdd_buf", "0"],                                                        "phase_bias"),
+    ("xbuf",   ["p", "n", "ph0", "vbn", "vdd_buf", "0"],                                       "phase_buffer"),
     ("xdiv2",  ["ph0", "half", "vdd_div", "0"],                                                "div2"),
     ("xdiv58", ["half", "vdd_load", "vdd_load", "rst_n", "fb", "vdd_div", "0"],                "div58"),
     ("xpfd",   ["ref_clk", "fb", "en", "up", "upb", "dn", "dnb", "wide", "wide_fb", "vdd_pfd", "0"], "pfd"),

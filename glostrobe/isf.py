@@ -411,7 +411,7 @@ def kicked_nodes(nets):
 def _oscillator(vctrl, band):
     bits = "\n".join(f"vb{bit}       b{bit}       0  {'{vdd}' if (band >> bit) & 1 else '0'}" for bit in range(4))
     pairs = [(f"p{k}", f"n{k}") for k in range(CELLS)] + [(f"n{k}", f"p{k}") for k in range(CELLS)]
-    load = "\n".join(f"xbuf{k}  {inp} {inn} ph{k} vbuf 0  phase_buffer\n"
+    load = "xbias  vbn vbuf 0  phase_bias\n" + "\n".join(f"xbuf{k}  {inp} {inn} ph{k} vbn vbuf 0  phase_buffer\n"
                      f"xclk{k}  ph{k} 0 0 vbuf vbuf clk{k}  sky130_fd_sc_hd__inv_1\n"
                      f"cw_ph{k} ph{k} 0 5f" for k, (inp, inn) in enumerate(pairs))
     return f""".include header.spice

@@ -223,7 +223,8 @@ def phase_sources(vdd, f_mhz, duty_pct):
         timing = f"{delay * 1e12:.3f}p {edge * 1e12:.3f}p {edge * 1e12:.3f}p {width * 1e12:.4f}p {period * 1e12:.4f}p"
         lines.append(f"vinp{k}  inp{k} 0 pulse({low:.4f} {high:.4f} {timing})")
         lines.append(f"vinn{k}  inn{k} 0 pulse({high:.4f} {low:.4f} {timing})")
-    buffers = [f"xbuf{k}  inp{k} inn{k} pb{k} vdd_ip 0  phase_buffer" for k in range(PHASES)]
+    buffers = ["xbias  vbn vdd_ip 0  phase_bias"]
+    buffers += [f"xbuf{k}  inp{k} inn{k} pb{k} vbn vdd_ip 0  phase_buffer" for k in range(PHASES)]
     loads = ["xdiv2  pb0 half vdd_ip 0  div2", "cw_half  half  0  5f"]
     loads += [f"xdum{k}  pb{k} vdd_ip 0  div2_dummy" for k in range(1, PHASES)]
     return "\n".join(lines), "\n".join(buffers + loads)

@@ -353,7 +353,8 @@ def phase_sources(vdd, duty_pct, selected=SELECTED):
     # idle skew detector's two inputs.
     load = "xdiv2  pb0 half vdd_ip 0  div2\ncw_half  half  0  5f" if selected == 0 else \
         f"xdum{selected}  pb{selected} vdd_ip 0  div2_dummy"
-    devices = [f"xbuf{selected}  inp{selected} inn{selected} pb{selected} vdd_ip 0  phase_buffer", load,
+    devices = ["xbias  vbn vdd_ip 0  phase_bias",
+               f"xbuf{selected}  inp{selected} inn{selected} pb{selected} vbn vdd_ip 0  phase_buffer", load,
                f"xtrim{selected}  pb{selected} ph{selected} {' '.join(outputs.code_nodes(selected))} vdd_ip 0  phase_trim",
                f"xq{selected}  ph{selected} dq 0 0 vdd_ip vdd_ip q{selected} {FLOP}"]
     devices += [f"xt{k}  ph{k} mon{k} 0  phase_tap" for k in range(PHASES)]

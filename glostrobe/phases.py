@@ -277,14 +277,15 @@ vdq       dq      0      0
 * -----------------------------------------------------------------------------
 xv2i   vctrl vtail ibias fast vdd_ip 0                     v2i
 xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd_ip 0  ring
-xbuf0  p0 n0 pb0 vdd_ip 0  phase_buffer
-xbuf1  p1 n1 pb1 vdd_ip 0  phase_buffer
-xbuf2  p2 n2 pb2 vdd_ip 0  phase_buffer
-xbuf3  p3 n3 pb3 vdd_ip 0  phase_buffer
-xbuf4  n0 p0 pb4 vdd_ip 0  phase_buffer
-xbuf5  n1 p1 pb5 vdd_ip 0  phase_buffer
-xbuf6  n2 p2 pb6 vdd_ip 0  phase_buffer
-xbuf7  n3 p3 pb7 vdd_ip 0  phase_buffer
+xbias  vbn vdd_ip 0  phase_bias
+xbuf0  p0 n0 pb0 vbn vdd_ip 0  phase_buffer
+xbuf1  p1 n1 pb1 vbn vdd_ip 0  phase_buffer
+xbuf2  p2 n2 pb2 vbn vdd_ip 0  phase_buffer
+xbuf3  p3 n3 pb3 vbn vdd_ip 0  phase_buffer
+xbuf4  n0 p0 pb4 vbn vdd_ip 0  phase_buffer
+xbuf5  n1 p1 pb5 vbn vdd_ip 0  phase_buffer
+xbuf6  n2 p2 pb6 vbn vdd_ip 0  phase_buffer
+xbuf7  n3 p3 pb7 vbn vdd_ip 0  phase_buffer
 xdiv2   pb0 half vdd_ip 0                                  div2
 xdiv58  half m0 m1 rst_n fb vdd_ip 0                       div58
 xdum1  pb1 vdd_ip 0  div2_dummy

@@ -2,6 +2,7 @@
 # ring.py : ring tuning runs, band figures and band pick
 # -----------------------------------------------------------------------------
 import math
+import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -25,7 +26,8 @@ MAX_PERIOD_SPREAD = 0.03
 MIN_SWING_SHARE = 0.1
 LENGTH_MARGIN = 1.1
 RERUN_STRETCH = 2.5
-WORKERS = 3
+# runs at once, fewer on a shared machine
+WORKERS = int(os.environ.get("GLOSTROBE_WORKERS", "3"))
 
 # Period bounds in s over every corner: band 0 at the window's top, band 15 at its bottom
 PROBE_BOUNDS = {0: (0.5e-9, 1.25e-9), 15: (2.2e-9, 6.0e-9)}
@@ -229,7 +231,7 @@ def deck(points, vdd, buffers, temp=None, hard=False):
         # The phase buffer drives a clock pin, a 10 kOhm monitor tap and a divider input or dummy;
         # one kit inverter stands for the gate loads to keep the sweep short.
         pairs = [(f"p{k}", f"n{k}") for k in range(4)] + [(f"n{k}", f"p{k}") for k in range(4)]
-        load = "\n".join(f"xbuf{k}  {inp} {inn} ph{k} vbuf 0  phase_buffer\n"
+        load = "xbias  vbn vbuf 0  phase_bias\n" + "\n".join(f"xbuf{k}  {inp} {inn} ph{k} vbn vbuf 0  phase_buffer\n"
                          f"xclk{k}  ph{k} 0 0 vbuf vbuf clk{k}  sky130_fd_sc_hd__inv_1\n"
                          f"cw_ph{k} ph{k} 0 5f" for k, (inp, inn) in enumerate(pairs))
     else:

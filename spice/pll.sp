@@ -19,16 +19,17 @@ xv2i   vctrl vtail ibias fast vdd vss                         v2i
 xring  vtail b0 b1 b2 b3 p0 p1 p2 p3 n0 n1 n2 n3 vdd vss      ring
 
 * -----------------------------------------------------------------------------
-* Phase buffers, 45 degrees apart
+* Phase buffers, 45 degrees apart, and their shared bias
 * -----------------------------------------------------------------------------
-xbuf0  p0 n0 ph0 vdd vss  phase_buffer
-xbuf1  p1 n1 ph1 vdd vss  phase_buffer
-xbuf2  p2 n2 ph2 vdd vss  phase_buffer
-xbuf3  p3 n3 ph3 vdd vss  phase_buffer
-xbuf4  n0 p0 ph4 vdd vss  phase_buffer
-xbuf5  n1 p1 ph5 vdd vss  phase_buffer
-xbuf6  n2 p2 ph6 vdd vss  phase_buffer
-xbuf7  n3 p3 ph7 vdd vss  phase_buffer
+xbias  vbn vdd vss  phase_bias
+xbuf0  p0 n0 ph0 vbn vdd vss  phase_buffer
+xbuf1  p1 n1 ph1 vbn vdd vss  phase_buffer
+xbuf2  p2 n2 ph2 vbn vdd vss  phase_buffer
+xbuf3  p3 n3 ph3 vbn vdd vss  phase_buffer
+xbuf4  n0 p0 ph4 vbn vdd vss  phase_buffer
+xbuf5  n1 p1 ph5 vbn vdd vss  phase_buffer
+xbuf6  n2 p2 ph6 vbn vdd vss  phase_buffer
+xbuf7  n3 p3 ph7 vbn vdd vss  phase_buffer
 
 * -----------------------------------------------------------------------------
 * Feedback divider on ph0, equal dummy loads on the other phases
