@@ -49,24 +49,21 @@ xd2b    outb 0 0 vdd_load vdd_load d2b  sky130_fd_sc_hd__inv_1
 * -----------------------------------------------------------------------------
 * Delays
 * -----------------------------------------------------------------------------
-* From the input crossing to the trim's output at VDD/2, the mean of three cycles after 2.5 ns.
+* From the input crossing to the trim's output at VDD/2, the mean of three cycles after 2.3 ns, clear
+* of the sources' crossings at whole periods.
 .control
 set num_threads=1
-tran 2p 6.5n 0 2p
-let vd = v(p) - v(n)
+tran 2p 7.5n 0 2p
+let vda = v(p) - v(n)
+let vdb = v(n) - v(p)
 foreach chain a b
   let rising = 0
   let falling = 0
   let duty = 0
   foreach cycle 0 1 2
-    let start = 2.5e-9 + $cycle*1.25e-9
-    if $chain = a
-      meas tran in_rise when vd=0 rise=1 td=$&start
-      meas tran in_fall when vd=0 fall=1 td=$&in_rise
-    else
-      meas tran in_rise when vd=0 fall=1 td=$&start
-      meas tran in_fall when vd=0 rise=1 td=$&in_rise
-    end
+    let start = 2.3e-9 + $cycle*1.25e-9
+    meas tran in_rise when vd{$chain}=0 rise=1 td=$&start
+    meas tran in_fall when vd{$chain}=0 fall=1 td=$&in_rise
     meas tran out_rise when v(out{$chain})=v(half) rise=1 td=$&in_rise
     meas tran out_fall when v(out{$chain})=v(half) fall=1 td=$&in_fall
     meas tran out_next when v(out{$chain})=v(half) rise=1 td=$&out_fall
