@@ -3246,3 +3246,139 @@ Failure met: the first test of the phases bench's edge guard placed ph0's edge e
 bound but kept the test clock's +-2 ps alternation from cycle to cycle, so the edge lay 2 ps off
 the bound and the guard was never exercised. Fix: the test sets the alternation to zero and
 checks both sides of the bound.
+
+8.3 Phase buffer, second cut
+----------------------------
+
+The input pair's output common mode is held at the threshold of the inverters that follow, at
+every corner, by a bias shared by the eight buffers (``spice/phase_bias.sp``, instance ``xbias``
+in ``spice/pll.sp``). Each buffer's tail still senses its own output common mode through two
+sense resistors (``xrc1``, ``xrc2``, about 200 kOhm each). A degenerated NMOS sink (``xls``,
+``xrl``) on the sense node draws a current set by the shared gate ``vbn``, which lowers the tail's
+gate below the common mode by the current times half a sense resistor, so the common mode settles
+that much above one tail Vgs. The tail is a low-threshold device of 27.5/0.5 um, whose Vgs lies
+below the threshold at every corner with no sink current, so the sink only ever raises the
+common mode.
+
+The bias holds four parts. A replica of one pair side at 1/16 of the pair's current (eight loads
+in series, the pair device and the tail at 1/8 of one side's width, one sense resistor and half a
+buffer's sink) gives the buffers' common mode at node ``cmr``. A low-threshold diode on a
+200 kOhm resistor stands for the ring's crossing level on the replica pair device's gate, so the
+replica tail sees the buffers' tail voltage. A quarter-size copy of the buffer's inverter with
+its input tied to its output gives the threshold at node ``trip``. A five-transistor amplifier
+with low-threshold PMOS inputs sets ``vbn`` so that ``cmr`` equals ``trip``, and 0.45 pF of MIM
+on ``vbn`` sets the loop's dominant pole. The loop closes through the replica only, never through
+the ring-driven pairs.
+
+The ports that changed are given in the table below.
+
+=============  ======  =========  ==================================================
+Block          Port    Direction  Function
+=============  ======  =========  ==================================================
+phase_buffer   vbn     input      sink gate from the shared bias, after ``out``
+phase_bias     vbn     output     sink gate for the eight buffers
+phase_bias     vdd     supply     the buffers' supply
+phase_bias     vss     ground
+=============  ======  =========  ==================================================
+
+The sensing stays local to each buffer because of mismatch. A tail gate driven from a shared
+node moves the common mode by gm R / 2, about 8, times the tail's own threshold offset, about
+16 mV at 1 sigma for the first cut's tail, while local sensing passes that offset about one to
+one. The sink's current is 1 to 3 uA and its degeneration resistor holds its own mismatch under
+1 mV of common mode. The input pair (``xm1``, ``xm2``) is unchanged, so the ring's load is the same.
+
+8.3.1 Results
+~~~~~~~~~~~~~
+
+All figures come from the schematic of the buffers and the bias with the extracted ring
+(capacitance only), on the netlists of commit 971ebc6, run by hand on this machine. The duty of
+the bench's eight buffers with their real loads (trim at its reset code, retiming flop, monitor
+tap, skew detector, divider or its dummy) ran as ``python3 -m glostrobe.bench phase_buffer
+--corner CORNER`` or ``--at PROCESS,VDD,TEMP,RES,CAP``, about 4 minutes a run. The table below
+gives the least and greatest phase duty at each target and the band that the bench's search
+picked, with the figures of commit 4e598b3 at crossing A from the plan's review for comparison.
+
+=======================  ===============  ===============  ==================  =========
+Corner or crossing       800 MHz (%)      500 MHz (%)      bands (800 / 500)   power 800
+=======================  ===============  ===============  ==================  =========
+tt_025C_1v80             49.75 to 49.89   49.70 to 49.79   2 / 8               5.126 mW
+ss_125C_1v71             50.56 to 50.80   50.23 to 50.34   0 / 4               4.327 mW
+ff_n40C_1v89             49.34 to 49.41   49.49 to 49.57   6 / 14              6.140 mW
+A, ss, -40 C, 1.71 V     48.74 to 48.98   49.23 to 49.38   0 / 3               4.097 mW
+A, commit 4e598b3        53.03 to 53.36   52.92 to 53.07
+B, ff, 125 C, 1.71 V     49.88 to 49.99   49.78 to 49.85   5 / 13              5.023 mW
+C, ss, 125 C, 1.71 V     50.45 to 50.62   50.25 to 50.34   2 / 8               4.572 mW
+D, ff, -40 C, 1.89 V     49.46 to 49.55   49.55 to 49.63   3 / 8               5.530 mW
+=======================  ===============  ===============  ==================  =========
+
+Every duty lies within 50 +-2 %, the least margin being 0.74 % at crossing A at 800 MHz. The
+power is that of the eight buffers and the bias. The buffer's delay from the input crossing to
+its output at 800 MHz grew from 357 to 388 ps at tt, and to 481 ps (rise) at crossing A.
+
+From ``.op`` of the replica beside one buffer on the running ring (a hand deck, not kept), the
+buffer's mean output common mode stood within -11 to +20 mV of a full-size inverter's threshold
+at tt, ss, ff and crossings A to D, against -35 to +127 mV before. The quarter-size inverter's
+threshold lay -4 to +20 mV from the full one's. The replica's diode sat 7 mV above the ring's
+crossing level at crossing A, where the tails have about 0.1 V across them, and 73 to 215 mV
+above it elsewhere, where they have 0.19 to 0.39 V and the error matters less. The bias drew 56 uW at tt, 28 uW at
+crossing A and 76 uW at ff.
+
+The chain's delay sigma ran as ``python3 benches/phase_chain.py --corner tt --samples 30 -j 1``
+(seeds 1 to 30), two buffers of opposite phase on one bias, each into a trim at code 16 and a
+phase's loads, driven by the ring's swing at 800 MHz through 1 kOhm. The sigma is that of one
+chain. The chain's own share is half the variance of the two chains' difference, since the
+bias's mismatch moves every phase alike.
+
+=====================  ==========  ===========  ==========  ======
+Cell                   Delay       Sigma        Own share   CPU s
+=====================  ==========  ===========  ==========  ======
+First cut (4e598b3)    483.2 ps    4.049 ps     4.418 ps    120.7
+Second cut (971ebc6)   514.2 ps    3.677 ps     3.094 ps    135.1
+=====================  ==========  ===========  ==========  ======
+
+The sigma misses its 2.2 ps target. The pair alone gives about 2.1 ps, and its size is held by
+the ring's band 0 at ss. The fall edge, the worse one, is timed by the inverter's minimum-length
+PMOS, and the delay into the trim grew by 31 ps. Neither was mended here.
+
+The crossings bench gained two rows on this duty at crossing A, ``crossing_duty_a_500`` and
+``crossing_duty_a_800`` (at least 47 and at most 53 %, the 2 % target printed beside them). It
+runs the phase buffer bench's deck at A and takes the phase duty farthest from 50 % at each
+target. ``signoff sim signoff/glostrobe.toml crossings --corner tt_025C_1v80`` on commit 971ebc6
+gave 49.23 % at 500 MHz and 48.74 % at 800 MHz, and 5.27 and 31.7 % of overlap and 1.379 and
+8.132 % of drift margin at C and D, with every row met, in 605.6 CPU s against 314 s in the
+``.ci/run`` of commit db830a0. The duty run itself took 321 s of wall time beside other runs.
+
+``signoff sim signoff/glostrobe.toml ring --corner tt_025C_1v80`` on the same commit met every
+ring row in 350.9 CPU s: range 274 to 1214 MHz, least overlap 21.57 %, band 0 at mid-rail
+1070 MHz against 1059 MHz in the ``.ci/run`` of commit db830a0, and drift margin 5.228 % against
+6.846 %. The pair's gate is unchanged, and its operating point moved with the lower common mode.
+
+8.3.2 Failures met
+~~~~~~~~~~~~~~~~~~
+
+Each was met in hand decks on this branch (a buffer, the bias and the running ring at band 0,
+``.op`` and short transients) before the cell was committed.
+
+1. The first replica took the pair device's gate from a 2 um low-threshold diode on a fixed
+   current, which sat 50 to 90 mV below the ring's crossing level at tt and crossing A. The
+   replica's tail then had 18 mV across it at A, against about 0.1 V in the buffers, and the
+   amplifier ran to its rail. Fix: a 1 um diode on 200 kOhm, 7 mV from the ring's level at A.
+2. With a standard 33 um tail, and with a low-threshold 11 um one, the tail's Vgs at A stayed
+   above the threshold with no sink current, because the tail there works in triode at 0.1 V,
+   so the buffers' common mode stood 46 to 64 mV high. Fix: a low-threshold tail of 27.5 um.
+3. With the 22 um low-threshold tail and an undegenerated sink, the operating point at ff and
+   crossing D had every tail cut off and the buffers' outputs at the rail. Cause: once the tail is
+   off, the sink's current through the replica's sense resistor pulls ``cmr`` down by itself, so
+   the loop holds a second state. Fix: the source resistor caps the sink's current, whose largest
+   shift leaves the tail on at every corner.
+4. The sense resistors of the first cut (0.35 by 49 um) are about 50 kOhm, since res_high_po has
+   about 320 Ohm a square, so a shift of 0.18 V took 7 uA a buffer and about 110 uW in all. Fix:
+   0.35 by 196 um (about 200 kOhm), about 1.8 uA a buffer at tt.
+5. A driver at a fan-out of 3 into the trim (NMOS 2.9 um, PMOS 5.8 um, and the same dummy) raised
+   the eight buffers' power at tt from 5.046 to 5.390 mW in the reduced deck and moved the duty up
+   by 0.6 % at tt and 1.5 % at A, to 51.61 to 51.87 % at ss. The driver was kept at its size.
+6. The lower common mode raised the pair's current, 2 (VDD - vcm) / R. The loads were lengthened
+   from 47.4 to 49 um to hold it, which saved about 55 uW of the eight buffers at tt.
+7. The chain bench's first deck chose each chain's input edge by comparing the chain's name in an
+   ``if``, which ngspice's control language took as false for both names, so chain a was timed
+   from the wrong edge (1.14 ns). Fix: one difference vector a chain, no comparison.

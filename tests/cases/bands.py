@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from glostrobe import ring, spice  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
-NETLISTS = ("layout/ring.py", "spice/ring.sp", "spice/v2i.sp", "spice/phase_buffer.sp")
+NETLISTS = ("layout/ring.py", "spice/ring.sp", "spice/v2i.sp", "spice/phase_buffer.sp", "spice/phase_bias.sp")
 
 
 def netlist_state():

@@ -55,9 +55,12 @@ on the extracted ring. Its figures are given in the table below.
 
 The crossings bench (`benches/crossings.py`, `make crossings`) runs the ring bench's overlap and
 drift margin on the extraction at crossing C (ss, 125 C, 1.71 V, low resistors and capacitors)
-and D (ff, -40 C, 1.89 V, high ones), once under the typical corner's name. Its own rows hold the
-specification's thresholds, and the design targets of the second cut stand beside them. The
-table below gives its figures from the same run.
+and D (ff, -40 C, 1.89 V, high ones), and the phase buffer bench's duty at crossing A (ss, -40 C,
+1.71 V, high ones), once under the typical corner's name. Its own rows hold the specification's
+thresholds, and the design targets of the second cuts stand beside them. The table below gives
+its ring figures from the same run. The duty rows, `crossing_duty_a_500` and
+`crossing_duty_a_800` (47 to 53 %, target 50 +-2 %), read 49.23 and 48.74 % by hand on the
+second cut of the phase buffer (design notes, 8.3).
 
 | Row | Limit | Design target | Crossing C | Crossing D |
 |---|---|---|---|---|
@@ -562,7 +565,7 @@ Other targets are listed in the table below.
 | `make model N=16 CORNER=tt` | fits the model and prints one N's bandwidth, peaking, lock time and jitter estimate |
 | `make isf CORNER=tt` | ISF extraction and jitter estimate, redraws `doc/isf.png` and `doc/phase_noise.png` |
 | `make logic` | logic bench and reset test |
-| `make crossings` | the crossings bench: band overlap and drift margin of the extracted ring at crossings C and D |
+| `make crossings` | the crossings bench: band overlap and drift margin of the extracted ring at crossings C and D, phase buffer duty at crossing A |
 | `python3 benches/startup.py --corner tt` | the start-up bench: tail-current error over band search after the datasheet's reset, and the ring's start in band 15 |
 | `make bands` | band tables of the ring at tt, ss and ff for the logic bench, into `tests/cases/` |
 | `make bench BENCH=pfd CORNER=tt` | one block bench deck from `benches/` |
@@ -572,6 +575,7 @@ Other targets are listed in the table below.
 | `make phases_lock` | the nominal lock point at 800 MHz at tt, ss and ff and the trims' nominal delay at codes 0, 16 and 31, into the generated `benches/phases_lock.txt` that every run of the phases bench starts from |
 | `make deskew CORNER=tt` | one mismatch sample's deskew (seed 1): the run at code 16, the deskew composed in Icarus, the transistor check of one decision pair and the run at the reached codes; prints the spacings before and after into `build/deskew/CORNER.log` and draws `doc/deskew.png` |
 | `python3 benches/phase_trim.py --corner tt` | the trim's step, range, duty move and power over the 32 codes; `--samples 30` adds the delay sigma at code 16 |
+| `python3 benches/phase_chain.py --corner tt --samples 30` | delay sigma of the phase buffer and trim into a phase's loads at 800 MHz, over seeded mismatch samples |
 | `python3 benches/skew_detect.py --corner tt` | the detectors' gain, linearity, duty move, power and idle leakage; `--samples 30` adds the width sigma |
 | `python3 benches/skew_pair.py --corner tt` | chopped decision pairs of the monitor in skew mode, the dead zone, filter B against the windows' mean and the settling after a selection change |
 | `python3 benches/comparator.py --corner tt --samples 30` | the comparator's offset over mismatch samples at four common modes, skew mode through the dividers |
