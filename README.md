@@ -55,9 +55,12 @@ on the extracted ring. Its figures are given in the table below.
 
 The crossings bench (`benches/crossings.py`, `make crossings`) runs the ring bench's overlap and
 drift margin on the extraction at crossing C (ss, 125 C, 1.71 V, low resistors and capacitors)
-and D (ff, -40 C, 1.89 V, high ones), once under the typical corner's name. Its own rows hold the
-specification's thresholds, and the design targets of the second cut stand beside them. The
-table below gives its figures from the same run.
+and D (ff, -40 C, 1.89 V, high ones), and the phase buffer bench's duty at crossing A (ss, -40 C,
+1.71 V, high ones), once under the typical corner's name. Its own rows hold the specification's
+thresholds, and the design targets of the second cuts stand beside them. The table below gives
+its ring figures from the same run. The duty rows, `crossing_duty_a_500` and
+`crossing_duty_a_800` (47 to 53 %, target 50 +-2 %), read 49.23 and 48.74 % by hand on the
+second cut of the phase buffer (design notes, 8.3).
 
 | Row | Limit | Design target | Crossing C | Crossing D |
 |---|---|---|---|---|
@@ -378,7 +381,8 @@ The leaf blocks below are listed as cells in `signoff/glostrobe.toml`.
 | vhold | `spice/vhold.sp` | buffered mid-rail and window-edge source onto vctrl and vzero while `hold` is high; a low-threshold gate on the mid tap, so it returns within the search's wait at -40 C and 1.71 V |
 | v2i | `spice/v2i.sp` | degenerated V-to-I; a temperature-rising offset share from a beta multiplier through a 75 kHz RC low-pass, whose resistor `fast` shorts while a self-limiting start current of about 10 uA charges the core; 165 Ohm low-pass into the ring tails |
 | ring | `spice/ring.sp` | four differential delay cells with cross-coupled loads and a 4-bit MIM bank of 18.0, 33.5, 64.9 and 128 fF on each output, bottom plates on the node; each off bank plate held at its node's level by a keeper; drawn by `layout/ring.py` and simulated from its extraction (capacitance only) |
-| phase_buffer | `spice/phase_buffer.sp` | differential-to-CMOS buffer, one per phase |
+| phase_buffer | `spice/phase_buffer.sp` | differential-to-CMOS buffer, one per phase; the pair's tail senses its output common mode, less a shift that the sink on `vbn` sets |
+| phase_bias | `spice/phase_bias.sp` | one for the eight buffers: a replica of one pair side at 1/16 of its current, a quarter-size inverter with input tied to output, and an amplifier that sets `vbn` so that the replica's common mode equals that threshold; about 56 uW at tt |
 | phase_trim | `spice/phase_trim.sp` | 6-bit delay trim after each buffer: two inverters, each node loaded by a PMOS-capacitor bank on code lines shared by both; 34 devices, code 0 the shortest, 32 at reset |
 | skew_detect | `spice/skew_detect.sp` | eight rising-edge window detectors, window k high from ph_k's rise to ph_(k+1)'s, outputs held low while skew_en is low; every phase drives one start and one end input |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 on ph0 |
@@ -584,7 +588,7 @@ Other targets are listed in the table below.
 | `make model N=16 CORNER=tt` | fits the model and prints one N's bandwidth, peaking, lock time and jitter estimate |
 | `make isf CORNER=tt` | ISF extraction and jitter estimate, redraws `doc/isf.png` and `doc/phase_noise.png` |
 | `make logic` | logic bench and reset test |
-| `make crossings` | the crossings bench: band overlap and drift margin of the extracted ring at crossings C and D |
+| `make crossings` | the crossings bench: band overlap and drift margin of the extracted ring at crossings C and D, phase buffer duty at crossing A |
 | `python3 benches/startup.py --corner tt` | the start-up bench: tail-current error over band search after the datasheet's reset, and the ring's start in band 15 |
 | `make bands` | band tables of the ring at tt, ss and ff for the logic bench, into `tests/cases/` |
 | `make bench BENCH=pfd CORNER=tt` | one block bench deck from `benches/` |
@@ -594,6 +598,7 @@ Other targets are listed in the table below.
 | `make phases_lock` | the nominal lock point at 800 MHz at tt, ss and ff and the trims' nominal delay at codes 0, 32 and 63, into the generated `benches/phases_lock.txt` that every run of the phases bench starts from |
 | `make deskew CORNER=tt` | one mismatch sample's deskew (seed 1): the run at code 32, the deskew composed in Icarus, the transistor check of one decision pair and the run at the reached codes; prints the spacings before and after into `build/deskew/CORNER.log` and draws `doc/deskew.png` |
 | `python3 benches/phase_trim.py --corner tt` | the trim's step, range, duty move and power over the 32 codes; `--samples 30` adds the delay sigma at code 16 |
+| `python3 benches/phase_chain.py --corner tt --samples 30` | delay sigma of the phase buffer and trim into a phase's loads at 800 MHz, over seeded mismatch samples |
 | `python3 benches/skew_detect.py --corner tt` | the detectors' gain, linearity, duty move, power and idle leakage; `--samples 30` adds the width sigma |
 | `python3 benches/skew_pair.py --corner tt` | chopped decision pairs of the monitor in skew mode, the dead zone, filter B against the windows' mean and the settling after a selection change |
 | `python3 benches/comparator.py --corner tt --samples 30` | the comparator's offset over mismatch samples at four common modes, skew mode through the dividers |
