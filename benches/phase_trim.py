@@ -15,8 +15,9 @@ from glostrobe import spice  # noqa: E402
 from glostrobe.bench import crossing  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "phase_trim.sp"
-CODES = range(32)
-RESET_CODE = 16
+CODES = range(64)
+RESET_CODE = 32
+USABLE = (1, 62)
 ALL_CODES = "foreach code " + " ".join(str(code) for code in CODES)
 EDGES = ("rise", "fall")
 CELL = re.compile(r"(?ims)^\.subckt\s+phase_trim\s.*?^\.ends\s+phase_trim\b[^\n]*\n?")
@@ -59,23 +60,23 @@ def with_cell(cells, cell):
 # Figures
 # -----------------------------------------------------------------------------
 def steps(delays):
-    """Delay at each code less that at the code below, from a {code: ps} curve of 0 to 31."""
+    """Delay at each code less that at the code below, from a {code: ps} curve of 0 to 63."""
     if sorted(delays) != list(CODES):
-        raise ValueError(f"the curve holds codes {sorted(delays)}, 0 to 31 expected")
+        raise ValueError(f"the curve holds codes {sorted(delays)}, 0 to 63 expected")
     return [delays[code] - delays[code - 1] for code in CODES[1:]]
 
 
 def curve_figures(table):
-    """Step, range about the reset code and monotonicity of each edge, the worst of both, and
-    the duty moved over the codes."""
+    """Step and monotonicity of each edge over every code, range from the reset code to each end
+    of the usable codes, the worst of both edges, and the duty moved over the codes."""
     figures = {}
     for index, edge in enumerate(EDGES):
         delays = {code: row[index] for code, row in table.items()}
         edge_steps = steps(delays)
         figures[f"step_max_{edge}_ps"] = max(edge_steps)
         figures[f"step_min_{edge}_ps"] = min(edge_steps)
-        figures[f"range_up_{edge}_ps"] = delays[CODES[-1]] - delays[RESET_CODE]
-        figures[f"range_down_{edge}_ps"] = delays[RESET_CODE] - delays[CODES[0]]
+        figures[f"range_up_{edge}_ps"] = delays[USABLE[1]] - delays[RESET_CODE]
+        figures[f"range_down_{edge}_ps"] = delays[RESET_CODE] - delays[USABLE[0]]
     figures["step_max_ps"] = max(figures[f"step_max_{edge}_ps"] for edge in EDGES)
     figures["step_min_ps"] = min(figures[f"step_min_{edge}_ps"] for edge in EDGES)
     figures["range_up_ps"] = min(figures[f"range_up_{edge}_ps"] for edge in EDGES)
@@ -108,7 +109,7 @@ def prepared(folder, corner, at, deck, cell):
 
 
 def log_figures(log):
-    """Every figure of one 32-code run from its log."""
+    """Every figure of one 64-code run from its log."""
     measures = spice.measures(log)
     figures = curve_figures(code_table(measures))
     for name in ("untrimmed_duty_pct", "trim_power_uw", "added_power_uw"):
@@ -133,7 +134,7 @@ def sample(root, corner, seed, cell):
     return code_table(measures, [RESET_CODE])[RESET_CODE]
 
 
-# Eight trims at code 16 on staggered 800 MHz edges, as they sit in a whole-chip run
+# Eight trims at code 32 on staggered 800 MHz edges, as they sit in a whole-chip run
 COST_DECK = """eight phase_trim cells, run cost
 .include header.spice
 .include cells.spice
@@ -154,7 +155,7 @@ def cost_deck():
     for phase in range(8):
         delay = phase * 156.25
         lines.append(f"vin{phase} in{phase} 0 pulse(0 {{vdd}} {delay:g}p 40p 40p 585p 1250p)")
-        lines.append(f"xtrim{phase} in{phase} ph{phase} vdd low low low low vdd 0 phase_trim")
+        lines.append(f"xtrim{phase} in{phase} ph{phase} low low low low low vdd vdd 0 phase_trim")
         lines.append(f"cload{phase} ph{phase} 0 20f")
     return COST_DECK.format(instances="\n".join(lines))
 
@@ -180,13 +181,13 @@ def show(values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase_trim at one corner: delay per code, step, range, "
-                                                 "duty and power; the delay sigma at code 16 over seeded "
+                                                 "duty and power; the delay sigma at code 32 over seeded "
                                                  "samples; the cost of eight cells in a transient.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--at", type=crossing, default=None,
                         help="a crossing given by hand, PROCESS,VDD,TEMP,RES,CAP; replaces --corner")
-    parser.add_argument("--samples", type=int, default=0, help="mismatch samples at code 16, seeds 1 up")
-    parser.add_argument("--no-curve", action="store_true", help="skip the 32-code run")
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples at code 32, seeds 1 up")
+    parser.add_argument("--no-curve", action="store_true", help="skip the 64-code run")
     parser.add_argument("--cost", action="store_true", help="time a 10 ns transient of eight cells")
     parser.add_argument("--cell", type=Path, default=None,
                         help="a netlist holding another version of the trim, run in place of spice/'s")

@@ -10,7 +10,7 @@ phase_trim bench: delay per code, duty and added power at 800 MHz
 * -----------------------------------------------------------------------------
 * Supplies and code
 * -----------------------------------------------------------------------------
-.param c0=0 c1=0 c2=0 c3=0 c4=0
+.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
 vbuf      vdd_buf      0  {vdd}
 vtrim     vdd_trim     0  {vdd}
 vload     vdd_load     0  {vdd}
@@ -22,6 +22,7 @@ vt1       t1           0  {c1*vdd}
 vt2       t2           0  {c2*vdd}
 vt3       t3           0  {c3*vdd}
 vt4       t4           0  {c4*vdd}
+vt5       t5           0  {c5*vdd}
 vdq       dq           0  0
 
 * -----------------------------------------------------------------------------
@@ -38,7 +39,7 @@ xbuf  p n in vdd_buf 0  phase_buffer
 * -----------------------------------------------------------------------------
 * Retiming flop, monitor tap with its far end at mid-rail as when selected, and two gate
 * inputs of the skew detector, estimated as two kit inverters.
-xtrim  in out t0 t1 t2 t3 t4 vdd_trim 0  phase_trim
+xtrim  in out t0 t1 t2 t3 t4 t5 vdd_trim 0  phase_trim
 xq     out dq 0 0 vdd_load vdd_load q  sky130_fd_sc_hd__dfxtp_1
 xtap   out half 0  phase_tap
 xd1    out 0 0 vdd_load vdd_load d1  sky130_fd_sc_hd__inv_1
@@ -58,15 +59,16 @@ xd2r   ref 0 0 vdd_refload vdd_refload d2r  sky130_fd_sc_hd__inv_1
 * -----------------------------------------------------------------------------
 * Delays run from the trim's input at VDD/2 to its output at VDD/2, the mean of three
 * cycles after 2.5 ns, printed for each code. The added power is that of the buffer, trim
-* and loads less that of the reference, at code 16.
+* and loads less that of the reference, at code 32.
 * Each tran starts a new plot, so every figure kept across codes is made before the first.
 .control
 set num_threads=1
 let ref_duty = 0
 let trim_uw = 0
 let added_uw = 0
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let k4 = floor($code/16)
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let k5 = floor($code/32)
+  let k4 = floor($code/16) - 2*floor($code/32)
   let k3 = floor($code/8) - 2*floor($code/16)
   let k2 = floor($code/4) - 2*floor($code/8)
   let k1 = floor($code/2) - 2*floor($code/4)
@@ -76,6 +78,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alterparam c2 = $&k2
   alterparam c3 = $&k3
   alterparam c4 = $&k4
+  alterparam c5 = $&k5
   reset
   tran 1p 7.5n 0 1p
   let rising = 0
@@ -95,7 +98,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   echo "rise_ps_code$code = $&rising"
   echo "fall_ps_code$code = $&falling"
   echo "duty_pct_code$code = $&duty"
-  if $code = 16
+  if $code = 32
     meas tran vsup avg v(vdd_trim) from=2.5n to=6.25n
     meas tran i_trim avg i(vtrim) from=2.5n to=6.25n
     meas tran i_buf avg i(vbuf) from=2.5n to=6.25n

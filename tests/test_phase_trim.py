@@ -15,7 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "phase_trim"
 
 
 def linear_table(rise_step=1.4, fall_step=1.45):
-    return {code: (150 + rise_step * code, 152 + fall_step * code, 50 + 0.004 * code) for code in range(32)}
+    return {code: (150 + rise_step * code, 152 + fall_step * code, 50 + 0.004 * code) for code in range(64)}
 
 
 # -----------------------------------------------------------------------------
@@ -25,14 +25,15 @@ def test_a_linear_log_reads_its_steps_ranges_and_duty():
     figures = phase_trim.log_figures((CASES / "linear.log").read_text())
     assert figures["step_max_rise_ps"] == pytest.approx(1.4)
     assert figures["step_min_fall_ps"] == pytest.approx(1.45)
-    assert figures["range_up_rise_ps"] == pytest.approx(15 * 1.4)
-    assert figures["range_down_rise_ps"] == pytest.approx(16 * 1.4)
-    assert figures["range_up_fall_ps"] == pytest.approx(15 * 1.45)
-    assert figures["delay_ps"] == pytest.approx(150 + 16 * 1.4)
-    assert figures["delay_fall_ps"] == pytest.approx(152 + 16 * 1.45)
-    assert figures["duty_moved_pct"] == pytest.approx(31 * 0.004)
+    assert figures["range_up_rise_ps"] == pytest.approx(30 * 1.4)
+    assert figures["range_down_rise_ps"] == pytest.approx(31 * 1.4)
+    assert figures["range_up_fall_ps"] == pytest.approx(30 * 1.45)
+    assert figures["delay_ps"] == pytest.approx(150 + 32 * 1.4)
+    assert figures["delay_fall_ps"] == pytest.approx(152 + 32 * 1.45)
+    assert figures["duty_moved_pct"] == pytest.approx(63 * 0.004)
     assert figures["monotonic"] == 1.0
-    assert figures["added_power_uw"] == pytest.approx(144.2)
+    assert figures["trim_power_uw"] == pytest.approx(99.7)
+    assert figures["added_power_uw"] == pytest.approx(44.2)
 
 
 def test_a_doubled_step_reads_double():
@@ -40,7 +41,30 @@ def test_a_doubled_step_reads_double():
     double = phase_trim.curve_figures(linear_table(2.8, 2.8))
     assert double["step_max_ps"] == pytest.approx(2 * single["step_max_ps"])
     assert double["range_up_ps"] == pytest.approx(2 * single["range_up_ps"])
-    assert single["range_up_ps"] == pytest.approx(21.0)
+    assert single["range_up_ps"] == pytest.approx(42.0)
+
+
+def test_the_range_ends_at_the_usable_codes():
+    table = linear_table()
+    for code, step in ((0, -5.0), (63, 5.0)):
+        rise, fall, duty = table[code]
+        table[code] = (rise + step, fall + step, duty)
+    figures = phase_trim.curve_figures(table)
+    assert figures["range_up_ps"] == pytest.approx(30 * 1.4)
+    assert figures["range_down_ps"] == pytest.approx(31 * 1.4)
+    assert figures["step_max_ps"] == pytest.approx(1.45 + 5.0)
+
+
+def test_the_msb_transition_is_a_step():
+    table = linear_table()
+    for code in range(32, 64):
+        rise, fall, duty = table[code]
+        table[code] = (rise + 0.5, fall, duty)
+    figures = phase_trim.curve_figures(table)
+    assert figures["step_max_rise_ps"] == pytest.approx(1.9)
+    assert figures["step_max_fall_ps"] == pytest.approx(1.45)
+    assert figures["range_up_rise_ps"] == pytest.approx(30 * 1.4)
+    assert figures["range_down_rise_ps"] == pytest.approx(31 * 1.4 + 0.5)
 
 
 def test_a_step_back_is_caught():
@@ -59,13 +83,13 @@ def test_the_worst_edge_is_picked_in_both_orders():
     for figures in (slow_fall, slow_rise):
         assert figures["step_max_ps"] == pytest.approx(1.5)
         assert figures["step_min_ps"] == pytest.approx(1.4)
-        assert figures["range_up_ps"] == pytest.approx(15 * 1.4)
-        assert figures["range_down_ps"] == pytest.approx(16 * 1.4)
+        assert figures["range_up_ps"] == pytest.approx(30 * 1.4)
+        assert figures["range_down_ps"] == pytest.approx(31 * 1.4)
 
 
 def test_the_duty_moved_is_the_spread_in_both_orders():
     for sign in (1, -1):
-        table = {code: (100.0 + code, 100.0 + code, 50.0) for code in range(32)}
+        table = {code: (100.0 + code, 100.0 + code, 50.0) for code in range(64)}
         table[5] = (105.0, 105.0, 50.0 + sign * 0.2)
         table[9] = (109.0, 109.0, 50.0 - sign * 0.1)
         assert phase_trim.curve_figures(table)["duty_moved_pct"] == pytest.approx(0.3)
@@ -105,8 +129,8 @@ def test_a_missing_power_fails():
 
 
 def test_a_short_curve_fails():
-    with pytest.raises(ValueError, match="0 to 31"):
-        phase_trim.steps({code: float(code) for code in range(31)})
+    with pytest.raises(ValueError, match="0 to 63"):
+        phase_trim.steps({code: float(code) for code in range(32)})
 
 
 def test_one_sample_fails():
@@ -119,10 +143,10 @@ def test_one_sample_fails():
 # -----------------------------------------------------------------------------
 def test_the_code_loop_is_cut_once():
     text = phase_trim.DECK.read_text()
-    cut = phase_trim.codes_deck(text, [16])
-    assert "foreach code 16\n" in cut
+    cut = phase_trim.codes_deck(text, [32])
+    assert "foreach code 32\n" in cut
     with pytest.raises(ValueError, match="0 full code loops"):
-        phase_trim.codes_deck(cut, [16])
+        phase_trim.codes_deck(cut, [32])
 
 
 def test_the_cell_is_replaced_and_a_missing_one_fails():
@@ -140,3 +164,11 @@ def test_the_transient_time_is_read_once():
         phase_trim.tran_seconds("Transient analysis time = \n")
     with pytest.raises(ValueError, match="2 times"):
         phase_trim.tran_seconds("Transient analysis time = 1.5\nTransient analysis time = 2.5\n")
+
+
+def test_the_cost_deck_holds_eight_cells_at_code_32():
+    instances = [line.split() for line in phase_trim.cost_deck().splitlines() if line.startswith("xtrim")]
+    assert len(instances) == 8
+    for words in instances:
+        assert words[3:9] == ["low", "low", "low", "low", "low", "vdd"]
+        assert words[-1] == "phase_trim"
