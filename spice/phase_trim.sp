@@ -1,72 +1,56 @@
 * -----------------------------------------------------------------------------
-* phase_trim.sp : 5-bit capacitive delay trim for one phase
+* phase_trim.sp : 6-bit capacitive delay trim for one phase
 * -----------------------------------------------------------------------------
-.subckt phase_trim in out t0 t1 t2 t3 t4 vdd vss
+.subckt phase_trim in out t0 t1 t2 t3 t4 t5 vdd vss
 
 * -----------------------------------------------------------------------------
 * Delay stages
 * -----------------------------------------------------------------------------
-* Each edge passes one bank on a rising node and one on a falling node, so both output
-* edges move alike and the duty stays.
-* NMOS at 2xLmin for threshold match. The 12 um PMOS drives the slow rising edge of x,
-* whose threshold mismatch set most of the delay sigma.
-xna     x      in     vss    vss  sky130_fd_pr__nfet_01v8  w=7     l=0.3   nf=1  ad=2.03  as=2.03  pd=14.6 ps=14.6
-xpa     x      in     vdd    vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  nf=1  ad=3.48  as=3.48  pd=24.6 ps=24.6
+* 1.2 um2 of input gate, a third of the first cut's, so the buffer's edge stays fast.
+* Pull-up and pull-down are matched so that the bank moves both edges of x alike.
+xna     x      in     vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.2   nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
+xpa     x      in     vdd    vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15  nf=2  ad=0.725 as=1.45  pd=5.58  ps=11.2
 
-* output at four times the phase buffer's driver, for the phase loads and the bank on out
-xno     out    x      vss    vss  sky130_fd_pr__nfet_01v8  w=6     l=0.3   nf=1  ad=1.74  as=1.74  pd=12.6 ps=12.6
-xpo     out    x      vdd    vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  nf=1  ad=3.48  as=3.48  pd=24.6 ps=24.6
+* output sized for the phase loads, 2xLmin NMOS for threshold match on the slow x
+xno     out    x      vss    vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.3   nf=2  ad=0.217 as=0.435 pd=2.08  ps=4.16
+xpo     out    x      vdd    vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15  nf=2  ad=0.435 as=0.87  pd=3.58  ps=7.16
 
-* wire estimate on the internal node
 cw_x    x      vss    0.5f
 
 * -----------------------------------------------------------------------------
-* Code lines
+* Bank on x
 * -----------------------------------------------------------------------------
-* Both banks hang on one line a bit. Their nodes move in opposite directions, so the
-* charge each bank pushes into a shared line is mostly taken back by the other.
-* minimum input inverters
-xnt0    tb0    t0     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpt0    tb0    t0     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnt1    tb1    t1     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpt1    tb1    t1     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnt2    tb2    t2     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpt2    tb2    t2     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnt3    tb3    t3     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpt3    tb3    t3     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnt4    tb4    t4     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpt4    tb4    t4     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Every bit is a pair of MOS capacitors with the gate on x. The PMOS has its source and
+* drain on the code line, so it inverts while x is below VDD less its threshold when the
+* bit is set. The NMOS has its channel grounded through a switch gated by the code line,
+* so it inverts while x is above its threshold when the bit is set. Together they load
+* the low and the high half of the swing, which keeps the rising and the falling edge's
+* steps equal at every corner.
+* The code lines carry the PMOS channel charge on each edge, net zero over a cycle.
+* Weights are set by gate length, which the delay follows a little faster than
+* linearly, so the lengths sit slightly under binary.
+xcp0    t0     x      t0     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.192 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcn0    s0     x      s0     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.192 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xsw0    s0     t0     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* line drivers scaled with the group
-xnl0    l0     tb0    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpl0    l0     tb0    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnl1    l1     tb1    vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=2  ad=0.122 as=0.244 pd=1.42 ps=2.84
-xpl1    l1     tb1    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  nf=2  ad=0.244 as=0.487 pd=2.26 ps=4.52
-xnl2    l2     tb2    vss    vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  nf=4  ad=0.244 as=0.365 pd=2.84 ps=4.26
-xpl2    l2     tb2    vdd    vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  nf=4  ad=0.487 as=0.731 pd=4.52 ps=6.78
-xnl3    l3     tb3    vss    vss  sky130_fd_pr__nfet_01v8  w=3.36  l=0.15  nf=8  ad=0.487 as=0.609 pd=5.68 ps=7.1
-xpl3    l3     tb3    vdd    vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.15  nf=8  ad=0.974 as=1.22  pd=9.04 ps=11.3
-xnl4    l4     tb4    vss    vss  sky130_fd_pr__nfet_01v8  w=6.72  l=0.15  nf=16 ad=0.974 as=1.1   pd=11.4 ps=12.8
-xpl4    l4     tb4    vdd    vdd  sky130_fd_pr__pfet_01v8  w=13.44 l=0.15  nf=16 ad=1.95  as=2.19  pd=18.1 ps=20.3
+xcp1    t1     x      t1     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.37  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcn1    s1     x      s1     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.37  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xsw1    s1     t1     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* -----------------------------------------------------------------------------
-* Banks
-* -----------------------------------------------------------------------------
-* PMOS gate on the node, source and drain on the line: inverted while the line is high,
-* depleted while it is low. A group of n units is one device of n 0.84 um fingers. Long
-* gates put most of a unit's capacitance in the channel, so the depleted bank adds little
-* overlap to the base delay.
-* bank on x, 0.582 um: the fall edge's steps equal the rise edge's
-xcx0    l0     x      l0     vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.582 nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcx1    l1     x      l1     vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.582 nf=2  ad=0.244 as=0.487 pd=2.26 ps=4.52
-xcx2    l2     x      l2     vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.582 nf=4  ad=0.487 as=0.731 pd=4.52 ps=6.78
-xcx3    l3     x      l3     vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.582 nf=8  ad=0.974 as=1.22  pd=9.04 ps=11.3
-xcx4    l4     x      l4     vdd  sky130_fd_pr__pfet_01v8  w=13.44 l=0.582 nf=16 ad=1.95  as=2.19  pd=18.1 ps=20.3
+xcp2    t2     x      t2     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.705 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcn2    s2     x      s2     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.705 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xsw2    s2     t2     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* bank on out, 0.314 um: a step just under 1.5 ps at tt
-xcout0  l0     out    l0     vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.314 nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcout1  l1     out    l1     vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.314 nf=2  ad=0.244 as=0.487 pd=2.26 ps=4.52
-xcout2  l2     out    l2     vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.314 nf=4  ad=0.487 as=0.731 pd=4.52 ps=6.78
-xcout3  l3     out    l3     vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.314 nf=8  ad=0.974 as=1.22  pd=9.04 ps=11.3
-xcout4  l4     out    l4     vdd  sky130_fd_pr__pfet_01v8  w=13.44 l=0.314 nf=16 ad=1.95  as=2.19  pd=18.1 ps=20.3
+* upper bits in 0.42 um fingers, each switch under a tenth of the edge's time constant
+xcp3    t3     x      t3     vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.69  nf=2  ad=0.122 as=0.244 pd=1.42  ps=2.84
+xcn3    s3     x      s3     vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.69  nf=2  ad=0.122 as=0.244 pd=1.42  ps=2.84
+xsw3    s3     t3     vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
+
+xcp4    t4     x      t4     vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.672 nf=4  ad=0.244 as=0.365 pd=2.84  ps=4.26
+xcn4    s4     x      s4     vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.672 nf=4  ad=0.244 as=0.365 pd=2.84  ps=4.26
+xsw4    s4     t4     vss    vss  sky130_fd_pr__nfet_01v8  w=1.6   l=0.15  nf=2  ad=0.232 as=0.464 pd=2.18  ps=4.36
+
+xcp5    t5     x      t5     vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.672 nf=8  ad=0.487 as=0.609 pd=5.68  ps=7.1
+xcn5    s5     x      s5     vss  sky130_fd_pr__nfet_01v8  w=3.36  l=0.672 nf=8  ad=0.487 as=0.609 pd=5.68  ps=7.1
+xsw5    s5     t5     vss    vss  sky130_fd_pr__nfet_01v8  w=3.2   l=0.15  nf=3  ad=0.619 as=0.619 pd=5.43  ps=5.43
 .ends phase_trim
