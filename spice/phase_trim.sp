@@ -29,28 +29,28 @@ cw_x    x      vss    0.5f
 * The code lines carry the PMOS channel charge on each edge, net zero over a cycle.
 * Weights are set by gate length, which the delay follows a little faster than
 * linearly, so the lengths sit slightly under binary.
-xcp0    t0     x      t0     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.192 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xcn0    s0     x      s0     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.192 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcp0    t0     x      t0     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.204 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcn0    s0     x      s0     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.204 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 xsw0    s0     t0     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-xcp1    t1     x      t1     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.37  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xcn1    s1     x      s1     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.37  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcp1    t1     x      t1     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.392 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcn1    s1     x      s1     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.392 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 xsw1    s1     t1     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-xcp2    t2     x      t2     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.705 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xcn2    s2     x      s2     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.705 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcp2    t2     x      t2     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.747 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcn2    s2     x      s2     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.747 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 xsw2    s2     t2     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * upper bits in 0.42 um fingers, each switch under a tenth of the edge's time constant
-xcp3    t3     x      t3     vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.69  nf=2  ad=0.122 as=0.244 pd=1.42  ps=2.84
-xcn3    s3     x      s3     vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.69  nf=2  ad=0.122 as=0.244 pd=1.42  ps=2.84
+xcp3    t3     x      t3     vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.731 nf=2  ad=0.122 as=0.244 pd=1.42  ps=2.84
+xcn3    s3     x      s3     vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.731 nf=2  ad=0.122 as=0.244 pd=1.42  ps=2.84
 xsw3    s3     t3     vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
 
-xcp4    t4     x      t4     vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.672 nf=4  ad=0.244 as=0.365 pd=2.84  ps=4.26
-xcn4    s4     x      s4     vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.672 nf=4  ad=0.244 as=0.365 pd=2.84  ps=4.26
+xcp4    t4     x      t4     vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.712 nf=4  ad=0.244 as=0.365 pd=2.84  ps=4.26
+xcn4    s4     x      s4     vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.712 nf=4  ad=0.244 as=0.365 pd=2.84  ps=4.26
 xsw4    s4     t4     vss    vss  sky130_fd_pr__nfet_01v8  w=1.6   l=0.15  nf=2  ad=0.232 as=0.464 pd=2.18  ps=4.36
 
-xcp5    t5     x      t5     vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.672 nf=8  ad=0.487 as=0.609 pd=5.68  ps=7.1
-xcn5    s5     x      s5     vss  sky130_fd_pr__nfet_01v8  w=3.36  l=0.672 nf=8  ad=0.487 as=0.609 pd=5.68  ps=7.1
+xcp5    t5     x      t5     vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.712 nf=8  ad=0.487 as=0.609 pd=5.68  ps=7.1
+xcn5    s5     x      s5     vss  sky130_fd_pr__nfet_01v8  w=3.36  l=0.712 nf=8  ad=0.487 as=0.609 pd=5.68  ps=7.1
 xsw5    s5     t5     vss    vss  sky130_fd_pr__nfet_01v8  w=3.2   l=0.15  nf=3  ad=0.619 as=0.619 pd=5.43  ps=5.43
 .ends phase_trim
