@@ -3246,3 +3246,178 @@ Failure met: the first test of the phases bench's edge guard placed ph0's edge e
 bound but kept the test clock's +-2 ps alternation from cycle to cycle, so the edge lay 2 ps off
 the bound and the guard was never exercised. Fix: the test sets the alternation to zero and
 checks both sides of the bound.
+
+8.1 Phase trim, second cut
+--------------------------
+
+``spice/phase_trim.sp`` delays one phase by a 6-bit code on t0 (LSB) to t5, code 0 the
+shortest delay and code 32 at reset. The phase passes two inverters. The first, with
+1.2 um2 of input gate, drives node x, and the second, sized for the phase loads, drives the
+output. Node x alone carries the bank. Each bit is a pair of MOS capacitors with the gate on
+x: a PMOS whose source and drain sit on the code line, and an NMOS whose channel is grounded
+through an NMOS switch gated by the code line. A set bit inverts the PMOS while x is in the
+lower part of the swing and the NMOS while x is in the upper part, so each edge of x sees
+about the same added charge before it crosses the second inverter's threshold. The code lines
+drive the capacitors directly, without code inverters or line drivers. The cell has 22
+devices, against 34 in the first cut, and x is its one internal node with a full swing
+beside the six switch nodes. Its ports are
+given in the table below.
+
+=========  =========  ==================================================
+Port       Direction  Function
+=========  =========  ==================================================
+in         in         phase from its buffer
+out        out        trimmed phase to the flop, tap and detectors
+t0 to t5   in         code, t0 the LSB, CMOS levels
+vdd, vss   supply
+=========  =========  ==================================================
+
+The weights are set by gate length. A pair's delay grows a little faster than its length,
+so the lengths lie slightly under binary: 0.204, 0.392 and 0.747 um for bits 0 to 2, two
+0.731 um fingers for bit 3 and four and eight 0.712 um fingers for bits 4 and 5, all 0.42 um
+wide. The PMOS capacitor's channel charge flows through its code line on each edge and
+returns on the next, so the line draws no net current but must be driven from a low
+impedance.
+
+8.1.1 Results
+~~~~~~~~~~~~~
+
+The figures of the adopted cell are given in the table below, from the schematic with the
+estimated wire load. Each curve ran as ``python3 benches/phase_trim.py --corner C`` on
+commit 25dccf4, the sigma as ``--no-curve --samples 30 -j 1`` at tt (seeds 1 to 30) and the cost as
+``--cost``. The range runs from code 32 to the usable ends, codes 1 and 62, and every worst
+figure is the worse of the two edges.
+
+==============================  ==========  ==========  ==========  ===============
+Figure                          tt          ss          ff          Target
+==============================  ==========  ==========  ==========  ===============
+Step, largest                   1.061 ps    1.573 ps    0.930 ps    1.5 ps at tt
+Step, smallest                  0.775 ps    1.063 ps    0.548 ps    above 0
+Range up, code 32 to 62         29.05 ps    34.43 ps    22.47 ps    22 ps
+Range down, code 32 to 1        30.72 ps    36.54 ps    23.67 ps    22 ps
+Duty moved over 64 codes        0.089 %     0.847 %     0.528 %     under 0.3 %
+Duty at code 32                 50.09 %     49.75 %     50.06 %
+Trim power at code 32           210.5 uW    190.1 uW    234.3 uW    125 uW at tt
+Added power at code 32          165.0 uW    152.4 uW    180.3 uW
+Delay sigma at code 32          2.172 ps                            under 1 ps
+==============================  ==========  ==========  ==========  ===============
+
+The sigma is that of the fall edge, the rise edge's being 1.586 ps, with means of 162.86 and
+154.74 ps over the 30 samples. The delays from the trim's input to its output, rising and
+falling edge, at codes 0, 32 and 63 are given in the table below, from the same curves.
+
+=====  ==================  ==================  ==================
+Code   tt                  ss                  ff
+=====  ==================  ==================  ==================
+0      129.22, 121.58 ps   166.43, 158.49 ps   103.81, 96.76 ps
+32     161.77, 153.34 ps   210.56, 196.24 ps   128.26, 124.65 ps
+63     191.90, 183.36 ps   250.26, 231.82 ps   151.46, 151.11 ps
+=====  ==================  ==================  ==================
+
+Eight cells in a 10 ns transient took 15.57 CPU s against 17.57 s for the first cut at
+commit 4e598b3 (``--no-curve --cost``), both timed by ngspice's rusage with other runs on the
+machine.
+
+The step at tt, monotonicity and the range of 22 ps at every corner meet their targets. The
+power, the delay sigma and the duty moved at ss and ff do not, and are set out below. The
+range at ff falls short of the aim of about 26 ps, so it covers 4 sigma of a per-phase
+correction only up to about 5.6 ps of sigma. The phases samples that measure that correction
+were not run.
+
+8.1.2 Power
+~~~~~~~~~~~
+
+The loads alone take most of the budget. A cell of two bare inverters, the second one 1.5/3 um
+at minimum length, read 98.9 uW at tt, of which the 40 kOhm tap takes about 20 uW (an estimate from its
+current) and the phase node's load most of the rest. An input stage strong enough for the
+sigma below raised that to 116 to 127 uW with no bank, and the adopted bank, which moves
+code 32 by 32 ps at tt, brings the cell to 210.5 uW. A capacitive trim spends 2 VDD I per ps of shift on
+both edges in each cycle, I being the current that charges x, so the shift of code 32 alone
+costs f 2 VDD I 29 ps, near 85 uW for each mA. 125 uW was not reached with any cell that also
+kept the sigma near 1 ps.
+
+8.1.3 Delay sigma
+~~~~~~~~~~~~~~~~~
+
+The sigma follows the time that x takes to cross, not the bank. A linear 24 or 50 fF in place
+of the bank gave 0.84/0.93 and 1.16/1.31 ps (rise/fall, 20 samples), the bank's pairs at a
+similar delay 1.19/1.70 ps (candidate 10), and the same 50 fF cell driven from a 60 ps pulse in
+place of the buffer gave 1.14/1.26 ps, so the buffer's edge is not the cause. An output stage
+four times larger changed nothing (1.16/1.78 ps), and an input stage four times larger, at
+549 uW, gave 0.95/1.21 ps. Longer input gates at the same strength were worse (4.26 ps fall
+with 0.6 and 0.4 um), probably because their slower edge keeps the pull-up near its
+threshold for longer. The figures point to the input stage's current mismatch over the time
+that x takes to cross, 150 to 160 ps from input to output at code 32, with the PMOS side the
+worse. The first cut reached 0.853 ps with 7 and 12 um input devices
+and half its bank behind the 12 um output stage, at 454 uW.
+
+8.1.4 Duty at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The duty moved stays at 0.089 % at tt but reaches 0.847 % at ss and 0.528 % at ff. The
+rising edge of the output follows the falling edge of x, pulled down by the input stage's NMOS, and the
+falling edge follows its PMOS. The bank's charge is matched for both edges, but the two
+currents that move it change ratio over the corners. Over codes 0 to 63 the rising edge
+moves 14 % further than the falling one at ss and 12 % less far at ff, against 1.5 % at tt,
+so no balance at tt serves both. The first cut kept the figure at 0.08 and 0.09 % there, with
+each output edge passing one bank on a rising node and one on a falling node. The fix is a second banked node of the opposite edge, which costs either a
+bank on the phase output, slowing the edge into the loads, or a four-inverter chain.
+
+8.1.5 Failures met
+~~~~~~~~~~~~~~~~~~
+
+1. A PMOS capacitor alone, with the code on source and drain, loads x only while it is
+   below VDD less the PMOS threshold. In candidate 2 the PMOS-only bit 0 moved the falling
+   output edge 2.27 ps and the rising one 0.94 ps. Fix: each bit pairs it with a switched
+   NMOS capacitor that loads the upper part of the swing.
+2. Minimum-length pairs were the first units, and their overlap made the off bank take 45 uW
+   at code 0 (144 uW against 179 uW at code 63). Fix: weights set by gate length in 0.42 um
+   fingers, so the off units carry little overlap.
+3. The two lowest bits on the output node, with the upper four on x, let x's drive be weak,
+   but the rising edge stepped back 0.09 ps at code 4 and the sigma read 5.9 ps. Fix: every
+   bit on x, behind an input stage of 2/0.2 and 5/0.15 um.
+4. A res_high_po resistor between the input stage and x, to set the delay by a matched
+   resistor, gave 205 to 313 ps of delay and 2.2/4.0 ps of sigma, since x's exponential edge
+   is slow at the second inverter's threshold. Fix: none kept, the resistor was dropped.
+5. Candidate 12, with bits 0 to 3 at binary lengths, over-weighted bits 2 and 3 by 10 and
+   13 %, with rising-edge steps of 1.20 to 1.26 ps at codes 8, 24, 40 and 56 and falling-edge
+   steps of 0.64 to 0.70 ps at 16, 32 and 48. Fix: lengths under binary, which left every
+   step between 0.78 and 1.06 ps at tt.
+6. A trial cell with a gate length under 0.15 um stopped ngspice with an empty netlist, since
+   the kit has no model bin there. Fix: no unit shorter than 0.15 um.
+
+8.1.6 Candidates
+~~~~~~~~~~~~~~~~
+
+The candidates tried are given in the table below. Each power figure is ``trim_power_uw`` at
+code 32, tt, from a run of the bench deck cut to a few codes, and each sigma is from
+``--samples N --cell FILE`` at tt on the widened bench of commit f8d1ee7 with the candidate
+netlist. Candidates 1 to 12 were not committed. The shift is the delay of code 32 less that of
+code 0, rising and falling edge.
+
+====  ===========================================================  ========  ===========  ==========  =======
+No.   Cell                                                         Power     Sigma r/f    Shift at    Samples
+                                                                   (uW)      (ps)         32 (ps)
+====  ===========================================================  ========  ===========  ==========  =======
+1     Bare inverters, 0.5/1 um into 1.5/3 um, no bank              98.9      2.75/1.87    --          10
+2     Weak input 0.84/0.3, 2.2/0.3 um, minimum-length pairs on x   163.2                  36/54
+3     Weak input, bits 0 and 1 on the output, 2 to 5 on x          134.5     5.90/4.32    35/36       10
+4     Input 2/0.2, 8/0.15 um, no bank                              126.9     0.72/0.61    --          10
+5     Input 2/0.2, 8/0.15 um, 17 ps of bank                        148.8     1.03/1.08    17/8.5      10
+6     Input 2.4/0.6, 6/0.4 um (3.84 um2), long gates               226.7     1.40/4.26    39/60       20
+7     Input four times larger (9.6/0.2, 24/0.15 um)                549.0     0.95/1.21    32/27       20
+8     Output stage four times larger (10/0.3, 20/0.15 um)          364.4     1.16/1.78    22/22       20
+9     res_high_po between input stage and x                        195.4     2.17/4.00    52/68       20
+10    Input 2.4/0.2, 6/0.15 um, pairs of 0.75 um                   234.6     1.19/1.70    27/27       30
+11    Input 2/0.2, 5/0.15 um, pairs of 0.6 um, output 1.5/0.3      196.8     1.48/1.99    28/27       30
+12    As 11, upper bits 0.624 um                                   200.1     1.51/2.05    29/28       30
+13    As 12, lengths under binary (commit 4871363)                 205.8                  31/30
+14    As 13, lengths 6 % longer, adopted (commit 25dccf4)          210.5     1.59/2.17    33/32       30
+====  ===========================================================  ========  ===========  ==========  =======
+
+The best cell against all targets is the adopted one. It meets the step, the range of
+22 ps at tt, ss and ff, monotonicity, the input capacitance and the device count. It misses
+the power (210.5 uW against 125 uW), the sigma (2.17 ps against 1 ps) and the duty moved at
+ss and ff (0.85 and 0.53 % against 0.3 %), each after more than three recorded attempts. The
+phases bench, whose untrimmed spacing row carries the trims' sigma, was not run with this
+cell, and neither were the loop and monitor benches nor crossings A to D.

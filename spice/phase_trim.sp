@@ -41,7 +41,7 @@ xcp2    t2     x      t2     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.747 nf=1 
 xcn2    s2     x      s2     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.747 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 xsw2    s2     t2     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* upper bits in 0.42 um fingers, each switch under a tenth of the edge's time constant
+* upper bits in 0.42 um fingers, switches scaled with their group to keep its RC short
 xcp3    t3     x      t3     vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.731 nf=2  ad=0.122 as=0.244 pd=1.42  ps=2.84
 xcn3    s3     x      s3     vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.731 nf=2  ad=0.122 as=0.244 pd=1.42  ps=2.84
 xsw3    s3     t3     vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244 as=0.244 pd=2.26  ps=2.26
