@@ -35,12 +35,12 @@ xbufb  n p inb vbn vdd_buf 0  phase_buffer
 * -----------------------------------------------------------------------------
 * Retiming flop, monitor tap with its far end at mid-rail, and two gate inputs of the skew
 * detector, estimated as two kit inverters.
-xtrima  ina outa low low low low high vdd_buf 0  phase_trim
+xtrima  ina outa low low low low low high vdd_buf 0  phase_trim
 xqa     outa dq 0 0 vdd_load vdd_load qa  sky130_fd_sc_hd__dfxtp_1
 xtapa   outa half 0  phase_tap
 xd1a    outa 0 0 vdd_load vdd_load d1a  sky130_fd_sc_hd__inv_1
 xd2a    outa 0 0 vdd_load vdd_load d2a  sky130_fd_sc_hd__inv_1
-xtrimb  inb outb low low low low high vdd_buf 0  phase_trim
+xtrimb  inb outb low low low low low high vdd_buf 0  phase_trim
 xqb     outb dq 0 0 vdd_load vdd_load qb  sky130_fd_sc_hd__dfxtp_1
 xtapb   outb half 0  phase_tap
 xd1b    outb 0 0 vdd_load vdd_load d1b  sky130_fd_sc_hd__inv_1

@@ -528,9 +528,6 @@ def test_a_nominal_run_off_the_tables_curve_fails_as_stale(tmp_path):
             phases.check_trim_curve(moved, "tt_025C_1v80", path)
 
 
-@pytest.mark.xfail(strict=True, raises=phases.spice.SimulationError,
-                   reason="the committed table holds the five-bit trim's columns until make phases_lock runs on "
-                          "the six-bit trim; remove this mark with the new table")
 def test_the_committed_lock_table_reads_and_holds_tt():
     band, vctrl = phases.nominal_lock_point("tt_025C_1v80")
     phases.band_levels(band)
