@@ -3247,608 +3247,16 @@ bound but kept the test clock's +-2 ps alternation from cycle to cycle, so the e
 the bound and the guard was never exercised. Fix: the test sets the alternation to zero and
 checks both sides of the bound.
 
-8.6 Start-up fault and repairs
-------------------------------
 
-**Start-up fault.** The fault ``fault_fast_dropped`` on ``bias_error`` is replaced by
-``fault_fast_low_in_reset``. Its patch, ``tests/faults/fast_low_in_reset.patch``, gives the
-sequencer's ``fast`` flop a reset value of 0, so ``fast`` stays low through reset and start-up. The
-v2i's switch then never shorts the 250 kOhm low-pass and its start current never flows, so the
-offset core starts on its own start path and the offset share follows it with the low-pass's
-time constant of about 2.5 us. The old patch stays on the logic bench as
-``fault_fast_dropped_logic``, and the design and the reset length are unchanged.
+8 Phase path, second cut
+========================
 
-The figures are given in the table below, from ``python3 benches/startup.py --corner CORNER`` on a
-fresh clone of commit 4040565, and on a copy of that clone with the patch applied by
-``patch -p1``, with the drawn ring's extraction and the other blocks from their schematics. CPU
-seconds are by ``/usr/bin/time`` (user and system), one run at a time.
+The phase path's second cut lowers the trims' power and device count, holds the buffers' duty
+within 50 +-2 % over the whole operating range, halves the skew detectors' power, lets each SAR
+step settle for two reference cycles, and widens the trim codes to six bits. Each subsection
+below gives one block's design, its runs and the failures met. The figures of the merged design
+in the sign-off benches are in 8.7.
 
-============  ==============  ==============  ===========  =====  ====
-Corner        bias_error (%)  With fault (%)  Ring start   CPU s  CPU s fault
-============  ==============  ==============  ===========  =====  ====
-tt_025C_1v80  0.013517        46.094          7.73 ns      67     62
-ss_125C_1v71  0.02664         45.656          12.26 ns     76     60
-ff_n40C_1v89  0.015121        41.793          5.78 ns      73     70
-============  ==============  ==============  ===========  =====  ====
-
-In every run the largest distance lay at the start of band search, with the current below its
-final value. The fault leaves the ring's start run unchanged.
-
-Under the fault the tail current at tt came within 1 % of its final value 13.2 us after the ramp
-began and within 0.2 % after 16.9 us, against the search's start at 4.01 us, so the row fails by
-two orders of magnitude at every corner. ``signoff sim signoff/glostrobe.toml startup --corner
-ss_125C_1v71`` on the unpatched working tree of commit 4040565 read 0.02664 %, met, in 65 CPU s.
-The faults check of ``signoff run`` was not run.
-
-**Shared noise readers.** ``glostrobe/edge_noise.py`` and ``glostrobe/isf.py`` imported each
-other. The rawfile reader ``read_raw``, the subcircuit lister ``subcircuits``, the device path
-``instance`` and the log-axis interpolation ``loglog`` now stand in ``glostrobe/measure.py`` beside
-the wrdata reader, and both modules import them from there. They raise ``ValueError`` with the
-same messages. ``IsfError`` was a ``ValueError``, and no caller caught it by name. Their tests call
-the moved functions and expect the same messages.
-
-**Extraction for hand runs.** A hand run's folder holds every leaf, so on a fresh clone every block
-bench stopped for want of the ring's extraction. A hand run now makes a missing extraction by its
-make target (``make build/extracted/ring.spice``) under a lock, so that parallel runs make it once,
-and fails with make's output when make fails or leaves no file. Including only what a deck
-instantiates was not taken: ``spice.prepare`` receives a deck only to find its kit cells, and
-several benches prepare a folder before the deck that runs in it is written (the fit's ring folder,
-the start-up bench's bias folder). On a fresh clone of commit 4040565 with no build folder,
-``python3 -m glostrobe.bench phase_buffer --at ss,1.71,-40,high,high`` made the extraction and ran
-in 368 CPU s, with a duty of 53.03 to 53.36 % at 800 MHz on the extracted ring, and ``python3 -m
-glostrobe.bench div58 --corner tt``, whose deck holds no ring, ran in 142 CPU s. The first command
-on a fresh clone of commit 4e598b3 stopped with the missing extraction.
-
-**Progress of the whole run.** ``make loop`` printed nothing during its whole transistor run.
-``spice.run`` now takes a progress callback. The run's output is read as it arrives, ngspice's
-reference values are taken out of the log, and every 60th simulated time is passed on. ngspice
-prints a reference value at most every quarter second of its CPU clock, so the whole run prints
-about every 15 CPU s. The bias deck of the start-up bench at tt, run through the same path by
-hand on commit 4040565, printed 7.700, 14.520 and 22.900 us of its 29.720 us at 16, 31 and 48 s
-of wall time, in 58 CPU s and 42,793 time points, and its log held no reference value. The whole
-run itself was not run.
-
-**Ring spacing.** The phases bench already prints the ring's own spacing error at its nodes,
-``ring_spacing_err_ps``, in every nominal run and sample (``split`` in ``glostrobe/phases.py``). The
-stretch row ``ring_spacing`` now judges it at mean + 3 sigma over the same 30 samples as
-``phase_spacing``, against the 11 ps target of the ring's next cut. It adds no run, and neither
-``benches/phases.py`` nor ``glostrobe/phases.py`` changed. It was not run here.
-
-**History comments.** These comments recorded earlier runs and now stand here, with the
-reasons left beside the devices. No device line changed.
-
-- ``spice/ring.sp``: with the input pair at 0.3 um, band 0 at mid-rail at ss fell from 838 to
-  650 MHz on the extraction, and with the loads at 0.7 um to 475 MHz (7.1).
-- ``spice/v2i.sp``: xv's noise, degenerated by its resistor, was 0.3 ps at tt. Doubling the
-  length and width of xpd and xpo left their noise unchanged and took the bias corner from 136 to
-  57 MHz at tt (7.3). xo's flicker was the largest v2i term at the loop's bandwidth, 3.9 ps of
-  6.3 ps at tt, and 0.75 um cut it about a fifth.
-- ``spice/mon_mux.sp``: the standard gates reached 17.5 kOhm near 0.55 VDD at ss, -40 C and
-  1.71 V (7.4). The low-threshold gates hold under 0.9 kOhm there, and their lengths cut the off
-  gates' leakage at 125 C by a factor of 2 to 6.
-
-The runs behind the figures without a section were not named in the comments.
-
-The following failures were met.
-
-1. The start-up bench stopped on "fast never fell" whenever ``fast`` never rose, and signoff
-   counts a bench that stops as no catch. Found by reading before the first patched run. The
-   bench now judges a ``fast`` that never rose by its row and prints ``# fast never rose``. A
-   ``fast`` high at the end of the run, or falling outside reset release to band search, still
-   stops it.
-2. The ``phase_buffer`` bench deck instantiates the ring (``xring``), so including only what a
-   deck instantiates would not have let it run without the extraction. The extraction is made
-   by its make target instead.
-3. ``unset norefvalue`` did not turn ngspice's reference values back on after ``set
-   norefvalue``: a 2 us RC deck printed 26 of them with no init file and none with both lines in
-   it. The whole run's folder init now drops ``set norefvalue``, which changes only that print.
-
-
-8.2 Six-bit trim codes
-----------------------
-
-Every trim code is now six bits, 0 to 63, with 32 at reset. ``rtl/deskew.sv`` resets the codes
-to 32, centres them on a mean of 32 at the start and after each sweep (the sum of the eight codes
-is nine bits), and ends with deskew_fail when a step or a centring would put a code at 0 or 63.
-TRIM0 to TRIM7 hold bits 5:0 and read back the code in use, and glostrobe_ctrl's outputs t0 to
-t7 are six bits wide. In ``spice/glostrobe.sp`` the phase_outputs subcircuit, the top and the
-eight trim instances carry t<k>5, and ``benches/phase_buffer.sp`` holds its trims at code 32.
-``benches/cosim/deskew_cosim.sv`` gives the 48 code bits on two vectors of 24, below the 32-bit
-limit of the d_cosim shim (7.8). The composer, ``glostrobe/deskew.py`` and the phases bench take
-the trim's delays at codes 0, 32 and 63, and the lock table's columns are ``trim0_ps``,
-``trim32_ps`` and ``trim63_ps``. The logic bench's deskew cases start from codes 0 and 63, read
-32 from TRIM0 to TRIM7 after reset, and judge a part against a table of 32 steps below code 32
-and 31 above.
-
-The runs on the branch's commit 9a29575 are given in the table below, with CPU seconds (user and
-system) by ``/usr/bin/time``. The flow ran on two cores under ``taskset``, with its own four
-threads, and took about 16 minutes of wall time.
-
-=============================================================  =========================================  =====
-Command                                                        Result                                     CPU s
-=============================================================  =========================================  =====
-``python3 benches/logic.py``                                   34 cases, 0 failures, 0 unknown            58.6
-``python3 benches/logic.py``, ``deskew_chop_dropped.patch``    7 failures, every deskew case but one      81.7
-``python3 benches/logic.py``, ``band_decision.patch``          20 failures                                78.9
-``python3 benches/flow.py``                                    0 violations, 0.3858 and 0.2447 ns
-``python3 -m pytest -q tests``                                 827 passed, 1 expected failure             15.1
-=============================================================  =========================================  =====
-
-Each patch was applied by ``patch -p1`` to a copy of the tree. Under the chop fault only
-``deskew_without_offset`` passed, as with five bits. The flow's worst setup slack is at the slow
-corner and its worst hold slack at the fast corner, with the 5 % derate, on 2,963 standard cells
-and 23,758 um2, taps included. The reset test saw 88 output bits unknown before the first reset
-against 79 on commit 4e598b3, the eight new code bits and the TRIM read's bit 5, and none after it.
-
-The committed ``benches/phases_lock.txt`` holds the five-bit trim's delays, so the phases bench
-and ``make phases_lock`` were not run here. Its reader now fails on it and names
-``make phases_lock``, and ``test_the_committed_lock_table_reads_and_holds_tt`` is marked as a
-strict expected failure that turns into a failure once the table is regenerated. To check that
-the decks still build, the phases bench's calibration deck (``phases.calibration_deck``) was run
-by a scratch script at tt, in 12 CPU s, with a stand-in of the five-bit cell whose t5 port drives
-nothing. It read 125.715, 125.642 and 172.111 ps at codes 0,
-32 and 63, which are the five-bit cell's figures at codes 0, 0 and 31 in the lock table, so every
-phase's bits 0 to 4 reach the cell in order. The monitor and loop benches were not run.
-
-Failures met:
-
-1. The first flow (commit 9d1f42f) routed with no violation but read -0.0715 ns of setup slack at
-   the slow corner, with 3,010 cells. Cause: cmp arrives 5 ns after the falling edge of ref_clk,
-   and its path ran through the six-bit step adder into the range-end test that clears mon_sel,
-   timer and window. Fix: the range end is decoded from the code before the step (at most 1 on
-   an earlier step, at least 62 on a later one), which is the same function.
-2. ``tests/faults/deskew_chop_dropped.patch`` no longer applied, since its context held the adder
-   of the five-bit code and the centring comment. Fix: the patch was made again from the new
-   source with the same two changed lines and its opening lines.
-3. The five-bit beyond-range case (ph4 40 ps late) lies inside the six-bit range, and a phase
-   beyond it does not reach deskew_fail from reset. Cause: a code moves at most one code a sweep
-   by its own step, and the centring takes part of that back, so 16 sweeps from code 32 reach
-   neither end. A scratch script through ``glostrobe.deskew.compose`` on the RTL of commit 9a29575,
-   with 1.5 ps a code and no offset, put ph3 late by 50 ps at code 4 after 16 sweeps with 3.5 ps
-   left, and late by 60 ps at the same codes with 13.5 ps left, both with deskew_done. With the
-   sweep limit at 32 in a scratch copy of the RTL, 55 and 60 ps ended with deskew_fail after 18
-   sweeps, and 50 ps converged. Fix in the bench only: the case writes ph4 to
-   12 and the others to 35 before the start, and then ends with deskew_fail. The sweep limit was
-   left at 16, so from reset a phase far beyond the range ends with deskew_done.
-4. The five-bit lock table has as many fields a row as the six-bit one, so the reader took its
-   codes 16 and 31 for 32 and 63. Fix: the reader checks the column line against its own columns.
-
-The sweep limit of 16 no longer serves six-bit codes. A code moves at most one step a sweep by its
-own decision, and the centring after the sweep takes part of that back, so 16 sweeps from code 32
-reach neither end. Runs through ``glostrobe.deskew.compose`` on the RTL of commit 9a29575, at
-1.5 ps a code with no comparator offset and ph3 late, ended a phase 50 ps late at code 4 with
-3.5 ps left, and one 60 ps late at the same codes with 13.5 ps left, both with deskew_done after
-16 sweeps. The first had not converged, and the second lies beyond the range and should have
-failed. In ``rtl/deskew.sv`` the limit is now the number of steps from the reset code to code 0,
-``SWEEPS = 1 << (CODE_BITS - 1)`` with ``CODE_BITS`` taken from the width of the TRIM code, which
-gives 32 sweeps. ``SWEEPS`` is a local parameter, and the sweep counter and its port are six bits
-wide, as are the sweep wires in glostrobe_ctrl and the two cosim wrappers. ``glostrobe.deskew``
-derives the same limit from the trim width for the benches and tests. The logic bench's
-beyond-range case starts from the reset codes again, with ph4 60 ps late, and must end with
-deskew_fail before the limit. Its cycle bound is the first sweep and 32 later sweeps (10,109
-cycles), and the toggling case, now ``deskew_toggles_to_the_sweep_limit``, runs 32 sweeps. In
-the deskew tests the 60 ps phase also starts from the reset codes, a new test takes a 50 ps phase
-with 0.5 mV of offset to deskew_done before the limit, and the toggling test expects 32 sweeps
-in 9,804 cycles. The hunk of ``deskew_chop_dropped.patch`` now starts five lines lower, with
-the same lines and opening lines.
-
-With the limit at 32 the same compose runs ended 55 and 60 ps with deskew_fail at code 0 after 18
-sweeps (5,648 cycles). The 50 ps phase came within a step of T/8 and, with no offset and so no
-dead zone, toggled between two codes to the 32-sweep end with 1.5 ps left. With 0.5 mV of offset
-it ended with deskew_done after 18 sweeps and 0.5 ps left. The runs on the tree of commit 9ba5613
-are given in the table below, with CPU seconds (user and system) by ``/usr/bin/time``.
-
-=============================================================  =========================================  =====
-Command                                                        Result                                     CPU s
-=============================================================  =========================================  =====
-``python3 benches/logic.py``                                   34 cases, 0 failures, 0 unknown            74.4
-``python3 benches/logic.py``, ``deskew_chop_dropped.patch``    7 failures, every deskew case but one      131.1
-``python3 benches/logic.py``, ``band_decision.patch``          20 failures                                100.7
-``python3 benches/flow.py``                                    0 violations, 0.4056 and 0.2462 ns         680.9
-``python3 -m pytest -q tests``                                 828 passed, 1 expected failure             11.9
-=============================================================  =========================================  =====
-
-Each patch was applied by ``patch -p1`` to a copy of the tree, and under the chop fault only
-``deskew_without_offset`` passed, as before. The flow ran on two cores under ``taskset``, with its
-own four threads, in about 7 minutes of wall time. Its worst setup slack is at the slow corner and
-its worst hold slack at the fast corner, with the 5 % derate, on 3,098 standard cells and 24,336
-um2, taps included, against 2,963 cells and 23,758 um2 on commit 9a29575. The phases bench was not
-run, since the committed lock table still holds the five-bit trim's delays.
-
-8.5 Monitor SAR settling
-------------------------
-
-In duty mode the ladder's tap line carries the comparator's preamplifier pair, 221 to 231 fF of
-input since the resize for skew mode (7.11), through the tap switch and the string, about
-9 kOhm at the middle tap. The sequencer set each trial code on a rising reference edge and
-clocked the comparator half a period later, so the tap had 10 ns to settle. The first trial code
-follows the 32 (in the check reading 5) settling cycles at code 0, so its step is 176 to 194 mV,
-and at its decision the tap still stood 15.7 mV below tap 16 at tt, 26.6 mV at ss and 8.1 mV at
-ff. In the middle of code 15's window the filter lay 5.7 to 17.5 mV below tap 16 there, so the
-first decision said 1, the four after it said 0, and the check reading read code 16 where its
-composition gives 15.
-
-Three designs were open: two or more reference cycles a bit, a buffer on the tap whose offset
-joins the composition, or a reset of the tap line between decisions. The reset is excluded,
-since every decision would then start about 9 mV from its tap at 55 % duty. A tap buffer is
-another amplifier on the monitor's supply, biased while mon_en is high, whose own step response
-must settle within half a cycle at ss and whose offset each sample must measure. Two cycles a
-bit change only the sequencer and the reading time, so they were built first and measured.
-
-``rtl/sar.sv`` takes ``BIT_CYCLES`` reference cycles a bit, 2 by default (1 gives the earlier
-sequencer). The trial code goes onto the ladder at a bit's first rising edge, and the comparator
-is clocked only in the second half of the bit's last cycle, 30 ns after the code. A reading
-takes 42 cycles (0.84 us) in place of 37, and the ports are unchanged. The bench's check reading
-keeps its 5 settling cycles, and its deck runs 5 cycles longer (``glostrobe/monitor.py``,
-``BIT_CYCLES``, which a test ties to the RTL's default). The logic bench's ``monitor_reading``
-case now checks the reading's length and that each decision's trial code stood on the ladder
-1.5 periods before it. With ``BIT_CYCLES`` set to 1 by hand, that case alone failed on both
-counts.
-
-The check reading of sample 1 was run by ``python3 benches/monitor.py --corner C --seed 1`` at
-tt, ss and ff, with the one-cycle sequencer on a copy of commit 4e598b3 and with two cycles on
-commit a955b6d, two runs at a time beside other sessions' runs. Every figure is from the
-schematic netlists of the monitor, phase-buffer and trim blocks. The one-cycle runs printed the
-measured duties and reading errors of sample 1 in the ``.ci/run`` of commit a73448a, so they
-drew the same devices as the sign-off's sample. The figures are given in the table below. The
-tap residue is the tap at the first decision less tap 16 from the ladder's ``.op``, both read
-from the run's own files, and the largest later one is taken over the other four decisions.
-
-======  ======  =====  ========  ==========  ============  ===========  ===========  ========  ========
-Corner  Cycles  Code   Composed  Difference  Reading less  Tap residue  Largest      Reading   Sample 1
-        a bit   read   code      (%)         duty (%)      (mV)         later (mV)   points    CPU s
-======  ======  =====  ========  ==========  ============  ===========  ===========  ========  ========
-tt      1       16     15        0.645       0.759         -15.69       -10.79       16,906    256.3
-tt      2       15     15        0           0.114         -0.37        0.25         23,463    397.2
-ss      1       16     15        0.645       0.849         -26.61       -18.67       15,344    235.9
-ss      2       15     15        0           0.204         -1.59        0.74         21,295    387.8
-ff      1       16     15        0.645       0.569         -8.11        -4.81        18,107    356.6
-ff      2       15     15        0           -0.076        -0.07        0.13         25,115    450.7
-======  ======  =====  ========  ==========  ============  ===========  ===========  ========  ========
-
-With two cycles the check reading equals its composition at tt, ss and ff. The largest residue
-left, 1.59 mV at ss on the first decision, is 0.09 % of duty and 14 % of a code, against 13.4 mV
-between the filter and tap 16 at that decision, so no third cycle is needed. It can move only a
-duty within 0.09 % of transition 16 at ss, which the composition does not model. The reading's
-time points rose by 39 % at every corner. Its analysis time rose from 199, 181 and 278 s to 348,
-326 and 368 s at tt, ss and ff, more than the points, because the machine's load differed
-between the runs. In CI the check reading of each corner should therefore cost about 40 % more,
-an estimated 80 to 120 CPU s.
-
-``signoff sim signoff/glostrobe.toml monitor --corner tt_025C_1v80 -j 2`` on commit a955b6d ran
-the 20 samples in about 13 minutes of wall time. It met ``monitor_error`` at 0.5925 % at mean +
-3 sigma (limit 1.5 %, target 0.75 %), with ``error_pct`` from 0.363 to 0.532 %, the figures of
-the ``.ci/run`` of commit a73448a, since the composition does not depend on the sequencer. Its
-sample 1 read code 15, equal to its composition, in 279.0 CPU s, with the reading's 23,463 time
-points in 224.4 s of analysis, and the other samples took 46.3 to 62.9 CPU s. The same reading
-took 347.6 s in the hand run above. ss and ff were not run with 20 samples.
-
-The waveforms of the two-cycle hand runs show the comparator moving the filter's output as well,
-and the composition holds none of it. When mon_en rises and the comparator and ladder power up, the
-output falls 44 mV at tt and recovers near the filter's slow mode (about 80 ns here), so in the
-check reading, with 5 settling cycles, it stood 3.9, 6.5 and 1.7 mV below the composition's level
-at the first decision at tt, ss and ff. Each tap step also couples through the input pair onto the
-filter. The 94 mV step before the second decision at tt moved it by 6.6 mV (7 %), which decays at
-the same slow mode. At the second decision the output stood 7.8, 9.0 and 6.6 mV below that level at
-tt, ss and ff, and by the fifth within 0.5 mV of it. The check reading's margins at the second and
-third decisions are 33 to 87 mV, so it cannot see this. At the first decision the recovery from
-mon_en's rise, which the field's 32 cycles do not leave, offsets the first step's share.
-
-``make bist CORNER=tt BIST_STEP=5 -j2`` on commit 920ce63 (logic and netlists of a955b6d,
-schematic, nominal devices) made five full readings from an empty filter after 32 cycles, in
-2,800.5 CPU s in all. They are given in the table below, with the filter output at the decision
-that set the code less VDD times the duty plus the nominal filter error of 0.126 %.
-
-=========  ====  =========  =========  ==========================  ============
-Duty (%)   Code  Reading    Reading    Filter above its level at   Step before
-                 (%)        less duty  the deciding decision (mV)  it (mV)
-                            (%)
-=========  ====  =========  =========  ==========================  ============
-39.616     0     40.323     0.707      --                          --
-44.800     7     44.839     0.039      --                          --
-50.006     16    50.645     0.640      5.5 (first)                 185
-55.191     24    55.806     0.615      5.0 (second)                92
-60.316     31    60.323     0.007      --                          --
-=========  ====  =========  =========  ==========================  ============
-
-The taps at those decisions, 0.9056 and 0.9972 V, put codes 16 and 24 near 50.19 and 55.28 % with
-the nominal filter error, so 50.006 and 55.191 % should read 15 and 23. They read one code high,
-because the coupled step held the filter output above the tap. The earlier sweep on commit
-f4a752a, before the resize, read 15 and 23 at 49.99 and 55.13 %. Two cycles a bit therefore meet
-the check reading against its composition, but the field reading still reads one code high for a
-duty up to about 0.3 % below a transition that follows a large step. This is not fixed here.
-
-Failures met:
-
-1. The check reading read code 16 against 15 composed at tt, ss and ff. Cause: one reference
-   cycle a bit left 4 to 15 % of the first trial code's 176 to 194 mV step on the tap line at its
-   decision, behind the comparator's 221 to 231 fF inputs. Fix: two reference cycles a bit.
-2. ``make bist`` read codes 16 and 24 at 50.006 and 55.191 % (0.640 and 0.615 % high). Cause:
-   each tap step couples through the comparator's input pair onto the filter output, which then
-   recovers at the filter's slow mode (about 80 ns), so 30 ns after a step of 185 or 92 mV it
-   stood 5.0 to 5.5 mV above its level. Not fixed. A tap buffer would not remove it, since the
-   coupling is at the pair. Holding the ladder at code 16 through the settling cycles removes the
-   first step. A copy of commit 920ce63 with that change alone read code 15 at 50.005 % (reading
-   less duty -0.005 %, filter output 0.7 mV below its level at the first decision), in one full
-   reading at tt on the sweep's 50 % setting (786.5 CPU s). It was not run at 55 % and is not
-   built here. The remaining steps of 93 mV and less would need about 6 to 7 cycles a bit to fall
-   under 1 mV at tt and ss by the slow mode alone, an estimate that was not simulated.
-=======
-
-8.4 Skew detector, second cut
------------------------------
-
-Each window is now one static gate, w_k = not (startb_k or ph_(k+1)), where startb_k is ph_k
-inverted while skew_en is high. The window rises when ph_k's inverter turns on the lower PMOS
-of the pull-up stack and falls when the NMOS on ph_(k+1) turns on, so the end takes one stage
-and the start two, and no falling edge moves either. ph_(k+1)'s PMOS is the upper device of the
-stack, so the stack's middle is at VDD when a window starts. The eight start inverters share one
-30 um footer, which skew_en opens. With skew_en low, a small PMOS holds each startb_k at VDD,
-which holds every window low through its NMOS, a second one holds each stack's middle at VDD,
-and a third holds the shared foot at VDD. Every node then has a conducting path to a rail. The
-block has 66 devices against 82 in the first cut and needs no inverted enable. Each phase drives
-one start inverter and the end NMOS and upper PMOS of the window before it.
-
-The main sizes are listed below with their reasons, which the netlist repeats.
-
-==============  =====================  ========================================================
-Device          Size                   Reason
-==============  =====================  ========================================================
-Footer          NMOS 30/0.15, nf=6     its bounce weakens the windows whose inverter is low
-Start NMOS      NMOS 1.5/0.15, nf=2    threshold match against ph_k's edge
-End NMOS        NMOS 2/0.15, nf=2      threshold match against ph_(k+1)'s edge
-Hold NMOS       NMOS 0.84/0.15         low level close to the end NMOS's, so duty hardly moves
-Upper PMOS      PMOS 8/0.15            settling within the window, a load on the phase only
-Lower PMOS      PMOS 3.5/0.15, nf=2    the largest load on startb_k
-Enable holds    PMOS 0.42/0.15         idle only
-Output wire     3 fF                   taps beside the output
-==============  =====================  ========================================================
-
-The window taps and the heads of the mean's strings are placed beside the detector outputs, as
-the phase taps are beside their phases, so that the run to the monitor is on the taps' far ends,
-which ``mon_window`` already loads with 10 fF. An output then carries 3 fF of wire in place of the
-10 fF that the first cut's bench put on it (the top deck had none). The bench's loads now follow
-``mon_window``: filter A's 40 kOhm tap and one of filter B's strings of eight tap units, both to
-0.125 VDD. The first cut's bench took the string as a second 40 kOhm tap, so its loads drew about 1.8
-times the current of the real ones. The taps' resistance is unchanged, because it sets filter A's time constants,
-which the duty path shares, and the 62 kOhm source that the skew path's dividers see.
-
-The skew-mode power at tt is shared as given in the table below, from the bench deck's nominal
-transient in the run folder of ``python3 benches/skew_detect.py --corner tt`` on commit eb9c837,
-rerun by a scratch driver with the taps, the output wire, or both removed, and with the pull-ups
-on separate supplies. The shares do not add exactly, since the loads also change the edges.
-
-==================================================  =========  =======
-Part                                                uW         Share
-==================================================  =========  =======
-Whole block with its loads                          495.7      100 %
-Taps (removed, wire kept)                           85.6       17.3 %
-Output wire, 3 fF a window (removed, taps kept)     55.2       11.1 %
-Taps and wire together                              151.8      30.6 %
-Start inverters' supply                             111.7      22.5 %
-Output stacks' supply, taps and wire included       384.0      77.5 %
-==================================================  =========  =======
-
-Each femtofarad of wire on the eight outputs costs about 18 uW, so the 10 fF of the first cut's
-bench would add about 130 uW. The first cut's netlist (commit 4e598b3) with the new loads drew
-834.8 uW at tt, by a copy of the new bench with that netlist's node names and 3 fF on each
-output.
-
-The detector's figures are given in the table below, from the schematic with estimated wire
-loads, by ``python3 benches/skew_detect.py --corner CORNER`` on commit eb9c837, one ngspice run at
-a time. The width rows are from ``--samples 30 -j 2`` (seeds 1 to 30) at tt. The first cut's
-figures are those of 7.10 (commit b1d045b, the old loads) and, in the last column, its netlist
-of commit 4e598b3 on the new loads at tt.
-
-================================================  =======  =======  =======  ==========  ==========
-Figure                                            tt       ss       ff       First, tt   First, new
-================================================  =======  =======  =======  ==========  ==========
-Extra width, mean of the eight windows (ps)       -27.99   -29.48   -24.64   -0.16       6.67
-Extra width, spread of the eight windows (ps)     0.047    0.048    0.048    0.047       0.048
-Gain against a spacing error on ph1 (mV/ps)       1.380    1.324    1.448    1.388       1.414
-Gain, % of VDD/T                                  95.8     96.8     95.8     96.4        98.2
-Largest residual of the line over ±20 ps (ps)     0.019    0.076    0.002    0.026       0.015
-Window move at 47 and 53 % duty (ps)              0.063    0.080    0.059    0.151       0.149
-Output as ph1 starts to rise (V)                  1.700    1.577    1.802    1.682       1.736
-Output low (mV)                                   4.8      7.6      3.1      4.6         3.0
-Power in skew mode at 800 MHz (uW)                495.7    462.3    536.8    988.7       834.8
-Idle power, mean over the transient (nW)          115.6    641.6    85.8     3.2         3.2
-Idle leakage by ``.op``, phases low (nW)          9.9      198.6    2.2      8.1         8.2
-Largest swing of a detector node when idle (mV)   388      384      381      258         258
-Idle, largest mean of a node from its rail (mV)   15.8     21.1     11.8     not run     not run
-Idle, largest node from its rail by ``.op`` (mV)  6.7      8.7      5.5      not run     not run
-Load on ph0 in skew mode (fF)                     14.2     14.2     14.4     11.0        11.0
-Load on ph0 when idle (fF)                        12.6     12.7     12.6     8.9         8.9
-Width sigma over 240 windows (ps)                 0.746                      0.843
-Width sigma about each part's mean (ps)           0.736                      0.857
-Largest width from its part's mean (ps)           2.03                       2.00
-CPU s, nominal                                    30       30       30       173
-================================================  =======  =======  =======  ==========  ==========
-
-The power meets its 0.5 mW target at tt with 4.3 uW to spare, and the width sigma meets its
-1 ps with 25 % margin. The gain misses the first cut's figure by 0.6 % at tt (1.380 against
-1.388 mV/ps) and by 2.4 % on the same loads (1.414), because the stack's output is still settling
-when the window ends. The residual of the line is better than the first cut's printed figure at
-tt and level with it at ss, but 0.003 ps worse than the first cut on the same loads. The duty
-move is less than half the first cut's. A lower PMOS of 4 um met the gain (1.3905 mV/ps, 0.031
-ps residual) at 512.4 uW, and was not kept because the power is the row's target.
-
-In idle no node toggles and each is held. At ``.op`` the largest distance from a rail is that of
-a window output (6.7 mV at tt), held by its NMOS against the taps' current from the filters'
-level. In the transient it is that of a stack's middle, whose mean sits 15.8 mV above VDD at tt.
-ph_(k+1) couples onto that node through the 8 um upper PMOS, and the 0.42 um enable PMOS holds
-it, so it rises to 2.03 V and falls to 1.64 V at tt and returns to VDD between edges. This is
-the swing in the table. The transient's mean is 106 nW over ``.op``'s leakage at tt, 0.07 fC a
-period, and its path was not traced.
-
-The windows are about 28 ps short of T/8, since the end takes one stage and the start two, so
-filter A and filter B sit at 10.3 % of VDD in place of 12.5 %. With ideal windows of T/8 less
-27.985 ps in the monitor's skew-mode operating point (``skew.Bench.levels`` by a scratch driver,
-tt, commit eb9c837), filter A's output moves from 0.318 to 0.280 V and the divided filter A from
-58.80 to 57.75 % of VDD (1.0584 to 1.0395 V), alike on both divided nodes. The difference at
-equal windows stays at 0.0004 mV and the signal at 0.593 mV for a 1 ps change of window 0 alone.
-``python3 benches/skew_pair.py --corner tt --runs none -j 1`` on commit 4e598b3 and on commit
-eb9c837 printed the same figures (divided A 58.80 %, signal 0.6782 mV a ps, equal windows
-0.0004 mV, idle 15.55 nW), since its decks drive the monitor from ideal windows and hold no
-detector. Its pairs, mean and selection runs were not run.
-
-Failures met. Unless named otherwise, the runs are of ``python3 benches/skew_detect.py --corner tt``
-with the new loads and scratch sizes over commit 4e598b3, the schematic.
-
-1. The first sizes (stack PMOS 3.5 um each, start and end NMOS 2 um, footer 4 um, hold NMOS
-   0.42 um) gave 445.0 uW but a gain of 94.6 %, an extra width of -40.1 ps, and 0.075 ps of
-   residual. Cause: the series stack settled too slowly within the window. Fix: the upper PMOS
-   on the phase grew, where its gate costs this supply nothing.
-2. With a 4 um footer the residual reached 0.131 ps and the duty move 0.369 ps. Cause: the foot's
-   bounce at each start lifted the inverters that were low and weakened their windows, so
-   windows interacted. Fix: a 30 um footer, 0.036 ps and 0.254 ps.
-3. The duty move stayed at 0.254 ps, alike in all eight windows. Cause: a window is held low by
-   the end NMOS after ph_(k+1) rises and by the 0.42 um hold NMOS after it falls, whose low level
-   against the taps was higher, and the duty sets how long each holds. Fix: the hold
-   NMOS at 0.84 um, 0.063 ps.
-4. An end NMOS of 1 um, tried to balance the start's extra stage, gave a width sigma of 1.264 ps.
-   Fix: 2 um, and the windows stay short.
-5. A high-threshold upper PMOS saved 3.4 uW of crowbar current at the window's end but raised the residual
-   from 0.028 to 0.045 ps. It was not kept.
-6. The idle swing in the bench named the first cut's nodes. Fix: the new node names, and the
-   distance of each node's mean from its rail, in the transient and at ``.op``, as new figures.
-=======
-8.3 Phase buffer, second cut
-----------------------------
-
-The input pair's output common mode is held at the threshold of the inverters that follow, at
-every corner, by a bias shared by the eight buffers (``spice/phase_bias.sp``, instance ``xbias``
-in ``spice/pll.sp``). Each buffer's tail still senses its own output common mode through two
-sense resistors (``xrc1``, ``xrc2``, about 200 kOhm each). A degenerated NMOS sink (``xls``,
-``xrl``) on the sense node draws a current set by the shared gate ``vbn``, which lowers the tail's
-gate below the common mode by the current times half a sense resistor, so the common mode settles
-that much above one tail Vgs. The tail is a low-threshold device of 27.5/0.5 um, whose Vgs lies
-below the threshold at every corner with no sink current, so the sink only ever raises the
-common mode.
-
-The bias holds four parts. A replica of one pair side at 1/16 of the pair's current (eight loads
-in series, the pair device and the tail at 1/8 of one side's width, one sense resistor and half a
-buffer's sink) gives the buffers' common mode at node ``cmr``. A low-threshold diode on a
-200 kOhm resistor stands for the ring's crossing level on the replica pair device's gate, so the
-replica tail sees the buffers' tail voltage. A quarter-size copy of the buffer's inverter with
-its input tied to its output gives the threshold at node ``trip``. A five-transistor amplifier
-with low-threshold PMOS inputs sets ``vbn`` so that ``cmr`` equals ``trip``, and 0.45 pF of MIM
-on ``vbn`` sets the loop's dominant pole. The loop closes through the replica only, never through
-the ring-driven pairs.
-
-The ports that changed are given in the table below.
-
-=============  ======  =========  ==================================================
-Block          Port    Direction  Function
-=============  ======  =========  ==================================================
-phase_buffer   vbn     input      sink gate from the shared bias, after ``out``
-phase_bias     vbn     output     sink gate for the eight buffers
-phase_bias     vdd     supply     the buffers' supply
-phase_bias     vss     ground
-=============  ======  =========  ==================================================
-
-The sensing stays local to each buffer because of mismatch. A tail gate driven from a shared
-node moves the common mode by gm R / 2, about 8, times the tail's own threshold offset, about
-16 mV at 1 sigma for the first cut's tail, while local sensing passes that offset about one to
-one. The sink's current is 1 to 3 uA and its degeneration resistor holds its own mismatch under
-1 mV of common mode. The input pair (``xm1``, ``xm2``) is unchanged, so the ring's load is the same.
-
-8.3.1 Results
-~~~~~~~~~~~~~
-
-All figures come from the schematic of the buffers and the bias with the extracted ring
-(capacitance only), on the netlists of commit 971ebc6, run by hand on this machine. The duty of
-the bench's eight buffers with their real loads (trim at its reset code, retiming flop, monitor
-tap, skew detector, divider or its dummy) ran as ``python3 -m glostrobe.bench phase_buffer
---corner CORNER`` or ``--at PROCESS,VDD,TEMP,RES,CAP``, about 4 minutes a run. The table below
-gives the least and greatest phase duty at each target and the band that the bench's search
-picked, with the figures of commit 4e598b3 at crossing A from the plan's review for comparison.
-
-=======================  ===============  ===============  ==================  =========
-Corner or crossing       800 MHz (%)      500 MHz (%)      bands (800 / 500)   power 800
-=======================  ===============  ===============  ==================  =========
-tt_025C_1v80             49.75 to 49.89   49.70 to 49.79   2 / 8               5.126 mW
-ss_125C_1v71             50.56 to 50.80   50.23 to 50.34   0 / 4               4.327 mW
-ff_n40C_1v89             49.34 to 49.41   49.49 to 49.57   6 / 14              6.140 mW
-A, ss, -40 C, 1.71 V     48.74 to 48.98   49.23 to 49.38   0 / 3               4.097 mW
-A, commit 4e598b3        53.03 to 53.36   52.92 to 53.07
-B, ff, 125 C, 1.71 V     49.88 to 49.99   49.78 to 49.85   5 / 13              5.023 mW
-C, ss, 125 C, 1.71 V     50.45 to 50.62   50.25 to 50.34   2 / 8               4.572 mW
-D, ff, -40 C, 1.89 V     49.46 to 49.55   49.55 to 49.63   3 / 8               5.530 mW
-=======================  ===============  ===============  ==================  =========
-
-Every duty lies within 50 +-2 %, the least margin being 0.74 % at crossing A at 800 MHz. The
-power is that of the eight buffers and the bias. The buffer's delay from the input crossing to
-its output at 800 MHz grew from 357 to 388 ps at tt, and to 481 ps (rise) at crossing A.
-
-From ``.op`` of the replica beside one buffer on the running ring (a hand deck, not kept), the
-buffer's mean output common mode stood within -11 to +20 mV of a full-size inverter's threshold
-at tt, ss, ff and crossings A to D, against -35 to +127 mV before. The quarter-size inverter's
-threshold lay -4 to +20 mV from the full one's. The replica's diode sat 7 mV above the ring's
-crossing level at crossing A, where the tails have about 0.1 V across them, and 73 to 215 mV
-above it elsewhere, where they have 0.19 to 0.39 V and the error matters less. The bias drew 56 uW at tt, 28 uW at
-crossing A and 76 uW at ff.
-
-The chain's delay sigma ran as ``python3 benches/phase_chain.py --corner tt --samples 30 -j 1``
-(seeds 1 to 30), two buffers of opposite phase on one bias, each into a trim at code 16 and a
-phase's loads, driven by the ring's swing at 800 MHz through 1 kOhm. The sigma is that of one
-chain. The chain's own share is half the variance of the two chains' difference, since the
-bias's mismatch moves every phase alike.
-
-=====================  ==========  ===========  ==========  ======
-Cell                   Delay       Sigma        Own share   CPU s
-=====================  ==========  ===========  ==========  ======
-First cut (4e598b3)    483.2 ps    4.049 ps     4.418 ps    120.7
-Second cut (971ebc6)   514.2 ps    3.677 ps     3.094 ps    135.1
-=====================  ==========  ===========  ==========  ======
-
-The sigma misses its 2.2 ps target. The pair alone gives about 2.1 ps, and its size is held by
-the ring's band 0 at ss. The fall edge, the worse one, is timed by the inverter's minimum-length
-PMOS, and the delay into the trim grew by 31 ps. Neither was mended here.
-
-The crossings bench gained two rows on this duty at crossing A, ``crossing_duty_a_500`` and
-``crossing_duty_a_800`` (at least 47 and at most 53 %, the 2 % target printed beside them). It
-runs the phase buffer bench's deck at A and takes the phase duty farthest from 50 % at each
-target. ``signoff sim signoff/glostrobe.toml crossings --corner tt_025C_1v80`` on commit 971ebc6
-gave 49.23 % at 500 MHz and 48.74 % at 800 MHz, and 5.27 and 31.7 % of overlap and 1.379 and
-8.132 % of drift margin at C and D, with every row met, in 605.6 CPU s against 314 s in the
-``.ci/run`` of commit db830a0. The duty run itself took 321 s of wall time beside other runs.
-
-``signoff sim signoff/glostrobe.toml ring --corner tt_025C_1v80`` on the same commit met every
-ring row in 350.9 CPU s: range 274 to 1214 MHz, least overlap 21.57 %, band 0 at mid-rail
-1070 MHz against 1059 MHz in the ``.ci/run`` of commit db830a0, and drift margin 5.228 % against
-6.846 %. The pair's gate is unchanged, and its operating point moved with the lower common mode.
-
-8.3.2 Failures met
-~~~~~~~~~~~~~~~~~~
-
-Each was met in hand decks on this branch (a buffer, the bias and the running ring at band 0,
-``.op`` and short transients) before the cell was committed.
-
-1. The first replica took the pair device's gate from a 2 um low-threshold diode on a fixed
-   current, which sat 50 to 90 mV below the ring's crossing level at tt and crossing A. The
-   replica's tail then had 18 mV across it at A, against about 0.1 V in the buffers, and the
-   amplifier ran to its rail. Fix: a 1 um diode on 200 kOhm, 7 mV from the ring's level at A.
-2. With a standard 33 um tail, and with a low-threshold 11 um one, the tail's Vgs at A stayed
-   above the threshold with no sink current, because the tail there works in triode at 0.1 V,
-   so the buffers' common mode stood 46 to 64 mV high. Fix: a low-threshold tail of 27.5 um.
-3. With the 22 um low-threshold tail and an undegenerated sink, the operating point at ff and
-   crossing D had every tail cut off and the buffers' outputs at the rail. Cause: once the tail is
-   off, the sink's current through the replica's sense resistor pulls ``cmr`` down by itself, so
-   the loop holds a second state. Fix: the source resistor caps the sink's current, whose largest
-   shift leaves the tail on at every corner.
-4. The sense resistors of the first cut (0.35 by 49 um) are about 50 kOhm, since res_high_po has
-   about 320 Ohm a square, so a shift of 0.18 V took 7 uA a buffer and about 110 uW in all. Fix:
-   0.35 by 196 um (about 200 kOhm), about 1.8 uA a buffer at tt.
-5. A driver at a fan-out of 3 into the trim (NMOS 2.9 um, PMOS 5.8 um, and the same dummy) raised
-   the eight buffers' power at tt from 5.046 to 5.390 mW in the reduced deck and moved the duty up
-   by 0.6 % at tt and 1.5 % at A, to 51.61 to 51.87 % at ss. The driver was kept at its size.
-6. The lower common mode raised the pair's current, 2 (VDD - vcm) / R. The loads were lengthened
-   from 47.4 to 49 um to hold it, which saved about 55 uW of the eight buffers at tt.
-7. The chain bench's first deck chose each chain's input edge by comparing the chain's name in an
-   ``if``, which ngspice's control language took as false for both names, so chain a was timed
-   from the wrong edge (1.14 ns). Fix: one difference vector a chain, no comparison.
-=======
 8.1 Phase trim, second cut
 --------------------------
 
@@ -4023,3 +3431,611 @@ the power (210.5 uW against 125 uW), the sigma (2.17 ps against 1 ps) and the du
 ss and ff (0.85 and 0.53 % against 0.3 %), each after more than three recorded attempts. The
 phases bench, whose untrimmed spacing row carries the trims' sigma, was not run with this
 cell, and neither were the loop and monitor benches nor crossings A to D.
+
+
+8.2 Six-bit trim codes
+----------------------
+
+Every trim code is now six bits, 0 to 63, with 32 at reset. ``rtl/deskew.sv`` resets the codes
+to 32, centres them on a mean of 32 at the start and after each sweep (the sum of the eight codes
+is nine bits), and ends with deskew_fail when a step or a centring would put a code at 0 or 63.
+TRIM0 to TRIM7 hold bits 5:0 and read back the code in use, and glostrobe_ctrl's outputs t0 to
+t7 are six bits wide. In ``spice/glostrobe.sp`` the phase_outputs subcircuit, the top and the
+eight trim instances carry t<k>5, and ``benches/phase_buffer.sp`` holds its trims at code 32.
+``benches/cosim/deskew_cosim.sv`` gives the 48 code bits on two vectors of 24, below the 32-bit
+limit of the d_cosim shim (7.8). The composer, ``glostrobe/deskew.py`` and the phases bench take
+the trim's delays at codes 0, 32 and 63, and the lock table's columns are ``trim0_ps``,
+``trim32_ps`` and ``trim63_ps``. The logic bench's deskew cases start from codes 0 and 63, read
+32 from TRIM0 to TRIM7 after reset, and judge a part against a table of 32 steps below code 32
+and 31 above.
+
+The runs on the branch's commit 9a29575 are given in the table below, with CPU seconds (user and
+system) by ``/usr/bin/time``. The flow ran on two cores under ``taskset``, with its own four
+threads, and took about 16 minutes of wall time.
+
+=============================================================  =========================================  =====
+Command                                                        Result                                     CPU s
+=============================================================  =========================================  =====
+``python3 benches/logic.py``                                   34 cases, 0 failures, 0 unknown            58.6
+``python3 benches/logic.py``, ``deskew_chop_dropped.patch``    7 failures, every deskew case but one      81.7
+``python3 benches/logic.py``, ``band_decision.patch``          20 failures                                78.9
+``python3 benches/flow.py``                                    0 violations, 0.3858 and 0.2447 ns
+``python3 -m pytest -q tests``                                 827 passed, 1 expected failure             15.1
+=============================================================  =========================================  =====
+
+Each patch was applied by ``patch -p1`` to a copy of the tree. Under the chop fault only
+``deskew_without_offset`` passed, as with five bits. The flow's worst setup slack is at the slow
+corner and its worst hold slack at the fast corner, with the 5 % derate, on 2,963 standard cells
+and 23,758 um2, taps included. The reset test saw 88 output bits unknown before the first reset
+against 79 on commit 4e598b3, the eight new code bits and the TRIM read's bit 5, and none after it.
+
+The committed ``benches/phases_lock.txt`` holds the five-bit trim's delays, so the phases bench
+and ``make phases_lock`` were not run here. Its reader now fails on it and names
+``make phases_lock``, and ``test_the_committed_lock_table_reads_and_holds_tt`` is marked as a
+strict expected failure that turns into a failure once the table is regenerated. To check that
+the decks still build, the phases bench's calibration deck (``phases.calibration_deck``) was run
+by a scratch script at tt, in 12 CPU s, with a stand-in of the five-bit cell whose t5 port drives
+nothing. It read 125.715, 125.642 and 172.111 ps at codes 0,
+32 and 63, which are the five-bit cell's figures at codes 0, 0 and 31 in the lock table, so every
+phase's bits 0 to 4 reach the cell in order. The monitor and loop benches were not run.
+
+Failures met:
+
+1. The first flow (commit 9d1f42f) routed with no violation but read -0.0715 ns of setup slack at
+   the slow corner, with 3,010 cells. Cause: cmp arrives 5 ns after the falling edge of ref_clk,
+   and its path ran through the six-bit step adder into the range-end test that clears mon_sel,
+   timer and window. Fix: the range end is decoded from the code before the step (at most 1 on
+   an earlier step, at least 62 on a later one), which is the same function.
+2. ``tests/faults/deskew_chop_dropped.patch`` no longer applied, since its context held the adder
+   of the five-bit code and the centring comment. Fix: the patch was made again from the new
+   source with the same two changed lines and its opening lines.
+3. The five-bit beyond-range case (ph4 40 ps late) lies inside the six-bit range, and a phase
+   beyond it does not reach deskew_fail from reset. Cause: a code moves at most one code a sweep
+   by its own step, and the centring takes part of that back, so 16 sweeps from code 32 reach
+   neither end. A scratch script through ``glostrobe.deskew.compose`` on the RTL of commit 9a29575,
+   with 1.5 ps a code and no offset, put ph3 late by 50 ps at code 4 after 16 sweeps with 3.5 ps
+   left, and late by 60 ps at the same codes with 13.5 ps left, both with deskew_done. With the
+   sweep limit at 32 in a scratch copy of the RTL, 55 and 60 ps ended with deskew_fail after 18
+   sweeps, and 50 ps converged. Fix in the bench only: the case writes ph4 to
+   12 and the others to 35 before the start, and then ends with deskew_fail. The sweep limit was
+   left at 16, so from reset a phase far beyond the range ends with deskew_done.
+4. The five-bit lock table has as many fields a row as the six-bit one, so the reader took its
+   codes 16 and 31 for 32 and 63. Fix: the reader checks the column line against its own columns.
+
+The sweep limit of 16 no longer serves six-bit codes. A code moves at most one step a sweep by its
+own decision, and the centring after the sweep takes part of that back, so 16 sweeps from code 32
+reach neither end. Runs through ``glostrobe.deskew.compose`` on the RTL of commit 9a29575, at
+1.5 ps a code with no comparator offset and ph3 late, ended a phase 50 ps late at code 4 with
+3.5 ps left, and one 60 ps late at the same codes with 13.5 ps left, both with deskew_done after
+16 sweeps. The first had not converged, and the second lies beyond the range and should have
+failed. In ``rtl/deskew.sv`` the limit is now the number of steps from the reset code to code 0,
+``SWEEPS = 1 << (CODE_BITS - 1)`` with ``CODE_BITS`` taken from the width of the TRIM code, which
+gives 32 sweeps. ``SWEEPS`` is a local parameter, and the sweep counter and its port are six bits
+wide, as are the sweep wires in glostrobe_ctrl and the two cosim wrappers. ``glostrobe.deskew``
+derives the same limit from the trim width for the benches and tests. The logic bench's
+beyond-range case starts from the reset codes again, with ph4 60 ps late, and must end with
+deskew_fail before the limit. Its cycle bound is the first sweep and 32 later sweeps (10,109
+cycles), and the toggling case, now ``deskew_toggles_to_the_sweep_limit``, runs 32 sweeps. In
+the deskew tests the 60 ps phase also starts from the reset codes, a new test takes a 50 ps phase
+with 0.5 mV of offset to deskew_done before the limit, and the toggling test expects 32 sweeps
+in 9,804 cycles. The hunk of ``deskew_chop_dropped.patch`` now starts five lines lower, with
+the same lines and opening lines.
+
+With the limit at 32 the same compose runs ended 55 and 60 ps with deskew_fail at code 0 after 18
+sweeps (5,648 cycles). The 50 ps phase came within a step of T/8 and, with no offset and so no
+dead zone, toggled between two codes to the 32-sweep end with 1.5 ps left. With 0.5 mV of offset
+it ended with deskew_done after 18 sweeps and 0.5 ps left. The runs on the tree of commit 9ba5613
+are given in the table below, with CPU seconds (user and system) by ``/usr/bin/time``.
+
+=============================================================  =========================================  =====
+Command                                                        Result                                     CPU s
+=============================================================  =========================================  =====
+``python3 benches/logic.py``                                   34 cases, 0 failures, 0 unknown            74.4
+``python3 benches/logic.py``, ``deskew_chop_dropped.patch``    7 failures, every deskew case but one      131.1
+``python3 benches/logic.py``, ``band_decision.patch``          20 failures                                100.7
+``python3 benches/flow.py``                                    0 violations, 0.4056 and 0.2462 ns         680.9
+``python3 -m pytest -q tests``                                 828 passed, 1 expected failure             11.9
+=============================================================  =========================================  =====
+
+Each patch was applied by ``patch -p1`` to a copy of the tree, and under the chop fault only
+``deskew_without_offset`` passed, as before. The flow ran on two cores under ``taskset``, with its
+own four threads, in about 7 minutes of wall time. Its worst setup slack is at the slow corner and
+its worst hold slack at the fast corner, with the 5 % derate, on 3,098 standard cells and 24,336
+um2, taps included, against 2,963 cells and 23,758 um2 on commit 9a29575. The phases bench was not
+run, since the committed lock table still holds the five-bit trim's delays.
+
+
+8.3 Phase buffer, second cut
+----------------------------
+
+The input pair's output common mode is held at the threshold of the inverters that follow, at
+every corner, by a bias shared by the eight buffers (``spice/phase_bias.sp``, instance ``xbias``
+in ``spice/pll.sp``). Each buffer's tail still senses its own output common mode through two
+sense resistors (``xrc1``, ``xrc2``, about 200 kOhm each). A degenerated NMOS sink (``xls``,
+``xrl``) on the sense node draws a current set by the shared gate ``vbn``, which lowers the tail's
+gate below the common mode by the current times half a sense resistor, so the common mode settles
+that much above one tail Vgs. The tail is a low-threshold device of 27.5/0.5 um, whose Vgs lies
+below the threshold at every corner with no sink current, so the sink only ever raises the
+common mode.
+
+The bias holds four parts. A replica of one pair side at 1/16 of the pair's current (eight loads
+in series, the pair device and the tail at 1/8 of one side's width, one sense resistor and half a
+buffer's sink) gives the buffers' common mode at node ``cmr``. A low-threshold diode on a
+200 kOhm resistor stands for the ring's crossing level on the replica pair device's gate, so the
+replica tail sees the buffers' tail voltage. A quarter-size copy of the buffer's inverter with
+its input tied to its output gives the threshold at node ``trip``. A five-transistor amplifier
+with low-threshold PMOS inputs sets ``vbn`` so that ``cmr`` equals ``trip``, and 0.45 pF of MIM
+on ``vbn`` sets the loop's dominant pole. The loop closes through the replica only, never through
+the ring-driven pairs.
+
+The ports that changed are given in the table below.
+
+=============  ======  =========  ==================================================
+Block          Port    Direction  Function
+=============  ======  =========  ==================================================
+phase_buffer   vbn     input      sink gate from the shared bias, after ``out``
+phase_bias     vbn     output     sink gate for the eight buffers
+phase_bias     vdd     supply     the buffers' supply
+phase_bias     vss     ground
+=============  ======  =========  ==================================================
+
+The sensing stays local to each buffer because of mismatch. A tail gate driven from a shared
+node moves the common mode by gm R / 2, about 8, times the tail's own threshold offset, about
+16 mV at 1 sigma for the first cut's tail, while local sensing passes that offset about one to
+one. The sink's current is 1 to 3 uA and its degeneration resistor holds its own mismatch under
+1 mV of common mode. The input pair (``xm1``, ``xm2``) is unchanged, so the ring's load is the same.
+
+8.3.1 Results
+~~~~~~~~~~~~~
+
+All figures come from the schematic of the buffers and the bias with the extracted ring
+(capacitance only), on the netlists of commit 971ebc6, run by hand on this machine. The duty of
+the bench's eight buffers with their real loads (trim at its reset code, retiming flop, monitor
+tap, skew detector, divider or its dummy) ran as ``python3 -m glostrobe.bench phase_buffer
+--corner CORNER`` or ``--at PROCESS,VDD,TEMP,RES,CAP``, about 4 minutes a run. The table below
+gives the least and greatest phase duty at each target and the band that the bench's search
+picked, with the figures of commit 4e598b3 at crossing A from the plan's review for comparison.
+
+=======================  ===============  ===============  ==================  =========
+Corner or crossing       800 MHz (%)      500 MHz (%)      bands (800 / 500)   power 800
+=======================  ===============  ===============  ==================  =========
+tt_025C_1v80             49.75 to 49.89   49.70 to 49.79   2 / 8               5.126 mW
+ss_125C_1v71             50.56 to 50.80   50.23 to 50.34   0 / 4               4.327 mW
+ff_n40C_1v89             49.34 to 49.41   49.49 to 49.57   6 / 14              6.140 mW
+A, ss, -40 C, 1.71 V     48.74 to 48.98   49.23 to 49.38   0 / 3               4.097 mW
+A, commit 4e598b3        53.03 to 53.36   52.92 to 53.07
+B, ff, 125 C, 1.71 V     49.88 to 49.99   49.78 to 49.85   5 / 13              5.023 mW
+C, ss, 125 C, 1.71 V     50.45 to 50.62   50.25 to 50.34   2 / 8               4.572 mW
+D, ff, -40 C, 1.89 V     49.46 to 49.55   49.55 to 49.63   3 / 8               5.530 mW
+=======================  ===============  ===============  ==================  =========
+
+Every duty lies within 50 +-2 %, the least margin being 0.74 % at crossing A at 800 MHz. The
+power is that of the eight buffers and the bias. The buffer's delay from the input crossing to
+its output at 800 MHz grew from 357 to 388 ps at tt, and to 481 ps (rise) at crossing A.
+
+From ``.op`` of the replica beside one buffer on the running ring (a hand deck, not kept), the
+buffer's mean output common mode stood within -11 to +20 mV of a full-size inverter's threshold
+at tt, ss, ff and crossings A to D, against -35 to +127 mV before. The quarter-size inverter's
+threshold lay -4 to +20 mV from the full one's. The replica's diode sat 7 mV above the ring's
+crossing level at crossing A, where the tails have about 0.1 V across them, and 73 to 215 mV
+above it elsewhere, where they have 0.19 to 0.39 V and the error matters less. The bias drew 56 uW at tt, 28 uW at
+crossing A and 76 uW at ff.
+
+The chain's delay sigma ran as ``python3 benches/phase_chain.py --corner tt --samples 30 -j 1``
+(seeds 1 to 30), two buffers of opposite phase on one bias, each into a trim at code 16 and a
+phase's loads, driven by the ring's swing at 800 MHz through 1 kOhm. The sigma is that of one
+chain. The chain's own share is half the variance of the two chains' difference, since the
+bias's mismatch moves every phase alike.
+
+=====================  ==========  ===========  ==========  ======
+Cell                   Delay       Sigma        Own share   CPU s
+=====================  ==========  ===========  ==========  ======
+First cut (4e598b3)    483.2 ps    4.049 ps     4.418 ps    120.7
+Second cut (971ebc6)   514.2 ps    3.677 ps     3.094 ps    135.1
+=====================  ==========  ===========  ==========  ======
+
+The sigma misses its 2.2 ps target. The pair alone gives about 2.1 ps, and its size is held by
+the ring's band 0 at ss. The fall edge, the worse one, is timed by the inverter's minimum-length
+PMOS, and the delay into the trim grew by 31 ps. Neither was mended here.
+
+The crossings bench gained two rows on this duty at crossing A, ``crossing_duty_a_500`` and
+``crossing_duty_a_800`` (at least 47 and at most 53 %, the 2 % target printed beside them). It
+runs the phase buffer bench's deck at A and takes the phase duty farthest from 50 % at each
+target. ``signoff sim signoff/glostrobe.toml crossings --corner tt_025C_1v80`` on commit 971ebc6
+gave 49.23 % at 500 MHz and 48.74 % at 800 MHz, and 5.27 and 31.7 % of overlap and 1.379 and
+8.132 % of drift margin at C and D, with every row met, in 605.6 CPU s against 314 s in the
+``.ci/run`` of commit db830a0. The duty run itself took 321 s of wall time beside other runs.
+
+``signoff sim signoff/glostrobe.toml ring --corner tt_025C_1v80`` on the same commit met every
+ring row in 350.9 CPU s: range 274 to 1214 MHz, least overlap 21.57 %, band 0 at mid-rail
+1070 MHz against 1059 MHz in the ``.ci/run`` of commit db830a0, and drift margin 5.228 % against
+6.846 %. The pair's gate is unchanged, and its operating point moved with the lower common mode.
+
+8.3.2 Failures met
+~~~~~~~~~~~~~~~~~~
+
+Each was met in hand decks on this branch (a buffer, the bias and the running ring at band 0,
+``.op`` and short transients) before the cell was committed.
+
+1. The first replica took the pair device's gate from a 2 um low-threshold diode on a fixed
+   current, which sat 50 to 90 mV below the ring's crossing level at tt and crossing A. The
+   replica's tail then had 18 mV across it at A, against about 0.1 V in the buffers, and the
+   amplifier ran to its rail. Fix: a 1 um diode on 200 kOhm, 7 mV from the ring's level at A.
+2. With a standard 33 um tail, and with a low-threshold 11 um one, the tail's Vgs at A stayed
+   above the threshold with no sink current, because the tail there works in triode at 0.1 V,
+   so the buffers' common mode stood 46 to 64 mV high. Fix: a low-threshold tail of 27.5 um.
+3. With the 22 um low-threshold tail and an undegenerated sink, the operating point at ff and
+   crossing D had every tail cut off and the buffers' outputs at the rail. Cause: once the tail is
+   off, the sink's current through the replica's sense resistor pulls ``cmr`` down by itself, so
+   the loop holds a second state. Fix: the source resistor caps the sink's current, whose largest
+   shift leaves the tail on at every corner.
+4. The sense resistors of the first cut (0.35 by 49 um) are about 50 kOhm, since res_high_po has
+   about 320 Ohm a square, so a shift of 0.18 V took 7 uA a buffer and about 110 uW in all. Fix:
+   0.35 by 196 um (about 200 kOhm), about 1.8 uA a buffer at tt.
+5. A driver at a fan-out of 3 into the trim (NMOS 2.9 um, PMOS 5.8 um, and the same dummy) raised
+   the eight buffers' power at tt from 5.046 to 5.390 mW in the reduced deck and moved the duty up
+   by 0.6 % at tt and 1.5 % at A, to 51.61 to 51.87 % at ss. The driver was kept at its size.
+6. The lower common mode raised the pair's current, 2 (VDD - vcm) / R. The loads were lengthened
+   from 47.4 to 49 um to hold it, which saved about 55 uW of the eight buffers at tt.
+7. The chain bench's first deck chose each chain's input edge by comparing the chain's name in an
+   ``if``, which ngspice's control language took as false for both names, so chain a was timed
+   from the wrong edge (1.14 ns). Fix: one difference vector a chain, no comparison.
+=======
+
+
+8.4 Skew detector, second cut
+-----------------------------
+
+Each window is now one static gate, w_k = not (startb_k or ph_(k+1)), where startb_k is ph_k
+inverted while skew_en is high. The window rises when ph_k's inverter turns on the lower PMOS
+of the pull-up stack and falls when the NMOS on ph_(k+1) turns on, so the end takes one stage
+and the start two, and no falling edge moves either. ph_(k+1)'s PMOS is the upper device of the
+stack, so the stack's middle is at VDD when a window starts. The eight start inverters share one
+30 um footer, which skew_en opens. With skew_en low, a small PMOS holds each startb_k at VDD,
+which holds every window low through its NMOS, a second one holds each stack's middle at VDD,
+and a third holds the shared foot at VDD. Every node then has a conducting path to a rail. The
+block has 66 devices against 82 in the first cut and needs no inverted enable. Each phase drives
+one start inverter and the end NMOS and upper PMOS of the window before it.
+
+The main sizes are listed below with their reasons, which the netlist repeats.
+
+==============  =====================  ========================================================
+Device          Size                   Reason
+==============  =====================  ========================================================
+Footer          NMOS 30/0.15, nf=6     its bounce weakens the windows whose inverter is low
+Start NMOS      NMOS 1.5/0.15, nf=2    threshold match against ph_k's edge
+End NMOS        NMOS 2/0.15, nf=2      threshold match against ph_(k+1)'s edge
+Hold NMOS       NMOS 0.84/0.15         low level close to the end NMOS's, so duty hardly moves
+Upper PMOS      PMOS 8/0.15            settling within the window, a load on the phase only
+Lower PMOS      PMOS 3.5/0.15, nf=2    the largest load on startb_k
+Enable holds    PMOS 0.42/0.15         idle only
+Output wire     3 fF                   taps beside the output
+==============  =====================  ========================================================
+
+The window taps and the heads of the mean's strings are placed beside the detector outputs, as
+the phase taps are beside their phases, so that the run to the monitor is on the taps' far ends,
+which ``mon_window`` already loads with 10 fF. An output then carries 3 fF of wire in place of the
+10 fF that the first cut's bench put on it (the top deck had none). The bench's loads now follow
+``mon_window``: filter A's 40 kOhm tap and one of filter B's strings of eight tap units, both to
+0.125 VDD. The first cut's bench took the string as a second 40 kOhm tap, so its loads drew about 1.8
+times the current of the real ones. The taps' resistance is unchanged, because it sets filter A's time constants,
+which the duty path shares, and the 62 kOhm source that the skew path's dividers see.
+
+The skew-mode power at tt is shared as given in the table below, from the bench deck's nominal
+transient in the run folder of ``python3 benches/skew_detect.py --corner tt`` on commit eb9c837,
+rerun by a scratch driver with the taps, the output wire, or both removed, and with the pull-ups
+on separate supplies. The shares do not add exactly, since the loads also change the edges.
+
+==================================================  =========  =======
+Part                                                uW         Share
+==================================================  =========  =======
+Whole block with its loads                          495.7      100 %
+Taps (removed, wire kept)                           85.6       17.3 %
+Output wire, 3 fF a window (removed, taps kept)     55.2       11.1 %
+Taps and wire together                              151.8      30.6 %
+Start inverters' supply                             111.7      22.5 %
+Output stacks' supply, taps and wire included       384.0      77.5 %
+==================================================  =========  =======
+
+Each femtofarad of wire on the eight outputs costs about 18 uW, so the 10 fF of the first cut's
+bench would add about 130 uW. The first cut's netlist (commit 4e598b3) with the new loads drew
+834.8 uW at tt, by a copy of the new bench with that netlist's node names and 3 fF on each
+output.
+
+The detector's figures are given in the table below, from the schematic with estimated wire
+loads, by ``python3 benches/skew_detect.py --corner CORNER`` on commit eb9c837, one ngspice run at
+a time. The width rows are from ``--samples 30 -j 2`` (seeds 1 to 30) at tt. The first cut's
+figures are those of 7.10 (commit b1d045b, the old loads) and, in the last column, its netlist
+of commit 4e598b3 on the new loads at tt.
+
+================================================  =======  =======  =======  ==========  ==========
+Figure                                            tt       ss       ff       First, tt   First, new
+================================================  =======  =======  =======  ==========  ==========
+Extra width, mean of the eight windows (ps)       -27.99   -29.48   -24.64   -0.16       6.67
+Extra width, spread of the eight windows (ps)     0.047    0.048    0.048    0.047       0.048
+Gain against a spacing error on ph1 (mV/ps)       1.380    1.324    1.448    1.388       1.414
+Gain, % of VDD/T                                  95.8     96.8     95.8     96.4        98.2
+Largest residual of the line over ±20 ps (ps)     0.019    0.076    0.002    0.026       0.015
+Window move at 47 and 53 % duty (ps)              0.063    0.080    0.059    0.151       0.149
+Output as ph1 starts to rise (V)                  1.700    1.577    1.802    1.682       1.736
+Output low (mV)                                   4.8      7.6      3.1      4.6         3.0
+Power in skew mode at 800 MHz (uW)                495.7    462.3    536.8    988.7       834.8
+Idle power, mean over the transient (nW)          115.6    641.6    85.8     3.2         3.2
+Idle leakage by ``.op``, phases low (nW)          9.9      198.6    2.2      8.1         8.2
+Largest swing of a detector node when idle (mV)   388      384      381      258         258
+Idle, largest mean of a node from its rail (mV)   15.8     21.1     11.8     not run     not run
+Idle, largest node from its rail by ``.op`` (mV)  6.7      8.7      5.5      not run     not run
+Load on ph0 in skew mode (fF)                     14.2     14.2     14.4     11.0        11.0
+Load on ph0 when idle (fF)                        12.6     12.7     12.6     8.9         8.9
+Width sigma over 240 windows (ps)                 0.746                      0.843
+Width sigma about each part's mean (ps)           0.736                      0.857
+Largest width from its part's mean (ps)           2.03                       2.00
+CPU s, nominal                                    30       30       30       173
+================================================  =======  =======  =======  ==========  ==========
+
+The power meets its 0.5 mW target at tt with 4.3 uW to spare, and the width sigma meets its
+1 ps with 25 % margin. The gain misses the first cut's figure by 0.6 % at tt (1.380 against
+1.388 mV/ps) and by 2.4 % on the same loads (1.414), because the stack's output is still settling
+when the window ends. The residual of the line is better than the first cut's printed figure at
+tt and level with it at ss, but 0.003 ps worse than the first cut on the same loads. The duty
+move is less than half the first cut's. A lower PMOS of 4 um met the gain (1.3905 mV/ps, 0.031
+ps residual) at 512.4 uW, and was not kept because the power is the row's target.
+
+In idle no node toggles and each is held. At ``.op`` the largest distance from a rail is that of
+a window output (6.7 mV at tt), held by its NMOS against the taps' current from the filters'
+level. In the transient it is that of a stack's middle, whose mean sits 15.8 mV above VDD at tt.
+ph_(k+1) couples onto that node through the 8 um upper PMOS, and the 0.42 um enable PMOS holds
+it, so it rises to 2.03 V and falls to 1.64 V at tt and returns to VDD between edges. This is
+the swing in the table. The transient's mean is 106 nW over ``.op``'s leakage at tt, 0.07 fC a
+period, and its path was not traced.
+
+The windows are about 28 ps short of T/8, since the end takes one stage and the start two, so
+filter A and filter B sit at 10.3 % of VDD in place of 12.5 %. With ideal windows of T/8 less
+27.985 ps in the monitor's skew-mode operating point (``skew.Bench.levels`` by a scratch driver,
+tt, commit eb9c837), filter A's output moves from 0.318 to 0.280 V and the divided filter A from
+58.80 to 57.75 % of VDD (1.0584 to 1.0395 V), alike on both divided nodes. The difference at
+equal windows stays at 0.0004 mV and the signal at 0.593 mV for a 1 ps change of window 0 alone.
+``python3 benches/skew_pair.py --corner tt --runs none -j 1`` on commit 4e598b3 and on commit
+eb9c837 printed the same figures (divided A 58.80 %, signal 0.6782 mV a ps, equal windows
+0.0004 mV, idle 15.55 nW), since its decks drive the monitor from ideal windows and hold no
+detector. Its pairs, mean and selection runs were not run.
+
+Failures met. Unless named otherwise, the runs are of ``python3 benches/skew_detect.py --corner tt``
+with the new loads and scratch sizes over commit 4e598b3, the schematic.
+
+1. The first sizes (stack PMOS 3.5 um each, start and end NMOS 2 um, footer 4 um, hold NMOS
+   0.42 um) gave 445.0 uW but a gain of 94.6 %, an extra width of -40.1 ps, and 0.075 ps of
+   residual. Cause: the series stack settled too slowly within the window. Fix: the upper PMOS
+   on the phase grew, where its gate costs this supply nothing.
+2. With a 4 um footer the residual reached 0.131 ps and the duty move 0.369 ps. Cause: the foot's
+   bounce at each start lifted the inverters that were low and weakened their windows, so
+   windows interacted. Fix: a 30 um footer, 0.036 ps and 0.254 ps.
+3. The duty move stayed at 0.254 ps, alike in all eight windows. Cause: a window is held low by
+   the end NMOS after ph_(k+1) rises and by the 0.42 um hold NMOS after it falls, whose low level
+   against the taps was higher, and the duty sets how long each holds. Fix: the hold
+   NMOS at 0.84 um, 0.063 ps.
+4. An end NMOS of 1 um, tried to balance the start's extra stage, gave a width sigma of 1.264 ps.
+   Fix: 2 um, and the windows stay short.
+5. A high-threshold upper PMOS saved 3.4 uW of crowbar current at the window's end but raised the residual
+   from 0.028 to 0.045 ps. It was not kept.
+6. The idle swing in the bench named the first cut's nodes. Fix: the new node names, and the
+   distance of each node's mean from its rail, in the transient and at ``.op``, as new figures.
+=======
+
+
+8.5 Monitor SAR settling
+------------------------
+
+In duty mode the ladder's tap line carries the comparator's preamplifier pair, 221 to 231 fF of
+input since the resize for skew mode (7.11), through the tap switch and the string, about
+9 kOhm at the middle tap. The sequencer set each trial code on a rising reference edge and
+clocked the comparator half a period later, so the tap had 10 ns to settle. The first trial code
+follows the 32 (in the check reading 5) settling cycles at code 0, so its step is 176 to 194 mV,
+and at its decision the tap still stood 15.7 mV below tap 16 at tt, 26.6 mV at ss and 8.1 mV at
+ff. In the middle of code 15's window the filter lay 5.7 to 17.5 mV below tap 16 there, so the
+first decision said 1, the four after it said 0, and the check reading read code 16 where its
+composition gives 15.
+
+Three designs were open: two or more reference cycles a bit, a buffer on the tap whose offset
+joins the composition, or a reset of the tap line between decisions. The reset is excluded,
+since every decision would then start about 9 mV from its tap at 55 % duty. A tap buffer is
+another amplifier on the monitor's supply, biased while mon_en is high, whose own step response
+must settle within half a cycle at ss and whose offset each sample must measure. Two cycles a
+bit change only the sequencer and the reading time, so they were built first and measured.
+
+``rtl/sar.sv`` takes ``BIT_CYCLES`` reference cycles a bit, 2 by default (1 gives the earlier
+sequencer). The trial code goes onto the ladder at a bit's first rising edge, and the comparator
+is clocked only in the second half of the bit's last cycle, 30 ns after the code. A reading
+takes 42 cycles (0.84 us) in place of 37, and the ports are unchanged. The bench's check reading
+keeps its 5 settling cycles, and its deck runs 5 cycles longer (``glostrobe/monitor.py``,
+``BIT_CYCLES``, which a test ties to the RTL's default). The logic bench's ``monitor_reading``
+case now checks the reading's length and that each decision's trial code stood on the ladder
+1.5 periods before it. With ``BIT_CYCLES`` set to 1 by hand, that case alone failed on both
+counts.
+
+The check reading of sample 1 was run by ``python3 benches/monitor.py --corner C --seed 1`` at
+tt, ss and ff, with the one-cycle sequencer on a copy of commit 4e598b3 and with two cycles on
+commit a955b6d, two runs at a time beside other sessions' runs. Every figure is from the
+schematic netlists of the monitor, phase-buffer and trim blocks. The one-cycle runs printed the
+measured duties and reading errors of sample 1 in the ``.ci/run`` of commit a73448a, so they
+drew the same devices as the sign-off's sample. The figures are given in the table below. The
+tap residue is the tap at the first decision less tap 16 from the ladder's ``.op``, both read
+from the run's own files, and the largest later one is taken over the other four decisions.
+
+======  ======  =====  ========  ==========  ============  ===========  ===========  ========  ========
+Corner  Cycles  Code   Composed  Difference  Reading less  Tap residue  Largest      Reading   Sample 1
+        a bit   read   code      (%)         duty (%)      (mV)         later (mV)   points    CPU s
+======  ======  =====  ========  ==========  ============  ===========  ===========  ========  ========
+tt      1       16     15        0.645       0.759         -15.69       -10.79       16,906    256.3
+tt      2       15     15        0           0.114         -0.37        0.25         23,463    397.2
+ss      1       16     15        0.645       0.849         -26.61       -18.67       15,344    235.9
+ss      2       15     15        0           0.204         -1.59        0.74         21,295    387.8
+ff      1       16     15        0.645       0.569         -8.11        -4.81        18,107    356.6
+ff      2       15     15        0           -0.076        -0.07        0.13         25,115    450.7
+======  ======  =====  ========  ==========  ============  ===========  ===========  ========  ========
+
+With two cycles the check reading equals its composition at tt, ss and ff. The largest residue
+left, 1.59 mV at ss on the first decision, is 0.09 % of duty and 14 % of a code, against 13.4 mV
+between the filter and tap 16 at that decision, so no third cycle is needed. It can move only a
+duty within 0.09 % of transition 16 at ss, which the composition does not model. The reading's
+time points rose by 39 % at every corner. Its analysis time rose from 199, 181 and 278 s to 348,
+326 and 368 s at tt, ss and ff, more than the points, because the machine's load differed
+between the runs. In CI the check reading of each corner should therefore cost about 40 % more,
+an estimated 80 to 120 CPU s.
+
+``signoff sim signoff/glostrobe.toml monitor --corner tt_025C_1v80 -j 2`` on commit a955b6d ran
+the 20 samples in about 13 minutes of wall time. It met ``monitor_error`` at 0.5925 % at mean +
+3 sigma (limit 1.5 %, target 0.75 %), with ``error_pct`` from 0.363 to 0.532 %, the figures of
+the ``.ci/run`` of commit a73448a, since the composition does not depend on the sequencer. Its
+sample 1 read code 15, equal to its composition, in 279.0 CPU s, with the reading's 23,463 time
+points in 224.4 s of analysis, and the other samples took 46.3 to 62.9 CPU s. The same reading
+took 347.6 s in the hand run above. ss and ff were not run with 20 samples.
+
+The waveforms of the two-cycle hand runs show the comparator moving the filter's output as well,
+and the composition holds none of it. When mon_en rises and the comparator and ladder power up, the
+output falls 44 mV at tt and recovers near the filter's slow mode (about 80 ns here), so in the
+check reading, with 5 settling cycles, it stood 3.9, 6.5 and 1.7 mV below the composition's level
+at the first decision at tt, ss and ff. Each tap step also couples through the input pair onto the
+filter. The 94 mV step before the second decision at tt moved it by 6.6 mV (7 %), which decays at
+the same slow mode. At the second decision the output stood 7.8, 9.0 and 6.6 mV below that level at
+tt, ss and ff, and by the fifth within 0.5 mV of it. The check reading's margins at the second and
+third decisions are 33 to 87 mV, so it cannot see this. At the first decision the recovery from
+mon_en's rise, which the field's 32 cycles do not leave, offsets the first step's share.
+
+``make bist CORNER=tt BIST_STEP=5 -j2`` on commit 920ce63 (logic and netlists of a955b6d,
+schematic, nominal devices) made five full readings from an empty filter after 32 cycles, in
+2,800.5 CPU s in all. They are given in the table below, with the filter output at the decision
+that set the code less VDD times the duty plus the nominal filter error of 0.126 %.
+
+=========  ====  =========  =========  ==========================  ============
+Duty (%)   Code  Reading    Reading    Filter above its level at   Step before
+                 (%)        less duty  the deciding decision (mV)  it (mV)
+                            (%)
+=========  ====  =========  =========  ==========================  ============
+39.616     0     40.323     0.707      --                          --
+44.800     7     44.839     0.039      --                          --
+50.006     16    50.645     0.640      5.5 (first)                 185
+55.191     24    55.806     0.615      5.0 (second)                92
+60.316     31    60.323     0.007      --                          --
+=========  ====  =========  =========  ==========================  ============
+
+The taps at those decisions, 0.9056 and 0.9972 V, put codes 16 and 24 near 50.19 and 55.28 % with
+the nominal filter error, so 50.006 and 55.191 % should read 15 and 23. They read one code high,
+because the coupled step held the filter output above the tap. The earlier sweep on commit
+f4a752a, before the resize, read 15 and 23 at 49.99 and 55.13 %. Two cycles a bit therefore meet
+the check reading against its composition, but the field reading still reads one code high for a
+duty up to about 0.3 % below a transition that follows a large step. This is not fixed here.
+
+Failures met:
+
+1. The check reading read code 16 against 15 composed at tt, ss and ff. Cause: one reference
+   cycle a bit left 4 to 15 % of the first trial code's 176 to 194 mV step on the tap line at its
+   decision, behind the comparator's 221 to 231 fF inputs. Fix: two reference cycles a bit.
+2. ``make bist`` read codes 16 and 24 at 50.006 and 55.191 % (0.640 and 0.615 % high). Cause:
+   each tap step couples through the comparator's input pair onto the filter output, which then
+   recovers at the filter's slow mode (about 80 ns), so 30 ns after a step of 185 or 92 mV it
+   stood 5.0 to 5.5 mV above its level. Not fixed. A tap buffer would not remove it, since the
+   coupling is at the pair. Holding the ladder at code 16 through the settling cycles removes the
+   first step. A copy of commit 920ce63 with that change alone read code 15 at 50.005 % (reading
+   less duty -0.005 %, filter output 0.7 mV below its level at the first decision), in one full
+   reading at tt on the sweep's 50 % setting (786.5 CPU s). It was not run at 55 % and is not
+   built here. The remaining steps of 93 mV and less would need about 6 to 7 cycles a bit to fall
+   under 1 mV at tt and ss by the slow mode alone, an estimate that was not simulated.
+=======
+
+
+8.6 Start-up fault and repairs
+------------------------------
+
+**Start-up fault.** The fault ``fault_fast_dropped`` on ``bias_error`` is replaced by
+``fault_fast_low_in_reset``. Its patch, ``tests/faults/fast_low_in_reset.patch``, gives the
+sequencer's ``fast`` flop a reset value of 0, so ``fast`` stays low through reset and start-up. The
+v2i's switch then never shorts the 250 kOhm low-pass and its start current never flows, so the
+offset core starts on its own start path and the offset share follows it with the low-pass's
+time constant of about 2.5 us. The old patch stays on the logic bench as
+``fault_fast_dropped_logic``, and the design and the reset length are unchanged.
+
+The figures are given in the table below, from ``python3 benches/startup.py --corner CORNER`` on a
+fresh clone of commit 4040565, and on a copy of that clone with the patch applied by
+``patch -p1``, with the drawn ring's extraction and the other blocks from their schematics. CPU
+seconds are by ``/usr/bin/time`` (user and system), one run at a time.
+
+============  ==============  ==============  ===========  =====  ====
+Corner        bias_error (%)  With fault (%)  Ring start   CPU s  CPU s fault
+============  ==============  ==============  ===========  =====  ====
+tt_025C_1v80  0.013517        46.094          7.73 ns      67     62
+ss_125C_1v71  0.02664         45.656          12.26 ns     76     60
+ff_n40C_1v89  0.015121        41.793          5.78 ns      73     70
+============  ==============  ==============  ===========  =====  ====
+
+In every run the largest distance lay at the start of band search, with the current below its
+final value. The fault leaves the ring's start run unchanged.
+
+Under the fault the tail current at tt came within 1 % of its final value 13.2 us after the ramp
+began and within 0.2 % after 16.9 us, against the search's start at 4.01 us, so the row fails by
+two orders of magnitude at every corner. ``signoff sim signoff/glostrobe.toml startup --corner
+ss_125C_1v71`` on the unpatched working tree of commit 4040565 read 0.02664 %, met, in 65 CPU s.
+The faults check of ``signoff run`` was not run.
+
+**Shared noise readers.** ``glostrobe/edge_noise.py`` and ``glostrobe/isf.py`` imported each
+other. The rawfile reader ``read_raw``, the subcircuit lister ``subcircuits``, the device path
+``instance`` and the log-axis interpolation ``loglog`` now stand in ``glostrobe/measure.py`` beside
+the wrdata reader, and both modules import them from there. They raise ``ValueError`` with the
+same messages. ``IsfError`` was a ``ValueError``, and no caller caught it by name. Their tests call
+the moved functions and expect the same messages.
+
+**Extraction for hand runs.** A hand run's folder holds every leaf, so on a fresh clone every block
+bench stopped for want of the ring's extraction. A hand run now makes a missing extraction by its
+make target (``make build/extracted/ring.spice``) under a lock, so that parallel runs make it once,
+and fails with make's output when make fails or leaves no file. Including only what a deck
+instantiates was not taken: ``spice.prepare`` receives a deck only to find its kit cells, and
+several benches prepare a folder before the deck that runs in it is written (the fit's ring folder,
+the start-up bench's bias folder). On a fresh clone of commit 4040565 with no build folder,
+``python3 -m glostrobe.bench phase_buffer --at ss,1.71,-40,high,high`` made the extraction and ran
+in 368 CPU s, with a duty of 53.03 to 53.36 % at 800 MHz on the extracted ring, and ``python3 -m
+glostrobe.bench div58 --corner tt``, whose deck holds no ring, ran in 142 CPU s. The first command
+on a fresh clone of commit 4e598b3 stopped with the missing extraction.
+
+**Progress of the whole run.** ``make loop`` printed nothing during its whole transistor run.
+``spice.run`` now takes a progress callback. The run's output is read as it arrives, ngspice's
+reference values are taken out of the log, and every 60th simulated time is passed on. ngspice
+prints a reference value at most every quarter second of its CPU clock, so the whole run prints
+about every 15 CPU s. The bias deck of the start-up bench at tt, run through the same path by
+hand on commit 4040565, printed 7.700, 14.520 and 22.900 us of its 29.720 us at 16, 31 and 48 s
+of wall time, in 58 CPU s and 42,793 time points, and its log held no reference value. The whole
+run itself was not run.
+
+**Ring spacing.** The phases bench already prints the ring's own spacing error at its nodes,
+``ring_spacing_err_ps``, in every nominal run and sample (``split`` in ``glostrobe/phases.py``). The
+stretch row ``ring_spacing`` now judges it at mean + 3 sigma over the same 30 samples as
+``phase_spacing``, against the 11 ps target of the ring's next cut. It adds no run, and neither
+``benches/phases.py`` nor ``glostrobe/phases.py`` changed. It was not run here.
+
+**History comments.** These comments recorded earlier runs and now stand here, with the
+reasons left beside the devices. No device line changed.
+
+- ``spice/ring.sp``: with the input pair at 0.3 um, band 0 at mid-rail at ss fell from 838 to
+  650 MHz on the extraction, and with the loads at 0.7 um to 475 MHz (7.1).
+- ``spice/v2i.sp``: xv's noise, degenerated by its resistor, was 0.3 ps at tt. Doubling the
+  length and width of xpd and xpo left their noise unchanged and took the bias corner from 136 to
+  57 MHz at tt (7.3). xo's flicker was the largest v2i term at the loop's bandwidth, 3.9 ps of
+  6.3 ps at tt, and 0.75 um cut it about a fifth.
+- ``spice/mon_mux.sp``: the standard gates reached 17.5 kOhm near 0.55 VDD at ss, -40 C and
+  1.71 V (7.4). The low-threshold gates hold under 0.9 kOhm there, and their lengths cut the off
+  gates' leakage at 125 C by a factor of 2 to 6.
+
+The runs behind the figures without a section were not named in the comments.
+
+The following failures were met.
+
+1. The start-up bench stopped on "fast never fell" whenever ``fast`` never rose, and signoff
+   counts a bench that stops as no catch. Found by reading before the first patched run. The
+   bench now judges a ``fast`` that never rose by its row and prints ``# fast never rose``. A
+   ``fast`` high at the end of the run, or falling outside reset release to band search, still
+   stops it.
+2. The ``phase_buffer`` bench deck instantiates the ring (``xring``), so including only what a
+   deck instantiates would not have let it run without the extraction. The extraction is made
+   by its make target instead.
+3. ``unset norefvalue`` did not turn ngspice's reference values back on after ``set
+   norefvalue``: a 2 us RC deck printed 26 of them with no init file and none with both lines in
+   it. The whole run's folder init now drops ``set norefvalue``, which changes only that print.
