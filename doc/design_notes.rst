@@ -3363,11 +3363,13 @@ equal windows stays at 0.0004 mV and the signal at 0.593 mV for a 1 ps change of
 ``python3 benches/skew_pair.py --corner tt --runs none -j 1`` on commit 4e598b3 and on commit
 eb9c837 printed the same figures (divided A 58.80 %, signal 0.6782 mV a ps, equal windows
 0.0004 mV, idle 15.55 nW), since its decks drive the monitor from ideal windows and hold no
-detector. Its pairs, mean and selection runs were not run. One chopped pair at the short
-windows' level ran by a scratch driver on the bench's own decks (``skew.pair_deck``, tt, commit
-eb9c837): every window T/8 less 27.985 ps, window 0 offset by 0.5 ps as the bench's pairs take it, filters
-precharged to that operating point. Both decisions said window 0 was longer, with 0.375 and
--0.300 mV between the comparator's inputs and 0.370 mV of divided difference at the first.
+detector. Its mean and selection runs were not run. One chopped pair at the short windows'
+level ran by a scratch driver on the bench's own decks (``skew.pair_deck``, tt, commit eb9c837),
+every window T/8 less 27.985 ps, window 0 offset by 0.5 ps as the bench's pairs take it, and the
+filters precharged to that operating point. Both decisions said window 0 was longer, with 0.375
+and -0.300 mV between the comparator's inputs, and the pair drew 89.03 uW. The same pair at T/8
+(``python3 benches/skew_pair.py --corner tt --runs pairs --offsets 0.5 -j 1``, commit eb9c837,
+719 CPU s) agreed with 0.368 and -0.284 mV, and drew 89.10 uW.
 
 Failures met. Unless named otherwise, the runs are of ``python3 benches/skew_detect.py --corner tt``
 with the new loads and scratch sizes over commit 4e598b3, the schematic.
