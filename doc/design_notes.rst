@@ -3282,8 +3282,8 @@ phase_bias     vss     ground
 =============  ======  =========  ==================================================
 
 The sensing stays local to each buffer because of mismatch. A tail gate driven from a shared
-node moves the common mode by gm R / 2, about 8, times the tail's own threshold offset, about
-16 mV at 1 sigma for the first cut's tail, while local sensing passes that offset about one to
+node moves the common mode by gm R / 2, about 8, times the tail's own threshold offset, an
+estimated 16 mV at 1 sigma for the first cut's tail, while local sensing passes that offset about one to
 one. The sink's current is 1 to 3 uA and its degeneration resistor holds its own mismatch under
 1 mV of common mode. The input pair (``xm1``, ``xm2``) is unchanged, so the ring's load is the same.
 
@@ -3296,7 +3296,8 @@ the bench's eight buffers with their real loads (trim at its reset code, retimin
 tap, skew detector, divider or its dummy) ran as ``python3 -m glostrobe.bench phase_buffer
 --corner CORNER`` or ``--at PROCESS,VDD,TEMP,RES,CAP``, about 4 minutes a run. The table below
 gives the least and greatest phase duty at each target and the band that the bench's search
-picked, with the figures of commit 4e598b3 at crossing A from the plan's review for comparison.
+picked, with the figures of commit 4e598b3 at crossing A from a hand run of the same bench at
+the design review for comparison.
 
 =======================  ===============  ===============  ==================  =========
 Corner or crossing       800 MHz (%)      500 MHz (%)      bands (800 / 500)   power 800
@@ -3315,19 +3316,22 @@ Every duty lies within 50 +-2 %, the least margin being 0.74 % at crossing A at 
 power is that of the eight buffers and the bias. The buffer's delay from the input crossing to
 its output at 800 MHz grew from 357 to 388 ps at tt, and to 481 ps (rise) at crossing A.
 
-From ``.op`` of the replica beside one buffer on the running ring (a hand deck, not kept), the
-buffer's mean output common mode stood within -11 to +20 mV of a full-size inverter's threshold
+From short transients of the bias beside eight buffers on the running ring at band 0 (a hand
+deck, not kept), the
+buffer's mean output common mode stood within -11 to +17 mV of a full-size inverter's threshold
 at tt, ss, ff and crossings A to D, against -35 to +127 mV before. The quarter-size inverter's
-threshold lay -4 to +20 mV from the full one's. The replica's diode sat 7 mV above the ring's
+threshold lay -4 to +20 mV from the full one's. The replica's diode sat 8 mV above the ring's
 crossing level at crossing A, where the tails have about 0.1 V across them, and 73 to 215 mV
-above it elsewhere, where they have 0.19 to 0.39 V and the error matters less. The bias drew 56 uW at tt, 28 uW at
-crossing A and 76 uW at ff.
+above it elsewhere, where they have 0.19 to 0.39 V and the error matters less. The bias drew
+55 uW at tt, 28 uW at crossing A and 75 uW at ff.
 
 The chain's delay sigma ran as ``python3 benches/phase_chain.py --corner tt --samples 30 -j 1``
-(seeds 1 to 30), two buffers of opposite phase on one bias, each into a trim at code 16 and a
-phase's loads, driven by the ring's swing at 800 MHz through 1 kOhm. The sigma is that of one
+(seeds 1 to 30) with the bench of commit c51f62b: two buffers of opposite phase on one bias,
+each into a trim at code 16 and a phase's loads, driven by the ring's swing at 800 MHz through
+1 kOhm. The sigma is that of one
 chain. The chain's own share is half the variance of the two chains' difference, since the
-bias's mismatch moves every phase alike.
+bias's mismatch moves every phase alike. The first cut ran in the same bench on a copy of commit
+4e598b3 with the bias removed from the deck.
 
 =====================  ==========  ===========  ==========  ======
 Cell                   Delay       Sigma        Own share   CPU s
@@ -3343,15 +3347,25 @@ PMOS, and the delay into the trim grew by 31 ps. Neither was mended here.
 The crossings bench gained two rows on this duty at crossing A, ``crossing_duty_a_500`` and
 ``crossing_duty_a_800`` (at least 47 and at most 53 %, the 2 % target printed beside them). It
 runs the phase buffer bench's deck at A and takes the phase duty farthest from 50 % at each
-target. ``signoff sim signoff/glostrobe.toml crossings --corner tt_025C_1v80`` on commit 971ebc6
+target. ``signoff sim signoff/glostrobe.toml crossings --corner tt_025C_1v80`` on commit c51f62b
 gave 49.23 % at 500 MHz and 48.74 % at 800 MHz, and 5.27 and 31.7 % of overlap and 1.379 and
 8.132 % of drift margin at C and D, with every row met, in 605.6 CPU s against 314 s in the
-``.ci/run`` of commit db830a0. The duty run itself took 321 s of wall time beside other runs.
+``.ci/run`` of commit db830a0, with one ring worker. The duty run itself took 321 s of wall
+time beside other runs, so the rows add about 300 CPU s to the spec check.
 
-``signoff sim signoff/glostrobe.toml ring --corner tt_025C_1v80`` on the same commit met every
-ring row in 350.9 CPU s: range 274 to 1214 MHz, least overlap 21.57 %, band 0 at mid-rail
+``signoff sim signoff/glostrobe.toml ring --corner tt_025C_1v80`` on the same commit, with one
+ring worker (``GLOSTROBE_WORKERS=1``), met every ring row in 350.9 CPU s: range 274 to 1214 MHz, least overlap 21.57 %, band 0 at mid-rail
 1070 MHz against 1059 MHz in the ``.ci/run`` of commit db830a0, and drift margin 5.228 % against
-6.846 %. The pair's gate is unchanged, and its operating point moved with the lower common mode.
+6.846 %. At ss_125C_1v71 the same bench met every row in 257.5 CPU s, band 0 at mid-rail at
+843.7 MHz against 837.7 MHz, so band 0 did not slow. The pair's gate is unchanged, and its
+operating point moved with the lower common mode.
+
+The eight buffers and the bias draw 5.126 mW at tt in the bench's 800 MHz run (842.4 MHz) and
+4.100 mW at 500 MHz, against 4.940 and 3.966 mW for the first cut in the same bench on commit
+4e598b3 (833.8 and 495.0 MHz, 338 CPU s). The second cut adds 186 uW at 800 MHz, over the 150 uW
+aimed at, of which the bias takes 55 uW, the sinks an estimated 26 uW and the rest the pair's and the
+inverters' currents at the lower common mode. Its figures at 800 MHz there were 50.25 to 50.41 %
+of duty and 357 ps of delay.
 
 8.3.2 Failures met
 ~~~~~~~~~~~~~~~~~~
@@ -3362,7 +3376,7 @@ Each was met in hand decks on this branch (a buffer, the bias and the running ri
 1. The first replica took the pair device's gate from a 2 um low-threshold diode on a fixed
    current, which sat 50 to 90 mV below the ring's crossing level at tt and crossing A. The
    replica's tail then had 18 mV across it at A, against about 0.1 V in the buffers, and the
-   amplifier ran to its rail. Fix: a 1 um diode on 200 kOhm, 7 mV from the ring's level at A.
+   amplifier ran to its rail. Fix: a 1 um diode on 200 kOhm, 8 mV from the ring's level at A.
 2. With a standard 33 um tail, and with a low-threshold 11 um one, the tail's Vgs at A stayed
    above the threshold with no sink current, because the tail there works in triode at 0.1 V,
    so the buffers' common mode stood 46 to 64 mV high. Fix: a low-threshold tail of 27.5 um.

@@ -373,7 +373,7 @@ The leaf blocks below are listed as cells in `signoff/glostrobe.toml`.
 | v2i | `spice/v2i.sp` | degenerated V-to-I; a temperature-rising offset share from a beta multiplier through a 75 kHz RC low-pass, whose resistor `fast` shorts while a self-limiting start current of about 10 uA charges the core; 165 Ohm low-pass into the ring tails |
 | ring | `spice/ring.sp` | four differential delay cells with cross-coupled loads and a 4-bit MIM bank of 18.0, 33.5, 64.9 and 128 fF on each output, bottom plates on the node; each off bank plate held at its node's level by a keeper; drawn by `layout/ring.py` and simulated from its extraction (capacitance only) |
 | phase_buffer | `spice/phase_buffer.sp` | differential-to-CMOS buffer, one per phase; the pair's tail senses its output common mode, less a shift that the sink on `vbn` sets |
-| phase_bias | `spice/phase_bias.sp` | one for the eight buffers: a replica of one pair side at 1/16 of its current, a quarter-size inverter with input tied to output, and an amplifier that sets `vbn` so that the replica's common mode equals that threshold; about 56 uW at tt |
+| phase_bias | `spice/phase_bias.sp` | one for the eight buffers: a replica of one pair side at 1/16 of its current, a quarter-size inverter with input tied to output, and an amplifier that sets `vbn` so that the replica's common mode equals that threshold; about 55 uW at tt |
 | phase_trim | `spice/phase_trim.sp` | 5-bit delay trim after each buffer: two inverters, each node loaded by a PMOS-capacitor bank on code lines shared by both; 34 devices, code 0 the shortest, 16 at reset |
 | skew_detect | `spice/skew_detect.sp` | eight rising-edge window detectors, window k high from ph_k's rise to ph_(k+1)'s, outputs held low while skew_en is low; every phase drives one start and one end input |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 on ph0 |
