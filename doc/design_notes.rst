@@ -3360,8 +3360,10 @@ Failures met:
    recovers at the filter's slow mode (about 80 ns), so 30 ns after a step of 185 or 92 mV it
    stood 5.0 to 5.5 mV above its level. Not fixed. A tap buffer would not remove it, since the
    coupling is at the pair. Holding the ladder at code 16 through the settling cycles removes the
-   first step. A copy of commit 920ce63 with that change alone read code 15 at 50.005 % (reading
-   less duty -0.005 %, filter output 0.7 mV below its level at the first decision), in one full
-   reading at tt on the sweep's 50 % setting (786.5 CPU s). It was not run at 55 % and is not
-   built here. The remaining steps of 93 mV and less would need about 6 to 7 cycles a bit to fall
-   under 1 mV at tt and ss by the slow mode alone, an estimate that was not simulated.
+   first step. A copy of commit 920ce63 with that change alone, in full readings at tt on the
+   sweep's settings, read code 15 at 50.005 % (reading less duty -0.005 %, filter output 0.7 mV
+   below its level at the first decision, 786.5 CPU s) but still code 24 at 55.196 % (0.610 %
+   high, filter output 3.9 mV above its level at the second decision, 684.7 CPU s), and its check
+   reading at tt read code 15, equal to its composition. It is not built here, since it leaves the
+   92 mV steps. Those steps would need about 6 to 7 cycles a bit to fall under 1 mV at tt and ss
+   by the slow mode alone, an estimate that was not simulated.
