@@ -437,3 +437,132 @@ that are not built yet stand in ``signoff/pending`` under keys without a colon.
      - The trim's bench at tt, ss and ff (design notes, 7.9) and the phases bench's untrimmed and
        deskewed rows. The range at ff, +17.02 and -18.05 ps, stays open
        (``phase_trim_range_ff``).
+
+4 Review of revision 4
+======================
+
+Revision 4 of the plan followed the landings of the sign-off cuts, the ring and bias second cut
+and per-phase deskew. Its findings came from a fresh-clone ``.ci/run`` of commit 4e598b3, that
+run's logs and samples, sensitivity runs of the phase buffer and trim, an operating point of the
+v2i at tt, a reading of the deskew logic and its benches, and a held-out model of the spacing
+statistic and of the chopped deskew rule on random parts (R5-1 to R5-10), and from a second
+reading of the specification, the locked limits and revision 4 (R5-11 to R5-15). The phase
+path's second cut (design notes, section 8) takes R5-1, R5-2, R5-7, R5-10, R5-14 and R5-15, and
+R5-6 with it. R5-3, R5-4, R5-5 and R5-13 belong to the deskew's next cut, and R5-8, R5-9, R5-11
+and R5-12 to the low-noise oscillator. Neither is built yet, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and coverage
+   * - R5-1
+     - high
+     - ``phase_spacing`` read 24.924 ps against 25 ps, about one seed set in seven above the
+       limit; the trims had slowed the buffer's edge into 3.9 um2 of trim gate.
+     - The buffer's second cut (shared replica bias, local common-mode sensing) and a trim with
+       1.15 um2 of input gate. The buffer chain's own sigma is 3.506 ps a phase against the
+       2.2 ps target (4.418 ps on the first cut), so the target stays open
+       (``phase_chain_sigma``, ``phase_trim_sigma``); the ring's share waits for the low-noise
+       oscillator.
+     - ``benches/phase_chain.py`` over 30 samples at tt (design notes, 8.3); the phases bench's
+       ``phase_spacing`` and the stretch row ``ring_spacing`` over 30 samples (design notes, 8.7).
+   * - R5-2
+     - high
+     - The buffer's duty at crossing A was 53.03 to 53.36 % at 800 MHz, because the pair's common
+       mode sat 127 mV above the inverters' threshold.
+     - A shared bias of a replica pair side, a quarter-size inverter with input tied to output and
+       an amplifier sets a sink on each buffer's sense node, so each buffer's common mode settles
+       on the threshold.
+     - The crossings bench's rows ``crossing_duty_a_500`` and ``crossing_duty_a_800``; the block
+       bench at tt, ss, ff and crossings A to D read 48.74 to 50.80 % (design notes, 8.3).
+   * - R5-3
+     - high
+     - Every deskew sample is composed with an offset drawn at a sigma typed in from another
+       bench.
+     - Not built yet: each sample measures its own comparator's offset (the deskew's next cut).
+     - Not covered yet.
+   * - R5-4
+     - medium
+     - The decisions after the chopper's swap and after a selection change see 70 and 89 % of
+       their input, which the composition does not model.
+     - Not built yet: settling counts from the pair bench at the slowest corner (the deskew's
+       next cut).
+     - Not covered yet.
+   * - R5-5
+     - medium
+     - Deskew neither waits for nor stops on the loop, and its start bit clears recal and
+       override.
+     - Not built yet (the deskew's next cut).
+     - Not covered yet.
+   * - R5-6
+     - medium
+     - ``fault_fast_dropped`` could not fail ``bias_error``, since the 2.5 us reset settles the
+       bias first.
+     - ``fault_fast_low_in_reset``: ``fast`` held low through reset, which leaves the offset
+       core to its own start path. The logic bench's fault stays.
+     - The faults check; by hand the row read 46.094, 45.656 and 41.793 % under the patch at tt,
+       ss and ff against 0.2 % (design notes, 8.6).
+   * - R5-7
+     - medium
+     - The trims drew about 3.7 mW at tt and the detectors 0.99 mW in skew mode, and the trims
+       and detectors doubled the loop's transistor run.
+     - A trim of 22 devices with one bank of MOS capacitor pairs between two inverters, and a
+       detector of one static gate a window with every idle node held. The trims still draw
+       1.68 mW for eight against 1 mW (``phase_trim_power``), and the total reads 11.7 mW at tt
+       against the 11.5 mW target (``power_target``).
+     - The trim bench (design notes, 8.1), the detector bench, 495.7 uW at tt (8.4), the loop
+       bench's ``power_mw``, and the CPU table of the sign-off (8.7).
+   * - R5-8
+     - high
+     - The v2i sets about 40 % of the jitter variance.
+     - Not built yet (the low-noise oscillator).
+     - Not covered yet; ``rj_margin`` stays open.
+   * - R5-9
+     - medium
+     - The offset core's reference leg makes the tail current follow ibias after start-up.
+     - Not built yet (the low-noise oscillator).
+     - Not covered yet.
+   * - R5-10
+     - medium
+     - The monitor's check reading read one code above its composition at tt, ss and ff.
+     - Two reference cycles a bit in the SAR sequencer; a reading takes 42 cycles.
+     - The monitor bench's check reading of sample 1 read its composed code at tt, ss and ff
+       (design notes, 8.5). ``make bist`` at tt still reads one code high at 50.006 and 55.191 %,
+       from the tap step coupling through the comparator's pair onto the filter
+       (``monitor_step_coupling``).
+   * - R5-11
+     - high
+     - The buffer terms alone cannot reach the old spacing target while the pair's gate load is
+       held by band 0 at ss.
+     - The pair kept at its size in this cut; the ring's share is budgeted to the low-noise
+       oscillator.
+     - The ring bench's ``range_high`` met at tt and ss with the new buffers (design notes, 8.3);
+       the rest is not covered yet.
+   * - R5-12
+     - high
+     - A mirror with more overdrive and degeneration has no headroom at crossing C.
+     - Not built yet (the low-noise oscillator).
+     - Not covered yet.
+   * - R5-13
+     - medium
+     - A second co-simulated pair at 35-cycle counts would add 2,300 to 3,500 CPU s.
+     - Not built yet (the deskew's next cut).
+     - Not covered yet.
+   * - R5-14
+     - medium
+     - Five bits with a 1.5 ps step cannot give ±22 ps at ff.
+     - Six code bits, reset at 32, and a sweep limit of 32 so that a phase beyond the range still
+       ends with ``deskew_fail``.
+     - The trim bench at tt, ss and ff: largest step 1.061 ps at tt, range +22.47 and -23.67 ps at
+       ff (design notes, 8.1); the logic bench's six-bit deskew cases (8.2).
+   * - R5-15
+     - medium
+     - A reset of the ladder's tap line between decisions would start each decision about 9 mV
+       from its tap.
+     - Not used. Two cycles a bit instead (R5-10).
+     - The monitor bench's check reading at tt, ss and ff (design notes, 8.5).
