@@ -4061,3 +4061,30 @@ The following failures were met.
 3. ``unset norefvalue`` did not turn ngspice's reference values back on after ``set
    norefvalue``: a 2 us RC deck printed 26 of them with no init file and none with both lines in
    it. The whole run's folder init now drops ``set norefvalue``, which changes only that print.
+
+
+8.7 The merged second cut in the sign-off benches
+-------------------------------------------------
+
+The five blocks of 8.1 to 8.5 were merged with the six-bit logic, ``make phases_lock`` was rerun,
+and the loop and phases benches were run by ``signoff sim`` at tt on the merged tree (schematic
+blocks, extracted ring). The loop met every row at N = 16 and 10: phase error 23.98 and 2.867 ps,
+model agreement 3.299 %, spur -68.4 dBc, duty 48.79 to 49.19 %, count error 0, and 11.7 mW at
+N = 16 against the 11.5 mW target (``power_target``). Its transistor runs took 527.6 and 498.9
+CPU s and its settling runs 184.9 and 181.8 CPU s, and the bench took 13 min 28 s of wall time
+for both N.
+
+Failure met: the phases bench's 30 samples gave ``phase_spacing`` 24.795 ps and ``deskewed_err``
+8.561 ps at mean + 3 sigma (mean 4.155 ps), over the 6 ps limit that the first cut met at 3.720 ps.
+Cause: the windows no longer followed the spacings. Each window's error less its spacing's error
+had a sigma of 2.0 ps over the 240 windows, against the detector's own width sigma of 0.746 ps
+(8.4), and deskew trims the windows, so that difference is what it leaves. Hand runs of seeds 2 to
+9 (``python3 benches/phases.py --corner tt --seed N``, which draw the same devices as the sign-off's
+samples) gave a sigma of 1.411 ps with the first cut's detector and 1.311 ps with the new detector
+behind a trim output stage of twice the size. Their deskewed figures were 1.87 to 3.89 ps and 1.05
+to 3.22 ps, against 3.15 to 6.74 ps for the same seeds as merged. The trim's output edge, about
+half as steep as the first cut's, turned each detector's threshold mismatch into window width.
+Fix: the trim's output stage is 3/0.3 and 6/0.15 um. The trims' nominal delays at codes 0, 32 and
+63 fell to 146.3, 176.1 and 203.4 ps at tt and 114.5, 137.3 and 158.6 ps at ff (``make
+phases_lock``), so their range about code 32 at ff is 22.8 ps down and 21.3 ps up over the full
+codes.

@@ -11,9 +11,11 @@
 xna     x      in     vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.2   nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
 xpa     x      in     vdd    vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15  nf=2  ad=0.725 as=1.45  pd=5.58  ps=11.2
 
-* output sized for the phase loads, 2xLmin NMOS for threshold match on the slow x
-xno     out    x      vss    vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.3   nf=2  ad=0.217 as=0.435 pd=2.08  ps=4.16
-xpo     out    x      vdd    vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15  nf=2  ad=0.435 as=0.87  pd=3.58  ps=7.16
+* The output is twice the size the loads alone need. With a slower edge each skew detector's
+* threshold mismatch showed in its window and took the deskew past its limit. 2xLmin NMOS for
+* threshold match on the slow x.
+xno     out    x      vss    vss  sky130_fd_pr__nfet_01v8  w=3     l=0.3   nf=2  ad=0.435 as=0.87  pd=3.58  ps=7.16
+xpo     out    x      vdd    vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  nf=2  ad=0.87  as=1.74  pd=6.58  ps=13.2
 
 cw_x    x      vss    0.5f
 
