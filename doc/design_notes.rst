@@ -4088,3 +4088,20 @@ Fix: the trim's output stage is 3/0.3 and 6/0.15 um. The trims' nominal delays a
 63 fell to 146.3, 176.1 and 203.4 ps at tt and 114.5, 137.3 and 158.6 ps at ff (``make
 phases_lock``), so their range about code 32 at ff is 22.8 ps down and 21.3 ps up over the full
 codes.
+
+With the doubled output stage, ``signoff sim signoff/glostrobe.toml phases --corner tt_025C_1v80``
+on commit cfacae8 met every row at tt: ``phase_spacing`` 24.545 ps at mean + 3 sigma (mean
+13.468 ps, sigma 3.692 ps), ``deskewed_err`` 5.839 ps at mean + 3 sigma (mean 2.852 ps, sigma
+1.012 ps, largest 5.603 ps in sample 13, whose comparator offset was drawn at 1.133 mV),
+``phase_spacing_corners`` 3.385 ps and ``deskewed_err_corners`` 2.370 ps at nominal. The stretch
+row ``ring_spacing`` read 15.167 ps against its 11 ps target. Each window's error less its
+spacing's error had a sigma of 1.249 ps over the 240 windows. Sample 1's transistor check decided
+0 and 0, as the composition did. The bench took 12 min 46 s of wall time and 3,517 CPU s for the
+30 samples and the nominal run (user time), against about 5,400 CPU s for the same runs in the
+``.ci/run`` of commit 4e598b3. Both spacing rows pass with little margin, so the next cuts of the
+ring and the deskew's composition must widen it.
+
+The same samples' phase duties spread from 46.13 to 50.98 % (sigma 0.83 to 1.15 % by phase), the
+nominal run's from 48.88 to 49.00 %. No row judges the duty under mismatch. The buffer's local
+common-mode sensing passes each pair's own offset and the tail's threshold mismatch into the
+duty, and the next cut of the buffer should take it.
