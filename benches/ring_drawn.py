@@ -12,8 +12,8 @@ from glostrobe import ring, spice  # noqa: E402
 
 BAND = 0
 
-# The v2i and the phase buffers are not drawn, so their schematics drive and load the extracted ring.
-UNDRAWN = ("v2i", "phase_buffer")
+# The v2i, the phase buffers and their bias are not drawn, so their schematics drive and load the extracted ring.
+UNDRAWN = ("v2i", "phase_buffer", "phase_bias")
 
 
 def main():
