@@ -4105,3 +4105,16 @@ The same samples' phase duties spread from 46.13 to 50.98 % (sigma 0.83 to 1.15 
 nominal run's from 48.88 to 49.00 %. No row judges the duty under mismatch. The buffer's local
 common-mode sensing passes each pair's own offset and the tail's threshold mismatch into the
 duty, and the next cut of the buffer should take it.
+
+``signoff sim signoff/glostrobe.toml BENCH --corner tt_025C_1v80`` of the start-up, model, monitor
+and crossings benches on commit 68ccc8d, the merged second cut, met every row at tt but the
+project's ``rj_margin``. The start-up bench read ``bias_error`` 0.0135 %. The model bench read
+bandwidth 2.998 to 3.299 MHz, peaking 0.84 dB, a random-jitter estimate of 9.856 ps (9.753 ps
+before) and a lock time of 7.417 us. The monitor bench read ``monitor_error`` 0.536 % at mean + 3
+sigma over its 20 samples, and sample 1's check reading read code 15, equal to its composition,
+in 311.9 CPU s. The crossings bench read overlap 5.27 and 31.7 %, drift margin 1.379 and 8.132 %
+at C and D, and the buffer's duty at crossing A 49.86 % at 500 MHz and 49.70 % at 800 MHz with
+the doubled trim output stage. The first fresh-clone ``.ci/run`` of the merge stopped within a
+minute at the drawn ring's own sign-off, whose bench loads the extraction with the undrawn
+schematics and did not yet add the buffers' bias (``unknown subckt ... phase_bias``). The bench
+now adds it.
