@@ -4118,3 +4118,37 @@ the doubled trim output stage. The first fresh-clone ``.ci/run`` of the merge st
 minute at the drawn ring's own sign-off, whose bench loads the extraction with the undrawn
 schematics and did not yet add the buffers' bias (``unknown subckt ... phase_bias``). The bench
 now adds it.
+
+
+8.8 Sign-off time of the second cut
+-----------------------------------
+
+The ``.ci/run`` of commit 68ccc8d on a fresh clone with an empty HOME, with nothing else on the
+machine, took 59 min 18 s of wall time (``/usr/bin/time``), its spec check 2,685 s and its faults
+check 848 s. The table below gives the spec check's runs by bench and kind, as the benches print
+``cpu_s``, beside the figures of the ``.ci/run`` of commit 4e598b3 at the design review. The
+model, logic and flow benches print none.
+
+====================================  ====  ==============  =========  ======================
+Run kind                              Runs  CPU s a run     CPU s      CPU s, commit 4e598b3
+====================================  ====  ==============  =========  ======================
+Loop, N = 10 and 16                   6     914 to 1,253    6,368      8,148
+Phases, mismatch sample               29    66 to 102       2,556      6,120 (all 33 runs)
+Phases, sample 1 with the check       1     657             657
+Phases, nominal run                   3     379 to 418      1,206
+Monitor, sample without the reading   57    48 to 95        3,748      4,790 (all 60 runs)
+Monitor, sample 1 with the reading    3     279 to 327      895
+Ring                                  3     327 to 546      1,268      1,478
+Crossings                             1     495             495        309
+Start-up                              3     71 to 79        222        226
+Total                                                       17,414     21,071
+====================================  ====  ==============  =========  ======================
+
+The faults check's benches printed 1,320 CPU s: the ring bench at three corners under the swapped
+bank weights (1,105 s) and the start-up bench at three corners under the fast-low fault (215 s).
+The ring bench under the open via and the model bench under the filter-unit fault print none. The
+spec check's total is under its budget of 18,000 CPU s and the faults' under 2,500. The loop's
+transistor runs fell most, from the trims' 22 devices against 34 and the detectors' held idle
+nodes, and the monitor's check reading rose with the second cycle a bit. The crossings bench
+gained the buffer's duty run at crossing A. The faults check is still set by the model bench's
+three corners under the filter-unit fault, which run one after another.

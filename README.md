@@ -24,12 +24,8 @@ level against a 5-bit resistor ladder, one bit every two reference cycles, under
 
 ## 1 Results
 
-The loop, phases, deskew, monitor and logic figures below come from the `.ci/run` of commit
-a73448a or a1576f5 on a fresh clone with an empty HOME, as each table says (section 6). The others
-come from `.ci/run` on a fresh clone of commit 035c7f8 with an empty HOME, the sign-off of the ring's second cut, the start-up, the jitter sources and the pump
-table by band, the hold source and the monitor's mux (design notes, section 7). The `.ci/run` of
-commit 13b8263 before it, whose benches differ only in the model bench's handling of a loop that
-no pump setting keeps inside the limits, printed the same spec figures.
+The figures below come from the `.ci/run` of commit 68ccc8d on a fresh clone with an empty HOME
+(section 6), the sign-off of the phase path's second cut, unless a paragraph names another run.
 The ring is its drawn layout's extraction (Magic, capacitance only), and every other block is its
 schematic with estimated wire loads, so ring, phases, loop and model figures are marked
 extracted. signoff's own tables label these rows schematic, since it judges the models
@@ -42,15 +38,15 @@ on the extracted ring. Its figures are given in the table below.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| range_low, lowest band at 0.30 VDD (MHz) | at most 500 | 274.5 | 208.7 | 385.4 |
-| range_high, highest band at 0.70 VDD (MHz) | at least 800 | 1207 | 928.3 | 1607 |
-| band_overlap, least adjacent overlap (%) | at least 3 | 22.01 | 10.13 | 32.61 |
-| band 0 at mid-rail (MHz) | at least 824 at ss | 1059 | 837.7 | 1392 |
-| band 15 at mid-rail (MHz) | at most 485 at ff | 327.9 | 238.6 | 473.1 |
-| creep, band 0 or 15, 30 to 300 ns after a hard start (%) | at most 0.02 | 0.000019 | 0.00039 | 0.00013 |
-| kick_offset, hard against gentle start (%) | at most 0.02 | 0.000026 | 0.00031 | 0.000003 |
-| drift_margin at the far temperature (%) | at least 0 | 6.846 | 14.1 | 7.264 |
-| Kvco of the band serving 800 MHz (MHz/V) |  | 361.6 | 276.3 | 376.7 |
+| range_low, lowest band at 0.30 VDD (MHz) | at most 500 | 274.0 | 208.5 | 384.8 |
+| range_high, highest band at 0.70 VDD (MHz) | at least 800 | 1214 | 931.6 | 1617 |
+| band_overlap, least adjacent overlap (%) | at least 3 | 21.57 | 9.504 | 32.99 |
+| band 0 at mid-rail (MHz) | at least 824 at ss | 1070 | 843.7 | 1407 |
+| band 15 at mid-rail (MHz) | at most 485 at ff | 327.1 | 238.3 | 472.2 |
+| creep, band 0 or 15, 30 to 300 ns after a hard start (%) | at most 0.02 | 0.000035 | 0.000049 | 0.000051 |
+| kick_offset, hard against gentle start (%) | at most 0.02 | 0.000060 | 0.000039 | 0.000052 |
+| drift_margin at the far temperature (%) | at least 0 | 5.228 | 14.03 | 8.654 |
+| Kvco of the band serving 800 MHz (MHz/V) |  | 363.9 | 268.0 | 383.1 |
 | bias-filter pole, from the model's fit (MHz) |  | 167.4 | 134.5 | 204.7 |
 
 The crossings bench (`benches/crossings.py`, `make crossings`) runs the ring bench's overlap and
@@ -59,13 +55,13 @@ and D (ff, -40 C, 1.89 V, high ones), and the phase buffer bench's duty at cross
 1.71 V, high ones), once under the typical corner's name. Its own rows hold the specification's
 thresholds, and the design targets of the second cuts stand beside them. The table below gives
 its ring figures from the same run. The duty rows, `crossing_duty_a_500` and
-`crossing_duty_a_800` (47 to 53 %, target 50 +-2 %), read 49.23 and 48.74 % by hand on the
-second cut of the phase buffer (design notes, 8.3).
+`crossing_duty_a_800` (47 to 53 %, target 50 +-2 %), read 49.86 and 49.70 % there, against
+53.03 to 53.36 % at 800 MHz on the first cut of the phase buffer (design notes, 8.3).
 
 | Row | Limit | Design target | Crossing C | Crossing D |
 |---|---|---|---|---|
-| crossing_overlap_c, crossing_overlap_d (%) | at least 3 | at least 6 | 5.449 | 31.51 |
-| crossing_drift_c, crossing_drift_d (%) | at least 0 | at least 2 | 1.253 | 5.391 |
+| crossing_overlap_c, crossing_overlap_d (%) | at least 3 | at least 6 | 5.27 | 31.7 |
+| crossing_drift_c, crossing_drift_d (%) | at least 0 | at least 2 | 1.379 | 8.132 |
 
 Both rows are met at C and D. At C the ring misses the design targets, because its tails leave
 saturation at ss and 1.71 V, so the bands rise only about 5 % above mid-rail there, and band 15
@@ -76,7 +72,7 @@ The ring is drawn by `layout/ring.py`, a klayout.db script, and signed off alone
 `signoff run signoff/ring.toml` (kind analog): zero DRC errors in the kit's KLayout deck and
 Magic's rules, an LVS match, and the row `ring_drawn_high`, band 0 at the top of the control
 window on the extraction, loaded by its eight phase buffers. Its run in the same `.ci/run` ended
-SIGNOFF PASS, with `ring_drawn_high` at 1206.5, 928.3 and 1606.6 MHz at tt, ss and ff. The
+SIGNOFF PASS, with `ring_drawn_high` at 1213.5, 931.6 and 1616.9 MHz at tt, ss and ff. The
 ratios of the extracted ring to the schematic were measured on the first cut (commit 23c74ac,
 0.72 to 0.79 for band 0 and 0.92 to 0.95 for band 15 at mid-rail) and were not rerun on the
 second.
@@ -99,12 +95,12 @@ design target under the specification's 12 ps.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| bandwidth_min over N (MHz) | at least 1.5 | 2.928 | 2.537 | 3.405 |
-| bandwidth_max over N (MHz) | at most 4 | 3.211 | 3.189 | 3.562 |
-| peaking over N (dB) | at most 2 | 0.853 | 0.757 | 0.97 |
-| random_jitter, estimate (ps rms) | at most 12 | 9.753 | 10.2 | 7.68 |
-| rj_margin, the same estimate (ps rms), own row | at most 9 | 9.753 | 10.2 | 7.68 |
-| lock_time, worst N, stretch (us) | at most 8 | 7.497 | 8.977 | 7.157 |
+| bandwidth_min over N (MHz) | at least 1.5 | 2.998 | 2.578 | 3.431 |
+| bandwidth_max over N (MHz) | at most 4 | 3.299 | 3.127 | 3.609 |
+| peaking over N (dB) | at most 2 | 0.84 | 0.749 | 0.966 |
+| random_jitter, estimate (ps rms) | at most 12 | 9.856 | 10.18 | 7.795 |
+| rj_margin, the same estimate (ps rms), own row | at most 9 | 9.856 | 10.18 | 7.795 |
+| lock_time, worst N, stretch (us) | at most 8 | 7.417 | 8.077 | 8.077 |
 
 `rj_margin` is missed at tt and ss after three recorded attempts (design notes, 7.3) and stands
 in `signoff/pending` with these figures. The estimate's sources at N = 16 are given in the table
@@ -113,13 +109,13 @@ reference is taken as noiseless.
 
 | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| ring cells | 5.112, 27.5 % | 5.592, 30.1 % | 3.719, 23.5 % |
-| ring tails | 5.134, 27.7 % | 5.007, 24.1 % | 4.179, 29.6 % |
-| v2i and bias filter | 6.181, 40.2 % | 6.427, 39.7 % | 4.954, 41.6 % |
-| charge pump | 1.926, 3.9 % | 2.357, 5.3 % | 1.585, 4.3 % |
-| loop filter resistor | 0.760, 0.61 % | 0.767, 0.57 % | 0.604, 0.62 % |
-| dividers | 0.096, 0.010 % | 0.145, 0.020 % | 0.080, 0.011 % |
-| detector | 0.371, 0.14 % | 0.432, 0.18 % | 0.509, 0.44 % |
+| ring cells | 5.253, 28.4 % | 5.622, 30.5 % | 3.839, 24.3 % |
+| ring tails | 5.116, 27.0 % | 4.970, 23.8 % | 4.239, 29.6 % |
+| v2i and bias filter | 6.237, 40.1 % | 6.413, 39.7 % | 4.987, 40.9 % |
+| charge pump | 1.932, 3.8 % | 2.336, 5.3 % | 1.592, 4.2 % |
+| loop filter resistor | 0.764, 0.60 % | 0.755, 0.55 % | 0.611, 0.61 % |
+| dividers | 0.096, 0.010 % | 0.143, 0.020 % | 0.081, 0.011 % |
+| detector | 0.372, 0.14 % | 0.427, 0.18 % | 0.512, 0.43 % |
 
 The loop bench (`benches/loop.py`) takes the two-run form. Its settling run keeps the detector,
 pump, filter and hold source as transistors, co-simulates the logic in Icarus through ngspice's
@@ -129,27 +125,27 @@ corner to two open-loop runs of the whole transistor deck. It starts from preset
 Its transistor run is the whole deck for twenty reference cycles from the secant preset: ten in
 lock give the edge count, spur, duty and power, and the step and ten more give the sign of the
 first correction and the model's agreement. The table below names the run of each figure, all
-from the `.ci/run` of commit a73448a (extracted ring, other blocks from their schematics).
+from the `.ci/run` of commit 68ccc8d (extracted ring, other blocks from their schematics).
 
 | Row | Run | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 20.93 | 15.75 | 7.629 |
-| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 3.49 | 16.06 | 11.52 |
+| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 23.85 | 19.0 | 8.885 |
+| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 3.555 | 20.18 | 10.79 |
 | reference cycle at which lock rose, N = 16 | settling run |  | 68 | 67 | 68 |
 | reference cycle at which lock rose, N = 10 | settling run |  | 68 | 67 | 68 |
-| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 2.989 | 3.413 | 3.357 |
-| reference_spur (dBc), N = 16 | transistor run | at most -33 | -64.66 | -72.23 | -58.28 |
-| duty_low (%), N = 16 | transistor run | at least 47 | 49.8 | 50.38 | 49.24 |
-| duty_low (%), N = 10 | transistor run | at least 47 | 49.85 | 50.19 | 49.64 |
-| duty_high (%), N = 16 | transistor run | at most 53 | 49.92 | 50.58 | 49.3 |
-| duty_high (%), N = 10 | transistor run | at most 53 | 49.92 | 50.3 | 49.68 |
-| power (mW), N = 16 | transistor run | at most 20 at tt | 13.94 | 12.18 | 17.16 |
+| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 3.242 | 3.992 | 3.721 |
+| reference_spur (dBc), N = 16 | transistor run | at most -33 | -68.88 | -72.82 | -58.85 |
+| duty_low (%), N = 16 | transistor run | at least 47 | 48.71 | 48.19 | 49.22 |
+| duty_low (%), N = 10 | transistor run | at least 47 | 49.05 | 48.74 | 49.43 |
+| duty_high (%), N = 16 | transistor run | at most 53 | 48.86 | 48.39 | 49.36 |
+| duty_high (%), N = 10 | transistor run | at most 53 | 49.14 | 48.85 | 49.51 |
+| power (mW), N = 16 | transistor run | at most 20 at tt | 11.93 | 10.26 | 15.02 |
 | count_err, output edges less 10 N, N = 16 | transistor run | 0 | 0 | 0 | 0 |
 | count_err, output edges less 10 N, N = 10 | transistor run | 0 | 0 | 0 | 0 |
 | correction_ok, sign of the first correction, N = 16 | transistor run | 1 | 1 | 1 | 1 |
 | correction_ok, sign of the first correction, N = 10 | transistor run | 1 | 1 | 1 | 1 |
-| static offset at the lock point's vctrl (ps), N = 16 | detector and pump bench |  | -16.29 | -16.31 | 3.947 |
-| static offset at the lock point's vctrl (ps), N = 10 | detector and pump bench |  | 1.599 | -17.76 | 0.6035 |
+| static offset at the lock point's vctrl (ps), N = 16 | detector and pump bench |  | -18.4 | -18.47 | 2.223 |
+| static offset at the lock point's vctrl (ps), N = 10 | detector and pump bench |  | 0.9072 | -20.87 | 1.278 |
 
 The power figures include the monitor idle, with its ladder and comparator powered down and
 every mux gate off. Since commit d837380 the loop's whole decks build the top with the monitor's
@@ -159,7 +155,11 @@ of every time step; their supply comes from an `.op` of the whole monitor held i
 tt_025C_1v80` on the working tree of d837380, and 0.001011 uW in the `.ci/run` of d8a73ad), and
 joins the power (design notes, 5.15). In the `.ci/run` of a73448a it read 18.83 to 36.19 uW with
 the resized comparator, which the skew path's idle deck traces to the solver leaving the SR latch
-at its balanced point (design notes, 7.12); the trims add about 3.7 mW at tt. The static offset, the edge offset of zero
+at its balanced point (design notes, 7.12), and in the `.ci/run` of 68ccc8d 18.83 to 36.19 uW. The
+power at tt, 11.93 mW, is 2.01 mW under the first cut's 13.94 mW, mostly from the trims' second cut,
+and over the 11.5 mW design target of that cut (`power_target`). Each loop run took 914 to 1,253
+CPU s, its transistor run 384 to 560, against 965 to 1,589 for a run in the `.ci/run` of 46f44b3
+(design notes, 8.7). The static offset, the edge offset of zero
 net pump charge at the loop's vctrl, is also the model's offset.
 
 The phases bench (`benches/phases.py`) sets the extracted ring, its v2i, the eight loaded phase
@@ -184,26 +184,34 @@ transistor run at the codes it reached gives `deskewed_err_ps`. In sample 1 one 
 runs on transistors with the RTL co-simulated, the whole monitor fed from the sample's windows,
 from filters precharged to the windows' means and 5 cycles of settling, and its decisions and
 code must equal the composed ones (design notes, 7.15). The table below gives the figures of the
-`.ci/run` of commit a1576f5, whose phases circuit is the one of commit a73448a (section 6).
+`.ci/run` of commit 68ccc8d.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| phase_spacing_corners, no mismatch, every trim at code 16 (ps) | at most 25 | 2.573 | 3.464 | 1.993 |
-| phase_spacing, mean + 3 sigma of 30 samples, every trim at code 16 (ps) | at most 25 | 24.92 |  |  |
-| deskewed_err_corners, no mismatch, at the reached codes (ps) | at most 6 | 2.571 | 3.474 | 1.985 |
-| deskewed_err, mean + 3 sigma of 30 samples, at the reached codes (ps) | at most 6 | 3.719 |  |  |
-| band and vctrl found for 800 MHz |  | 2, 0.808 V | 0, 0.721 V | 6, 0.976 V |
+| phase_spacing_corners, no mismatch, every trim at code 32 (ps) | at most 25 | 3.385 | 4.475 | 2.750 |
+| phase_spacing, mean + 3 sigma of 30 samples, every trim at code 32 (ps) | at most 25 | 24.54 |  |  |
+| ring_spacing, the ring's own error at its nodes, mean + 3 sigma of 30 samples (ps), stretch | at most 11 | 15.17 |  |  |
+| deskewed_err_corners, no mismatch, at the reached codes (ps) | at most 6 | 2.370 | 3.386 | 1.360 |
+| deskewed_err, mean + 3 sigma of 30 samples, at the reached codes (ps) | at most 6 | 5.839 |  |  |
+| band and vctrl of the lock table for 800 MHz |  | 2, 0.795 V | 0, 0.699 V | 6, 0.969 V |
 
-The 30 samples at tt gave a mean of 11.73 ps, a sigma of 4.40 ps and a largest sample of 22.43 ps
-with every trim at code 16, against 23.73 ps at mean + 3 sigma before the trims. The trim's input
-stage, 3.9 um2 of gate, slows each buffer's edge, and the slower edge spreads the buffers'
-mismatch, so the row's margin is down to 0.3 % (design notes, 7.15). After deskew
-the samples gave a mean of 2.12 ps, a sigma of 0.53 ps and a largest sample of 3.16 ps. At
-nominal no code moves, so the deskewed figure is the untrimmed one. A sample took 96 to 108 CPU s
-in this run and sample 1, with its transistor check, 636 CPU s; a nominal run took 481 to 529.
+The 30 samples at tt gave a mean of 13.47 ps, a sigma of 3.69 ps and a largest sample of 21.79 ps
+with every trim at code 32, against 24.92 ps at mean + 3 sigma on the first cut. The ring's own
+spacing at its nodes took a mean of 8.04 ps and 15.17 ps at mean + 3 sigma, so the ring and the
+buffer chain still share the row about equally. After deskew the samples gave a mean of 2.85 ps, a
+sigma of 1.01 ps and a largest sample of 5.60 ps, every sample ending with `deskew_done`, 11 of them
+at the 32-sweep limit and the others after 8 to 21 sweeps. Both rows are met with little margin.
+Each window's error less its spacing's error has a sigma of 1.19 ps over the 264 windows of the
+run, and deskew leaves that difference in the phases (design notes, 8.7). At nominal the codes
+end within three steps of 32 (33 29 31 31 31 31 33 33 at tt), toggling to the sweep limit with no
+comparator offset to stop them. A sample took 66 to
+102 CPU s in this run and sample 1, with its transistor check, 657 CPU s; a nominal run took 379
+to 418. The samples' phase duties spread from 46.1 to 51.0 % under mismatch, which no row judges
+(design notes, 8.7).
 
-One sample's deskew is shown in the plot below, from `make deskew CORNER=tt` (mismatch seed 1,
-commit a1576f5, extracted ring, other blocks schematic, 710 CPU s). Its worst spacing error was
+One sample's deskew on the first cut is shown in the plot below, from `make deskew CORNER=tt`
+(mismatch seed 1, commit a1576f5, extracted ring, other blocks schematic, 710 CPU s), with the
+five-bit trim and its 16-sweep limit. It was not rerun on the second cut. Its worst spacing error was
 8.688 ps with every trim at code 16 and 1.567 ps at the codes that deskew reached after 16 sweeps
 (20 20 19 16 14 10 12 17 for ph0 to ph7). In its transistor check both decisions said that window
 0, moved to 6.83 ps long by ph1's code, was longer than T/8, as the composed pair did, and ph1's
@@ -235,30 +243,31 @@ window near 50 %. It starts from the filter precharged to the phase's mean and h
 settle 5 cycles in place of the field's 32 from empty, so that it fits CI's time; `make bist`
 reads as the field does.
 
-The table below gives the figures of the `.ci/run` of commit a73448a (schematic netlists of the
-monitor, phase-buffer and trim blocks, with the comparator resized for skew mode).
+The table below gives the figures of the `.ci/run` of commit 68ccc8d (schematic netlists of the
+monitor, phase-buffer and trim blocks, two reference cycles a SAR bit).
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| monitor_error, error_pct over the 20 samples (%) | 0.363 to 0.532 | 0.346 to 0.574 | 0.351 to 0.490 |
-| mean + 3 sigma of those samples (%), limit 1.5 | 0.593 | 0.647 | 0.545 |
-| filter error against the measured duty (%) | 0.099 to 0.133 | 0.129 to 0.194 | 0.064 to 0.089 |
-| comparator offset at 50 % of VDD, DC inputs (mV) | -1.78 to 1.22 | -1.78 to 1.22 | -1.78 to 1.03 |
-| check reading of sample 1: bench-measured duty (%) | 49.886 | 49.797 | 50.076 |
-| code read, and code composed from the sample's own figures | 16, 15 | 16, 15 | 16, 15 |
-| reading less bench-measured duty (%) | 0.759 | 0.849 | 0.569 |
-| CPU seconds of a sample without the reading | 49 to 62 | 42 to 50 | 64 to 80 |
-| CPU seconds of sample 1 | 368 | 300 | 389 |
+| monitor_error, error_pct over the 20 samples (%) | 0.339 to 0.486 | 0.458 to 0.676 | 0.353 to 0.527 |
+| mean + 3 sigma of those samples (%), limit 1.5 | 0.536 | 0.776 | 0.551 |
+| filter error against the measured duty (%) | 0.038 to 0.105 | 0.203 to 0.325 | -0.080 to -0.038 |
+| comparator offset at 50 % of VDD, DC inputs (mV) | -1.22 to 1.41 | -1.41 to 1.59 | -1.22 to 1.41 |
+| check reading of sample 1: bench-measured duty (%) | 50.006 | 50.833 | 50.037 |
+| code read, and code composed from the sample's own figures | 15, 15 | 16, 17 | 15, 15 |
+| reading less its composition (%) | 0 | -0.645 | 0 |
+| CPU seconds of a sample without the reading | 53 to 62 | 48 to 57 | 68 to 95 |
+| CPU seconds of sample 1 | 279 | 288 | 327 |
 
-In that run every check reading read one code above its sample's composition. The sequencer
-then took one reference cycle a bit, and behind the comparator's larger inputs the ladder's tap
-line kept 4 to 15 % of the first trial code's step at its decision. It now takes two cycles a bit.
-The check reading of sample 1 by hand (`python3 benches/monitor.py --corner tt --seed 1`, and at
-ss and ff, commit a955b6d, schematic) read code 15, equal to its composition, at tt, ss and ff,
-0.114, 0.204 and -0.076 % from the measured duty, in 397, 388 and 451 CPU s with 39 % more time
-points in the reading than before. `signoff sim signoff/glostrobe.toml monitor --corner
-tt_025C_1v80 -j 2` on the same commit gave 0.5925 % at mean + 3 sigma over its 20 samples, as
-before, and its sample 1 took 279.0 CPU s (design notes, 8.5). In the `.ci/run` of commit 035c7f8, before the trims and
+With one reference cycle a bit, in the `.ci/run` of commit a73448a, every check reading read one
+code above its sample's composition, because behind the comparator's larger inputs the ladder's
+tap line kept 4 to 15 % of the first trial code's step at its decision. With two cycles a bit the
+check reading by hand on the first cut of the phase buffer and trim (`python3 benches/monitor.py
+--corner tt --seed 1`, and at ss and ff, commit a955b6d, schematic) read code 15, equal to its
+composition, at tt, ss and ff (design notes, 8.5). On the second cut, in the run above, tt and ff
+read their composed code, but ss read code 16 against 17 composed, at a measured duty of 50.833 %,
+0.188 % above its reading. The tap steps' coupling onto the filter output, which the composition
+does not hold, is a likely cause that was not isolated, and the check stays listed as
+`monitor_check_reading` with `monitor_step_coupling` below. In the `.ci/run` of commit 035c7f8, before the trims and
 the comparator's resize, every check reading read the code of its composition, with 0.727, 0.770
 and 0.723 % at mean + 3 sigma. On commit
 f4a752a, with all eight phases built and a full 37-cycle reading from an empty filter, sample 1
@@ -308,11 +317,12 @@ On the first cut's logic the routed design had 1,582 cells with taps, 201 of the
 12,991 um2 at 42 % of a 184 by 184 um die (`benches/flow.py` by hand on commit 4f52e70); the flow takes about 6 minutes
 and 8 CPU minutes on 2 cores.
 
-Six planted faults stand in `signoff/glostrobe.toml`, each a patch in `tests/faults/` applied to a
+Seven planted faults stand in `signoff/glostrobe.toml`, each a patch in `tests/faults/` applied to a
 copy: `fault_bank_weights` (swapped bank weights in the ring and its layout) on band_overlap,
 `fault_filter_unit` (a filter capacitor in the wrong unit) on peaking, `fault_band_decision` (an
-inverted band-search decision) on logic_bench, `fault_ring_via` (a missing via in the drawn ring)
-on range_high, `fault_fast_low_in_reset` (the sequencer holds `fast` low through reset) on
+inverted band-search decision) on logic_bench, `fault_deskew_chop_dropped` (the deskew's move
+follows the first decision of a pair alone) on logic_bench, `fault_ring_via` (a missing via in
+the drawn ring) on range_high, `fault_fast_low_in_reset` (the sequencer holds `fast` low through reset) on
 bias_error, and `fault_fast_dropped_logic` (the sequencer drops `fast` at reset release) on
 logic_bench. Under the filter-unit fault peaking reads 6.38, 5.94 and 6.91 dB at tt, ss and ff (the
 model benches of `signoff run signoff/glostrobe.toml --only faults --items fault_filter_unit` on
@@ -320,7 +330,10 @@ commit 035c7f8, stopped after those runs). Under the fast-low fault the tail cur
 rising at the start of band search, and bias_error reads 46.09, 45.66 and 41.79 % at tt, ss and ff
 against 0.2 (the start-up bench by hand on a patched copy, design notes, 8.6). The fault that drops
 `fast` at reset release is left to the logic bench, because the 2.5 us reset alone settles the bias
-under it. Section 6 gives the faults check of the `.ci/run`.
+under it. In the `.ci/run` of commit 68ccc8d every fault failed its row: band_overlap read
+-4.675 % at ss under the swapped weights, peaking 6.33, 5.91 and 6.89 dB at tt, ss and ff under the
+filter-unit fault, and bias_error 46.09, 45.66 and 41.79 % at tt, ss and ff under the fast-low
+fault.
 
 The start-up bench (`benches/startup.py`) ramps VDD and the 20 uA ibias over 1 us, holds rst_n
 low for the datasheet's 2.5 us, co-simulates the sequencer in Icarus so that `fast` follows the
@@ -362,9 +375,11 @@ at band 2; the model bench's 9.753 ps above takes its own lock point and fit.
 
 What is not yet met or built stands in `signoff/pending`, which CI prints: the own jitter row at tt
 and ss, the static offset's spread over vctrl, the model's large-signal undershoot, misses at
-crossings outside the signed-off corners (design notes, 7.6), the trims' range at ff, the
-detectors' power in skew mode, and the duty check reading with the comparator resized for skew
-mode. The lock-time goal of 8 us is a stretch row and is missed at ss (8.977 us, N = 10).
+crossings outside the signed-off corners (design notes, 7.6), the second cut's design targets for
+the trim, the buffer chain and the power that it missed, the monitor's check reading at ss and
+the tap steps' coupling onto the filter, and the sign-off's wall time. The lock-time goal of 8 us
+is a stretch row and is missed at ss and ff (8.077 us), and so is the ring's own spacing target of
+11 ps (15.17 ps).
 
 ## 2 Blocks and ports
 
@@ -384,7 +399,7 @@ The leaf blocks below are listed as cells in `signoff/glostrobe.toml`.
 | phase_buffer | `spice/phase_buffer.sp` | differential-to-CMOS buffer, one per phase; the pair's tail senses its output common mode, less a shift that the sink on `vbn` sets |
 | phase_bias | `spice/phase_bias.sp` | one for the eight buffers: a replica of one pair side at 1/16 of its current, a quarter-size inverter with input tied to output, and an amplifier that sets `vbn` so that the replica's common mode equals that threshold; about 55 uW at tt |
 | phase_trim | `spice/phase_trim.sp` | 6-bit delay trim after each buffer: two inverters, the node between them loaded by a bank of PMOS and switched NMOS capacitor pairs on the code lines t0 to t5; 22 devices, code 0 the shortest, 32 at reset |
-| skew_detect | `spice/skew_detect.sp` | eight rising-edge window detectors, window k high from ph_k's rise to ph_(k+1)'s, outputs held low while skew_en is low; every phase drives one start and one end input |
+| skew_detect | `spice/skew_detect.sp` | eight rising-edge window detectors, window k a NOR of ph_k inverted and ph_(k+1), high from ph_k's rise to ph_(k+1)'s; the start inverters share one footer that skew_en opens, and every node is held at a rail while skew_en is low; 495.7 uW in skew mode at tt |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 on ph0 |
 | div2_dummy | `spice/div2_dummy.sp` | the divider's clock-gate load on ph1 to ph7 |
 | div58 | `spice/div58.sp` | divide-by-5 to 8 of kit cells, M = 5 + 2 m1 + m0 |
@@ -623,9 +638,19 @@ matplotlib and cocotb, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROA
 
 ## 6 Release
 
+`.ci/run` on a fresh clone of commit 68ccc8d with an empty HOME ended with exit 0 in 59 min 18 s
+of wall time on the 8-core machine (`/usr/bin/time`), nothing else running beside it:
+`signoff run signoff/ring.toml` SIGNOFF PASS, and `signoff run signoff/glostrobe.toml` SIGNOFF OPEN
+with spec 38 of 39 items in 2,685 s and faults 7 of 7 in 848 s. The failing spec item is
+`rj_margin` at tt and ss, in `signoff/pending`. The benches' own `cpu_s` add to 17,414 CPU s in the
+spec check (budget 18,000) and 1,320 CPU s in the faults check (budget 2,500). The model, logic
+and flow benches print none (design notes, 8.8). The first `.ci/run` of that merge, on commit
+cfacae8, stopped within a minute at the drawn ring's sign-off (design notes, 8.7). The commits
+after 68ccc8d change README.md, doc/ and `signoff/pending`, and were not run through CI again.
+
 `.ci/run` on a fresh clone of commit db830a0 with an empty HOME ended with exit 0 in 73 min 10 s of
 wall time on the 8-core machine (`/usr/bin/time`), nothing else running beside it, over the 60
-minutes allowed with the deskew benches (still listed as `ci_time`): `signoff run
+minutes allowed with the deskew benches: `signoff run
 signoff/ring.toml` SIGNOFF PASS, and `signoff run signoff/glostrobe.toml` SIGNOFF OPEN with spec 36 of
 37 items in 3,580 s and faults 6 of 7 in 775 s, every failure in `signoff/pending`. The run carries the cuts of design notes 7.16, but the
 machine ran about 1.7 times slower a CPU second than in the run of commit 46f44b3 before them
@@ -637,7 +662,7 @@ code 16 against 15 composed at every corner.
 
 `.ci/run` on a fresh clone of commit a73448a with an empty HOME ended with exit 0 in 67 min 52 s
 of wall time on the 8-core machine (`/usr/bin/time`), over the 60 minutes that the plan allows
-with the deskew benches (listed as `ci_time`): `signoff run signoff/ring.toml` SIGNOFF PASS, and
+with the deskew benches: `signoff run signoff/ring.toml` SIGNOFF PASS, and
 `signoff run signoff/glostrobe.toml` SIGNOFF OPEN with spec 36 of 37 items in 2,892 s and faults
 6 of 7 in 1,158 s, every failure in `signoff/pending` (`rj_margin` and `fault_fast_dropped`).
 The loop, phases, monitor and logic figures of section 1 come from it or from the run of
@@ -662,13 +687,14 @@ open items. The table below lists them.
 
 | Open item | State |
 |---|---|
-| rj_margin | own row at most 9 ps, 9.753 and 10.2 ps at tt and ss after three recorded attempts (design notes, 7.3) |
+| rj_margin | own row at most 9 ps, 9.856 and 10.18 ps at tt and ss after three recorded attempts (design notes, 7.3) |
 | pump_handover | the zero-charge edge offset moves 20 to 30 ps over vctrl 0.8 to 1.0 V |
-| crossing_ring_margin, crossing_duty_cold, crossing_pump_charge, crossing_comparator_memory | misses at crossings outside the signed-off corners (design notes, 7.6) |
+| crossing_ring_margin, crossing_pump_charge, crossing_comparator_memory | misses at crossings outside the signed-off corners (design notes, 7.6) |
 | model_large_signal | the whole transistor run at tt undershoots 13.56 % of the step beyond the model, from a disturbance at the loop's closing (design notes, 6.5) |
-| phase_trim_range_ff | the trims' range about code 16 is +17.02 and -18.05 ps at ff against a design target of 22 ps each way, after three recorded attempts (design notes, 7.9) |
-| skew_detect_power | the detectors draw 988.7 uW in skew mode at tt against a design target of 0.5 mW, after three recorded attempts (design notes, 7.10) |
-| monitor_check_reading | with the comparator resized for skew mode the ladder's tap line keeps about 10 % of each SAR step at the next decision, so the check reading at tt reads one code above the composition behind monitor_error (design notes, 7.15) |
+| phase_trim_power, phase_trim_sigma, phase_trim_duty, phase_trim_range_ff | the trim's second cut draws 238.2 uW at tt against 125 uW, its delay sigma is 1.95 ps against 1 ps, it moves the duty 0.565 % at ss against 0.3 %, and its range at ff is +19.55 and -21.06 ps against 22 ps each way (design notes, 8.1 and 8.7) |
+| phase_chain_sigma, phase_buffer_power | the buffer chain's own delay sigma is 3.50 ps a phase against 2.2 ps, and the buffers' second cut adds 186 uW against 150 (design notes, 8.3) |
+| power_target | 11.93 mW at tt against the second cut's 11.5 mW target |
+| monitor_check_reading, monitor_step_coupling | the check reading at ss reads one code below its composition on the second cut, and `make bist` reads one code high at 50 and 55 %, from the tap steps' coupling onto the filter (design notes, 8.5) |
 
 No row is held to be out of reach, so none carries `out_of_reach` records and the lock needs no
 change.
