@@ -4152,3 +4152,13 @@ transistor runs fell most, from the trims' 22 devices against 34 and the detecto
 nodes, and the monitor's check reading rose with the second cycle a bit. The crossings bench
 gained the buffer's duty run at crossing A. The faults check is still set by the model bench's
 three corners under the filter-unit fault, which run one after another.
+
+Failure met after the merge: in the ``.ci/run`` of commit 68ccc8d the monitor's check reading of
+sample 1 read code 16 at ss where its composition gives 17, at a bench-measured duty of 50.833 %,
+0.188 % above the reading, while tt and ff read their composed code 15. The hand runs of 8.5, on
+the first cut of the buffer and trim, had read the composed code at every corner. The new buffer
+and trim moved this sample's duty at ss near transition 17, and the composition, which holds
+neither the tap steps' coupling onto the filter (8.5) nor the reading's own filter level, put the
+transition on the other side. The cause was not isolated in this cut, and the check stays listed
+as ``monitor_check_reading``. ``monitor_error`` was met at every corner in the same run (0.536,
+0.776 and 0.551 % at mean + 3 sigma).

@@ -304,13 +304,13 @@ in its full reading, because its input pair's kick through the ladder's 9 kOhm m
 point 55 to 133 mV (design notes, section 5).
 
 The logic's flow bench (`benches/flow.py`, section 3) gave the figures in the table below, from
-the same run, with the `fast` port and the pump table by band.
+the same run, with the six-bit trims, the 32-sweep deskew limit and two cycles a SAR bit.
 
 | Row | Limit | Value |
 |---|---|---|
 | flow_violations, detailed-route violations | 0 | 0 |
-| flow_setup, worst setup slack at the slow and fast corners (ns) | at least 0 | 0.3372 (slow) |
-| flow_hold, worst hold slack at the slow and fast corners (ns) | at least 0 | 0.2449 (fast) |
+| flow_setup, worst setup slack at the slow and fast corners (ns) | at least 0 | 0.3682 (slow) |
+| flow_hold, worst hold slack at the slow and fast corners (ns) | at least 0 | 0.2425 (fast) |
 | flow_derate, from the SDC the flow used (%) | at least 5 | 5 |
 
 On the first cut's logic the routed design had 1,582 cells with taps, 201 of them flops, on
