@@ -612,7 +612,7 @@ Other targets are listed in the table below.
 | `make flow` | the logic through the OpenROAD flow, and its four figures |
 | `make phases_lock` | the nominal lock point at 800 MHz at tt, ss and ff and the trims' nominal delay at codes 0, 32 and 63, into the generated `benches/phases_lock.txt` that every run of the phases bench starts from |
 | `make deskew CORNER=tt` | one mismatch sample's deskew (seed 1): the run at code 32, the deskew composed in Icarus, the transistor check of one decision pair and the run at the reached codes; prints the spacings before and after into `build/deskew/CORNER.log` and draws `doc/deskew.png` |
-| `python3 benches/phase_trim.py --corner tt` | the trim's step, range, duty move and power over the 32 codes; `--samples 30` adds the delay sigma at code 16 |
+| `python3 benches/phase_trim.py --corner tt` | the trim's step, range, duty move and power over the 64 codes; `--samples 30` adds the delay sigma at code 32 |
 | `python3 benches/phase_chain.py --corner tt --samples 30` | delay sigma of the phase buffer and trim into a phase's loads at 800 MHz, over seeded mismatch samples |
 | `python3 benches/skew_detect.py --corner tt` | the detectors' gain, linearity, duty move, power and idle leakage; `--samples 30` adds the width sigma |
 | `python3 benches/skew_pair.py --corner tt` | chopped decision pairs of the monitor in skew mode, the dead zone, filter B against the windows' mean and the settling after a selection change |
