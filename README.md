@@ -209,13 +209,12 @@ comparator offset to stop them. A sample took 66 to
 to 418. The samples' phase duties spread from 46.1 to 51.0 % under mismatch, which no row judges
 (design notes, 8.7).
 
-One sample's deskew on the first cut is shown in the plot below, from `make deskew CORNER=tt`
-(mismatch seed 1, commit a1576f5, extracted ring, other blocks schematic, 710 CPU s), with the
-five-bit trim and its 16-sweep limit. It was not rerun on the second cut. Its worst spacing error was
-8.688 ps with every trim at code 16 and 1.567 ps at the codes that deskew reached after 16 sweeps
-(20 20 19 16 14 10 12 17 for ph0 to ph7). In its transistor check both decisions said that window
-0, moved to 6.83 ps long by ph1's code, was longer than T/8, as the composed pair did, and ph1's
-code went from 19 to 18 in both.
+One sample's deskew is shown in the plot below, from `make deskew CORNER=tt` (mismatch seed 1,
+commit d956876, whose circuits and benches are those of 68ccc8d, extracted ring, other blocks
+schematic, 578 CPU s). Its worst spacing error was 14.10 ps with every trim at code 32 and
+1.358 ps at the codes that deskew reached at the 32-sweep limit (32 36 47 31 29 29 19 29 for ph0
+to ph7), with a comparator offset drawn at 0.214 mV. In its transistor check ph1 was written to
+code 30, so that window 0 read short of T/8, and both decisions said so, as the composed pair did.
 
 ![Spacings of one sample before and after deskew, tt, make deskew](doc/deskew.png)
 
