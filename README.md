@@ -582,7 +582,10 @@ make test
 ```
 
 `make loop` prints the simulated time of its whole run about every 15 CPU seconds while it runs.
-Its run time on the second cut of the ring is not yet recorded.
+Its whole run on the phase path's second cut is not yet recorded. A hand run at tt and N = 16 on
+commit d956876 printed 0.337 of 3.417 us after 11 min 6 s of one core and was stopped there, so
+at that rate the whole run would take near 1 h 53 min (an extrapolation, not a recorded run),
+against 8,435 CPU s and still running on commit 4e598b3.
 
 `make test` runs the pytest tests of the measurement, model and fitting code, builds the ring's
 GDS (`make gds`), and then runs `signoff run signoff/ring.toml`, the drawn ring's DRC (KLayout
