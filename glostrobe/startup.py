@@ -32,6 +32,15 @@ START_STOP = 150e-9
 START_FINAL_SPAN = 50e-9
 MIN_SWING_SHARE = 0.1
 
+# Pump start-up: supply ramps, one pulse each way after reset release, and the second half of each
+# pulse averaged. The loop cannot close before the end of band search, microseconds later.
+PUMP_RAMPS = (1e-6, 50e-6, 1e-3)
+PUMP_PULSE = 0.4e-6
+PUMP_SETTLE = 0.2e-6
+PUMP_STEPS_PER_RAMP = 200
+PUMP_MAX_STEP = 5e-9
+PUMP_CROSSING = "ss,1.71,-40,high,high"
+
 
 class StartupError(ValueError):
     pass
@@ -106,6 +115,32 @@ def start_time(time, positive, negative, kick, share=START_SHARE, final_span=STA
         raise StartupError(f"the ring's final swing {final:.4g} V does not grow from {early:.4g} V at the kick")
     after = (time > kick) & (swing >= share * final)
     return float(time[after][0] - kick)
+
+
+def pump_error_pct(pumped, operating):
+    """Largest |pumped / operating - 1| in % over the up and down currents.
+
+    Both take {"up": A, "down": A}, up positive into vctrl and down negative. An operating-point
+    current that is missing, zero or of the wrong sign fails.
+    """
+    worst = 0.0
+    for direction, sign in (("up", 1), ("down", -1)):
+        if direction not in pumped or direction not in operating:
+            raise StartupError(f"no {direction} current in {sorted(pumped)} or {sorted(operating)}")
+        current, reference = pumped[direction], operating[direction]
+        if not (math.isfinite(current) and math.isfinite(reference) and sign * reference > 0):
+            raise StartupError(f"{direction} current {current} A against an operating point of {reference} A")
+        worst = max(worst, 100 * abs(current / reference - 1))
+    return worst
+
+
+def ramp_label(ramp):
+    """A ramp's length as a figure's name part: 1us, 50us, 1ms."""
+    if not (math.isfinite(ramp) and ramp > 0):
+        raise StartupError(f"a ramp of {ramp} s is no ramp")
+    if ramp >= 1e-3:
+        return f"{ramp * 1e3:g}ms"
+    return f"{ramp * 1e6:g}us"
 
 
 # -----------------------------------------------------------------------------
@@ -207,6 +242,85 @@ print tail_total_ua
 """
 
 
+PUMP_DRIVE = """* kit inverter pairs, as the detector drives the switches
+xupa    upin  0 0 vdd vdd upb  sky130_fd_sc_hd__inv_2
+xupb    upb   0 0 vdd vdd up   sky130_fd_sc_hd__inv_2
+xdna    dnin  0 0 vdd vdd dnb  sky130_fd_sc_hd__inv_2
+xdnb    dnb   0 0 vdd vdd dn   sky130_fd_sc_hd__inv_2
+cw_up   up    0  5f
+cw_upb  upb   0  5f
+cw_dn   dn    0  5f
+cw_dnb  dnb   0  5f
+"""
+
+
+def pump_deck(ramp, release):
+    """The pump from a supply ramp with no initial condition, idle until `release`, then up and down."""
+    up_end = release + PUMP_PULSE
+    down_end = up_end + PUMP_PULSE
+    edge = CLOCK_EDGE
+    step = max(PUMP_MAX_STEP, ramp / PUMP_STEPS_PER_RAMP)
+    return f"""glostrobe pump start-up from a supply ramp
+.include header.spice
+.include cells.spice
+.include kit.spice
+
+* supply from 0 V; the pump takes its reference from VDD, not from ibias
+vdd     vdd    0  pwl(0 0 {ramp:.6g} {{vdd}})
+vsel0   isel0  0  0
+vsel1   isel1  0  0
+
+* The detector is held off through reset and band search, so the pump idles into its dump.
+vupin   upin   0  pwl(0 0 {release:.6g} 0 {release + edge:.6g} {{vdd}} {up_end:.6g} {{vdd}} {up_end + edge:.6g} 0)
+vdnin   dnin   0  pwl(0 0 {up_end:.6g} 0 {up_end + edge:.6g} {{vdd}} {down_end:.6g} {{vdd}} {down_end + edge:.6g} 0)
+{PUMP_DRIVE}
+* vctrl at mid-rail through a current sense
+xcp     up upb dn dnb isel0 isel1 out vdd 0  cp
+vsense  out    vctrl  0
+vctrl   vctrl  0  pwl(0 0 {ramp:.6g} {{vdd / 2}})
+cw_out  out    0  20f
+
+.options klu
+.tran 1n {down_end + PUMP_SETTLE:.6g} 0 {step:.4g} uic
+.control
+set num_threads=1
+run
+meas tran up_current avg i(vsense) from={release + PUMP_SETTLE:.6g} to={up_end:.6g}
+meas tran down_current avg i(vsense) from={up_end + PUMP_SETTLE:.6g} to={down_end:.6g}
+rusage all
+.endc
+.end
+"""
+
+
+def pump_operating_deck():
+    """Two pumps at the full supply by .op, one held pumping up and one down."""
+    return """glostrobe pump operating point
+.include header.spice
+.include cells.spice
+.include kit.spice
+
+vdd     vdd    0  {vdd}
+vsel0   isel0  0  0
+vsel1   isel1  0  0
+vhigh   high   0  {vdd}
+xcpup   high 0 0 high isel0 isel1 outup vdd 0  cp
+vsenseu outup  vctrl  0
+xcpdn   0 high high 0 isel0 isel1 outdn vdd 0  cp
+vsensed outdn  vctrl  0
+vctrl   vctrl  0  {vdd / 2}
+
+.control
+set num_threads=1
+op
+let up_current = i(vsenseu)
+let down_current = i(vsensed)
+print up_current down_current
+.endc
+.end
+"""
+
+
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
@@ -264,3 +378,28 @@ def start_run(folder, vdd):
     spice.run(text, folder, "start")
     waves = measure.read_wrdata(folder / ring.wave_name(START_BAND, 0))
     return 1e9 * start_time(waves["time"], waves["v(p0)"], waves["v(n0)"], 0.0)
+
+
+def pump_run(folder, reset_length=RESET_LENGTH, ramps=PUMP_RAMPS):
+    """pump_error_pct over the ramps, each ramp's own, and the operating-point currents in uA."""
+    folder = Path(folder)
+    found = spice.measures(spice.run(pump_operating_deck(), folder, "operating"))
+    if "up_current" not in found or "down_current" not in found:
+        raise spice.SimulationError(f"{folder}/operating.log holds no up_current or down_current")
+    operating = {"up": found["up_current"], "down": found["down_current"]}
+    figures = {}
+    for ramp in ramps:
+        text = pump_deck(ramp, ramp + reset_length)
+        ring._prepare_kit(folder, text)
+        label = ramp_label(ramp)
+        found = spice.measures(spice.run(text, folder, f"ramp_{label}"))
+        if "up_current" not in found or "down_current" not in found:
+            raise spice.SimulationError(f"{folder}/ramp_{label}.log holds no up_current or down_current")
+        pumped = {"up": found["up_current"], "down": found["down_current"]}
+        figures[f"pump_error_{label}_pct"] = pump_error_pct(pumped, operating)
+        figures[f"pump_up_{label}_ua"] = pumped["up"] * 1e6
+        figures[f"pump_down_{label}_ua"] = pumped["down"] * 1e6
+    figures["pump_error_pct"] = max(figures[f"pump_error_{ramp_label(ramp)}_pct"] for ramp in ramps)
+    figures["pump_up_operating_ua"] = operating["up"] * 1e6
+    figures["pump_down_operating_ua"] = operating["down"] * 1e6
+    return figures

@@ -126,3 +126,48 @@ def test_start_time_fails_without_growth_or_span():
     positive, negative = growing(time, 10e-9)
     with pytest.raises(startup.StartupError, match="final span"):
         startup.start_time(time, positive, negative, 120e-9)
+
+
+# -----------------------------------------------------------------------------
+# Pump start-up
+# -----------------------------------------------------------------------------
+OPERATING = {"up": 68e-6, "down": -68e-6}
+
+
+def test_pump_error_known_answer():
+    assert startup.pump_error_pct({"up": 68.68e-6, "down": -68e-6}, OPERATING) == pytest.approx(1.0, rel=1e-9)
+    # a dead bias reads 100 %, a reversed current 200 %
+    assert startup.pump_error_pct({"up": 0.0, "down": -68e-6}, OPERATING) == pytest.approx(100, rel=1e-9)
+    assert startup.pump_error_pct({"up": 68e-6, "down": 68e-6}, OPERATING) == pytest.approx(200, rel=1e-9)
+
+
+def test_pump_error_takes_the_worse_direction_in_both_orders():
+    up_worse = {"up": 34e-6, "down": -67.32e-6}
+    down_worse = {"up": 67.32e-6, "down": -34e-6}
+    assert startup.pump_error_pct(up_worse, OPERATING) == pytest.approx(50, rel=1e-9)
+    assert startup.pump_error_pct(down_worse, OPERATING) == pytest.approx(50, rel=1e-9)
+
+
+def test_pump_error_garbled_input_fails():
+    with pytest.raises(startup.StartupError, match="down"):
+        startup.pump_error_pct({"up": 68e-6}, OPERATING)
+    with pytest.raises(startup.StartupError, match="operating point"):
+        startup.pump_error_pct({"up": 68e-6, "down": -68e-6}, {"up": 0.0, "down": -68e-6})
+    with pytest.raises(startup.StartupError, match="operating point"):
+        startup.pump_error_pct({"up": 68e-6, "down": -68e-6}, {"up": 68e-6, "down": 68e-6})
+    with pytest.raises(startup.StartupError):
+        startup.pump_error_pct({"up": float("nan"), "down": -68e-6}, OPERATING)
+
+
+def test_ramp_labels():
+    assert [startup.ramp_label(ramp) for ramp in (1e-6, 50e-6, 1e-3)] == ["1us", "50us", "1ms"]
+    with pytest.raises(startup.StartupError):
+        startup.ramp_label(0.0)
+
+
+def test_pump_deck_starts_from_nothing_and_pumps_after_release():
+    text = startup.pump_deck(50e-6, 52.5e-6)
+    assert "uic" in text and "pwl(0 0 5e-05 {vdd})" in text
+    # up from release for one pulse, down for the next, each averaged over its second half
+    assert "from=5.27e-05 to=5.29e-05" in text
+    assert "from=5.31e-05 to=5.33e-05" in text
