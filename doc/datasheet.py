@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from glostrobe import model  # noqa: E402
+from glostrobe import model, startup  # noqa: E402
 
 SIGNOFF = ROOT / "build/signoff"
 CONFIG = ROOT / "signoff/glostrobe.toml"
@@ -705,13 +705,17 @@ def operating_conditions(config):
         ["Divide ratio N, 10, 12, 14 or 16", "10", "", "16", ""],
         ["Output frequency, 50 MHz times N", "500", "", "800", "MHz"],
         ["Bias current into ibias", "", "20", "", "uA"],
+        ["Supply ramp from 0 V to VDD", f"{min(startup.PUMP_RAMPS) * 1e6:g}", "",
+         f"{max(startup.PUMP_RAMPS) * 1e6:g}", "us"],
         ["Reset held low after VDD and ibias are up", "2.5", "", "", "us"],
     ]
     lines = heading("4 Operating conditions") + [
         "The IP is specified over the conditions in the table below. The logic's reset must be held low for "
         "at least 2.5 us after VDD and the 20 uA ibias are up. Through reset and the start-up cycles the "
         "logic's fast output precharges the v2i's offset low-pass, so the tail current lies within 0.2 % of "
-        "its final value from the start of band search.",
+        "its final value from the start of band search. The pump's bias starts by itself from any supply ramp "
+        "in the range of the table, and its currents lie within 0.2 % of their operating-point values from "
+        "reset release.",
         "",
     ]
     lines += list_table(["Parameter", "Min", "Typ", "Max", "Unit"], rows, [46, 12, 12, 12, 18])

@@ -4162,3 +4162,48 @@ neither the tap steps' coupling onto the filter (8.5) nor the reading's own filt
 transition on the other side. The cause was not isolated in this cut, and the check stays listed
 as ``monitor_check_reading``. ``monitor_error`` was met at every corner in the same run (0.536,
 0.776 and 0.551 % at mean + 3 sigma).
+
+8.9 Pump start-up from a supply ramp
+------------------------------------
+
+The pump's cascode bias had a second stable state with no current. ``pcascode`` comes from the
+diode ``xmp3``, whose current comes from ``nmaster`` and ``ncascode``, and those nodes are fed only
+through the PMOS cascodes whose gates are ``pcascode``. While VDD rises, the 1 pF capacitors on
+``pmaster`` and ``pcascode`` hold both at the rail, so every PMOS cascode starts off. The reference
+amplifier runs from its resistor tail and its follower pulls ``pmaster`` to ground, but with
+``xmp0c`` off no current reaches it. Only leakage leaves that state, which it does at 125 C and at
+tt with a slow ramp, but not at -40 C. Every loop, pump and fit bench started from the DC
+operating point, which ngspice solves in the live state, and the start-up bench powered up only
+the v2i and the ring's tails, so no bench saw it.
+
+The start-up bench now brings the pump up from supply ramps of 1 us, 50 us and 1 ms with no
+initial condition (``uic``), holds the datasheet's 2.5 us reset, and pumps up and then down for
+0.4 us each, with vctrl held at mid-rail through a current sense. The mean current over each
+pulse's second half is judged against the operating point of the same pump by ``.op``, at every
+corner (``pump_start``) and at crossing A with the typical corner (``pump_start_a``), both at most
+0.2 %. The table below gives the figures of ``startup.pump_run`` at each corner by hand on the pump
+of commit 031ada0 and on the pump with its start-up (schematic, 3.2 CPU s a corner for the three
+ramps and the operating point).
+
+==========================  ==================  ==================  ==================
+Corner or crossing          Before, 1 us (%)    Before, worst (%)   With start-up (%)
+==========================  ==================  ==================  ==================
+tt_025C_1v80                100 (0.060 uA up)   100                 0.00056
+ss_125C_1v71                0.0019              0.0092              0.0091
+ff_n40C_1v89                100 (0.009 uA up)   100 (also 50 us)    0.0047
+A (ss, -40 C, 1.71 V, high) 100.01              100.02              0.0022
+==========================  ==================  ==================  ==================
+
+The fix adds three devices. ``xmsu1``, a PMOS of 1/160 of a unit on ``pmaster``, pulls the node
+``sudet`` up hard only when ``pmaster`` sits at ground, and sources 0.1 uA in operation.
+``xmsu2``, an NMOS of 1/10 of a unit on ``nmaster``, holds ``sudet`` at 5 to 8 mV once the master
+runs. That was read at crossing A and at six more crossings by hand (tt at -40 C and 1.71 V, ff at
+125 C and 1.71 and 1.89 V, ss at -40 C and 1.89 V, fs and sf at -40 C and 1.71 V), where the 1 us
+ramp also brought the pump up (54.8 to 84.1 uA up at isel 00, not compared with an operating point). ``xmsu3`` then pulls ``pcascode`` down only while ``sudet`` is high. The pump
+bench (``python3 -m glostrobe.bench cp``) at tt, ss and ff gives the same static currents,
+mismatch, spread and leakage to the printed digits, and its net charge at zero phase error moves
+by at most 0.01 fC (-0.418 to -0.408 fC at tt, -0.966 to -0.961 fC at ss, 0.634 fC at ff).
+
+The planted fault ``fault_pump_kick_wrong_node`` lands ``xmsu3``'s drain on ``pmaster``, which the
+follower already holds low. Under it the pump reads 100 % at tt and 100.02 % at crossing A by
+hand, so ``pump_start`` fails.

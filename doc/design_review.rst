@@ -566,3 +566,9 @@ and R5-12 to the low-noise oscillator. Neither is built yet, and their rows say 
        from its tap.
      - Not used. Two cycles a bit instead (R5-10).
      - The monitor bench's check reading at tt, ss and ff (design notes, 8.5).
+   * - R5-16
+     - high
+     - After a 1 us supply ramp at tt and ff, and at crossing A, the pump's cascode bias rests with
+       no current, so the loop cannot lock.
+     - A start-up device pulls the cascode gate down until the NMOS master runs.
+     - ``pump_start`` and ``pump_start_a`` (design notes, 8.9).

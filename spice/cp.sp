@@ -19,7 +19,7 @@ xcref     vref         vss                            sky130_fd_pr__cap_mim_m3_1
 * Reference amplifier
 * -----------------------------------------------------------------------------
 * Its tail comes from a resistor, not from the current it regulates, so the
-* loop cannot rest at zero current.
+* amplifier always runs. The mirrors behind it need the start-up below.
 xrbias    vdd          ampbias      vss               sky130_fd_pr__res_high_po    w=0.69 l=130
 * 2xL for a quiet bias; 2:1 into the tail
 xmbias    ampbias      ampbias      vss          vss  sky130_fd_pr__nfet_01v8      w=2 l=1            ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -68,6 +68,19 @@ xmn2      ncascode     ncascode     vss          vss  sky130_fd_pr__nfet_01v8   
 xmn3      nbiasmid     nmaster      vss          vss  sky130_fd_pr__nfet_01v8      w=10 l=1           ad=2.9 as=2.9 pd=20.6 ps=20.6
 xmn3c     pcascode     ncascode     nbiasmid     vss  sky130_fd_pr__nfet_01v8      w=10 l=0.5         ad=2.9 as=2.9 pd=20.6 ps=20.6
 xmp3      pcascode     pcascode     vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=5 l=1            ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* -----------------------------------------------------------------------------
+* Start-up
+* -----------------------------------------------------------------------------
+* The bias also rests with pmaster pulled low by the follower, pcascode at the
+* rail and every cascode off, which a supply ramp leaves at cold. sudet rises
+* only there and pulls pcascode down until the NMOS master carries current.
+* 1/160 of a unit from pmaster: strong with pmaster at ground, 0.1 uA running
+xmsu1     sudet        pmaster      vdd          vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=4          ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 1/10 of a unit from nmaster: holds sudet near ground once the master runs
+xmsu2     sudet        nmaster      vss          vss  sky130_fd_pr__nfet_01v8      w=1 l=1            ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pulls the cascode gate down; off with its gate near ground
+xmsu3     pcascode     sudet        vss          vss  sky130_fd_pr__nfet_01v8      w=1 l=0.5          ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
 * Bias decoupling

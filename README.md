@@ -316,14 +316,15 @@ On the first cut's logic the routed design had 1,582 cells with taps, 201 of the
 12,991 um2 at 42 % of a 184 by 184 um die (`benches/flow.py` by hand on commit 4f52e70); the flow takes about 6 minutes
 and 8 CPU minutes on 2 cores.
 
-Seven planted faults stand in `signoff/glostrobe.toml`, each a patch in `tests/faults/` applied to a
+Eight planted faults stand in `signoff/glostrobe.toml`, each a patch in `tests/faults/` applied to a
 copy: `fault_bank_weights` (swapped bank weights in the ring and its layout) on band_overlap,
 `fault_filter_unit` (a filter capacitor in the wrong unit) on peaking, `fault_band_decision` (an
 inverted band-search decision) on logic_bench, `fault_deskew_chop_dropped` (the deskew's move
 follows the first decision of a pair alone) on logic_bench, `fault_ring_via` (a missing via in
 the drawn ring) on range_high, `fault_fast_low_in_reset` (the sequencer holds `fast` low through reset) on
-bias_error, and `fault_fast_dropped_logic` (the sequencer drops `fast` at reset release) on
-logic_bench. Under the filter-unit fault peaking reads 6.38, 5.94 and 6.91 dB at tt, ss and ff (the
+bias_error, `fault_fast_dropped_logic` (the sequencer drops `fast` at reset release) on
+logic_bench, and `fault_pump_kick_wrong_node` (the pump's start-up device pulls pmaster in place of
+the cascode gate) on pump_start. Under the filter-unit fault peaking reads 6.38, 5.94 and 6.91 dB at tt, ss and ff (the
 model benches of `signoff run signoff/glostrobe.toml --only faults --items fault_filter_unit` on
 commit 035c7f8, stopped after those runs). Under the fast-low fault the tail current is still
 rising at the start of band search, and bias_error reads 46.09, 45.66 and 41.79 % at tt, ss and ff
@@ -338,14 +339,26 @@ The start-up bench (`benches/startup.py`) ramps VDD and the 20 uA ibias over 1 u
 low for the datasheet's 2.5 us, co-simulates the sequencer in Icarus so that `fast` follows the
 RTL, and judges the ring's tail current against its final value over the longest band search
 that the RTL can take, with the ring's four tails as the v2i's load. A second short run gives the
-time for the ring to start in band 15 at the window's bottom. The table below gives its figures
-from the same run; at crossing A by hand it read 0.0237 % with the 2.5 us reset and 0.336 % with
-1.5 us (design notes, 7.2).
+time for the ring to start in band 15 at the window's bottom. A third brings the charge pump up
+from supply ramps of 1 us, 50 us and 1 ms with no initial condition, holds the datasheet's reset,
+and then pumps up and down for 0.4 us each, before the loop could close. `pump_start` judges the
+mean of each pulse's second half against the pump's operating-point current, and `pump_start_a`
+does the same at crossing A, run with the typical corner. The bias and ring figures in the table
+below are from the `.ci/run` of commit 68ccc8d, and the pump figures from `signoff sim
+signoff/glostrobe.toml startup` at each corner on the pump with its start-up (schematic). At
+crossing A the bias row read 0.0237 % by hand with the 2.5 us reset and 0.336 % with 1.5 us
+(design notes, 7.2).
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
 | bias_error, tail current from its final value over band search (%), own row | at most 0.2 | 0.0135 | 0.0266 | 0.0151 |
 | ring start in band 15 at the window's bottom (ns) |  | 7.73 | 12.26 | 5.78 |
+| pump_start, up and down current from the operating point (%), own row | at most 0.2 | 0.00056 | 0.0091 | 0.0047 |
+| pump_start_a, the same at crossing A (%), own row | at most 0.2 | 0.0022 |  |  |
+| pump up and down current at the operating point, isel 00 (uA) |  | 67.75, 68.21 | 54.49, 54.92 | 84.98, 85.34 |
+
+Before its start-up was added, the pump's bias stayed off after the 1 us ramp at tt and ff and
+after every ramp at crossing A, and both rows read 100 % (design notes, 8.9).
 
 The whole transistor settling run with the logic (`make loop CORNER=tt NDIV=16`, whole deck,
 3.41 us) ran on commit e9e353c, the first cut's extracted ring, and was not rerun on the second. It gave 12.56 ps
@@ -390,7 +403,7 @@ The leaf blocks below are listed as cells in `signoff/glostrobe.toml`.
 | Block | File | Function |
 |---|---|---|
 | pfd | `spice/pfd.sp` | tristate detector of two kit flops with a reset delay, behind identical input receivers on ref and fb; `en` holds it reset; `wide` and `wide_fb` sample UP or DN about 1.5 ns after the reference and the feedback edge |
-| cp | `spice/cp.sp` | cascoded current-steering pump with a dump buffer and its own V/R reference on res_high_po; 68, 85 or 102 uA |
+| cp | `spice/cp.sp` | cascoded current-steering pump with a dump buffer and its own V/R reference on res_high_po, with a start-up for its cascode bias; 68, 85 or 102 uA |
 | lpf | `spice/lpf.sp` | 8.8 kOhm res_high_po, 68 pF and 1.7 pF of MIM |
 | vhold | `spice/vhold.sp` | buffered mid-rail and window-edge source onto vctrl and vzero while `hold` is high; a low-threshold gate on the mid tap, so it returns within the search's wait at -40 C and 1.71 V |
 | v2i | `spice/v2i.sp` | degenerated V-to-I; a temperature-rising offset share from a beta multiplier through a 75 kHz RC low-pass, whose resistor `fast` shorts while a self-limiting start current of about 10 uA charges the core; 165 Ohm low-pass into the ring tails |
