@@ -205,18 +205,19 @@ def tune(folder, vdd, ndivs):
     return scaled_bands(mid_rail, tuned, vctrls[middle]), picked
 
 
-def fit(folder, corner=None, static_offset=0.0, ndivs=model.NDIVS):
+def fit(folder, corner=None, static_offset=0.0, ndivs=model.NDIVS, at=None):
     """Params of one corner from its block benches, run in `folder`, for the N in `ndivs`.
 
     The folder is prepared here for `corner` (short or full name), or from signoff's header and
-    netlist when $SIGNOFF_NETLIST is set. static_offset in s is the feedback edge offset of zero
+    netlist when $SIGNOFF_NETLIST is set. A crossing given as `at` (a Corner) replaces the corner's
+    header, as in spice.prepare(). static_offset in s is the feedback edge offset of zero
     net pump charge, which the detector and pump bench measures. Also returns a dict of the
     bench figures behind the fit.
     """
     folder = Path(folder)
     decks = "".join(_deck(name) for name in DECKS)
-    entry = spice.prepare(folder, corner, decks)
-    spice.prepare(folder / "ring", corner, decks)
+    entry = spice.prepare(folder, corner, decks, at=at)
+    spice.prepare(folder / "ring", corner, decks, at=at)
     vdd = entry.vdd
 
     # block decks, then the tuning
