@@ -79,43 +79,13 @@ cw_vctrl vctrl  0  20f
 set num_threads=1
 
 * -----------------------------------------------------------------------------
-* Pulsed operation at mid-rail, 100 uA
-* -----------------------------------------------------------------------------
-run
-let supply = v(vddp)[0]
-
-* net charge per cycle at zero offset, in fC (switch charge and mismatch)
-meas tran qz0 integ i(vq) from=14n to=34n > /dev/null
-meas tran qz1 integ i(vq) from=34n to=54n > /dev/null
-meas tran qz2 integ i(vq) from=54n to=74n > /dev/null
-let pump_zero_charge_fc = (qz0 + qz1 + qz2)/3*1e15
-
-* charge per cycle with fb 1 ns early and 1 ns late, in fC; about Icp x 1 ns
-meas tran qe integ i(vq) from=74n to=134n > /dev/null
-meas tran ql integ i(vq) from=154n to=214n > /dev/null
-let pump_fb_early_charge_fc = qe/3*1e15
-let pump_fb_late_charge_fc = ql/3*1e15
-
-* change of the integrating node vzero over the three early and the three
-* late cycles, in mV; about the charge over C1 + C2
-meas tran ve0 find v(vzero) at=74n > /dev/null
-meas tran ve1 find v(vzero) at=134n > /dev/null
-meas tran vl0 find v(vzero) at=154n > /dev/null
-meas tran vl1 find v(vzero) at=214n > /dev/null
-let pump_fb_early_step_mv = (ve1 - ve0)*1e3
-let pump_fb_late_step_mv = (vl1 - vl0)*1e3
-
-* ripple on vctrl over an aligned cycle, peak to peak in mV
-meas tran rmax max v(vctrl) from=34n to=54n > /dev/null
-meas tran rmin min v(vctrl) from=34n to=54n > /dev/null
-let pump_zero_ripple_mv = (rmax - rmin)*1e3
-print pump_zero_charge_fc pump_zero_ripple_mv
-print pump_fb_early_charge_fc pump_fb_late_charge_fc
-print pump_fb_early_step_mv pump_fb_late_step_mv
-
-* -----------------------------------------------------------------------------
 * Static sweeps over the compliance window, 0.5 V to VDD-0.5 V
 * -----------------------------------------------------------------------------
+* The sweeps run before the transient. After it, ngspice's DC solution of the
+* pump's reference converged falsely (e1 at 42 mV with its source full on),
+* a state that a transient leaves at once.
+op
+let supply = v(vddp)
 set high = "$&supply"
 let top = supply - 0.5
 let step = (supply - 1)/40
@@ -188,5 +158,40 @@ end
 * worst mismatch over settings and window in %, worst leakage in nA
 echo "mismatch_max_pct = $worstmismatch"
 echo "leak_max_na = $worstleak"
+
+* -----------------------------------------------------------------------------
+* Pulsed operation at mid-rail
+* -----------------------------------------------------------------------------
+run
+
+* net charge per cycle at zero offset, in fC (switch charge and mismatch)
+meas tran qz0 integ i(vq) from=14n to=34n > /dev/null
+meas tran qz1 integ i(vq) from=34n to=54n > /dev/null
+meas tran qz2 integ i(vq) from=54n to=74n > /dev/null
+let pump_zero_charge_fc = (qz0 + qz1 + qz2)/3*1e15
+
+* charge per cycle with fb 1 ns early and 1 ns late, in fC; about Icp x 1 ns
+meas tran qe integ i(vq) from=74n to=134n > /dev/null
+meas tran ql integ i(vq) from=154n to=214n > /dev/null
+let pump_fb_early_charge_fc = qe/3*1e15
+let pump_fb_late_charge_fc = ql/3*1e15
+
+* change of the integrating node vzero over the three early and the three
+* late cycles, in mV; about the charge over C1 + C2
+meas tran ve0 find v(vzero) at=74n > /dev/null
+meas tran ve1 find v(vzero) at=134n > /dev/null
+meas tran vl0 find v(vzero) at=154n > /dev/null
+meas tran vl1 find v(vzero) at=214n > /dev/null
+let pump_fb_early_step_mv = (ve1 - ve0)*1e3
+let pump_fb_late_step_mv = (vl1 - vl0)*1e3
+
+* ripple on vctrl over an aligned cycle, peak to peak in mV
+meas tran rmax max v(vctrl) from=34n to=54n > /dev/null
+meas tran rmin min v(vctrl) from=34n to=54n > /dev/null
+let pump_zero_ripple_mv = (rmax - rmin)*1e3
+print pump_zero_charge_fc pump_zero_ripple_mv
+print pump_fb_early_charge_fc pump_fb_late_charge_fc
+print pump_fb_early_step_mv pump_fb_late_step_mv
+
 .endc
 .end

@@ -41,7 +41,7 @@ class DatasheetError(RuntimeError):
 # -----------------------------------------------------------------------------
 BLOCKS = {
     "pfd":          "tristate detector of two kit flops with a reset delay, identical input receivers and the window flags",
-    "cp":           "cascoded current-steering pump with a dump buffer and its own res_high_po reference",
+    "cp":           "cascoded current-steering pump with a dump buffer and its own PTAT reference",
     "lpf":          "second-order passive filter of res_high_po and MIM",
     "vhold":        "buffered mid-rail and window-edge source onto vctrl and vzero during band search",
     "v2i":          "degenerated V-to-I with a temperature-rising offset share and an RC low-pass into the ring tails",
@@ -68,7 +68,7 @@ TOP_PORTS = {
     "en":      ("in",     "closes the loop, and low holds the detector reset"),
     "hold":    ("in",     "turns the hold source on"),
     "sel":     ("in",     "hold level, 00 mid-rail, 01 0.30 VDD, 10 0.70 VDD"),
-    "isel":    ("in",     "pump current, 00 68 uA, 01 85 uA, 1x 102 uA"),
+    "isel":    ("in",     "pump current, 00 four units, 01 five, 1x six (63, 79 and 95 uA at tt_025C_1v80)"),
     "b":       ("in",     "band code, 0 fastest"),
     "m":       ("in",     "feedback divide ratio N = 2 (5 + 2 m1 + m0)"),
     "rst_n":   ("in",     "asynchronous divider reset, active low"),
@@ -158,7 +158,7 @@ REGISTERS = {
                        "A write while deskew runs is ignored"),
 }
 
-PUMP_CURRENTS = {0: "68 uA", 1: "85 uA", 2: "102 uA", 3: "102 uA"}
+PUMP_CURRENTS = {0: "63 uA", 1: "79 uA", 2: "95 uA", 3: "95 uA"}
 
 # -----------------------------------------------------------------------------
 # Benches and their runs
@@ -684,7 +684,9 @@ def register_map():
     nsel = parameters.get("NSEL_RESET")
     lines += [
         "The pump setting follows N and the band that the search picked, since a faster band at one N "
-        f"marks a slower process or a hotter part. The generated table reads {table}. At reset DIV holds {nsel} (N = {DIVIDE_RATIOS[nsel]}), BAND holds "
+        f"marks a slower process or a hotter part. The generated table reads {table}, with the currents at "
+        "tt_025C_1v80. The pump's reference is proportional to absolute temperature, so each current rises "
+        "with it and the loop's bandwidth holds over temperature. At reset DIV holds {nsel} (N = {DIVIDE_RATIOS[nsel]}), BAND holds "
         f"{parameters.get('BAND_RESET')} and CTRL.override is {parameters.get('OVERRIDE_RESET')}. These reset "
         "values are parameters of glostrobe_ctrl. With override set at reset, the loop closes from the preset "
         "band at the first falling edge after the synchroniser releases.",

@@ -4207,3 +4207,102 @@ by at most 0.01 fC (-0.418 to -0.408 fC at tt, -0.966 to -0.961 fC at ss, 0.634 
 The planted fault ``fault_pump_kick_wrong_node`` lands ``xmsu3``'s drain on ``pmaster``, which the
 follower already holds low. Under it the pump reads 100 % at tt and 100.02 % at crossing A by
 hand, so ``pump_start`` fails.
+
+8.10 Loop bandwidth over temperature
+------------------------------------
+
+At -40 C the loop model's bandwidth rose to 6.19 MHz, against the 1.5 to 4 MHz of the
+specification's row, which holds at every crossing of supply and temperature. The oscillator's
+gain at the lock point in a band falls 1.6 to 1.8 times from -40 to 125 C (322 to 491 MHz/V at
+ss, -40 C, 1.71 V against 200 to 280 MHz/V at ss_125C_1v71). The pump table infers a slow part
+from a low band, but a cold slow or typical part runs fast and locks in the low bands that the
+table kept for slow hot parts, so it took isel 01 where its gain was already highest. The model
+had been fitted, and the table generated, only at the three sign-off corners, whose one slow
+corner is hot.
+
+The model crossings bench (``benches/model_crossings.py``) now fits the model on the extracted
+ring at ss, -40 C, 1.71 V and 1.89 V (high resistors and capacitors) and at tt, -40 C, 1.71 V, and
+judges bandwidth and peaking at every N with the held table. On the pump with its VDD/5
+reference it read 5.763, 6.187 and 5.593 MHz at most (``signoff sim signoff/glostrobe.toml
+model_crossings``, 563 CPU s).
+
+Attempts, each on fits of the model at the thirteen crossings and corners of the table below
+(``glostrobe.fit.fit`` by hand, 160 to 291 CPU s a fit):
+
+1. The table and the steps alone. At one N and band the cold part and the hot part of one
+   process share a setting, and their bandwidths differ 1.6 to 1.8 times. A current scale that
+   fits both exists in every cell, and steps of 51, 68 and 85 uA with new boundaries would meet
+   the rows, but ss_125C_1v71 at N = 16 would then take 51 uA and about 1.65 MHz. The jitter
+   estimate there, 10.18 ps at 2.86 MHz and dominated by the oscillator, scales to about 13 ps,
+   over the specification's 12 ps. Not used.
+2. A pump reference proportional to absolute temperature from a self-biased core, two PNPs of
+   1 and 8 emitters under an NMOS pair and a PMOS mirror. With a native pair the diode side
+   leaves saturation at 125 C and vref rose 2.6 times from -40 to 125 C. With a low-threshold
+   pair the emitter, the pair and the mirror do not fit under 1.71 V at ss, -40 C, where the
+   mirror's drain held 0.28 V and vref moved from 0.219 to 0.258 V over the supply (``.op`` of
+   the pump by hand). Not used.
+3. The same PNPs, R1 and R2 with an amplifier that holds R1's top at the single emitter and
+   drives the three PMOS sources. The stack is one source and one emitter. vref reads 0.333 V at
+   tt, 1.64 times from -40 to 125 C at tt, and moves by 3.3 % at 25 C and 3.9 % at ss, -40 C from
+   1.71 to 1.89 V. The reference amplifier then holds vsense at vref as before, so Icp times the
+   filter resistor follows VT ln 8 R2/R1, the same resistor in all three places. Used.
+
+The pump table was regenerated from the fits at the three sign-off corners on the new pump
+(``python3 -m glostrobe.model`` on their params.json) and reads 00 at N = 12 and 16, and 00 up to
+band 11 at N = 10 and band 6 at N = 14 with 01 above. With it every crossing holds both rows with
+room, as the table below gives (greatest peaking over N, and the pump's current at isel 00). The
+lock table of the phases bench holds the ring's lock points, which the pump does not move, so it
+was not regenerated.
+
+==========================  ============================  ============================  ==========
+Corner or crossing          Before (MHz, dB)              After (MHz, dB)               isel 00 uA
+==========================  ============================  ============================  ==========
+tt_025C_1v80                2.998 to 3.299, 0.84          2.765 to 3.037, 0.89          63.1
+ss_125C_1v71                2.578 to 3.127, 0.75          2.799 to 3.310, 0.71          67.6
+ff_n40C_1v89                3.431 to 3.609, 0.97          2.501 to 3.149, 1.19          62.3
+ss, -40 C, 1.71 V, high     4.186 to 5.763, 0.59          2.928 to 3.316, 0.73          43.3
+ss, -40 C, 1.89 V, high     4.633 to 6.187, 0.56          3.051 to 3.360, 0.71          46.6
+ss, 125 C, 1.89 V, high     2.759 to 3.648, 0.72          2.920 to 3.337, 0.69          71.2
+tt, -40 C, 1.71 V           3.714 to 5.593, 0.75          2.760 to 3.140, 0.90          49.4
+tt, -40 C, 1.89 V           3.747 to 4.189, 0.74          2.623 to 2.909, 0.93          53.1
+tt, 125 C, 1.71 V           2.161 to 2.318, 1.00          2.709 to 2.916, 0.86          77.0
+tt, 125 C, 1.89 V           2.274 to 2.457, 0.97          2.651 to 2.874, 0.87          81.0
+ff, -40 C, 1.71 V, low      3.592 to 3.684, 0.94          2.699 to 2.763, 1.13          58.1
+ff, 125 C, 1.71 V, low      1.992 to 2.090, 1.31          2.472 to 3.125, 1.13          90.6
+ff, 125 C, 1.89 V, low      2.087 to 2.169, 1.27          2.381 to 3.160, 1.16          95.6
+==========================  ============================  ============================  ==========
+
+The new reference adds nine PNPs, 30 resistor units, eight transistors, a 64 um2 MIM and its own
+start-up (``xrs1`` to ``xrs3``, which pull ``pg`` down while the single emitter sits low and hold
+``refstart`` at 1 to 27 mV once it conducts). The pump start-up rows of 8.9 read under 0.01 % at
+tt, ss, ff and crossing A with it, and the planted fault still reads 100 %. Under mismatch the
+amplifier's offset adds to the 53 mV across R1, which moves the pump's current by a few percent
+from sample to sample; no sample was run.
+
+The pump bench (``python3 -m glostrobe.bench cp``) on the new pump reads the currents below. The
+mismatch moves by at most 0.09 points and the leakage is unchanged. The net charge at zero phase
+error follows the currents' new spread over temperature: -0.279 fC at tt (was -0.418), -1.382 fC
+at ss (was -0.966) and +1.289 fC at ff (was +0.634), so the +-1 fC that the pump was designed to
+is now missed at ss and ff as well as at crossings C and D (``crossing_pump_charge``). The
+reference spur, which that charge sets, stood at -58.85 dBc or lower against -33 dBc before the
+change. The bench's static sweeps now run before its transient. After the transient, ngspice's
+DC solution of the new reference converged falsely, with ``e1`` at 42 mV while its PMOS source
+was full on, and every current read about 2.3 times too high. A transient started from that state
+left it within 10 ns, so it is not a state of the circuit.
+
+============  ==========================  ==========================  ============  =============
+Corner        isel 00, 01, 1x up (uA)     Before (uA)                 Mismatch (%)  Net charge (fC)
+============  ==========================  ==========================  ============  =============
+tt_025C_1v80  63.09, 78.84, 94.58         67.75, 84.66, 101.6         1.67 to 1.72  -0.279
+ss_125C_1v71  67.55, 84.37, 101.2         54.49, 68.05, 81.65         1.88 to 1.98  -1.382
+ff_n40C_1v89  62.32, 77.93, 93.46         84.98, 106.3, 127.4         1.47 to 1.55  +1.289
+============  ==========================  ==========================  ============  =============
+
+The model bench at each corner (``signoff sim signoff/glostrobe.toml model``) on the new pump and
+table read bandwidths of 2.765 to 3.037, 2.799 to 3.310 and 2.501 to 3.149 MHz, peaking of 0.885,
+0.711 and 1.19 dB, and jitter estimates of 10.25, 10.19 and 9.368 ps at tt, ss and ff, every
+binding row met. The estimate at ff rose from 7.795 ps with the lower bandwidth there, and the
+lock-time stretch row reads 7.457, 8.097 and 8.377 us. The model crossings bench read 2.760 to
+3.360 MHz and at most 0.904 dB at its three crossings (``signoff sim signoff/glostrobe.toml
+model_crossings``). The logic bench's two pump cases now take the highest N whose two sides of
+the boundary differ (N = 14), since N = 16 takes 00 on both.

@@ -572,3 +572,9 @@ and R5-12 to the low-noise oscillator. Neither is built yet, and their rows say 
        no current, so the loop cannot lock.
      - A start-up device pulls the cascode gate down until the NMOS master runs.
      - ``pump_start`` and ``pump_start_a`` (design notes, 8.9).
+   * - R5-17
+     - high
+     - A cold slow or typical part locks in the bands kept for slow hot parts and takes their pump
+       setting, at 1.6 to 1.8 times their oscillator gain: 6.19 MHz against 4.
+     - A pump reference proportional to absolute temperature, and the table regenerated.
+     - The model crossings rows (design notes, 8.10).

@@ -478,17 +478,18 @@ async def override_band(dut):
 # Pump table by band
 # -----------------------------------------------------------------------------
 async def pump_case(dut, name, side):
-    """After band search at N = 16, PUMP reads the register block's setting for the band picked:
-    the table's boundary band (side 0) or the band above it (side 1)."""
+    """After band search, PUMP reads the register block's setting for the band picked: the table's
+    boundary band (side 0) or the band above it (side 1), at the highest N whose two sides differ."""
     misses = Misses(name)
     table = model.read_table((ROOT / "rtl" / "regs.sv").read_text())
-    boundary = table.boundary[16]
+    ndiv = next((n for n in (16, 14, 12, 10) if table.slow[n] != table.rest[n]), 16)
+    boundary = table.boundary[ndiv]
     band = (boundary, boundary + 1)[side] if boundary < 15 else (boundary - 1, boundary)[side]
-    params = params_with_bands(ladder_bands(800e6, band))
-    driver, start = await begin(dut, params, 16)
-    await expect_lock(driver, misses, params, 16, start)
+    params = params_with_bands(ladder_bands(ndiv * 50e6, band))
+    driver, start = await begin(dut, params, ndiv)
+    await expect_lock(driver, misses, params, ndiv, start)
     last = driver.trace.cycles[-1].values
-    expected = table[(16, last["band"])]
+    expected = table[(ndiv, last["band"])]
     misses.check(last["band"] == band, f"search picked band {last['band']}, not {band}")
     misses.check(last["isel"] == expected, f"isel {last['isel']} at band {last['band']}, not {expected}")
     reading = await driver.read(ADDR_PUMP)

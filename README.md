@@ -403,7 +403,7 @@ The leaf blocks below are listed as cells in `signoff/glostrobe.toml`.
 | Block | File | Function |
 |---|---|---|
 | pfd | `spice/pfd.sp` | tristate detector of two kit flops with a reset delay, behind identical input receivers on ref and fb; `en` holds it reset; `wide` and `wide_fb` sample UP or DN about 1.5 ns after the reference and the feedback edge |
-| cp | `spice/cp.sp` | cascoded current-steering pump with a dump buffer and its own V/R reference on res_high_po, with a start-up for its cascode bias; 68, 85 or 102 uA |
+| cp | `spice/cp.sp` | cascoded current-steering pump with a dump buffer, its own reference proportional to absolute temperature, and a start-up for its cascode bias; four, five or six units |
 | lpf | `spice/lpf.sp` | 8.8 kOhm res_high_po, 68 pF and 1.7 pF of MIM |
 | vhold | `spice/vhold.sp` | buffered mid-rail and window-edge source onto vctrl and vzero while `hold` is high; a low-threshold gate on the mid tap, so it returns within the search's wait at -40 C and 1.71 V |
 | v2i | `spice/v2i.sp` | degenerated V-to-I; a temperature-rising offset share from a beta multiplier through a 75 kHz RC low-pass, whose resistor `fast` shorts while a self-limiting start current of about 10 uA charges the core; 165 Ohm low-pass into the ring tails |
@@ -431,7 +431,7 @@ from the logic.
 | ref_clk | in | 50 MHz reference |
 | en | in | closes the loop (the sequencer's `en`); low holds the detector reset |
 | hold, sel0, sel1 | in | hold source on, and its level: 00 mid-rail, 01 0.30 VDD, 10 0.70 VDD |
-| isel0, isel1 | in | pump current: 00 68 uA, 01 85 uA, 1x 102 uA |
+| isel0, isel1 | in | pump current: 00 four units, 01 five, 1x six (63, 79 and 95 uA at tt, rising with absolute temperature) |
 | b0 to b3 | in | band code, 0 fastest |
 | m0, m1 | in | feedback divide ratio N = 2 (5 + 2 m1 + m0) |
 | rst_n | in | asynchronous divider reset, active low |
@@ -554,8 +554,11 @@ The reset values of CTRL.override, BAND and DIV are parameters of glostrobe_ctrl
 set at reset the loop closes from the preset band at the first falling edge after the
 synchroniser releases, which the loop bench uses.
 
-The pump setting follows N and the band that the search picked, because at one N a faster band
-marks a slower process or a hotter part, whose oscillator gain is lower. Bands up to
+The pump's reference is proportional to absolute temperature (VT ln 8 over a resistor of the
+filter's kind), so Icp times the filter resistor rises 1.64 times from -40 to 125 C as the
+oscillator's gain in a band falls, and the loop's bandwidth holds over temperature. The setting
+follows N and the band that the search picked, because at one N a faster band marks a slower
+process, whose oscillator gain is lower. Bands up to
 `PUMP_BOUNDARY` take `PUMP_SLOW` and the others `PUMP_TABLE`. `python3 -m glostrobe.model` fills
 the three constants from the model bench's fits at tt, ss and ff, giving each corner the lowest
 setting that brings its loop to 2.5 MHz within the bandwidth and peaking limits, with the
