@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 RING_GDS       = build/layout/ring.gds
 RING_EXTRACTED = build/extracted/ring.spice
 
-.PHONY: loop ring isf model bands crossings logic bench test plots gds layout
+.PHONY: loop ring isf model model_crossings bands crossings logic bench test plots gds layout
 
 loop: $(RING_EXTRACTED)
 	$(PYTHON) benches/loop.py --corner $(CORNER) --ndiv $(NDIV) --whole
@@ -27,6 +27,9 @@ isf: $(RING_EXTRACTED)
 
 crossings: $(RING_EXTRACTED)
 	$(PYTHON) benches/crossings.py
+
+model_crossings: $(RING_EXTRACTED)
+	$(PYTHON) benches/model_crossings.py
 
 bands: $(RING_EXTRACTED)
 	$(PYTHON) tests/cases/bands.py tt ss ff

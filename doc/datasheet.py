@@ -686,7 +686,7 @@ def register_map():
         "The pump setting follows N and the band that the search picked, since a faster band at one N "
         f"marks a slower process or a hotter part. The generated table reads {table}, with the currents at "
         "tt_025C_1v80. The pump's reference is proportional to absolute temperature, so each current rises "
-        "with it and the loop's bandwidth holds over temperature. At reset DIV holds {nsel} (N = {DIVIDE_RATIOS[nsel]}), BAND holds "
+        f"with it and the loop's bandwidth holds over temperature. At reset DIV holds {nsel} (N = {DIVIDE_RATIOS[nsel]}), BAND holds "
         f"{parameters.get('BAND_RESET')} and CTRL.override is {parameters.get('OVERRIDE_RESET')}. These reset "
         "values are parameters of glostrobe_ctrl. With override set at reset, the loop closes from the preset "
         "band at the first falling edge after the synchroniser releases.",

@@ -89,33 +89,48 @@ brought band 0 at ss from 779.3 to 834.4 MHz at mid-rail on the first cut, and 7
 
 The model bench (`benches/model.py`) fits the edge-by-edge model from block benches at each
 corner and judges N = 10, 12, 14 and 16 at their lock points with the pump setting that the
-RTL's table gives for the band picked (section 3): 85 uA at ss for N = 12, 14 and 16, and 68 uA
-elsewhere. Its figures are given in the table below. `rj_margin` is the project's own row, a
-design target under the specification's 12 ps.
+RTL's table gives for the band picked (section 3): isel 00 everywhere but at ff for N = 10 and 14,
+which take 01. Its figures are given in the table below, from `signoff sim
+signoff/glostrobe.toml model` at each corner on the working tree that became commit 4decadd, with the pump's reference
+proportional to absolute temperature (extracted ring, other blocks schematic). `rj_margin` is
+the project's own row, a design target under the specification's 12 ps.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| bandwidth_min over N (MHz) | at least 1.5 | 2.998 | 2.578 | 3.431 |
-| bandwidth_max over N (MHz) | at most 4 | 3.299 | 3.127 | 3.609 |
-| peaking over N (dB) | at most 2 | 0.84 | 0.749 | 0.966 |
-| random_jitter, estimate (ps rms) | at most 12 | 9.856 | 10.18 | 7.795 |
-| rj_margin, the same estimate (ps rms), own row | at most 9 | 9.856 | 10.18 | 7.795 |
-| lock_time, worst N, stretch (us) | at most 8 | 7.417 | 8.077 | 8.077 |
+| bandwidth_min over N (MHz) | at least 1.5 | 2.765 | 2.799 | 2.501 |
+| bandwidth_max over N (MHz) | at most 4 | 3.037 | 3.310 | 3.149 |
+| peaking over N (dB) | at most 2 | 0.885 | 0.711 | 1.19 |
+| random_jitter, estimate (ps rms) | at most 12 | 10.25 | 10.19 | 9.368 |
+| rj_margin, the same estimate (ps rms), own row | at most 9 | 10.25 | 10.19 | 9.368 |
+| lock_time, worst N, stretch (us) | at most 8 | 7.457 | 8.097 | 8.377 |
 
-`rj_margin` is missed at tt and ss after three recorded attempts (design notes, 7.3) and stands
-in `signoff/pending` with these figures. The estimate's sources at N = 16 are given in the table
-below, each as its own jitter (ps rms) and its share of the variance, from the same run. The
-reference is taken as noiseless.
+`rj_margin` is missed at every corner and stands in `signoff/pending` with these figures (design
+notes, 7.3 and 8.10). The estimate at ff rose from 7.795 ps, as its bandwidth fell from 3.43 to
+3.61 MHz to 2.50 to 3.15 MHz. The estimate's sources at N = 16 are given in the table below, each
+as its own jitter (ps rms) and its share of the variance, from the same runs. The reference is
+taken as noiseless.
 
 | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| ring cells | 5.253, 28.4 % | 5.622, 30.5 % | 3.839, 24.3 % |
-| ring tails | 5.116, 27.0 % | 4.970, 23.8 % | 4.239, 29.6 % |
-| v2i and bias filter | 6.237, 40.1 % | 6.413, 39.7 % | 4.987, 40.9 % |
-| charge pump | 1.932, 3.8 % | 2.336, 5.3 % | 1.592, 4.2 % |
-| loop filter resistor | 0.764, 0.60 % | 0.755, 0.55 % | 0.611, 0.61 % |
-| dividers | 0.096, 0.010 % | 0.143, 0.020 % | 0.081, 0.011 % |
-| detector | 0.372, 0.14 % | 0.427, 0.18 % | 0.512, 0.43 % |
+| ring cells | 5.419, 27.9 % | 5.639, 30.6 % | 4.429, 22.4 % |
+| ring tails | 5.324, 27.0 % | 4.989, 24.0 % | 5.127, 30.0 % |
+| v2i and bias filter | 6.537, 40.7 % | 6.443, 40.0 % | 6.189, 43.7 % |
+| charge pump | 1.968, 3.7 % | 2.204, 4.7 % | 1.680, 3.2 % |
+| loop filter resistor | 0.792, 0.60 % | 0.758, 0.55 % | 0.712, 0.58 % |
+| dividers | 0.093, 0.008 % | 0.142, 0.020 % | 0.072, 0.006 % |
+| detector | 0.363, 0.13 % | 0.426, 0.17 % | 0.471, 0.25 % |
+
+The model crossings bench (`benches/model_crossings.py`) fits the same model at the three cold
+crossings, where the oscillator's gain in a band is highest, and judges every N with the held
+table. Its figures are given in the table below, from `signoff sim signoff/glostrobe.toml
+model_crossings` on the same tree. On the pump with its VDD/5 reference the greatest bandwidth
+read 5.763, 6.187 and 5.593 MHz there (design notes, 8.10).
+
+| Row | Limit | ss, -40 C, 1.71 V, high | ss, -40 C, 1.89 V, high | tt, -40 C, 1.71 V |
+|---|---|---|---|---|
+| crossing_bw_min, least bandwidth over N (MHz), own row | at least 1.5 | 2.928 | 3.051 | 2.760 |
+| crossing_bw_max, greatest bandwidth over N (MHz), own row | at most 4 | 3.316 | 3.360 | 3.140 |
+| crossing_peaking, greatest peaking over N (dB), own row | at most 2 | 0.733 | 0.713 | 0.904 |
 
 The loop bench (`benches/loop.py`) takes the two-run form. Its settling run keeps the detector,
 pump, filter and hold source as transistors, co-simulates the logic in Icarus through ngspice's
@@ -345,17 +360,17 @@ and then pumps up and down for 0.4 us each, before the loop could close. `pump_s
 mean of each pulse's second half against the pump's operating-point current, and `pump_start_a`
 does the same at crossing A, run with the typical corner. The bias and ring figures in the table
 below are from the `.ci/run` of commit 68ccc8d, and the pump figures from `signoff sim
-signoff/glostrobe.toml startup` at each corner on the pump with its start-up (schematic). At
-crossing A the bias row read 0.0237 % by hand with the 2.5 us reset and 0.336 % with 1.5 us
-(design notes, 7.2).
+signoff/glostrobe.toml startup` at each corner on commit 4decadd, with the pump's start-up and
+its reference proportional to absolute temperature (schematic). At crossing A the bias row read
+0.0237 % by hand with the 2.5 us reset and 0.336 % with 1.5 us (design notes, 7.2).
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
 | bias_error, tail current from its final value over band search (%), own row | at most 0.2 | 0.0135 | 0.0266 | 0.0151 |
 | ring start in band 15 at the window's bottom (ns) |  | 7.73 | 12.26 | 5.78 |
-| pump_start, up and down current from the operating point (%), own row | at most 0.2 | 0.00056 | 0.0091 | 0.0047 |
-| pump_start_a, the same at crossing A (%), own row | at most 0.2 | 0.0022 |  |  |
-| pump up and down current at the operating point, isel 00 (uA) |  | 67.75, 68.21 | 54.49, 54.92 | 84.98, 85.34 |
+| pump_start, up and down current from the operating point (%), own row | at most 0.2 | 0.0077 | 0.00086 | 0.0011 |
+| pump_start_a, the same at crossing A (%), own row | at most 0.2 | 0.0012 |  |  |
+| pump up and down current at the operating point, isel 00 (uA) |  | 63.09, 63.52 | 67.55, 68.07 | 62.32, 62.60 |
 
 Before its start-up was added, the pump's bias stayed off after the 1 us ramp at tt and ff and
 after every ramp at crossing A, and both rows read 100 % (design notes, 8.9).
@@ -379,7 +394,7 @@ The plots below show the phase noise by source at tt, now with the dividers and 
 the ISF at the three kicked nodes. Both come from `make isf CORNER=tt` on commit 1da8fc5 with the
 second cut's ring from its flat extraction and the other blocks from their schematics, and the
 phase noise is an estimate from the ISF and `.noise`. That run gave a jitter estimate of 9.167 ps
-at band 2; the model bench's 9.753 ps above takes its own lock point and fit.
+at band 2; the model bench's 10.25 ps above takes its own lock point, fit and pump.
 
 ![Phase noise by source at tt, estimate](doc/phase_noise.png)
 
@@ -622,6 +637,7 @@ Other targets are listed in the table below.
 | `make isf CORNER=tt` | ISF extraction and jitter estimate, redraws `doc/isf.png` and `doc/phase_noise.png` |
 | `make logic` | logic bench and reset test |
 | `make crossings` | the crossings bench: band overlap and drift margin of the extracted ring at crossings C and D, phase buffer duty at crossing A |
+| `make model_crossings` | the model crossings bench: the loop model fitted at ss, -40 C, 1.71 and 1.89 V and tt, -40 C, 1.71 V, judged at every N with the held pump table |
 | `python3 benches/startup.py --corner tt` | the start-up bench: tail-current error over band search after the datasheet's reset, and the ring's start in band 15 |
 | `make bands` | band tables of the ring at tt, ss and ff for the logic bench, into `tests/cases/` |
 | `make bench BENCH=pfd CORNER=tt` | one block bench deck from `benches/` |
@@ -705,9 +721,9 @@ open items. The table below lists them.
 
 | Open item | State |
 |---|---|
-| rj_margin | own row at most 9 ps, 9.856 and 10.18 ps at tt and ss after three recorded attempts (design notes, 7.3) |
+| rj_margin | own row at most 9 ps, 10.25, 10.19 and 9.368 ps at tt, ss and ff, after three recorded attempts at tt and ss (design notes, 7.3 and 8.10) |
 | pump_handover | the zero-charge edge offset moves 20 to 30 ps over vctrl 0.8 to 1.0 V |
-| crossing_ring_margin, crossing_pump_charge, crossing_comparator_memory | misses at crossings outside the signed-off corners (design notes, 7.6) |
+| crossing_ring_margin, crossing_pump_charge, crossing_comparator_memory | misses at crossings outside the signed-off corners (design notes, 7.6); the pump's net charge is also over 1 fC at ss and ff with its new reference (8.10) |
 | model_large_signal | the whole transistor run at tt undershoots 13.56 % of the step beyond the model, from a disturbance at the loop's closing (design notes, 6.5) |
 | phase_trim_power, phase_trim_sigma, phase_trim_duty, phase_trim_range_ff | the trim's second cut draws 238.2 uW at tt against 125 uW, its delay sigma is 1.95 ps against 1 ps, it moves the duty 0.565 % at ss against 0.3 %, and its range at ff is +19.55 and -21.06 ps against 22 ps each way (design notes, 8.1 and 8.7) |
 | phase_chain_sigma, phase_buffer_power | the buffer chain's own delay sigma is 3.50 ps a phase against 2.2 ps, and the buffers' second cut adds 186 uW against 150 (design notes, 8.3) |
