@@ -534,7 +534,8 @@ both are requested at once the duty reading goes first.
 
 Deskew trims the eight phases for write leveling, once at initialisation. Each phase passes a
 6-bit trim after its buffer, whose code runs from 0 to 63, resets to 32 and moves the phase
-about 1.5 ps a code at tt. The divider taps ph0 before its trim, so no code moves a feedback edge.
+about 0.9 ps a code at tt (+26.39 ps at code 62 and -28.31 ps at code 1 against code 32, from the
+trim bench with its doubled output stage). The divider taps ph0 before its trim, so no code moves a feedback edge.
 A DESKEW start centres the codes on 32 and puts the monitor in skew mode. Window k of the detectors is high from ph_k's
 rising edge to ph_(k+1)'s, so its mean is VDD s_k/T for the spacing s_k, and a buffer's crossing
 offset, which moves a phase's rising and falling edges in opposite directions, is read in full.
