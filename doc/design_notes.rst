@@ -4306,3 +4306,33 @@ lock-time stretch row reads 7.457, 8.097 and 8.377 us. The model crossings bench
 3.360 MHz and at most 0.904 dB at its three crossings (``signoff sim signoff/glostrobe.toml
 model_crossings``). The logic bench's two pump cases now take the highest N whose two sides of
 the boundary differ (N = 14), since N = 16 takes 00 on both.
+
+8.11 Sign-off time with the pump's new reference
+------------------------------------------------
+
+The ``.ci/run`` of commit 3d88ff4 on a fresh clone with an empty HOME, with nothing else on the
+machine, took 76 min 52 s of wall time (``/usr/bin/time``), its spec check 3,494 s and its faults
+check 1,081 s. The table below gives the spec check's runs by bench, as the benches print
+``cpu_s``, beside the run of commit 68ccc8d (8.8).
+
+====================================  ====  ==============  =========  ======================
+Bench                                 Runs  CPU s a run     CPU s      CPU s, commit 68ccc8d
+====================================  ====  ==============  =========  ======================
+Loop, N = 10 and 16                   6     1,164 to 1,536  8,207      6,368
+Phases, samples and nominal runs      33    80 to 763       5,609      4,419
+Monitor, samples                      60    49 to 455       5,438      4,643
+Ring                                  3     441 to 691      1,679      1,268
+Crossings                             1     598             598        495
+Model crossings                       1     556             556        (new)
+Start-up                              3     86 to 94        267        222
+Total                                                       22,354     17,414
+====================================  ====  ==============  =========  ======================
+
+The monitor, phases, ring and crossings benches simulate no block that this change touched, and
+took 17 to 32 % more CPU seconds than before, so the machine ran slower a CPU second in this run,
+as in the run of commit db830a0. The new model crossings bench and the pump runs of the start-up
+bench add about 600 CPU s. The spec check is over its budget of 18,000 CPU s and the run over its
+60 minutes, both listed as ``ci_time``. The faults check's benches printed 1,992 CPU s (budget
+2,500): the ring bench under the swapped bank weights 1,358 s, the start-up bench under the fast-low
+fault 315 s and under the pump's misplaced start-up device 319 s, which read 100 % at tt and ff and
+0.017 % at ss, where leakage at 125 C starts the bias.

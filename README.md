@@ -92,7 +92,8 @@ corner and judges N = 10, 12, 14 and 16 at their lock points with the pump setti
 RTL's table gives for the band picked (section 3): isel 00 everywhere but at ff for N = 10 and 14,
 which take 01. Its figures are given in the table below, from `signoff sim
 signoff/glostrobe.toml model` at each corner on the working tree that became commit 4decadd, with the pump's reference
-proportional to absolute temperature (extracted ring, other blocks schematic). `rj_margin` is
+proportional to absolute temperature (extracted ring, other blocks schematic), and the `.ci/run` of
+commit 3d88ff4 read the same. `rj_margin` is
 the project's own row, a design target under the specification's 12 ps.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
@@ -140,27 +141,28 @@ corner to two open-loop runs of the whole transistor deck. It starts from preset
 Its transistor run is the whole deck for twenty reference cycles from the secant preset: ten in
 lock give the edge count, spur, duty and power, and the step and ten more give the sign of the
 first correction and the model's agreement. The table below names the run of each figure, all
-from the `.ci/run` of commit 68ccc8d (extracted ring, other blocks from their schematics).
+from the `.ci/run` of commit 3d88ff4, with the pump's reference proportional to absolute
+temperature (extracted ring, other blocks from their schematics).
 
 | Row | Run | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 23.85 | 19.0 | 8.885 |
-| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 3.555 | 20.18 | 10.79 |
-| reference cycle at which lock rose, N = 16 | settling run |  | 68 | 67 | 68 |
-| reference cycle at which lock rose, N = 10 | settling run |  | 68 | 67 | 68 |
-| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 3.242 | 3.992 | 3.721 |
-| reference_spur (dBc), N = 16 | transistor run | at most -33 | -68.88 | -72.82 | -58.85 |
-| duty_low (%), N = 16 | transistor run | at least 47 | 48.71 | 48.19 | 49.22 |
+| lock_typical and lock_corners, phase error (ps), N = 16 | settling run | at most 100 | 25.61 | 19.14 | 20.85 |
+| lock_typical and lock_corners, phase error (ps), N = 10 | settling run | at most 100 | 4.082 | 13.25 | 13.54 |
+| reference cycle at which lock rose, N = 16 | settling run |  | 68 | 67 | 69 |
+| reference cycle at which lock rose, N = 10 | settling run |  | 68 | 67 | 69 |
+| model_agreement (% of the step), N = 16 | transistor run | at most 20 | 3.554 | 3.736 | 2.1 |
+| reference_spur (dBc), N = 16 | transistor run | at most -33 | -69.55 | -73.04 | -61.93 |
+| duty_low (%), N = 16 | transistor run | at least 47 | 48.71 | 48.18 | 49.23 |
 | duty_low (%), N = 10 | transistor run | at least 47 | 49.05 | 48.74 | 49.43 |
-| duty_high (%), N = 16 | transistor run | at most 53 | 48.86 | 48.39 | 49.36 |
+| duty_high (%), N = 16 | transistor run | at most 53 | 48.87 | 48.39 | 49.36 |
 | duty_high (%), N = 10 | transistor run | at most 53 | 49.14 | 48.85 | 49.51 |
-| power (mW), N = 16 | transistor run | at most 20 at tt | 11.93 | 10.26 | 15.02 |
+| power (mW), N = 16 | transistor run | at most 20 at tt | 11.93 | 10.31 | 14.92 |
 | count_err, output edges less 10 N, N = 16 | transistor run | 0 | 0 | 0 | 0 |
 | count_err, output edges less 10 N, N = 10 | transistor run | 0 | 0 | 0 | 0 |
 | correction_ok, sign of the first correction, N = 16 | transistor run | 1 | 1 | 1 | 1 |
 | correction_ok, sign of the first correction, N = 10 | transistor run | 1 | 1 | 1 | 1 |
-| static offset at the lock point's vctrl (ps), N = 16 | detector and pump bench |  | -18.4 | -18.47 | 2.223 |
-| static offset at the lock point's vctrl (ps), N = 10 | detector and pump bench |  | 0.9072 | -20.87 | 1.278 |
+| static offset at the lock point's vctrl (ps), N = 16 | detector and pump bench |  | -20.58 | -19.45 | -8.938 |
+| static offset at the lock point's vctrl (ps), N = 10 | detector and pump bench |  | -0.5242 | -15.13 | -0.623 |
 
 The power figures include the monitor idle, with its ladder and comparator powered down and
 every mux gate off. Since commit d837380 the loop's whole decks build the top with the monitor's
@@ -672,6 +674,17 @@ matplotlib and cocotb, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROA
 `signoff`.
 
 ## 6 Release
+
+`.ci/run` on a fresh clone of commit 3d88ff4 with an empty HOME ended with exit 0 in 76 min 52 s
+of wall time on the 8-core machine (`/usr/bin/time`), nothing else running beside it, over the 60
+minutes allowed: `signoff run signoff/ring.toml` SIGNOFF PASS, and `signoff run
+signoff/glostrobe.toml` SIGNOFF OPEN with spec 49 of 50 items in 3,494 s and faults 8 of 8 in
+1,081 s. The failing spec item is `rj_margin`, in `signoff/pending`. The benches' own `cpu_s` add
+to 22,354 CPU s in the spec check, over the budget of 18,000, and 1,992 CPU s in the faults check
+(budget 2,500). The new model crossings bench and the start-up bench's pump runs add about 600 CPU
+s of that, and the benches that this change does not touch took 17 to 32 % more CPU seconds than in
+the run of commit 68ccc8d, so both times are listed as `ci_time` (design notes, 8.11). The commits
+after 3d88ff4 change README.md, doc/ and `signoff/pending`, and were not run through CI again.
 
 `.ci/run` on a fresh clone of commit 68ccc8d with an empty HOME ended with exit 0 in 59 min 18 s
 of wall time on the 8-core machine (`/usr/bin/time`), nothing else running beside it:
