@@ -166,6 +166,15 @@ PUMP_CURRENTS = {0: "63 uA", 1: "79 uA", 2: "95 uA", 3: "95 uA"}
 BENCH_ORDER = ["ring", "phases", "loop", "model", "monitor", "logic", "flow"]
 
 BENCH_TEXT = {
+    "crossings": "The crossings bench (``benches/crossings.py``) runs the ring's band overlap and drift margin on "
+                 "the extraction at crossings C and D and the phase buffers' duty at crossing A, once under the "
+                 "typical corner's name.",
+    "model_crossings": "The model crossings bench (``benches/model_crossings.py``) fits the loop model on the "
+                       "extracted ring at ss, -40 C, 1.71 and 1.89 V and tt, -40 C, 1.71 V, and judges every N at "
+                       "the held pump table's setting, once under the typical corner's name.",
+    "startup": "The start-up bench (``benches/startup.py``) ramps the supply and ibias from 0 V, holds the reset "
+               "and judges the ring's tail current over band search and the pump's currents against their "
+               "operating point, after supply ramps of 1 us, 50 us and 1 ms.",
     "ring": "The ring bench (``benches/ring.py``) tunes all 16 bands over the control window of 0.30 to "
             "0.70 VDD at each corner, on the extracted ring with its v2i and phase buffers.",
     "phases": "The phases bench (``benches/phases.py``) sets the extracted ring, its v2i, the loaded phase "
@@ -195,7 +204,7 @@ BENCH_TEXT = {
                "mean and 5 settling cycles in place of the field's 32 from empty.",
 }
 
-BENCH_SOURCES = {"model": "model", "logic": "model", "flow": "OpenROAD flow"}
+BENCH_SOURCES = {"model": "model", "model_crossings": "model", "logic": "model", "flow": "OpenROAD flow"}
 
 LOOP_SOURCES = {
     "loop.phase_err_ps":  "settling run, oscillator fitted to the extracted deck",
