@@ -81,15 +81,14 @@ def main(argv=None):
         # bandwidth and peaking at each lock point, with the held table's setting for its band
         bandwidths, peakings = [], []
         for ndiv in ndivs:
-            band, _ = model.lock_point(params, ndiv)
-            band, vctrl, bw, peaking = model.figures(params, ndiv, held[(ndiv, band)])
+            band, vctrl, isel, bw, peaking = model.held_figures(params, ndiv, held)
             kvco = params.curves[band].gain(vctrl)
             bandwidths.append(bw)
             peakings.append(peaking)
             print(f"n{ndiv}_band = {band}")
             print(f"n{ndiv}_vctrl = {vctrl:.4f}")
             print(f"n{ndiv}_kvco_mhz_per_v = {kvco / 1e6:.4g}")
-            print(f"n{ndiv}_isel = {held[(ndiv, band)]}")
+            print(f"n{ndiv}_isel = {isel}")
             print(f"n{ndiv}_bw_mhz = {bw / 1e6:.4g}")
             print(f"n{ndiv}_peaking_db = {peaking:.3g}")
             # The setting the table's generator would want is a note: a loop that no setting keeps

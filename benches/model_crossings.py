@@ -17,18 +17,11 @@ CROSSINGS = {"cold_ss_171": "ss,1.71,-40,high,high",
 REGISTERS = spice.ROOT / "rtl" / "regs.sv"
 
 
-def show(values):
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}", flush=True)
-
-
 def crossing_figures(params, table, label):
     """bw_min, bw_max and peaking over N at the held table's setting for each lock band."""
     bandwidths, peakings = [], []
     for ndiv in model.NDIVS:
-        band, _ = model.lock_point(params, ndiv)
-        isel = table[(ndiv, band)]
-        band, vctrl, bw, peaking = model.figures(params, ndiv, isel)
+        band, vctrl, isel, bw, peaking = model.held_figures(params, ndiv, table)
         kvco = params.curves[band].gain(vctrl)
         print(f"# {label} N = {ndiv}: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.4g} MHz/V, "
               f"isel {isel:02b}, {bw / 1e6:.4g} MHz, {peaking:.3g} dB")
@@ -58,11 +51,11 @@ def main(argv=None):
             print(f"# {label}: {at.name}")
             params, _ = fit.fit(folder / label, "tt", at=at)
             params.to_json(folder / label / "params.json")
-            show(crossing_figures(params, table, label))
+            bench.show(crossing_figures(params, table, label))
     except (spice.SimulationError, ValueError, KeyError, OSError) as error:
         print(f"FAIL {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    show({"cpu_s": spice.child_seconds() - started})
+    bench.show({"cpu_s": spice.child_seconds() - started})
     return 0
 
 

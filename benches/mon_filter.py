@@ -8,13 +8,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from glostrobe import mon_filter, spice  # noqa: E402
+from glostrobe import bench, mon_filter, spice  # noqa: E402
 from glostrobe.bench import crossing  # noqa: E402
-
-
-def show(values):
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}", flush=True)
 
 
 def main(argv=None):
@@ -39,15 +34,15 @@ def main(argv=None):
         vdd = entry.vdd
 
         # on-resistance and leakage
-        show(mon_filter.resistance(folder, vdd))
-        show(mon_filter.leakage(folder, vdd))
+        bench.show(mon_filter.resistance(folder, vdd))
+        bench.show(mon_filter.leakage(folder, vdd))
 
         # settling from an empty filter, and the settled tail
         settled, levels = mon_filter.settling(folder, vdd)
-        show(settled)
+        bench.show(settled)
         tau = settled["slow_mode_ns"] * 1e-9
         tag = f"{mon_filter.SETTLE_MHZ:g}_50"
-        show({f"{name}_{tag}": value for name, value in levels.items()})
+        bench.show({f"{name}_{tag}": value for name, value in levels.items()})
         errors, shifts = {tag: levels["error_pct"]}, {tag: levels["shift_pct"]}
         ripples = {f"{mon_filter.SETTLE_MHZ:g}": levels["ripple_pct"]}
 
@@ -55,19 +50,19 @@ def main(argv=None):
         for duty in mon_filter.DUTIES:
             values = mon_filter.duty_run(folder, vdd, duty, tau)
             tag = f"{mon_filter.DUTY_MHZ:g}_{duty:g}"
-            show({f"{name}_{tag}": value for name, value in values.items()})
+            bench.show({f"{name}_{tag}": value for name, value in values.items()})
             errors[tag], shifts[tag] = values["error_pct"], values["shift_pct"]
             ripples[f"{mon_filter.DUTY_MHZ:g}"] = max(ripples.get(f"{mon_filter.DUTY_MHZ:g}", 0.0), values["ripple_pct"])
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
 
-    show({f"ripple_{f_mhz}_pct": value for f_mhz, value in ripples.items()})
+    bench.show({f"ripple_{f_mhz}_pct": value for f_mhz, value in ripples.items()})
     for label, table in (("error", errors), ("shift", shifts)):
         name, value = mon_filter.worst(table)
         print(f"# worst {label} at {name.replace('_', ' MHz, ')} %")
-        show({f"worst_{label}_pct": value})
-    show({"cpu_s": spice.child_seconds() - started})
+        bench.show({f"worst_{label}_pct": value})
+    bench.show({"cpu_s": spice.child_seconds() - started})
     return 0
 
 

@@ -10,14 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from glostrobe import monitor, spice  # noqa: E402
+from glostrobe import bench, monitor, spice  # noqa: E402
 from glostrobe.bench import crossing  # noqa: E402
-
-
-def show(values):
-    """Print figures as they come, so that a later failure leaves the earlier ones in the log."""
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}", flush=True)
 
 
 def prepared(folder, corner_name, seed=None):
@@ -47,22 +41,22 @@ def one_sample(folder, corner_name, seed):
     taps = sample.taps()
     errors = monitor.tap_errors_mv(taps, vdd)
     worst, code = monitor.worst(errors)
-    show({"ladder_worst_mv": worst, "ladder_worst_code": code, "tap0_v": taps[0], "tap31_v": taps[-1]})
+    bench.show({"ladder_worst_mv": worst, "ladder_worst_code": code, "tap0_v": taps[0], "tap31_v": taps[-1]})
 
     levels, offsets = sample.offsets()
-    show({"offset45_mv": 1e3 * offsets[0], "offset_mv": 1e3 * offsets[1], "offset55_mv": 1e3 * offsets[2]})
+    bench.show({"offset45_mv": 1e3 * offsets[0], "offset_mv": 1e3 * offsets[1], "offset55_mv": 1e3 * offsets[2]})
 
     print("# the filter run starts from every filter node precharged to the phase's mean over a short run")
     duty, mean, run = sample.filter(50.0)
-    show({"duty50_pct": duty, "phase_mean_pct": 100 * mean, "filter_err_pct": run.error_pct,
+    bench.show({"duty50_pct": duty, "phase_mean_pct": 100 * mean, "filter_err_pct": run.error_pct,
           "filter_drift_mv": run.drift_mv, "ripple_mv": run.ripple_mv, "filter_run_duty_pct": run.own_duty_pct})
 
     transitions, values = monitor.composition(taps, vdd, levels, offsets, run.error_pct)
-    show(values)
+    bench.show(values)
 
     if not full:
         print("# no full reading: this sample's composition is checked by sample 1's full reading")
-        show({"cpu_s": spice.child_seconds() - started})
+        bench.show({"cpu_s": spice.child_seconds() - started})
         return
 
     code, target = monitor.window_middle(transitions, 50.0)
@@ -73,12 +67,12 @@ def one_sample(folder, corner_name, seed):
     full_duty, reading = sample.reading(setting, monitor.CHECK_SETTLE_CYCLES, precharged=True)
     composed = monitor.sar_code(full_duty, transitions)
     difference = reading.reading_pct - monitor.reading_pct(composed)
-    show({"full_duty_pct": full_duty, "full_code": reading.code, "full_reading_pct": reading.reading_pct,
+    bench.show({"full_duty_pct": full_duty, "full_code": reading.code, "full_reading_pct": reading.reading_pct,
           "composed_code": composed, "composition_diff_pct": difference,
           "composition_diff_codes": reading.code - composed, "full_error_pct": reading.reading_pct - full_duty})
     for index, (said, filt, tap) in enumerate(zip(reading.decisions, reading.filt_v, reading.tap_v)):
         print(f"# decision {index}: cmp {said}, filt {filt:.5f} V, tap {tap:.5f} V")
-    show({"cpu_s": spice.child_seconds() - started})
+    bench.show({"cpu_s": spice.child_seconds() - started})
 
 
 # -----------------------------------------------------------------------------
@@ -124,7 +118,7 @@ def sweep(corner_name, jobs, step):
     inside = [abs(error) for duty, _, _, error in rows if monitor.WINDOW_PCT[0] <= duty <= monitor.WINDOW_PCT[1]]
     if not inside:
         raise spice.SimulationError("no sweep point fell inside 45 to 55 %")
-    show({"sweep_error_pct": max(inside), "sweep_points": len(rows), "cpu_s": spice.child_seconds() - started})
+    bench.show({"sweep_error_pct": max(inside), "sweep_points": len(rows), "cpu_s": spice.child_seconds() - started})
 
     state = git_state()
     data = root / "transfer.txt"

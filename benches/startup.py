@@ -11,12 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from glostrobe import bench, spice, startup  # noqa: E402
 
 
-def show(values):
-    """Print figures as they come, so that a later failure leaves the earlier ones in the log."""
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}", flush=True)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Bias start-up with the sequencer co-simulated, and ring start.")
     parser.add_argument("--corner", default="tt")
@@ -40,29 +34,29 @@ def main(argv=None):
         figures = startup.bias_run(folder / "bias", entry.vdd, args.reset_us * 1e-6)
         if "fast_fall_us" not in figures:
             print("# fast never rose")
-        show(figures)
+        bench.show(figures)
 
         spice.prepare(folder / "ring", args.corner, at=args.at)
         print(f"# ring start: band {startup.START_BAND} at the window's bottom, from the operating point and a "
               f"{startup.START_KICK_CHARGE * 1e18:g} aC kick to {100 * startup.START_SHARE:g} % of the final swing")
-        show({"ring_start_ns": startup.start_run(folder / "ring", entry.vdd)})
+        bench.show({"ring_start_ns": startup.start_run(folder / "ring", entry.vdd)})
 
         spice.prepare(folder / "pump", args.corner, at=args.at)
         ramps = ", ".join(startup.ramp_label(ramp) for ramp in startup.PUMP_RAMPS)
         print(f"# pump start: supply ramps of {ramps} with no initial condition, reset held {args.reset_us:g} us, "
               f"then {startup.PUMP_PULSE * 1e6:g} us up and {startup.PUMP_PULSE * 1e6:g} us down")
-        show(startup.pump_run(folder / "pump", args.reset_us * 1e-6))
+        bench.show(startup.pump_run(folder / "pump", args.reset_us * 1e-6))
 
         # crossing A, slow and cold, with the typical corner's run
         if args.at is None and entry.name == spice.CORNERS["tt"].name:
             crossing = bench.crossing(startup.PUMP_CROSSING)
             spice.prepare(folder / "pump_a", args.corner, at=crossing)
             figures = startup.pump_run(folder / "pump_a", args.reset_us * 1e-6)
-            show({name.replace("pump_", "pump_a_", 1): value for name, value in figures.items()})
+            bench.show({name.replace("pump_", "pump_a_", 1): value for name, value in figures.items()})
     except (spice.SimulationError, ValueError, KeyError, OSError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
-    show({"cpu_s": spice.child_seconds() - started})
+    bench.show({"cpu_s": spice.child_seconds() - started})
     return 0
 
 

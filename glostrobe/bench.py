@@ -10,6 +10,13 @@ from glostrobe import spice
 LEVELS = ("low", "nom", "high")
 
 
+def show(values):
+    """Print figures as `name = number` as they come, so that a later failure leaves the earlier
+    ones in the log."""
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
 def crossing(text):
     """A corner given by hand as PROCESS,VDD,TEMP,RES,CAP, e.g. ss,1.80,-40,high,high."""
     try:

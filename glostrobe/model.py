@@ -549,6 +549,15 @@ def figures(params, ndiv, isel):
     return band, vctrl, bw, peaking
 
 
+def held_figures(params, ndiv, table):
+    """(band, vctrl, isel, bw in Hz, peaking in dB) of N at its lock point, at the setting that
+    the pump table `table` gives for the lock band."""
+    band, vctrl = lock_point(params, ndiv)
+    isel = table[(ndiv, band)]
+    bw, peaking = bandwidth_peaking(params, ndiv, isel, band, vctrl)
+    return band, vctrl, isel, bw, peaking
+
+
 # -----------------------------------------------------------------------------
 # Pump table
 # -----------------------------------------------------------------------------

@@ -392,3 +392,27 @@ def test_retuned_band_runs_at_the_measured_point(params):
     assert np.array_equal(faster.bands[band - 1][1], params.bands[band - 1][1])
     with pytest.raises(ValueError):
         params.retuned(band, vctrl, -1.0)
+
+
+# -----------------------------------------------------------------------------
+# Figures at the held table's setting
+# -----------------------------------------------------------------------------
+def test_held_figures_take_the_tables_setting_for_the_lock_band(params):
+    band, _ = model.lock_point(params, 16)
+    ndivs = {ndiv: 0 for ndiv in model.NDIVS}
+    below = model.PumpTable({**ndivs, 16: band}, {**ndivs, 16: 2}, ndivs)
+    above = model.PumpTable({**ndivs, 16: max(band - 1, 0)}, ndivs, {**ndivs, 16: 2}) if band else None
+    found = model.held_figures(params, 16, below)
+    assert found[2] == 2 and found[:2] == model.figures(params, 16, 2)[:2]
+    assert found[3] == pytest.approx(model.figures(params, 16, 2)[2])
+    # the lowest setting gives the narrower loop, whichever side of the boundary holds it
+    low = model.held_figures(params, 16, model.PumpTable({**ndivs, 16: band}, ndivs, {**ndivs, 16: 2}))
+    assert low[2] == 0 and low[3] < found[3]
+    if above is not None:
+        assert model.held_figures(params, 16, above)[2] == 2
+
+
+def test_held_figures_of_an_unknown_n_fail(params):
+    table = model.PumpTable(*({ndiv: 0 for ndiv in model.NDIVS},) * 3)
+    with pytest.raises(KeyError):
+        model.held_figures(params, 11, table)
