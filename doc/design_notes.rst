@@ -4227,7 +4227,8 @@ reference it read 5.763, 6.187 and 5.593 MHz at most (``signoff sim signoff/glos
 model_crossings``, 563 CPU s).
 
 Attempts, each on fits of the model at the thirteen crossings and corners of the table below
-(``glostrobe.fit.fit`` by hand, 160 to 291 CPU s a fit):
+(``glostrobe.fit.fit`` by hand on the extracted ring, the other blocks from their schematics, 160 to
+291 CPU s a fit):
 
 1. The table and the steps alone. At one N and band the cold part and the hot part of one
    process share a setting, and their bandwidths differ 1.6 to 1.8 times. A current scale that
@@ -4279,7 +4280,7 @@ tt, ss, ff and crossing A with it, and the planted fault still reads 100 %. Unde
 amplifier's offset adds to the 53 mV across R1, which moves the pump's current by a few percent
 from sample to sample; no sample was run.
 
-The pump bench (``python3 -m glostrobe.bench cp``) on the new pump reads the currents below. The
+The pump bench (``python3 -m glostrobe.bench cp``, schematic) on the new pump reads the currents below. The
 mismatch moves by at most 0.09 points and the leakage is unchanged. The net charge at zero phase
 error follows the currents' new spread over temperature: -0.279 fC at tt (was -0.418), -1.382 fC
 at ss (was -0.966) and +1.289 fC at ff (was +0.634), so the +-1 fC that the pump was designed to
@@ -4306,6 +4307,26 @@ lock-time stretch row reads 7.457, 8.097 and 8.377 us. The model crossings bench
 3.360 MHz and at most 0.904 dB at its three crossings (``signoff sim signoff/glostrobe.toml
 model_crossings``). The logic bench's two pump cases now take the highest N whose two sides of
 the boundary differ (N = 14), since N = 16 takes 00 on both.
+
+Failures met:
+
+1. The start-up bench stopped under ``signoff sim`` on "unknown subckt ... cp". Cause: its
+   ``cell`` list in ``signoff/glostrobe.toml`` lacked ``cp``, so signoff's netlist held no pump.
+   Fix: ``cp`` listed for the bench.
+2. The first core did not load. Cause: the native device has no model bin at L = 1 um, and the
+   PMOS pull-up none at L = 40 um. Fix: the pair moved to other devices (attempt 2), and the
+   pull-up is 0.42 by 20 um.
+3. With the amplifier-held core, vref read 0.87 V at tt and 125 C. Cause: ``xrs2`` at 1 by 1 um
+   could not hold ``refstart`` down against ``xrs1`` with the emitter at 0.54 V, so ``refstart``
+   sat at 0.83 V and ``xrs3`` pulled ``pg`` down. Fix: ``xrs2`` at 4 by 0.5 um, which holds
+   ``refstart`` at 1 to 27 mV at every crossing tried.
+4. The pump bench read every static current about 2.3 times too high, from the false DC solution
+   described above. Fix: its static sweeps run before its transient. This avoids the solver's
+   path in that bench and does not change the circuit; no reference that the solver reaches from
+   every start was tried.
+5. The datasheet's register paragraph printed ``{nsel}`` literally after its pump text was edited.
+   Cause: the edited string lost its ``f`` prefix. Fix: restored, and the generated paragraph was
+   compared with the committed one.
 
 8.11 Sign-off time with the pump's new reference
 ------------------------------------------------

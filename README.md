@@ -121,9 +121,9 @@ taken as noiseless.
 | dividers | 0.093, 0.008 % | 0.142, 0.020 % | 0.072, 0.006 % |
 | detector | 0.363, 0.13 % | 0.426, 0.17 % | 0.471, 0.25 % |
 
-The model crossings bench (`benches/model_crossings.py`) fits the same model at the three cold
-crossings, where the oscillator's gain in a band is highest, and judges every N with the held
-table. Its figures are given in the table below, from `signoff sim signoff/glostrobe.toml
+The model crossings bench (`benches/model_crossings.py`) fits the same model on the extracted
+ring, the other blocks from their schematics, at the three cold crossings, where the oscillator's
+gain in a band is highest, and judges every N with the held table. Its figures are given in the table below, from `signoff sim signoff/glostrobe.toml
 model_crossings` on the same tree. On the pump with its VDD/5 reference the greatest bandwidth
 read 5.763, 6.187 and 5.593 MHz there (design notes, 8.10).
 
@@ -536,8 +536,9 @@ both are requested at once the duty reading goes first.
 
 Deskew trims the eight phases for write leveling, once at initialisation. Each phase passes a
 6-bit trim after its buffer, whose code runs from 0 to 63, resets to 32 and moves the phase
-about 0.9 ps a code at tt (+26.39 ps at code 62 and -28.31 ps at code 1 against code 32, from the
-trim bench with its doubled output stage). The divider taps ph0 before its trim, so no code moves a feedback edge.
+about 0.9 ps a code at tt (+26.39 ps at code 62 and -28.31 ps at code 1 against code 32, from a
+hand run of the trim bench on the schematic with its doubled output stage, the same figures as
+the trim's range row in `signoff/pending`). The divider taps ph0 before its trim, so no code moves a feedback edge.
 A DESKEW start centres the codes on 32 and puts the monitor in skew mode. Window k of the detectors is high from ph_k's
 rising edge to ph_(k+1)'s, so its mean is VDD s_k/T for the spacing s_k, and a buffer's crossing
 offset, which moves a phase's rising and falling edges in opposite directions, is read in full.
