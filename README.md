@@ -685,7 +685,9 @@ to 22,354 CPU s in the spec check, over the budget of 18,000, and 1,992 CPU s in
 (budget 2,500). The new model crossings bench and the start-up bench's pump runs add about 600 CPU
 s of that, and the benches that this change does not touch took 17 to 32 % more CPU seconds than in
 the run of commit 68ccc8d, so both times are listed as `ci_time` (design notes, 8.11). The commits
-after 3d88ff4 change README.md, doc/ and `signoff/pending`, and were not run through CI again.
+after 3d88ff4 were not run through CI again. They change README.md, doc/ and `signoff/pending`, and
+one of them gives the model benches one held-table helper and four benches one figure printer,
+which pytest and hand runs of the start-up, monitor and mon_filter benches at tt exercised.
 
 `.ci/run` on a fresh clone of commit 68ccc8d with an empty HOME ended with exit 0 in 59 min 18 s
 of wall time on the 8-core machine (`/usr/bin/time`), nothing else running beside it:
